@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CONFIG := signoff/kumex.toml
+CORNER ?= tt_0p70v_25c
+BUILD := build
+XSCHEM_HOME := $(BUILD)/xschem-home
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: all setup build netlist model rtl test lock signoff clean
+
+all: build
+
+setup:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+
+build: netlist model rtl
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, and CI runs with an empty HOME
+$(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/%.sym) scripts/netlist.tcl xschemrc
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
+	HOME=$(abspath $(XSCHEM_HOME)) tclsh scripts/netlist.tcl $< $(BUILD)/netlist
+
+model: $(MODELS)
+
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/loop_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
+
+test: setup build
+	tclsh tests/run.tcl
+
+lock: setup build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+signoff: setup build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
