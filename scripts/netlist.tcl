@@ -46,12 +46,14 @@ set kept {}
 set inside 0
 foreach line $lines {
     if {[regexp -nocase {^\.subckt\s} $line]} {
-        if {$inside == 2} {break}
         set inside 1
         if {$parameters ne ""} {append line " $parameters"}
     }
     if {$inside} {lappend kept $line}
-    if {$inside && [regexp -nocase {^\.ends} $line]} {set inside 2}
+    if {$inside && [regexp -nocase {^\.ends} $line]} {
+        set inside 2
+        break
+    }
 }
 if {$inside != 2} {
     puts stderr "netlist: no complete subcircuit in $raw"
