@@ -11,23 +11,11 @@ set period_ref 4e-9
 set half_pll [expr {$period_pll / 2}]
 set edge 20e-12
 
-set handle [open $netlist]
-set cells [read $handle]
-close $handle
-
 proc header {title {cells {}} {models {}}} {
     global corner netlist spine
     if {$cells eq ""} {set cells $netlist}
     if {$models eq ""} {set models [dict get $corner header]}
     return "* spine bench, $title\n.include $models\n.include $cells\n.include $spine\n"
-}
-
-proc scaled {value} {
-    set suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    if {![regexp -nocase {^([-+0-9.eE]+)(f|p|n|u|m|)$} $value -> number suffix]} {
-        error "cannot read the size $value"
-    }
-    expr {$number * [dict get $suffixes [string tolower $suffix]]}
 }
 
 # The spine is the hand-written level in spice/spine.sp. Its second branch
@@ -273,37 +261,11 @@ foreach time $up {
     lappend delays [expr {[lindex $tile_rises [expr {$next + 1}]] - $first_out}]
 }
 
-# mismatch: each device gets its own threshold offset, drawn per instance
+# mismatch: each device instance draws its own threshold offset
 set mismatch_cells [file join $folder mismatch_cells.sp]
-set lines {}
-foreach line [split $cells "\n"] {
-    if {[regexp -nocase {^N\S*\s} $line]} {
-        foreach key {l nfin m} {
-            if {![regexp -nocase "\\s$key=(\\S+)" $line -> $key]} {
-                error "no $key on the device line: $line"
-            }
-        }
-        set area [expr {[scaled $nfin] * [scaled $m] * [scaled $l] / 20e-9}]
-        append line " delvtrand=\{agauss(0, sigma_vt / sqrt([format %.6g $area]), 1)\}"
-    }
-    lappend lines $line
-}
-spice::write $mismatch_cells [join $lines "\n"]
-
-# The corner's header sets a seed of its own, which would override the seed
-# of every mismatch deck, so a copy without it is included there.
-set handle [open [dict get $corner header]]
-set lines {}
-foreach line [split [read $handle] "\n"] {
-    if {[regexp -nocase {^\s*\.options?\s} $line]} {
-        regsub -nocase -all {\mseed\s*=\s*\S+} $line {} line
-        if {[llength $line] < 2} continue
-    }
-    lappend lines $line
-}
-close $handle
+spice::mismatch $netlist $mismatch_cells
 set mismatch_header [file join $folder mismatch_header.sp]
-spice::write $mismatch_header [join $lines "\n"]
+spice::unseeded_header [dict get $corner header] $mismatch_header
 set duty_worst {}
 foreach seed {1 2 3 4 5 6 7 8} {
     set seed_folder [spice::folder [dict get $corner dir] mismatch$seed]

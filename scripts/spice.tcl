@@ -84,3 +84,54 @@ proc spice::figure {name value {format %.4g}} {
     }
     puts "$name = [format $format $value]"
 }
+
+# a length or count as written on a device line, such as 40n or 4
+proc spice::number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)$} $text -> mantissa suffix]} {
+        if {$suffix eq ""} {return $mantissa}
+        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "not a plain number: $text"
+}
+
+# Writes a copy of a netlist in which every FinFET draws a threshold offset
+# (delvtrand) by agauss, once for each instance, with sigma_vt scaled by the
+# root of the instance's fins times its length over 20 nm.
+proc spice::mismatch {netlist copy} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^N\S*\s} $line]} {
+            set area 1.0
+            foreach key {l nfin m} {
+                if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
+                    error "mismatch: no $key on the device line: $line"
+                }
+                set area [expr {$area * ($key eq "l" ? [number $value] / 20e-9 : [number $value])}]
+            }
+            append line [format " delvtrand={agauss(0, sigma_vt / %.6g, 1)}" [expr {sqrt($area)}]]
+        }
+        lappend lines $line
+    }
+    write $copy [join $lines "\n"]
+}
+
+# The corner header sets a seed, and ngspice keeps the first seed it reads, so
+# a mismatch deck includes this copy without it after its own .options seed.
+proc spice::unseeded_header {header copy} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.options?\s} $line]} {
+            regsub -nocase -all {\mseed\s*=\s*\S+} $line {} line
+            if {[llength $line] < 2} continue
+        }
+        lappend lines $line
+    }
+    write $copy [join $lines "\n"]
+}
