@@ -1,0 +1,99 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts spice.tcl]
+set scratch [makeDirectory spice]
+
+set log {
+ tpd                 =  1.770027e-11 targ=  1.277003e-10 trig=  1.100000e-10
+ tpd_fall            =  2.5e-11 targ=  1e-10 trig=  7.5e-11
+power = -3.25e-03
+}
+
+test spice-measure-value {a .meas line gives its value, not its target} -body {
+    spice::measure $log tpd
+} -result 1.770027e-11
+
+test spice-measure-prefix {a name that prefixes another does not take its value} -body {
+    list [spice::measure $log tpd] [spice::measure $log tpd_fall]
+} -result {1.770027e-11 2.5e-11}
+
+test spice-measure-sign {a negative value keeps its sign} -body {
+    spice::measure $log power
+} -result -3.25e-03
+
+test spice-measure-missing {a missing measure is an error} -body {
+    spice::measure $log delay
+} -returnCodes error -match glob -result {*delay is missing*}
+
+test spice-measure-failed {a failed measure line is an error} -body {
+    spice::measure "tpd = failed\n" tpd
+} -returnCodes error -match glob -result {*missing*}
+
+test spice-figure-print {a figure prints as name = number} -body {
+    spice::figure phase_error_ps 12.345
+} -output "phase_error_ps = 12.35\n"
+
+test spice-figure-nan {a figure that is not a number is an error} -body {
+    spice::figure phase_error_ps nan
+} -returnCodes error -match glob -result {*not a number*}
+
+test spice-figure-text {a figure given as text is an error} -body {
+    spice::figure phase_error_ps {}
+} -returnCodes error -match glob -result {*not a number*}
+
+test spice-number-suffix {sizes with and without a suffix} -body {
+    list [spice::number 40n] [spice::number 4] [spice::number 1.5p] [spice::number 2e-9]
+} -result {4e-8 4 1.5e-12 2e-9}
+
+test spice-number-garbled {a size with a unit or an expression is an error} -body {
+    spice::number 40nm
+} -returnCodes error -match glob -result {*not a plain number*}
+
+test spice-mismatch-scaling {sigma falls as the root of fins times length} -body {
+    set in [file join $scratch in.sp]
+    set out [file join $scratch out.sp]
+    spice::write $in ".subckt a x y\nN1 x y 0 0 nmos_rvt l=40n nfin=4 m=2\nN2 x y 0 0 nmos_rvt l=20n nfin=1 m=1\nC1 x 0 1f\n.ends\n"
+    spice::mismatch $in $out
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    list [regexp {N1 [^\n]*agauss\(0, sigma_vt / 4, 1\)} $text] \
+        [regexp {N2 [^\n]*agauss\(0, sigma_vt / 1, 1\)} $text] \
+        [regexp {C1 x 0 1f\n} $text]
+} -result {1 1 1}
+
+test spice-mismatch-incomplete {a device line without nfin is an error} -body {
+    set in [file join $scratch bad.sp]
+    spice::write $in "N1 x y 0 0 nmos_rvt l=40n m=2\n"
+    spice::mismatch $in [file join $scratch bad_out.sp]
+} -returnCodes error -match glob -result {*no nfin*}
+
+test spice-unseeded-header {only the seed leaves the header} -body {
+    set in [file join $scratch header.sp]
+    set out [file join $scratch header_out.sp]
+    spice::write $in "* tt\n.include models.pm\n.option seed=1 \n.option reltol=1e-4 seed=1\n.temp 25\n"
+    spice::unseeded_header $in $out
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    set text
+} -result "* tt\n.include models.pm\n.option reltol=1e-4 \n.temp 25\n"
+
+test spice-run-failure {an ngspice error in the log fails the run} -body {
+    set dir [file join $scratch run]
+    file mkdir $dir
+    spice::write [file join $dir bad.sp] "bad\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran va find v(nonode) at=5n\n.end\n"
+    spice::run $dir bad.sp
+} -returnCodes error -match glob -result {*failure*}
+
+test spice-run-measure {a clean run returns its log with the measure} -body {
+    set dir [file join $scratch run]
+    file mkdir $dir
+    spice::write [file join $dir good.sp] "good\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.tran 1n 10n\n.meas tran vb find v(b) at=5n\n.end\n"
+    spice::measure [spice::run $dir good.sp] vb
+} -result 7.500000e-01
+
+cleanupTests
