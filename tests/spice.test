@@ -87,7 +87,7 @@ test spice-run-failure {an ngspice error in the log fails the run} -body {
     file mkdir $dir
     spice::write [file join $dir bad.sp] "bad\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran va find v(nonode) at=5n\n.end\n"
     spice::run $dir bad.sp
-} -returnCodes error -match glob -result {*failure*}
+} -returnCodes error -match glob -result {ngspice *fail*}
 
 test spice-run-measure {a clean run returns its log with the measure} -body {
     set dir [file join $scratch run]
