@@ -1,0 +1,76 @@
+# Bias, calibration DAC and two-stage TDC
+
+## Design
+
+Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. When `in` falls, an n device clears the ramp. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
+
+The calibration sets Tu to Tref / 32. The bias cell is a beta multiplier in weak inversion, whose current is close to n kT ln 8 over R. `tdc_dac` mirrors that current into a sum of a fixed 60 LSB and seven binary branches of 1 to 64 LSB, one LSB being a 28th of the bias current. A branch is on while its `trim` bit is low, so the sum is (187 - trim) LSB and a higher code gives a slower unit. Twice the sum flows in a diode of a quarter of a unit's source geometry, whose gate is `bias_tdc`, so a unit's source carries eight times the sum while its ramp runs. `bias_tdc` has 2 pF to vdd and no filter, so that a trim step is not held back by the 300 kHz filter of `vtail`. The sum also flows in the agreed unit diode (pmos_rvt, l=40n, nfin=4), and its gate reaches `vtail` through 5 MΩ and 106 fF to vdd, a low-pass at 300 kHz.
+
+`bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods.
+
+The flash line has eight taps. Tap j (j = 1 to 8) is a delay unit loaded with 0.25 + 0.1224 j C units, started by the buffered `start`. The stop unit, started by the buffered `stop`, carries 0.770 C units, which places zero phase error half way between tap 4 and tap 5 once the clock inverter and the flop are counted. Its output clocks eight positive-edge flops that sample the taps. A tap is a separate unit rather than a stage of a chain, because a chained stage carries a fixed delay of about 10 ps that no C unit reproduces. The pitch is 0.979 of an eighth of a C unit. It centres the flash span between ss, where the short flash ramps ran 7% slower per unit of load than the 32 C replica, and ff, where they ran 2% faster. The stop buffer drives a dummy of seven unit inputs so that it sees the same load as the start buffer. The quarter C unit of base load keeps the first tap out of the region, below about a quarter of a C unit, where charge sharing from the current source makes the ramp non-linear.
+
+In `tdc`, five extension units of 1, 2, 4, 8 and 16 C units start on the first of `ref` and `fb` while `ext_on` is high, and an unloaded unit starts on the second of them and clocks five flops. A separate flop samples `ref` on the rising edge of `fb` for `lead`.
+
+## Ports
+
+| Cell | Ports | Notes |
+|---|---|---|
+| bias | ibias vdd vss | `ibias` sinks the bias current from the diode in `tdc_dac` |
+| tdc_dac | trim[6:0] ibias bias_tdc vtail vdd vss | `bias_tdc` and `vtail` are p gate voltages |
+| delay_unit | in out bias vdd vss, parameter k | `out` falls D0 + k Tu after `in` rises |
+| flash_line | start stop code[7:0] bias vdd vss | |
+| tdc | ref fb ext_on code[7:0] region[4:0] lead bias vdd vss | `bias` takes `bias_tdc` |
+| bbpd | ref even odd a b early vdd vss | `even` drives the 32 C replica and `odd` the unloaded unit, whose outputs return on `a` and `b` |
+
+The bbpd ports differ from the block table of the plan, which lists `a b early`. The divider and the two unit inputs have to sit in the same cell as the detector, because the replica must run for more than one reference period and reset before the next measurement.
+
+## Outputs
+
+| Output | Meaning | Sampled | Held until |
+|---|---|---|---|
+| code[k], k = 0 to 7 | tap k + 1 finished before the stop unit | rising edge of the flash clock, about 140 ps after the rising `fb` edge at tt | the next rising `fb` edge plus 140 ps |
+| region[j], j = 0 to 4 | the unit of 2^j C units, started on the first edge, finished before the unloaded unit started on the second | about 35 ps after the second of the rising `ref` and `fb` edges at tt | the same time in the next cycle |
+| lead | `ref` was already high at the rising `fb` edge | rising `fb` edge | the next rising `fb` edge |
+| early | the 32 C replica started on an even reference edge finished before the unloaded unit started on the next edge | falling reference edge after the odd edge | the same edge two periods later |
+
+The thermometer count of `code` less four is the phase error in flash steps, positive when `fb` lags `ref`. Code 0 covers half a step either side of zero error. The region bits form a thermometer of the error's magnitude in C units, and `lead` gives its sign. All region bits read low while `ext_on` is low, because the extension units then stay idle. `lead` read correctly with `fb` 40 ps either side of `ref` at tt, and it is needed only when the flash saturates, beyond about 60 ps. The logic samples every output on the next rising reference edge, one reference period after the edges it describes.
+
+## Calibration
+
+`scripts/trim.tcl` finds the code by successive approximation from bit 6 down to bit 0. Each step is one transient of 6.4 ns at the corner, with bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit, driven from a 250 MHz reference through 200 Ω with 20 ps edges. A bit is kept when `early` is high. The search returns the highest code at which the replica is still early, so the replica ends within one LSB short of Tref. It raises an error when the decision is missing or the search ends at code 0 or 127. The logic's calibration steps the same code one LSB per measurement.
+
+## Results
+
+The TDC bench, `benches/tdc.tcl`, finds the trim by `trim::search` and then runs the calibration circuit at that code with the TDC beside it. The delay of the 32 C replica less that of the unloaded unit, each from its input to the detector's request inverter, gives 32 Tu, and `c32_error_pct` is its distance from 4 ns. The flash span is the time from tap 1 to tap 8 scaled by 8/7, and `flash_error_steps` is its distance from Tu in eighths of Tu. Each mismatch seed (1 to 8) sets `delvtrand` on every device of a copy of the netlist, in which every instance has its own subcircuit, repeats the trim search on that copy and runs the same measurement. `zero_code`, `code_plus_0p4` and `code_minus_0p4` are the decoded flash code with `fb` at 0 and at plus and minus 0.4 of a 15.625 ps step from `ref`, without mismatch. The runs below are `signoff sim signoff/kumex.toml tdc` at each corner, on the schematic netlists (transistors).
+
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim code | 67 | 74 | 69 |
+| c32_error_pct, worst of 8 seeds | 0.98 | 0.62 | 0.82 |
+| flash_error_steps, worst of 8 seeds | 0.42 | 0.67 | 0.74 |
+| c32_error_nominal_pct | 0.37 | 0.20 | 0.58 |
+| flash_error_nominal_steps | 0.01 | 0.32 | 0.39 |
+| zero_code | 0 | 0 | 0 |
+| code_plus_0p4, code_minus_0p4 | 0, 0 | 0, 0 | 0, 0 |
+| I_unit at the trim code | 12.8 uA | 14.2 uA | 11.8 uA |
+| bias current | 3.0 uA | 3.6 uA | 2.8 uA |
+
+Over the eight seeds the trim code moved between 43 and 98. The bench took 5.1 CPU minutes at tt, 5.4 at ss and 4.6 at ff.
+
+At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
+
+The agreed unit diode cannot carry the 50 uA first aimed for. At ss and 125 C it needs 0.666 V across it for 50 uA, more than the supply, so I_unit is near 13 uA, and a tail carries n times I_unit on 4n fins as agreed.
+
+## Device count
+
+| Cell | Devices of its own | With its children |
+|---|---|---|
+| bias | 8 | 8 |
+| tdc_dac | 22 | 22 |
+| delay_unit | 7 | 7 |
+| flash_line | 84 | 147 |
+| tdc | 72 | 261 |
+| bbpd | 51 | 51 |
+
+The calibration path of bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit holds 95 devices.
