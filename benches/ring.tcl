@@ -1,0 +1,351 @@
+source [file join [file dirname [info script]] .. scripts spice.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+
+namespace eval ring {
+    variable bands 32
+    variable top_code 1023
+    variable window 2.5e-9
+    variable settle 0.8e-9
+    variable edge 20e-12
+    variable code_step 256
+    variable target 3.75e9
+}
+
+proc ring::level {bit} {
+    expr {$bit ? "{vdd}" : "0"}
+}
+
+# Rising edges of the buffered clock between the end of a window's settling
+# and the end of the window.
+proc ring::edges {times values vdd from to} {
+    set found {}
+    foreach time [measure::crossings $times $values [expr {$vdd / 2}] rise] {
+        if {$time >= $from && $time <= $to} {
+            lappend found $time
+        }
+    }
+    if {[llength $found] < 2} {
+        error "[llength $found] clock edges in \[$from, $to\], too few for a frequency"
+    }
+    return $found
+}
+
+# Ring, steering and dac share a supply of their own so that their power is
+# kept apart, and the ring's ground is its own so that its current gives
+# gamma. The divider at N = 15 is the buffer's load.
+proc ring::circuit {trim sources} {
+    set corner [spice::corner]
+    set text "* ring bench\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
+    append text "vsupply vdd 0 {vdd}\nvring vdd_ring 0 {vdd}\nvbuffer vdd_buffer 0 {vdd}\nvground ring_ground 0 0\n"
+    append text "xbias ibias vdd 0 bias\n"
+    set pins {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend pins trim$bit
+        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+    }
+    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
+    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    set bands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend bands band$bit
+    }
+    append text "xring vtail ring_top rail [join $bands] out vdd_ring ring_ground ring\n"
+    append text "xsteering up upb dn dnb ring_top rail vdd_ring 0 steering\n"
+    set unary {}
+    for {set bit 30} {$bit >= 0} {incr bit -1} {
+        lappend unary unary_n$bit
+    }
+    set binary {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend binary binary_n$bit
+    }
+    append text "xdac [join $unary] [join $binary] vtail ring_top vdd_ring 0 integral_dac\n"
+    append text "xbuffer out clock vdd_buffer 0 ring_buffer\n"
+    append text "xdivider clock p2 p1 p0 fb vdd 0 divider\n"
+    append text "vp2 p2 0 {vdd}\nvp1 p1 0 {vdd}\nvp0 p0 0 {vdd}\n"
+    append text "cfb fb 0 '1f*cscale'\n"
+    append text $sources
+    append text ".ic v(xring.stage1)=0\n"
+    return $text
+}
+
+# Piecewise-linear digital levels for one signal, one level for each window.
+proc ring::steps {levels} {
+    variable window
+    variable edge
+    set points "0 [lindex $levels 0]"
+    set previous [lindex $levels 0]
+    set start 0.0
+    foreach level [lrange $levels 1 end] {
+        set start [expr {$start + $window}]
+        if {$level != $previous} {
+            append points " [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level"
+            set previous $level
+        }
+    }
+    return "pwl($points)"
+}
+
+# Sources for a list of windows, each a dict of band, code, up and dn.
+proc ring::sources {windows vdd} {
+    set text ""
+    set signals {}
+    foreach name {band code up dn} {
+        set $name {}
+        foreach entry $windows {
+            lappend $name [dict get $entry $name]
+        }
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set signals band$bit [lmap value $band {expr {(($value >> $bit) & 1) * $vdd}}]
+        dict set signals binary_n$bit [lmap value $code {expr {(($value >> $bit) & 1) ? 0 : $vdd}}]
+    }
+
+    # unary units turn on in order of k
+    for {set bit 0} {$bit < 31} {incr bit} {
+        dict set signals unary_n$bit [lmap value $code {expr {($value >> 5) > $bit ? 0 : $vdd}}]
+    }
+    dict set signals up [lmap value $up {expr {$value * $vdd}}]
+    dict set signals upb [lmap value $up {expr {(1 - $value) * $vdd}}]
+    dict set signals dn [lmap value $dn {expr {$value * $vdd}}]
+    dict set signals dnb [lmap value $dn {expr {(1 - $value) * $vdd}}]
+    dict for {name levels} $signals {
+        if {[llength [lsort -unique -real $levels]] == 1} {
+            append text "v$name $name 0 [lindex $levels 0]\n"
+        } else {
+            append text "v$name $name 0 [steps $levels]\n"
+        }
+    }
+    return $text
+}
+
+# The first window is repeated ahead of the others and not measured, because
+# the ring and its buffer need over a nanosecond to settle from the operating
+# point.
+proc ring::transient {trim windows vdd table} {
+    variable window
+    set windows [linsert $windows 0 [lindex $windows 0]]
+    set stop [expr {[llength $windows] * $window}]
+    set text [circuit $trim [sources $windows $vdd]]
+    append text ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.6g $stop] 0 3p\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append text "wrdata $table v(clock) i(vground) i(vring) i(vbuffer)\n.endc\n.end\n"
+    return $text
+}
+
+# Runs two decks at once, each in a child tclsh through spice::run, and
+# returns their logs. At the fast cold corner the bias nodes stall the time
+# step at a 4 ps limit, so the decks use 3 ps, and a deck that still stops on
+# "Timestep too small" is run again with a 2 ps limit.
+proc ring::run_pair {folders decks} {
+    set runner [file join [dict get [spice::corner] dir] runner.tcl]
+    spice::write $runner {lassign $argv library dir deck
+source $library
+set handle [open [file join $dir $deck]]
+set text [read $handle]
+close $handle
+if {[catch {spice::run $dir $deck 1500} log]} {
+    if {![string match "*Timestep too small*" $log]} {
+        error $log
+    }
+    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
+        error "no step limit to reduce in $deck"
+    }
+    spice::write [file join $dir 2p_$deck] $fine
+    puts stderr "ring: $deck again with a 2p step limit"
+    set log [spice::run $dir 2p_$deck 1500]
+}
+puts -nonewline $log
+}
+    set pipes {}
+    foreach folder $folders deck $decks {
+        lappend pipes [open [list | tclsh $runner [file join $spice::root scripts spice.tcl] $folder $deck 2>@1]]
+    }
+    set logs {}
+    set failures {}
+    foreach pipe $pipes {
+        set text [read $pipe]
+        foreach line [split $text \n] {
+            if {[string match "ring: * step limit" $line]} {
+                puts stderr $line
+            }
+        }
+        if {[catch {close $pipe} message]} {
+            lappend failures "$message\n[spice::tail $text]"
+        }
+        lappend logs $text
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $logs
+}
+
+# Frequency, ring current and supply currents of each window, from a table.
+proc ring::windows {path count vdd} {
+    variable window
+    variable settle
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set clock [dict get $table v(clock)]
+    set results {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index * $window + $settle}]
+        set to [expr {($index + 1) * $window}]
+        set rises [edges $times $clock $vdd $from $to]
+        set first [lindex $rises 0]
+        set last [lindex $rises end]
+        set frequency [expr {([llength $rises] - 1) / ($last - $first)}]
+        set ring_current [measure::average_power $times [dict get $table i(vground)] -1.0 $first $last]
+        set ring_power [measure::average_power $times [dict get $table i(vring)] $vdd $first $last]
+        set buffer_power [measure::average_power $times [dict get $table i(vbuffer)] $vdd $first $last]
+        lappend results [dict create frequency $frequency current $ring_current \
+            ring_power $ring_power buffer_power $buffer_power]
+    }
+    return $results
+}
+
+# Loss of the vtail filter at 10 MHz against its loss at 1 kHz, from a small
+# current at the bias side of tdc_dac to the tail gates.
+proc ring::rejection {trim} {
+    set text [circuit $trim [sources [list [dict create band 16 code 512 up 0 dn 0]] [dict get [spice::corner] vdd]]]
+    append text "iprobe 0 ibias dc 0 ac 1n\n"
+    append text ".options rshunt=1e9 abstol=1e-10\n.control\nop\nac dec 20 1k 100meg\n"
+    append text "meas ac low find vdb(vtail) at=1k\nmeas ac high find vdb(vtail) at=10meg\n.endc\n.end\n"
+    return $text
+}
+
+proc ring::main {} {
+    variable bands
+    variable top_code
+    variable code_step
+    variable target
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    set vdd [dict get $corner vdd]
+
+    # trim by the bbpd
+    set trim [trim::search [file join $dir trim]]
+    puts stderr "ring: trim code $trim"
+
+    # every band at both ends of the dac
+    set folders {}
+    set decks {}
+    foreach code [list 0 $top_code] {
+        set windows {}
+        for {set band 0} {$band < $bands} {incr band} {
+            lappend windows [dict create band $band code $code up 0 dn 0]
+        }
+        set folder [spice::folder $dir bands_$code]
+        spice::write [file join $folder bands.cir] [transient $trim $windows $vdd bands.txt]
+        lappend folders $folder
+        lappend decks bands.cir
+    }
+    run_pair $folders $decks
+    set low [windows [file join [lindex $folders 0] bands.txt] $bands $vdd]
+    set high [windows [file join [lindex $folders 1] bands.txt] $bands $vdd]
+    set slow {}
+    set fast {}
+    foreach entry $low {
+        lappend slow [dict get $entry frequency]
+    }
+    foreach entry $high {
+        lappend fast [dict get $entry frequency]
+    }
+    for {set band 0} {$band < $bands} {incr band} {
+        puts stderr [format "ring: band %2d  %.4f to %.4f GHz" $band [expr {[lindex $slow $band] / 1e9}] [expr {[lindex $fast $band] / 1e9}]]
+    }
+    set overlap 1e30
+    for {set band 0} {$band < $bands - 1} {incr band} {
+        set overlap [expr {min($overlap, [lindex $fast $band+1] - [lindex $slow $band])}]
+    }
+
+    # the band nearest to the target at mid code, and the code that gives it
+    set chosen -1
+    set distance 1e30
+    for {set band 0} {$band < $bands} {incr band} {
+        set middle [expr {sqrt([lindex $slow $band] * [lindex $fast $band])}]
+        if {[lindex $slow $band] <= $target && [lindex $fast $band] >= $target
+                && abs(log($middle / $target)) < $distance} {
+            set chosen $band
+            set distance [expr {abs(log($middle / $target))}]
+        }
+    }
+    if {$chosen < 0} {
+        error "no band covers [expr {$target / 1e9}] GHz"
+    }
+    set fraction [expr {($target - [lindex $slow $chosen]) / ([lindex $fast $chosen] - [lindex $slow $chosen])}]
+    set target_code [expr {int(round($fraction * $top_code))}]
+    puts stderr "ring: band $chosen code $target_code for [expr {$target / 1e9}] GHz"
+
+    # steering and gamma at three codes, and power at the target
+    set codes [list 0 512 $top_code]
+    set folders {}
+    set decks {}
+    foreach code $codes {
+        set stepped [expr {$code + $code_step > $top_code ? $code - $code_step : $code + $code_step}]
+        set windows [list \
+            [dict create band $chosen code $code up 0 dn 0] \
+            [dict create band $chosen code $code up 1 dn 0] \
+            [dict create band $chosen code $code up 0 dn 1] \
+            [dict create band $chosen code $stepped up 0 dn 0]]
+        set folder [spice::folder $dir steer_$code]
+        spice::write [file join $folder steer.cir] [transient $trim $windows $vdd steer.txt]
+        lappend folders $folder
+        lappend decks steer.cir
+    }
+    set folder [spice::folder $dir power]
+    spice::write [file join $folder power.cir] \
+        [transient $trim [list [dict create band $chosen code $target_code up 0 dn 0]] $vdd power.txt]
+    lappend folders $folder
+    lappend decks power.cir
+    set folder [spice::folder $dir rejection]
+    spice::write [file join $folder rejection.cir] [rejection $trim]
+    lappend folders $folder
+    lappend decks rejection.cir
+    run_pair [lrange $folders 0 1] [lrange $decks 0 1]
+    run_pair [lrange $folders 2 3] [lrange $decks 2 3]
+    set logs [run_pair [list [lindex $folders 4]] [list [lindex $decks 4]]]
+    set rejection [expr {[spice::measure [lindex $logs 0] low] - [spice::measure [lindex $logs 0] high]}]
+
+    set gains {}
+    set names {low mid high}
+    foreach code $codes name $names folder [lrange $folders 0 2] {
+        lassign [windows [file join $folder steer.txt] 4 $vdd] nominal up down stepped
+        set f0 [dict get $nominal frequency]
+        set gamma [expr {log([dict get $stepped frequency] / $f0) / log([dict get $stepped current] / [dict get $nominal current])}]
+        set gain [expr {50.0 * ([dict get $up frequency] - [dict get $down frequency]) / $f0}]
+        puts stderr [format "ring: code %4d  %.4f GHz  up %+.2f %%  dn %+.2f %%  ring current %.3f mA" $code [expr {$f0 / 1e9}] \
+            [expr {100.0 * ([dict get $up frequency] / $f0 - 1)}] [expr {100.0 * ([dict get $down frequency] / $f0 - 1)}] \
+            [expr {[dict get $nominal current] * 1e3}]]
+        set gamma_$name $gamma
+        set steer_$name $gain
+        lappend gains $gain
+    }
+    set mean [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2]) / 3.0}]
+    set spread [expr {100.0 * ([tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]) / $mean}]
+
+    set power [lindex [windows [file join [lindex $folders 3] power.txt] 1 $vdd] 0]
+    puts stderr [format "ring: power run at %.4f GHz" [expr {[dict get $power frequency] / 1e9}]]
+
+    spice::figure trim_code $trim
+    spice::figure fmin_ghz [expr {[lindex $slow end] / 1e9}]
+    spice::figure fmax_ghz [expr {[lindex $fast 0] / 1e9}]
+    spice::figure overlap_mhz [expr {$overlap / 1e6}]
+    foreach name $names {
+        spice::figure gamma_$name [set gamma_$name]
+    }
+    foreach name $names {
+        spice::figure steer_${name}_pct [set steer_$name]
+    }
+    spice::figure steer_spread_pct $spread
+    spice::figure vtail_rejection_db $rejection
+    spice::figure ring_power_mw [expr {[dict get $power ring_power] * 1e3}]
+    spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
+}
+
+if {[catch {ring::main} message]} {
+    puts stderr "ring: $message"
+    exit 1
+}

@@ -1,0 +1,89 @@
+# Ring oscillator, steering and integral DAC
+
+## Design
+
+The oscillator is a three-stage inverter ring on a starved rail. A pmos_rvt tail at vtail and the integral DAC feed one node, `ring_top`. The steering cell divides the current of that node by device ratio between the ring's rail, `rail`, and a dummy branch. The inverters run from `rail` to vss, and each stage node carries a fixed capacitor and a `cap_bank`. The ring's current, and so its frequency, is a fixed share of the tail and DAC current together, and a PFD pulse moves that share.
+
+The divider in `steering` is 62 equal units of pmos_slvt (l=40n, 16 fins) with their sources on `ring_top` and one common gate. One diode-connected unit sets the gate through a diode-connected nmos_slvt to vss, so that every unit carries 1/62 of the feed current as long as it stays in saturation. Each unit's drain reaches the rail or the dummy node through a pmos_slvt switch. Every unit group has its own switch so that all units see the same drop.
+
+| Group | Units | Drain while idle | Drain while its pulse is high |
+|---|---|---|---|
+| main | 39 | rail | rail |
+| up | 11 | dummy | rail (up high) |
+| down | 11 | rail | dummy (dn high) |
+| gate diode | 1 | its own gate | its own gate |
+
+The ring takes 50 units while idle, 61 while UP is high and 39 while DN is high, so that a pulse adds or removes 11/50 = 0.22 of the ring current. The DAC current passes through the same divider, so that the steered share is the same fraction at every DAC code, band and N. The total unit count never changes when a pulse switches, so that the tail and DAC see the same load on `ring_top`. The dummy node is held about 50 mV under the rail by a diode-connected nmos_lvt of 512 fins, so that the steered units stay in saturation on either side.
+
+The tail is 1024 fins of pmos_rvt at l=40n, 256 times the unit diode of tdc_dac. The ring devices are nmos_lvt and pmos_lvt at l=40n with 2000 fins each. At 3.75 GHz at tt the rail sits at 0.34 V and `ring_top` at 0.51 V, so that the divider and its switches take 0.18 V and the tail 0.19 V. The lvt devices give the ring its speed at that rail, and the large area at twice minimum length keeps flicker low.
+
+Each stage node has a fixed 185 fF. `cap_bank` switches five binary capacitors of 36 fF to 576 fF to vss through nmos_lvt switches of 16 fins for each 36 fF. A high band bit adds capacitance, so band 0 is the fastest band and band 31 the slowest.
+
+`integral_dac` has 31 unary units of 32 LSB, each eight pmos_rvt fins at vtail behind a pmos_lvt switch, and a binary part of 1 to 16 LSB. The binary part is made of an always-on 32 LSB source and nmos sinks at l=160n mirrored from four pmos_rvt fins. A sink takes its weight from `ring_top` while its `binary_n` bit is high, so that the DAC delivers code plus one LSB. The unary part is 248 fins against the tail's 1024, so that full scale is about 25% of the tail current by device ratio.
+
+`ring_buffer` couples the ring's last stage through 10 fF into an inverter that a 200 kOhm resistor biases at its own trip point. A second inverter drives the divider and the clock switch at full swing.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| ring | vtail ring_top rail band[4:0] out vdd vss |
+| steering | up upb dn dnb ring_top rail vdd vss |
+| integral_dac | unary_n[30:0] binary_n[4:0] vtail ring_top vdd vss |
+| cap_bank | node band[4:0] vss |
+| ring_buffer | in out vdd vss |
+
+`ring` and `steering` differ from the agreed port lists, as described in steering-ports. `up` and `dn` are high for the length of the PFD pulse, and `upb` and `dnb` are their complements. Each of the four drives the gates of 160 fins of pmos_slvt at l=20n. `out` is the last stage node and swings from vss to the rail, so that only `ring_buffer` may load it.
+
+## Device counts
+
+| Cell | Devices |
+|---|---|
+| ring | 7, and 15 in its three cap_bank instances |
+| cap_bank | 5 |
+| steering | 11 |
+| integral_dac | 75 |
+| ring_buffer | 4 |
+
+## Bench
+
+`benches/ring.tcl` finds the trim with `trim::search` and builds the corner's bias and tdc_dac at that code, the ring with its three banks, steering, integral_dac, ring_buffer and the divider at N = 15 as the buffer's load. Band and DAC codes are full-swing levels that change every 2.5 ns, and each window is measured over its last 1.7 ns. Two transients sweep all 32 bands at code 0 and at code 1023. At the band whose range is centred nearest 3.75 GHz, three further transients at codes 0, 512 and 1023 hold the nominal point, UP, DN and a code step of 256 LSB in turn. The step goes up from codes 0 and 512 and down from 1023. Gamma is the ratio of the logarithms of frequency and ring current over the code step, where the ring current is the ring's own ground current averaged over whole periods. The steering gain is half the frequency difference between UP and DN, as a percentage of the nominal frequency. Power is measured at that band with the DAC code interpolated to 3.75 GHz. The vtail rejection is the loss at `vtail` at 10 MHz against its loss at 1 kHz, in an .ac run driven by a small current at `ibias`.
+
+| Figure | Meaning |
+|---|---|
+| fmin_ghz | band 31 at code 0 |
+| fmax_ghz | band 0 at code 1023 |
+| overlap_mhz | least of band k+1 at code 1023 less band k at code 0 |
+| gamma_low, gamma_mid, gamma_high | dln f / dln I at codes 0, 512 and 1023 |
+| steer_low_pct, steer_mid_pct, steer_high_pct | steering gain at the same codes |
+| steer_spread_pct | largest less smallest steering gain, as a share of their mean |
+| vtail_rejection_db | loss of the vtail filter at 10 MHz |
+| ring_power_mw | supply of ring, steering and DAC at 3.75 GHz |
+| buffer_power_mw | supply of ring_buffer at 3.75 GHz |
+| trim_code | the trim that the bench used |
+
+## Results
+
+Figures of `signoff sim signoff/kumex.toml ring` at each corner, on the schematics, with the corner's bias, tdc_dac and divider as transistors.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| trim_code | 67 | 74 | 69 |
+| fmin_ghz | 1.416 | 1.319 | 1.501 |
+| fmax_ghz | 5.488 | 5.094 | 5.606 |
+| overlap_mhz | 198.5 | 115.7 | 255.3 |
+| gamma_low | 0.792 | 0.780 | 0.815 |
+| gamma_mid | 0.790 | 0.778 | 0.810 |
+| gamma_high | 0.805 | 0.792 | 0.821 |
+| steer_low_pct | 17.40 | 16.01 | 18.16 |
+| steer_mid_pct | 17.34 | 15.95 | 18.06 |
+| steer_high_pct | 17.28 | 15.89 | 17.99 |
+| steer_spread_pct | 0.71 | 0.74 | 0.90 |
+| vtail_rejection_db | 36.76 | 38.03 | 35.51 |
+| ring_power_mw | 2.178 | 2.000 | 2.371 |
+| buffer_power_mw | 0.0072 | 0.0073 | 0.0088 |
+| CPU minutes | 4.3 | 5.6 | 5.4 |
+
+The steering gain is within 7% of gamma times 0.22 at every corner, lowest against it at ss, and it moves by less than 1% over the DAC range. At ff, UP raises the ring current by 22.7% and DN lowers it by 21.6% at all three codes, and at tt the frequency moves by +17.8% and -17.0% at code 0. The ring current at the band used for 3.75 GHz is 2.26, 2.49 and 2.72 mA at codes 0, 512 and 1023 at tt.
+
+Noise and jitter were not simulated. No mismatch run was made for the DAC or the steering ratio.
