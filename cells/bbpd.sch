@@ -318,93 +318,93 @@ C {lab_pin.sym} 700 1300 0 0 {name=l202 sig_type=std_logic lab=odd}
 C {lab_pin.sym} 740 1330 0 0 {name=l203 sig_type=std_logic lab=d_c}
 C {lab_pin.sym} 740 1300 0 0 {name=l204 sig_type=std_logic lab=vdd}
 T {2 fins: clock next to the output against charge sharing} 680 1345 0 0 0.2 0.2 {}
-C {capa.sym} 980 1300 0 0 {name=C100 m=1 value="'cwire'"}
+C {capa.sym} 980 1300 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 1270 0 0 {name=l205 sig_type=std_logic lab=t_a}
 C {lab_pin.sym} 980 1330 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 1300 0 0 {name=C101 m=1 value="'cwire'"}
+C {capa.sym} 1240 1300 0 0 {name=C101 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 1270 0 0 {name=l207 sig_type=std_logic lab=t_x}
 C {lab_pin.sym} 1240 1330 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1300 0 0 {name=C102 m=1 value="'cwire'"}
+C {capa.sym} 1500 1300 0 0 {name=C102 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 1270 0 0 {name=l209 sig_type=std_logic lab=t_y}
 C {lab_pin.sym} 1500 1330 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 1300 0 0 {name=C103 m=1 value="'cwire'"}
+C {capa.sym} 1760 1300 0 0 {name=C103 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 1270 0 0 {name=l211 sig_type=std_logic lab=t_b}
 C {lab_pin.sym} 1760 1330 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 1300 0 0 {name=C104 m=1 value="'cwire'"}
+C {capa.sym} 2020 1300 0 0 {name=C104 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 1270 0 0 {name=l213 sig_type=std_logic lab=t_c}
 C {lab_pin.sym} 2020 1330 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1500 0 0 {name=C105 m=1 value="'cwire'"}
+C {capa.sym} 200 1500 0 0 {name=C105 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 1470 0 0 {name=l215 sig_type=std_logic lab=h_a}
 C {lab_pin.sym} 200 1530 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {capa.sym} 460 1500 0 0 {name=C106 m=1 value="'cwire'"}
+C {capa.sym} 460 1500 0 0 {name=C106 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 1470 0 0 {name=l217 sig_type=std_logic lab=h_x}
 C {lab_pin.sym} 460 1530 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {capa.sym} 720 1500 0 0 {name=C107 m=1 value="'cwire'"}
+C {capa.sym} 720 1500 0 0 {name=C107 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 1470 0 0 {name=l219 sig_type=std_logic lab=h_y}
 C {lab_pin.sym} 720 1530 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {capa.sym} 980 1500 0 0 {name=C108 m=1 value="'cwire'"}
+C {capa.sym} 980 1500 0 0 {name=C108 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 1470 0 0 {name=l221 sig_type=std_logic lab=h_b}
 C {lab_pin.sym} 980 1530 0 0 {name=l222 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 1500 0 0 {name=C109 m=1 value="'cwire'"}
+C {capa.sym} 1240 1500 0 0 {name=C109 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 1470 0 0 {name=l223 sig_type=std_logic lab=h_c}
 C {lab_pin.sym} 1240 1530 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1500 0 0 {name=C110 m=1 value="'cwire'"}
+C {capa.sym} 1500 1500 0 0 {name=C110 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 1470 0 0 {name=l225 sig_type=std_logic lab=d_a}
 C {lab_pin.sym} 1500 1530 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 1500 0 0 {name=C111 m=1 value="'cwire'"}
+C {capa.sym} 1760 1500 0 0 {name=C111 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 1470 0 0 {name=l227 sig_type=std_logic lab=d_x}
 C {lab_pin.sym} 1760 1530 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 1500 0 0 {name=C112 m=1 value="'cwire'"}
+C {capa.sym} 2020 1500 0 0 {name=C112 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 1470 0 0 {name=l229 sig_type=std_logic lab=d_y}
 C {lab_pin.sym} 2020 1530 0 0 {name=l230 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1700 0 0 {name=C113 m=1 value="'cwire'"}
+C {capa.sym} 200 1700 0 0 {name=C113 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 1670 0 0 {name=l231 sig_type=std_logic lab=d_b}
 C {lab_pin.sym} 200 1730 0 0 {name=l232 sig_type=std_logic lab=vss}
-C {capa.sym} 460 1700 0 0 {name=C114 m=1 value="'cwire'"}
+C {capa.sym} 460 1700 0 0 {name=C114 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 1670 0 0 {name=l233 sig_type=std_logic lab=d_c}
 C {lab_pin.sym} 460 1730 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {capa.sym} 720 1700 0 0 {name=C115 m=1 value="'cwire'"}
+C {capa.sym} 720 1700 0 0 {name=C115 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 1670 0 0 {name=l235 sig_type=std_logic lab=toggle}
 C {lab_pin.sym} 720 1730 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {capa.sym} 980 1700 0 0 {name=C116 m=1 value="'cwire'"}
+C {capa.sym} 980 1700 0 0 {name=C116 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 1670 0 0 {name=l237 sig_type=std_logic lab=phase}
 C {lab_pin.sym} 980 1730 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 1700 0 0 {name=C117 m=1 value="'cwire'"}
+C {capa.sym} 1240 1700 0 0 {name=C117 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 1670 0 0 {name=l239 sig_type=std_logic lab=or_mid}
 C {lab_pin.sym} 1240 1730 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1700 0 0 {name=C118 m=1 value="'cwire'"}
+C {capa.sym} 1500 1700 0 0 {name=C118 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 1670 0 0 {name=l241 sig_type=std_logic lab=even_b}
 C {lab_pin.sym} 1500 1730 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 1700 0 0 {name=C119 m=1 value="'cwire'"}
+C {capa.sym} 1760 1700 0 0 {name=C119 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 1670 0 0 {name=l243 sig_type=std_logic lab=even}
 C {lab_pin.sym} 1760 1730 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 1700 0 0 {name=C120 m=1 value="'cwire'"}
+C {capa.sym} 2020 1700 0 0 {name=C120 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 1670 0 0 {name=l245 sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} 2020 1730 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1900 0 0 {name=C121 m=1 value="'cwire'"}
+C {capa.sym} 200 1900 0 0 {name=C121 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 1870 0 0 {name=l247 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 200 1930 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {capa.sym} 460 1900 0 0 {name=C122 m=1 value="'cwire'"}
+C {capa.sym} 460 1900 0 0 {name=C122 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 1870 0 0 {name=l249 sig_type=std_logic lab=odd}
 C {lab_pin.sym} 460 1930 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {capa.sym} 720 1900 0 0 {name=C123 m=1 value="'cwire'"}
+C {capa.sym} 720 1900 0 0 {name=C123 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 1870 0 0 {name=l251 sig_type=std_logic lab=early}
 C {lab_pin.sym} 720 1930 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {capa.sym} 980 1900 0 0 {name=C124 m=1 value="'cwire'"}
+C {capa.sym} 980 1900 0 0 {name=C124 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 1870 0 0 {name=l253 sig_type=std_logic lab=a_done}
 C {lab_pin.sym} 980 1930 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 1900 0 0 {name=C125 m=1 value="'cwire'"}
+C {capa.sym} 1240 1900 0 0 {name=C125 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 1870 0 0 {name=l255 sig_type=std_logic lab=b_done}
 C {lab_pin.sym} 1240 1930 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1900 0 0 {name=C126 m=1 value="'cwire'"}
+C {capa.sym} 1500 1900 0 0 {name=C126 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 1870 0 0 {name=l257 sig_type=std_logic lab=a_first_b}
 C {lab_pin.sym} 1500 1930 0 0 {name=l258 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 1900 0 0 {name=C127 m=1 value="'cwire'"}
+C {capa.sym} 1760 1900 0 0 {name=C127 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 1870 0 0 {name=l259 sig_type=std_logic lab=b_first_b}
 C {lab_pin.sym} 1760 1930 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 1900 0 0 {name=C128 m=1 value="'cwire'"}
+C {capa.sym} 2020 1900 0 0 {name=C128 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 1870 0 0 {name=l261 sig_type=std_logic lab=a_stack}
 C {lab_pin.sym} 2020 1930 0 0 {name=l262 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2100 0 0 {name=C129 m=1 value="'cwire'"}
+C {capa.sym} 200 2100 0 0 {name=C129 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2070 0 0 {name=l263 sig_type=std_logic lab=b_stack}
 C {lab_pin.sym} 200 2130 0 0 {name=l264 sig_type=std_logic lab=vss}

@@ -59,18 +59,18 @@ C {lab_pin.sym} 180 300 0 0 {name=l32 sig_type=std_logic lab=start}
 C {lab_pin.sym} 220 330 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {kicks the core out of the zero state} 160 345 0 0 0.2 0.2 {}
-C {capa.sym} 460 300 0 0 {name=C100 m=1 value="'cwire'"}
+C {capa.sym} 460 300 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 270 0 0 {name=l35 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 460 330 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {capa.sym} 720 300 0 0 {name=C101 m=1 value="'cwire'"}
+C {capa.sym} 720 300 0 0 {name=C101 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 270 0 0 {name=l37 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 720 330 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 980 300 0 0 {name=C102 m=1 value="'cwire'"}
+C {capa.sym} 980 300 0 0 {name=C102 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 270 0 0 {name=l39 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 980 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 300 0 0 {name=C103 m=1 value="'cwire'"}
+C {capa.sym} 1240 300 0 0 {name=C103 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 270 0 0 {name=l41 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1240 330 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 300 0 0 {name=C104 m=1 value="'cwire'"}
+C {capa.sym} 1500 300 0 0 {name=C104 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 270 0 0 {name=l43 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1500 330 0 0 {name=l44 sig_type=std_logic lab=vss}

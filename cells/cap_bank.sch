@@ -57,18 +57,18 @@ C {lab_pin.sym} 960 260 0 0 {name=l28 sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1000 290 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 260 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {16 x 16 fins: scaled with its capacitor} 940 305 0 0 0.2 0.2 {}
-C {capa.sym} 1240 260 0 0 {name=C6 m=1 value="'cwire'"}
+C {capa.sym} 1240 260 0 0 {name=C6 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 230 0 0 {name=l31 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} 1240 290 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 260 0 0 {name=C7 m=1 value="'cwire'"}
+C {capa.sym} 1500 260 0 0 {name=C7 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 230 0 0 {name=l33 sig_type=std_logic lab=plate1}
 C {lab_pin.sym} 1500 290 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} 200 420 0 0 {name=C8 m=1 value="'cwire'"}
+C {capa.sym} 200 420 0 0 {name=C8 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 390 0 0 {name=l35 sig_type=std_logic lab=plate2}
 C {lab_pin.sym} 200 450 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {capa.sym} 460 420 0 0 {name=C9 m=1 value="'cwire'"}
+C {capa.sym} 460 420 0 0 {name=C9 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 390 0 0 {name=l37 sig_type=std_logic lab=plate3}
 C {lab_pin.sym} 460 450 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 720 420 0 0 {name=C10 m=1 value="'cwire'"}
+C {capa.sym} 720 420 0 0 {name=C10 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 390 0 0 {name=l39 sig_type=std_logic lab=plate4}
 C {lab_pin.sym} 720 450 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -55,15 +55,15 @@ C {capa.sym} 2020 100 0 0 {name=C1 m=1 value="'k*38f*cscale'"}
 C {lab_pin.sym} 2020 70 0 0 {name=l29 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 2020 130 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {k c units of 38f} 1980 145 0 0 0.2 0.2 {}
-C {capa.sym} 200 300 0 0 {name=C100 m=1 value="'cwire'"}
+C {capa.sym} 200 300 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 270 0 0 {name=l31 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 200 330 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {capa.sym} 460 300 0 0 {name=C101 m=1 value="'cwire'"}
+C {capa.sym} 460 300 0 0 {name=C101 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 270 0 0 {name=l33 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 460 330 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} 720 300 0 0 {name=C102 m=1 value="'cwire'"}
+C {capa.sym} 720 300 0 0 {name=C102 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 270 0 0 {name=l35 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 720 330 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {capa.sym} 980 300 0 0 {name=C103 m=1 value="'cwire'"}
+C {capa.sym} 980 300 0 0 {name=C103 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 270 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 980 330 0 0 {name=l38 sig_type=std_logic lab=vss}

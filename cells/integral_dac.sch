@@ -460,114 +460,114 @@ C {lab_pin.sym} 700 2020 0 0 {name=l298 sig_type=std_logic lab=binary_n[4]}
 C {lab_pin.sym} 740 2050 0 0 {name=l299 sig_type=std_logic lab=sink4}
 C {lab_pin.sym} 740 2020 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {switch} 680 2065 0 0 0.2 0.2 {}
-C {capa.sym} 980 2020 0 0 {name=C1 m=1 value="'cwire'"}
+C {capa.sym} 980 2020 0 0 {name=C1 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 1990 0 0 {name=l301 sig_type=std_logic lab=unit0}
 C {lab_pin.sym} 980 2050 0 0 {name=l302 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2020 0 0 {name=C2 m=1 value="'cwire'"}
+C {capa.sym} 1240 2020 0 0 {name=C2 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 1990 0 0 {name=l303 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 1240 2050 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2020 0 0 {name=C3 m=1 value="'cwire'"}
+C {capa.sym} 1500 2020 0 0 {name=C3 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 1990 0 0 {name=l305 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1500 2050 0 0 {name=l306 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2180 0 0 {name=C4 m=1 value="'cwire'"}
+C {capa.sym} 200 2180 0 0 {name=C4 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2150 0 0 {name=l307 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 200 2210 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2180 0 0 {name=C5 m=1 value="'cwire'"}
+C {capa.sym} 460 2180 0 0 {name=C5 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2150 0 0 {name=l309 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 460 2210 0 0 {name=l310 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2180 0 0 {name=C6 m=1 value="'cwire'"}
+C {capa.sym} 720 2180 0 0 {name=C6 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2150 0 0 {name=l311 sig_type=std_logic lab=unit5}
 C {lab_pin.sym} 720 2210 0 0 {name=l312 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2180 0 0 {name=C7 m=1 value="'cwire'"}
+C {capa.sym} 980 2180 0 0 {name=C7 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2150 0 0 {name=l313 sig_type=std_logic lab=unit6}
 C {lab_pin.sym} 980 2210 0 0 {name=l314 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2180 0 0 {name=C8 m=1 value="'cwire'"}
+C {capa.sym} 1240 2180 0 0 {name=C8 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2150 0 0 {name=l315 sig_type=std_logic lab=unit7}
 C {lab_pin.sym} 1240 2210 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2180 0 0 {name=C9 m=1 value="'cwire'"}
+C {capa.sym} 1500 2180 0 0 {name=C9 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2150 0 0 {name=l317 sig_type=std_logic lab=unit8}
 C {lab_pin.sym} 1500 2210 0 0 {name=l318 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2340 0 0 {name=C10 m=1 value="'cwire'"}
+C {capa.sym} 200 2340 0 0 {name=C10 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2310 0 0 {name=l319 sig_type=std_logic lab=unit9}
 C {lab_pin.sym} 200 2370 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2340 0 0 {name=C11 m=1 value="'cwire'"}
+C {capa.sym} 460 2340 0 0 {name=C11 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2310 0 0 {name=l321 sig_type=std_logic lab=unit10}
 C {lab_pin.sym} 460 2370 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2340 0 0 {name=C12 m=1 value="'cwire'"}
+C {capa.sym} 720 2340 0 0 {name=C12 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2310 0 0 {name=l323 sig_type=std_logic lab=unit11}
 C {lab_pin.sym} 720 2370 0 0 {name=l324 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2340 0 0 {name=C13 m=1 value="'cwire'"}
+C {capa.sym} 980 2340 0 0 {name=C13 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2310 0 0 {name=l325 sig_type=std_logic lab=unit12}
 C {lab_pin.sym} 980 2370 0 0 {name=l326 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2340 0 0 {name=C14 m=1 value="'cwire'"}
+C {capa.sym} 1240 2340 0 0 {name=C14 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2310 0 0 {name=l327 sig_type=std_logic lab=unit13}
 C {lab_pin.sym} 1240 2370 0 0 {name=l328 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2340 0 0 {name=C15 m=1 value="'cwire'"}
+C {capa.sym} 1500 2340 0 0 {name=C15 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2310 0 0 {name=l329 sig_type=std_logic lab=unit14}
 C {lab_pin.sym} 1500 2370 0 0 {name=l330 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2500 0 0 {name=C16 m=1 value="'cwire'"}
+C {capa.sym} 200 2500 0 0 {name=C16 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2470 0 0 {name=l331 sig_type=std_logic lab=unit15}
 C {lab_pin.sym} 200 2530 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2500 0 0 {name=C17 m=1 value="'cwire'"}
+C {capa.sym} 460 2500 0 0 {name=C17 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2470 0 0 {name=l333 sig_type=std_logic lab=unit16}
 C {lab_pin.sym} 460 2530 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2500 0 0 {name=C18 m=1 value="'cwire'"}
+C {capa.sym} 720 2500 0 0 {name=C18 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2470 0 0 {name=l335 sig_type=std_logic lab=unit17}
 C {lab_pin.sym} 720 2530 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2500 0 0 {name=C19 m=1 value="'cwire'"}
+C {capa.sym} 980 2500 0 0 {name=C19 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2470 0 0 {name=l337 sig_type=std_logic lab=unit18}
 C {lab_pin.sym} 980 2530 0 0 {name=l338 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2500 0 0 {name=C20 m=1 value="'cwire'"}
+C {capa.sym} 1240 2500 0 0 {name=C20 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2470 0 0 {name=l339 sig_type=std_logic lab=unit19}
 C {lab_pin.sym} 1240 2530 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2500 0 0 {name=C21 m=1 value="'cwire'"}
+C {capa.sym} 1500 2500 0 0 {name=C21 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2470 0 0 {name=l341 sig_type=std_logic lab=unit20}
 C {lab_pin.sym} 1500 2530 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2660 0 0 {name=C22 m=1 value="'cwire'"}
+C {capa.sym} 200 2660 0 0 {name=C22 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2630 0 0 {name=l343 sig_type=std_logic lab=unit21}
 C {lab_pin.sym} 200 2690 0 0 {name=l344 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2660 0 0 {name=C23 m=1 value="'cwire'"}
+C {capa.sym} 460 2660 0 0 {name=C23 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2630 0 0 {name=l345 sig_type=std_logic lab=unit22}
 C {lab_pin.sym} 460 2690 0 0 {name=l346 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2660 0 0 {name=C24 m=1 value="'cwire'"}
+C {capa.sym} 720 2660 0 0 {name=C24 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2630 0 0 {name=l347 sig_type=std_logic lab=unit23}
 C {lab_pin.sym} 720 2690 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2660 0 0 {name=C25 m=1 value="'cwire'"}
+C {capa.sym} 980 2660 0 0 {name=C25 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2630 0 0 {name=l349 sig_type=std_logic lab=unit24}
 C {lab_pin.sym} 980 2690 0 0 {name=l350 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2660 0 0 {name=C26 m=1 value="'cwire'"}
+C {capa.sym} 1240 2660 0 0 {name=C26 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2630 0 0 {name=l351 sig_type=std_logic lab=unit25}
 C {lab_pin.sym} 1240 2690 0 0 {name=l352 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2660 0 0 {name=C27 m=1 value="'cwire'"}
+C {capa.sym} 1500 2660 0 0 {name=C27 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2630 0 0 {name=l353 sig_type=std_logic lab=unit26}
 C {lab_pin.sym} 1500 2690 0 0 {name=l354 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2820 0 0 {name=C28 m=1 value="'cwire'"}
+C {capa.sym} 200 2820 0 0 {name=C28 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2790 0 0 {name=l355 sig_type=std_logic lab=unit27}
 C {lab_pin.sym} 200 2850 0 0 {name=l356 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2820 0 0 {name=C29 m=1 value="'cwire'"}
+C {capa.sym} 460 2820 0 0 {name=C29 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2790 0 0 {name=l357 sig_type=std_logic lab=unit28}
 C {lab_pin.sym} 460 2850 0 0 {name=l358 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2820 0 0 {name=C30 m=1 value="'cwire'"}
+C {capa.sym} 720 2820 0 0 {name=C30 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2790 0 0 {name=l359 sig_type=std_logic lab=unit29}
 C {lab_pin.sym} 720 2850 0 0 {name=l360 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2820 0 0 {name=C31 m=1 value="'cwire'"}
+C {capa.sym} 980 2820 0 0 {name=C31 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2790 0 0 {name=l361 sig_type=std_logic lab=unit30}
 C {lab_pin.sym} 980 2850 0 0 {name=l362 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2820 0 0 {name=C32 m=1 value="'cwire'"}
+C {capa.sym} 1240 2820 0 0 {name=C32 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2790 0 0 {name=l363 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1240 2850 0 0 {name=l364 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2820 0 0 {name=C33 m=1 value="'cwire'"}
+C {capa.sym} 1500 2820 0 0 {name=C33 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2790 0 0 {name=l365 sig_type=std_logic lab=sink0}
 C {lab_pin.sym} 1500 2850 0 0 {name=l366 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2980 0 0 {name=C34 m=1 value="'cwire'"}
+C {capa.sym} 200 2980 0 0 {name=C34 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2950 0 0 {name=l367 sig_type=std_logic lab=sink1}
 C {lab_pin.sym} 200 3010 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2980 0 0 {name=C35 m=1 value="'cwire'"}
+C {capa.sym} 460 2980 0 0 {name=C35 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2950 0 0 {name=l369 sig_type=std_logic lab=sink2}
 C {lab_pin.sym} 460 3010 0 0 {name=l370 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2980 0 0 {name=C36 m=1 value="'cwire'"}
+C {capa.sym} 720 2980 0 0 {name=C36 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2950 0 0 {name=l371 sig_type=std_logic lab=sink3}
 C {lab_pin.sym} 720 3010 0 0 {name=l372 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2980 0 0 {name=C37 m=1 value="'cwire'"}
+C {capa.sym} 980 2980 0 0 {name=C37 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2950 0 0 {name=l373 sig_type=std_logic lab=sink4}
 C {lab_pin.sym} 980 3010 0 0 {name=l374 sig_type=std_logic lab=vss}

@@ -78,18 +78,18 @@ C {lab_pin.sym} 1500 290 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {capa.sym} 200 420 0 0 {name=C3 m=1 value="'185f*cscale'"}
 C {lab_pin.sym} 200 390 0 0 {name=l42 sig_type=std_logic lab=out}
 C {lab_pin.sym} 200 450 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {capa.sym} 460 420 0 0 {name=C4 m=1 value="'cwire'"}
+C {capa.sym} 460 420 0 0 {name=C4 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 390 0 0 {name=l44 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 460 450 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {capa.sym} 720 420 0 0 {name=C5 m=1 value="'cwire'"}
+C {capa.sym} 720 420 0 0 {name=C5 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 390 0 0 {name=l46 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 720 450 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {capa.sym} 980 420 0 0 {name=C6 m=1 value="'cwire'"}
+C {capa.sym} 980 420 0 0 {name=C6 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 390 0 0 {name=l48 sig_type=std_logic lab=out}
 C {lab_pin.sym} 980 450 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 420 0 0 {name=C7 m=1 value="'cwire'"}
+C {capa.sym} 1240 420 0 0 {name=C7 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 390 0 0 {name=l50 sig_type=std_logic lab=ring_top}
 C {lab_pin.sym} 1240 450 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 420 0 0 {name=C8 m=1 value="'cwire'"}
+C {capa.sym} 1500 420 0 0 {name=C8 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 390 0 0 {name=l52 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1500 450 0 0 {name=l53 sig_type=std_logic lab=vss}

@@ -40,12 +40,12 @@ C {lab_pin.sym} 1480 100 0 0 {name=l18 sig_type=std_logic lab=first}
 C {lab_pin.sym} 1520 130 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {8 fins: divider input and clock switch at 3.75 GHz} 1460 145 0 0 0.2 0.2 {}
-C {capa.sym} 200 260 0 0 {name=C2 m=1 value="'cwire'"}
+C {capa.sym} 200 260 0 0 {name=C2 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 230 0 0 {name=l21 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 200 290 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 460 260 0 0 {name=C3 m=1 value="'cwire'"}
+C {capa.sym} 460 260 0 0 {name=C3 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 230 0 0 {name=l23 sig_type=std_logic lab=first}
 C {lab_pin.sym} 460 290 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 720 260 0 0 {name=C4 m=1 value="'cwire'"}
+C {capa.sym} 720 260 0 0 {name=C4 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 230 0 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 720 290 0 0 {name=l26 sig_type=std_logic lab=vss}

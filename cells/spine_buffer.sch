@@ -32,9 +32,9 @@ C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {80 n and 120 p fins: drives 60 fF and two inputs at 3.75 GHz} 1350 30 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=C1 m=1 value='cwire'}
+C {capa.sym} 0 300 0 0 {name=C1 m=1 value='cwire*cscale'}
 C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {capa.sym} 160 300 0 0 {name=C2 m=1 value='cwire'}
+C {capa.sym} 160 300 0 0 {name=C2 m=1 value='cwire*cscale'}
 C {lab_pin.sym} 160 270 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 160 330 0 0 {name=l20 sig_type=std_logic lab=vss}

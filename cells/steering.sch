@@ -78,18 +78,18 @@ C {lab_pin.sym} 1220 260 0 0 {name=l42 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1260 290 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 260 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {128 fins: keeps the gate low enough for the divider to saturate, with a log law} 1200 305 0 0 0.2 0.2 {}
-C {capa.sym} 1500 260 0 0 {name=C1 m=1 value="'cwire'"}
+C {capa.sym} 1500 260 0 0 {name=C1 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 230 0 0 {name=l45 sig_type=std_logic lab=main}
 C {lab_pin.sym} 1500 290 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 200 420 0 0 {name=C2 m=1 value="'cwire'"}
+C {capa.sym} 200 420 0 0 {name=C2 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 390 0 0 {name=l47 sig_type=std_logic lab=up_share}
 C {lab_pin.sym} 200 450 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {capa.sym} 460 420 0 0 {name=C3 m=1 value="'cwire'"}
+C {capa.sym} 460 420 0 0 {name=C3 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 390 0 0 {name=l49 sig_type=std_logic lab=down_share}
 C {lab_pin.sym} 460 450 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 720 420 0 0 {name=C4 m=1 value="'cwire'"}
+C {capa.sym} 720 420 0 0 {name=C4 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 390 0 0 {name=l51 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 720 450 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 980 420 0 0 {name=C5 m=1 value="'cwire'"}
+C {capa.sym} 980 420 0 0 {name=C5 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 390 0 0 {name=l53 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 980 450 0 0 {name=l54 sig_type=std_logic lab=vss}

@@ -495,156 +495,156 @@ C {lab_pin.sym} 1740 1900 0 0 {name=l322 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1780 1930 0 0 {name=l323 sig_type=std_logic lab=lf_c}
 C {lab_pin.sym} 1780 1900 0 0 {name=l324 sig_type=std_logic lab=vss}
 T {1 fin: clock next to the output} 1720 1945 0 0 0.2 0.2 {}
-C {capa.sym} 2020 1900 0 0 {name=C100 m=1 value="'cwire'"}
+C {capa.sym} 2020 1900 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 1870 0 0 {name=l325 sig_type=std_logic lab=or_top}
 C {lab_pin.sym} 2020 1930 0 0 {name=l326 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2100 0 0 {name=C101 m=1 value="'cwire'"}
+C {capa.sym} 200 2100 0 0 {name=C101 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2070 0 0 {name=l327 sig_type=std_logic lab=first_b}
 C {lab_pin.sym} 200 2130 0 0 {name=l328 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2100 0 0 {name=C102 m=1 value="'cwire'"}
+C {capa.sym} 460 2100 0 0 {name=C102 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2070 0 0 {name=l329 sig_type=std_logic lab=and_low}
 C {lab_pin.sym} 460 2130 0 0 {name=l330 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2100 0 0 {name=C103 m=1 value="'cwire'"}
+C {capa.sym} 720 2100 0 0 {name=C103 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2070 0 0 {name=l331 sig_type=std_logic lab=first}
 C {lab_pin.sym} 720 2130 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2100 0 0 {name=C104 m=1 value="'cwire'"}
+C {capa.sym} 980 2100 0 0 {name=C104 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2070 0 0 {name=l333 sig_type=std_logic lab=second_b}
 C {lab_pin.sym} 980 2130 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2100 0 0 {name=C105 m=1 value="'cwire'"}
+C {capa.sym} 1240 2100 0 0 {name=C105 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2070 0 0 {name=l335 sig_type=std_logic lab=nand_low}
 C {lab_pin.sym} 1240 2130 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2100 0 0 {name=C106 m=1 value="'cwire'"}
+C {capa.sym} 1500 2100 0 0 {name=C106 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2070 0 0 {name=l337 sig_type=std_logic lab=second}
 C {lab_pin.sym} 1500 2130 0 0 {name=l338 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2100 0 0 {name=C107 m=1 value="'cwire'"}
+C {capa.sym} 1760 2100 0 0 {name=C107 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 2070 0 0 {name=l339 sig_type=std_logic lab=sample_ramp}
 C {lab_pin.sym} 1760 2130 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 2100 0 0 {name=C108 m=1 value="'cwire'"}
+C {capa.sym} 2020 2100 0 0 {name=C108 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 2070 0 0 {name=l341 sig_type=std_logic lab=sample_clock}
 C {lab_pin.sym} 2020 2130 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2300 0 0 {name=C109 m=1 value="'cwire'"}
+C {capa.sym} 200 2300 0 0 {name=C109 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2270 0 0 {name=l343 sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} 200 2330 0 0 {name=l344 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2300 0 0 {name=C110 m=1 value="'cwire'"}
+C {capa.sym} 460 2300 0 0 {name=C110 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2270 0 0 {name=l345 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 460 2330 0 0 {name=l346 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2300 0 0 {name=C111 m=1 value="'cwire'"}
+C {capa.sym} 720 2300 0 0 {name=C111 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2270 0 0 {name=l347 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 720 2330 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2300 0 0 {name=C112 m=1 value="'cwire'"}
+C {capa.sym} 980 2300 0 0 {name=C112 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2270 0 0 {name=l349 sig_type=std_logic lab=unit4}
 C {lab_pin.sym} 980 2330 0 0 {name=l350 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2300 0 0 {name=C113 m=1 value="'cwire'"}
+C {capa.sym} 1240 2300 0 0 {name=C113 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2270 0 0 {name=l351 sig_type=std_logic lab=unit8}
 C {lab_pin.sym} 1240 2330 0 0 {name=l352 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2300 0 0 {name=C114 m=1 value="'cwire'"}
+C {capa.sym} 1500 2300 0 0 {name=C114 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2270 0 0 {name=l353 sig_type=std_logic lab=unit16}
 C {lab_pin.sym} 1500 2330 0 0 {name=l354 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2300 0 0 {name=C115 m=1 value="'cwire'"}
+C {capa.sym} 1760 2300 0 0 {name=C115 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 2270 0 0 {name=l355 sig_type=std_logic lab=r0_a}
 C {lab_pin.sym} 1760 2330 0 0 {name=l356 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 2300 0 0 {name=C116 m=1 value="'cwire'"}
+C {capa.sym} 2020 2300 0 0 {name=C116 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 2270 0 0 {name=l357 sig_type=std_logic lab=r0_x}
 C {lab_pin.sym} 2020 2330 0 0 {name=l358 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2500 0 0 {name=C117 m=1 value="'cwire'"}
+C {capa.sym} 200 2500 0 0 {name=C117 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2470 0 0 {name=l359 sig_type=std_logic lab=r0_y}
 C {lab_pin.sym} 200 2530 0 0 {name=l360 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2500 0 0 {name=C118 m=1 value="'cwire'"}
+C {capa.sym} 460 2500 0 0 {name=C118 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2470 0 0 {name=l361 sig_type=std_logic lab=r0_b}
 C {lab_pin.sym} 460 2530 0 0 {name=l362 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2500 0 0 {name=C119 m=1 value="'cwire'"}
+C {capa.sym} 720 2500 0 0 {name=C119 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2470 0 0 {name=l363 sig_type=std_logic lab=r0_c}
 C {lab_pin.sym} 720 2530 0 0 {name=l364 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2500 0 0 {name=C120 m=1 value="'cwire'"}
+C {capa.sym} 980 2500 0 0 {name=C120 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2470 0 0 {name=l365 sig_type=std_logic lab=r1_a}
 C {lab_pin.sym} 980 2530 0 0 {name=l366 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2500 0 0 {name=C121 m=1 value="'cwire'"}
+C {capa.sym} 1240 2500 0 0 {name=C121 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2470 0 0 {name=l367 sig_type=std_logic lab=r1_x}
 C {lab_pin.sym} 1240 2530 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2500 0 0 {name=C122 m=1 value="'cwire'"}
+C {capa.sym} 1500 2500 0 0 {name=C122 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2470 0 0 {name=l369 sig_type=std_logic lab=r1_y}
 C {lab_pin.sym} 1500 2530 0 0 {name=l370 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2500 0 0 {name=C123 m=1 value="'cwire'"}
+C {capa.sym} 1760 2500 0 0 {name=C123 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 2470 0 0 {name=l371 sig_type=std_logic lab=r1_b}
 C {lab_pin.sym} 1760 2530 0 0 {name=l372 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 2500 0 0 {name=C124 m=1 value="'cwire'"}
+C {capa.sym} 2020 2500 0 0 {name=C124 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 2470 0 0 {name=l373 sig_type=std_logic lab=r1_c}
 C {lab_pin.sym} 2020 2530 0 0 {name=l374 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2700 0 0 {name=C125 m=1 value="'cwire'"}
+C {capa.sym} 200 2700 0 0 {name=C125 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2670 0 0 {name=l375 sig_type=std_logic lab=r2_a}
 C {lab_pin.sym} 200 2730 0 0 {name=l376 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2700 0 0 {name=C126 m=1 value="'cwire'"}
+C {capa.sym} 460 2700 0 0 {name=C126 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2670 0 0 {name=l377 sig_type=std_logic lab=r2_x}
 C {lab_pin.sym} 460 2730 0 0 {name=l378 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2700 0 0 {name=C127 m=1 value="'cwire'"}
+C {capa.sym} 720 2700 0 0 {name=C127 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2670 0 0 {name=l379 sig_type=std_logic lab=r2_y}
 C {lab_pin.sym} 720 2730 0 0 {name=l380 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2700 0 0 {name=C128 m=1 value="'cwire'"}
+C {capa.sym} 980 2700 0 0 {name=C128 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2670 0 0 {name=l381 sig_type=std_logic lab=r2_b}
 C {lab_pin.sym} 980 2730 0 0 {name=l382 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2700 0 0 {name=C129 m=1 value="'cwire'"}
+C {capa.sym} 1240 2700 0 0 {name=C129 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2670 0 0 {name=l383 sig_type=std_logic lab=r2_c}
 C {lab_pin.sym} 1240 2730 0 0 {name=l384 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2700 0 0 {name=C130 m=1 value="'cwire'"}
+C {capa.sym} 1500 2700 0 0 {name=C130 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2670 0 0 {name=l385 sig_type=std_logic lab=r3_a}
 C {lab_pin.sym} 1500 2730 0 0 {name=l386 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2700 0 0 {name=C131 m=1 value="'cwire'"}
+C {capa.sym} 1760 2700 0 0 {name=C131 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 2670 0 0 {name=l387 sig_type=std_logic lab=r3_x}
 C {lab_pin.sym} 1760 2730 0 0 {name=l388 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 2700 0 0 {name=C132 m=1 value="'cwire'"}
+C {capa.sym} 2020 2700 0 0 {name=C132 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 2670 0 0 {name=l389 sig_type=std_logic lab=r3_y}
 C {lab_pin.sym} 2020 2730 0 0 {name=l390 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2900 0 0 {name=C133 m=1 value="'cwire'"}
+C {capa.sym} 200 2900 0 0 {name=C133 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 2870 0 0 {name=l391 sig_type=std_logic lab=r3_b}
 C {lab_pin.sym} 200 2930 0 0 {name=l392 sig_type=std_logic lab=vss}
-C {capa.sym} 460 2900 0 0 {name=C134 m=1 value="'cwire'"}
+C {capa.sym} 460 2900 0 0 {name=C134 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 2870 0 0 {name=l393 sig_type=std_logic lab=r3_c}
 C {lab_pin.sym} 460 2930 0 0 {name=l394 sig_type=std_logic lab=vss}
-C {capa.sym} 720 2900 0 0 {name=C135 m=1 value="'cwire'"}
+C {capa.sym} 720 2900 0 0 {name=C135 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 2870 0 0 {name=l395 sig_type=std_logic lab=r4_a}
 C {lab_pin.sym} 720 2930 0 0 {name=l396 sig_type=std_logic lab=vss}
-C {capa.sym} 980 2900 0 0 {name=C136 m=1 value="'cwire'"}
+C {capa.sym} 980 2900 0 0 {name=C136 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 2870 0 0 {name=l397 sig_type=std_logic lab=r4_x}
 C {lab_pin.sym} 980 2930 0 0 {name=l398 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 2900 0 0 {name=C137 m=1 value="'cwire'"}
+C {capa.sym} 1240 2900 0 0 {name=C137 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 2870 0 0 {name=l399 sig_type=std_logic lab=r4_y}
 C {lab_pin.sym} 1240 2930 0 0 {name=l400 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2900 0 0 {name=C138 m=1 value="'cwire'"}
+C {capa.sym} 1500 2900 0 0 {name=C138 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 2870 0 0 {name=l401 sig_type=std_logic lab=r4_b}
 C {lab_pin.sym} 1500 2930 0 0 {name=l402 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2900 0 0 {name=C139 m=1 value="'cwire'"}
+C {capa.sym} 1760 2900 0 0 {name=C139 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 2870 0 0 {name=l403 sig_type=std_logic lab=r4_c}
 C {lab_pin.sym} 1760 2930 0 0 {name=l404 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 2900 0 0 {name=C140 m=1 value="'cwire'"}
+C {capa.sym} 2020 2900 0 0 {name=C140 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 2870 0 0 {name=l405 sig_type=std_logic lab=lf_a}
 C {lab_pin.sym} 2020 2930 0 0 {name=l406 sig_type=std_logic lab=vss}
-C {capa.sym} 200 3100 0 0 {name=C141 m=1 value="'cwire'"}
+C {capa.sym} 200 3100 0 0 {name=C141 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 3070 0 0 {name=l407 sig_type=std_logic lab=lf_x}
 C {lab_pin.sym} 200 3130 0 0 {name=l408 sig_type=std_logic lab=vss}
-C {capa.sym} 460 3100 0 0 {name=C142 m=1 value="'cwire'"}
+C {capa.sym} 460 3100 0 0 {name=C142 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 3070 0 0 {name=l409 sig_type=std_logic lab=lf_y}
 C {lab_pin.sym} 460 3130 0 0 {name=l410 sig_type=std_logic lab=vss}
-C {capa.sym} 720 3100 0 0 {name=C143 m=1 value="'cwire'"}
+C {capa.sym} 720 3100 0 0 {name=C143 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 3070 0 0 {name=l411 sig_type=std_logic lab=lf_b}
 C {lab_pin.sym} 720 3130 0 0 {name=l412 sig_type=std_logic lab=vss}
-C {capa.sym} 980 3100 0 0 {name=C144 m=1 value="'cwire'"}
+C {capa.sym} 980 3100 0 0 {name=C144 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 3070 0 0 {name=l413 sig_type=std_logic lab=lf_c}
 C {lab_pin.sym} 980 3130 0 0 {name=l414 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 3100 0 0 {name=C145 m=1 value="'cwire'"}
+C {capa.sym} 1240 3100 0 0 {name=C145 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 3070 0 0 {name=l415 sig_type=std_logic lab=region[0]}
 C {lab_pin.sym} 1240 3130 0 0 {name=l416 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 3100 0 0 {name=C146 m=1 value="'cwire'"}
+C {capa.sym} 1500 3100 0 0 {name=C146 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 3070 0 0 {name=l417 sig_type=std_logic lab=region[1]}
 C {lab_pin.sym} 1500 3130 0 0 {name=l418 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 3100 0 0 {name=C147 m=1 value="'cwire'"}
+C {capa.sym} 1760 3100 0 0 {name=C147 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 3070 0 0 {name=l419 sig_type=std_logic lab=region[2]}
 C {lab_pin.sym} 1760 3130 0 0 {name=l420 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 3100 0 0 {name=C148 m=1 value="'cwire'"}
+C {capa.sym} 2020 3100 0 0 {name=C148 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 3070 0 0 {name=l421 sig_type=std_logic lab=region[3]}
 C {lab_pin.sym} 2020 3130 0 0 {name=l422 sig_type=std_logic lab=vss}
-C {capa.sym} 200 3300 0 0 {name=C149 m=1 value="'cwire'"}
+C {capa.sym} 200 3300 0 0 {name=C149 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 3270 0 0 {name=l423 sig_type=std_logic lab=region[4]}
 C {lab_pin.sym} 200 3330 0 0 {name=l424 sig_type=std_logic lab=vss}
-C {capa.sym} 460 3300 0 0 {name=C150 m=1 value="'cwire'"}
+C {capa.sym} 460 3300 0 0 {name=C150 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 3270 0 0 {name=l425 sig_type=std_logic lab=lead}
 C {lab_pin.sym} 460 3330 0 0 {name=l426 sig_type=std_logic lab=vss}

@@ -154,42 +154,42 @@ C {capa.sym} 200 700 0 0 {name=C2 m=1 value="'106f*cscale'"}
 C {lab_pin.sym} 200 670 0 0 {name=l93 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 200 730 0 0 {name=l94 sig_type=std_logic lab=vdd}
 T {vtail low-pass near 300 kHz} 160 745 0 0 0.2 0.2 {}
-C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire'"}
+C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 670 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 730 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {capa.sym} 720 700 0 0 {name=C101 m=1 value="'cwire'"}
+C {capa.sym} 720 700 0 0 {name=C101 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 670 0 0 {name=l97 sig_type=std_logic lab=base_sw}
 C {lab_pin.sym} 720 730 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {capa.sym} 980 700 0 0 {name=C102 m=1 value="'cwire'"}
+C {capa.sym} 980 700 0 0 {name=C102 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 670 0 0 {name=l99 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 980 730 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 700 0 0 {name=C103 m=1 value="'cwire'"}
+C {capa.sym} 1240 700 0 0 {name=C103 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 670 0 0 {name=l101 sig_type=std_logic lab=bias_tdc}
 C {lab_pin.sym} 1240 730 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 700 0 0 {name=C104 m=1 value="'cwire'"}
+C {capa.sym} 1500 700 0 0 {name=C104 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 670 0 0 {name=l103 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1500 730 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 700 0 0 {name=C105 m=1 value="'cwire'"}
+C {capa.sym} 1760 700 0 0 {name=C105 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 670 0 0 {name=l105 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1760 730 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 700 0 0 {name=C106 m=1 value="'cwire'"}
+C {capa.sym} 2020 700 0 0 {name=C106 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 2020 670 0 0 {name=l107 sig_type=std_logic lab=bit0}
 C {lab_pin.sym} 2020 730 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {capa.sym} 200 900 0 0 {name=C107 m=1 value="'cwire'"}
+C {capa.sym} 200 900 0 0 {name=C107 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 200 870 0 0 {name=l109 sig_type=std_logic lab=bit1}
 C {lab_pin.sym} 200 930 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {capa.sym} 460 900 0 0 {name=C108 m=1 value="'cwire'"}
+C {capa.sym} 460 900 0 0 {name=C108 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 870 0 0 {name=l111 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 460 930 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} 720 900 0 0 {name=C109 m=1 value="'cwire'"}
+C {capa.sym} 720 900 0 0 {name=C109 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 720 870 0 0 {name=l113 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 720 930 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 980 900 0 0 {name=C110 m=1 value="'cwire'"}
+C {capa.sym} 980 900 0 0 {name=C110 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 980 870 0 0 {name=l115 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 980 930 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 1240 900 0 0 {name=C111 m=1 value="'cwire'"}
+C {capa.sym} 1240 900 0 0 {name=C111 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1240 870 0 0 {name=l117 sig_type=std_logic lab=bit5}
 C {lab_pin.sym} 1240 930 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 900 0 0 {name=C112 m=1 value="'cwire'"}
+C {capa.sym} 1500 900 0 0 {name=C112 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 870 0 0 {name=l119 sig_type=std_logic lab=bit6}
 C {lab_pin.sym} 1500 930 0 0 {name=l120 sig_type=std_logic lab=vss}
