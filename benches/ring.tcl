@@ -134,6 +134,14 @@ proc ring::transient {trim windows vdd table} {
     return $text
 }
 
+# the deck with its 3 ps step limit lowered to 2 ps
+proc ring::finer_step {text deck} {
+    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
+        error "no step limit to reduce in $deck"
+    }
+    return $fine
+}
+
 # Runs two decks at once, each in a child tclsh through spice::run, and
 # returns their logs. At the fast cold corner the bias nodes stall the time
 # step at a 4 ps limit, so the decks use 3 ps, and a deck that still stops on
@@ -149,9 +157,7 @@ if {[catch {spice::run $dir $deck 1500} log]} {
     if {![string match "*Timestep too small*" $log]} {
         error $log
     }
-    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
-        error "no step limit to reduce in $deck"
-    }
+    set fine [ring::finer_step $text $deck]
     spice::write [file join $dir 2p_$deck] $fine
     puts stderr "ring: $deck again with a 2p step limit"
     set log [spice::run $dir 2p_$deck 1500]
@@ -160,7 +166,7 @@ puts -nonewline $log
 }
     set pipes {}
     foreach folder $folders deck $decks {
-        lappend pipes [open [list | tclsh $runner [file join $spice::root scripts spice.tcl] $folder $deck 2>@1]]
+        lappend pipes [open [list | tclsh $runner [file join $spice::root benches ring.tcl] $folder $deck 2>@1]]
     }
     set logs {}
     set failures {}
@@ -216,10 +222,136 @@ proc ring::rejection {trim} {
     return $text
 }
 
+# one frequency a band at each end of the dac
+proc ring::check_bands {slow fast {minimum 1}} {
+    measure::check_list "low-code frequencies" $slow $minimum
+    measure::check_list "high-code frequencies" $fast $minimum
+    if {[llength $slow] != [llength $fast]} {
+        error "[llength $slow] bands at the low code, [llength $fast] at the high code"
+    }
+    foreach frequency [concat $slow $fast] {
+        if {$frequency <= 0} {
+            error "band frequency $frequency is not positive"
+        }
+    }
+}
+
+# lowest and highest frequency over every band at both ends of the dac
+proc ring::span {slow fast} {
+    check_bands $slow $fast
+    set all [concat $slow $fast]
+    list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
+}
+
+# Least overlap of two bands adjacent in code, negative where a gap lies
+# between them. Either band of a pair may be the faster one.
+proc ring::overlap {slow fast} {
+    check_bands $slow $fast 2
+    set least {}
+    foreach low0 [lrange $slow 0 end-1] high0 [lrange $fast 0 end-1] \
+            low1 [lrange $slow 1 end] high1 [lrange $fast 1 end] {
+        set overlap [expr {min(max($low0, $high0), max($low1, $high1)) - max(min($low0, $high0), min($low1, $high1))}]
+        if {$least eq {} || $overlap < $least} {
+            set least $overlap
+        }
+    }
+    return $least
+}
+
+# Among the bands that cover the target, the one whose geometric middle lies
+# nearest to it, and the code that reaches it on a straight line between the
+# two ends of the dac.
+proc ring::choose {slow fast target top_code} {
+    check_bands $slow $fast
+    measure::check_number target $target
+    set chosen -1
+    set distance 1e30
+    set band 0
+    foreach low $slow high $fast {
+        set middle [expr {sqrt($low * $high)}]
+        if {$low <= $target && $high >= $target && abs(log($middle / $target)) < $distance} {
+            set chosen $band
+            set distance [expr {abs(log($middle / $target))}]
+        }
+        incr band
+    }
+    if {$chosen < 0} {
+        error "no band covers [expr {$target / 1e9}] GHz"
+    }
+    set fraction [expr {($target - [lindex $slow $chosen]) / ([lindex $fast $chosen] - [lindex $slow $chosen])}]
+    list $chosen [expr {int(round($fraction * $top_code))}]
+}
+
+# The dac code for gamma lies one step above, or below near the top.
+proc ring::stepped {code} {
+    variable code_step
+    variable top_code
+    expr {$code + $code_step > $top_code ? $code - $code_step : $code + $code_step}
+}
+
+# windows of a steering deck, in the order steer_point reads them
+proc ring::steer_windows {band code} {
+    list [dict create band $band code $code up 0 dn 0] \
+        [dict create band $band code $code up 1 dn 0] \
+        [dict create band $band code $code up 0 dn 1] \
+        [dict create band $band code [stepped $code] up 0 dn 0]
+}
+
+# Exponent of frequency against ring current, from two operating points.
+proc ring::gamma {frequency0 current0 frequency1 current1} {
+    foreach name {frequency0 current0 frequency1 current1} {
+        measure::check_number $name [set $name]
+        if {[set $name] <= 0} {
+            error "$name is [set $name], not positive"
+        }
+    }
+    if {$current1 == $current0} {
+        error "both points draw $current0 A, gamma needs two currents"
+    }
+    expr {log($frequency1 / $frequency0) / log($current1 / $current0)}
+}
+
+# Half the frequency change from dn to up, in percent of the nominal.
+proc ring::steering_gain {nominal up down} {
+    foreach name {nominal up down} {
+        measure::check_number $name [set $name]
+    }
+    if {$nominal <= 0} {
+        error "nominal frequency $nominal is not positive"
+    }
+    expr {50.0 * ($up - $down) / $nominal}
+}
+
+# Spread of the steering gains over the codes, in percent of their mean.
+proc ring::spread {gains} {
+    measure::check_list "steering gains" $gains 2
+    set mean [expr {[tcl::mathop::+ {*}$gains] / [llength $gains]}]
+    if {$mean == 0} {
+        error "the steering gains average to zero"
+    }
+    expr {100.0 * ([tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]) / abs($mean)}
+}
+
+# Gamma and steering gain at one code, from the table of a deck built from
+# steer_windows.
+proc ring::steer_point {path vdd} {
+    lassign [windows $path 4 $vdd] nominal up down stepped
+    set f0 [dict get $nominal frequency]
+    set i0 [dict get $nominal current]
+    dict create frequency $f0 current $i0 \
+        up [dict get $up frequency] down [dict get $down frequency] \
+        gamma [gamma $f0 $i0 [dict get $stepped frequency] [dict get $stepped current]] \
+        gain [steering_gain $f0 [dict get $up frequency] [dict get $down frequency]]
+}
+
+# filter loss from the log of the rejection deck, in dB
+proc ring::rejection_db {log} {
+    expr {[spice::measure $log low] - [spice::measure $log high]}
+}
+
 proc ring::main {} {
     variable bands
     variable top_code
-    variable code_step
     variable target
     set corner [spice::corner]
     set dir [dict get $corner dir]
@@ -256,27 +388,11 @@ proc ring::main {} {
     for {set band 0} {$band < $bands} {incr band} {
         puts stderr [format "ring: band %2d  %.4f to %.4f GHz" $band [expr {[lindex $slow $band] / 1e9}] [expr {[lindex $fast $band] / 1e9}]]
     }
-    set overlap 1e30
-    for {set band 0} {$band < $bands - 1} {incr band} {
-        set overlap [expr {min($overlap, [lindex $fast $band+1] - [lindex $slow $band])}]
-    }
+    lassign [span $slow $fast] fmin fmax
+    set overlap [overlap $slow $fast]
 
     # the band nearest to the target at mid code, and the code that gives it
-    set chosen -1
-    set distance 1e30
-    for {set band 0} {$band < $bands} {incr band} {
-        set middle [expr {sqrt([lindex $slow $band] * [lindex $fast $band])}]
-        if {[lindex $slow $band] <= $target && [lindex $fast $band] >= $target
-                && abs(log($middle / $target)) < $distance} {
-            set chosen $band
-            set distance [expr {abs(log($middle / $target))}]
-        }
-    }
-    if {$chosen < 0} {
-        error "no band covers [expr {$target / 1e9}] GHz"
-    }
-    set fraction [expr {($target - [lindex $slow $chosen]) / ([lindex $fast $chosen] - [lindex $slow $chosen])}]
-    set target_code [expr {int(round($fraction * $top_code))}]
+    lassign [choose $slow $fast $target $top_code] chosen target_code
     puts stderr "ring: band $chosen code $target_code for [expr {$target / 1e9}] GHz"
 
     # steering and gamma at three codes, and power at the target
@@ -284,14 +400,8 @@ proc ring::main {} {
     set folders {}
     set decks {}
     foreach code $codes {
-        set stepped [expr {$code + $code_step > $top_code ? $code - $code_step : $code + $code_step}]
-        set windows [list \
-            [dict create band $chosen code $code up 0 dn 0] \
-            [dict create band $chosen code $code up 1 dn 0] \
-            [dict create band $chosen code $code up 0 dn 1] \
-            [dict create band $chosen code $stepped up 0 dn 0]]
         set folder [spice::folder $dir steer_$code]
-        spice::write [file join $folder steer.cir] [transient $trim $windows $vdd steer.txt]
+        spice::write [file join $folder steer.cir] [transient $trim [steer_windows $chosen $code] $vdd steer.txt]
         lappend folders $folder
         lappend decks steer.cir
     }
@@ -307,31 +417,28 @@ proc ring::main {} {
     run_pair [lrange $folders 0 1] [lrange $decks 0 1]
     run_pair [lrange $folders 2 3] [lrange $decks 2 3]
     set logs [run_pair [list [lindex $folders 4]] [list [lindex $decks 4]]]
-    set rejection [expr {[spice::measure [lindex $logs 0] low] - [spice::measure [lindex $logs 0] high]}]
+    set rejection [rejection_db [lindex $logs 0]]
 
     set gains {}
     set names {low mid high}
     foreach code $codes name $names folder [lrange $folders 0 2] {
-        lassign [windows [file join $folder steer.txt] 4 $vdd] nominal up down stepped
-        set f0 [dict get $nominal frequency]
-        set gamma [expr {log([dict get $stepped frequency] / $f0) / log([dict get $stepped current] / [dict get $nominal current])}]
-        set gain [expr {50.0 * ([dict get $up frequency] - [dict get $down frequency]) / $f0}]
+        set point [steer_point [file join $folder steer.txt] $vdd]
+        set f0 [dict get $point frequency]
         puts stderr [format "ring: code %4d  %.4f GHz  up %+.2f %%  dn %+.2f %%  ring current %.3f mA" $code [expr {$f0 / 1e9}] \
-            [expr {100.0 * ([dict get $up frequency] / $f0 - 1)}] [expr {100.0 * ([dict get $down frequency] / $f0 - 1)}] \
-            [expr {[dict get $nominal current] * 1e3}]]
-        set gamma_$name $gamma
-        set steer_$name $gain
-        lappend gains $gain
+            [expr {100.0 * ([dict get $point up] / $f0 - 1)}] [expr {100.0 * ([dict get $point down] / $f0 - 1)}] \
+            [expr {[dict get $point current] * 1e3}]]
+        set gamma_$name [dict get $point gamma]
+        set steer_$name [dict get $point gain]
+        lappend gains [dict get $point gain]
     }
-    set mean [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2]) / 3.0}]
-    set spread [expr {100.0 * ([tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]) / $mean}]
+    set spread [spread $gains]
 
     set power [lindex [windows [file join [lindex $folders 3] power.txt] 1 $vdd] 0]
     puts stderr [format "ring: power run at %.4f GHz" [expr {[dict get $power frequency] / 1e9}]]
 
     spice::figure trim_code $trim
-    spice::figure fmin_ghz [expr {[lindex $slow end] / 1e9}]
-    spice::figure fmax_ghz [expr {[lindex $fast 0] / 1e9}]
+    spice::figure fmin_ghz [expr {$fmin / 1e9}]
+    spice::figure fmax_ghz [expr {$fmax / 1e9}]
     spice::figure overlap_mhz [expr {$overlap / 1e6}]
     foreach name $names {
         spice::figure gamma_$name [set gamma_$name]
@@ -345,7 +452,9 @@ proc ring::main {} {
     spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
 }
 
-if {[catch {ring::main} message]} {
-    puts stderr "ring: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ring::main} message]} {
+        puts stderr "ring: $message"
+        exit 1
+    }
 }
