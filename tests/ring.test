@@ -369,9 +369,8 @@ test ring-circuit-pins {buses most significant bit first, trim bits from the cod
         [regexp {\nvtrim0 trim0 0 \{vdd\}\n} $deck] [regexp {\nvtrim1 trim1 0 0\n} $deck] [regexp {\nvtrim2 trim2 0 \{vdd\}\n} $deck]
 } -result {1 1 1 1 1 1}
 
-# Each instance of the bench must match
-# its cell's port count, and a node named after a bus bit must sit on that bit.
-
+# Each instance of the bench must match its cell's port count, and a node
+# named after a bus bit must sit on that bit.
 test ring-circuit-ports {instances against the cells' .subckt lines} -body {
     set faults {}
     foreach line [split [ring::circuit 67 ""] \n] {
