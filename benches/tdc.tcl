@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 namespace eval tdc {
     variable period 4e-9
@@ -123,8 +124,13 @@ proc tdc::mismatch {text seed sigma tops} {
     set name ""
     foreach line $lines {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
-            set name $found
-            dict set subcircuits $name [list $line]
+            # ngspice keeps the first definition of a name and ignores the rest
+            if {[dict exists $subcircuits $found]} {
+                set name ""
+            } else {
+                set name $found
+                dict set subcircuits $name [list $line]
+            }
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set name ""
         } elseif {$name ne "" && ![regexp {^\s*\*} $line] && [string trim $line] ne ""} {
@@ -205,6 +211,26 @@ proc tdc::seed {seed} {
     return [list $code $c32 $flash]
 }
 
+# code, c32 error and flash error from the output of one seed process
+proc tdc::result {seed output} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "(?n)^result (\\d+) ($number) ($number)\$" $output -> code c32 flash]} {
+        error "seed $seed gave no result: $output"
+    }
+    list $code $c32 $flash
+}
+
+# worst c32 and flash errors over the nominal run and the seeds' results
+proc tdc::worst {nominal results} {
+    set c32 [list [lindex $nominal 0]]
+    set flash [list [lindex $nominal 1]]
+    foreach result $results {
+        lappend c32 [lindex $result 1]
+        lappend flash [lindex $result 2]
+    }
+    list [measure::worst $c32 max] [measure::worst $flash max]
+}
+
 # nominal corner, then the seeds two at a time in child processes
 proc tdc::main {} {
     variable step
@@ -222,8 +248,7 @@ proc tdc::main {} {
     set plus [decode [run $dir plus $netlist $code [expr {0.4 * $step}]] $vdd]
     set minus [decode [run $dir minus $netlist $code [expr {-0.4 * $step}]] $vdd]
 
-    set worst_c32 $c32
-    set worst_flash $flash
+    set results {}
     set pending $seeds
     set running {}
     while {[llength $pending] || [llength $running]} {
@@ -240,13 +265,11 @@ proc tdc::main {} {
         if {[catch {close $pipe} message]} {
             error "seed $seed failed: $message"
         }
-        if {![regexp {result (\d+) (\S+) (\S+)} $output -> seed_code seed_c32 seed_flash]} {
-            error "seed $seed gave no result: $output"
-        }
+        lassign [result $seed $output] seed_code seed_c32 seed_flash
         puts stderr "tdc: seed $seed code $seed_code c32 [format %.3f $seed_c32] % flash [format %.3f $seed_flash] steps"
-        set worst_c32 [expr {max($worst_c32, $seed_c32)}]
-        set worst_flash [expr {max($worst_flash, $seed_flash)}]
+        lappend results [list $seed_code $seed_c32 $seed_flash]
     }
+    lassign [worst [list $c32 $flash] $results] worst_c32 worst_flash
 
     spice::figure trim_code $code %d
     spice::figure c32_error_pct $worst_c32
