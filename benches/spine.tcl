@@ -56,7 +56,7 @@ proc spine::steps {start_level changes} {
 # ngspice can find, so every deck starts from zero with the reset asserted
 # or with its state set by .ic.
 proc spine::control {table stop} {
-    return ".options method=trap\n.tran 1p [format %.5g $stop] 0 4p uic\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata $table v(tile) v(out) v(ack) v(pll)\n.endc\n.end\n"
+    return ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.5g $stop] 0 4p uic\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata $table v(tile) v(out) v(ack) v(pll)\n.endc\n.end\n"
 }
 
 proc spine::window {times values from to} {
