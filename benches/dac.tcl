@@ -1,0 +1,417 @@
+source [file join [file dirname [info script]] .. scripts spice.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+
+namespace eval dac {
+    variable seeds {1 2 3 4 5 6 7 8}
+    variable top_code 1023
+    variable mid_code 512
+    variable unit 32
+    variable windows {{0 0 6e-9 3e-9} {31 6e-9 18e-9 9e-9}}
+    variable gamma 0.8
+    variable reference_period 4e-9
+}
+
+proc dac::level {bit} {
+    expr {$bit ? "{vdd}" : "0"}
+}
+
+# SPICE number with an optional scale suffix
+proc dac::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
+        error "\"$text\" is not a plain SPICE number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Levels of the dac controls for a code: the upper five bits turn on unary
+# units 0 to u-1, and every control is active low.
+proc dac::controls {code} {
+    variable unit
+    set levels {}
+    set count [expr {$code / $unit}]
+    for {set bit 0} {$bit < 31} {incr bit} {
+        dict set levels unary_n$bit [expr {$count > $bit ? 0 : 1}]
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set levels binary_n$bit [expr {($code >> $bit) & 1 ? 0 : 1}]
+    }
+    return $levels
+}
+
+proc dac::pins {} {
+    set unary {}
+    for {set bit 30} {$bit >= 0} {incr bit -1} {
+        lappend unary unary_n$bit
+    }
+    set binary {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend binary binary_n$bit
+    }
+    concat $unary $binary
+}
+
+# bias and tdc_dac at the trim, giving vtail
+proc dac::bias {trim} {
+    set text "xbias ibias vdd 0 bias\n"
+    set pins {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend pins trim$bit
+        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+    }
+    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
+    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    return $text
+}
+
+# The ring at mid code with its steering idle, its buffer and the divider
+# at N = 15, one window at the fastest band and one at the slowest, so that
+# ring_top is known over the whole band range. Each window is measured in
+# its second half, the first because the ring starts from its operating
+# point, the second for enough periods at the slowest band.
+proc dac::operating_deck {trim table} {
+    variable windows
+    variable mid_code
+    set corner [spice::corner]
+    set text "* ring_top operating point\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
+    append text "vsupply vdd 0 {vdd}\n"
+    append text [bias $trim]
+    set bands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend bands band$bit
+    }
+    append text "xring vtail ring_top rail [join $bands] out vdd 0 ring\n"
+    append text "xsteering 0 upb 0 dnb ring_top rail vdd 0 steering\n"
+    append text "vupb upb 0 {vdd}\nvdnb dnb 0 {vdd}\n"
+    append text "xdac [join [pins]] vtail ring_top vdd 0 integral_dac\n"
+    dict for {name high} [controls $mid_code] {
+        append text "v$name $name 0 [level $high]\n"
+    }
+
+    # band 0, then band 31
+    set start [lindex $windows 1 1]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "vband$bit band$bit 0 pwl(0 0 [format %.6g $start] 0 [format %.6g [expr {$start + 20e-12}]] {vdd})\n"
+    }
+    append text "xbuffer out clock vdd 0 ring_buffer\n"
+    append text "xdivider clock p2 p1 p0 fb vdd 0 divider\n"
+    append text "vp2 p2 0 {vdd}\nvp1 p1 0 {vdd}\nvp0 p0 0 {vdd}\n"
+    append text "cfb fb 0 '1f*cscale'\n"
+    append text ".ic v(xring.stage1)=0\n"
+    append text ".options method=trap rshunt=1e9 abstol=1e-10\n"
+    append text ".tran 1p [format %.6g [lindex $windows end 2]] 0 3p\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append text "wrdata $table v(clock) v(ring_top)\n.endc\n.end\n"
+    return $text
+}
+
+# the deck with its 3 ps step limit lowered to 2 ps
+proc dac::finer_step {text} {
+    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
+        error "no 3p step limit to lower in the deck"
+    }
+    return $fine
+}
+
+# At the fast cold corner the bias nodes stall the time step at a 4 ps
+# limit, as in the ring bench, so the deck runs at 3 ps and once more at
+# 2 ps when it still stops on "Timestep too small".
+proc dac::run_transient {folder deck text timeout} {
+    spice::write [file join $folder $deck] $text
+    if {![catch {spice::run $folder $deck $timeout} log]} {
+        return $log
+    }
+    if {![string match "*Timestep too small*" $log]} {
+        error $log
+    }
+    puts stderr "dac: $deck again with a 2p step limit"
+    spice::write [file join $folder 2p_$deck] [finer_step $text]
+    spice::run $folder 2p_$deck $timeout
+}
+
+# mean ring_top voltage over whole clock periods of each measured window
+proc dac::operating_points {path vdd} {
+    variable windows
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set clock [dict get $table v(clock)]
+    set top [dict get $table v(ring_top)]
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    set points {}
+    foreach window $windows {
+        lassign $window band start to from
+        set edges {}
+        foreach time $rises {
+            if {$time >= $from && $time <= $to} {
+                lappend edges $time
+            }
+        }
+        if {[llength $edges] < 3} {
+            error "[llength $edges] clock edges at band $band, too few"
+        }
+        set first [lindex $edges 0]
+        set last [lindex $edges end]
+        set frequency [expr {([llength $edges] - 1) / ($last - $first)}]
+        set voltage [measure::average_power $times $top -1.0 $first $last]
+        puts stderr [format "dac: band %2d  %.3f GHz  ring_top %.4f V" $band [expr {$frequency / 1e9}] $voltage]
+        lappend points $voltage
+    }
+    return $points
+}
+
+# 32-bit FNV-1a hash of a string
+proc dac::hash {text} {
+    set value 2166136261
+    foreach character [split $text ""] {
+        set value [expr {(($value ^ [scan $character %c]) * 16777619) & 0xffffffff}]
+    }
+    return $value
+}
+
+# Copy of the netlist with a threshold offset on every device of the listed
+# subcircuits. An instance with m > 1 is one device to the simulator and
+# carries one offset, scaled by its total fins. Every instance of a
+# subcircuit shares its offsets. Each offset is drawn from the seed, the
+# subcircuit and the instance name, so that a change in another cell leaves
+# it as it was. The bias and tdc_dac stay nominal, as calibration trims each
+# die to its own unit current.
+proc dac::mismatch {netlist path seed sigma_vt {cells integral_dac}} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    set lines {}
+    set count 0
+    set cell ""
+    foreach line [split $text \n] {
+        regexp -nocase {^\.subckt\s+(\S+)} $line -> cell
+        if {[regexp -nocase {^\.ends} $line]} {
+            set cell ""
+        }
+        if {[regexp -nocase {^(n\S*)\s} $line -> instance] && $cell in $cells} {
+            set size {}
+            foreach key {l nfin m} {
+                if {![regexp -nocase "\\s${key}=(\\S+)" $line -> value]} {
+                    error "device line without $key: $line"
+                }
+                dict set size $key [number $value]
+            }
+            set fins [expr {[dict get $size nfin] * [dict get $size m] * [dict get $size l] / 20e-9}]
+            set sigma [expr {$sigma_vt / sqrt($fins)}]
+            expr {srand([hash $seed/$cell/$instance] % 2147483646 + 1)}
+            expr {rand()}
+            set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
+            append line [format " delvtrand=%.6g" [expr {$sigma * $gauss}]]
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "no device of [join $cells {, }] found in $netlist"
+    }
+    spice::write $path [join $lines \n]
+    return $count
+}
+
+# Codes in the order run: both ends, then each carry of the unary units.
+proc dac::codes {} {
+    variable top_code
+    variable unit
+    set codes [list 0 $top_code]
+    for {set carry $unit} {$carry <= $top_code} {incr carry $unit} {
+        lappend codes [expr {$carry - 1}] $carry
+    }
+    return $codes
+}
+
+# One seed: the dac and a copy of the ring tail, each into its own ideal
+# source at ring_top, at every code and at both operating voltages.
+proc dac::static_deck {netlist trim voltages} {
+    set corner [spice::corner]
+    set text "* dac carries\n.include [dict get $corner header]\n.include $netlist\n"
+    append text "vsupply vdd 0 {vdd}\n"
+    append text [bias $trim]
+    append text "xdac [join [pins]] vtail ring_top vdd 0 integral_dac\n"
+    append text "vtop ring_top 0 [lindex $voltages 0]\n"
+    append text "xring vtail tail_top 0 0 0 0 0 0 ring_out vdd 0 ring\n"
+    append text "vtail_top tail_top 0 [lindex $voltages 0]\n"
+    set state [controls 0]
+    dict for {name high} $state {
+        append text "v$name $name 0 [expr {$high ? "{vdd}" : 0}]\n"
+    }
+    append text ".options rshunt=1e9\n"
+    append text ".control\n"
+    set vdd [dict get $corner vdd]
+    foreach voltage $voltages {
+        append text "alter vtop dc = $voltage\nalter vtail_top dc = $voltage\n"
+        foreach code [codes] {
+            dict for {name high} [controls $code] {
+                if {[dict get $state $name] != $high} {
+                    append text "alter v$name dc = [expr {$high * $vdd}]\n"
+                    dict set state $name $high
+                }
+            }
+            append text "op\nlet dac_current = i(vtop)\nlet tail_current = i(vtail_top)\n"
+            append text "echo point $voltage $code \$&dac_current \$&tail_current\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# dict voltage -> code -> {dac tail}, in amperes into ring_top
+proc dac::points {log} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set points {}
+    foreach line [split $log \n] {
+        if {[string match "point *" $line]} {
+            if {![regexp "^point ($number) (\\d+) ($number) ($number)\\s*$" $line -> voltage code dac tail]} {
+                error "garbled line in the log: $line"
+            }
+            if {[dict exists $points $voltage $code]} {
+                error "code $code appears twice at ring_top $voltage V in the log"
+            }
+            dict set points $voltage $code [list $dac $tail]
+        }
+    }
+    return $points
+}
+
+# Steps at each carry of one run, in LSB of that run's own end-to-end span,
+# and the ratio of one LSB to the whole ring current at mid code.
+proc dac::steps {points voltages label} {
+    variable top_code
+    variable mid_code
+    set results {}
+    foreach voltage $voltages {
+        if {![dict exists $points $voltage]} {
+            error "$label: no points at ring_top $voltage V"
+        }
+        set run [dict get $points $voltage]
+        foreach code [codes] {
+            if {![dict exists $run $code]} {
+                error "$label: code $code missing at ring_top $voltage V"
+            }
+        }
+        set lsb [expr {([lindex [dict get $run $top_code] 0] - [lindex [dict get $run 0] 0]) / $top_code}]
+        if {$lsb <= 0} {
+            error "$label: the dac current does not rise with code at ring_top $voltage V"
+        }
+        set ring [expr {[lindex [dict get $run $mid_code] 0] + [lindex [dict get $run $mid_code] 1]}]
+        set worst 0.0
+        set worst_code 0
+        set mid_step 0.0
+        foreach {below above} [lrange [codes] 2 end] {
+            set step [expr {([lindex [dict get $run $above] 0] - [lindex [dict get $run $below] 0]) / $lsb}]
+            if {abs($step) > abs($worst)} {
+                set worst $step
+                set worst_code $above
+            }
+            if {$above == $mid_code} {
+                set mid_step $step
+            }
+        }
+        puts stderr [format "dac: %s ring_top %.4f V  lsb %.4g A  ring %.4g A  mid carry %+.3f lsb  worst %+.3f lsb at %d" \
+            $label $voltage $lsb $ring $mid_step $worst $worst_code]
+        lappend results [dict create worst $worst share [expr {$lsb / $ring}]]
+    }
+    return $results
+}
+
+# Worst step over a list of step results, by magnitude, with the current
+# share of an LSB in the same run.
+proc dac::worst {results} {
+    if {[llength $results] == 0} {
+        error "no steps to take the worst of"
+    }
+    set worst -1.0
+    set share 0.0
+    foreach result $results {
+        foreach key {worst share} {
+            if {![dict exists $result $key]} {
+                error "a step result without $key: $result"
+            }
+            measure::check_number $key [dict get $result $key]
+        }
+        if {abs([dict get $result worst]) > $worst} {
+            set worst [expr {abs([dict get $result worst])}]
+            set share [dict get $result share]
+        }
+    }
+    list $worst $share
+}
+
+# A step of the ring current as the time it moves the feedback edge in one
+# reference cycle, in ps.
+proc dac::step_time {step share} {
+    variable gamma
+    variable reference_period
+    measure::check_number step $step
+    measure::check_number share $share
+    if {$share <= 0} {
+        error "an LSB share of $share is not positive"
+    }
+    expr {$gamma * $step * $share * $reference_period * 1e12}
+}
+
+# ring_top for the static runs, one voltage when both bands agree within
+# 5 mV
+proc dac::voltages {fast slow} {
+    measure::check_number "fast band ring_top" $fast
+    measure::check_number "slow band ring_top" $slow
+    if {abs($fast - $slow) < 5e-3} {
+        return [list [format %.3f [expr {($fast + $slow) / 2}]]]
+    }
+    list [format %.3f $fast] [format %.3f $slow]
+}
+
+proc dac::main {} {
+    variable seeds
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    set vdd [dict get $corner vdd]
+    if {![info exists ::env(SIGNOFF_SIGMA_VT)]} {
+        error "SIGNOFF_SIGMA_VT is not set"
+    }
+    set sigma_vt $::env(SIGNOFF_SIGMA_VT)
+
+    # trim by the bbpd, on the nominal devices
+    set trim [trim::search [file join $dir trim]]
+    puts stderr "dac: trim code $trim"
+
+    # ring_top at both ends of the band range
+    set folder [spice::folder $dir operating]
+    run_transient $folder operating.cir [operating_deck $trim operating.txt] 600
+    set voltages [voltages {*}[operating_points [file join $folder operating.txt] $vdd]]
+
+    # nominal devices, then one run for each seed
+    set folder [spice::folder $dir nominal]
+    spice::write [file join $folder static.cir] [static_deck [dict get $corner netlist] $trim $voltages]
+    set nominal_worst [lindex [worst [steps [points [spice::run $folder static.cir 600]] $voltages nominal]] 0]
+    set results {}
+    foreach seed $seeds {
+        set folder [spice::folder $dir seed$seed]
+        set netlist [file join $folder cells.spice]
+        set devices [mismatch [dict get $corner netlist] $netlist $seed $sigma_vt]
+        spice::write [file join $folder static.cir] [static_deck $netlist $trim $voltages]
+        lappend results {*}[steps [points [spice::run $folder static.cir 600]] $voltages "seed $seed"]
+    }
+    puts stderr "dac: $devices devices carry an offset in each seed"
+    lassign [worst $results] worst share
+
+    spice::figure trim_code $trim
+    spice::figure carry_step_nominal_lsb $nominal_worst
+    spice::figure carry_step_lsb $worst
+    spice::figure carry_step_ps [step_time $worst $share]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {dac::main} message]} {
+        puts stderr "dac: $message"
+        exit 1
+    }
+}
