@@ -1,10 +1,3 @@
-# usage: tclsh scripts/netlist.tcl CELL.sch OUTDIR
-#
-# xschem writes a leaf's children after its own subcircuit and leaves the
-# parameters of its own symbol off the .subckt line. Children are listed as
-# cells of their own, so only the first subcircuit is kept, and the symbol's
-# template parameters are added to its .subckt line as xschem does for a child.
-
 proc symbol_parameters {symbol} {
     if {![file exists $symbol]} {return ""}
     set handle [open $symbol]
@@ -41,6 +34,10 @@ set handle [open $raw]
 set lines [split [read $handle] "\n"]
 close $handle
 
+# xschem writes a leaf's children after its own subcircuit and leaves the
+# parameters of its own symbol off the .subckt line. Children are cells of
+# their own, so only the first subcircuit is kept, and the symbol's template
+# parameters go on its .subckt line as xschem writes them for a child.
 set parameters [symbol_parameters [file rootname $schematic].sym]
 set kept {}
 set inside 0

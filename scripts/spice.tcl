@@ -1,5 +1,3 @@
-# shared by the command benches: run folders, ngspice runs and figures
-
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
