@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup build netlist model rtl test lock drift signoff clean
+.PHONY: all setup build netlist model rtl test lock tuning drift signoff clean
 
 all: build
 
@@ -42,6 +42,10 @@ test: setup build
 lock: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+tuning: setup build
+	signoff sim $(CONFIG) ring
+	tclsh scripts/plot_tuning.tcl doc/plots/ring_tuning.png $(wildcard $(BUILD)/signoff/kumex.sim.ring/spec/ring/*_*)
 
 drift: setup build
 	signoff sim $(CONFIG) drift
