@@ -45,7 +45,7 @@ lock: setup build
 
 tuning: setup build
 	signoff sim $(CONFIG) ring
-	tclsh scripts/plot_tuning.tcl doc/plots/ring_tuning.png $(wildcard $(BUILD)/signoff/kumex.sim.ring/spec/ring/*_*)
+	tclsh scripts/plot_tuning.tcl doc/plots/ring_tuning.png $(BUILD)/signoff/kumex.sim.ring/spec/ring/*_*
 
 drift: setup build
 	signoff sim $(CONFIG) drift
