@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts stimulus.tcl]
 
 namespace eval dac {
     variable seeds {1 2 3 4 5 6 7 8}
@@ -12,56 +13,13 @@ namespace eval dac {
     variable reference_period 4e-9
 }
 
-proc dac::level {bit} {
-    expr {$bit ? "{vdd}" : "0"}
-}
-
-# SPICE number with an optional scale suffix
-proc dac::number {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
-        error "\"$text\" is not a plain SPICE number"
-    }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
-
-# Levels of the dac controls for a code: the upper five bits turn on unary
-# units 0 to u-1, and every control is active low.
-proc dac::controls {code} {
-    variable unit
-    set levels {}
-    set count [expr {$code / $unit}]
-    for {set bit 0} {$bit < 31} {incr bit} {
-        dict set levels unary_n$bit [expr {$count > $bit ? 0 : 1}]
-    }
-    for {set bit 0} {$bit < 5} {incr bit} {
-        dict set levels binary_n$bit [expr {($code >> $bit) & 1 ? 0 : 1}]
-    }
-    return $levels
-}
-
-proc dac::pins {} {
-    set unary {}
-    for {set bit 30} {$bit >= 0} {incr bit -1} {
-        lappend unary unary_n$bit
-    }
-    set binary {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend binary binary_n$bit
-    }
-    concat $unary $binary
-}
-
 # bias and tdc_dac at the trim, giving vtail
 proc dac::bias {trim} {
     set text "xbias ibias vdd 0 bias\n"
     set pins {}
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
     }
     append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
     append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
@@ -87,9 +45,9 @@ proc dac::operating_deck {trim table} {
     append text "xring vtail ring_top rail [join $bands] out vdd 0 ring\n"
     append text "xsteering 0 upb 0 dnb ring_top rail vdd 0 steering\n"
     append text "vupb upb 0 {vdd}\nvdnb dnb 0 {vdd}\n"
-    append text "xdac [join [pins]] vtail ring_top vdd 0 integral_dac\n"
-    dict for {name high} [controls $mid_code] {
-        append text "v$name $name 0 [level $high]\n"
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
+    dict for {name high} [stimulus::controls $mid_code] {
+        append text "v$name $name 0 [stimulus::level $high]\n"
     }
 
     # band 0, then band 31
@@ -198,7 +156,7 @@ proc dac::mismatch {netlist path seed sigma_vt {cells integral_dac}} {
                 if {![regexp -nocase "\\s${key}=(\\S+)" $line -> value]} {
                     error "device line without $key: $line"
                 }
-                dict set size $key [number $value]
+                dict set size $key [spice::number $value]
             }
             set fins [expr {[dict get $size nfin] * [dict get $size m] * [dict get $size l] / 20e-9}]
             set sigma [expr {$sigma_vt / sqrt($fins)}]
@@ -235,13 +193,13 @@ proc dac::static_deck {netlist trim voltages} {
     set text "* dac carries\n.include [dict get $corner header]\n.include $netlist\n"
     append text "vsupply vdd 0 {vdd}\n"
     append text [bias $trim]
-    append text "xdac [join [pins]] vtail ring_top vdd 0 integral_dac\n"
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
     append text "vtop ring_top 0 [lindex $voltages 0]\n"
     append text "xring vtail tail_top 0 0 0 0 0 0 ring_out vdd 0 ring\n"
     append text "vtail_top tail_top 0 [lindex $voltages 0]\n"
-    set state [controls 0]
+    set state [stimulus::controls 0]
     dict for {name high} $state {
-        append text "v$name $name 0 [expr {$high ? "{vdd}" : 0}]\n"
+        append text "v$name $name 0 [stimulus::level $high]\n"
     }
     append text ".options rshunt=1e9\n"
     append text ".control\n"
@@ -249,7 +207,7 @@ proc dac::static_deck {netlist trim voltages} {
     foreach voltage $voltages {
         append text "alter vtop dc = $voltage\nalter vtail_top dc = $voltage\n"
         foreach code [codes] {
-            dict for {name high} [controls $code] {
+            dict for {name high} [stimulus::controls $code] {
                 if {[dict get $state $name] != $high} {
                     append text "alter v$name dc = [expr {$high * $vdd}]\n"
                     dict set state $name $high

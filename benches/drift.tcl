@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts stimulus.tcl]
 
 namespace eval drift {
     variable bands 32
     variable top_code 1023
     variable mid_code 512
-    variable unit 32
     variable window 4e-9
     variable search_window 3e-9
     variable settle 1e-9
@@ -15,10 +15,6 @@ namespace eval drift {
     variable calibration 25
     variable hot 125
     variable cold -40
-}
-
-proc drift::level {bit} {
-    expr {$bit ? "{vdd}" : "0"}
 }
 
 # The corner's header with only its temperature changed.
@@ -35,40 +31,24 @@ proc drift::header {dir temperature} {
     return $path
 }
 
-# Piecewise-linear digital levels, one level for each window.
-proc drift::steps {levels window} {
-    variable edge
-    set points "0 [lindex $levels 0]"
-    set previous [lindex $levels 0]
-    set start 0.0
-    foreach level [lrange $levels 1 end] {
-        set start [expr {$start + $window}]
-        if {$level != $previous} {
-            append points " [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level"
-            set previous $level
-        }
-    }
-    return "pwl($points)"
-}
-
-# Sources for a list of windows, each a pair of band and dac code. Unary
-# units turn on in order of k and every dac control is active low.
+# Sources for a list of windows, each a pair of band and dac code.
 proc drift::sources {windows vdd window} {
-    variable unit
+    variable edge
     set signals {}
+    set controls [lmap entry $windows {stimulus::controls [lindex $entry 1]}]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set signals band$bit [lmap entry $windows {expr {(([lindex $entry 0] >> $bit) & 1) * $vdd}}]
-        dict set signals binary_n$bit [lmap entry $windows {expr {(([lindex $entry 1] >> $bit) & 1) ? 0 : $vdd}}]
+        dict set signals binary_n$bit [lmap levels $controls {expr {[dict get $levels binary_n$bit] ? $vdd : 0}}]
     }
     for {set bit 0} {$bit < 31} {incr bit} {
-        dict set signals unary_n$bit [lmap entry $windows {expr {[lindex $entry 1] / $unit > $bit ? 0 : $vdd}}]
+        dict set signals unary_n$bit [lmap levels $controls {expr {[dict get $levels unary_n$bit] ? $vdd : 0}}]
     }
     set text ""
     dict for {name levels} $signals {
         if {[llength [lsort -unique -real $levels]] == 1} {
             append text "v$name $name 0 [lindex $levels 0]\n"
         } else {
-            append text "v$name $name 0 [steps $levels $window]\n"
+            append text "v$name $name 0 [stimulus::steps $levels $window $edge]\n"
         }
     }
     return $text
@@ -87,7 +67,7 @@ proc drift::deck {header trim windows window table} {
     set pins {}
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
     }
     append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
     append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
@@ -98,15 +78,7 @@ proc drift::deck {header trim windows window table} {
     append text "xring vtail ring_top rail [join $bands] out vdd 0 ring\n"
     append text "xsteering 0 upb 0 dnb ring_top rail vdd 0 steering\n"
     append text "vupb upb 0 {vdd}\nvdnb dnb 0 {vdd}\n"
-    set unary {}
-    for {set bit 30} {$bit >= 0} {incr bit -1} {
-        lappend unary unary_n$bit
-    }
-    set binary {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend binary binary_n$bit
-    }
-    append text "xdac [join $unary] [join $binary] vtail ring_top vdd 0 integral_dac\n"
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
     append text [sources $windows $vdd $window]
     append text "xbuffer out clock vdd 0 ring_buffer\n"
     append text "xdivider clock p2 p1 p0 fb vdd 0 divider\n"

@@ -3,6 +3,7 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts trim.tcl]
+source [file join $root scripts stimulus.tcl]
 
 namespace eval loop {
     variable root $::root
@@ -63,19 +64,6 @@ proc loop::sources {prefix width value} {
     set lines {}
     for {set k 0} {$k < $width} {incr k} {
         lappend lines "v$prefix$k $prefix$k 0 {[expr {($value >> $k) & 1}]*vdd}"
-    }
-    return [join $lines \n]
-}
-
-# integral dac controls held at one code, active low
-proc loop::controls {code} {
-    set lines {}
-    set upper [expr {$code >> 5}]
-    for {set k 0} {$k < 31} {incr k} {
-        lappend lines "vunary_n$k unary_n$k 0 [expr {$k < $upper ? 0 : "{vdd}"}]"
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        lappend lines "vbinary_n$k binary_n$k 0 [expr {($code >> $k) & 1 ? 0 : "{vdd}"}]"
     }
     return [join $lines \n]
 }
@@ -152,15 +140,13 @@ proc loop::logic {preset load_end {handover 0.8e-9}} {
     lappend lines "vhandover handover_a 0 pwl(0 0 [offgrid $handover] 0 [offgrid [expr {$handover + 5e-12}]] {vdd})"
     lappend lines "ahandover \[handover_a\] \[handover_d\] logic_sense"
     set held {}
+    set controls [stimulus::controls $preset]
     foreach name $outputs {
-        if {[regexp {^unary_n(\d+)$} $name -> k]} {
-            set level [expr {$k >= ($preset >> 5)}]
-        } elseif {[regexp {^binary_n(\d+)$} $name -> k]} {
-            set level [expr {!(($preset >> $k) & 1)}]
-        } else {
+        if {![dict exists $controls $name]} {
             lappend held ${name}_d
             continue
         }
+        set level [dict get $controls $name]
         lappend lines "aheld_$name ${name}_held [expr {$level ? "logic_high" : "logic_low"}]"
         lappend lines "alogic_$name \[${name}_d handover_d\] ${name}_logic logic_and"
         lappend lines "apreset_$name \[${name}_held ~handover_d\] ${name}_preset logic_and"
@@ -378,7 +364,9 @@ proc loop::oscillator_deck {corner trim band code steer stop} {
     lappend lines [sources trim 7 $trim]
     lappend lines [sources band 5 $band]
     lappend lines [sources p 3 [expr {$divide - 8}]]
-    lappend lines [controls $code]
+    dict for {name high} [stimulus::controls $code] {
+        lappend lines "v$name $name 0 [stimulus::level $high]"
+    }
     lappend lines "vup up 0 {$up*vdd}"
     lappend lines "vupb upb 0 {[expr {1 - $up}]*vdd}"
     lappend lines "vdn dn 0 {$dn*vdd}"
@@ -387,7 +375,7 @@ proc loop::oscillator_deck {corner trim band code steer stop} {
     lappend lines "xtdc_dac [join [bus trim 6]] ibias bias_tdc vtail vdd 0 tdc_dac"
     lappend lines "xsteering up upb dn dnb ring_top rail vdd 0 steering"
     lappend lines "xring vtail ring_top rail [join [bus band 4]] ring_out vdd 0 ring"
-    lappend lines "xintegral_dac\n[wrap [concat [bus unary_n 30] [bus binary_n 4] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines "xintegral_dac\n[wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
     lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
     lappend lines "xdivider clock p2 p1 p0 fb vdd 0 divider"
     foreach node {ibias bias_tdc vtail ring_top rail ring_out clock fb} {

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts stimulus.tcl]
 
 namespace eval ring {
     variable bands 32
@@ -10,10 +11,6 @@ namespace eval ring {
     variable edge 20e-12
     variable code_step 256
     variable target 3.75e9
-}
-
-proc ring::level {bit} {
-    expr {$bit ? "{vdd}" : "0"}
 }
 
 # Rising edges of the buffered clock between the end of a window's settling
@@ -42,7 +39,7 @@ proc ring::circuit {trim sources} {
     set pins {}
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
     }
     append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
     append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
@@ -52,15 +49,7 @@ proc ring::circuit {trim sources} {
     }
     append text "xring vtail ring_top rail [join $bands] out vdd_ring ring_ground ring\n"
     append text "xsteering up upb dn dnb ring_top rail vdd_ring 0 steering\n"
-    set unary {}
-    for {set bit 30} {$bit >= 0} {incr bit -1} {
-        lappend unary unary_n$bit
-    }
-    set binary {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend binary binary_n$bit
-    }
-    append text "xdac [join $unary] [join $binary] vtail ring_top vdd_ring 0 integral_dac\n"
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd_ring 0 integral_dac\n"
     append text "xbuffer out clock vdd_buffer 0 ring_buffer\n"
     append text "xdivider clock p2 p1 p0 fb vdd 0 divider\n"
     append text "vp2 p2 0 {vdd}\nvp1 p1 0 {vdd}\nvp0 p0 0 {vdd}\n"
@@ -70,25 +59,10 @@ proc ring::circuit {trim sources} {
     return $text
 }
 
-# Piecewise-linear digital levels for one signal, one level for each window.
-proc ring::steps {levels} {
-    variable window
-    variable edge
-    set points "0 [lindex $levels 0]"
-    set previous [lindex $levels 0]
-    set start 0.0
-    foreach level [lrange $levels 1 end] {
-        set start [expr {$start + $window}]
-        if {$level != $previous} {
-            append points " [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level"
-            set previous $level
-        }
-    }
-    return "pwl($points)"
-}
-
 # Sources for a list of windows, each a dict of band, code, up and dn.
 proc ring::sources {windows vdd} {
+    variable window
+    variable edge
     set text ""
     set signals {}
     foreach name {band code up dn} {
@@ -97,14 +71,13 @@ proc ring::sources {windows vdd} {
             lappend $name [dict get $entry $name]
         }
     }
+    set controls [lmap value $code {stimulus::controls $value}]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set signals band$bit [lmap value $band {expr {(($value >> $bit) & 1) * $vdd}}]
-        dict set signals binary_n$bit [lmap value $code {expr {(($value >> $bit) & 1) ? 0 : $vdd}}]
+        dict set signals binary_n$bit [lmap levels $controls {expr {[dict get $levels binary_n$bit] ? $vdd : 0}}]
     }
-
-    # unary units turn on in order of k
     for {set bit 0} {$bit < 31} {incr bit} {
-        dict set signals unary_n$bit [lmap value $code {expr {($value >> 5) > $bit ? 0 : $vdd}}]
+        dict set signals unary_n$bit [lmap levels $controls {expr {[dict get $levels unary_n$bit] ? $vdd : 0}}]
     }
     dict set signals up [lmap value $up {expr {$value * $vdd}}]
     dict set signals upb [lmap value $up {expr {(1 - $value) * $vdd}}]
@@ -114,7 +87,7 @@ proc ring::sources {windows vdd} {
         if {[llength [lsort -unique -real $levels]] == 1} {
             append text "v$name $name 0 [lindex $levels 0]\n"
         } else {
-            append text "v$name $name 0 [steps $levels]\n"
+            append text "v$name $name 0 [stimulus::steps $levels $window $edge]\n"
         }
     }
     return $text

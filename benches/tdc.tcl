@@ -100,18 +100,6 @@ proc tdc::gauss {} {
     expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * $v)}
 }
 
-proc tdc::number {text} {
-    if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $text -> value suffix]} {
-        error "cannot read the number $text"
-    }
-    set scale [dict create "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3]
-    set suffix [string tolower $suffix]
-    if {![dict exists $scale $suffix]} {
-        error "cannot read the number $text"
-    }
-    expr {$value * [dict get $scale $suffix]}
-}
-
 # Mismatch copy of a netlist. Every instance of a subcircuit gets its own copy
 # so that each device has its own threshold offset, of sigma_vt over the root
 # of fins times multiplier times length over 20 nm.
@@ -163,9 +151,9 @@ proc tdc::copy {subcircuits cell name sigma outvar} {
             set multiplier 1
             set length 20e-9
             foreach word $words {
-                if {[regexp {^nfin=(.+)$} $word -> value]} {set fins [number $value]}
-                if {[regexp {^m=(.+)$} $word -> value]} {set multiplier [number $value]}
-                if {[regexp {^l=(.+)$} $word -> value]} {set length [number $value]}
+                if {[regexp {^nfin=(.+)$} $word -> value]} {set fins [spice::number $value]}
+                if {[regexp {^m=(.+)$} $word -> value]} {set multiplier [spice::number $value]}
+                if {[regexp {^l=(.+)$} $word -> value]} {set length [spice::number $value]}
             }
             set deviation [expr {$sigma / sqrt($fins * $multiplier * $length / 20e-9) * [gauss]}]
             lappend copied "$line delvtrand=[format %.6g $deviation]"

@@ -83,14 +83,16 @@ proc spice::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
-# a length or count as written on a device line, such as 40n or 4
+# a number with an optional scale suffix, such as 40n, 4 or 2meg
 proc spice::number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)$} $text -> mantissa suffix]} {
-        if {$suffix eq ""} {return $mantissa}
-        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
+        error "cannot read the number $text, which is not a plain number"
     }
-    error "not a plain number: $text"
+    if {$suffix eq ""} {
+        return $mantissa
+    }
+    expr {$mantissa * [dict get $scales [string tolower $suffix]]}
 }
 
 # Writes a copy of a netlist in which every FinFET draws a threshold offset

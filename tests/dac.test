@@ -73,36 +73,36 @@ proc operating_table {path frequencies levels {vdd 0.7} {step 2e-12}} {
 
 # spice numbers
 test dac-number {plain numbers and scale suffixes} -body {
-    list [dac::number 40n] [dac::number 16] [dac::number 1.5e-8] [dac::number 2Meg] [dac::number 3k]
+    list [spice::number 40n] [spice::number 16] [spice::number 1.5e-8] [spice::number 2Meg] [spice::number 3k]
 } -match near -result {1e-12 40e-9 16 1.5e-8 2e6 3e3}
 
 test dac-number-garbled {a number with a unit or none at all is an error} -body {
-    list [catch {dac::number 40nm}] [catch {dac::number {}}] [catch {dac::number l}]
+    list [catch {spice::number 40nm}] [catch {spice::number {}}] [catch {spice::number l}]
 } -result {1 1 1}
 
 # controls
 test dac-controls-mixed {unary units from the upper bits in order of k, binary from the lower, both active low} -body {
-    set levels [dac::controls 69]
+    set levels [stimulus::controls 69]
     lmap name {unary_n0 unary_n1 unary_n2 unary_n30 binary_n0 binary_n1 binary_n2 binary_n3 binary_n4} {
         dict get $levels $name
     }
 } -result {0 0 1 1 0 1 0 1 1}
 
 test dac-controls-ends {code 0 turns every control off and the top code every control on} -body {
-    set off [dac::controls 0]
-    set on [dac::controls 1023]
+    set off [stimulus::controls 0]
+    set on [stimulus::controls 1023]
     list [dict size $off] [tcl::mathop::+ {*}[dict values $off]] [tcl::mathop::+ {*}[dict values $on]]
 } -result {36 36 0}
 
 test dac-controls-mid {the mid carry swaps the binary part for the sixteenth unit} -body {
-    set below [dac::controls 511]
-    set above [dac::controls 512]
+    set below [stimulus::controls 511]
+    set above [stimulus::controls 512]
     list [dict get $below unary_n15] [dict get $above unary_n15] [dict get $below unary_n14] \
         [lmap bit {0 1 2 3 4} {dict get $below binary_n$bit}] [lmap bit {0 1 2 3 4} {dict get $above binary_n$bit}]
 } -result {1 0 0 {0 0 0 0 0} {1 1 1 1 1}}
 
 test dac-pins {buses most significant bit first} -body {
-    set pins [dac::pins]
+    set pins [stimulus::pins]
     list [llength $pins] [lrange $pins 0 1] [lrange $pins 30 32] [lindex $pins end]
 } -result {36 {unary_n30 unary_n29} {unary_n0 binary_n4 binary_n3} binary_n0}
 

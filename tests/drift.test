@@ -84,7 +84,7 @@ test drift-header-two {a header with two .temp lines is an error} -body {
 
 # stimulus
 test drift-steps {one level a window with 20 ps edges} -body {
-    drift::steps {0 0.7 0.7 0} 4e-9
+    stimulus::steps {0 0.7 0.7 0} 4e-9 $drift::edge
 } -result {pwl(0 0 4e-09 0 4.02e-09 0.7 1.2e-08 0.7 1.202e-08 0)}
 
 test drift-sources {band bits and dac controls for each window} -body {

@@ -324,7 +324,7 @@ test ring-rejection-deck {the deck measures what rejection_db reads} -body {
 
 # stimulus
 test ring-steps {one level a window with 20 ps edges} -body {
-    ring::steps {0 0.7 0.7 0}
+    stimulus::steps {0 0.7 0.7 0} $ring::window $ring::edge
 } -result {pwl(0 0 2.5e-09 0 2.52e-09 0.7 7.5e-09 0.7 7.52e-09 0)}
 
 test ring-sources-band {each band bit on its own pin} -body {

@@ -206,11 +206,11 @@ test deck-cells {a mismatch copy replaces the tdc and the calibration cells} -bo
 
 # number
 test number-suffix {lengths and counts as written on a device line} -body {
-    list [tdc::number 160n] [tdc::number 4] [tdc::number 2e-8] [tdc::number 1.5P]
+    list [spice::number 160n] [spice::number 4] [spice::number 2e-8] [spice::number 1.5P]
 } -match within -result {1e-20 1.6e-7 4 2e-8 1.5e-12}
 
-test number-garbled {a unit, a meg or an expression is an error} -body {
-    list [catch {tdc::number 40nm}] [catch {tdc::number 2meg}] [catch {tdc::number 'w*2'}] [catch {tdc::number {}}]
+test number-garbled {a unit, a word after a scale or an expression is an error} -body {
+    list [catch {spice::number 40nm}] [catch {spice::number 2mega}] [catch {spice::number 'w*2'}] [catch {spice::number {}}]
 } -result {1 1 1 1}
 
 # gauss
