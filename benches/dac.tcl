@@ -13,19 +13,6 @@ namespace eval dac {
     variable reference_period 4e-9
 }
 
-# bias and tdc_dac at the trim, giving vtail
-proc dac::bias {trim} {
-    set text "xbias ibias vdd 0 bias\n"
-    set pins {}
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
-    }
-    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
-    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
-    return $text
-}
-
 # The ring at mid code with its steering idle, its buffer and the divider
 # at N = 15, one window at the fastest band and one at the slowest, so that
 # ring_top is known over the whole band range. Each window is measured in
@@ -37,7 +24,7 @@ proc dac::operating_deck {trim table} {
     set corner [spice::corner]
     set text "* ring_top operating point\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd}\n"
-    append text [bias $trim]
+    append text [stimulus::bias $trim]
     set bands {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend bands band$bit
@@ -192,7 +179,7 @@ proc dac::static_deck {netlist trim voltages} {
     set corner [spice::corner]
     set text "* dac carries\n.include [dict get $corner header]\n.include $netlist\n"
     append text "vsupply vdd 0 {vdd}\n"
-    append text [bias $trim]
+    append text [stimulus::bias $trim]
     append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
     append text "vtop ring_top 0 [lindex $voltages 0]\n"
     append text "xring vtail tail_top 0 0 0 0 0 0 ring_out vdd 0 ring\n"

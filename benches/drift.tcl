@@ -63,14 +63,7 @@ proc drift::deck {header trim windows window table} {
     set windows [linsert $windows 0 [lindex $windows 0]]
     set text "* ring held at a trim\n.include $header\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd}\n"
-    append text "xbias ibias vdd 0 bias\n"
-    set pins {}
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
-    }
-    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
-    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    append text [stimulus::bias $trim]
     set bands {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend bands band$bit

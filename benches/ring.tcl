@@ -35,14 +35,7 @@ proc ring::circuit {trim sources} {
     set corner [spice::corner]
     set text "* ring bench\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd}\nvring vdd_ring 0 {vdd}\nvbuffer vdd_buffer 0 {vdd}\nvground ring_ground 0 0\n"
-    append text "xbias ibias vdd 0 bias\n"
-    set pins {}
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        lappend pins trim$bit
-        append text "vtrim$bit trim$bit 0 [stimulus::level [expr {($trim >> $bit) & 1}]]\n"
-    }
-    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
-    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    append text [stimulus::bias $trim]
     set bands {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend bands band$bit

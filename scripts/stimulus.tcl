@@ -58,3 +58,19 @@ proc stimulus::steps {levels window edge} {
     }
     return "pwl($points)"
 }
+
+# bias and tdc_dac at a trim code, giving vtail and bias_tdc
+proc stimulus::bias {trim} {
+    if {![string is entier -strict $trim] || $trim < 0 || $trim > 127} {
+        error "trim code $trim is not an integer from 0 to 127"
+    }
+    set text "xbias ibias vdd 0 bias\n"
+    set pins {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend pins trim$bit
+        append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
+    }
+    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
+    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    return $text
+}

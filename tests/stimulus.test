@@ -119,4 +119,20 @@ test number-garbled {a unit, a word after a scale or an expression is an error} 
         [catch {spice::number 'w*2'}] [catch {spice::number {}}]
 } -result {1 1 1 1 1}
 
+test stimulus-bias-trim {trim bits on their sources, most significant first} -body {
+    set text [stimulus::bias 67]
+    list [regexp {\nxtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail vdd 0 tdc_dac\n} $text] \
+        [regexp {\nvtrim6 trim6 0 0\n} $text] [regexp {\nvtrim0 trim0 0 \{vdd\}\n} $text] \
+        [regexp {\nvtrim1 trim1 0 \{vdd\}\n} $text] [regexp {\nvtrim2 trim2 0 0\n} $text] \
+        [regexp {^xbias ibias vdd 0 bias\n} $text]
+} -result {1 1 1 1 1 1}
+
+test stimulus-bias-range {a trim outside 0 to 127 is an error} -body {
+    stimulus::bias 128
+} -returnCodes error -match glob -result {*from 0 to 127*}
+
+test stimulus-bias-garbled {a trim that is not an integer is an error} -body {
+    stimulus::bias 6.5
+} -returnCodes error -match glob -result {*not an integer*}
+
 cleanupTests
