@@ -122,7 +122,7 @@ test number-garbled {a unit, a word after a scale or an expression is an error} 
 test stimulus-bias-trim {trim bits on their sources, most significant first} -body {
     set text [stimulus::bias 67]
     list [regexp {\nxtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail vdd 0 tdc_dac\n} $text] \
-        [regexp {\nvtrim6 trim6 0 0\n} $text] [regexp {\nvtrim0 trim0 0 \{vdd\}\n} $text] \
+        [regexp {\nvtrim6 trim6 0 \{vdd\}\n} $text] [regexp {\nvtrim0 trim0 0 \{vdd\}\n} $text] \
         [regexp {\nvtrim1 trim1 0 \{vdd\}\n} $text] [regexp {\nvtrim2 trim2 0 0\n} $text] \
         [regexp {^xbias ibias vdd 0 bias\n} $text]
 } -result {1 1 1 1 1 1}
