@@ -564,6 +564,12 @@ proc loop::settle_deck {corner trim fit preset first_edge stop} {
     return "[join $lines \n]\n"
 }
 
+# largest |error| over the last cycles of a run
+proc loop::judged_error {errors cycles} {
+    set judged [lrange $errors end-[expr {$cycles - 1}] end]
+    measure::worst [lmap error $judged {expr {abs($error)}}] max
+}
+
 proc loop::settle {corner dir trim fit} {
     variable period
     variable settle_start
@@ -603,8 +609,7 @@ proc loop::settle {corner dir trim fit} {
         error "the settling run gives [llength $ref_edges] reference edges"
     }
     set errors [measure::phase_errors $ref_edges $fb_edges]
-    set judged [lrange $errors end-[expr {$judged_cycles - 1}] end]
-    set phase_error [measure::worst [lmap error $judged {expr {abs($error)}}] max]
+    set phase_error [judged_error $errors $judged_cycles]
     set slips [measure::cycle_slips $ref_edges $fb_edges \
         [expr {[lindex $ref_edges 0] - $period / 2}] [expr {[lindex $ref_edges end] + $period / 2}]]
 
@@ -666,6 +671,23 @@ proc loop::transistor_deck {corner trim band code reference_start gate_on load_e
     return "[join $lines \n]\n"
 }
 
+# the first fb edge later than half a period before the free-running edge,
+# less that edge
+proc loop::first_correction {fb_edges free_edge period} {
+    set index [lsearch -sorted -real -bisect $fb_edges [expr {$free_edge - $period / 2}]]
+    set corrected [lindex $fb_edges $index+1]
+    if {$corrected eq ""} {
+        error "no fb edge after [format %g [expr {$free_edge - $period / 2}]] s"
+    }
+    expr {$corrected - $free_edge}
+}
+
+# 1 when the correction opposes the step, a positive step being a
+# reference edge ahead of the fb edge
+proc loop::correction_sign {correction step} {
+    expr {$correction * $step < 0 ? 1 : 0}
+}
+
 proc loop::transistor {corner dir trim band code} {
     variable period
     variable transistor_cycles
@@ -717,10 +739,8 @@ proc loop::transistor {corner dir trim band code} {
     set errors [measure::phase_errors $ref_edges $fb_edges]
 
     # first correction against the free-running edge
-    set index [lsearch -sorted -real -bisect $fb_edges [expr {$next - $period / 2}]]
-    set corrected [lindex $fb_edges $index+1]
-    set correction [expr {$corrected - $next}]
-    set sign [expr {$correction * $transistor_step < 0 ? 1 : 0}]
+    set correction [first_correction $fb_edges $next $period]
+    set sign [correction_sign $correction $transistor_step]
 
     set power [measure::average_power [dict get $table time] [dict get $table i(vdd)] $vdd \
         [lindex $ref_edges 0] [lindex $ref_edges end]]
@@ -783,6 +803,16 @@ proc loop::model_deck {fit code first_edge stop} {
     return "[join $lines \n]\n"
 }
 
+proc loop::step_error {model_response transistor_response step} {
+    if {[llength $model_response] != [llength $transistor_response]} {
+        error "the model run gives [llength $model_response] cycles against [llength $transistor_response] on transistors"
+    }
+    set differences [lmap model_error $model_response transistor_error $transistor_response {
+        expr {abs($model_error - $transistor_error)}
+    }]
+    expr {[measure::worst $differences max] / $step}
+}
+
 # largest difference between the model's and the transistors' response to
 # the same step over ten cycles, as a share of the step, each response being
 # the phase error less that of the same run without the step
@@ -822,18 +852,17 @@ proc loop::model_step {corner dir fit code transistors} {
         lappend runs [measure::phase_errors $ref_edges [edges $table v(fb) $vdd]]
     }
     set response [lmap error [lindex $runs 0] level [lindex $runs 1] {expr {$error - $level}}]
-    if {[llength $response] != [llength [dict get $transistors response]]} {
-        error "the model run gives [llength $response] cycles against [llength [dict get $transistors response]] on transistors"
-    }
-    set differences [lmap model_error $response transistor_error [dict get $transistors response] {
-        expr {abs($model_error - $transistor_error)}
-    }]
-    set worst [measure::worst $differences max]
+    set step_error [step_error $response [dict get $transistors response] $transistor_step]
     log [format "model run: response to the step %s ps, oscillator scaled by %.5f, cpu %.1f s" \
         [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]] $scale $cpu]
     log [format "model run: largest difference from the transistor response %.2f ps of a %.0f ps step" \
-        [expr {$worst * 1e12}] [expr {$transistor_step * 1e12}]]
-    dict create step_error [expr {$worst / $transistor_step}] cpu $cpu
+        [expr {$step_error * $transistor_step * 1e12}] [expr {$transistor_step * 1e12}]]
+    dict create step_error $step_error cpu $cpu
+}
+
+# the slip count larger in magnitude, the first on a tie
+proc loop::larger_slips {first second} {
+    expr {abs($second) > abs($first) ? $second : $first}
 }
 
 proc loop::main {} {
@@ -860,11 +889,7 @@ proc loop::main {} {
     log [format "settling run: phase error and slips, cpu %.1f s, %d devices" [dict get $settled cpu] [dict get $settled devices]]
     log [format "transistor run: slips, correction sign and power, cpu %.1f s, %d devices" [dict get $transistors cpu] [dict get $transistors devices]]
     spice::figure phase_error_ps [expr {[dict get $settled phase_error] * 1e12}]
-    set slips [dict get $settled slips]
-    if {abs([dict get $transistors slips]) > abs($slips)} {
-        set slips [dict get $transistors slips]
-    }
-    spice::figure cycle_slips $slips
+    spice::figure cycle_slips [larger_slips [dict get $settled slips] [dict get $transistors slips]]
     spice::figure correction_sign [dict get $transistors sign]
     spice::figure power_mw [expr {[dict get $transistors power] * 1e3}]
     spice::figure settle_cpu_s [dict get $settled cpu]
