@@ -31,7 +31,7 @@ Every figure below is from the last whole run of `.ci/run` (`signoff run signoff
 | switch_pulse | at least 106.67 ps | 120.0 ps, ss | spine bench | transistors |
 | lock_typical | at most 30 ps | 6.24 ps, tt | loop bench, settling run | transistors, oscillator and divider fitted |
 | lock_every_corner | at most 30 ps | 9.07 ps, ss | loop bench, settling run | transistors, oscillator and divider fitted |
-| lock_count | 0 cycles | 0 at every corner | loop bench, both runs | transistors |
+| lock_count | 0 cycles | 0 at every corner | loop bench, both runs | transistors, oscillator and divider fitted in the settling run |
 | lock_sign | 1 | 1 at every corner | loop bench, transistor run | transistors |
 | power | at most 16 mW at tt | 2.35 mW, tt | loop bench, transistor run | transistors, spine and logic excluded |
 | model_agreement | at most 20% | 7.4%, tt | loop bench, model and transistor runs | model and transistors |
@@ -92,14 +92,14 @@ The loop bench's transistor deck holds 726 FinFETs, every block of the PLL but t
 
 ## Run time
 
-The last whole run of `.ci/run` took 24.9 minutes on 8 cores and 96.5 CPU minutes, builds and tests included. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's own processes and its ngspice runs, which were sampled every half second.
+The last whole run of `.ci/run` took 28.0 minutes on 8 cores and 108 CPU minutes, builds and tests included. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's own processes and its ngspice runs, which were sampled every half second.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| ring | 6.0 | 6.6 | 6.3 |
-| tdc | 5.6 | 5.5 | 5.9 |
-| spine | 2.5 | 2.6 | 3.4 |
-| loop | 13.1 | 12.3 | 18.9 |
-| dac | 2.7 | 1.5 | 1.8 |
+| ring | 7.0 | 7.2 | 7.0 |
+| tdc | 5.8 | 5.9 | 5.9 |
+| spine | 3.3 | 3.2 | 2.7 |
+| loop | 14.9 | 15.0 | 22.0 |
+| dac | 2.4 | 1.7 | 2.2 |
 
 `make lock` alone takes about 13 CPU minutes. The drift study (`make drift`) and the tuning plot (`make tuning`) run outside CI.
