@@ -58,6 +58,20 @@ test rtl-encoder {segmented codes 0, 31, 32, 511, 512 and 1023} -body {
     bench dac_encoder_tb [file join $root rtl dac_encoder.sv]
 } -result passed
 
+test rtl-trim-calibration {steps on fresh decisions, 16 reversals, fail at either end, reset} -body {
+    bench trim_calibration_tb [file join $root rtl trim_calibration.sv]
+} -result passed
+
+test rtl-trim-lint {verilator lint of the calibration and its wrapper} -body {
+    exec verilator --lint-only -Wall --quiet --top-module trim_cosim \
+        [file join $root rtl trim_calibration.sv] [file join $root rtl trim_cosim.sv] 2>@1
+} -result {}
+
+test rtl-trim-synthesis {yosys synthesises trim_calibration with flip-flops and no latch} -body {
+    exec yosys -q -p "read_slang [file join $root rtl trim_calibration.sv] --top trim_calibration;\
+        synth -top trim_calibration; select -assert-min 1 t:\$_DFF*; select -assert-none t:\$_DLATCH*" 2>@1
+} -result {}
+
 test rtl-reset {no unknown output in or after reset} -body {
     bench loop_logic_reset_tb {*}[sources]
 } -result passed
