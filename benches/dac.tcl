@@ -325,7 +325,7 @@ proc dac::main {} {
     set sigma_vt $::env(SIGNOFF_SIGMA_VT)
 
     # trim by the bbpd, on the nominal devices
-    set trim [trim::search [file join $dir trim]]
+    set trim [dict get [trim::calibrate [file join $dir trim]] code]
     puts stderr "dac: trim code $trim"
 
     # ring_top at both ends of the band range

@@ -235,7 +235,7 @@ proc drift::main {} {
     # trim by the bbpd at the calibration temperature
     set corner_header $::env(SIGNOFF_HEADER)
     set ::env(SIGNOFF_HEADER) $calibration_header
-    set status [catch {trim::search [file join $dir trim]} trim]
+    set status [catch {dict get [trim::calibrate [file join $dir trim]] code} trim]
     set ::env(SIGNOFF_HEADER) $corner_header
     if {$status} {
         error $trim

@@ -879,7 +879,7 @@ proc loop::main {} {
     log "corner [dict get $corner name]"
 
     set started [clock milliseconds]
-    set trim [trim::search [file join $dir trim]]
+    set trim [dict get [trim::calibrate [file join $dir trim]] code]
     log [format "trim code %d, search %.1f s of wall time" $trim [expr {([clock milliseconds] - $started) / 1000.0}]]
     set fit [fit_oscillator $corner [file join $dir fit] $trim]
     set settled [settle $corner $dir $trim $fit]

@@ -324,7 +324,7 @@ proc ring::main {} {
     set vdd [dict get $corner vdd]
 
     # trim by the bbpd
-    set trim [trim::search [file join $dir trim]]
+    set trim [dict get [trim::calibrate [file join $dir trim]] code]
     puts stderr "ring: trim code $trim"
 
     # every band at both ends of the dac

@@ -1,31 +1,72 @@
 source [file join [file dirname [info script]] .. scripts trim.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 namespace eval tdc {
     variable period 4e-9
     variable step [expr {4e-9 / 256}]
     variable seeds {1 2 3 4 5 6 7 8}
-    variable stop_time 4.6e-9
-    variable read_time 1.2e-9
+
+    # fb is one ring period wide at 3.75 GHz, as the divider gives it
+    variable fb_width [expr {1.0 / 3.75e9}]
+    variable edge 20e-12
+
+    # Phase errors of fb in seconds, one for each reference edge from the
+    # first. The outputs of each named case are read at the next reference
+    # edge. lead is taken on the fb edge, so a case followed by a leading fb
+    # edge is read with that edge's lead, and a leading edge half a period
+    # (2 ns) from ref falls on the falling reference edge, where lead is a
+    # tie. Each case is therefore followed by one of its own sign, and the
+    # case at -2 ns by a filler.
+    variable flash_cycles [list {warm 0} {zero_code 0} [list code_plus_0p4 [expr {0.4 * $step}]] \
+        [list code_minus_0p4 [expr {-0.4 * $step}]]]
+    variable extension_cycles {
+        {warm 0} {lag_0p5ns 0.5e-9} {lag_1ns 1e-9} {lag_2ns 2e-9} {filler 0.5e-9}
+        {lead_0p5ns -0.5e-9} {lead_1ns -1e-9} {filler -0.5e-9} {lead_2ns -2e-9} {filler -0.5e-9}
+    }
+
+    # the flash cycle whose taps and replica are timed
+    variable timed_cycle 2
 }
 
-# The calibration circuit at the found code with the tdc beside it. ref is
-# shared with bbpd, and fb comes from its own 200 ohm source, later than ref
-# by the phase error. The extension stays off, as in lock.
-proc tdc::deck {netlist code error {cells {}}} {
+# fb as the divider drives it: pulses one ring period wide through 200 ohm,
+# one for each reference edge, each later than the edge by its error
+proc tdc::feedback {errors} {
     variable period
-    variable stop_time
-    variable read_time
-    if {$error < -90e-12} {
-        error "fb cannot lead ref by more than 90 ps in this deck"
+    variable fb_width
+    variable edge
+    set points {0 0}
+    set last 0
+    set index 0
+    foreach error $errors {
+        set start [expr {100e-12 + $index * $period + $error}]
+        if {$start <= $last + $edge} {
+            error "fb pulses of errors [join $errors {, }] overlap"
+        }
+        set fall [expr {$start + $edge + $fb_width - $edge}]
+        lappend points [format %.6g $start] 0 [format %.6g [expr {$start + $edge}]] {{vdd}} \
+            [format %.6g $fall] {{vdd}} [format %.6g [expr {$fall + $edge}]] 0
+        set last [expr {$fall + $edge}]
+        incr index
     }
+    return "vfeedback feedback_source 0 pwl([join $points])"
+}
+
+# The calibration circuit at the converged code with the tdc beside it, for
+# consecutive measurements on one transient. ref is shared with bbpd.
+proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
+    variable period
+    variable step
+    variable timed_cycle
     set cells [dict merge {tdc tdc} $cells]
-    set high [expr {$period / 2 - 20e-12}]
-    set lines [list "* tdc at code $code, phase error $error"]
+    set errors {}
+    foreach cycle $cycles {
+        lappend errors [lindex $cycle 1]
+    }
+    set stop [expr {([llength $cycles] + 0.3) * $period}]
+    set lines [list "* tdc at code $code, extension [expr {$ext_on ? "on" : "off"}]"]
     lappend lines {*}[trim::circuit $netlist $code $cells]
-    lappend lines "vfeedback feedback_source 0 pulse(0 {vdd} [expr {100e-12 + $error}] 20p 20p $high $period)"
+    lappend lines [feedback $errors]
     lappend lines "rfeedback feedback_source fb 200"
-    lappend lines "vext ext_on 0 0"
+    lappend lines "vext ext_on 0 [expr {$ext_on ? "{vdd}" : 0}]"
     set codes {}
     for {set i 7} {$i >= 0} {incr i -1} {
         lappend codes code$i
@@ -42,199 +83,214 @@ proc tdc::deck {netlist code error {cells {}}} {
     }
 
     lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
-    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines ".tran 2p $stop_time"
+    lappend lines ".options $trim::options"
+    lappend lines ".tran $trim::step $stop 0 $largest_step"
 
-    # The replica's output falls slowly off its 32 c ramp, so both delays are
-    # taken to the detector's request inverters, where the edges are sharp.
-    lappend lines ".meas tran replica_delay trig v(even) val={vdd/2} rise=1 targ v(xbbpd.a_done) val={vdd/2} rise=1"
-    lappend lines ".meas tran unloaded_delay trig v(odd) val={vdd/2} rise=1 targ v(xbbpd.b_done) val={vdd/2} rise=1"
+    # The replica's second measurement, from the cleared state, times the c
+    # unit. Both delays are taken to the detector's request inverters, where
+    # the edges are sharp.
+    lappend lines ".meas tran replica_delay trig v(even) val={vdd/2} rise=2 targ v(xbbpd.a_done) val={vdd/2} rise=2"
+    lappend lines ".meas tran unloaded_delay trig v(odd) val={vdd/2} rise=2 targ v(xbbpd.b_done) val={vdd/2} rise=2"
     foreach tap {1 8} {
-        lappend lines ".meas tran tap$tap when v(xtdc.x1.tap$tap)={vdd/2} fall=1"
+        lappend lines ".meas tran tap$tap when v(xtdc.x1.tap$tap)={vdd/2} fall=[expr {$timed_cycle + 1}]"
     }
-    foreach net $codes {
-        lappend lines ".meas tran level_$net find v($net) at=$read_time"
+
+    # each case as the logic reads it, on the next rising reference edge
+    set index 0
+    foreach cycle $cycles {
+        set name [lindex $cycle 0]
+        incr index
+        if {$name in {warm filler}} {
+            continue
+        }
+        foreach net [concat $codes $regions lead] {
+            lappend lines ".meas tran ${name}_$net find v($net) when v(ref)={vdd/2} rise=[expr {$index + 1}]"
+        }
     }
     lappend lines ".end"
     return "[join $lines \n]\n"
 }
 
-proc tdc::run {dir name netlist code error {cells {}}} {
-    set folder [spice::folder $dir $name]
-    spice::write [file join $folder tdc.cir] [deck $netlist $code $error $cells]
-    return [spice::run $folder tdc.cir 600]
+# Runs one deck with the calibration's limits on the time step, the next one
+# after a time step too small, and returns the log.
+proc tdc::run {dir name netlist code cycles ext_on {cells {}}} {
+    foreach largest_step $trim::largest_steps {
+        set folder [spice::folder $dir [format %s_%gps $name [expr {$largest_step * 1e12}]]]
+        spice::write [file join $folder tdc.cir] [deck $netlist $code $cycles $ext_on $largest_step $cells]
+        if {![catch {spice::run $folder tdc.cir 900} log] || ![regexp {Timestep too small} $log]} {
+            break
+        }
+        puts stderr "tdc: $name: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
+    }
+    if {![regexp {(?n)^\s*replica_delay\s*=} $log]} {
+        error $log
+    }
+    return $log
 }
 
-# Thermometer count less four. A bit within a picosecond of a tie can stay
-# between the rails, and is read against half the supply as the logic reads it.
-proc tdc::decode {log vdd} {
+# A logic level as the logic reads it. A level within a picosecond of a tie
+# can stay between the rails, and is read against half the supply.
+proc tdc::bit {log name vdd} {
+    set level [spice::measure $log $name]
+    if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
+        puts stderr "tdc: $name at [format %.3g $level] V, a tie"
+    }
+    expr {$level > 0.5 * $vdd}
+}
+
+# thermometer count less four of a case
+proc tdc::decode {log vdd name} {
     set count 0
     for {set i 0} {$i < 8} {incr i} {
-        set level [spice::measure $log level_code$i]
-        if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
-            puts stderr "tdc: code bit $i at [format %.3g $level] V, a tie"
-        }
-        if {$level > 0.5 * $vdd} {
-            incr count
-        }
+        incr count [bit $log ${name}_code$i $vdd]
     }
     expr {$count - 4}
 }
 
-# c32 error in percent and flash error in flash steps from one run
-proc tdc::errors {log} {
+# region bits of a case, bit 0 first, and its lead bit
+proc tdc::extension {log vdd name} {
+    set bits {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend bits [bit $log ${name}_region$i $vdd]
+    }
+    list $bits [bit $log ${name}_lead $vdd]
+}
+
+# Region bits expected for a phase error in c units: unit 2^j has run out
+# when the error exceeds 2^j. Within a tenth of a unit of 2^j the bit is a
+# tie and is given as x.
+proc tdc::expected {units} {
+    set bits {}
+    for {set j 0} {$j < 5} {incr j} {
+        set threshold [expr {1 << $j}]
+        if {abs(abs($units) - $threshold) < 0.1} {
+            lappend bits x
+        } else {
+            lappend bits [expr {abs($units) > $threshold}]
+        }
+    }
+    return $bits
+}
+
+# bits that differ from those expected, ties aside
+proc tdc::region_error {bits expected} {
+    if {[llength $bits] != [llength $expected]} {
+        error "region bits $bits against expected $expected"
+    }
+    set wrong 0
+    foreach got $bits want $expected {
+        if {$want ne "x" && $got != $want} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# flash error in flash steps against the c unit of the same run
+proc tdc::flash_error {log} {
     variable period
     set unit [expr {([spice::measure $log replica_delay] - [spice::measure $log unloaded_delay]) / 32.0}]
-    set c32 [expr {100.0 * abs(32.0 * $unit - $period) / $period}]
 
     # taps sit one eighth of a c unit apart, so tap 1 to tap 8 is seven steps
     set span [expr {([spice::measure $log tap8] - [spice::measure $log tap1]) * 8.0 / 7.0}]
-    set flash [expr {abs($span - $unit) / ($unit / 8.0)}]
-    list $c32 $flash
+    expr {abs($span - $unit) / ($unit / 8.0)}
 }
 
-# one normal deviate from Tcl's seeded generator
-proc tdc::gauss {} {
-    set u [expr {1.0 - rand()}]
-    set v [expr {rand()}]
-    expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * $v)}
+# Calibration, then the flash run at the converged code. Returns the
+# figures of one seed, or of the nominal devices for seed 0.
+proc tdc::measure {dir netlist} {
+    variable flash_cycles
+    set vdd [dict get [spice::corner] vdd]
+    set calibration [trim::calibrate [file join $dir trim] $netlist]
+    set code [dict get $calibration code]
+    set log [run $dir flash $netlist $code $flash_cycles 0]
+    set result [dict create code $code c32_error_pct [dict get $calibration c32_error_pct] \
+        flash_error_steps [flash_error $log] \
+        replica_clear_error_pct [dict get $calibration replica_clear_error_pct] \
+        calibration_ns [dict get $calibration calibration_ns] \
+        calibration_cpu_s [dict get $calibration cpu_s]]
+    foreach name {zero_code code_plus_0p4 code_minus_0p4} {
+        dict set result $name [decode $log $vdd $name]
+    }
+    return $result
 }
 
-# Mismatch copy of a netlist. Every instance of a subcircuit gets its own copy
-# so that each device has its own threshold offset, of sigma_vt over the root
-# of fins times multiplier times length over 20 nm.
-proc tdc::mismatch {text seed sigma tops} {
-    set lines {}
-    foreach line [split [string map [list "\n+" " "] $text] "\n"] {
-        lappend lines $line
-    }
-    set subcircuits [dict create]
-    set name ""
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
-            # ngspice keeps the first definition of a name and ignores the rest
-            if {[dict exists $subcircuits $found]} {
-                set name ""
-            } else {
-                set name $found
-                dict set subcircuits $name [list $line]
-            }
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set name ""
-        } elseif {$name ne "" && ![regexp {^\s*\*} $line] && [string trim $line] ne ""} {
-            dict lappend subcircuits $name $line
-        }
-    }
-    expr {srand($seed)}
-    set out {}
-    set cells [dict create]
-    foreach {instance cell} $tops {
-        dict set cells $instance [tdc::copy $subcircuits $cell ${cell}_$instance $sigma out]
-    }
-    list [join $out "\n"] $cells
-}
-
-proc tdc::copy {subcircuits cell name sigma outvar} {
-    upvar $outvar out
-    if {![dict exists $subcircuits $cell]} {
-        error "no subcircuit $cell in the netlist"
-    }
-    set body [dict get $subcircuits $cell]
-    set header [lindex $body 0]
-    regsub -nocase {^(\.subckt\s+)\S+} $header "\\1$name" header
-    set copied [list $header]
-    foreach line [lrange $body 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [string index [lindex $words 0] 0]]
-        if {$first eq "n"} {
-            set fins 1
-            set multiplier 1
-            set length 20e-9
-            foreach word $words {
-                if {[regexp {^nfin=(.+)$} $word -> value]} {set fins [spice::number $value]}
-                if {[regexp {^m=(.+)$} $word -> value]} {set multiplier [spice::number $value]}
-                if {[regexp {^l=(.+)$} $word -> value]} {set length [spice::number $value]}
-            }
-            set deviation [expr {$sigma / sqrt($fins * $multiplier * $length / 20e-9) * [gauss]}]
-            lappend copied "$line delvtrand=[format %.6g $deviation]"
-        } elseif {$first eq "x"} {
-            set position -1
-            for {set i [expr {[llength $words] - 1}]} {$i > 0} {incr i -1} {
-                if {![string match *=* [lindex $words $i]]} {
-                    set position $i
-                    break
-                }
-            }
-            set child [lindex $words $position]
-            set childname ${name}_[string tolower [lindex $words 0]]
-            lset words $position [copy $subcircuits $child $childname $sigma out]
-            lappend copied [join $words]
-        } else {
-            lappend copied $line
-        }
-    }
-    lappend copied ".ends"
-    lappend out {*}$copied
-    return $name
-}
-
-# one fixed seed: trim on the mismatched copy, then one run at zero error
+# One fixed seed in its own folder. Every device draws its own threshold
+# offset from the seed.
 proc tdc::seed {seed} {
     set corner [spice::corner]
     set dir [file join [dict get $corner dir] seed$seed]
     file mkdir $dir
-    set handle [open [dict get $corner netlist]]
+    set netlist [file join $dir mismatch_cells.spice]
+    spice::mismatch [dict get $corner netlist] $netlist
+    set header [file join $dir mismatch_header.spice]
+    spice::unseeded_header [dict get $corner header] $header
+
+    # ngspice keeps the first seed it reads
+    set handle [open $header]
     set text [read $handle]
     close $handle
-    set tops {xbias bias xdac tdc_dac xbbpd bbpd xreplica delay_unit xunloaded delay_unit xtdc tdc}
-    lassign [mismatch $text $seed $::env(SIGNOFF_SIGMA_VT) $tops] copy names
-    set netlist [file join $dir netlist.spice]
-    spice::write $netlist "$copy\n"
-    set cells [dict create bias [dict get $names xbias] tdc_dac [dict get $names xdac] \
-        bbpd [dict get $names xbbpd] replica [dict get $names xreplica] \
-        unloaded [dict get $names xunloaded] tdc [dict get $names xtdc]]
-    set code [trim::search [file join $dir trim] $netlist $cells]
-    set log [run $dir zero $netlist $code 0 $cells]
-    lassign [errors $log] c32 flash
-    return [list $code $c32 $flash]
+    spice::write $header ".options seed=$seed\n$text"
+    set ::env(SIGNOFF_HEADER) $header
+    measure $dir $netlist
 }
 
-# code, c32 error and flash error from the output of one seed process
+# the dict that one seed process printed last
 proc tdc::result {seed output} {
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "(?n)^result (\\d+) ($number) ($number)\$" $output -> code c32 flash]} {
+    set lines [split [string trim $output] "\n"]
+    set line [lindex $lines end]
+    if {![string match "result *" $line] || [catch {dict size [lrange $line 1 end]}]} {
         error "seed $seed gave no result: $output"
     }
-    list $code $c32 $flash
+    set result [lrange $line 1 end]
+    foreach key {code c32_error_pct flash_error_steps zero_code code_plus_0p4 code_minus_0p4} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]
+            || [dict get $result $key] != [dict get $result $key]} {
+            error "seed $seed gave no number for $key: $line"
+        }
+    }
+    return $result
 }
 
-# worst c32 and flash errors over the nominal run and the seeds' results
-proc tdc::worst {nominal results} {
-    set c32 [list [lindex $nominal 0]]
-    set flash [list [lindex $nominal 1]]
-    foreach result $results {
-        lappend c32 [lindex $result 1]
-        lappend flash [lindex $result 2]
+# the extension cases on the nominal devices
+proc tdc::extension_figures {dir netlist code} {
+    variable extension_cycles
+    variable period
+    set vdd [dict get [spice::corner] vdd]
+    set log [run $dir extension $netlist $code $extension_cycles 1]
+    set unit [expr {$period / 32.0}]
+    foreach cycle $extension_cycles {
+        lassign $cycle name error
+        if {$name in {warm filler}} {
+            continue
+        }
+        lassign [extension $log $vdd $name] bits lead
+        set expected [expected [expr {$error / $unit}]]
+        set count [tcl::mathop::+ {*}$bits]
+        puts stderr "tdc: $name region [join [lreverse $bits] {}] lead $lead, expected [join [lreverse $expected] {}]"
+        spice::figure ext_region_count_$name $count %d
+        spice::figure ext_lead_$name $lead %d
+        spice::figure ext_region_error_$name [region_error $bits $expected] %d
+
+        # At 2 ns fb sits half a period from ref, where lead has no sign.
+        if {abs($error) < 1.5e-9} {
+            spice::figure ext_sign_error_$name [expr {$lead != ($error > 0)}] %d
+        }
     }
-    list [measure::worst $c32 max] [measure::worst $flash max]
 }
 
 # nominal corner, then the seeds two at a time in child processes
 proc tdc::main {} {
-    variable step
     variable seeds
     set corner [spice::corner]
     set dir [dict get $corner dir]
-    set vdd [dict get $corner vdd]
     set netlist [dict get $corner netlist]
+    set started [clock milliseconds]
 
-    set code [trim::search [file join $dir trim]]
-    puts stderr "tdc: trim code $code"
-    set log [run $dir zero $netlist $code 0]
-    lassign [errors $log] c32 flash
-    set zero [decode $log $vdd]
-    set plus [decode [run $dir plus $netlist $code [expr {0.4 * $step}]] $vdd]
-    set minus [decode [run $dir minus $netlist $code [expr {-0.4 * $step}]] $vdd]
+    set nominal [measure [file join $dir nominal] $netlist]
+    set code [dict get $nominal code]
+    puts stderr "tdc: nominal trim code $code"
+    extension_figures [file join $dir nominal] $netlist $code
 
     set results {}
     set pending $seeds
@@ -253,26 +309,38 @@ proc tdc::main {} {
         if {[catch {close $pipe} message]} {
             error "seed $seed failed: $message"
         }
-        lassign [result $seed $output] seed_code seed_c32 seed_flash
-        puts stderr "tdc: seed $seed code $seed_code c32 [format %.3f $seed_c32] % flash [format %.3f $seed_flash] steps"
-        lappend results [list $seed_code $seed_c32 $seed_flash]
+        lappend results $seed [result $seed $output]
     }
-    lassign [worst [list $c32 $flash] $results] worst_c32 worst_flash
 
-    spice::figure trim_code $code %d
-    spice::figure c32_error_pct $worst_c32
-    spice::figure flash_error_steps $worst_flash
-    spice::figure c32_error_nominal_pct $c32
-    spice::figure flash_error_nominal_steps $flash
-    spice::figure zero_code $zero %d
-    spice::figure code_plus_0p4 $plus %d
-    spice::figure code_minus_0p4 $minus %d
+    spice::figure trim_code_nominal $code %d
+    spice::figure c32_error_nominal_pct [dict get $nominal c32_error_pct]
+    spice::figure flash_error_nominal_steps [dict get $nominal flash_error_steps]
+    spice::figure replica_clear_error_pct [dict get $nominal replica_clear_error_pct]
+    spice::figure calibration_ns_nominal [dict get $nominal calibration_ns]
+    foreach name {zero_code code_plus_0p4 code_minus_0p4} {
+        spice::figure ${name}_nominal [dict get $nominal $name] %d
+    }
+    set cpu [dict get $nominal calibration_cpu_s]
+    foreach {seed result} $results {
+        puts stderr [format "tdc: seed %d code %d c32 %.3f %% flash %.3f steps codes %d %d %d, calibration %.0f ns" \
+            $seed [dict get $result code] [dict get $result c32_error_pct] [dict get $result flash_error_steps] \
+            [dict get $result zero_code] [dict get $result code_plus_0p4] [dict get $result code_minus_0p4] \
+            [dict get $result calibration_ns]]
+        spice::figure trim_code [dict get $result code] %d
+        spice::figure c32_error_pct [dict get $result c32_error_pct]
+        spice::figure flash_error_steps [dict get $result flash_error_steps]
+        foreach name {zero_code code_plus_0p4 code_minus_0p4} {
+            spice::figure $name [dict get $result $name] %d
+        }
+        set cpu [expr {$cpu + [dict get $result calibration_cpu_s]}]
+    }
+    spice::figure calibration_cpu_s $cpu %.0f
+    puts stderr [format "tdc: %.0f s of wall time" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "seed"} {
-        lassign [tdc::seed [lindex $argv 1]] code c32 flash
-        puts "result $code $c32 $flash"
+        puts "result [tdc::seed [lindex $argv 1]]"
     } else {
         tdc::main
     }

@@ -33,12 +33,12 @@ C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {16 fins: drops under 50 mV, so the source stays saturated at ss} 940 145 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1240 100 0 0 {name=N5 model=nmos_rvt l=20n nfin=4 m=1}
+C {devices/nfet.sym} 1240 100 0 0 {name=N5 model=nmos_rvt l=20n nfin=40 m=1}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {4 fins: clears 32 c units in the low half period} 1200 145 0 0 0.2 0.2 {}
+T {40 fins: empties 32 c units to under 0.1 mV in the 2 ns low half period} 1200 145 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1500 100 0 0 {name=N6 model=pmos_rvt l=40n nfin=2 m=1}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=ramp}

@@ -36,8 +36,10 @@ proc spice::write {path text} {
 }
 
 # Runs one deck in its folder and returns the log. ngspice can exit 0 after an
-# aborted run, so the log is searched for the usual failure lines as well.
-proc spice::run {dir deck {timeout_seconds 1800}} {
+# aborted run, so the log is searched for the usual failure lines as well. A
+# deck that pauses its transient by `stop when` passes paused, so that the two
+# lines of each pause that a met condition explains are not taken for a failure.
+proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
     set log [file join $dir [file rootname $deck].log]
     set status [catch {
         exec sh -c "cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1"
@@ -51,15 +53,41 @@ proc spice::run {dir deck {timeout_seconds 1800}} {
     if {$status} {
         error "ngspice failed on $dir/$deck: $message\n[tail $text]"
     }
+    set scanned $text
+    if {$pauses eq "paused"} {
+        set scanned [expected_pauses $text]
+    } elseif {$pauses ne ""} {
+        error "spice::run takes paused or nothing after the time-out, not $pauses"
+    }
     foreach pattern {
         {(?n)^Error[ :]} {(?n)simulation interrupted} {(?n)Timestep too small}
         {(?n)doAnalyses: } {(?n)run simulation\(s\) aborted} {(?n)^\s*fatal}
     } {
-        if {[regexp -nocase $pattern $text line]} {
+        if {[regexp -nocase $pattern $scanned line]} {
             error "ngspice reported a failure in $dir/$deck: $line\n[tail $text]"
         }
     }
     return $text
+}
+
+# The log without one pause request and one interruption for each met stop
+# condition. ngspice writes them to both streams, so their order can vary.
+proc spice::expected_pauses {text} {
+    set lines [split $text "\n"]
+    set met [llength [lsearch -all -regexp $lines {^\s*\d+ : condition met: stop\M}]]
+    set requests $met
+    set interruptions $met
+    set kept {}
+    foreach line $lines {
+        if {$requests > 0 && [regexp {^doAnalyses: pause requested\s*$} $line]} {
+            incr requests -1
+        } elseif {$interruptions > 0 && [regexp {^(tran )?simulation interrupted\s*$} $line]} {
+            incr interruptions -1
+        } else {
+            lappend kept $line
+        }
+    }
+    join $kept "\n"
 }
 
 proc spice::tail {text {count 15}} {

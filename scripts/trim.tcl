@@ -3,13 +3,29 @@ source [file join [file dirname [info script]] spice.tcl]
 namespace eval trim {
     variable bits 7
     variable period 4e-9
-    variable stop_time 6.4e-9
     variable cells {bias bias tdc_dac tdc_dac bbpd bbpd replica delay_unit unloaded delay_unit}
+
+    # With reltol and chgtol tightened, the edges take steps near 2 ps by the
+    # truncation error and the ramps between them up to 50 ps. A run that
+    # stops with a time step too small is repeated with the next limit, as in
+    # the other decks. The note on the calibration's time step compares this
+    # with a 2 ps limit throughout.
+    variable step 2e-12
+    variable largest_steps {50e-12 5e-12 2e-12}
+    variable options {method=trap abstol=1e-10 reltol=1e-4 chgtol=1e-17 rshunt=1e9}
+
+    # reset, start and the bound of the run
+    variable reset_time 2.1e-9
+    variable start_time 18.1e-9
+    variable decision_cycles 4
+    variable decisions 100
+    variable after_done 14e-9
 }
 
 # the calibration circuit: bias, tdc_dac, the 32 c replica, the unloaded
-# unit and bbpd, from a 250 MHz reference through 200 ohm with 20 ps edges
-proc trim::circuit {netlist code {cells {}}} {
+# unit and bbpd, from a 250 MHz reference through 200 ohm with 20 ps edges.
+# With a code the trim pins are held at it; without one the logic drives them.
+proc trim::circuit {netlist {code ""} {cells {}}} {
     variable bits
     variable period
     set cells [dict merge $trim::cells $cells]
@@ -32,81 +48,215 @@ proc trim::circuit {netlist code {cells {}}} {
     lappend lines "xunloaded odd unloaded bias_tdc vdd 0 [dict get $cells unloaded] k=0"
     lappend lines "cearly early 0 1f"
     lappend lines "cvtail vtail vdd 10f"
-    for {set i 0} {$i < $bits} {incr i} {
-        lappend lines "vtrim$i trim$i 0 {[expr {($code >> $i) & 1}]*vdd}"
+    if {$code ne ""} {
+        for {set i 0} {$i < $bits} {incr i} {
+            lappend lines "vtrim$i trim$i 0 {[expr {($code >> $i) & 1}]*vdd}"
+        }
     }
     return $lines
 }
 
-# one calibration measurement
-proc trim::deck {netlist code {cells {}}} {
-    variable stop_time
-    set lines [list "* trim step, code $code"]
-    lappend lines {*}[circuit $netlist $code $cells]
+# The calibration as the chip runs it: trim_calibration, co-simulated, steps
+# the trim from each bbpd decision until it reports done. A second replica,
+# started from a fully discharged ramp on the first even edge after done,
+# times the clear against the running replica on the same edge.
+proc trim::deck {netlist vvp largest_step {cells {}}} {
+    variable options
+    variable bits
+    variable period
+    variable step
+    variable reset_time
+    variable start_time
+    variable decision_cycles
+    variable decisions
+    variable after_done
+    set cells [dict merge $trim::cells $cells]
+    set vdd [dict get [spice::corner] vdd]
+    set half [expr {$vdd / 2}]
+    set stop [expr {$start_time + ($decisions * $decision_cycles + 4) * $period}]
 
-    # The divider state is set so that the replica starts on the first
-    # reference edge, the unloaded unit on the second, and the decision is
-    # captured when the reference falls after the second. The flops' dynamic
-    # nodes float at DC, and at the fast cold corner the operating point only
-    # converges with a 1 nS shunt on every node.
+    set lines [list "* trim calibration"]
+    lappend lines {*}[circuit $netlist "" $cells]
+
+    # logic
+    lappend lines "vreset reset_n 0 pwl(0 0 $reset_time 0 [expr {$reset_time + 20e-12}] {vdd})"
+    set start_end [expr {$start_time + $period}]
+    lappend lines "vstart start 0 pwl(0 0 $start_time 0 [expr {$start_time + 20e-12}] {vdd} $start_end {vdd} [expr {$start_end + 20e-12}] 0)"
+    lappend lines "ain \[early start reset_n ref\] \[early_d start_d reset_n_d clock_d\] bridge_in"
+    lappend lines ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)"
+    set outputs {fail done busy fast}
+    for {set i [expr {$bits - 1}]} {$i >= 0} {incr i -1} {
+        lappend outputs trim$i
+    }
+    set digital {}
+    foreach net $outputs {
+        lappend digital ${net}_d
+    }
+    lappend lines "alogic \[early_d start_d reset_n_d clock_d\] \[[join $digital]\] calibration"
+    lappend lines ".model calibration d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
+    lappend lines "aout \[[join $digital]\] \[[join $outputs]\] bridge_out"
+    lappend lines ".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)"
+    foreach net $outputs {
+        lappend lines "c$net $net 0 1f"
+    }
+
+    # fresh replica, armed by done while even is low
+    lappend lines "aeven \[even\] \[even_d\] bridge_in"
+    lappend lines "aeven_b even_d even_b_d inverter"
+    lappend lines ".model inverter d_inverter(rise_delay=1p fall_delay=1p)"
+    lappend lines "aarm done_d even_b_d NULL NULL armed_d armed_b_d arm"
+    lappend lines ".model arm d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)"
+    lappend lines "aarmed \[armed_d\] \[armed\] bridge_out"
+    lappend lines "xgate even armed fresh_in vdd 0 fresh_gate"
+    lappend lines "xfresh fresh_in fresh bias_tdc vdd 0 [dict get $cells replica] k=32"
+    lappend lines "xfresh_done fresh fresh_done vdd 0 request"
+    lappend lines "xfresh_load fresh_done fresh_load vdd 0 request"
+    lappend lines ".subckt fresh_gate a b y vdd vss"
+    lappend lines "N1 nand a vdd vdd pmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N2 nand b vdd vdd pmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N3 nand a stack vss nmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N4 stack b vss vss nmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N5 y nand vdd vdd pmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N6 y nand vss vss nmos_rvt l=20n nfin=2 m=1"
+    lappend lines "c1 nand vss {cwire*cscale}"
+    lappend lines "c2 stack vss {cwire*cscale}"
+    lappend lines "c3 y vss {cwire*cscale}"
+    lappend lines ".ends"
+    lappend lines ".subckt request a y vdd vss"
+    lappend lines "N1 y a vdd vdd pmos_rvt l=20n nfin=2 m=1"
+    lappend lines "N2 y a vss vss nmos_rvt l=20n nfin=2 m=1"
+    lappend lines "c1 y vss {cwire*cscale}"
+    lappend lines ".ends"
+
+    # The flops' dynamic nodes float at DC, and at the fast cold corner the
+    # operating point only converges with a 1 nS shunt on every node.
     lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
-    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
+    lappend lines ".options $options"
 
-    # A 2 ps step limit moves the measured delays by under 0.2 ps against
-    # 1 ps, at half the cost.
-    lappend lines ".tran 2p $stop_time"
-    lappend lines ".meas tran decision when v(odd)={vdd/2} fall=1"
-    lappend lines ".meas tran early_level find v(early) at=[expr {$stop_time - 50e-12}]"
+    # Run until done or fail, then on to the fresh replica's decision. The
+    # pause lines that this leaves in the log are expected by spice::run.
+    lappend lines ".control"
+    lappend lines "stop when v(done) > $half"
+    lappend lines "stop when v(fail) > $half"
+    lappend lines "tran $step $stop 0 $largest_step"
+    lappend lines "let paused = time\[length(time) - 1\]"
+    lappend lines "let done_level = v(done)\[length(time) - 1\]"
+    lappend lines "let fail_level = v(fail)\[length(time) - 1\]"
+    lappend lines "echo calibration_end = \$&paused"
+    lappend lines "echo done_level = \$&done_level"
+    lappend lines "echo fail_level = \$&fail_level"
+    lappend lines "if done_level > $half"
+    lappend lines "  delete all"
+    lappend lines "  let resume_until = paused + $after_done"
+    lappend lines "  set until = \"\$&resume_until\""
+    lappend lines "  stop when time > \$until"
+    lappend lines "  resume"
+    lappend lines "  set from = \"\$&paused\""
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend lines "  meas tran trim_level$i find v(trim$i) at=\$from"
+    }
+    lappend lines "  meas tran done_time when v(done)=$half rise=1"
+    lappend lines "  meas tran start_time when v(start)=$half rise=1"
+    lappend lines "  meas tran fresh_start when v(fresh_in)=$half rise=1"
+    lappend lines "  meas tran fresh_delay trig v(fresh_in) val=$half rise=1 targ v(fresh_done) val=$half rise=1"
+    lappend lines "  let from_even = fresh_start - [expr {$period / 2}]"
+    lappend lines "  set even_from = \"\$&from_even\""
+    lappend lines "  meas tran replica_delay trig v(even) val=$half td=\$even_from rise=1 targ v(xbbpd.a_done) val=$half td=\$even_from rise=1"
+    lappend lines "  meas tran unloaded_delay trig v(odd) val=$half td=\$even_from rise=1 targ v(xbbpd.b_done) val=$half td=\$even_from rise=1"
+    lappend lines "end"
+    lappend lines "wrdata calibration.txt v(early) v(done) v(fail) v(busy) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(bias_tdc)"
+    lappend lines "rusage everything"
+    lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
 }
 
-# runs one step and returns the log
-proc trim::step {dir code {netlist ""} {cells {}}} {
+# the co-simulated logic, compiled into the run folder
+proc trim::compile {folder} {
+    set rtl [file join $spice::root rtl]
+    set vvp [file join $folder trim_cosim.vvp]
+    exec iverilog -g2012 -o $vvp -s trim_cosim \
+        [file join $rtl trim_calibration.sv] [file join $rtl trim_cosim.sv] 2>@1
+    return $vvp
+}
+
+# code and timing figures from the log of a calibration
+proc trim::result {log vdd} {
+    variable bits
+    variable period
+    if {[regexp {(?n)mismatched XSPICE/co-simulator} $log]} {
+        error "the co-simulated logic has the wrong number of ports"
+    }
+    set paused [spice::measure $log calibration_end]
+    if {[spice::measure $log fail_level] > 0.5 * $vdd} {
+        error "calibration failed: the code reached an end of its range at [format %.4g $paused] s"
+    }
+    if {[spice::measure $log done_level] <= 0.5 * $vdd} {
+        error "calibration not done by the end of the run at [format %.4g $paused] s"
+    }
+    set code 0
+    for {set i 0} {$i < $bits} {incr i} {
+        set level [spice::measure $log trim_level$i]
+        if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
+            error "trim bit $i at [format %.3g $level] V when done"
+        }
+        if {$level > 0.5 * $vdd} {
+            incr code [expr {1 << $i}]
+        }
+    }
+    set replica [spice::measure $log replica_delay]
+    set unloaded [spice::measure $log unloaded_delay]
+    set fresh [spice::measure $log fresh_delay]
+    dict create code $code \
+        calibration_ns [expr {([spice::measure $log done_time] - [spice::measure $log start_time]) * 1e9}] \
+        c32_error_pct [expr {100.0 * abs($replica - $unloaded - $period) / $period}] \
+        replica_clear_error_pct [expr {100.0 * abs($replica - $fresh) / $period}] \
+        replica_delay $replica unloaded_delay $unloaded fresh_delay $fresh
+}
+
+# Runs the calibration at the corner and returns a dict of the converged code
+# and the run's timing figures. A mismatch copy of the netlist gives its own
+# subcircuit names in cells.
+proc trim::calibrate {dir {netlist ""} {cells {}}} {
+    variable largest_steps
     if {$netlist eq ""} {
         set netlist [dict get [spice::corner] netlist]
     }
-    set folder [spice::folder $dir [format code%03d $code]]
-    spice::write [file join $folder trim.cir] [deck $netlist $code $cells]
-    return [spice::run $folder trim.cir 300]
-}
-
-# 1 when the replica finished before the next reference edge, so that it
-# needs less current (a higher code). Within about a picosecond of a tie the
-# flop's dynamic node can stay between the rails; the level is then read
-# against half the supply, as the logic's input would read it.
-proc trim::early {log vdd} {
-    variable stop_time
-    set decision [spice::measure $log decision]
-    if {$decision > $stop_time - 100e-12} {
-        error "bbpd decided too late for the read-out at [format %.3g $decision] s"
-    }
-    set level [spice::measure $log early_level]
-    if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
-        puts stderr "trim: bbpd output at [format %.3g $level] V, a tie"
-    }
-    expr {$level > 0.5 * $vdd}
-}
-
-# Successive approximation from the top bit; returns the code. A mismatch
-# copy of the netlist gives its own subcircuit names in cells.
-proc trim::search {dir {netlist ""} {cells {}}} {
-    variable bits
     set vdd [dict get [spice::corner] vdd]
-    file mkdir $dir
-    set code 0
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set log [step $dir $trial $netlist $cells]
-        set early [early $log $vdd]
-        puts stderr "trim: code $trial early $early"
-        if {$early} {
-            set code $trial
+    set cpu 0.0
+    foreach largest_step $largest_steps {
+        set folder [spice::folder $dir [format calibration_%gps [expr {$largest_step * 1e12}]]]
+        set vvp [compile $folder]
+        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells]
+        set status [catch {spice::run $folder trim.cir 1200 paused} log]
+        set cpu [expr {$cpu + [cpu [file join $folder trim.log]]}]
+        if {!$status || ![regexp {Timestep too small} $log]} {
+            break
         }
+        puts stderr "trim: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
     }
-    set top [expr {(1 << $bits) - 1}]
-    if {$code == 0 || $code == $top} {
-        error "trim search ended at code $code, the end of the range"
+    if {$status} {
+        error $log
     }
-    return $code
+    set result [result $log $vdd]
+    dict set result cpu_s $cpu
+    dict set result largest_step $largest_step
+    puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%, clear error %.4f %%, %.0f s cpu at a %g ps limit" \
+        [dict get $result code] [dict get $result calibration_ns] [dict get $result c32_error_pct] \
+        [dict get $result replica_clear_error_pct] $cpu [expr {$largest_step * 1e12}]]
+    return $result
+}
+
+# CPU seconds of a run, from the rusage that the deck prints at its end
+proc trim::cpu {path} {
+    if {![file exists $path]} {
+        return 0.0
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+        return $seconds
+    }
+    return 0.0
 }

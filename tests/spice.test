@@ -96,4 +96,59 @@ test spice-run-measure {a clean run returns its log with the measure} -body {
     spice::measure [spice::run $dir good.sp] vb
 } -result 7.500000e-01
 
+# a deck that pauses once on a condition, then runs on to its end
+set paused_deck {paused
+v1 a 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when v(b) > 0.9
+tran 10p 30n 0 100p
+let paused = time[length(time) - 1]
+echo paused = $&paused
+delete all
+resume
+meas tran vb find v(b) at=25n
+.endc
+.end
+}
+
+test spice-run-paused {a run paused by a met condition passes when the deck says so} -body {
+    set dir [file join $scratch paused]
+    file mkdir $dir
+    spice::write [file join $dir paused.sp] $paused_deck
+    set log [spice::run $dir paused.sp 60 paused]
+    list [expr {[spice::measure $log paused] < 10e-9}] [expr {abs([spice::measure $log vb]) < 1}]
+} -result {1 1}
+
+test spice-run-paused-unexpected {the same pause fails a run that does not expect it} -body {
+    set dir [file join $scratch paused]
+    file mkdir $dir
+    spice::write [file join $dir paused.sp] $paused_deck
+    spice::run $dir paused.sp 60
+} -returnCodes error -match glob -result {*reported a failure*}
+
+test spice-pauses-counted {one pause request and one interruption are taken off for each met condition, in either order} -body {
+    set log "1 : condition met: stop  when v(b) > 0.9\nsimulation interrupted\ndoAnalyses: pause requested\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+    spice::expected_pauses $log
+} -result "1 : condition met: stop  when v(b) > 0.9\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+
+test spice-pauses-abort {an aborted run among expected pauses still fails} -body {
+    set dir [file join $scratch paused]
+    file mkdir $dir
+    spice::write [file join $dir stand_in.sh] "#!/bin/sh\necho '1 : condition met: stop  when v(done) > 0.35'\necho 'doAnalyses: pause requested'\necho 'simulation interrupted'\necho 'doAnalyses: TRAN:  Timestep too small; time = 5.2e-08'\necho 'tran simulation(s) aborted'\n"
+    file attributes [file join $dir stand_in.sh] -permissions 0755
+    set path $::env(PATH)
+    file mkdir [file join $dir bin]
+    file copy -force [file join $dir stand_in.sh] [file join $dir bin ngspice]
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set status [catch {spice::run $dir any.sp 60 paused} result]
+    set ::env(PATH) $path
+    list $status [string match {*Timestep too small*} $result]
+} -result {1 1}
+
+test spice-run-pauses-word {a word other than paused after the time-out is an error} -body {
+    spice::run [file join $scratch paused] paused.sp 60 pause
+} -returnCodes error -match glob -result {*takes paused*}
+
 cleanupTests

@@ -9,63 +9,140 @@ foreach {key value} {CORNER tt_0p70v_25c HEADER /dev/null NETLIST /dev/null DIR 
     set ::env(SIGNOFF_$key) $value
 }
 
-proc log {decision level} {
-    return "decision            =  $decision\nearly_level         =  $level\n"
+proc within {expected actual} {
+    set tolerance [lindex $expected 0]
+    set numbers [lrange $expected 1 end]
+    if {[llength $actual] != [llength $numbers]} {
+        return 0
+    }
+    foreach want $numbers got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+# A calibration log as the deck's control section writes it, done at the
+# given code, with the replica, unloaded and fresh delays in seconds.
+proc log {code {replica 4.1e-9} {unloaded 0.1e-9} {fresh 4.1e-9} {done 0.7} {fail 1e-4}} {
+    set text "calibration_end = 3.3e-07\ndone_level = $done\nfail_level = $fail\n"
+    for {set i 0} {$i < 7} {incr i} {
+        append text [format "trim_level%d        =  %.6e\n" $i [expr {($code >> $i) & 1 ? 0.7 : 2e-5}]]
+    }
+    append text "done_time           =  3.301e-07\nstart_time          =  1.811e-08\n"
+    append text "fresh_start         =  3.361e-07\n"
+    append text [format "fresh_delay         =  %.9e targ=  3.4e-07 trig=  3.36e-07\n" $fresh]
+    append text [format "replica_delay       =  %.9e targ=  3.4e-07 trig=  3.36e-07\n" $replica]
+    append text [format "unloaded_delay      =  %.9e targ=  3.4e-07 trig=  3.4e-07\n" $unloaded]
+    return $text
 }
 
-test early-high {a replica through before the edge reads early} {
-    trim::early [log 6.1e-9 0.69] 0.7
-} 1
+proc results {log} {
+    set result [trim::result $log 0.7]
+    list [dict get $result code] [dict get $result c32_error_pct] [dict get $result replica_clear_error_pct]
+}
 
-test early-low {a replica still running reads late} {
-    trim::early [log 6.1e-9 2e-5] 0.7
-} 0
+test result-exact {the code from its bits, and a replica of 4 ns from a clear state is no error} -body {
+    results [log 67]
+} -match within -result {1e-9 67 0 0}
 
-test early-tie {a level between the rails is read against half the supply, in both directions} {
-    list [trim::early [log 6.1e-9 0.36] 0.7] [trim::early [log 6.1e-9 0.34] 0.7]
-} {1 0}
+test result-bits {each trim bit has its own weight, bit 0 least} -body {
+    list [lindex [results [log 1]] 0] [lindex [results [log 64]] 0] [lindex [results [log 126]] 0]
+} -result {1 64 126}
 
-test early-late-decision {a decision after the read-out is an error} -body {
-    trim::early [log 6.36e-9 0.69] 0.7
-} -returnCodes error -match glob -result {*too late*}
+test result-c32-sign {32 c units 1% long or 1% short are both a 1% error, less the unloaded unit} -body {
+    list [lindex [results [log 70 4.14e-9 0.1e-9 4.14e-9]] 1] [lindex [results [log 70 4.26e-9 0.3e-9 4.26e-9]] 1]
+} -match within -result {1e-6 1.0 1.0}
 
-test early-missing {a missing or garbled level is an error} -body {
-    trim::early "decision            =  6.1e-9\nearly_level         =  garbled\n" 0.7
-} -returnCodes error -match glob -result {*early_level*}
+test result-clear-sign {a fresh replica 12 ps either side of the running one is 0.3% of Tref} -body {
+    list [lindex [results [log 70 4.1e-9 0.1e-9 4.112e-9]] 2] [lindex [results [log 70 4.1e-9 0.1e-9 4.088e-9]] 2]
+} -match within -result {1e-6 0.3 0.3}
 
-test deck-bits {each trim bit drives its own pin, least significant first} {
-    set deck [trim::deck /dev/null 5]
-    list [regexp {vtrim0 trim0 0 \{1\*vdd\}} $deck] [regexp {vtrim1 trim1 0 \{0\*vdd\}} $deck] \
-        [regexp {vtrim2 trim2 0 \{1\*vdd\}} $deck] [regexp {xdac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias} $deck]
-} {1 1 1 1}
+test result-calibration-time {the time from start to done} -body {
+    dict get [trim::result [log 67] 0.7] calibration_ns
+} -match within -result {1e-6 311.99}
+
+test result-fail {a calibration that ends in fail is an error} -body {
+    trim::result [log 127 4.1e-9 0.1e-9 4.1e-9 2e-5 0.7] 0.7
+} -returnCodes error -match glob -result {*calibration failed*}
+
+test result-not-done {a calibration without done by the end of the run is an error} -body {
+    trim::result [log 80 4.1e-9 0.1e-9 4.1e-9 2e-5] 0.7
+} -returnCodes error -match glob -result {*not done*}
+
+test result-bit-tie {a trim bit between the rails is an error} -body {
+    trim::result [regsub {(trim_level3\s*=\s*)\S+} [log 67] {\1 0.35}] 0.7
+} -returnCodes error -match glob -result {*trim bit 3*}
+
+test result-missing {a missing delay is an error} -body {
+    trim::result [regsub {fresh_delay[^\n]*\n} [log 67] ""] 0.7
+} -returnCodes error -match glob -result {*fresh_delay is missing*}
+
+test result-garbled {a garbled level is an error} -body {
+    trim::result [regsub {(done_level\s*=\s*)\S+} [log 67] {\1garbled}] 0.7
+} -returnCodes error -match glob -result {*done_level is missing*}
+
+test result-cosim-ports {a co-simulation with the wrong port count is an error} -body {
+    trim::result "Warning: mismatched XSPICE/co-simulator input counts\n[log 67]" 0.7
+} -returnCodes error -match glob -result {*wrong number of ports*}
+
+test deck-ports {the logic's nodes follow trim_cosim, each vector most significant bit first} -body {
+    set deck [trim::deck /dev/null /x/trim_cosim.vvp 5e-12]
+    list [regexp {alogic \[early_d start_d reset_n_d clock_d\] \[fail_d done_d busy_d fast_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d\] calibration} $deck] \
+        [regexp {ain \[early start reset_n ref\]} $deck] \
+        [regexp {xdac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc} $deck] \
+        [regexp {sim_args=\["/x/trim_cosim.vvp"\]} $deck] [regexp {vtrim} $deck]
+} -result {1 1 1 1 0}
+
+test deck-stop {the run pauses on done or fail and measures after done} -body {
+    set deck [trim::deck /dev/null /x/trim_cosim.vvp 5e-12]
+    list [regexp {stop when v\(done\) > 0.35} $deck] [regexp {stop when v\(fail\) > 0.35} $deck] \
+        [regexp {tran 2e-12 \S+ 0 5e-12} $deck] [regexp {meas tran fresh_delay} $deck]
+} -result {1 1 1 1}
+
+test deck-held-code {a deck at a code holds each trim bit, least significant first} -body {
+    set lines [join [trim::circuit /dev/null 5] \n]
+    list [regexp {vtrim0 trim0 0 \{1\*vdd\}} $lines] [regexp {vtrim1 trim1 0 \{0\*vdd\}} $lines] \
+        [regexp {vtrim2 trim2 0 \{1\*vdd\}} $lines]
+} -result {1 1 1}
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim-test-[pid]]
 
-# the search against a stand-in step whose replica is early below a set code
-proc search_with {threshold} {
-    rename trim::step trim::real_step
-    proc trim::step {dir code {netlist ""} {cells {}}} \
-        "::log 6.1e-9 \[expr {\$code < $threshold ? 0.69 : 0.0}\]"
-    set status [catch {trim::search $::scratch} result]
-    rename trim::step {}
-    rename trim::real_step trim::step
+# calibrate against a stand-in ngspice run that stops at the given limits
+proc calibrate_with {stopping} {
+    rename spice::run spice::real_run
+    rename trim::compile trim::real_compile
+    proc trim::compile {folder} {return $folder/trim_cosim.vvp}
+    proc spice::run {dir deck timeout pauses} "
+        if {\[regexp {calibration_(\\S+)ps} \$dir -> limit\] && \$limit in {$stopping}} {
+            error {ngspice reported a failure: doAnalyses: TRAN:  Timestep too small}
+        }
+        return \[::log 67\]
+    "
+    set status [catch {trim::calibrate $::scratch} result]
+    rename spice::run {}
+    rename spice::real_run spice::run
+    rename trim::compile {}
+    rename trim::real_compile trim::compile
     if {$status} {
         error $result
     }
-    return $result
+    list [dict get $result code] [dict get $result largest_step]
 }
 
-test search-transition {the search returns the last early code, for codes on both sides of mid range} {
-    list [search_with 38] [search_with 101]
-} {37 100}
+test calibrate-first {a run that goes through at the first limit is kept} -body {
+    calibrate_with {}
+} -result {67 50e-12}
 
-test search-low-end {a replica late at every code is an error} -body {
-    search_with 1
-} -returnCodes error -match glob -result {*end of the range*}
+test calibrate-retry {a time step too small is run again at the next limit} -body {
+    list [calibrate_with 50] [calibrate_with {50 5}]
+} -result {{67 5e-12} {67 2e-12}}
 
-test search-high-end {a replica early at every code is an error} -body {
-    search_with 200
-} -returnCodes error -match glob -result {*end of the range*}
+test calibrate-all-stop {a run that stops at every limit is an error} -body {
+    calibrate_with {50 5 2}
+} -returnCodes error -match glob -result {*Timestep too small*}
 
 file delete -force $scratch
 cleanupTests

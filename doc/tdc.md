@@ -2,15 +2,15 @@
 
 ## Design
 
-Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. When `in` falls, an n device clears the ramp. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
+Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. When `in` falls, an n device of 40 fins clears the ramp, which empties 32 C units to under 0.1 mV in the 2 ns that a replica input stays low. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
 
 The calibration sets Tu to Tref / 32. The bias cell is a beta multiplier in weak inversion, whose current is close to n kT ln 8 over R. `tdc_dac` mirrors that current into a sum of a fixed 60 LSB and seven binary branches of 1 to 64 LSB, one LSB being a 28th of the bias current. A branch is on while its `trim` bit is low, so the sum is (187 - trim) LSB and a higher code gives a slower unit. Twice the sum flows in a diode of a quarter of a unit's source geometry, whose gate is `bias_tdc`, so a unit's source carries eight times the sum while its ramp runs. `bias_tdc` has 2 pF to vdd and no filter, so that a trim step is not held back by the 300 kHz filter of `vtail`. The sum also flows in the agreed unit diode (pmos_rvt, l=40n, nfin=4), and its gate reaches `vtail` through 5 MΩ and 106 fF to vdd, a low-pass at 300 kHz.
 
-`bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods.
+`bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods, and the replica is cleared in the half period between two measurements.
 
 The flash line has eight taps. Tap j (j = 1 to 8) is a delay unit loaded with 0.25 + 0.1224 j C units, started by the buffered `start`. The stop unit, started by the buffered `stop`, carries 0.770 C units, which places zero phase error half way between tap 4 and tap 5 once the clock inverter and the flop are counted. Its output clocks eight positive-edge flops that sample the taps. A tap is a separate unit rather than a stage of a chain, because a chained stage carries a fixed delay of about 10 ps that no C unit reproduces. The pitch is 0.979 of an eighth of a C unit. It centres the flash span between ss, where the short flash ramps ran 7% slower per unit of load than the 32 C replica, and ff, where they ran 2% faster. The stop buffer drives a dummy of seven unit inputs so that it sees the same load as the start buffer. The quarter C unit of base load keeps the first tap out of the region, below about a quarter of a C unit, where charge sharing from the current source makes the ramp non-linear.
 
-In `tdc`, five extension units of 1, 2, 4, 8 and 16 C units start on the first of `ref` and `fb` while `ext_on` is high, and an unloaded unit starts on the second of them and clocks five flops. A separate flop samples `ref` on the rising edge of `fb` for `lead`.
+In `tdc`, two edge-set latches hold the rising edges of `ref` and `fb`. Each latch is a true single-phase flop whose output rises on its input's rising edge and stays high, whatever the width of the input pulse, until it is cleared. Five extension units of 1, 2, 4, 8 and 16 C units start on the first of the two latched edges while `ext_on` is high, and an unloaded unit starts on the second of them and clocks five flops. Two inverters after that sample clock clear both latches about 20 ps after the sample, which stops every unit, and a latch then waits for the next rising edge of its input. The extension therefore measures with `fb` one ring period wide, leading or lagging by up to half a reference period. The unloaded unit runs with `ext_on` low as well, so the region bits are sampled low every cycle while the extension is off. A separate flop samples `ref` on the rising edge of `fb` for `lead`.
 
 ## Ports
 
@@ -30,15 +30,35 @@ The bbpd ports differ from the block table of the plan, which lists `a b early`.
 | Output | Meaning | Sampled | Held until |
 |---|---|---|---|
 | code[k], k = 0 to 7 | tap k + 1 finished before the stop unit | rising edge of the flash clock, about 140 ps after the rising `fb` edge at tt | the next rising `fb` edge plus 140 ps |
-| region[j], j = 0 to 4 | the unit of 2^j C units, started on the first edge, finished before the unloaded unit started on the second | about 35 ps after the second of the rising `ref` and `fb` edges at tt | the same time in the next cycle |
+| region[j], j = 0 to 4 | the unit of 2^j C units, started on the first latched edge, finished before the unloaded unit started on the second | about 50 ps after the second of the rising `ref` and `fb` edges at tt | the same time in the next cycle |
 | lead | `ref` was already high at the rising `fb` edge | rising `fb` edge | the next rising `fb` edge |
 | early | the 32 C replica started on an even reference edge finished before the unloaded unit started on the next edge | falling reference edge after the odd edge | the same edge two periods later |
 
 The thermometer count of `code` less four is the phase error in flash steps, positive when `fb` lags `ref`. Code 0 covers half a step either side of zero error. The region bits form a thermometer of the error's magnitude in C units, and `lead` gives its sign. All region bits read low while `ext_on` is low, because the extension units then stay idle. `lead` read correctly with `fb` 40 ps either side of `ref` at tt, and it is needed only when the flash saturates, beyond about 60 ps. The logic samples every output on the next rising reference edge, one reference period after the edges it describes.
 
+`lead` is taken on the rising `fb` edge, so when the next `fb` edge leads the reference edge that reads the outputs, the logic reads that edge's `lead` with the previous cycle's regions. With an error of constant sign both agree. With `fb` half a period (2 ns) from `ref`, its edge falls on the falling reference edge and `lead` has no defined value.
+
 ## Calibration
 
-`scripts/trim.tcl` finds the code by successive approximation from bit 6 down to bit 0. Each step is one transient of 6.4 ns at the corner, with bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit, driven from a 250 MHz reference through 200 Ω with 20 ps edges. A bit is kept when `early` is high. The search returns the highest code at which the replica is still early, so the replica ends within one LSB short of Tref. It raises an error when the decision is missing or the search ends at code 0 or 127. The logic's calibration steps the same code one LSB per measurement.
+The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered reference and drives the seven trim bits. A `start` pulse starts it from the present code (64 after reset). It steps the code by one LSB for each fresh `bbpd` decision, up when `early` is high, and reads a decision four reference edges after each step. The detector's divider has a phase that the logic does not know, and its decision reaches the logic two edges after its measurement starts, so a decision read four edges after a step always comes from a measurement that started at least one edge after the step. `done` rises after 16 reversals of the step direction. `fail` rises when the code reaches 0 or 127, where it stays. `fast` closes the bypass of the vtail filter while the code moves and for `SETTLE_CYCLES` reference cycles (250 by default) after `done` or `fail`.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clock` | in | 1 | buffered reference |
+| `reset_n` | in | 1 | asynchronous reset, active low |
+| `start` | in | 1 | one-cycle pulse, calibrates from the present code |
+| `early` | in | 1 | `bbpd` decision |
+| `trim` | out | 7 | code to `tdc_dac`, 64 after reset |
+| `fast` | out | 1 | closes the vtail filter bypass |
+| `busy` | out | 1 | calibration running |
+| `done` | out | 1 | 16 reversals seen |
+| `fail` | out | 1 | the code reached 0 or 127 |
+
+`bias_tdc` settles with a time constant of about 25 ns after a step of the code, longer than the four edges between decisions. The code therefore moves two LSB either side of its final value at tt and reverses once every two steps, so 16 reversals take about 0.5 us after the code first arrives. The code at `done` is one of the two ends of that swing.
+
+`trim::calibrate` in `scripts/trim.tcl` runs the calibration as the chip runs it, in one transient: bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit from a 250 MHz reference through 200 Ω with 20 ps edges, with `trim_calibration` co-simulated through d_cosim and Icarus (`trim_cosim` packs its ports into one input and one output vector). Reset is released at 2.1 ns and `start` is sampled on the reference edge at 20.1 ns. The run pauses when `done` or `fail` rises, and goes on for 14 ns after `done`. A calibration that ends in `fail`, or is not done within 100 decisions, is an error. `trim::calibrate` returns the code and the run's figures.
+
+The run also times the clear. A second 32 C replica, on the same `bias_tdc`, is held discharged until `done` and then started through a gate on the next rising `even` edge, with the same drive and load as the replica in `bbpd`. `replica_clear_error_pct` is the difference between the two replicas' delays on that edge, as a share of Tref. `c32_error_pct` is the distance of the replica delay less the unloaded delay from 4 ns, on the same edge.
 
 ## Results
 
