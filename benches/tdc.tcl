@@ -235,7 +235,7 @@ proc tdc::seed {seed} {
     measure $dir $netlist
 }
 
-# the dict that one seed process printed last
+# the dict that one child process printed last
 proc tdc::result {seed output} {
     set lines [split [string trim $output] "\n"]
     set line [lindex $lines end]
@@ -252,13 +252,15 @@ proc tdc::result {seed output} {
     return $result
 }
 
-# the extension cases on the nominal devices
+# the extension cases on the nominal devices, as a list of figure names
+# and values
 proc tdc::extension_figures {dir netlist code} {
     variable extension_cycles
     variable period
     set vdd [dict get [spice::corner] vdd]
     set log [run $dir extension $netlist $code $extension_cycles 1]
     set unit [expr {$period / 32.0}]
+    set figures {}
     foreach cycle $extension_cycles {
         lassign $cycle name error
         if {$name in {warm filler}} {
@@ -266,53 +268,56 @@ proc tdc::extension_figures {dir netlist code} {
         }
         lassign [extension $log $vdd $name] bits lead
         set expected [expected [expr {$error / $unit}]]
-        set count [tcl::mathop::+ {*}$bits]
         puts stderr "tdc: $name region [join [lreverse $bits] {}] lead $lead, expected [join [lreverse $expected] {}]"
-        spice::figure ext_region_count_$name $count %d
-        spice::figure ext_lead_$name $lead %d
-        spice::figure ext_region_error_$name [region_error $bits $expected] %d
+        lappend figures ext_region_count_$name [tcl::mathop::+ {*}$bits] ext_lead_$name $lead \
+            ext_region_error_$name [region_error $bits $expected]
 
         # At 2 ns fb sits half a period from ref, where lead has no sign.
         if {abs($error) < 1.5e-9} {
-            spice::figure ext_sign_error_$name [expr {$lead != ($error > 0)}] %d
+            lappend figures ext_sign_error_$name [expr {$lead != ($error > 0)}]
         }
     }
+    return $figures
 }
 
-# nominal corner, then the seeds two at a time in child processes
+# the nominal devices: calibration, flash and extension
+proc tdc::nominal {} {
+    set corner [spice::corner]
+    set dir [file join [dict get $corner dir] nominal]
+    set netlist [dict get $corner netlist]
+    set result [measure $dir $netlist]
+    dict set result extension [extension_figures $dir $netlist [dict get $result code]]
+    return $result
+}
+
+# the nominal devices and the seeds, two at a time in child processes; running
+# holds a job and its pipe for each
 proc tdc::main {} {
     variable seeds
-    set corner [spice::corner]
-    set dir [dict get $corner dir]
-    set netlist [dict get $corner netlist]
     set started [clock milliseconds]
-
-    set nominal [measure [file join $dir nominal] $netlist]
-    set code [dict get $nominal code]
-    puts stderr "tdc: nominal trim code $code"
-    extension_figures [file join $dir nominal] $netlist $code
-
-    set results {}
-    set pending $seeds
+    set results [dict create]
+    set pending [concat nominal $seeds]
     set running {}
     while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $pending]} {
-            set seed [lindex $pending 0]
+        while {[llength $running] < 4 && [llength $pending]} {
+            set job [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set pipe [open "|[list [info nameofexecutable] [info script] seed $seed] 2>@stderr" r]
-            lappend running $seed $pipe
+            set arguments [expr {$job eq "nominal" ? "nominal" : [list seed $job]}]
+            set pipe [open "|[list [info nameofexecutable] [info script] {*}$arguments] 2>@stderr" r]
+            lappend running $job $pipe
         }
-        set seed [lindex $running 0]
+        set job [lindex $running 0]
         set pipe [lindex $running 1]
         set running [lrange $running 2 end]
         set output [read $pipe]
         if {[catch {close $pipe} message]} {
-            error "seed $seed failed: $message"
+            error "$job failed: $message"
         }
-        lappend results $seed [result $seed $output]
+        dict set results $job [result $job $output]
     }
 
-    spice::figure trim_code_nominal $code %d
+    set nominal [dict get $results nominal]
+    spice::figure trim_code_nominal [dict get $nominal code] %d
     spice::figure c32_error_nominal_pct [dict get $nominal c32_error_pct]
     spice::figure flash_error_nominal_steps [dict get $nominal flash_error_steps]
     spice::figure replica_clear_error_pct [dict get $nominal replica_clear_error_pct]
@@ -320,8 +325,15 @@ proc tdc::main {} {
     foreach name {zero_code code_plus_0p4 code_minus_0p4} {
         spice::figure ${name}_nominal [dict get $nominal $name] %d
     }
+    if {![dict exists $nominal extension]} {
+        error "the nominal run gave no extension figures"
+    }
+    foreach {name value} [dict get $nominal extension] {
+        spice::figure $name $value %d
+    }
     set cpu [dict get $nominal calibration_cpu_s]
-    foreach {seed result} $results {
+    foreach seed $seeds {
+        set result [dict get $results $seed]
         puts stderr [format "tdc: seed %d code %d c32 %.3f %% flash %.3f steps codes %d %d %d, calibration %.0f ns" \
             $seed [dict get $result code] [dict get $result c32_error_pct] [dict get $result flash_error_steps] \
             [dict get $result zero_code] [dict get $result code_plus_0p4] [dict get $result code_minus_0p4] \
@@ -341,6 +353,8 @@ proc tdc::main {} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "seed"} {
         puts "result [tdc::seed [lindex $argv 1]]"
+    } elseif {[lindex $argv 0] eq "nominal"} {
+        puts "result [tdc::nominal]"
     } else {
         tdc::main
     }

@@ -71,7 +71,10 @@ proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
 }
 
 # The log without one pause request and one interruption for each met stop
-# condition. ngspice writes them to both streams, so their order can vary.
+# condition. ngspice writes them to both streams, so their order can vary. A
+# pause that meets a time point still in iteration is reported as too many
+# iterations in place of the request, and the run then resumes; the deck's
+# own measures after the pause show whether it did.
 proc spice::expected_pauses {text} {
     set lines [split $text "\n"]
     set met [llength [lsearch -all -regexp $lines {^\s*\d+ : condition met: stop\M}]]
@@ -79,7 +82,7 @@ proc spice::expected_pauses {text} {
     set interruptions $met
     set kept {}
     foreach line $lines {
-        if {$requests > 0 && [regexp {^doAnalyses: pause requested\s*$} $line]} {
+        if {$requests > 0 && [regexp {^doAnalyses: (pause requested|Too many iterations without convergence)\s*$} $line]} {
             incr requests -1
         } elseif {$interruptions > 0 && [regexp {^(tran )?simulation interrupted\s*$} $line]} {
             incr interruptions -1

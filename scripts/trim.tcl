@@ -151,7 +151,8 @@ proc trim::deck {netlist vvp largest_step {cells {}}} {
     lappend lines "  set until = \"\$&resume_until\""
     lappend lines "  stop when time > \$until"
     lappend lines "  resume"
-    lappend lines "  set from = \"\$&paused\""
+    lappend lines "  let settled = paused + $period"
+    lappend lines "  set from = \"\$&settled\""
     for {set i 0} {$i < $bits} {incr i} {
         lappend lines "  meas tran trim_level$i find v(trim$i) at=\$from"
     }

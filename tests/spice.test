@@ -133,6 +133,11 @@ test spice-pauses-counted {one pause request and one interruption are taken off 
     spice::expected_pauses $log
 } -result "1 : condition met: stop  when v(b) > 0.9\ndoAnalyses: pause requested\ntran simulation interrupted\n"
 
+test spice-pauses-iterations {a pause reported as too many iterations counts as the pause of its condition} -body {
+    set log "1 : condition met: stop  when v(done) > 0.35\ndoAnalyses: Too many iterations without convergence\ntran simulation interrupted\ndoAnalyses: Too many iterations without convergence\n"
+    spice::expected_pauses $log
+} -result "1 : condition met: stop  when v(done) > 0.35\ndoAnalyses: Too many iterations without convergence\n"
+
 test spice-pauses-abort {an aborted run among expected pauses still fails} -body {
     set dir [file join $scratch paused]
     file mkdir $dir
