@@ -290,16 +290,23 @@ proc tdc::nominal {} {
     return $result
 }
 
-# the nominal devices and the seeds, two at a time in child processes; running
-# holds a job and its pipe for each
+# The nominal devices and the seeds in child processes, two at a time unless
+# TDC_JOBS sets another number; running holds a job and its pipe for each.
 proc tdc::main {} {
     variable seeds
+    set jobs 2
+    if {[info exists ::env(TDC_JOBS)]} {
+        set jobs $::env(TDC_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "TDC_JOBS is $jobs, not a count of processes"
+        }
+    }
     set started [clock milliseconds]
     set results [dict create]
     set pending [concat nominal $seeds]
     set running {}
     while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < 4 && [llength $pending]} {
+        while {[llength $running] < 2 * $jobs && [llength $pending]} {
             set job [lindex $pending 0]
             set pending [lrange $pending 1 end]
             set arguments [expr {$job eq "nominal" ? "nominal" : [list seed $job]}]

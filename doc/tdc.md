@@ -54,7 +54,7 @@ The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered refere
 | `done` | out | 1 | 16 reversals seen |
 | `fail` | out | 1 | the code reached 0 or 127 |
 
-`bias_tdc` settles with a time constant of about 25 ns after a step of the code, longer than the four edges between decisions. The code therefore moves two LSB either side of its final value at tt and reverses once every two steps, so 16 reversals take about 0.5 us after the code first arrives. The code at `done` is one of the two ends of that swing.
+`bias_tdc` settles with a time constant of about 25 ns after a step of the code, longer than the four edges between decisions. At tt the code therefore swings one LSB either side of its centre (66, 67, 68, 67, 66) and reverses once every two steps, so 16 reversals take about 0.5 us after the code first arrives. The 16th reversal falls at one end of the swing, and the step that goes with it leaves the code at the centre.
 
 `trim::calibrate` in `scripts/trim.tcl` runs the calibration as the chip runs it, in one transient: bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit from a 250 MHz reference through 200 Ω with 20 ps edges, with `trim_calibration` co-simulated through d_cosim and Icarus (`trim_cosim` packs its ports into one input and one output vector). Reset is released at 2.1 ns and `start` is sampled on the reference edge at 20.1 ns. The run pauses when `done` or `fail` rises, and goes on for 14 ns after `done`. A calibration that ends in `fail`, or is not done within 100 decisions, is an error. `trim::calibrate` returns the code and the run's figures.
 
@@ -62,21 +62,34 @@ The run also times the clear. A second 32 C replica, on the same `bias_tdc`, is 
 
 ## Results
 
-The TDC bench, `benches/tdc.tcl`, finds the trim by `trim::search` and then runs the calibration circuit at that code with the TDC beside it. The delay of the 32 C replica less that of the unloaded unit, each from its input to the detector's request inverter, gives 32 Tu, and `c32_error_pct` is its distance from 4 ns. The flash span is the time from tap 1 to tap 8 scaled by 8/7, and `flash_error_steps` is its distance from Tu in eighths of Tu. Each mismatch seed (1 to 8) sets `delvtrand` on every device of a copy of the netlist, in which every instance has its own subcircuit, repeats the trim search on that copy and runs the same measurement. `zero_code`, `code_plus_0p4` and `code_minus_0p4` are the decoded flash code with `fb` at 0 and at plus and minus 0.4 of a 15.625 ps step from `ref`, without mismatch. The runs below are `signoff sim signoff/kumex.toml tdc` at each corner, on the schematic netlists (transistors).
+The TDC bench, `benches/tdc.tcl`, runs the calibration of the previous section and then, at the converged code, the calibration circuit with the TDC beside it on one transient of consecutive reference cycles. `fb` comes from its own source through 200 Ω as pulses one ring period (267 ps) wide, one for each reference edge. The flash run holds `ext_on` low and moves `fb` by 0, 0, +0.4 and -0.4 of a 15.625 ps step. The decoded flash code of each cycle is read at the next rising reference edge as `zero_code`, `code_plus_0p4` and `code_minus_0p4`. The replica's second measurement in that run, from the cleared state, gives Tu, and `flash_error_steps` is the distance of the span from tap 1 to tap 8, scaled by 8/7, from Tu in eighths of Tu. `c32_error_pct` is taken in the calibration's own transient on the edge after `done`.
 
-| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
-|---|---|---|---|
-| trim code | 67 | 74 | 69 |
-| c32_error_pct, worst of 8 seeds | 0.98 | 0.62 | 0.82 |
-| flash_error_steps, worst of 8 seeds | 0.42 | 0.67 | 0.74 |
-| c32_error_nominal_pct | 0.37 | 0.20 | 0.58 |
-| flash_error_nominal_steps | 0.01 | 0.32 | 0.39 |
-| zero_code | 0 | 0 | 0 |
-| code_plus_0p4, code_minus_0p4 | 0, 0 | 0, 0 | 0, 0 |
-| I_unit at the trim code | 12.8 uA | 14.2 uA | 11.8 uA |
-| bias current | 3.0 uA | 3.6 uA | 2.8 uA |
+Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
 
-Over the eight seeds the trim code moved between 43 and 98. The bench took 5.1 CPU minutes at tt, 5.4 at ss and 4.6 at ff.
+The figures below are from `signoff sim signoff/kumex.toml tdc --corner tt_0p70v_25c` on the schematic netlists (transistors).
+
+| Figure | tt 0.70 V 25 C |
+|---|---|
+| trim code, nominal | 67 |
+| trim code, seeds 1 to 8 | 83, 85, 86, 82, 66, 18, 80, 64 |
+| calibration time from start to done, nominal | 562 ns |
+| c32_error_pct, nominal | 0.70 |
+| c32_error_pct, seeds 1 to 8 | 0.83, 0.86, 0.81, 0.66, 0.69, 0.52, 0.38, 0.25 |
+| flash_error_steps, nominal | 0.07 |
+| flash_error_steps, seeds 1 to 8 | 0.22, 0.12, 0.41, 0.27, 0.43, 0.24, 0.03, 0.02 |
+| replica_clear_error_pct, nominal | 0.013 |
+| zero_code, seeds 1 to 8 | 0 at every seed |
+| code_plus_0p4, seeds 1 to 8 | 1, 0, 0, 1, 0, 0, 0, 0 |
+| code_minus_0p4, seeds 1 to 8 | 0, 0, 0, 0, 0, -1, 0, -1 |
+| region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 01111 |
+| region thermometer, fb 0.5, 1 and 2 ns early | 00011, 00111, 01111 |
+| lead, fb 0.5 and 1 ns late, then early | 1, 1, 0, 0 |
+
+With mismatch the code at plus or minus 0.4 step reads one step off at four of the eight seeds, so the flash's zero moves by more than 0.1 step with mismatch. The code at zero error reads 0 at every seed.
+
+In the calibration's transient the replica was 0.70% short of 4 ns at code 67, while the flash run at the same code, with `bias_tdc` settled, gave 0.11%. The difference is the settling of `bias_tdc` from the code before the last step.
+
+The bench took 70 CPU minutes at tt (44 minutes of wall time with two processes), of which each calibration took 260 to 800 CPU seconds. A calibration costs about 1.5 to 2.5 ns of simulated time a CPU second, and the 16 reversals at one every 32 ns set its length.
 
 At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
 
@@ -90,7 +103,7 @@ The agreed unit diode cannot carry the 50 uA first aimed for. At ss and 125 C it
 | tdc_dac | 22 | 22 |
 | delay_unit | 7 | 7 |
 | flash_line | 84 | 147 |
-| tdc | 72 | 261 |
+| tdc | 96 | 285 |
 | bbpd | 51 | 51 |
 
 The calibration path of bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit holds 95 devices.
