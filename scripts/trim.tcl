@@ -230,9 +230,15 @@ proc trim::calibrate {dir {netlist ""} {cells {}}} {
         set vvp [compile $folder]
         spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells]
         set status [catch {spice::run $folder trim.cir 1200 paused} log]
-        set cpu [expr {$cpu + [cpu [file join $folder trim.log]]}]
         if {!$status || ![regexp {Timestep too small} $log]} {
             break
+        }
+
+        # the time of a stopped run counts too, where its log gives it
+        if {[catch {cpu [file join $folder trim.log]} seconds]} {
+            puts stderr "trim: $seconds"
+        } else {
+            set cpu [expr {$cpu + $seconds}]
         }
         puts stderr "trim: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
     }
@@ -240,24 +246,25 @@ proc trim::calibrate {dir {netlist ""} {cells {}}} {
         error $log
     }
     set result [result $log $vdd]
-    dict set result cpu_s $cpu
+    dict set result cpu_s [expr {$cpu + [cpu [file join $folder trim.log]]}]
     dict set result largest_step $largest_step
     puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%, clear error %.4f %%, %.0f s cpu at a %g ps limit" \
         [dict get $result code] [dict get $result calibration_ns] [dict get $result c32_error_pct] \
-        [dict get $result replica_clear_error_pct] $cpu [expr {$largest_step * 1e12}]]
+        [dict get $result replica_clear_error_pct] [dict get $result cpu_s] [expr {$largest_step * 1e12}]]
     return $result
 }
 
 # CPU seconds of a run, from the rusage that the deck prints at its end
 proc trim::cpu {path} {
     if {![file exists $path]} {
-        return 0.0
+        error "no log $path to read the CPU time from"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
-        return $seconds
+    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$} $text -> seconds]
+        || ![string is double -strict $seconds]} {
+        error "$path gives no analysis time"
     }
-    return 0.0
+    return $seconds
 }

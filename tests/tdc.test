@@ -173,6 +173,11 @@ test result-read {a seed's last line gives its figures} -body {
     dict get [tdc::result 3 "trim: code 70\nresult code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1"] code_minus_0p4
 } -result -1
 
+test result-nominal {the nominal result carries its extension figures} -body {
+    set result [tdc::result nominal "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}"]
+    dict get [dict get $result extension] ext_sign_error_lag_1ns
+} -result 1
+
 test result-missing {output without a result is an error} -body {
     tdc::result 3 "trim: code 70"
 } -returnCodes error -match glob -result {*gave no result*}

@@ -109,16 +109,37 @@ test deck-held-code {a deck at a code holds each trim bit, least significant fir
 } -result {1 1 1}
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim-test-[pid]]
+file mkdir $scratch
+
+test cpu-read {the analysis time of a log} -body {
+    spice::write [file join $scratch cpu.log] "Total elapsed time (seconds) = 9.5\nTotal analysis time (seconds) = 315.963\n"
+    trim::cpu [file join $scratch cpu.log]
+} -result 315.963
+
+test cpu-missing {a log without its analysis time, or no log, is an error} -body {
+    spice::write [file join $scratch cpu.log] "Total analysis time (seconds) = garbled\n"
+    list [catch {trim::cpu [file join $scratch cpu.log]}] [catch {trim::cpu [file join $scratch none.log]}]
+} -result {1 1}
 
 # calibrate against a stand-in ngspice run that stops at the given limits
-proc calibrate_with {stopping} {
+proc calibrate_with {stopping {stopped_log 0}} {
+    file delete -force $::scratch
+    file mkdir $::scratch
     rename spice::run spice::real_run
     rename trim::compile trim::real_compile
     proc trim::compile {folder} {return $folder/trim_cosim.vvp}
     proc spice::run {dir deck timeout pauses} "
         if {\[regexp {calibration_(\\S+)ps} \$dir -> limit\] && \$limit in {$stopping}} {
+            if {$stopped_log} {
+                set handle \[open \[file join \$dir trim.log\] w\]
+                puts \$handle {Total analysis time (seconds) = 2.5}
+                close \$handle
+            }
             error {ngspice reported a failure: doAnalyses: TRAN:  Timestep too small}
         }
+        set handle \[open \[file join \$dir trim.log\] w\]
+        puts \$handle {Total analysis time (seconds) = 12.5}
+        close \$handle
         return \[::log 67\]
     "
     set status [catch {trim::calibrate $::scratch} result]
@@ -129,16 +150,20 @@ proc calibrate_with {stopping} {
     if {$status} {
         error $result
     }
-    list [dict get $result code] [dict get $result largest_step]
+    list [dict get $result code] [dict get $result largest_step] [dict get $result cpu_s]
 }
 
 test calibrate-first {a run that goes through at the first limit is kept} -body {
     calibrate_with {}
-} -result {67 50e-12}
+} -result {67 50e-12 12.5}
 
 test calibrate-retry {a time step too small is run again at the next limit} -body {
     list [calibrate_with 50] [calibrate_with {50 5}]
-} -result {{67 5e-12} {67 2e-12}}
+} -result {{67 5e-12 12.5} {67 2e-12 12.5}}
+
+test calibrate-stopped-time {the CPU time of a stopped run counts where its log gives it} -body {
+    lindex [calibrate_with {50 5} 1] 2
+} -result 17.5
 
 test calibrate-all-stop {a run that stops at every limit is an error} -body {
     calibrate_with {50 5 2}
