@@ -66,30 +66,32 @@ The TDC bench, `benches/tdc.tcl`, runs the calibration of the previous section a
 
 Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
 
-The figures below are from `signoff sim signoff/kumex.toml tdc --corner tt_0p70v_25c` on the schematic netlists (transistors).
+The figures below are from `signoff sim signoff/kumex.toml tdc` on the schematic netlists (transistors). The tt run is complete. The ss and ff runs were stopped before their last seeds, after seeds 1 to 5 at ss and 1 to 4 at ff, and their figures are read from the logs of the seeds that finished with the bench's own readers.
 
-| Figure | tt 0.70 V 25 C |
-|---|---|
-| trim code, nominal | 67 |
-| trim code, seeds 1 to 8 | 83, 85, 86, 82, 66, 18, 80, 64 |
-| calibration time from start to done, nominal | 562 ns |
-| c32_error_pct, nominal | 0.70 |
-| c32_error_pct, seeds 1 to 8 | 0.83, 0.86, 0.81, 0.66, 0.69, 0.52, 0.38, 0.25 |
-| flash_error_steps, nominal | 0.07 |
-| flash_error_steps, seeds 1 to 8 | 0.22, 0.12, 0.41, 0.27, 0.43, 0.24, 0.03, 0.02 |
-| replica_clear_error_pct, nominal | 0.013 |
-| zero_code, seeds 1 to 8 | 0 at every seed |
-| code_plus_0p4, seeds 1 to 8 | 1, 0, 0, 1, 0, 0, 0, 0 |
-| code_minus_0p4, seeds 1 to 8 | 0, 0, 0, 0, 0, -1, 0, -1 |
-| region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 01111 |
-| region thermometer, fb 0.5, 1 and 2 ns early | 00011, 00111, 01111 |
-| lead, fb 0.5 and 1 ns late, then early | 1, 1, 0, 0 |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim code, nominal | 67 | 74 | 69 |
+| trim code, by seed | 83, 85, 86, 82, 66, 18, 80, 64 | 87, 91, 90, 83, 76 | 87, 90, 92, 89 |
+| calibration time from start to done, nominal | 562 ns | 674 ns | 338 ns |
+| c32_error_pct, nominal | 0.70 | 0.70 | 1.01 |
+| c32_error_pct, by seed | 0.83, 0.86, 0.81, 0.66, 0.69, 0.52, 0.38, 0.25 | 0.46, 0.19, 1.04, 0.37, 0.56 | 0.50, 1.44, 0.91, 0.81 |
+| flash_error_steps, nominal | 0.07 | 0.43 | 0.28 |
+| flash_error_steps, by seed | 0.22, 0.12, 0.41, 0.27, 0.43, 0.24, 0.03, 0.02 | 0.69, 0.54, 0.63, 0.06, 0.76 | 0.23, 0.31, 0.18, 0.59 |
+| replica_clear_error_pct, nominal | 0.013 | 0.278 | 0.014 |
+| zero_code, by seed | 0 at every seed | 0 at every seed | 0 at every seed |
+| code_plus_0p4, by seed | 1, 0, 0, 1, 0, 0, 0, 0 | 0, 0, 0, 1, 0 | 1, 0, 1, 1 |
+| code_minus_0p4, by seed | 0, 0, 0, 0, 0, -1, 0, -1 | 0, 0, 0, 0, -1 | 0, 0, 0, 0 |
+| region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 01111 | 00011, 00111, 01111 | 00111, 01111, 11111 |
+| region thermometer, fb 0.5, 1 and 2 ns early | 00011, 00111, 01111 | 00011, 00111, 01111 | 00011, 00111, 01111 |
+| lead, fb 0.5 and 1 ns late, then early | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 |
 
-With mismatch the code at plus or minus 0.4 step reads one step off at four of the eight seeds, so the flash's zero moves by more than 0.1 step with mismatch. The code at zero error reads 0 at every seed.
+Every region thermometer meets its expected bits. At ff the bit on the threshold reads set with `fb` late and clear with `fb` early.
 
-In the calibration's transient the replica was 0.70% short of 4 ns at code 67, while the flash run at the same code, with `bias_tdc` settled, gave 0.11%. The difference is the settling of `bias_tdc` from the code before the last step.
+With mismatch the code at plus or minus 0.4 step reads one step off at four of the eight seeds at tt, two of five at ss and three of four at ff, so the flash's zero moves by more than 0.1 step with mismatch. The code at zero error reads 0 at every seed. The trim codes of the seeds lie above the nominal code at most seeds of every corner, and the cause was not looked into.
 
-The bench took 70 CPU minutes at tt (44 minutes of wall time with two processes), of which each calibration took 260 to 800 CPU seconds. A calibration costs about 1.5 to 2.5 ns of simulated time a CPU second, and the 16 reversals at one every 32 ns set its length.
+In the calibration's transient the replica was 0.70% short of 4 ns at code 67 at tt, while the flash run at the same code, with `bias_tdc` settled, gave 0.11%. The difference is the settling of `bias_tdc` from the code before the last step.
+
+The tt run took 70 CPU minutes (44 minutes of wall time with two processes), of which each calibration took 260 to 800 CPU seconds. A calibration costs about 1.5 to 2.5 ns of simulated time a CPU second, and the 16 reversals at one every 32 ns set its length.
 
 At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
 
