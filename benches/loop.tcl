@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts oscillator_fit.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts stimulus.tcl]
 
@@ -19,6 +20,7 @@ namespace eval loop {
     variable settle_cycles 75
     variable settle_error 100e-12
     variable judged_cycles 16
+    variable settle_offset 32
 
     # transistor run
     variable transistor_cycles 10
@@ -78,16 +80,30 @@ proc loop::smooth_reference {start edge high period} {
     return "bref ref_source 0 v = vdd * (time < $start ? 0 : $level)"
 }
 
-# reference through the source resistance, first rising edge at start
-proc loop::reference {start} {
+# Reference through the source resistance, first rising edge at start. The
+# shape is a largest time step and 1 for raised-cosine edges of the same
+# length in place of the pulse's corners.
+proc loop::reference {start shape} {
     variable period
     variable edge
     variable source_ohms
     set high [expr {$period / 2 - $edge}]
-    return [join [list \
-        "vref ref_source 0 pulse(0 {vdd} [offgrid $start] [format %g $edge] [format %g $edge] [format %g $high] [format %g $period])" \
+    if {[lindex $shape 1]} {
+        set source [smooth_reference [offgrid $start] [format %g $edge] [format %g $high] [format %g $period]]
+    } else {
+        set source "vref ref_source 0 pulse(0 {vdd} [offgrid $start] [format %g $edge] [format %g $edge] [format %g $high] [format %g $period])"
+    }
+    return [join [list $source \
         "rref ref_source ref_in {$source_ohms*rscale}" \
         "cref_in ref_in 0 'cwire'"] \n]
+}
+
+proc loop::tran {stop shape {largest ""}} {
+    set step [format %g [lindex $shape 0]]
+    if {$largest eq ""} {
+        return ".tran $step [format %g $stop]"
+    }
+    return ".tran $step [format %g $stop] 0 $largest"
 }
 
 # names of the logic's output bits, as loop_cosim packs them
@@ -198,64 +214,81 @@ proc loop::cpu_seconds {log} {
     return $seconds
 }
 
-# Runs a deck and returns its log and CPU time. The kit's BSIM-CMG devices
-# sometimes stop a run with a time step too small when the largest step is
-# 5 ps (the fast cold corner right after the operating point), so such a run
-# is repeated with a smaller largest step, at most twice, and then with
-# smooth reference edges.
-proc loop::run {folder deck} {
-    set path [file join $folder $deck]
-    set spent 0.0
-    foreach step {5p 3p 2p} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        regsub -line {^\.tran \S+ } $text ".tran $step " text
-        spice::write $path $text
-        if {![catch {spice::run $folder $deck 3000} log]} {
-            return [list $log [expr {$spent + [cpu_seconds $log]}]]
+# The kit's BSIM-CMG devices sometimes stop a run with a time step too small,
+# at a largest step of 5 ps right after the operating point at the fast cold
+# corner, and at a pulse reference's corner at every step down to 2 ps. The
+# shapes are tried in this order: the pulse at 5, 3 and 2 ps, then smooth
+# reference edges at 3 and 2 ps.
+proc loop::shapes {} {
+    return {{5e-12 0} {3e-12 0} {2e-12 0} {3e-12 1} {2e-12 1}}
+}
+
+proc loop::shape_text {shape} {
+    format "largest step %g ps, %s reference" [expr {[lindex $shape 0] * 1e12}] \
+        [expr {[lindex $shape 1] ? "smooth" : "pulse"}]
+}
+
+# Runs the decks of a list, {folder deck} each, at most two at once, and
+# returns {log cpu} for each. The CPU time of every run, failed or not, is
+# added to the caller's account. A failure is raised after every run has
+# ended, with "time step too small" in its message when that was the cause.
+proc loop::run_all {runs account} {
+    upvar $account spent
+    set results {}
+    set failures {}
+    for {set i 0} {$i < [llength $runs]} {incr i 2} {
+        set started {}
+        foreach run [lrange $runs $i [expr {$i + 1}]] {
+            lassign $run folder deck
+            lappend started [list $folder $deck [spice::start $folder $deck 3000]]
         }
-        set failed ""
-        set log_path [file join $folder [file rootname $deck].log]
-        if {[file exists $log_path]} {
-            set handle [open $log_path]
-            set failed [read $handle]
-            close $handle
+        foreach run $started {
+            lassign $run folder deck handle
+            set failed [catch {spice::finish $handle} log]
+            set path [file join $folder [file rootname $deck].log]
+            set text ""
+            if {[file exists $path]} {
+                set channel [open $path]
+                set text [read $channel]
+                close $channel
+            }
+            set cpu 0.0
+            regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> cpu
+            set spent [expr {$spent + $cpu}]
+            if {$failed} {
+                if {[regexp {Timestep too small} $text]} {
+                    lappend failures "$folder: time step too small"
+                } else {
+                    lappend failures $log
+                }
+                continue
+            }
+            lappend results [list $log [cpu_seconds $log]]
         }
-        if {![regexp {Timestep too small} $failed]} {
-            error $log
-        }
-        if {[regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $failed -> seconds]} {
-            set spent [expr {$spent + $seconds}]
-        }
-        log "$folder: time step too small with a largest step of $step, repeated with a smaller one"
     }
-    # A stop that follows a reference corner at every step limit is met
-    # with smooth reference edges, first at 3 ps, then at 2 ps.
-    set pattern {(?n)^vref ref_source 0 pulse\(0 \{vdd\} (\S+) (\S+) \S+ (\S+) (\S+)\)$}
-    if {![regexp $pattern $text -> start edge high period]} {
-        error "$folder: time step too small down to a largest step of 2 ps"
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
     }
-    regsub $pattern $text [smooth_reference $start $edge $high $period] text
-    foreach step {3p 2p} {
-        regsub -line {^\.tran \S+ } $text ".tran $step " text
-        spice::write $path $text
-        if {![catch {spice::run $folder $deck 3000} log]} {
-            log "$folder: ran with smooth reference edges and a largest step of $step"
-            return [list $log [expr {$spent + [cpu_seconds $log]}]]
+    return $results
+}
+
+# Evaluates a script that writes and runs paired decks with the variable
+# shape set, first at the first shape. When any of its runs stops with a
+# time step too small, the whole script runs again at the next shape, so
+# that every deck of the pair shares one time step and one reference shape.
+# Returns the script's result and the shape it ran with.
+proc loop::with_shapes {what script} {
+    foreach shape [shapes] {
+        uplevel 1 [list set shape $shape]
+        if {![catch {uplevel 1 $script} result options]} {
+            return [list $result $shape]
         }
-        set handle [open [file join $folder [file rootname $deck].log]]
-        set failed [read $handle]
-        close $handle
-        if {![regexp {Timestep too small} $failed]} {
-            error $log
+        if {![regexp {time step too small} $result]} {
+            return -options $options $result
         }
-        if {[regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $failed -> seconds]} {
-            set spent [expr {$spent + $seconds}]
-        }
-        log "$folder: time step too small with smooth reference edges and a largest step of $step"
+        log "$what: time step too small at a [shape_text $shape], all its runs repeated at the next shape"
     }
-    error "$folder: time step too small down to a largest step of 2 ps with smooth reference edges"
+    error "$what: time step too small at every shape down to a [shape_text [lindex [shapes] end]]"
 }
 
 # ngspice writes a row twice at some event times, and measure::read_table
@@ -349,21 +382,26 @@ proc loop::deck_devices {corner deck} {
 
 # oscillator fit
 
-# One short run of the transistor oscillator and divider with band, dac code
-# and steering held. The ring starts from its output held low at the
-# operating point.
-proc loop::oscillator_deck {corner trim band code steer stop} {
+proc loop::tail_subcircuit {corner} {
+    oscillator_fit::tail [dict get $corner netlist]
+}
+
+# Tail, integral DAC and steering on transistors at a DAC code and steering
+# state, with the fitted oscillator at the rail, at the operating point. The
+# rail current passes through a probe source.
+proc loop::operating_deck {corner trim fit band code steer} {
+    variable root
     variable divide
     set up [expr {$steer eq "up"}]
     set dn [expr {$steer eq "dn"}]
     set lines {}
-    lappend lines "* oscillator fit, band $band, code $code, steering $steer"
+    lappend lines "* operating point, band $band, code $code, steering $steer"
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines ".include [file join $root model oscillator.sp]"
+    lappend lines [tail_subcircuit $corner]
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines [sources trim 7 $trim]
-    lappend lines [sources band 5 $band]
-    lappend lines [sources p 3 [expr {$divide - 8}]]
     dict for {name high} [stimulus::controls $code] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
@@ -371,194 +409,167 @@ proc loop::oscillator_deck {corner trim band code steer stop} {
     lappend lines "vupb upb 0 {[expr {1 - $up}]*vdd}"
     lappend lines "vdn dn 0 {$dn*vdd}"
     lappend lines "vdnb dnb 0 {[expr {1 - $dn}]*vdd}"
+    lappend lines "vband band 0 $band"
+    lappend lines "vdivide divide 0 $divide"
     lappend lines "xbias ibias vdd 0 bias"
     lappend lines "xtdc_dac [join [bus trim 6]] ibias bias_tdc vtail vdd 0 tdc_dac"
-    lappend lines "xsteering up upb dn dnb ring_top rail vdd 0 steering"
-    lappend lines "xring vtail ring_top rail [join [bus band 4]] ring_out vdd 0 ring"
+    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
+    lappend lines "vprobe steered rail 0"
+    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
     lappend lines "xintegral_dac\n[wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
-    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
-    lappend lines "xdivider clock p2 p1 p0 fb vdd 0 divider"
-    foreach node {ibias bias_tdc vtail ring_top rail ring_out clock fb} {
+    lappend lines "xoscillator rail band divide fb ring_clock vdd 0 oscillator_behavioural"
+    lappend lines "+ [oscillator_fit::parameters $fit] start=1"
+    foreach node {ibias bias_tdc vtail ring_top rail} {
         lappend lines "c$node $node 0 'cwire'"
     }
-    lappend lines "* the pfd and tdc inputs on fb, the clock switch input on clock"
-    lappend lines "cfb_load fb 0 '1f*cscale'"
-    lappend lines "cclock_load clock 0 '0.5f*cscale'"
-    lappend lines ".ic v(ring_out)=0"
-    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines ".tran 5p [format %g $stop]"
-    lappend lines [control_lines {oscillator.dat "v(clock) v(fb)"}]
+    lappend lines ".options rshunt=1e9"
+    lappend lines ".control"
+    lappend lines "op"
+    lappend lines "let rail_current = i(vprobe)"
+    lappend lines "let rail_voltage = v(rail)"
+    lappend lines "print rail_current rail_voltage"
+    lappend lines "rusage everything"
+    lappend lines ".endc"
+    lappend lines ".end"
     return "[join $lines \n]\n"
 }
 
-# ring frequency and the delay from a clock edge to the fb edge it makes
-proc loop::oscillator_run {corner dir trim band code steer {stop 5e-9}} {
-    variable divide
-    set name [format band%02d_code%04d_%s $band $code $steer]
-    set folder [spice::folder $dir $name]
-    spice::write [file join $folder oscillator.cir] [oscillator_deck $corner $trim $band $code $steer $stop]
-    lassign [run $folder oscillator.cir] log cpu
-    set table [read_table [file join $folder oscillator.dat]]
-    set vdd [dict get $corner vdd]
-    set level [expr {0.5 * $vdd}]
-    lassign [window [dict get $table time] [dict get $table v(clock)] 1.5e-9 $stop] times clock
-    set frequency [measure::frequency $times $clock $level]
-    set clock_edges [measure::crossings $times $clock $level rise]
-    lassign [window [dict get $table time] [dict get $table v(fb)] 1.5e-9 $stop] times fb
-    set fb_edges [measure::crossings $times $fb $level rise]
-
-    # only a longer run gives the fb edges that check the divider
-    set delay ""
-    if {[llength $fb_edges] >= 2} {
-        set ratio [expr {$frequency * ([lindex $fb_edges end] - [lindex $fb_edges 0]) / ([llength $fb_edges] - 1)}]
-        if {abs($ratio - $divide) > 0.1} {
-            error "run $name divides by [format %.2f $ratio], not $divide"
-        }
-        set edge [lindex $fb_edges end]
-        set index [lsearch -sorted -real -bisect $clock_edges $edge]
-        if {$index < 0} {
-            error "run $name gives no clock edge before its last fb edge"
-        }
-        set delay [expr {$edge - [lindex $clock_edges $index]}]
+# rail current and voltage of each {band code steer} case, two at a time
+proc loop::operating_points {corner dir trim fit cases account} {
+    upvar $account spent
+    set runs {}
+    foreach case $cases {
+        lassign $case band code steer
+        set folder [spice::folder $dir [format op_band%02d_code%04d_%s $band $code $steer] [list $loop::osdi]]
+        spice::write [file join $folder operating.cir] [operating_deck $corner $trim $fit $band $code $steer]
+        lappend runs [list $folder operating.cir]
     }
-    log [format "fit %s: %.4f GHz, divider delay %s ps, cpu %.1f s" $name [expr {$frequency * 1e-9}] \
-        [expr {$delay eq "" ? "unknown" : [format %.1f [expr {$delay * 1e12}]]}] $cpu]
-    dict create frequency $frequency delay $delay cpu $cpu
+    set points {}
+    foreach case $cases result [run_all $runs spent] {
+        set log [lindex $result 0]
+        set current [spice::measure $log rail_current]
+        set voltage [spice::measure $log rail_voltage]
+        if {$current <= 0} {
+            error "case $case draws [format %.3g $current] A into the rail"
+        }
+        lappend points [list $current $voltage]
+    }
+    return $points
 }
 
-# Finds the band that reaches 3.75 GHz nearest mid code, fits frequency
-# against code there, and measures the steering gain and the divider delay.
+# The ring is fitted from two current sweeps: a coarse one over bands 0 to
+# 16 that picks the band, and a fine one over that band and its neighbours
+# at currents around the tail's own. The tail, DAC and steering currents
+# are their operating points with the fitted ring at the rail, and the lock
+# code, the steering and the DAC gain follow from the fitted ring.
 proc loop::fit_oscillator {corner dir trim} {
     variable period
     variable divide
     set target [expr {$divide / $period}]
-    set cpu 0.0
-    set runs 0
-    set middle 512
-    set measured [dict create]
-    set frequency_at {{band code {stop 5e-9}} {
-        upvar corner corner dir dir trim trim measured measured cpu cpu runs runs
-        if {![dict exists $measured $band,$code]} {
-            set result [loop::oscillator_run $corner $dir $trim $band $code none $stop]
-            dict set measured $band,$code $result
-            set cpu [expr {$cpu + [dict get $result cpu]}]
-            incr runs
-        }
-        dict get $measured $band,$code frequency
-    }}
+    set ring_target [expr {$target}]
+    set spent 0.0
 
-    # band search at mid code
-    set low 0
-    set high 31
-    set f_low [apply $frequency_at $low $middle]
-    set f_high [apply $frequency_at $high $middle]
-    set falling [expr {$f_low > $f_high}]
-    if {($target - $f_low) * ($target - $f_high) > 0} {
-        error [format "%.4f GHz lies outside bands 0 to 31 at mid code (%.4f to %.4f GHz)" \
-            [expr {$target * 1e-9}] [expr {$f_low * 1e-9}] [expr {$f_high * 1e-9}]]
-    }
-    for {set step 0} {$step < 5 && $high - $low > 1} {incr step} {
-        set band [expr {($low + $high) / 2}]
-        set f [apply $frequency_at $band $middle]
-        if {($f > $target) == $falling} {
-            set low $band
-        } else {
-            set high $band
+    # coarse sweep and the band nearest the target at mid code
+    set coarse [oscillator_fit::sweep $corner [file join $dir coarse] {0 4 8 12 16} {2e-3 3e-3 4e-3}]
+    set spent [expr {$spent + [dict get $coarse cpu]}]
+    lassign [lindex [operating_points $corner $dir $trim $coarse {{4 512 none}} spent] 0] middle_current
+    set band 0
+    set nearest ""
+    for {set trial 0} {$trial < 32} {incr trial} {
+        set distance [expr {abs([oscillator_fit::frequency $coarse $trial $middle_current] - $ring_target)}]
+        if {$nearest eq "" || $distance < $nearest} {
+            set band $trial
+            set nearest $distance
         }
     }
-    set band [expr {abs([apply $frequency_at $low $middle] - $target) \
-        < abs([apply $frequency_at $high $middle] - $target) ? $low : $high}]
+    log [format "fit: coarse sweep, %.3f mA at mid code, band %d nearest %.4f GHz, worst fit error %.2f%%" \
+        [expr {$middle_current * 1e3}] $band [expr {$target * 1e-9}] [expr {[dict get $coarse frequency_error] * 100}]]
 
-    # frequency against code near the lock code
-    foreach code {256 768} {
-        apply $frequency_at $band $code
-    }
+    # fine sweep around the band and the tail current
+    set bands [lmap trial [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+        expr {$trial >= 0 && $trial <= 31 ? $trial : [continue]}
+    }]
+    set currents [lmap share {0.75 0.9 1.05 1.2 1.35} {format %.4g [expr {$share * $middle_current}]}]
+    set fit [oscillator_fit::sweep $corner [file join $dir fine] $bands $currents]
+    set spent [expr {$spent + [dict get $fit cpu]}]
+
+    # lock code from the tail and DAC currents at three codes
     set codes {256 512 768}
-    set coarse [fit::polynomial $codes [lmap code $codes {apply $frequency_at $band $code}] 2]
-    set lock [fit::solve $coarse $target 0 1023]
-    set center [expr {int(round($lock))}]
-    foreach code [list [expr {max($center - 64, 0)}] $center [expr {min($center + 64, 1023)}]] {
-        if {[lsearch $codes $code] < 0} {
-            lappend codes $code
-        }
-        apply $frequency_at $band $code [expr {$code == $center ? 11e-9 : 5e-9}]
-    }
-    set xs [lmap code $codes {expr {$code - $center}}]
-    set fine [fit::polynomial $xs [lmap code $codes {apply $frequency_at $band $code}] 2]
-    set lock [expr {$center + [fit::solve $fine $target [expr {-$center}] [expr {1023 - $center}]]}]
-    lassign $fine fcenter slope curvature
-
-    # steering held at the lock code
-    set base [apply $frequency_at $band $center]
-    set steer [dict create]
-    foreach direction {up dn} {
-        set result [oscillator_run $corner $dir $trim $band $center $direction]
-        set cpu [expr {$cpu + [dict get $result cpu]}]
-        incr runs
-        dict set steer $direction [dict get $result frequency]
-    }
-    set steer_up [expr {[dict get $steer up] / $base - 1}]
-    set steer_dn [expr {1 - [dict get $steer dn] / $base}]
-    set delay [dict get $measured $band,$center delay]
-    if {$delay eq ""} {
-        set result [oscillator_run $corner $dir $trim $band $center none 11e-9]
-        set cpu [expr {$cpu + [dict get $result cpu]}]
-        incr runs
-        set delay [dict get $result delay]
-    }
-    if {$delay eq ""} {
-        error "the run at band $band, code $center gives no divider delay"
+    set points [operating_points $corner $dir $trim $fit [lmap code $codes {list $band $code none}] spent]
+    set frequencies [lmap point $points {oscillator_fit::frequency $fit $band [lindex $point 0]}]
+    set coarse_codes [fit::polynomial $codes $frequencies 2]
+    set lock [fit::solve $coarse_codes $ring_target 0 1023]
+    set code [expr {int(round($lock))}]
+    if {$code < 32 || $code > 991} {
+        error "the lock code $code at band $band leaves no room for the 32-code offset case"
     }
 
-    set devices [deck_devices $corner [oscillator_deck $corner $trim $band $center none 1e-9]]
-    set fit [dict create band $band lock $lock code_center $center fcenter $fcenter \
-        slope $slope curvature $curvature steer_up $steer_up steer_dn $steer_dn \
-        delay $delay cpu $cpu runs $runs]
-    log [format "fit: band %d, lock code %.1f, %.4f GHz at code %d, %.1f kHz a code, steering up %.2f%% down %.2f%%, divider delay %.1f ps, %d runs of %d devices, cpu %.1f s" \
-        $band $lock [expr {$fcenter * 1e-9}] $center [expr {$slope * 1e-3}] \
-        [expr {$steer_up * 100}] [expr {$steer_dn * 100}] [expr {$delay * 1e12}] $runs $devices $cpu]
+    # steering and DAC gain at the lock code
+    set cases [list [list $band $code none] [list $band $code up] [list $band $code dn] \
+        [list $band [expr {$code - 32}] none] [list $band [expr {$code + 32}] none]]
+    lassign [operating_points $corner $dir $trim $fit $cases spent] locked up dn below above
+    set f_lock [oscillator_fit::frequency $fit $band [lindex $locked 0]]
+    set f_up [oscillator_fit::frequency $fit $band [lindex $up 0]]
+    set f_dn [oscillator_fit::frequency $fit $band [lindex $dn 0]]
+    set f_below [oscillator_fit::frequency $fit $band [lindex $below 0]]
+    set f_above [oscillator_fit::frequency $fit $band [lindex $above 0]]
+    set lock [expr {$code + ($ring_target - $f_lock) / (($f_above - $f_below) / 64.0)}]
+    dict set fit band $band
+    dict set fit lock $lock
+    dict set fit code $code
+    dict set fit i_lock [lindex $locked 0]
+    dict set fit i_code [expr {([lindex $above 0] - [lindex $below 0]) / 64.0}]
+    dict set fit steer_up [expr {[lindex $up 0] / [lindex $locked 0] - 1}]
+    dict set fit steer_dn [expr {1 - [lindex $dn 0] / [lindex $locked 0]}]
+    dict set fit beta_up [expr {$f_up / $f_lock - 1}]
+    dict set fit beta_dn [expr {1 - $f_dn / $f_lock}]
+    dict set fit dac_gain [expr {($f_above - $f_below) / 64.0}]
+    dict set fit cpu $spent
+    log [format "fit: band %d, lock code %.1f, %.3f mA at code %d, %.1f kHz and %.3f uA a code, steering %+.2f%% %+.2f%% of the current, beta up %.4f down %.4f, divider delay %.1f ps, worst fit error %.2f%% in f and %.2f%% in I, cpu %.1f s" \
+        $band $lock [expr {[lindex $locked 0] * 1e3}] $code [expr {[dict get $fit dac_gain] * 1e-3}] \
+        [expr {[dict get $fit i_code] * 1e6}] [expr {[dict get $fit steer_up] * 100}] [expr {-[dict get $fit steer_dn] * 100}] \
+        [dict get $fit beta_up] [dict get $fit beta_dn] [expr {[dict get $fit delay] * 1e12}] \
+        [expr {[dict get $fit frequency_error] * 100}] [expr {[dict get $fit current_error] * 100}] $spent]
     return $fit
 }
 
 # settling run
 
-proc loop::oscillator_parameters {fit} {
-    set words {}
-    foreach key {fcenter code_center slope curvature steer_up steer_dn delay} {
-        lappend words "$key=[format %.8g [dict get $fit $key]]"
-    }
-    return [join $words]
-}
-
 proc loop::settle_ports {} {
     concat ref_in gate ext_on [bus unary_n 30] [bus binary_n 4] [bus code 7] [bus region 4] \
-        lead [bus trim 6] ref fb vdd 0
+        lead [bus trim 6] rail ref fb vdd 0
 }
 
-# Oscillator and divider behavioural, every other block as transistors and
-# the logic through d_cosim. The phase of the behavioural oscillator is held
-# until start, after the preset is loaded. The pfd comes out of the
-# operating point with both outputs set, so gate holds it clear until just
-# before the first reference edge.
-proc loop::settle_deck {corner trim fit preset first_edge stop} {
+# The current-controlled oscillator at the rail in place of the ring's
+# inverters and cap banks, the ring buffer and the divider, every other
+# block as transistors and the logic through d_cosim. The phase of the
+# oscillator is held until start, after the preset is loaded. The pfd comes
+# out of the operating point with both outputs set, so gate holds it clear
+# until just before the first reference edge.
+proc loop::settle_deck {corner trim fit preset first_edge stop shape} {
     variable root
     variable period
+    variable divide
     variable settle_start
     set lines {}
-    lappend lines "* settling run"
+    lappend lines "* settling run, preset code $preset"
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
     lappend lines ".include [file join $root model oscillator.sp]"
     lappend lines ".include [file join $root spice loop.sp]"
+    lappend lines [tail_subcircuit $corner]
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines [reference $settle_start]
+    lappend lines [reference $settle_start $shape]
     lappend lines "vgate gate 0 pwl(0 0 [offgrid [expr {$settle_start - 0.4e-9}]] 0 [offgrid [expr {$settle_start - 0.38e-9}]] {vdd})"
     lappend lines [sources trim 7 $trim]
+    lappend lines "vband band 0 [dict get $fit band]"
+    lappend lines "vdivide divide 0 $divide"
     lappend lines "xloop\n[wrap [concat [settle_ports] loop_settling]]"
-    lappend lines "+ [oscillator_parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
+    lappend lines "xoscillator rail band divide fb ring_clock vdd 0 oscillator_behavioural"
+    lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
     lappend lines [logic $preset [expr {$settle_start + $period + 1e-9}]]
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines ".tran 5p [format %g $stop]"
+    lappend lines [tran $stop $shape]
     set flash "([join [lmap name [bus code 7] {string cat v( $name )}] { + }])/vdd"
     lappend lines [control_lines {settle.dat "v(ref) v(fb) code flash"} [list code [integral_vector] flash $flash]]
     return "[join $lines \n]\n"
@@ -570,43 +581,15 @@ proc loop::judged_error {errors cycles} {
     measure::worst [lmap error $judged {expr {abs($error)}}] max
 }
 
-proc loop::settle {corner dir trim fit} {
+# phase error, slips and final code of one settling case from its table
+proc loop::settle_result {dir name table vdd} {
     variable period
-    variable settle_start
     variable settle_cycles
-    variable settle_error
     variable judged_cycles
-    variable osdi
-    set vdd [dict get $corner vdd]
-    set preset [expr {int(round([dict get $fit lock]))}]
-
-    # probe for the buffered reference edge
-    set folder [spice::folder $dir probe [list $osdi]]
-    set probe_stop [expr {$settle_start + 0.5e-9}]
-    spice::write [file join $folder settle.cir] \
-        [settle_deck $corner $trim $fit $preset [expr {$settle_start + 1e-9}] $probe_stop]
-    lassign [run $folder settle.cir] log probe_cpu
-    set table [read_table [file join $folder settle.dat]]
-    set ref_edge [lindex [edges $table v(ref) $vdd] 0]
-    if {$ref_edge eq ""} {
-        error "the probe run gives no reference edge"
-    }
-
-    # the model's edge crosses mid supply half its 20 ps edge after first_edge
-    set first_edge [expr {$ref_edge + $settle_error - 10e-12}]
-    set stop [expr {$settle_start + $settle_cycles * $period}]
-    set folder [spice::folder $dir settle [list $osdi]]
-    set deck [settle_deck $corner $trim $fit $preset $first_edge $stop]
-    spice::write [file join $folder settle.cir] $deck
-    set devices [deck_devices $corner $deck]
-    log "settling run: preset code $preset, trim $trim, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns"
-    lassign [run $folder settle.cir] log cpu
-    set cpu [expr {$cpu + $probe_cpu}]
-    set table [read_table [file join $folder settle.dat]]
     set ref_edges [edges $table v(ref) $vdd]
     set fb_edges [edges $table v(fb) $vdd]
     if {[llength $ref_edges] < $settle_cycles - 1} {
-        error "the settling run gives [llength $ref_edges] reference edges"
+        error "the settling run $name gives [llength $ref_edges] reference edges"
     }
     set errors [measure::phase_errors $ref_edges $fb_edges]
     set phase_error [judged_error $errors $judged_cycles]
@@ -619,17 +602,67 @@ proc loop::settle {corner dir trim fit} {
         lappend rows [format "%.4f %.3f %.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}] \
             [value_at $table code $edge]]
     }
-    set handle [open [file join $dir lock_transient.dat] w]
+    set handle [open [file join $dir $name.dat] w]
     puts $handle [join $rows \n]
     close $handle
 
     set final_code [expr {int(round([value_at $table code [lindex $ref_edges end]]))}]
     set flash [value_at $table flash [lindex $ref_edges end]]
-    log [format "settling run: flash count %.1f of 8 before the last reference edge, at %.2f ps" \
-        $flash [expr {[lindex $errors end-1] * 1e12}]]
-    log [format "settling run: first error %.1f ps, largest |error| over the last %d cycles %.2f ps, %d slips, final code %d, cpu %.1f s" \
-        [expr {[lindex $errors 0] * 1e12}] $judged_cycles [expr {$phase_error * 1e12}] $slips $final_code $cpu]
-    dict create phase_error $phase_error slips $slips code $final_code cpu $cpu devices $devices
+    log [format "settling run %s: flash count %.1f of 8 before the last reference edge, at %.2f ps" \
+        $name $flash [expr {[lindex $errors end-1] * 1e12}]]
+    log [format "settling run %s: first error %.1f ps, largest |error| over the last %d cycles %.2f ps, %d slips, final code %d" \
+        $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [expr {$phase_error * 1e12}] $slips $final_code]
+    dict create phase_error $phase_error slips $slips code $final_code
+}
+
+# Two settling cases side by side: from the fitted lock code, and from 32
+# codes above it so that the integral path must carry the loop.
+proc loop::settle {corner dir trim fit} {
+    variable period
+    variable settle_start
+    variable settle_cycles
+    variable settle_error
+    variable settle_offset
+    variable osdi
+    set vdd [dict get $corner vdd]
+    set lock [expr {int(round([dict get $fit lock]))}]
+    set presets [list lock_transient $lock offset_transient [expr {$lock + $settle_offset}]]
+    set spent 0.0
+    lassign [with_shapes "settling runs" {
+        # probe for the buffered reference edge
+        set folder [spice::folder $dir probe [list $osdi]]
+        spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
+            [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape]
+        run_all [list [list $folder settle.cir]] spent
+        set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
+        if {$ref_edge eq ""} {
+            error "the probe run gives no reference edge"
+        }
+
+        # the model's edge crosses mid supply half its 20 ps edge after first_edge
+        set first_edge [expr {$ref_edge + $settle_error - 10e-12}]
+        set stop [expr {$settle_start + $settle_cycles * $period}]
+        set runs {}
+        dict for {name preset} $presets {
+            set folder [spice::folder $dir $name [list $osdi]]
+            set deck [settle_deck $corner $trim $fit $preset $first_edge $stop $shape]
+            spice::write [file join $folder settle.cir] $deck
+            lappend runs [list $folder settle.cir]
+        }
+        set devices [deck_devices $corner $deck]
+        log "settling runs: preset codes [dict values $presets], trim $trim, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns"
+        set cpus [lmap result [run_all $runs spent] {lindex $result 1}]
+    }] cpus shape
+    set results {}
+    foreach {name preset} $presets cpu $cpus {
+        set table [read_table [file join $dir $name settle.dat]]
+        set result [settle_result $dir $name $table $vdd]
+        dict set result cpu $cpu
+        dict set result preset $preset
+        log [format "settling run %s: preset code %d, cpu %.1f s" $name $preset $cpu]
+        lappend results $result
+    }
+    dict create cases $results shape $shape cpu $spent devices $devices
 }
 
 # transistor run
@@ -643,7 +676,7 @@ proc loop::transistor_ports {} {
 # output held low, the logic loads the settled code, and the pfd is gated
 # until gate_on. With gate_on past the stop time the deck is the free-running
 # first run that places the fb edge.
-proc loop::transistor_deck {corner trim band code reference_start gate_on load_end stop} {
+proc loop::transistor_deck {corner trim band code reference_start gate_on load_end stop shape} {
     variable root
     variable divide
     set lines {}
@@ -652,7 +685,7 @@ proc loop::transistor_deck {corner trim band code reference_start gate_on load_e
     lappend lines ".include [dict get $corner netlist]"
     lappend lines ".include [file join $root spice loop.sp]"
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines [reference $reference_start]
+    lappend lines [reference $reference_start $shape]
     lappend lines "vgate gate 0 pwl(0 0 [offgrid $gate_on] 0 [offgrid [expr {$gate_on + 20e-12}]] {vdd})"
     lappend lines [sources trim 7 $trim]
     lappend lines [sources band 5 $band]
@@ -666,8 +699,8 @@ proc loop::transistor_deck {corner trim band code reference_start gate_on load_e
     lappend lines [logic $code $load_end]
     lappend lines ".ic v(xloop.ring_out)=0"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines ".tran 5p [format %g $stop]"
-    lappend lines [control_lines {transistor.dat "v(ref) v(fb) v(ack) i(vdd)"}]
+    lappend lines [tran $stop $shape]
+    lappend lines [control_lines {transistor.dat "v(ref) v(fb) v(ack) v(clock_out) i(vdd)"}]
     return "[join $lines \n]\n"
 }
 
@@ -682,14 +715,87 @@ proc loop::first_correction {fb_edges free_edge period} {
     expr {$corrected - $free_edge}
 }
 
-# 1 when the correction opposes the step, a positive step being a
-# reference edge ahead of the fb edge
-proc loop::correction_sign {correction step} {
-    expr {$correction * $step < 0 ? 1 : 0}
+# The first correction as a share of beta times the step, a positive share
+# opposing the step. A positive step is a reference edge ahead of the fb
+# edge, which UP answers by pulling the next fb edge in.
+proc loop::correction_ratio {correction step beta} {
+    foreach {name value} [list correction $correction step $step beta $beta] {
+        if {![string is double -strict $value]} {
+            error "the $name \"$value\" is not a number"
+        }
+    }
+    if {$step == 0 || $beta <= 0} {
+        error "no correction ratio for a step of $step s and a beta of $beta"
+    }
+    expr {-$correction / ($beta * $step)}
 }
 
-proc loop::transistor {corner dir trim band code} {
+# 1 when the correction opposes the step by more than a tenth of beta times
+# the step, so that a correction lost in the solver's noise does not count
+proc loop::correction_sign {ratio} {
+    if {![string is double -strict $ratio]} {
+        error "the correction ratio \"$ratio\" is not a number"
+    }
+    expr {$ratio > 0.1 ? 1 : 0}
+}
+
+# Ring cycles gained or lost at any edge: the phase error at each edge in
+# ring periods, rounded, and the largest in magnitude (the first on a tie).
+# A divider that counts 14 or 16 gives one at the first edge.
+proc loop::ring_slips {errors ring_period} {
+    measure::check_list "phase errors" $errors
+    set worst 0
+    foreach error $errors {
+        if {![string is double -strict $error]} {
+            error "the phase error \"$error\" is not a number"
+        }
+        set cycles [expr {int(round($error / $ring_period))}]
+        if {abs($cycles) > abs($worst)} {
+            set worst $cycles
+        }
+    }
+    return $worst
+}
+
+# Reference spur of a clock from its rising edges over a whole number of
+# reference periods: a straight line and a sinusoid at the reference
+# frequency fitted together to the edge times, and the sideband of that
+# phase modulation against the carrier, 20 log10(pi f_clock dt) for a peak
+# deviation dt.
+proc loop::reference_spur {edges reference_period} {
+    measure::check_list "clock edges" $edges 16
+    measure::check_increasing "clock edges" $edges
+    set count [llength $edges]
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    set periods [expr {int(floor($span / $reference_period + 1e-9))}]
+    if {$periods < 2} {
+        error "the edges span [format %.3g [expr {$span / $reference_period}]] reference periods, the spur needs 2"
+    }
+    set end [expr {[lindex $edges 0] + $periods * $reference_period}]
+    set kept [lmap edge $edges {expr {$edge < $end - 1e-15 ? $edge : [break]}}]
+    set count [llength $kept]
+    set pi [expr {acos(-1)}]
+    set rows {}
+    set k 0
+    foreach edge $kept {
+        set angle [expr {2 * $pi * ($edge - [lindex $kept 0]) / $reference_period}]
+        lappend rows [list 1.0 $k [expr {cos($angle)}] [expr {sin($angle)}]]
+        incr k
+    }
+    lassign [fit::least_squares $rows $kept] start clock_period cosine sine
+    set peak [expr {hypot($cosine, $sine)}]
+    if {$peak == 0} {
+        error "the edges carry no deviation at the reference frequency"
+    }
+    expr {20 * log10($pi * $peak / $clock_period)}
+}
+
+# The free-running run places the fb edge; the runs with and without the
+# step follow it, side by side, at the same shape.
+proc loop::transistor {corner dir trim band code fit shape account} {
+    upvar $account spent
     variable period
+    variable divide
     variable transistor_cycles
     variable transistor_step
     variable ring_settle
@@ -699,11 +805,11 @@ proc loop::transistor {corner dir trim band code} {
     set reference_start 1e-9
     set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
     set folder [spice::folder $dir free_running]
-    set deck [transistor_deck $corner $trim $band $code $reference_start $stop $stop $stop]
+    set deck [transistor_deck $corner $trim $band $code $reference_start $stop $stop $stop $shape]
     spice::write [file join $folder transistor.cir] $deck
     set devices [deck_devices $corner $deck]
-    log "transistor run: free-running first run, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns"
-    lassign [run $folder transistor.cir] log free_cpu
+    log "transistor run: free-running first run, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns, [shape_text $shape]"
+    lassign [lindex [run_all [list [list $folder transistor.cir]] spent] 0] log free_cpu
     set table [read_table [file join $folder transistor.dat]]
     set free_edges [edges $table v(fb) $vdd]
     set ref_edges [edges $table v(ref) $vdd]
@@ -715,61 +821,82 @@ proc loop::transistor {corner dir trim band code} {
     }
     set target [lindex $free_edges $index]
     set next [lindex $free_edges $index+1]
-    log [format "transistor run: free-running fb edges at %.2f and %.2f ns, buffer delay %.1f ps, cpu %.1f s" \
-        [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$buffer_delay * 1e12}] $free_cpu]
+    set free_period [expr {$next - $target}]
+    log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, cpu %.1f s" \
+        [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$divide / $free_period * 1e-9}] \
+        [expr {[oscillator_fit::frequency $fit $band [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]] * 1e-9}] \
+        [expr {$buffer_delay * 1e12}] $free_cpu]
 
-    # the reference edge lands the step ahead of that fb edge
-    set first_ref [expr {$target - $transistor_step}]
-    set reference_start [expr {$first_ref - $buffer_delay - 10e-12}]
+    # the reference edge lands the step ahead of that fb edge, or on it
     set gate_on [expr {$target - $period / 2}]
-    set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
-    set folder [spice::folder $dir transistor]
-    set deck [transistor_deck $corner $trim $band $code $reference_start $gate_on \
-        [expr {$first_ref + $period + 1e-9}] $stop]
-    spice::write [file join $folder transistor.cir] $deck
-    log "transistor run: $transistor_cycles cycles from [format %.2f [expr {$first_ref * 1e9}]] ns, step [format %.0f [expr {$transistor_step * 1e12}]] ps"
-    lassign [run $folder transistor.cir] log cpu
-    set table [read_table [file join $folder transistor.dat]]
-    set ref_edges [edges $table v(ref) $vdd]
-    set fb_edges [edges $table v(fb) $vdd]
-    set ref_edges [lrange $ref_edges 0 [expr {$transistor_cycles - 1}]]
-    set from [expr {[lindex $ref_edges 0] - $period / 2}]
-    set to [expr {[lindex $ref_edges end] + $period / 2}]
-    set slips [measure::cycle_slips $ref_edges $fb_edges $from $to]
-    set errors [measure::phase_errors $ref_edges $fb_edges]
+    set runs {}
+    foreach name {transistor transistor_without_step} step [list $transistor_step 0] {
+        set first_ref [expr {$target - $step}]
+        set reference_start [expr {$first_ref - $buffer_delay - 10e-12}]
+        set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
+        set folder [spice::folder $dir $name]
+        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $code \
+            $reference_start $gate_on [expr {$first_ref + $period + 1e-9}] $stop $shape]
+        lappend runs [list $folder transistor.cir]
+    }
+    log "transistor runs: $transistor_cycles cycles with a [format %.0f [expr {$transistor_step * 1e12}]] ps step and without it"
+    lassign [run_all $runs spent] stepped level
+    set cpu [expr {$free_cpu + [lindex $stepped 1] + [lindex $level 1]}]
+
+    # every edge of both runs
+    set results {}
+    foreach name {transistor transistor_without_step} {
+        set table [read_table [file join $dir $name transistor.dat]]
+        set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
+        set fb_edges [edges $table v(fb) $vdd]
+        if {[llength $ref_edges] < $transistor_cycles} {
+            error "the run $name gives [llength $ref_edges] reference edges, not $transistor_cycles"
+        }
+        set from [expr {[lindex $ref_edges 0] - $period / 2}]
+        set to [expr {[lindex $ref_edges end] + $period / 2}]
+        set errors [measure::phase_errors $ref_edges $fb_edges]
+        set slips [larger_slips [measure::cycle_slips $ref_edges $fb_edges $from $to] \
+            [ring_slips $errors [expr {$period / $divide}]]]
+        dict set results $name [dict create table $table ref_edges $ref_edges fb_edges $fb_edges errors $errors slips $slips]
+        log [format "%s run: errors %s ps, %d slips" [string map {_ " "} $name] \
+            [join [lmap error $errors {format %.1f [expr {$error * 1e12}]}]] $slips]
+    }
+    set stepped [dict get $results transistor]
+    set level [dict get $results transistor_without_step]
+    set slips [larger_slips [dict get $stepped slips] [dict get $level slips]]
 
     # first correction against the free-running edge
-    set correction [first_correction $fb_edges $next $period]
-    set sign [correction_sign $correction $transistor_step]
+    set correction [first_correction [dict get $stepped fb_edges] $next $period]
+    set ratio [correction_ratio $correction $transistor_step [dict get $fit beta_up]]
+    set sign [correction_sign $ratio]
 
+    set table [dict get $stepped table]
+    set ref_edges [dict get $stepped ref_edges]
     set power [measure::average_power [dict get $table time] [dict get $table i(vdd)] $vdd \
         [lindex $ref_edges 0] [lindex $ref_edges end]]
     set acknowledged [lindex [edges $table v(ack) $vdd] 0]
     log [format "transistor run: clock switch ack %.2f V at the first reference edge and %.2f V at the last, rising at %s ns" \
         [value_at $table v(ack) [lindex $ref_edges 0]] [value_at $table v(ack) [lindex $ref_edges end]] \
         [expr {$acknowledged eq "" ? "none" : [format %.2f [expr {$acknowledged * 1e9}]]}]]
-    log [format "transistor run: errors %s ps" [join [lmap error $errors {format %.1f [expr {$error * 1e12}]}]]]
-    log [format "transistor run: first correction %.2f ps against a %.0f ps step, %d slips, %.3f mW, cpu %.1f s" \
-        [expr {$correction * 1e12}] [expr {$transistor_step * 1e12}] $slips [expr {$power * 1e3}] $cpu]
+    log [format "transistor run: first correction %.2f ps against a %.0f ps step, %.3f of beta %.4f times the step, %.3f mW" \
+        [expr {$correction * 1e12}] [expr {$transistor_step * 1e12}] $ratio [dict get $fit beta_up] [expr {$power * 1e3}]]
 
-    # The same run without the step, so that the response to the step is
-    # free of the small frequency offset of the settled code on transistors.
-    set reference_start [expr {$target - $buffer_delay - 10e-12}]
-    set stop [expr {$target + ($transistor_cycles - 0.5) * $period}]
-    set folder [spice::folder $dir transistor_without_step]
-    spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $code \
-        $reference_start $gate_on [expr {$target + $period + 1e-9}] $stop]
-    lassign [run $folder transistor.cir] log level_cpu
-    set table [read_table [file join $folder transistor.dat]]
-    set level_refs [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
-    set level_errors [measure::phase_errors $level_refs [edges $table v(fb) $vdd]]
-    set response [lmap error $errors level $level_errors {expr {$error - $level}}]
-    log [format "transistor run without the step: errors %s ps, cpu %.1f s" \
-        [join [lmap error $level_errors {format %.1f [expr {$error * 1e12}]}]] $level_cpu]
+    # The response to the step is the run less the run without it, which
+    # removes the small frequency offset of the settled code on transistors.
+    set response [lmap error [dict get $stepped errors] flat [dict get $level errors] {expr {$error - $flat}}]
     log [format "transistor run: response to the step %s ps" [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]]]
 
-    dict create slips $slips sign $sign power $power cpu [expr {$cpu + $free_cpu + $level_cpu}] devices $devices \
-        correction $correction response $response free_period [expr {$next - $target}]
+    # reference spur at the clock switch output over the run without the step
+    set table [dict get $level table]
+    set level_refs [dict get $level ref_edges]
+    set clock_edges [lmap edge [edges $table v(clock_out) $vdd] {
+        expr {$edge >= [lindex $level_refs 0] ? $edge : [continue]}
+    }]
+    set spur [reference_spur $clock_edges $period]
+    log [format "transistor run without the step: reference spur %.1f dBc from %d clock edges" $spur [llength $clock_edges]]
+
+    dict create slips $slips sign $sign ratio $ratio power $power cpu $cpu devices $devices \
+        correction $correction response $response free_period $free_period spur $spur
 }
 
 # model run
@@ -781,9 +908,10 @@ proc loop::model_ports {} {
 # The behavioural loop from the same preset, gated and loaded as the
 # transistor run, with its oscillator scaled to the free-running frequency
 # that the transistor run found.
-proc loop::model_deck {fit code first_edge stop} {
+proc loop::model_deck {fit code first_edge stop shape} {
     variable root
     variable period
+    variable divide
     variable settle_start
     set lines {}
     lappend lines "* model run"
@@ -792,13 +920,19 @@ proc loop::model_deck {fit code first_edge stop} {
         lappend lines ".include [file join $root model $file.sp]"
     }
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines [reference $settle_start]
+    lappend lines [reference $settle_start $shape]
     lappend lines "vgate gate 0 pwl(0 0 [offgrid [expr {$settle_start - 0.4e-9}]] 0 [offgrid [expr {$settle_start - 0.38e-9}]] {vdd})"
     lappend lines "xloop\n[wrap [concat [model_ports] loop_model]]"
-    lappend lines "+ [oscillator_parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
+    set words {}
+    foreach key {band i_lock i_code steer_up steer_dn} {
+        lappend words "$key=[format %.8g [dict get $fit $key]]"
+    }
+    lappend words "code_lock=[dict get $fit code]" "divide=$divide"
+    lappend lines "+ [join $words]"
+    lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
     lappend lines [logic $code [expr {$settle_start + $period + 1e-9}]]
     lappend lines ".options method=trap"
-    lappend lines ".tran 5p [format %g $stop] 0 1n"
+    lappend lines [tran $stop $shape 1n]
     lappend lines [control_lines {model.dat "v(ref) v(fb)"}]
     return "[join $lines \n]\n"
 }
@@ -813,10 +947,17 @@ proc loop::step_error {model_response transistor_response step} {
     expr {[measure::worst $differences max] / $step}
 }
 
+# the model's frequency at a code from its tail and DAC current
+proc loop::model_frequency {fit code} {
+    oscillator_fit::frequency $fit [dict get $fit band] \
+        [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]
+}
+
 # largest difference between the model's and the transistors' response to
 # the same step over ten cycles, as a share of the step, each response being
 # the phase error less that of the same run without the step
-proc loop::model_step {corner dir fit code transistors} {
+proc loop::model_step {corner dir fit code transistors shape account} {
+    upvar $account spent
     variable divide
     variable period
     variable settle_start
@@ -824,34 +965,34 @@ proc loop::model_step {corner dir fit code transistors} {
     variable transistor_step
     variable osdi
     set vdd [dict get $corner vdd]
-    set scale [expr {$divide / ([fit::evaluate [list [dict get $fit fcenter] [dict get $fit slope] [dict get $fit curvature]] \
-        [expr {$code - [dict get $fit code_center]}]] * [dict get $transistors free_period])}]
+    set scale [expr {$divide / ([model_frequency $fit $code] * [dict get $transistors free_period])}]
     set model $fit
-    foreach key {fcenter slope curvature} {
-        dict set model $key [expr {[dict get $fit $key] * $scale}]
-    }
+    dict set model f_center [expr {[dict get $fit f_center] * $scale}]
     set stop [expr {$settle_start + ($transistor_cycles - 0.5) * $period}]
 
     set folder [spice::folder $dir model_probe [list $osdi]]
-    spice::write [file join $folder model.cir] [model_deck $model $code [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}]]
-    lassign [run $folder model.cir] log probe_cpu
+    spice::write [file join $folder model.cir] [model_deck $model $code [expr {$settle_start + 1e-9}] \
+        [expr {$settle_start + 0.5e-9}] $shape]
+    lassign [lindex [run_all [list [list $folder model.cir]] spent] 0] log cpu
     set ref_edge [lindex [edges [read_table [file join $folder model.dat]] v(ref) $vdd] 0]
     if {$ref_edge eq ""} {
         error "the model probe gives no reference edge"
     }
 
-    set cpu $probe_cpu
     set runs {}
-    foreach {name step} [list model $transistor_step model_without_step 0] {
+    foreach name {model model_without_step} step [list $transistor_step 0] {
         set folder [spice::folder $dir $name [list $osdi]]
-        spice::write [file join $folder model.cir] [model_deck $model $code [expr {$ref_edge + $step - 10e-12}] $stop]
-        lassign [run $folder model.cir] log run_cpu
-        set cpu [expr {$cpu + $run_cpu}]
-        set table [read_table [file join $folder model.dat]]
-        set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
-        lappend runs [measure::phase_errors $ref_edges [edges $table v(fb) $vdd]]
+        spice::write [file join $folder model.cir] [model_deck $model $code [expr {$ref_edge + $step - 10e-12}] $stop $shape]
+        lappend runs [list $folder model.cir]
     }
-    set response [lmap error [lindex $runs 0] level [lindex $runs 1] {expr {$error - $level}}]
+    set errors {}
+    foreach name {model model_without_step} result [run_all $runs spent] {
+        set cpu [expr {$cpu + [lindex $result 1]}]
+        set table [read_table [file join $dir $name model.dat]]
+        set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
+        lappend errors [measure::phase_errors $ref_edges [edges $table v(fb) $vdd]]
+    }
+    set response [lmap error [lindex $errors 0] flat [lindex $errors 1] {expr {$error - $flat}}]
     set step_error [step_error $response [dict get $transistors response] $transistor_step]
     log [format "model run: response to the step %s ps, oscillator scaled by %.5f, cpu %.1f s" \
         [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]] $scale $cpu]
@@ -863,6 +1004,17 @@ proc loop::model_step {corner dir fit code transistors} {
 # the slip count larger in magnitude, the first on a tie
 proc loop::larger_slips {first second} {
     expr {abs($second) > abs($first) ? $second : $first}
+}
+
+proc loop::trim_cpu {dir} {
+    set cpu 0.0
+    foreach path [glob -nocomplain -directory $dir -- code*/trim.log] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set cpu [expr {$cpu + [cpu_seconds $text]}]
+    }
+    return $cpu
 }
 
 proc loop::main {} {
@@ -880,22 +1032,50 @@ proc loop::main {} {
 
     set started [clock milliseconds]
     set trim [trim::search [file join $dir trim]]
-    log [format "trim code %d, search %.1f s of wall time" $trim [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set trim_cpu [trim_cpu [file join $dir trim]]
+    log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
     set fit [fit_oscillator $corner [file join $dir fit] $trim]
     set settled [settle $corner $dir $trim $fit]
-    set transistors [transistor $corner $dir $trim [dict get $fit band] [dict get $settled code]]
-    set model [model_step $corner $dir $fit [dict get $settled code] $transistors]
+    set code [dict get [lindex [dict get $settled cases] 0] code]
 
-    log [format "settling run: phase error and slips, cpu %.1f s, %d devices" [dict get $settled cpu] [dict get $settled devices]]
-    log [format "transistor run: slips, correction sign and power, cpu %.1f s, %d devices" [dict get $transistors cpu] [dict get $transistors devices]]
-    spice::figure phase_error_ps [expr {[dict get $settled phase_error] * 1e12}]
-    spice::figure cycle_slips [larger_slips [dict get $settled slips] [dict get $transistors slips]]
+    set spent 0.0
+    lassign [with_shapes "transistor and model runs" {
+        set transistors [transistor $corner $dir $trim [dict get $fit band] $code $fit $shape spent]
+        set model [model_step $corner $dir $fit $code $transistors $shape spent]
+        list $transistors $model
+    }] results shape
+    lassign $results transistors model
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    log [format "settling runs: phase error and slips, %d devices, %s" [dict get $settled devices] [shape_text [dict get $settled shape]]]
+    log [format "transistor and model runs: slips, correction, power, spur and step error, %d devices, %s" [dict get $transistors devices] [shape_text $shape]]
+    foreach case [dict get $settled cases] {
+        spice::figure phase_error_ps [expr {[dict get $case phase_error] * 1e12}]
+    }
+    foreach case [dict get $settled cases] {
+        spice::figure cycle_slips [dict get $case slips]
+    }
+    spice::figure cycle_slips [dict get $transistors slips]
+    spice::figure correction_ratio [dict get $transistors ratio]
     spice::figure correction_sign [dict get $transistors sign]
     spice::figure power_mw [expr {[dict get $transistors power] * 1e3}]
-    spice::figure settle_cpu_s [dict get $settled cpu]
-    spice::figure transistor_cpu_s [dict get $transistors cpu]
-    log "model run: step error against the transistor run"
+    spice::figure ref_spur_dbc [dict get $transistors spur]
     spice::figure step_error_pct [expr {[dict get $model step_error] * 100}]
+    spice::figure settle_step_ps [expr {[lindex [dict get $settled shape] 0] * 1e12}]
+    spice::figure settle_smooth_reference [lindex [dict get $settled shape] 1]
+    spice::figure pair_step_ps [expr {[lindex $shape 0] * 1e12}]
+    spice::figure pair_smooth_reference [lindex $shape 1]
+    spice::figure beta [dict get $fit beta_up]
+    spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
+    spice::figure trim_cpu_s $trim_cpu
+    spice::figure fit_cpu_s [dict get $fit cpu]
+    foreach case [dict get $settled cases] {
+        spice::figure settle_cpu_s [dict get $case cpu]
+    }
+    spice::figure transistor_cpu_s [dict get $transistors cpu]
+    spice::figure model_cpu_s [dict get $model cpu]
+    spice::figure bench_cpu_s [expr {$trim_cpu + [dict get $fit cpu] + [dict get $settled cpu] + $spent}]
+    spice::figure bench_wall_s $wall
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

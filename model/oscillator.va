@@ -1,48 +1,92 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// The ring is not simulated cycle by cycle. Phase is integrated in divided
-// cycles as an excess over the nominal phase, so the state node stays small
-// over a long run, and only the divided edge is drawn.
-module oscillator_model(code, up, dn, fb, vss);
-input code, up, dn;
-output fb;
-inout vss;
-electrical code, up, dn, fb, vss;
+// The ring is not simulated cycle by cycle. The module presents the ring's
+// fitted current at its rail, integrates the divided phase from the fitted
+// frequency of that current, and draws the divided edge at the ring edge that
+// makes it. The divider's own delay is added by the deck in the event domain.
+// Phase is an excess over a nominal divided frequency, so the state node
+// stays small over a long run.
+//
+//   ln(I / i_rail) = i_band x + i_band2 x^2 + r_voltage w + r_voltage2 w^2
+//   ln(f / f_center) = f_band x + f_band2 x^2 + f_band3 x^3
+//                      + (gamma + gamma_band x + gamma_band2 x^2) u + gamma_current u^2
+//
+// with x = band - band_center, w = V(rail) - v_center and u = ln(I / i_center).
+// Outside the fitted ranges of w and u each logarithm goes on along its
+// tangent, so the rail current stays monotonic and positive at any voltage.
+module oscillator(rail, band, divide, fb, ring_clock, vss);
+inout rail, vss;
+input band, divide;
+output fb, ring_clock;
+electrical rail, band, divide, fb, ring_clock, vss;
 electrical excess;
 
 parameter real vdd = 0.7 from (0:inf);
-parameter integer divide = 15 from [1:inf);
-parameter real fnominal = 3.75e9 from (0:inf);
-parameter real fcenter = 3.75e9 from (0:inf);
-parameter real code_center = 512;
-parameter real slope = 0;
-parameter real curvature = 0;
-parameter real steer_up = 0.18 from [0:1);
-parameter real steer_dn = 0.18 from [0:1);
+parameter real fdivided = 250e6 from (0:inf);
+
+parameter real i_rail = 2.5e-3 from (0:inf);
+parameter real v_center = 0.35;
+parameter real i_band = 0;
+parameter real i_band2 = 0;
+parameter real r_voltage = 15 from (0:inf);
+parameter real r_voltage2 = 0;
+parameter real w_low = -0.1;
+parameter real w_high = 0.1;
+
+parameter real f_center = 3.75e9 from (0:inf);
+parameter real i_center = 2.5e-3 from (0:inf);
+parameter real band_center = 5;
+parameter real f_band = 0;
+parameter real f_band2 = 0;
+parameter real f_band3 = 0;
+parameter real gamma = 0.8;
+parameter real gamma_band = 0;
+parameter real gamma_band2 = 0;
+parameter real gamma_current = 0;
+parameter real u_low = -1;
+parameter real u_high = 1;
+
 parameter real first_edge = 1e-9;
 parameter real start = 0 from [0:inf);
 parameter real edge_time = 20e-12 from (0:inf);
 parameter real edge_steps = 4 from [1:inf);
+parameter integer ring_clock_on = 0 from [0:1];
 
-real x, f, fdiv, phase, position, width, remaining, up_level, dn_level, shape;
+real x, w, w_clamped, log_current, current, u, u_clamped, gain, log_frequency;
+real frequency, divide_by, fdiv, phase, position, width, remaining, shape;
+real ring_position, ring_width, ring_shape, ring_remaining;
 
 analog begin
-  x = V(code, vss) - code_center;
-  up_level = min(max(V(up, vss) / vdd, 0.0), 1.0);
-  dn_level = min(max(V(dn, vss) / vdd, 0.0), 1.0);
-  f = (fcenter + slope * x + curvature * x * x) * (1 + steer_up * up_level - steer_dn * dn_level);
-  fdiv = f / divide;
+  // rail current
+  x = V(band, vss) - band_center;
+  w = V(rail, vss) - v_center;
+  w_clamped = min(max(w, w_low), w_high);
+  log_current = i_band * x + i_band2 * x * x + r_voltage * w_clamped + r_voltage2 * w_clamped * w_clamped
+    + (r_voltage + 2 * r_voltage2 * w_clamped) * (w - w_clamped);
+  current = i_rail * exp(log_current);
+  I(rail, vss) <+ current;
+
+  // frequency of that current
+  u = ln(current / i_center);
+  u_clamped = min(max(u, u_low), u_high);
+  gain = gamma + gamma_band * x + gamma_band2 * x * x;
+  log_frequency = f_band * x + f_band2 * x * x + f_band3 * x * x * x
+    + gain * u_clamped + gamma_current * u_clamped * u_clamped
+    + (gain + 2 * gamma_current * u_clamped) * (u - u_clamped);
+  frequency = f_center * exp(log_frequency);
+  divide_by = max(V(divide, vss), 1.0);
+  fdiv = frequency / divide_by;
 
   // excess phase in divided cycles, scaled to keep charges well above chgtol
   // and held at zero until start, so the operating point leaves it at zero
   if ($abstime > start)
-    I(excess) <+ 1e-9 * ddt(V(excess)) - 1e-9 * (fdiv - fnominal / divide);
+    I(excess) <+ 1e-9 * ddt(V(excess)) - 1e-9 * (fdiv - fdivided);
   else
     I(excess) <+ 1e-9 * ddt(V(excess));
   I(excess) <+ 1e-15 * V(excess);
 
-  phase = fnominal / divide * ($abstime - first_edge) + V(excess);
+  phase = fdivided * ($abstime - first_edge) + V(excess);
   position = phase - floor(phase);
   width = edge_time * fdiv;
 
@@ -57,15 +101,37 @@ analog begin
     shape = 0;
   V(fb, vss) <+ vdd * shape;
 
-  // step bound only near the next edge
+  // step bound only near the next divided edge
   if (position < width || (position >= 0.5 && position < 0.5 + width))
-    $bound_step(edge_time / edge_steps);
-  else begin
-    if (position < 0.5)
-      remaining = (0.5 - position) / fdiv;
+    remaining = edge_time / edge_steps;
+  else if (position < 0.5)
+    remaining = max((0.5 - position) / fdiv, edge_time / edge_steps);
+  else
+    remaining = max((1 - position) / fdiv, edge_time / edge_steps);
+
+  // ring clock, counted from the divided edge, for the reference-loss detector
+  if (ring_clock_on) begin
+    ring_position = position * divide_by - floor(position * divide_by);
+    ring_width = edge_time * frequency;
+    if (ring_position < ring_width)
+      ring_shape = ring_position / ring_width;
+    else if (ring_position < 0.5)
+      ring_shape = 1;
+    else if (ring_position < 0.5 + ring_width)
+      ring_shape = 1 - (ring_position - 0.5) / ring_width;
     else
-      remaining = (1 - position) / fdiv;
-    $bound_step(max(remaining, edge_time / edge_steps));
-  end
+      ring_shape = 0;
+    if (ring_position < ring_width || (ring_position >= 0.5 && ring_position < 0.5 + ring_width))
+      ring_remaining = edge_time / edge_steps;
+    else if (ring_position < 0.5)
+      ring_remaining = max((0.5 - ring_position) / frequency, edge_time / edge_steps);
+    else
+      ring_remaining = max((1 - ring_position) / frequency, edge_time / edge_steps);
+    remaining = min(remaining, ring_remaining);
+  end else
+    ring_shape = 0;
+  V(ring_clock, vss) <+ vdd * ring_shape;
+
+  $bound_step(remaining);
 end
 endmodule

@@ -1,29 +1,38 @@
 namespace eval fit {}
 
-# least-squares polynomial of the given order, coefficients from the constant up
-proc fit::polynomial {xs ys order} {
-    set count [llength $xs]
+# least-squares coefficients of a sum of basis functions, given one row of
+# basis values for each sample
+proc fit::least_squares {rows ys} {
+    set count [llength $rows]
     if {$count != [llength $ys]} {
-        error "fit::polynomial: [llength $xs] abscissas against [llength $ys] values"
+        error "fit::least_squares: $count rows against [llength $ys] values"
     }
-    if {$count < $order + 1} {
-        error "fit::polynomial: $count points cannot fix an order $order polynomial"
+    set size [llength [lindex $rows 0]]
+    if {$size == 0} {
+        error "fit::least_squares: no basis functions"
     }
-    set size [expr {$order + 1}]
+    if {$count < $size} {
+        error "fit::least_squares: $count points cannot fix $size coefficients"
+    }
     for {set i 0} {$i < $size} {incr i} {
         for {set j 0} {$j <= $size} {incr j} {
             set matrix($i,$j) 0.0
         }
     }
-    foreach x $xs y $ys {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "fit::polynomial: not a number in ($x, $y)"
+    foreach row $rows y $ys {
+        if {[llength $row] != $size} {
+            error "fit::least_squares: a row of [llength $row] basis values among rows of $size"
+        }
+        foreach value [concat $row [list $y]] {
+            if {![string is double -strict $value]} {
+                error "fit::least_squares: not a number in ($row, $y)"
+            }
         }
         for {set i 0} {$i < $size} {incr i} {
             for {set j 0} {$j < $size} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) + pow($x, $i + $j)}]
+                set matrix($i,$j) [expr {$matrix($i,$j) + [lindex $row $i] * [lindex $row $j]}]
             }
-            set matrix($i,$size) [expr {$matrix($i,$size) + $y * pow($x, $i)}]
+            set matrix($i,$size) [expr {$matrix($i,$size) + $y * [lindex $row $i]}]
         }
     }
 
@@ -36,7 +45,7 @@ proc fit::polynomial {xs ys order} {
             }
         }
         if {abs($matrix($pivot,$column)) < 1e-300} {
-            error "fit::polynomial: the abscissas do not fix an order $order polynomial"
+            error "fit::least_squares: the samples do not fix the coefficients"
         }
         for {set j 0} {$j <= $size} {incr j} {
             set swap $matrix($column,$j)
@@ -54,6 +63,31 @@ proc fit::polynomial {xs ys order} {
     set coefficients {}
     for {set i 0} {$i < $size} {incr i} {
         lappend coefficients [expr {$matrix($i,$size) / $matrix($i,$i)}]
+    }
+    return $coefficients
+}
+
+# least-squares polynomial of the given order, coefficients from the constant up
+proc fit::polynomial {xs ys order} {
+    if {[llength $xs] != [llength $ys]} {
+        error "fit::polynomial: [llength $xs] abscissas against [llength $ys] values"
+    }
+    if {[llength $xs] < $order + 1} {
+        error "fit::polynomial: [llength $xs] points cannot fix an order $order polynomial"
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "fit::polynomial: not a number in ($x, $y)"
+        }
+        set row {}
+        for {set i 0} {$i <= $order} {incr i} {
+            lappend row [expr {pow($x, $i)}]
+        }
+        lappend rows $row
+    }
+    if {[catch {least_squares $rows $ys} coefficients]} {
+        error "fit::polynomial: the abscissas do not fix an order $order polynomial"
     }
     return $coefficients
 }

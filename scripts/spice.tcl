@@ -38,10 +38,20 @@ proc spice::write {path text} {
 # Runs one deck in its folder and returns the log. ngspice can exit 0 after an
 # aborted run, so the log is searched for the usual failure lines as well.
 proc spice::run {dir deck {timeout_seconds 1800}} {
+    finish [start $dir $deck $timeout_seconds]
+}
+
+# Starts one deck in the background; finish waits for it and returns its log,
+# so that two runs can go side by side.
+proc spice::start {dir deck {timeout_seconds 1800}} {
     set log [file join $dir [file rootname $deck].log]
-    set status [catch {
-        exec sh -c "cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1"
-    } message]
+    set channel [open "|sh -c {cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1}"]
+    dict create channel $channel dir $dir deck $deck log $log
+}
+
+proc spice::finish {run} {
+    dict with run {}
+    set status [catch {close $channel} message]
     set text ""
     if {[file exists $log]} {
         set handle [open $log]

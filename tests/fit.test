@@ -127,4 +127,32 @@ test loop-devices {devices counted through two levels, m not counted} -setup {
     removeFile cells.spice
 } -result 9
 
+# least squares on basis rows
+
+test fit-least-squares-known {two basis functions come back exactly} -body {
+    set rows {}
+    set ys {}
+    foreach x {0.5 1.0 2.0 3.0} {
+        lappend rows [list [expr {log($x)}] [expr {$x * $x}]]
+        lappend ys [expr {0.8 * log($x) - 0.05 * $x * $x}]
+    }
+    fit::least_squares $rows $ys
+} -match near -result {1e-12 0.8 -0.05}
+
+test fit-least-squares-scatter {a mean through scattered values} -body {
+    fit::least_squares {1 1 1 1} {1.0 2.0 4.0 5.0}
+} -match near -result {1e-12 3.0}
+
+test fit-least-squares-short-row {a row of the wrong length fails} -body {
+    fit::least_squares {{1 2} {1} {1 3}} {1 2 3}
+} -returnCodes error -match glob -result {*a row of 1 basis values among rows of 2}
+
+test fit-least-squares-dependent {two equal basis functions fail} -body {
+    fit::least_squares {{1 1} {2 2} {3 3}} {1 2 3}
+} -returnCodes error -match glob -result {*do not fix the coefficients}
+
+test fit-least-squares-garbled {a value that is not a number fails} -body {
+    fit::least_squares {{1 2} {1 x} {1 3}} {1 2 3}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -204,21 +204,145 @@ test first_correction-empty {no fb edges fail} -body {
     loop::first_correction {} 9e-9 4e-9
 } -returnCodes error -result {no fb edge after 7e-09 s}
 
-test correction_sign-opposes {1 when the correction opposes the step} -body {
-    list [loop::correction_sign -10e-12 50e-12] [loop::correction_sign 10e-12 -50e-12]
+test correction_ratio-known {a correction of beta times the step against it is 1} -body {
+    list [loop::correction_ratio -9e-12 50e-12 0.18] [loop::correction_ratio 9e-12 -50e-12 0.18]
+} -match within -result {1e-9 1.0 1.0}
+
+test correction_ratio-half {half the expected correction is 0.5, twice it 2} -body {
+    list [loop::correction_ratio -4.5e-12 50e-12 0.18] [loop::correction_ratio -18e-12 50e-12 0.18]
+} -match within -result {1e-9 0.5 2.0}
+
+test correction_ratio-wrong-sign {a correction that follows the step is negative} -body {
+    loop::correction_ratio 9e-12 50e-12 0.18
+} -match within -result {1e-9 -1.0}
+
+test correction_ratio-garbled {a garbled correction fails} -body {
+    loop::correction_ratio "" 50e-12 0.18
+} -returnCodes error -result {the correction "" is not a number}
+
+test correction_ratio-no-beta {a beta of zero fails} -body {
+    loop::correction_ratio -9e-12 50e-12 0
+} -returnCodes error -match glob -result {no correction ratio*}
+
+test correction_sign-opposes {1 when the correction opposes the step by over a tenth of beta times it} -body {
+    list [loop::correction_sign 1.0] [loop::correction_sign 0.11]
 } -result {1 1}
 
 test correction_sign-follows {0 when the correction follows the step} -body {
-    list [loop::correction_sign 10e-12 50e-12] [loop::correction_sign -10e-12 -50e-12]
+    list [loop::correction_sign -1.0] [loop::correction_sign -0.11]
 } -result {0 0}
 
-test correction_sign-none {0 when there is no correction} -body {
-    list [loop::correction_sign 0 50e-12] [loop::correction_sign 0.0 -50e-12]
+test correction_sign-tiny {0 for a correction lost in the noise, such as -0.01 ps against 9 ps} -body {
+    list [loop::correction_sign [loop::correction_ratio -0.01e-12 50e-12 0.18]] [loop::correction_sign 0.0]
 } -result {0 0}
 
-test correction_sign-garbled {a garbled correction fails} -body {
-    loop::correction_sign "" 50e-12
+test correction_sign-garbled {a garbled ratio fails} -body {
+    loop::correction_sign ""
 } -returnCodes error -match glob -result *
+
+# ring cycles slipped at any edge
+
+test ring_slips-none {errors inside half a ring period give none} -body {
+    loop::ring_slips {50e-12 -20e-12 130e-12 -130e-12} 266.7e-12
+} -result 0
+
+test ring_slips-divide-by-14 {a divider that counts 14 loses a ring period a cycle} -body {
+    loop::ring_slips {-266.7e-12 -533.3e-12 -800e-12} 266.7e-12
+} -result -3
+
+test ring_slips-divide-by-16 {a divider that counts 16 gains one} -body {
+    loop::ring_slips {2e-12 270e-12 540e-12} 266.7e-12
+} -result 2
+
+test ring_slips-order {the largest in magnitude is kept in either order} -body {
+    list [loop::ring_slips {-300e-12 560e-12} 266.7e-12] [loop::ring_slips {560e-12 -300e-12} 266.7e-12]
+} -result {2 2}
+
+test ring_slips-tie {the first of two equal magnitudes is kept} -body {
+    list [loop::ring_slips {-270e-12 270e-12} 266.7e-12] [loop::ring_slips {270e-12 -270e-12} 266.7e-12]
+} -result {-1 1}
+
+test ring_slips-empty {no errors fail} -body {
+    loop::ring_slips {} 266.7e-12
+} -returnCodes error -match glob -result *
+
+test ring_slips-garbled {a garbled error fails} -body {
+    loop::ring_slips {1e-12 x} 266.7e-12
+} -returnCodes error -match glob -result *
+
+# reference spur from clock edges
+
+proc modulated_edges {peak cycles {phase 0}} {
+    set clock_period [expr {4e-9 / 15}]
+    set edges {}
+    for {set k 0} {$k < 15 * $cycles} {incr k} {
+        set time [expr {1e-9 + $k * $clock_period}]
+        lappend edges [expr {$time + $peak * sin(2 * acos(-1) * ($time - 1e-9) / 4e-9 + $phase)}]
+    }
+    return $edges
+}
+
+test reference_spur-known {a peak deviation of 0.5 ps at 3.75 GHz is 20 log10(pi f dt)} -body {
+    loop::reference_spur [modulated_edges 0.5e-12 10] 4e-9
+} -match within -result [list 0.01 [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]]
+
+test reference_spur-double {twice the deviation is 6 dB higher} -body {
+    expr {[loop::reference_spur [modulated_edges 1e-12 10 0.7] 4e-9] - [loop::reference_spur [modulated_edges 0.5e-12 10 0.7] 4e-9]}
+} -match within -result {0.01 6.0206}
+
+test reference_spur-drift {a constant frequency offset is no spur} -body {
+    set edges [lmap edge [modulated_edges 0.5e-12 10] {expr {$edge * 1.001}}]
+    loop::reference_spur $edges 4e-9
+} -match within -result [list 0.02 [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]]
+
+test reference_spur-short {edges over less than two reference periods fail} -body {
+    loop::reference_spur [modulated_edges 0.5e-12 1.5] 4e-9
+} -returnCodes error -match glob -result {*reference periods*}
+
+test reference_spur-unsorted {edges out of order fail} -body {
+    loop::reference_spur [lreverse [modulated_edges 0.5e-12 10]] 4e-9
+} -returnCodes error -match glob -result *
+
+# one time step and one reference shape for paired runs
+
+test with_shapes-first {a script that runs is evaluated once, at the first shape} -body {
+    set calls {}
+    set result [loop::with_shapes test {lappend calls $shape; expr {42}}]
+    list $result $calls
+} -result {{42 {5e-12 0}} {{5e-12 0}}}
+
+test with_shapes-repeat {a time step too small repeats the whole script at the next shape} -body {
+    set calls {}
+    set result [loop::with_shapes test {
+        lappend calls $shape
+        if {[llength $calls] < 4} {error "run/b: time step too small"}
+        expr {7}
+    }]
+    list $result $calls
+} -result {{7 {3e-12 1}} {{5e-12 0} {3e-12 0} {2e-12 0} {3e-12 1}}}
+
+test with_shapes-other {any other failure is raised at once} -body {
+    set calls {}
+    catch {loop::with_shapes test {lappend calls $shape; error "measure x is missing"}} message
+    list $message $calls
+} -result {{measure x is missing} {{5e-12 0}}}
+
+test with_shapes-exhausted {a time step too small at every shape fails} -body {
+    loop::with_shapes test {error "run/a: time step too small"}
+} -returnCodes error -match glob -result {test: time step too small at every shape*}
+
+test reference-pulse {the pulse reference starts off the grid} -body {
+    lindex [split [loop::reference 1e-9 {5e-12 0}] \n] 0
+} -result {vref ref_source 0 pulse(0 {vdd} 1.0005e-09 2e-11 2e-11 1.98e-09 4e-09)}
+
+test reference-smooth {the smooth reference has raised-cosine edges from the same start} -body {
+    set line [lindex [split [loop::reference 1e-9 {3e-12 1}] \n] 0]
+    list [string match "bref ref_source 0 v = vdd * (time < 1.0005e-09 ? 0 :*" $line] [string match *cos* $line]
+} -result {1 1}
+
+test tran-step {the largest step of the shape sets the transient} -body {
+    list [loop::tran 40e-9 {3e-12 1}] [loop::tran 40e-9 {5e-12 0} 1n]
+} -result {{.tran 3e-12 4e-08} {.tran 5e-12 4e-08 0 1n}}
 
 # step error of the model run
 
