@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
 module loop_logic #(
-  parameter int         GAIN       = 9,
   parameter logic [9:0] RESET_CODE = 10'd512
 ) (
   input  logic        clock,
@@ -10,19 +9,21 @@ module loop_logic #(
   input  logic [4:0]  region,
   input  logic        lead,
   input  logic        load,
-  input  logic [9:0]  preset_code,
+  input  logic [15:0] preset,
+  input  logic [5:0]  preset_residue,
+  input  logic [5:0]  gain,
   output logic        ext_on,
   output logic [30:0] unary_n,
   output logic [4:0]  binary_n,
-  output logic [9:0]  integral_code
+  output logic [15:0] accumulator,
+  output logic [9:0]  dac_code,
+  output logic [5:0]  residue
 );
 
   logic [1:0]        reset_sync;
   logic              reset_n;
   logic signed [8:0] error;
   logic              saturated;
-  logic [15:0]       value;
-  logic [9:0]        dac_code;
 
   // reset asserts at once and releases on the second clock edge
   always_ff @(posedge clock or negedge rst_n)
@@ -53,23 +54,25 @@ module loop_logic #(
   );
 
   integral_accumulator #(
-    .GAIN       (GAIN),
     .RESET_CODE (RESET_CODE)
-  ) accumulator (
-    .clock       (clock),
-    .reset_n     (reset_n),
-    .load        (load),
-    .preset_code (preset_code),
-    .error       (error),
-    .value       (value)
-  );
-
-  sigma_delta modulator (
+  ) integrator (
     .clock   (clock),
     .reset_n (reset_n),
     .load    (load),
-    .value   (value),
-    .code    (dac_code)
+    .preset  (preset),
+    .gain    (gain),
+    .error   (error),
+    .value   (accumulator)
+  );
+
+  sigma_delta modulator (
+    .clock          (clock),
+    .reset_n        (reset_n),
+    .load           (load),
+    .preset_residue (preset_residue),
+    .value          (accumulator),
+    .code           (dac_code),
+    .residue        (residue)
   );
 
   dac_encoder encoder (
@@ -79,7 +82,5 @@ module loop_logic #(
     .unary_n  (unary_n),
     .binary_n (binary_n)
   );
-
-  assign integral_code = value[15:6];
 
 endmodule

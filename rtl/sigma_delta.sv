@@ -4,11 +4,12 @@ module sigma_delta (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        load,
+  input  logic [5:0]  preset_residue,
   input  logic [15:0] value,
-  output logic [9:0]  code
+  output logic [9:0]  code,
+  output logic [5:0]  residue
 );
 
-  logic [5:0] residue;
   logic [6:0] total;
 
   assign total = {1'b0, residue} + {1'b0, value[5:0]};
@@ -20,7 +21,7 @@ module sigma_delta (
     if (!reset_n)
       residue <= '0;
     else if (load)
-      residue <= '0;
+      residue <= preset_residue;
     else
       residue <= total[5:0];
 

@@ -10,15 +10,22 @@ set scratch [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set work [file join $scratch rtl-test-[pid]]
 file mkdir $work
 
+# Source files in compile order for one top. The loop datapath comes first in
+# the list and ends with loop_logic.
 proc sources {{top loop_logic}} {
     set handle [open [file join $::root rtl files.txt]]
     set names [split [string trim [read $handle]] "\n"]
     close $handle
+    set end [lsearch -exact $names loop_logic.sv]
+    switch -- $top {
+        loop_logic { set names [lrange $names 0 $end] }
+        loop_cosim { set names [concat [lrange $names 0 $end] loop_cosim.sv] }
+        kumex_logic { set names [lsearch -all -inline -not -regexp $names {_cosim\.sv$}] }
+        kumex_cosim { set names [lsearch -all -inline -not -exact $names loop_cosim.sv] }
+        default { error "no source list for $top" }
+    }
     set paths {}
     foreach name $names {
-        if {$top eq "loop_logic" && $name eq "loop_cosim.sv"} {
-            continue
-        }
         lappend paths [file join $::root rtl $name]
     }
     return $paths
@@ -85,7 +92,7 @@ proc cosim_codes {simulator} {
         file copy [file join $::benches $name] $dir
     }
     if {$simulator eq "icarus"} {
-        exec iverilog -g2012 -o [file join $dir loop_cosim.vvp] {*}[sources loop_cosim] 2>@1
+        exec iverilog -g2012 -s loop_cosim -o [file join $dir loop_cosim.vvp] {*}[sources loop_cosim] 2>@1
     } else {
         # vlnggen names the library after one source file ending in .v
         set handle [open [file join $dir loop_cosim.v] w]
@@ -129,25 +136,30 @@ proc cosim_codes {simulator} {
                 break
             }
         }
-        set code 0
-        for {set bit 0} {$bit < 10} {incr bit} {
-            if {[lindex $row [lsearch -exact $names v(integral_code$bit)]] > 0.35} {
-                incr code [expr {1 << $bit}]
+        set value [list]
+        foreach {name width} {accumulator 16 dac_code 10 residue 6} {
+            set number 0
+            for {set bit 0} {$bit < $width} {incr bit} {
+                if {[lindex $row [lsearch -exact $names v($name$bit)]] > 0.35} {
+                    incr number [expr {1 << $bit}]
+                }
             }
+            lappend value $number
         }
+        lassign $value accumulator dac_code residue
         set ext_on [expr {[lindex $row [lsearch -exact $names v(ext_on)]] > 0.35}]
-        lappend result $code $ext_on
+        lappend result [expr {$accumulator >> 6}] [expr {$accumulator & 63}] $dac_code $residue $ext_on
     }
     return $result
 }
 
 test rtl-cosim {loop_cosim runs in ngspice through d_cosim and icarus} -body {
     cosim_codes icarus
-} -result {512 1 300 1 304 1 345 1 346 0 343 1 334 1}
+} -result {512 0 512 0 1 300 40 301 30 1 305 8 305 22 1 345 58 346 6 1 347 2 347 26 0 343 60 344 60 1 334 60 335 12 1}
 
 test rtl-cosim-verilator {the same deck through vlnggen and verilator} -body {
     cosim_codes verilator
-} -result {512 1 300 1 304 1 345 1 346 0 343 1 334 1}
+} -result {512 0 512 0 1 300 40 301 30 1 305 8 305 22 1 345 58 346 6 1 347 2 347 26 0 343 60 344 60 1 334 60 335 12 1}
 
 file delete -force $work
 cleanupTests

@@ -10,11 +10,15 @@ module loop_logic_reset_tb;
   logic [4:0]  region = 'x;
   logic        lead = 1'bx;
   logic        load = 1'bx;
-  logic [9:0]  preset_code = 'x;
+  logic [15:0] preset = 'x;
+  logic [5:0]  preset_residue = 'x;
+  logic [5:0]  gain = 'x;
   logic        ext_on;
   logic [30:0] unary_n;
   logic [4:0]  binary_n;
-  logic [9:0]  integral_code;
+  logic [15:0] accumulator;
+  logic [9:0]  dac_code;
+  logic [5:0]  residue;
 
   loop_logic dut (.*);
 
@@ -25,11 +29,12 @@ module loop_logic_reset_tb;
   // one call a port, because Icarus misreads $isunknown of this concatenation
   function automatic bit outputs_known();
     return !$isunknown(ext_on) && !$isunknown(unary_n) && !$isunknown(binary_n)
-           && !$isunknown(integral_code);
+           && !$isunknown(accumulator) && !$isunknown(dac_code) && !$isunknown(residue);
   endfunction
 
   function automatic bit outputs_in_reset();
-    return ext_on == 1'b1 && integral_code == 10'd512 && unary_n == '1 && binary_n == '1;
+    return ext_on == 1'b1 && accumulator == 16'h8000 && dac_code == 10'd512 && residue == '0
+           && unary_n == '1 && binary_n == '1;
   endfunction
 
   int unknown;
@@ -49,7 +54,9 @@ module loop_logic_reset_tb;
     region      = '0;
     lead        = 1'b0;
     load        = 1'b0;
-    preset_code = '0;
+    preset         = '0;
+    preset_residue = '0;
+    gain           = 6'd9;
     @(negedge clock);
     rst_n = 1'b1;
     @(posedge clock);

@@ -8,7 +8,9 @@ module sigma_delta_tb;
   logic        reset_n = 1'b1;
   logic        load = 1'b0;
   logic [15:0] value = {10'd300, 6'd0};
+  logic [5:0]  preset_residue = '0;
   logic [9:0]  code;
+  logic [5:0]  residue;
 
   sigma_delta dut (.*);
 
@@ -57,6 +59,26 @@ module sigma_delta_tb;
     @(negedge clock);
     count_ones(10'd517, ones, bad);
     check(ones == 23 && bad == 0, $sformatf("fraction 23 after a change gave %0d", ones));
+
+    // a loaded residue sets the carries that follow
+    @(negedge clock);
+    load           = 1'b1;
+    preset_residue = 6'd40;
+    value          = {10'd300, 6'd32};
+    @(posedge clock);
+    #1 check(residue == 6'd40, $sformatf("residue %0d after a load of 40", residue));
+    check(code == 10'd301, $sformatf("40 and 32 carry at once: %0d", code));
+    load = 1'b0;
+    @(posedge clock);
+    #1 check(residue == 6'd8 && code == 10'd300, $sformatf("then residue %0d code %0d", residue, code));
+    @(posedge clock);
+    #1 check(residue == 6'd40 && code == 10'd301, $sformatf("then residue %0d code %0d", residue, code));
+    @(negedge clock);
+    load           = 1'b1;
+    preset_residue = 6'd0;
+    @(posedge clock);
+    #1 check(residue == 6'd0 && code == 10'd300, "a load of zero clears the residue");
+    load = 1'b0;
 
     // no carry past full scale
     @(negedge clock);

@@ -23,12 +23,16 @@ The compile order is in `rtl/files.txt`.
 | `code` | in | 8 | Flash thermometer of the TDC |
 | `region` | in | 5 | Extension units passed |
 | `lead` | in | 1 | High when the reference edge came first |
-| `load` | in | 1 | Loads `preset_code` on a rising edge, synchronous to `clock` |
-| `preset_code` | in | 10 | DAC code loaded by `load` |
+| `load` | in | 1 | Loads `preset` and `preset_residue` on a rising edge, synchronous to `clock` |
+| `preset` | in | 16 | Whole accumulator loaded by `load`, 10 integer and 6 fraction bits |
+| `preset_residue` | in | 6 | Sigma-delta residue loaded by `load` |
+| `gain` | in | 6 | Fraction LSBs added per flash step of error, synchronous to `clock` |
 | `ext_on` | out | 1 | Enables the TDC extension |
 | `unary_n` | out | 31 | Unary DAC units, low turns unit k on |
 | `binary_n` | out | 5 | Binary DAC units of 1 to 16 LSB, active low |
-| `integral_code` | out | 10 | Integer part of the accumulator, for observation |
+| `accumulator` | out | 16 | Whole accumulator, for observation and recording |
+| `dac_code` | out | 10 | Sigma-delta output, which the encoder registers on the next edge |
+| `residue` | out | 6 | Sigma-delta residue |
 
 ## TDC decoding
 
@@ -50,13 +54,12 @@ Each region is given the lower end of its span (8, 16, 32, 64 and 128 steps), so
 
 ## Accumulator and gain
 
-The accumulator holds 10 integer bits and 6 fraction bits. Each cycle it adds the error times `GAIN` fraction LSBs and saturates at 0 and 65535. A load sets the integer part to `preset_code` and the fraction to zero, and clears the residue of the sigma-delta, so the DAC then shows the preset exactly.
+The accumulator holds 10 integer bits and 6 fraction bits. Each cycle it adds the error times `gain` fraction LSBs and saturates at 0 and 65535. A load sets the whole accumulator to `preset` and the residue of the sigma-delta to `preset_residue` on the same edge, so a state recorded from `accumulator` and `residue` is restored exactly and the DAC continues the same sequence of codes. A preset with zero fraction and zero residue makes the DAC show the integer part exactly.
 
-One flash step of error, Tref / 256, adds GAIN / 64 DAC LSBs, which change the ring current by GAIN / 64 * 0.25 / 1024. With gamma = dln f / dln I this moves the divided edge by gamma * Tref * GAIN / 262144 in every following cycle, so the integral gain per cycle is rho = gamma * GAIN / 1024. The design point in the Kumex architecture, Loop, is rho = beta^2 / 4.8 = 0.00675 with beta = 0.18, which asks for a gain of 8.6 at gamma = 0.8. The default of 9 gives rho = 0.0070 and zeta = 1.07. The largest error, 128 flash steps, adds 18 integer LSBs.
+One flash step of error, Tref / 256, adds gain / 64 DAC LSBs, which change the ring current by gain / 64 * 0.25 / 1024. With gamma = dln f / dln I this moves the divided edge by gamma * Tref * gain / 262144 in every following cycle, so the integral gain per cycle is rho = gamma * gain / 1024. The design point in the Kumex architecture, Loop, is rho = beta^2 / 4.8 = 0.00675 with beta = 0.18, which asks for a gain of 8.6 at gamma = 0.8. A gain of 9 gives rho = 0.0070 and zeta = 1.07, and the largest error, 128 flash steps, then adds 18 integer LSBs. The gain is an input so that it can be set from the DAC gain measured at the corner, and it may change between any two edges.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `GAIN` | 9 | Fraction LSBs added per flash step of error |
 | `RESET_CODE` | 512 | Integer code after reset |
 
 ## Sigma-delta and DAC encoder
@@ -68,7 +71,7 @@ The sigma-delta adds the six fraction bits to a six-bit residue each cycle and a
 | Rising clock edge | Event |
 |---|---|
 | k | TDC outputs sampled |
-| k + 1 | Accumulator and `integral_code` updated, `ext_on` updated |
+| k + 1 | `accumulator`, `residue` and `dac_code` updated, `ext_on` updated |
 | k + 2 | `unary_n` and `binary_n` updated |
 
 The measurement made at reference edge n is sampled on edge n + 1, so the DAC moves on edge n + 3.
@@ -79,40 +82,45 @@ The measurement made at reference edge n is sampled on edge n + 1, so the DAC mo
 |---|---|
 | `ext_on` | 1 |
 | `unary_n`, `binary_n` | all high, every unit off |
-| `integral_code` | `RESET_CODE` |
+| `accumulator` | `RESET_CODE` times 64 |
+| `dac_code` | `RESET_CODE` |
+| `residue` | 0 |
 
 The DAC shows `RESET_CODE` from the second edge after reset is released.
 
 ## Co-simulation
 
-`loop_cosim` packs the ports into one input vector of 27 bits and one output vector of 47 bits. The Icarus shim of d_cosim passes at most 32 bits a port, so the output vector is declared as two ports, `outputs_high[14:0]` (bits 46:32) first and `outputs_low[31:0]` second. d_cosim takes the nodes of each port most significant bit first in the order declared, so the node list of the instance reads from `inputs[26]` down to `inputs[0]` and from `outputs[46]` down to `outputs[0]`.
+`loop_cosim` packs the ports into two input and three output vectors. Both shims of d_cosim pass at most 32 bits a port, and the Verilator shim only a port numbered from bit 0, so the vectors are declared as the ports below, in this order. d_cosim takes the nodes of each port most significant bit first in the order declared, so the input node list of the instance reads from `preset[15]` down to `clock` and the output node list from `residue[5]` down to `ext_on`.
 
-| Input bits | Signal |
-|---|---|
-| 0 | `clock` |
-| 1 | `rst_n` |
-| 9:2 | `code` |
-| 14:10 | `region` |
-| 15 | `lead` |
-| 16 | `load` |
-| 26:17 | `preset_code` |
+| Port | Bits | Signal |
+|---|---|---|
+| `inputs_high[15:0]` | 15:0 | `preset` |
+| `inputs_low[28:0]` | 0 | `clock` |
+| | 1 | `rst_n` |
+| | 9:2 | `code` |
+| | 14:10 | `region` |
+| | 15 | `lead` |
+| | 16 | `load` |
+| | 22:17 | `gain` |
+| | 28:23 | `preset_residue` |
+| `outputs_high[5:0]` | 5:0 | `residue` |
+| `outputs_mid[30:0]` | 4:0 | `binary_n` |
+| | 20:5 | `accumulator` |
+| | 30:21 | `dac_code` |
+| `outputs_low[31:0]` | 0 | `ext_on` |
+| | 31:1 | `unary_n` |
 
-| Output bits | Signal |
-|---|---|
-| 0 | `ext_on` |
-| 31:1 | `unary_n` |
-| 36:32 | `binary_n` |
-| 46:37 | `integral_code` |
-
-The model is compiled with `iverilog -g2012 -o loop_cosim.vvp $(sed 's|^|rtl/|' rtl/files.txt)` from the repository root (`make rtl` writes `build/rtl/loop_cosim.vvp`). A deck then uses these lines, with the full node lists as in `tests/rtl/cosim.cir`.
+The model is compiled with `iverilog -g2012 -s loop_cosim -o loop_cosim.vvp $(sed 's|^|rtl/|' rtl/files.txt)` from the repository root (`make rtl` writes `build/rtl/loop_cosim.vvp`). A deck then uses these lines, with the full node lists as in `tests/rtl/cosim.cir`.
 
 ```
 aclock [clock] [clock_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-alogic [preset9_d ... preset0_d load_d lead_d region4_d ... region0_d code7_d ... code0_d rst_n_d clock_d]
-+ [integral_code9_d ... integral_code0_d binary_n4_d ... binary_n0_d unary_n30_d ... unary_n0_d ext_on_d] loop
+alogic [preset15_d ... preset0_d preset_residue5_d ... preset_residue0_d gain5_d ... gain0_d load_d lead_d
++ region4_d ... region0_d code7_d ... code0_d rst_n_d clock_d]
++ [residue5_d ... residue0_d dac_code9_d ... dac_code0_d accumulator15_d ... accumulator0_d
++ binary_n4_d ... binary_n0_d unary_n30_d ... unary_n0_d ext_on_d] loop
 .model loop d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=10p
-aout [integral_code9_d ... ext_on_d] [integral_code9 ... ext_on] bridge_out
+aout [residue5_d ... ext_on_d] [residue5 ... ext_on] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 ```
 
@@ -128,14 +136,14 @@ The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test
 |---|---|---|
 | `rtl-decoder` | `tdc_decoder_tb` | Every flash code, each region of either sign, extension off, a bubble and the latency |
 | `rtl-extension` | `extension_enable_tb` | Switching after four samples each way, restarts of the count, load and asynchronous reset |
-| `rtl-accumulator` | `integral_accumulator_tb` | Gain, load priority, saturation and hold at both ends, the two parameters |
-| `rtl-sigma-delta` | `sigma_delta_tb` | Average over 64 cycles for all 64 fractions, with and without a cleared residue, and full scale |
+| `rtl-accumulator` | `integral_accumulator_tb` | Gain of 0, 1, 9, 16 and 63, load of a fraction, load priority, saturation and hold at both ends, the reset code |
+| `rtl-sigma-delta` | `sigma_delta_tb` | Average over 64 cycles for all 64 fractions, with and without a cleared residue, a loaded residue, and full scale |
 | `rtl-encoder` | `dac_encoder_tb` | Codes 0, 31, 32, 511, 512, 682 and 1023, registered, and reset |
 | `rtl-reset` | `loop_logic_reset_tb` | No unknown output in reset with unknown inputs, after release and with the clock stopped |
-| `rtl-loop-logic` | `loop_logic_tb` | Load, latency of a large error, extension switching and use of the region through the whole path |
+| `rtl-loop-logic` | `loop_logic_tb` | Load, latency of a large error, extension switching, use of the region, `dac_code` one edge ahead of the DAC, and a load of the whole state followed by a change of gain |
 | `rtl-lint` | | `verilator --lint-only -Wall` on every source |
 | `rtl-synthesis` | | yosys `read_slang` and `synth -top loop_logic`, flip-flops and no latch |
-| `rtl-cosim` | `cosim.cir` | The deck above through ngspice and Icarus, outputs read in seven cycles |
+| `rtl-cosim` | `cosim.cir` | The deck above through ngspice and Icarus, with a preset fraction and residue, accumulator, `dac_code`, residue and `ext_on` read in seven cycles |
 | `rtl-cosim-verilator` | `cosim.cir` | The same deck and results through vlnggen and Verilator |
 
 The lint and synthesis commands, from the repository root, are these.
@@ -145,4 +153,4 @@ verilator --lint-only -Wall --top-module loop_cosim $(sed 's|^|rtl/|' rtl/files.
 yosys -p "read_slang $(sed 's|^|rtl/|' rtl/files.txt | grep -v cosim | tr '\n' ' ') --top loop_logic; synth -top loop_logic; stat"
 ```
 
-Synthesis by yosys gives 77 flip-flops and about 400 gates for `loop_logic`.
+Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`.
