@@ -17,7 +17,7 @@ namespace eval loop {
 
     # settling run
     variable settle_start 1e-9
-    variable settle_cycles 75
+    variable settle_cycles {lock_transient 50 offset_transient 75}
     variable settle_error 100e-12
     variable judged_cycles 16
     variable settle_offset 32
@@ -27,10 +27,12 @@ namespace eval loop {
     variable transistor_step 50e-12
     variable ring_settle 3e-9
 
-    # the logic's d_cosim input vector, most significant bit first
+    # the logic's d_cosim ports, each most significant bit first
     variable logic_inputs {
-        preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0
-        load lead region4 region3 region2 region1 region0
+        preset15 preset14 preset13 preset12 preset11 preset10 preset9 preset8
+        preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0
+        preset_residue5 preset_residue4 preset_residue3 preset_residue2 preset_residue1 preset_residue0
+        gain5 gain4 gain3 gain2 gain1 gain0 load lead region4 region3 region2 region1 region0
         code7 code6 code5 code4 code3 code2 code1 code0 rst_n clock
     }
 }
@@ -106,26 +108,41 @@ proc loop::tran {stop shape {largest ""}} {
     return ".tran $step [format %g $stop] 0 $largest"
 }
 
-# names of the logic's output bits, as loop_cosim packs them
-proc loop::output_bit {k} {
-    if {$k == 0} {return ext_on}
-    if {$k <= 31} {return unary_n[expr {$k - 1}]}
-    if {$k <= 36} {return binary_n[expr {$k - 32}]}
-    return integral[expr {$k - 37}]
+# names of the logic's outputs, as loop_cosim lists them
+proc loop::logic_outputs {} {
+    concat [bus residue 5] [bus dac_code 9] [bus accumulator 15] [bus binary_n 4] [bus unary_n 30] ext_on
+}
+
+# The DAC code that the logic drives while it loads a state: the integer
+# part and the sigma-delta's carry of fraction and residue.
+proc loop::loaded_code {state} {
+    lassign $state accumulator residue
+    set code [expr {$accumulator >> 6}]
+    if {($accumulator & 63) + $residue >= 64 && $code < 1023} {
+        incr code
+    }
+    return $code
 }
 
 # The logic resets with every dac unit off and needs two clocks to pass a
-# loaded code, so a burst of five clock pulses loads the preset before the
-# reference starts. The burst enters the logic's own clock after the
-# reference buffer, and no analog block sees it. The dac controls hold the
-# preset from the operating point until handover, when the logic drives the
-# same code: a dac that switches on after the operating point kicks vtail,
-# whose 0.5 us filter then holds the ring 1% slow for the whole run. Load
-# stays high until load_end so that the first measurements, which start
-# from no edge, are not accumulated.
-proc loop::logic {preset load_end {handover 0.8e-9}} {
+# loaded code, so a burst of five clock pulses loads the state (whole
+# accumulator and sigma-delta residue) before the reference starts. The
+# burst enters the logic's own clock after the reference buffer, and no
+# analog block sees it. The dac controls hold the loaded code from the
+# operating point until handover, when the logic drives the same code: a
+# dac that switches on after the operating point kicks vtail, whose filter
+# then holds the ring slow for the whole run. Load stays high until
+# load_end so that the first measurements, which start from no edge, are
+# not accumulated.
+proc loop::logic {state gain load_end {handover 0.8e-9}} {
     variable logic_inputs
     variable vvp
+    lassign $state accumulator residue
+    foreach {name value top} [list accumulator $accumulator 65535 residue $residue 63 gain $gain 63] {
+        if {![string is entier -strict $value] || $value < 0 || $value > $top} {
+            error "the logic's $name $value is not an integer from 0 to $top"
+        }
+    }
     set lines {}
     lappend lines "* logic"
     lappend lines "vrst_n rst_n_a 0 pwl(0 0 [offgrid 50e-12] 0 [offgrid 60e-12] {vdd})"
@@ -140,23 +157,22 @@ proc loop::logic {preset load_end {handover 0.8e-9}} {
     set digital [lmap name $analog {string cat [string map {_a ""} $name] _d}]
     lappend lines "alogic_sense \[[join $analog]\]\n+ \[[join $digital]\] logic_sense"
     lappend lines "aclock \[ref_d init_d\] clock_d logic_or"
-    for {set k 0} {$k < 10} {incr k} {
-        set level [expr {($preset >> $k) & 1 ? "logic_high" : "logic_low"}]
-        lappend lines "apreset$k preset${k}_d $level"
+    foreach {name width value} [list preset 16 $accumulator preset_residue 6 $residue gain 6 $gain] {
+        for {set k 0} {$k < $width} {incr k} {
+            set level [expr {($value >> $k) & 1 ? "logic_high" : "logic_low"}]
+            lappend lines "a$name$k ${name}${k}_d $level"
+        }
     }
     set inputs [lmap name $logic_inputs {string cat $name _d}]
-    set outputs {}
-    for {set bit 46} {$bit >= 0} {incr bit -1} {
-        lappend outputs [string map {[ "" ] ""} [output_bit $bit]]
-    }
+    set outputs [logic_outputs]
     set driven [lmap name $outputs {string cat $name _d}]
     lappend lines "alogic \[[join $inputs]\]\n+ \[[join $driven]\] logic_model"
 
-    # dac controls held at the preset until the logic has loaded it
+    # dac controls held at the loaded code until the logic has loaded it
     lappend lines "vhandover handover_a 0 pwl(0 0 [offgrid $handover] 0 [offgrid [expr {$handover + 5e-12}]] {vdd})"
     lappend lines "ahandover \[handover_a\] \[handover_d\] logic_sense"
     set held {}
-    set controls [stimulus::controls $preset]
+    set controls [stimulus::controls [loaded_code $state]]
     foreach name $outputs {
         if {![dict exists $controls $name]} {
             lappend held ${name}_d
@@ -180,11 +196,11 @@ proc loop::logic {preset load_end {handover 0.8e-9}} {
     return [join $lines \n]
 }
 
-# dac code from the integral bits, for the record only
-proc loop::integral_vector {} {
+# a bus of the logic's outputs as a number, for the record
+proc loop::bus_value {name width} {
     set terms {}
-    for {set k 0} {$k < 10} {incr k} {
-        lappend terms "[expr {1 << $k}]*v(integral$k)"
+    for {set k 0} {$k < $width} {incr k} {
+        lappend terms "[expr {1 << $k}]*v($name$k)"
     }
     return "([join $terms { + }])/vdd"
 }
@@ -457,6 +473,23 @@ proc loop::operating_points {corner dir trim fit cases account} {
     return $points
 }
 
+# The logic's integral gain for the damping of the design, rho = beta^2 / 4.8
+# (zeta = 1.1) with the measured beta. One flash step of error, Tref / 256,
+# adds gain / 64 DAC codes, which move the divided edge by Tref times that
+# share of the frequency in every later cycle, so rho = 4 gain dac_gain / f.
+proc loop::integral_gain {beta dac_gain frequency} {
+    foreach {name value} [list beta $beta "DAC gain" $dac_gain frequency $frequency] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the $name \"$value\" is not a positive number"
+        }
+    }
+    set gain [expr {int(round($beta * $beta / 4.8 * $frequency / (4 * $dac_gain)))}]
+    if {$gain < 1 || $gain > 63} {
+        error "the integral gain $gain leaves the logic's range of 1 to 63"
+    }
+    return $gain
+}
+
 # The ring is fitted from two current sweeps: a coarse one over bands 0 to
 # 16 that picks the band, and a fine one over that band and its neighbours
 # at currents around the tail's own. The tail, DAC and steering currents
@@ -524,7 +557,9 @@ proc loop::fit_oscillator {corner dir trim} {
     dict set fit beta_up [expr {$f_up / $f_lock - 1}]
     dict set fit beta_dn [expr {1 - $f_dn / $f_lock}]
     dict set fit dac_gain [expr {($f_above - $f_below) / 64.0}]
+    dict set fit gain [integral_gain [dict get $fit beta_up] [dict get $fit dac_gain] $ring_target]
     dict set fit cpu $spent
+    log [format "fit: integral gain %d for a DAC gain of %.1f kHz a code" [dict get $fit gain] [expr {[dict get $fit dac_gain] * 1e-3}]]
     log [format "fit: band %d, lock code %.1f, %.3f mA at code %d, %.1f kHz and %.3f uA a code, steering %+.2f%% %+.2f%% of the current, beta up %.4f down %.4f, divider delay %.1f ps, worst fit error %.2f%% in f and %.2f%% in I, cpu %.1f s" \
         $band $lock [expr {[lindex $locked 0] * 1e3}] $code [expr {[dict get $fit dac_gain] * 1e-3}] \
         [expr {[dict get $fit i_code] * 1e6}] [expr {[dict get $fit steer_up] * 100}] [expr {-[dict get $fit steer_dn] * 100}] \
@@ -567,11 +602,12 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape} {
     lappend lines "xloop\n[wrap [concat [settle_ports] loop_settling]]"
     lappend lines "xoscillator rail band divide fb ring_clock vdd 0 oscillator_behavioural"
     lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
-    lappend lines [logic $preset [expr {$settle_start + $period + 1e-9}]]
+    lappend lines [logic [list [expr {$preset << 6}] 0] [dict get $fit gain] [expr {$settle_start + $period + 1e-9}]]
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
     set flash "([join [lmap name [bus code 7] {string cat v( $name )}] { + }])/vdd"
-    lappend lines [control_lines {settle.dat "v(ref) v(fb) code flash"} [list code [integral_vector] flash $flash]]
+    lappend lines [control_lines {settle.dat "v(ref) v(fb) code accumulator residue flash"} \
+        [list code [bus_value dac_code 10] accumulator [bus_value accumulator 16] residue [bus_value residue 6] flash $flash]]
     return "[join $lines \n]\n"
 }
 
@@ -582,13 +618,12 @@ proc loop::judged_error {errors cycles} {
 }
 
 # phase error, slips and final code of one settling case from its table
-proc loop::settle_result {dir name table vdd} {
+proc loop::settle_result {dir name table vdd cycles} {
     variable period
-    variable settle_cycles
     variable judged_cycles
     set ref_edges [edges $table v(ref) $vdd]
     set fb_edges [edges $table v(fb) $vdd]
-    if {[llength $ref_edges] < $settle_cycles - 1} {
+    if {[llength $ref_edges] < $cycles - 1} {
         error "the settling run $name gives [llength $ref_edges] reference edges"
     }
     set errors [measure::phase_errors $ref_edges $fb_edges]
@@ -597,26 +632,44 @@ proc loop::settle_result {dir name table vdd} {
         [expr {[lindex $ref_edges 0] - $period / 2}] [expr {[lindex $ref_edges end] + $period / 2}]]
 
     # phase error and dac code for each reference cycle
-    set rows [list "# time_ns phase_error_ps dac_code"]
+    set rows [list "# time_ns phase_error_ps dac_code accumulator_lsb"]
     foreach edge $ref_edges error $errors {
-        lappend rows [format "%.4f %.3f %.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}] \
-            [value_at $table code $edge]]
+        lappend rows [format "%.4f %.3f %.2f %.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}] \
+            [value_at $table code $edge] [expr {[value_at $table accumulator $edge] / 64.0}]]
     }
     set handle [open [file join $dir $name.dat] w]
     puts $handle [join $rows \n]
     close $handle
 
-    set final_code [expr {int(round([value_at $table code [lindex $ref_edges end]]))}]
+    set state [final_state $table [lindex $ref_edges end]]
+    set final_code [loaded_code $state]
     set flash [value_at $table flash [lindex $ref_edges end]]
     log [format "settling run %s: flash count %.1f of 8 before the last reference edge, at %.2f ps" \
         $name $flash [expr {[lindex $errors end-1] * 1e12}]]
-    log [format "settling run %s: first error %.1f ps, largest |error| over the last %d cycles %.2f ps, %d slips, final code %d" \
-        $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [expr {$phase_error * 1e12}] $slips $final_code]
-    dict create phase_error $phase_error slips $slips code $final_code
+    log [format "settling run %s: first error %.1f ps, largest |error| over the last %d cycles %.2f ps, %d slips, final accumulator %d (code %.3f) and residue %d" \
+        $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [expr {$phase_error * 1e12}] $slips \
+        [lindex $state 0] [expr {[lindex $state 0] / 64.0}] [lindex $state 1]]
+    dict create phase_error $phase_error slips $slips code $final_code state $state
+}
+
+# Whole accumulator and residue 1 ns after a reference edge, when the logic
+# has registered them. The recorded levels must be whole numbers.
+proc loop::final_state {table edge} {
+    set state {}
+    foreach {name top} {accumulator 65535 residue 63} {
+        set value [value_at $table $name [expr {$edge + 1e-9}]]
+        set whole [expr {round($value)}]
+        if {abs($value - $whole) > 0.01 || $whole < 0 || $whole > $top} {
+            error [format "the recorded %s is %.4f, not a whole number from 0 to %d" $name $value $top]
+        }
+        lappend state [expr {int($whole)}]
+    }
+    return $state
 }
 
 # Two settling cases side by side: from the fitted lock code, and from 32
-# codes above it so that the integral path must carry the loop.
+# codes above it so that the integral path must carry the loop. The second
+# needs about 65 cycles, as the integral path slews at a saturated flash.
 proc loop::settle {corner dir trim fit} {
     variable period
     variable settle_start
@@ -641,22 +694,22 @@ proc loop::settle {corner dir trim fit} {
 
         # the model's edge crosses mid supply half its 20 ps edge after first_edge
         set first_edge [expr {$ref_edge + $settle_error - 10e-12}]
-        set stop [expr {$settle_start + $settle_cycles * $period}]
         set runs {}
         dict for {name preset} $presets {
+            set stop [expr {$settle_start + [dict get $settle_cycles $name] * $period}]
             set folder [spice::folder $dir $name [list $osdi]]
             set deck [settle_deck $corner $trim $fit $preset $first_edge $stop $shape]
             spice::write [file join $folder settle.cir] $deck
             lappend runs [list $folder settle.cir]
         }
         set devices [deck_devices $corner $deck]
-        log "settling runs: preset codes [dict values $presets], trim $trim, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns"
+        log "settling runs: preset codes [dict values $presets], trim $trim, $devices devices, [dict values $settle_cycles] cycles"
         set cpus [lmap result [run_all $runs spent] {lindex $result 1}]
     }] cpus shape
     set results {}
     foreach {name preset} $presets cpu $cpus {
         set table [read_table [file join $dir $name settle.dat]]
-        set result [settle_result $dir $name $table $vdd]
+        set result [settle_result $dir $name $table $vdd [dict get $settle_cycles $name]]
         dict set result cpu $cpu
         dict set result preset $preset
         log [format "settling run %s: preset code %d, cpu %.1f s" $name $preset $cpu]
@@ -676,7 +729,7 @@ proc loop::transistor_ports {} {
 # output held low, the logic loads the settled code, and the pfd is gated
 # until gate_on. With gate_on past the stop time the deck is the free-running
 # first run that places the fb edge.
-proc loop::transistor_deck {corner trim band code reference_start gate_on load_end stop shape} {
+proc loop::transistor_deck {corner trim band state gain reference_start gate_on load_end stop shape} {
     variable root
     variable divide
     set lines {}
@@ -696,7 +749,7 @@ proc loop::transistor_deck {corner trim band code reference_start gate_on load_e
     lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
     lappend lines "* the first spine buffer's input"
     lappend lines "cclock_out clock_out 0 '1f*cscale'"
-    lappend lines [logic $code $load_end]
+    lappend lines [logic $state $gain $load_end]
     lappend lines ".ic v(xloop.ring_out)=0"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
@@ -792,7 +845,7 @@ proc loop::reference_spur {edges reference_period} {
 
 # The free-running run places the fb edge; the runs with and without the
 # step follow it, side by side, at the same shape.
-proc loop::transistor {corner dir trim band code fit shape account} {
+proc loop::transistor {corner dir trim band state fit shape account} {
     upvar $account spent
     variable period
     variable divide
@@ -805,7 +858,9 @@ proc loop::transistor {corner dir trim band code fit shape account} {
     set reference_start 1e-9
     set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
     set folder [spice::folder $dir free_running]
-    set deck [transistor_deck $corner $trim $band $code $reference_start $stop $stop $stop $shape]
+    set gain [dict get $fit gain]
+    set code [loaded_code $state]
+    set deck [transistor_deck $corner $trim $band $state $gain $reference_start $stop $stop $stop $shape]
     spice::write [file join $folder transistor.cir] $deck
     set devices [deck_devices $corner $deck]
     log "transistor run: free-running first run, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns, [shape_text $shape]"
@@ -822,9 +877,10 @@ proc loop::transistor {corner dir trim band code fit shape account} {
     set target [lindex $free_edges $index]
     set next [lindex $free_edges $index+1]
     set free_period [expr {$next - $target}]
+    set fitted [model_frequency $fit $code]
+    set fit_error [expr {$fitted * $free_period / $divide - 1}]
     log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, cpu %.1f s" \
-        [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$divide / $free_period * 1e-9}] \
-        [expr {[oscillator_fit::frequency $fit $band [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]] * 1e-9}] \
+        [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$divide / $free_period * 1e-9}] [expr {$fitted * 1e-9}] \
         [expr {$buffer_delay * 1e12}] $free_cpu]
 
     # the reference edge lands the step ahead of that fb edge, or on it
@@ -835,7 +891,7 @@ proc loop::transistor {corner dir trim band code fit shape account} {
         set reference_start [expr {$first_ref - $buffer_delay - 10e-12}]
         set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
         set folder [spice::folder $dir $name]
-        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $code \
+        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $state $gain \
             $reference_start $gate_on [expr {$first_ref + $period + 1e-9}] $stop $shape]
         lappend runs [list $folder transistor.cir]
     }
@@ -896,7 +952,7 @@ proc loop::transistor {corner dir trim band code fit shape account} {
     log [format "transistor run without the step: reference spur %.1f dBc from %d clock edges" $spur [llength $clock_edges]]
 
     dict create slips $slips sign $sign ratio $ratio power $power cpu $cpu devices $devices \
-        correction $correction response $response free_period $free_period spur $spur
+        correction $correction response $response free_period $free_period spur $spur fit_error $fit_error
 }
 
 # model run
@@ -908,7 +964,7 @@ proc loop::model_ports {} {
 # The behavioural loop from the same preset, gated and loaded as the
 # transistor run, with its oscillator scaled to the free-running frequency
 # that the transistor run found.
-proc loop::model_deck {fit code first_edge stop shape} {
+proc loop::model_deck {fit state first_edge stop shape} {
     variable root
     variable period
     variable divide
@@ -930,7 +986,7 @@ proc loop::model_deck {fit code first_edge stop shape} {
     lappend words "code_lock=[dict get $fit code]" "divide=$divide"
     lappend lines "+ [join $words]"
     lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
-    lappend lines [logic $code [expr {$settle_start + $period + 1e-9}]]
+    lappend lines [logic $state [dict get $fit gain] [expr {$settle_start + $period + 1e-9}]]
     lappend lines ".options method=trap"
     lappend lines [tran $stop $shape 1n]
     lappend lines [control_lines {model.dat "v(ref) v(fb)"}]
@@ -956,7 +1012,7 @@ proc loop::model_frequency {fit code} {
 # largest difference between the model's and the transistors' response to
 # the same step over ten cycles, as a share of the step, each response being
 # the phase error less that of the same run without the step
-proc loop::model_step {corner dir fit code transistors shape account} {
+proc loop::model_step {corner dir fit state transistors shape account} {
     upvar $account spent
     variable divide
     variable period
@@ -965,13 +1021,13 @@ proc loop::model_step {corner dir fit code transistors shape account} {
     variable transistor_step
     variable osdi
     set vdd [dict get $corner vdd]
-    set scale [expr {$divide / ([model_frequency $fit $code] * [dict get $transistors free_period])}]
+    set scale [expr {$divide / ([model_frequency $fit [loaded_code $state]] * [dict get $transistors free_period])}]
     set model $fit
     dict set model f_center [expr {[dict get $fit f_center] * $scale}]
     set stop [expr {$settle_start + ($transistor_cycles - 0.5) * $period}]
 
     set folder [spice::folder $dir model_probe [list $osdi]]
-    spice::write [file join $folder model.cir] [model_deck $model $code [expr {$settle_start + 1e-9}] \
+    spice::write [file join $folder model.cir] [model_deck $model $state [expr {$settle_start + 1e-9}] \
         [expr {$settle_start + 0.5e-9}] $shape]
     lassign [lindex [run_all [list [list $folder model.cir]] spent] 0] log cpu
     set ref_edge [lindex [edges [read_table [file join $folder model.dat]] v(ref) $vdd] 0]
@@ -982,7 +1038,7 @@ proc loop::model_step {corner dir fit code transistors shape account} {
     set runs {}
     foreach name {model model_without_step} step [list $transistor_step 0] {
         set folder [spice::folder $dir $name [list $osdi]]
-        spice::write [file join $folder model.cir] [model_deck $model $code [expr {$ref_edge + $step - 10e-12}] $stop $shape]
+        spice::write [file join $folder model.cir] [model_deck $model $state [expr {$ref_edge + $step - 10e-12}] $stop $shape]
         lappend runs [list $folder model.cir]
     }
     set errors {}
@@ -1036,12 +1092,12 @@ proc loop::main {} {
     log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
     set fit [fit_oscillator $corner [file join $dir fit] $trim]
     set settled [settle $corner $dir $trim $fit]
-    set code [dict get [lindex [dict get $settled cases] 0] code]
+    set state [dict get [lindex [dict get $settled cases] 0] state]
 
     set spent 0.0
     lassign [with_shapes "transistor and model runs" {
-        set transistors [transistor $corner $dir $trim [dict get $fit band] $code $fit $shape spent]
-        set model [model_step $corner $dir $fit $code $transistors $shape spent]
+        set transistors [transistor $corner $dir $trim [dict get $fit band] $state $fit $shape spent]
+        set model [model_step $corner $dir $fit $state $transistors $shape spent]
         list $transistors $model
     }] results shape
     lassign $results transistors model
@@ -1067,6 +1123,8 @@ proc loop::main {} {
     spice::figure pair_smooth_reference [lindex $shape 1]
     spice::figure beta [dict get $fit beta_up]
     spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
+    spice::figure integral_gain [dict get $fit gain]
+    spice::figure oscillator_fit_error_pct [expr {[dict get $transistors fit_error] * 100}]
     spice::figure trim_cpu_s $trim_cpu
     spice::figure fit_cpu_s [dict get $fit cpu]
     foreach case [dict get $settled cases] {

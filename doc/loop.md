@@ -4,71 +4,100 @@ The closed loop is the level `loop` in `spice/loop.sp`. It joins the reference b
 
 A settle from preset codes takes about 300 ns, which on the whole transistor deck would cost well over the 30 minutes a corner that CI allows. The loop bench `benches/loop.tcl` therefore uses the two-run form. Both runs are at N = 15 (3.75 GHz) and drive the reference through 200 ohm with 20 ps edges.
 
-## Behavioural blocks
+## Current-controlled oscillator
+
+The settling run replaces the ring's three inverters and cap banks, the ring buffer and the divider by the module `oscillator` in `model/oscillator.va`, built by OpenVAF. It sits at the ring's `rail` node. The ring's tail device, the steering and the integral DAC stay transistors and feed the rail as in the circuit, and the PFD drives the real steering gates.
+
+The module draws the ring's fitted rail current at the rail voltage and band, and integrates the divided phase from the ring frequency that the fit gives for that current. With x = band - band_center, w = V(rail) - v_center and u = ln(I / i_center), the two equations are
+
+    ln(I / i_rail)   = i_band x + i_band2 x^2 + r_voltage w + r_voltage2 w^2
+    ln(f / f_center) = f_band x + f_band2 x^2 + f_band3 x^3
+                       + (gamma + gamma_band x + gamma_band2 x^2) u + gamma_current u^2
+
+Outside the fitted ranges of w and u each logarithm continues along its tangent, so the current stays positive and monotonic at any rail voltage and the operating point converges. The phase is held until `start`. The divided edge is drawn at the ring edge that makes it, with the time step bounded only near each predicted edge (40 steps over its 20 ps edge, so that the next stage's bridge sees it within half a picosecond).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `rail` | inout | ring supply node, where the module draws the fitted current |
+| `band` | in | band code 0 to 31 as a voltage in volts |
+| `divide` | in | N, 8 to 15, as a voltage in volts, retimed by the deck on the fb edge |
+| `fb` | out | divided edge at the ring edge, high for the first half of each divided cycle |
+| `ring_clock` | out | clock at the ring frequency, only with `ring_clock_on = 1`, otherwise held low with no step bound |
+| `vss` | inout | ground |
+
+The wrapper `oscillator_behavioural` in `model/oscillator.sp` adds the divider's delay to the fb edge in the event domain, so that a steering pulse that ends on an fb edge cannot move that edge. The module's phase leads by the same delay, so the first fb edge still rises at `first_edge`. A deck that changes N drives `divide` from the program bits retimed on the fb edge, as the divider does.
+
+| Parameter | Meaning |
+|---|---|
+| `i_rail`, `v_center`, `i_band`, `i_band2`, `r_voltage`, `r_voltage2`, `w_low`, `w_high` | rail current equation and the fitted range of w |
+| `f_center`, `i_center`, `band_center`, `f_band`, `f_band2`, `f_band3`, `gamma`, `gamma_band`, `gamma_band2`, `gamma_current`, `u_low`, `u_high` | frequency equation and the fitted range of u |
+| `delay` | divider delay from the ring edge to the fb edge |
+| `first_edge`, `start` | start of the first fb edge, and the time until which the phase is held |
+| `fdivided` | nominal divided frequency about which the excess phase is integrated, 250 MHz |
+| `ring_clock_on` | 1 to draw `ring_clock` |
+
+## Oscillator fit
+
+`scripts/oscillator_fit.tcl` serves both this bench and the model bench. Its deck holds the ring with its cap banks, the ring buffer and the divider at N = 15, with the ring's own tail held off and an ideal current source at the rail. The current and the band bits step through the points of a sweep on one transient, 1.5 ns a point after a 0.6 ns start, and each point is read over the whole clock cycles after its first 0.3 ns: the frequency from the first to the last clock edge, the rail voltage as the mean over the same cycles, and the divider delay from each fb edge to the clock edge before it. The points are split into two decks that run side by side. Both equations are fitted by least squares on the logarithms, with the band terms up to the order that the distinct bands fix, and the worst relative error of each is reported. `oscillator_fit::tail` writes the ring's tail device, read from the ring cell, as the subcircuit `ring_tail`.
+
+The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 at 2, 3 and 4 mA picks the band nearest 3.75 GHz at the tail and DAC current of mid code. A fine sweep over that band and its two neighbours at 0.75 to 1.35 times that current gives the fit that every run uses. The tail, DAC and steering currents are operating points of their transistors (bias, TDC DAC, ring tail, integral DAC and steering) with the fitted oscillator at the rail. From them follow the lock code (codes 256, 512 and 768, then a step of 32 codes either side of the lock), the steering share and beta with UP or DN held at the lock code, and the DAC gain at the lock code.
+
+## Behavioural blocks in each run
+
+| Run | Behavioural | Transistors | Logic |
+|---|---|---|---|
+| Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
+| Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
+| Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim |
+| Free-running, transistor runs | none | every block of `loop`, clock switch included | d_cosim |
+| Model runs | `loop_model`: PFD and TDC in XSPICE, tail, DAC and steering as one current into the oscillator module | none | d_cosim |
 
 | File | Level | Contents |
 |---|---|---|
-| `model/oscillator.va` | `oscillator_model` | Ring, steering, integral DAC and divider in one module. It integrates the divided phase from f(code, UP, DN) and draws only the fb edge, so the time step is limited only near each predicted edge. |
-| `model/oscillator.sp` | `oscillator_behavioural` | The module with the DAC code rebuilt from the logic's active-low controls, and UP and DN delayed by the divider delay in the event domain |
-| `model/pfd.sp` | `pfd_behavioural` | Tri-state PFD in XSPICE gates with a 30 ps reset delay, same ports as `pfd` |
-| `model/tdc.sp` | `tdc_behavioural` | Flash line and extension in XSPICE buffers and flip-flops, mid-tread, same ports as `tdc` |
-| `model/loop_model.sp` | `loop_model` | The closed loop with all three behavioural blocks |
-| `spice/loop.sp` | `loop_settling` | The settling run's loop: `oscillator_behavioural` in place of steering, ring, integral DAC, ring buffer and divider |
+| `model/oscillator.va` | `oscillator` | current-controlled oscillator |
+| `model/oscillator.sp` | `oscillator_behavioural` | the module with the divider delay on fb |
+| `model/pfd.sp` | `pfd_behavioural` | tri-state PFD in XSPICE gates with a 30 ps reset delay |
+| `model/tdc.sp` | `tdc_behavioural` | flash line and extension in XSPICE, mid-tread |
+| `model/loop_model.sp` | `loop_model` | the behavioural loop of the model runs |
+| `spice/loop.sp` | `loop_settling` | the settling run's loop, with `rail` as a port for the oscillator |
 
-The oscillator's frequency is fcenter + slope x + curvature x^2 with x the DAC code less code_center, multiplied by 1 + steer_up u - steer_dn d, where u and d are UP and DN as fractions of the supply. The phase is held until `start`, and the first divided edge crosses mid supply 10 ps after `first_edge`.
+In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + steer_up u - steer_dn d), with u and d the PFD outputs as fractions of the supply, i_lock and i_code the operating-point current at the lock code and its slope, and steer_up and steer_dn the operating-point shares with UP or DN held.
 
 ## Bench
 
-The bench runs these steps at the corner that signoff gives.
+| Step | Runs |
+|---|---|
+| Trim | `trim::search` on bbpd, seven steps |
+| Oscillator fit | two coarse and two fine sweep decks, ten operating points, two at a time |
+| Settling runs | a short probe for the buffered reference edge, then two cases side by side for 75 reference cycles: from the lock code, and from 32 codes above it, each with the fb edge 100 ps late |
+| Free-running run | 11.5 ns on transistors with the PFD gated, to place the fb edge |
+| Transistor runs | ten reference cycles from the settled state, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
+| Model runs | a probe, then the same ten cycles with and without the step, side by side |
 
-| Step | Run | Blocks |
-|---|---|---|
-| Trim | `trim::search` on bbpd | bias, tdc_dac, delay_unit, bbpd (transistors) |
-| Band search | frequency at mid code, bisection over the 32 bands | bias, tdc_dac, steering, ring, cap_bank, integral_dac, ring_buffer, divider (transistors) |
-| Fit | frequency at five codes around the lock code, with UP held and with DN held at the lock code, divider delay | as the band search |
-| Settling run | 75 reference cycles from the preset band, DAC and trim codes with the fb edge 100 ps late | oscillator and divider behavioural, ref_buffer, pfd, bias, tdc_dac, tdc with flash_line and delay units as transistors, logic through d_cosim |
-| Free-running run | 11.5 ns with the PFD gated, to place the fb edge | every block as transistors |
-| Transistor run | ten reference cycles from the settled code, the first reference edge 50 ps ahead of the fb edge | every block as transistors, clock switch selecting the PLL, logic through d_cosim |
-| Transistor run without the step | the same, the first reference edge on the fb edge | as the transistor run |
-| Model run | the same ten cycles with and without the step | `loop_model`, its oscillator scaled to the free-running frequency of the transistors, logic through d_cosim |
+The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
 
-The transistor run starts in lock without any source inside the loop. Up to the first reference edge of the transistor run, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the transistor run is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the transistor run less that of the run without the step, which removes the small frequency offset that the settled code has on transistors. The model's response is found the same way and compared cycle by cycle.
+At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The state 1 ns after the last reference edge of the case from the lock code (whole accumulator and residue) is loaded into the transistor and model runs, so that they continue the same sequence of DAC codes. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-At the start of both runs the logic is reset and loads the preset through a burst of five clock pulses on its own clock input, and the DAC controls hold the preset from the operating point until the logic drives it. The PFD's `gate` holds UP and DN off until just before the first reference edge.
+The transistor runs start in lock without any source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small frequency offset of the settled code on transistors. The model's response is found the same way and compared cycle by cycle.
+
+Every run of a pair shares one largest time step and one reference shape: the free-running run, both transistor runs and the three model runs form one group, the probe and both settling cases another. When any run of a group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. `loop::with_shapes` holds this rule, and the shapes used are printed as figures.
 
 ## Figures
 
 | Figure | Run | Meaning |
 |---|---|---|
-| phase_error_ps | settling | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles |
-| cycle_slips | settling and transistor | fb edges less reference edges over each run, the larger in magnitude |
-| correction_sign | transistor | 1 when the first correction opposes the step |
-| power_mw | transistor | supply power over the ten cycles, spine and logic excluded |
-| settle_cpu_s | settling | CPU time of the settling run and its probe |
-| transistor_cpu_s | transistor | CPU time of the free-running run and the transistor runs with and without the step |
+| phase_error_ps | settling, each case | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles |
+| cycle_slips | settling, each case, and transistor | fb edges less reference edges over each run; for the transistor runs also the phase error at every edge in ring periods, rounded, and the largest of all in magnitude |
+| correction_ratio | transistor | first correction as a share of beta times the 50 ps step, positive when it opposes the step |
+| correction_sign | transistor | 1 when the first correction opposes the step by more than a tenth of beta times the step |
+| power_mw | transistor | supply power over the ten cycles with the step, spine and logic excluded |
+| ref_spur_dbc | transistor without the step | reference spur of the clock switch output |
 | step_error_pct | model and transistor | largest difference of the response to the step over the ten cycles, as a share of the 50 ps step |
+| beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
+| oscillator_fit_error_pct | free-running | fitted ring frequency at the settled code against the transistor ring's, in percent |
+| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each group |
+| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), transistor_cpu_s, model_cpu_s, bench_cpu_s, bench_wall_s | all | CPU seconds of each step, and of the bench with its wall time |
 
-The settling run leaves `lock_transient.dat` in the run folder, with the phase error and the DAC code at every reference edge. `make lock` runs the bench at tt and plots it with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`.
+The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A straight line and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
-## Results
-
-The tt column is `signoff sim signoff/kumex.toml loop --corner tt_0p70v_25c`. The ss and ff columns are the same command run outside signoff with a header of the same form and the same cell netlists. All runs are on the schematic netlists (transistors), with the oscillator and divider behavioural in the settling run.
-
-| Figure or step | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
-|---|---|---|---|
-| trim code | 67 | 74 | 69 |
-| preset band, lock code | 5, 390.7 | 5, 757.0 | 6, 563.8 |
-| DAC gain at the lock code | 561 kHz a code | 366 kHz a code | 616 kHz a code |
-| steering with UP, with DN held | +17.8%, -17.1% | +16.5%, -15.5% | +18.2%, -18.1% |
-| divider delay | 39.4 ps | 55.0 ps | 28.8 ps |
-| phase_error_ps (settling) | 6.24 | 9.00 | 8.94 |
-| cycle_slips (both runs) | 0 | 0 | 0 |
-| correction_sign (transistor) | 1 | 1 | 1 |
-| power_mw (transistor) | 2.35 | 2.17 | 2.55 |
-| step_error_pct (model and transistor) | 7.4 | 6.4 | 14.9 |
-| settle_cpu_s | 224 | 232 | 422 |
-| transistor_cpu_s | 331 | 313 | 467 |
-
-The fit takes 14 runs of 257 devices (62 s of CPU at tt, 91 s at ss and 119 s at ff). The settling deck holds 333 devices and the transistor decks 726. At ff every deck needs a 3 ps step limit, and the transistor runs with a pulse reference stopped at a reference corner at 23.05 ns even at 2 ps. The ff columns of the transistor and model runs come from those runs repeated with smooth reference edges at 3 ps, which the bench now falls back to, after the settling run of the same bench.
-
-The DAC gain measured at the lock code is below the 732 kHz a code that the plan's gamma of 0.8 and a quarter of the ring current over 1024 codes give, by 23% at tt and 50% at ss, so the integral gain of the logic is that much below the plan at those corners.
+The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at tt and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`.
