@@ -16,7 +16,7 @@ file mkdir [file dirname $output]
 set codes {}
 set handle [open $data]
 foreach line [split [read $handle] \n] {
-    if {[llength $line] == 3 && [string is double -strict [lindex $line 2]]} {
+    if {[llength $line] >= 3 && [string is double -strict [lindex $line 2]]} {
         lappend codes [lindex $line 2]
     }
 }

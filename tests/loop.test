@@ -367,4 +367,92 @@ test step_error-empty {empty responses fail} -body {
     loop::step_error {} {} 50e-12
 } -returnCodes error -match glob -result *
 
+# logic state and gain
+
+test loaded_code-integer {a state without fraction or residue drives its integer part} -body {
+    list [loop::loaded_code {23488 0}] [loop::loaded_code [list [expr {367 << 6}] 63]]
+} -result {367 367}
+
+test loaded_code-carry {fraction and residue that reach 64 carry one code} -body {
+    list [loop::loaded_code {23763 8}] [loop::loaded_code {23763 44}] [loop::loaded_code {23763 45}]
+} -result {371 371 372}
+
+test loaded_code-top {the carry is dropped at code 1023} -body {
+    loop::loaded_code {65535 63}
+} -result 1023
+
+test logic-order {the logic's inputs are the wrapper's, accumulator first and clock last} -body {
+    set text [loop::logic {23763 38} 11 2e-9]
+    regexp {alogic \[(preset15_d [^\]]*)\]} [string map {"\n+ " " "} $text] -> inputs
+    list [lindex $inputs 0] [lindex $inputs 16] [lindex $inputs 22] [lindex $inputs 28] [lindex $inputs end] [llength $inputs]
+} -result {preset15_d preset_residue5_d gain5_d load_d clock_d 45}
+
+test logic-outputs {the logic's outputs run from residue to ext_on, 69 in all} -body {
+    set outputs [loop::logic_outputs]
+    list [lindex $outputs 0] [lindex $outputs 6] [lindex $outputs 16] [lindex $outputs 32] [lindex $outputs 37] [lindex $outputs end] [llength $outputs]
+} -result {residue5 dac_code9 accumulator15 binary_n4 unary_n30 ext_on 69}
+
+test logic-levels {the loaded state and gain set their bits} -body {
+    set text [loop::logic {23763 38} 11 2e-9]
+    set levels {}
+    foreach name {preset0 preset1 preset2 preset_residue1 preset_residue2 gain0 gain2 gain3} {
+        regexp "(?n)^a$name ${name}_d (\\S+)$" $text -> level
+        lappend levels $level
+    }
+    set levels
+} -result {logic_high logic_high logic_low logic_high logic_high logic_high logic_low logic_high}
+
+test logic-held-code {the dac controls are held at the loaded code, carry included} -body {
+    set text [loop::logic {23763 45} 11 2e-9]
+    set carried [regexp {(?n)^aheld_binary_n0 binary_n0_held logic_high$} $text]
+    set text [loop::logic {23763 44} 11 2e-9]
+    list $carried [regexp {(?n)^aheld_binary_n0 binary_n0_held logic_low$} $text] \
+        [regexp {(?n)^aheld_binary_n4 binary_n4_held logic_low$} $text] \
+        [regexp {(?n)^aheld_unary_n10 unary_n10_held logic_low$} $text] \
+        [regexp {(?n)^aheld_unary_n11 unary_n11_held logic_high$} $text]
+} -result {1 1 1 1 1}
+
+test logic-range {a gain outside 0 to 63 fails} -body {
+    loop::logic {23763 9} 64 2e-9
+} -returnCodes error -result {the logic's gain 64 is not an integer from 0 to 63}
+
+test logic-garbled {a garbled accumulator fails} -body {
+    loop::logic {x 9} 11 2e-9
+} -returnCodes error -match glob -result {the logic's accumulator x*}
+
+test final_state-known {the whole accumulator and residue 1 ns after the edge} -body {
+    set table [dict create time {0 1e-9 2e-9 3e-9} accumulator {100 23763.0004 23770 23780} residue {0 8.002 9 10}]
+    loop::final_state $table 0.5e-9
+} -result {23763 8}
+
+test final_state-between {a level between two whole numbers fails} -body {
+    set table [dict create time {0 1e-9 2e-9} accumulator {100 23763.4 23770} residue {0 8 9}]
+    loop::final_state $table 0.5e-9
+} -returnCodes error -match glob -result {the recorded accumulator is 23763.4000*}
+
+test final_state-missing {a table without the residue fails} -body {
+    set table [dict create time {0 1e-9 2e-9} accumulator {100 23763 23770}]
+    loop::final_state $table 0.5e-9
+} -returnCodes error -match glob -result *
+
+test integral_gain-known {beta 0.18 and 566 kHz a code at 3.75 GHz give 11} -body {
+    loop::integral_gain 0.18 566e3 3.75e9
+} -result 11
+
+test integral_gain-slow {half the DAC gain doubles the integral gain} -body {
+    list [loop::integral_gain 0.18 366e3 3.75e9] [loop::integral_gain 0.18 283e3 3.75e9]
+} -result {17 22}
+
+test integral_gain-beta {the gain follows beta squared} -body {
+    loop::integral_gain 0.36 566e3 3.75e9
+} -result 45
+
+test integral_gain-range {a gain past 63 fails} -body {
+    loop::integral_gain 0.5 300e3 3.75e9
+} -returnCodes error -match glob -result {the integral gain * leaves the logic's range*}
+
+test integral_gain-garbled {a garbled DAC gain fails} -body {
+    loop::integral_gain 0.18 "" 3.75e9
+} -returnCodes error -match glob -result {the DAC gain "" is not a positive number}
+
 cleanupTests
