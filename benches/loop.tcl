@@ -1062,17 +1062,6 @@ proc loop::larger_slips {first second} {
     expr {abs($second) > abs($first) ? $second : $first}
 }
 
-proc loop::trim_cpu {dir} {
-    set cpu 0.0
-    foreach path [glob -nocomplain -directory $dir -- code*/trim.log] {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set cpu [expr {$cpu + [cpu_seconds $text]}]
-    }
-    return $cpu
-}
-
 proc loop::main {} {
     variable vvp
     variable osdi
@@ -1087,8 +1076,9 @@ proc loop::main {} {
     log "corner [dict get $corner name]"
 
     set started [clock milliseconds]
-    set trim [trim::search [file join $dir trim]]
-    set trim_cpu [trim_cpu [file join $dir trim]]
+    set calibration [trim::calibrate [file join $dir trim]]
+    set trim [dict get $calibration code]
+    set trim_cpu [dict get $calibration cpu_s]
     log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
     set fit [fit_oscillator $corner [file join $dir fit] $trim]
     set settled [settle $corner $dir $trim $fit]
