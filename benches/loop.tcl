@@ -568,6 +568,42 @@ proc loop::fit_oscillator {corner dir trim} {
     return $fit
 }
 
+# The fitted ring is held to the transistor ring at the lock code: one
+# free-running run of the whole transistor loop at that code gives the ring's
+# own frequency there, f_center is scaled to it, and the lock code moves by
+# the remaining error over the DAC gain.
+proc loop::match_transistors {corner dir trim fit} {
+    variable period
+    variable divide
+    variable ring_settle
+    set vdd [dict get $corner vdd]
+    set code [dict get $fit code]
+    set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
+    set spent 0.0
+    lassign [with_shapes "lock code run" {
+        set folder [spice::folder $dir lock_code]
+        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim [dict get $fit band] \
+            [list [expr {$code << 6}] 0] [dict get $fit gain] 1e-9 $stop $stop $stop $shape]
+        run_all [list [list $folder transistor.cir]] spent
+        set fb_edges [edges [read_table [file join $folder transistor.dat]] v(fb) $vdd]
+        set index [expr {[lsearch -sorted -real -bisect $fb_edges $ring_settle] + 1}]
+        if {$index + 1 >= [llength $fb_edges]} {
+            error "the lock code run gives no two fb edges after [format %g $ring_settle] s"
+        }
+        expr {$divide / ([lindex $fb_edges $index+1] - [lindex $fb_edges $index])}
+    }] measured shape
+    set fitted [model_frequency $fit $code]
+    set matched $fit
+    dict set matched f_center [expr {[dict get $fit f_center] * $measured / $fitted}]
+    dict set matched lock [expr {$code + ($divide / $period - $measured) / [dict get $fit dac_gain]}]
+    dict set matched fit_error [expr {$fitted / $measured - 1}]
+    dict set matched match_cpu $spent
+    log [format "lock code run: %.4f GHz on transistors at code %d against %.4f GHz fitted (%+.3f%%), lock code %.1f, %s, cpu %.1f s" \
+        [expr {$measured * 1e-9}] $code [expr {$fitted * 1e-9}] [expr {([dict get $matched fit_error]) * 100}] \
+        [dict get $matched lock] [shape_text $shape] $spent]
+    return $matched
+}
+
 # settling run
 
 proc loop::settle_ports {} {
@@ -811,8 +847,8 @@ proc loop::ring_slips {errors ring_period} {
 }
 
 # Reference spur of a clock from its rising edges over a whole number of
-# reference periods: a straight line and a sinusoid at the reference
-# frequency fitted together to the edge times, and the sideband of that
+# reference periods: a parabola, which takes up the loop's remaining drift,
+# and a sinusoid at the reference frequency fitted together to the edge times, and the sideband of that
 # phase modulation against the carrier, 20 log10(pi f_clock dt) for a peak
 # deviation dt.
 proc loop::reference_spur {edges reference_period} {
@@ -832,10 +868,10 @@ proc loop::reference_spur {edges reference_period} {
     set k 0
     foreach edge $kept {
         set angle [expr {2 * $pi * ($edge - [lindex $kept 0]) / $reference_period}]
-        lappend rows [list 1.0 $k [expr {cos($angle)}] [expr {sin($angle)}]]
+        lappend rows [list 1.0 $k [expr {$k * $k}] [expr {cos($angle)}] [expr {sin($angle)}]]
         incr k
     }
-    lassign [fit::least_squares $rows $kept] start clock_period cosine sine
+    lassign [fit::least_squares $rows $kept] start clock_period drift cosine sine
     set peak [expr {hypot($cosine, $sine)}]
     if {$peak == 0} {
         error "the edges carry no deviation at the reference frequency"
@@ -1080,7 +1116,7 @@ proc loop::main {} {
     set trim [dict get $calibration code]
     set trim_cpu [dict get $calibration cpu_s]
     log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
-    set fit [fit_oscillator $corner [file join $dir fit] $trim]
+    set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim]]
     set settled [settle $corner $dir $trim $fit]
     set state [dict get [lindex [dict get $settled cases] 0] state]
 
@@ -1114,15 +1150,16 @@ proc loop::main {} {
     spice::figure beta [dict get $fit beta_up]
     spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
     spice::figure integral_gain [dict get $fit gain]
-    spice::figure oscillator_fit_error_pct [expr {[dict get $transistors fit_error] * 100}]
+    spice::figure oscillator_fit_error_pct [expr {[dict get $fit fit_error] * 100}]
+    spice::figure settled_frequency_error_pct [expr {[dict get $transistors fit_error] * 100}]
     spice::figure trim_cpu_s $trim_cpu
-    spice::figure fit_cpu_s [dict get $fit cpu]
+    spice::figure fit_cpu_s [expr {[dict get $fit cpu] + [dict get $fit match_cpu]}]
     foreach case [dict get $settled cases] {
         spice::figure settle_cpu_s [dict get $case cpu]
     }
     spice::figure transistor_cpu_s [dict get $transistors cpu]
     spice::figure model_cpu_s [dict get $model cpu]
-    spice::figure bench_cpu_s [expr {$trim_cpu + [dict get $fit cpu] + [dict get $settled cpu] + $spent}]
+    spice::figure bench_cpu_s [expr {$trim_cpu + [dict get $fit cpu] + [dict get $fit match_cpu] + [dict get $settled cpu] + $spent}]
     spice::figure bench_wall_s $wall
 }
 

@@ -295,6 +295,14 @@ test reference_spur-drift {a constant frequency offset is no spur} -body {
     loop::reference_spur $edges 4e-9
 } -match within -result [list 0.02 [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]]
 
+test reference_spur-drifting {a frequency that drifts linearly is no spur} -body {
+    set edges {}
+    foreach edge [modulated_edges 0.5e-12 10] {
+        lappend edges [expr {$edge + 2e-6 * ($edge - 1e-9) * ($edge - 1e-9) / 4e-9}]
+    }
+    loop::reference_spur $edges 4e-9
+} -match within -result [list 0.05 [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]]
+
 test reference_spur-short {edges over less than two reference periods fail} -body {
     loop::reference_spur [modulated_edges 0.5e-12 1.5] 4e-9
 } -returnCodes error -match glob -result {*reference periods*}

@@ -67,8 +67,9 @@ In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + st
 
 | Step | Runs |
 |---|---|
-| Trim | `trim::search` on bbpd, seven steps |
+| Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
 | Oscillator fit | two coarse and two fine sweep decks, ten operating points, two at a time |
+| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
 | Settling runs | a short probe for the buffered reference edge, then two cases side by side for 75 reference cycles: from the lock code, and from 32 codes above it, each with the fb edge 100 ps late |
 | Free-running run | 11.5 ns on transistors with the PFD gated, to place the fb edge |
 | Transistor runs | ten reference cycles from the settled state, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
@@ -94,10 +95,11 @@ Every run of a pair shares one largest time step and one reference shape: the fr
 | ref_spur_dbc | transistor without the step | reference spur of the clock switch output |
 | step_error_pct | model and transistor | largest difference of the response to the step over the ten cycles, as a share of the 50 ps step |
 | beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
-| oscillator_fit_error_pct | free-running | fitted ring frequency at the settled code against the transistor ring's, in percent |
+| oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
+| settled_frequency_error_pct | free-running | matched ring frequency at the settled code against the transistor ring's, in percent |
 | settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each group |
 | trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), transistor_cpu_s, model_cpu_s, bench_cpu_s, bench_wall_s | all | CPU seconds of each step, and of the bench with its wall time |
 
-The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A straight line and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
+The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
 The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at tt and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`.
