@@ -299,7 +299,7 @@ proc loop::with_shapes {what script} {
         if {![catch {uplevel 1 $script} result options]} {
             return [list $result $shape]
         }
-        if {![regexp {time step too small} $result]} {
+        if {![regexp -nocase {time ?step too small} $result]} {
             return -options $options $result
         }
         log "$what: time step too small at a [shape_text $shape], all its runs repeated at the next shape"
@@ -503,7 +503,9 @@ proc loop::fit_oscillator {corner dir trim} {
     set spent 0.0
 
     # coarse sweep and the band nearest the target at mid code
-    set coarse [oscillator_fit::sweep $corner [file join $dir coarse] {0 4 8 12 16} {2e-3 3e-3 4e-3}]
+    lassign [with_shapes "coarse sweep" {
+        oscillator_fit::sweep $corner [file join $dir coarse] {0 4 8 12 16} {2e-3 3e-3 4e-3} [lindex $shape 0]
+    }] coarse
     set spent [expr {$spent + [dict get $coarse cpu]}]
     lassign [lindex [operating_points $corner $dir $trim $coarse {{4 512 none}} spent] 0] middle_current
     set band 0
@@ -523,7 +525,9 @@ proc loop::fit_oscillator {corner dir trim} {
         expr {$trial >= 0 && $trial <= 31 ? $trial : [continue]}
     }]
     set currents [lmap share {0.75 0.9 1.05 1.2 1.35} {format %.4g [expr {$share * $middle_current}]}]
-    set fit [oscillator_fit::sweep $corner [file join $dir fine] $bands $currents]
+    lassign [with_shapes "fine sweep" {
+        oscillator_fit::sweep $corner [file join $dir fine] $bands $currents [lindex $shape 0]
+    }] fit
     set spent [expr {$spent + [dict get $fit cpu]}]
 
     # lock code from the tail and DAC currents at three codes

@@ -46,7 +46,7 @@ proc oscillator_fit::pwl {values window edge lead} {
 # time in which the ring starts. The ring's
 # own tail is held off with its gate and drain at the supply, so the rail
 # current is exactly the source's. The band bits step with the current.
-proc oscillator_fit::deck {corner points} {
+proc oscillator_fit::deck {corner points {largest_step 5e-12}} {
     variable divide
     variable window
     variable edge
@@ -77,7 +77,7 @@ proc oscillator_fit::deck {corner points} {
     lappend lines "cclock_load clock 0 '0.5f*cscale'"
     lappend lines ".ic v(ring_out)=0"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines ".tran 5p [format %g [expr {$lead + [llength $points] * $window}]]"
+    lappend lines ".tran [format %g $largest_step] [format %g [expr {$lead + [llength $points] * $window}]]"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "set wr_singlescale"
@@ -329,17 +329,17 @@ proc oscillator_fit::cpu_seconds {log} {
     return $seconds
 }
 
-# Runs the two halves of a sweep side by side at the corner, reads them and
-# fits the module. The divider delay is the mean over every fb edge of the
+# Runs the two halves of a sweep side by side at the corner with a largest
+# time step, reads them and fits the module. The divider delay is the mean over every fb edge of the
 # sweep. Returns the fit with the samples, the delay and the CPU time.
-proc oscillator_fit::sweep {corner dir {bands ""} {currents ""}} {
+proc oscillator_fit::sweep {corner dir {bands ""} {currents ""} {largest_step 5e-12}} {
     set vdd [dict get $corner vdd]
     set halves [points $bands $currents]
     set runs {}
     foreach name {first second} half $halves {
         if {[llength $half] == 0} continue
         set folder [spice::folder $dir sweep_$name]
-        spice::write [file join $folder sweep.cir] [deck $corner $half]
+        spice::write [file join $folder sweep.cir] [deck $corner $half $largest_step]
         lappend runs [list $folder $half [spice::start $folder sweep.cir 1200]]
     }
     set samples {}

@@ -262,10 +262,15 @@ test deck-sources {the deck steps the current and the band bits at the window ed
         [regexp {(?n)^vband0 band0 0 pwl\(0 \{vdd\} 2.1e-09 \{vdd\} 2.12e-09 0\)$} $deck] \
         [regexp {(?n)^vband1 band1 0 pwl\(0 0 2.1e-09 0 2.12e-09 \{vdd\}\)$} $deck] \
         [regexp {(?n)^vband2 band2 0 pwl\(0 \{vdd\}\)$} $deck] \
-        [regexp {(?n)^\.tran 5p 3.6e-09$} $deck]
+        [regexp {(?n)^\.tran 5e-12 3.6e-09$} $deck]
 } -result {1 1 1 1 1}
 
 
+
+test deck-step {a largest step given to the deck sets its transient} -body {
+    set corner [dict create header header.spice netlist cells.spice]
+    regexp {(?n)^\.tran 3e-12 3.6e-09$} [oscillator_fit::deck $corner {{5 2e-3} {6 3e-3}} 3e-12]
+} -result 1
 
 # tail read from the ring cell
 
