@@ -272,6 +272,11 @@ proc loop::run_all {runs account} {
             regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> cpu
             set spent [expr {$spent + $cpu}]
             if {$failed} {
+                # the repeat writes over the log, so each failed one is kept
+                if {[file exists $path]} {
+                    set attempt [llength [glob -nocomplain -directory $folder -- failed_*.log]]
+                    file copy -force $path [file join $folder failed_$attempt.log]
+                }
                 if {[regexp {Timestep too small} $text]} {
                     lappend failures "$folder: time step too small"
                 } else {
