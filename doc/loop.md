@@ -103,3 +103,25 @@ Every run of a pair shares one largest time step and one reference shape: the fr
 The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
 The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at tt and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`.
+
+## Results
+
+The figures below come from `signoff sim signoff/kumex.toml loop --corner tt_0p70v_25c` on the schematic netlists (transistors), with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs. That run reached the free-running run and was then stopped by the bench's time limit of 50 minutes, which is now 80. The transistor and model figures come from the same procedures run outside signoff with a header of the same form and the same cell netlists, from the state that the settling run from the lock code recorded. The bench as described here was not yet run at ss_0p665v_125c or ff_0p735v_m40c.
+
+| Figure or step | tt 0.70 V 25 C |
+|---|---|
+| trim code | 67 |
+| band, fitted lock code, matched lock code | 5, 367.2, 382.7 |
+| fitted ring against the transistor ring at code 368 | +0.235% |
+| DAC gain at the lock code, integral gain | 565.8 kHz a code, 11 |
+| steering with UP, with DN held (share of the current) | +23.0%, -21.0% |
+| beta with UP, with DN | 0.179, 0.171 |
+| divider delay | 39.3 ps |
+| phase_error_ps, from the lock code | 6.02 |
+| phase_error_ps, 32 codes off | 27.91 |
+| cycle_slips, both settling cases | 0, 0 |
+| settling runs' shape | 3 ps, pulse reference, after the case 32 codes off stopped at 201 ns with 5 ps |
+| settling CPU, from the lock code and 32 codes off | 1202 s, 1654 s |
+| trim CPU, fit CPU, lock code run CPU | 365 s, 56 s, 117 s |
+
+The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% in current. The settling deck holds 444 devices and the transistor decks 750.
