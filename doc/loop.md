@@ -123,5 +123,13 @@ The figures below come from `signoff sim signoff/kumex.toml loop --corner tt_0p7
 | settling runs' shape | 3 ps, pulse reference, after the case 32 codes off stopped at 201 ns with 5 ps |
 | settling CPU, from the lock code and 32 codes off | 1202 s, 1654 s |
 | trim CPU, fit CPU, lock code run CPU | 365 s, 56 s, 117 s |
+| free-running ring at the settled state against the matched fit | 3.7493 GHz against 3.7490 GHz |
+| cycle_slips, transistor runs judged at every edge | 0 |
+| first correction, correction_ratio, correction_sign | -9.90 ps, 1.108, 1 |
+| power_mw | 2.289 |
+| ref_spur_dbc | -46.8 |
+| step_error_pct | 3.72 |
+| transistor runs' shape | 5 ps, pulse reference |
+| transistor CPU (free-running and both runs), model CPU | 821 s, 1.3 s |
 
 The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% in current. The settling deck holds 444 devices and the transistor decks 750.
