@@ -40,10 +40,20 @@ proc spice::write {path text} {
 # deck that pauses its transient by `stop when` passes paused, so that the two
 # lines of each pause that a met condition explains are not taken for a failure.
 proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
+    finish [start $dir $deck $timeout_seconds] $pauses
+}
+
+# Starts one deck in the background; finish waits for it and returns its log,
+# so that two runs can go side by side.
+proc spice::start {dir deck {timeout_seconds 1800}} {
     set log [file join $dir [file rootname $deck].log]
-    set status [catch {
-        exec sh -c "cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1"
-    } message]
+    set channel [open "|sh -c {cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1}"]
+    dict create channel $channel dir $dir deck $deck log $log
+}
+
+proc spice::finish {run {pauses ""}} {
+    dict with run {}
+    set status [catch {close $channel} message]
     set text ""
     if {[file exists $log]} {
         set handle [open $log]
