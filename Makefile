@@ -35,6 +35,7 @@ $(BUILD)/model/%.osdi: model/%.va
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s loop_cosim -o $(BUILD)/rtl/loop_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
+	iverilog -g2012 -s kumex_cosim -o $(BUILD)/rtl/kumex_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
 
 test: setup build
 	tclsh tests/run.tcl

@@ -96,6 +96,55 @@ test rtl-synthesis {yosys synthesises loop_logic with flip-flops and no latch} -
         select -assert-min 1 t:\$_DFF*; select -assert-none t:\$_DLATCH*" 2>@1
 } -result {}
 
+proc unit {name args} {
+    set paths {}
+    foreach file $args {
+        lappend paths [file join $::root rtl $file]
+    }
+    bench $name {*}$paths
+}
+
+test rtl-lock-detector {lock after 64 samples within two steps, loss after 4 saturated} -body {
+    unit lock_detector_tb lock_detector.sv
+} -result passed
+
+test rtl-registers {reset values, refused N, writes and reads of every register} -body {
+    unit registers_tb registers.sv
+} -result passed
+
+test rtl-band-search {search, neighbour choice and trial timing against a counted fb} -body {
+    unit band_search_tb synchroniser.sv band_counter.sv band_search.sv
+} -result passed
+
+test rtl-loss-detector {flag timing at N = 8 and 15, ring range, change of limit, arming, reset} -body {
+    unit loss_detector_tb loss_detector.sv
+} -result passed
+
+test rtl-clock-handshake {a move is seen only when both enables match} -body {
+    unit clock_handshake_tb synchroniser.sv clock_handshake.sv
+} -result passed
+
+test rtl-dac-hold {the code of four edges back, the loaded code, no clock needed} -body {
+    unit dac_hold_tb dac_encoder.sv dac_hold.sv
+} -result passed
+
+test rtl-kumex-reset {no unknown output of kumex_logic in or after reset} -body {
+    bench kumex_logic_reset_tb {*}[sources kumex_logic]
+} -result passed
+
+test rtl-kumex-logic {cold starts, changes of N, loss, failed calibration and backstop around a behavioural plant} -body {
+    bench kumex_logic_tb [file join $benches kumex_plant.sv] {*}[sources kumex_logic]
+} -result passed
+
+test rtl-kumex-lint {verilator lint of kumex_cosim with every warning} -body {
+    exec verilator --lint-only -Wall --quiet --top-module kumex_cosim {*}[sources kumex_cosim] 2>@1
+} -result {}
+
+test rtl-kumex-synthesis {yosys synthesises kumex_logic with flip-flops and no latch} -body {
+    exec yosys -q -p "read_slang [join [sources kumex_logic]] --top kumex_logic; synth -top kumex_logic;\
+        select -assert-min 1 t:\$_DFF*; select -assert-none t:\$_DLATCH*" 2>@1
+} -result {}
+
 # Runs the reference deck through d_cosim and reads the outputs in the middle
 # of chosen clock cycles. Verilator takes the same node lists as Icarus.
 proc cosim_codes {simulator} {
