@@ -1,0 +1,530 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts fit.tcl]
+source [file join $root scripts stimulus.tcl]
+source [file join $root scripts model.tcl]
+
+namespace eval bench {
+    variable root $::root
+    variable period 4e-9
+    variable source_ohms 200
+    variable edge 20e-12
+
+    # trims around the calibrated codes of every corner (67 to 74)
+    variable trims {56 72 88}
+
+    # flash taps 1 and 8 and the units of the extension
+    variable flash_base 0.25
+    variable flash_pitch 0.1224
+}
+
+proc bench::log {text} {
+    puts stderr "model: $text"
+}
+
+proc bench::sources {prefix width value} {
+    set lines {}
+    for {set k 0} {$k < $width} {incr k} {
+        lappend lines "v$prefix$k $prefix$k 0 {[expr {($value >> $k) & 1}]*vdd}"
+    }
+    return [join $lines \n]
+}
+
+# The ports of a subcircuit in the corner's netlist, so that a deck follows
+# the cell as netlisted (tdc_dac gains fast with the bypass of its filter).
+proc bench::ports {netlist cell} {
+    set handle [open $netlist]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $text -> line]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    lmap word $line {expr {[string first = $word] < 0 ? [string map {\[ "" \] ""} $word] : [continue]}}
+}
+
+# bias and tdc_dac at a trim, with fast as given when the cell has it
+proc bench::bias_lines {corner trim fast} {
+    set lines [list "xbias ibias vdd 0 bias"]
+    set pins [ports [dict get $corner netlist] tdc_dac]
+    set names [lmap pin $pins {expr {$pin eq "vss" ? 0 : $pin}}]
+    lappend lines "xtdc_dac [join $names] tdc_dac"
+    lappend lines [sources trim 7 $trim]
+    if {"fast" in $pins} {
+        lappend lines "vfast fast 0 $fast"
+    }
+    foreach node {ibias bias_tdc vtail} {
+        lappend lines "c$node $node 0 'cwire'"
+    }
+    return $lines
+}
+
+# currents
+
+# The current that steering passes to the ring's rail, held at the ring's
+# rail voltage, at the operating point, for each case of trim, DAC code and
+# steering. One ngspice run steps through the cases with alter.
+proc bench::current_deck {corner trim rail_voltage cases band} {
+    set lines [list "* ring current into the rail"]
+    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include [dict get $corner netlist]"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines {*}[bias_lines $corner $trim 0]
+    lappend lines [sources band 5 $band]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
+        lappend lines "v$name $name 0 {$level*vdd}"
+    }
+    dict for {name high} [stimulus::controls 0] {
+        lappend lines "v$name $name 0 [stimulus::level $high]"
+    }
+    lappend lines "xsteering up upb dn dnb ring_top rail_in vdd 0 steering"
+    lappend lines "vsense rail_in rail 0"
+    lappend lines "vrail rail 0 [model::number $rail_voltage]"
+    lappend lines "xring vtail ring_top rail [join [model::bus band 4]] ring_out vdd 0 ring"
+    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines ".options rshunt=1e9"
+    lappend lines ".control"
+    set index 0
+    foreach case $cases {
+        lassign $case case_trim code steer
+        for {set k 0} {$k < 7} {incr k} {
+            lappend lines "alter vtrim$k dc = [expr {($case_trim >> $k) & 1 ? [dict get $corner vdd] : 0}]"
+        }
+        dict for {name high} [stimulus::controls $code] {
+            lappend lines "alter v$name dc = [expr {$high ? [dict get $corner vdd] : 0}]"
+        }
+        foreach {name level} [list up [expr {$steer eq "up"}] upb [expr {$steer ne "up"}] \
+            dn [expr {$steer eq "dn"}] dnb [expr {$steer ne "dn"}]] {
+            lappend lines "alter v$name dc = [expr {$level * [dict get $corner vdd]}]"
+        }
+        lappend lines "op"
+        lappend lines "let current$index = i(vsense)"
+        lappend lines "let top$index = v(ring_top)"
+        lappend lines "print current$index top$index"
+        incr index
+    }
+    lappend lines "rusage everything"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# current in amps and ring_top in volts for each case, from the printed lines
+proc bench::read_currents {log count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [list [spice::measure $log current$index] [spice::measure $log top$index]]
+    }
+    return $values
+}
+
+# unit timing
+
+# The replica of 32 C units, the unloaded unit, one C unit and the first
+# and last flash taps, all started by one edge of the reference buffer,
+# which is held high for 1.5 periods as bbpd holds even.
+proc bench::timing_deck {corner trim} {
+    variable period
+    variable source_ohms
+    variable edge
+    variable flash_base
+    variable flash_pitch
+    set high [expr {1.5 * $period - $edge}]
+    set lines [list "* unit delays at trim $trim"]
+    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include [dict get $corner netlist]"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines {*}[bias_lines $corner $trim 0]
+    lappend lines "vsource source 0 pulse(0 {vdd} 1n [model::number $edge] [model::number $edge] [model::number $high] 10n)"
+    lappend lines "rsource source ref_in {$source_ohms*rscale}"
+    lappend lines "cref_in ref_in 0 'cwire'"
+    lappend lines "xbuffer ref_in start vdd 0 ref_buffer"
+    set units [list replica 32 unloaded 0 single 1 \
+        first [expr {$flash_base + $flash_pitch}] last [expr {$flash_base + 8 * $flash_pitch}]]
+    foreach {name k} $units {
+        lappend lines "x$name start $name bias_tdc vdd 0 delay_unit k=[model::number $k]"
+        lappend lines "c$name $name 0 'cwire'"
+    }
+    lappend lines "cstart start 0 'cwire'"
+    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
+    lappend lines ".tran 2p 8n"
+    lappend lines ".meas tran start_time when v(start)={vdd/2} rise=1"
+    foreach {name k} $units {
+        lappend lines ".meas tran ${name}_time when v($name)={vdd/2} fall=1"
+    }
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# delays from the start edge, in seconds, by unit name
+proc bench::read_timing {log} {
+    set start [spice::measure $log start_time]
+    set delays [dict create]
+    foreach name {replica unloaded single first last} {
+        dict set delays $name [expr {[spice::measure $log ${name}_time] - $start}]
+    }
+    return $delays
+}
+
+# vtail filter
+
+# The tail and DAC current after a trim step from the first to the second
+# code at 10 ns, with the bypass open or closed when the cell has one. The
+# ring's tail feeds ring_top held at its operating voltage, and the rail is
+# held at ground so that the ring stays still.
+proc bench::filter_deck {corner from to top_voltage fast stop} {
+    set lines [list "* vtail filter, trim $from to $to, fast $fast"]
+    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include [dict get $corner netlist]"
+    lappend lines "vdd vdd 0 {vdd}"
+    foreach line [bias_lines $corner $from [expr {$fast ? "{vdd}" : 0}]] {
+        if {![string match vtrim* $line]} {
+            lappend lines $line
+        }
+    }
+    for {set k 0} {$k < 7} {incr k} {
+        set a [expr {($from >> $k) & 1}]
+        set b [expr {($to >> $k) & 1}]
+        lappend lines "vtrim$k trim$k 0 pwl(0 {$a*vdd} 10n {$a*vdd} 10.02n {$b*vdd})"
+    }
+    lappend lines [sources band 5 0]
+    dict for {name high} [stimulus::controls 0] {
+        lappend lines "v$name $name 0 [stimulus::level $high]"
+    }
+    lappend lines "vsense ring_top 0 [model::number $top_voltage]"
+    lappend lines "xring vtail ring_top 0 [join [model::bus band 4]] ring_out vdd 0 ring"
+    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines ".options method=trap rshunt=1e9"
+    lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop]"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata filter.dat i(vsense)"
+    lappend lines "rusage everything"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Time from the step to 63.2% of the change, taking the last tenth of the
+# run as the final value, which must have settled to within 2% of the change
+# over that tenth.
+proc bench::time_constant {times values step_time} {
+    measure::check_list times $times 20
+    set count [llength $times]
+    set stop [lindex $times end]
+    set initial [measure::sample $times $values $step_time]
+    set tail {}
+    foreach time $times value $values {
+        if {$time >= 0.9 * $stop} {
+            lappend tail $value
+        }
+    }
+    set final [lindex $tail end]
+    set change [expr {$final - $initial}]
+    if {abs($change) < 1e-15} {
+        error "the step moves nothing"
+    }
+    foreach value $tail {
+        if {abs($value - $final) > 0.02 * abs($change)} {
+            error "the response has not settled by the end of the run"
+        }
+    }
+    set target [expr {$initial + 0.632 * $change}]
+    set crossing [measure::crossings $times $values $target [expr {$change > 0 ? "rise" : "fall"}]]
+    if {[llength $crossing] == 0} {
+        error "the response never reaches 63.2% of the change"
+    }
+    expr {[lindex $crossing 0] - $step_time}
+}
+
+# oscillator
+
+# The loop's sweep of the ring, cap banks, ring buffer and divider fed at
+# the rail, in its two decks side by side, fitted by the same library. The
+# divider delay is the mean delay from a clock edge to the fb edge it makes.
+proc bench::fit_oscillator {corner dir} {
+    set jobs {}
+    set sweeps [oscillator_fit::points]
+    set index 0
+    foreach points $sweeps {
+        set folder [spice::folder $dir sweep$index]
+        spice::write [file join $folder sweep.cir] [oscillator_fit::deck $corner $points]
+        lappend jobs [list $folder sweep.cir]
+        incr index
+    }
+    set logs [model::parallel $jobs]
+    set samples {}
+    set delays {}
+    set cpu 0.0
+    foreach job $jobs points $sweeps log $logs {
+        set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+        set sweep [oscillator_fit::read_sweep [model::read_wave [file join [lindex $job 0] sweep.dat]] \
+            $points [dict get $corner vdd]]
+        lappend samples {*}[dict get $sweep samples]
+        lappend delays {*}[dict get $sweep delays]
+    }
+    set fit [oscillator_fit::fit $samples]
+    dict set fit delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    dict set fit cpu $cpu
+    log [format "oscillator: %d samples, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
+        [llength $samples] [expr {100 * [dict get $fit frequency_error]}] [expr {100 * [dict get $fit current_error]}] \
+        [dict get $fit gamma] [expr {1e12 * [dict get $fit delay]}] $cpu]
+    return $fit
+}
+
+# rail voltage of the fitted ring at a band and current, by bisection
+proc bench::rail_voltage {fit band current} {
+    set low -0.2
+    set high 1.0
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[oscillator_fit::rail_current $fit $band $middle] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# least-squares line through points, as intercept and slope
+proc bench::line {xs ys} {
+    fit::polynomial $xs $ys 1
+}
+
+# The whole fit at the corner: the oscillator sweep and the unit delays at
+# three trims first, then the currents into the rail at the rail voltage
+# of the fitted ring and the vtail filter's settling.
+proc bench::fit {corner dir} {
+    variable trims
+    variable period
+    set started [clock milliseconds]
+    set vdd [dict get $corner vdd]
+
+    set timing_jobs {}
+    foreach trim $trims {
+        set folder [spice::folder $dir [format timing%03d $trim]]
+        spice::write [file join $folder timing.cir] [timing_deck $corner $trim]
+        lappend timing_jobs [list $folder timing.cir]
+    }
+    set oscillator [fit_oscillator $corner $dir]
+    set logs [model::parallel $timing_jobs]
+    set cpu [dict get $oscillator cpu]
+    set timing {}
+    foreach log $logs {
+        set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+        lappend timing [read_timing $log]
+    }
+
+    # currents at the ring's rail voltage for its middle current
+    set middle [expr {0.5 * ([lindex $oscillator_fit::currents 0] + [lindex $oscillator_fit::currents end])}]
+    set rail [rail_voltage $oscillator [dict get $oscillator band_center] $middle]
+    set calibrated [lindex $trims 1]
+    set cases {}
+    foreach trim $trims {
+        lappend cases [list $trim 0 none]
+    }
+    foreach code {256 512 768 1023} {
+        lappend cases [list $calibrated $code none]
+    }
+    lappend cases [list $calibrated 512 up] [list $calibrated 512 dn]
+    set folder [spice::folder $dir currents]
+    spice::write [file join $folder currents.cir] [current_deck $corner $calibrated $rail $cases 0]
+    set filter_stop 6e-6
+    set filter_folder [spice::folder $dir filter]
+    lassign [model::parallel [list [list $folder currents.cir]]] log
+    set currents [read_currents $log [llength $cases]]
+    set top [lindex $currents 0 1]
+    spice::write [file join $filter_folder filter.cir] \
+        [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 0 $filter_stop]
+    set filter_jobs [list [list $filter_folder filter.cir]]
+    set has_bypass [expr {"fast" in [ports [dict get $corner netlist] tdc_dac]}]
+    if {$has_bypass} {
+        set bypass_folder [spice::folder $dir bypass]
+        spice::write [file join $bypass_folder filter.cir] \
+            [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 1 0.5e-6]
+        lappend filter_jobs [list $bypass_folder filter.cir]
+    }
+    set filter_logs [model::parallel $filter_jobs]
+    set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+    foreach job $filter_jobs filter_log $filter_logs {
+        set cpu [expr {$cpu + [model::cpu_seconds $filter_log]}]
+        set wave [model::read_wave [file join [lindex $job 0] filter.dat]]
+        lappend constants [time_constant [dict get $wave time] [dict get $wave i(vsense)] 10e-9]
+    }
+
+    # unit current against trim, as the tail's current at code 0
+    set tails [lmap case [lrange $currents 0 2] {expr {1e6 * [lindex $case 0]}}]
+    lassign [line $trims $tails] unit_zero unit_slope
+
+    # replica, flash step and C unit against the inverse of that current
+    set inverse [lmap tail $tails {expr {1.0 / $tail}}]
+    set replica [lmap delays $timing {expr {[dict get $delays replica] - [dict get $delays unloaded]}}]
+    lassign [line $inverse $replica] replica_zero replica_charge
+    set trim_model ""
+    for {set trim 0} {$trim < 128} {incr trim} {
+        set unit [expr {$unit_zero + $unit_slope * $trim}]
+        if {$unit > 0 && $replica_zero + $replica_charge / $unit < $period} {
+            set trim_model $trim
+        }
+    }
+    if {$trim_model eq "" || $trim_model == 127} {
+        error "the fitted replica reaches the reference period at no trim inside the range"
+    }
+    set unit_at [expr {1.0 / ($unit_zero + $unit_slope * $trim_model)}]
+    set singles [lmap delays $timing {expr {[dict get $delays single] - [dict get $delays unloaded]}}]
+    set steps [lmap delays $timing {expr {([dict get $delays last] - [dict get $delays first]) / 7.0}}]
+    set unit_time [fit::evaluate [line $inverse $singles] $unit_at]
+    set step_time [fit::evaluate [line $inverse $steps] $unit_at]
+
+    # dac gain at the lock code of N = 15, from a parabola through the codes,
+    # as a share of the tail's current a code
+    set codes {0 256 512 768 1023}
+    set dac_currents [concat [lindex $currents 1 0] [lmap case [lrange $currents 3 6] {lindex $case 0}]]
+    set parabola [fit::polynomial $codes [lmap current $dac_currents {expr {1e6 * $current}}] 2]
+    set parameters [dict merge $model::nominal $oscillator]
+    set calibrated_unit [expr {$unit_zero + $unit_slope * $calibrated}]
+    dict set parameters unit_zero $unit_zero
+    dict set parameters unit_slope $unit_slope
+    dict set parameters dac_ratio [expr {[lindex $parabola 1] / $calibrated_unit}]
+    lassign [model::lock_point $parameters $calibrated 15] band code
+    set slope [expr {[lindex $parabola 1] + 2 * [lindex $parabola 2] * $code}]
+    dict set parameters dac_ratio [expr {$slope / $calibrated_unit}]
+    set base [lindex $currents 4 0]
+    dict set parameters steer_up [expr {[lindex $currents 7 0] / $base - 1}]
+    dict set parameters steer_dn [expr {1 - [lindex $currents 8 0] / $base}]
+    dict set parameters replica_zero $replica_zero
+    dict set parameters replica_charge $replica_charge
+    dict set parameters step $step_time
+    dict set parameters unit $unit_time
+    dict set parameters filter_seconds [lindex $constants 0]
+    if {$has_bypass} {
+        dict set parameters bypass_seconds [lindex $constants 1]
+    }
+    dict set parameters trim $trim_model
+    dict set parameters header [dict get $corner header]
+    dict set parameters rail_voltage $rail
+    dict set parameters has_bypass $has_bypass
+    dict set parameters fit_cpu $cpu
+    dict set parameters fit_wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $parameters
+}
+
+proc bench::print_fit {parameters} {
+    spice::figure trim [dict get $parameters trim] %d
+    spice::figure unit_ua [expr {[dict get $parameters unit_zero] + [dict get $parameters unit_slope] * [dict get $parameters trim]}]
+    spice::figure unit_slope_ua [dict get $parameters unit_slope]
+    spice::figure dac_ratio_ppm [expr {1e6 * [dict get $parameters dac_ratio]}]
+    spice::figure steer_up_pct [expr {100 * [dict get $parameters steer_up]}]
+    spice::figure steer_dn_pct [expr {100 * [dict get $parameters steer_dn]}]
+    spice::figure divider_delay_ps [expr {1e12 * [dict get $parameters delay]}]
+    spice::figure flash_step_ps [expr {1e12 * [dict get $parameters step]}]
+    spice::figure c_unit_ps [expr {1e12 * [dict get $parameters unit]}]
+    spice::figure replica_charge [dict get $parameters replica_charge]
+    spice::figure filter_us [expr {1e6 * [dict get $parameters filter_seconds]}]
+    if {[dict get $parameters has_bypass]} {
+        spice::figure bypass_ns [expr {1e9 * [dict get $parameters bypass_seconds]}]
+    }
+    spice::figure gamma [dict get $parameters gamma]
+    spice::figure rail_v [dict get $parameters rail_voltage]
+    spice::figure fit_cpu_s [dict get $parameters fit_cpu]
+}
+
+# bandwidth and peaking
+
+# The phase response at every N: for each, the run without a step and the
+# runs with the small and the large step, all at one time step.
+proc bench::response {dir parameters} {
+    variable period
+    set small 3e-12
+    set large 50e-12
+    set settle 30
+    set cycles 160
+    set jobs {}
+    set setups {}
+    foreach divide {8 9 10 11 12 13 14 15} {
+        set setup [model::datapath_setup $parameters [dict get $parameters trim] $divide]
+        set first [dict get $setup first_reference]
+        set step_time [expr {$first + ($settle - 0.5) * $period}]
+        set stop [expr {$first + $cycles * $period}]
+        dict set setup step_time $step_time
+        lappend setups $setup
+        foreach {name events} [model::response_cases $small $large] {
+            set events [lmap event $events {lreplace $event 1 1 $step_time}]
+            set folder [spice::folder $dir n${divide}_$name [list $model::oscillator_osdi]]
+            spice::write [file join $folder model.cir] [model::deck $setup $events $stop datapath]
+            lappend jobs [list $folder model.cir]
+        }
+    }
+    set logs [model::parallel $jobs]
+    set cpu 0.0
+    set results {}
+    foreach setup $setups {
+        set divide [dict get $setup divide]
+        set edges [dict create]
+        foreach name {base small large} {
+            set logs [lassign $logs log]
+            set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+            set wave [model::read_wave [file join $dir n${divide}_$name wave.dat]]
+            set level [expr {0.5 * [dict get [spice::corner] vdd]}]
+            dict set edges $name [list [measure::crossings [dict get $wave time] [dict get $wave v(ref)] $level rise] \
+                [measure::crossings [dict get $wave time] [dict get $wave v(fb)] $level rise]]
+        }
+        lassign [dict get $edges base] base_refs base_fbs
+        set first [expr {[lsearch -sorted -real -bisect $base_refs [dict get $setup step_time]] + 1}]
+        set gains [model::loop_gains $setup [dict get $setup trim] [dict get $setup band] [dict get $setup lock_code]]
+        foreach {name step} [list small $small large $large] {
+            lassign [dict get $edges $name] refs fbs
+            set response [model::step_response $refs $fbs $base_refs $base_fbs $first $step]
+            set figures [model::loop_response $response $period]
+            log [format "N = %d, band %d, code %d, beta %.3f, gamma %.3f, %s step of %.0f ps: bandwidth %.2f MHz, peaking %.2f dB, settled at %.3f of the step" \
+                $divide [dict get $setup band] [dict get $setup preset] [dict get $gains beta] [dict get $gains gamma] \
+                $name [expr {$step * 1e12}] [expr {[dict get $figures bandwidth] * 1e-6}] [dict get $figures peaking] \
+                [dict get $figures final]]
+            dict lappend results bandwidth [dict get $figures bandwidth]
+            dict lappend results peaking [dict get $figures peaking]
+        }
+    }
+    dict set results cpu $cpu
+    return $results
+}
+
+proc bench::main {} {
+    variable root
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    foreach path [list $model::datapath_vvp [file join $root $model::oscillator_osdi]] {
+        if {![file exists $path]} {
+            error "$path is missing; run make build first"
+        }
+    }
+    log "corner [dict get $corner name]"
+    set parameters [fit $corner [file join $dir fit]]
+    dict set parameters edge_time 20e-12
+    dict set parameters edge_steps 100
+    dict set parameters ring_clock_on 0
+    dict set parameters max_step 1e-9
+    dict set parameters wave 1
+    dict set parameters osdi $model::oscillator_osdi
+    print_fit $parameters
+
+    set response [response [file join $dir response] $parameters]
+    foreach value [dict get $response bandwidth] {
+        spice::figure bandwidth_mhz [expr {$value * 1e-6}]
+    }
+    foreach value [dict get $response peaking] {
+        spice::figure peaking_db $value
+    }
+    spice::figure response_cpu_s [dict get $response cpu]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,768 @@
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] oscillator_fit.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 4e-9
+    variable blocks {tdc_dac ring integral_dac steering divider bbpd clock_switch pfd tdc kumex}
+    variable kumex_vvp [file join $root build rtl kumex_cosim.vvp]
+    variable datapath_vvp [file join $root build rtl loop_cosim.vvp]
+    variable oscillator_osdi build/model/oscillator.osdi
+    variable oscillator_keys {
+        i_rail v_center i_band i_band2 r_voltage r_voltage2 w_low w_high
+        f_center i_center band_center f_band f_band2 f_band3 gamma gamma_band gamma_band2
+        gamma_current u_low u_high
+    }
+
+    # The tt set is taken from the datasheet's tt column and the block
+    # references. The tail carries 2.26 mA at DAC code 0 and trim 67 and
+    # follows the tdc_dac sum of 187 - trim LSB, the DAC adds 0.46 mA over
+    # its 1023 codes, steering moves 11/50 of the current, the divider
+    # delay is 39.4 ps, the flash step and C unit are their calibrated
+    # values, the replica is 4 ns at trim 67 and the vtail filter is at
+    # 300 kHz. The ring reaches 3.75 GHz at band 5 and code 391 with a gamma
+    # of 0.79, and its bands span 1.42 to 5.49 GHz, about 4.4% a band. The
+    # datasheet gives no rail voltage, so the rail takes 0.45 V at that
+    # current and the module's default slope, and the bypass time of 20 ns
+    # is an assumption.
+    variable nominal {
+        unit_zero 3521.8 unit_slope -18.83 filter_seconds 0.53e-6 bypass_seconds 20e-9
+        dac_ratio 1.99e-4 steer_up 0.22 steer_dn 0.22 delay 39.4e-12
+        step 15.625e-12 unit 125e-12 replica_zero 0 replica_charge 9.04e-6
+        i_rail 2.436e-3 v_center 0.45 i_band 0 i_band2 0 r_voltage 15 r_voltage2 0 w_low -0.1 w_high 0.1
+        f_center 3.75e9 i_center 2.436e-3 band_center 5 f_band -0.0436 f_band2 0 f_band3 0
+        gamma 0.79 gamma_band 0 gamma_band2 0 gamma_current 0 u_low -1 u_high 1
+        trim 67 gain 9
+    }
+
+    # the order of the logic's d_cosim vectors, most significant bit first
+    variable kumex_inputs {
+        reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
+        reg_wdata7 reg_wdata6
+        reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
+        reg_addr3 reg_addr2 reg_addr1 reg_addr0 lead region4 region3 region2 region1 region0
+        code7 code6 code5 code4 code3 code2 code1 code0
+        reg_we ack_ref ack_pll early rst_n ring_clock fb ref
+    }
+    variable kumex_outputs {
+        dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
+        accumulator15 accumulator14 accumulator13 accumulator12 accumulator11 accumulator10 accumulator9
+        accumulator8 accumulator7 accumulator6 accumulator5 accumulator4 accumulator3 accumulator2
+        accumulator1 accumulator0
+        reg_rdata15 reg_rdata14 reg_rdata13 reg_rdata12 reg_rdata11 reg_rdata10 reg_rdata9 reg_rdata8
+        reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
+        cal_fail ref_lost lock sel fast gate p2 p1 p0 band4 band3 band2 band1 band0
+        trim6 trim5 trim4 trim3 trim2 trim1 trim0 binary_n4 binary_n3 binary_n2 binary_n1 binary_n0
+        unary_n30 unary_n29 unary_n28 unary_n27 unary_n26 unary_n25 unary_n24 unary_n23
+        unary_n22 unary_n21 unary_n20 unary_n19 unary_n18 unary_n17 unary_n16 unary_n15
+        unary_n14 unary_n13 unary_n12 unary_n11 unary_n10 unary_n9 unary_n8 unary_n7
+        unary_n6 unary_n5 unary_n4 unary_n3 unary_n2 unary_n1 unary_n0 ext_on
+    }
+
+    # signals recorded from the event domain
+    variable recorded {
+        ref fb lock cal_fail ref_lost sel gate fast ack_pll ack_ref early
+        p2 p1 p0 band4 band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+        dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
+        reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
+    }
+}
+
+proc model::bus {name high {low 0}} {
+    set names {}
+    for {set k $high} {$k >= $low} {incr k -1} {
+        lappend names $name$k
+    }
+    return $names
+}
+
+proc model::wrap {words {width 8}} {
+    set lines {}
+    for {set i 0} {$i < [llength $words]} {incr i $width} {
+        lappend lines "+ [join [lrange $words $i [expr {$i + $width - 1}]]]"
+    }
+    return [join $lines \n]
+}
+
+proc model::number {value} {
+    format %.8g $value
+}
+
+# Scenario events, each a list whose first word is its kind:
+#   write TIME ADDRESS DATA   register write sampled on the first rising
+#                             reference edge after TIME
+#   stop TIME                 no reference edge after TIME
+#   step TIME SECONDS         every reference edge after TIME that much later
+#   stuck LEVEL               bbpd decision held at 0 or 1
+#   drift TIME RATE           ring current scaled by 1 + RATE (time - TIME)
+#   reset TIME                rst_n released at TIME (default 60 ps)
+proc model::check_events {events} {
+    foreach event $events {
+        set kind [lindex $event 0]
+        set counts {write 4 stop 2 step 3 stuck 2 drift 3 reset 2}
+        if {![dict exists $counts $kind]} {
+            error "unknown scenario event: $event"
+        }
+        if {[llength $event] != [dict get $counts $kind]} {
+            error "scenario event $kind takes [expr {[dict get $counts $kind] - 1}] values: $event"
+        }
+        foreach value [lrange $event 1 end] {
+            if {![string is double -strict $value]} {
+                error "scenario event value is not a number: $event"
+            }
+        }
+    }
+}
+
+proc model::event_value {events kind {index 1} {default ""}} {
+    foreach event $events {
+        if {[lindex $event 0] eq $kind} {
+            return [lindex $event $index]
+        }
+    }
+    return $default
+}
+
+# Reference with 1 ps edges, whose corners the solver lands on, so that a
+# threshold reads each edge to a fraction of a picosecond. A phase step
+# switches to a second source shifted by the step while both are low, and
+# a stop holds the reference low from the first rising edge after it.
+proc model::reference {start events} {
+    variable period
+    set high [expr {$period / 2 - 1e-12}]
+    set lines {}
+    set pulse "pulse(0 {vdd} [number $start] 1p 1p [number $high] [number $period])"
+    lappend lines "vref_early ref_early 0 $pulse"
+    set level "v(ref_early)"
+    set step_time [event_value $events step]
+    if {$step_time ne ""} {
+        set shift [event_value $events step 2]
+        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] 1p 1p [number $high] [number $period])"
+        set cycle [expr {ceil(($step_time - $start) / $period)}]
+        set switch [expr {$start + ($cycle - 0.25) * $period}]
+        set level "(time < [number $switch] ? v(ref_early) : v(ref_late))"
+    }
+    set stop [event_value $events stop]
+    if {$stop ne ""} {
+        set cycle [expr {ceil(($stop - $start) / $period)}]
+        set last [expr {$start + ($cycle - 0.25) * $period}]
+        set level "(time < [number $last] ? $level : 0)"
+    }
+    lappend lines "bref ref 0 v = $level"
+    return [join $lines \n]
+}
+
+# rst_n, and the register port from the write events, each write set up a
+# quarter period before the rising reference edge that samples it and held
+# for one period
+proc model::register_sources {start events} {
+    variable period
+    set reset [event_value $events reset 1 60e-12]
+    set lines [list "vrst_n rst_n 0 pwl(0 0 [number $reset] 0 [number [expr {$reset + 10e-12}]] {vdd})"]
+    set writes [lmap event $events {expr {[lindex $event 0] eq "write" ? [lrange $event 1 end] : [continue]}}]
+    set writes [lsort -real -index 0 $writes]
+    set points [dict create we {0 0}]
+    for {set bit 0} {$bit < 4} {incr bit} {dict set points addr$bit {0 0}}
+    for {set bit 0} {$bit < 16} {incr bit} {dict set points data$bit {0 0}}
+    set previous 0
+    foreach write $writes {
+        lassign $write time address data
+        if {$address < 0 || $address > 15 || $data < 0 || $data > 65535} {
+            error "register write out of range: $write"
+        }
+        set edge [expr {$start + ceil(($time - $start) / $period) * $period}]
+        set from [expr {$edge - 0.25 * $period}]
+        set to [expr {$edge + 0.75 * $period}]
+        if {$from < $previous + 10e-12} {
+            error "register writes closer than one reference period: $write"
+        }
+        set previous $to
+        set values [dict create we 1]
+        for {set bit 0} {$bit < 4} {incr bit} {dict set values addr$bit [expr {($address >> $bit) & 1}]}
+        for {set bit 0} {$bit < 16} {incr bit} {dict set values data$bit [expr {($data >> $bit) & 1}]}
+        dict for {name value} $values {
+            dict lappend points $name [number $from] 0 [number [expr {$from + 10e-12}]] "{$value*vdd}" \
+                [number $to] "{$value*vdd}" [number [expr {$to + 10e-12}]] 0
+        }
+    }
+    lappend lines "vreg_we reg_we 0 pwl([join [dict get $points we]])"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vreg_addr$bit reg_addr$bit 0 pwl([join [dict get $points addr$bit]])"
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend lines "vreg_wdata$bit reg_wdata$bit 0 pwl([join [dict get $points data$bit]])"
+    }
+    return [join $lines \n]
+}
+
+# every output of the logic drives a node of the same name through a bridge
+proc model::bridges {inputs outputs} {
+    set lines {}
+    set sensed [lmap name $inputs {string cat $name _d}]
+    lappend lines "alogic_in \[[join $inputs]\]\n+ \[[join $sensed]\] logic_sense"
+    set driven [lmap name $outputs {string cat $name _d}]
+    lappend lines "alogic_out \[[join $driven]\]\n+ \[[join $outputs]\] logic_drive"
+    lappend lines ".model logic_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
+    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p"
+    return $lines
+}
+
+proc model::kumex_logic {events} {
+    variable kumex_inputs
+    variable kumex_outputs
+    variable kumex_vvp
+    set lines [list "* logic, the RTL through d_cosim"]
+    lappend lines [register_sources 0 $events]
+    lappend lines {*}[bridges $kumex_inputs $kumex_outputs]
+    set inputs [lmap name $kumex_inputs {string cat $name _d}]
+    set outputs [lmap name $kumex_outputs {string cat $name _d}]
+    lappend lines "alogic \[[join $inputs]\]\n+ \[[join $outputs]\] logic_model"
+    lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$kumex_vvp\"\] delay=10p"
+    return [join $lines \n]
+}
+
+# The integral datapath alone, loaded with a preset code and released at
+# load_end; the blocks that the sequencer drives are held by sources.
+proc model::datapath_logic {parameters preset load_end} {
+    variable datapath_vvp
+    set inputs [concat [bus preset 9] load lead [bus region 4] [bus code 7] rst_n ref]
+    set outputs [concat [bus integral 9] [bus binary_n 4] [bus unary_n 30] ext_on]
+    set lines [list "* integral datapath, the RTL through d_cosim"]
+    lappend lines "vrst_n rst_n 0 pwl(0 0 60p 0 70p {vdd})"
+    lappend lines "vload load 0 pwl(0 {vdd} [number $load_end] {vdd} [number [expr {$load_end + 10e-12}]] 0)"
+    for {set k 0} {$k < 10} {incr k} {
+        lappend lines "vpreset$k preset$k 0 {[expr {($preset >> $k) & 1}]*vdd}"
+    }
+    set trim [dict get $parameters trim]
+    for {set k 0} {$k < 7} {incr k} {
+        lappend lines "vtrim$k trim$k 0 {[expr {($trim >> $k) & 1}]*vdd}"
+    }
+    set band [dict get $parameters band]
+    for {set k 0} {$k < 5} {incr k} {
+        lappend lines "vband$k band$k 0 {[expr {($band >> $k) & 1}]*vdd}"
+    }
+    set p [expr {[dict get $parameters divide] - 8}]
+    for {set k 0} {$k < 3} {incr k} {
+        lappend lines "vp$k p$k 0 {[expr {($p >> $k) & 1}]*vdd}"
+    }
+    foreach {name level} {fast 0 sel 1 ref_lost 0 ring_clock_unused 0} {
+        lappend lines "v$name $name 0 {$level*vdd}"
+    }
+    lappend lines {*}[bridges $inputs $outputs]
+    set sensed [lmap name $inputs {string cat $name _d}]
+    set driven [lmap name $outputs {string cat $name _d}]
+    lappend lines "alogic \[[join $sensed]\]\n+ \[[join $driven]\] logic_model"
+    lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$datapath_vvp\"\] delay=10p"
+    return [join $lines \n]
+}
+
+proc model::oscillator_card {parameters} {
+    variable period
+    variable oscillator_keys
+    set words {}
+    foreach key $oscillator_keys {
+        lappend words "$key=[number [dict get $parameters $key]]"
+    }
+    foreach key {first_edge start edge_time edge_steps} {
+        lappend words "$key=[number [dict get $parameters $key]]"
+    }
+    lappend words "ring_clock_on=[dict get $parameters ring_clock_on]"
+    return ".model oscillator_ring oscillator vdd={vdd} fdivided=[number [expr {1 / $period}]]\n[wrap $words 6]"
+}
+
+proc model::block_parameters {parameters events} {
+    set words {}
+    foreach key {unit_zero unit_slope filter_seconds bypass_seconds dac_ratio steer_up
+        steer_dn delay step unit replica_zero replica_charge} {
+        lappend words "$key=[number [dict get $parameters $key]]"
+    }
+    lappend words "stuck=[event_value $events stuck 1 -1]"
+    lappend words "drift_start=[number [event_value $events drift 1 0]]"
+    lappend words "drift_rate=[number [event_value $events drift 2 0]]"
+    return [join $words]
+}
+
+proc model::ports {} {
+    concat ref gate ext_on [bus unary_n 30] [bus binary_n 4] [bus trim 6] [bus band 4] [bus p 2] \
+        fast sel rst_n ref_lost [bus code 7] [bus region 4] lead early ack_pll ack_ref fb ring_clock vdd 0
+}
+
+# A deck of the behavioural Kumex. Mode kumex runs the whole logic, which
+# is reset at the start; mode datapath runs the integral datapath from a
+# preset with the band, trim and N of the parameters.
+proc model::deck {parameters events stop {mode kumex}} {
+    variable root
+    variable blocks
+    variable period
+    check_events $events
+    set lines [list "* behavioural kumex, $mode"]
+    lappend lines ".include [dict get $parameters header]"
+    foreach block $blocks {
+        lappend lines ".include [file join $root model $block.sp]"
+    }
+    lappend lines "vdd vdd 0 {vdd}"
+    set start [dict get $parameters reference_start]
+    lappend lines [reference $start $events]
+    lappend lines [oscillator_card $parameters]
+    lappend lines "xkumex\n[wrap [ports]]\n+ kumex_behavioural [block_parameters $parameters $events]"
+    if {$mode eq "kumex"} {
+        lappend lines [kumex_logic $events]
+    } elseif {$mode eq "datapath"} {
+        set gate_on [dict get $parameters gate_on]
+        lappend lines "vgate gate 0 pwl(0 0 [number $gate_on] 0 [number [expr {$gate_on + 10e-12}]] {vdd})"
+        lappend lines [datapath_logic $parameters [dict get $parameters preset] [dict get $parameters load_end]]
+    } else {
+        error "unknown deck mode $mode"
+    }
+    lappend lines ".options method=trap"
+    lappend lines ".tran [number [dict get $parameters max_step]] [number $stop] 0 [number [dict get $parameters max_step]]"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    if {[dict get $parameters wave]} {
+        lappend lines "wrdata wave.dat v(ref) v(fb)"
+    }
+    lappend lines "eprvcd [join [lmap name [recorded_nodes $mode] {string cat $name _d}]] > events.vcd"
+    lappend lines "rusage everything"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc model::recorded_nodes {mode} {
+    variable recorded
+    if {$mode eq "kumex"} {
+        return $recorded
+    }
+    return [concat ref [bus integral 9]]
+}
+
+# Reads a VCD that ngspice's eprvcd wrote. Returns a dict from each signal
+# name, without the _d of its node, to a list of time and level pairs, the
+# level 0, 1 or x. The initial values are taken at time 0.
+proc model::read_vcd {path} {
+    if {![file isfile $path]} {
+        error "event record $path does not exist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end} $text -> count unit]} {
+        error "event record $path has no timescale"
+    }
+    set scale [expr {$count * [dict get {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set codes [dict create]
+    foreach {-> code name} [regexp -all -inline {\$var\s+\S+\s+\d+\s+(\S+)\s+(\S+)\s+\$end} $text] {
+        regsub {_d$} $name {} name
+        dict set codes $code $name
+    }
+    if {[dict size $codes] == 0} {
+        error "event record $path declares no signal"
+    }
+    if {![regexp -indices {\$enddefinitions\s+\$end} $text span]} {
+        error "event record $path has no end of definitions"
+    }
+    set signals [dict create]
+    set time 0.0
+    foreach word [regexp -all -inline {\S+} [string range $text [lindex $span 1]+1 end]] {
+        if {$word in {$dumpvars $end $dumpall $dumpon $dumpoff $comment}} {
+            continue
+        }
+        if {[regexp {^#(\d+)$} $word -> ticks]} {
+            set time [expr {$ticks * $scale}]
+            continue
+        }
+        if {![regexp {^([01xXzZ])(.+)$} $word -> level code]} {
+            error "event record $path: cannot read the change $word"
+        }
+        if {![dict exists $codes $code]} {
+            error "event record $path: change of an undeclared signal $code"
+        }
+        set level [string map {X x z x Z x} $level]
+        set name [dict get $codes $code]
+        if {[dict exists $signals $name]} {
+            set changes [dict get $signals $name]
+            if {[lindex $changes end] eq $level} {
+                continue
+            }
+            if {[lindex $changes end-1] == $time} {
+                set changes [lrange $changes 0 end-2]
+            }
+        } else {
+            set changes {}
+        }
+        dict set signals $name [concat $changes [list $time $level]]
+    }
+    dict for {code name} $codes {
+        if {![dict exists $signals $name]} {
+            error "event record $path: $name has no value"
+        }
+    }
+    return $signals
+}
+
+# level of a recorded signal at a time
+proc model::level_at {changes time} {
+    set level x
+    foreach {at value} $changes {
+        if {$at > $time} {
+            break
+        }
+        set level $value
+    }
+    return $level
+}
+
+# times at which a recorded signal rises, or falls
+proc model::edges {changes {direction rise}} {
+    set want [expr {$direction eq "rise" ? 1 : 0}]
+    set times {}
+    set previous ""
+    foreach {at value} $changes {
+        if {$value eq $want && $previous ne "" && $previous ne $want} {
+            lappend times $at
+        }
+        set previous $value
+    }
+    return $times
+}
+
+# A bus as a list of time and integer pairs, from its bits most significant
+# first; a bit that is not 0 or 1 gives no value at that time.
+proc model::bus_value {signals names} {
+    set times {}
+    foreach name $names {
+        if {![dict exists $signals $name]} {
+            error "no record of $name"
+        }
+        foreach {at value} [dict get $signals $name] {
+            lappend times $at
+        }
+    }
+    set result {}
+    set previous ""
+    foreach time [lsort -real -unique $times] {
+        set value 0
+        foreach name $names {
+            set bit [level_at [dict get $signals $name] $time]
+            if {$bit ni {0 1}} {
+                set value ""
+                break
+            }
+            set value [expr {2 * $value + $bit}]
+        }
+        if {$value ne "" && $value ne $previous} {
+            lappend result $time $value
+            set previous $value
+        }
+    }
+    return $result
+}
+
+proc model::cpu_seconds {log} {
+    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        error "the log gives no analysis time"
+    }
+    return $seconds
+}
+
+# Writes and runs one deck in its own folder. Returns a dict with the
+# recorded events, the wave when asked for, the CPU seconds and the folder.
+proc model::run {dir name parameters events stop {mode kumex}} {
+    variable root
+    set folder [spice::folder $dir $name [list [dict get $parameters osdi]]]
+    spice::write [file join $folder model.cir] [deck $parameters $events $stop $mode]
+    set log [spice::run $folder model.cir 1800]
+    if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
+        error "$folder: the logic's ports do not match the deck"
+    }
+    set result [dict create folder $folder cpu [cpu_seconds $log]]
+    dict set result events [read_vcd [file join $folder events.vcd]]
+    if {[dict get $parameters wave]} {
+        dict set result wave [read_wave [file join $folder wave.dat]]
+    }
+    return $result
+}
+
+# ngspice writes a row twice at some event times, and measure::read_table
+# wants a rising scale, so only the last row of each time is kept
+proc model::read_wave {path} {
+    if {![file isfile $path]} {
+        error "wave $path does not exist"
+    }
+    set handle [open $path]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set kept [list [lindex $lines 0]]
+    set previous ""
+    foreach line [lrange $lines 1 end] {
+        set time [lindex $line 0]
+        if {$time eq $previous} {
+            set kept [lreplace $kept end end $line]
+        } else {
+            lappend kept $line
+        }
+        set previous $time
+    }
+    set unique [file rootname $path].unique[file extension $path]
+    spice::write $unique [join $kept \n]
+    return [measure::read_table $unique]
+}
+
+# Output phase against the reference's phase step, in steps, from the first
+# shifted reference edge on. Each fb edge is the one paired with the same
+# reference edge in the run with the step and in the run without it.
+proc model::step_response {step_refs step_fbs base_refs base_fbs first step} {
+    if {$step == 0} {
+        error "a step response needs a step"
+    }
+    set step_errors [measure::phase_errors $step_refs $step_fbs]
+    set base_errors [measure::phase_errors $base_refs $base_fbs]
+    set count [expr {min([llength $step_errors], [llength $base_errors])}]
+    if {$first < 1 || $first >= $count - 1} {
+        error "the step at reference edge $first leaves no response in $count edges"
+    }
+    set response {}
+    for {set n $first} {$n < $count} {incr n} {
+        set moved [expr {[lindex $step_refs $n] - [lindex $base_refs $n]}]
+        if {abs($moved - $step) > 0.05 * abs($step) + 0.1e-12} {
+            error [format "reference edge %d moved by %.3g s, not by the step of %.3g s" $n $moved $step]
+        }
+        set output [expr {[lindex $step_errors $n] - [lindex $base_errors $n] + $moved}]
+        lappend response [expr {$output / $moved}]
+    }
+    return $response
+}
+
+# closed-loop phase transfer at a frequency, as magnitude, from a step
+# response sampled once a reference period
+proc model::transfer {response frequency period} {
+    set real 0.0
+    set imaginary 0.0
+    set previous 0.0
+    set m 0
+    foreach value $response {
+        set impulse [expr {$value - $previous}]
+        set angle [expr {-2 * acos(-1) * $frequency * $m * $period}]
+        set real [expr {$real + $impulse * cos($angle)}]
+        set imaginary [expr {$imaginary + $impulse * sin($angle)}]
+        set previous $value
+        incr m
+    }
+    expr {hypot($real, $imaginary)}
+}
+
+# The -3 dB frequency of the closed-loop phase transfer and its peaking in
+# dB, from the step response. The integral path rests anywhere in the
+# flash's dead zone, so a response can settle off the step by up to half a
+# flash step and wander inside it; it is divided by its final value, the
+# mean of its last 32 samples, each of which must lie within 10% of that
+# mean. The search runs
+# on a grid of 40 points a decade from 100 kHz to half the reference, and
+# the crossing is refined by bisection.
+proc model::loop_response {response period} {
+    measure::check_list "step response" $response 64
+    set tail [lrange $response end-31 end]
+    set final [expr {[tcl::mathop::+ {*}$tail] / 32.0}]
+    if {$final < 0.5 || $final > 2} {
+        error [format "the step response ends at %.3f of the step" $final]
+    }
+    foreach value $tail {
+        if {abs($value / $final - 1) > 0.1} {
+            error [format "the step response has not settled: %.3f against a final %.3f" $value $final]
+        }
+    }
+    set response [lmap value $response {expr {$value / $final}}]
+    set nyquist [expr {0.5 / $period}]
+    set level [expr {sqrt(0.5)}]
+    set peak 1.0
+    set bandwidth ""
+    set low 1e5
+    set previous $low
+    for {set k 0} {1} {incr k} {
+        set frequency [expr {min(1e5 * pow(10, $k / 40.0), $nyquist)}]
+        set magnitude [transfer $response $frequency $period]
+        set peak [expr {max($peak, $magnitude)}]
+        if {$bandwidth eq "" && $magnitude < $level} {
+            set low $previous
+            set high $frequency
+            for {set i 0} {$i < 40} {incr i} {
+                set middle [expr {0.5 * ($low + $high)}]
+                if {[transfer $response $middle $period] < $level} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set bandwidth [expr {0.5 * ($low + $high)}]
+        }
+        set previous $frequency
+        if {$frequency >= $nyquist} {
+            break
+        }
+    }
+    if {$bandwidth eq ""} {
+        error "the closed-loop transfer stays above -3 dB up to half the reference"
+    }
+    dict create bandwidth $bandwidth peaking [expr {20 * log10($peak)}] final $final
+}
+
+# ring current and frequency of the model at a trim, band and DAC code,
+# with steering idle and the vtail filter settled
+proc model::current {parameters trim code} {
+    set unit [expr {[dict get $parameters unit_zero] + [dict get $parameters unit_slope] * $trim}]
+    expr {1e-6 * $unit * (1 + [dict get $parameters dac_ratio] * $code)}
+}
+
+proc model::frequency {parameters band trim code} {
+    oscillator_fit::frequency $parameters $band [current $parameters $trim $code]
+}
+
+# The band and DAC code at which the model runs at N times the reference,
+# the band being the one whose code lies nearest mid code.
+proc model::lock_point {parameters trim divide} {
+    variable period
+    set target [expr {$divide / $period}]
+    set best ""
+    for {set band 0} {$band < 32} {incr band} {
+        set low [frequency $parameters $band $trim 0]
+        set high [frequency $parameters $band $trim 1023]
+        if {($target - $low) * ($target - $high) > 0} {
+            continue
+        }
+        set from 0.0
+        set to 1023.0
+        for {set i 0} {$i < 60} {incr i} {
+            set middle [expr {0.5 * ($from + $to)}]
+            if {([frequency $parameters $band $trim $middle] - $target) * ($low - $target) > 0} {
+                set from $middle
+            } else {
+                set to $middle
+            }
+        }
+        set code [expr {0.5 * ($from + $to)}]
+        if {$best eq "" || abs($code - 512) < abs([lindex $best 1] - 512)} {
+            set best [list $band $code]
+        }
+    }
+    if {$best eq ""} {
+        error [format "no band of the model reaches %.4g GHz within the DAC range" [expr {$target * 1e-9}]]
+    }
+    return $best
+}
+
+# The loop's gains per reference cycle at a lock point: beta from steering,
+# and gamma and the DAC's relative frequency step a code from the fit.
+proc model::loop_gains {parameters trim band code} {
+    set current [current $parameters $trim $code]
+    set f [oscillator_fit::frequency $parameters $band $current]
+    set up [oscillator_fit::frequency $parameters $band [expr {$current * (1 + [dict get $parameters steer_up])}]]
+    set dn [oscillator_fit::frequency $parameters $band [expr {$current * (1 - [dict get $parameters steer_dn])}]]
+    set step [expr {$current * [dict get $parameters dac_ratio] / (1 + [dict get $parameters dac_ratio] * $code)}]
+    set next [oscillator_fit::frequency $parameters $band [expr {$current + $step}]]
+    set gamma [expr {log($next / $f) / log(($current + $step) / $current)}]
+    dict create beta [expr {0.5 * ($up - $dn) / $f}] gamma $gamma \
+        dac_gain [expr {$step / $current}] frequency_step [expr {$next / $f - 1}]
+}
+
+# Runs decks side by side, at most width at once, each through spice::run
+# in its own tclsh. Jobs are lists of folder and deck file; returns a list
+# of the logs in the same order. Any failure is an error once all have
+# ended.
+proc model::parallel {jobs {width 2} {timeout_seconds 1800}} {
+    variable root
+    variable pending
+    variable outcomes
+    set pending 0
+    set outcomes [dict create]
+    set index 0
+    foreach job $jobs {
+        while {$pending >= $width} {
+            vwait model::pending
+        }
+        lassign $job folder deck
+        set command [list [info nameofexecutable] [file join $root scripts model.tcl] run $folder $deck $timeout_seconds]
+        set channel [open "|$command 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list model::job_output $channel $index]
+        dict set outcomes $index [list running ""]
+        incr pending
+        incr index
+    }
+    while {$pending > 0} {
+        vwait model::pending
+    }
+    set logs {}
+    set failures {}
+    for {set i 0} {$i < $index} {incr i} {
+        lassign [dict get $outcomes $i] status text
+        if {$status ne "ok"} {
+            lappend failures "[lindex $jobs $i 0]: $text"
+        }
+        lappend logs $text
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $logs
+}
+
+proc model::job_output {channel index} {
+    variable pending
+    variable outcomes
+    lassign [dict get $outcomes $index] status before
+    set text "$before[read $channel]"
+    if {![eof $channel]} {
+        dict set outcomes $index [list running $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        dict set outcomes $index [list failed "$text$message"]
+    } else {
+        set log [lindex [regexp -inline {(?s)<log>(.*)</log>} $text] 1]
+        dict set outcomes $index [list ok $log]
+    }
+    incr pending -1
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] ne "run" || [llength $::argv] != 4} {
+        puts stderr "usage: tclsh scripts/model.tcl run FOLDER DECK TIMEOUT_SECONDS"
+        exit 2
+    }
+    if {[catch {spice::run {*}[lrange $::argv 1 end]} log]} {
+        puts stderr $log
+        exit 1
+    }
+    puts "<log>$log</log>"
+}
+
+# Parameters of a datapath run at N: the lock point of the model, the
+# integral path loaded with its code, and the first fb edge placed on the
+# sixth reference edge, after the DAC shows the code.
+proc model::datapath_setup {parameters trim divide} {
+    variable period
+    lassign [lock_point $parameters $trim $divide] band code
+    set first [expr {2.5e-9 + 5 * $period}]
+    dict set parameters trim $trim
+    dict set parameters band $band
+    dict set parameters divide $divide
+    dict set parameters lock_code $code
+    dict set parameters preset [expr {int(round($code))}]
+    dict set parameters reference_start 2.5e-9
+    dict set parameters gate_on [expr {$first - 2e-9}]
+    dict set parameters start [expr {$first - 3.5e-9}]
+    dict set parameters load_end [expr {$first + 2 * $period + 0.5e-9}]
+    dict set parameters first_edge [expr {$first + 0.5e-12 - 10e-12}]
+    dict set parameters first_reference $first
+    return $parameters
+}
+
+# The three runs of the phase response at one N: without a step, with the
+# small and with the large step, each after the same settling.
+proc model::response_cases {small large} {
+    list base {} small [list [list step 0 $small]] large [list [list step 0 $large]]
+}
