@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup build netlist model rtl test lock tuning drift signoff clean
+.PHONY: all setup build netlist model rtl test lock tuning drift noise signoff clean
 
 all: build
 
@@ -49,6 +49,11 @@ tuning: setup build
 
 drift: setup build
 	signoff sim $(CONFIG) drift
+
+noise: setup build
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
+		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
 
 signoff: setup build
 	signoff run $(CONFIG)

@@ -1,0 +1,179 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts noise.tcl]
+set cases [file join $root tests cases jitter]
+set scratch [makeDirectory jitter]
+set script [file join $root scripts jitter.py]
+
+# The expected result is a relative tolerance followed by the expected numbers.
+proc near {expected actual} {
+    set tolerance [lindex $expected 0]
+    set numbers [lrange $expected 1 end]
+    if {[llength $actual] != [llength $numbers]} {
+        return 0
+    }
+    foreach want $numbers got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# figures of the budget script on one case, in the order named
+proc figures {case names} {
+    set figures [noise::budget [file join $::cases $case] [file join $::scratch [file rootname $case].dat]]
+    lmap name $names {dict get $figures $name}
+}
+
+# the budget's exit status on one case
+proc status {case} {
+    catch {exec python3 $::script [file join $::cases $case] 2>@1} output options
+    dict get [dict merge {-errorcode NONE} $options] -errorcode
+}
+
+# budget arithmetic
+
+test jitter-edge-white {a white edge source through beta / (z - 1 + beta) integrates to fref / 6 of its level} -body {
+    figures edge_white.json {jitter_ps divider_ps}
+} -match near -result {0.002 0.12894 0.12894}
+
+test jitter-ring-white {white noise into a node of constant ISF, with the loop's gain near zero} -body {
+    figures ring_white.json {jitter_ps ring_thermal_ps ring_flicker_ps}
+} -match near -result {0.002 0.50312 0.50312 0}
+
+test jitter-band {the integration limits move the white figure as 1 / f1 - 1 / f2} -body {
+    figures ring_white_band.json {ring_thermal_ps}
+} -match near -result {0.002 0.15099}
+
+test jitter-ring-flicker {a 1/f source into a node of constant ISF} -body {
+    figures ring_flicker.json {jitter_ps ring_flicker_ps ring_thermal_ps}
+} -match near -result {0.002 1.12540 1.12540 0}
+
+test jitter-isf-double {twice the ISF gives twice the jitter} -body {
+    figures ring_flicker_double.json {ring_flicker_ps}
+} -match near -result {0.002 2.25080}
+
+test jitter-isf-sign {flicker cancels through an ISF of opposite signs at two phases} -body {
+    figures ring_flicker_alternating.json {ring_flicker_ps}
+} -match near -result {1e-9 0}
+
+test jitter-missing {a missing input file fails} -body {
+    status no_such_case.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-garbled-isf {an ISF value that is not a number fails} -body {
+    status garbled_isf.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-truncated {a truncated input fails} -body {
+    status truncated.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-no-beta {a loop without beta fails} -body {
+    status no_beta.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-unknown-node {a source on a node without an ISF fails} -body {
+    status unknown_node.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-unstable {gains that make the loop unstable fail} -body {
+    status unstable.json
+} -result {CHILDSTATUS * 2} -match glob
+
+test jitter-budget-garbled {a budget line that is not a figure is an error} -body {
+    set path [file join $scratch garbled.py]
+    spice::write $path "print('jitter_ps = 1.0')\nprint('ring_ps = nan')\n"
+    set saved $noise::root
+    file mkdir [file join $scratch fake scripts]
+    file copy -force $path [file join $scratch fake scripts jitter.py]
+    set noise::root [file join $scratch fake]
+    set result [catch {noise::budget [file join $cases ring_white.json] [file join $scratch g.dat]} message]
+    set noise::root $saved
+    list $result [string match "*ring_ps = nan*" $message]
+} -result {1 1}
+
+# kick delays
+
+# Crossings of three types at period T from t0, each kick at its time moving
+# every later crossing by its delay.
+proc crossings {kicks delays stop {period 267e-12}} {
+    set types [dict create]
+    foreach {type offset} [list v(out),rise 0.0 v(out),fall [expr {$period / 2}] v(xring.stage1),rise [expr {$period / 3}]] {
+        set edges {}
+        for {set n 0} {10e-12 + $n * $period + $offset < $stop} {incr n} {
+            set time [expr {10e-12 + $n * $period + $offset}]
+            foreach kick $kicks delay $delays {
+                if {[lindex $kick 3] + 1e-12 < $time} {
+                    set time [expr {$time + $delay}]
+                }
+            }
+            lappend edges $time
+        }
+        dict set types $type $edges
+    }
+    return $types
+}
+
+test jitter-kick-delays {delays of either sign and the phase of each kick} -body {
+    set kicks {{stage1 xring.stage1 2e-15 1.0e-9} {rail rail 2e-15 2.1e-9} {out out 2e-15 3.2e-9}}
+    set delays {0.5e-12 -0.3e-12 1.0e-12}
+    lassign [noise::kick_delays [crossings $kicks $delays 4.5e-9] $kicks 0.2e-9 1.25] period results
+    set phases [lmap kick $kicks {expr {fmod(([lindex $kick 3] + 1e-12 - 10e-12) / 267e-12, 1.0)}}]
+    list $period {*}[lmap result $results {lindex $result 5}] {*}[lmap result $results {lindex $result 4}]
+} -match near -result [list 0.003 267e-12 0.5e-12 -0.3e-12 1.0e-12 {*}[lmap time {1.0e-9 2.1e-9 3.2e-9} {expr {fmod(($time + 1e-12 - 10e-12) / 267e-12, 1.0)}}]]
+
+test jitter-kick-delays-too-few {an interval with fewer than two crossings of a type is an error} -body {
+    set kicks {{stage1 xring.stage1 2e-15 1.0e-9} {rail rail 2e-15 1.3e-9}}
+    list [catch {noise::kick_delays [crossings $kicks {0 0} 3e-9] $kicks 0.2e-9 1.25} message] [string match "*too few*" $message]
+} -result {1 1}
+
+test jitter-sensitivities {ISF in s/C by node, and the large kicks against the small ISF} -body {
+    set results {
+        {stage1 xring.stage1 2e-15 0 0.0 0.4e-12}
+        {stage1 xring.stage1 2e-15 0 0.5 -0.2e-12}
+        {large xring.stage1 4e-15 0 0.25 0.1e-12}
+        {rail rail 2e-15 0 0.1 0.6e-12}
+    }
+    lassign [noise::sensitivities $results] isf ratio
+    list {*}[lmap pair [dict get $isf stage1] {lindex $pair 1}] [lindex [dict get $isf rail] 0 1] $ratio
+} -match near -result {1e-9 200 -100 300 0.5}
+
+test jitter-interpolate {periodic interpolation wraps past the last sample} -body {
+    list [noise::interpolate {{0.1 1} {0.6 3}} 0.35] [noise::interpolate {{0.1 1} {0.6 3}} 0.95] [noise::interpolate {{0.1 1} {0.6 3}} 0.05]
+} -match near -result {1e-9 2 1.6 1.2}
+
+test jitter-split {the white level is the top of the grid and the rest lies above it} -body {
+    concat {*}[noise::split_spectrum {5e-20 2e-20 1e-20 1e-20}]
+} -match near -result {1e-9 1e-20 4e-20 1e-20 0 0}
+
+# tables and netlists
+
+test jitter-table {a repeated time replaces the row before it} -body {
+    set path [file join $scratch table.txt]
+    spice::write $path " time v(a)\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n"
+    set table [noise::read_table $path]
+    list {*}[dict get $table time] {*}[dict get $table v(a)]
+} -match near -result {1e-9 0 1e-12 2e-12 1 3 4}
+
+test jitter-table-garbled {a field that is not a number and a short row are errors} -body {
+    set garbled [file join $scratch garbled.txt]
+    spice::write $garbled " time v(a)\n0 1\n1e-12 x\n"
+    set short [file join $scratch short.txt]
+    spice::write $short " time v(a)\n0 1\n1e-12\n"
+    list [catch {noise::read_table $garbled}] [catch {noise::read_table $short}] [catch {noise::read_table [file join $scratch none.txt]}]
+} -result {1 1 1}
+
+test jitter-expand {nodes and devices of a nested instance, with drains and sources} -body {
+    set path [file join $scratch cells.spice]
+    spice::write $path ".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=20n nfin=2 m=1\nC1 b vss 1f\n.ends\n.subckt outer in out vdd vss\nN1 middle in vdd vdd pmos_lvt l=20n nfin=2 m=1\nx1 middle out vdd vss inner\n.ends\n"
+    lassign [noise::expand [noise::subcircuits $path] {xtop source load vdd 0 outer}] nodes devices
+    list $nodes $devices
+} -result {xtop.middle {{n.xtop.n1 xtop.middle vdd} {n.xtop.x1.n1 load 0} {c.xtop.x1.c1 load 0}}}
+
+cleanupTests
