@@ -6,19 +6,46 @@
 + binary_n3 binary_n2 binary_n1 binary_n0
 + vtail dac vdd vss dac_ratio=1.99e-4
 
-* code from the active-low controls, one volt a code
-bcode code vss v = 1023 - (
-+ 32 * v(unary_n30, vss) + 32 * v(unary_n29, vss) + 32 * v(unary_n28, vss) + 32 * v(unary_n27, vss)
-+ + 32 * v(unary_n26, vss) + 32 * v(unary_n25, vss) + 32 * v(unary_n24, vss) + 32 * v(unary_n23, vss)
-+ + 32 * v(unary_n22, vss) + 32 * v(unary_n21, vss) + 32 * v(unary_n20, vss) + 32 * v(unary_n19, vss)
-+ + 32 * v(unary_n18, vss) + 32 * v(unary_n17, vss) + 32 * v(unary_n16, vss) + 32 * v(unary_n15, vss)
-+ + 32 * v(unary_n14, vss) + 32 * v(unary_n13, vss) + 32 * v(unary_n12, vss) + 32 * v(unary_n11, vss)
-+ + 32 * v(unary_n10, vss) + 32 * v(unary_n9, vss) + 32 * v(unary_n8, vss) + 32 * v(unary_n7, vss)
-+ + 32 * v(unary_n6, vss) + 32 * v(unary_n5, vss) + 32 * v(unary_n4, vss) + 32 * v(unary_n3, vss)
-+ + 32 * v(unary_n2, vss) + 32 * v(unary_n1, vss) + 32 * v(unary_n0, vss) + 16 * v(binary_n4, vss)
-+ + 8 * v(binary_n3, vss) + 4 * v(binary_n2, vss) + 2 * v(binary_n1, vss) + 1 * v(binary_n0, vss)
-+ ) / max(v(vdd, vss), 0.1)
-rcode code vss 1g
+* code from the active-low controls, one volt a code, as a sum of
+* linear sources, which cost far less than one long expression
+rcode code vss 1
+icode vss code 1023
+gcode_unary_n30 vss code unary_n30 vss {-32 / vdd}
+gcode_unary_n29 vss code unary_n29 vss {-32 / vdd}
+gcode_unary_n28 vss code unary_n28 vss {-32 / vdd}
+gcode_unary_n27 vss code unary_n27 vss {-32 / vdd}
+gcode_unary_n26 vss code unary_n26 vss {-32 / vdd}
+gcode_unary_n25 vss code unary_n25 vss {-32 / vdd}
+gcode_unary_n24 vss code unary_n24 vss {-32 / vdd}
+gcode_unary_n23 vss code unary_n23 vss {-32 / vdd}
+gcode_unary_n22 vss code unary_n22 vss {-32 / vdd}
+gcode_unary_n21 vss code unary_n21 vss {-32 / vdd}
+gcode_unary_n20 vss code unary_n20 vss {-32 / vdd}
+gcode_unary_n19 vss code unary_n19 vss {-32 / vdd}
+gcode_unary_n18 vss code unary_n18 vss {-32 / vdd}
+gcode_unary_n17 vss code unary_n17 vss {-32 / vdd}
+gcode_unary_n16 vss code unary_n16 vss {-32 / vdd}
+gcode_unary_n15 vss code unary_n15 vss {-32 / vdd}
+gcode_unary_n14 vss code unary_n14 vss {-32 / vdd}
+gcode_unary_n13 vss code unary_n13 vss {-32 / vdd}
+gcode_unary_n12 vss code unary_n12 vss {-32 / vdd}
+gcode_unary_n11 vss code unary_n11 vss {-32 / vdd}
+gcode_unary_n10 vss code unary_n10 vss {-32 / vdd}
+gcode_unary_n9 vss code unary_n9 vss {-32 / vdd}
+gcode_unary_n8 vss code unary_n8 vss {-32 / vdd}
+gcode_unary_n7 vss code unary_n7 vss {-32 / vdd}
+gcode_unary_n6 vss code unary_n6 vss {-32 / vdd}
+gcode_unary_n5 vss code unary_n5 vss {-32 / vdd}
+gcode_unary_n4 vss code unary_n4 vss {-32 / vdd}
+gcode_unary_n3 vss code unary_n3 vss {-32 / vdd}
+gcode_unary_n2 vss code unary_n2 vss {-32 / vdd}
+gcode_unary_n1 vss code unary_n1 vss {-32 / vdd}
+gcode_unary_n0 vss code unary_n0 vss {-32 / vdd}
+gcode_binary_n4 vss code binary_n4 vss {-16 / vdd}
+gcode_binary_n3 vss code binary_n3 vss {-8 / vdd}
+gcode_binary_n2 vss code binary_n2 vss {-4 / vdd}
+gcode_binary_n1 vss code binary_n1 vss {-2 / vdd}
+gcode_binary_n0 vss code binary_n0 vss {-1 / vdd}
 
 * dac current, one volt a microamp, a share of the tail's current a code
 bdac dac vss v = dac_ratio * v(vtail, vss) * v(code, vss)

@@ -1,11 +1,15 @@
 .subckt ring_behavioural vtail band4 band3 band2 band1 band0 divide rail tail fb ring_clock vdd vss
 
 * the tail passes the filtered unit current, one volt a microamp
-btail tail vss v = v(vtail, vss)
+etail tail vss vtail vss 1
 
-bband band vss v = (16 * v(band4, vss) + 8 * v(band3, vss) + 4 * v(band2, vss) + 2 * v(band1, vss)
-+ + v(band0, vss)) / max(v(vdd, vss), 0.1)
-rband band vss 1g
+* band code, one volt a code
+rband band vss 1
+gband_band4 vss band band4 vss {16 / vdd}
+gband_band3 vss band band3 vss {8 / vdd}
+gband_band2 vss band band2 vss {4 / vdd}
+gband_band1 vss band band1 vss {2 / vdd}
+gband_band0 vss band band0 vss {1 / vdd}
 
 * the oscillator's fitted card is written by the deck as oscillator_ring
 noscillator rail band divide fb ring_clock vss oscillator_ring

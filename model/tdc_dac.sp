@@ -3,8 +3,15 @@
 
 * The tail's current at DAC code 0 against trim, one volt a microamp. It
 * follows the unit current of tdc_dac by the tail's mirror ratio.
-bunit unit vss v = unit_zero + unit_slope * (64 * v(trim6, vss) + 32 * v(trim5, vss) + 16 * v(trim4, vss)
-+ + 8 * v(trim3, vss) + 4 * v(trim2, vss) + 2 * v(trim1, vss) + v(trim0, vss)) / max(v(vdd, vss), 0.1)
+runit unit vss 1
+iunit vss unit {unit_zero}
+gunit_trim6 vss unit trim6 vss {unit_slope * 64 / vdd}
+gunit_trim5 vss unit trim5 vss {unit_slope * 32 / vdd}
+gunit_trim4 vss unit trim4 vss {unit_slope * 16 / vdd}
+gunit_trim3 vss unit trim3 vss {unit_slope * 8 / vdd}
+gunit_trim2 vss unit trim2 vss {unit_slope * 4 / vdd}
+gunit_trim1 vss unit trim1 vss {unit_slope * 2 / vdd}
+gunit_trim0 vss unit trim0 vss {unit_slope * 1 / vdd}
 
 * vtail filter and the bypass that fast closes
 rfilter unit vtail {filter_seconds / filter_farads}

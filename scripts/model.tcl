@@ -96,7 +96,7 @@ proc model::number {value} {
 #   step TIME SECONDS         every reference edge after TIME that much later
 #   stuck LEVEL               bbpd decision held at 0 or 1
 #   drift TIME RATE           ring current scaled by 1 + RATE (time - TIME)
-#   reset TIME                rst_n released at TIME (default 60 ps)
+#   reset TIME                rst_n released at TIME (default 1 ns)
 proc model::check_events {events} {
     foreach event $events {
         set kind [lindex $event 0]
@@ -153,50 +153,57 @@ proc model::reference {start events} {
     return [join $lines \n]
 }
 
-# rst_n, and the register port from the write events, each write set up a
-# quarter period before the rising reference edge that samples it and held
-# for one period
-proc model::register_sources {start events} {
+# The stimulus of the logic as a d_source table: rst_n and the register
+# port, each write set up a quarter period before the rising reference edge
+# that samples it and held for one period. Columns follow register_nodes.
+proc model::register_table {start events} {
     variable period
-    set reset [event_value $events reset 1 60e-12]
-    set lines [list "vrst_n rst_n 0 pwl(0 0 [number $reset] 0 [number [expr {$reset + 10e-12}]] {vdd})"]
+    set reset [event_value $events reset 1 1e-9]
     set writes [lmap event $events {expr {[lindex $event 0] eq "write" ? [lrange $event 1 end] : [continue]}}]
     set writes [lsort -real -index 0 $writes]
-    set points [dict create we {0 0}]
-    for {set bit 0} {$bit < 4} {incr bit} {dict set points addr$bit {0 0}}
-    for {set bit 0} {$bit < 16} {incr bit} {dict set points data$bit {0 0}}
-    set previous 0
+    set rows [list [list 0 0 0 0 0] [list $reset 1 0 0 0]]
+    set previous $reset
     foreach write $writes {
         lassign $write time address data
-        if {$address < 0 || $address > 15 || $data < 0 || $data > 65535} {
+        if {$address < 0 || $address > 15 || $data < 0 || $data > 65535
+            || $address != int($address) || $data != int($data)} {
             error "register write out of range: $write"
         }
         set edge [expr {$start + ceil(($time - $start) / $period) * $period}]
         set from [expr {$edge - 0.25 * $period}]
         set to [expr {$edge + 0.75 * $period}]
-        if {$from < $previous + 10e-12} {
-            error "register writes closer than one reference period: $write"
+        if {$from <= $previous} {
+            error "register write too close to the one before or to reset: $write"
         }
+        lappend rows [list $from 1 1 [expr {int($address)}] [expr {int($data)}]] [list $to 1 0 0 0]
         set previous $to
-        set values [dict create we 1]
-        for {set bit 0} {$bit < 4} {incr bit} {dict set values addr$bit [expr {($address >> $bit) & 1}]}
-        for {set bit 0} {$bit < 16} {incr bit} {dict set values data$bit [expr {($data >> $bit) & 1}]}
-        dict for {name value} $values {
-            dict lappend points $name [number $from] 0 [number [expr {$from + 10e-12}]] "{$value*vdd}" \
-                [number $to] "{$value*vdd}" [number [expr {$to + 10e-12}]] 0
+    }
+    set lines {}
+    foreach row $rows {
+        lassign $row time rst_n we address data
+        set states [list ${rst_n}s]
+        for {set bit 15} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {($data >> $bit) & 1}]s
         }
+        for {set bit 3} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {($address >> $bit) & 1}]s
+        }
+        lappend states ${we}s
+        lappend lines "[format %.12g $time] [join $states]"
     }
-    lappend lines "vreg_we reg_we 0 pwl([join [dict get $points we]])"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "vreg_addr$bit reg_addr$bit 0 pwl([join [dict get $points addr$bit]])"
-    }
-    for {set bit 0} {$bit < 16} {incr bit} {
-        lappend lines "vreg_wdata$bit reg_wdata$bit 0 pwl([join [dict get $points data$bit]])"
-    }
-    return [join $lines \n]
+    return "[join $lines \n]\n"
 }
 
-# every output of the logic drives a node of the same name through a bridge
+proc model::register_nodes {} {
+    concat rst_n [bus reg_wdata 15] [bus reg_addr 3] reg_we
+}
+
+# Only the logic's outputs that a block reads are bridged to analog nodes,
+# because every bridge is evaluated at every time step.
+proc model::driven_outputs {} {
+    concat [bus unary_n 30] [bus binary_n 4] ext_on [bus trim 6] [bus band 4] [bus p 2] gate fast sel ref_lost
+}
+
 proc model::bridges {inputs outputs} {
     set lines {}
     set sensed [lmap name $inputs {string cat $name _d}]
@@ -208,17 +215,19 @@ proc model::bridges {inputs outputs} {
     return $lines
 }
 
-proc model::kumex_logic {events} {
+proc model::kumex_logic {vvp} {
     variable kumex_inputs
     variable kumex_outputs
-    variable kumex_vvp
     set lines [list "* logic, the RTL through d_cosim"]
-    lappend lines [register_sources 0 $events]
-    lappend lines {*}[bridges $kumex_inputs $kumex_outputs]
+    set registers [register_nodes]
+    lappend lines "aregisters \[[join [lmap name $registers {string cat $name _d}]]\] registers"
+    lappend lines ".model registers d_source input_file=\"registers.txt\""
+    set analog [lmap name $kumex_inputs {expr {$name in $registers ? [continue] : $name}}]
+    lappend lines {*}[bridges $analog [driven_outputs]]
     set inputs [lmap name $kumex_inputs {string cat $name _d}]
     set outputs [lmap name $kumex_outputs {string cat $name _d}]
     lappend lines "alogic \[[join $inputs]\]\n+ \[[join $outputs]\] logic_model"
-    lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$kumex_vvp\"\] delay=10p"
+    lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
     return [join $lines \n]
 }
 
@@ -307,7 +316,7 @@ proc model::deck {parameters events stop {mode kumex}} {
     lappend lines [oscillator_card $parameters]
     lappend lines "xkumex\n[wrap [ports]]\n+ kumex_behavioural [block_parameters $parameters $events]"
     if {$mode eq "kumex"} {
-        lappend lines [kumex_logic $events]
+        lappend lines [kumex_logic [dict get $parameters vvp]]
     } elseif {$mode eq "datapath"} {
         set gate_on [dict get $parameters gate_on]
         lappend lines "vgate gate 0 pwl(0 0 [number $gate_on] 0 [number [expr {$gate_on + 10e-12}]] {vdd})"
@@ -468,12 +477,21 @@ proc model::cpu_seconds {log} {
     return $seconds
 }
 
+# Writes a deck and its stimulus into a folder of its own and returns it.
+proc model::prepare {dir name parameters events stop {mode kumex}} {
+    set folder [spice::folder $dir $name [list [dict get $parameters osdi]]]
+    spice::write [file join $folder model.cir] [deck $parameters $events $stop $mode]
+    if {$mode eq "kumex"} {
+        spice::write [file join $folder registers.txt] [register_table [dict get $parameters reference_start] $events]
+    }
+    return $folder
+}
+
 # Writes and runs one deck in its own folder. Returns a dict with the
 # recorded events, the wave when asked for, the CPU seconds and the folder.
 proc model::run {dir name parameters events stop {mode kumex}} {
     variable root
-    set folder [spice::folder $dir $name [list [dict get $parameters osdi]]]
-    spice::write [file join $folder model.cir] [deck $parameters $events $stop $mode]
+    set folder [prepare $dir $name $parameters $events $stop $mode]
     set log [spice::run $folder model.cir 1800]
     if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
         error "$folder: the logic's ports do not match the deck"
@@ -765,4 +783,14 @@ proc model::datapath_setup {parameters trim divide} {
 # small and with the large step, each after the same settling.
 proc model::response_cases {small large} {
     list base {} small [list [list step 0 $small]] large [list [list step 0 $large]]
+}
+
+# Parameters of a run of the whole logic from reset: the reference from
+# 2 ns, the oscillator free from the start at the code and band that the
+# logic drives.
+proc model::kumex_setup {parameters} {
+    dict set parameters reference_start 2e-9
+    dict set parameters start 0
+    dict set parameters first_edge 0.5e-9
+    return $parameters
 }
