@@ -17,6 +17,12 @@ namespace eval bench {
     # flash taps 1 and 8 and the units of the extension
     variable flash_base 0.25
     variable flash_pitch 0.1224
+
+    # scenarios: a cold start of 24 us, one N change every 2.4 us and 2 us
+    # of hold after a reference loss
+    variable cold_stop 24e-6
+    variable slot 2.4e-6
+    variable loss_window 2e-6
 }
 
 proc bench::log {text} {
@@ -243,35 +249,39 @@ proc bench::time_constant {times values step_time} {
 
 # oscillator
 
-# The loop's sweep of the ring, cap banks, ring buffer and divider fed at
-# the rail, in its two decks side by side, fitted by the same library. The
-# divider delay is the mean delay from a clock edge to the fb edge it makes.
+# The ring fitted by the oscillator library from two current sweeps: a
+# coarse one over bands 0 to 24 at currents from 1.8 to 3.4 mA, and a fine
+# one over the bands that reach every N near the middle current. The
+# library's window is made long enough for two cycles of the slowest band
+# at 2 GHz and below.
 proc bench::fit_oscillator {corner dir} {
-    set jobs {}
-    set sweeps [oscillator_fit::points]
-    set index 0
-    foreach points $sweeps {
-        set folder [spice::folder $dir sweep$index]
-        spice::write [file join $folder sweep.cir] [oscillator_fit::deck $corner $points]
-        lappend jobs [list $folder sweep.cir]
-        incr index
+    variable period
+    set oscillator_fit::window 2.4e-9
+    set coarse [oscillator_fit::sweep $corner [file join $dir coarse] {0 8 16 24} {1.8e-3 2.6e-3 3.4e-3}]
+    set middle 2.5e-3
+    set bands {}
+    foreach divide {8 15} {
+        set target [expr {$divide / $period}]
+        set nearest ""
+        for {set band 0} {$band < 32} {incr band} {
+            set distance [expr {abs([oscillator_fit::frequency $coarse $band $middle] - $target)}]
+            if {$nearest eq "" || $distance < $nearest} {
+                set chosen $band
+                set nearest $distance
+            }
+        }
+        lappend bands $chosen
     }
-    set logs [model::parallel $jobs]
-    set samples {}
-    set delays {}
-    set cpu 0.0
-    foreach job $jobs points $sweeps log $logs {
-        set cpu [expr {$cpu + [model::cpu_seconds $log]}]
-        set sweep [oscillator_fit::read_sweep [model::read_wave [file join [lindex $job 0] sweep.dat]] \
-            $points [dict get $corner vdd]]
-        lappend samples {*}[dict get $sweep samples]
-        lappend delays {*}[dict get $sweep delays]
-    }
-    set fit [oscillator_fit::fit $samples]
-    dict set fit delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    lassign [lsort -integer $bands] low high
+    set low [expr {max($low - 2, 0)}]
+    set high [expr {min($high + 2, 31)}]
+    set fine_bands [lsort -integer -unique [list $low [expr {($low * 3 + $high) / 4}] [expr {($low + $high) / 2}] \
+        [expr {($low + $high * 3) / 4}] $high]]
+    set fit [oscillator_fit::sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
+    set cpu [expr {[dict get $coarse cpu] + [dict get $fit cpu]}]
     dict set fit cpu $cpu
-    log [format "oscillator: %d samples, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
-        [llength $samples] [expr {100 * [dict get $fit frequency_error]}] [expr {100 * [dict get $fit current_error]}] \
+    log [format "oscillator: bands %s, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
+        $fine_bands [expr {100 * [dict get $fit frequency_error]}] [expr {100 * [dict get $fit current_error]}] \
         [dict get $fit gamma] [expr {1e12 * [dict get $fit delay]}] $cpu]
     return $fit
 }
@@ -321,8 +331,7 @@ proc bench::fit {corner dir} {
     }
 
     # currents at the ring's rail voltage for its middle current
-    set middle [expr {0.5 * ([lindex $oscillator_fit::currents 0] + [lindex $oscillator_fit::currents end])}]
-    set rail [rail_voltage $oscillator [dict get $oscillator band_center] $middle]
+    set rail [rail_voltage $oscillator [dict get $oscillator band_center] 2.4e-3]
     set calibrated [lindex $trims 1]
     set cases {}
     foreach trim $trims {
@@ -430,8 +439,27 @@ proc bench::print_fit {parameters} {
         spice::figure bypass_ns [expr {1e9 * [dict get $parameters bypass_seconds]}]
     }
     spice::figure gamma [dict get $parameters gamma]
+    spice::figure integral_gain [dict get $parameters gain] %d
     spice::figure rail_v [dict get $parameters rail_voltage]
     spice::figure fit_cpu_s [dict get $parameters fit_cpu]
+}
+
+# The logic's integral gain for the design point of the Kumex architecture,
+# Loop: rho = beta^2 / 4.8 for a damping of 1.1. One flash step of error,
+# Tref / 256, adds gain / 64 DAC codes, so rho = 4 gain times the relative
+# frequency step of one code. Beta and that step are the model's own at the
+# lock point of N = 15.
+proc bench::integral_gain {parameters} {
+    lassign [model::lock_point $parameters [dict get $parameters trim] 15] band code
+    set gains [model::loop_gains $parameters [dict get $parameters trim] $band $code]
+    set rho [expr {[dict get $gains beta] ** 2 / 4.8}]
+    set gain [expr {int(round($rho / (4 * [dict get $gains frequency_step])))}]
+    log [format "integral gain %d for rho %.5f at beta %.4f and %.3g of frequency a code" \
+        $gain $rho [dict get $gains beta] [dict get $gains frequency_step]]
+    if {$gain < 1 || $gain > 63} {
+        error "the integral gain $gain lies outside the register's range of 1 to 63"
+    }
+    return $gain
 }
 
 # bandwidth and peaking
@@ -455,8 +483,7 @@ proc bench::response {dir parameters} {
         lappend setups $setup
         foreach {name events} [model::response_cases $small $large] {
             set events [lmap event $events {lreplace $event 1 1 $step_time}]
-            set folder [spice::folder $dir n${divide}_$name [list $model::oscillator_osdi]]
-            spice::write [file join $folder model.cir] [model::deck $setup $events $stop datapath]
+            set folder [model::prepare $dir n${divide}_$name $setup $events $stop datapath]
             lappend jobs [list $folder model.cir]
         }
     }
@@ -493,6 +520,130 @@ proc bench::response {dir parameters} {
     return $results
 }
 
+# scenarios on the whole logic
+
+# The whole model from reset, with the ring clock only where the
+# reference-loss detector must see it and a coarse step at the fb edge,
+# which places an edge to 5 ps.
+proc bench::kumex_parameters {parameters ring_clock} {
+    set parameters [model::kumex_setup $parameters]
+    dict set parameters vvp $model::kumex_vvp
+    dict set parameters edge_steps 4
+    dict set parameters ring_clock_on $ring_clock
+    dict set parameters wave 0
+    return $parameters
+}
+
+proc bench::gain_event {parameters} {
+    list write 0.2e-6 1 [dict get $parameters gain]
+}
+
+# Cold start at N = 15: reset, the gain written, then the sequencer alone.
+proc bench::cold_start {dir parameters} {
+    variable cold_stop
+    set folder [model::prepare $dir cold_start $parameters [list [gain_event $parameters]] $cold_stop]
+    list $folder model.cir
+}
+
+proc bench::read_cold_start {folder log} {
+    set signals [model::read_vcd [file join $folder events.vcd]]
+    set lock [model::edges [dict get $signals lock] rise]
+    if {[llength $lock] == 0} {
+        error "the cold start gives no lock in its run"
+    }
+    set tile [model::edges [dict get $signals ack_pll] rise]
+    set cal_fail [model::level_at [dict get $signals cal_fail] 1e300]
+    if {$cal_fail ne "0"} {
+        error "the cold start ends with cal_fail at $cal_fail"
+    }
+    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [model::cpu_seconds $log]
+}
+
+# Times inside the band search of one N during the cold start: the second
+# band trial after the program shows that N, plus 20 ns.
+proc bench::search_time {signals divide before} {
+    set program [model::bus_value $signals [model::bus p 2]]
+    set bands [model::bus_value $signals [model::bus band 4]]
+    set from ""
+    foreach {time value} $program {
+        if {$time < $before && $value == $divide - 8} {
+            set from $time
+        }
+    }
+    if {$from eq ""} {
+        error "the cold start never searches a band at N = $divide"
+    }
+    set changes [lmap {time value} $bands {expr {$time > $from && $time < $before ? $time : [continue]}}]
+    if {[llength $changes] < 2} {
+        error "the band search at N = $divide makes fewer than two trials"
+    }
+    expr {[lindex $changes 1] + 20e-9}
+}
+
+# The relock runs and the reference-loss runs, placed from the cold start.
+proc bench::scenario_jobs {dir parameters cold} {
+    variable slot
+    variable loss_window
+    set lock [dict get $cold lock]
+    set first [expr {$lock + 0.5e-6}]
+    set order [model::change_order]
+    set gain [gain_event $parameters]
+    set plain [kumex_parameters $parameters 0]
+    set clocked [kumex_parameters $parameters 1]
+    set start [dict get $plain reference_start]
+    set jobs {}
+    set cases {}
+
+    # relock: two runs of 28 changes, the second first changing to 8
+    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
+        set events [concat [list $gain] [model::change_events $first $slot $divides]]
+        set stop [expr {$first + [llength $divides] * $slot}]
+        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
+        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
+        lappend cases [list relock $name $requests $stop]
+    }
+
+    # reference loss in lock, during an N change and during a band search
+    set signals [dict get $cold signals]
+    set losses [list \
+        loss_lock15 {} [expr {$lock + 1e-6}] \
+        loss_lock8 [list 8] [expr {$first + $slot}] \
+        loss_change8 [list 8] [expr {[model::request_time $start $first] + 0.3e-6}] \
+        loss_change15 [list 8 15] [expr {[model::request_time $start [expr {$first + $slot}]] + 0.3e-6}] \
+        loss_search8 {} [search_time $signals 8 $lock] \
+        loss_search15 {} [search_time $signals 15 $lock]]
+    foreach {name divides stop_time} $losses {
+        set events [concat [list $gain] [model::change_events $first $slot $divides] [list [list stop $stop_time]]]
+        set stop [expr {$stop_time + $loss_window + 0.5e-6}]
+        lappend jobs [list [model::prepare $dir $name $clocked $events $stop] model.cir]
+        lappend cases [list loss $name $stop_time $stop]
+    }
+    list $jobs $cases
+}
+
+proc bench::read_relock {folder requests stop} {
+    set signals [model::read_vcd [file join $folder events.vcd]]
+    model::relock_times [dict get $signals lock] $requests $stop
+}
+
+proc bench::read_loss {folder stop_time} {
+    variable period
+    variable loss_window
+    set signals [model::read_vcd [file join $folder events.vcd]]
+    set refs [lmap time [model::edges [dict get $signals ref] rise] {expr {$time <= $stop_time ? $time : [continue]}}]
+    set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
+    set flag [lindex [model::edges [dict get $signals ref_lost] rise] end]
+    foreach time [model::edges [dict get $signals ref_lost] rise] {
+        if {$time > [lindex $refs end]} {
+            set flag $time
+            break
+        }
+    }
+    set program [model::bus_value $signals [model::bus p 2]]
+    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program $flag $loss_window]
+    list $periods $drift
+}
+
 proc bench::main {} {
     variable root
     set corner [spice::corner]
@@ -510,6 +661,7 @@ proc bench::main {} {
     dict set parameters max_step 1e-9
     dict set parameters wave 1
     dict set parameters osdi $model::oscillator_osdi
+    dict set parameters gain [integral_gain $parameters]
     print_fit $parameters
 
     set response [response [file join $dir response] $parameters]
@@ -520,6 +672,49 @@ proc bench::main {} {
         spice::figure peaking_db $value
     }
     spice::figure response_cpu_s [dict get $response cpu]
+
+    # cold start, then the relock and reference-loss runs placed from it
+    set scenarios [file join $dir scenarios]
+    file mkdir $scenarios
+    set job [cold_start $scenarios [kumex_parameters $parameters 0]]
+    lassign [model::parallel [list $job]] log
+    set cold [read_cold_start [lindex $job 0] $log]
+    log [format "cold start: lock at %.3f us, tile on the PLL at %s us" [expr {[dict get $cold lock] * 1e6}] \
+        [expr {[dict get $cold tile] eq "" ? "never" : [format %.3f [expr {[dict get $cold tile] * 1e6}]]}]]
+    spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
+    spice::figure coldstart_cpu_s [dict get $cold cpu]
+
+    lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
+    set logs [model::parallel $jobs]
+    set relock_cpu 0.0
+    set loss_cpu 0.0
+    foreach job $jobs case $cases log $logs {
+        set folder [lindex $job 0]
+        set cpu [model::cpu_seconds $log]
+        if {[lindex $case 0] eq "relock"} {
+            lassign $case kind name requests stop
+            set relock_cpu [expr {$relock_cpu + $cpu}]
+            set times [read_relock $folder $requests $stop]
+            foreach time $times request $requests {
+                if {$time eq ""} {
+                    variable slot
+                    log [format "%s: no lock before the next request after the request at %.3f us" $name [expr {$request * 1e6}]]
+                    set time $slot
+                }
+                spice::figure relock_us [expr {$time * 1e6}]
+            }
+        } else {
+            lassign $case kind name stop_time
+            set loss_cpu [expr {$loss_cpu + $cpu}]
+            lassign [read_loss $folder $stop_time] periods drift
+            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %.3f%%" $name \
+                [expr {$stop_time * 1e6}] $periods $drift]
+            spice::figure refloss_flag_periods $periods
+            spice::figure refloss_drift_pct $drift
+        }
+    }
+    spice::figure relock_cpu_s $relock_cpu
+    spice::figure refloss_cpu_s $loss_cpu
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

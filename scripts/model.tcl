@@ -232,17 +232,39 @@ proc model::kumex_logic {vvp} {
 }
 
 # The integral datapath alone, loaded with a preset code and released at
-# load_end; the blocks that the sequencer drives are held by sources.
-proc model::datapath_logic {parameters preset load_end} {
-    variable datapath_vvp
-    set inputs [concat [bus preset 9] load lead [bus region 4] [bus code 7] rst_n ref]
-    set outputs [concat [bus integral 9] [bus binary_n 4] [bus unary_n 30] ext_on]
-    set lines [list "* integral datapath, the RTL through d_cosim"]
-    lappend lines "vrst_n rst_n 0 pwl(0 0 60p 0 70p {vdd})"
-    lappend lines "vload load 0 pwl(0 {vdd} [number $load_end] {vdd} [number [expr {$load_end + 10e-12}]] 0)"
-    for {set k 0} {$k < 10} {incr k} {
-        lappend lines "vpreset$k preset$k 0 {[expr {($preset >> $k) & 1}]*vdd}"
+# load_end, with the gain of the parameters; the blocks that the sequencer
+# drives are held by sources.
+proc model::datapath_table {parameters} {
+    set preset [expr {[dict get $parameters preset] << 6}]
+    set gain [dict get $parameters gain]
+    if {$gain < 0 || $gain > 63 || $gain != int($gain)} {
+        error "integral gain $gain is not an integer from 0 to 63"
     }
+    set lines {}
+    foreach {time rst_n load} [list 0 0 1 1e-9 1 1 [dict get $parameters load_end] 1 0] {
+        set states [list ${rst_n}s ${load}s]
+        for {set bit 15} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {($preset >> $bit) & 1}]s
+        }
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend states 0s
+        }
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {(int($gain) >> $bit) & 1}]s
+        }
+        lappend lines "[format %.12g $time] [join $states]"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc model::datapath_logic {parameters} {
+    variable datapath_vvp
+    set held [concat rst_n load [bus preset 15] [bus residue_in 5] [bus gain 5]]
+    set inputs [concat [bus preset 15] [bus residue_in 5] [bus gain 5] load lead [bus region 4] [bus code 7] rst_n ref]
+    set outputs [concat [bus residue 5] [bus dac_code 9] [bus accumulator 15] [bus binary_n 4] [bus unary_n 30] ext_on]
+    set lines [list "* integral datapath, the RTL through d_cosim"]
+    lappend lines "aheld \[[join [lmap name $held {string cat $name _d}]]\] held"
+    lappend lines ".model held d_source input_file=\"datapath.txt\""
     set trim [dict get $parameters trim]
     for {set k 0} {$k < 7} {incr k} {
         lappend lines "vtrim$k trim$k 0 {[expr {($trim >> $k) & 1}]*vdd}"
@@ -255,10 +277,11 @@ proc model::datapath_logic {parameters preset load_end} {
     for {set k 0} {$k < 3} {incr k} {
         lappend lines "vp$k p$k 0 {[expr {($p >> $k) & 1}]*vdd}"
     }
-    foreach {name level} {fast 0 sel 1 ref_lost 0 ring_clock_unused 0} {
+    foreach {name level} {fast 0 sel 1 ref_lost 0} {
         lappend lines "v$name $name 0 {$level*vdd}"
     }
-    lappend lines {*}[bridges $inputs $outputs]
+    set analog [lmap name $inputs {expr {$name in $held ? [continue] : $name}}]
+    lappend lines {*}[bridges $analog [concat [bus binary_n 4] [bus unary_n 30] ext_on]]
     set sensed [lmap name $inputs {string cat $name _d}]
     set driven [lmap name $outputs {string cat $name _d}]
     lappend lines "alogic \[[join $sensed]\]\n+ \[[join $driven]\] logic_model"
@@ -320,7 +343,7 @@ proc model::deck {parameters events stop {mode kumex}} {
     } elseif {$mode eq "datapath"} {
         set gate_on [dict get $parameters gate_on]
         lappend lines "vgate gate 0 pwl(0 0 [number $gate_on] 0 [number [expr {$gate_on + 10e-12}]] {vdd})"
-        lappend lines [datapath_logic $parameters [dict get $parameters preset] [dict get $parameters load_end]]
+        lappend lines [datapath_logic $parameters]
     } else {
         error "unknown deck mode $mode"
     }
@@ -345,7 +368,7 @@ proc model::recorded_nodes {mode} {
     if {$mode eq "kumex"} {
         return $recorded
     }
-    return [concat ref [bus integral 9]]
+    return [concat ref [bus dac_code 9]]
 }
 
 # Reads a VCD that ngspice's eprvcd wrote. Returns a dict from each signal
@@ -412,9 +435,9 @@ proc model::read_vcd {path} {
     return $signals
 }
 
-# level of a recorded signal at a time
+# level of a recorded signal at a time, the first level before the record
 proc model::level_at {changes time} {
-    set level x
+    set level [lindex $changes 1]
     foreach {at value} $changes {
         if {$at > $time} {
             break
@@ -483,6 +506,8 @@ proc model::prepare {dir name parameters events stop {mode kumex}} {
     spice::write [file join $folder model.cir] [deck $parameters $events $stop $mode]
     if {$mode eq "kumex"} {
         spice::write [file join $folder registers.txt] [register_table [dict get $parameters reference_start] $events]
+    } else {
+        spice::write [file join $folder datapath.txt] [datapath_table $parameters]
     }
     return $folder
 }
@@ -685,77 +710,30 @@ proc model::loop_gains {parameters trim band code} {
         dac_gain [expr {$step / $current}] frequency_step [expr {$next / $f - 1}]
 }
 
-# Runs decks side by side, at most width at once, each through spice::run
-# in its own tclsh. Jobs are lists of folder and deck file; returns a list
-# of the logs in the same order. Any failure is an error once all have
-# ended.
+# Runs decks side by side, width at a time, through spice::start and
+# spice::finish. Jobs are lists of folder and deck file; returns the logs in
+# the same order. Any failure is raised once every run has ended.
 proc model::parallel {jobs {width 2} {timeout_seconds 1800}} {
-    variable root
-    variable pending
-    variable outcomes
-    set pending 0
-    set outcomes [dict create]
-    set index 0
-    foreach job $jobs {
-        while {$pending >= $width} {
-            vwait model::pending
-        }
-        lassign $job folder deck
-        set command [list [info nameofexecutable] [file join $root scripts model.tcl] run $folder $deck $timeout_seconds]
-        set channel [open "|$command 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list model::job_output $channel $index]
-        dict set outcomes $index [list running ""]
-        incr pending
-        incr index
-    }
-    while {$pending > 0} {
-        vwait model::pending
-    }
     set logs {}
     set failures {}
-    for {set i 0} {$i < $index} {incr i} {
-        lassign [dict get $outcomes $i] status text
-        if {$status ne "ok"} {
-            lappend failures "[lindex $jobs $i 0]: $text"
+    for {set i 0} {$i < [llength $jobs]} {incr i $width} {
+        set started {}
+        foreach job [lrange $jobs $i [expr {$i + $width - 1}]] {
+            lassign $job folder deck
+            lappend started [spice::start $folder $deck $timeout_seconds]
         }
-        lappend logs $text
+        foreach run $started {
+            if {[catch {spice::finish $run} log]} {
+                lappend failures $log
+                set log ""
+            }
+            lappend logs $log
+        }
     }
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
     return $logs
-}
-
-proc model::job_output {channel index} {
-    variable pending
-    variable outcomes
-    lassign [dict get $outcomes $index] status before
-    set text "$before[read $channel]"
-    if {![eof $channel]} {
-        dict set outcomes $index [list running $text]
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        dict set outcomes $index [list failed "$text$message"]
-    } else {
-        set log [lindex [regexp -inline {(?s)<log>(.*)</log>} $text] 1]
-        dict set outcomes $index [list ok $log]
-    }
-    incr pending -1
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[lindex $::argv 0] ne "run" || [llength $::argv] != 4} {
-        puts stderr "usage: tclsh scripts/model.tcl run FOLDER DECK TIMEOUT_SECONDS"
-        exit 2
-    }
-    if {[catch {spice::run {*}[lrange $::argv 1 end]} log]} {
-        puts stderr $log
-        exit 1
-    }
-    puts "<log>$log</log>"
 }
 
 # Parameters of a datapath run at N: the lock point of the model, the
@@ -793,4 +771,147 @@ proc model::kumex_setup {parameters} {
     dict set parameters start 0
     dict set parameters first_edge 0.5e-9
     return $parameters
+}
+
+# scenarios
+
+# An order of N that makes every one of the 56 changes among 8 to 15 once,
+# starting and ending at 15, with 8 after the first half, so that two runs
+# of 28 changes each can run side by side. Hierholzer's walk over the
+# changes, tried with the neighbours rotated until the half falls on 8.
+proc model::change_order {} {
+    set values {8 9 10 11 12 13 14 15}
+    for {set rotation 0} {$rotation < 64} {incr rotation} {
+        set unused [dict create]
+        foreach from $values {
+            set others [lmap to $values {expr {$to == $from ? [continue] : $to}}]
+            set shift [expr {($rotation + $from) % 7}]
+            dict set unused $from [concat [lrange $others $shift end] [lrange $others 0 [expr {$shift - 1}]]]
+        }
+        set stack {15}
+        set circuit {}
+        while {[llength $stack] > 0} {
+            set node [lindex $stack end]
+            set next [dict get $unused $node]
+            if {[llength $next] > 0} {
+                dict set unused $node [lrange $next 1 end]
+                lappend stack [lindex $next 0]
+            } else {
+                lappend circuit $node
+                set stack [lrange $stack 0 end-1]
+            }
+        }
+        set circuit [lreverse $circuit]
+        if {[lindex $circuit 28] == 8} {
+            return $circuit
+        }
+    }
+    error "no order of the changes of N puts 8 after the first half"
+}
+
+# register writes of N, one a slot from the first, sampled as events
+proc model::change_events {first slot divides} {
+    set events {}
+    set time $first
+    foreach divide $divides {
+        lappend events [list write $time 0 $divide]
+        set time [expr {$time + $slot}]
+    }
+    return $events
+}
+
+# the rising reference edge that samples a write made at a time
+proc model::request_time {start time} {
+    variable period
+    expr {$start + ceil(($time - $start) / $period) * $period}
+}
+
+# readers of a run's record
+
+# Time from each request to lock: the first rise of lock after it has
+# fallen at or after the request, or after the request when lock was low
+# at the request. An empty value marks a request with no lock before the
+# next request or the end of the record.
+proc model::relock_times {lock requests {end ""}} {
+    measure::check_list requests $requests
+    set times {}
+    set index 0
+    foreach request $requests {
+        incr index
+        set limit [lindex $requests $index]
+        if {$limit eq ""} {
+            set limit [expr {$end eq "" ? 1e300 : $end}]
+        }
+        set waiting [expr {[level_at $lock $request] ne "1"}]
+        set found ""
+        foreach {at level} $lock {
+            if {$at < $request} continue
+            if {$at >= $limit} break
+            if {$level ne "1"} {
+                set waiting 1
+            } elseif {$waiting} {
+                set found [expr {$at - $request}]
+                break
+            }
+        }
+        lappend times $found
+    }
+    return $times
+}
+
+# Reference periods from the first missing reference edge, one period
+# after the last edge before the stop, to the first rise of the loss flag
+# after the last edge. A flag already high at the last edge is an error.
+proc model::flag_periods {ref_edges flag period} {
+    measure::check_list "reference edges" $ref_edges
+    set last [lindex $ref_edges end]
+    if {[level_at $flag $last] eq "1"} {
+        error "the loss flag is high at the last reference edge"
+    }
+    set missing [expr {$last + $period}]
+    foreach rise [edges $flag rise] {
+        if {$rise > $last} {
+            return [expr {($rise - $missing) / $period}]
+        }
+    }
+    error "the loss flag never rises after the last reference edge"
+}
+
+# Largest drift of the ring frequency, in percent, over every fb period
+# that ends within the window after the flag, against the mean over the
+# four fb periods before it. Each period's ring frequency is its N over its
+# length, N being 8 plus the program at the edge that starts it.
+proc model::drift_pct {fb_edges program flag window} {
+    measure::check_list "fb edges" $fb_edges 6
+    set ring {}
+    for {set k 0} {$k < [llength $fb_edges] - 1} {incr k} {
+        set from [lindex $fb_edges $k]
+        set to [lindex $fb_edges $k+1]
+        set p [level_at $program [expr {$from - 1e-12}]]
+        if {![string is integer -strict $p]} {
+            error [format "no divider program at %.4g s" $from]
+        }
+        lappend ring [list $from $to [expr {(8 + $p) / ($to - $from)}]]
+    }
+    set before [lmap period $ring {expr {[lindex $period 1] <= $flag ? [lindex $period 2] : [continue]}}]
+    if {[llength $before] < 4} {
+        error "fewer than four fb periods before the flag"
+    }
+    set reference [expr {[tcl::mathop::+ {*}[lrange $before end-3 end]] / 4.0}]
+    set worst ""
+    foreach period $ring {
+        lassign $period from to frequency
+        if {$to <= $flag || $to > $flag + $window} continue
+        set drift [expr {100 * abs($frequency / $reference - 1)}]
+        if {$worst eq "" || $drift > $worst} {
+            set worst $drift
+        }
+    }
+    if {$worst eq ""} {
+        error "no fb period ends within the window after the flag"
+    }
+    if {[lindex $ring end 1] < $flag + $window} {
+        error "the record ends before the window after the flag"
+    }
+    return $worst
 }

@@ -1,0 +1,204 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model.tcl]
+set cases [file join $root tests cases model]
+
+proc near {expected actual {tolerance 1e-9}} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= $tolerance}
+}
+
+proc case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The step response of the discrete loop y[n+1] = y[n] + beta e[n] + acc[n],
+# acc[n+1] = acc[n] + rho e[n], e = 1 - y, sampled once a period.
+proc loop_step {beta rho count} {
+    set y 0.0
+    set accumulated 0.0
+    set response {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend response $y
+        set error [expr {1 - $y}]
+        set y [expr {$y + $beta * $error + $accumulated}]
+        set accumulated [expr {$accumulated + $rho * $error}]
+    }
+    return $response
+}
+
+# event record reader
+
+test model-vcd-known {signals, levels and times from a record} -body {
+    set signals [model::read_vcd [file join $cases events.vcd]]
+    list [dict get $signals ref] [dict get $signals lock] [dict get $signals p2]
+} -result {{0.0 0 2e-9 1 4e-9 0 6e-9 1 8e-9 0 1.05e-8 1 1.2e-8 0} {0.0 0 6e-9 1 1e-8 0} {0.0 1 1e-8 0}}
+
+test model-vcd-edges {rising and falling edges} -body {
+    set signals [model::read_vcd [file join $cases events.vcd]]
+    list [model::edges [dict get $signals ref] rise] [model::edges [dict get $signals ref] fall]
+} -result {{2e-9 6e-9 1.05e-8} {4e-9 8e-9 1.2e-8}}
+
+test model-vcd-bus {a bus from its bits, most significant first} -body {
+    set signals [model::read_vcd [file join $cases events.vcd]]
+    model::bus_value $signals {p2 p1 p0}
+} -result {0.0 7 1e-8 3}
+
+test model-vcd-level {level before, at and after a change} -body {
+    set signals [model::read_vcd [file join $cases events.vcd]]
+    set lock [dict get $signals lock]
+    list [model::level_at $lock 5.9e-9] [model::level_at $lock 6e-9] [model::level_at $lock 1.1e-8]
+} -result {0 1 0}
+
+test model-vcd-garbled {a change that is not a level fails} -body {
+    model::read_vcd [file join $cases garbled.vcd]
+} -returnCodes error -match glob -result {*cannot read the change*}
+
+test model-vcd-timescale {a record without a timescale fails} -body {
+    model::read_vcd [file join $cases no_timescale.vcd]
+} -returnCodes error -match glob -result {*no timescale*}
+
+test model-vcd-undeclared {a change of an undeclared signal fails} -body {
+    model::read_vcd [file join $cases undeclared.vcd]
+} -returnCodes error -match glob -result {*undeclared signal*}
+
+test model-vcd-missing {a missing record fails} -body {
+    model::read_vcd [file join $cases nothing.vcd]
+} -returnCodes error -match glob -result {*does not exist*}
+
+# relock and flag timing
+
+test model-relock-known {lock falls after each request and rises again} -body {
+    set lock {0 0 1e-6 1 2.1e-6 0 2.9e-6 1 5.05e-6 0 6.3e-6 1}
+    lmap value [model::relock_times $lock {2e-6 5e-6}] {format %.4g $value}
+} -result {9e-07 1.3e-06}
+
+test model-relock-low {lock already low at the request counts from the request} -body {
+    format %.4g [model::relock_times {0 0 1.5e-6 1} {1e-6}]
+} -result {5e-07}
+
+test model-relock-high {a lock that never falls after the request gives no relock} -body {
+    model::relock_times {0 0 1e-6 1} {2e-6}
+} -result {{}}
+
+test model-relock-next {no lock before the next request gives no relock for that one} -body {
+    lmap value [model::relock_times {0 0 1e-6 1 2.1e-6 0 4.5e-6 1} {2e-6 4e-6} 6e-6] {
+        if {$value eq ""} {string cat none} else {format %.4g $value}
+    }
+} -result {none 5e-07}
+
+test model-relock-empty {no request fails} -body {
+    model::relock_times {0 0} {}
+} -returnCodes error -match glob -result {*requests*}
+
+test model-flag-known {periods from the first missing edge to the flag} -body {
+    set refs {0 4e-9 8e-9 1.2e-8}
+    set flag {0 0 2.2e-8 1}
+    near 1.5 [model::flag_periods $refs $flag 4e-9]
+} -result 1
+
+test model-flag-first {the first rise after the last edge counts, not a later one} -body {
+    set flag {0 0 1.8e-8 1 1.9e-8 0 3e-8 1}
+    near 0.5 [model::flag_periods {0 4e-9 8e-9 1.2e-8} $flag 4e-9]
+} -result 1
+
+test model-flag-early {a flag already high at the last edge fails} -body {
+    model::flag_periods {0 4e-9 8e-9} {0 0 5e-9 1} 4e-9
+} -returnCodes error -match glob -result {*high at the last reference edge*}
+
+test model-flag-never {no flag fails} -body {
+    model::flag_periods {0 4e-9 8e-9} {0 0} 4e-9
+} -returnCodes error -match glob -result {*never rises*}
+
+# frequency drift after the flag
+
+proc fb_edges {periods} {
+    set time 0.0
+    set edges [list $time]
+    foreach period $periods {
+        set time [expr {$time + $period}]
+        lappend edges $time
+    }
+    return $edges
+}
+
+test model-drift-known {largest drift over the window, N from the program} -body {
+    # four periods at 4 ns with N = 15, then 3.96 ns (1.01% fast) and 4.02 ns
+    set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 3.96e-9 4.02e-9 4e-9 4e-9}]
+    near 1.0101 [model::drift_pct $edges {0 7} 1.6e-8 1.5e-8] 1e-4
+} -result 1
+
+test model-drift-order {the larger drift is found last as well as first} -body {
+    set first [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 3.9e-9 4.02e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
+    set last [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4.02e-9 4e-9 4e-9 3.9e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
+    list [near 2.5641 $first 1e-4] [near 2.5641 $last 1e-4]
+} -result {1 1}
+
+test model-drift-divide {a change of N is followed, not taken as drift} -body {
+    # N = 15 at 4 ns, then N = 8 at 2.1333 ns: the ring stays at 3.75 GHz
+    set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 2.133333e-9 2.133333e-9 2.133333e-9}]
+    near 0.0 [model::drift_pct $edges {0 7 1.5e-8 0} 1.6e-8 6e-9] 1e-3
+} -result 1
+
+test model-drift-short {a record that ends inside the window fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 2e-6
+} -returnCodes error -match glob -result {*ends before the window*}
+
+test model-drift-before {fewer than four periods before the flag fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 8e-9 8e-9
+} -returnCodes error -match glob -result {*fewer than four*}
+
+# phase response
+
+test model-response-first-order {proportional loop: bandwidth and no peaking} -body {
+    set figures [model::loop_response [loop_step 0.2 0 200] 4e-9]
+    list [near 8.9157e6 [dict get $figures bandwidth] 1e4] [near 0.0 [dict get $figures peaking] 1e-3]
+} -result {1 1}
+
+test model-response-second-order {proportional and integral loop: bandwidth and peaking} -body {
+    set figures [model::loop_response [loop_step 0.18 0.02 300] 4e-9]
+    list [near 11.8032e6 [dict get $figures bandwidth] 2e4] [near 2.9594 [dict get $figures peaking] 0.02]
+} -result {1 1}
+
+test model-response-design {the design point of the architecture} -body {
+    set figures [model::loop_response [loop_step 0.18 0.007 300] 4e-9]
+    list [near 9.4080e6 [dict get $figures bandwidth] 2e4] [near 1.2296 [dict get $figures peaking] 0.02]
+} -result {1 1}
+
+test model-response-period {a period twice as long halves the bandwidth} -body {
+    set figures [model::loop_response [loop_step 0.2 0 200] 8e-9]
+    near 4.4579e6 [dict get $figures bandwidth] 1e4
+} -result 1
+
+test model-response-offset {a response that settles off the step is taken relative to its end} -body {
+    set response [lmap value [loop_step 0.2 0 200] {expr {1.1 * $value}}]
+    set figures [model::loop_response $response 4e-9]
+    list [near 8.9157e6 [dict get $figures bandwidth] 1e4] [near 1.1 [dict get $figures final] 1e-6]
+} -result {1 1}
+
+test model-response-unsettled {a response still moving at its end fails} -body {
+    set response [loop_step 0.2 0 200]
+    lset response end-3 1.3
+    model::loop_response $response 4e-9
+} -returnCodes error -match glob -result {*not settled*}
+
+test model-response-flat {a transfer that never falls to -3 dB fails} -body {
+    model::loop_response [concat 0 [lrepeat 99 1.0]] 4e-9
+} -returnCodes error -match glob -result {*stays above -3 dB*}
+
+test model-response-short {a response shorter than 64 samples fails} -body {
+    model::loop_response [loop_step 0.2 0 40] 4e-9
+} -returnCodes error -match glob -result {*64 are needed*}
+
+test model-response-garbled {a response with a word in it fails} -body {
+    set response [loop_step 0.2 0 100]
+    lset response 10 x
+    model::loop_response $response 4e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+cleanupTests
