@@ -17,7 +17,7 @@ xtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 fast unit vtail vdd vss tdc_d
 + unit_zero={unit_zero} unit_slope={unit_slope} filter_seconds={filter_seconds} bypass_seconds={bypass_seconds}
 xbbpd ref unit early vdd vss bbpd_behavioural replica_zero={replica_zero} replica_charge={replica_charge} stuck={stuck}
 xpfd ref fb gate up upb dn dnb vdd vss pfd_behavioural
-xsteering up dn tail dac rail vdd vss steering_behavioural steer_up={steer_up} steer_dn={steer_dn} delay={delay}
+xsteering up dn tail dac rail vdd vss steering_behavioural steer_up={steer_up} steer_dn={steer_dn}
 + drift_rate={drift_rate} drift_start={drift_start}
 xdac
 + unary_n30 unary_n29 unary_n28 unary_n27 unary_n26 unary_n25 unary_n24 unary_n23
