@@ -4,6 +4,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts stimulus.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts noise.tcl]
 
 namespace eval bench {
     variable root $::root
@@ -662,6 +663,7 @@ proc bench::main {} {
     dict set parameters wave 1
     dict set parameters osdi $model::oscillator_osdi
     dict set parameters gain [integral_gain $parameters]
+    spice::write [file join $dir parameters.txt] "$parameters\n"
     print_fit $parameters
 
     set response [response [file join $dir response] $parameters]
@@ -673,8 +675,19 @@ proc bench::main {} {
     }
     spice::figure response_cpu_s [dict get $response cpu]
 
-    # cold start, then the relock and reference-loss runs placed from it
-    set scenarios [file join $dir scenarios]
+    scenarios [file join $dir scenarios] $parameters
+
+    # jitter at N = 15, where the reference side is multiplied most
+    set before [noise::cpu_seconds]
+    set figures [noise::estimate $corner [file join $dir jitter] [jitter_loop $parameters 15]]
+    log "jitter: an estimate from simulated sensitivities and device noise, not a noise simulation"
+    spice::figure jitter_ps [dict get $figures jitter_ps]
+    spice::figure jitter_cpu_s [expr {[noise::cpu_seconds] - $before}]
+}
+
+# cold start, then the relock and reference-loss runs placed from it
+proc bench::scenarios {scenarios parameters} {
+    variable slot
     file mkdir $scenarios
     set job [cold_start $scenarios [kumex_parameters $parameters 0]]
     lassign [model::parallel [list $job]] log
@@ -697,7 +710,6 @@ proc bench::main {} {
             set times [read_relock $folder $requests $stop]
             foreach time $times request $requests {
                 if {$time eq ""} {
-                    variable slot
                     log [format "%s: no lock before the next request after the request at %.3f us" $name [expr {$request * 1e6}]]
                     set time $slot
                 }
@@ -715,6 +727,19 @@ proc bench::main {} {
     }
     spice::figure relock_cpu_s $relock_cpu
     spice::figure refloss_cpu_s $loss_cpu
+}
+
+# The loop that the jitter estimate shapes its sources with, as the model
+# has it at N: beta and gamma at the lock point, rho from the gain, and the
+# integral path's three cycles from measurement to the DAC.
+proc bench::jitter_loop {parameters divide} {
+    variable period
+    set trim [dict get $parameters trim]
+    lassign [model::lock_point $parameters $trim $divide] band code
+    set gains [model::loop_gains $parameters $trim $band $code]
+    dict create beta [dict get $gains beta] gamma [dict get $gains gamma] \
+        rho [expr {4 * [dict get $parameters gain] * [dict get $gains frequency_step]}] \
+        latency 3 divide $divide fref [expr {1 / $period}] dac_gain [dict get $gains dac_gain] trim $trim
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

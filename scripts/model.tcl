@@ -124,21 +124,21 @@ proc model::event_value {events kind {index 1} {default ""}} {
     return $default
 }
 
-# Reference with 1 ps edges, whose corners the solver lands on, so that a
-# threshold reads each edge to a fraction of a picosecond. A phase step
+# Reference with 10 fs edges, whose corners the solver lands on, so that a
+# threshold reads each edge to 10 fs. A phase step
 # switches to a second source shifted by the step while both are low, and
 # a stop holds the reference low from the first rising edge after it.
 proc model::reference {start events} {
     variable period
-    set high [expr {$period / 2 - 1e-12}]
+    set high [expr {$period / 2 - 10e-15}]
     set lines {}
-    set pulse "pulse(0 {vdd} [number $start] 1p 1p [number $high] [number $period])"
+    set pulse "pulse(0 {vdd} [number $start] 10f 10f [number $high] [number $period])"
     lappend lines "vref_early ref_early 0 $pulse"
     set level "v(ref_early)"
     set step_time [event_value $events step]
     if {$step_time ne ""} {
         set shift [event_value $events step 2]
-        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] 1p 1p [number $high] [number $period])"
+        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] 10f 10f [number $high] [number $period])"
         set cycle [expr {ceil(($step_time - $start) / $period)}]
         set switch [expr {$start + ($cycle - 0.25) * $period}]
         set level "(time < [number $switch] ? v(ref_early) : v(ref_late))"
@@ -222,6 +222,7 @@ proc model::kumex_logic {vvp} {
     set registers [register_nodes]
     lappend lines "aregisters \[[join [lmap name $registers {string cat $name _d}]]\] registers"
     lappend lines ".model registers d_source input_file=\"registers.txt\""
+    lappend lines "areset_drive \[rst_n_d\] \[rst_n\] logic_drive"
     set analog [lmap name $kumex_inputs {expr {$name in $registers ? [continue] : $name}}]
     lappend lines {*}[bridges $analog [driven_outputs]]
     set inputs [lmap name $kumex_inputs {string cat $name _d}]

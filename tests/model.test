@@ -201,4 +201,122 @@ test model-response-garbled {a response with a word in it fails} -body {
     model::loop_response $response 4e-9
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# scenario building
+
+test model-change-order {every change of N once, from 15 to 15, with 8 at the half} -body {
+    set order [model::change_order]
+    set pairs {}
+    foreach from [lrange $order 0 end-1] to [lrange $order 1 end] {
+        lappend pairs $from-$to
+    }
+    list [llength $order] [llength [lsort -unique $pairs]] [lindex $order 0] [lindex $order 28] [lindex $order end] \
+        [llength [lmap pair $pairs {expr {[regexp {^(\d+)-\1$} $pair] ? $pair : [continue]}}]]
+} -result {57 56 15 8 15 0}
+
+test model-register-table {rst_n, a write set up before its edge and held one period} -body {
+    model::register_table 2e-9 {{write 5e-9 1 11}}
+} -result {0 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s
+1e-09 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s
+5e-09 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s 1s 1s 0s 0s 0s 1s 1s
+9e-09 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s
+}
+
+test model-register-range {a write of an address past 15 fails} -body {
+    model::register_table 2e-9 {{write 5e-9 16 1}}
+} -returnCodes error -match glob -result {*out of range*}
+
+test model-register-close {two writes in one period fail} -body {
+    model::register_table 2e-9 {{write 5e-9 0 8} {write 6e-9 0 9}}
+} -returnCodes error -match glob -result {*too close*}
+
+test model-events-unknown {an unknown event fails} -body {
+    model::check_events {{halt 1e-6}}
+} -returnCodes error -match glob -result {*unknown scenario event*}
+
+test model-events-count {an event with a value missing fails} -body {
+    model::check_events {{write 1e-6 0}}
+} -returnCodes error -match glob -result {*takes 3 values*}
+
+test model-events-number {an event with a word for a value fails} -body {
+    model::check_events {{stop soon}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-request {a write is sampled by the next rising reference edge} -body {
+    list [near 6e-9 [model::request_time 2e-9 5e-9]] [near 6e-9 [model::request_time 2e-9 6e-9]]
+} -result {1 1}
+
+test model-reference-stop {the stop holds the reference low from a quarter period before the next edge} -body {
+    model::reference 2e-9 {{stop 5e-9}}
+} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 10f 10f 1.99999e-09 4e-09)
+bref ref 0 v = (time < 5e-09 ? v(ref_early) : 0)}
+
+# lock point and gains of the nominal set
+
+test model-lock-nominal {the nominal set locks N = 15 at band 5 near code 391} -body {
+    lassign [model::lock_point $model::nominal 67 15] band code
+    list $band [near 390.9 $code 0.5]
+} -result {5 1}
+
+test model-lock-unreachable {a target outside every band fails} -body {
+    model::lock_point $model::nominal 67 40
+} -returnCodes error -match glob -result {*no band*}
+
+test model-gain-nominal {the design point gives an integral gain of 11 at the nominal set} -body {
+    bench::integral_gain [dict merge $model::nominal {trim 67}]
+} -result 11
+
+test model-gain-beta {beta of the nominal set is gamma times the steering share} -body {
+    lassign [model::lock_point $model::nominal 67 15] band code
+    set gains [model::loop_gains $model::nominal 67 $band $code]
+    list [near 0.79 [dict get $gains gamma] 1e-3] [near 0.1742 [dict get $gains beta] 1e-3]
+} -result {1 1}
+
+# fit readers
+
+test model-time-constant {an exponential gives its time constant} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set time [expr {$k * 1e-8}]
+        lappend times $time
+        lappend values [expr {$time < 1e-8 ? 2e-3 : 2e-3 - 4e-4 * (1 - exp(-($time - 1e-8) / 1e-6))}]
+    }
+    near 1e-6 [bench::time_constant $times $values 1e-8] 2e-8
+} -result 1
+
+test model-time-constant-unsettled {a response still moving at the end fails} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {$k * 1e-8}]
+        lappend values [expr {$k < 1 ? 0.0 : 1 - exp(-$k * 1e-8 / 1e-6)}]
+    }
+    bench::time_constant $times $values 1e-8
+} -returnCodes error -match glob -result {*not settled*}
+
+test model-timing {unit delays from the start edge} -body {
+    set delays [bench::read_timing [case timing.log]]
+    list [near 3.97706e-9 [dict get $delays replica] 1e-14] [near 1.4169e-10 [dict get $delays single] 1e-15]
+} -result {1 1}
+
+test model-timing-missing {a missing measure fails} -body {
+    bench::read_timing [case timing_missing.log]
+} -returnCodes error -match glob -result {*single_time is missing*}
+
+test model-currents {current and ring_top of each case} -body {
+    bench::read_currents [case currents.log] 2
+} -result {{2.393815e-03 5.150742e-01} {2.163775e-03 5.042128e-01}}
+
+test model-currents-failed {a failed measure fails} -body {
+    bench::read_currents [case currents_failed.log] 2
+} -returnCodes error -match glob -result {*top1 is missing*}
+
+test model-ports {ports of a cell as netlisted, continuation lines included} -body {
+    bench::ports [file join $cases tdc_dac.spice] tdc_dac
+} -result {trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail fast vdd vss}
+
+test model-ports-missing {a cell that the netlist lacks fails} -body {
+    bench::ports [file join $cases tdc_dac.spice] bias
+} -returnCodes error -match glob -result {*no subcircuit bias*}
+
 cleanupTests

@@ -1,0 +1,121 @@
+# Behavioural model and model bench
+
+The model is Kumex in ngspice with every analog block behavioural and the logic as the RTL itself, run through d_cosim in Icarus. It runs what a transistor deck cannot afford: the cold start, every change of N, reference loss and the loop's phase response at every N. Its parameters come from transistor runs that the model bench makes at the same corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure of the model belongs to the corner that produced it.
+
+## Blocks
+
+Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `model/kumex.sp` joins them and brings out the logic's ports under the names of `kumex_cosim`. Currents pass between blocks as voltages, one volt a microamp, so that the sums and products stay cheap.
+
+| File | Level | Function |
+|---|---|---|
+| `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
+| `model/ring.sp` | `ring_behavioural` | The tail, the band code and the loop's current-controlled oscillator at the rail |
+| `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
+| `model/steering.sp` | `steering_behavioural` | The whole ring current, tail and DAC, moved by UP and DN into the rail |
+| `model/divider.sp` | `divider_behavioural` | N from `p`, retimed on the rising fb edge |
+| `model/bbpd.sp` | `bbpd_behavioural` | The 32 C replica against the next reference edge |
+| `model/clock_switch.sp` | `clock_switch_behavioural` | The two enables of the glitch-free switch |
+| `model/pfd.sp` | `pfd_behavioural` | Tri-state PFD with a 30 ps reset delay |
+| `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
+| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring clock |
+
+The reference is a pulse source with 1 ps edges, whose corners the solver lands on, so that every threshold reads a reference edge to a fraction of a picosecond. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
+
+### Equations
+
+With `t` the trim code and `c` the DAC code, the tail's current at code 0 and the ring current are
+
+    I_unit(t) = unit_zero + unit_slope * t
+    I_ring = V(vtail) * (1 + dac_ratio * c) * (1 + steer_up * UP - steer_dn * DN) * (1 + drift_rate * (time - drift_start))
+
+where `V(vtail)` is `I_unit` through the RC of time constant `filter_seconds`, or of `bypass_seconds` while `fast` is high, and UP and DN are the PFD outputs as fractions of the supply. The drift term is zero before `drift_start` and zero unless a scenario asks for it. The oscillator draws `I_ring` at its rail and runs at the frequency that the loop's fit gives for that current and the band (the oscillator reference, Model). The divided edge goes straight to the PFD, the TDC and the logic.
+
+The bbpd starts a ramp on every second rising reference edge, which reaches its threshold one replica delay later,
+
+    D(t) = replica_zero + replica_charge / I_unit(t)
+
+and clears it on the next. The decision is taken on the following rising edge, as `early` is high when the ramp had finished, and it is held from the falling reference edge after that for two periods, as `doc/tdc.md` gives it. The parameter `stuck` holds `early` at 0 or 1 for a calibration that cannot succeed.
+
+The clock switch passes each enable through a two-flop synchroniser on falling edges once the other enable is clear. The PLL side is clocked by fb, where the circuit uses the ring, so the model's handover takes two fb periods where the circuit takes two ring periods. A low `rst_n` clears both enables, and `ref_lost` clears the reference enable, without a clock.
+
+### Departures from the circuit
+
+| Item | Model | Reason |
+|---|---|---|
+| Divider delay | fitted and printed, not applied | Any event-domain delay on the fb or steering path reaches the next threshold as a ramp that the solver does not land on, which gave up to 5 ps of noise on the pulse width. A constant delay after the ring edge only moves where the loop locks the ring edges, and a pulse right after an fb edge meets the ring edges of the next cycle either way. |
+| Steering | acts at once, for the exact pulse width | as above |
+| Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
+| Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
+| Ring clock | emitted only in the reference-loss runs | it costs about half the run time again, and only the loss detector reads it |
+
+## Logic
+
+Mode `kumex` runs the whole logic through `kumex_cosim` (`build/rtl/kumex_cosim.vvp`), wired to its packing as `doc/logic.md` gives it. The register port and `rst_n` come from a d_source table, so that they need no bridges. Only the outputs that a block reads are bridged to analog nodes (unary and binary controls, `ext_on`, `trim`, `band`, `p`, `gate`, `fast`, `sel` and `ref_lost`), because every bridge is evaluated at every time step. The rest stay digital and are recorded.
+
+Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with the lock code of the model at the chosen N and the gain of the parameters, with trim, band and N held by sources. The bandwidth runs use it, because the logic's integral path is the same RTL in both and the sequencer has no part in the response to a phase step in lock.
+
+## Library
+
+`scripts/model.tcl` builds, runs and reads the decks. A scenario is a list of events.
+
+| Event | Meaning |
+|---|---|
+| `write TIME ADDRESS DATA` | register write, set up a quarter period before the rising reference edge after TIME and held for one period |
+| `stop TIME` | no reference edge after TIME |
+| `step TIME SECONDS` | every reference edge after TIME that much later |
+| `stuck LEVEL` | `early` held at 0 or 1 |
+| `drift TIME RATE` | ring current scaled by 1 + RATE (time - TIME), RATE per second |
+| `reset TIME` | `rst_n` released at TIME, 1 ns when not given |
+
+| Proc | Returns |
+|---|---|
+| `model::deck parameters events stop ?mode?` | the deck text |
+| `model::prepare dir name parameters events stop ?mode?` | a run folder with the deck and its stimulus table |
+| `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu`, `events` and, with `wave` set, `wave` |
+| `model::parallel jobs ?width?` | runs decks two at a time and returns their logs |
+| `model::read_vcd path` | every recorded signal as a list of time and level pairs |
+| `model::level_at changes time`, `model::edges changes ?rise\|fall?`, `model::bus_value signals names` | a level, the edge times, a bus as time and integer pairs |
+| `model::kumex_setup parameters`, `model::datapath_setup parameters trim N` | the timing of each mode's runs |
+| `model::lock_point parameters trim N` | the band whose lock code lies nearest mid code, and that code |
+| `model::loop_gains parameters trim band code` | beta, gamma, the DAC's relative current and frequency step a code |
+| `model::change_order` | an order of N that makes each of the 56 changes once |
+| `model::relock_times lock requests ?end?` | time from each request to lock |
+| `model::flag_periods ref_edges flag period` | periods from the first missing edge to the loss flag |
+| `model::drift_pct fb_edges program flag window` | largest ring frequency drift after the flag |
+| `model::step_response`, `model::loop_response response period` | the normalised step response, and bandwidth and peaking from it |
+
+The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
+
+### Nominal set at tt
+
+`model::nominal` is a parameter set for tt without any simulation, for the logic bench. It is taken from the tt column of the datasheet and the block references: the tail carries 2.26 mA at code 0 and trim 67 and follows the tdc_dac sum of 187 - trim LSB, the DAC adds 0.46 mA over its 1023 codes, steering moves 11/50 of the current, the flash step and C unit are their calibrated values, the replica is 4 ns at trim 67 and the vtail filter is at 300 kHz. The ring reaches 3.75 GHz at band 5 and code 391 with a gamma of 0.79, and its bands span 1.42 to 5.49 GHz, about 4.4% a band. The datasheet gives no rail voltage, so the rail takes 0.45 V at that current and the module's default slope. The bypass time of 20 ns is an assumption. With it the model locks N = 15 at band 5 and code 390.9.
+
+## Fit at the corner
+
+| Quantity | Transistor run | Fit |
+|---|---|---|
+| Ring frequency and rail current against band and rail | the oscillator library's two current sweeps: bands 0, 8, 16 and 24 at 1.8, 2.6 and 3.4 mA, then five bands from two below the N = 15 band to two above the N = 8 band at 1.8 to 3.4 mA | the oscillator library's least squares |
+| Divider delay | the same sweeps | mean clock-to-fb delay |
+| Tail current against trim | the rail current at trims 56, 72 and 88, DAC code 0, operating points with the rail held at the fitted ring's rail voltage for 2.4 mA | line |
+| DAC gain | the same at codes 0, 256, 512, 768 and 1023, trim 72 | slope of a parabola at the N = 15 lock code, over the tail current |
+| Steering | the same at code 512 with UP and with DN held | relative change of the rail current |
+| vtail filter | the tail and DAC current after a trim step from 56 to 88, ring_top held | time to 63.2% of the change |
+| Replica, flash step and C unit | the reference buffer starting the 32 C replica, the unloaded unit, one C unit and the first and last flash taps together, at trims 56, 72 and 88 | lines against the inverse tail current, at the trim where the replica meets 4 ns |
+
+The model's trim is the highest at which the fitted replica is shorter than the reference period. The logic's integral gain is set for the design point of the architecture (Loop), rho = beta^2 / 4.8, from the model's beta and frequency step a code at N = 15: one flash step adds gain / 64 codes, so rho = 4 gain times that step.
+
+## Scenarios and figures
+
+| Run | Scenario | Figure |
+|---|---|---|
+| Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
+| Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the first lock |
+| Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
+| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 20 ns after the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
+| Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
+
+The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
+
+A relock is the first rise of `lock` after it has fallen at or after the request. A request with no lock before the next request prints the 2.4 us slot, which fails the row. The flag time is counted from the first missing reference edge, one period after the last. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that ends within 2 us after the flag, against the mean of the four fb periods before it.
+
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
