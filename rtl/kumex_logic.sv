@@ -70,6 +70,7 @@ module kumex_logic (
   logic [4:0]  binary_n_live;
   logic [4:0]  band_stage;
   logic [3:0]  n_stage;
+  logic        searching_stage;
   logic [5:0]  n_wide;
   logic [5:0]  limit;
 
@@ -203,13 +204,15 @@ module kumex_logic (
   // changes on the falling reference edge half a cycle before that.
   always_ff @(posedge ref_clock or negedge reset_n)
     if (!reset_n) begin
-      band_stage <= 5'd16;
-      band       <= 5'd16;
-      n_stage    <= 4'd15;
+      band_stage      <= 5'd16;
+      band            <= 5'd16;
+      n_stage         <= 4'd15;
+      searching_stage <= 1'b0;
     end else begin
-      band_stage <= mode[0] ? band_override : searching ? search_band : sequencer_band;
-      band       <= band_stage;
-      n_stage    <= n;
+      band_stage      <= mode[0] ? band_override : searching ? search_band : sequencer_band;
+      band            <= band_stage;
+      n_stage         <= n;
+      searching_stage <= searching;
     end
 
   always_ff @(negedge ref_clock or negedge reset_n)
@@ -218,8 +221,10 @@ module kumex_logic (
     else
       p <= n_stage[2:0];
 
-  // ceil(1.5 N) ring cycles between reference edges
-  assign n_wide = {2'b00, n_stage};
+  // Ceil(1.5 N) ring cycles between reference edges. A band search starts
+  // every N at band 16, near 2 GHz, so while it runs the limit is that of
+  // N = 12 at most, which still allows the highest target and its neighbour.
+  assign n_wide = searching_stage && n_stage > 4'd12 ? 6'd12 : {2'b00, n_stage};
   assign limit  = (6'd3 * n_wide + 6'd1) >> 1;
 
   loss_detector loss (

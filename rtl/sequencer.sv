@@ -74,8 +74,10 @@ module sequencer #(
   assign drift_now = 13'(signed'({2'b00, code})) - 13'(stored_code[here]);
   assign load_code = 13'(stored_code[there]) + drift_now;
 
-  // lock is reported only at the requested N
-  assign lock = lock_detected && (state == RELOCK || state == SWITCH_PLL || state == RUN);
+  // lock is reported only at the requested N, and not on the edge that
+  // clears the detector
+  assign lock = lock_detected && !lock_clear && !load
+                && (state == RELOCK || state == SWITCH_PLL || state == RUN);
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -185,6 +187,7 @@ module sequencer #(
         // the tile moves to the reference before anything changes
         SWITCH_REF: begin
           request_pll <= 1'b0;
+          lock_clear  <= 1'b1;
           if (on_ref && !request_pll) begin
             if (recalibrate) begin
               recalibrate <= 1'b0;

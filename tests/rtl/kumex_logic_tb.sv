@@ -42,6 +42,7 @@ module kumex_logic_tb;
 
   localparam logic [3:0] RUN = 4'd8;
   localparam logic [3:0] RELOCK = 4'd6;
+  localparam logic [3:0] LOAD = 4'd5;
 
   // DAC code from the controls themselves
   function automatic int dac_units();
@@ -146,11 +147,17 @@ module kumex_logic_tb;
 
   task automatic change(input int from, input int to);
     real taken;
+    real loaded;
+    real requested;
     bit  left;
     bit  extension;
+    bit  early_lock;
     write(4'd0, 16'(to));
+    requested = $realtime;
     left = 1'b0;
     extension = 1'b0;
+    loaded = -1.0;
+    early_lock = 1'b0;
     fork
       begin
         while (!(dut.state == RUN && lock && sel && p == 3'(to - 8))) begin
@@ -159,6 +166,10 @@ module kumex_logic_tb;
             left = 1'b1;
           if (dut.state == RELOCK && ext_on)
             extension = 1'b1;
+          if (dut.state == LOAD)
+            loaded = $realtime;
+          #1 if (lock && (loaded < 0.0 || $realtime - loaded < 64 * 4.0))
+            early_lock = 1'b1;
         end
       end
       #4000;
@@ -169,6 +180,9 @@ module kumex_logic_tb;
           $sformatf("N %0d to %0d: back on the PLL and locked", from, to));
     check(left, $sformatf("N %0d to %0d: tile on the reference during the change", from, to));
     check(extension, $sformatf("N %0d to %0d: extension on after the load", from, to));
+    check(!early_lock, $sformatf("N %0d to %0d: no lock reported before 64 cycles after the load", from, to));
+    check(taken - requested < 2000.0,
+          $sformatf("N %0d to %0d: back on the PLL %.0f ns after the write", from, to, taken - requested));
     check_frequency(to, $sformatf("N %0d to %0d", from, to));
   endtask
 
