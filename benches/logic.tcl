@@ -186,7 +186,8 @@ proc logic::check_loss {case signals stop_time until} {
     return $held
 }
 
-# Cold start at N = 15, four changes of N and refused writes, on one run.
+# Cold start at N = 15, four changes of N, refused writes and the reference
+# stopped in lock, on one run.
 proc logic::operation {dir} {
     variable first_change
     variable slot
@@ -201,8 +202,10 @@ proc logic::operation {dir} {
     set bad $time
     lappend events [list write $bad 0 3] [list write [expr {$bad + 0.1e-6}] 2 0] \
         [list write [expr {$bad + 0.2e-6}] 0 16] [list write [expr {$bad + 0.3e-6}] 2 0]
-    set stop [expr {$bad + 0.8e-6}]
-    set run [simulate $dir operation 0 $events $stop]
+    set stop_time [expr {$bad + 0.7e-6}]
+    lappend events [list stop $stop_time]
+    set stop [expr {$stop_time + 2.3e-6}]
+    set run [simulate $dir operation 1 $events $stop]
     set signals [dict get $run signals]
     set start [model::kumex_setup {}]
 
@@ -224,7 +227,6 @@ proc logic::operation {dir} {
     # The status is read while a write to it, which it ignores, holds its
     # address on the port.
     case bad_write {
-        set missed 0
         set rdata [model::bus_value $signals [model::bus reg_rdata 5]]
         set reference_start [dict get $start reference_start]
         foreach {write_time read_time data} [list $bad [expr {$bad + 0.1e-6}] 3 \
@@ -237,22 +239,13 @@ proc logic::operation {dir} {
             check bad_write "bad_write after a write of $data" {$status ne "" && ($status & 0x20) != 0} "status $status"
             check bad_write "lock kept after a write of $data" {$status ne "" && ($status & 0x11) == 0x11} "status $status"
         }
-        set p [value_at [model::bus_value $signals [model::bus p 2]] $stop]
+        set p [value_at [model::bus_value $signals [model::bus p 2]] $stop_time]
         check bad_write "N unchanged" {$p == 7} "p = $p"
-        check bad_write "lock at the end" {[value_at [dict get $signals lock] $stop] eq "1"} \
-            "lock [value_at [dict get $signals lock] $stop]"
+        check bad_write "lock before the reference stops" {[value_at [dict get $signals lock] $stop_time] eq "1"} \
+            "lock [value_at [dict get $signals lock] $stop_time]"
     }
-}
 
-# Cold start at N = 15 and the reference stopped in lock.
-proc logic::loss_in_lock {dir} {
-    variable first_change
-    set stop_time [expr {$first_change + 0.3e-6}]
-    set stop [expr {$stop_time + 2.3e-6}]
-    set run [simulate $dir loss_in_lock 1 [list [list write 0.2e-6 1 9] [list stop $stop_time]] $stop]
-    set signals [dict get $run signals]
     case loss_in_lock {
-        check_cold_start loss_in_lock $signals 15 $stop_time
         check_loss loss_in_lock $signals $stop_time $stop
     }
 }
@@ -383,8 +376,7 @@ proc logic::main {} {
         }
     }
     set runs {
-        operation {cold_start_15 change_15_8 change_8_9 change_9_8 change_8_15 bad_write}
-        loss_in_lock {loss_in_lock}
+        operation {cold_start_15 change_15_8 change_8_9 change_9_8 change_8_15 bad_write loss_in_lock}
         loss_in_change {cold_start_8 loss_in_change}
         failed_calibration {failed_calibration}
         backstop {backstop}

@@ -40,7 +40,7 @@ module dac_hold (
   // codes shown by the DAC, newest first
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      live          <= 10'd512;
+      live          <= 10'd0;
       history[0]    <= 10'd512;
       history[1]    <= 10'd512;
       history[2]    <= 10'd512;

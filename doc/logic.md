@@ -1,6 +1,203 @@
-# Loop logic
+# Kumex logic
 
-The loop logic is the part of the digital integral path that acts while the loop runs. It samples the TDC on every rising edge of the buffered reference, decodes a signed phase error in flash steps, adds the error times the integral gain to a 16-bit accumulator, dithers the six fraction bits with a first-order sigma-delta and drives the segmented integral DAC. Every register has an asynchronous reset from `rst_n`, which is asserted at once and released on the second rising clock edge after `rst_n` goes high.
+The logic runs the PLL from reset to lock and keeps it there. It biases and calibrates the TDC, searches a band for every N and stores a band and code for each, locks at the requested N and hands the tile clock to the PLL. In operation it runs the digital integral path, changes N on request, watches the reference and repeats the calibration as a backstop when the integral code nears an end of the DAC. All of it is synthesisable SystemVerilog, one module a file, and most of it is clocked by the rising edge of the buffered reference. Two counters run in other domains: the band-search counter on the falling edge of `fb`, and the reference-loss detector on the ring clock. Every value that crosses a domain passes a two-flop synchroniser, and the one count that crosses is in Gray code.
+
+Each domain has its own reset from `rst_n`, asserted at once and released on the second edge of its own clock after `rst_n` goes high. A domain whose clock is stopped stays in reset.
+
+| Module | Domain | Function |
+|---|---|---|
+| `kumex_logic` | all | Top of the whole logic, with the reference-domain reset synchroniser and the pipeline to the ring and divider |
+| `kumex_cosim` | all | Wrapper with packed vectors for d_cosim |
+| `sequencer` | reference | Start-up, band search and short lock of every N, N change, backstop, failed calibration and reference loss |
+| `registers` | reference | Register port and register map |
+| `trim_calibration` | reference | TDC trim from `early`, and the vtail filter bypass |
+| `band_counter` | fb, falling edge | Free-running 8-bit Gray-coded count of fb periods |
+| `band_search` | reference | Binary search of the band and the choice of the neighbour |
+| `lock_detector` | reference | Lock and loss of lock from the flash code |
+| `loss_detector` | ring | Ring cycles between reference edges and the `ref_lost` flag |
+| `dac_hold` | reference | History of DAC codes and the held code selected by `ref_lost` |
+| `clock_handshake` | reference | `sel` and the synchronised enables of the clock switch |
+| `synchroniser` | any | Two-flop synchroniser |
+| `loop_logic` | reference | Integral datapath, described under Integral datapath |
+
+The compile order is in `rtl/files.txt`. The integral datapath comes first and ends with `loop_logic.sv` and `loop_cosim.sv`, so that its own top can be compiled alone.
+
+## Ports of kumex_logic
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `ref_clock` | in | 1 | Buffered reference, 250 MHz |
+| `fb` | in | 1 | Divider output. The band-search counter samples its falling edge |
+| `ring_clock` | in | 1 | Ring buffer output at the ring frequency, 2 to 5 GHz |
+| `rst_n` | in | 1 | Asynchronous reset, active low |
+| `early` | in | 1 | bbpd decision, high when the 32 C replica finished first |
+| `ack_pll` | in | 1 | PLL enable of the clock switch |
+| `ack_ref` | in | 1 | Reference enable of the clock switch |
+| `code` | in | 8 | Flash thermometer of the TDC |
+| `region` | in | 5 | Extension units passed |
+| `lead` | in | 1 | High when the reference edge came first |
+| `reg_we` | in | 1 | Register write, sampled on a rising `ref_clock` edge |
+| `reg_addr` | in | 4 | Register address, sampled with `reg_we` for a write |
+| `reg_wdata` | in | 16 | Write data, sampled with `reg_we` |
+| `reg_rdata` | out | 16 | Read data, combinational from `reg_addr` |
+| `ext_on` | out | 1 | Enables the TDC extension |
+| `unary_n` | out | 31 | Unary DAC units, low turns unit k on |
+| `binary_n` | out | 5 | Binary DAC units of 1 to 16 LSB, active low |
+| `dac_code` | out | 10 | The code that `unary_n` and `binary_n` show, for observation |
+| `accumulator` | out | 16 | Whole integral accumulator, for observation |
+| `trim` | out | 7 | TDC trim to `tdc_dac` |
+| `band` | out | 5 | Coarse band of the ring, a high bit adds capacitance |
+| `p` | out | 3 | N - 8 to the divider, which takes it on its rising fb edge |
+| `gate` | out | 1 | Low holds the PFD's UP and DN off |
+| `fast` | out | 1 | High closes the bypass of the vtail filter |
+| `sel` | out | 1 | High selects the PLL at the clock switch |
+| `lock` | out | 1 | Locked at the requested N |
+| `ref_lost` | out | 1 | Reference lost, also to the clock switch |
+| `cal_fail` | out | 1 | The calibration reached an end of the trim |
+
+## Registers
+
+A write takes effect on the rising `ref_clock` edge that samples `reg_we`. A write to a read-only address or to an address without a register is ignored.
+
+| Address | Name | Access | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | `n` | read, write | 3:0 | 15 | Requested N. A write outside 8 to 15 is refused and sets `bad_write` |
+| 1 | `gain` | read, write | 5:0 | 9 | Integral gain in fraction LSBs per flash step |
+| 2 | `status` | read | 5:0 | 0 | Bit 0 `lock`, 1 `cal_done`, 2 `cal_fail`, 3 `ref_lost`, 4 `sel_pll`, 5 `bad_write` |
+| 3 | `mode` | read, write | 1:0 | 0 | Bit 0 takes the band from register 4, bit 1 holds the DAC at the code of register 5 |
+| 4 | `band_override` | read, write | 4:0 | 16 | Band used while mode bit 0 is set |
+| 5 | `code_override` | read, write | 9:0 | 512 | DAC code held while mode bit 1 is set |
+| 6 | `trim` | read | 6:0 | 64 | Present TDC trim |
+| 7 | `band` | read | 4:0 | 16 | Present band at the ring |
+| 8 | `code` | read | 9:0 | 512 | Integer part of the accumulator |
+| 9 | `state` | read | 3:0 | 0 | Sequencer state, as numbered under Sequencer |
+
+A write to `n` compares all 16 bits of `reg_wdata`, so 16 or 24 is refused rather than taken modulo 16. `bad_write` stays set until a write to `n` is accepted. `sel_pll` is set when both enables of the clock switch show the PLL. `cal_done` and `cal_fail` clear when a calibration starts. `ref_lost` is read from the ring domain without a synchroniser, so a read that meets the flag's edge can see either value.
+
+The overrides are for test. The sequencer does not see them: with mode bit 0 the band output ignores the search, and with mode bit 1 the accumulator is loaded with the override code on every edge.
+
+## Sequencer
+
+| State | Number | Action | Leaves when |
+|---|---|---|---|
+| `BIAS` | 0 | Bias settles with `fast` high, DAC at mid code, PFD gated | 250 cycles have passed |
+| `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` and `fast` low, to `SEARCH`; `cal_fail`, to `FAILED` |
+| `SEARCH` | 2 | Band search at the N being searched, DAC held at mid code, PFD gated | the search is done |
+| `SHORT_LOCK` | 3 | Loop closed at the found band from mid code | lock or 1024 cycles, then band and code are stored and the next N is searched, or `LOAD` after N = 15 |
+| `SWITCH_REF` | 4 | `sel` low | both enables show the reference, then `CALIBRATE` for the backstop or `LOAD` for an N change |
+| `LOAD` | 5 | N, band and code of the requested N loaded, extension on | one cycle |
+| `RELOCK` | 6 | Loop closed | lock, then the band and code are stored and `SWITCH_PLL` follows, unless the neighbouring band is taken |
+| `SWITCH_PLL` | 7 | `sel` high | both enables show the PLL |
+| `RUN` | 8 | Loop closed with the tile on the PLL | `n` differs from N, or the backstop fires |
+| `FAILED` | 9 | Tile on the reference, PFD gated, DAC at mid code | reset only |
+| `LOST` | 10 | Everything held | reset only |
+
+The sequencer enters `LOST` from any state when the synchronised reference-loss flag is seen, which can only happen once reference edges return.
+
+### Cold start
+
+After `BIAS` and `CALIBRATE` the sequencer searches N = 8 to 15 in turn. For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
+
+With the nominal model the cold start takes about 17.6 us to lock and 17.9 us to the tile on the PLL (logic bench, operation run).
+
+### Change of N
+
+A write of a new `n` in `RUN` moves the tile to the reference first. In `LOAD` the drift of the present N is its present code less the code stored for it, and the code loaded for the new N is its stored code plus that drift. When that code lies below 64 or above 959, the neighbouring band in the direction that brings the code back towards mid code is taken instead, from mid code. The load turns the extension on. N, band and code reach the divider, ring and DAC on the same reference edge, two edges after `LOAD`. In lock that edge coincides with a rising fb edge, and `p` changes on the falling reference edge half a cycle before it, so that the divider takes the new N on that fb edge. In `RELOCK`, when lock is reached with the code below 64 or above 959, the neighbouring band is loaded from mid code once, and lock is awaited again. The band and the code less the drift are then stored for the new N, so that every stored code refers to the conditions of the last calibration. The tile returns to the PLL after lock. Relock takes about 0.3 us with the nominal model.
+
+### Recalibration backstop
+
+In `RUN`, when the integer code is below 64 or above 959, the backstop fires: the tile moves to the reference, the calibration runs again from the present trim, every N is searched and briefly locked as at cold start, and the tile returns to the PLL after lock at the requested N. The backstop does not wait for lock, because a code held at an end of the DAC loses lock and would otherwise stay there. It is re-armed only when the code has come back inside 128 to 895 in lock, so a code that dithers at 64 cannot fire it twice.
+
+### Failed calibration
+
+When the calibration reaches either end of the trim, `cal_fail` is set and the sequencer stays in `FAILED` with the tile on the reference, the PFD gated and the DAC at mid code until reset.
+
+## Band search
+
+`band_counter` counts falling fb edges in an 8-bit binary counter and presents the count in Gray code from a register, so a sample taken while it changes is either the old or the new count. `band_search` takes the count through a two-flop synchroniser and converts it back to binary. Each trial sets the band, waits 8 cycles, takes the count, waits a window and takes it again. The difference is the number of fb periods in the window, which equals the window length when the ring runs at exactly N times the reference.
+
+The search sets band bits 4 to 0 in turn from band 16, keeping each bit when the ring is still at or above the target, since a higher band is slower. The result is the slowest band that is fast enough. These five trials use a window of 32 cycles, in which one count is 3.1% of the target, so a band within one count of the target can be misjudged. The found band is then measured again over 64 cycles, where one count is 1.6%, and its neighbour on the other side of the target over another 64 cycles. The one nearer the target is taken, because its lock code lies nearer mid code. A tie keeps the found band. A search takes 5 x 41 + 2 x 73 + 1 = 352 cycles, 1.41 us, or 279 cycles when the found band has no neighbour on the far side.
+
+## Lock detector
+
+`lock_detector` samples `code` on every edge and judges the sample on the next one. Lock is set after 64 consecutive samples with 2 to 6 ones in the flash, which is a flash error within plus or minus 2 steps. Lock is cleared after 4 consecutive samples with 0 or 8 ones, a saturated flash. Any other sample restarts the count. The sequencer clears the detector whenever it moves the tile to the reference, loads a code or opens the loop, and reports `lock` only in `RELOCK`, `SWITCH_PLL` and `RUN` and not on an edge that clears it. Lock therefore needs at least 64 cycles, 0.26 us, after a load.
+
+## Reference loss
+
+`loss_detector` counts ring cycles in the ring domain. The reference domain toggles a flag on every edge, and the ring domain synchronises it in two flops and restarts its count on every change. When the count reaches the limit while the detector is armed, `ref_lost` is set in the ring domain and stays set until reset. It needs no reference edge to set. The flag acts at once through combinational paths: `gate` goes low, `sel` goes high and the clock switch clears its reference enable, and `dac_hold` switches the DAC to its held code.
+
+The limit is ceil(1.5 N) ring cycles, which is 12 at N = 8 and 23 at N = 15. The reference domain presents it with its own toggled marker, and the ring domain takes it two ring edges after the marker changes. The limit is taken from the N at the second stage of the pipeline to the ring, one edge before the ring's band and code change with it, and the detector registers it one edge later, so that a change of N reaches the ring and the limit within a few ring cycles of each other. During a band search the limit is that of N = 12 at most (18 cycles), because every search starts at band 16, near 2 GHz whatever N is.
+
+The flag comes about L + 4 ring cycles after the last reference edge, L for the limit, two for the synchroniser, one to find the change and one for the flag. It must come within two periods of the first missing edge, that is within three periods of the last edge, and must never come while edges arrive about every L - 1 ring cycles or faster. The ring may therefore run at between (L + 4) / 3 and L - 1 cycles a reference period.
+
+| Limit | Slowest ring | Fastest ring | Where it applies |
+|---|---|---|---|
+| 12 (N = 8) | 1.33 GHz | 2.75 GHz | N = 8, 2.0 GHz in lock |
+| 18 (N = 12) | 1.83 GHz | 4.25 GHz | N = 12, and every band search of N = 12 to 15 |
+| 23 (N = 15) | 2.25 GHz | 5.5 GHz | N = 15, 3.75 GHz in lock |
+
+In lock the ring runs at N times the reference, well inside every window. A band search of N runs the ring from band 16 at mid code towards the target. After a loss in lock the PFD's last DN slows the ring by about 22% until the flag gates it, and the window allows that. Each limit's window is checked in `loss_detector_tb` at its ends.
+
+## DAC hold
+
+`dac_hold` keeps the codes that the DAC showed after each of the last four edges and registers, besides the live code, a held code with its own unary and binary controls. The held code is the one shown four edges earlier, or, from `LOAD` until lock at the new N, the code that was loaded. `ref_lost` selects the held controls through a two-input multiplexer on every DAC control, so the switch needs no clock and each control changes at most once. A flop set directly by `ref_lost` freezes the history, so that it cannot move on the first edges of a returning reference.
+
+## Switch handshake
+
+`sel` is registered from the sequencer's request, and the enables `ack_pll` and `ack_ref` pass two-flop synchronisers. A move to the PLL is complete when `sel` is high and the enables read PLL on and reference off, and a move to the reference when `sel` is low and they read the reverse. A pending switch, with both enables low or both high, completes neither. The output `sel` is the registered request or `ref_lost`.
+
+## Timing
+
+| Event | Latency |
+|---|---|
+| Register write | takes effect on the edge that samples it |
+| `reg_rdata` | combinational from `reg_addr` |
+| Bias settle | 250 cycles, 1.0 us |
+| Calibration | 4 cycles a trim step until 16 reversals, then `fast` for 250 more cycles |
+| Band search | 352 cycles, 1.41 us |
+| Band, N and loaded code at the ring | two edges after `LOAD`, `p` half a cycle earlier |
+| Lock | 64 samples within plus or minus 2 steps, set one edge after the last |
+| Loss of lock | 4 saturated samples, cleared one edge after the last |
+| Reference loss | L + 4 ring cycles after the last reference edge, then `gate`, `sel` and the DAC without a clock |
+| Switch handshake | two edges of synchroniser after the switch's enables settle |
+
+## Reset values
+
+| Output | Value in reset |
+|---|---|
+| `reg_rdata` | the register at `reg_addr`, at its reset value |
+| `ext_on` | 1 |
+| `unary_n`, `binary_n` | all high, every unit off |
+| `dac_code` | 0 |
+| `accumulator` | 32768 |
+| `trim` | 64 |
+| `band` | 16 |
+| `p` | 7 |
+| `gate` | 0 |
+| `fast` | 1, for the bias settle |
+| `sel`, `lock`, `ref_lost`, `cal_fail` | 0 |
+
+The DAC shows mid code from the first edge after the reset synchroniser releases.
+
+## Numbers and their rules
+
+| Number | Value | Rule |
+|---|---|---|
+| Bias settle | 250 cycles | 1 us with the vtail filter bypassed, the bypass time that the calibration also keeps after its last step |
+| Search settle | 8 cycles | two edges of pipeline to the ring, two of synchroniser, and four for the ring |
+| Search trial window | 32 cycles | five trials in 0.82 us, with the choice of neighbour to catch a misjudged trial |
+| Choice window | 64 cycles | one count is 1.6% of the target against a band step of about 4.4% |
+| Short lock timeout | 1024 cycles | about ten times the relock budget of 0.6 us, after which the code is stored as it stands |
+| Lock | 64 cycles within plus or minus 2 steps | the architecture's lock rule |
+| Loss of lock | 4 saturated cycles | the architecture's rule, as long as the extension needs to switch on |
+| DAC window | 64 and 959 | 64 LSB from either end of the DAC |
+| Backstop re-arm | 128 and 895, in lock | twice the window, so that dither at the window cannot fire twice |
+| Loss limit | ceil(1.5 N), N = 12 at most while searching | the window under Reference loss |
+| Held code | four edges back | older than the three edges from a measurement to the DAC, so the last measurements before the flag, which a failing reference may have disturbed, do not reach the held code |
+
+## Integral datapath
+
+`loop_logic` is the part of the digital integral path that acts while the loop runs. It samples the TDC on every rising edge of the buffered reference, decodes a signed phase error in flash steps, adds the error times the integral gain to a 16-bit accumulator, dithers the six fraction bits with a first-order sigma-delta and drives the segmented integral DAC. In `kumex_logic` its `load`, `preset` and `gain` come from the sequencer and the `gain` register, and its residue preset is zero.
 
 | Module | Function |
 |---|---|
@@ -10,11 +207,9 @@ The loop logic is the part of the digital integral path that acts while the loop
 | `sigma_delta` | Adds the carry of the fraction to the integer part |
 | `dac_encoder` | Registers the 10-bit code as the active-low unary and binary controls |
 | `loop_logic` | Top of the above, with the reset synchroniser |
-| `loop_cosim` | Wrapper with one input and one output vector for d_cosim |
+| `loop_cosim` | Wrapper with packed vectors for d_cosim |
 
-The compile order is in `rtl/files.txt`.
-
-## Ports of loop_logic
+### Ports of loop_logic
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -34,7 +229,7 @@ The compile order is in `rtl/files.txt`.
 | `dac_code` | out | 10 | Sigma-delta output, which the encoder registers on the next edge |
 | `residue` | out | 6 | Sigma-delta residue |
 
-## TDC decoding
+### TDC decoding
 
 The decoding rests on the following reading of the TDC outputs, and all of it sits in `tdc_decoder`. Flash stage k is started by the reference and stopped by the feedback edge, so `code[k]` is high when stage k had passed at the stop edge and more stages pass when fb is later. The flash error is the number of ones in `code` less 4, from -4 to +4 steps, so a bubble cannot move it by more than the bubble itself. The extension runs from the first of the two edges and is sampled by the second. `region[k]` is high when unit k, of delay 2^k Tu, had run out, so the regions are thresholds from one start and are also counted by their ones. One flash step is Tref / 256 and Tu is 8 flash steps.
 
@@ -48,11 +243,11 @@ A positive error means that fb is late and the ring is slow, so it raises the DA
 
 Each region is given the lower end of its span (8, 16, 32, 64 and 128 steps), so the integral path never takes a larger step than the error. All three inputs are sampled on the first rising clock edge after a measurement. They must be stable from the settling of the TDC after the later of the two edges until a hold time after that clock edge.
 
-## Extension enable
+### Extension enable
 
 `ext_on` is high after reset and after a load. While it is high, four consecutive samples without flash saturation switch it off on the next edge. While it is low, four consecutive saturated samples switch it on again. A sample of the other kind restarts the count.
 
-## Accumulator and gain
+### Accumulator and gain
 
 The accumulator holds 10 integer bits and 6 fraction bits. Each cycle it adds the error times `gain` fraction LSBs and saturates at 0 and 65535. A load sets the whole accumulator to `preset` and the residue of the sigma-delta to `preset_residue` on the same edge, so a state recorded from `accumulator` and `residue` is restored exactly and the DAC continues the same sequence of codes. A preset with zero fraction and zero residue makes the DAC show the integer part exactly.
 
@@ -62,11 +257,11 @@ One flash step of error, Tref / 256, adds gain / 64 DAC LSBs, which change the r
 |---|---|---|
 | `RESET_CODE` | 512 | Integer code after reset |
 
-## Sigma-delta and DAC encoder
+### Sigma-delta and DAC encoder
 
 The sigma-delta adds the six fraction bits to a six-bit residue each cycle and adds the carry to the integer part, so any 64 consecutive cycles carry exactly the fraction. The carry is dropped at code 1023. The encoder turns units 0 to upper - 1 on, where upper is the top five bits of the code, and drives `binary_n` with the inverted lower five bits. In reset every unit is off.
 
-## Latency
+### Latency
 
 | Rising clock edge | Event |
 |---|---|
@@ -76,7 +271,7 @@ The sigma-delta adds the six fraction bits to a six-bit residue each cycle and a
 
 The measurement made at reference edge n is sampled on edge n + 1, so the DAC moves on edge n + 3.
 
-## Reset values
+### Reset values
 
 | Output | Value in reset |
 |---|---|
@@ -89,6 +284,8 @@ The measurement made at reference edge n is sampled on edge n + 1, so the DAC mo
 The DAC shows `RESET_CODE` from the second edge after reset is released.
 
 ## Co-simulation
+
+### loop_cosim
 
 `loop_cosim` packs the ports into two input and three output vectors. Both shims of d_cosim pass at most 32 bits a port, and the Verilator shim only a port numbered from bit 0, so the vectors are declared as the ports below, in this order. d_cosim takes the nodes of each port most significant bit first in the order declared, so the input node list of the instance reads from `preset[15]` down to `clock` and the output node list from `residue[5]` down to `ext_on`.
 
@@ -128,6 +325,42 @@ The same deck runs on Verilator with the card `.model loop d_cosim simulation=".
 
 `sim_args` takes the file name with its `.vvp` suffix, relative to the folder that ngspice runs in, or an absolute path. A wrong name is only a warning: ngspice prints `mismatched XSPICE/co-simulator input counts` and runs on with every output low, so a bench must search its log for that line. The shim starts every input at 0, so the logic is in reset until `rst_n` rises. The outputs reach the nodes only after the first event, so at the operating point every output bridge is low, which turns every DAC unit on and the extension off. They take their reset values within the first 30 ps of the transient. Every XSPICE bridge needs its delay set, because the default is 1 ns.
 
+### kumex_cosim
+
+`kumex_cosim` packs the ports of `kumex_logic` into six vectors, declared in this order. The input node list of the instance therefore reads from `reg_wdata[15]` down to `ref_clock`, and the output node list from `dac_code[9]` down to `ext_on`. `make rtl` writes `build/rtl/kumex_cosim.vvp`, compiled with `-s kumex_cosim` from every file of `rtl/files.txt`.
+
+| Port | Bits | Signal |
+|---|---|---|
+| `inputs_high[9:0]` | 9:0 | `reg_wdata[15:6]` |
+| `inputs_low[31:0]` | 0 | `ref_clock` |
+| | 1 | `fb` |
+| | 2 | `ring_clock` |
+| | 3 | `rst_n` |
+| | 4 | `early` |
+| | 5 | `ack_pll` |
+| | 6 | `ack_ref` |
+| | 7 | `reg_we` |
+| | 15:8 | `code` |
+| | 20:16 | `region` |
+| | 21 | `lead` |
+| | 25:22 | `reg_addr` |
+| | 31:26 | `reg_wdata[5:0]` |
+| `outputs_3[9:0]` | 9:0 | `dac_code` |
+| `outputs_2[31:0]` | 15:0 | `reg_rdata` |
+| | 31:16 | `accumulator` |
+| `outputs_1[25:0]` | 4:0 | `binary_n` |
+| | 11:5 | `trim` |
+| | 16:12 | `band` |
+| | 19:17 | `p` |
+| | 20 | `gate` |
+| | 21 | `fast` |
+| | 22 | `sel` |
+| | 23 | `lock` |
+| | 24 | `ref_lost` |
+| | 25 | `cal_fail` |
+| `outputs_0[31:0]` | 0 | `ext_on` |
+| | 31:1 | `unary_n` |
+
 ## Verification
 
 The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test` compiles and runs them, lints the sources and synthesises `loop_logic`. Each bench prints `N passed, N failed` as its last line and ends with `$fatal` when a check fails.
@@ -146,11 +379,36 @@ The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test
 | `rtl-cosim` | `cosim.cir` | The deck above through ngspice and Icarus, with a preset fraction and residue, accumulator, `dac_code`, residue and `ext_on` read in seven cycles |
 | `rtl-cosim-verilator` | `cosim.cir` | The same deck and results through vlnggen and Verilator |
 
+| `rtl-lock-detector` | `lock_detector_tb` | Lock on the 64th sample within two steps and not the 63rd, a sample three steps out restarts, loss on the fourth saturated sample, clear |
+| `rtl-registers` | `registers_tb` | Reset values of every address, N of 7, 12, 15, 31 and 0x8008, `bad_write` set and cleared, read-only addresses, no write without `reg_we` |
+| `rtl-band-search` | `band_search_tb` | Every N and 12 targets between, rings 30% slow and 10% either way, every band too slow or too fast, the number of cycles, against an fb counted by `band_counter` |
+| `rtl-loss-detector` | `loss_detector_tb` | Disarmed, the flag at N = 8 and 15 in lock and at the slowest ring of each window, no flag at the fastest, a false flag at twice the rate, changes of limit both ways, reset |
+| `rtl-clock-handshake` | `clock_handshake_tb` | Each move seen only with both enables, both enables high, a withdrawn request |
+| `rtl-dac-hold` | `dac_hold_tb` | The code of four edges back with the clock stopped and after it returns, reset, the loaded code during a change |
+| `rtl-kumex-reset` | `kumex_logic_reset_tb` | No unknown output of `kumex_logic` in reset without and with a clock and for 2000 cycles after, every register read |
+| `rtl-kumex-logic` | `kumex_logic_tb` | Around the behavioural plant in `kumex_plant.sv`: cold starts at 15, 8 and 12 with the band of every N, changes 15 to 8, 8 to 9, 9 to 8 and 8 to 15, refused writes, loss in lock and during a change, a failed calibration and the backstop under drift |
+| `rtl-kumex-lint` | | `verilator --lint-only -Wall` on `kumex_cosim` and every source |
+| `rtl-kumex-synthesis` | | yosys `read_slang` and `synth -top kumex_logic`, flip-flops and no latch |
+
 The lint and synthesis commands, from the repository root, are these.
 
 ```
-verilator --lint-only -Wall --top-module loop_cosim $(sed 's|^|rtl/|' rtl/files.txt)
-yosys -p "read_slang $(sed 's|^|rtl/|' rtl/files.txt | grep -v cosim | tr '\n' ' ') --top loop_logic; synth -top loop_logic; stat"
+verilator --lint-only -Wall --top-module loop_cosim $(sed -n '1,/loop_cosim/p' rtl/files.txt | sed 's|^|rtl/|')
+verilator --lint-only -Wall --top-module kumex_cosim $(grep -v loop_cosim rtl/files.txt | sed 's|^|rtl/|')
+yosys -p "read_slang $(grep -v cosim rtl/files.txt | sed 's|^|rtl/|' | tr '\n' ' ') --top kumex_logic; synth -top kumex_logic; stat"
 ```
 
-Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`.
+Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and FLIPFLOPS flip-flops and about GATES gates for `kumex_logic`.
+
+### Logic bench
+
+`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in four transients, one at a time. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, or whose record lacks a signal, counts as failed. The bench prints `failures` and `cases`, and each run's CPU seconds.
+
+| Run | Ring clock | Cases |
+|---|---|---|
+| `operation` | on | `cold_start_15`, then `change_15_8`, `change_8_9`, `change_9_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
+| `loss_in_change` | on | `cold_start_8`, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
+| `failed_calibration` | off | `failed_calibration`: the bbpd held early |
+| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond until the code nears the bottom of the DAC |
+
+A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us. The model's ring clock is generated only where the loss detector must see it, because it costs a time step at every ring edge. Without it the detector's domain stays in reset.
