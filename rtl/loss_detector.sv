@@ -13,19 +13,24 @@ module loss_detector (
   // The flag is set in the ring domain, so it needs no reference edge. It
   // stays set until reset.
 
-  // reference domain: an edge marker and the limit with its own marker
+  // Reference domain: an edge marker, and the limit with its own marker. The
+  // limit is sent again every 16 edges even when it has not changed, so that
+  // a ring domain that leaves reset late still takes it.
   logic       ref_toggle;
   logic [5:0] limit_held;
   logic       limit_toggle;
+  logic [3:0] resend;
 
   always_ff @(posedge ref_clock or negedge reset_n)
     if (!reset_n) begin
       ref_toggle   <= 1'b0;
       limit_held   <= '1;
       limit_toggle <= 1'b0;
+      resend       <= '0;
     end else begin
       ref_toggle <= !ref_toggle;
-      if (limit != limit_held) begin
+      resend     <= resend + 1'b1;
+      if (limit != limit_held || resend == '1) begin
         limit_held   <= limit;
         limit_toggle <= !limit_toggle;
       end

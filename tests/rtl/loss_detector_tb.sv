@@ -119,6 +119,23 @@ module loss_detector_tb;
     run_clean("after a change from 15 to 8");
     stop(8.0, "after a change from 15 to 8");
 
+    // A ring domain that leaves reset long after the limit has changed an
+    // even number of times still takes the limit.
+    rst_n = 1'b0;
+    reset_n = 1'b0;
+    reference_on = 1'b1;
+    limit = 6'd23;
+    #10 reset_n = 1'b1;
+    armed = 1'b1;
+    repeat (5) @(posedge ref_clock);
+    #0.5 limit = 6'd12;
+    repeat (40) @(posedge ref_clock);
+    ring_ghz = 2.0;
+    rst_n = 1'b1;
+    run_clean("ring started late");
+    check(dut.ring_limit == 6'd12, $sformatf("limit %0d taken by a late ring", dut.ring_limit));
+    stop(8.0, "ring started late");
+
     // reset clears the flag without a reference edge
     rst_n = 1'b0;
     #0.1 check(!ref_lost, "reset clears the flag");

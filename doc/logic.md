@@ -126,7 +126,7 @@ The search sets band bits 4 to 0 in turn from band 16, keeping each bit when the
 
 `loss_detector` counts ring cycles in the ring domain. The reference domain toggles a flag on every edge, and the ring domain synchronises it in two flops and restarts its count on every change. When the count reaches the limit while the detector is armed, `ref_lost` is set in the ring domain and stays set until reset. It needs no reference edge to set. The flag acts at once through combinational paths: `gate` goes low, `sel` goes high and the clock switch clears its reference enable, and `dac_hold` switches the DAC to its held code.
 
-The limit is ceil(1.5 N) ring cycles, which is 12 at N = 8 and 23 at N = 15. The reference domain presents it with its own toggled marker, and the ring domain takes it two ring edges after the marker changes. The limit is taken from the N at the second stage of the pipeline to the ring, one edge before the ring's band and code change with it, and the detector registers it one edge later, so that a change of N reaches the ring and the limit within a few ring cycles of each other. During a band search the limit is that of N = 12 at most (18 cycles), because every search starts at band 16, near 2 GHz whatever N is.
+The limit is ceil(1.5 N) ring cycles, which is 12 at N = 8 and 23 at N = 15. The reference domain presents it with its own marker, toggled on every change of the limit and again every 16 edges, and the ring domain takes it two ring edges after the marker changes. The repeat lets a ring domain that leaves reset late, after its clock starts, take the limit within 16 reference cycles. The limit is taken from the N at the second stage of the pipeline to the ring, one edge before the ring's band and code change with it, and the detector registers it one edge later, so that a change of N reaches the ring and the limit within a few ring cycles of each other. During a band search the limit is that of N = 12 at most (18 cycles), because every search starts at band 16, near 2 GHz whatever N is.
 
 The flag comes about L + 4 ring cycles after the last reference edge, L for the limit, two for the synchroniser, one to find the change and one for the flag. It must come within two periods of the first missing edge, that is within three periods of the last edge, and must never come while edges arrive about every L - 1 ring cycles or faster. The ring may therefore run at between (L + 4) / 3 and L - 1 cycles a reference period.
 
@@ -382,7 +382,7 @@ The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test
 | `rtl-lock-detector` | `lock_detector_tb` | Lock on the 64th sample within two steps and not the 63rd, a sample three steps out restarts, loss on the fourth saturated sample, clear |
 | `rtl-registers` | `registers_tb` | Reset values of every address, N of 7, 12, 15, 31 and 0x8008, `bad_write` set and cleared, read-only addresses, no write without `reg_we` |
 | `rtl-band-search` | `band_search_tb` | Every N and 12 targets between, rings 30% slow and 10% either way, every band too slow or too fast, the number of cycles, against an fb counted by `band_counter` |
-| `rtl-loss-detector` | `loss_detector_tb` | Disarmed, the flag at N = 8 and 15 in lock and at the slowest ring of each window, no flag at the fastest, a false flag at twice the rate, changes of limit both ways, reset |
+| `rtl-loss-detector` | `loss_detector_tb` | Disarmed, the flag at N = 8 and 15 in lock and at the slowest ring of each window, no flag at the fastest, a false flag at twice the rate, changes of limit both ways, a ring domain that leaves reset late, reset |
 | `rtl-clock-handshake` | `clock_handshake_tb` | Each move seen only with both enables, both enables high, a withdrawn request |
 | `rtl-dac-hold` | `dac_hold_tb` | The code of four edges back with the clock stopped and after it returns, reset, the loaded code during a change |
 | `rtl-kumex-reset` | `kumex_logic_reset_tb` | No unknown output of `kumex_logic` in reset without and with a clock and for 2000 cycles after, every register read |
