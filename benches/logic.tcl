@@ -84,6 +84,48 @@ proc logic::parameters {dir ring_clock} {
     return $parameters
 }
 
+# Largest drift of the ring frequency, in percent, over the fb periods that
+# start at or after the flag and end within the window, against the mean of
+# the four periods that end at or before the last reference edge. The period
+# that holds the flag is left out, because the PFD acts in it until the flag
+# gates it. Each period's ring frequency is its N over its length.
+proc logic::held_drift {fb_edges program last_reference flag window} {
+    set before {}
+    set after {}
+    set lengths {}
+    foreach from [lrange $fb_edges 0 end-1] to [lrange $fb_edges 1 end] {
+        set p [value_at $program [expr {$from - 1e-12}]]
+        if {![string is integer -strict $p]} {
+            error [format "no divider program at %.4g s" $from]
+        }
+        set frequency [expr {(8 + $p) / ($to - $from)}]
+        if {$to <= $last_reference} {
+            lappend before $frequency
+            lappend lengths [expr {$to - $from}]
+        } elseif {$from >= $flag && $to <= $flag + $window} {
+            lappend after $frequency
+        }
+    }
+    if {[llength $before] < 4} {
+        error "fewer than four fb periods before the last reference edge"
+    }
+    # the window must be covered, to within two periods
+    set length [lindex $lengths end]
+    if {[llength $after] < $window / $length - 2} {
+        error [format "only %d fb periods of %.3f ns in the %.1f us after the flag" \
+            [llength $after] [expr {$length * 1e9}] [expr {$window * 1e6}]]
+    }
+    set reference [expr {[tcl::mathop::+ {*}[lrange $before end-3 end]] / 4.0}]
+    set worst 0.0
+    foreach frequency $after {
+        set drift [expr {100 * abs($frequency / $reference - 1)}]
+        if {$drift > $worst} {
+            set worst $drift
+        }
+    }
+    return $worst
+}
+
 # Runs one deck and returns its record with the CPU seconds.
 proc logic::simulate {dir name ring_clock events stop} {
     set parameters [parameters $dir $ring_clock]
@@ -123,7 +165,7 @@ proc logic::check_cold_start {case signals divide until} {
         "ack_pll at [expr {$tile eq "" ? "never" : [format %.3f [expr {$tile * 1e6}]]}] us"
     set program [model::bus_value $signals [model::bus p 2]]
     set p [value_at $program $until]
-    check $case "N" {$p eq [expr {$divide - 8}]} "p = $p"
+    check $case "N" {$p eq [expr {$divide - 8}]} "p $p"
     check $case "no failed calibration" {[value_at [dict get $signals cal_fail] $until] eq "0"} \
         "cal_fail [value_at [dict get $signals cal_fail] $until]"
     set trim [value_at [model::bus_value $signals [model::bus trim 6]] $until]
@@ -143,7 +185,7 @@ proc logic::check_change {case signals request from to until} {
         "ack_ref at [expr {$reference eq "" ? "never" : [format %.3f [expr {$reference * 1e6}]]}] us"
     set program [model::bus_value $signals [model::bus p 2]]
     set p [value_at $program $until]
-    check $case "N" {$p eq [expr {$to - 8}]} "p = $p"
+    check $case "N" {$p eq [expr {$to - 8}]} "p $p"
     set relock [lindex [model::relock_times [dict get $signals lock] [list $request] $until] 0]
     # lock needs 64 cycles after the load, so an earlier lock is a false one
     check $case "relock within 2 us" {$relock ne "" && $relock >= 64 * $period && $relock < 2e-6} \
@@ -181,7 +223,7 @@ proc logic::check_loss {case signals stop_time until} {
     }
     check $case "DAC code held" {$held ne "" && $moved == 0} "code $held, $moved changes to [format %.2f [expr {$until * 1e6}]] us"
     set program [model::bus_value $signals [model::bus p 2]]
-    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program $flag 2e-6]
+    set drift [held_drift [model::edges [dict get $signals fb] rise] $program [lindex $refs end] $flag 2e-6]
     check $case "frequency held within 1%" {$drift < 1} [format "%.3f%% over 2 us" $drift]
     return $held
 }
@@ -240,7 +282,7 @@ proc logic::operation {dir} {
             check bad_write "lock kept after a write of $data" {$status ne "" && ($status & 0x11) == 0x11} "status $status"
         }
         set p [value_at [model::bus_value $signals [model::bus p 2]] $stop_time]
-        check bad_write "N unchanged" {$p == 7} "p = $p"
+        check bad_write "N unchanged" {$p == 7} "p $p"
         check bad_write "lock before the reference stops" {[value_at [dict get $signals lock] $stop_time] eq "1"} \
             "lock [value_at [dict get $signals lock] $stop_time]"
     }
@@ -270,12 +312,12 @@ proc logic::loss_in_change {dir} {
         set program [model::bus_value $signals [model::bus p 2]]
         set p [value_at $program $stop_time]
         set lock [value_at [dict get $signals lock] $stop_time]
-        check loss_in_change "N loaded and not locked at the stop" {$p == 7 && $lock eq "0"} "p = $p, lock $lock"
+        check loss_in_change "N loaded and not locked at the stop" {$p == 7 && $lock eq "0"} "p $p, lock $lock"
         set band [value_at [model::bus_value $signals [model::bus band 4]] $stop_time]
         check_loss loss_in_change $signals $stop_time $stop
         set p_end [value_at $program $stop]
         set band_end [value_at [model::bus_value $signals [model::bus band 4]] $stop]
-        check loss_in_change "N and band kept" {$p_end == 7 && $band_end == $band} "p = $p_end, band $band_end"
+        check loss_in_change "N and band kept" {$p_end == 7 && $band_end == $band} "p $p_end, band $band_end"
     }
 }
 
@@ -333,7 +375,7 @@ proc logic::backstop {dir} {
         set lock [value_at [dict get $signals lock] $stop]
         check backstop "lock at the end" {$lock eq "1"} "lock $lock"
         set p [value_at [model::bus_value $signals [model::bus p 2]] $stop]
-        check backstop "N" {$p == 4} "p = $p"
+        check backstop "N" {$p == 4} "p $p"
     }
 }
 

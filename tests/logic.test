@@ -146,4 +146,37 @@ test logic-loss-code {a DAC code that moves after the flag fails} -body {
     }
 } -result {1 1} -match glob -output {*DAC code held: FAIL (code 416, 1 changes*}
 
+# fb at N = 15 every 4 ns, with one period of a given length at a given
+# index
+proc fb_edges {count {index -1} {length 4e-9}} {
+    set edges {}
+    set time 4e-9
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges $time
+        set time [expr {$time + ($k == $index ? $length : 4e-9)}]
+    }
+    return $edges
+}
+
+test logic-held-drift-straddle {the period that holds the flag is left out} -body {
+    # edge 99 at 400 ns is the last reference edge, the flag at 402 ns
+    format %.3f [logic::held_drift [fb_edges 700 99 4.6e-9] {0.0 7} 400e-9 402e-9 2e-6]
+} -result 0.000
+
+test logic-held-drift-after {a period 5% long after the flag} -body {
+    format %.3f [logic::held_drift [fb_edges 700 150 4.2e-9] {0.0 7} 400e-9 402e-9 2e-6]
+} -result 4.762
+
+test logic-held-drift-fast {a period 5% short after the flag} -body {
+    format %.3f [logic::held_drift [fb_edges 700 300 3.8e-9] {0.0 7} 400e-9 402e-9 2e-6]
+} -result 5.263
+
+test logic-held-drift-short {a record that ends before the window is an error} -body {
+    logic::held_drift [fb_edges 300] {0.0 7} 400e-9 402e-9 2e-6
+} -returnCodes error -match glob -result {only * fb periods*}
+
+test logic-held-drift-program {a period without a divider program is an error} -body {
+    logic::held_drift [fb_edges 700] {} 400e-9 402e-9 2e-6
+} -returnCodes error -match glob -result {no divider program*}
+
 cleanupTests

@@ -398,7 +398,7 @@ verilator --lint-only -Wall --top-module kumex_cosim $(grep -v loop_cosim rtl/fi
 yosys -p "read_slang $(grep -v cosim rtl/files.txt | sed 's|^|rtl/|' | tr '\n' ' ') --top kumex_logic; synth -top kumex_logic; stat"
 ```
 
-Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and FLIPFLOPS flip-flops and about GATES gates for `kumex_logic`.
+Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and 567 flip-flops and about 2530 gates for `kumex_logic`.
 
 ### Logic bench
 
