@@ -409,6 +409,6 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `operation` | on | `cold_start_15`, then `change_15_8`, `change_8_9`, `change_9_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
 | `loss_in_change` | on | `cold_start_8`, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
 | `failed_calibration` | off | `failed_calibration`: the bbpd held early |
-| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond until the code nears the bottom of the DAC |
+| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond, so the code nears the bottom of the DAC; the code is judged 0.1 us after the tile returns to the PLL, because the drift goes on |
 
 A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us. The model's ring clock is generated only where the loss detector must see it, because it costs a time step at every ring edge. Without it the detector's domain stays in reset.
