@@ -98,11 +98,11 @@ The sequencer enters `LOST` from any state when the synchronised reference-loss 
 
 After `BIAS` and `CALIBRATE` the sequencer searches N = 8 to 15 in turn. For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
-With the nominal model the cold start takes about 17.6 us to lock and 17.9 us to the tile on the PLL (logic bench, operation run).
+With the model at its nominal tt set the cold start at N = 15 locks at 17.83 us and hands the tile to the PLL at 17.84 us (logic bench, operation run).
 
 ### Change of N
 
-A write of a new `n` in `RUN` moves the tile to the reference first. In `LOAD` the drift of the present N is its present code less the code stored for it, and the code loaded for the new N is its stored code plus that drift. When that code lies below 64 or above 959, the neighbouring band in the direction that brings the code back towards mid code is taken instead, from mid code. The load turns the extension on. N, band and code reach the divider, ring and DAC on the same reference edge, two edges after `LOAD`. In lock that edge coincides with a rising fb edge, and `p` changes on the falling reference edge half a cycle before it, so that the divider takes the new N on that fb edge. In `RELOCK`, when lock is reached with the code below 64 or above 959, the neighbouring band is loaded from mid code once, and lock is awaited again. The band and the code less the drift are then stored for the new N, so that every stored code refers to the conditions of the last calibration. The tile returns to the PLL after lock. Relock takes about 0.3 us with the nominal model.
+A write of a new `n` in `RUN` moves the tile to the reference first. In `LOAD` the drift of the present N is its present code less the code stored for it, and the code loaded for the new N is its stored code plus that drift. When that code lies below 64 or above 959, the neighbouring band in the direction that brings the code back towards mid code is taken instead, from mid code. The load turns the extension on. N, band and code reach the divider, ring and DAC on the same reference edge, the second after the sequencer leaves `LOAD`. In lock that edge coincides with a rising fb edge, and `p` changes on the falling reference edge half a cycle before it, so that the divider takes the new N on that fb edge. In `RELOCK`, when lock is reached with the code below 64 or above 959, the neighbouring band is loaded from mid code once, and lock is awaited again. The band and the code less the drift are then stored for the new N, so that every stored code refers to the conditions of the last calibration. The tile returns to the PLL after lock. With the model at its nominal tt set, relock after each change of the operation run takes 0.30 us from the request.
 
 ### Recalibration backstop
 
@@ -136,7 +136,7 @@ The flag comes about L + 4 ring cycles after the last reference edge, L for the 
 | 18 (N = 12) | 1.83 GHz | 4.25 GHz | N = 12, and every band search of N = 12 to 15 |
 | 23 (N = 15) | 2.25 GHz | 5.5 GHz | N = 15, 3.75 GHz in lock |
 
-In lock the ring runs at N times the reference, well inside every window. A band search of N runs the ring from band 16 at mid code towards the target. After a loss in lock the PFD's last DN slows the ring by about 22% until the flag gates it, and the window allows that. Each limit's window is checked in `loss_detector_tb` at its ends.
+In lock the ring runs at N times the reference, well inside every window. A band search of N runs the ring from band 16 at mid code towards the target. After a loss in lock the PFD's last DN slows the ring by about 22% until the flag gates it, and the window allows that. The windows of N = 8 and N = 15 are checked near their ends in `loss_detector_tb`.
 
 ## DAC hold
 
@@ -155,7 +155,7 @@ In lock the ring runs at N times the reference, well inside every window. A band
 | Bias settle | 250 cycles, 1.0 us |
 | Calibration | 4 cycles a trim step until 16 reversals, then `fast` for 250 more cycles |
 | Band search | 352 cycles, 1.41 us |
-| Band, N and loaded code at the ring | two edges after `LOAD`, `p` half a cycle earlier |
+| Band, N and loaded code at the ring | the second edge after `LOAD`, `p` half a cycle earlier |
 | Lock | 64 samples within plus or minus 2 steps, set one edge after the last |
 | Loss of lock | 4 saturated samples, cleared one edge after the last |
 | Reference loss | L + 4 ring cycles after the last reference edge, then `gate`, `sel` and the DAC without a clock |
