@@ -412,3 +412,19 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond, so the code nears the bottom of the DAC; the code is judged 0.1 us after the tile returns to the PLL, because the drift goes on |
 
 A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us. The model's ring clock is generated only where the loss detector must see it, because it costs a time step at every ring edge. Without it the detector's domain stays in reset.
+
+A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` gave these figures, from the RTL around the behavioural model, with the ngspice CPU time of each run.
+
+| Figure | Value |
+|---|---|
+| `logic.failures` | 0 |
+| `logic.cases` | 11 |
+| `logic.unknown_outputs` | 0 |
+| Flag after the first missing edge, in lock and during a change | 0.90 periods |
+| Frequency drift over 2 us after the flag | 0.150% |
+| Relock of each change | 0.296 to 0.300 us |
+| CPU, `operation`, 31.6 us with the ring clock | 770 s |
+| CPU, `loss_in_change`, 21.6 us with the ring clock | 496 s |
+| CPU, `failed_calibration`, 4.0 us | 17 s |
+| CPU, `backstop`, 53.0 us | 320 s |
+
