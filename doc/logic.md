@@ -1,6 +1,6 @@
 # Kumex logic
 
-The logic runs the PLL from reset to lock and keeps it there. It biases and calibrates the TDC, searches a band for every N and stores a band and code for each, locks at the requested N and hands the tile clock to the PLL. In operation it runs the digital integral path, changes N on request, watches the reference and repeats the calibration as a backstop when the integral code nears an end of the DAC. All of it is synthesisable SystemVerilog, one module a file, and most of it is clocked by the rising edge of the buffered reference. Two counters run in other domains: the band-search counter on the falling edge of `fb`, and the reference-loss detector on the ring clock. Every value that crosses a domain passes a two-flop synchroniser, and the one count that crosses is in Gray code.
+The logic runs the PLL from reset to lock and keeps it there. It biases and calibrates the TDC, searches a band for every N and stores a band and code for each, locks at the requested N and hands the tile clock to the PLL. In operation it runs the digital integral path, changes N on request, watches the reference and repeats the calibration as a backstop when the integral code nears an end of the DAC. All of it is synthesisable SystemVerilog, one module a file, and most of it is clocked by the rising edge of the buffered reference. Two counters run in other domains: the band-search counter on the falling edge of `fb`, and the reference-loss detector on the ring clock. Every control that crosses a domain passes a two-flop synchroniser, the one count that crosses is in Gray code, and the loss detector's limit crosses as a held value behind a synchronised marker. The reference-loss flag acts through combinational paths, because it must act without a reference edge.
 
 Each domain has its own reset from `rst_n`, asserted at once and released on the second edge of its own clock after `rst_n` goes high. A domain whose clock is stopped stays in reset.
 
@@ -81,7 +81,7 @@ The overrides are for test. The sequencer does not see them: with mode bit 0 the
 | State | Number | Action | Leaves when |
 |---|---|---|---|
 | `BIAS` | 0 | Bias settles with `fast` high, DAC at mid code, PFD gated | 250 cycles have passed |
-| `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` and `fast` low, to `SEARCH`; `cal_fail`, to `FAILED` |
+| `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` with `fast` low, to `SEARCH`, or `cal_fail`, to `FAILED` |
 | `SEARCH` | 2 | Band search at the N being searched, DAC held at mid code, PFD gated | the search is done |
 | `SHORT_LOCK` | 3 | Loop closed at the found band from mid code | lock or 1024 cycles, then band and code are stored and the next N is searched, or `LOAD` after N = 15 |
 | `SWITCH_REF` | 4 | `sel` low | both enables show the reference, then `CALIBRATE` for the backstop or `LOAD` for an N change |
@@ -409,7 +409,7 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `operation` | on | `cold_start_15`, then `change_15_8`, `change_8_9`, `change_9_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
 | `loss_in_change` | on | `cold_start_8`, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
 | `failed_calibration` | off | `failed_calibration`: the bbpd held early |
-| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond, so the code nears the bottom of the DAC; the code is judged 0.1 us after the tile returns to the PLL, because the drift goes on |
+| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond, so the code nears the bottom of the DAC. The code is judged 0.1 us after the tile returns to the PLL, because the drift goes on |
 
 A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us. The model's ring clock is generated only where the loss detector must see it, because it costs a time step at every ring edge. Without it the detector's domain stays in reset.
 
