@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup build netlist model rtl test lock tuning drift signoff clean
+.PHONY: all setup build netlist model rtl test lock tuning drift noise signoff clean
 
 all: build
 
@@ -35,6 +35,7 @@ $(BUILD)/model/%.osdi: model/%.va
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s loop_cosim -o $(BUILD)/rtl/loop_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
+	iverilog -g2012 -s kumex_cosim -o $(BUILD)/rtl/kumex_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
 
 test: setup build
 	tclsh tests/run.tcl
@@ -49,6 +50,11 @@ tuning: setup build
 
 drift: setup build
 	signoff sim $(CONFIG) drift
+
+noise: setup build
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
+		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
 
 signoff: setup build
 	signoff run $(CONFIG)
