@@ -150,19 +150,23 @@ proc drift::measure_pair {dir names headers trim windows} {
     append script "lassign \$argv folder header trim windows window\n"
     append script "puts \[drift::run_deck \$folder \$header \$trim \$windows \$window\]\n"
     spice::write $runner $script
-    set pipes {}
-    foreach name $names header $headers {
-        set folder [spice::folder $dir $name]
-        lappend pipes [open [list | tclsh $runner $folder $header $trim $windows $window 2>@stderr]]
-    }
     set results {}
     set failures {}
-    foreach pipe $pipes {
-        set text [read $pipe]
-        if {[catch {close $pipe} message]} {
-            lappend failures $message
+    set jobs [spice::jobs 2]
+    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
+        set last [expr {$first + $jobs - 1}]
+        set pipes {}
+        foreach name [lrange $names $first $last] header [lrange $headers $first $last] {
+            set folder [spice::folder $dir $name]
+            lappend pipes [open [list | tclsh $runner $folder $header $trim $windows $window 2>@stderr]]
         }
-        lappend results [string trim $text]
+        foreach pipe $pipes {
+            set text [read $pipe]
+            if {[catch {close $pipe} message]} {
+                lappend failures $message
+            }
+            lappend results [string trim $text]
+        }
     }
     if {[llength $failures]} {
         error [join $failures \n]

@@ -11,6 +11,11 @@ namespace eval ring {
     variable edge 20e-12
     variable code_step 256
     variable target 3.75e9
+    variable step_time 20e-9
+    variable step_lsb 8
+    variable settle_run 150e-9
+    variable settle_window 5e-9
+    variable settle_tolerance 0.01
 }
 
 # Rising edges of the buffered clock between the end of a window's settling
@@ -31,11 +36,14 @@ proc ring::edges {times values vdd from to} {
 # Ring, steering and dac share a supply of their own so that their power is
 # kept apart, and the ring's ground is its own so that its current gives
 # gamma. The divider at N = 15 is the buffer's load.
-proc ring::circuit {trim sources} {
+proc ring::circuit {trim sources {bias ""}} {
     set corner [spice::corner]
     set text "* ring bench\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd}\nvring vdd_ring 0 {vdd}\nvbuffer vdd_buffer 0 {vdd}\nvground ring_ground 0 0\n"
-    append text [stimulus::bias $trim]
+    if {$bias eq ""} {
+        set bias [stimulus::bias $trim]
+    }
+    append text $bias
     set bands {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend bands band$bit
@@ -130,23 +138,26 @@ if {[catch {spice::run $dir $deck 1500} log]} {
 }
 puts -nonewline $log
 }
-    set pipes {}
-    foreach folder $folders deck $decks {
-        lappend pipes [open [list | tclsh $runner [file join $spice::root benches ring.tcl] $folder $deck 2>@1]]
-    }
     set logs {}
     set failures {}
-    foreach pipe $pipes {
-        set text [read $pipe]
-        foreach line [split $text \n] {
-            if {[string match "ring: * step limit" $line]} {
-                puts stderr $line
+    set jobs [spice::jobs 2]
+    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
+        set pipes {}
+        foreach folder [lrange $folders $first [expr {$first + $jobs - 1}]] deck [lrange $decks $first [expr {$first + $jobs - 1}]] {
+            lappend pipes [open [list | tclsh $runner [file join $spice::root benches ring.tcl] $folder $deck 2>@1]]
+        }
+        foreach pipe $pipes {
+            set text [read $pipe]
+            foreach line [split $text \n] {
+                if {[string match "ring: * step limit" $line]} {
+                    puts stderr $line
+                }
             }
+            if {[catch {close $pipe} message]} {
+                lappend failures "$message\n[spice::tail $text]"
+            }
+            lappend logs $text
         }
-        if {[catch {close $pipe} message]} {
-            lappend failures "$message\n[spice::tail $text]"
-        }
-        lappend logs $text
     }
     if {[llength $failures]} {
         error [join $failures \n]
@@ -184,7 +195,8 @@ proc ring::rejection {trim} {
     set text [circuit $trim [sources [list [dict create band 16 code 512 up 0 dn 0]] [dict get [spice::corner] vdd]]]
     append text "iprobe 0 ibias dc 0 ac 1n\n"
     append text ".options rshunt=1e9 abstol=1e-10\n.control\nop\nac dec 20 1k 100meg\n"
-    append text "meas ac low find vdb(vtail) at=1k\nmeas ac high find vdb(vtail) at=10meg\n.endc\n.end\n"
+    append text "meas ac low find vdb(vtail) at=1k\nmeas ac high find vdb(vtail) at=10meg\n"
+    append text "let corner_level = low - 3\nmeas ac corner when vdb(vtail)=corner_level fall=1\n.endc\n.end\n"
     return $text
 }
 
@@ -310,6 +322,195 @@ proc ring::steer_point {path vdd} {
         gain [steering_gain $f0 [dict get $up frequency] [dict get $down frequency]]
 }
 
+# The ring at one band and code with the trim stepped by step_lsb up to the
+# calibrated code at step_time, as the calibration's last steps move it. With
+# the bypass, fast rises with the trim step and stays high past the end of
+# the run, because the logic holds it for 1 us after the trim stops.
+proc ring::settle_deck {trim band code vdd bypass table} {
+    variable step_time
+    variable step_lsb
+    variable settle_run
+    variable edge
+    set fast 0
+    if {$bypass} {
+        set fast "pwl(0 0 [format %.6g $step_time] 0 [format %.6g [expr {$step_time + $edge}]] $vdd)"
+    }
+    set bias [stimulus::stepped_bias [expr {$trim - $step_lsb}] $trim $step_time $edge $vdd $fast]
+    set text [circuit $trim [sources [list [dict create band $band code $code up 0 dn 0]] $vdd] $bias]
+    append text ".options method=trap rshunt=1e9 abstol=1e-10\n"
+    append text ".tran 1p [format %.6g [expr {$step_time + $settle_run}]] 0 3p\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append text "wrdata $table v(clock) v(vtail)\n.endc\n.end\n"
+    return $text
+}
+
+# The same ring held at the calibrated trim from its operating point, whose
+# frequency is the final value of both settling runs.
+proc ring::final_deck {trim band code vdd table} {
+    variable step_time
+    set text [circuit $trim [sources [list [dict create band $band code $code up 0 dn 0]] $vdd]]
+    append text ".options method=trap rshunt=1e9 abstol=1e-10\n"
+    append text ".tran 1p [format %.6g $step_time] 0 3p\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append text "wrdata $table v(clock) v(vtail)\n.endc\n.end\n"
+    return $text
+}
+
+# Frequency in consecutive windows of a width from a start time.
+proc ring::window_frequencies {path from width count vdd} {
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set clock [dict get $table v(clock)]
+    set results {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$from + $index * $width}]
+        set rises [edges $times $clock $vdd $start [expr {$start + $width}]]
+        lappend results [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+    }
+    return $results
+}
+
+# Time from the step to the end of the last window outside the tolerance
+# around the final frequency; empty when the last window is still outside.
+proc ring::settling_time {ends frequencies final tolerance} {
+    measure::check_list "window ends" $ends 1
+    measure::check_list "window frequencies" $frequencies 1
+    measure::check_number "final frequency" $final
+    if {[llength $ends] != [llength $frequencies]} {
+        error "[llength $ends] window ends for [llength $frequencies] frequencies"
+    }
+    if {$final <= 0} {
+        error "final frequency $final is not positive"
+    }
+    if {abs([lindex $frequencies end] / $final - 1) > $tolerance} {
+        return {}
+    }
+    set settled 0.0
+    foreach end $ends frequency $frequencies {
+        if {abs($frequency / $final - 1) > $tolerance} {
+            set settled $end
+        }
+    }
+    return $settled
+}
+
+# Settling time of a run that ends outside the tolerance, extrapolated from
+# a single pole fitted to the log of the error over the second half of the
+# windows. Every fitted error must have one sign and shrink.
+proc ring::extrapolated_settling {ends frequencies final tolerance} {
+    measure::check_list "window ends" $ends 4
+    measure::check_list "window frequencies" $frequencies 4
+    measure::check_number "final frequency" $final
+    if {[llength $ends] != [llength $frequencies]} {
+        error "[llength $ends] window ends for [llength $frequencies] frequencies"
+    }
+    set half [expr {[llength $ends] / 2}]
+    set xs {}
+    set ys {}
+    set sign {}
+    foreach end [lrange $ends $half end] frequency [lrange $frequencies $half end] {
+        set error [expr {$frequency / $final - 1}]
+        if {$error == 0 || ($sign ne "" && ($error > 0) != $sign)} {
+            error "the error changes sign or reaches zero, so no single pole fits"
+        }
+        set sign [expr {$error > 0}]
+        lappend xs $end
+        lappend ys [expr {log(abs($error))}]
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope >= 0} {
+        error "the error does not shrink over the run"
+    }
+    set tau [expr {-1.0 / $slope}]
+    set last [expr {$mean_y + $slope * ([lindex $xs end] - $mean_x)}]
+    list [expr {[lindex $xs end] + $tau * ($last - log($tolerance))}] $tau
+}
+
+# Runs the decks and, where some needed the 2 ps step limit and others not,
+# runs the others again at 2 ps, so that the runs compared share one step.
+proc ring::run_shared {folders decks} {
+    set logs [run_pair $folders $decks]
+    set fine [lmap log $logs {string match "*again with a 2p step limit*" $log}]
+    if {[tcl::mathop::+ {*}$fine] in [list 0 [llength $fine]]} {
+        return $logs
+    }
+    set again_folders {}
+    set again_decks {}
+    foreach folder $folders deck $decks flag $fine {
+        if {!$flag} {
+            set path [file join $folder $deck]
+            set handle [open $path]
+            set text [read $handle]
+            close $handle
+            spice::write [file join $folder 2p_$deck] [finer_step $text $deck]
+            lappend again_folders $folder
+            lappend again_decks 2p_$deck
+            puts stderr "ring: $deck again with a 2p step limit to share the step"
+        }
+    }
+    run_pair $again_folders $again_decks
+    return $logs
+}
+
+# settling after the trim step, with and without the bypass
+proc ring::settling {dir trim band code vdd} {
+    variable step_time
+    variable settle_run
+    variable settle_window
+    variable settle_tolerance
+    set folders {}
+    set decks {}
+    foreach name {bypass filtered} bypass {1 0} {
+        set folder [spice::folder $dir settle_$name]
+        spice::write [file join $folder settle.cir] [settle_deck $trim $band $code $vdd $bypass settle.txt]
+        lappend folders $folder
+        lappend decks settle.cir
+    }
+    set folder [spice::folder $dir settle_final]
+    spice::write [file join $folder settle.cir] [final_deck $trim $band $code $vdd settle.txt]
+    lappend folders $folder
+    lappend decks settle.cir
+    run_shared $folders $decks
+
+    set count [expr {int(round(($step_time - 5e-9) / $settle_window))}]
+    set final_windows [window_frequencies [file join [lindex $folders 2] settle.txt] 5e-9 $settle_window $count $vdd]
+    set final [lindex $final_windows end]
+    set count [expr {int(round($settle_run / $settle_window))}]
+    set ends {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend ends [expr {$index * $settle_window}]
+    }
+    set result [dict create final $final]
+    foreach name {bypass filtered} folder [lrange $folders 0 1] {
+        set path [file join $folder settle.txt]
+        set before [lindex [window_frequencies $path 5e-9 $settle_window 3 $vdd] end]
+        set after [window_frequencies $path $step_time $settle_window $count $vdd]
+        puts stderr [format "ring: %s  %.4f GHz before the step, then %s GHz, final %.4f GHz" $name [expr {$before / 1e9}] \
+            [join [lmap frequency $after {format %.4f [expr {$frequency / 1e9}]}]] [expr {$final / 1e9}]]
+        set time [settling_time $ends $after $final $settle_tolerance]
+        set extrapolated 0
+        if {$time eq ""} {
+            lassign [extrapolated_settling $ends $after $final $settle_tolerance] time tau
+            set extrapolated 1
+            dict set result ${name}_tau $tau
+        }
+        dict set result $name $time
+        dict set result ${name}_extrapolated $extrapolated
+        dict set result ${name}_step [expr {100.0 * ($final / $before - 1)}]
+        dict set result ${name}_end_error [expr {100.0 * ([lindex $after end] / $final - 1)}]
+    }
+    return $result
+}
+
 # filter loss from the log of the rejection deck, in dB
 proc ring::rejection_db {log} {
     expr {[spice::measure $log low] - [spice::measure $log high]}
@@ -384,6 +585,10 @@ proc ring::main {} {
     run_pair [lrange $folders 2 3] [lrange $decks 2 3]
     set logs [run_pair [list [lindex $folders 4]] [list [lindex $decks 4]]]
     set rejection [rejection_db [lindex $logs 0]]
+    set filter_corner [spice::measure [lindex $logs 0] corner]
+
+    # trim step at the target band and code
+    set settle [settling $dir $trim $chosen $target_code $vdd]
 
     set gains {}
     set names {low mid high}
@@ -414,6 +619,17 @@ proc ring::main {} {
     }
     spice::figure steer_spread_pct $spread
     spice::figure vtail_rejection_db $rejection
+    spice::figure vtail_corner_khz [expr {$filter_corner / 1e3}]
+    spice::figure settle_step_lsb $ring::step_lsb %.0f
+    spice::figure settle_step_pct [dict get $settle bypass_step]
+    spice::figure settle_tolerance_pct [expr {100.0 * $ring::settle_tolerance}]
+    spice::figure settle_bypass_ns [expr {[dict get $settle bypass] * 1e9}]
+    spice::figure settle_filtered_ns [expr {[dict get $settle filtered] * 1e9}]
+    spice::figure settle_filtered_extrapolated [dict get $settle filtered_extrapolated] %.0f
+    spice::figure settle_bypass_extrapolated [dict get $settle bypass_extrapolated] %.0f
+    if {[dict exists $settle filtered_tau]} {
+        spice::figure settle_filtered_tau_ns [expr {[dict get $settle filtered_tau] * 1e9}]
+    }
     spice::figure ring_power_mw [expr {[dict get $power ring_power] * 1e3}]
     spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
 }

@@ -8,8 +8,9 @@ C {ipin.sym} 40 40 0 0 {name=p1 lab=trim[6:0]}
 C {ipin.sym} 40 70 0 0 {name=p2 lab=ibias}
 C {opin.sym} 40 100 0 0 {name=p3 lab=bias_tdc}
 C {opin.sym} 40 130 0 0 {name=p4 lab=vtail}
-C {iopin.sym} 40 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} 40 190 0 0 {name=p6 lab=vss}
+C {ipin.sym} 40 160 0 0 {name=p5 lab=fast}
+C {iopin.sym} 40 190 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 40 220 0 0 {name=p7 lab=vss}
 C {devices/pfet.sym} 200 100 0 0 {name=N1 model=pmos_rvt l=160n nfin=2 m=28}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -146,14 +147,16 @@ C {lab_pin.sym} 1740 500 0 0 {name=l88 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1780 530 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {agreed unit diode: carries I_unit} 1720 545 0 0 0.2 0.2 {}
-C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'5meg*rscale'"}
+C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'90k*rscale'"}
 C {lab_pin.sym} 2020 470 0 0 {name=l91 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 2020 530 0 0 {name=l92 sig_type=std_logic lab=vtail}
-T {vtail low-pass near 300 kHz} 1980 545 0 0 0.2 0.2 {}
-C {capa.sym} 200 700 0 0 {name=C2 m=1 value="'106f*cscale'"}
-C {lab_pin.sym} 200 670 0 0 {name=l93 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} 200 730 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {vtail low-pass near 300 kHz} 160 745 0 0 0.2 0.2 {}
+T {vtail low-pass near 150 kHz: 40 nV/rtHz, against 287 at 5 MOhm} 1980 545 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 200 700 0 0 {name=N23 model=pmos_slvt l=1u nfin=4 m=1800}
+C {lab_pin.sym} 220 670 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 700 0 0 {name=l94 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 700 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {gate capacitor to vdd, 10 to 13 pF over vtail's range, so vtail follows the supply} 160 745 0 0 0.2 0.2 {}
 C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 670 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 730 0 0 {name=l96 sig_type=std_logic lab=vss}
@@ -193,3 +196,31 @@ C {lab_pin.sym} 1240 930 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {capa.sym} 1500 900 0 0 {name=C112 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 870 0 0 {name=l119 sig_type=std_logic lab=bit6}
 C {lab_pin.sym} 1500 930 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1760 900 0 0 {name=N24 model=nmos_lvt l=20n nfin=2 m=8}
+C {lab_pin.sym} 1780 870 0 0 {name=l123 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 1740 900 0 0 {name=l124 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1780 930 0 0 {name=l125 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 1780 900 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {bypass of the filter resistor while fast is high} 1720 945 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 2020 900 0 0 {name=N25 model=pmos_lvt l=20n nfin=2 m=8}
+C {lab_pin.sym} 2040 870 0 0 {name=l127 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 2000 900 0 0 {name=l128 sig_type=std_logic lab=fast_n}
+C {lab_pin.sym} 2040 930 0 0 {name=l129 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 2040 900 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {p half: its charge cancels the n half's at turn-off} 1980 945 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 200 1100 0 0 {name=N26 model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 220 1070 0 0 {name=l131 sig_type=std_logic lab=fast_n}
+C {lab_pin.sym} 180 1100 0 0 {name=l132 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 220 1130 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1100 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 460 1100 0 0 {name=N27 model=pmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 480 1070 0 0 {name=l135 sig_type=std_logic lab=fast_n}
+C {lab_pin.sym} 440 1100 0 0 {name=l136 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 480 1130 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1100 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {capa.sym} 720 1100 0 0 {name=C113 m=1 value="'cwire*cscale'"}
+C {lab_pin.sym} 720 1070 0 0 {name=l139 sig_type=std_logic lab=fast_n}
+C {lab_pin.sym} 720 1130 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {capa.sym} 980 1100 0 0 {name=C114 m=1 value="'cwire*cscale'"}
+C {lab_pin.sym} 980 1070 0 0 {name=l141 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 980 1130 0 0 {name=l142 sig_type=std_logic lab=vss}

@@ -135,3 +135,15 @@ proc spice::unseeded_header {header copy} {
     }
     write $copy [join $lines "\n"]
 }
+
+# Decks a bench may run at once. KUMEX_JOBS lowers it on a shared machine.
+proc spice::jobs {default} {
+    if {![info exists ::env(KUMEX_JOBS)] || $::env(KUMEX_JOBS) eq ""} {
+        return $default
+    }
+    set jobs $::env(KUMEX_JOBS)
+    if {![string is entier -strict $jobs] || $jobs < 1} {
+        error "KUMEX_JOBS is $jobs, not a positive integer"
+    }
+    return $jobs
+}

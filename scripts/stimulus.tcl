@@ -59,18 +59,51 @@ proc stimulus::steps {levels window edge} {
     return "pwl($points)"
 }
 
-# bias and tdc_dac at a trim code, giving vtail and bias_tdc
-proc stimulus::bias {trim} {
+proc stimulus::check_trim {trim} {
     if {![string is entier -strict $trim] || $trim < 0 || $trim > 127} {
         error "trim code $trim is not an integer from 0 to 127"
     }
-    set text "xbias ibias vdd 0 bias\n"
+}
+
+# the bias and tdc_dac instances, with the trim bits and fast on their nodes
+proc stimulus::bias_cells {} {
     set pins {}
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend pins trim$bit
+    }
+    set text "xbias ibias vdd 0 bias\n"
+    append text "xtdc_dac [join $pins] ibias bias_tdc vtail fast vdd 0 tdc_dac\n"
+    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    return $text
+}
+
+# Bias and tdc_dac at a trim code, giving vtail and bias_tdc. The filter
+# bypass input fast is held low unless a source for it is given.
+proc stimulus::bias {trim {fast 0}} {
+    check_trim $trim
+    set text [bias_cells]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
         append text "vtrim$bit trim$bit 0 [level [expr {($trim >> $bit) & 1}]]\n"
     }
-    append text "xtdc_dac [join $pins] ibias bias_tdc vtail vdd 0 tdc_dac\n"
-    append text "cbias_tdc bias_tdc 0 '1f*cscale'\n"
+    append text "vfast fast 0 $fast\n"
+    return $text
+}
+
+# Bias and tdc_dac with the trim stepped from one code to another at a time,
+# every changing bit with the same edge, as the calibration register moves.
+proc stimulus::stepped_bias {before after time edge vdd fast} {
+    check_trim $before
+    check_trim $after
+    set text [bias_cells]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set old [expr {($before >> $bit) & 1}]
+        set new [expr {($after >> $bit) & 1}]
+        if {$old == $new} {
+            append text "vtrim$bit trim$bit 0 [level $old]\n"
+        } else {
+            append text "vtrim$bit trim$bit 0 [steps [list [expr {$old * $vdd}] [expr {$new * $vdd}]] $time $edge]\n"
+        }
+    }
+    append text "vfast fast 0 $fast\n"
     return $text
 }

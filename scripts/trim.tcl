@@ -26,7 +26,7 @@ proc trim::circuit {netlist code {cells {}}} {
     for {set i [expr {$bits - 1}]} {$i >= 0} {incr i -1} {
         lappend pins trim$i
     }
-    lappend lines "xdac [join $pins] ibias bias_tdc vtail vdd 0 [dict get $cells tdc_dac]"
+    lappend lines "xdac [join $pins] ibias bias_tdc vtail 0 vdd 0 [dict get $cells tdc_dac]"
     lappend lines "xbbpd ref even odd replica unloaded early vdd 0 [dict get $cells bbpd]"
     lappend lines "xreplica even replica bias_tdc vdd 0 [dict get $cells replica] k=32"
     lappend lines "xunloaded odd unloaded bias_tdc vdd 0 [dict get $cells unloaded] k=0"

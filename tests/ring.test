@@ -398,6 +398,144 @@ test ring-circuit-ports {instances against the cells' .subckt lines} -body {
     return $faults
 } -result {}
 
+# settling after a trim step
+test ring-window-frequencies {consecutive windows each give their own frequency} -body {
+    set path [table [file join $scratch settle.txt] [list [entry 3e9] [entry 3.3e9] [entry 3.6e9] [entry 3.45e9]]]
+    ring::window_frequencies $path 0 2.5e-9 4 0.7
+} -match near -result {1e-4 3e9 3.3e9 3.6e9 3.45e9}
+
+test ring-window-frequencies-short {a window past the end of the table is an error} -body {
+    set path [table [file join $scratch settle_short.txt] [list [entry 3e9] [entry 3.3e9]]]
+    ring::window_frequencies $path 0 2.5e-9 3 0.7
+} -returnCodes error -match glob -result {*too few for a frequency}
+
+test ring-window-frequencies-missing {a missing table is an error} -body {
+    ring::window_frequencies [file join $scratch no_such_settle.txt] 0 2.5e-9 1 0.7
+} -returnCodes error -match glob -result {*does not exist}
+
+test ring-window-frequencies-garbled {a garbled table is an error} -body {
+    ring::window_frequencies [case garbled.txt] 0 2.5e-9 1 0.7
+} -returnCodes error -match glob -result {*not a number*}
+
+set ends {5e-9 10e-9 15e-9 20e-9}
+
+test ring-settling-from-above {the end of the last window outside the tolerance} -body {
+    ring::settling_time $ends {3.15e9 3.06e9 3.015e9 2.997e9} 3e9 0.01
+} -match near -result {1e-9 10e-9}
+
+test ring-settling-from-below {the same from below} -body {
+    ring::settling_time $ends {2.85e9 2.94e9 2.985e9 3.003e9} 3e9 0.01
+} -match near -result {1e-9 10e-9}
+
+test ring-settling-overshoot {a window that leaves the tolerance again counts} -body {
+    ring::settling_time $ends {3.15e9 3.015e9 2.955e9 3.006e9} 3e9 0.01
+} -match near -result {1e-9 15e-9}
+
+test ring-settling-at-once {a run inside the tolerance from its first window settles at 0} -body {
+    ring::settling_time $ends {3.02e9 3.01e9 3.0e9 3.0e9} 3e9 0.01
+} -result 0.0
+
+test ring-settling-unsettled {a run that ends outside the tolerance gives no time} -body {
+    ring::settling_time $ends {3.15e9 3.12e9 3.09e9 3.06e9} 3e9 0.01
+} -result {}
+
+test ring-settling-garbled {garbled, unequal or missing inputs are errors} -body {
+    list [catch {ring::settling_time $ends {3e9 x 3e9 3e9} 3e9 0.01}] \
+        [catch {ring::settling_time $ends {3e9 3e9 3e9} 3e9 0.01}] \
+        [catch {ring::settling_time {} {} 3e9 0.01}] \
+        [catch {ring::settling_time $ends {3e9 3e9 3e9 3e9} 0 0.01}]
+} -result {1 1 1 1}
+
+# a single pole of 1 us from 5 % above the final value
+proc pole {sign} {
+    set ends {}
+    set frequencies {}
+    for {set n 1} {$n <= 30} {incr n} {
+        lappend ends [expr {$n * 5e-9}]
+        lappend frequencies [expr {3e9 * (1 + $sign * 0.05 * exp(-$n * 5e-9 / 1e-6))}]
+    }
+    list $ends $frequencies
+}
+
+test ring-extrapolated-above {time and time constant of a single pole from above} -body {
+    lassign [pole 1] pole_ends frequencies
+    ring::extrapolated_settling $pole_ends $frequencies 3e9 0.01
+} -match near -result {1e-4 1.6094e-6 1e-6}
+
+test ring-extrapolated-below {the same pole from below} -body {
+    lassign [pole -1] pole_ends frequencies
+    ring::extrapolated_settling $pole_ends $frequencies 3e9 0.01
+} -match near -result {1e-4 1.6094e-6 1e-6}
+
+test ring-extrapolated-growing {an error that grows is an error} -body {
+    lassign [pole 1] pole_ends frequencies
+    ring::extrapolated_settling $pole_ends [lreverse $frequencies] 3e9 0.01
+} -returnCodes error -result {the error does not shrink over the run}
+
+test ring-extrapolated-sign {an error that changes sign is an error} -body {
+    ring::extrapolated_settling $ends {3.1e9 3.05e9 3.01e9 2.99e9} 3e9 0.001
+} -returnCodes error -match glob -result {*changes sign*}
+
+test ring-extrapolated-garbled {garbled or too few inputs are errors} -body {
+    list [catch {ring::extrapolated_settling $ends {3.1e9 x 3.01e9 3.005e9} 3e9 0.001}] \
+        [catch {ring::extrapolated_settling {5e-9 10e-9} {3.1e9 3.05e9} 3e9 0.001}]
+} -result {1 1}
+
+test ring-settle-deck-bypass {the trim steps up by step_lsb to the trim and fast rises with it} -body {
+    set deck [ring::settle_deck 80 5 400 0.7 1 s.txt]
+    list [regexp {\nvtrim3 trim3 0 pwl\(0 0.7 2e-08 0.7 2.002e-08 0.0\)\n} $deck] \
+        [regexp {\nvtrim4 trim4 0 pwl\(0 0.0 2e-08 0.0 2.002e-08 0.7\)\n} $deck] \
+        [regexp {\nvfast fast 0 pwl\(0 0 2e-08 0 2.002e-08 0.7\)\n} $deck] \
+        [regexp {\n\.tran 1p 1.7e-07 0 3p\n} $deck] [regexp {\nwrdata s.txt v\(clock\) v\(vtail\)\n} $deck] \
+        [regexp {\nvband0 band0 0 0.7\n} $deck] [regexp {\nvband2 band2 0 0.7\n} $deck]
+} -result {1 1 1 1 1 1 1}
+
+test ring-settle-deck-filtered {without the bypass fast stays low} -body {
+    set deck [ring::settle_deck 80 5 400 0.7 0 s.txt]
+    list [regexp {\nvfast fast 0 0\n} $deck] [regexp -all {pwl} $deck]
+} -result {1 2}
+
+test ring-final-deck {the final deck holds the trim and shares the step limit} -body {
+    set deck [ring::final_deck 80 5 400 0.7 f.txt]
+    list [regexp {\nvtrim6 trim6 0 \{vdd\}\n} $deck] [regexp {\nvtrim4 trim4 0 \{vdd\}\n} $deck] \
+        [regexp {\nvtrim3 trim3 0 0\n} $deck] [regexp {\nvfast fast 0 0\n} $deck] \
+        [regexp {\n\.tran 1p 2e-08 0 3p\n} $deck]
+} -result {1 1 1 1 1}
+
+# the shared step limit, with a stand-in for the runs
+test ring-run-shared {decks that ran at 3 ps run again at 2 ps when another needed 2 ps} -setup {
+    rename ring::run_pair ring::real_run_pair
+    proc ring::run_pair {folders decks} {
+        lappend ::ran $decks
+        lmap deck $decks {expr {$deck eq "b.cir" ? "ring: b.cir again with a 2p step limit" : "ok"}}
+    }
+    set ::ran {}
+    foreach name {a b c} {
+        spice::write [file join $scratch $name.cir] "* deck\n.tran 1p 1e-07 0 3p\n"
+    }
+} -body {
+    ring::run_shared [list $scratch $scratch $scratch] {a.cir b.cir c.cir}
+    list $::ran [file exists [file join $scratch 2p_a.cir]] [file exists [file join $scratch 2p_b.cir]]
+} -cleanup {
+    rename ring::run_pair {}
+    rename ring::real_run_pair ring::run_pair
+} -result {{{a.cir b.cir c.cir} {2p_a.cir 2p_c.cir}} 1 0}
+
+test ring-run-shared-alike {decks that all ran at one step limit run once} -setup {
+    rename ring::run_pair ring::real_run_pair
+    proc ring::run_pair {folders decks} {
+        lappend ::ran $decks
+        lmap deck $decks {list ok}
+    }
+    set ::ran {}
+} -body {
+    ring::run_shared [list $scratch $scratch] {a.cir c.cir}
+    set ::ran
+} -cleanup {
+    rename ring::run_pair {}
+    rename ring::real_run_pair ring::run_pair
+} -result {{a.cir c.cir}}
+
 # step limit
 test ring-finer-step {the retry lowers the step limit to 2 ps} -body {
     ring::finer_step "* deck\n.tran 1p 8.25e-08 0 3p\n.control\n" bands.cir

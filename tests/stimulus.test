@@ -121,7 +121,7 @@ test number-garbled {a unit, a word after a scale or an expression is an error} 
 
 test stimulus-bias-trim {trim bits on their sources, most significant first} -body {
     set text [stimulus::bias 67]
-    list [regexp {\nxtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail vdd 0 tdc_dac\n} $text] \
+    list [regexp {\nxtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail fast vdd 0 tdc_dac\n} $text] \
         [regexp {\nvtrim6 trim6 0 \{vdd\}\n} $text] [regexp {\nvtrim0 trim0 0 \{vdd\}\n} $text] \
         [regexp {\nvtrim1 trim1 0 \{vdd\}\n} $text] [regexp {\nvtrim2 trim2 0 0\n} $text] \
         [regexp {^xbias ibias vdd 0 bias\n} $text]
@@ -134,5 +134,50 @@ test stimulus-bias-range {a trim outside 0 to 127 is an error} -body {
 test stimulus-bias-garbled {a trim that is not an integer is an error} -body {
     stimulus::bias 6.5
 } -returnCodes error -match glob -result {*not an integer*}
+
+test stimulus-bias-fast {the filter bypass is held low unless a source is given} -body {
+    list [regexp {\nvfast fast 0 0\n} [stimulus::bias 67]] \
+        [regexp {\nvfast fast 0 pwl\(0 0 1n 0 1.02n 0.7\)\n} [stimulus::bias 67 "pwl(0 0 1n 0 1.02n 0.7)"]]
+} -result {1 1}
+
+test stimulus-stepped-bias {only the bits that differ step, each from its old level to its new one} -body {
+    set text [stimulus::stepped_bias 72 80 2e-08 2e-11 0.7 0]
+    list [regexp {\nvtrim3 trim3 0 pwl\(0 0.7 2e-08 0.7 2.002e-08 0.0\)\n} $text] \
+        [regexp {\nvtrim4 trim4 0 pwl\(0 0.0 2e-08 0.0 2.002e-08 0.7\)\n} $text] \
+        [regexp {\nvtrim6 trim6 0 \{vdd\}\n} $text] [regexp {\nvtrim5 trim5 0 0\n} $text] \
+        [regexp {\nvtrim0 trim0 0 0\n} $text] [regexp -all {pwl} $text] \
+        [regexp {\nxtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail fast vdd 0 tdc_dac\n} $text]
+} -result {1 1 1 1 1 2 1}
+
+test stimulus-stepped-bias-down {a step to a lower code in the other order} -body {
+    set text [stimulus::stepped_bias 80 72 2e-08 2e-11 0.7 0]
+    list [regexp {\nvtrim3 trim3 0 pwl\(0 0.0 2e-08 0.0 2.002e-08 0.7\)\n} $text] \
+        [regexp {\nvtrim4 trim4 0 pwl\(0 0.7 2e-08 0.7 2.002e-08 0.0\)\n} $text]
+} -result {1 1}
+
+test stimulus-stepped-bias-range {a code outside 0 to 127 on either side is an error} -body {
+    list [catch {stimulus::stepped_bias -1 5 1e-9 2e-11 0.7 0}] [catch {stimulus::stepped_bias 5 128 1e-9 2e-11 0.7 0}] \
+        [catch {stimulus::stepped_bias 5 x 1e-9 2e-11 0.7 0}]
+} -result {1 1 1}
+
+# jobs
+test jobs-default {without KUMEX_JOBS the bench's own count holds} -body {
+    unset -nocomplain ::env(KUMEX_JOBS)
+    spice::jobs 2
+} -result 2
+
+test jobs-set {KUMEX_JOBS lowers the count} -body {
+    set ::env(KUMEX_JOBS) 1
+    spice::jobs 2
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_JOBS)
+} -result 1
+
+test jobs-garbled {a count that is not a positive integer is an error} -body {
+    set ::env(KUMEX_JOBS) two
+    list [catch {spice::jobs 2}] [set ::env(KUMEX_JOBS) 0; catch {spice::jobs 2}]
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_JOBS)
+} -result {1 1}
 
 cleanupTests
