@@ -9,7 +9,8 @@ namespace eval noise_bench {
 
 # The design-point loop of the Kumex architecture at N = 15 and 8. The
 # integral path's latency is three reference cycles from measurement to the
-# dac, as the loop logic's latency table gives it.
+# dac, as the loop logic's latency table gives it. The run at N = 8 takes the
+# trim and the dac carry step of the run at N = 15, which do not depend on N.
 proc noise_bench::main {} {
     variable divides
     variable loop
@@ -23,11 +24,13 @@ proc noise_bench::main {} {
         set settings [dict merge $loop [dict create divide $divide dac_gain [expr {$dac_span / $dac_codes}]]]
         if {$trim ne ""} {
             dict set settings trim $trim
+            dict set settings carry_step_lsb $carry
         }
         set before [noise::cpu_seconds]
         set figures [noise::estimate $corner [file join $dir n$divide] $settings]
         set cpu [expr {[noise::cpu_seconds] - $before}]
         set trim [dict get $figures trim_code]
+        set carry [dict get $figures carry_step_lsb]
         dict for {name value} $figures {
             spice::figure n${divide}_$name $value
         }

@@ -69,7 +69,7 @@ def loglog(frequencies, values, frequency):
             f0, f1 = frequencies[index - 1], frequencies[index]
             v0, v1 = values[index - 1], values[index]
             if v0 <= 0 or v1 <= 0:
-                return v0 + (v1 - v0) * (frequency - f0) / (f1 - f0)
+                return max(v0 + (v1 - v0) * (frequency - f0) / (f1 - f0), 0.0)
             slope = math.log(v1 / v0) / math.log(f1 / f0)
             return v0 * (frequency / f0) ** slope
     return values[-1]

@@ -15,12 +15,12 @@ namespace eval noise {
     # rail_phases, and stage1 again at twice the charge for linearity
     variable stage_nodes {stage1 xring.stage1 stage2 xring.stage2 out out}
     variable stage_phases 8
-    variable rail_phases 6
-    variable large_phases 6
+    variable rail_phases 4
+    variable large_phases 4
     variable charge 2e-15
     variable large 2.0
-    variable spacing 4
-    variable skip 1.25
+    variable spacing 3
+    variable skip 1.0
     variable settle 2e-9
     variable steps_per_cycle 200
     variable search_stop 3e-9
@@ -333,7 +333,11 @@ proc noise::tune {corner dir trim divide period} {
     list $band $code $here
 }
 
-# kick times, one list for each node, from the start time and the period
+# Kick times from the start time and the period. The kicks of one node
+# follow each other, each a whole number of periods and its phase after the
+# slot start, so that the small error of the period taken from the search
+# run moves a node's phases together. The large kicks on stage1 repeat four
+# of its phases right after its small ones.
 proc noise::schedule {start period} {
     variable stage_nodes
     variable stage_phases
@@ -347,28 +351,18 @@ proc noise::schedule {start period} {
         for {set j 0} {$j < $stage_phases} {incr j} {
             lappend kicks [list $name $node $charge [expr {double($j) / $stage_phases}]]
         }
+        if {$name eq "stage1"} {
+            for {set j 0} {$j < $large_phases} {incr j} {
+                lappend kicks [list large $node [expr {$charge * $large}] [expr {double($j) / $large_phases}]]
+            }
+        }
     }
     for {set j 0} {$j < $rail_phases} {incr j} {
         lappend kicks [list rail rail $charge [expr {double($j) / $rail_phases}]]
     }
-    for {set j 0} {$j < $large_phases} {incr j} {
-        lappend kicks [list large xring.stage1 [expr {$charge * $large}] [expr {(double($j) + 0.5) / $large_phases}]]
-    }
-
-    # the kicks of one node are spread through the run, so a slow drift
-    # does not line up with a node
-    set order {}
-    set count [llength $kicks]
-    set stride 7
-    while {$count % $stride == 0 || $stride % $count == 0} {
-        incr stride 2
-    }
-    for {set k 0} {$k < $count} {incr k} {
-        lappend order [lindex $kicks [expr {($k * $stride) % $count}]]
-    }
     set timed {}
     set k 0
-    foreach kick $order {
+    foreach kick $kicks {
         lassign $kick name node size phase
         lappend timed [list $name $node $size [expr {$start + ($k * $spacing + $phase) * $period}]]
         incr k
@@ -476,20 +470,17 @@ proc noise::crossing_types {table from} {
 }
 
 # Edge delay left by each kick, from one transient. Crossings between a kick
-# plus skip periods and the next kick form an interval. A common period is
-# fitted to the steps within intervals, and the jump of each crossing type's
-# mean residual across a kick, averaged over the types, is that kick's delay.
-# The phase of a kick is its centre less the last rising crossing of out,
-# over the period.
+# plus skip periods and the next kick form an interval, and each node and
+# direction is a type. Across each kick, the crossings of the interval before
+# and the interval after are fitted with one local period and an offset for
+# each type and side, and the kick's delay is the mean change of offset over
+# the types. The local period follows the slow drift of the free-running
+# ring. The phase of a kick is its centre less the last rising crossing of
+# out, over the mean period.
 proc noise::kick_delays {types kicks start skip} {
     set centres [lmap kick $kicks {expr {[lindex $kick 3] + 1e-12}}]
     set bounds [list $start {*}$centres]
     set count [llength $bounds]
-
-    # intervals of each type
-    set intervals [dict create]
-    set period_sum 0.0
-    set period_count 0
     set guess ""
     dict for {type edges} $types {
         if {$guess eq "" && [llength $edges] > 2} {
@@ -499,54 +490,82 @@ proc noise::kick_delays {types kicks start skip} {
     if {$guess eq ""} {
         error "the ring gives too few crossings for a period"
     }
+
+    # cycle numbers of the crossings of each interval
+    set intervals [dict create]
+    set period_sum 0.0
+    set period_count 0
     dict for {type edges} $types {
+        set origin [lindex $edges 0]
         for {set k 0} {$k < $count} {incr k} {
             set from [expr {[lindex $bounds $k] + ($k == 0 ? 0 : $skip * $guess)}]
             set to [expr {$k + 1 < $count ? [lindex $bounds $k+1] : 1e30}]
             set inside {}
             foreach edge $edges {
                 if {$edge > $from && $edge < $to} {
-                    lappend inside $edge
+                    lappend inside [list [expr {round(($edge - $origin) / $guess)}] $edge]
                 }
             }
-            if {[llength $inside] < 2} {
-                error "interval $k holds [llength $inside] crossings of $type, too few"
+            if {[llength $inside] < 1} {
+                error "interval $k holds no crossing of $type, too few"
             }
             dict set intervals $type $k $inside
-            set period_sum [expr {$period_sum + [lindex $inside end] - [lindex $inside 0]}]
-            incr period_count [expr {[llength $inside] - 1}]
+            if {[llength $inside] > 1} {
+                set period_sum [expr {$period_sum + [lindex $inside end 1] - [lindex $inside 0 1]}]
+                incr period_count [expr {[lindex $inside end 0] - [lindex $inside 0 0]}]
+            }
         }
+    }
+    if {$period_count == 0} {
+        error "no interval holds two crossings of a type, so the period is unknown"
     }
     set period [expr {$period_sum / $period_count}]
 
-    # mean residual of each interval and type
-    set jumps [lrepeat [expr {$count - 1}] 0.0]
-    dict for {type by_interval} $intervals {
-        set origin [lindex [dict get $by_interval 0] 0]
-        set means {}
-        for {set k 0} {$k < $count} {incr k} {
-            set sum 0.0
-            set inside [dict get $by_interval $k]
-            foreach edge $inside {
-                set n [expr {round(($edge - $origin) / $period)}]
-                set sum [expr {$sum + $edge - $origin - $n * $period}]
+    # one local period across each kick
+    set delays {}
+    for {set k 1} {$k < $count} {incr k} {
+        set numerator 0.0
+        set denominator 0.0
+        set groups {}
+        dict for {type by_interval} $intervals {
+            foreach side [list [expr {$k - 1}] $k] {
+                set points [dict get $by_interval $side]
+                set mean_n 0.0
+                set mean_t 0.0
+                foreach point $points {
+                    lassign $point n t
+                    set mean_n [expr {$mean_n + $n}]
+                    set mean_t [expr {$mean_t + $t}]
+                }
+                set mean_n [expr {$mean_n / [llength $points]}]
+                set mean_t [expr {$mean_t / [llength $points]}]
+                foreach point $points {
+                    lassign $point n t
+                    set numerator [expr {$numerator + ($n - $mean_n) * ($t - $mean_t)}]
+                    set denominator [expr {$denominator + ($n - $mean_n) ** 2}]
+                }
+                dict set groups $type $side [list $mean_n $mean_t]
             }
-            lappend means [expr {$sum / [llength $inside]}]
         }
-        for {set k 1} {$k < $count} {incr k} {
-            lset jumps $k-1 [expr {[lindex $jumps $k-1] + [lindex $means $k] - [lindex $means $k-1]}]
+        set local [expr {$denominator > 0 ? $numerator / $denominator : $period}]
+        set sum 0.0
+        dict for {type sides} $groups {
+            lassign [dict get $sides [expr {$k - 1}]] n0 t0
+            lassign [dict get $sides $k] n1 t1
+            set sum [expr {$sum + ($t1 - $n1 * $local) - ($t0 - $n0 * $local)}]
         }
+        lappend delays [expr {$sum / [dict size $groups]}]
     }
-    set types_count [dict size $types]
+
     set rises [dict get $types v(out),rise]
     set results {}
-    foreach kick $kicks centre $centres jump $jumps {
+    foreach kick $kicks centre $centres delay $delays {
         set index [lsearch -sorted -real -bisect $rises $centre]
         if {$index < 0} {
             error "no rising crossing of out before the kick at $centre"
         }
         set phase [expr {fmod(($centre - [lindex $rises $index]) / $period, 1.0)}]
-        lappend results [list {*}$kick $phase [expr {$jump / $types_count}]]
+        lappend results [list {*}$kick $phase $delay]
     }
     list $period $results
 }
@@ -911,9 +930,9 @@ proc noise::estimate {corner dir loop} {
     spice::write [file join $folder isf.cir] [isf_deck $corner $trim $band $code $divide $period $kicks $stop $step $nodes]
     spice::run $folder isf.cir 3000
     set table [read_table [file join $folder ring.txt]]
-    set types [crossing_types $table [expr {$settle - 0.5e-9}]]
+    set types [crossing_types $table [expr {$settle - 0.7e-9}]]
     set ordered [lsort -real -index 3 $kicks]
-    lassign [kick_delays $types $ordered [expr {$settle - 0.5e-9}] $skip] ring_period results
+    lassign [kick_delays $types $ordered [expr {$settle - 0.7e-9}] $skip] ring_period results
     lassign [sensitivities $results] isf linearity
     set first_kick [lindex $ordered 0 3]
     log [format "ring %.4f GHz over the kicked run, %d kicks, large kicks give %.3f of the small ISF" \
@@ -947,7 +966,7 @@ proc noise::estimate {corner dir loop} {
         if {$instance eq "xdac"} {
             set line [list xdac {*}[stimulus::pins] vtail ring_top vdd 0 integral_dac]
         } elseif {$instance eq "xtdc_dac"} {
-            set line [list xtdc_dac {*}[bus trim 6] ibias bias_tdc vtail vdd 0 tdc_dac]
+            set line [list xtdc_dac {*}[bus trim 6] ibias bias_tdc vtail fast vdd 0 tdc_dac]
         }
         lassign [expand $cells $line] inner members
         foreach member $members {
@@ -1019,7 +1038,11 @@ proc noise::estimate {corner dir loop} {
     }
 
     # integral dac carry steps over the fixed seeds, at the ring_top of the run
-    set carry [carry_steps $corner $dir $trim $ring_top]
+    if {[dict exists $loop carry_step_lsb]} {
+        set carry [dict get $loop carry_step_lsb]
+    } else {
+        set carry [carry_steps $corner $dir $trim $ring_top]
+    }
 
     # the budget
     set isf_entries {}
@@ -1047,20 +1070,73 @@ proc noise::estimate {corner dir loop} {
     return $figures
 }
 
+# One seed of the dac bench's carry measurement as a single dc sweep. Every
+# dac control follows an index source through its level at each of the dac
+# bench's codes, so each point starts from the one before. A separate
+# operating point for each code costs about six times as much.
+proc noise::carry_deck {corner netlist trim voltage} {
+    set codes [dac::codes]
+    set vdd [dict get $corner vdd]
+    set text "* dac carries\n.include [dict get $corner header]\n.include $netlist\n"
+    append text "vsupply vdd 0 {vdd}\n"
+    append text [stimulus::bias $trim]
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
+    append text "vtop ring_top 0 $voltage\n"
+    append text "xring vtail tail_top 0 0 0 0 0 0 ring_out vdd 0 ring\n"
+    append text "vtail_top tail_top 0 $voltage\n"
+    append text "vindex index 0 0\n"
+    set levels [dict create]
+    foreach code $codes {
+        dict for {name high} [stimulus::controls $code] {
+            dict lappend levels $name [expr {$high * $vdd}]
+        }
+    }
+    dict for {name list} $levels {
+        set points {}
+        set index 0
+        foreach level $list {
+            lappend points $index $level
+            incr index
+        }
+        append text "b$name $name 0 v = pwl(v(index), [join $points {, }])\n"
+    }
+    append text ".options rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append text "dc vindex 0 [expr {[llength $codes] - 1}] 1\nwrdata carry.txt i(vtop) i(vtail_top)\n.endc\n.end\n"
+    return $text
+}
+
+# points of a carry sweep in the form the dac bench reads them
+proc noise::carry_points {path voltage} {
+    set table [read_table $path]
+    set codes [dac::codes]
+    set sweep [dict get $table v-sweep]
+    if {[llength $sweep] != [llength $codes]} {
+        error "the carry sweep has [llength $sweep] points, [llength $codes] codes were asked for"
+    }
+    set points [dict create]
+    foreach index $sweep dac [dict get $table i(vtop)] tail [dict get $table i(vtail_top)] {
+        set code [lindex $codes [expr {int(round($index))}]]
+        dict set points $voltage $code [list $dac $tail]
+    }
+    return $points
+}
+
 # Worst integral dac step at a unary carry over the dac bench's fixed
-# seeds, from its own static deck at the ring_top of the kicked run.
+# seeds, by its own mismatch writer and step reader, at the ring_top of the
+# kicked run.
 proc noise::carry_steps {corner dir trim ring_top} {
     if {![info exists ::env(SIGNOFF_SIGMA_VT)]} {
         error "SIGNOFF_SIGMA_VT is not set"
     }
-    set voltages [list [format %.3f $ring_top]]
+    set voltage [format %.3f $ring_top]
     set results {}
     foreach seed $dac::seeds {
         set folder [spice::folder $dir carry_seed$seed]
         set netlist [file join $folder cells.spice]
         dac::mismatch [dict get $corner netlist] $netlist $seed $::env(SIGNOFF_SIGMA_VT)
-        spice::write [file join $folder static.cir] [dac::static_deck $netlist $trim $voltages]
-        lappend results {*}[dac::steps [dac::points [spice::run $folder static.cir 600]] $voltages "seed $seed"]
+        spice::write [file join $folder carry.cir] [carry_deck $corner $netlist $trim $voltage]
+        spice::run $folder carry.cir 600
+        lappend results {*}[dac::steps [carry_points [file join $folder carry.txt] $voltage] [list $voltage] "seed $seed"]
     }
     lindex [dac::worst $results] 0
 }

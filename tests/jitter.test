@@ -128,8 +128,8 @@ test jitter-kick-delays {delays of either sign and the phase of each kick} -body
     list $period {*}[lmap result $results {lindex $result 5}] {*}[lmap result $results {lindex $result 4}]
 } -match near -result [list 0.003 267e-12 0.5e-12 -0.3e-12 1.0e-12 {*}[lmap time {1.0e-9 2.1e-9 3.2e-9} {expr {fmod(($time + 1e-12 - 10e-12) / 267e-12, 1.0)}}]]
 
-test jitter-kick-delays-too-few {an interval with fewer than two crossings of a type is an error} -body {
-    set kicks {{stage1 xring.stage1 2e-15 1.0e-9} {rail rail 2e-15 1.3e-9}}
+test jitter-kick-delays-too-few {an interval without a crossing of a type is an error} -body {
+    set kicks {{stage1 xring.stage1 2e-15 1.0e-9} {rail rail 2e-15 1.2e-9}}
     list [catch {noise::kick_delays [crossings $kicks {0 0} 3e-9] $kicks 0.2e-9 1.25} message] [string match "*too few*" $message]
 } -result {1 1}
 
