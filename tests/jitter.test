@@ -176,4 +176,76 @@ test jitter-expand {nodes and devices of a nested instance, with drains and sour
     list $nodes $devices
 } -result {xtop.middle {{n.xtop.n1 xtop.middle vdd} {n.xtop.x1.n1 load 0} {c.xtop.x1.c1 load 0}}}
 
+# edge points
+
+# A window table with a falling at 1.01 ns and b rising at 1.04 ns, each
+# over 20 ps and full swing, and c held at 0.3 V.
+proc window_tables {folder {drop {}}} {
+    file mkdir $folder
+    set text " window_time e0 e1 e2\n"
+    for {set n 0} {$n <= 2000} {incr n} {
+        set time [expr {$n * 1e-12}]
+        set a [expr {min(max(0.7 * (1.02e-9 - $time) / 20e-12, 0.0), 0.7)}]
+        set b [expr {min(max(0.7 * ($time - 1.03e-9) / 20e-12, 0.0), 0.7)}]
+        append text [format "%.6e %.6e %.6e %.6e\n" $time $a $b 0.3]
+    }
+    if {$drop ne ""} {
+        set text [string map [list " $drop" ""] [lindex [split $text \n] 0]]\n[join [lmap line [lrange [split $text \n] 1 end] {lrange $line 0 end-1}] \n]
+    }
+    spice::write [file join $folder edges0.txt] $text
+}
+
+test jitter-edge-crossings {an edge and the one before its anchor, with window and voltages} -setup {
+    set saved $noise::edge_points
+    set noise::edge_points {pfd a fall b rise reference fref pfd b rise b rise reference fref}
+} -body {
+    window_tables [file join $scratch window]
+    set points [noise::edge_crossings [file join $scratch window] {a b c} 0.7]
+    set result {}
+    foreach point $points {
+        lappend result [dict get $point time] [dict get $point window] [dict get $point voltages c]
+    }
+    set result
+} -cleanup {
+    set noise::edge_points $saved
+} -match near -result {1e-3 1.01e-9 20e-12 0.3 1.04e-9 20e-12 0.3}
+
+test jitter-edge-crossings-missing {a node missing from the window tables is an error} -setup {
+    set saved $noise::edge_points
+    set noise::edge_points {pfd a fall b rise reference fref}
+} -body {
+    window_tables [file join $scratch window_short] e2
+    list [catch {noise::edge_crossings [file join $scratch window_short] {a b c} 0.7} message] [string match "*node c is missing*" $message]
+} -cleanup {
+    set noise::edge_points $saved
+} -result {1 1}
+
+# dac carries
+
+test jitter-carry-points {each sweep point is the dac bench's code at that index} -body {
+    set path [file join $scratch carry.txt]
+    set text " v-sweep i(vtop) i(vtail_top)\n"
+    set index 0
+    foreach code [dac::codes] {
+        append text "$index [expr {-1e-9 * $code}] -2e-3\n"
+        incr index
+    }
+    spice::write $path $text
+    set points [noise::carry_points $path 0.514]
+    concat [dict get $points 0.514 0] [dict get $points 0.514 1023] [dict get $points 0.514 32] [dict get $points 0.514 992]
+} -match near -result {1e-9 0 -2e-3 -1.023e-6 -2e-3 -3.2e-8 -2e-3 -9.92e-7 -2e-3}
+
+test jitter-carry-short {a sweep with a point missing is an error} -body {
+    set path [file join $scratch carry_short.txt]
+    spice::write $path " v-sweep i(vtop) i(vtail_top)\n0 0 -2e-3\n1 -1e-6 -2e-3\n"
+    list [catch {noise::carry_points $path 0.514} message] [string match "*2 points*" $message]
+} -result {1 1}
+
+test jitter-carry-deck {the sweep walks the controls through the dac bench's codes in order} -body {
+    set text [noise::carry_deck {header h.spice vdd 0.7} cells.spice 67 0.514]
+    regexp {(?n)^bunary_n0 unary_n0 0 v = pwl\(v\(index\), (.*)\)$} $text -> points
+    set levels [dict values [split [string map {", " " "} $points] " "]]
+    list [llength [dac::codes]] [lrange $levels 0 5] [regexp {(?n)^dc vindex 0 63 1$} $text]
+} -result {64 {0.7 0.0 0.7 0.0 0.0 0.0} 1}
+
 cleanupTests
