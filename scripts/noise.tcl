@@ -570,8 +570,10 @@ proc noise::kick_delays {types kicks start skip} {
     list $period $results
 }
 
-# ISF samples of each node in s/C and the ratio of the large kicks' delays
-# to the small kicks' ISF at the same phases
+# ISF samples of each node in s/C, and the delay of the large kick that
+# falls where the small kicks' ISF is largest against that ISF times its
+# charge. Away from the peak the ISF changes too fast between samples for
+# interpolation to stand in for a kick at the same phase.
 proc noise::sensitivities {results} {
     set isf [dict create]
     foreach result $results {
@@ -579,19 +581,21 @@ proc noise::sensitivities {results} {
         if {$name eq "large"} continue
         dict lappend isf $name [list $phase [expr {$delay / $size}]]
     }
-    set measured 0.0
-    set predicted 0.0
+    set best 0.0
+    set ratio ""
     foreach result $results {
         lassign $result name node size time phase delay
         if {$name ne "large"} continue
         set h [interpolate [dict get $isf stage1] $phase]
-        set measured [expr {$measured + abs($delay)}]
-        set predicted [expr {$predicted + abs($h * $size)}]
+        if {abs($h) > $best} {
+            set best [expr {abs($h)}]
+            set ratio [expr {$delay / ($h * $size)}]
+        }
     }
-    if {$predicted <= 0} {
-        error "the small kicks on stage1 leave no delay"
+    if {$ratio eq ""} {
+        error "the small kicks on stage1 leave no delay where a large kick fell"
     }
-    list $isf [expr {$measured / $predicted}]
+    list $isf $ratio
 }
 
 # periodic linear interpolation in a list of {phase value} pairs

@@ -133,16 +133,17 @@ test jitter-kick-delays-too-few {an interval without a crossing of a type is an 
     list [catch {noise::kick_delays [crossings $kicks {0 0} 3e-9] $kicks 0.2e-9 1.25} message] [string match "*too few*" $message]
 } -result {1 1}
 
-test jitter-sensitivities {ISF in s/C by node, and the large kicks against the small ISF} -body {
+test jitter-sensitivities {ISF in s/C by node, and the large kick where the ISF is largest against it} -body {
     set results {
         {stage1 xring.stage1 2e-15 0 0.0 0.4e-12}
         {stage1 xring.stage1 2e-15 0 0.5 -0.2e-12}
-        {large xring.stage1 4e-15 0 0.25 0.1e-12}
+        {large xring.stage1 4e-15 0 0.45 -0.3e-12}
+        {large xring.stage1 4e-15 0 0.05 0.9e-12}
         {rail rail 2e-15 0 0.1 0.6e-12}
     }
     lassign [noise::sensitivities $results] isf ratio
     list {*}[lmap pair [dict get $isf stage1] {lindex $pair 1}] [lindex [dict get $isf rail] 0 1] $ratio
-} -match near -result {1e-9 200 -100 300 0.5}
+} -match near -result {1e-9 200 -100 300 1.3235294}
 
 test jitter-interpolate {periodic interpolation wraps past the last sample} -body {
     list [noise::interpolate {{0.1 1} {0.6 3}} 0.35] [noise::interpolate {{0.1 1} {0.6 3}} 0.95] [noise::interpolate {{0.1 1} {0.6 3}} 0.05]
