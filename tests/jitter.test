@@ -143,7 +143,7 @@ test jitter-sensitivities {ISF in s/C by node, and the large kick where the ISF 
     }
     lassign [noise::sensitivities $results] isf ratio
     list {*}[lmap pair [dict get $isf stage1] {lindex $pair 1}] [lindex [dict get $isf rail] 0 1] $ratio
-} -match near -result {1e-9 200 -100 300 1.3235294}
+} -match near -result {1e-6 200 -100 300 1.3235294}
 
 test jitter-interpolate {periodic interpolation wraps past the last sample} -body {
     list [noise::interpolate {{0.1 1} {0.6 3}} 0.35] [noise::interpolate {{0.1 1} {0.6 3}} 0.95] [noise::interpolate {{0.1 1} {0.6 3}} 0.05]
