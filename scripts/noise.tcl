@@ -21,7 +21,8 @@ namespace eval noise {
     variable large 2.0
     variable spacing 3
     variable skip 1.0
-    variable settle 2e-9
+    variable settle 1.3e-9
+    variable lead_cycles 2.5
     variable steps_per_cycle 200
     variable search_stop 3e-9
     variable search_from 1.2e-9
@@ -894,6 +895,7 @@ proc noise::estimate {corner dir loop} {
     variable stage_nodes
     variable steps_per_cycle
     variable settle
+    variable lead_cycles
     variable spacing
     variable skip
     variable rail_groups
@@ -926,7 +928,9 @@ proc noise::estimate {corner dir loop} {
     set ring_period [expr {1.0 / $frequency}]
 
     # the kicked run
-    set kicks [schedule $settle $ring_period]
+    # the ring settles from the operating point within 1.3 ns, and a whole
+    # clean cycle lies ahead of the first kick for the phase points
+    set kicks [schedule [expr {$settle + $lead_cycles * $ring_period}] $ring_period]
     set stop [expr {[lindex $kicks end 3] + ($spacing + 0.5) * $ring_period}]
     set step [expr {$ring_period / $steps_per_cycle}]
     set nodes [edge_nodes $cells]
@@ -934,9 +938,9 @@ proc noise::estimate {corner dir loop} {
     spice::write [file join $folder isf.cir] [isf_deck $corner $trim $band $code $divide $period $kicks $stop $step $nodes]
     spice::run $folder isf.cir 3000
     set table [read_table [file join $folder ring.txt]]
-    set types [crossing_types $table [expr {$settle - 0.7e-9}]]
+    set types [crossing_types $table $settle]
     set ordered [lsort -real -index 3 $kicks]
-    lassign [kick_delays $types $ordered [expr {$settle - 0.7e-9}] $skip] ring_period results
+    lassign [kick_delays $types $ordered $settle $skip] ring_period results
     lassign [sensitivities $results] isf linearity
     set first_kick [lindex $ordered 0 3]
     log [format "ring %.4f GHz over the kicked run, %d kicks, large kicks give %.3f of the small ISF" \
