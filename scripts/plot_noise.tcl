@@ -32,17 +32,19 @@ set curves {}
 set column 2
 foreach name [lrange $names 1 end] {
     set width [expr {$name eq "total" ? 3 : 1.5}]
-    lappend curves "'$table' using 1:$column every ::1 with lines linewidth $width title '[string map {_ { }} $name]'"
+    set dash [expr {$column < 10 ? 1 : 2}]
+    lappend curves "'$table' using 1:$column with lines linewidth $width dashtype $dash title '[string map {_ { }} $name]'"
     incr column
 }
 set script [join [list \
-    "set terminal pngcairo size 800,500 font 'Sans,10'" \
+    "set terminal pngcairo size 800,500 font 'Sans,10' noenhanced" \
     "set output '[file normalize $output]'" \
     "set title '$title'" \
     "set xlabel 'offset frequency (Hz)'" \
     "set ylabel 'L(f) (dBc/Hz)'" \
     "set logscale x" \
-    "set format x '10^{%L}'" \
+    "set xrange \[1e5:1.25e8\]" \
+    "set format x '%.0e'" \
     "set grid" \
     "set key outside right" \
     "plot [join $curves {, }]"] \n]
