@@ -917,7 +917,7 @@ proc noise::estimate {corner dir loop} {
     if {[dict exists $loop trim]} {
         set trim [dict get $loop trim]
     } elseif {[llength [info procs ::trim::calibrate]]} {
-        set trim [trim::calibrate [file join $dir trim]]
+        set trim [dict get [trim::calibrate [file join $dir trim]] code]
     } else {
         set trim [trim::search [file join $dir trim]]
     }
