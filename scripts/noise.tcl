@@ -272,11 +272,22 @@ proc noise::search_run {corner dir trim band code divide period} {
     variable search_stop
     variable search_from
     set folder [spice::folder $dir [format search_b%02d_c%04d $band $code]]
-    set text [circuit $corner $trim $band $code $divide $period ""]
-    append text ".tran 1p [format %g $search_stop] 0 4p\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata clock.txt v(clock)\n.endc\n.end\n"
-    spice::write [file join $folder search.cir] $text
-    spice::run $folder search.cir 600
+
+    # At the fast cold corner the bias nodes stall the time step at a 4 ps
+    # limit, as in the ring bench, so the run takes 3 ps and then 2 ps.
+    foreach limit {3p 2p} {
+        set text [circuit $corner $trim $band $code $divide $period ""]
+        append text ".tran 1p [format %g $search_stop] 0 $limit\n"
+        append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata clock.txt v(clock)\n.endc\n.end\n"
+        spice::write [file join $folder search.cir] $text
+        if {![catch {spice::run $folder search.cir 600} message]} {
+            break
+        }
+        if {$limit eq "2p" || ![string match "*Timestep too small*" $message]} {
+            error $message
+        }
+        log "band $band code $code again with a 2 ps limit"
+    }
     set table [read_table [file join $folder clock.txt]]
     set times {}
     set values {}
