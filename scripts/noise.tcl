@@ -156,6 +156,27 @@ proc noise::subcircuits {netlist} {
     return $cells
 }
 
+# Value of a capacitor as the cells write it (36f, '10f*cscale',
+# 'cwire*cscale' or '2*36f*cscale'), with the corner's cscale and cwire.
+proc noise::capacitance {text} {
+    set value 1.0
+    foreach factor [split [string trim $text '] *] {
+        switch -- $factor {
+            cscale { set value [expr {$value * [parameter CSCALE 1.0]}] }
+            cwire { set value [expr {$value * [parameter CWIRE 0.0]}] }
+            default { set value [expr {$value * [spice::number $factor]}] }
+        }
+    }
+    return $value
+}
+
+proc noise::parameter {name default} {
+    if {[info exists ::env(SIGNOFF_$name)] && $::env(SIGNOFF_$name) ne ""} {
+        return $::env(SIGNOFF_$name)
+    }
+    return $default
+}
+
 # Every node of an instance, with its top-level name, and every device with
 # its drain and source. An instance is a list of its name, nets and cell.
 proc noise::expand {cells instance {prefix ""}} {
@@ -204,6 +225,8 @@ proc noise::expand {cells instance {prefix ""}} {
             lappend devices {*}$inner_devices
         } elseif {$kind eq "n"} {
             lappend devices [list "n.$path.[lindex $fields 0]" [lindex $local 0] [lindex $local 2]]
+        } elseif {$kind eq "c"} {
+            lappend devices [list "c.$path.[lindex $fields 0]" [lindex $local 0] [lindex $local 1] [capacitance [lindex $fields 3]]]
         } else {
             lappend devices [list "$kind.$path.[lindex $fields 0]" [lindex $local 0] [lindex $local 1]]
         }
@@ -804,7 +827,7 @@ proc noise::edge_crossings {folder nodes vdd} {
             dict set voltages $other [measure::sample $times [dict get $waves $other] $crossing]
         }
         lappend points [dict create block $block node $node side $side rate $rate time $crossing \
-            window [expr {$swing / $slope}] voltages $voltages]
+            window [expr {$swing / $slope}] slope $slope voltages $voltages]
     }
     return $points
 }
@@ -912,6 +935,7 @@ proc noise::estimate {corner dir loop} {
     variable rail_groups
     variable flash_step
     variable edge_points
+    variable blocks
     foreach key {beta rho latency divide fref gamma dac_gain} {
         if {![dict exists $loop $key]} {
             error "the loop has no $key"
@@ -1030,6 +1054,22 @@ proc noise::estimate {corner dir loop} {
 
     # edges of the reference buffer, pfd, divider and ring buffer
     set points [edge_crossings [file join $dir isf] $nodes $vdd]
+    set capacitors [dict create]
+    foreach point $points {
+        dict set capacitors [dict get $point node] 0.0
+    }
+    dict for {block instance} $blocks {
+        lassign [expand $cells $instance] inner members
+        foreach member $members {
+            lassign $member name first second value
+            if {![string match c.* $name]} continue
+            foreach node [list $first $second] {
+                if {[dict exists $capacitors $node]} {
+                    dict set capacitors $node [expr {[dict get $capacitors $node] + $value}]
+                }
+            }
+        }
+    }
     set edges {}
     foreach block [lsort -unique [lmap point $points {dict get $point block}]] {
         set chosen {}
@@ -1049,6 +1089,12 @@ proc noise::estimate {corner dir loop} {
             set table [read_table [file join $folder edge$k.txt]]
             lassign [split_spectrum [lmap v [dict get $table onoise_spectrum] {expr {$v * $v}}]] white low
             set rate [expr {[dict get $point rate] eq "fref" ? [dict get $loop fref] : $frequency}]
+
+            # With every node held, a capacitor between two moving nodes
+            # carries none of the edge's current, so the charging current is
+            # at least the node's own capacitors times its slope. The ring
+            # buffer's input is driven through its coupling capacitor alone.
+            set current [expr {max(abs($current), [dict get $capacitors [dict get $point node]] * [dict get $point slope])}]
             log [format "%s %s: window %.1f ps, charging %.3g A, white %.3g A/rtHz" $block [dict get $point node] \
                 [expr {[dict get $point window] * 1e12}] $current [expr {sqrt($white)}]]
             lappend edges "\{\"source\": [json_string $block], \"node\": [json_string [dict get $point node]], \"side\": [json_string [dict get $point side]], \"rate\": [format %.8g $rate], \"current\": [format %.8g [expr {abs($current)}]], \"window\": [format %.8g [dict get $point window]], \"white\": [format %.8g $white], \"frequency\": [json_list [dict get $table frequency]], \"low\": [json_list $low]\}"

@@ -175,7 +175,7 @@ test jitter-expand {nodes and devices of a nested instance, with drains and sour
     spice::write $path ".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=20n nfin=2 m=1\nC1 b vss 1f\n.ends\n.subckt outer in out vdd vss\nN1 middle in vdd vdd pmos_lvt l=20n nfin=2 m=1\nx1 middle out vdd vss inner\n.ends\n"
     lassign [noise::expand [noise::subcircuits $path] {xtop source load vdd 0 outer}] nodes devices
     list $nodes $devices
-} -result {xtop.middle {{n.xtop.n1 xtop.middle vdd} {n.xtop.x1.n1 load 0} {c.xtop.x1.c1 load 0}}}
+} -result {xtop.middle {{n.xtop.n1 xtop.middle vdd} {n.xtop.x1.n1 load 0} {c.xtop.x1.c1 load 0 1e-15}}}
 
 # edge points
 
