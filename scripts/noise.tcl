@@ -296,9 +296,10 @@ proc noise::search_run {corner dir trim band code divide period} {
     variable search_from
     set folder [spice::folder $dir [format search_b%02d_c%04d $band $code]]
 
-    # At the fast cold corner the bias nodes stall the time step at a 4 ps
-    # limit, as in the ring bench, so the run takes 3 ps and then 2 ps.
-    foreach limit {3p 2p} {
+    # At the fast cold corner the bias nodes can stall the time step at a
+    # 4 ps limit, as in the ring bench, so a stalled run is repeated at 3 ps
+    # and then 2 ps.
+    foreach limit {4p 3p 2p} {
         set text [circuit $corner $trim $band $code $divide $period ""]
         append text ".tran 1p [format %g $search_stop] 0 $limit\n"
         append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata clock.txt v(clock)\n.endc\n.end\n"
@@ -309,7 +310,7 @@ proc noise::search_run {corner dir trim band code divide period} {
         if {$limit eq "2p" || ![string match "*Timestep too small*" $message]} {
             error $message
         }
-        log "band $band code $code again with a 2 ps limit"
+        log "band $band code $code again with a smaller step limit than $limit"
     }
     set table [read_table [file join $folder clock.txt]]
     set times {}
@@ -958,8 +959,14 @@ proc noise::estimate {corner dir loop} {
     }
     log "trim code $trim"
 
-    # band and code nearest N fref
-    lassign [tune $corner $dir $trim $divide $period] band code frequency
+    # band and code nearest N fref, unless the caller found them at this trim
+    if {[dict exists $loop band] && [dict exists $loop code]} {
+        set band [dict get $loop band]
+        set code [dict get $loop code]
+        set frequency [search_run $corner $dir $trim $band $code $divide $period]
+    } else {
+        lassign [tune $corner $dir $trim $divide $period] band code frequency
+    }
     set ring_period [expr {1.0 / $frequency}]
 
     # the kicked run

@@ -69,8 +69,9 @@ The DAC carry step s is the worst step at any unary carry over the DAC bench's e
 | dac_gain | ring current per DAC LSB, relative to the ring current, at the locked code |
 | trim | optional, a trim code found earlier in the same bench |
 | carry_step_lsb | optional, a carry step found earlier in the same bench |
+| band, code | optional, the band and DAC code that the caller found at this trim, in place of the search |
 
-It finds the trim with the calibration (`trim::search` on this branch), the band and code, runs the kicked transient, the two kinds of noise deck and the carry sweep, writes `budget.json` and `phase_noise.dat` in `dir`, and returns a dictionary with `jitter_ps`, one `NAME_ps` for each source, and `trim_code`, `band`, `dac_code`, `ring_ghz`, `isf_linearity`, `carry_step_lsb` and the largest ISF magnitude of each node.
+It finds the trim with the calibration (`trim::calibrate` where it exists, else `trim::search`), and the band and code by short runs at a 4 ps step limit (3 ps and then 2 ps where a run stalls), runs the kicked transient, the two kinds of noise deck and the carry sweep, writes `budget.json` and `phase_noise.dat` in `dir`, and returns a dictionary with `jitter_ps`, one `NAME_ps` for each source, and `trim_code`, `band`, `dac_code`, `ring_ghz`, `isf_linearity`, `carry_step_lsb` and the largest ISF magnitude of each node.
 
 | Source | Contents |
 |---|---|
