@@ -24,7 +24,7 @@ At twelve equal phases of a clean cycle before the first kick, the voltages of s
 
 Each device's spectrum S(f) is split into a white part S_w, its value at 4 GHz, and a low part S_l(f) = S(f) - S_w. For the ring's devices these are reported as thermal and flicker. For the devices behind the vtail filter the low part also holds their filtered white noise.
 
-For the reference buffer, the PFD's UP and DN set paths, the divider's output path and the ring buffer, each node of the edge path is held, together with every other node of its block, at the voltages of its crossing in the last 4.5 ns of the kicked run. The held node's device current I is its charging current, and `.noise` gives its noise current.
+For the reference buffer, the PFD's UP and DN set paths, the divider's output path and the ring buffer, each node of the edge path is held, together with every other node of its block, at the voltages of its crossing in the last 4.5 ns of the kicked run. `.noise` gives the node's noise current. Its charging current I is the held node's device current, or the node's own capacitors times its slope at the crossing where that is larger. With every node held, a capacitor between two moving nodes carries none of the edge's current, and the ring buffer's input is driven through its coupling capacitor alone.
 
 ### Budget
 
@@ -91,6 +91,16 @@ The noise study bench (`signoff sim signoff/kumex.toml noise --corner CORNER`, a
 
 ## What is not counted
 
-The supply is ideal. The reference source ahead of the reference buffer is ideal. The PFD's reset path, which ends UP and DN together, and the internal nodes of the divider's first cell ahead of its modulus output are not counted. The TDC's own device noise is not counted, only its quantisation. The TDC quantisation is taken as white, although in lock the mid-tread flash reads mostly zero and the resting error is deterministic (design review, L15). The ISF is sampled at 8 phases for each stage node and 4 for the rail, and linear interpolation between them sets the sensitivity at the noise phases.
+The supply is ideal. The reference source ahead of the reference buffer is ideal. The PFD's reset path, which ends UP and DN together, and the internal nodes of the divider's first cell ahead of its modulus output are not counted. The TDC's own device noise is not counted, only its quantisation. The TDC quantisation is taken as white, although in lock the mid-tread flash reads mostly zero and the resting error is deterministic (design review, L15). The ISF is sampled at 8 phases for each stage node and 4 for the rail, and linear interpolation between them sets the sensitivity at the noise phases. The device capacitances of an edge node are not counted in its charging current, which makes each edge line an upper bound.
 
 ## Results
+
+The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CORNER` at each corner, on the schematic netlists (transistors) with the vtail filter of 90 kOhm and its MOS capacitor, through the budget at the design-point loop. Each is an estimate from the ISF and device noise. At N = 8 the run takes the trim and the carry step of the run at N = 15.
+
+RESULTS_TABLE
+
+The total stays below the specification's 5 ps at every corner and both N. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds, and falls tenfold for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor, the MOS capacitor and the bias mirror's input device contribute about equally, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth and the ring's flicker lies there. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
+
+Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.35 ps, ring thermal 0.41 and 0.45 ps), which is the repeatability of the ISF sampling. The large kicks at N = 15 gave 0.99 of the small kicks' ISF at the ISF's peak, so 2 fC is within the linear range. At N = 8 the same ratio read about 1.16 at tt, where the large kick falls further from a small one on a steeper part of the ISF.
+
+The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget. A caller that passes its own trim, band and code saves the first two.
