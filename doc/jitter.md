@@ -8,15 +8,16 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 One transient holds the ring at the corner as the chip runs it: bias and `tdc_dac` at the trim found by the calibration, the ring with its cap banks at the band and DAC code nearest N fref, steering idle, the integral DAC, the ring buffer and the divider at N as the buffer's load. The reference reaches the reference buffer through 200 ohm with 20 ps edges, and the PFD runs on the reference and the divider's fb, with a second steering cell as its load. The time step is at most a two-hundredth of the ring period.
 
-After 1.5 ns, 32 triangular charge kicks of 2 ps are injected, one every 3.5 ring periods on average, each at a stated fraction of the cycle.
+The ring settles from its operating point within 1.3 ns. From 2.5 ring periods later, 32 triangular charge kicks of 2 ps are injected, one every 3 ring periods plus its stated fraction of the cycle, node by node in the order of the table.
 
 | Node | Kicks | Charge |
 |---|---|---|
-| stage1, stage2, out | 8 each, at phases k/8 | 2 fC |
+| stage1 | 8, at phases k/8 | 2 fC |
+| stage1 | 4, at phases k/4 | 4 fC, for linearity |
+| stage2, out | 8 each, at phases k/8 | 2 fC |
 | rail | 4, at phases k/4 | 2 fC |
-| stage1 | 4, at phases (k + 0.5)/4 | 4 fC, for linearity |
 
-The phases are fractions of the slot's period from an unknown start, and each kick's real phase is read after the run from the last rising crossing of `out` at half its swing. Every crossing of the three stage nodes, rising and falling, that lies more than 1.25 periods after a kick and before the next one is used. Across each kick, the crossings on both sides are fitted with one local period and an offset for each node and direction, and the kick's delay Δt is the mean change of offset. The ISF of the node at that phase is h = Δt / Δq in s/C, negative where a kick of positive charge advances the edges. The local period follows the slow drift of the free-running ring as vtail settles (see the note on the period drift). The ratio of the large kicks' delays to the small kicks' ISF at the same phases is printed as `isf_linearity`.
+The period for the kick times comes from the band search's run, and the phases are fractions of it from an unknown start. Each kick's real phase is read after the run from the last rising crossing of `out` at half its swing. Every crossing of the three stage nodes, rising and falling, that lies more than one period after a kick and before the next one is used. Across each kick, the crossings on both sides are fitted with one local period and an offset for each node and direction, and the kick's delay Δt is the mean change of offset. The ISF of the node at that phase is h = Δt / Δq in s/C, negative where a kick of positive charge advances the edges. The local period follows the slow drift of the free-running ring as vtail settles (see the note on the period drift). The delay of the large kick that falls where the small kicks' ISF is largest, over that ISF times its charge, is printed as `isf_linearity`.
 
 ### Device noise
 
@@ -99,8 +100,8 @@ The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CO
 
 RESULTS_TABLE
 
-The total stays below the specification's 5 ps at every corner and both N. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds, and falls tenfold for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor, the MOS capacitor and the bias mirror's input device contribute about equally, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth and the ring's flicker lies there. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
+The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor, the MOS capacitor and the bias mirror's input device contribute about equally, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
 
-Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.35 ps, ring thermal 0.41 and 0.45 ps), which is the repeatability of the ISF sampling. The large kicks at N = 15 gave 0.99 of the small kicks' ISF at the ISF's peak, so 2 fC is within the linear range. At N = 8 the same ratio read about 1.16 at tt, where the large kick falls further from a small one on a steeper part of the ISF.
+Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.38 ps, ring thermal 0.41 and 0.46 ps), which is the repeatability of the ISF sampling. The large kicks gave 0.98 to 1.16 of the small kicks' ISF at the ISF's peak. The run does not separate the kick's nonlinearity from the error of interpolating the small kicks' ISF to the large kick's phase, so 2 fC is linear within about 16% by this check.
 
 The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget. A caller that passes its own trim, band and code saves the first two.
