@@ -96,12 +96,35 @@ The supply is ideal. The reference source ahead of the reference buffer is ideal
 
 ## Results
 
-The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CORNER` at each corner, on the schematic netlists (transistors) with the vtail filter of 90 kOhm and its MOS capacitor, through the budget at the design-point loop. Each is an estimate from the ISF and device noise. At N = 8 the run takes the trim and the carry step of the run at N = 15.
+The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CORNER` at each corner, on the schematic netlists (transistors) with the vtail filter of 90 kOhm and its MOS capacitor, through the budget at the design-point loop. Each is an estimate from the ISF and device noise. At N = 8 the run takes the trim and the carry step of the run at N = 15. The band search of the tt run stepped at 3 ps, those of ss and ff at 4 ps and, where a run stalled, 3 ps.
 
-RESULTS_TABLE
+| Line, ps rms | tt, N = 15 | tt, N = 8 | ss, N = 15 | ss, N = 8 | ff, N = 15 | ff, N = 8 |
+|---|---|---|---|---|---|---|
+| total | 3.11 | 3.07 | 2.83 | 2.84 | 4.00 | 4.01 |
+| ring_thermal | 0.46 | 0.47 | 0.53 | 0.65 | 0.41 | 0.34 |
+| ring_flicker | 0.008 | 0.009 | 0.017 | 0.017 | 0.012 | 0.010 |
+| tail | 0.46 | 0.44 | 0.37 | 0.34 | 0.39 | 0.41 |
+| steering | 0.26 | 0.25 | 0.28 | 0.27 | 0.21 | 0.21 |
+| vtail | 1.38 | 1.29 | 0.98 | 0.91 | 1.10 | 1.12 |
+| bias | 0.74 | 0.69 | 0.64 | 0.60 | 0.48 | 0.48 |
+| pfd | 0.18 | 0.17 | 0.30 | 0.30 | 0.12 | 0.12 |
+| ref_buffer | 0.033 | 0.033 | 0.054 | 0.054 | 0.023 | 0.023 |
+| divider | 0.061 | 0.064 | 0.11 | 0.11 | 0.037 | 0.039 |
+| ring_buffer | 0.080 | 0.22 | 0.12 | 0.34 | 0.063 | 0.18 |
+| tdc | 0.66 | 0.66 | 0.66 | 0.66 | 0.66 | 0.66 |
+| dac_carry | 2.50 | 2.50 | 2.37 | 2.37 | 3.71 | 3.71 |
+| trim code | 80 | 80 | 57 | 57 | 101 | 101 |
+| band | 3 | 17 | 3 | 16 | 4 | 19 |
+| DAC code | 447 | 545 | 496 | 576 | 665 | 564 |
+| ring in the kicked run, GHz | 3.760 | 2.019 | 3.761 | 2.022 | 3.759 | 2.017 |
+| isf_linearity | 0.99 | 1.16 | 0.98 | 1.14 | 1.12 | 1.08 |
+| carry step, LSB | 10.5 | 10.5 | 9.9 | 9.9 | 15.6 | 15.6 |
+| largest ISF of stage1, s/C | 464 | 433 | 476 | 473 | 455 | 425 |
+| largest ISF of the rail, s/C | 431 | 432 | 408 | 366 | 312 | 342 |
+| CPU seconds of the estimate | 447 | 369 | 514 | 396 | 476 | 387 |
 
-The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor, the MOS capacitor and the bias mirror's input device contribute about equally, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
+The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor gives most and the MOS capacitor and the bias mirror's input device about half as much each, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
 
 Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.38 ps, ring thermal 0.41 and 0.46 ps), which is the repeatability of the ISF sampling. The large kicks gave 0.98 to 1.16 of the small kicks' ISF at the ISF's peak. The run does not separate the kick's nonlinearity from the error of interpolating the small kicks' ISF to the large kick's phase, so 2 fC is linear within about 16% by this check.
 
-The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget. A caller that passes its own trim, band and code saves the first two.
+The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget, on a machine shared with other runs. Over the three corners one call took 369 to 514 CPU seconds, above the aim of 5 minutes for a call from the model bench. A caller that passes its own trim, band and code saves about two minutes. The whole study, both N, took 808 CPU seconds at tt, 904 at ss and 856 at ff.
