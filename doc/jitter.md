@@ -123,8 +123,8 @@ The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CO
 | largest ISF of the rail, s/C | 431 | 432 | 408 | 366 | 312 | 342 |
 | CPU seconds of the estimate | 447 | 369 | 514 | 396 | 476 | 387 |
 
-The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor gives most and the MOS capacitor and the bias mirror's input device about half as much each, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give less than 0.5 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
+The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor gives most and the MOS capacitor and the bias mirror's input device about half as much each, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give at most 0.65 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
 
 Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.38 ps, ring thermal 0.41 and 0.46 ps), which is the repeatability of the ISF sampling. The large kicks gave 0.98 to 1.16 of the small kicks' ISF at the ISF's peak. The run does not separate the kick's nonlinearity from the error of interpolating the small kicks' ISF to the large kick's phase, so 2 fC is linear within about 16% by this check.
 
-The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget, on a machine shared with other runs. Over the three corners one call took 369 to 514 CPU seconds, above the aim of 5 minutes for a call from the model bench. A caller that passes its own trim, band and code saves about two minutes. The whole study, both N, took 808 CPU seconds at tt, 904 at ss and 856 at ff.
+The estimate's CPU time at tt, N = 15, was about 40 s for the calibration, 80 s for the band search, 260 s for the kicked run, 36 s for the held ring's noise, 4 s for the edges, 15 s for the eight carry sweeps and 7 s for the budget, on a machine shared with other runs. Over the three corners a call at N = 15, which also calibrates and measures the carries, took 447 to 514 CPU seconds, and a call at N = 8 took 369 to 396, above the aim of 5 minutes for a call from the model bench. A caller that passes its own trim, band and code saves about two minutes. The whole study, both N, took 808 CPU seconds at tt, 904 at ss and 856 at ff.
