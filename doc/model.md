@@ -42,7 +42,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 
 | Item | Model | Reason |
 |---|---|---|
-| Divider delay | fitted and printed, not applied | Any event-domain delay on the fb or steering path reaches the next threshold as a ramp that the solver does not land on, which gave up to 5 ps of noise on the pulse width. A constant delay after the ring edge only moves where the loop locks the ring edges, and a pulse right after an fb edge meets the ring edges of the next cycle either way. |
+| Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
 | Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
