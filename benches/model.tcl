@@ -595,15 +595,6 @@ proc bench::scenario_jobs {dir parameters cold} {
     set jobs {}
     set cases {}
 
-    # relock: two runs of 28 changes, the second first changing to 8
-    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
-        set events [concat [list $gain] [model::change_events $first $slot $divides]]
-        set stop [expr {$first + [llength $divides] * $slot}]
-        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
-        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
-        lappend cases [list relock $name $requests $stop]
-    }
-
     # reference loss in lock, during an N change and during a band search
     set signals [dict get $cold signals]
     set losses [list \
@@ -619,6 +610,15 @@ proc bench::scenario_jobs {dir parameters cold} {
         lappend jobs [list [model::prepare $dir $name $clocked $events $stop] model.cir]
         lappend cases [list loss $name $stop_time $stop]
     }
+    # relock: two runs of 28 changes, the second first changing to 8
+    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
+        set events [concat [list $gain] [model::change_events $first $slot $divides]]
+        set stop [expr {$first + [llength $divides] * $slot}]
+        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
+        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
+        lappend cases [list relock $name $requests $stop]
+    }
+
     list $jobs $cases
 }
 
@@ -701,13 +701,18 @@ proc bench::scenarios {scenarios parameters} {
     set logs [model::parallel $jobs]
     set relock_cpu 0.0
     set loss_cpu 0.0
+    set failures {}
     foreach job $jobs case $cases log $logs {
         set folder [lindex $job 0]
         set cpu [model::cpu_seconds $log]
+        set name [lindex $case 1]
         if {[lindex $case 0] eq "relock"} {
             lassign $case kind name requests stop
             set relock_cpu [expr {$relock_cpu + $cpu}]
-            set times [read_relock $folder $requests $stop]
+            if {[catch {read_relock $folder $requests $stop} times]} {
+                lappend failures "$name: $times"
+                continue
+            }
             foreach time $times request $requests {
                 if {$time eq ""} {
                     log [format "%s: no lock before the next request after the request at %.3f us" $name [expr {$request * 1e6}]]
@@ -718,7 +723,11 @@ proc bench::scenarios {scenarios parameters} {
         } else {
             lassign $case kind name stop_time
             set loss_cpu [expr {$loss_cpu + $cpu}]
-            lassign [read_loss $folder $stop_time] periods drift
+            if {[catch {read_loss $folder $stop_time} result]} {
+                lappend failures "$name: $result"
+                continue
+            }
+            lassign $result periods drift
             log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %.3f%%" $name \
                 [expr {$stop_time * 1e6}] $periods $drift]
             spice::figure refloss_flag_periods $periods
@@ -727,6 +736,9 @@ proc bench::scenarios {scenarios parameters} {
     }
     spice::figure relock_cpu_s $relock_cpu
     spice::figure refloss_cpu_s $loss_cpu
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
 }
 
 # The loop that the jitter estimate shapes its sources with, as the model
