@@ -68,28 +68,32 @@ proc bench::bias_lines {corner trim fast} {
 
 # currents
 
-# The current that steering passes to the ring's rail, held at the ring's
-# rail voltage, at the operating point, for each case of trim, DAC code and
-# steering. One ngspice run steps through the cases with alter.
-proc bench::current_deck {corner trim rail_voltage cases band} {
+# The current that steering passes to the ring's rail at the operating
+# point, for each case of trim, DAC code and steering. The ring's tail
+# devices stay transistors and the fitted ring sits at the rail, so the
+# rail takes the voltage that the ring gives it at each current. One
+# ngspice run steps through the cases with alter.
+proc bench::current_deck {corner oscillator cases band} {
     set lines [list "* ring current into the rail"]
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines [oscillator_fit::tail [dict get $corner netlist]]
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines {*}[bias_lines $corner $trim 0]
-    lappend lines [sources band 5 $band]
+    lappend lines {*}[bias_lines $corner [lindex $cases 0 0] 0]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
         lappend lines "v$name $name 0 {$level*vdd}"
     }
     dict for {name high} [stimulus::controls 0] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
-    lappend lines "xsteering up upb dn dnb ring_top rail_in vdd 0 steering"
-    lappend lines "vsense rail_in rail 0"
-    lappend lines "vrail rail 0 [model::number $rail_voltage]"
-    lappend lines "xring vtail ring_top rail [join [model::bus band 4]] ring_out vdd 0 ring"
-    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
+    lappend lines "vsense steered rail 0"
+    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
     lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines [ring_lines $oscillator $band]
+    foreach node {ring_top rail} {
+        lappend lines "c$node $node 0 'cwire'"
+    }
     lappend lines ".options rshunt=1e9"
     lappend lines ".control"
     set index 0
@@ -108,7 +112,8 @@ proc bench::current_deck {corner trim rail_voltage cases band} {
         lappend lines "op"
         lappend lines "let current$index = i(vsense)"
         lappend lines "let top$index = v(ring_top)"
-        lappend lines "print current$index top$index"
+        lappend lines "let rail$index = v(rail)"
+        lappend lines "print current$index top$index rail$index"
         incr index
     }
     lappend lines "rusage everything"
@@ -117,11 +122,25 @@ proc bench::current_deck {corner trim rail_voltage cases band} {
     return "[join $lines \n]\n"
 }
 
-# current in amps and ring_top in volts for each case, from the printed lines
+# the fitted ring at the rail, held still, at a band and N = 15
+proc bench::ring_lines {oscillator band} {
+    set words {}
+    foreach key $model::oscillator_keys {
+        lappend words "$key=[model::number [dict get $oscillator $key]]"
+    }
+    set lines [list "vband band 0 $band" "vdivide divide 0 15"]
+    lappend lines "noscillator rail band divide fb ring_clock 0 ring_model"
+    lappend lines ".model ring_model oscillator vdd={vdd} start=1\n[model::wrap $words 6]"
+    return [join $lines \n]
+}
+
+# current in amps and ring_top and rail in volts for each case, from the
+# printed lines
 proc bench::read_currents {log count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend values [list [spice::measure $log current$index] [spice::measure $log top$index]]
+        lappend values [list [spice::measure $log current$index] [spice::measure $log top$index] \
+            [spice::measure $log rail$index]]
     }
     return $values
 }
@@ -176,14 +195,14 @@ proc bench::read_timing {log} {
 
 # vtail filter
 
-# The tail and DAC current after a trim step from the first to the second
-# code at 10 ns, with the bypass open or closed when the cell has one. The
-# ring's tail feeds ring_top held at its operating voltage, and the rail is
-# held at ground so that the ring stays still.
-proc bench::filter_deck {corner from to top_voltage fast stop} {
+# The current into the rail after a trim step from the first to the second
+# code at 10 ns, with the bypass open or closed when the cell has one, the
+# tail devices as transistors and the fitted ring at the rail held still.
+proc bench::filter_deck {corner oscillator from to fast stop} {
     set lines [list "* vtail filter, trim $from to $to, fast $fast"]
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines [oscillator_fit::tail [dict get $corner netlist]]
     lappend lines "vdd vdd 0 {vdd}"
     foreach line [bias_lines $corner $from [expr {$fast ? "{vdd}" : 0}]] {
         if {![string match vtrim* $line]} {
@@ -195,16 +214,22 @@ proc bench::filter_deck {corner from to top_voltage fast stop} {
         set b [expr {($to >> $k) & 1}]
         lappend lines "vtrim$k trim$k 0 pwl(0 {$a*vdd} 10n {$a*vdd} 10.02n {$b*vdd})"
     }
-    lappend lines [sources band 5 0]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
+        lappend lines "v$name $name 0 {$level*vdd}"
+    }
     dict for {name high} [stimulus::controls 0] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
-    lappend lines "vsense ring_top 0 [model::number $top_voltage]"
-    lappend lines "xring vtail ring_top 0 [join [model::bus band 4]] ring_out vdd 0 ring"
-    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
+    lappend lines "vsense steered rail 0"
+    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
     lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines [ring_lines $oscillator [dict get $oscillator band_center]]
+    foreach node {ring_top rail} {
+        lappend lines "c$node $node 0 'cwire'"
+    }
     lappend lines ".options method=trap rshunt=1e9"
-    lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop]"
+    lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop] 0 [model::number [expr {$stop / 2000}]]"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "set wr_singlescale"
@@ -287,21 +312,6 @@ proc bench::fit_oscillator {corner dir} {
     return $fit
 }
 
-# rail voltage of the fitted ring at a band and current, by bisection
-proc bench::rail_voltage {fit band current} {
-    set low -0.2
-    set high 1.0
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[oscillator_fit::rail_current $fit $band $middle] < $current} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    expr {0.5 * ($low + $high)}
-}
-
 # least-squares line through points, as intercept and slope
 proc bench::line {xs ys} {
     fit::polynomial $xs $ys 1
@@ -331,8 +341,7 @@ proc bench::fit {corner dir} {
         lappend timing [read_timing $log]
     }
 
-    # currents at the ring's rail voltage for its middle current
-    set rail [rail_voltage $oscillator [dict get $oscillator band_center] 2.4e-3]
+    # currents into the fitted ring at the band of N = 15
     set calibrated [lindex $trims 1]
     set cases {}
     foreach trim $trims {
@@ -342,21 +351,21 @@ proc bench::fit {corner dir} {
         lappend cases [list $calibrated $code none]
     }
     lappend cases [list $calibrated 512 up] [list $calibrated 512 dn]
-    set folder [spice::folder $dir currents]
-    spice::write [file join $folder currents.cir] [current_deck $corner $calibrated $rail $cases 0]
+    set band [lindex [model::lock_point [dict merge $model::nominal $oscillator] $calibrated 15] 0]
+    set folder [spice::folder $dir currents [list $model::oscillator_osdi]]
+    spice::write [file join $folder currents.cir] [current_deck $corner $oscillator $cases $band]
     set filter_stop 6e-6
-    set filter_folder [spice::folder $dir filter]
+    set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
     lassign [model::parallel [list [list $folder currents.cir]]] log
     set currents [read_currents $log [llength $cases]]
-    set top [lindex $currents 0 1]
     spice::write [file join $filter_folder filter.cir] \
-        [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 0 $filter_stop]
+        [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]
     set filter_jobs [list [list $filter_folder filter.cir]]
     set has_bypass [expr {"fast" in [ports [dict get $corner netlist] tdc_dac]}]
     if {$has_bypass} {
-        set bypass_folder [spice::folder $dir bypass]
+        set bypass_folder [spice::folder $dir bypass [list $model::oscillator_osdi]]
         spice::write [file join $bypass_folder filter.cir] \
-            [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 1 0.5e-6]
+            [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
         lappend filter_jobs [list $bypass_folder filter.cir]
     }
     set filter_logs [model::parallel $filter_jobs]
@@ -417,7 +426,7 @@ proc bench::fit {corner dir} {
     }
     dict set parameters trim $trim_model
     dict set parameters header [dict get $corner header]
-    dict set parameters rail_voltage $rail
+    dict set parameters rail_voltage [lindex $currents 4 2]
     dict set parameters has_bypass $has_bypass
     dict set parameters fit_cpu $cpu
     dict set parameters fit_wall [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -627,21 +636,23 @@ proc bench::read_relock {folder requests stop} {
     model::relock_times [dict get $signals lock] $requests $stop
 }
 
-proc bench::read_loss {folder stop_time} {
+# Flag periods and drift of one loss run. A flag that never comes prints
+# the periods from the first missing edge to the end of the run, which
+# fails the row, and no drift.
+proc bench::read_loss {folder stop_time end} {
     variable period
     variable loss_window
     set signals [model::read_vcd [file join $folder events.vcd]]
     set refs [lmap time [model::edges [dict get $signals ref] rise] {expr {$time <= $stop_time ? $time : [continue]}}]
-    set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
-    set flag [lindex [model::edges [dict get $signals ref_lost] rise] end]
-    foreach time [model::edges [dict get $signals ref_lost] rise] {
-        if {$time > [lindex $refs end]} {
-            set flag $time
-            break
-        }
+    set flags [model::edges [dict get $signals ref_lost] rise]
+    set after [lmap time $flags {expr {$time > [lindex $refs end] ? $time : [continue]}}]
+    if {[llength $after] == 0} {
+        log [format "%s: no loss flag by the end of the run" [file tail $folder]]
+        return [list [expr {($end - [lindex $refs end] - $period) / $period}] ""]
     }
+    set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
     set program [model::bus_value $signals [model::bus p 2]]
-    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program $flag $loss_window]
+    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program [lindex $after 0] $loss_window]
     list $periods $drift
 }
 
@@ -721,17 +732,19 @@ proc bench::scenarios {scenarios parameters} {
                 spice::figure relock_us [expr {$time * 1e6}]
             }
         } else {
-            lassign $case kind name stop_time
+            lassign $case kind name stop_time stop
             set loss_cpu [expr {$loss_cpu + $cpu}]
-            if {[catch {read_loss $folder $stop_time} result]} {
+            if {[catch {read_loss $folder $stop_time $stop} result]} {
                 lappend failures "$name: $result"
                 continue
             }
             lassign $result periods drift
-            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %.3f%%" $name \
-                [expr {$stop_time * 1e6}] $periods $drift]
+            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %s%%" $name \
+                [expr {$stop_time * 1e6}] $periods [expr {$drift eq "" ? "not measured" : [format %.3f $drift]}]]
             spice::figure refloss_flag_periods $periods
-            spice::figure refloss_drift_pct $drift
+            if {$drift ne ""} {
+                spice::figure refloss_drift_pct $drift
+            }
         }
     }
     spice::figure relock_cpu_s $relock_cpu

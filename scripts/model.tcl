@@ -916,3 +916,26 @@ proc model::drift_pct {fb_edges program flag window} {
     }
     return $worst
 }
+
+# A complete parameter set for runs at tt without a corner from signoff:
+# the nominal set, a header of the tt supply and temperature written into
+# dir, and the run settings of the whole-logic runs.
+proc model::nominal_parameters {dir} {
+    variable nominal
+    variable root
+    variable kumex_vvp
+    variable oscillator_osdi
+    file mkdir $dir
+    set header [file join $dir nominal_header.spice]
+    spice::write $header ".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n"
+    set parameters [kumex_setup $nominal]
+    dict set parameters header $header
+    dict set parameters osdi $oscillator_osdi
+    dict set parameters vvp $kumex_vvp
+    dict set parameters edge_time 20e-12
+    dict set parameters edge_steps 4
+    dict set parameters ring_clock_on 0
+    dict set parameters max_step 1e-9
+    dict set parameters wave 0
+    return $parameters
+}

@@ -303,9 +303,9 @@ test model-timing-missing {a missing measure fails} -body {
     bench::read_timing [case timing_missing.log]
 } -returnCodes error -match glob -result {*single_time is missing*}
 
-test model-currents {current and ring_top of each case} -body {
+test model-currents {current, ring_top and rail of each case} -body {
     bench::read_currents [case currents.log] 2
-} -result {{2.393815e-03 5.150742e-01} {2.163775e-03 5.042128e-01}}
+} -result {{2.393815e-03 5.150742e-01 3.374e-01} {2.163775e-03 5.042128e-01 3.301e-01}}
 
 test model-currents-failed {a failed measure fails} -body {
     bench::read_currents [case currents_failed.log] 2

@@ -84,7 +84,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::drift_pct fb_edges program flag window` | largest ring frequency drift after the flag |
 | `model::step_response`, `model::loop_response response period` | the normalised step response, and bandwidth and peaking from it |
 
-The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
+`model::nominal_parameters dir` returns the nominal set below with everything a whole-logic run needs, a header of 0.7 V and 25 C written into `dir` included, for benches that run without a corner. The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
 
 ### Nominal set at tt
 
