@@ -652,7 +652,8 @@ proc bench::read_loss {folder stop_time end} {
     }
     set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
     set program [model::bus_value $signals [model::bus p 2]]
-    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program [lindex $after 0] $loss_window]
+    set quiet [expr {[lindex $refs end] + 0.5 * $period}]
+    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program [lindex $after 0] $loss_window $quiet]
     list $periods $drift
 }
 

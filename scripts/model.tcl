@@ -879,10 +879,13 @@ proc model::flag_periods {ref_edges flag period} {
 }
 
 # Largest drift of the ring frequency, in percent, over every fb period
-# that ends within the window after the flag, against the mean over the
-# four fb periods before it. Each period's ring frequency is its N over its
-# length, N being 8 plus the program at the edge that starts it.
-proc model::drift_pct {fb_edges program flag window} {
+# that starts at or after the flag and ends within the window after it,
+# against the mean over the last four fb periods that end by the time
+# quiet, which the caller sets before the reference was missed. The period
+# in which the flag falls carries whatever the loop did before the flag,
+# and is left out. Each period's ring frequency is its N over its length,
+# N being 8 plus the program at the edge that starts it.
+proc model::drift_pct {fb_edges program flag window quiet} {
     measure::check_list "fb edges" $fb_edges 6
     set ring {}
     for {set k 0} {$k < [llength $fb_edges] - 1} {incr k} {
@@ -894,15 +897,18 @@ proc model::drift_pct {fb_edges program flag window} {
         }
         lappend ring [list $from $to [expr {(8 + $p) / ($to - $from)}]]
     }
-    set before [lmap period $ring {expr {[lindex $period 1] <= $flag ? [lindex $period 2] : [continue]}}]
+    if {$quiet > $flag} {
+        error "the reference period before the loss ends after the flag"
+    }
+    set before [lmap period $ring {expr {[lindex $period 1] <= $quiet ? [lindex $period 2] : [continue]}}]
     if {[llength $before] < 4} {
-        error "fewer than four fb periods before the flag"
+        error "fewer than four fb periods before the loss"
     }
     set reference [expr {[tcl::mathop::+ {*}[lrange $before end-3 end]] / 4.0}]
     set worst ""
     foreach period $ring {
         lassign $period from to frequency
-        if {$to <= $flag || $to > $flag + $window} continue
+        if {$from < $flag || $to > $flag + $window} continue
         set drift [expr {100 * abs($frequency / $reference - 1)}]
         if {$worst eq "" || $drift > $worst} {
             set worst $drift

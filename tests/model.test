@@ -130,28 +130,38 @@ proc fb_edges {periods} {
 test model-drift-known {largest drift over the window, N from the program} -body {
     # four periods at 4 ns with N = 15, then 3.96 ns (1.01% fast) and 4.02 ns
     set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 3.96e-9 4.02e-9 4e-9 4e-9}]
-    near 1.0101 [model::drift_pct $edges {0 7} 1.6e-8 1.5e-8] 1e-4
+    near 1.0101 [model::drift_pct $edges {0 7} 1.6e-8 1.5e-8 1.6e-8] 1e-4
 } -result 1
 
 test model-drift-order {the larger drift is found last as well as first} -body {
-    set first [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 3.9e-9 4.02e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
-    set last [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4.02e-9 4e-9 4e-9 3.9e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
+    set first [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 3.9e-9 4.02e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 1.6e-8 1.6e-8]
+    set last [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4.02e-9 4e-9 4e-9 3.9e-9 4e-9}] {0 7} 1.6e-8 1.6e-8 1.6e-8]
     list [near 2.5641 $first 1e-4] [near 2.5641 $last 1e-4]
 } -result {1 1}
 
 test model-drift-divide {a change of N is followed, not taken as drift} -body {
     # N = 15 at 4 ns, then N = 8 at 2.1333 ns: the ring stays at 3.75 GHz
     set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 2.133333e-9 2.133333e-9 2.133333e-9}]
-    near 0.0 [model::drift_pct $edges {0 7 1.5e-8 0} 1.6e-8 6e-9] 1e-3
+    near 0.0 [model::drift_pct $edges {0 7 1.5e-8 0} 1.6e-8 6e-9 1.6e-8] 1e-3
 } -result 1
 
 test model-drift-short {a record that ends inside the window fails} -body {
-    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 2e-6
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 2e-6 1.6e-8
 } -returnCodes error -match glob -result {*ends before the window*}
 
-test model-drift-before {fewer than four periods before the flag fails} -body {
-    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 8e-9 8e-9
+test model-drift-before {fewer than four periods before the loss fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.2e-8 8e-9 1.2e-8
 } -returnCodes error -match glob -result {*fewer than four*}
+
+test model-drift-quiet {a long period between the loss and the flag is neither reference nor drift} -body {
+    # the last reference edge at 16 ns, a period of 4.8 ns ending just before the flag
+    set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 4.8e-9 4e-9 4.02e-9 4e-9 4e-9}]
+    near 0.4975 [model::drift_pct $edges {0 7} 2.081e-8 1.2e-8 1.8e-8] 1e-3
+} -result 1
+
+test model-drift-late-quiet {a quiet time after the flag fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.2e-8 8e-9 1.6e-8
+} -returnCodes error -match glob -result {*ends after the flag*}
 
 # phase response
 
