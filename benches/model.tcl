@@ -687,6 +687,12 @@ proc bench::main {} {
     }
     spice::figure response_cpu_s [dict get $response cpu]
 
+    # A study outside CI can stop after the phase response, since the runs on
+    # the whole logic take most of the bench's time.
+    if {[info exists ::env(KUMEX_MODEL_SCOPE)] && $::env(KUMEX_MODEL_SCOPE) eq "response"} {
+        log "scope response: the cold start, relock, reference-loss and jitter runs are not made"
+        return
+    }
     scenarios [file join $dir scenarios] $parameters
 
     # jitter at N = 15, where the reference side is multiplied most
