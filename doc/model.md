@@ -116,6 +116,8 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
 
-A relock is the first rise of `lock` after it has fallen at or after the request. A request with no lock before the next request prints the 2.4 us slot, which fails the row. The flag time is counted from the first missing reference edge, one period after the last. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that ends within 2 us after the flag, against the mean of the four fb periods before it.
+A relock is the first rise of `lock` after it has fallen at or after the request. A request with no lock before the next request prints the 2.4 us slot, which fails the row. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
+
+With the environment variable `KUMEX_MODEL_SCOPE` set to `response` the bench stops after the phase response. This serves studies outside CI, and CI runs the whole bench.
 
 The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
