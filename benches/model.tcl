@@ -687,13 +687,19 @@ proc bench::main {} {
     }
     spice::figure response_cpu_s [dict get $response cpu]
 
-    # A study outside CI can stop after the phase response, since the runs on
-    # the whole logic take most of the bench's time.
-    if {[info exists ::env(KUMEX_MODEL_SCOPE)] && $::env(KUMEX_MODEL_SCOPE) eq "response"} {
-        log "scope response: the cold start, relock, reference-loss and jitter runs are not made"
+    # A study outside CI can leave out the runs on the whole logic, which
+    # take most of the bench's time.
+    set scope {relock loss jitter}
+    if {[info exists ::env(KUMEX_MODEL_SCOPE)]} {
+        set scope $::env(KUMEX_MODEL_SCOPE)
+        log "scope: the phase response and $scope only"
+    }
+    if {"relock" in $scope || "loss" in $scope} {
+        scenarios [file join $dir scenarios] $parameters $scope
+    }
+    if {"jitter" ni $scope} {
         return
     }
-    scenarios [file join $dir scenarios] $parameters
 
     # jitter at N = 15, where the reference side is multiplied most
     set before [noise::cpu_seconds]
@@ -704,7 +710,7 @@ proc bench::main {} {
 }
 
 # cold start, then the relock and reference-loss runs placed from it
-proc bench::scenarios {scenarios parameters} {
+proc bench::scenarios {scenarios parameters {scope {relock loss}}} {
     variable slot
     file mkdir $scenarios
     set job [cold_start $scenarios [kumex_parameters $parameters 0]]
@@ -715,7 +721,15 @@ proc bench::scenarios {scenarios parameters} {
     spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
     spice::figure coldstart_cpu_s [dict get $cold cpu]
 
-    lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
+    lassign [scenario_jobs $scenarios $parameters $cold] all_jobs all_cases
+    set jobs {}
+    set cases {}
+    foreach job $all_jobs case $all_cases {
+        if {([lindex $case 0] eq "relock" && "relock" in $scope) || ([lindex $case 0] eq "loss" && "loss" in $scope)} {
+            lappend jobs $job
+            lappend cases $case
+        }
+    }
     set logs [model::parallel $jobs]
     set relock_cpu 0.0
     set loss_cpu 0.0
