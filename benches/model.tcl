@@ -556,10 +556,11 @@ proc bench::cold_start {dir parameters} {
 }
 
 proc bench::read_cold_start {folder log} {
+    variable cold_stop
     set signals [model::read_vcd [file join $folder events.vcd]]
-    set lock [model::edges [dict get $signals lock] rise]
-    if {[llength $lock] == 0} {
-        error "the cold start gives no lock in its run"
+    set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
+    if {$lock eq "{}"} {
+        error "the cold start gives no lasting lock in its run"
     }
     set tile [model::edges [dict get $signals ack_pll] rise]
     set cal_fail [model::level_at [dict get $signals cal_fail] 1e300]

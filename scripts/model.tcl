@@ -829,10 +829,11 @@ proc model::request_time {start time} {
 
 # readers of a run's record
 
-# Time from each request to lock: the first rise of lock after it has
-# fallen at or after the request, or after the request when lock was low
-# at the request. An empty value marks a request with no lock before the
-# next request or the end of the record.
+# Time from each request to the lock that holds: the rise of lock that
+# starts the high level in which it stays until the next request or the end
+# of the record. A rise followed by a fall before then, such as a pulse of
+# one cycle, does not count. A request after which lock never falls and
+# rises again, or is low at the next request, gives an empty value.
 proc model::relock_times {lock requests {end ""}} {
     measure::check_list requests $requests
     set times {}
@@ -843,19 +844,19 @@ proc model::relock_times {lock requests {end ""}} {
         if {$limit eq ""} {
             set limit [expr {$end eq "" ? 1e300 : $end}]
         }
-        set waiting [expr {[level_at $lock $request] ne "1"}]
-        set found ""
+        set dropped [expr {[level_at $lock $request] ne "1"}]
+        set rise ""
         foreach {at level} $lock {
             if {$at < $request} continue
             if {$at >= $limit} break
             if {$level ne "1"} {
-                set waiting 1
-            } elseif {$waiting} {
-                set found [expr {$at - $request}]
-                break
+                set dropped 1
+                set rise ""
+            } elseif {$dropped && $rise eq ""} {
+                set rise $at
             }
         }
-        lappend times $found
+        lappend times [expr {$rise eq "" ? "" : $rise - $request}]
     }
     return $times
 }

@@ -82,6 +82,20 @@ test model-relock-low {lock already low at the request counts from the request} 
     format %.4g [model::relock_times {0 0 1.5e-6 1} {1e-6}]
 } -result {5e-07}
 
+test model-relock-pulse {a pulse of lock before the lasting rise does not count} -body {
+    set lock {0 1 2.02e-6 0 2.036e-6 1 2.04e-6 0 2.3e-6 1}
+    format %.4g [model::relock_times $lock {2e-6} 4e-6]
+} -result {3e-07}
+
+test model-relock-order {each request gets its own lasting rise, longer or shorter} -body {
+    set lock {0 1 1.1e-6 0 2.5e-6 1 3.1e-6 0 3.4e-6 1}
+    lmap value [model::relock_times $lock {1e-6 3e-6} 5e-6] {format %.4g $value}
+} -result {1.5e-06 4e-07}
+
+test model-relock-falls {a lock that falls again before the next request gives no relock} -body {
+    model::relock_times {0 0 1.5e-6 1 1.8e-6 0} {1e-6} 3e-6
+} -result {{}}
+
 test model-relock-high {a lock that never falls after the request gives no relock} -body {
     model::relock_times {0 0 1e-6 1} {2e-6}
 } -result {{}}
