@@ -570,8 +570,10 @@ proc bench::read_cold_start {folder log} {
     dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [model::cpu_seconds $log]
 }
 
-# Times inside the band search of one N during the cold start: the second
-# band trial after the program shows that N, plus 20 ns.
+# A time inside the band search of one N during the cold start: 100 ns into
+# the second band trial after the program shows that N, so that the fb
+# periods before the loss belong to the same trial (a trial lasts 41
+# reference periods).
 proc bench::search_time {signals divide before} {
     set program [model::bus_value $signals [model::bus p 2]]
     set bands [model::bus_value $signals [model::bus band 4]]
@@ -588,7 +590,7 @@ proc bench::search_time {signals divide before} {
     if {[llength $changes] < 2} {
         error "the band search at N = $divide makes fewer than two trials"
     }
-    expr {[lindex $changes 1] + 20e-9}
+    expr {[lindex $changes 1] + 100e-9}
 }
 
 # The relock runs and the reference-loss runs, placed from the cold start.

@@ -111,7 +111,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
 | Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
 | Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
-| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 20 ns after the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
+| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 100 ns into the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
