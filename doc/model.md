@@ -121,3 +121,28 @@ A relock is the rise of `lock` that starts the high level lasting to the next re
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). CI does not set it and runs the whole bench.
 
 The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
+
+## Results
+
+The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, on the schematic netlists (transistors) for the fit and on the model for everything after it. Its relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the drift of the loss runs against the fb period in which the flag falls.
+
+| Figure | tt 0.70 V 25 C |
+|---|---|
+| trim, tail current at code 0 | 67, 2258 uA |
+| steering, UP and DN | +23.05%, -20.97% of the rail current |
+| DAC gain at the N = 15 lock code | 204.7 ppm of the tail current a code |
+| ring gamma, divider delay | 0.821, 39.5 ps |
+| flash step, C unit | 15.98 ps, 130.3 ps |
+| vtail filter time constant | 1.054 us |
+| integral gain | 11 |
+| beta over N | 0.175 to 0.181 |
+| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz |
+| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz (lowest at N = 15) |
+| peaking, both steps, over N | at most 0.17 dB |
+| cold start to lasting lock | 17.69 us, the tile on the PLL at 17.71 us |
+| relock, all 57 requests | 0.296 to 0.300 us |
+| loss flag, six cases | 0.89 to 1.21 periods |
+| drift after the flag, lock and N change | 0.15 to 0.16% |
+| drift after the flag, search at N = 8 | 0.13% |
+
+In the search at N = 15 the reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial.
