@@ -36,9 +36,11 @@ proc spice::write {path text} {
 }
 
 # Runs one deck in its folder and returns the log. ngspice can exit 0 after an
-# aborted run, so the log is searched for the usual failure lines as well.
-proc spice::run {dir deck {timeout_seconds 1800}} {
-    finish [start $dir $deck $timeout_seconds]
+# aborted run, so the log is searched for the usual failure lines as well. A
+# deck that pauses its transient by `stop when` passes paused, so that the two
+# lines of each pause that a met condition explains are not taken for a failure.
+proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
+    finish [start $dir $deck $timeout_seconds] $pauses
 }
 
 # Starts one deck in the background; finish waits for it and returns its log,
@@ -49,7 +51,7 @@ proc spice::start {dir deck {timeout_seconds 1800}} {
     dict create channel $channel dir $dir deck $deck log $log
 }
 
-proc spice::finish {run} {
+proc spice::finish {run {pauses ""}} {
     dict with run {}
     set status [catch {close $channel} message]
     set text ""
@@ -61,15 +63,44 @@ proc spice::finish {run} {
     if {$status} {
         error "ngspice failed on $dir/$deck: $message\n[tail $text]"
     }
+    set scanned $text
+    if {$pauses eq "paused"} {
+        set scanned [expected_pauses $text]
+    } elseif {$pauses ne ""} {
+        error "spice::run takes paused or nothing after the time-out, not $pauses"
+    }
     foreach pattern {
         {(?n)^Error[ :]} {(?n)simulation interrupted} {(?n)Timestep too small}
         {(?n)doAnalyses: } {(?n)run simulation\(s\) aborted} {(?n)^\s*fatal}
     } {
-        if {[regexp -nocase $pattern $text line]} {
+        if {[regexp -nocase $pattern $scanned line]} {
             error "ngspice reported a failure in $dir/$deck: $line\n[tail $text]"
         }
     }
     return $text
+}
+
+# The log without one pause request and one interruption for each met stop
+# condition. ngspice writes them to both streams, so their order can vary. A
+# pause that meets a time point still in iteration is reported as too many
+# iterations in place of the request, and the run then resumes; the deck's
+# own measures after the pause show whether it did.
+proc spice::expected_pauses {text} {
+    set lines [split $text "\n"]
+    set met [llength [lsearch -all -regexp $lines {^\s*\d+ : condition met: stop\M}]]
+    set requests $met
+    set interruptions $met
+    set kept {}
+    foreach line $lines {
+        if {$requests > 0 && [regexp {^doAnalyses: (pause requested|Too many iterations without convergence)\s*$} $line]} {
+            incr requests -1
+        } elseif {$interruptions > 0 && [regexp {^(tran )?simulation interrupted\s*$} $line]} {
+            incr interruptions -1
+        } else {
+            lappend kept $line
+        }
+    }
+    join $kept "\n"
 }
 
 proc spice::tail {text {count 15}} {
