@@ -283,7 +283,7 @@ proc bench::time_constant {times values step_time} {
 proc bench::fit_oscillator {corner dir} {
     variable period
     set oscillator_fit::window 2.4e-9
-    set coarse [oscillator_fit::sweep $corner [file join $dir coarse] {0 8 16 24} {1.8e-3 2.6e-3 3.4e-3}]
+    set coarse [sweep $corner [file join $dir coarse] {0 8 16 24} {1.8e-3 2.6e-3 3.4e-3}]
     set middle 2.5e-3
     set bands {}
     foreach divide {8 15} {
@@ -303,13 +303,29 @@ proc bench::fit_oscillator {corner dir} {
     set high [expr {min($high + 2, 31)}]
     set fine_bands [lsort -integer -unique [list $low [expr {($low * 3 + $high) / 4}] [expr {($low + $high) / 2}] \
         [expr {($low + $high * 3) / 4}] $high]]
-    set fit [oscillator_fit::sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
+    set fit [sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
     set cpu [expr {[dict get $coarse cpu] + [dict get $fit cpu]}]
     dict set fit cpu $cpu
     log [format "oscillator: bands %s, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
         $fine_bands [expr {100 * [dict get $fit frequency_error]}] [expr {100 * [dict get $fit current_error]}] \
         [dict get $fit gamma] [expr {1e12 * [dict get $fit delay]}] $cpu]
     return $fit
+}
+
+# The library's sweep at a largest step of 5 ps, repeated at 3 and 2 ps when
+# the kit's devices stop it with a time step too small (at ff, right after
+# the operating point).
+proc bench::sweep {corner dir bands currents} {
+    foreach step {5e-12 3e-12 2e-12} {
+        if {![catch {oscillator_fit::sweep $corner $dir $bands $currents $step} fit]} {
+            return $fit
+        }
+        if {![regexp {Timestep too small} $fit]} {
+            error $fit
+        }
+        log "oscillator sweep: time step too small at a largest step of [format %g $step] s, repeated smaller"
+    }
+    error "oscillator sweep: time step too small down to a largest step of 2 ps"
 }
 
 # least-squares line through points, as intercept and slope
