@@ -124,25 +124,36 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, on the schematic netlists (transistors) for the fit and on the model for everything after it. Its relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the drift of the loss runs against the fb period in which the flag falls.
+The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, and the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt run was made before the bias cell gained its bypass, the ss run after.
 
-| Figure | tt 0.70 V 25 C |
-|---|---|
-| trim, tail current at code 0 | 67, 2258 uA |
-| steering, UP and DN | +23.05%, -20.97% of the rail current |
-| DAC gain at the N = 15 lock code | 204.7 ppm of the tail current a code |
-| ring gamma, divider delay | 0.821, 39.5 ps |
-| flash step, C unit | 15.98 ps, 130.3 ps |
-| vtail filter time constant | 1.054 us |
-| integral gain | 11 |
-| beta over N | 0.175 to 0.181 |
-| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz |
-| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz (lowest at N = 15) |
-| peaking, both steps, over N | at most 0.17 dB |
-| cold start to lasting lock | 17.69 us, the tile on the PLL at 17.71 us |
-| relock, all 57 requests | 0.296 to 0.300 us |
-| loss flag, six cases | 0.89 to 1.21 periods |
-| drift after the flag, lock and N change | 0.15 to 0.16% |
-| drift after the flag, search at N = 8 | 0.13% |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C |
+|---|---|---|
+| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA |
+| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm |
+| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps |
+| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps |
+| vtail filter time constant | 1.054 us | 1.301 us |
+| integral gain | 11 | 13 |
+| beta over N | 0.175 to 0.181 | 0.158 to 0.168 |
+| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz |
+| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz |
+| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB |
+| cold start to lasting lock | 17.69 us | 18.02 us |
+| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us |
+| loss flag, six cases | 0.89 to 1.21 periods | not run |
+| drift after the flag, lock and N change | 0.15 to 0.16% | not run |
+| drift after the flag, search at N = 8 | 0.13% | not run |
+| jitter | the estimate failed, see below | not run |
 
-In the search at N = 15 the reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial.
+In the search at N = 15 the tt reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial. At tt the jitter estimate stopped in its kicked ring run with "interval 30 holds 1 crossings of v(xring.stage1),rise, too few", so the tt run printed no `jitter_ps` and exited with an error after every other figure. The estimate's own branch has changed since, and the bench has not been run with it.
+
+| CPU seconds | tt | ss |
+|---|---|---|
+| fit | 101 | 123 |
+| phase response, 24 runs | 160 | 238 |
+| cold start | 161 | 173 |
+| relock, 2 runs | 1110 | 1087 |
+| reference loss, 6 runs | 2744 | not run |
+
+The whole bench at tt took about 4300 CPU seconds before the jitter estimate, against the aim of 600. The reference-loss runs with the ring clock on cost about 500 CPU seconds each, and the relock runs about 550 each.
