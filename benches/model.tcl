@@ -320,7 +320,15 @@ proc bench::sweep {corner dir bands currents} {
         if {![catch {oscillator_fit::sweep $corner $dir $bands $currents $step} fit]} {
             return $fit
         }
-        if {![regexp {Timestep too small} $fit]} {
+        set stopped 0
+        foreach path [glob -nocomplain [file join $dir * sweep.log]] {
+            set handle [open $path]
+            if {[regexp {Timestep too small} [read $handle]]} {
+                set stopped 1
+            }
+            close $handle
+        }
+        if {!$stopped} {
             error $fit
         }
         log "oscillator sweep: time step too small at a largest step of [format %g $step] s, repeated smaller"

@@ -124,7 +124,7 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, and the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt run was made before the bias cell gained its bypass, the ss run after.
+The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, and the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. Both runs used the tdc_dac without the bypass, as it stood before the bias branch was merged.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C |
 |---|---|---|
