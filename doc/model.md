@@ -7,7 +7,7 @@ The model is Kumex in ngspice with every analog block behavioural and the logic 
 Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `model/kumex.sp` joins them and brings out the logic's ports under the names of `kumex_cosim`. Currents pass between blocks as voltages, one volt a microamp, so that the sums and products stay cheap.
 
 | File | Level | Function |
-|---|---|---|
+|---|---|---|---|
 | `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
 | `model/ring.sp` | `ring_behavioural` | The tail, the band code and the loop's current-controlled oscillator at the rail |
 | `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
@@ -41,7 +41,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 ### Departures from the circuit
 
 | Item | Model | Reason |
-|---|---|---|
+|---|---|---|---|
 | Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
@@ -93,7 +93,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 ## Fit at the corner
 
 | Quantity | Transistor run | Fit |
-|---|---|---|
+|---|---|---|---|
 | Ring frequency and rail current against band and rail | the oscillator library's two current sweeps: bands 0, 8, 16 and 24 at 1.8, 2.6 and 3.4 mA, then five bands from two below the N = 15 band to two above the N = 8 band at 1.8 to 3.4 mA | the oscillator library's least squares |
 | Divider delay | the same sweeps | mean clock-to-fb delay |
 | Tail current against trim | the rail current at trims 56, 72 and 88, DAC code 0, operating points with the rail held at the fitted ring's rail voltage for 2.4 mA | line |
@@ -107,7 +107,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 ## Scenarios and figures
 
 | Run | Scenario | Figure |
-|---|---|---|
+|---|---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
 | Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
 | Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
@@ -124,36 +124,36 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, and the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. Both runs used the tdc_dac without the bypass, as it stood before the bias branch was merged.
+The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate, and the ff column the command at ff_0p735v_m40c with `KUMEX_MODEL_SCOPE` empty, so the fit and the phase response alone. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt and ss runs used the tdc_dac without the bypass, as it stood before the bias branch was merged, and the ff run the tdc_dac with it, whose bypass settled in 89.7 ns.
 
-| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C |
-|---|---|---|
-| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA |
-| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% |
-| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm |
-| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps |
-| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps |
-| vtail filter time constant | 1.054 us | 1.301 us |
-| integral gain | 11 | 13 |
-| beta over N | 0.175 to 0.181 | 0.158 to 0.168 |
-| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz |
-| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz |
-| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB |
-| cold start to lasting lock | 17.69 us | 18.02 us |
-| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us |
-| loss flag, six cases | 0.89 to 1.21 periods | not run |
-| drift after the flag, lock and N change | 0.15 to 0.16% | not run |
-| drift after the flag, search at N = 8 | 0.13% | not run |
-| jitter | the estimate failed, see below | not run |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA | 102, 1953 uA |
+| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% | +22.94%, -21.66% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm | 224.3 ppm |
+| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
+| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps | 15.73 ps, 128.8 ps |
+| vtail filter time constant | 1.054 us | 1.301 us | 1.511 us |
+| integral gain | 11 | 13 | 10 |
+| beta over N | 0.175 to 0.181 | 0.158 to 0.168 | 0.181 to 0.189 |
+| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz | 6.30 to 8.97 MHz |
+| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz | 6.80 to 7.19 MHz |
+| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB | at most 0.10 dB |
+| cold start to lasting lock | 17.69 us | 18.02 us | not run |
+| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us | not run |
+| loss flag, six cases | 0.89 to 1.21 periods | not run | not run |
+| drift after the flag, lock and N change | 0.15 to 0.16% | not run | not run |
+| drift after the flag, search at N = 8 | 0.13% | not run | not run |
+| jitter | the estimate failed, see below | not run | not run |
 
 In the search at N = 15 the tt reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial. At tt the jitter estimate stopped in its kicked ring run with "interval 30 holds 1 crossings of v(xring.stage1),rise, too few", so the tt run printed no `jitter_ps` and exited with an error after every other figure. The estimate's own branch has changed since, and the bench has not been run with it.
 
-| CPU seconds | tt | ss |
-|---|---|---|
-| fit | 101 | 123 |
-| phase response, 24 runs | 160 | 238 |
-| cold start | 161 | 173 |
-| relock, 2 runs | 1110 | 1087 |
-| reference loss, 6 runs | 2744 | not run |
+| CPU seconds | tt | ss | ff |
+|---|---|---|---|
+| fit | 101 | 123 | 154 |
+| phase response, 24 runs | 160 | 238 | 407 |
+| cold start | 161 | 173 | not run |
+| relock, 2 runs | 1110 | 1087 | not run |
+| reference loss, 6 runs | 2744 | not run | not run |
 
 The whole bench at tt took about 4300 CPU seconds before the jitter estimate, against the aim of 600. The reference-loss runs with the ring clock on cost about 500 CPU seconds each, and the relock runs about 550 each.
