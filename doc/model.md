@@ -7,7 +7,7 @@ The model is Kumex in ngspice with every analog block behavioural and the logic 
 Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `model/kumex.sp` joins them and brings out the logic's ports under the names of `kumex_cosim`. Currents pass between blocks as voltages, one volt a microamp, so that the sums and products stay cheap.
 
 | File | Level | Function |
-|---|---|---|---|
+|---|---|---|
 | `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
 | `model/ring.sp` | `ring_behavioural` | The tail, the band code and the loop's current-controlled oscillator at the rail |
 | `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
@@ -41,7 +41,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 ### Departures from the circuit
 
 | Item | Model | Reason |
-|---|---|---|---|
+|---|---|---|
 | Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
@@ -93,7 +93,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 ## Fit at the corner
 
 | Quantity | Transistor run | Fit |
-|---|---|---|---|
+|---|---|---|
 | Ring frequency and rail current against band and rail | the oscillator library's two current sweeps: bands 0, 8, 16 and 24 at 1.8, 2.6 and 3.4 mA, then five bands from two below the N = 15 band to two above the N = 8 band at 1.8 to 3.4 mA | the oscillator library's least squares |
 | Divider delay | the same sweeps | mean clock-to-fb delay |
 | Tail current against trim | the rail current at trims 56, 72 and 88, DAC code 0, operating points with the rail held at the fitted ring's rail voltage for 2.4 mA | line |
@@ -107,7 +107,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 ## Scenarios and figures
 
 | Run | Scenario | Figure |
-|---|---|---|---|
+|---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
 | Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
 | Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
