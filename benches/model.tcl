@@ -68,28 +68,32 @@ proc bench::bias_lines {corner trim fast} {
 
 # currents
 
-# The current that steering passes to the ring's rail, held at the ring's
-# rail voltage, at the operating point, for each case of trim, DAC code and
-# steering. One ngspice run steps through the cases with alter.
-proc bench::current_deck {corner trim rail_voltage cases band} {
+# The current that steering passes to the ring's rail at the operating
+# point, for each case of trim, DAC code and steering. The ring's tail
+# devices stay transistors and the fitted ring sits at the rail, so the
+# rail takes the voltage that the ring gives it at each current. One
+# ngspice run steps through the cases with alter.
+proc bench::current_deck {corner oscillator cases band} {
     set lines [list "* ring current into the rail"]
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines [oscillator_fit::tail [dict get $corner netlist]]
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines {*}[bias_lines $corner $trim 0]
-    lappend lines [sources band 5 $band]
+    lappend lines {*}[bias_lines $corner [lindex $cases 0 0] 0]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
         lappend lines "v$name $name 0 {$level*vdd}"
     }
     dict for {name high} [stimulus::controls 0] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
-    lappend lines "xsteering up upb dn dnb ring_top rail_in vdd 0 steering"
-    lappend lines "vsense rail_in rail 0"
-    lappend lines "vrail rail 0 [model::number $rail_voltage]"
-    lappend lines "xring vtail ring_top rail [join [model::bus band 4]] ring_out vdd 0 ring"
-    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
+    lappend lines "vsense steered rail 0"
+    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
     lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines [ring_lines $oscillator $band]
+    foreach node {ring_top rail} {
+        lappend lines "c$node $node 0 'cwire'"
+    }
     lappend lines ".options rshunt=1e9"
     lappend lines ".control"
     set index 0
@@ -108,7 +112,8 @@ proc bench::current_deck {corner trim rail_voltage cases band} {
         lappend lines "op"
         lappend lines "let current$index = i(vsense)"
         lappend lines "let top$index = v(ring_top)"
-        lappend lines "print current$index top$index"
+        lappend lines "let rail$index = v(rail)"
+        lappend lines "print current$index top$index rail$index"
         incr index
     }
     lappend lines "rusage everything"
@@ -117,11 +122,25 @@ proc bench::current_deck {corner trim rail_voltage cases band} {
     return "[join $lines \n]\n"
 }
 
-# current in amps and ring_top in volts for each case, from the printed lines
+# the fitted ring at the rail, held still, at a band and N = 15
+proc bench::ring_lines {oscillator band} {
+    set words {}
+    foreach key $model::oscillator_keys {
+        lappend words "$key=[model::number [dict get $oscillator $key]]"
+    }
+    set lines [list "vband band 0 $band" "vdivide divide 0 15"]
+    lappend lines "noscillator rail band divide fb ring_clock 0 ring_model"
+    lappend lines ".model ring_model oscillator vdd={vdd} start=1\n[model::wrap $words 6]"
+    return [join $lines \n]
+}
+
+# current in amps and ring_top and rail in volts for each case, from the
+# printed lines
 proc bench::read_currents {log count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend values [list [spice::measure $log current$index] [spice::measure $log top$index]]
+        lappend values [list [spice::measure $log current$index] [spice::measure $log top$index] \
+            [spice::measure $log rail$index]]
     }
     return $values
 }
@@ -176,14 +195,14 @@ proc bench::read_timing {log} {
 
 # vtail filter
 
-# The tail and DAC current after a trim step from the first to the second
-# code at 10 ns, with the bypass open or closed when the cell has one. The
-# ring's tail feeds ring_top held at its operating voltage, and the rail is
-# held at ground so that the ring stays still.
-proc bench::filter_deck {corner from to top_voltage fast stop} {
+# The current into the rail after a trim step from the first to the second
+# code at 10 ns, with the bypass open or closed when the cell has one, the
+# tail devices as transistors and the fitted ring at the rail held still.
+proc bench::filter_deck {corner oscillator from to fast stop} {
     set lines [list "* vtail filter, trim $from to $to, fast $fast"]
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines [oscillator_fit::tail [dict get $corner netlist]]
     lappend lines "vdd vdd 0 {vdd}"
     foreach line [bias_lines $corner $from [expr {$fast ? "{vdd}" : 0}]] {
         if {![string match vtrim* $line]} {
@@ -195,16 +214,22 @@ proc bench::filter_deck {corner from to top_voltage fast stop} {
         set b [expr {($to >> $k) & 1}]
         lappend lines "vtrim$k trim$k 0 pwl(0 {$a*vdd} 10n {$a*vdd} 10.02n {$b*vdd})"
     }
-    lappend lines [sources band 5 0]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
+        lappend lines "v$name $name 0 {$level*vdd}"
+    }
     dict for {name high} [stimulus::controls 0] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
-    lappend lines "vsense ring_top 0 [model::number $top_voltage]"
-    lappend lines "xring vtail ring_top 0 [join [model::bus band 4]] ring_out vdd 0 ring"
-    lappend lines "xring_buffer ring_out clock vdd 0 ring_buffer"
+    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
+    lappend lines "vsense steered rail 0"
+    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
     lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
+    lappend lines [ring_lines $oscillator [dict get $oscillator band_center]]
+    foreach node {ring_top rail} {
+        lappend lines "c$node $node 0 'cwire'"
+    }
     lappend lines ".options method=trap rshunt=1e9"
-    lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop]"
+    lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop] 0 [model::number [expr {$stop / 2000}]]"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "set wr_singlescale"
@@ -258,7 +283,7 @@ proc bench::time_constant {times values step_time} {
 proc bench::fit_oscillator {corner dir} {
     variable period
     set oscillator_fit::window 2.4e-9
-    set coarse [oscillator_fit::sweep $corner [file join $dir coarse] {0 8 16 24} {1.8e-3 2.6e-3 3.4e-3}]
+    set coarse [sweep $corner [file join $dir coarse] {0 8 16 24} {1.8e-3 2.6e-3 3.4e-3}]
     set middle 2.5e-3
     set bands {}
     foreach divide {8 15} {
@@ -278,7 +303,7 @@ proc bench::fit_oscillator {corner dir} {
     set high [expr {min($high + 2, 31)}]
     set fine_bands [lsort -integer -unique [list $low [expr {($low * 3 + $high) / 4}] [expr {($low + $high) / 2}] \
         [expr {($low + $high * 3) / 4}] $high]]
-    set fit [oscillator_fit::sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
+    set fit [sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
     set cpu [expr {[dict get $coarse cpu] + [dict get $fit cpu]}]
     dict set fit cpu $cpu
     log [format "oscillator: bands %s, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
@@ -287,19 +312,28 @@ proc bench::fit_oscillator {corner dir} {
     return $fit
 }
 
-# rail voltage of the fitted ring at a band and current, by bisection
-proc bench::rail_voltage {fit band current} {
-    set low -0.2
-    set high 1.0
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[oscillator_fit::rail_current $fit $band $middle] < $current} {
-            set low $middle
-        } else {
-            set high $middle
+# The library's sweep at a largest step of 5 ps, repeated at 3 and 2 ps when
+# the kit's devices stop it with a time step too small (at ff, right after
+# the operating point).
+proc bench::sweep {corner dir bands currents} {
+    foreach step {5e-12 3e-12 2e-12} {
+        if {![catch {oscillator_fit::sweep $corner $dir $bands $currents $step} fit]} {
+            return $fit
         }
+        set stopped 0
+        foreach path [glob -nocomplain [file join $dir * sweep.log]] {
+            set handle [open $path]
+            if {[regexp {Timestep too small} [read $handle]]} {
+                set stopped 1
+            }
+            close $handle
+        }
+        if {!$stopped} {
+            error $fit
+        }
+        log "oscillator sweep: time step too small at a largest step of [format %g $step] s, repeated smaller"
     }
-    expr {0.5 * ($low + $high)}
+    error "oscillator sweep: time step too small down to a largest step of 2 ps"
 }
 
 # least-squares line through points, as intercept and slope
@@ -331,8 +365,7 @@ proc bench::fit {corner dir} {
         lappend timing [read_timing $log]
     }
 
-    # currents at the ring's rail voltage for its middle current
-    set rail [rail_voltage $oscillator [dict get $oscillator band_center] 2.4e-3]
+    # currents into the fitted ring at the band of N = 15
     set calibrated [lindex $trims 1]
     set cases {}
     foreach trim $trims {
@@ -342,21 +375,21 @@ proc bench::fit {corner dir} {
         lappend cases [list $calibrated $code none]
     }
     lappend cases [list $calibrated 512 up] [list $calibrated 512 dn]
-    set folder [spice::folder $dir currents]
-    spice::write [file join $folder currents.cir] [current_deck $corner $calibrated $rail $cases 0]
+    set band [lindex [model::lock_point [dict merge $model::nominal $oscillator] $calibrated 15] 0]
+    set folder [spice::folder $dir currents [list $model::oscillator_osdi]]
+    spice::write [file join $folder currents.cir] [current_deck $corner $oscillator $cases $band]
     set filter_stop 6e-6
-    set filter_folder [spice::folder $dir filter]
+    set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
     lassign [model::parallel [list [list $folder currents.cir]]] log
     set currents [read_currents $log [llength $cases]]
-    set top [lindex $currents 0 1]
     spice::write [file join $filter_folder filter.cir] \
-        [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 0 $filter_stop]
+        [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]
     set filter_jobs [list [list $filter_folder filter.cir]]
     set has_bypass [expr {"fast" in [ports [dict get $corner netlist] tdc_dac]}]
     if {$has_bypass} {
-        set bypass_folder [spice::folder $dir bypass]
+        set bypass_folder [spice::folder $dir bypass [list $model::oscillator_osdi]]
         spice::write [file join $bypass_folder filter.cir] \
-            [filter_deck $corner [lindex $trims 0] [lindex $trims 2] $top 1 0.5e-6]
+            [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
         lappend filter_jobs [list $bypass_folder filter.cir]
     }
     set filter_logs [model::parallel $filter_jobs]
@@ -417,7 +450,7 @@ proc bench::fit {corner dir} {
     }
     dict set parameters trim $trim_model
     dict set parameters header [dict get $corner header]
-    dict set parameters rail_voltage $rail
+    dict set parameters rail_voltage [lindex $currents 4 2]
     dict set parameters has_bypass $has_bypass
     dict set parameters fit_cpu $cpu
     dict set parameters fit_wall [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -547,10 +580,11 @@ proc bench::cold_start {dir parameters} {
 }
 
 proc bench::read_cold_start {folder log} {
+    variable cold_stop
     set signals [model::read_vcd [file join $folder events.vcd]]
-    set lock [model::edges [dict get $signals lock] rise]
-    if {[llength $lock] == 0} {
-        error "the cold start gives no lock in its run"
+    set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
+    if {$lock eq "{}"} {
+        error "the cold start gives no lasting lock in its run"
     }
     set tile [model::edges [dict get $signals ack_pll] rise]
     set cal_fail [model::level_at [dict get $signals cal_fail] 1e300]
@@ -560,8 +594,10 @@ proc bench::read_cold_start {folder log} {
     dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [model::cpu_seconds $log]
 }
 
-# Times inside the band search of one N during the cold start: the second
-# band trial after the program shows that N, plus 20 ns.
+# A time inside the band search of one N during the cold start: 100 ns into
+# the second band trial after the program shows that N, so that the fb
+# periods before the loss belong to the same trial (a trial lasts 41
+# reference periods).
 proc bench::search_time {signals divide before} {
     set program [model::bus_value $signals [model::bus p 2]]
     set bands [model::bus_value $signals [model::bus band 4]]
@@ -578,7 +614,7 @@ proc bench::search_time {signals divide before} {
     if {[llength $changes] < 2} {
         error "the band search at N = $divide makes fewer than two trials"
     }
-    expr {[lindex $changes 1] + 20e-9}
+    expr {[lindex $changes 1] + 100e-9}
 }
 
 # The relock runs and the reference-loss runs, placed from the cold start.
@@ -595,15 +631,6 @@ proc bench::scenario_jobs {dir parameters cold} {
     set jobs {}
     set cases {}
 
-    # relock: two runs of 28 changes, the second first changing to 8
-    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
-        set events [concat [list $gain] [model::change_events $first $slot $divides]]
-        set stop [expr {$first + [llength $divides] * $slot}]
-        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
-        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
-        lappend cases [list relock $name $requests $stop]
-    }
-
     # reference loss in lock, during an N change and during a band search
     set signals [dict get $cold signals]
     set losses [list \
@@ -619,6 +646,15 @@ proc bench::scenario_jobs {dir parameters cold} {
         lappend jobs [list [model::prepare $dir $name $clocked $events $stop] model.cir]
         lappend cases [list loss $name $stop_time $stop]
     }
+    # relock: two runs of 28 changes, the second first changing to 8
+    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
+        set events [concat [list $gain] [model::change_events $first $slot $divides]]
+        set stop [expr {$first + [llength $divides] * $slot}]
+        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
+        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
+        lappend cases [list relock $name $requests $stop]
+    }
+
     list $jobs $cases
 }
 
@@ -627,21 +663,24 @@ proc bench::read_relock {folder requests stop} {
     model::relock_times [dict get $signals lock] $requests $stop
 }
 
-proc bench::read_loss {folder stop_time} {
+# Flag periods and drift of one loss run. A flag that never comes prints
+# the periods from the first missing edge to the end of the run, which
+# fails the row, and no drift.
+proc bench::read_loss {folder stop_time end} {
     variable period
     variable loss_window
     set signals [model::read_vcd [file join $folder events.vcd]]
     set refs [lmap time [model::edges [dict get $signals ref] rise] {expr {$time <= $stop_time ? $time : [continue]}}]
-    set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
-    set flag [lindex [model::edges [dict get $signals ref_lost] rise] end]
-    foreach time [model::edges [dict get $signals ref_lost] rise] {
-        if {$time > [lindex $refs end]} {
-            set flag $time
-            break
-        }
+    set flags [model::edges [dict get $signals ref_lost] rise]
+    set after [lmap time $flags {expr {$time > [lindex $refs end] ? $time : [continue]}}]
+    if {[llength $after] == 0} {
+        log [format "%s: no loss flag by the end of the run" [file tail $folder]]
+        return [list [expr {($end - [lindex $refs end] - $period) / $period}] ""]
     }
+    set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
     set program [model::bus_value $signals [model::bus p 2]]
-    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program $flag $loss_window]
+    set quiet [expr {[lindex $refs end] + 0.5 * $period}]
+    set drift [model::drift_pct [model::edges [dict get $signals fb] rise] $program [lindex $after 0] $loss_window $quiet]
     list $periods $drift
 }
 
@@ -675,7 +714,19 @@ proc bench::main {} {
     }
     spice::figure response_cpu_s [dict get $response cpu]
 
-    scenarios [file join $dir scenarios] $parameters
+    # A study outside CI can leave out the runs on the whole logic, which
+    # take most of the bench's time.
+    set scope {relock loss jitter}
+    if {[info exists ::env(KUMEX_MODEL_SCOPE)]} {
+        set scope $::env(KUMEX_MODEL_SCOPE)
+        log "scope: the phase response and $scope only"
+    }
+    if {"relock" in $scope || "loss" in $scope} {
+        scenarios [file join $dir scenarios] $parameters $scope
+    }
+    if {"jitter" ni $scope} {
+        return
+    }
 
     # jitter at N = 15, where the reference side is multiplied most
     set before [noise::cpu_seconds]
@@ -686,7 +737,7 @@ proc bench::main {} {
 }
 
 # cold start, then the relock and reference-loss runs placed from it
-proc bench::scenarios {scenarios parameters} {
+proc bench::scenarios {scenarios parameters {scope {relock loss}}} {
     variable slot
     file mkdir $scenarios
     set job [cold_start $scenarios [kumex_parameters $parameters 0]]
@@ -697,17 +748,30 @@ proc bench::scenarios {scenarios parameters} {
     spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
     spice::figure coldstart_cpu_s [dict get $cold cpu]
 
-    lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
+    lassign [scenario_jobs $scenarios $parameters $cold] all_jobs all_cases
+    set jobs {}
+    set cases {}
+    foreach job $all_jobs case $all_cases {
+        if {([lindex $case 0] eq "relock" && "relock" in $scope) || ([lindex $case 0] eq "loss" && "loss" in $scope)} {
+            lappend jobs $job
+            lappend cases $case
+        }
+    }
     set logs [model::parallel $jobs]
     set relock_cpu 0.0
     set loss_cpu 0.0
+    set failures {}
     foreach job $jobs case $cases log $logs {
         set folder [lindex $job 0]
         set cpu [model::cpu_seconds $log]
+        set name [lindex $case 1]
         if {[lindex $case 0] eq "relock"} {
             lassign $case kind name requests stop
             set relock_cpu [expr {$relock_cpu + $cpu}]
-            set times [read_relock $folder $requests $stop]
+            if {[catch {read_relock $folder $requests $stop} times]} {
+                lappend failures "$name: $times"
+                continue
+            }
             foreach time $times request $requests {
                 if {$time eq ""} {
                     log [format "%s: no lock before the next request after the request at %.3f us" $name [expr {$request * 1e6}]]
@@ -716,17 +780,26 @@ proc bench::scenarios {scenarios parameters} {
                 spice::figure relock_us [expr {$time * 1e6}]
             }
         } else {
-            lassign $case kind name stop_time
+            lassign $case kind name stop_time stop
             set loss_cpu [expr {$loss_cpu + $cpu}]
-            lassign [read_loss $folder $stop_time] periods drift
-            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %.3f%%" $name \
-                [expr {$stop_time * 1e6}] $periods $drift]
+            if {[catch {read_loss $folder $stop_time $stop} result]} {
+                lappend failures "$name: $result"
+                continue
+            }
+            lassign $result periods drift
+            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %s%%" $name \
+                [expr {$stop_time * 1e6}] $periods [expr {$drift eq "" ? "not measured" : [format %.3f $drift]}]]
             spice::figure refloss_flag_periods $periods
-            spice::figure refloss_drift_pct $drift
+            if {$drift ne ""} {
+                spice::figure refloss_drift_pct $drift
+            }
         }
     }
     spice::figure relock_cpu_s $relock_cpu
     spice::figure refloss_cpu_s $loss_cpu
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
 }
 
 # The loop that the jitter estimate shapes its sources with, as the model

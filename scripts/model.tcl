@@ -829,10 +829,11 @@ proc model::request_time {start time} {
 
 # readers of a run's record
 
-# Time from each request to lock: the first rise of lock after it has
-# fallen at or after the request, or after the request when lock was low
-# at the request. An empty value marks a request with no lock before the
-# next request or the end of the record.
+# Time from each request to the lock that holds: the rise of lock that
+# starts the high level in which it stays until the next request or the end
+# of the record. A rise followed by a fall before then, such as a pulse of
+# one cycle, does not count. A request after which lock never falls and
+# rises again, or is low at the next request, gives an empty value.
 proc model::relock_times {lock requests {end ""}} {
     measure::check_list requests $requests
     set times {}
@@ -843,19 +844,19 @@ proc model::relock_times {lock requests {end ""}} {
         if {$limit eq ""} {
             set limit [expr {$end eq "" ? 1e300 : $end}]
         }
-        set waiting [expr {[level_at $lock $request] ne "1"}]
-        set found ""
+        set dropped [expr {[level_at $lock $request] ne "1"}]
+        set rise ""
         foreach {at level} $lock {
             if {$at < $request} continue
             if {$at >= $limit} break
             if {$level ne "1"} {
-                set waiting 1
-            } elseif {$waiting} {
-                set found [expr {$at - $request}]
-                break
+                set dropped 1
+                set rise ""
+            } elseif {$dropped && $rise eq ""} {
+                set rise $at
             }
         }
-        lappend times $found
+        lappend times [expr {$rise eq "" ? "" : $rise - $request}]
     }
     return $times
 }
@@ -879,10 +880,13 @@ proc model::flag_periods {ref_edges flag period} {
 }
 
 # Largest drift of the ring frequency, in percent, over every fb period
-# that ends within the window after the flag, against the mean over the
-# four fb periods before it. Each period's ring frequency is its N over its
-# length, N being 8 plus the program at the edge that starts it.
-proc model::drift_pct {fb_edges program flag window} {
+# that starts at or after the flag and ends within the window after it,
+# against the mean over the last four fb periods that end by the time
+# quiet, which the caller sets before the reference was missed. The period
+# in which the flag falls carries whatever the loop did before the flag,
+# and is left out. Each period's ring frequency is its N over its length,
+# N being 8 plus the program at the edge that starts it.
+proc model::drift_pct {fb_edges program flag window quiet} {
     measure::check_list "fb edges" $fb_edges 6
     set ring {}
     for {set k 0} {$k < [llength $fb_edges] - 1} {incr k} {
@@ -894,15 +898,18 @@ proc model::drift_pct {fb_edges program flag window} {
         }
         lappend ring [list $from $to [expr {(8 + $p) / ($to - $from)}]]
     }
-    set before [lmap period $ring {expr {[lindex $period 1] <= $flag ? [lindex $period 2] : [continue]}}]
+    if {$quiet > $flag} {
+        error "the reference period before the loss ends after the flag"
+    }
+    set before [lmap period $ring {expr {[lindex $period 1] <= $quiet ? [lindex $period 2] : [continue]}}]
     if {[llength $before] < 4} {
-        error "fewer than four fb periods before the flag"
+        error "fewer than four fb periods before the loss"
     }
     set reference [expr {[tcl::mathop::+ {*}[lrange $before end-3 end]] / 4.0}]
     set worst ""
     foreach period $ring {
         lassign $period from to frequency
-        if {$to <= $flag || $to > $flag + $window} continue
+        if {$from < $flag || $to > $flag + $window} continue
         set drift [expr {100 * abs($frequency / $reference - 1)}]
         if {$worst eq "" || $drift > $worst} {
             set worst $drift
@@ -915,4 +922,27 @@ proc model::drift_pct {fb_edges program flag window} {
         error "the record ends before the window after the flag"
     }
     return $worst
+}
+
+# A complete parameter set for runs at tt without a corner from signoff:
+# the nominal set, a header of the tt supply and temperature written into
+# dir, and the run settings of the whole-logic runs.
+proc model::nominal_parameters {dir} {
+    variable nominal
+    variable root
+    variable kumex_vvp
+    variable oscillator_osdi
+    file mkdir $dir
+    set header [file join $dir nominal_header.spice]
+    spice::write $header ".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n"
+    set parameters [kumex_setup $nominal]
+    dict set parameters header $header
+    dict set parameters osdi $oscillator_osdi
+    dict set parameters vvp $kumex_vvp
+    dict set parameters edge_time 20e-12
+    dict set parameters edge_steps 4
+    dict set parameters ring_clock_on 0
+    dict set parameters max_step 1e-9
+    dict set parameters wave 0
+    return $parameters
 }

@@ -82,6 +82,20 @@ test model-relock-low {lock already low at the request counts from the request} 
     format %.4g [model::relock_times {0 0 1.5e-6 1} {1e-6}]
 } -result {5e-07}
 
+test model-relock-pulse {a pulse of lock before the lasting rise does not count} -body {
+    set lock {0 1 2.02e-6 0 2.036e-6 1 2.04e-6 0 2.3e-6 1}
+    format %.4g [model::relock_times $lock {2e-6} 4e-6]
+} -result {3e-07}
+
+test model-relock-order {each request gets its own lasting rise, longer or shorter} -body {
+    set lock {0 1 1.1e-6 0 2.5e-6 1 3.1e-6 0 3.4e-6 1}
+    lmap value [model::relock_times $lock {1e-6 3e-6} 5e-6] {format %.4g $value}
+} -result {1.5e-06 4e-07}
+
+test model-relock-falls {a lock that falls again before the next request gives no relock} -body {
+    model::relock_times {0 0 1.5e-6 1 1.8e-6 0} {1e-6} 3e-6
+} -result {{}}
+
 test model-relock-high {a lock that never falls after the request gives no relock} -body {
     model::relock_times {0 0 1e-6 1} {2e-6}
 } -result {{}}
@@ -130,28 +144,38 @@ proc fb_edges {periods} {
 test model-drift-known {largest drift over the window, N from the program} -body {
     # four periods at 4 ns with N = 15, then 3.96 ns (1.01% fast) and 4.02 ns
     set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 3.96e-9 4.02e-9 4e-9 4e-9}]
-    near 1.0101 [model::drift_pct $edges {0 7} 1.6e-8 1.5e-8] 1e-4
+    near 1.0101 [model::drift_pct $edges {0 7} 1.6e-8 1.5e-8 1.6e-8] 1e-4
 } -result 1
 
 test model-drift-order {the larger drift is found last as well as first} -body {
-    set first [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 3.9e-9 4.02e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
-    set last [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4.02e-9 4e-9 4e-9 3.9e-9 4e-9}] {0 7} 1.6e-8 1.6e-8]
+    set first [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 3.9e-9 4.02e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 1.6e-8 1.6e-8]
+    set last [model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4.02e-9 4e-9 4e-9 3.9e-9 4e-9}] {0 7} 1.6e-8 1.6e-8 1.6e-8]
     list [near 2.5641 $first 1e-4] [near 2.5641 $last 1e-4]
 } -result {1 1}
 
 test model-drift-divide {a change of N is followed, not taken as drift} -body {
     # N = 15 at 4 ns, then N = 8 at 2.1333 ns: the ring stays at 3.75 GHz
     set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 2.133333e-9 2.133333e-9 2.133333e-9}]
-    near 0.0 [model::drift_pct $edges {0 7 1.5e-8 0} 1.6e-8 6e-9] 1e-3
+    near 0.0 [model::drift_pct $edges {0 7 1.5e-8 0} 1.6e-8 6e-9 1.6e-8] 1e-3
 } -result 1
 
 test model-drift-short {a record that ends inside the window fails} -body {
-    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 2e-6
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.6e-8 2e-6 1.6e-8
 } -returnCodes error -match glob -result {*ends before the window*}
 
-test model-drift-before {fewer than four periods before the flag fails} -body {
-    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 8e-9 8e-9
+test model-drift-before {fewer than four periods before the loss fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.2e-8 8e-9 1.2e-8
 } -returnCodes error -match glob -result {*fewer than four*}
+
+test model-drift-quiet {a long period between the loss and the flag is neither reference nor drift} -body {
+    # the last reference edge at 16 ns, a period of 4.8 ns ending just before the flag
+    set edges [fb_edges {4e-9 4e-9 4e-9 4e-9 4.8e-9 4e-9 4.02e-9 4e-9 4e-9}]
+    near 0.4975 [model::drift_pct $edges {0 7} 2.081e-8 1.2e-8 1.8e-8] 1e-3
+} -result 1
+
+test model-drift-late-quiet {a quiet time after the flag fails} -body {
+    model::drift_pct [fb_edges {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9}] {0 7} 1.2e-8 8e-9 1.6e-8
+} -returnCodes error -match glob -result {*ends after the flag*}
 
 # phase response
 
@@ -303,9 +327,9 @@ test model-timing-missing {a missing measure fails} -body {
     bench::read_timing [case timing_missing.log]
 } -returnCodes error -match glob -result {*single_time is missing*}
 
-test model-currents {current and ring_top of each case} -body {
+test model-currents {current, ring_top and rail of each case} -body {
     bench::read_currents [case currents.log] 2
-} -result {{2.393815e-03 5.150742e-01} {2.163775e-03 5.042128e-01}}
+} -result {{2.393815e-03 5.150742e-01 3.374e-01} {2.163775e-03 5.042128e-01 3.301e-01}}
 
 test model-currents-failed {a failed measure fails} -body {
     bench::read_currents [case currents_failed.log] 2

@@ -42,7 +42,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 
 | Item | Model | Reason |
 |---|---|---|
-| Divider delay | fitted and printed, not applied | Any event-domain delay on the fb or steering path reaches the next threshold as a ramp that the solver does not land on, which gave up to 5 ps of noise on the pulse width. A constant delay after the ring edge only moves where the loop locks the ring edges, and a pulse right after an fb edge meets the ring edges of the next cycle either way. |
+| Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
 | Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
@@ -84,7 +84,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::drift_pct fb_edges program flag window` | largest ring frequency drift after the flag |
 | `model::step_response`, `model::loop_response response period` | the normalised step response, and bandwidth and peaking from it |
 
-The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
+`model::nominal_parameters dir` returns the nominal set below with everything a whole-logic run needs, a header of 0.7 V and 25 C written into `dir` included, for benches that run without a corner. The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
 
 ### Nominal set at tt
 
@@ -109,13 +109,51 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Run | Scenario | Figure |
 |---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
-| Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the first lock |
+| Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
 | Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
-| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 20 ns after the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
+| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 100 ns into the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
 
-A relock is the first rise of `lock` after it has fallen at or after the request. A request with no lock before the next request prints the 2.4 us slot, which fails the row. The flag time is counted from the first missing reference edge, one period after the last. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that ends within 2 us after the flag, against the mean of the four fb periods before it.
+A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. A request with no lasting lock before the next request prints the 2.4 us slot, which fails the row. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
+
+The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). CI does not set it and runs the whole bench.
 
 The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
+
+## Results
+
+The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate, and the ff column the command at ff_0p735v_m40c with `KUMEX_MODEL_SCOPE` empty, so the fit and the phase response alone. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt and ss runs used the tdc_dac without the bypass, as it stood before the bias branch was merged, and the ff run the tdc_dac with it, whose bypass settled in 89.7 ns.
+
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA | 102, 1953 uA |
+| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% | +22.94%, -21.66% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm | 224.3 ppm |
+| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
+| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps | 15.73 ps, 128.8 ps |
+| vtail filter time constant | 1.054 us | 1.301 us | 1.511 us |
+| integral gain | 11 | 13 | 10 |
+| beta over N | 0.175 to 0.181 | 0.158 to 0.168 | 0.181 to 0.189 |
+| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz | 6.30 to 8.97 MHz |
+| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz | 6.80 to 7.19 MHz |
+| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB | at most 0.10 dB |
+| cold start to lasting lock | 17.69 us | 18.02 us | not run |
+| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us | not run |
+| loss flag, six cases | 0.89 to 1.21 periods | not run | not run |
+| drift after the flag, lock and N change | 0.15 to 0.16% | not run | not run |
+| drift after the flag, search at N = 8 | 0.13% | not run | not run |
+| jitter | the estimate failed, see below | not run | not run |
+
+In the search at N = 15 the tt reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial. At tt the jitter estimate stopped in its kicked ring run with "interval 30 holds 1 crossings of v(xring.stage1),rise, too few", so the tt run printed no `jitter_ps` and exited with an error after every other figure. The estimate's own branch has changed since, and the bench has not been run with it.
+
+| CPU seconds | tt | ss | ff |
+|---|---|---|---|
+| fit | 101 | 123 | 154 |
+| phase response, 24 runs | 160 | 238 | 407 |
+| cold start | 161 | 173 | not run |
+| relock, 2 runs | 1110 | 1087 | not run |
+| reference loss, 6 runs | 2744 | not run | not run |
+
+The whole bench at tt took about 4300 CPU seconds before the jitter estimate, against the aim of 600. The reference-loss runs with the ring clock on cost about 500 CPU seconds each, and the relock runs about 550 each.
