@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup build netlist model rtl test lock tuning drift noise signoff clean
+.PHONY: all setup build netlist model rtl test lock tuning drift noise model-study signoff clean
 
 all: build
 
@@ -55,6 +55,10 @@ noise: setup build
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
 		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
+
+# the model bench at the three corners, outside CI
+model-study: setup build
+	signoff sim studies/model.toml model
 
 signoff: setup build
 	signoff run $(CONFIG)

@@ -423,6 +423,7 @@ proc loop::operating_deck {corner trim fit band code steer} {
     lappend lines [tail_subcircuit $corner]
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines [sources trim 7 $trim]
+    lappend lines "vfast fast 0 0"
     dict for {name high} [stimulus::controls $code] {
         lappend lines "v$name $name 0 [stimulus::level $high]"
     }
@@ -433,7 +434,7 @@ proc loop::operating_deck {corner trim fit band code steer} {
     lappend lines "vband band 0 $band"
     lappend lines "vdivide divide 0 $divide"
     lappend lines "xbias ibias vdd 0 bias"
-    lappend lines "xtdc_dac [join [bus trim 6]] ibias bias_tdc vtail vdd 0 tdc_dac"
+    lappend lines "xtdc_dac [join [bus trim 6]] ibias bias_tdc vtail fast vdd 0 tdc_dac"
     lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
     lappend lines "vprobe steered rail 0"
     lappend lines "xtail vtail ring_top vdd 0 ring_tail"
@@ -617,7 +618,7 @@ proc loop::match_transistors {corner dir trim fit} {
 
 proc loop::settle_ports {} {
     concat ref_in gate ext_on [bus unary_n 30] [bus binary_n 4] [bus code 7] [bus region 4] \
-        lead [bus trim 6] rail ref fb vdd 0
+        lead [bus trim 6] fast rail ref fb vdd 0
 }
 
 # The current-controlled oscillator at the rail in place of the ring's
@@ -642,6 +643,7 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape} {
     lappend lines [reference $settle_start $shape]
     lappend lines "vgate gate 0 pwl(0 0 [offgrid [expr {$settle_start - 0.4e-9}]] 0 [offgrid [expr {$settle_start - 0.38e-9}]] {vdd})"
     lappend lines [sources trim 7 $trim]
+    lappend lines "vfast fast 0 0"
     lappend lines "vband band 0 [dict get $fit band]"
     lappend lines "vdivide divide 0 $divide"
     lappend lines "xloop\n[wrap [concat [settle_ports] loop_settling]]"
@@ -767,7 +769,7 @@ proc loop::settle {corner dir trim fit} {
 
 proc loop::transistor_ports {} {
     concat ref_in gate ext_on [bus unary_n 30] [bus binary_n 4] [bus code 7] [bus region 4] \
-        lead [bus trim 6] [bus band 4] [bus p 2] sel rst_n ref_lost ack clock_out ref fb vdd 0
+        lead [bus trim 6] fast [bus band 4] [bus p 2] sel rst_n ref_lost ack clock_out ref fb vdd 0
 }
 
 # Every block as transistors. The ring starts at the operating point with its
@@ -786,6 +788,7 @@ proc loop::transistor_deck {corner trim band state gain reference_start gate_on 
     lappend lines [reference $reference_start $shape]
     lappend lines "vgate gate 0 pwl(0 0 [offgrid $gate_on] 0 [offgrid [expr {$gate_on + 20e-12}]] {vdd})"
     lappend lines [sources trim 7 $trim]
+    lappend lines "vfast fast 0 0"
     lappend lines [sources band 5 $band]
     lappend lines [sources p 3 [expr {$divide - 8}]]
     lappend lines "vsel sel 0 {vdd}"

@@ -6,7 +6,7 @@
 + unary_n0 binary_n4 binary_n3 binary_n2 binary_n1 binary_n0 code7 code6
 + code5 code4 code3 code2 code1 code0 region4 region3
 + region2 region1 region0 lead trim6 trim5 trim4 trim3
-+ trim2 trim1 trim0 band4 band3 band2 band1 band0
++ trim2 trim1 trim0 fast band4 band3 band2 band1 band0
 + p2 p1 p0 sel rst_n ref_lost ack ref
 + fb vdd vdd_spine vss
 xloop ref_in
@@ -17,7 +17,7 @@ xloop ref_in
 + unary_n0 binary_n4 binary_n3 binary_n2 binary_n1 binary_n0 code7 code6
 + code5 code4 code3 code2 code1 code0 region4 region3
 + region2 region1 region0 lead trim6 trim5 trim4 trim3
-+ trim2 trim1 trim0 band4 band3 band2 band1 band0
++ trim2 trim1 trim0 fast band4 band3 band2 band1 band0
 + p2 p1 p0 sel rst_n ref_lost ack
 + clock_out ref fb vdd vss loop
 xspine clock_out clk_tile vdd_spine vss spine

@@ -6,14 +6,14 @@
 + unary_n1 unary_n0 binary_n4 binary_n3 binary_n2 binary_n1 binary_n0 code7
 + code6 code5 code4 code3 code2 code1 code0 region4
 + region3 region2 region1 region0 lead trim6 trim5 trim4
-+ trim3 trim2 trim1 trim0 rail ref fb vdd vss
++ trim3 trim2 trim1 trim0 fast rail ref fb vdd vss
 
 xref ref_in ref vdd vss ref_buffer
 xpfd ref fb gate up upb dn dnb vdd vss pfd
 xbias ibias vdd vss bias
 xtdc_dac
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias
-+ bias_tdc vtail vdd vss tdc_dac
++ bias_tdc vtail fast vdd vss tdc_dac
 xtdc ref fb ext_on
 + code7 code6 code5 code4 code3 code2 code1 code0
 + region4 region3 region2 region1 region0 lead bias_tdc vdd
@@ -53,7 +53,7 @@ crail rail vss 'cwire*cscale'
 + unary_n1 unary_n0 binary_n4 binary_n3 binary_n2 binary_n1 binary_n0 code7
 + code6 code5 code4 code3 code2 code1 code0 region4
 + region3 region2 region1 region0 lead trim6 trim5 trim4
-+ trim3 trim2 trim1 trim0 band4 band3 band2 band1
++ trim3 trim2 trim1 trim0 fast band4 band3 band2 band1
 + band0 p2 p1 p0 sel rst_n ref_lost ack
 + clock_out ref fb vdd vss
 
@@ -62,7 +62,7 @@ xpfd ref fb gate up upb dn dnb vdd vss pfd
 xbias ibias vdd vss bias
 xtdc_dac
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias
-+ bias_tdc vtail vdd vss tdc_dac
++ bias_tdc vtail fast vdd vss tdc_dac
 xtdc ref fb ext_on
 + code7 code6 code5 code4 code3 code2 code1 code0
 + region4 region3 region2 region1 region0 lead bias_tdc vdd
