@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup build netlist model rtl test lock tuning drift signoff clean
+.PHONY: all setup build netlist model rtl test lock tuning drift crossings signoff clean
 
 all: build
 
@@ -48,7 +48,20 @@ tuning: setup build
 	tclsh scripts/plot_tuning.tcl doc/plots/ring_tuning.png $(BUILD)/signoff/kumex.sim.ring/spec/ring/*_*
 
 drift: setup build
-	signoff sim $(CONFIG) drift
+	signoff sim $(CONFIG) drift --out $(BUILD)/drift/corners
+	signoff sim $(CONFIG) drift --corner ff_0p735v_m40c --at vdd=0.665 --out $(BUILD)/drift/ff_low_supply
+	signoff sim $(CONFIG) drift --corner ss_0p665v_125c --at rscale=0.85 --at cscale=0.9 --out $(BUILD)/drift/ss_fast_passives
+	signoff sim $(CONFIG) drift --corner ff_0p735v_m40c --at rscale=1.15 --at cscale=1.1 --out $(BUILD)/drift/ff_slow_passives
+
+# The shortest bench of each block at the crossings of the specification's
+# ranges. The dac and loop benches are too long to run here.
+CROSSING_BENCHES := ring tdc spine
+
+crossings: setup build
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_0p665v_125c --at temp=-40 --out $(BUILD)/crossings/ss_cold
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_0p735v_m40c --at vdd=0.665 --at temp=125 --out $(BUILD)/crossings/ff_hot_low_supply
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_0p665v_125c --at rscale=0.85 --at cscale=0.9 --out $(BUILD)/crossings/ss_fast_passives
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_0p735v_m40c --at rscale=1.15 --at cscale=1.1 --out $(BUILD)/crossings/ff_slow_passives
 
 signoff: setup build
 	signoff run $(CONFIG)

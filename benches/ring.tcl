@@ -13,7 +13,7 @@ namespace eval ring {
     variable target 3.75e9
     variable step_time 20e-9
     variable step_lsb 8
-    variable settle_run 150e-9
+    variable settle_run 100e-9
     variable settle_window 5e-9
     variable settle_tolerance 0.01
 }

@@ -35,12 +35,12 @@ C {res.sym} 1240 100 0 0 {name=R1 m=1 value="'20k*rscale'"}
 C {lab_pin.sym} 1240 70 0 0 {name=l17 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 1240 130 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {n vt ln 8 across it: about 3 uA in the core at tt} 1200 145 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1500 100 0 0 {name=N5 model=nmos_rvt l=160n nfin=2 m=12}
+C {devices/nfet.sym} 1500 100 0 0 {name=N5 model=nmos_rvt l=160n nfin=2 m=4}
 C {lab_pin.sym} 1520 70 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1480 100 0 0 {name=l20 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1520 130 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {ptat share: 3/8 of the core, set so the tail current at a held trim has zero tc} 1460 145 0 0 0.2 0.2 {}
+T {ptat share: an eighth of the core, set so the tail current at a held trim has near zero tc} 1460 145 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1760 100 0 0 {name=N6 model=pmos_rvt l=800n nfin=1 m=1}
 C {lab_pin.sym} 1780 70 0 0 {name=l23 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1740 100 0 0 {name=l24 sig_type=std_logic lab=vss}
@@ -92,10 +92,10 @@ C {lab_pin.sym} 960 300 0 0 {name=l54 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 1000 330 0 0 {name=l55 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 1000 300 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {vgs share into ibias; lvt keeps follow off the rail at ss cold} 940 345 0 0 0.2 0.2 {}
-C {res.sym} 1240 300 0 0 {name=R2 m=1 value="'125k*rscale'"}
+C {res.sym} 1240 300 0 0 {name=R2 m=1 value="'100k*rscale'"}
 C {lab_pin.sym} 1240 270 0 0 {name=l57 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 1240 330 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {vgs over r: about 2.3 uA at tt} 1200 345 0 0 0.2 0.2 {}
+T {vgs over r: about 2.9 uA at tt} 1200 345 0 0 0.2 0.2 {}
 C {capa.sym} 1760 500 0 0 {name=C105 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1760 470 0 0 {name=l59 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 1760 530 0 0 {name=l60 sig_type=std_logic lab=vss}

@@ -135,28 +135,28 @@ C {capa.sym} 1240 500 0 0 {name=C1 m=1 value="'2p*cscale'"}
 C {lab_pin.sym} 1240 470 0 0 {name=l81 sig_type=std_logic lab=bias_tdc}
 C {lab_pin.sym} 1240 530 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {holds bias_tdc while the units switch} 1200 545 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1500 500 0 0 {name=N21 model=nmos_rvt l=160n nfin=2 m=16}
+C {devices/nfet.sym} 1500 500 0 0 {name=N21 model=nmos_rvt l=160n nfin=2 m=64}
 C {lab_pin.sym} 1520 470 0 0 {name=l83 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1480 500 0 0 {name=l84 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1520 530 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 500 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {the sum to the unit diode} 1460 545 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1760 500 0 0 {name=N22 model=pmos_rvt l=40n nfin=4 m=1}
+T {four times the sum to the unit diode, for its gm while the bypass is closed} 1460 545 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 1760 500 0 0 {name=N22 model=pmos_rvt l=40n nfin=16 m=1}
 C {lab_pin.sym} 1780 470 0 0 {name=l87 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1740 500 0 0 {name=l88 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1780 530 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {agreed unit diode: carries I_unit} 1720 545 0 0 0.2 0.2 {}
-C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'90k*rscale'"}
+T {four agreed unit diodes: 4 I_unit} 1720 545 0 0 0.2 0.2 {}
+C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'75k*rscale'"}
 C {lab_pin.sym} 2020 470 0 0 {name=l91 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 2020 530 0 0 {name=l92 sig_type=std_logic lab=vtail}
 T {vtail low-pass near 150 kHz: 40 nV/rtHz, against 287 at 5 MOhm} 1980 545 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 200 700 0 0 {name=N23 model=pmos_slvt l=1u nfin=4 m=1800}
-C {lab_pin.sym} 220 670 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 200 700 0 0 {name=N23 model=nmos_slvt l=1u nfin=4 m=2700}
+C {lab_pin.sym} 220 670 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 700 0 0 {name=l94 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 700 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {gate capacitor to vdd, 10 to 13 pF over vtail's range, so vtail follows the supply} 160 745 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 700 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {gate capacitor, 10 to 18 pF over vtail's range. A p capacitor to vdd sits at 0.43 V and leaks 0.1 to 0.3 uA through the resistor} 160 745 0 0 0.2 0.2 {}
 C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 670 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 730 0 0 {name=l96 sig_type=std_logic lab=vss}
@@ -196,13 +196,13 @@ C {lab_pin.sym} 1240 930 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {capa.sym} 1500 900 0 0 {name=C112 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 1500 870 0 0 {name=l119 sig_type=std_logic lab=bit6}
 C {lab_pin.sym} 1500 930 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1760 900 0 0 {name=N24 model=nmos_lvt l=20n nfin=2 m=8}
+C {devices/nfet.sym} 1760 900 0 0 {name=N24 model=nmos_lvt l=20n nfin=2 m=32}
 C {lab_pin.sym} 1780 870 0 0 {name=l123 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1740 900 0 0 {name=l124 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1780 930 0 0 {name=l125 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1780 900 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {bypass of the filter resistor while fast is high} 1720 945 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 2020 900 0 0 {name=N25 model=pmos_lvt l=20n nfin=2 m=8}
+C {devices/pfet.sym} 2020 900 0 0 {name=N25 model=pmos_lvt l=20n nfin=2 m=32}
 C {lab_pin.sym} 2040 870 0 0 {name=l127 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 2000 900 0 0 {name=l128 sig_type=std_logic lab=fast_n}
 C {lab_pin.sym} 2040 930 0 0 {name=l129 sig_type=std_logic lab=vtail}

@@ -486,7 +486,7 @@ test ring-settle-deck-bypass {the trim steps up by step_lsb to the trim and fast
     list [regexp {\nvtrim3 trim3 0 pwl\(0 0.7 2e-08 0.7 2.002e-08 0.0\)\n} $deck] \
         [regexp {\nvtrim4 trim4 0 pwl\(0 0.0 2e-08 0.0 2.002e-08 0.7\)\n} $deck] \
         [regexp {\nvfast fast 0 pwl\(0 0 2e-08 0 2.002e-08 0.7\)\n} $deck] \
-        [regexp {\n\.tran 1p 1.7e-07 0 3p\n} $deck] [regexp {\nwrdata s.txt v\(clock\) v\(vtail\)\n} $deck] \
+        [regexp {\n\.tran 1p 1.2e-07 0 3p\n} $deck] [regexp {\nwrdata s.txt v\(clock\) v\(vtail\)\n} $deck] \
         [regexp {\nvband0 band0 0 0.7\n} $deck] [regexp {\nvband2 band2 0 0.7\n} $deck]
 } -result {1 1 1 1 1 1 1}
 

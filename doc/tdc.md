@@ -4,7 +4,11 @@
 
 Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. When `in` falls, an n device clears the ramp. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
 
-The calibration sets Tu to Tref / 32. The bias cell is a beta multiplier in weak inversion, whose current is close to n kT ln 8 over R. `tdc_dac` mirrors that current into a sum of a fixed 60 LSB and seven binary branches of 1 to 64 LSB, one LSB being a 28th of the bias current. A branch is on while its `trim` bit is low, so the sum is (187 - trim) LSB and a higher code gives a slower unit. Twice the sum flows in a diode of a quarter of a unit's source geometry, whose gate is `bias_tdc`, so a unit's source carries eight times the sum while its ramp runs. `bias_tdc` has 2 pF to vdd and no filter, so that a trim step is not held back by the 300 kHz filter of `vtail`. The sum also flows in the agreed unit diode (pmos_rvt, l=40n, nfin=4), and its gate reaches `vtail` through 5 MΩ and 106 fF to vdd, a low-pass at 300 kHz.
+The calibration sets Tu to Tref / 32. `tdc_dac` mirrors the bias current into a sum of a fixed 60 LSB and seven binary branches of 1 to 64 LSB, one LSB being a 28th of the bias current. A branch is on while its `trim` bit is low, so the sum is (187 - trim) LSB and a higher code gives a slower unit. Twice the sum flows in a diode of a quarter of a unit's source geometry, whose gate is `bias_tdc`, so a unit's source carries eight times the sum while its ramp runs. `bias_tdc` has 2 pF to vdd and no filter, so that a trim step reaches the delay units at once. Four times the sum flows in four agreed unit diodes in parallel (pmos_rvt, l=40n, nfin=16), whose gate reaches `vtail` through the vtail filter described below. The ring's tail and the DAC units mirror one agreed unit diode (4 fins) at I_unit, and the fourfold diode gives `vtail` a fourfold transconductance while the filter is bypassed.
+
+The bias cell sums two currents into `ibias`. A beta multiplier in weak inversion (64 and 512 fins of nmos_rvt at 160 nm over 20 kOhm) carries a current close to n kT ln 8 over R, which rises with temperature, and an eighth of it is mirrored out. A second loop forces the gate-source voltage of an nmos_rvt of 16 fins across 100 kOhm, and its follower (nmos_lvt, 64 fins) sinks that current from `ibias`. That voltage falls with temperature by about 0.3 mV/K, so the second share falls. The shares are set so that the ring's tail current at a held trim, after the mirrors of `tdc_dac`, moves by less than 2% from -40 to 125 C at the three process corners, because the mirrors themselves add about 7% over that range. The bias current alone then falls by about 9% from -40 to 125 C. The core keeps its start-up (a weak pull-up, an lvt sense device on the core's n gate and a kick device on its p gate), and the second loop is fed from the core's p mirror, so it starts with the core and has no zero state of its own.
+
+`vtail` is filtered by 75 kOhm from the unit diode and a gate capacitor of nmos_slvt (l=1u, nfin=4, m=2700) from `vtail` to vss, 10 to 18 pF over the range of `vtail`. The corner is near 150 kHz, below which the resistor's own 35 nV/rtHz reaches every tail gate. The ring's tail, the integral DAC units and, through them, the steering all take their gate voltage from this one node. A p capacitor to vdd would let `vtail` follow the supply above the corner, but at 0.43 V across its thin oxide it leaks 0.1 to 0.3 uA, which gives 9 to 32 mV across the resistor and moves the tail current by 13 to 30%. The n capacitor at about 0.27 V leaks two orders less, and `vtail` sits within 2.3 mV of the unit diode at every corner and temperature. A transmission gate of 64 nmos_lvt and 64 pmos_lvt fins (l=20n) across the resistor closes while `fast` is high, so that `vtail` follows a trim step with the time constant of the unit diodes and the capacitor, about 25 ns at tt, rather than that of the filter, about 0.9 us. The calibration logic holds `fast` high while the trim moves and for 1 us after.
 
 `bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods.
 
@@ -17,7 +21,7 @@ In `tdc`, five extension units of 1, 2, 4, 8 and 16 C units start on the first o
 | Cell | Ports | Notes |
 |---|---|---|
 | bias | ibias vdd vss | `ibias` sinks the bias current from the diode in `tdc_dac` |
-| tdc_dac | trim[6:0] ibias bias_tdc vtail vdd vss | `bias_tdc` and `vtail` are p gate voltages |
+| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | `bias_tdc` and `vtail` are p gate voltages; `fast` high closes the bypass of the vtail filter resistor |
 | delay_unit | in out bias vdd vss, parameter k | `out` falls D0 + k Tu after `in` rises |
 | flash_line | start stop code[7:0] bias vdd vss | |
 | tdc | ref fb ext_on code[7:0] region[4:0] lead bias vdd vss | `bias` takes `bias_tdc` |
@@ -66,11 +70,11 @@ The agreed unit diode cannot carry the 50 uA first aimed for. At ss and 125 C it
 
 | Cell | Devices of its own | With its children |
 |---|---|---|
-| bias | 8 | 8 |
-| tdc_dac | 22 | 22 |
+| bias | 11 | 11 |
+| tdc_dac | 27 | 27 |
 | delay_unit | 7 | 7 |
 | flash_line | 84 | 147 |
 | tdc | 72 | 261 |
 | bbpd | 51 | 51 |
 
-The calibration path of bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit holds 95 devices.
+The calibration path of bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit holds 103 devices.
