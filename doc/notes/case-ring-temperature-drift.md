@@ -1,15 +1,15 @@
 # Ring drift with temperature at a held trim
 
-Calibration sets the trim of `tdc_dac` once at start-up, and the ring tail mirrors the trimmed bias. The unit current comes from a beta multiplier with an ideal resistor, so at a held trim it follows the mobility and rises with temperature. When the die warms after calibration the ring speeds up at the held band and code, and the integral DAC must take the whole change back. Nothing repeats the trim in lock, so once the change exceeds the DAC's reach from its code, lock is lost with the tile on the PLL.
+Calibration sets the trim of `tdc_dac` once at start-up, and the ring tail mirrors the trimmed bias. Between calibrations the band, the trim and the bias stay as they are while the die temperature moves, and the integral DAC must take up whatever the ring drifts. The bias is now the sum of a PTAT share and a Vgs/R share, set so that the tail current at a held trim stays within 2.2% from -40 to 125 C at tt, ss and ff (see the note on the held-trim tail drift).
 
-The `drift` bench shows the case. At the corner's process, supply and passives it finds the trim at 25 C with the transistor calibration circuit, then measures the ring with its integral DAC, idle steering, ring buffer and the divider at N = 15 as load. The band is the one that puts 3.75 GHz nearest the DAC's mid code. With the same trim and band, only the temperature of the deck is then changed to 125 C and to -40 C, and the ring is measured again at DAC codes 0, 512 and 1023. The drift is the change of frequency at mid code. The DAC's half range is the smaller of the changes from mid code to either end at 25 C. The code for 3.75 GHz at each temperature is interpolated between the three codes and extended along the end segment where it falls outside 0 to 1023.
+The `drift` bench measures the case. At the corner's process, supply and passives it runs `trim::calibrate` at 25 C, then measures the ring with its integral DAC, idle steering, ring buffer and the divider at N = 15 as load. The band is the one of the two around 3.75 GHz whose code for 3.75 GHz lies nearer mid code. With the same trim and band, only the temperature of the deck is then changed to 125 C and to -40 C, and the ring is measured again at DAC codes 0, 512 and 1023. The drift is the change of frequency at mid code. The DAC's half range is the smaller of the changes from mid code to either end at 25 C. The code for 3.75 GHz at each temperature is interpolated between the three codes and extended along the end segment where it falls outside 0 to 1023.
 
-| Process and supply | Trim | Band | Code at 25 C | DAC half range | Drift at 125 C | Code at 125 C | Drift at -40 C | Code at -40 C |
+| Corner | Trim | Band | Code at 25 C | DAC half range | Drift at 125 C | Code at 125 C | Drift at -40 C | Code at -40 C |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V | 67 | 5 | 405 | 8.4 % | +31.6 % | -1408 | -20.7 % | 1700 |
-| ss, 0.665 V | 11 | 3 | 363 | 5.2 % | +22.0 % | -1816 | -15.6 % | 1730 |
-| ff, 0.735 V | 102 | 6 | 434 | 10.5 % | +39.3 % | -1180 | -23.0 % | 1675 |
+| tt, 0.70 V | 74 | 6 | 640 | 7.15 % | +11.82 % | -137 | -4.41 % | 951 |
 
-All figures are transistor runs of the bench, outside signoff, with the corner's header and netlist. Every deck runs at a 3 ps step limit and once more at 2 ps if it stops on a time step too small, and none needed the second run. At the tt trim of 67, the current of a 4-fin pmos_rvt at vtail (drain at 0.4 V) is 9.5 uA at -40 C, 12.4 uA at 25 C and 17.3 uA at 125 C, from the operating point of `bias` and `tdc_dac` alone. That change of the unit current is larger than the drift of the ring, so the bias alone accounts for it.
+The tt row is from `signoff sim signoff/kumex.toml drift --corner tt_0p70v_25c` (transistors, 601 CPU seconds). The bias with a PTAT core alone gave +31.6% and -20.7% at the same corner. The ss and ff corners and the crossings were not run with the present bias.
 
-The case holds at every corner. The drift at either end of the temperature range is several times the DAC's half range, and the code for 3.75 GHz leaves 0 to 1023 at both ends. Interpolated linearly between the measured temperatures at tt, the code moves by about 18 codes per degree when warming and 20 codes per degree when cooling, so it leaves the range after a rise of about 22 C or a fall of about 31 C from the calibration temperature. The fix is logic that repeats the calibration in lock when the code leaves the middle half of the DAC, with the tile moved to the reference while it runs. Starting from mid code, the code leaves the middle half after about 14 C of warming or 13 C of cooling at tt, so the calibration will repeat at about that spacing while the die temperature moves.
+The ring itself drifts far more at constant current than the 3.3% over -40 to 125 C given for it in the architecture. With the tail current within 1.4% over temperature at tt, the ring still moves by +11.8% at 125 C and -4.4% at -40 C, because the rail voltage that the same current sets falls as the devices warm. The case still holds when hot. Interpolated linearly between 25 and 125 C, the code for 3.75 GHz at tt moves by about 7.8 codes per degree from 640 and reaches code 0 at about 107 C. It stays inside the DAC when cold.
+
+A bias whose current falls with temperature would cancel most of it. From operating points of `bias` alone, dropping the PTAT share and forcing the Vgs of a 32-fin sense device across 78 kOhm gives 3.72, 3.39 and 2.86 uA at -40, 25 and 125 C at tt. Through the mirrors of `tdc_dac` (about +8% from 25 to 125 C and -3% from 25 to -40 C) that is a tail current of about -9% at 125 C and +6% at -40 C, and with the measured gamma of 0.8 an estimated held-trim drift of +3.8% and +0.5%. It also raises the bias by 11% at ff and -40 C, which moves the ff trim from about 103 towards 111 of 127 before mismatch. That bias is an estimate from these operating points and was not run in the ring or drift benches.
