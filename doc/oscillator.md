@@ -73,26 +73,31 @@ The trim step runs the ring at the same band and code with the trim at the calib
 
 ## Results
 
-Figures of `signoff sim signoff/kumex.toml ring` at each corner, on the schematics, with the corner's bias, tdc_dac and divider as transistors.
+Figures of `signoff sim signoff/kumex.toml ring` at each corner, on the schematics, with the corner's bias, tdc_dac and divider as transistors. The tt run found its trim with `trim::search`, the successive approximation that preceded `trim::calibrate`, and the ss and ff runs with `trim::calibrate`.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| trim_code | 67 | 74 | 69 |
-| fmin_ghz | 1.416 | 1.319 | 1.501 |
-| fmax_ghz | 5.488 | 5.094 | 5.606 |
-| overlap_mhz | 198.5 | 115.7 | 255.3 |
-| gamma_low | 0.792 | 0.780 | 0.815 |
-| gamma_mid | 0.790 | 0.778 | 0.810 |
-| gamma_high | 0.805 | 0.792 | 0.821 |
-| steer_low_pct | 17.40 | 16.01 | 18.16 |
-| steer_mid_pct | 17.34 | 15.95 | 18.06 |
-| steer_high_pct | 17.28 | 15.89 | 17.99 |
-| steer_spread_pct | 0.71 | 0.74 | 0.90 |
-| vtail_rejection_db | 36.76 | 38.03 | 35.51 |
-| ring_power_mw | 2.178 | 2.000 | 2.371 |
-| buffer_power_mw | 0.0072 | 0.0073 | 0.0088 |
-| CPU minutes | 4.3 | 5.6 | 5.4 |
+| trim_code | 74 | 36 | 102 |
+| fmin_ghz | 1.440 | 1.355 | 1.499 |
+| fmax_ghz | 5.568 | 5.193 | 5.601 |
+| overlap_mhz | 199.6 | 113.3 | 253.9 |
+| gamma_low | 0.800 | 0.766 | 0.815 |
+| gamma_mid | 0.807 | 0.771 | 0.803 |
+| gamma_high | 0.808 | 0.809 | 0.821 |
+| steer_low_pct | 17.65 | 16.14 | 18.24 |
+| steer_mid_pct | 17.62 | 16.08 | 18.18 |
+| steer_high_pct | 17.60 | 16.03 | 18.14 |
+| steer_spread_pct | 0.28 | 0.64 | 0.59 |
+| vtail_rejection_db | 36.66 | 33.53 | 39.63 |
+| vtail_corner_khz | 146.7 | 210.3 | 104.1 |
+| settle_step_pct | -3.72 | -1.68 | -6.14 |
+| settle_bypass_ns | 25 | 10 | 45 |
+| settle_filtered_ns, extrapolated | 1455 | 396 | 2774 |
+| settle_filtered_tau_ns | 1078 | 758 | 1476 |
+| ring_power_mw | 2.330 | 2.010 | 2.385 |
+| buffer_power_mw | 0.0072 | 0.0073 | 0.0087 |
+| CPU minutes | 22.7 | 33.3 | 34.6 |
 
-The steering gain is within 7% of gamma times 0.22 at every corner, lowest against it at ss, and it moves by less than 1% over the DAC range. At ff, UP raises the ring current by 22.7% and DN lowers it by 21.6% at all three codes, and at tt the frequency moves by +17.8% and -17.0% at code 0. The ring current at the band used for 3.75 GHz is 2.26, 2.49 and 2.72 mA at codes 0, 512 and 1023 at tt.
+The bench ran one deck at a time in these runs (`KUMEX_JOBS=1`), so its wall time was about its CPU time. The trim step of 8 LSB moves the ring by the settle_step_pct shown, and with the bypass closed the ring is within 1% of its final frequency 25 ns after the step at tt. With the bypass open it is extrapolated to need 1.46 us at tt, from a fitted pole of 1.08 us. At ss the same step moves the ring by only 1.7%, so it settles within 10 ns with the bypass and 0.4 us without it. Every band, rejection and spread figure meets its row at the three corners.
 
 Noise and jitter were not simulated. No mismatch run was made for the DAC or the steering ratio.
