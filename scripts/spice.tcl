@@ -1,5 +1,11 @@
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # A whole signoff run shares the cores among every bench and corner, at
+    # about twice as many ngspice runs as cores, so each run's wall-clock
+    # time-out is four times what the run needs on a quiet machine. The
+    # bench's own limit in the configuration still bounds the whole.
+    variable timeout_scale 4
 }
 
 # corner settings from the environment signoff gives a command bench
@@ -46,8 +52,10 @@ proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
 # Starts one deck in the background; finish waits for it and returns its log,
 # so that two runs can go side by side.
 proc spice::start {dir deck {timeout_seconds 1800}} {
+    variable timeout_scale
     set log [file join $dir [file rootname $deck].log]
-    set channel [open "|sh -c {cd '$dir' && exec timeout $timeout_seconds ngspice -b '$deck' > '$log' 2>&1}"]
+    set limit [expr {round($timeout_seconds * $timeout_scale)}]
+    set channel [open "|sh -c {cd '$dir' && exec timeout $limit ngspice -b '$deck' > '$log' 2>&1}"]
     dict create channel $channel dir $dir deck $deck log $log
 }
 
