@@ -60,7 +60,7 @@ proc trim::circuit {netlist {code ""} {cells {}}} {
 # the trim from each bbpd decision until it reports done. A second replica,
 # started from a fully discharged ramp on the first even edge after done,
 # times the clear against the running replica on the same edge.
-proc trim::deck {netlist vvp largest_step {cells {}}} {
+proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0}} {
     variable options
     variable bits
     variable period
@@ -138,7 +138,7 @@ proc trim::deck {netlist vvp largest_step {cells {}}} {
     lappend lines ".control"
     lappend lines "stop when v(done) > $half"
     lappend lines "stop when v(fail) > $half"
-    lappend lines "tran $step $stop 0 $largest_step"
+    lappend lines "tran $step $stop 0 $largest_step[expr {$from_rest ? " uic" : ""}]"
     lappend lines "let paused = time\[length(time) - 1\]"
     lappend lines "let done_level = v(done)\[length(time) - 1\]"
     lappend lines "let fail_level = v(fail)\[length(time) - 1\]"
@@ -225,12 +225,39 @@ proc trim::calibrate {dir {netlist ""} {cells {}}} {
     }
     set vdd [dict get [spice::corner] vdd]
     set cpu 0.0
-    foreach largest_step $largest_steps {
-        set folder [spice::folder $dir [format calibration_%gps [expr {$largest_step * 1e12}]]]
+    set from_rest 0
+    set attempts $largest_steps
+    while {[llength $attempts]} {
+        set attempts [lassign $attempts largest_step]
+        set name [format calibration_%gps [expr {$largest_step * 1e12}]]
+        if {$from_rest} {
+            append name _from_rest
+        }
+        set folder [spice::folder $dir $name]
         set vvp [compile $folder]
-        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells]
+        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest]
         set status [catch {spice::run $folder trim.cir 1200 paused} log]
-        if {!$status || ![regexp {Timestep too small} $log]} {
+        if {!$status} {
+            break
+        }
+
+        # Some mismatch seeds of the summed bias give no operating point by
+        # any stepping. Such a run starts again from rest, all nodes at 0 V
+        # with the supply on, as at power-up, and the bias starts itself well
+        # before the calibration does.
+        set text ""
+        if {[file exists [file join $folder trim.log]]} {
+            set handle [open [file join $folder trim.log]]
+            set text [read $handle]
+            close $handle
+        }
+        if {!$from_rest && [regexp {operating point could not be simulated} $text]} {
+            puts stderr "trim: no operating point at a limit of [format %g [expr {$largest_step * 1e12}]] ps, repeated from rest"
+            set from_rest 1
+            set attempts [linsert $attempts 0 $largest_step]
+            continue
+        }
+        if {![regexp {Timestep too small} $log] && ![regexp {Timestep too small} $text]} {
             break
         }
 

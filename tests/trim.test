@@ -169,5 +169,46 @@ test calibrate-all-stop {a run that stops at every limit is an error} -body {
     calibrate_with {50 5 2}
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+# calibrate against a stand-in run that finds no operating point unless it
+# starts from rest, or never
+proc calibrate_from_rest {rest_fails} {
+    file delete -force $::scratch
+    file mkdir $::scratch
+    rename spice::run spice::real_run
+    rename trim::compile trim::real_compile
+    proc trim::compile {folder} {return $folder/trim_cosim.vvp}
+    proc spice::run {dir deck timeout pauses} "
+        set handle \[open \[file join \$dir trim.log\] w\]
+        if {!\[string match *_from_rest \$dir\] || $rest_fails} {
+            puts \$handle {Error: The operating point could not be simulated successfully.}
+            close \$handle
+            error {ngspice failed: child process exited abnormally}
+        }
+        puts \$handle {Total analysis time (seconds) = 12.5}
+        close \$handle
+        return \[::log 67\]
+    "
+    set status [catch {trim::calibrate $::scratch} result]
+    rename spice::run {}
+    rename spice::real_run spice::run
+    rename trim::compile {}
+    rename trim::real_compile trim::compile
+    if {$status} {
+        error $result
+    }
+    set handle [open [file join $::scratch calibration_50ps_from_rest trim.cir]]
+    set deck [read $handle]
+    close $handle
+    list [dict get $result code] [dict get $result largest_step] [regexp -line {^tran \S+ \S+ 0 \S+ uic$} $deck]
+}
+
+test calibrate-from-rest {a run with no operating point is repeated once from rest} -body {
+    calibrate_from_rest 0
+} -result {67 50e-12 1}
+
+test calibrate-from-rest-fails {a run from rest that also fails is an error} -body {
+    calibrate_from_rest 1
+} -returnCodes error -match glob -result {*exited abnormally*}
+
 file delete -force $scratch
 cleanupTests

@@ -24,7 +24,7 @@ Every local net carries 0.15 fF of wire, every spine segment 300 ohm and 60 fF a
 
 ## Blocks
 
-Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist.tcl`. The levels above them are SPICE: `spice/loop.sp` holds the closed loop on transistors (`loop`) and the settling run's loop with a behavioural oscillator and divider (`loop_settling`), `spice/spine.sp` the four-level spine and `spice/kumex.sp` the PLL with its spine. The block references are `doc/oscillator.md`, `doc/tdc.md`, `doc/pfd.md`, `doc/divider.md`, `doc/logic.md` and `doc/loop.md`.
+Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist.tcl`. The levels above them are SPICE: `spice/loop.sp` holds the closed loop on transistors (`loop`) and the settling runs' loop (`loop_settling`), in which the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, `spice/spine.sp` the four-level spine and `spice/kumex.sp` the PLL with its spine. The block references are `doc/oscillator.md`, `doc/tdc.md`, `doc/pfd.md`, `doc/divider.md`, `doc/logic.md`, `doc/loop.md`, `doc/model.md` and `doc/jitter.md`. The logic's ports, registers and sequences are in `doc/logic.md`.
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -34,19 +34,19 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 | ring | vtail ring_top rail band[4:0] out vdd vss | tail device and three current-starved stages on `rail`, with a cap_bank on each stage node |
 | cap_bank | node band[4:0] vss | five binary switched capacitors; a high bit adds capacitance |
 | integral_dac | unary_n[30:0] binary_n[4:0] vtail ring_top vdd vss | 31 unary units of 32 LSB and a binary part of 1 to 16 LSB, controls active low |
-| bias | ibias vdd vss | beta multiplier in weak inversion with start-up |
-| tdc_dac | trim[6:0] ibias bias_tdc vtail vdd vss | the calibrated unit current; `vtail` leaves through a 300 kHz RC low-pass shared by ring, steering and DAC |
+| bias | ibias vdd vss | a PTAT beta multiplier and a Vgs/R current summed, with start-up, for a near-flat tail current at a held trim |
+| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | the calibrated unit current; `vtail` leaves through 75 kOhm and 10 to 18 pF of n gate capacitance, a low-pass near 150 kHz shared by ring, steering and DAC, whose resistor `fast` bypasses while the trim moves |
 | ring_buffer | in out vdd vss | restores full swing from the starved ring |
 | div23 | clk modin p_n modout out vdd vss | TSPC 2/3 cell |
 | divider | clk p[2:0] fb vdd vss | three div23 cells, N = 8 to 15, program retimed on the fb edge |
 | flash_line | start stop code[7:0] bias vdd vss | eight taps of one delay unit each, loaded in steps of about an eighth of a C unit, mid-tread |
-| delay_unit | in out bias vdd vss, parameter k | starved unit loaded with k C units |
-| tdc | ref fb ext_on code[7:0] region[4:0] lead bias vdd vss | flash line and the exponential extension of 1 to 16 C units |
+| delay_unit | in out bias vdd vss, parameter k | starved unit loaded with k C units, its ramp cleared by 40 fins between measurements |
+| tdc | ref fb ext_on code[7:0] region[4:0] lead bias vdd vss | flash line and the exponential extension of 1 to 16 C units, started and stopped by edge-set latches that its own sample clears |
 | bbpd | ref even odd a b early vdd vss | compares the 32 C replica with the next reference edge |
 | clock_switch | pll ref sel rst_n ref_lost ack out vdd vss | glitch-free switch with a synchroniser in each domain and an asynchronous clear |
 | spine_buffer | in out vdd vss | one spine level on the spine supply |
 
-The ports of `ring`, `steering`, `bbpd` and `clock_switch` differ from the first plan. Steering divides the current of `ring_top` and passes the ring's share on to `rail`, so both cells reach both nodes and steering needs no bias of its own. The bbpd holds the divide-by-two and the starts of its two units. The switch takes `ref_lost`, which clears the reference enable without a reference edge.
+Steering divides the current of `ring_top` and passes the ring's share on to `rail`, so both cells reach both nodes and steering needs no bias of its own. The bbpd holds the divide-by-two and the starts of its two units. The switch takes `ref_lost`, which clears the reference enable without a reference edge.
 
 ## Results by corner
 

@@ -118,7 +118,7 @@ The phase response is computed from a step. The output phase is each fb edge of 
 
 A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. A request with no lasting lock before the next request prints the 2.4 us slot, which fails the row. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
 
-The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). CI does not set it and runs the whole bench.
+The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). The bench itself runs outside CI, through `make model-study` and the configuration `studies/model.toml`, because it costs about 80 CPU minutes a corner, most of it in the ring clock that the loss detector counts. `make model-study` does not set the variable and runs the whole bench.
 
 The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
 

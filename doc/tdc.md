@@ -62,6 +62,8 @@ The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered refere
 
 `trim::calibrate` in `scripts/trim.tcl` runs the calibration as the chip runs it, in one transient: bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit from a 250 MHz reference through 200 Ω with 20 ps edges, with `trim_calibration` co-simulated through d_cosim and Icarus (`trim_cosim` packs its ports into one input and one output vector). Reset is released at 2.1 ns and `start` is sampled on the reference edge at 20.1 ns. The run pauses when `done` or `fail` rises, and goes on for 14 ns after `done`. A calibration that ends in `fail`, or is not done within 100 decisions, is an error. `trim::calibrate` returns the code and the run's figures.
 
+Under some mismatch seeds the summed bias gives the calibration deck no operating point by gmin or source stepping. Such a run is repeated once from rest, with every node at 0 V and the supply on, as at power-up. The bias starts itself within the 18 ns before the logic's `start`, and a run from rest that also fails is an error.
+
 The run also times the clear. A second 32 C replica, on the same `bias_tdc`, is held discharged until `done` and then started through a gate on the next rising `even` edge, with the same drive and load as the replica in `bbpd`. `replica_clear_error_pct` is the difference between the two replicas' delays on that edge, as a share of Tref. `c32_error_pct` is the distance of the replica delay less the unloaded delay from 4 ns, on the same edge.
 
 ## Results
