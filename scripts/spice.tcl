@@ -69,7 +69,8 @@ proc spice::finish {run {pauses ""}} {
         close $handle
     }
     if {$status} {
-        error "ngspice failed on $dir/$deck: $message\n[tail $text]"
+        set found [failures $text]
+        error "ngspice failed on $dir/$deck: $message[expr {[llength $found] ? "\n[join $found \n]" : ""}]\n[tail $text]"
     }
     set scanned $text
     if {$pauses eq "paused"} {
@@ -109,6 +110,25 @@ proc spice::expected_pauses {text} {
         }
     }
     join $kept "\n"
+}
+
+# Every line of a log that reports a failure, in order. A run that exits
+# with an error prints its statistics last, so the line that names the
+# cause, such as a time step too small, is seldom in the log's tail.
+proc spice::failures {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        foreach pattern {
+            {^Error[ :]} {simulation interrupted} {Timestep too small}
+            {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
+        } {
+            if {[regexp -nocase $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
 }
 
 proc spice::tail {text {count 15}} {

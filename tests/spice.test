@@ -156,4 +156,29 @@ test spice-run-pauses-word {a word other than paused after the time-out is an er
     spice::run [file join $scratch paused] paused.sp 60 pause
 } -returnCodes error -match glob -result {*takes paused*}
 
+test spice-failures-order {every failure line of a log, in order} -body {
+    spice::failures "Circuit: x\ndoAnalyses: TRAN:  Timestep too small; time = 3.14e-11\nrun simulation(s) aborted\nError: incomplete or empty netlist\nTotal analysis time (seconds) = 1\n"
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 3.14e-11} {run simulation(s) aborted} {Error: incomplete or empty netlist}}
+
+test spice-failures-clean {a clean log has no failure line} -body {
+    spice::failures "Circuit: x\nNote: Transient op started\nTotal analysis time (seconds) = 1\n"
+} -result {}
+
+test spice-run-exit-cause {a run that exits with an error names the cause that lies above its statistics} -body {
+    set dir [file join $scratch exit]
+    file mkdir [file join $dir bin]
+    set lines "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 3.14e-11'\n"
+    for {set i 0} {$i < 30} {incr i} {
+        append lines "echo 'AC solve time = 0'\n"
+    }
+    append lines "exit 1\n"
+    spice::write [file join $dir bin ngspice] $lines
+    file attributes [file join $dir bin ngspice] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set status [catch {spice::run $dir any.sp 60} result]
+    set ::env(PATH) $path
+    list $status [string match {*Timestep too small*} $result]
+} -result {1 1}
+
 cleanupTests
