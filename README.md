@@ -1,6 +1,6 @@
 # Kumex
 
-Kumex is a hybrid clock-multiplying PLL for a compute tile on the ASAP7 FinFET kit. It multiplies a 250 MHz reference by an integer N of 8 to 15 to give 2.0 to 3.75 GHz, and carries the result through a glitch-free clock switch and a four-level buffered spine to the tile. The proportional path is analog and the integral path is digital. For the length of each PFD pulse, steering moves a fixed share of the ring's own current, so the loop bandwidth follows the reference rather than N, the band or the integral code. A two-stage TDC measures the same phase error for the integral path, and one calibration of a shared bias ties the TDC and the ring's tail current to the reference period.
+Kumex is a hybrid clock-multiplying PLL for a compute tile on the ASAP7 FinFET kit. It multiplies a 250 MHz reference by an integer N of 8 to 15 to give 2.0 to 3.75 GHz, and carries the result through a glitch-free clock switch and a four-level buffered spine to the tile. The proportional path is analog and the integral path is digital. For the length of each PFD pulse, steering moves a fixed share of the ring's own current, so the loop bandwidth follows the reference rather than N, the band or the integral code. A two-stage TDC measures the same phase error for the integral path, and one calibration of a shared bias ties the TDC and the ring's tail current to the reference period. Logic clocked at the reference calibrates, searches a band for every N, locks, changes N, detects a lost reference and drives the clock switch.
 
 This is a pre-layout design on predictive models. Resistors and capacitors are ideal and spread by the corner parameters `rscale` and `cscale`, every local net carries `cwire`, and the spine segments carry `rspine` and `cspine`.
 
@@ -13,39 +13,58 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
                       |                 |            ^ integral_dac          |
                       +-> tdc (flash_line, delay_unit) <---- fb ---- divider (div23 x3) <--+
                       |        | code, region, lead                                        |
-                      +-> loop logic (decoder, accumulator, sigma-delta, DAC encoder) -----+
+                      +-> kumex_logic: calibration, band search, sequencer, lock, ---------+
+                      |   integral datapath, loss detector, switch handshake, registers
                       +-> bbpd (calibration of tdc_dac against a 32 C replica)
 ```
 
 ## Results
 
-Every figure below is from the last whole run of `.ci/run` (`signoff run signoff/kumex.toml`) at the three corners, and the worst corner is given. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling run the oscillator and divider are behavioural, fitted to transistor runs at the same corner, and every other block is transistors. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The transistor figures below are from the last whole run of `.ci/run` (`signoff run signoff/kumex.toml`) at the three corners, and the worst corner is given. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The tdc bench at tt and the loop bench at ff were stopped early in that run and their figures come from runs of those benches alone after the two mends described under Sign-off. The model rows come from the model bench, which runs outside CI, and the jitter from the noise study; both name their runs. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.501 GHz, ff | ring bench | transistors |
-| band_high | at least 3.75 GHz | 5.093 GHz, ss | ring bench | transistors |
-| band_overlap | at least 1 MHz | 115.7 MHz, ss | ring bench | transistors |
-| tdc_range | at most 3% | 0.98%, tt, worst of 8 seeds | tdc bench | transistors |
-| tdc_flash | at most 1 step | 0.76 step, ff, worst of 8 seeds | tdc bench | transistors |
+| band_low | at most 2.0 GHz | 1.499 GHz, ff | ring bench | transistors |
+| band_high | at least 3.75 GHz | 5.193 GHz, ss | ring bench | transistors |
+| band_overlap | at least 1 MHz | 113.3 MHz, ss | ring bench | transistors |
+| tdc_range | at most 3% | 1.82 %, ff | tdc bench, nominal and 8 seeds | transistors |
+| tdc_flash | at most 1 step | 1.11 step, ss, unmet | tdc bench, nominal and 8 seeds | transistors |
 | switch_pulse | at least 106.67 ps | 120.0 ps, ss | spine bench | transistors |
-| lock_typical | at most 30 ps | 6.24 ps, tt | loop bench, settling run | transistors, oscillator and divider fitted |
-| lock_every_corner | at most 30 ps | 9.07 ps, ss | loop bench, settling run | transistors, oscillator and divider fitted |
-| lock_count | 0 cycles | 0 at every corner | loop bench, both runs | transistors, oscillator and divider fitted in the settling run |
-| lock_sign | 1 | 1 at every corner | loop bench, transistor run | transistors |
-| power | at most 16 mW at tt | 2.35 mW, tt | loop bench, transistor run | transistors, spine and logic excluded |
-| model_agreement | at most 20% | 7.4%, tt | loop bench, model and transistor runs | model and transistors |
-| duty (stretch) | 47 to 53% | 47.29%, ss, worst of 8 seeds | spine bench | transistors |
-| dac_carry (own row) | at most 4 LSB | 14.4 LSB, ff, worst of 8 seeds, unmet | dac bench | transistors |
-| ref_spur (stretch) | at most -35 dBc | not measured | | |
-| relock, bandwidth, peaking, jitter, refloss_flag, refloss_hold | | not built yet | | |
-| logic_bench, logic_cases, logic_reset, flow rows | | not built yet | | |
+| lock_typical | at most 30 ps | 18.02 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_every_corner | at most 30 ps | 30.22 ps, ff, unmet | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_count | 0 cycles | 0, tt | loop bench, every run | transistors |
+| lock_sign | 1 | 1, tt | loop bench, ten-cycle run | transistors |
+| lock_correction (own row) | 0.5 to 1.5 | 1.027 (ff) to 1.183 (ss) | loop bench, ten-cycle run | transistors |
+| power | at most 16 mW at tt | 2.47 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
+| model_agreement | at most 20% | 8.8 %, ss | loop bench, model and ten-cycle runs | model and transistors |
+| duty (stretch) | 47 to 53% | 47.29 % (ss) to 51.53 % (tt) | spine bench, 8 seeds | transistors |
+| ref_spur (stretch) | at most -35 dBc | -53.5 dBc, tt | loop bench, ten-cycle run | transistors |
+| dac_carry (own row) | at most 4 LSB | 14.4 LSB, ff, unmet | dac bench, 8 seeds | transistors |
+| vtail_rejection (own row) | at least 26 dB | 33.5 dB, ss | ring bench | transistors |
+| steer_spread (own row) | at most 3% | 0.64 %, ss | ring bench | transistors |
+| replica_clear (own row) | at most 0.3% | 0.271 %, ss | tdc bench, calibration run | transistors |
+| logic_bench | 0 failures | 0, tt | logic bench, 11 cases | RTL around the model |
+| logic_cases | at least 6 | 11, tt | logic bench | RTL around the model |
+| logic_reset | 0 unknown outputs | 0, tt | logic bench, reset test | RTL in Icarus |
+| flash_zero_code (own row) | 0 | 0 at every seed | tdc bench, 8 seeds | transistors |
+| flash_code_plus_0p4 (own row) | 0 | 3 of 8 seeds off at tt, 2 of 8 seeds off at ss, 3 of 8 seeds off at ff, unmet | tdc bench, 8 seeds | transistors |
+| flash_code_minus_0p4 (own row) | 0 | 1 of 8 seeds off at ss, unmet | tdc bench, 8 seeds | transistors |
+| extension_region_*, extension_sign_* (own rows) | 0 | 0 at every case | tdc bench, fb 0.5, 1 and 2 ns either way | transistors |
+| relock | at most 2 us | 0.300 us, tt and ss; ff not run | model bench, outside CI | model |
+| bandwidth | 6 to 12 MHz | 5.65 MHz, ss, unmet | model bench, outside CI | model |
+| peaking | at most 2 dB | 0.17 dB, tt | model bench, outside CI | model |
+| jitter | at most 5 ps | 4.00 ps, ff, estimate | noise study, outside CI | estimate from ISF and device noise |
+| refloss_flag | at most 2 periods | 1.21 periods, tt; ss and ff not run | model bench, outside CI | model |
+| refloss_hold | at most 1% | 0.16%, tt; ss and ff not run | model bench, outside CI | model |
+| flow rows | | not built yet | | |
 
-The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`. `dac_carry` is a row of the project's own: at a unary carry of the integral DAC, one unary unit is set against the binary part and its mirror, and mismatch makes that step up to 14 LSB where 1 is meant.
+The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The last whole run ended SIGNOFF OPEN, which means that every row it failed stands on the pending list. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`.
+The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The last whole run of `.ci/run` ended SIGNOFF FAIL, because two benches stopped before their figures: the tdc bench at tt, where one seed's calibration deck found no operating point, and the loop bench at ff, where a time step too small was not retried. Both causes were mended after that run (a calibration with no operating point starts again from rest, and a failed run names every failure line of its log), and the tdc bench at tt and the loop bench at ff were then run alone with the mends (`signoff sim`); their figures are marked so in the table. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`.
+
+The model bench is registered in `studies/model.toml`, outside `signoff/`, so that CI does not run it. It costs about 80 CPU minutes a corner, most of it in the ring clock that the reference-loss detector counts, and a whole run with it would take more than CI's two hours. Its rows stand in `signoff/pending` until that cost comes down.
 
 ## Getting started
 
@@ -56,7 +75,17 @@ Two commands set up and run a fresh machine from the repository's root:
 | `make lock` | builds the netlists, the oscillator model and the logic, runs the loop bench at the typical corner and writes the lock transient to `doc/plots/lock_transient.png` |
 | `make test` | builds everything and runs the project's own tests (`tclsh tests/run.tcl`) |
 
-`.ci/run` runs `make test` and then `signoff run signoff/kumex.toml` whole. The tools it needs are ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys, tclsh 8.6, gnuplot (installed by the Makefile from Debian's `gnuplot-nox` when missing) and `signoff`. One bench at one corner runs with `signoff sim signoff/kumex.toml BENCH --corner tt_0p70v_25c`.
+`.ci/run` runs `make test` and then `signoff run signoff/kumex.toml` whole. The tools it needs are ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys, tclsh 8.6, python3 (standard library only, for the jitter budget), gnuplot (installed by the Makefile from Debian's `gnuplot-nox` when missing) and `signoff`. One bench at one corner runs with `signoff sim signoff/kumex.toml BENCH --corner tt_0p70v_25c`.
+
+Longer runs are make targets outside CI.
+
+| Target | Run |
+|---|---|
+| `make model-study` | the model bench at the three corners (`studies/model.toml`) |
+| `make noise` | the jitter estimate at `CORNER`, and the phase noise plot |
+| `make drift` | the ring's held-trim drift over temperature at the corners and crossings |
+| `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
+| `make tuning` | the ring bench at the three corners, and the tuning plot |
 
 ## Repository
 
@@ -64,11 +93,12 @@ Two commands set up and run a fresh machine from the repository's root:
 |---|---|
 | `cells/` | leaf cells as xschem schematics, with the FinFET symbols in `cells/devices/` |
 | `spice/` | hand-written SPICE levels above the leaf cells |
-| `model/` | the Verilog-A oscillator and the behavioural blocks of the loop model |
-| `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
+| `model/` | the Verilog-A oscillator and the behavioural blocks of the model |
+| `rtl/` | the logic in SystemVerilog and its d_cosim wrappers |
 | `benches/` | the command benches that `signoff` runs |
-| `scripts/` | the netlist step, the ngspice runner, waveform measurements, the trim search and plots |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `scripts/` | the netlist step, the ngspice runner, the calibration, fits, the model library, the jitter estimate, waveform measurements and plots |
+| `studies/` | the configuration of the model bench, run outside CI |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, block references and the design failure notes in `doc/notes/` |
 
@@ -82,24 +112,25 @@ Every FinFET costs CPU in the closed-loop transistor run, so the cells are drawn
 | pfd | 38 | divider | 31, 115 with its div23 cells |
 | steering | 11 | flash_line | 84, 147 with its delay units |
 | ring | 7, 22 with its cap_bank cells | delay_unit | 7 |
-| cap_bank | 5 | tdc | 72, 261 with its flash line and delay units |
+| cap_bank | 5 | tdc | 96, 285 with its flash line and delay units |
 | integral_dac | 75 | bbpd | 51 |
-| bias | 8 | clock_switch | 166 |
-| tdc_dac | 22 | spine_buffer | 4 |
+| bias | 11 | clock_switch | 166 |
+| tdc_dac | 27 | spine_buffer | 4 |
 | ring_buffer | 4 | | |
 
-The loop bench's transistor deck holds 726 FinFETs, every block of the PLL but the spine. Its settling deck holds 333, with the oscillator and divider behavioural.
+The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and cap banks, the ring buffer and the divider as the current-controlled oscillator at the rail. The bias cell now has 11 devices and tdc_dac 27.
 
 ## Run time
 
-The last whole run of `.ci/run` took 28.0 minutes on 8 cores and 108 CPU minutes, builds and tests included. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's own processes and its ngspice runs, which were sampled every half second.
+The last whole run of `.ci/run` began at 16:44 and had reached the logic fault after about 90 minutes on 8 cores, with the tdc bench at tt and the loop bench at ff stopped early. The table gives the CPU minutes of each bench at each corner, summed over the bench's process tree, which was sampled every 2 seconds. The tdc bench at tt and the loop bench at ff are from their runs alone after the mends, on the same machine while the whole run went on. The spine bench at tt and ss ended before sampling began.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| ring | 7.0 | 7.2 | 7.0 |
-| tdc | 5.8 | 5.9 | 5.9 |
-| spine | 3.3 | 3.2 | 2.7 |
-| loop | 14.9 | 15.0 | 22.0 |
-| dac | 2.4 | 1.7 | 2.2 |
+| ring | 28.8 | 34.3 | 35.3 |
+| tdc | 52.5 (alone) | 94.1 | 96.7 |
+| spine | not sampled | not sampled | 5.8 |
+| loop | 69.3 | 47.2 | 62.2 (alone) |
+| dac | 9.1 | 12.3 | 14.4 |
+| logic | 25.0 | | |
 
-`make lock` alone takes about 13 CPU minutes. The drift study (`make drift`) and the tuning plot (`make tuning`) run outside CI.
+The calibration, run as consecutive bbpd decisions on one transient, costs 3 to 16 CPU minutes and runs in every bench at every corner and for each tdc seed, and with the loop bench's settling runs on transistors it sets a whole run near 100 minutes against CI's limit of 120. `make lock` alone takes about 70 CPU minutes.
