@@ -122,7 +122,7 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The last whole run of `.ci/run` began at 16:44 and had reached the logic fault after about 90 minutes on 8 cores, with the tdc bench at tt and the loop bench at ff stopped early. The table gives the CPU minutes of each bench at each corner, summed over the bench's process tree, which was sampled every 2 seconds. The tdc bench at tt and the loop bench at ff are from their runs alone after the mends, on the same machine while the whole run went on. The spine bench at tt and ss ended before sampling began.
+The last whole run of `.ci/run` began at 16:44 and had reached the logic fault after about 90 minutes on 8 cores, with the tdc bench at tt and the loop bench at ff stopped early. The table gives the CPU minutes of each bench at each corner, summed over the bench's process tree, which was sampled every 2 seconds. The tdc bench at tt and the loop bench at ff are from their runs alone after the mends, on the same machine while the whole run went on. The spine bench at tt and ss ended before sampling began. The logic fault reruns the whole logic bench after every other bench, so it now stands outside the configuration, like the model bench's fault, with both patches kept in `tests/faults/` and their reasons in `signoff/pending`.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
