@@ -378,3 +378,27 @@ proc measure::worst {values mode} {
     check_list values $values
     tcl::mathfunc::$mode {*}$values
 }
+
+# ngspice writes a row twice at some event times, and read_table wants a
+# rising scale, so only the last row of each time is kept
+proc measure::read_event_table {path} {
+    set handle [open $path]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set kept [list [lindex $lines 0]]
+    set previous ""
+    foreach line [lrange $lines 1 end] {
+        set time [lindex $line 0]
+        if {$time eq $previous} {
+            set kept [lreplace $kept end end $line]
+        } else {
+            lappend kept $line
+        }
+        set previous $time
+    }
+    set unique [file rootname $path].unique[file extension $path]
+    set handle [open $unique w]
+    puts $handle [join $kept \n]
+    close $handle
+    return [read_table $unique]
+}

@@ -530,29 +530,11 @@ proc model::run {dir name parameters events stop {mode kumex}} {
     return $result
 }
 
-# ngspice writes a row twice at some event times, and measure::read_table
-# wants a rising scale, so only the last row of each time is kept
 proc model::read_wave {path} {
     if {![file isfile $path]} {
         error "wave $path does not exist"
     }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle]] \n]
-    close $handle
-    set kept [list [lindex $lines 0]]
-    set previous ""
-    foreach line [lrange $lines 1 end] {
-        set time [lindex $line 0]
-        if {$time eq $previous} {
-            set kept [lreplace $kept end end $line]
-        } else {
-            lappend kept $line
-        }
-        set previous $time
-    }
-    set unique [file rootname $path].unique[file extension $path]
-    spice::write $unique [join $kept \n]
-    return [measure::read_table $unique]
+    measure::read_event_table $path
 }
 
 # Output phase against the reference's phase step, in steps, from the first

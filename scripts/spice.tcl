@@ -6,6 +6,12 @@ namespace eval spice {
     # time-out is four times what the run needs on a quiet machine. The
     # bench's own limit in the configuration still bounds the whole.
     variable timeout_scale 4
+
+    # lines of a log that report a failure
+    variable failure_patterns {
+        {^Error[ :]} {simulation interrupted} {Timestep too small}
+        {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
+    }
 }
 
 # corner settings from the environment signoff gives a command bench
@@ -78,11 +84,9 @@ proc spice::finish {run {pauses ""}} {
     } elseif {$pauses ne ""} {
         error "spice::run takes paused or nothing after the time-out, not $pauses"
     }
-    foreach pattern {
-        {(?n)^Error[ :]} {(?n)simulation interrupted} {(?n)Timestep too small}
-        {(?n)doAnalyses: } {(?n)run simulation\(s\) aborted} {(?n)^\s*fatal}
-    } {
-        if {[regexp -nocase $pattern $scanned line]} {
+    variable failure_patterns
+    foreach pattern $failure_patterns {
+        if {[regexp -nocase "(?n)$pattern" $scanned line]} {
             error "ngspice reported a failure in $dir/$deck: $line\n[tail $text]"
         }
     }
@@ -116,12 +120,10 @@ proc spice::expected_pauses {text} {
 # with an error prints its statistics last, so the line that names the
 # cause, such as a time step too small, is seldom in the log's tail.
 proc spice::failures {text} {
+    variable failure_patterns
     set found {}
     foreach line [split $text "\n"] {
-        foreach pattern {
-            {^Error[ :]} {simulation interrupted} {Timestep too small}
-            {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
-        } {
+        foreach pattern $failure_patterns {
             if {[regexp -nocase $pattern $line]} {
                 lappend found [string trim $line]
                 break
