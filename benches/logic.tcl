@@ -9,10 +9,16 @@ namespace eval logic {
     variable failures 0
     variable cases 0
 
-    # N changes of the operation run, one every slot after the cold start
+    # changes of N, one a slot from the end of the cold start
     variable first_change 19e-6
     variable slot 2.4e-6
-    variable changes {8 9 8 15}
+
+    # Wait from the start of the drift to a change that must take the
+    # neighbouring band. The cold start at the nominal set stores codes 616
+    # for N = 8, 353 for 13 and 436 for 15 (trim 68). A change from 8 to 15
+    # takes the band above from 11.8 to 18.1 us of drift up, and one from
+    # 13 to 8 the band below from 10.9 to 15.4 us of drift down.
+    variable neighbour_wait {low 14.5e-6 high 13e-6}
 }
 
 proc logic::log {text} {
@@ -64,7 +70,10 @@ proc logic::fb_period {signals time {count 32}} {
 
 # The model at the nominal tt set with the whole logic. The ring clock is
 # generated only in runs that need the reference-loss detector, because it
-# costs a time step every ring edge.
+# costs time steps at every ring edge. Two steps over each 20 ps edge put
+# the middle of an undisturbed edge on a time point, and any edge within
+# 10 ps of it, which the logic's checks (a lock window of two flash steps,
+# a held frequency within 1% of a period) allow.
 proc logic::parameters {dir ring_clock} {
     set parameters [model::kumex_setup $model::nominal]
     set header [file join $dir header.spice]
@@ -77,7 +86,7 @@ proc logic::parameters {dir ring_clock} {
     dict set parameters vvp $model::kumex_vvp
     dict set parameters osdi $model::oscillator_osdi
     dict set parameters edge_time 20e-12
-    dict set parameters edge_steps 4
+    dict set parameters edge_steps 2
     dict set parameters max_step 1e-9
     dict set parameters ring_clock_on $ring_clock
     dict set parameters wave 0
@@ -124,18 +133,6 @@ proc logic::held_drift {fb_edges program last_reference flag window} {
         }
     }
     return $worst
-}
-
-# Runs one deck and returns its record with the CPU seconds.
-proc logic::simulate {dir name ring_clock events stop} {
-    set parameters [parameters $dir $ring_clock]
-    set folder [model::prepare $dir $name $parameters $events $stop]
-    set log [spice::run $folder model.cir 1800]
-    set signals [model::read_vcd [file join $folder events.vcd]]
-    set cpu [model::cpu_seconds $log]
-    log [format "%s: %.1f us of model in %.1f CPU seconds" $name [expr {$stop * 1e6}] $cpu]
-    puts [format "%s_cpu_s = %.1f" $name $cpu]
-    dict create signals $signals cpu $cpu folder $folder
 }
 
 # Runs a case body; an error counts the case as failed.
@@ -228,35 +225,15 @@ proc logic::check_loss {case signals stop_time until} {
     return $held
 }
 
-# Cold start at N = 15, four changes of N, refused writes and the reference
-# stopped in lock, on one run.
-proc logic::operation {dir} {
+# The changes of N of a run, one a slot from the first change, each judged
+# until a period before the next.
+proc logic::changes {signals from divides} {
     variable first_change
     variable slot
-    variable changes
     variable period
-    set events [list [list write 0.2e-6 1 9]]
-    set time $first_change
-    foreach divide $changes {
-        lappend events [list write $time 0 $divide]
-        set time [expr {$time + $slot}]
-    }
-    set bad $time
-    lappend events [list write $bad 0 3] [list write [expr {$bad + 0.1e-6}] 2 0] \
-        [list write [expr {$bad + 0.2e-6}] 0 16] [list write [expr {$bad + 0.3e-6}] 2 0]
-    set stop_time [expr {$bad + 0.7e-6}]
-    lappend events [list stop $stop_time]
-    set stop [expr {$stop_time + 2.3e-6}]
-    set run [simulate $dir operation 1 $events $stop]
-    set signals [dict get $run signals]
     set start [model::kumex_setup {}]
-
-    case cold_start_15 {
-        check_cold_start cold_start_15 $signals 15 $first_change
-    }
-    set from 15
     set time $first_change
-    foreach divide $changes {
+    foreach divide $divides {
         set request [model::request_time [dict get $start reference_start] $time]
         set until [expr {$time + $slot - $period}]
         case change_${from}_$divide {
@@ -265,6 +242,35 @@ proc logic::operation {dir} {
         set from $divide
         set time [expr {$time + $slot}]
     }
+}
+
+# Cold start at N = 15, changes to 8 and back, refused writes and the
+# reference stopped in lock, on one run.
+proc logic::operation_plan {} {
+    variable first_change
+    variable slot
+    set events [concat [list [list write 0.2e-6 1 9]] [model::change_events $first_change $slot {8 15}]]
+    set bad [expr {$first_change + 2 * $slot}]
+    lappend events [list write $bad 0 3] [list write [expr {$bad + 0.1e-6}] 2 0] \
+        [list write [expr {$bad + 0.2e-6}] 0 16] [list write [expr {$bad + 0.3e-6}] 2 0]
+    set stop_time [expr {$bad + 0.7e-6}]
+    lappend events [list stop $stop_time]
+    dict create ring_clock 1 events $events stop [expr {$stop_time + 2.3e-6}] \
+        bad $bad stop_time $stop_time \
+        cases {cold_start_15 change_15_8 change_8_15 bad_write loss_in_lock}
+}
+
+proc logic::operation {plan signals} {
+    variable first_change
+    variable period
+    set bad [dict get $plan bad]
+    set stop_time [dict get $plan stop_time]
+    set start [model::kumex_setup {}]
+
+    case cold_start_15 {
+        check_cold_start cold_start_15 $signals 15 $first_change
+    }
+    changes $signals 15 {8 15}
 
     # The status is read while a write to it, which it ignores, holds its
     # address on the port.
@@ -288,27 +294,31 @@ proc logic::operation {dir} {
     }
 
     case loss_in_lock {
-        check_loss loss_in_lock $signals $stop_time $stop
+        check_loss loss_in_lock $signals $stop_time [dict get $plan stop]
     }
 }
 
-# Cold start at N = 8, then the reference stopped during a change to 15,
-# after N, band and code are loaded and before lock.
-proc logic::loss_in_change {dir} {
+# Cold start at N = 8, changes to 9 and back, then the reference stopped
+# during a change to 15, after N, band and code are loaded and before lock.
+proc logic::loss_in_change_plan {} {
     variable first_change
-    variable period
-    set request_time $first_change
-    set stop_time [expr {$request_time + 0.25e-6}]
-    set stop [expr {$stop_time + 2.3e-6}]
-    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 8] [list write $request_time 0 15] \
-        [list stop $stop_time]]
-    set run [simulate $dir loss_in_change 1 $events $stop]
-    set signals [dict get $run signals]
+    variable slot
+    set stop_time [expr {$first_change + 2 * $slot + 0.25e-6}]
+    set events [concat [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 8]] \
+        [model::change_events $first_change $slot {9 8 15}] [list [list stop $stop_time]]]
+    dict create ring_clock 1 events $events stop [expr {$stop_time + 2.3e-6}] stop_time $stop_time \
+        cases {cold_start_8 change_8_9 change_9_8 loss_in_change}
+}
+
+proc logic::loss_in_change {plan signals} {
+    variable first_change
+    set stop_time [dict get $plan stop_time]
+    set stop [dict get $plan stop]
     case cold_start_8 {
-        check_cold_start cold_start_8 $signals 8 $request_time
+        check_cold_start cold_start_8 $signals 8 $first_change
     }
+    changes $signals 8 {9 8}
     case loss_in_change {
-        set missed 0
         set program [model::bus_value $signals [model::bus p 2]]
         set p [value_at $program $stop_time]
         set lock [value_at [dict get $signals lock] $stop_time]
@@ -322,12 +332,14 @@ proc logic::loss_in_change {dir} {
 }
 
 # The bbpd held early, so the trim runs to its end.
-proc logic::failed_calibration {dir} {
-    set stop 4e-6
-    set run [simulate $dir failed_calibration 0 [list [list write 0.2e-6 1 9] [list stuck 1]] $stop]
-    set signals [dict get $run signals]
+proc logic::failed_calibration_plan {} {
+    dict create ring_clock 0 events [list [list write 0.2e-6 1 9] [list stuck 1]] stop 4e-6 \
+        cases {failed_calibration}
+}
+
+proc logic::failed_calibration {plan signals} {
+    set stop [dict get $plan stop]
     case failed_calibration {
-        set missed 0
         set fail [first_after [model::edges [dict get $signals cal_fail] rise] 0]
         check failed_calibration "cal_fail" {$fail ne ""} \
             "at [expr {$fail eq "" ? "never" : [format %.3f [expr {$fail * 1e6}]]}] us"
@@ -342,20 +354,106 @@ proc logic::failed_calibration {dir} {
     }
 }
 
-# The ring's current drifts up in lock until the code nears the bottom of
-# the DAC: the tile goes to the reference, calibration and band search run
-# again and the tile returns to the PLL.
-proc logic::backstop {dir} {
+# The band that the cold start stored for an N: the band at the ring when
+# the cold start last left that N, for its short lock of the next N or for
+# the load of the requested N. Outputs start low, so N = 8 is also left at
+# the start of the record.
+proc logic::stored_band {signals divide before} {
+    set program [model::bus_value $signals [model::bus p 2]]
+    set bands [model::bus_value $signals [model::bus band 4]]
+    set inside 0
+    set band ""
+    foreach {at value} $program {
+        if {$at >= $before} {
+            break
+        }
+        if {$value == $divide - 8} {
+            set inside 1
+        } elseif {$inside} {
+            set band [value_at $bands [expr {$at - 1e-12}]]
+            set inside 0
+        }
+    }
+    if {$band eq ""} {
+        error "the cold start never left N = $divide before [format %.3f [expr {$before * 1e6}]] us"
+    }
+    return $band
+}
+
+# A change of N whose loaded code, the stored code shifted by the drift of
+# the present N, lies beyond 64 LSB of an end of the DAC: the neighbouring
+# band in the direction of mid code (one band up, slower, for a code near
+# the bottom) is loaded from mid code, and the loop relocks there inside
+# the window. The present N's code must stay inside the window up to the
+# request, or the backstop would fire first. The change itself is judged
+# as any other.
+proc logic::check_neighbour {case signals quiet request from to direction until} {
+    variable period
+    upvar 1 missed missed
+    set codes [model::bus_value $signals [model::bus dac_code 9]]
+    set bands [model::bus_value $signals [model::bus band 4]]
+    set before [value_at $codes $request]
+    check $case "code of N = $from inside the window at the request" \
+        {$before ne "" && $before >= 64 && $before <= 959} "code $before"
+    set left [first_after [model::edges [dict get $signals ack_ref] rise] $quiet $request]
+    check $case "no move to the reference before the request" {$left eq ""} \
+        "ack_ref at [expr {$left eq "" ? "never" : [format %.3f [expr {$left * 1e6}]]}] us"
+
+    set stored [stored_band $signals $to $quiet]
+    set expected [expr {$stored + $direction}]
+    set moved [first_after [lmap {at value} $bands {set at}] $request $until]
+    set band [expr {$moved eq "" ? "" : [value_at $bands $moved]}]
+    check $case "neighbouring band loaded" {$band ne "" && $band == $expected} \
+        "band $band against $stored stored for N = $to"
+    set mid ""
+    if {$moved ne ""} {
+        foreach {at value} $codes {
+            if {$at >= $moved - $period && $at <= $moved + 4 * $period && $value == 512} {
+                set mid $at
+                break
+            }
+        }
+    }
+    check $case "mid code loaded with it" {$mid ne ""} \
+        "[expr {$mid eq "" ? "no code 512" : [format "code 512 at %.3f us" [expr {$mid * 1e6}]]}] near the load"
+    set final [value_at $bands $until]
+    check $case "band kept after relock" {$final ne "" && $final == $expected} "band $final"
+    set code [value_at $codes $until]
+    check $case "code inside the window after relock" {$code ne "" && $code >= 64 && $code <= 959} "code $code"
+    check_change $case $signals $request $from $to $until
+}
+
+# The ring's current drifts up by 0.6% a microsecond in lock from the end
+# of a cold start at 8, which lowers the code. A change to 15, whose stored
+# code the drift carries below 64, takes the band above. The drift goes on
+# at 15 until the code nears the bottom of the DAC: the tile goes to the
+# reference, calibration and band search run again and the tile returns to
+# the PLL. N = 15 is searched last, so its code on the return has drifted
+# least since its band was found.
+proc logic::backstop_plan {} {
     variable first_change
-    set drift_start $first_change
-    set stop [expr {$drift_start + 34e-6}]
-    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 12] [list drift $drift_start 6e3]]
-    set run [simulate $dir backstop 0 $events $stop]
-    set signals [dict get $run signals]
+    variable neighbour_wait
+    set request [expr {$first_change + [dict get $neighbour_wait low]}]
+    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 8] [list drift $first_change 6e3] \
+        [list write $request 0 15]]
+    dict create ring_clock 0 events $events stop [expr {$first_change + 43e-6}] request $request \
+        cases {neighbour_low backstop}
+}
+
+proc logic::backstop {plan signals} {
+    variable first_change
+    variable slot
+    variable period
+    set start [model::kumex_setup {}]
+    set request [model::request_time [dict get $start reference_start] [dict get $plan request]]
+    set judged [expr {[dict get $plan request] + $slot - $period}]
+    set stop [dict get $plan stop]
+    case neighbour_low {
+        check_cold_start neighbour_low $signals 8 $first_change
+        check_neighbour neighbour_low $signals $first_change $request 8 15 1 $judged
+    }
     case backstop {
-        set missed 0
-        set first_lock [check_cold_start backstop $signals 12 $drift_start]
-        set left [first_after [model::edges [dict get $signals ack_ref] rise] $drift_start]
+        set left [first_after [model::edges [dict get $signals ack_ref] rise] $judged]
         check backstop "tile to the reference" {$left ne ""} \
             "ack_ref at [expr {$left eq "" ? "never" : [format %.3f [expr {$left * 1e6}]]}] us"
         if {$left eq ""} {
@@ -380,7 +478,34 @@ proc logic::backstop {dir} {
         set lock [value_at [dict get $signals lock] [expr {$back + 0.1e-6}]]
         check backstop "lock after the return" {$lock eq "1"} "lock $lock"
         set p [value_at [model::bus_value $signals [model::bus p 2]] $stop]
-        check backstop "N" {$p == 4} "p $p"
+        check backstop "N" {$p == 7} "p $p"
+    }
+}
+
+# The ring's current drifts down by 0.6% a microsecond in lock from the
+# end of a cold start at 13, which raises the code. A change to 8, whose
+# stored code the drift carries above 959, takes the band below.
+proc logic::neighbour_high_plan {} {
+    variable first_change
+    variable slot
+    variable neighbour_wait
+    set request [expr {$first_change + [dict get $neighbour_wait high]}]
+    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 13] [list drift $first_change -6e3] \
+        [list write $request 0 8]]
+    dict create ring_clock 0 events $events stop [expr {$request + $slot}] request $request \
+        cases {neighbour_high}
+}
+
+proc logic::neighbour_high {plan signals} {
+    variable first_change
+    variable slot
+    variable period
+    set start [model::kumex_setup {}]
+    set request [model::request_time [dict get $start reference_start] [dict get $plan request]]
+    case neighbour_high {
+        check_cold_start neighbour_high $signals 13 $first_change
+        check_neighbour neighbour_high $signals $first_change $request 13 8 -1 \
+            [expr {[dict get $plan request] + $slot - $period}]
     }
 }
 
@@ -410,10 +535,84 @@ proc logic::reset_test {dir} {
     puts "unknown_outputs = $unknown"
 }
 
+# Writes every run's deck, then runs them side by side, width at a time, in
+# the order given, so the longest should come first. A run that fails is
+# recorded with its message once every run has ended.
+proc logic::simulate {dir plans width} {
+    set folders [dict create]
+    dict for {name plan} $plans {
+        set parameters [parameters $dir [dict get $plan ring_clock]]
+        dict set folders $name [model::prepare $dir $name $parameters [dict get $plan events] [dict get $plan stop]]
+    }
+    set results [dict create]
+    set running {}
+    foreach name [dict keys $plans] {
+        if {[llength $running] >= $width} {
+            lassign [lindex $running 0] done run
+            dict set results $done [finish $done $run]
+            set running [lrange $running 1 end]
+        }
+        log "$name: started"
+        lappend running [list $name [spice::start [dict get $folders $name] model.cir 1800]]
+    }
+    foreach entry $running {
+        lassign $entry done run
+        dict set results $done [finish $done $run]
+    }
+    return $results
+}
+
+# The record and CPU seconds of a started run, or its error.
+proc logic::finish {name run} {
+    if {[catch {
+        set log [spice::finish $run]
+        if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
+            error "the logic's ports do not match the deck"
+        }
+        set cpu [model::cpu_seconds $log]
+        set signals [model::read_vcd [file join [dict get $run dir] events.vcd]]
+    } message]} {
+        log "$name: failed"
+        return [dict create error $message]
+    }
+    log [format "%s: ended after %.1f CPU seconds" $name $cpu]
+    dict create signals $signals cpu $cpu
+}
+
+# Judges the cases of every run and prints the CPU seconds of each run and
+# of all. Returns 1 when a run failed, whose cases then count as failed.
+proc logic::judge {plans results} {
+    variable failures
+    variable cases
+    set broken 0
+    set total 0.0
+    dict for {name plan} $plans {
+        set result [dict get $results $name]
+        if {[dict exists $result error]} {
+            set broken 1
+            foreach case [dict get $plan cases] {
+                puts "$case: could not run: [dict get $result error]"
+                puts "$case: missed"
+                incr failures
+                incr cases
+            }
+            continue
+        }
+        $name $plan [dict get $result signals]
+        set cpu [dict get $result cpu]
+        set total [expr {$total + $cpu}]
+        puts "$name: [join [dict get $plan cases] {, }] in [format %.1f $cpu] CPU seconds"
+        spice::figure ${name}_cpu_s $cpu %.1f
+    }
+    spice::figure cpu_s $total %.1f
+    return $broken
+}
+
 proc logic::main {} {
     variable root
     variable failures
     variable cases
+    set began [clock milliseconds]
     set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]
     file mkdir $dir
     reset_test $dir
@@ -422,34 +621,35 @@ proc logic::main {} {
             error "$path is missing; run make build first"
         }
     }
-    set runs {
-        operation {cold_start_15 change_15_8 change_8_9 change_9_8 change_8_15 bad_write loss_in_lock}
-        loss_in_change {cold_start_8 loss_in_change}
-        failed_calibration {failed_calibration}
-        backstop {backstop}
-    }
-    set only [expr {[info exists ::env(LOGIC_RUNS)] ? $::env(LOGIC_RUNS) : [dict keys $runs]}]
-    dict for {run names} $runs {
-        if {$run ni $only} {
-            continue
-        }
-        if {[catch {$run $dir} message]} {
-            # every case of a run that could not run counts as failed
-            foreach name $names {
-                puts "$name: could not run: $message"
-                incr failures
-                incr cases
+
+    # The short run goes first, so that its place passes to the next run at
+    # once, and the longest follow.
+    set names {failed_calibration operation loss_in_change backstop neighbour_high}
+    if {[info exists ::env(LOGIC_RUNS)]} {
+        foreach name $::env(LOGIC_RUNS) {
+            if {$name ni $names} {
+                error "LOGIC_RUNS names $name, which is no run of this bench"
             }
         }
+        set names [lmap name $names {expr {$name in $::env(LOGIC_RUNS) ? $name : [continue]}}]
     }
+    set plans [dict create]
+    foreach name $names {
+        dict set plans $name [${name}_plan]
+    }
+    set results [simulate $dir $plans [spice::jobs 4]]
+    set broken [judge $plans $results]
     puts "failures = $failures"
     puts "cases = $cases"
+    spice::figure wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.1f
+    if {$broken} {
+        error "a run of the bench failed"
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {logic::main} message]} {
         puts stderr "logic: $message"
-        puts "failures = 1"
         exit 1
     }
 }

@@ -179,4 +179,142 @@ test logic-held-drift-program {a period without a divider program is an error} -
     logic::held_drift [fb_edges 700] {} 400e-9 402e-9 2e-6
 } -returnCodes error -match glob -result {no divider program*}
 
+# the bits of a bus, most significant first, from time and value pairs
+proc bus_record {signals name high pairs} {
+    for {set bit $high} {$bit >= 0} {incr bit -1} {
+        set changes {}
+        foreach {at value} $pairs {
+            lappend changes $at [expr {($value >> $bit) & 1}]
+        }
+        dict set signals $name$bit $changes
+    }
+    return $signals
+}
+
+# A cold start that searches N = 15 at band 5 and loads N = 13 at band 9,
+# then a change to 15 requested at 10 us that loads band 6 from code 512
+# and relocks 0.35 us later; the arguments move the loaded band, the code
+# and an early move to the reference.
+proc neighbour_record {{loaded 6} {code 512} {early ""}} {
+    set signals [dict create]
+    set signals [bus_record $signals p 2 {0.0 7 0.5e-6 5 10.1e-6 7}]
+    set signals [bus_record $signals band 4 [list 0.0 5 0.502e-6 9 10.102e-6 $loaded]]
+    set signals [bus_record $signals dac_code 9 [list 0.0 400 5e-6 230 10.1e-6 $code 10.2e-6 300]]
+    set ack_ref [list 0.0 0 10.05e-6 1 10.5e-6 0]
+    if {$early ne ""} {
+        set ack_ref [list 0.0 0 $early 1 [expr {$early + 0.1e-6}] 0 10.05e-6 1 10.5e-6 0]
+    }
+    dict set signals ack_ref $ack_ref
+    dict set signals ack_pll [list 0.0 0 0.2e-6 1 10.05e-6 0 10.5e-6 1]
+    dict set signals lock [list 0.0 0 0.3e-6 1 10.05e-6 0 10.35e-6 1]
+    dict set signals fb [clock_record 1e-9 4e-9 3000]
+    return $signals
+}
+
+test logic-stored-band {the band at the ring when the cold start left an N} -body {
+    set signals [neighbour_record]
+    list [logic::stored_band $signals 15 1e-6] [logic::stored_band $signals 13 11e-6]
+} -result {5 9}
+
+test logic-stored-band-last {an N left twice gives the band of the last time} -body {
+    set signals [bus_record [dict create] p 2 {0.0 0 0.01e-6 7 0.2e-6 0 0.4e-6 1}]
+    set signals [bus_record $signals band 4 {0.0 0 0.005e-6 16 0.3e-6 20 0.41e-6 17}]
+    logic::stored_band $signals 8 1e-6
+} -result 20
+
+test logic-stored-band-never {an N that the cold start never left is an error} -body {
+    logic::stored_band [neighbour_record] 13 5e-6
+} -returnCodes error -match glob -result {*never left N = 13*}
+
+test logic-neighbour-pass {the band above the stored one, loaded from mid code} -body {
+    counted {
+        logic::case neighbour {
+            logic::check_neighbour neighbour [neighbour_record] 1e-6 10e-6 13 15 1 12e-6
+        }
+    }
+} -result {0 1} -match glob -output {*neighbouring band loaded: pass (band 6 against 5 stored*neighbour: passed
+}
+
+test logic-neighbour-direction {the band below, away from mid code, fails} -body {
+    counted {
+        logic::case neighbour {
+            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 10e-6 13 15 1 12e-6
+        }
+    }
+} -result {2 1} -match glob -output {*neighbouring band loaded: FAIL (band 4 against 5*band kept after relock: FAIL (band 4)*}
+
+test logic-neighbour-down {a code near the top takes the band below} -body {
+    counted {
+        logic::case neighbour {
+            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 10e-6 13 15 -1 12e-6
+        }
+    }
+} -result {0 1} -match glob -output {*neighbour: passed
+}
+
+test logic-neighbour-code {a load that is not from mid code fails} -body {
+    counted {
+        logic::case neighbour {
+            logic::check_neighbour neighbour [neighbour_record 6 391] 1e-6 10e-6 13 15 1 12e-6
+        }
+    }
+} -result {1 1} -match glob -output {*mid code loaded with it: FAIL (no code 512 near the load)*}
+
+test logic-neighbour-backstop {a move to the reference before the request fails} -body {
+    counted {
+        logic::case neighbour {
+            logic::check_neighbour neighbour [neighbour_record 6 512 5e-6] 1e-6 10e-6 13 15 1 12e-6
+        }
+    }
+} -result {1 1} -match glob -output {*no move to the reference before the request: FAIL (ack_ref at 5.0 us)*}
+
+# A stand-in ngspice that fails in a folder named broken and otherwise
+# writes a log with its analysis time and a record of one signal.
+proc stand_in {dir} {
+    file mkdir [file join $dir bin]
+    set script "#!/bin/sh\ncase \"\$(basename \"\$(pwd)\")\" in\n"
+    append script "  broken) echo 'Error: no such vector'; exit 1 ;;\n"
+    append script "  garbled) echo 'Total analysis time (seconds) = 2.5' ;;\n"
+    append script "  *) echo 'Total analysis time (seconds) = 1.5'\n"
+    append script "     printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd ;;\nesac\n"
+    spice::write [file join $dir bin ngspice] $script
+    file attributes [file join $dir bin ngspice] -permissions 0755
+}
+
+proc with_stand_in {dir body} {
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set status [catch {uplevel 1 $body} result options]
+    set ::env(PATH) $path
+    return -options $options $result
+}
+
+test logic-simulate-side-by-side {every run ends, and a failed or garbled run is kept as an error} -body {
+    set dir [file join [tcltest::temporaryDirectory] logic_parallel]
+    file delete -force $dir
+    stand_in $dir
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
+    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one}]
+    set plans [dict create broken $plan garbled $plan good $plan]
+    set results [with_stand_in $dir {logic::simulate $dir $plans 2}]
+    list [string match {*Error: no such vector*} [dict get $results broken error]] \
+        [string match {*events.vcd does not exist*} [dict get $results garbled error]] \
+        [dict get $results good cpu] [dict get $results good signals] [file delete -force $dir]
+} -result {1 1 1.5 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+
+test logic-judge-broken {the cases of a failed run count as failed and the bench as broken} -body {
+    set plans [dict create failed_calibration [dict create cases {failed_calibration}] \
+        operation [dict create cases {cold_start_15 bad_write}]]
+    set results [dict create failed_calibration [dict create error "ngspice failed"] \
+        operation [dict create error "time-out"]]
+    set before [list $logic::failures $logic::cases]
+    set broken [logic::judge $plans $results]
+    set counts [list [expr {$logic::failures - [lindex $before 0]}] [expr {$logic::cases - [lindex $before 1]}]]
+    lassign $before logic::failures logic::cases
+    list $broken $counts
+} -result {1 {3 3}} -match glob -output {failed_calibration: could not run: ngspice failed*bad_write: could not run: time-out
+bad_write: missed
+cpu_s = 0.0
+}
+
 cleanupTests
