@@ -98,7 +98,7 @@ The sequencer enters `LOST` from any state when the synchronised reference-loss 
 
 After `BIAS` and `CALIBRATE` the sequencer searches N = 8 to 15 in turn. For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
-With the model at its nominal tt set the cold start at N = 15 locks at 17.83 us and hands the tile to the PLL at 17.84 us (logic bench, operation run).
+With the model at its nominal tt set the cold start at N = 15 locks at 17.79 us and hands the tile to the PLL at 17.80 us (logic bench, operation run).
 
 ### Change of N
 
@@ -402,29 +402,41 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 
 ### Logic bench
 
-`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in four transients, one at a time. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, or whose record lacks a signal, counts as failed. The bench prints `failures` and `cases`, and each run's CPU seconds.
+`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (4 unless `KUMEX_JOBS` sets fewer) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), and its wall time (`wall_s`).
 
 | Run | Ring clock | Cases |
 |---|---|---|
-| `operation` | on | `cold_start_15`, then `change_15_8`, `change_8_9`, `change_9_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
-| `loss_in_change` | on | `cold_start_8`, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
 | `failed_calibration` | off | `failed_calibration`: the bbpd held early |
-| `backstop` | off | `backstop`: cold start at 12, then the ring current drifts up by 0.6% a microsecond, so the code nears the bottom of the DAC. The code is judged 0.1 us after the tile returns to the PLL, because the drift goes on |
+| `operation` | on | `cold_start_15`, then `change_15_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
+| `loss_in_change` | on | `cold_start_8`, then `change_8_9` and `change_9_8` every 2.4 us, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
+| `backstop` | off | `neighbour_low`: cold start at 8, then the ring current drifts up by 0.6% a microsecond and a change to 15 is requested 14.5 us later. `backstop`: the drift goes on at 15 until the code nears the bottom of the DAC |
+| `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
 
-A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us. The model's ring clock is generated only where the loss detector must see it, because it costs a time step at every ring edge. Without it the detector's domain stays in reset.
+Every change is requested 19 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed.
 
-A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` gave these figures, from the RTL around the behavioural model, with the ngspice CPU time of each run.
+A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us.
+
+The two neighbour cases reach the band change of `LOAD`. The drift moves the present N's code, so the code loaded for the new N, its stored code plus that drift, lies below 64 (`neighbour_low`) or above 959 (`neighbour_high`). At the nominal set the cold start stores codes 616 for N = 8, 353 for 13 and 436 for 15, at trim 68, and the requests fall near the middle of the drift that takes the neighbour (11.8 to 18.1 us up from 8 to 15, 10.9 to 15.4 us down from 13 to 8). A neighbour case passes when the present code is still inside 64 to 959 at the request and the tile has not left the PLL since the drift began, the first band loaded is the one above (`neighbour_low`) or below (`neighbour_high`) the band that the cold start stored for the new N, the DAC shows code 512 with it, that band and a code inside 64 to 959 hold after relock, and the change passes as any other. The backstop passes when the tile moves to the reference with the code below 100, the calibration runs again, the tile returns to the PLL, and 0.1 us later the code lies inside 128 to 895 with lock at N = 15. The code is judged then because the drift goes on. No case reaches the band change of `RELOCK`. A drift of the ring current moves a higher code by more LSB than a lower one, in proportion to the current at each code, so the loaded code errs towards mid code, except in a change from a lower to a higher code while the codes rise. There the window between the loaded and the locked code is about 20 LSB, or 0.6 us of the bench's drift, too narrow to hit from one fixed request time.
+
+The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
+
+A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` with `KUMEX_JOBS=2` gave these figures, from the RTL around the behavioural model, with the ngspice CPU time of each run.
 
 | Figure | Value |
 |---|---|
 | `logic.failures` | 0 |
-| `logic.cases` | 11 |
+| `logic.cases` | 13 |
 | `logic.unknown_outputs` | 0 |
-| Flag after the first missing edge, in lock and during a change | 0.90 periods |
-| Frequency drift over 2 us after the flag | 0.150% |
-| Relock of each change | 0.296 to 0.300 us |
-| CPU, `operation`, 31.6 us with the ring clock | 770 s |
-| CPU, `loss_in_change`, 21.6 us with the ring clock | 496 s |
-| CPU, `failed_calibration`, 4.0 us | 17 s |
-| CPU, `backstop`, 53.0 us | 320 s |
+| Flag after the first missing edge, in lock and during a change | 0.90 and 0.89 periods |
+| Frequency drift over 2 us after the flag, in lock and during a change | 0.274% and 0.268% |
+| Relock of each change at the stored band | 0.300 us |
+| Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.856 and 0.536 us |
+| CPU, `failed_calibration`, 4.0 us | 13.0 s |
+| CPU, `operation`, 26.8 us with the ring clock | 299.7 s |
+| CPU, `loss_in_change`, 26.35 us with the ring clock | 275.2 s |
+| CPU, `backstop`, 62.0 us | 243.8 s |
+| CPU, `neighbour_high`, 34.4 us | 121.1 s |
+| CPU, all runs | 952.8 s |
+| Wall time with two runs at once | 580.5 s |
 
+The CPU seconds of a run vary with the load of the machine. An earlier run of the same bench with more of the machine busy gave 517.4 s for `operation` and 503.5 s for `loss_in_change`, and 815 s of wall time with two runs at once. With four runs at once the wall time is that of `operation` and the reset test, because `neighbour_high` takes the place of `failed_calibration` when it ends.
