@@ -439,6 +439,6 @@ A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` with `KUME
 | CPU, all runs | 952.8 s |
 | Wall time with two runs at once | 580.5 s |
 
-The CPU seconds of a run vary with the load of the machine. An earlier run of the same bench with more of the machine busy gave 517.4 s for `operation` and 503.5 s for `loss_in_change`, and 815 s of wall time with two runs at once. With four runs at once the wall time is that of `operation` and the reset test, because `neighbour_high` takes the place of `failed_calibration` when it ends.
+The CPU seconds of a run vary with the load of the machine. An earlier run of the same `operation` and `loss_in_change` decks, with more of the machine busy, gave 517.4 s and 503.5 s. With four runs at once the wall time is that of `operation` and the reset test, because `neighbour_high` takes the place of `failed_calibration` when it ends.
 
 The fault `loss_limit_halving` in the configuration drops the halving of the loss detector's limit. On a copy of the project with its patch, the same command gave `logic.failures` = 2: `loss_in_lock` and `loss_in_change` each flagged 2.76 periods after the first missing edge, and the other 11 cases passed.

@@ -25,4 +25,4 @@ The whole bench, from `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25
 | All runs | 1603 s, 11 cases | 952.8 s, 13 cases |
 | Wall time | about 27 minutes, one run at a time | 9.7 minutes, two runs at a time |
 
-Other runs shared the machine in both, and the CPU seconds of one run move by up to a factor of 1.7 with that load (`operation` took 517.4 s in an earlier run of this bench). With four runs at once the wall time is that of `operation` and the reset test, about 5 to 9 minutes over these loads.
+Other runs shared the machine in both, and the CPU seconds of one run move by up to a factor of 1.7 with that load (`operation` took 517.4 s in an earlier run of the same deck with more of the machine busy). With four runs at once the wall time is that of `operation` and the reset test, about 5 to 9 minutes over these loads.
