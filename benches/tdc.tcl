@@ -25,6 +25,16 @@ namespace eval tdc {
 
     # the flash cycle whose taps and replica are timed
     variable timed_cycle 2
+
+    # The flash error subtracts taps 15 ps apart, so these decks keep reltol
+    # 1e-4, where the calibration needs only its decisions. Their edges hold
+    # the time step near 1 ps, so a 5 ps limit costs about what 50 ps does,
+    # and at 50 ps several decks stopped with a time step too small.
+    variable options {method=trap abstol=1e-10 reltol=1e-4 chgtol=1e-17 rshunt=1e9}
+    variable largest_steps {5e-12 2e-12}
+
+    # CPU seconds of this process's runs by group
+    variable cpu {}
 }
 
 # fb as the divider drives it: pulses one ring period wide through 200 ohm,
@@ -61,7 +71,8 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
     foreach cycle $cycles {
         lappend errors [lindex $cycle 1]
     }
-    set stop [expr {([llength $cycles] + 0.3) * $period}]
+    # the last case is read on the next rising reference edge
+    set stop [expr {[llength $cycles] * $period + 0.3e-9}]
     set lines [list "* tdc at code $code, extension [expr {$ext_on ? "on" : "off"}]"]
     lappend lines {*}[trim::circuit $netlist $code $cells]
     lappend lines [feedback $errors]
@@ -83,8 +94,13 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
     }
 
     lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
-    lappend lines ".options $trim::options"
+    lappend lines ".options $tdc::options"
     lappend lines ".tran $trim::step $stop 0 $largest_step"
+    set saved {}
+    foreach net [concat ref even odd xbbpd.a_done xbbpd.b_done xtdc.x1.tap1 xtdc.x1.tap8 $codes $regions lead] {
+        lappend saved v($net)
+    }
+    lappend lines ".save [join $saved]"
 
     # The replica's second measurement, from the cleared state, times the c
     # unit. Both delays are taken to the detector's request inverters, where
@@ -111,13 +127,23 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
     return "[join $lines \n]\n"
 }
 
-# Runs one deck with the calibration's limits on the time step, the next one
-# after a time step too small, and returns the log.
+# Runs one deck, at the next limit on the time step after a time step too
+# small, and returns the log. The CPU time of every attempt counts towards
+# its group.
 proc tdc::run {dir name netlist code cycles ext_on {cells {}}} {
-    foreach largest_step $trim::largest_steps {
+    variable cpu
+    variable largest_steps
+    foreach largest_step $largest_steps {
         set folder [spice::folder $dir [format %s_%gps $name [expr {$largest_step * 1e12}]]]
         spice::write [file join $folder tdc.cir] [deck $netlist $code $cycles $ext_on $largest_step $cells]
-        if {![catch {spice::run $folder tdc.cir 900} log] || ![regexp {Timestep too small} $log]} {
+        set status [catch {spice::run $folder tdc.cir 900} log]
+        if {![catch {trim::cpu [file join $folder tdc.log]} seconds]} {
+            set spent [expr {[dict exists $cpu $name] ? [dict get $cpu $name] : 0.0}]
+            dict set cpu $name [expr {$spent + $seconds}]
+        } elseif {!$status} {
+            error "tdc: $name: $seconds"
+        }
+        if {!$status || ![regexp {Timestep too small} $log]} {
             break
         }
         puts stderr "tdc: $name: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
@@ -197,18 +223,23 @@ proc tdc::flash_error {log} {
 }
 
 # Calibration, then the flash run at the converged code. Returns the
-# figures of one seed, or of the nominal devices for seed 0.
-proc tdc::measure {dir netlist} {
+# figures of one seed, or of the nominal devices, whose calibration also
+# times the replica's clear. Under mismatch a fresh replica would differ from
+# the running one by its own offsets, so the seeds do not time the clear.
+proc tdc::measure {dir netlist {clear 0}} {
     variable flash_cycles
+    variable cpu
     set vdd [dict get [spice::corner] vdd]
-    set calibration [trim::calibrate [file join $dir trim] $netlist]
+    set calibration [trim::calibrate [file join $dir trim] $netlist {} $clear]
     set code [dict get $calibration code]
     set log [run $dir flash $netlist $code $flash_cycles 0]
     set result [dict create code $code c32_error_pct [dict get $calibration c32_error_pct] \
         flash_error_steps [flash_error $log] \
-        replica_clear_error_pct [dict get $calibration replica_clear_error_pct] \
         calibration_ns [dict get $calibration calibration_ns] \
-        calibration_cpu_s [dict get $calibration cpu_s]]
+        calibration_cpu_s [dict get $calibration cpu_s] flash_cpu_s [dict get $cpu flash]]
+    if {$clear} {
+        dict set result replica_clear_error_pct [dict get $calibration replica_clear_error_pct]
+    }
     foreach name {zero_code code_plus_0p4 code_minus_0p4} {
         dict set result $name [decode $log $vdd $name]
     }
@@ -243,7 +274,11 @@ proc tdc::result {seed output} {
         error "seed $seed gave no result: $output"
     }
     set result [lrange $line 1 end]
-    foreach key {code c32_error_pct flash_error_steps zero_code code_plus_0p4 code_minus_0p4} {
+    set keys {code c32_error_pct flash_error_steps zero_code code_plus_0p4 code_minus_0p4 calibration_cpu_s flash_cpu_s}
+    if {$seed eq "nominal"} {
+        lappend keys replica_clear_error_pct extension_cpu_s
+    }
+    foreach key $keys {
         if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]
             || [dict get $result $key] != [dict get $result $key]} {
             error "seed $seed gave no number for $key: $line"
@@ -285,22 +320,17 @@ proc tdc::nominal {} {
     set corner [spice::corner]
     set dir [file join [dict get $corner dir] nominal]
     set netlist [dict get $corner netlist]
-    set result [measure $dir $netlist]
+    set result [measure $dir $netlist 1]
     dict set result extension [extension_figures $dir $netlist [dict get $result code]]
+    dict set result extension_cpu_s [dict get $tdc::cpu extension]
     return $result
 }
 
-# The nominal devices and the seeds in child processes, two at a time unless
-# TDC_JOBS sets another number; running holds a job and its pipe for each.
+# The nominal devices and the seeds in child processes, side by side up to
+# spice::jobs; running holds a job and its pipe for each.
 proc tdc::main {} {
     variable seeds
-    set jobs 2
-    if {[info exists ::env(TDC_JOBS)]} {
-        set jobs $::env(TDC_JOBS)
-        if {![string is integer -strict $jobs] || $jobs < 1} {
-            error "TDC_JOBS is $jobs, not a count of processes"
-        }
-    }
+    set jobs [spice::jobs 2]
     set started [clock milliseconds]
     set results [dict create]
     set pending [concat nominal $seeds]
@@ -338,7 +368,8 @@ proc tdc::main {} {
     foreach {name value} [dict get $nominal extension] {
         spice::figure $name $value %d
     }
-    set cpu [dict get $nominal calibration_cpu_s]
+    set calibration_cpu [dict get $nominal calibration_cpu_s]
+    set flash_cpu [dict get $nominal flash_cpu_s]
     foreach seed $seeds {
         set result [dict get $results $seed]
         puts stderr [format "tdc: seed %d code %d c32 %.3f %% flash %.3f steps codes %d %d %d, calibration %.0f ns" \
@@ -351,9 +382,14 @@ proc tdc::main {} {
         foreach name {zero_code code_plus_0p4 code_minus_0p4} {
             spice::figure $name [dict get $result $name] %d
         }
-        set cpu [expr {$cpu + [dict get $result calibration_cpu_s]}]
+        set calibration_cpu [expr {$calibration_cpu + [dict get $result calibration_cpu_s]}]
+        set flash_cpu [expr {$flash_cpu + [dict get $result flash_cpu_s]}]
     }
-    spice::figure calibration_cpu_s $cpu %.0f
+    set extension_cpu [dict get $nominal extension_cpu_s]
+    spice::figure calibration_cpu_s $calibration_cpu %.0f
+    spice::figure flash_cpu_s $flash_cpu %.0f
+    spice::figure extension_cpu_s $extension_cpu %.0f
+    spice::figure tdc_cpu_s [expr {$calibration_cpu + $flash_cpu + $extension_cpu}] %.0f
     puts stderr [format "tdc: %.0f s of wall time" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 

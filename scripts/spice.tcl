@@ -94,13 +94,15 @@ proc spice::finish {run {pauses ""}} {
 }
 
 # The log without one pause request and one interruption for each met stop
-# condition. ngspice writes them to both streams, so their order can vary. A
+# condition. ngspice writes them to both streams, so their order can vary, and
+# numbers each condition among the deck's saves, with no space before the
+# colon from 10 on. A
 # pause that meets a time point still in iteration is reported as too many
 # iterations in place of the request, and the run then resumes; the deck's
 # own measures after the pause show whether it did.
 proc spice::expected_pauses {text} {
     set lines [split $text "\n"]
-    set met [llength [lsearch -all -regexp $lines {^\s*\d+ : condition met: stop\M}]]
+    set met [llength [lsearch -all -regexp $lines {^\s*\d+\s*: condition met: stop\M}]]
     set requests $met
     set interruptions $met
     set kept {}

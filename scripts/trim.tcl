@@ -5,14 +5,16 @@ namespace eval trim {
     variable period 4e-9
     variable cells {bias bias tdc_dac tdc_dac bbpd bbpd replica delay_unit unloaded delay_unit}
 
-    # With reltol and chgtol tightened, the edges take steps near 2 ps by the
-    # truncation error and the ramps between them up to 50 ps. A run that
-    # stops with a time step too small is repeated with the next limit, as in
-    # the other decks. The note on the calibration's time step compares this
-    # with a 2 ps limit throughout.
+    # With chgtol tightened, the edges take steps near 1 ps by the truncation
+    # error and the ramps between them up to 50 ps. The decisions need the
+    # replica's delay to a fraction of a picosecond, not reltol 1e-4. A run
+    # that stops with a time step too small is repeated with the next limit,
+    # as in the other decks. The note on the calibration's time step compares
+    # this with a 2 ps limit throughout, and the note on its cost compares the
+    # tolerances.
     variable step 2e-12
     variable largest_steps {50e-12 5e-12 2e-12}
-    variable options {method=trap abstol=1e-10 reltol=1e-4 chgtol=1e-17 rshunt=1e9}
+    variable options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}
 
     # reset, start and the bound of the run
     variable reset_time 2.1e-9
@@ -57,10 +59,10 @@ proc trim::circuit {netlist {code ""} {cells {}}} {
 }
 
 # The calibration as the chip runs it: trim_calibration, co-simulated, steps
-# the trim from each bbpd decision until it reports done. A second replica,
-# started from a fully discharged ramp on the first even edge after done,
-# times the clear against the running replica on the same edge.
-proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0}} {
+# the trim from each bbpd decision until it reports done. With clear set, a
+# second replica, started from a fully discharged ramp on the first even edge
+# after done, times the clear against the running replica on the same edge.
+proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0}} {
     variable options
     variable bits
     variable period
@@ -101,6 +103,79 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0}} {
     }
 
     # fresh replica, armed by done while even is low
+    if {$clear} {
+        lappend lines {*}[fresh $cells]
+    }
+
+    # The flops' dynamic nodes float at DC, and at the fast cold corner the
+    # operating point only converges with a 1 nS shunt on every node.
+    lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
+    lappend lines ".options $options"
+
+    # Run until done or fail, then on through the replica's measurement after
+    # done. Only the vectors that are measured or written are kept. The pause lines that this leaves
+    # in the log are expected by spice::run.
+    set traced {early done fail busy}
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend traced trim$i
+    }
+    lappend traced bias_tdc start even odd xbbpd.a_done xbbpd.b_done
+    if {$clear} {
+        lappend traced fresh_in fresh_done
+    }
+    set saved {}
+    foreach net $traced {
+        lappend saved v($net)
+    }
+    lappend lines ".control"
+    lappend lines "save [join $saved]"
+    lappend lines "stop when v(done) > $half"
+    lappend lines "stop when v(fail) > $half"
+    lappend lines "tran $step $stop 0 $largest_step[expr {$from_rest ? " uic" : ""}]"
+    lappend lines "let paused = time\[length(time) - 1\]"
+    lappend lines "let done_level = v(done)\[length(time) - 1\]"
+    lappend lines "let fail_level = v(fail)\[length(time) - 1\]"
+    lappend lines "echo calibration_end = \$&paused"
+    lappend lines "echo done_level = \$&done_level"
+    lappend lines "echo fail_level = \$&fail_level"
+    lappend lines "if done_level > $half"
+    lappend lines "  delete all"
+    lappend lines "  let resume_until = paused + $after_done"
+    lappend lines "  set until = \"\$&resume_until\""
+    lappend lines "  stop when time > \$until"
+    lappend lines "  resume"
+    lappend lines "  let settled = paused + $period"
+    lappend lines "  set from = \"\$&settled\""
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend lines "  meas tran trim_level$i find v(trim$i) at=\$from"
+    }
+    lappend lines "  meas tran done_time when v(done)=$half rise=1"
+    lappend lines "  meas tran start_time when v(start)=$half rise=1"
+    if {$clear} {
+        lappend lines "  meas tran fresh_start when v(fresh_in)=$half rise=1"
+        lappend lines "  meas tran fresh_delay trig v(fresh_in) val=$half rise=1 targ v(fresh_done) val=$half rise=1"
+        lappend lines "  let from_even = fresh_start - [expr {$period / 2}]"
+        lappend lines "  set even_from = \"\$&from_even\""
+    } else {
+        # the same edge as a fresh replica's: the first even after done has fallen
+        lappend lines "  set done_at = \"\$&done_time\""
+        lappend lines "  meas tran even_fall when v(even)=$half td=\$done_at fall=1"
+        lappend lines "  set even_from = \"\$&even_fall\""
+    }
+    lappend lines "  meas tran replica_delay trig v(even) val=$half td=\$even_from rise=1 targ v(xbbpd.a_done) val=$half td=\$even_from rise=1"
+    lappend lines "  meas tran unloaded_delay trig v(odd) val=$half td=\$even_from rise=1 targ v(xbbpd.b_done) val=$half td=\$even_from rise=1"
+    lappend lines "end"
+    lappend lines "wrdata calibration.txt [join [lrange $saved 0 11]]"
+    lappend lines "rusage everything"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# The second replica that times the clear, with its gate and the load of the
+# detector's request inverters
+proc trim::fresh {cells} {
+    set lines {}
     lappend lines "aeven \[even\] \[even_d\] bridge_in"
     lappend lines "aeven_b even_d even_b_d inverter"
     lappend lines ".model inverter d_inverter(rise_delay=1p fall_delay=1p)"
@@ -127,49 +202,7 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0}} {
     lappend lines "N2 y a vss vss nmos_rvt l=20n nfin=2 m=1"
     lappend lines "c1 y vss {cwire*cscale}"
     lappend lines ".ends"
-
-    # The flops' dynamic nodes float at DC, and at the fast cold corner the
-    # operating point only converges with a 1 nS shunt on every node.
-    lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
-    lappend lines ".options $options"
-
-    # Run until done or fail, then on to the fresh replica's decision. The
-    # pause lines that this leaves in the log are expected by spice::run.
-    lappend lines ".control"
-    lappend lines "stop when v(done) > $half"
-    lappend lines "stop when v(fail) > $half"
-    lappend lines "tran $step $stop 0 $largest_step[expr {$from_rest ? " uic" : ""}]"
-    lappend lines "let paused = time\[length(time) - 1\]"
-    lappend lines "let done_level = v(done)\[length(time) - 1\]"
-    lappend lines "let fail_level = v(fail)\[length(time) - 1\]"
-    lappend lines "echo calibration_end = \$&paused"
-    lappend lines "echo done_level = \$&done_level"
-    lappend lines "echo fail_level = \$&fail_level"
-    lappend lines "if done_level > $half"
-    lappend lines "  delete all"
-    lappend lines "  let resume_until = paused + $after_done"
-    lappend lines "  set until = \"\$&resume_until\""
-    lappend lines "  stop when time > \$until"
-    lappend lines "  resume"
-    lappend lines "  let settled = paused + $period"
-    lappend lines "  set from = \"\$&settled\""
-    for {set i 0} {$i < $bits} {incr i} {
-        lappend lines "  meas tran trim_level$i find v(trim$i) at=\$from"
-    }
-    lappend lines "  meas tran done_time when v(done)=$half rise=1"
-    lappend lines "  meas tran start_time when v(start)=$half rise=1"
-    lappend lines "  meas tran fresh_start when v(fresh_in)=$half rise=1"
-    lappend lines "  meas tran fresh_delay trig v(fresh_in) val=$half rise=1 targ v(fresh_done) val=$half rise=1"
-    lappend lines "  let from_even = fresh_start - [expr {$period / 2}]"
-    lappend lines "  set even_from = \"\$&from_even\""
-    lappend lines "  meas tran replica_delay trig v(even) val=$half td=\$even_from rise=1 targ v(xbbpd.a_done) val=$half td=\$even_from rise=1"
-    lappend lines "  meas tran unloaded_delay trig v(odd) val=$half td=\$even_from rise=1 targ v(xbbpd.b_done) val=$half td=\$even_from rise=1"
-    lappend lines "end"
-    lappend lines "wrdata calibration.txt v(early) v(done) v(fail) v(busy) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(bias_tdc)"
-    lappend lines "rusage everything"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 # the co-simulated logic, compiled into the run folder
@@ -181,8 +214,9 @@ proc trim::compile {folder} {
     return $vvp
 }
 
-# code and timing figures from the log of a calibration
-proc trim::result {log vdd} {
+# code and timing figures from the log of a calibration, with the clear's
+# error where the run timed it
+proc trim::result {log vdd {clear 0}} {
     variable bits
     variable period
     if {[regexp {(?n)mismatched XSPICE/co-simulator} $log]} {
@@ -207,18 +241,22 @@ proc trim::result {log vdd} {
     }
     set replica [spice::measure $log replica_delay]
     set unloaded [spice::measure $log unloaded_delay]
-    set fresh [spice::measure $log fresh_delay]
-    dict create code $code \
+    set result [dict create code $code \
         calibration_ns [expr {([spice::measure $log done_time] - [spice::measure $log start_time]) * 1e9}] \
         c32_error_pct [expr {100.0 * abs($replica - $unloaded - $period) / $period}] \
-        replica_clear_error_pct [expr {100.0 * abs($replica - $fresh) / $period}] \
-        replica_delay $replica unloaded_delay $unloaded fresh_delay $fresh
+        replica_delay $replica unloaded_delay $unloaded]
+    if {$clear} {
+        set fresh [spice::measure $log fresh_delay]
+        dict set result replica_clear_error_pct [expr {100.0 * abs($replica - $fresh) / $period}]
+        dict set result fresh_delay $fresh
+    }
+    return $result
 }
 
 # Runs the calibration at the corner and returns a dict of the converged code
 # and the run's timing figures. A mismatch copy of the netlist gives its own
-# subcircuit names in cells.
-proc trim::calibrate {dir {netlist ""} {cells {}}} {
+# subcircuit names in cells. With clear set, the run also times the clear.
+proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0}} {
     variable largest_steps
     if {$netlist eq ""} {
         set netlist [dict get [spice::corner] netlist]
@@ -235,7 +273,7 @@ proc trim::calibrate {dir {netlist ""} {cells {}}} {
         }
         set folder [spice::folder $dir $name]
         set vvp [compile $folder]
-        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest]
+        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear]
         set status [catch {spice::run $folder trim.cir 1200 paused} log]
         if {!$status} {
             break
@@ -272,12 +310,13 @@ proc trim::calibrate {dir {netlist ""} {cells {}}} {
     if {$status} {
         error $log
     }
-    set result [result $log $vdd]
+    set result [result $log $vdd $clear]
     dict set result cpu_s [expr {$cpu + [cpu [file join $folder trim.log]]}]
     dict set result largest_step $largest_step
-    puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%, clear error %.4f %%, %.0f s cpu at a %g ps limit" \
+    set clear_text [expr {$clear ? [format ", clear error %.4f %%" [dict get $result replica_clear_error_pct]] : ""}]
+    puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%%s, %.0f s cpu at a %g ps limit" \
         [dict get $result code] [dict get $result calibration_ns] [dict get $result c32_error_pct] \
-        [dict get $result replica_clear_error_pct] [dict get $result cpu_s] [expr {$largest_step * 1e12}]]
+        $clear_text [dict get $result cpu_s] [expr {$largest_step * 1e12}]]
     return $result
 }
 

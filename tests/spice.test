@@ -4,7 +4,7 @@ configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
-set scratch [makeDirectory spice]
+set scratch [makeDirectory spice_runs]
 
 set log {
  tpd                 =  1.770027e-11 targ=  1.277003e-10 trig=  1.100000e-10
@@ -137,6 +137,11 @@ test spice-pauses-iterations {a pause reported as too many iterations counts as 
     set log "1 : condition met: stop  when v(done) > 0.35\ndoAnalyses: Too many iterations without convergence\ntran simulation interrupted\ndoAnalyses: Too many iterations without convergence\n"
     spice::expected_pauses $log
 } -result "1 : condition met: stop  when v(done) > 0.35\ndoAnalyses: Too many iterations without convergence\n"
+
+test spice-pauses-numbered {a condition numbered from 10 on, after the deck's saves, counts as well} -body {
+    set log "18: condition met: stop  when v(done) > 0.35\ndoAnalyses: pause requested\nsimulation interrupted\n20: condition met: stop  when time > 1e-06\ndoAnalyses: pause requested\nsimulation interrupted\nsimulation interrupted\n"
+    spice::expected_pauses $log
+} -result "18: condition met: stop  when v(done) > 0.35\n20: condition met: stop  when time > 1e-06\nsimulation interrupted\n"
 
 test spice-pauses-abort {an aborted run among expected pauses still fails} -body {
     set dir [file join $scratch paused]

@@ -163,6 +163,21 @@ test deck-cases {each case is read on the reference edge after its own} -body {
         [regexp {warm_} $deck] [regexp {vext ext_on 0 0\n} $deck] [regexp {\.tran 2e-12 \S+ 0 5e-12} $deck]
 } -result {1 1 0 1 1}
 
+test deck-saved {every node that a measure reads is saved} -body {
+    set deck [tdc::deck /dev/null 67 {{warm 0} {zero_code 0} {code_plus_0p4 0.4}} 1 5e-12]
+    regexp -line {^\.save (.*)$} $deck -> saved
+    set missing {}
+    foreach line [split $deck \n] {
+        if {![string match .meas* $line]} continue
+        foreach {-> net} [regexp -all -inline {v\(([^)]+)\)} $line] {
+            if {"v($net)" ni $saved && "v($net)" ni $missing} {
+                lappend missing v($net)
+            }
+        }
+    }
+    list [llength $saved] $missing [expr {"v(xtdc.x1.tap8)" in $saved}]
+} -result {21 {} 1}
+
 test deck-pins {the tdc pins follow the cell's port order, code 7 and region 4 first} -body {
     regexp {xtdc ref fb ext_on code7 code6 code5 code4 code3 code2 code1 code0 region4 region3 region2 region1 region0 lead bias_tdc vdd 0 tdc} \
         [tdc::deck /dev/null 67 {{zero_code 0}} 1 5e-12]
@@ -170,24 +185,30 @@ test deck-pins {the tdc pins follow the cell's port order, code 7 and region 4 f
 
 # seed results
 test result-read {a seed's last line gives its figures} -body {
-    dict get [tdc::result 3 "trim: code 70\nresult code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1"] code_minus_0p4
+    dict get [tdc::result 3 "trim: code 70\nresult code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1 calibration_cpu_s 90 flash_cpu_s 20"] code_minus_0p4
 } -result -1
 
 test result-nominal {the nominal result carries its extension figures} -body {
-    set result [tdc::result nominal "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}"]
+    set result [tdc::result nominal "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20 replica_clear_error_pct 0.01 extension_cpu_s 60 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}"]
     dict get [dict get $result extension] ext_sign_error_lag_1ns
 } -result 1
+
+test result-nominal-clear {a nominal result without the clear's error is an error, a seed's is not} -body {
+    set line "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20 extension_cpu_s 60"
+    list [catch {tdc::result nominal $line} message] [string match {*replica_clear_error_pct*} $message] \
+        [dict get [tdc::result 2 $line] code]
+} -result {1 1 67}
 
 test result-missing {output without a result is an error} -body {
     tdc::result 3 "trim: code 70"
 } -returnCodes error -match glob -result {*gave no result*}
 
 test result-short {a result without a figure is an error} -body {
-    tdc::result 3 "result code 70 c32_error_pct 0.5 zero_code 0 code_plus_0p4 0 code_minus_0p4 0"
+    tdc::result 3 "result code 70 c32_error_pct 0.5 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20"
 } -returnCodes error -match glob -result {*flash_error_steps*}
 
 test result-nan {a figure that is not a number is an error} -body {
-    tdc::result 3 "result code 70 c32_error_pct nan flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 0"
+    tdc::result 3 "result code 70 c32_error_pct nan flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20"
 } -returnCodes error -match glob -result {*c32_error_pct*}
 
 # seed, with the runs replaced

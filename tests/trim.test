@@ -40,7 +40,7 @@ proc log {code {replica 4.1e-9} {unloaded 0.1e-9} {fresh 4.1e-9} {done 0.7} {fai
 }
 
 proc results {log} {
-    set result [trim::result $log 0.7]
+    set result [trim::result $log 0.7 1]
     list [dict get $result code] [dict get $result c32_error_pct] [dict get $result replica_clear_error_pct]
 }
 
@@ -77,8 +77,19 @@ test result-bit-tie {a trim bit between the rails is an error} -body {
 } -returnCodes error -match glob -result {*trim bit 3*}
 
 test result-missing {a missing delay is an error} -body {
-    trim::result [regsub {fresh_delay[^\n]*\n} [log 67] ""] 0.7
+    trim::result [regsub {fresh_delay[^\n]*\n} [log 67] ""] 0.7 1
 } -returnCodes error -match glob -result {*fresh_delay is missing*}
+
+test result-missing-replica {a missing replica delay is an error whether or not the clear is timed} -body {
+    set log [regsub {replica_delay[^\n]*\n} [log 67] ""]
+    list [catch {trim::result $log 0.7} message] [string match {*replica_delay is missing*} $message] \
+        [catch {trim::result $log 0.7 1}]
+} -result {1 1 1}
+
+test result-without-clear {a run that does not time the clear gives no clear error} -body {
+    set result [trim::result [regsub {fresh_delay[^\n]*\n} [log 67 4.14e-9] ""] 0.7]
+    list [dict get $result code] [format %.3f [dict get $result c32_error_pct]] [dict exists $result replica_clear_error_pct]
+} -result {67 1.000 0}
 
 test result-garbled {a garbled level is an error} -body {
     trim::result [regsub {(done_level\s*=\s*)\S+} [log 67] {\1garbled}] 0.7
@@ -99,8 +110,38 @@ test deck-ports {the logic's nodes follow trim_cosim, each vector most significa
 test deck-stop {the run pauses on done or fail and measures after done} -body {
     set deck [trim::deck /dev/null /x/trim_cosim.vvp 5e-12]
     list [regexp {stop when v\(done\) > 0.35} $deck] [regexp {stop when v\(fail\) > 0.35} $deck] \
-        [regexp {tran 2e-12 \S+ 0 5e-12} $deck] [regexp {meas tran fresh_delay} $deck]
+        [regexp {tran 2e-12 \S+ 0 5e-12} $deck] [regexp {meas tran replica_delay trig v\(even\) val=0.35 td=\$even_from} $deck]
 } -result {1 1 1 1}
+
+test deck-clear {only a run that times the clear carries the fresh replica, on the even edge after done} -body {
+    set plain [trim::deck /dev/null /x/trim_cosim.vvp 5e-12]
+    set clear [trim::deck /dev/null /x/trim_cosim.vvp 5e-12 {} 0 1]
+    list [regexp {xfresh } $plain] [regexp {fresh_delay} $plain] [regexp {meas tran even_fall when v\(even\)=0.35 td=\$done_at fall=1} $plain] \
+        [regexp {xfresh fresh_in fresh bias_tdc vdd 0 delay_unit k=32} $clear] [regexp {meas tran fresh_delay} $clear] \
+        [regexp {save [^\n]*v\(fresh_done\)} $clear] [regexp {save [^\n]*v\(fresh_done\)} $plain]
+} -result {0 0 1 1 1 1 0}
+
+# vectors that the control section of a deck reads but does not save
+proc unsaved {deck} {
+    set control [string range $deck [string first .control $deck] end]
+    regexp -line {^save (.*)$} $control -> saved
+    set missing {}
+    foreach line [split $control \n] {
+        if {[string match save* $line]} continue
+        foreach {-> net} [regexp -all -inline {v\(([^)]+)\)} $line] {
+            if {"v($net)" ni $saved && "v($net)" ni $missing} {
+                lappend missing v($net)
+            }
+        }
+    }
+    list [llength $saved] $missing
+}
+
+test deck-saved {the run saves every vector that it stops on, measures or writes} -body {
+    list [unsaved [trim::deck /dev/null /x/trim_cosim.vvp 5e-12]] \
+        [unsaved [trim::deck /dev/null /x/trim_cosim.vvp 5e-12 {} 0 1]] \
+        [unsaved [regsub {save v\(early\) } [trim::deck /dev/null /x/trim_cosim.vvp 5e-12] {save }]]
+} -result {{17 {}} {19 {}} {16 v(early)}}
 
 test deck-held-code {a deck at a code holds each trim bit, least significant first} -body {
     set lines [join [trim::circuit /dev/null 5] \n]
