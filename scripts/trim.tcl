@@ -9,11 +9,12 @@ namespace eval trim {
     # error and the ramps between them up to 50 ps. The decisions need the
     # replica's delay to a fraction of a picosecond, not reltol 1e-4. A run
     # that stops with a time step too small is repeated with the next limit,
-    # as in the other decks. The note on the calibration's time step compares
-    # this with a 2 ps limit throughout, and the note on its cost compares the
-    # tolerances.
+    # as in the other decks. At ff most runs stop within the first 30 ns at
+    # 50 ps, and 20 ps costs about half of what 5 ps does. The note on the
+    # calibration's time step compares this with a 2 ps limit throughout, and
+    # the note on its cost compares the tolerances.
     variable step 2e-12
-    variable largest_steps {50e-12 5e-12 2e-12}
+    variable largest_steps {50e-12 20e-12 5e-12 2e-12}
     variable options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}
 
     # reset, start and the bound of the run

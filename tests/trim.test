@@ -199,15 +199,15 @@ test calibrate-first {a run that goes through at the first limit is kept} -body 
 } -result {67 50e-12 12.5}
 
 test calibrate-retry {a time step too small is run again at the next limit} -body {
-    list [calibrate_with 50] [calibrate_with {50 5}]
-} -result {{67 5e-12 12.5} {67 2e-12 12.5}}
+    list [calibrate_with 50] [calibrate_with {50 20}] [calibrate_with {50 20 5}]
+} -result {{67 20e-12 12.5} {67 5e-12 12.5} {67 2e-12 12.5}}
 
 test calibrate-stopped-time {the CPU time of a stopped run counts where its log gives it} -body {
-    lindex [calibrate_with {50 5} 1] 2
-} -result 17.5
+    lindex [calibrate_with {50 20 5} 1] 2
+} -result 20.0
 
 test calibrate-all-stop {a run that stops at every limit is an error} -body {
-    calibrate_with {50 5 2}
+    calibrate_with {50 20 5 2}
 } -returnCodes error -match glob -result {*Timestep too small*}
 
 # calibrate against a stand-in run that finds no operating point unless it
