@@ -39,18 +39,18 @@ C {lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {40 fins: empties 32 c units to under 0.1 mV in the 2 ns low half period} 1200 145 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1500 100 0 0 {name=N6 model=pmos_rvt l=40n nfin=2 m=1}
+C {devices/pfet.sym} 1500 100 0 0 {name=N6 model=pmos_rvt l=40n nfin=8 m=1}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {2 fins at 40n: a low threshold keeps the ramp short of the source's headroom} 1460 145 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1760 100 0 0 {name=N7 model=nmos_rvt l=40n nfin=8 m=1}
+T {8 fins at 40n: a low threshold keeps the ramp short of the source's headroom} 1460 145 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1760 100 0 0 {name=N7 model=nmos_rvt l=40n nfin=32 m=1}
 C {lab_pin.sym} 1780 70 0 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1740 100 0 0 {name=l26 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1780 130 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 100 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {8 fins at 40n: sets the threshold, sized for matching} 1720 145 0 0 0.2 0.2 {}
+T {32 fins at 40n: sets the threshold, sized for matching of the flash taps} 1720 145 0 0 0.2 0.2 {}
 C {capa.sym} 2020 100 0 0 {name=C1 m=1 value="'k*38f*cscale'"}
 C {lab_pin.sym} 2020 70 0 0 {name=l29 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 2020 130 0 0 {name=l30 sig_type=std_logic lab=vss}
