@@ -2,7 +2,7 @@
 
 ## Design
 
-Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. When `in` falls, an n device of 40 fins clears the ramp, which empties 32 C units to under 0.1 mV in the 2 ns that a replica input stays low. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
+Every timing element of the TDC is one cell, `delay_unit`. Its input inverter closes a p switch in series with a long p current source whose gate is `bias_tdc`, and the source charges a ramp node loaded with k C units of ideal capacitance. A low-threshold output inverter (8 p and 32 n fins at 40 nm) senses the ramp, so `out` falls a fixed delay D0 plus k Tu after `in` rises. Its size is set by the flash taps, whose spread under mismatch it halves against 2 and 8 fins, and by the step a short ramp takes against a long one. When `in` falls, an n device of 40 fins clears the ramp, which empties 32 C units to under 0.1 mV in the 2 ns that a replica input stays low. A C unit is 38 fF scaled by cscale, and Tu is the delay that one C unit adds. Because every load in the TDC is a multiple of the same C unit on identical unit devices, the fixed delay D0 cancels in every difference of two units, and one trim sets the flash step and the extension together.
 
 The calibration sets Tu to Tref / 32. `tdc_dac` mirrors the bias current into a sum of a fixed 60 LSB and seven binary branches of 1 to 64 LSB, one LSB being a 28th of the bias current. A branch is on while its `trim` bit is low, so the sum is (187 - trim) LSB and a higher code gives a slower unit. Twice the sum flows in a diode of a quarter of a unit's source geometry, whose gate is `bias_tdc`, so a unit's source carries eight times the sum while its ramp runs. `bias_tdc` has 2 pF to vdd and no filter, so that a trim step reaches the delay units at once. Four times the sum flows in four agreed unit diodes in parallel (pmos_rvt, l=40n, nfin=16), whose gate reaches `vtail` through the vtail filter described below. The ring's tail and the DAC units mirror one agreed unit diode (4 fins) at I_unit, and the fourfold diode gives `vtail` a fourfold transconductance while the filter is bypassed.
 
@@ -12,7 +12,7 @@ The bias cell sums two currents into `ibias`. A beta multiplier in weak inversio
 
 `bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods, and the replica is cleared in the half period between two measurements.
 
-The flash line has eight taps. Tap j (j = 1 to 8) is a delay unit loaded with 0.25 + 0.1224 j C units, started by the buffered `start`. The stop unit, started by the buffered `stop`, carries 0.770 C units, which places zero phase error half way between tap 4 and tap 5 once the clock inverter and the flop are counted. Its output clocks eight positive-edge flops that sample the taps. A tap is a separate unit rather than a stage of a chain, because a chained stage carries a fixed delay of about 10 ps that no C unit reproduces. The pitch is 0.979 of an eighth of a C unit. It centres the flash span between ss, where the short flash ramps ran 7% slower per unit of load than the 32 C replica, and ff, where they ran 2% faster. The stop buffer drives a dummy of seven unit inputs so that it sees the same load as the start buffer. The quarter C unit of base load keeps the first tap out of the region, below about a quarter of a C unit, where charge sharing from the current source makes the ramp non-linear.
+The flash line has eight taps. Tap j (j = 1 to 8) is a delay unit loaded with 0.25 + 0.1256 j C units, started by the buffered `start`. The stop unit, started by the buffered `stop`, carries 0.811 C units, which places zero phase error half way between tap 4 and tap 5 once the clock inverter and the flop are counted. Its output clocks eight positive-edge flops that sample the taps. A tap is a separate unit rather than a stage of a chain, because a chained stage carries a fixed delay of about 10 ps that no C unit reproduces. The pitch is 1.005 of an eighth of a C unit. It centres the flash span between ss, where the short flash ramps run about 3.5% slower per unit of load than the 32 C replica, and ff, where they run about 3.5% faster. The nine flash units start together and pull `bias_tdc` together, which the replica, running alone, does not, and that kick makes the flash faster at ff than at ss. The stop buffer drives a dummy of seven unit inputs so that it sees the same load as the start buffer. The quarter C unit of base load keeps the first tap out of the region, below about a quarter of a C unit, where charge sharing from the current source makes the ramp non-linear.
 
 In `tdc`, two edge-set latches hold the rising edges of `ref` and `fb`. Each latch is a true single-phase flop whose output rises on its input's rising edge and stays high, whatever the width of the input pulse, until it is cleared. Five extension units of 1, 2, 4, 8 and 16 C units start on the first of the two latched edges while `ext_on` is high, and an unloaded unit starts on the second of them and clocks five flops. Two inverters after that sample clock clear both latches about 20 ps after the sample, which stops every unit, and a latch then waits for the next rising edge of its input. The extension therefore measures with `fb` one ring period wide, leading or lagging by up to half a reference period. The unloaded unit runs with `ext_on` low as well, so the region bits are sampled low every cycle while the extension is off. A separate flop samples `ref` on the rising edge of `fb` for `lead`.
 
@@ -64,40 +64,40 @@ The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered refere
 
 Under some mismatch seeds the summed bias gives the calibration deck no operating point by gmin or source stepping. Such a run is repeated once from rest, with every node at 0 V and the supply on, as at power-up. The bias starts itself within the 18 ns before the logic's `start`, and a run from rest that also fails is an error.
 
-The run also times the clear. A second 32 C replica, on the same `bias_tdc`, is held discharged until `done` and then started through a gate on the next rising `even` edge, with the same drive and load as the replica in `bbpd`. `replica_clear_error_pct` is the difference between the two replicas' delays on that edge, as a share of Tref. `c32_error_pct` is the distance of the replica delay less the unloaded delay from 4 ns, on the same edge.
+The run can also time the clear, and the TDC bench has it do so on the nominal devices. A second 32 C replica, on the same `bias_tdc`, is held discharged until `done` and then started through a gate on the next rising `even` edge, with the same drive and load as the replica in `bbpd`. `replica_clear_error_pct` is the difference between the two replicas' delays on that edge, as a share of Tref. `c32_error_pct` is the distance of the replica delay less the unloaded delay from 4 ns, on the same edge. A run that does not time the clear takes the same edge, the first rising `even` after `even` has fallen once after `done`. The second replica's start pulls `bias_tdc` as well, so the replica ran 15 ps faster beside it at ss (4.031 against 4.047 ns at code 36).
 
 ## Results
 
 The TDC bench, `benches/tdc.tcl`, runs the calibration of the previous section and then, at the converged code, the calibration circuit with the TDC beside it on one transient of consecutive reference cycles. `fb` comes from its own source through 200 Ω as pulses one ring period (267 ps) wide, one for each reference edge. The flash run holds `ext_on` low and moves `fb` by 0, 0, +0.4 and -0.4 of a 15.625 ps step. The decoded flash code of each cycle is read at the next rising reference edge as `zero_code`, `code_plus_0p4` and `code_minus_0p4`. The replica's second measurement in that run, from the cleared state, gives Tu, and `flash_error_steps` is the distance of the span from tap 1 to tap 8, scaled by 8/7, from Tu in eighths of Tu. `c32_error_pct` is taken in the calibration's own transient on the edge after `done`.
 
-Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
+Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The seeds do not time the clear, because a second replica would differ from the running one by its own offsets. The nominal devices and the seeds run side by side in child processes, up to `spice::jobs`. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
 
-The figures below are from `signoff sim signoff/kumex.toml tdc` on the schematic netlists (transistors). The tt run is complete. The ss and ff runs were stopped before their last seeds, after seeds 1 to 5 at ss and 1 to 4 at ff, and their figures are read from the logs of the seeds that finished with the bench's own readers.
+The figures below are from `signoff sim signoff/kumex.toml tdc` at each corner on the schematic netlists (transistors), with the output inverter and flash pitch described above. Each corner ran alone on a machine shared with other work, with the jobs of the bench side by side (three at ss and ff, two at tt).
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim code, nominal | 67 | 74 | 69 |
-| trim code, by seed | 83, 85, 86, 82, 66, 18, 80, 64 | 87, 91, 90, 83, 76 | 87, 90, 92, 89 |
-| calibration time from start to done, nominal | 562 ns | 674 ns | 338 ns |
-| c32_error_pct, nominal | 0.70 | 0.70 | 1.01 |
-| c32_error_pct, by seed | 0.83, 0.86, 0.81, 0.66, 0.69, 0.52, 0.38, 0.25 | 0.46, 0.19, 1.04, 0.37, 0.56 | 0.50, 1.44, 0.91, 0.81 |
-| flash_error_steps, nominal | 0.07 | 0.43 | 0.28 |
-| flash_error_steps, by seed | 0.22, 0.12, 0.41, 0.27, 0.43, 0.24, 0.03, 0.02 | 0.69, 0.54, 0.63, 0.06, 0.76 | 0.23, 0.31, 0.18, 0.59 |
-| replica_clear_error_pct, nominal | 0.013 | 0.278 | 0.014 |
+| trim code, nominal | 75 | 39 | 102 |
+| trim code, by seed | 77, 74, 69, 61, 64, 57, 68, 85 | 40, 42, 34, 25, 28, 21, 34, 51 | 106, 101, 96, 87, 92, 91, 94, 110 |
+| calibration time from start to done, nominal | 690 ns | 914 ns | 1122 ns |
+| c32_error_pct, nominal | 0.86 | 0.08 | 1.48 |
+| c32_error_pct, by seed | 0.41, 0.47, 0.11, 0.09, 0.17, 0.004, 0.06, 0.01 | 0.18, 0.26, 0.61, 0.27, 0.23, 0.09, 0.50, 0.37 | 0.31, 0.81, 0.84, 0.20, 0.27, 0.35, 0.07, 0.43 |
+| flash_error_steps, nominal | 0.01 | 0.28 | 0.32 |
+| flash_error_steps, by seed | 0.05, 0.28, 0.47, 0.60, 0.07, 0.05, 0.18, 0.39 | 0.30, 0.58, 0.14, 0.84, 0.17, 0.19, 0.16, 0.66 | 0.37, 0.04, 0.81, 0.43, 0.33, 0.34, 0.54, 0.17 |
+| replica_clear_error_pct, nominal | 0.015 | 0.268 | 0.014 |
 | zero_code, by seed | 0 at every seed | 0 at every seed | 0 at every seed |
-| code_plus_0p4, by seed | 1, 0, 0, 1, 0, 0, 0, 0 | 0, 0, 0, 1, 0 | 1, 0, 1, 1 |
-| code_minus_0p4, by seed | 0, 0, 0, 0, 0, -1, 0, -1 | 0, 0, 0, 0, -1 | 0, 0, 0, 0 |
-| region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 01111 | 00011, 00111, 01111 | 00111, 01111, 11111 |
+| code_plus_0p4, by seed | 1, 0, 0, 0, 0, 0, 1, 0 | 0 at every seed | 1, 1, 1, 0, 0, 1, 1, 0 |
+| code_minus_0p4, by seed | 0, 0, 0, 0, -1, 0, 0, 0 | 0, 0, 0, 0, -1, 0, 0, 0 | 0 at every seed |
+| region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 11111 | 00011, 00111, 01111 | 00111, 01111, 11111 |
 | region thermometer, fb 0.5, 1 and 2 ns early | 00011, 00111, 01111 | 00011, 00111, 01111 | 00011, 00111, 01111 |
 | lead, fb 0.5 and 1 ns late, then early | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 |
+| CPU seconds: calibrations, flash runs, extension run | 1009, 507, 152 | 1517, 596, 125 | 2193, 675, 181 |
+| CPU seconds in all | 1668 | 2238 | 3049 |
 
-Every region thermometer meets its expected bits. At ff the bit on the threshold reads set with `fb` late and clear with `fb` early.
+Every region thermometer meets its expected bits. At ff, and at tt with `fb` 2 ns late, the bit on the threshold reads set with `fb` late, and it reads clear with `fb` early.
 
-With mismatch the code at plus or minus 0.4 step reads one step off at four of the eight seeds at tt, two of five at ss and three of four at ff, so the flash's zero moves by more than 0.1 step with mismatch. The code at zero error reads 0 at every seed. The trim codes of the seeds lie above the nominal code at most seeds of every corner, and the cause was not looked into.
+The flash's zero moves by more than 0.1 step with mismatch, so the code at plus or minus 0.4 step reads one step off at some seeds: three of eight seeds at tt, one of eight at ss and five of eight at ff. The code at zero error reads 0 at every seed of every corner.
 
-In the calibration's transient the replica was 0.70% short of 4 ns at code 67 at tt, while the flash run at the same code, with `bias_tdc` settled, gave 0.11%. The difference is the settling of `bias_tdc` from the code before the last step.
-
-The tt run took 70 CPU minutes (44 minutes of wall time with two processes), of which each calibration took 260 to 800 CPU seconds. A calibration costs about 1.5 to 2.5 ns of simulated time a CPU second, and the 16 reversals at one every 32 ns set its length.
+A calibration costs about 4 to 6 ns of simulated time a CPU second at a 50 ps limit and 4 to 5 ns at 20 ps. At tt and ff nearly every calibration stops at 50 ps within its first 30 ns and runs at 20 ps, and seed 7 at ff also stopped at 20 ps and ran at 5 ps. The note on the calibration's cost gives the tolerances and limits.
 
 At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
 
