@@ -206,10 +206,16 @@ proc trim::fresh {cells} {
     return $lines
 }
 
-# the co-simulated logic, compiled into the run folder
+# The co-simulated logic, compiled into the run folder. ngspice lowercases
+# the path that d_cosim is given, and a run that cannot open it either hangs
+# or runs on without the logic until its bound, so a folder with capitals in
+# its path is refused.
 proc trim::compile {folder} {
     set rtl [file join $spice::root rtl]
-    set vvp [file join $folder trim_cosim.vvp]
+    set vvp [file join [file normalize $folder] trim_cosim.vvp]
+    if {[string tolower $vvp] ne $vvp} {
+        error "ngspice would lowercase the co-simulation path $vvp; run from a folder without capitals"
+    }
     exec iverilog -g2012 -o $vvp -s trim_cosim \
         [file join $rtl trim_calibration.sv] [file join $rtl trim_cosim.sv] 2>@1
     return $vvp

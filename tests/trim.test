@@ -162,6 +162,10 @@ test cpu-missing {a log without its analysis time, or no log, is an error} -body
     list [catch {trim::cpu [file join $scratch cpu.log]}] [catch {trim::cpu [file join $scratch none.log]}]
 } -result {1 1}
 
+test compile-capitals {a run folder with capitals in its path is refused before ngspice would lose the logic} -body {
+    trim::compile /tmp/Runs/calibration_50ps
+} -returnCodes error -match glob -result {*lowercase the co-simulation path /tmp/Runs/calibration_50ps/trim_cosim.vvp*}
+
 # calibrate against a stand-in ngspice run that stops at the given limits
 proc calibrate_with {stopping {stopped_log 0}} {
     file delete -force $::scratch
