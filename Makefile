@@ -69,9 +69,9 @@ noise: setup build
 	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
 		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
 
-# the model bench at the three corners, outside CI
+# the model bench at the three corners, as CI runs it
 model-study: setup build
-	signoff sim studies/model.toml model
+	signoff sim $(CONFIG) model
 
 signoff: setup build
 	signoff run $(CONFIG)

@@ -19,10 +19,16 @@ namespace eval bench {
     variable flash_base 0.25
     variable flash_pitch 0.1224
 
-    # scenarios: a cold start of 24 us, one N change every 2.4 us and 2 us
-    # of hold after a reference loss
+    # phase steps of the response, inside and outside the flash's dead zone
+    variable small_step 3e-12
+    variable large_step 50e-12
+
+    # Scenarios: a cold start of 24 us, one N change every 1 us and 2 us of
+    # hold after a reference loss. Relock takes about 0.3 us. The slot is
+    # shorter than the specification's 2 us, so a request without lock
+    # within its slot stops the bench.
     variable cold_stop 24e-6
-    variable slot 2.4e-6
+    variable slot 1e-6
     variable loss_window 2e-6
 }
 
@@ -499,11 +505,12 @@ proc bench::integral_gain {parameters} {
 # bandwidth and peaking
 
 # The phase response at every N: for each, the run without a step and the
-# runs with the small and the large step, all at one time step.
-proc bench::response {dir parameters} {
+# runs with the small and the large step, all at one time step. Returns the
+# jobs and the setups that read_response needs.
+proc bench::response_jobs {dir parameters} {
     variable period
-    set small 3e-12
-    set large 50e-12
+    variable small_step
+    variable large_step
     set settle 30
     set cycles 160
     set jobs {}
@@ -515,13 +522,19 @@ proc bench::response {dir parameters} {
         set stop [expr {$first + $cycles * $period}]
         dict set setup step_time $step_time
         lappend setups $setup
-        foreach {name events} [model::response_cases $small $large] {
+        foreach {name events} [model::response_cases $small_step $large_step] {
             set events [lmap event $events {lreplace $event 1 1 $step_time}]
             set folder [model::prepare $dir n${divide}_$name $setup $events $stop datapath]
             lappend jobs [list $folder model.cir]
         }
     }
-    set logs [model::parallel $jobs]
+    list $jobs $setups
+}
+
+proc bench::read_response {dir setups logs} {
+    variable period
+    variable small_step
+    variable large_step
     set cpu 0.0
     set results {}
     foreach setup $setups {
@@ -538,7 +551,7 @@ proc bench::response {dir parameters} {
         lassign [dict get $edges base] base_refs base_fbs
         set first [expr {[lsearch -sorted -real -bisect $base_refs [dict get $setup step_time]] + 1}]
         set gains [model::loop_gains $setup [dict get $setup trim] [dict get $setup band] [dict get $setup lock_code]]
-        foreach {name step} [list small $small large $large] {
+        foreach {name step} [list small $small_step large $large_step] {
             lassign [dict get $edges $name] refs fbs
             set response [model::step_response $refs $fbs $base_refs $base_fbs $first $step]
             set figures [model::loop_response $response $period]
@@ -556,14 +569,19 @@ proc bench::response {dir parameters} {
 
 # scenarios on the whole logic
 
-# The whole model from reset, with the ring clock only where the
-# reference-loss detector must see it and a coarse step at the fb edge,
-# which places an edge to 5 ps.
-proc bench::kumex_parameters {parameters ring_clock} {
+# The whole model from reset, with the ring clock on from the start and a
+# coarse step at the fb edge, which places an edge to 5 ps. The solver
+# restarts from a tenth of the gap between an edge's two corners, so the
+# reference takes 10 ps edges and the logic's and the TDC's outputs, which
+# are read a reference edge later, 200 ps edges.
+proc bench::kumex_parameters {parameters} {
     set parameters [model::kumex_setup $parameters]
     dict set parameters vvp $model::kumex_vvp
     dict set parameters edge_steps 4
-    dict set parameters ring_clock_on $ring_clock
+    dict set parameters reference_edge 10e-12
+    dict set parameters drive_edge 200e-12
+    dict set parameters tdc_edge 200e-12
+    dict set parameters ring_clock_on 1
     dict set parameters wave 0
     return $parameters
 }
@@ -572,10 +590,14 @@ proc bench::gain_event {parameters} {
     list write 0.2e-6 1 [dict get $parameters gain]
 }
 
-# Cold start at N = 15: reset, the gain written, then the sequencer alone.
+# Cold start at N = 15: reset, the gain written, then the sequencer alone,
+# and the reference stopped in lock at the end of the run's cold start time.
 proc bench::cold_start {dir parameters} {
     variable cold_stop
-    set folder [model::prepare $dir cold_start $parameters [list [gain_event $parameters]] $cold_stop]
+    variable loss_window
+    set events [list [gain_event $parameters] [list stop $cold_stop]]
+    set stop [expr {$cold_stop + $loss_window + 0.5e-6}]
+    set folder [model::prepare $dir cold_start [kumex_parameters $parameters] $events $stop]
     list $folder model.cir
 }
 
@@ -584,10 +606,10 @@ proc bench::read_cold_start {folder log} {
     set signals [model::read_vcd [file join $folder events.vcd]]
     set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
     if {$lock eq "{}"} {
-        error "the cold start gives no lasting lock in its run"
+        error "the cold start gives no lasting lock before the reference stops"
     }
     set tile [model::edges [dict get $signals ack_pll] rise]
-    set cal_fail [model::level_at [dict get $signals cal_fail] 1e300]
+    set cal_fail [model::level_at [dict get $signals cal_fail] $cold_stop]
     if {$cal_fail ne "0"} {
         error "the cold start ends with cal_fail at $cal_fail"
     }
@@ -617,64 +639,96 @@ proc bench::search_time {signals divide before} {
     expr {[lindex $changes 1] + 100e-9}
 }
 
-# The relock runs and the reference-loss runs, placed from the cold start.
+# The three runs of changes of N, each from N = 15 after its cold start,
+# with the loss that ends each: its name, the N written one a slot, and the
+# loss in lock at the last N or during a further change to the N given.
+proc bench::relock_plan {} {
+    set order [model::change_order]
+    list relock_a [lrange $order 1 19] lock 8 \
+        relock_b [lrange $order 19 37] change 15 \
+        relock_c [lrange $order 37 end] change 8
+}
+
+# The runs placed from the cold start. A loss flag holds until reset, so
+# each run ends in one loss. Three runs make every change of N in the
+# order of model::change_order, each after its own cold start, and then
+# stop the reference in lock at N = 8, or 0.3 us after the request of a
+# change to 15 or to 8. The first change of the second and third runs,
+# from 15 to 8, comes twice. Two more runs stop the reference inside the
+# band search of N = 8 and of N = 15.
 proc bench::scenario_jobs {dir parameters cold} {
     variable slot
     variable loss_window
     set lock [dict get $cold lock]
     set first [expr {$lock + 0.5e-6}]
-    set order [model::change_order]
     set gain [gain_event $parameters]
-    set plain [kumex_parameters $parameters 0]
-    set clocked [kumex_parameters $parameters 1]
-    set start [dict get $plain reference_start]
+    set run [kumex_parameters $parameters]
+    set start [dict get $run reference_start]
     set jobs {}
     set cases {}
-
-    # reference loss in lock, during an N change and during a band search
-    set signals [dict get $cold signals]
-    set losses [list \
-        loss_lock15 {} [expr {$lock + 1e-6}] \
-        loss_lock8 [list 8] [expr {$first + $slot}] \
-        loss_change8 [list 8] [expr {[model::request_time $start $first] + 0.3e-6}] \
-        loss_change15 [list 8 15] [expr {[model::request_time $start [expr {$first + $slot}]] + 0.3e-6}] \
-        loss_search8 {} [search_time $signals 8 $lock] \
-        loss_search15 {} [search_time $signals 15 $lock]]
-    foreach {name divides stop_time} $losses {
-        set events [concat [list $gain] [model::change_events $first $slot $divides] [list [list stop $stop_time]]]
-        set stop [expr {$stop_time + $loss_window + 0.5e-6}]
-        lappend jobs [list [model::prepare $dir $name $clocked $events $stop] model.cir]
-        lappend cases [list loss $name $stop_time $stop]
-    }
-    # relock: two runs of 28 changes, the second first changing to 8
-    foreach {name divides} [list relock_first [lrange $order 1 28] relock_second [lrange $order 28 end]] {
+    foreach {name divides ending divide} [relock_plan] {
         set events [concat [list $gain] [model::change_events $first $slot $divides]]
-        set stop [expr {$first + [llength $divides] * $slot}]
-        lappend jobs [list [model::prepare $dir $name $plain $events $stop] model.cir]
         set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
-        lappend cases [list relock $name $requests $stop]
+        set next [expr {$first + [llength $divides] * $slot}]
+        if {$ending eq "lock"} {
+            if {[lindex $divides end] != $divide} {
+                error "the changes of $name end at N = [lindex $divides end], not $divide"
+            }
+            set end $next
+            set stop_time $next
+        } else {
+            if {[lindex $divides end] == $divide} {
+                error "the changes of $name end at N = $divide already"
+            }
+            lappend events [list write $next 0 $divide]
+            set end [model::request_time $start $next]
+            set stop_time [expr {$end + 0.3e-6}]
+        }
+        lappend events [list stop $stop_time]
+        set stop [expr {$stop_time + $loss_window + 0.5e-6}]
+        lappend jobs [list [model::prepare $dir $name $run $events $stop] model.cir]
+        lappend cases [list $name $requests $end loss_$ending$divide $stop_time $stop]
     }
-
+    set signals [dict get $cold signals]
+    foreach divide {8 15} {
+        set stop_time [search_time $signals $divide $lock]
+        set stop [expr {$stop_time + $loss_window + 0.5e-6}]
+        set name loss_search$divide
+        lappend jobs [list [model::prepare $dir $name $run [list $gain [list stop $stop_time]] $stop] model.cir]
+        lappend cases [list $name {} {} $name $stop_time $stop]
+    }
     list $jobs $cases
 }
 
-proc bench::read_relock {folder requests stop} {
-    set signals [model::read_vcd [file join $folder events.vcd]]
-    model::relock_times [dict get $signals lock] $requests $stop
+# Time to the lasting lock after each request. A request without one before
+# the next, or before the end of the changes, stops the bench, because its
+# slot is shorter than the specification's 2 us and cannot tell whether the
+# loop would have locked in time.
+proc bench::read_relock {name signals requests end} {
+    set times [model::relock_times [dict get $signals lock] $requests $end]
+    set missed {}
+    foreach time $times request $requests {
+        if {$time eq ""} {
+            lappend missed [format "%.3f us" [expr {$request * 1e6}]]
+        }
+    }
+    if {[llength $missed] > 0} {
+        error "$name: no lasting lock within the slot after the requests at [join $missed {, }]"
+    }
+    return $times
 }
 
 # Flag periods and drift of one loss run. A flag that never comes prints
 # the periods from the first missing edge to the end of the run, which
 # fails the row, and no drift.
-proc bench::read_loss {folder stop_time end} {
+proc bench::read_loss {name signals stop_time end} {
     variable period
     variable loss_window
-    set signals [model::read_vcd [file join $folder events.vcd]]
     set refs [lmap time [model::edges [dict get $signals ref] rise] {expr {$time <= $stop_time ? $time : [continue]}}]
     set flags [model::edges [dict get $signals ref_lost] rise]
     set after [lmap time $flags {expr {$time > [lindex $refs end] ? $time : [continue]}}]
     if {[llength $after] == 0} {
-        log [format "%s: no loss flag by the end of the run" [file tail $folder]]
+        log [format "%s: no loss flag by the end of the run" $name]
         return [list [expr {($end - [lindex $refs end] - $period) / $period}] ""]
     }
     set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
@@ -684,16 +738,26 @@ proc bench::read_loss {folder stop_time end} {
     list $periods $drift
 }
 
+proc bench::print_loss {name stop_time result} {
+    lassign $result periods drift
+    log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %s%%" $name \
+        [expr {$stop_time * 1e6}] $periods [expr {$drift eq "" ? "not measured" : [format %.3f $drift]}]]
+    spice::figure refloss_flag_periods $periods
+    if {$drift ne ""} {
+        spice::figure refloss_drift_pct $drift
+    }
+}
+
 proc bench::main {} {
     variable root
     set corner [spice::corner]
     set dir [dict get $corner dir]
-    foreach path [list $model::datapath_vvp [file join $root $model::oscillator_osdi]] {
+    foreach path [list $model::datapath_vvp $model::kumex_vvp [file join $root $model::oscillator_osdi]] {
         if {![file exists $path]} {
             error "$path is missing; run make build first"
         }
     }
-    log "corner [dict get $corner name]"
+    log "corner [dict get $corner name], [spice::jobs 2] runs at once"
     set parameters [fit $corner [file join $dir fit]]
     dict set parameters edge_time 20e-12
     dict set parameters edge_steps 100
@@ -705,7 +769,27 @@ proc bench::main {} {
     spice::write [file join $dir parameters.txt] "$parameters\n"
     print_fit $parameters
 
-    set response [response [file join $dir response] $parameters]
+    # A study outside CI can leave out the runs on the whole logic, which
+    # take most of the bench's time.
+    set scope {scenarios jitter}
+    if {[info exists ::env(KUMEX_MODEL_SCOPE)]} {
+        set scope $::env(KUMEX_MODEL_SCOPE)
+        log "scope: the phase response and $scope only"
+    }
+
+    # the phase response side by side with the cold start
+    set response_dir [file join $dir response]
+    lassign [response_jobs $response_dir $parameters] jobs setups
+    set scenarios [file join $dir scenarios]
+    if {"scenarios" in $scope} {
+        file mkdir $scenarios
+        set jobs [concat [list [cold_start $scenarios $parameters]] $jobs]
+    }
+    set logs [model::parallel $jobs]
+    if {"scenarios" in $scope} {
+        set logs [lassign $logs cold_log]
+    }
+    set response [read_response $response_dir $setups $logs]
     foreach value [dict get $response bandwidth] {
         spice::figure bandwidth_mhz [expr {$value * 1e-6}]
     }
@@ -714,15 +798,8 @@ proc bench::main {} {
     }
     spice::figure response_cpu_s [dict get $response cpu]
 
-    # A study outside CI can leave out the runs on the whole logic, which
-    # take most of the bench's time.
-    set scope {relock loss jitter}
-    if {[info exists ::env(KUMEX_MODEL_SCOPE)]} {
-        set scope $::env(KUMEX_MODEL_SCOPE)
-        log "scope: the phase response and $scope only"
-    }
-    if {"relock" in $scope || "loss" in $scope} {
-        scenarios [file join $dir scenarios] $parameters $scope
+    if {"scenarios" in $scope} {
+        scenarios $scenarios $parameters [lindex $jobs 0 0] $cold_log
     }
     if {"jitter" ni $scope} {
         return
@@ -736,63 +813,43 @@ proc bench::main {} {
     spice::figure jitter_cpu_s [expr {[noise::cpu_seconds] - $before}]
 }
 
-# cold start, then the relock and reference-loss runs placed from it
-proc bench::scenarios {scenarios parameters {scope {relock loss}}} {
-    variable slot
-    file mkdir $scenarios
-    set job [cold_start $scenarios [kumex_parameters $parameters 0]]
-    lassign [model::parallel [list $job]] log
-    set cold [read_cold_start [lindex $job 0] $log]
+# The cold start's figures and its loss in lock at N = 15, then the relock
+# and reference-loss runs placed from it. The ring clock runs in every run
+# from reset, so a loss flag raised with the reference running fails each.
+proc bench::scenarios {scenarios parameters cold_folder cold_log} {
+    variable cold_stop
+    variable loss_window
+    set cold [read_cold_start $cold_folder $cold_log]
     log [format "cold start: lock at %.3f us, tile on the PLL at %s us" [expr {[dict get $cold lock] * 1e6}] \
         [expr {[dict get $cold tile] eq "" ? "never" : [format %.3f [expr {[dict get $cold tile] * 1e6}]]}]]
     spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
     spice::figure coldstart_cpu_s [dict get $cold cpu]
-
-    lassign [scenario_jobs $scenarios $parameters $cold] all_jobs all_cases
-    set jobs {}
-    set cases {}
-    foreach job $all_jobs case $all_cases {
-        if {([lindex $case 0] eq "relock" && "relock" in $scope) || ([lindex $case 0] eq "loss" && "loss" in $scope)} {
-            lappend jobs $job
-            lappend cases $case
-        }
+    set failures {}
+    set end [expr {$cold_stop + $loss_window + 0.5e-6}]
+    if {[catch {print_loss loss_lock15 $cold_stop [read_loss loss_lock15 [dict get $cold signals] $cold_stop $end]} message]} {
+        lappend failures "cold_start: $message"
     }
+
+    lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
     set logs [model::parallel $jobs]
     set relock_cpu 0.0
     set loss_cpu 0.0
-    set failures {}
     foreach job $jobs case $cases log $logs {
-        set folder [lindex $job 0]
+        lassign $case name requests end loss stop_time stop
         set cpu [model::cpu_seconds $log]
-        set name [lindex $case 1]
-        if {[lindex $case 0] eq "relock"} {
-            lassign $case kind name requests stop
-            set relock_cpu [expr {$relock_cpu + $cpu}]
-            if {[catch {read_relock $folder $requests $stop} times]} {
-                lappend failures "$name: $times"
-                continue
-            }
-            foreach time $times request $requests {
-                if {$time eq ""} {
-                    log [format "%s: no lock before the next request after the request at %.3f us" $name [expr {$request * 1e6}]]
-                    set time $slot
+        if {[catch {
+            set signals [model::read_vcd [file join [lindex $job 0] events.vcd]]
+            if {[llength $requests] > 0} {
+                set relock_cpu [expr {$relock_cpu + $cpu}]
+                foreach time [read_relock $name $signals $requests $end] {
+                    spice::figure relock_us [expr {$time * 1e6}]
                 }
-                spice::figure relock_us [expr {$time * 1e6}]
+            } else {
+                set loss_cpu [expr {$loss_cpu + $cpu}]
             }
-        } else {
-            lassign $case kind name stop_time stop
-            set loss_cpu [expr {$loss_cpu + $cpu}]
-            if {[catch {read_loss $folder $stop_time $stop} result]} {
-                lappend failures "$name: $result"
-                continue
-            }
-            lassign $result periods drift
-            log [format "%s: reference stopped at %.3f us, flag after %.2f periods, drift %s%%" $name \
-                [expr {$stop_time * 1e6}] $periods [expr {$drift eq "" ? "not measured" : [format %.3f $drift]}]]
-            spice::figure refloss_flag_periods $periods
-            if {$drift ne ""} {
-                spice::figure refloss_drift_pct $drift
-            }
+            print_loss $loss $stop_time [read_loss $loss $signals $stop_time $stop]
+        } message]} {
+            lappend failures "$name: $message"
         }
     }
     spice::figure relock_cpu_s $relock_cpu
@@ -804,7 +861,8 @@ proc bench::scenarios {scenarios parameters {scope {relock loss}}} {
 
 # The loop that the jitter estimate shapes its sources with, as the model
 # has it at N: beta and gamma at the lock point, rho from the gain, and the
-# integral path's three cycles from measurement to the DAC.
+# integral path's three cycles from measurement to the DAC. The model's trim,
+# band and lock code spare the estimate its own calibration and band search.
 proc bench::jitter_loop {parameters divide} {
     variable period
     set trim [dict get $parameters trim]
@@ -812,7 +870,8 @@ proc bench::jitter_loop {parameters divide} {
     set gains [model::loop_gains $parameters $trim $band $code]
     dict create beta [dict get $gains beta] gamma [dict get $gains gamma] \
         rho [expr {4 * [dict get $parameters gain] * [dict get $gains frequency_step]}] \
-        latency 3 divide $divide fref [expr {1 / $period}] dac_gain [dict get $gains dac_gain] trim $trim
+        latency 3 divide $divide fref [expr {1 / $period}] dac_gain [dict get $gains dac_gain] trim $trim \
+        band $band code [expr {int(round($code))}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -11,7 +11,7 @@
 + unit_zero=3521.8 unit_slope=-18.83 filter_seconds=0.53u bypass_seconds=20n
 + dac_ratio=1.99e-4 steer_up=0.22 steer_dn=0.22 delay=39.4p
 + step=15.625p unit=125p replica_zero=0 replica_charge=9.04e-6 stuck=-1
-+ drift_rate=0 drift_start=0
++ drift_rate=0 drift_start=0 tdc_edge=10p
 
 xtdc_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 fast unit vtail vdd vss tdc_dac_behavioural
 + unit_zero={unit_zero} unit_slope={unit_slope} filter_seconds={filter_seconds} bypass_seconds={bypass_seconds}
@@ -29,6 +29,6 @@ xdac
 xring vtail band4 band3 band2 band1 band0 divide rail tail fb ring_clock vdd vss ring_behavioural
 xdivider p2 p1 p0 fb divide vdd vss divider_behavioural
 xtdc ref fb ext_on code7 code6 code5 code4 code3 code2 code1 code0 region4 region3 region2 region1 region0 lead
-+ vss vdd vss tdc_behavioural step={step} unit={unit}
++ vss vdd vss tdc_behavioural step={step} unit={unit} edge_time={tdc_edge}
 xswitch ref fb sel rst_n ref_lost ack_pll ack_ref vdd vss clock_switch_behavioural
 .ends

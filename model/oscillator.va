@@ -55,7 +55,6 @@ parameter integer ring_clock_on = 0 from [0:1];
 
 real x, w, w_clamped, log_current, current, u, u_clamped, gain, log_frequency;
 real frequency, divide_by, fdiv, phase, position, width, remaining, shape;
-real ring_position, ring_width, ring_shape, ring_remaining;
 
 analog begin
   // rail current
@@ -109,28 +108,13 @@ analog begin
   else
     remaining = max((1 - position) / fdiv, edge_time / edge_steps);
 
-  // ring clock, counted from the divided edge, for the reference-loss detector
-  if (ring_clock_on) begin
-    ring_position = position * divide_by - floor(position * divide_by);
-    ring_width = edge_time * frequency;
-    if (ring_position < ring_width)
-      ring_shape = ring_position / ring_width;
-    else if (ring_position < 0.5)
-      ring_shape = 1;
-    else if (ring_position < 0.5 + ring_width)
-      ring_shape = 1 - (ring_position - 0.5) / ring_width;
-    else
-      ring_shape = 0;
-    if (ring_position < ring_width || (ring_position >= 0.5 && ring_position < 0.5 + ring_width))
-      ring_remaining = edge_time / edge_steps;
-    else if (ring_position < 0.5)
-      ring_remaining = max((0.5 - ring_position) / frequency, edge_time / edge_steps);
-    else
-      ring_remaining = max((1 - ring_position) / frequency, edge_time / edge_steps);
-    remaining = min(remaining, ring_remaining);
-  end else
-    ring_shape = 0;
-  V(ring_clock, vss) <+ vdd * ring_shape;
+  // The ring clock for the reference-loss detector is made in the event
+  // domain by the deck from the ring frequency given here in GHz, zero while
+  // it is off. Drawn here, its edges made a run five times as long.
+  if (ring_clock_on)
+    V(ring_clock, vss) <+ 1e-9 * frequency;
+  else
+    V(ring_clock, vss) <+ 0;
 
   $bound_step(remaining);
 end

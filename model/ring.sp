@@ -12,5 +12,14 @@ gband_band1 vss band band1 vss {2 / vdd}
 gband_band0 vss band band0 vss {1 / vdd}
 
 * the oscillator's fitted card is written by the deck as oscillator_ring
-noscillator rail band divide fb ring_clock vss oscillator_ring
+noscillator rail band divide fb ring_rate vss oscillator_ring
+
+* The ring clock is a digital node at the ring's frequency, one volt a GHz,
+* for the loss detector alone. Its phase is free against fb, which moves the
+* count between reference edges by one ring cycle at most. Below 0.1 V the
+* clock is not emitted and runs at 1 Hz.
+rring_rate ring_rate vss 1g
+aring_clock ring_rate ring_clock ring_oscillator
+.model ring_oscillator d_osc cntl_array=[0 0.1 0.2 10] freq_array=[1 1 0.2e9 10e9]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 .ends

@@ -85,6 +85,11 @@ proc model::wrap {words {width 8}} {
     return [join $lines \n]
 }
 
+# a run setting of the parameters, or its default
+proc model::setting {parameters key default} {
+    expr {[dict exists $parameters $key] ? [dict get $parameters $key] : $default}
+}
+
 proc model::number {value} {
     format %.8g $value
 }
@@ -124,21 +129,21 @@ proc model::event_value {events kind {index 1} {default ""}} {
     return $default
 }
 
-# Reference with 10 fs edges, whose corners the solver lands on, so that a
-# threshold reads each edge to 10 fs. A phase step
-# switches to a second source shifted by the step while both are low, and
-# a stop holds the reference low from the first rising edge after it.
-proc model::reference {start events} {
+# Reference with 10 fs edges by default, whose corners the solver lands on,
+# so that a threshold reads each edge to 10 fs. A phase step switches to a
+# second source shifted by the step while both are low, and a stop holds the
+# reference low from the first rising edge after it.
+proc model::reference {start events {edge 10e-15}} {
     variable period
-    set high [expr {$period / 2 - 10e-15}]
+    set high [expr {$period / 2 - $edge}]
     set lines {}
-    set pulse "pulse(0 {vdd} [number $start] 10f 10f [number $high] [number $period])"
+    set pulse "pulse(0 {vdd} [number $start] [number $edge] [number $edge] [number $high] [number $period])"
     lappend lines "vref_early ref_early 0 $pulse"
     set level "v(ref_early)"
     set step_time [event_value $events step]
     if {$step_time ne ""} {
         set shift [event_value $events step 2]
-        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] 10f 10f [number $high] [number $period])"
+        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] [number $edge] [number $edge] [number $high] [number $period])"
         set cycle [expr {ceil(($step_time - $start) / $period)}]
         set switch [expr {$start + ($cycle - 0.25) * $period}]
         set level "(time < [number $switch] ? v(ref_early) : v(ref_late))"
@@ -204,18 +209,18 @@ proc model::driven_outputs {} {
     concat [bus unary_n 30] [bus binary_n 4] ext_on [bus trim 6] [bus band 4] [bus p 2] gate fast sel ref_lost
 }
 
-proc model::bridges {inputs outputs} {
+proc model::bridges {inputs outputs {edge 10e-12}} {
     set lines {}
     set sensed [lmap name $inputs {string cat $name _d}]
     lappend lines "alogic_in \[[join $inputs]\]\n+ \[[join $sensed]\] logic_sense"
     set driven [lmap name $outputs {string cat $name _d}]
     lappend lines "alogic_out \[[join $driven]\]\n+ \[[join $outputs]\] logic_drive"
     lappend lines ".model logic_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p"
+    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=[number $edge] t_fall=[number $edge]"
     return $lines
 }
 
-proc model::kumex_logic {vvp} {
+proc model::kumex_logic {vvp {edge 10e-12}} {
     variable kumex_inputs
     variable kumex_outputs
     set lines [list "* logic, the RTL through d_cosim"]
@@ -223,9 +228,9 @@ proc model::kumex_logic {vvp} {
     lappend lines "aregisters \[[join [lmap name $registers {string cat $name _d}]]\] registers"
     lappend lines ".model registers d_source input_file=\"registers.txt\""
     lappend lines "areset_drive \[rst_n_d\] \[rst_n\] logic_drive"
-    set analog [lmap name $kumex_inputs {expr {$name in $registers ? [continue] : $name}}]
-    lappend lines {*}[bridges $analog [driven_outputs]]
-    set inputs [lmap name $kumex_inputs {string cat $name _d}]
+    set analog [lmap name $kumex_inputs {expr {$name in $registers || $name eq "ring_clock" ? [continue] : $name}}]
+    lappend lines {*}[bridges $analog [driven_outputs] $edge]
+    set inputs [lmap name $kumex_inputs {expr {$name eq "ring_clock" ? $name : "${name}_d"}}]
     set outputs [lmap name $kumex_outputs {string cat $name _d}]
     lappend lines "alogic \[[join $inputs]\]\n+ \[[join $outputs]\] logic_model"
     lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
@@ -310,6 +315,9 @@ proc model::block_parameters {parameters events} {
         steer_dn delay step unit replica_zero replica_charge} {
         lappend words "$key=[number [dict get $parameters $key]]"
     }
+    if {[dict exists $parameters tdc_edge]} {
+        lappend words "tdc_edge=[number [dict get $parameters tdc_edge]]"
+    }
     lappend words "stuck=[event_value $events stuck 1 -1]"
     lappend words "drift_start=[number [event_value $events drift 1 0]]"
     lappend words "drift_rate=[number [event_value $events drift 2 0]]"
@@ -336,11 +344,11 @@ proc model::deck {parameters events stop {mode kumex}} {
     }
     lappend lines "vdd vdd 0 {vdd}"
     set start [dict get $parameters reference_start]
-    lappend lines [reference $start $events]
+    lappend lines [reference $start $events [setting $parameters reference_edge 10e-15]]
     lappend lines [oscillator_card $parameters]
     lappend lines "xkumex\n[wrap [ports]]\n+ kumex_behavioural [block_parameters $parameters $events]"
     if {$mode eq "kumex"} {
-        lappend lines [kumex_logic [dict get $parameters vvp]]
+        lappend lines [kumex_logic [dict get $parameters vvp] [setting $parameters drive_edge 10e-12]]
     } elseif {$mode eq "datapath"} {
         set gate_on [dict get $parameters gate_on]
         lappend lines "vgate gate 0 pwl(0 0 [number $gate_on] 0 [number [expr {$gate_on + 10e-12}]] {vdd})"
@@ -693,30 +701,70 @@ proc model::loop_gains {parameters trim band code} {
         dac_gain [expr {$step / $current}] frequency_step [expr {$next / $f - 1}]
 }
 
-# Runs decks side by side, width at a time, through spice::start and
-# spice::finish. Jobs are lists of folder and deck file; returns the logs in
-# the same order. Any failure is raised once every run has ended.
-proc model::parallel {jobs {width 2} {timeout_seconds 1800}} {
-    set logs {}
+# Runs decks side by side through spice::start and spice::finish, starting
+# the next as soon as one ends, at most width at once (spice::jobs, two
+# when KUMEX_JOBS is not set). Jobs are lists of folder and deck file;
+# returns the logs in the same order. Any failure is raised once every run
+# has ended.
+proc model::parallel {jobs {width ""} {timeout_seconds 1800}} {
+    if {$width eq ""} {
+        set width [spice::jobs 2]
+    }
+    if {![string is entier -strict $width] || $width < 1} {
+        error "parallel runs need a width of at least 1, not $width"
+    }
+    set count [llength $jobs]
+    set logs [lrepeat $count ""]
     set failures {}
-    for {set i 0} {$i < [llength $jobs]} {incr i $width} {
-        set started {}
-        foreach job [lrange $jobs $i [expr {$i + $width - 1}]] {
-            lassign $job folder deck
-            lappend started [spice::start $folder $deck $timeout_seconds]
+    set running {}
+    set next 0
+    while {$next < $count || [llength $running] > 0} {
+        while {$next < $count && [llength $running] < $width} {
+            lassign [lindex $jobs $next] folder deck
+            lappend running [list $next [spice::start $folder $deck $timeout_seconds]]
+            incr next
         }
-        foreach run $started {
+        set still {}
+        foreach entry $running {
+            lassign $entry index run
+            if {![ended [dict get $run channel]]} {
+                lappend still $entry
+                continue
+            }
             if {[catch {spice::finish $run} log]} {
                 lappend failures $log
                 set log ""
             }
-            lappend logs $log
+            lset logs $index $log
         }
+        if {[llength $still] == [llength $running]} {
+            after 200
+        }
+        set running $still
     }
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
     return $logs
+}
+
+# Whether every process of a pipeline has exited. The run writes its log to
+# a file, so the pipe shows no end of file when it stops; the process table
+# does, where an exited process waits as a zombie until its channel closes.
+proc model::ended {channel} {
+    foreach id [pid $channel] {
+        set stat /proc/$id/stat
+        if {![file exists $stat]} {
+            continue
+        }
+        set handle [open $stat]
+        set text [read $handle]
+        close $handle
+        if {[regexp {\) (\S)} $text -> state] && $state ne "Z"} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Parameters of a datapath run at N: the lock point of the model, the

@@ -271,10 +271,14 @@ test model-request {a write is sampled by the next rising reference edge} -body 
 
 test model-reference-stop {the stop holds the reference low from a quarter period before the next edge} -body {
     model::reference 2e-9 {{stop 5e-9}}
-} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 10f 10f 1.99999e-09 4e-09)
+} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-14 1e-14 1.99999e-09 4e-09)
 bref ref 0 v = (time < 5e-09 ? v(ref_early) : 0)}
 
 # lock point and gains of the nominal set
+
+test model-reference-edge {an edge of 10 ps shortens the high level by as much, and a step's source takes it too} -body {
+    model::reference 2e-9 {{step 10e-9 50e-12}} 10e-12
+} -result "vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-11 1e-11 1.99e-09 4e-09)\nvref_late ref_late 0 pulse(0 {vdd} 2.05e-09 1e-11 1e-11 1.99e-09 4e-09)\nbref ref 0 v = (time < 9e-09 ? v(ref_early) : v(ref_late))"
 
 test model-lock-nominal {the nominal set locks N = 15 at band 5 near code 391} -body {
     lassign [model::lock_point $model::nominal 67 15] band code
@@ -343,4 +347,98 @@ test model-ports-missing {a cell that the netlist lacks fails} -body {
     bench::ports [file join $cases tdc_dac.spice] bias
 } -returnCodes error -match glob -result {*no subcircuit bias*}
 
+test model-relock-plan {the three runs make every change of N, each from 15, and end as their losses need} -body {
+    set pairs {}
+    set endings {}
+    foreach {name divides ending divide} [bench::relock_plan] {
+        foreach from [concat 15 [lrange $divides 0 end-1]] to $divides {
+            lappend pairs $from-$to
+        }
+        lappend endings [expr {$ending eq "lock" ? [lindex $divides end] == $divide : [lindex $divides end] != $divide}]
+    }
+    set unique [lsort -unique $pairs]
+    list [llength $pairs] [llength $unique] [llength [lmap pair $unique {expr {[regexp {^(\d+)-\1$} $pair] ? $pair : [continue]}}]] $endings
+} -result {58 56 0 {1 1 1}}
+
+test model-relock-missed {a request without a lasting lock in its slot stops the bench} -body {
+    bench::read_relock relock_a [dict create lock {0 1 1.0e-6 0 1.3e-6 1 2.2e-6 0}] {1.0e-6 2.2e-6} 3.4e-6
+} -returnCodes error -match glob -result {*no lasting lock within the slot after the requests at 2.200 us*}
+
+test model-relock-kept {a lasting lock in every slot gives each relock time} -body {
+    lmap time [bench::read_relock relock_a [dict create lock {0 1 1.0e-6 0 1.3e-6 1 2.2e-6 0 2.6e-6 1}] {1.0e-6 2.2e-6} 3.4e-6] {
+        format %.2f [expr {$time * 1e6}]
+    }
+} -result {0.30 0.40}
+
+# runs side by side
+
+# A stand-in ngspice that notes its start and end in a shared record and
+# sleeps as long as its deck's name says, or fails for a deck named fail.
+proc stand_in {dir} {
+    file mkdir [file join $dir bin]
+    set script "#!/bin/sh\nname=\$(basename \"\$2\" .cir)\necho \"start \$name\" >> ../record\n"
+    append script "case \$name in fail) echo 'Error: stand-in'; exit 1;; esac\n"
+    append script "sleep \$(echo \$name | tr -dc 0-9.)\necho \"end \$name\" >> ../record\necho \"Total analysis time (seconds) = \$name\"\n"
+    spice::write [file join $dir bin ngspice] $script
+    file attributes [file join $dir bin ngspice] -permissions 0755
+}
+
+proc pool {dir decks width} {
+    file delete -force $dir
+    stand_in $dir
+    set jobs {}
+    foreach deck $decks {
+        set folder [file join $dir [string map {. _} $deck]]
+        file mkdir $folder
+        spice::write [file join $folder $deck.cir] "* $deck\n"
+        lappend jobs [list $folder $deck.cir]
+    }
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set status [catch {model::parallel $jobs $width 60} logs]
+    set ::env(PATH) $path
+    set record {}
+    if {[file exists [file join $dir record]]} {
+        set handle [open [file join $dir record]]
+        set record [split [string trim [read $handle]] \n]
+        close $handle
+    }
+    list $status $logs $record
+}
+
+set pool_dir [makeDirectory model_pool]
+
+test model-parallel-order {logs come back in the order of the jobs, each from its own deck} -body {
+    lassign [pool $pool_dir {s1.2 s0.1 s0.2} 3] status logs
+    list $status [lmap log $logs {model::cpu_seconds $log}]
+} -result {0 {s1.2 s0.1 s0.2}}
+
+test model-parallel-refill {a free place takes the next job while a long one still runs} -body {
+    lassign [pool $pool_dir {s1.5 s0.1 s0.2} 2] status logs record
+    list $status [lsort [lrange $record 0 1]] [lrange $record 2 end]
+} -result {0 {{start s0.1} {start s1.5}} {{end s0.1} {start s0.2} {end s0.2} {end s1.5}}}
+
+test model-parallel-width {width 1 runs the jobs one after another} -body {
+    lassign [pool $pool_dir {s0.2 s0.1} 1] status logs record
+    list $status $record
+} -result {0 {{start s0.2} {end s0.2} {start s0.1} {end s0.1}}}
+
+test model-parallel-jobs {the width follows KUMEX_JOBS when none is given} -body {
+    set saved [expr {[info exists ::env(KUMEX_JOBS)] ? $::env(KUMEX_JOBS) : ""}]
+    set ::env(KUMEX_JOBS) 1
+    set result [pool $pool_dir {s0.3 s0.1} ""]
+    set ::env(KUMEX_JOBS) $saved
+    lrange $result 2 2
+} -result {{{start s0.3} {end s0.3} {start s0.1} {end s0.1}}}
+
+test model-parallel-failure {a failed run fails the whole once every run has ended} -body {
+    lassign [pool $pool_dir {fail s0.5} 2] status logs record
+    list $status [string match {*ngspice failed*fail.cir*} $logs] [lindex $record end]
+} -result {1 1 {end s0.5}}
+
+test model-parallel-bad-width {a width that is not a positive integer fails} -body {
+    model::parallel {} 0
+} -returnCodes error -match glob -result {*width of at least 1*}
+
+removeDirectory model_pool
 cleanupTests

@@ -9,7 +9,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | File | Level | Function |
 |---|---|---|
 | `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
-| `model/ring.sp` | `ring_behavioural` | The tail, the band code and the loop's current-controlled oscillator at the rail |
+| `model/ring.sp` | `ring_behavioural` | The tail, the band code, the loop's current-controlled oscillator at the rail and the ring clock |
 | `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
 | `model/steering.sp` | `steering_behavioural` | The whole ring current, tail and DAC, moved by UP and DN into the rail |
 | `model/divider.sp` | `divider_behavioural` | N from `p`, retimed on the rising fb edge |
@@ -17,9 +17,9 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/clock_switch.sp` | `clock_switch_behavioural` | The two enables of the glitch-free switch |
 | `model/pfd.sp` | `pfd_behavioural` | Tri-state PFD with a 30 ps reset delay |
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
-| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring clock |
+| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
 
-The reference is a pulse source with 1 ps edges, whose corners the solver lands on, so that every threshold reads a reference edge to a fraction of a picosecond. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
+The reference is a pulse source whose corners the solver lands on. Its edges take 10 fs in the phase response runs, so that every threshold reads a reference edge to a fraction of a picosecond, and 10 ps in the runs of the whole logic. The solver restarts after every corner with a tenth of the gap to the next, so a 10 fs edge costs about twenty time steps, and those runs read edges to 5 ps anyway. In the same runs the logic's bridged outputs and the TDC's outputs take 200 ps edges, because they are read a reference edge later. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
 
 ### Equations
 
@@ -44,9 +44,9 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 |---|---|---|
 | Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
-| Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
+| Switch, PLL side | clocked by fb | the ring clock is an event-domain node that only the loss detector reads |
 | Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
-| Ring clock | emitted only in the reference-loss runs | it costs about half the run time again, and only the loss detector reads it |
+| Ring clock | an XSPICE `d_osc` at the ring frequency that the module gives, free in phase against fb | only the loss detector counts it, and one ring cycle is its resolution. Drawn by the module with a time step bound on each ring edge, it made a run five times as long. |
 
 ## Logic
 
@@ -72,7 +72,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::deck parameters events stop ?mode?` | the deck text |
 | `model::prepare dir name parameters events stop ?mode?` | a run folder with the deck and its stimulus table |
 | `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu`, `events` and, with `wave` set, `wave` |
-| `model::parallel jobs ?width?` | runs decks two at a time and returns their logs |
+| `model::parallel jobs ?width?` | runs decks side by side, at most `width` at once (by default `spice::jobs`, which reads `KUMEX_JOBS`), starting each as soon as a place is free, and returns their logs in the order of the jobs |
 | `model::read_vcd path` | every recorded signal as a list of time and level pairs |
 | `model::level_at changes time`, `model::edges changes ?rise\|fall?`, `model::bus_value signals names` | a level, the edge times, a bus as time and integer pairs |
 | `model::kumex_setup parameters`, `model::datapath_setup parameters trim N` | the timing of each mode's runs |
@@ -109,18 +109,22 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Run | Scenario | Figure |
 |---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
-| Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
-| Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
-| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 100 ns into the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
+| Cold start | reset at N = 15, gain written at 0.2 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
+| Relock | three runs, each from its own cold start, with one change of N every 1 us from the cold start's lock plus 0.5 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
+| Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
 
-A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. A request with no lasting lock before the next request prints the 2.4 us slot, which fails the row. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
+A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. The slot of 1 us is shorter than the specification's 2 us, so a request with no lasting lock before the next request stops the bench with an error that names it, rather than printing a figure. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
 
-The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). The bench itself runs outside CI, through `make model-study` and the configuration `studies/model.toml`, because it costs about 80 CPU minutes a corner, most of it in the ring clock that the loss detector counts. `make model-study` does not set the variable and runs the whole bench.
+A flag latches until reset, and a reset repeats calibration and band search, so each run ends in one loss and every loss case after lock has its own cold start. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
+The runs go side by side, as many at once as `spice::jobs` allows. The phase response's 24 runs go beside the cold start, and the relock and search runs follow, because their times come from the cold start's record.
+
+The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
+
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`).
 
 ## Results
 
