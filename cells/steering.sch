@@ -12,36 +12,36 @@ C {iopin.sym} 40 160 0 0 {name=p5 lab=ring_top}
 C {iopin.sym} 40 190 0 0 {name=p6 lab=rail}
 C {iopin.sym} 40 220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 40 250 0 0 {name=p8 lab=vss}
-C {devices/pfet.sym} 200 100 0 0 {name=N1 model=pmos_slvt l=40n nfin=16 m=37}
+C {devices/pfet.sym} 200 100 0 0 {name=N1 model=pmos_slvt l=40n nfin=16 m=35}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=main}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 220 130 0 0 {name=l3 sig_type=std_logic lab=ring_top}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {37 of 64 units: the ring share that never switches} 160 145 0 0 0.2 0.2 {}
+T {35 of 64 units: the ring share that never switches} 160 145 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 460 100 0 0 {name=N2 model=pmos_slvt l=40n nfin=16 m=13}
 C {lab_pin.sym} 480 70 0 0 {name=l5 sig_type=std_logic lab=up_share}
 C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 480 130 0 0 {name=l7 sig_type=std_logic lab=ring_top}
 C {lab_pin.sym} 480 100 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {13 of 64 units: 0.26 of the 50 ring units, sent to the ring while up is high; 0.22 left beta 0.16 at ss} 420 145 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 720 100 0 0 {name=N3 model=pmos_slvt l=40n nfin=16 m=13}
+C {devices/pfet.sym} 720 100 0 0 {name=N3 model=pmos_slvt l=40n nfin=16 m=15}
 C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=down_share}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 740 130 0 0 {name=l11 sig_type=std_logic lab=ring_top}
 C {lab_pin.sym} 740 100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {13 of 64 units: 0.26 of the 50 ring units, taken from the ring while dn is high} 680 145 0 0 0.2 0.2 {}
+T {15 of 64 units: 0.30 of the 50 ring units, taken from the ring while dn is high, for the same share as up} 680 145 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 980 100 0 0 {name=N4 model=pmos_slvt l=40n nfin=16 m=1}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 sig_type=std_logic lab=ring_top}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {one unit, diode: sets the common gate of the divider} 940 145 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1240 100 0 0 {name=N5 model=pmos_slvt l=20n nfin=4 m=114}
+C {devices/pfet.sym} 1240 100 0 0 {name=N5 model=pmos_slvt l=20n nfin=4 m=93}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 sig_type=std_logic lab=main}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {always on: matches the drop of the switched units, 37/13 of a switch} 1200 145 0 0 0.2 0.2 {}
+T {always on: matches the drop of the dn units, 35/15 of a switch} 1200 145 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1500 100 0 0 {name=N6 model=pmos_slvt l=20n nfin=4 m=40}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=upb}
