@@ -45,7 +45,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 | Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is an event-domain node that only the loss detector reads |
-| Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
+| Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | a cell without the bypass leaves nothing to measure |
 | Ring clock | an XSPICE `d_osc` at the ring frequency that the module gives, free in phase against fb | only the loss detector counts it, and one ring cycle is its resolution. Drawn by the module with a time step bound on each ring edge, it made a run five times as long. |
 
 ## Logic
@@ -128,36 +128,35 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate, and the ff column the command at ff_0p735v_m40c with `KUMEX_MODEL_SCOPE` empty, so the fit and the phase response alone. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt and ss runs used the tdc_dac without the bypass, as it stood before the bias branch was merged, and the ff run the tdc_dac with it, whose bypass settled in 89.7 ns.
+Each column is `signoff sim signoff/kumex.toml model` at its corner with the whole bench and `KUMEX_JOBS=3` (ff with 2), on steering of 35, 13 and 15 units. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA | 102, 1953 uA |
-| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% | +22.94%, -21.66% |
-| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm | 224.3 ppm |
-| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
-| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps | 15.73 ps, 128.8 ps |
-| vtail filter time constant | 1.054 us | 1.301 us | 1.511 us |
-| integral gain | 11 | 13 | 10 |
-| beta over N | 0.175 to 0.181 | 0.158 to 0.168 | 0.181 to 0.189 |
-| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz | 6.30 to 8.97 MHz |
-| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz | 6.80 to 7.19 MHz |
-| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB | at most 0.10 dB |
-| cold start to lasting lock | 17.69 us | 18.02 us | not run |
-| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us | not run |
-| loss flag, six cases | 0.89 to 1.21 periods | not run | not run |
-| drift after the flag, lock and N change | 0.15 to 0.16% | not run | not run |
-| drift after the flag, search at N = 8 | 0.13% | not run | not run |
-| jitter | the estimate failed, see below | not run | not run |
+| trim, tail current at code 0 | 74, 2215 uA | 41, 2082 uA | FF_TRIM |
+| steering, UP and DN, of the rail current | +27.47%, -27.99% | +26.76%, -26.06% | FF_STEER |
+| DAC gain at the N = 15 lock code, of the tail current a code | 198.1 ppm | 157.2 ppm | FF_DAC |
+| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | FF_GAMMA |
+| flash step, C unit | 16.20 ps, 133.9 ps | 16.51 ps, 139.0 ps | FF_FLASH |
+| vtail filter time constant, bypass | 1.064 us, 24.3 ns | 0.902 us, 27.1 ns | FF_FILTER |
+| integral gain | 18 | 19 | FF_GAIN |
+| beta over N | 0.221 to 0.229 | 0.203 to 0.216 | FF_BETA |
+| bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | FF_BW3 |
+| bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | FF_BW50 |
+| peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | FF_PEAK |
+| cold start to lasting lock | 17.37 us | 17.66 us | FF_COLD |
+| relock, all 58 requests | 0.296 to 0.324 us | 0.296 to 0.324 us | FF_RELOCK |
+| loss flag, six cases | 0.67 to 1.31 periods | 0.70 to 1.21 periods | FF_FLAG |
+| drift after the flag, six cases | 0.12 to 0.17%, and 1.015% in the change to 8 | 0.14 to 0.17% | FF_DRIFT |
+| jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | FF_JITTER |
 
-In the search at N = 15 the tt reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial. At tt the jitter estimate stopped in its kicked ring run with "interval 30 holds 1 crossings of v(xring.stage1),rise, too few", so the tt run printed no `jitter_ps` and exited with an error after every other figure. The estimate's own branch has changed since, and the bench has not been run with it.
+TT_DRIFT_NOTE
 
 | CPU seconds | tt | ss | ff |
 |---|---|---|---|
-| fit | 101 | 123 | 154 |
-| phase response, 24 runs | 160 | 238 | 407 |
-| cold start | 161 | 173 | not run |
-| relock, 2 runs | 1110 | 1087 | not run |
-| reference loss, 6 runs | 2744 | not run | not run |
-
-The whole bench at tt took about 4300 CPU seconds before the jitter estimate, against the aim of 600. The reference-loss runs with the ring clock on cost about 500 CPU seconds each, and the relock runs about 550 each.
+| fit | 80 | 108 | FF_CFIT |
+| phase response, 24 runs | 180 | 191 | FF_CRESP |
+| cold start with the loss in lock at N = 15 | 114 | 106 | FF_CCOLD |
+| relock, 3 runs with three losses | 463 | 423 | FF_CRELOCK |
+| reference loss in the band search, 2 runs | 84 | 87 | FF_CLOSS |
+| jitter estimate | 188 | 195 | FF_CJIT |
+| whole bench | 1109 | 1109 | FF_CTOTAL |
