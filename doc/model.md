@@ -132,31 +132,31 @@ Each column is `signoff sim signoff/kumex.toml model` at its corner with the who
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim, tail current at code 0 | 74, 2215 uA | 41, 2082 uA | FF_TRIM |
-| steering, UP and DN, of the rail current | +27.47%, -27.99% | +26.76%, -26.06% | FF_STEER |
-| DAC gain at the N = 15 lock code, of the tail current a code | 198.1 ppm | 157.2 ppm | FF_DAC |
-| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | FF_GAMMA |
-| flash step, C unit | 16.20 ps, 133.9 ps | 16.51 ps, 139.0 ps | FF_FLASH |
-| vtail filter time constant, bypass | 1.064 us, 24.3 ns | 0.902 us, 27.1 ns | FF_FILTER |
-| integral gain | 18 | 19 | FF_GAIN |
-| beta over N | 0.221 to 0.229 | 0.203 to 0.216 | FF_BETA |
-| bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | FF_BW3 |
-| bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | FF_BW50 |
-| peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | FF_PEAK |
-| cold start to lasting lock | 17.37 us | 17.66 us | FF_COLD |
-| relock, all 58 requests | 0.296 to 0.324 us | 0.296 to 0.324 us | FF_RELOCK |
-| loss flag, six cases | 0.67 to 1.31 periods | 0.70 to 1.21 periods | FF_FLAG |
-| drift after the flag, six cases | 0.12 to 0.17%, and 1.015% in the change to 8 | 0.14 to 0.17% | FF_DRIFT |
-| jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | FF_JITTER |
+| trim, tail current at code 0 | 74, 2215 uA | 41, 2082 uA | 103, 2193 uA |
+| steering, UP and DN, of the rail current | +27.47%, -27.99% | +26.76%, -26.06% | +27.37%, -29.12% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 198.1 ppm | 157.2 ppm | 217.0 ppm |
+| ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
+| flash step, C unit | 16.20 ps, 133.9 ps | 16.51 ps, 139.0 ps | 15.77 ps, 129.1 ps |
+| vtail filter time constant, bypass | 1.064 us, 24.3 ns | 0.902 us, 27.1 ns | 1.349 us, 24.6 ns |
+| integral gain | 18 | 19 | 17 |
+| beta over N | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
+| bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | 9.17 to 11.46 MHz |
+| bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | 10.17 to 10.74 MHz |
+| peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | at most 0.92 dB |
+| cold start to lasting lock | 17.37 us | 17.66 us | 17.69 us |
+| relock, all 58 requests | 0.296 to 0.324 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
+| loss flag, six cases | 0.67 to 1.31 periods | 0.70 to 1.21 periods | 0.90 to 1.65 periods |
+| drift after the flag, six cases | 0.12 to 0.17%, and 1.015% in the change to 8 | 0.14 to 0.17% | 0.12 to 0.18% |
+| jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | 3.16 ps |
 
 TT_DRIFT_NOTE
 
 | CPU seconds | tt | ss | ff |
 |---|---|---|---|
-| fit | 80 | 108 | FF_CFIT |
-| phase response, 24 runs | 180 | 191 | FF_CRESP |
-| cold start with the loss in lock at N = 15 | 114 | 106 | FF_CCOLD |
-| relock, 3 runs with three losses | 463 | 423 | FF_CRELOCK |
-| reference loss in the band search, 2 runs | 84 | 87 | FF_CLOSS |
-| jitter estimate | 188 | 195 | FF_CJIT |
-| whole bench | 1109 | 1109 | FF_CTOTAL |
+| fit | 80 | 108 | 212 |
+| phase response, 24 runs | 180 | 191 | 160 |
+| cold start with the loss in lock at N = 15 | 114 | 106 | 100 |
+| relock, 3 runs with three losses | 463 | 423 | 453 |
+| reference loss in the band search, 2 runs | 84 | 87 | 86 |
+| jitter estimate | 188 | 195 | 212 |
+| whole bench | 1109 | 1109 | 1222 |
