@@ -572,8 +572,9 @@ proc bench::read_response {dir setups logs} {
 # The whole model from reset, with the ring clock on from the start and a
 # coarse step at the fb edge, which places an edge to 5 ps. The solver
 # restarts from a tenth of the gap between an edge's two corners, so the
-# reference takes 10 ps edges and the logic's and the TDC's outputs, which
-# are read a reference edge later, 200 ps edges.
+# reference takes 10 ps edges, and the TDC's outputs and the logic's codes,
+# which are read a reference edge later, 200 ps edges. The gate, fast, sel
+# and ref_lost outputs act at once and keep 10 ps.
 proc bench::kumex_parameters {parameters} {
     set parameters [model::kumex_setup $parameters]
     dict set parameters vvp $model::kumex_vvp

@@ -209,14 +209,26 @@ proc model::driven_outputs {} {
     concat [bus unary_n 30] [bus binary_n 4] ext_on [bus trim 6] [bus band 4] [bus p 2] gate fast sel ref_lost
 }
 
-proc model::bridges {inputs outputs {edge 10e-12}} {
+# Bridges of the logic's inputs and outputs. The outputs in late, which
+# a block reads only a reference edge later, take edges of the given time,
+# and the rest 10 ps.
+proc model::bridges {inputs outputs {edge 10e-12} {late {}}} {
     set lines {}
     set sensed [lmap name $inputs {string cat $name _d}]
     lappend lines "alogic_in \[[join $inputs]\]\n+ \[[join $sensed]\] logic_sense"
-    set driven [lmap name $outputs {string cat $name _d}]
-    lappend lines "alogic_out \[[join $driven]\]\n+ \[[join $outputs]\] logic_drive"
+    set prompt [lmap name $outputs {expr {$name in $late ? [continue] : $name}}]
+    set slow [lmap name $outputs {expr {$name in $late ? $name : [continue]}}]
+    foreach {instance names model} [list alogic_out $prompt logic_drive alogic_late $slow logic_late] {
+        if {[llength $names] > 0} {
+            set driven [lmap name $names {string cat $name _d}]
+            lappend lines "$instance \[[join $driven]\]\n+ \[[join $names]\] $model"
+        }
+    }
     lappend lines ".model logic_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=[number $edge] t_fall=[number $edge]"
+    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p"
+    if {[llength $slow] > 0} {
+        lappend lines ".model logic_late dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=[number $edge] t_fall=[number $edge]"
+    }
     return $lines
 }
 
@@ -229,7 +241,8 @@ proc model::kumex_logic {vvp {edge 10e-12}} {
     lappend lines ".model registers d_source input_file=\"registers.txt\""
     lappend lines "areset_drive \[rst_n_d\] \[rst_n\] logic_drive"
     set analog [lmap name $kumex_inputs {expr {$name in $registers || $name eq "ring_clock" ? [continue] : $name}}]
-    lappend lines {*}[bridges $analog [driven_outputs] $edge]
+    set late [concat [bus unary_n 30] [bus binary_n 4] ext_on [bus trim 6] [bus band 4] [bus p 2]]
+    lappend lines {*}[bridges $analog [driven_outputs] $edge $late]
     set inputs [lmap name $kumex_inputs {expr {$name eq "ring_clock" ? $name : "${name}_d"}}]
     set outputs [lmap name $kumex_outputs {string cat $name _d}]
     lappend lines "alogic \[[join $inputs]\]\n+ \[[join $outputs]\] logic_model"

@@ -370,6 +370,16 @@ test model-relock-kept {a lasting lock in every slot gives each relock time} -bo
     }
 } -result {0.30 0.40}
 
+test model-bridges-late {outputs read a reference edge later take the slow edge, the rest 10 ps} -body {
+    set lines [model::bridges {ref} {gate p0 p1} 200e-12 {p0 p1}]
+    list [lindex $lines 1] [lindex $lines 2] [string match {*t_rise=10p*} [lindex $lines 4]] [string match {*logic_late*t_rise=2e-10*} [lindex $lines 5]]
+} -result [list "alogic_out \[gate_d\]\n+ \[gate\] logic_drive" "alogic_late \[p0_d p1_d\]\n+ \[p0 p1\] logic_late" 1 1]
+
+test model-bridges-prompt {without late outputs every output keeps 10 ps edges and no slow model is written} -body {
+    set lines [model::bridges {ref} {gate p0} 200e-12]
+    list [llength $lines] [llength [lsearch -all $lines *logic_late*]]
+} -result {4 0}
+
 # runs side by side
 
 # A stand-in ngspice that notes its start and end in a shared record and

@@ -19,7 +19,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
 | `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
 
-The reference is a pulse source whose corners the solver lands on. Its edges take 10 fs in the phase response runs, so that every threshold reads a reference edge to a fraction of a picosecond, and 10 ps in the runs of the whole logic. The solver restarts after every corner with a tenth of the gap to the next, so a 10 fs edge costs about twenty time steps, and those runs read edges to 5 ps anyway. In the same runs the logic's bridged outputs and the TDC's outputs take 200 ps edges, because they are read a reference edge later. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
+The reference is a pulse source whose corners the solver lands on. Its edges take 10 fs in the phase response runs, so that every threshold reads a reference edge to a fraction of a picosecond, and 10 ps in the runs of the whole logic. The solver restarts after every corner with a tenth of the gap to the next, so a 10 fs edge costs about twenty time steps, and those runs read edges to 5 ps anyway. In the same runs the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
 
 ### Equations
 

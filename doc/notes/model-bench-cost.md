@@ -4,7 +4,7 @@ The model bench took about 4300 CPU seconds at tt before its jitter estimate, wh
 
 The ring clock was the larger waste. The module bounded its time step on every ring edge, and a 3 us run of the nominal set from reset took 374,000 time points and 61 s with the ring clock against 92,500 points without it. The ring clock is now an XSPICE `d_osc` driven by the ring frequency that the module gives, and feeds the logic's input directly in the event domain. The same 3 us run takes 92,500 points with it, so every run of the whole logic now keeps the ring clock on from reset.
 
-The second waste was the restart of the time step after each edge. ngspice restarts from a tenth of the gap between an edge's two corners, so a 10 fs reference edge costs about twenty steps to grow back to 1 ns. With 10 ps reference edges the same 3 us run took 76,400 points. The runs of the whole logic read edges to 5 ps, so they now use 10 ps reference edges and 200 ps edges on the logic's and the TDC's bridged outputs, which are read a reference edge later. The phase response keeps its 10 fs edges.
+The second waste was the restart of the time step after each edge. ngspice restarts from a tenth of the gap between an edge's two corners, so a 10 fs reference edge costs about twenty steps to grow back to 1 ns. With 10 ps reference edges the same 3 us run took 76,400 points. The runs of the whole logic read edges to 5 ps, so they now use 10 ps reference edges, and 200 ps edges on the TDC's outputs and the logic's codes, which are read a reference edge later. The phase response keeps its 10 fs edges.
 
 A loss flag holds until reset, so each loss case after lock needs its own cold start. The relock runs now carry those cases at their ends, the cold start run stops the reference in lock at 24 us, and only the two search cases run alone. Relock takes about 0.3 us, so the slot is 1 us, and a request without lock within it stops the bench. The runs go side by side up to `KUMEX_JOBS`, and the jitter estimate takes the model's trim, band and lock code instead of its own calibration and band search.
 
