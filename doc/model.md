@@ -128,7 +128,7 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-Each column is `signoff sim signoff/kumex.toml model` at its corner with the whole bench and `KUMEX_JOBS=3` (ff with 2), on steering of 35, 13 and 15 units. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
+Each column is `signoff sim signoff/kumex.toml model` at its corner with the whole bench, `KUMEX_JOBS=3` at tt and 2 at ss and ff, on steering of 35, 13 and 15 units and on a machine shared with other runs. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
@@ -143,20 +143,20 @@ Each column is `signoff sim signoff/kumex.toml model` at its corner with the who
 | bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | 9.17 to 11.46 MHz |
 | bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | 10.17 to 10.74 MHz |
 | peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | at most 0.92 dB |
-| cold start to lasting lock | 17.37 us | 17.66 us | 17.69 us |
-| relock, all 58 requests | 0.296 to 0.324 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
-| loss flag, six cases | 0.67 to 1.31 periods | 0.70 to 1.21 periods | 0.90 to 1.65 periods |
-| drift after the flag, six cases | 0.12 to 0.17%, and 1.015% in the change to 8 | 0.14 to 0.17% | 0.12 to 0.18% |
+| cold start to lasting lock | 17.37 us | 17.70 us | 17.69 us |
+| relock, all 58 requests | 0.296 to 0.320 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
+| loss flag, six cases | 0.71 to 1.22 periods | 0.75 to 1.13 periods | 0.79 to 1.65 periods |
+| drift after the flag, six cases | 0.13 to 0.17% | 0.12 to 0.17% | 0.13 to 0.19% |
 | jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | 3.16 ps |
-
-TT_DRIFT_NOTE
 
 | CPU seconds | tt | ss | ff |
 |---|---|---|---|
-| fit | 80 | 108 | 212 |
-| phase response, 24 runs | 180 | 191 | 160 |
-| cold start with the loss in lock at N = 15 | 114 | 106 | 100 |
-| relock, 3 runs with three losses | 463 | 423 | 453 |
-| reference loss in the band search, 2 runs | 84 | 87 | 86 |
-| jitter estimate | 188 | 195 | 212 |
-| whole bench | 1109 | 1109 | 1222 |
+| fit | 78 | 121 | 112 |
+| phase response, 24 runs | 145 | 155 | 169 |
+| cold start with the loss in lock at N = 15 | 85 | 88 | 106 |
+| relock, 3 runs with three losses | 410 | 454 | 521 |
+| reference loss in the band search, 2 runs | 88 | 75 | 104 |
+| jitter estimate | 180 | 189 | 209 |
+| whole bench | 986 | 1082 | 1220 |
+
+The whole bench took 986 to 1220 CPU seconds a corner, and 13 minutes of wall time at tt with three runs at once, 14.5 at ss and 16 at ff with two. The CPU seconds of one group move by up to a factor of two with the load of the machine: an earlier run of the same fit and phase response at ff took 212 and 160 s, and the relock runs 453 s. At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps.

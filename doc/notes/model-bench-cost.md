@@ -10,12 +10,12 @@ A loss flag holds until reset, so each loss case after lock needs its own cold s
 
 | CPU seconds at tt_0p70v_25c | before | after |
 |---|---|---|
-| fit | 101 | 80 |
-| phase response, 24 runs | 160 | 180 |
-| cold start with the loss in lock at N = 15 | 161 | 114 |
-| relock, 2 runs of 57 requests before, 3 runs of 58 with three losses after | 1110 | 463 |
-| reference loss, 6 runs before, 2 search runs after | 2744 | 84 |
-| jitter estimate | failed | 188 |
-| whole bench | about 4300 and the estimate | 1109 |
+| fit | 101 | 78 |
+| phase response, 24 runs | 160 | 145 |
+| cold start with the loss in lock at N = 15 | 161 | 85 |
+| relock, 2 runs of 57 requests before, 3 runs of 58 with three losses after | 1110 | 410 |
+| reference loss, 6 runs before, 2 search runs after | 2744 | 88 |
+| jitter estimate | failed | 180 |
+| whole bench | about 4300 and the estimate | 986 |
 
 Both columns are `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` on a machine shared with other runs, the after column with `KUMEX_JOBS=3` on the steering of 35, 13 and 15 units. The same bench before the edge changes and the shorter slot, on a more loaded machine, took 155 s for the fit and 388 s for the phase response, so the CPU seconds of one group move by up to a factor of two with the load.
