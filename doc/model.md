@@ -9,7 +9,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | File | Level | Function |
 |---|---|---|
 | `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
-| `model/ring.sp` | `ring_behavioural` | The tail, the band code and the loop's current-controlled oscillator at the rail |
+| `model/ring.sp` | `ring_behavioural` | The tail, the band code, the loop's current-controlled oscillator at the rail and the ring clock |
 | `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
 | `model/steering.sp` | `steering_behavioural` | The whole ring current, tail and DAC, moved by UP and DN into the rail |
 | `model/divider.sp` | `divider_behavioural` | N from `p`, retimed on the rising fb edge |
@@ -17,9 +17,9 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/clock_switch.sp` | `clock_switch_behavioural` | The two enables of the glitch-free switch |
 | `model/pfd.sp` | `pfd_behavioural` | Tri-state PFD with a 30 ps reset delay |
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
-| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring clock |
+| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
 
-The reference is a pulse source with 1 ps edges, whose corners the solver lands on, so that every threshold reads a reference edge to a fraction of a picosecond. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
+The reference is a pulse source whose corners the solver lands on. Its edges take 10 fs in the phase response runs, so that every threshold reads a reference edge to a fraction of a picosecond, and 10 ps in the runs of the whole logic. The solver restarts after every corner with a tenth of the gap to the next, so a 10 fs edge costs about twenty time steps, and those runs read edges to 5 ps anyway. In the same runs the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
 
 ### Equations
 
@@ -44,9 +44,9 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 |---|---|---|
 | Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
-| Switch, PLL side | clocked by fb | the ring clock is emitted only in the reference-loss runs |
-| Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | the present cell has no bypass |
-| Ring clock | emitted only in the reference-loss runs | it costs about half the run time again, and only the loss detector reads it |
+| Switch, PLL side | clocked by fb | the ring clock is an event-domain node that only the loss detector reads |
+| Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | a cell without the bypass leaves nothing to measure |
+| Ring clock | an XSPICE `d_osc` at the ring frequency that the module gives, free in phase against fb | only the loss detector counts it, and one ring cycle is its resolution. Drawn by the module with a time step bound on each ring edge, it made a run five times as long. |
 
 ## Logic
 
@@ -72,7 +72,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::deck parameters events stop ?mode?` | the deck text |
 | `model::prepare dir name parameters events stop ?mode?` | a run folder with the deck and its stimulus table |
 | `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu`, `events` and, with `wave` set, `wave` |
-| `model::parallel jobs ?width?` | runs decks two at a time and returns their logs |
+| `model::parallel jobs ?width?` | runs decks side by side, at most `width` at once (by default `spice::jobs`, which reads `KUMEX_JOBS`), starting each as soon as a place is free, and returns their logs in the order of the jobs |
 | `model::read_vcd path` | every recorded signal as a list of time and level pairs |
 | `model::level_at changes time`, `model::edges changes ?rise\|fall?`, `model::bus_value signals names` | a level, the edge times, a bus as time and integer pairs |
 | `model::kumex_setup parameters`, `model::datapath_setup parameters trim N` | the timing of each mode's runs |
@@ -109,51 +109,54 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Run | Scenario | Figure |
 |---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
-| Cold start | reset at N = 15, gain written at 0.2 us, run for 24 us | `coldstart_us`, time from the start of the run to the lasting lock |
-| Relock | after the cold start's lock plus 0.5 us, one change of N every 2.4 us in the order of `model::change_order`, in two runs of 28 changes and 29 changes (the second first changes to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
-| Reference loss | the reference stopped 1 us after lock at N = 15, 2.4 us after a change to 8, 0.3 us after the request of a change to 8 and to 15, and 100 ns into the second band trial of the N = 8 and N = 15 searches; ring clock on | `refloss_flag_periods`, `refloss_drift_pct` for each |
+| Cold start | reset at N = 15, gain written at 0.2 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
+| Relock | three runs, each from its own cold start, with one change of N every 1 us from the cold start's lock plus 0.5 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
+| Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
 
-A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. A request with no lasting lock before the next request prints the 2.4 us slot, which fails the row. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
+A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. The slot of 1 us is shorter than the specification's 2 us, so a request with no lasting lock before the next request stops the bench with an error that names it, rather than printing a figure. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
 
-The environment variable `KUMEX_MODEL_SCOPE`, a list of `relock`, `loss` and `jitter`, limits a study outside CI to the phase response and the parts named (an empty list runs the fit and the phase response alone). The bench itself runs outside CI, through `make model-study` and the configuration `studies/model.toml`, because it costs about 80 CPU minutes a corner, most of it in the ring clock that the loss detector counts. `make model-study` does not set the variable and runs the whole bench.
+A flag latches until reset, and a reset repeats calibration and band search, so each run ends in one loss and every loss case after lock has its own cold start. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s`, `refloss_cpu_s`).
+The runs go side by side, as many at once as `spice::jobs` allows. The phase response's 24 runs go beside the cold start, and the relock and search runs follow, because their times come from the cold start's record.
+
+The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
+
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`).
 
 ## Results
 
-The tt column is `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` with the whole bench, the ss column the same command at ss_0p665v_125c with `KUMEX_MODEL_SCOPE=relock`, so without the loss runs and the jitter estimate, and the ff column the command at ff_0p735v_m40c with `KUMEX_MODEL_SCOPE` empty, so the fit and the phase response alone. The fit is on the schematic netlists (transistors), everything after it on the model. The tt relock and loss figures are read from that run's records by the readers as committed, which came after the run: the run itself counted a pulse of `lock` one cycle long as the relock, and measured the loss drift against the fb period in which the flag falls. The ss run used the committed readers. The tt and ss runs used the tdc_dac without the bypass, as it stood before the bias branch was merged, and the ff run the tdc_dac with it, whose bypass settled in 89.7 ns.
+Each column is `signoff sim signoff/kumex.toml model` at its corner with the whole bench, `KUMEX_JOBS=3` at tt and 2 at ss and ff, on steering of 35, 13 and 15 units and on a machine shared with other runs. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim, tail current at code 0 | 67, 2258 uA | 74, 2106 uA | 102, 1953 uA |
-| steering, UP and DN, of the rail current | +23.05%, -20.97% | +21.65%, -19.47% | +22.94%, -21.66% |
-| DAC gain at the N = 15 lock code, of the tail current a code | 204.7 ppm | 138.6 ppm | 224.3 ppm |
+| trim, tail current at code 0 | 74, 2215 uA | 41, 2082 uA | 103, 2193 uA |
+| steering, UP and DN, of the rail current | +27.47%, -27.99% | +26.76%, -26.06% | +27.37%, -29.12% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 198.1 ppm | 157.2 ppm | 217.0 ppm |
 | ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
-| flash step, C unit | 15.98 ps, 130.3 ps | 16.41 ps, 137.0 ps | 15.73 ps, 128.8 ps |
-| vtail filter time constant | 1.054 us | 1.301 us | 1.511 us |
-| integral gain | 11 | 13 | 10 |
-| beta over N | 0.175 to 0.181 | 0.158 to 0.168 | 0.181 to 0.189 |
-| bandwidth, 3 ps step, over N | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz | 6.30 to 8.97 MHz |
-| bandwidth, 50 ps step, over N | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz | 6.80 to 7.19 MHz |
-| peaking, both steps, over N | at most 0.17 dB | at most 0.07 dB | at most 0.10 dB |
-| cold start to lasting lock | 17.69 us | 18.02 us | not run |
-| relock, all 57 requests | 0.296 to 0.300 us | 0.296 to 0.300 us | not run |
-| loss flag, six cases | 0.89 to 1.21 periods | not run | not run |
-| drift after the flag, lock and N change | 0.15 to 0.16% | not run | not run |
-| drift after the flag, search at N = 8 | 0.13% | not run | not run |
-| jitter | the estimate failed, see below | not run | not run |
-
-In the search at N = 15 the tt reference stopped 20 ns into a band trial, so the four fb periods before the loss belong to the previous trial band and the drift read 10.06% against them. After the flag the fb period stayed within 4595 to 4601 ps, 0.1% of its first value. The stop now lies 100 ns into the trial. At tt the jitter estimate stopped in its kicked ring run with "interval 30 holds 1 crossings of v(xring.stage1),rise, too few", so the tt run printed no `jitter_ps` and exited with an error after every other figure. The estimate's own branch has changed since, and the bench has not been run with it.
+| flash step, C unit | 16.20 ps, 133.9 ps | 16.51 ps, 139.0 ps | 15.77 ps, 129.1 ps |
+| vtail filter time constant, bypass | 1.064 us, 24.3 ns | 0.902 us, 27.1 ns | 1.349 us, 24.6 ns |
+| integral gain | 18 | 19 | 17 |
+| beta over N | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
+| bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | 9.17 to 11.46 MHz |
+| bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | 10.17 to 10.74 MHz |
+| peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | at most 0.92 dB |
+| cold start to lasting lock | 17.37 us | 17.70 us | 17.69 us |
+| relock, all 58 requests | 0.296 to 0.320 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
+| loss flag, six cases | 0.71 to 1.22 periods | 0.75 to 1.13 periods | 0.79 to 1.65 periods |
+| drift after the flag, six cases | 0.13 to 0.17% | 0.12 to 0.17% | 0.13 to 0.19% |
+| jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | 3.16 ps |
 
 | CPU seconds | tt | ss | ff |
 |---|---|---|---|
-| fit | 101 | 123 | 154 |
-| phase response, 24 runs | 160 | 238 | 407 |
-| cold start | 161 | 173 | not run |
-| relock, 2 runs | 1110 | 1087 | not run |
-| reference loss, 6 runs | 2744 | not run | not run |
+| fit | 78 | 121 | 112 |
+| phase response, 24 runs | 145 | 155 | 169 |
+| cold start with the loss in lock at N = 15 | 85 | 88 | 106 |
+| relock, 3 runs with three losses | 410 | 454 | 521 |
+| reference loss in the band search, 2 runs | 88 | 75 | 104 |
+| jitter estimate | 180 | 189 | 209 |
+| whole bench | 986 | 1082 | 1220 |
 
-The whole bench at tt took about 4300 CPU seconds before the jitter estimate, against the aim of 600. The reference-loss runs with the ring clock on cost about 500 CPU seconds each, and the relock runs about 550 each.
+The whole bench took 986 to 1220 CPU seconds a corner, and 13 minutes of wall time at tt with three runs at once, 14.5 at ss and 16 at ff with two. The CPU seconds of one group move by up to a factor of two with the load of the machine: an earlier run of the same fit and phase response at ff took 212 and 160 s, and the relock runs 453 s. At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps.
