@@ -9,6 +9,7 @@ XSCHEM_HOME := $(BUILD)/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
+BENCH_MODELS := $(patsubst spice/%.va,$(BUILD)/spice/%.osdi,$(wildcard spice/*.va))
 
 .PHONY: all setup build netlist model rtl test lock tuning drift crossings noise model-study signoff clean
 
@@ -26,16 +27,21 @@ $(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/%.sym) scripts/netlist.tc
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
 	HOME=$(abspath $(XSCHEM_HOME)) tclsh scripts/netlist.tcl $< $(BUILD)/netlist
 
-model: $(MODELS)
+model: $(MODELS) $(BENCH_MODELS)
 
 $(BUILD)/model/%.osdi: model/%.va
 	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+$(BUILD)/spice/%.osdi: spice/%.va
+	@mkdir -p $(BUILD)/spice
 	openvaf $< -o $@
 
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s loop_cosim -o $(BUILD)/rtl/loop_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
 	iverilog -g2012 -s kumex_cosim -o $(BUILD)/rtl/kumex_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt)
+	iverilog -g2012 -s settle_cosim -o $(BUILD)/rtl/settle_cosim.vvp $$(sed 's|^|rtl/|' rtl/files.txt) rtl/settle_cosim.sv
 
 test: setup build
 	tclsh tests/run.tcl

@@ -13,14 +13,36 @@ namespace eval loop {
     variable edge 20e-12
     variable source_ohms 200
     variable vvp [file join $::root build rtl loop_cosim.vvp]
+    variable settle_vvp [file join $::root build rtl settle_cosim.vvp]
     variable osdi build/model/oscillator.osdi
+    variable step_osdi build/spice/step_limit.osdi
 
     # settling run
     variable settle_start 1e-9
-    variable settle_cycles {lock_transient 50 offset_transient 75}
     variable settle_error 100e-12
     variable judged_cycles 16
     variable settle_offset 32
+
+    # The case from the lock code settles well within its 50 cycles. The case
+    # 32 codes off runs until the logic's lock detector declares lock, as the
+    # chip does after a relock: its integral path slews at a saturated flash
+    # for up to 55 cycles at ff, and the detector then needs 64 cycles with
+    # the flash within 2 steps. Its bound of 150 cycles is the relock budget
+    # of 0.6 us, and a case that reaches it without lock fails.
+    variable settle_cycles {lock_transient 50 offset_transient 150}
+    variable until_lock {offset_transient}
+
+    # The settling decks hold the time step to the shape's step from 150 ps
+    # before each reference edge to 300 ps after it, which covers the fb edge,
+    # the PFD pulse, the TDC's sample and clear and the DAC's switching, and
+    # to 50 ps in between, where only the oscillator's phase and the slow
+    # bias nodes move. The oscillator bounds its own step at its edges.
+    variable pace_before 150e-12
+    variable pace_after 300e-12
+    variable pace_coarse 50e-12
+
+    # decks started in the background, which the pool counts as running
+    variable background {}
 
     # transistor run
     variable transistor_cycles 10
@@ -134,9 +156,10 @@ proc loop::loaded_code {state} {
 # then holds the ring slow for the whole run. Load stays high until
 # load_end so that the first measurements, which start from no edge, are
 # not accumulated.
-proc loop::logic {state gain load_end {handover 0.8e-9}} {
+proc loop::logic {state gain load_end {handover 0.8e-9} {until_lock 0}} {
     variable logic_inputs
     variable vvp
+    variable settle_vvp
     lassign $state accumulator residue
     foreach {name value top} [list accumulator $accumulator 65535 residue $residue 63 gain $gain 63] {
         if {![string is entier -strict $value] || $value < 0 || $value > $top} {
@@ -166,6 +189,9 @@ proc loop::logic {state gain load_end {handover 0.8e-9}} {
     set inputs [lmap name $logic_inputs {string cat $name _d}]
     set outputs [logic_outputs]
     set driven [lmap name $outputs {string cat $name _d}]
+    if {$until_lock} {
+        lappend driven lock_d
+    }
     lappend lines "alogic \[[join $inputs]\]\n+ \[[join $driven]\] logic_model"
 
     # dac controls held at the loaded code until the logic has loaded it
@@ -192,7 +218,16 @@ proc loop::logic {state gain load_end {handover 0.8e-9}} {
     lappend lines ".model logic_and d_and rise_delay=1e-12 fall_delay=1e-12"
     lappend lines ".model logic_high d_pullup"
     lappend lines ".model logic_low d_pulldown"
-    lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
+    if {$until_lock} {
+        # lock, and lock half a period later, which ends the run once the
+        # fb edge of the cycle that declared lock has come
+        lappend lines "alock_late lock_d lock_late_d lock_delay"
+        lappend lines "alock_drive \[lock_d lock_late_d\] \[lock_out lock_stop\] logic_drive"
+        lappend lines ".model lock_delay d_buffer rise_delay=2e-9 fall_delay=1e-12"
+        lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$settle_vvp\"\] delay=10p"
+    } else {
+        lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
+    }
     return [join $lines \n]
 }
 
@@ -205,10 +240,16 @@ proc loop::bus_value {name width} {
     return "([join $terms { + }])/vdd"
 }
 
-proc loop::control_lines {table {vectors {}}} {
+proc loop::control_lines {table {vectors {}} {before {}} {after {}}} {
     set lines {}
     lappend lines ".control"
+    foreach line $before {
+        lappend lines $line
+    }
     lappend lines "run"
+    foreach line $after {
+        lappend lines $line
+    }
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     foreach {name expression} $vectors {
@@ -244,53 +285,119 @@ proc loop::shape_text {shape} {
         [expr {[lindex $shape 1] ? "smooth" : "pulse"}]
 }
 
-# Runs the decks of a list, {folder deck} each, at most two at once, and
-# returns {log cpu} for each. The CPU time of every run, failed or not, is
-# added to the caller's account. A failure is raised after every run has
-# ended, with "time step too small" in its message when that was the cause.
+# Starts one run, {folder deck pauses}, and returns its handle.
+proc loop::launch {run} {
+    lassign $run folder deck pauses
+    set handle [spice::start $folder $deck 3000]
+    dict set handle pauses $pauses
+    return $handle
+}
+
+# The runner sends ngspice's output to its log, so the pipe tells nothing
+# before close; a run has ended when none of its processes is alive but
+# for a zombie that close will reap.
+proc loop::ended {handle} {
+    foreach process [pid [dict get $handle channel]] {
+        if {[catch {open /proc/$process/stat} file]} {
+            continue
+        }
+        set status [read $file]
+        close $file
+        if {[regexp {.*\)\s+(\S)} $status -> state] && $state ne "Z"} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Waits for a started run and returns {log cpu}. Its CPU time, failed or not,
+# is added to the caller's account. A failure names "time step too small"
+# when that was the cause.
+proc loop::collect {handle account} {
+    upvar $account spent
+    set folder [dict get $handle dir]
+    set deck [dict get $handle deck]
+    set failed [catch {spice::finish $handle [dict get $handle pauses]} log]
+    set path [file join $folder [file rootname $deck].log]
+    set text ""
+    if {[file exists $path]} {
+        set file [open $path]
+        set text [read $file]
+        close $file
+    }
+    set cpu 0.0
+    regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> cpu
+    set spent [expr {$spent + $cpu}]
+    if {$failed} {
+        # the repeat writes over the log, so each failed one is kept
+        if {[file exists $path]} {
+            set attempt [llength [glob -nocomplain -directory $folder -- failed_*.log]]
+            file copy -force $path [file join $folder failed_$attempt.log]
+        }
+        if {[regexp {Timestep too small} $text]} {
+            error "$folder: time step too small"
+        }
+        error $log
+    }
+    list $log [cpu_seconds $log]
+}
+
+# decks that may start now, less the background runs still going
+proc loop::free_slots {} {
+    variable background
+    set busy 0
+    foreach handle $background {
+        if {![ended $handle]} {
+            incr busy
+        }
+    }
+    expr {max(1, [spice::jobs 2] - $busy)}
+}
+
+# Runs the decks of a list, {folder deck ?pauses?} each, up to spice::jobs
+# at once with the background runs, starting each as a slot frees, and
+# returns {log cpu} for each in order. A failure is raised after every run
+# has ended, with "time step too small" in its message when that was the
+# cause.
 proc loop::run_all {runs account} {
     upvar $account spent
-    set results {}
+    set waiting {}
+    set index 0
+    foreach run $runs {
+        lappend waiting [list $index $run]
+        incr index
+    }
+    set running {}
+    set results [dict create]
     set failures {}
-    for {set i 0} {$i < [llength $runs]} {incr i 2} {
-        set started {}
-        foreach run [lrange $runs $i [expr {$i + 1}]] {
-            lassign $run folder deck
-            lappend started [list $folder $deck [spice::start $folder $deck 3000]]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < [free_slots]} {
+            set waiting [lassign $waiting next]
+            lassign $next index run
+            lappend running [list $index [launch $run]]
         }
-        foreach run $started {
-            lassign $run folder deck handle
-            set failed [catch {spice::finish $handle} log]
-            set path [file join $folder [file rootname $deck].log]
-            set text ""
-            if {[file exists $path]} {
-                set channel [open $path]
-                set text [read $channel]
-                close $channel
-            }
-            set cpu 0.0
-            regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> cpu
-            set spent [expr {$spent + $cpu}]
-            if {$failed} {
-                # the repeat writes over the log, so each failed one is kept
-                if {[file exists $path]} {
-                    set attempt [llength [glob -nocomplain -directory $folder -- failed_*.log]]
-                    file copy -force $path [file join $folder failed_$attempt.log]
-                }
-                if {[regexp {Timestep too small} $text]} {
-                    lappend failures "$folder: time step too small"
-                } else {
-                    lappend failures $log
-                }
+        set still {}
+        foreach entry $running {
+            lassign $entry index handle
+            if {![ended $handle]} {
+                lappend still $entry
                 continue
             }
-            lappend results [list $log [cpu_seconds $log]]
+            if {[catch {collect $handle spent} result]} {
+                lappend failures $result
+            } else {
+                dict set results $index $result
+            }
         }
+        if {[llength $still] == [llength $running]} {
+            after 500
+        }
+        set running $still
     }
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
-    return $results
+    lmap index [lsort -integer [dict keys $results]] {dict get $results $index}
 }
 
 # Evaluates a script that writes and runs paired decks with the variable
@@ -607,11 +714,14 @@ proc loop::settle_ports {} {
 # oscillator is held until start, after the preset is loaded. The pfd comes
 # out of the operating point with both outputs set, so gate holds it clear
 # until just before the first reference edge.
-proc loop::settle_deck {corner trim fit preset first_edge stop shape} {
+proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock 0}} {
     variable root
     variable period
     variable divide
     variable settle_start
+    variable pace_before
+    variable pace_after
+    variable pace_coarse
     set lines {}
     lappend lines "* settling run, preset code $preset"
     lappend lines ".include [dict get $corner header]"
@@ -629,12 +739,27 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape} {
     lappend lines "xloop\n[wrap [concat [settle_ports] loop_settling]]"
     lappend lines "xoscillator rail band divide fb ring_clock vdd 0 oscillator_behavioural"
     lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
-    lappend lines [logic [list [expr {$preset << 6}] 0] [dict get $fit gain] [expr {$settle_start + $period + 1e-9}]]
+    lappend lines [logic [list [expr {$preset << 6}] 0] [dict get $fit gain] [expr {$settle_start + $period + 1e-9}] 0.8e-9 $until_lock]
+    lappend lines "* time step held fine around each reference edge"
+    lappend lines "nstep_limit pace step_bound"
+    lappend lines "rpace pace 0 1"
+    lappend lines [format ".model step_bound step_limit start=%s period=%g before=%g after=%g fine=%g coarse=%g" \
+        [offgrid $settle_start] $period $pace_before $pace_after [lindex $shape 0] $pace_coarse]
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines [tran $stop $shape]
+    lappend lines [tran $stop $shape [format %g $pace_coarse]]
     set flash "([join [lmap name [bus code 7] {string cat v( $name )}] { + }])/vdd"
+    set before {}
+    set after {}
+    if {$until_lock} {
+        set half [expr {0.5 * [dict get $corner vdd]}]
+        lappend before "stop when v(lock_stop) > $half"
+        lappend after "let lock_level = v(lock_stop)\[length(time) - 1\]"
+        lappend after "echo lock_level = \$&lock_level"
+        lappend after "meas tran lock_time when v(lock_out)=$half rise=1"
+    }
     lappend lines [control_lines {settle.dat "v(ref) v(fb) code accumulator residue flash"} \
-        [list code [bus_value dac_code 10] accumulator [bus_value accumulator 16] residue [bus_value residue 6] flash $flash]]
+        [list code [bus_value dac_code 10] accumulator [bus_value accumulator 16] residue [bus_value residue 6] flash $flash] \
+        $before $after]
     return "[join $lines \n]\n"
 }
 
@@ -644,13 +769,25 @@ proc loop::judged_error {errors cycles} {
     measure::worst [lmap error $judged {expr {abs($error)}}] max
 }
 
-# phase error, slips and final code of one settling case from its table
-proc loop::settle_result {dir name table vdd cycles} {
+# phase error, slips and final code of one settling case from its table.
+# A case run until lock must have ended on the lock detector, within half a
+# period of the reference edge that declared it.
+proc loop::settle_result {dir name table vdd cycles {log ""}} {
     variable period
     variable judged_cycles
+    variable until_lock
     set ref_edges [edges $table v(ref) $vdd]
     set fb_edges [edges $table v(fb) $vdd]
-    if {[llength $ref_edges] < $cycles - 1} {
+    set lock_cycle ""
+    if {$name in $until_lock} {
+        if {[spice::measure $log lock_level] < 0.5 * $vdd} {
+            error "the settling run $name reached its bound of $cycles cycles without the logic's lock detector declaring lock"
+        }
+        set lock_cycle [lock_cycle $ref_edges [spice::measure $log lock_time] $period]
+        if {$lock_cycle <= $judged_cycles} {
+            error "the settling run $name gives $lock_cycle reference edges up to lock"
+        }
+    } elseif {[llength $ref_edges] < $cycles - 1} {
         error "the settling run $name gives [llength $ref_edges] reference edges"
     }
     set errors [measure::phase_errors $ref_edges $fb_edges]
@@ -673,14 +810,32 @@ proc loop::settle_result {dir name table vdd cycles} {
     set flash [value_at $table flash [lindex $ref_edges end]]
     log [format "settling run %s: flash count %.1f of 8 before the last reference edge, at %.2f ps" \
         $name $flash [expr {[lindex $errors end-1] * 1e12}]]
-    log [format "settling run %s: first error %.1f ps, largest |error| over the last %d cycles %.2f ps, %d slips, final accumulator %d (code %.3f) and residue %d" \
-        $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [expr {$phase_error * 1e12}] $slips \
+    if {$lock_cycle ne ""} {
+        log "settling run $name: lock declared at reference edge $lock_cycle, which ends the run"
+    }
+    log [format "settling run %s: first error %.1f ps, largest |error| over the last %d of %d cycles %.2f ps, %d slips, final accumulator %d (code %.3f) and residue %d" \
+        $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [llength $ref_edges] [expr {$phase_error * 1e12}] $slips \
         [lindex $state 0] [expr {[lindex $state 0] / 64.0}] [lindex $state 1]]
-    dict create phase_error $phase_error slips $slips code $final_code state $state
+    dict create phase_error $phase_error slips $slips code $final_code state $state cycles [llength $ref_edges] lock_cycle $lock_cycle
+}
+
+# The reference edge, counted from 1, at which lock was declared: the last
+# edge of the run, with lock less than half a period after it.
+proc loop::lock_cycle {ref_edges lock_time period} {
+    measure::check_list "reference edges" $ref_edges
+    measure::check_increasing "reference edges" $ref_edges
+    measure::check_number "lock time" $lock_time
+    set last [lindex $ref_edges end]
+    if {$lock_time < $last || $lock_time - $last > $period / 2} {
+        error [format "lock declared at %.3f ns, not within half a period after the last reference edge at %.3f ns" \
+            [expr {$lock_time * 1e9}] [expr {$last * 1e9}]]
+    }
+    llength $ref_edges
 }
 
 # Whole accumulator and residue 1 ns after a reference edge, when the logic
-# has registered them. The recorded levels must be whole numbers.
+# has registered them. The recorded levels must be whole numbers. A run that
+# ends sooner gives its last row.
 proc loop::final_state {table edge} {
     set state {}
     foreach {name top} {accumulator 65535 residue 63} {
@@ -694,55 +849,129 @@ proc loop::final_state {table edge} {
     return $state
 }
 
-# Two settling cases side by side: from the fitted lock code, and from 32
-# codes above it so that the integral path must carry the loop. The second
-# needs about 65 cycles, as the integral path slews at a saturated flash.
-proc loop::settle {corner dir trim fit} {
+# A settling case runs alone at its own shape, since neither case is
+# subtracted from the other. The settling shapes start at 3 ps, at which
+# every corner has run, because a stop late in a long case costs more than
+# the smaller step.
+proc loop::settle_shapes {} {
+    return {{3e-12 0} {2e-12 0} {3e-12 1} {2e-12 1}}
+}
+
+# The buffered reference edge at a shape, from a short probe run, kept for
+# the other case.
+proc loop::probe_edge {corner dir trim fit shape account} {
+    upvar $account spent
+    variable probes
+    variable settle_start
+    variable osdi
+    variable step_osdi
+    if {[info exists probes] && [dict exists $probes $shape]} {
+        return [dict get $probes $shape]
+    }
+    set vdd [dict get $corner vdd]
+    set lock [expr {int(round([dict get $fit lock]))}]
+    set folder [spice::folder $dir [format probe_%gps%s [expr {[lindex $shape 0] * 1e12}] \
+        [expr {[lindex $shape 1] ? "_smooth" : ""}]] [list $osdi $step_osdi]]
+    spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
+        [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape]
+    run_all [list [list $folder settle.cir]] spent
+    set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
+    if {$ref_edge eq ""} {
+        error "the probe run gives no reference edge"
+    }
+    dict set probes $shape $ref_edge
+    return $ref_edge
+}
+
+# the run of one settling case at a shape, {folder deck pauses}
+proc loop::settle_run {corner dir trim fit name preset shape account} {
+    upvar $account spent
     variable period
     variable settle_start
     variable settle_cycles
     variable settle_error
-    variable settle_offset
+    variable until_lock
     variable osdi
-    set vdd [dict get $corner vdd]
-    set lock [expr {int(round([dict get $fit lock]))}]
-    set presets [list lock_transient $lock offset_transient [expr {$lock + $settle_offset}]]
-    set spent 0.0
-    lassign [with_shapes "settling runs" {
-        # probe for the buffered reference edge
-        set folder [spice::folder $dir probe [list $osdi]]
-        spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
-            [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape]
-        run_all [list [list $folder settle.cir]] spent
-        set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
-        if {$ref_edge eq ""} {
-            error "the probe run gives no reference edge"
-        }
+    variable step_osdi
+    # the model's edge crosses mid supply half its 20 ps edge after first_edge
+    set first_edge [expr {[probe_edge $corner $dir $trim $fit $shape spent] + $settle_error - 10e-12}]
+    set stop [expr {$settle_start + [dict get $settle_cycles $name] * $period}]
+    set folder [spice::folder $dir $name [list $osdi $step_osdi]]
+    set lock [expr {$name in $until_lock}]
+    spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $preset $first_edge $stop $shape $lock]
+    list $folder settle.cir [expr {$lock ? "paused" : ""}]
+}
 
-        # the model's edge crosses mid supply half its 20 ps edge after first_edge
-        set first_edge [expr {$ref_edge + $settle_error - 10e-12}]
-        set runs {}
-        dict for {name preset} $presets {
-            set stop [expr {$settle_start + [dict get $settle_cycles $name] * $period}]
-            set folder [spice::folder $dir $name [list $osdi]]
-            set deck [settle_deck $corner $trim $fit $preset $first_edge $stop $shape]
-            spice::write [file join $folder settle.cir] $deck
-            lappend runs [list $folder settle.cir]
+# Runs a settling case from its next shape on, repeating it alone at the
+# next shape when it stops with a time step too small; a handle already
+# started at the first shape is collected first. Returns {log cpu shape}.
+proc loop::settle_case {corner dir trim fit name preset account {started ""}} {
+    upvar $account spent
+    foreach shape [settle_shapes] {
+        if {$started ne ""} {
+            set failed [catch {collect $started spent} result]
+            set started ""
+        } else {
+            set run [settle_run $corner $dir $trim $fit $name $preset $shape spent]
+            set failed [catch {lindex [run_all [list $run] spent] 0} result]
         }
-        set devices [deck_devices $corner $deck]
-        log "settling runs: preset codes [dict values $presets], trim $trim, $devices devices, [dict values $settle_cycles] cycles"
-        set cpus [lmap result [run_all $runs spent] {lindex $result 1}]
-    }] cpus shape
-    set results {}
-    foreach {name preset} $presets cpu $cpus {
-        set table [read_table [file join $dir $name settle.dat]]
-        set result [settle_result $dir $name $table $vdd [dict get $settle_cycles $name]]
-        dict set result cpu $cpu
-        dict set result preset $preset
-        log [format "settling run %s: preset code %d, cpu %.1f s" $name $preset $cpu]
-        lappend results $result
+        if {!$failed} {
+            return [concat $result [list $shape]]
+        }
+        if {![regexp -nocase {time ?step too small} $result]} {
+            error $result
+        }
+        log "settling run $name: time step too small at a [shape_text $shape], repeated at the next shape"
     }
-    dict create cases $results shape $shape cpu $spent devices $devices
+    error "settling run $name: time step too small at every shape down to a [shape_text [lindex [settle_shapes] end]]"
+}
+
+# Starts the settling cases: the case 32 codes off in the background when a
+# second deck may run, so that the transistor runs follow the case from the
+# lock code beside it. Returns the case from the lock code and the handle of
+# the other, or "" when it ran here.
+proc loop::settle_begin {corner dir trim fit account} {
+    upvar $account spent
+    variable background
+    variable settle_offset
+    set lock [expr {int(round([dict get $fit lock]))}]
+    set shape [lindex [settle_shapes] 0]
+    set started ""
+    if {[spice::jobs 2] > 1} {
+        set run [settle_run $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] $shape spent]
+        set started [launch $run]
+        lappend background $started
+    }
+    set result [settle_case $corner $dir $trim $fit lock_transient $lock spent]
+    list $result $started
+}
+
+# The case 32 codes off, collected from the background or run here.
+proc loop::settle_offset {corner dir trim fit started account} {
+    upvar $account spent
+    variable background
+    variable settle_offset
+    set lock [expr {int(round([dict get $fit lock]))}]
+    if {$started ne ""} {
+        while {![ended $started]} {
+            after 1000
+        }
+        set background [lsearch -all -inline -not -exact $background $started]
+    }
+    settle_case $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] spent $started
+}
+
+# phase error, slips and state of a settling case from its run
+proc loop::settle_finish {corner dir name preset result} {
+    variable settle_cycles
+    lassign $result log cpu shape
+    set table [read_table [file join $dir $name settle.dat]]
+    set outcome [settle_result $dir $name $table [dict get $corner vdd] [dict get $settle_cycles $name] $log]
+    dict set outcome cpu $cpu
+    dict set outcome preset $preset
+    dict set outcome shape $shape
+    log [format "settling run %s: preset code %d, %s, cpu %.1f s" $name $preset [shape_text $shape] $cpu]
+    return $outcome
 }
 
 # transistor run
@@ -1092,11 +1321,14 @@ proc loop::larger_slips {first second} {
 
 proc loop::main {} {
     variable vvp
+    variable settle_vvp
     variable osdi
+    variable step_osdi
     variable root
+    variable settle_offset
     set corner [spice::corner]
     set dir [dict get $corner dir]
-    foreach path [list $vvp [file join $root $osdi]] {
+    foreach path [list $vvp $settle_vvp [file join $root $osdi] [file join $root $step_osdi]] {
         if {![file exists $path]} {
             error "$path is missing; run make build first"
         }
@@ -1109,8 +1341,17 @@ proc loop::main {} {
     set trim_cpu [dict get $calibration cpu_s]
     log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
     set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim]]
-    set settled [settle $corner $dir $trim $fit]
-    set state [dict get [lindex [dict get $settled cases] 0] state]
+    set fit_cpu [expr {[dict get $fit cpu] + [dict get $fit match_cpu]}]
+    set fitted [clock milliseconds]
+
+    # both settling cases, then the transistor and model runs beside the
+    # case 32 codes off
+    set settle_spent 0.0
+    set lock [expr {int(round([dict get $fit lock]))}]
+    lassign [settle_begin $corner $dir $trim $fit settle_spent] result offset_started
+    set cases [list [settle_finish $corner $dir lock_transient $lock $result]]
+    set state [dict get [lindex $cases 0] state]
+    set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]
 
     set spent 0.0
     lassign [with_shapes "transistor and model runs" {
@@ -1119,14 +1360,19 @@ proc loop::main {} {
         list $transistors $model
     }] results shape
     lassign $results transistors model
+    set result [settle_offset $corner $dir $trim $fit $offset_started settle_spent]
+    lappend cases [settle_finish $corner $dir offset_transient [expr {$lock + $settle_offset}] $result]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set after_fit [expr {([clock milliseconds] - $fitted) / 1000.0}]
 
-    log [format "settling runs: phase error and slips, %d devices, %s" [dict get $settled devices] [shape_text [dict get $settled shape]]]
+    foreach case $cases {
+        log [format "settling run: phase error and slips, %d devices, %s" $devices [shape_text [dict get $case shape]]]
+    }
     log [format "transistor and model runs: slips, correction, power, spur and step error, %d devices, %s" [dict get $transistors devices] [shape_text $shape]]
-    foreach case [dict get $settled cases] {
+    foreach case $cases {
         spice::figure phase_error_ps [expr {[dict get $case phase_error] * 1e12}]
     }
-    foreach case [dict get $settled cases] {
+    foreach case $cases {
         spice::figure cycle_slips [dict get $case slips]
     }
     spice::figure cycle_slips [dict get $transistors slips]
@@ -1135,8 +1381,14 @@ proc loop::main {} {
     spice::figure power_mw [expr {[dict get $transistors power] * 1e3}]
     spice::figure ref_spur_dbc [dict get $transistors spur]
     spice::figure step_error_pct [expr {[dict get $model step_error] * 100}]
-    spice::figure settle_step_ps [expr {[lindex [dict get $settled shape] 0] * 1e12}]
-    spice::figure settle_smooth_reference [lindex [dict get $settled shape] 1]
+    foreach case $cases {
+        spice::figure settle_cycles [dict get $case cycles]
+    }
+    spice::figure lock_declared_cycle [dict get [lindex $cases 1] lock_cycle]
+    foreach case $cases {
+        spice::figure settle_step_ps [expr {[lindex [dict get $case shape] 0] * 1e12}]
+        spice::figure settle_smooth_reference [lindex [dict get $case shape] 1]
+    }
     spice::figure pair_step_ps [expr {[lindex $shape 0] * 1e12}]
     spice::figure pair_smooth_reference [lindex $shape 1]
     spice::figure beta [dict get $fit beta_up]
@@ -1145,14 +1397,24 @@ proc loop::main {} {
     spice::figure oscillator_fit_error_pct [expr {[dict get $fit fit_error] * 100}]
     spice::figure settled_frequency_error_pct [expr {[dict get $transistors fit_error] * 100}]
     spice::figure trim_cpu_s $trim_cpu
-    spice::figure fit_cpu_s [expr {[dict get $fit cpu] + [dict get $fit match_cpu]}]
-    foreach case [dict get $settled cases] {
+    spice::figure fit_cpu_s $fit_cpu
+    foreach case $cases {
         spice::figure settle_cpu_s [dict get $case cpu]
     }
+    spice::figure settle_all_cpu_s $settle_spent
     spice::figure transistor_cpu_s [dict get $transistors cpu]
     spice::figure model_cpu_s [dict get $model cpu]
-    spice::figure bench_cpu_s [expr {$trim_cpu + [dict get $fit cpu] + [dict get $fit match_cpu] + [dict get $settled cpu] + $spent}]
+    spice::figure pair_all_cpu_s $spent
+    spice::figure bench_cpu_s [expr {$trim_cpu + $fit_cpu + $settle_spent + $spent}]
+    spice::figure after_fit_wall_s $after_fit
     spice::figure bench_wall_s $wall
+}
+
+proc loop::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -463,4 +463,142 @@ test integral_gain-garbled {a garbled DAC gain fails} -body {
     loop::integral_gain 0.18 "" 3.75e9
 } -returnCodes error -match glob -result {the DAC gain "" is not a positive number}
 
+# lock at the end of a settling run
+
+test lock_cycle-last {lock just after the last reference edge counts every edge} -body {
+    loop::lock_cycle {1e-9 5e-9 9e-9} 9.02e-9 4e-9
+} -result 3
+
+test lock_cycle-late {lock more than half a period after the last edge fails} -body {
+    loop::lock_cycle {1e-9 5e-9 9e-9} 11.5e-9 4e-9
+} -returnCodes error -match glob -result {*not within half a period*}
+
+test lock_cycle-early {lock before the last edge fails} -body {
+    loop::lock_cycle {1e-9 5e-9 9e-9} 5.02e-9 4e-9
+} -returnCodes error -match glob -result {*not within half a period*}
+
+test lock_cycle-garbled {a garbled lock time fails} -body {
+    loop::lock_cycle {1e-9 5e-9 9e-9} nan 4e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test lock_cycle-empty {no reference edges fail} -body {
+    loop::lock_cycle {} 1e-9 4e-9
+} -returnCodes error -match glob -result {*empty*}
+
+# The pool with a stand-in ngspice that records when each run starts and
+# ends, sleeps, and prints its deck's name as the analysis time.
+proc stand_in {dir body} {
+    file mkdir [file join $dir bin]
+    spice::write [file join $dir bin ngspice] "#!/bin/sh\n$body\n"
+    file attributes [file join $dir bin ngspice] -permissions 0755
+}
+
+proc pool_runs {dir names} {
+    set runs {}
+    foreach name $names {
+        set folder [file join $dir $name]
+        file mkdir $folder
+        spice::write [file join $folder $name.cir] "* $name\n"
+        lappend runs [list $folder $name.cir]
+    }
+    return $runs
+}
+
+# most runs at once, from the start and end lines of the record
+proc most_at_once {record} {
+    set handle [open $record]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set count 0
+    set most 0
+    foreach line $lines {
+        if {[lindex $line 0] eq "start"} {
+            incr count
+            set most [expr {max($most, $count)}]
+        } else {
+            incr count -1
+        }
+    }
+    return $most
+}
+
+proc with_stand_in {dir jobs script} {
+    set path $::env(PATH)
+    set saved [expr {[info exists ::env(KUMEX_JOBS)] ? $::env(KUMEX_JOBS) : ""}]
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set ::env(KUMEX_JOBS) $jobs
+    set status [catch {uplevel 1 $script} result options]
+    set ::env(PATH) $path
+    set ::env(KUMEX_JOBS) $saved
+    return -options $options $result
+}
+
+set sleeper {record=$(dirname $(pwd))/record.txt
+name=$(basename "$2" .cir)
+echo "start $name" >> "$record"
+sleep 0.4
+echo "end $name" >> "$record"
+echo "Total analysis time (seconds) = ${name#run}"}
+
+test run_all-order {results in the order of the runs, each with its own CPU time} -body {
+    set dir [file join $scratch pool_order]
+    stand_in $dir $sleeper
+    set runs [pool_runs [file join $dir runs] {run3 run1 run2}]
+    set spent 0.0
+    set results [with_stand_in $dir 2 {loop::run_all $runs spent}]
+    list [lmap result $results {lindex $result 1}] $spent
+} -result {{3 1 2} 6.0}
+
+test run_all-jobs {no more runs at once than the jobs allow, and as many} -body {
+    set dir [file join $scratch pool_jobs]
+    stand_in $dir $sleeper
+    set spent 0.0
+    with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3 run4 run5}] spent}
+    most_at_once [file join $dir runs record.txt]
+} -result 2
+
+test run_all-one-job {one job runs the decks one after another} -body {
+    set dir [file join $scratch pool_one]
+    stand_in $dir $sleeper
+    set spent 0.0
+    with_stand_in $dir 1 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3}] spent}
+    most_at_once [file join $dir runs record.txt]
+} -result 1
+
+test run_all-background {a run in the background takes a slot} -body {
+    set dir [file join $scratch pool_background]
+    stand_in $dir $sleeper
+    set spent 0.0
+    set most [with_stand_in $dir 2 {
+        lassign [pool_runs [file join $dir runs] {run9}] long
+        set loop::background [list [loop::launch $long]]
+        loop::run_all [pool_runs [file join $dir runs] {run1 run2}] spent
+        set handle [lindex $loop::background 0]
+        while {![loop::ended $handle]} {after 100}
+        loop::collect $handle spent
+        set loop::background {}
+        most_at_once [file join $dir runs record.txt]
+    }]
+    list $most $spent
+} -result {2 12.0}
+
+test run_all-step-failure {a stopped run fails with its cause after the others end} -body {
+    set dir [file join $scratch pool_failure]
+    stand_in $dir {name=$(basename "$2" .cir)
+if [ "$name" = run2 ]; then echo 'doAnalyses: TRAN:  Timestep too small; time = 2e-09'; echo 'run simulation(s) aborted'; fi
+sleep 0.2
+echo "Total analysis time (seconds) = ${name#run}"}
+    set spent 0.0
+    set status [catch {with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3}] spent}} message]
+    list $status [string match {*run2: time step too small*} $message] $spent \
+        [file exists [file join $dir runs run2 failed_0.log]]
+} -result {1 1 6.0 1}
+
+test run_all-missing-time {a run whose log gives no analysis time fails} -body {
+    set dir [file join $scratch pool_no_time]
+    stand_in $dir {echo done}
+    set spent 0.0
+    with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1}] spent}
+} -returnCodes error -match glob -result {*no analysis time*}
+
 cleanupTests
