@@ -240,13 +240,13 @@ proc loop::bus_value {name width} {
     return "([join $terms { + }])/vdd"
 }
 
-proc loop::control_lines {table {vectors {}} {before {}} {after {}}} {
+proc loop::control_lines {table {vectors {}} {before {}} {after {}} {command run}} {
     set lines {}
     lappend lines ".control"
     foreach line $before {
         lappend lines $line
     }
-    lappend lines "run"
+    lappend lines $command
     foreach line $after {
         lappend lines $line
     }
@@ -746,7 +746,14 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock
     lappend lines [format ".model step_bound step_limit start=%s period=%g before=%g after=%g fine=%g coarse=%g" \
         [offgrid $settle_start] $period $pace_before $pace_after [lindex $shape 0] $pace_coarse]
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
-    lappend lines [tran $stop $shape [format %g $pace_coarse]]
+    set command run
+    if {$until_lock} {
+        # A transient started from the control section reports its pause as
+        # the runner expects, so this one is not a card.
+        set command [string range [tran $stop $shape [format %g $pace_coarse]] 1 end]
+    } else {
+        lappend lines [tran $stop $shape [format %g $pace_coarse]]
+    }
     set flash "([join [lmap name [bus code 7] {string cat v( $name )}] { + }])/vdd"
     set before {}
     set after {}
@@ -759,7 +766,7 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock
     }
     lappend lines [control_lines {settle.dat "v(ref) v(fb) code accumulator residue flash"} \
         [list code [bus_value dac_code 10] accumulator [bus_value accumulator 16] residue [bus_value residue 6] flash $flash] \
-        $before $after]
+        $before $after $command]
     return "[join $lines \n]\n"
 }
 
