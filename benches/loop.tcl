@@ -714,7 +714,7 @@ proc loop::settle_ports {} {
 # oscillator is held until start, after the preset is loaded. The pfd comes
 # out of the operating point with both outputs set, so gate holds it clear
 # until just before the first reference edge.
-proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock 0}} {
+proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock 0} {coarse ""}} {
     variable root
     variable period
     variable divide
@@ -722,6 +722,9 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock
     variable pace_before
     variable pace_after
     variable pace_coarse
+    if {$coarse eq ""} {
+        set coarse $pace_coarse
+    }
     set lines {}
     lappend lines "* settling run, preset code $preset"
     lappend lines ".include [dict get $corner header]"
@@ -744,15 +747,15 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock
     lappend lines "nstep_limit pace step_bound"
     lappend lines "rpace pace 0 1"
     lappend lines [format ".model step_bound step_limit start=%s period=%g before=%g after=%g fine=%g coarse=%g" \
-        [offgrid $settle_start] $period $pace_before $pace_after [lindex $shape 0] $pace_coarse]
+        [offgrid $settle_start] $period $pace_before $pace_after [lindex $shape 0] $coarse]
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     set command run
     if {$until_lock} {
         # A transient started from the control section reports its pause as
         # the runner expects, so this one is not a card.
-        set command [string range [tran $stop $shape [format %g $pace_coarse]] 1 end]
+        set command [string range [tran $stop $shape [format %g $coarse]] 1 end]
     } else {
-        lappend lines [tran $stop $shape [format %g $pace_coarse]]
+        lappend lines [tran $stop $shape [format %g $coarse]]
     }
     set flash "([join [lmap name [bus code 7] {string cat v( $name )}] { + }])/vdd"
     set before {}
@@ -879,8 +882,10 @@ proc loop::probe_edge {corner dir trim fit shape account} {
     set lock [expr {int(round([dict get $fit lock]))}]
     set folder [spice::folder $dir [format probe_%gps%s [expr {[lindex $shape 0] * 1e12}] \
         [expr {[lindex $shape 1] ? "_smooth" : ""}]] [list $osdi $step_osdi]]
+    # The probe's fb edge comes a nanosecond late, so the extension runs
+    # past the windows, and its short run takes the fine step throughout.
     spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
-        [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape]
+        [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape 0 [lindex $shape 0]]
     run_all [list [list $folder settle.cir]] spent
     set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
     if {$ref_edge eq ""} {
@@ -909,18 +914,24 @@ proc loop::settle_run {corner dir trim fit name preset shape account} {
     list $folder settle.cir [expr {$lock ? "paused" : ""}]
 }
 
-# Runs a settling case from its next shape on, repeating it alone at the
-# next shape when it stops with a time step too small; a handle already
-# started at the first shape is collected first. Returns {log cpu shape}.
+# Runs a settling case, repeating it alone at the next shape when its probe
+# or its run stops with a time step too small. A run already started in the
+# background, {handle shape}, is collected first. Returns {log cpu shape}.
 proc loop::settle_case {corner dir trim fit name preset account {started ""}} {
     upvar $account spent
-    foreach shape [settle_shapes] {
+    set shapes [settle_shapes]
+    if {$started ne ""} {
+        lassign $started handle first
+        set shapes [lrange $shapes [lsearch -exact $shapes $first] end]
+    }
+    foreach shape $shapes {
         if {$started ne ""} {
-            set failed [catch {collect $started spent} result]
+            set failed [catch {collect $handle spent} result]
             set started ""
-        } else {
-            set run [settle_run $corner $dir $trim $fit $name $preset $shape spent]
+        } elseif {![set failed [catch {settle_run $corner $dir $trim $fit $name $preset $shape spent} run]]} {
             set failed [catch {lindex [run_all [list $run] spent] 0} result]
+        } else {
+            set result $run
         }
         if {!$failed} {
             return [concat $result [list $shape]]
@@ -935,19 +946,27 @@ proc loop::settle_case {corner dir trim fit name preset account {started ""}} {
 
 # Starts the settling cases: the case 32 codes off in the background when a
 # second deck may run, so that the transistor runs follow the case from the
-# lock code beside it. Returns the case from the lock code and the handle of
-# the other, or "" when it ran here.
+# lock code beside it. Returns the case from the lock code and {handle shape}
+# of the other, or "" when it is to run here.
 proc loop::settle_begin {corner dir trim fit account} {
     upvar $account spent
     variable background
     variable settle_offset
     set lock [expr {int(round([dict get $fit lock]))}]
-    set shape [lindex [settle_shapes] 0]
     set started ""
     if {[spice::jobs 2] > 1} {
-        set run [settle_run $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] $shape spent]
-        set started [launch $run]
-        lappend background $started
+        foreach shape [settle_shapes] {
+            if {![catch {settle_run $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] $shape spent} run]} {
+                set handle [launch $run]
+                lappend background $handle
+                set started [list $handle $shape]
+                break
+            }
+            if {![regexp -nocase {time ?step too small} $run]} {
+                error $run
+            }
+            log "settling probe: time step too small at a [shape_text $shape], repeated at the next shape"
+        }
     }
     set result [settle_case $corner $dir $trim $fit lock_transient $lock spent]
     list $result $started
@@ -960,10 +979,11 @@ proc loop::settle_offset {corner dir trim fit started account} {
     variable settle_offset
     set lock [expr {int(round([dict get $fit lock]))}]
     if {$started ne ""} {
-        while {![ended $started]} {
+        set handle [lindex $started 0]
+        while {![ended $handle]} {
             after 1000
         }
-        set background [lsearch -all -inline -not -exact $background $started]
+        set background [lsearch -all -inline -not -exact $background $handle]
     }
     settle_case $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] spent $started
 }
