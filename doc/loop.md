@@ -48,7 +48,7 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 |---|---|---|---|
 | Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
 | Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
-| Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim |
+| Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim, with the lock detector in the case 32 codes off |
 | Free-running, transistor runs | none | every block of `loop`, clock switch included | d_cosim |
 | Model runs | `loop_model`: PFD and TDC in XSPICE, tail, DAC and steering as one current into the oscillator module | none | d_cosim |
 
@@ -70,8 +70,8 @@ In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + st
 | Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
 | Oscillator fit | two coarse and two fine sweep decks, ten operating points, two at a time |
 | Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
-| Settling runs | a short probe for the buffered reference edge, then two cases side by side for 75 reference cycles: from the lock code, and from 32 codes above it, each with the fb edge 100 ps late |
-| Free-running run | 11.5 ns on transistors with the PFD gated, to place the fb edge |
+| Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
+| Free-running run | 11.5 ns on transistors with the PFD gated, to place the fb edge, beside the case 32 codes off |
 | Transistor runs | ten reference cycles from the settled state, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
 | Model runs | a probe, then the same ten cycles with and without the step, side by side |
 
@@ -81,13 +81,19 @@ At the start of every run with logic, the logic is reset and loads its state thr
 
 The transistor runs start in lock without any source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small frequency offset of the settled code on transistors. The model's response is found the same way and compared cycle by cycle.
 
-Every run of a pair shares one largest time step and one reference shape: the free-running run, both transistor runs and the three model runs form one group, the probe and both settling cases another. When any run of a group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. `loop::with_shapes` holds this rule, and the shapes used are printed as figures.
+Every run of a pair shares one largest time step and one reference shape: the free-running run, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. `loop::with_shapes` holds this rule, and the shapes used are printed as figures.
+
+The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
+
+The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
+
+Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, while the case from the lock code and then the free-running, transistor and model runs, which follow from its settled state, run beside it.
 
 ## Figures
 
 | Figure | Run | Meaning |
 |---|---|---|
-| phase_error_ps | settling, each case | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles |
+| phase_error_ps | settling, each case | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles of the case |
 | cycle_slips | settling, each case, and transistor | fb edges less reference edges over each run; for the transistor runs also the phase error at every edge in ring periods, rounded, and the largest of all in magnitude |
 | correction_ratio | transistor | first correction as a share of beta times the 50 ps step, positive when it opposes the step |
 | correction_sign | transistor | 1 when the first correction opposes the step by more than a tenth of beta times the step |
@@ -97,8 +103,9 @@ Every run of a pair shares one largest time step and one reference shape: the fr
 | beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
 | oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
 | settled_frequency_error_pct | free-running | matched ring frequency at the settled code against the transistor ring's, in percent |
-| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each group |
-| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), transistor_cpu_s, model_cpu_s, bench_cpu_s, bench_wall_s | all | CPU seconds of each step, and of the bench with its wall time |
+| settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
+| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
+| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, bench_cpu_s, after_fit_wall_s, bench_wall_s | all | CPU seconds of each step, of every settling run and every paired run with the repeats and probes, of the bench, and the wall time after the fit and of the bench |
 
 The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
