@@ -37,8 +37,17 @@ Every deck of the bench now goes through one pool that starts a deck as soon as 
 
 ## Figures
 
-| Corner | Before, `bench_cpu_s` | After, `bench_cpu_s` | After, wall |
-|---|---|---|---|
-| tt_0p70v_25c | 6608 s | | |
-| ss_0p665v_125c | 4959 s | | |
-| ff_0p735v_m40c | 3814 s | | |
+The runs after the change are `signoff sim signoff/kumex.toml loop` at each corner with this bench. The ss and ff runs went side by side with `KUMEX_JOBS=1` each, so each ran its decks one at a time and its wall time equals its CPU time; the tt run had `KUMEX_JOBS=2`. The runs before are those of the last whole run and the ff bench alone after the runner mend. The same transistor decks cost up to twice as much in the whole run, where eight benches shared the machine, as here (the ss transistor runs took 1245 s there and 564 s here, and the unchanged calibration 377 s and 164 s at tt), so the columns compare the bench's steps rather than only its total.
+
+| CPU seconds | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| calibration | 377 | 164 | 885 | 351 | 582 | 390 |
+| oscillator fit and lock code run | 286 | 109 | 278 | 117 | 250 | 161 |
+| settling case from the lock code, 50 cycles | 1640 | 230 | 1027 | 235 | 893 | 255 |
+| settling case 32 codes off | 1935 (75 cycles) | 510 (107 cycles, to lock) | 1508 (75 cycles) | 478 (101 cycles, to lock) | 1255 (75 cycles) | 571 (115 cycles, to lock) |
+| every settling run, probes and repeats included | 5341 | 748 | 2550 | 720 | 2195 | 836 |
+| free-running, transistor and model runs | 605 | 582 | 1247 | 564 | 788 | 817 |
+| bench (`bench_cpu_s`) | 6608 | 1603 | 4959 | 1752 | 3814 | 2204 |
+| bench wall (`bench_wall_s`) | 4423 | 1028 | 3381 | 1746 | 2560 | 2199 |
+
+At tt, with two decks at a time, the 1331 CPU seconds after the fit took 765 s of wall time. At ff the bench stays 1.7 CPU minutes over 35. Its transistor runs take a 3 ps step, because at 5 ps the whole-transistor deck stops 28 ps into the run as the ring starts, and they cost 817 s of the 2204.

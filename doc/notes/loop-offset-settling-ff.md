@@ -26,4 +26,6 @@ The case 32 codes off now runs until the logic's own lock detector declares lock
 |---|---|---|---|---|
 | 75 cycles, cycles 60 to 75 judged | last whole run, and the loop bench alone at ff | 18.02 ps | 24.44 ps | 30.22 ps |
 | 75 cycles with the step held fine only around the reference edges, cycles 60 to 75 judged | the ff and tt decks of those runs, rerun outside the bench | 18.50 ps, within 0.53 ps of the run above at every edge | not run | 30.61 ps, within 0.73 ps at every edge |
-| until the lock detector declares lock, last 16 cycles judged | loop bench, this change | see below | see below | see below |
+| until the lock detector declares lock, last 16 cycles judged | loop bench (`signoff sim`), settling step held fine around the reference edges | 7.14 ps, lock at cycle 107 | 5.60 ps, lock at cycle 101 | 8.18 ps, lock at cycle 115 |
+
+In the same runs the case from the lock code gave 13.90 ps at tt, 14.33 ps at ss and 13.49 ps at ff over its cycles 35 to 50, and the transistor runs, which start from its settled state, gave the same figures as before the change, because that state was the same (at ff accumulator 36308 and residue 46).
