@@ -188,7 +188,9 @@ proc dac::static_deck {netlist trim voltages} {
     dict for {name high} $state {
         append text "v$name $name 0 [stimulus::level $high]\n"
     }
-    append text ".options rshunt=1e9\n"
+    # One LSB is a thousandth of the span, the size of the default reltol.
+    # At ff the default also lost one operating point of the sweep.
+    append text ".options rshunt=1e9 reltol=1e-4\n"
     append text ".control\n"
     set vdd [dict get $corner vdd]
     foreach voltage $voltages {
