@@ -175,7 +175,7 @@ proc dac::codes {} {
 
 # One seed: the dac and a copy of the ring tail, each into its own ideal
 # source at ring_top, at every code and at both operating voltages.
-proc dac::static_deck {netlist trim voltages} {
+proc dac::static_deck {netlist trim voltages {options {rshunt=1e9 reltol=1e-4}}} {
     set corner [spice::corner]
     set text "* dac carries\n.include [dict get $corner header]\n.include $netlist\n"
     append text "vsupply vdd 0 {vdd}\n"
@@ -188,9 +188,7 @@ proc dac::static_deck {netlist trim voltages} {
     dict for {name high} $state {
         append text "v$name $name 0 [stimulus::level $high]\n"
     }
-    # One LSB is a thousandth of the span, the size of the default reltol.
-    # At ff the default also lost one operating point of the sweep.
-    append text ".options rshunt=1e9 reltol=1e-4\n"
+    append text ".options $options\n"
     append text ".control\n"
     set vdd [dict get $corner vdd]
     foreach voltage $voltages {
@@ -208,6 +206,45 @@ proc dac::static_deck {netlist trim voltages} {
     }
     append text ".endc\n.end\n"
     return $text
+}
+
+# Every operating point of the deck starts from scratch, and at ff one code
+# of 64 can fail on a singular matrix inside the bias start-up while its
+# neighbours converge. Such a run is repeated whole with the next option set.
+# One LSB is a thousandth of the span, the size of the default reltol, so
+# every set keeps reltol at 1e-4.
+namespace eval dac {
+    variable static_options {
+        {rshunt=1e9 reltol=1e-4}
+        {rshunt=1e9 reltol=1e-4 gmin=1e-15}
+        {rshunt=1e9 reltol=1e-4 itl1=500 gmin=1e-14}
+    }
+}
+
+proc dac::static_run {folder netlist trim voltages} {
+    variable static_options
+    set failures {}
+    foreach options $static_options {
+        spice::write [file join $folder static.cir] [static_deck $netlist $trim $voltages $options]
+        if {![catch {spice::run $folder static.cir 600} log]} {
+            if {[llength $failures] > 0} {
+                puts stderr "dac: $folder converged with .options $options"
+            }
+            return $log
+        }
+        set path [file join $folder static.log]
+        set text ""
+        if {[file isfile $path]} {
+            set handle [open $path]
+            set text [read $handle]
+            close $handle
+        }
+        if {![regexp -nocase {operating point could not be simulated} $text]} {
+            error $log
+        }
+        lappend failures "$options: an operating point failed"
+    }
+    error "no option set gave every operating point in $folder: [join $failures {; }]"
 }
 
 # dict voltage -> code -> {dac tail}, in amperes into ring_top
@@ -337,15 +374,15 @@ proc dac::main {} {
 
     # nominal devices, then one run for each seed
     set folder [spice::folder $dir nominal]
-    spice::write [file join $folder static.cir] [static_deck [dict get $corner netlist] $trim $voltages]
-    set nominal_worst [lindex [worst [steps [points [spice::run $folder static.cir 600]] $voltages nominal]] 0]
+    set log [static_run $folder [dict get $corner netlist] $trim $voltages]
+    set nominal_worst [lindex [worst [steps [points $log] $voltages nominal]] 0]
     set results {}
     foreach seed $seeds {
         set folder [spice::folder $dir seed$seed]
         set netlist [file join $folder cells.spice]
         set devices [mismatch [dict get $corner netlist] $netlist $seed $sigma_vt]
-        spice::write [file join $folder static.cir] [static_deck $netlist $trim $voltages]
-        lappend results {*}[steps [points [spice::run $folder static.cir 600]] $voltages "seed $seed"]
+        set log [static_run $folder $netlist $trim $voltages]
+        lappend results {*}[steps [points $log] $voltages "seed $seed"]
     }
     puts stderr "dac: $devices devices carry an offset in each seed"
     lassign [worst $results] worst share

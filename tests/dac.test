@@ -421,6 +421,50 @@ test dac-run-transient-other {any other failure is not run again} -body {
     list [catch {dac::run_transient $folder operating.cir "* deck\n.tran 1p 1.8e-08 0 3p\n.end\n" 600} message] $message $::runs
 } -result {1 {ngspice reported a failure: Error: unknown subckt} operating.cir}
 
+# stand-in for the static runs: an operating point fails unless the deck's
+# options hold the word in ::converges
+proc spice::run {dir deck {timeout 1800}} {
+    set handle [open [file join $dir $deck]]
+    set text [read $handle]
+    close $handle
+    regexp {\n\.options ([^\n]*)\n} $text -> options
+    lappend ::runs $options
+    set log [file join $dir [file rootname $deck].log]
+    if {$::converges ne "" && [string first $::converges $options] >= 0} {
+        spice::write $log "point 0.5 0 1e-6 2e-3\n"
+        return "log with $options"
+    }
+    spice::write $log $::static_failure
+    error "ngspice reported a failure in $dir/$deck: Error:"
+}
+
+test dac-static-run-next-options {a run that loses an operating point runs again with the next options, at the same reltol} -body {
+    set ::runs {}
+    set ::converges gmin=1e-15
+    set ::static_failure "Warning: True gmin stepping failed\nError: The operating point could not be simulated successfully.\n"
+    set folder [file join $scratch static_next]
+    file mkdir $folder
+    set log [dac::static_run $folder cells.spice 67 0.51]
+    list $log $::runs
+} -result {{log with rshunt=1e9 reltol=1e-4 gmin=1e-15} {{rshunt=1e9 reltol=1e-4} {rshunt=1e9 reltol=1e-4 gmin=1e-15}}}
+
+test dac-static-run-none {a run that no option set carries through is an error} -body {
+    set ::runs {}
+    set ::converges ""
+    set folder [file join $scratch static_none]
+    file mkdir $folder
+    list [catch {dac::static_run $folder cells.spice 67 0.51} message] [string match "no option set*" $message] [llength $::runs]
+} -result {1 1 3}
+
+test dac-static-run-other {any other failure is not run again} -body {
+    set ::runs {}
+    set ::converges gmin=1e-15
+    set ::static_failure "Error: unknown subckt: x1\n"
+    set folder [file join $scratch static_other]
+    file mkdir $folder
+    list [catch {dac::static_run $folder cells.spice 67 0.51} message] $message [llength $::runs]
+} -match glob -result {1 {ngspice reported a failure in */static.cir: Error:} 1}
+
 rename spice::run {}
 rename spice::real_run spice::run
 
