@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan by hand. The fix was taken into the design, and the last column names the test or run that covers it. A finding whose fix or test is not built yet stands in ``signoff/pending`` until it is. The model bench runs outside CI (``make model-study``) because of its cost, so a case covered only by it is marked so.
+Each finding below is a failing case of the design against the specification, with the fix taken into the design and, in the last column, the test or run that covers it. A finding whose fix or test is not built yet stands in ``signoff/pending`` until it is.
 
-Plan
-----
+Architecture
+------------
 
-A second reading of the plan against the specification gave three more cases, S1 to S3.
+Cases R1 to R11 and S1 to S3 concern the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ A second reading of the plan against the specification gave three more cases, S1
      - The reference is lost in lock at N = 15. The fb edge sets DN and no reference edge clears it, while freeze, restore and PFD gating sit in logic clocked by the lost reference. DN stays on and the output falls by about 16% for the whole 2 us. A loss during an N change leaves the tile on a stopped clock.
      - blocks refloss_hold
      - The loss detector counts ring cycles between reference edges in its own clock domain and stays armed through every N change and band search (S2, P4). Its flag gates the PFD, holds the DAC code of four cycles earlier and moves the switch to the PLL without waiting for a reference edge.
-     - logic bench cases ``loss_in_lock`` and ``loss_in_change``; model bench loss runs, outside CI
+     - logic bench cases ``loss_in_lock`` and ``loss_in_change``; model bench loss runs in lock, during N changes and during band searches, rows ``refloss_flag`` and ``refloss_hold``
    * - R2
      - Band search counts fb with the 250 MHz reference. Near the target fb is itself near 250 MHz, so bands far apart alias to the same count and the search ends at the fastest band.
      - blocks relock and cold start
@@ -41,17 +41,17 @@ A second reading of the plan against the specification gave three more cases, S1
      - Steering switches a share of the tail only, while the DAC adds up to 25% more current, so the proportional gain falls with the DAC code and the bandwidth leaves 6 to 12 MHz at some N.
      - blocks bandwidth
      - Steering takes a fixed share of the whole ring current, the DAC's share included.
-     - ring bench, own row ``steer_spread``; model bench beta at every N, outside CI
+     - ring bench, own row ``steer_spread``; model bench beta and ``bandwidth`` at every N
    * - R6
      - With zero error on a flash decision threshold, the lock code dithers by half a step and the integral path adds bang-bang gain, raising the peaking to 2.9 dB.
      - blocks peaking
      - A mid-tread flash, so that code 0 covers half a step either side of zero error.
-     - tdc bench, own rows ``flash_zero_code``, ``flash_code_plus_0p4`` and ``flash_code_minus_0p4`` for each seed (the last two open); model bench peaking with 3 ps and 50 ps steps, outside CI
+     - tdc bench, own rows ``flash_zero_code``, ``flash_code_plus_0p4`` and ``flash_code_minus_0p4`` for each seed (the last two open); model bench ``peaking`` with 3 ps and 50 ps steps
    * - R7
      - The trim sets the 32 C replica, but flash nodes carry device capacitance that moves with process while ideal C moves with cscale. At ff the eight-stage line is off by about 1.15 flash steps.
      - blocks tdc_flash at ff
      - One C unit is the load of eight flash nodes, of the same devices and ideal C, so that one trim sets both.
-     - tdc bench at three corners and 8 seeds, ``flash_error_steps``
+     - tdc bench at three corners and 8 seeds, ``flash_error_steps``; with the summed bias the delay unit's output inverter grew fourfold to keep it
    * - R8
      - A whole transistor settle from a 100 ps error needs about 300 ns, over 30 minutes a corner at 1 ps steps.
      - costs schedule
@@ -66,22 +66,22 @@ A second reading of the plan against the specification gave three more cases, S1
      - After cold start only the current N is locked. The others hold a mid code up to 3.9% off, an N change leaves the extension off and relock takes 2.2 us.
      - blocks relock
      - Cold start locks each N briefly and stores band and code. An N change turns the extension on, shifts the stored code by the drift of the current N and searches the neighbouring band when the code comes within 64 LSB of either end.
-     - logic bench N changes; model bench relock over every change of N, outside CI; the neighbouring-band path is open
+     - logic bench N changes and cases ``neighbour_low`` and ``neighbour_high``, which take the neighbouring band on a change of N; model bench ``relock`` over every change of N; the neighbouring band on relock is reached by no case yet
    * - R11
      - Without cross or timer an edge is placed only to a time step, and uniform small steps make the model's scenarios cost about 5.5e7 steps a corner.
      - costs schedule
      - The oscillator model emits the divided edge and limits its step only near each predicted edge.
-     - model bench CPU time by scenario; its cost keeps it outside CI
+     - model bench CPU time by scenario
    * - S1
      - Calibration runs only at start-up. When the die warms after calibration at a held trim, the ring speeds up by more than the integral DAC can take back, so lock is lost with the tile on the PLL.
      - blocks lock in operation
      - A bias close to zero temperature coefficient (L4), and the recalibration backstop in the logic when the code comes within 64 LSB of either end of the DAC. With the summed bias the held-trim drift at tt is still +11.8% at 125 C and -4.4% at -40 C against 7.15% of DAC range.
-     - drift study (``make drift``); logic bench case ``backstop``; open in ``signoff/pending``
+     - drift study (``make drift``); logic bench case ``backstop``, which fires at N = 15 after a change to a neighbouring band; open in ``signoff/pending``
    * - S2
      - The reference stops during a change of N, while the loss detector is masked and the sequencer that would lift the mask is clocked by the reference. The tile stays on a stopped clock for good.
      - blocks refloss_flag
      - The detector stays armed through an N change and band search. On the flag the PFD is gated, the loaded N, band and code are kept and the switch moves to the PLL through ``ref_lost``.
-     - logic bench case ``loss_in_change``; model bench loss during an N change, outside CI
+     - logic bench case ``loss_in_change``; model bench loss 0.3 us into a change to 8 and to 15
    * - S3
      - Device mismatch at a mid-code carry of a binary integral DAC swaps about a thousand units at once, so the step has a sigma of about 10 LSB and adds several ps rms of jitter through the sigma-delta.
      - blocks jitter
@@ -91,7 +91,7 @@ A second reading of the plan against the specification gave three more cases, S1
 First built loop
 ----------------
 
-The first built loop was read block by block against its netlists and benches, with short single-corner runs where a claim needed one. Each finding held on checking.
+Cases L1 to L17 concern the first built loop, its netlists and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The first built loop was read block by block against its netlists and benches, w
    * - L11
      - The settling run starts at the fitted lock code, so integral gains of 0.5 to 4 times the design all pass.
      - blocks relock, bandwidth
-     - A second settling case starts 32 LSB off the fitted code.
+     - A second settling case starts 32 LSB off the fitted code and runs until the logic's lock detector declares lock.
      - loop bench, ``phase_error_ps`` and ``cycle_slips`` of both cases; the model runs do not start off the code yet
    * - L12
      - The settling run's behavioural block replaced steering, DAC and ring buffer too, and left the PFD unloaded.
@@ -188,10 +188,10 @@ The first built loop was read block by block against its netlists and benches, w
      - Drive the spine bench from the ring at each corner.
      - not built yet
 
-Changed plan
-------------
+Changed architecture
+--------------------
 
-The plan as changed for the findings above was read once more, by hand from the built design's figures.
+Cases P1 to P5 concern the architecture as changed for the findings above, checked against the built design's figures.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The plan as changed for the findings above was read once more, by hand from the 
      - A loss detector counting fb cycles cannot flag within two reference periods, because fb does not scale with N during a search.
      - blocks refloss_flag
      - Count ring cycles between reference edges and flag at ceil(1.5 N), with the limit capped during a band search.
-     - ``loss_detector_tb``; logic bench loss cases; model loss during a band search at tt, outside CI
+     - ``loss_detector_tb``; logic bench loss cases; model bench loss during the band searches at N = 8 and 15
    * - P5
      - A replica residual of 10 mV is a head start of about 130 ps, which the calibration absorbs and the bench cannot see.
      - blocks tdc_range, tdc_flash at ff

@@ -1,6 +1,6 @@
 # Kumex datasheet
 
-Kumex multiplies a 250 MHz reference by an integer N of 8 to 15 and delivers 2.0 to 3.75 GHz at the end of a four-level clock spine. A current-starved three-stage ring runs at the output frequency. Its current is set by a tail mirrored from the calibrated bias, a segmented integral DAC and 32 coarse bands of switched capacitance. The PFD drives steering that moves 0.22 of the whole ring current for the length of each pulse, so the proportional gain per reference cycle is a device ratio times the ring's gamma. A two-stage TDC, a mid-tread flash line beside an exponential extension, feeds the integral path in the logic, which drives the DAC through a first-order sigma-delta. One calibration sets the shared bias so that a replica of 32 C units equals the reference period, which ties the TDC and the ring's tail current to the reference.
+Kumex multiplies a 250 MHz reference by an integer N of 8 to 15 and delivers 2.0 to 3.75 GHz at the end of a four-level clock spine. A current-starved three-stage ring runs at the output frequency. Its current is set by a tail mirrored from the calibrated bias, a segmented integral DAC and 32 coarse bands of switched capacitance. The PFD drives steering that moves 0.26 (UP) and 0.30 (DN) of the whole ring current for the length of each pulse, so the proportional gain per reference cycle is a device ratio times the ring's gamma. A two-stage TDC, a mid-tread flash line beside an exponential extension, feeds the integral path in the logic, which drives the DAC through a first-order sigma-delta. One calibration sets the shared bias so that a replica of 32 C units equals the reference period, which ties the TDC and the ring's tail current to the reference.
 
 The figures below are pre-layout. Every one names its run and says whether it comes from transistors (the schematic netlists of the leaf cells with the kit's BSIM-CMG models) or from a behavioural block.
 
@@ -30,7 +30,7 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 |---|---|---|
 | ref_buffer | in out vdd vss | squares the reference and drives the PFD, TDC, bbpd, logic and switch |
 | pfd | ref fb gate up upb dn dnb vdd vss | tri-state PFD with complementary outputs; `gate` low holds UP and DN off without a clock |
-| steering | up upb dn dnb ring_top rail vdd vss | divides the tail and DAC current between the ring's rail and a dummy by device ratio, 0.22 of it moved by each pulse |
+| steering | up upb dn dnb ring_top rail vdd vss | divides the tail and DAC current between the ring's rail and a dummy by device ratio, 0.26 of it added by UP and 0.30 taken by DN |
 | ring | vtail ring_top rail band[4:0] out vdd vss | tail device and three current-starved stages on `rail`, with a cap_bank on each stage node |
 | cap_bank | node band[4:0] vss | five binary switched capacitors; a high bit adds capacitance |
 | integral_dac | unary_n[30:0] binary_n[4:0] vtail ring_top vdd vss | 31 unary units of 32 LSB and a binary part of 1 to 16 LSB, controls active low |

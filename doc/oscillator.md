@@ -8,12 +8,12 @@ The divider in `steering` is 62 equal units of pmos_slvt (l=40n, 16 fins) with t
 
 | Group | Units | Drain while idle | Drain while its pulse is high |
 |---|---|---|---|
-| main | 39 | rail | rail |
-| up | 11 | dummy | rail (up high) |
-| down | 11 | rail | dummy (dn high) |
+| main | 35 | rail | rail |
+| up | 13 | dummy | rail (up high) |
+| down | 15 | rail | dummy (dn high) |
 | gate diode | 1 | its own gate | its own gate |
 
-The ring takes 50 units while idle, 61 while UP is high and 39 while DN is high, so that a pulse adds or removes 11/50 = 0.22 of the ring current. The DAC current passes through the same divider, so that the steered share is the same fraction at every DAC code, band and N. The total unit count never changes when a pulse switches, so that the tail and DAC see the same load on `ring_top`. The dummy node is held about 50 mV under the rail by a diode-connected nmos_lvt of 512 fins, so that the steered units stay in saturation on either side.
+The ring takes 50 units while idle, 63 while UP is high and 35 while DN is high, so that UP adds 13/50 = 0.26 of the ring current and DN removes 15/50 = 0.30. A removed unit takes less current than an added one gives, so the down group is the larger, and at ss the two pulses then move nearly the same share of the rail current. Equal shares keep the PFD's reset pulses, one UP and one DN every cycle, from adding a net current that the loop would balance with a standing phase error. With 11 units each way beta fell to 0.16 at ss and the bandwidth below 6 MHz (`doc/notes/model-bandwidth-ss.md`). The DAC current passes through the same divider, so that the steered share is the same fraction at every DAC code, band and N. The total unit count never changes when a pulse switches, so that the tail and DAC see the same load on `ring_top`. The dummy node is held about 50 mV under the rail by a diode-connected nmos_lvt of 512 fins, so that the steered units stay in saturation on either side.
 
 The tail is 1024 fins of pmos_rvt at l=40n, 256 times the unit diode of tdc_dac. The ring devices are nmos_lvt and pmos_lvt at l=40n with 2000 fins each. At 3.75 GHz at tt the rail sits at 0.34 V and `ring_top` at 0.51 V, so that the divider and its switches take 0.18 V and the tail 0.19 V. The lvt devices give the ring its speed at that rail, and the large area at twice minimum length keeps flicker low.
 
