@@ -725,7 +725,10 @@ proc bench::read_relock {name signals requests end} {
 proc bench::read_loss {name signals stop_time end} {
     variable period
     variable loss_window
-    set refs [lmap time [model::edges [dict get $signals ref] rise] {expr {$time <= $stop_time ? $time : [continue]}}]
+    # The deck cuts the reference after the edge at the stop time, and the
+    # bridge can place that edge some picoseconds after it, so the first
+    # missing edge is the one after the last edge in the record.
+    set refs [model::edges [dict get $signals ref] rise]
     set flags [model::edges [dict get $signals ref_lost] rise]
     set after [lmap time $flags {expr {$time > [lindex $refs end] ? $time : [continue]}}]
     if {[llength $after] == 0} {

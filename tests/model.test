@@ -451,4 +451,23 @@ test model-parallel-bad-width {a width that is not a positive integer fails} -bo
 } -returnCodes error -match glob -result {*width of at least 1*}
 
 removeDirectory model_pool
+# A reference that runs to its stop time, whose last edge the bridge placed
+# 57 ps after it, and a flag 2.143 ns after the first missing edge.
+proc loss_signals {} {
+    set ref {0 0}
+    for {set k 0} {$k < 10} {incr k} {
+        set rise [expr {2e-9 + 4e-9 * $k + ($k == 9 ? 57e-12 : 0)}]
+        lappend ref $rise 1 [expr {4e-9 * $k + 4e-9}] 0
+    }
+    set fb {0 0}
+    for {set k 0} {$k < 600} {incr k} {
+        lappend fb [expr {1e-9 + 4e-9 * $k}] 1 [expr {3e-9 + 4e-9 * $k}] 0
+    }
+    dict create ref $ref ref_lost {0 0 44.2e-9 1} fb $fb p2 {0 0} p1 {0 0} p0 {0 0}
+}
+
+test model-read-loss-late-edge {an edge placed just after the stop time is present, and the first missing edge follows it} -body {
+    near 0.53575 [lindex [bench::read_loss case [loss_signals] 38e-9 2.4e-6] 0] 1e-6
+} -result 1
+
 cleanupTests
