@@ -20,51 +20,49 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The transistor figures below are from the last whole run of `.ci/run` (`signoff run signoff/kumex.toml`) at the three corners, and the worst corner is given. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The tdc bench at tt and the loop bench at ff were stopped early in that run and their figures come from runs of those benches alone after the two mends described under Sign-off. The model rows come from the model bench, which runs outside CI, and the jitter from the noise study; both name their runs. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from `signoff sim signoff/kumex.toml BENCH` at the three corners, run on this tree before the whole run of `.ci/run`, and the worst corner is given. The tdc bench was run on the tree of the flash mend, whose cells and scripts for that bench are the same as this tree's, and the spine bench's figures are from the last whole run before it, whose spine cells are unchanged. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.499 GHz, ff | ring bench | transistors |
-| band_high | at least 3.75 GHz | 5.193 GHz, ss | ring bench | transistors |
-| band_overlap | at least 1 MHz | 113.3 MHz, ss | ring bench | transistors |
-| tdc_range | at most 3% | 1.82 %, ff | tdc bench, nominal and 8 seeds | transistors |
-| tdc_flash | at most 1 step | 1.11 step, ss, unmet | tdc bench, nominal and 8 seeds | transistors |
+| band_low | at most 2.0 GHz | 1.458 GHz, ff | ring bench | transistors |
+| band_high | at least 3.75 GHz | 5.000 GHz, ss | ring bench | transistors |
+| band_overlap | at least 1 MHz | 106.1 MHz, ss | ring bench | transistors |
+| tdc_range | at most 3% | 1.48 %, ff | tdc bench, nominal and 8 seeds | transistors |
+| tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, nominal and 8 seeds | transistors |
 | switch_pulse | at least 106.67 ps | 120.0 ps, ss | spine bench | transistors |
-| lock_typical | at most 30 ps | 18.02 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
-| lock_every_corner | at most 30 ps | 30.22 ps, ff, unmet | loop bench, both settling runs | transistors, ring and divider fitted |
-| lock_count | 0 cycles | 0, tt | loop bench, every run | transistors |
-| lock_sign | 1 | 1, tt | loop bench, ten-cycle run | transistors |
-| lock_correction (own row) | 0.5 to 1.5 | 1.027 (ff) to 1.183 (ss) | loop bench, ten-cycle run | transistors |
-| power | at most 16 mW at tt | 2.47 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
-| model_agreement | at most 20% | 8.8 %, ss | loop bench, model and ten-cycle runs | model and transistors |
+| lock_typical | at most 30 ps | 10.21 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_every_corner | at most 30 ps | 10.38 ps, ff | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_count | 0 cycles | 0 | loop bench, every run | transistors |
+| lock_sign | 1 | 1 | loop bench, ten-cycle run | transistors |
+| lock_correction (own row) | 0.5 to 1.5 | 0.911 (ff) to 1.041 (ss) | loop bench, ten-cycle run | transistors |
+| power | at most 16 mW at tt | 2.42 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
+| model_agreement | at most 20% | 9.6 %, ss | loop bench, model and ten-cycle runs | model and transistors |
 | duty (stretch) | 47 to 53% | 47.29 % (ss) to 51.53 % (tt) | spine bench, 8 seeds | transistors |
-| ref_spur (stretch) | at most -35 dBc | -53.5 dBc, tt | loop bench, ten-cycle run | transistors |
-| dac_carry (own row) | at most 4 LSB | 14.4 LSB, ff, unmet | dac bench, 8 seeds | transistors |
-| vtail_rejection (own row) | at least 26 dB | 33.5 dB, ss | ring bench | transistors |
-| steer_spread (own row) | at most 3% | 0.64 %, ss | ring bench | transistors |
-| replica_clear (own row) | at most 0.3% | 0.271 %, ss | tdc bench, calibration run | transistors |
-| logic_bench | 0 failures | 0, tt | logic bench, 11 cases | RTL around the model |
-| logic_cases | at least 6 | 11, tt | logic bench | RTL around the model |
-| logic_reset | 0 unknown outputs | 0, tt | logic bench, reset test | RTL in Icarus |
+| ref_spur (stretch) | at most -35 dBc | -46.0 dBc, tt | loop bench, ten-cycle run | transistors |
+| dac_carry (own row) | at most 4 LSB | 14.46 LSB, ff, unmet | dac bench, 8 seeds | transistors |
+| vtail_rejection (own row) | at least 26 dB | 33.7 dB, ss | ring bench | transistors |
+| steer_spread (own row) | at most 3% | 0.71 %, ss | ring bench | transistors |
+| replica_clear (own row) | at most 0.3% | 0.268 %, ss | tdc bench, calibration run | transistors |
 | flash_zero_code (own row) | 0 | 0 at every seed | tdc bench, 8 seeds | transistors |
-| flash_code_plus_0p4 (own row) | 0 | 3 of 8 seeds off at tt, 2 of 8 seeds off at ss, 3 of 8 seeds off at ff, unmet | tdc bench, 8 seeds | transistors |
-| flash_code_minus_0p4 (own row) | 0 | 1 of 8 seeds off at ss, unmet | tdc bench, 8 seeds | transistors |
+| flash_code_plus_0p4 (own row) | 0 | 2 of 8 seeds off at tt, 5 of 8 at ff, unmet | tdc bench, 8 seeds | transistors |
+| flash_code_minus_0p4 (own row) | 0 | 1 of 8 seeds off at tt and at ss, unmet | tdc bench, 8 seeds | transistors |
 | extension_region_*, extension_sign_* (own rows) | 0 | 0 at every case | tdc bench, fb 0.5, 1 and 2 ns either way | transistors |
-| relock | at most 2 us | 0.300 us, tt and ss; ff not run | model bench, outside CI | model |
-| bandwidth | 6 to 12 MHz | 5.65 MHz, ss, unmet | model bench, outside CI | model |
-| peaking | at most 2 dB | 0.17 dB, tt | model bench, outside CI | model |
-| jitter | at most 5 ps | 4.00 ps, ff, estimate | noise study, outside CI | estimate from ISF and device noise |
-| refloss_flag | at most 2 periods | 1.21 periods, tt; ss and ff not run | model bench, outside CI | model |
-| refloss_hold | at most 1% | 0.16%, tt; ss and ff not run | model bench, outside CI | model |
+| logic_bench | 0 failures | 0 | logic bench, 13 cases | RTL around the model |
+| logic_cases | at least 6 | 13 | logic bench | RTL around the model |
+| logic_reset | 0 unknown outputs | 0 | logic bench, reset test | RTL in Icarus |
+| relock | at most 2 us | 0.328 us, tt and ss | model bench, 58 requests | model |
+| bandwidth | 6 to 12 MHz | 6.63 MHz (ss) to 11.71 MHz (ff) | model bench, 3 and 50 ps steps at every N | model |
+| peaking | at most 2 dB | 0.75 dB, ff | model bench | model |
+| jitter | at most 5 ps | 3.15 ps, ff, estimate | model bench at N = 15 | estimate from ISF and device noise |
+| refloss_flag | at most 2 periods | 1.30 periods, tt | model bench, six loss cases | model |
+| refloss_hold | at most 1% | 0.175%, ff | model bench, six loss cases | model |
 | flow rows | | not built yet | | |
 
 The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The last whole run of `.ci/run` ended SIGNOFF FAIL, because two benches stopped before their figures: the tdc bench at tt, where one seed's calibration deck found no operating point, and the loop bench at ff, where a time step too small was not retried. Both causes were mended after that run (a calibration with no operating point starts again from rest, and a failed run names every failure line of its log), and the tdc bench at tt and the loop bench at ff were then run alone with the mends (`signoff sim`); their figures are marked so in the table. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`.
-
-The model bench is registered in `studies/model.toml`, outside `signoff/`, so that CI does not run it. It costs about 80 CPU minutes a corner, most of it in the ring clock that the reference-loss detector counts, and a whole run with it would take more than CI's two hours. Its rows stand in `signoff/pending` until that cost comes down.
+The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Two faults are planted in copies of the project by `signoff` itself: `loss_limit_halving` in the logic, caught by the logic bench, and `steering_share_fins` in the steering cell, caught by the model bench's bandwidth row.
 
 ## Getting started
 
@@ -81,7 +79,7 @@ Longer runs are make targets outside CI.
 
 | Target | Run |
 |---|---|
-| `make model-study` | the model bench at the three corners (`studies/model.toml`) |
+| `make model-study` | the model bench at the three corners, as CI runs it |
 | `make noise` | the jitter estimate at `CORNER`, and the phase noise plot |
 | `make drift` | the ring's held-trim drift over temperature at the corners and crossings |
 | `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
@@ -97,7 +95,6 @@ Longer runs are make targets outside CI.
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrappers |
 | `benches/` | the command benches that `signoff` runs |
 | `scripts/` | the netlist step, the ngspice runner, the calibration, fits, the model library, the jitter estimate, waveform measurements and plots |
-| `studies/` | the configuration of the model bench, run outside CI |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, block references and the design failure notes in `doc/notes/` |
@@ -122,15 +119,13 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The last whole run of `.ci/run` began at 16:44 and had reached the logic fault after about 90 minutes on 8 cores, with the tdc bench at tt and the loop bench at ff stopped early. The table gives the CPU minutes of each bench at each corner, summed over the bench's process tree, which was sampled every 2 seconds. The tdc bench at tt and the loop bench at ff are from their runs alone after the mends, on the same machine while the whole run went on. The spine bench at tt and ss ended before sampling began. The logic fault reruns the whole logic bench after every other bench, so it now stands outside the configuration, like the model bench's fault, with both patches kept in `tests/faults/` and their reasons in `signoff/pending`.
+The table gives the CPU minutes of each bench at each corner, from the CPU seconds that the bench prints for its runs, in the runs of the results table. The three corners of a bench ran side by side with two decks each, beside other benches, so the figures carry some load. The ring, dac and spine benches print no CPU figure of their own.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| ring | 28.8 | 34.3 | 35.3 |
-| tdc | 52.5 (alone) | 94.1 | 96.7 |
-| spine | not sampled | not sampled | 5.8 |
-| loop | 69.3 | 47.2 | 62.2 (alone) |
-| dac | 9.1 | 12.3 | 14.4 |
-| logic | 25.0 | | |
+| tdc | 27.8 | 37.3 | 50.8 |
+| loop | 38.4 | 30.2 | 41.1 |
+| model | 27.3 | 27.4 | 28.8 |
+| logic | 12.0 | | |
 
-The calibration, run as consecutive bbpd decisions on one transient, costs 3 to 16 CPU minutes and runs in every bench at every corner and for each tdc seed, and with the loop bench's settling runs on transistors it sets a whole run near 100 minutes against CI's limit of 120. `make lock` alone takes about 70 CPU minutes.
+The two faults each rerun a bench on a patched copy: the logic fault the logic bench, the steering fault the model bench at every corner.

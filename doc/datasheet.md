@@ -50,118 +50,127 @@ Steering divides the current of `ring_top` and passes the ring's share on to `ra
 
 ## Results by corner
 
-The figures in this table are from the last whole run of `.ci/run` (`signoff run signoff/kumex.toml`), on transistors. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. Its ten-cycle runs have every block but the spine on transistors, and its model run is behavioural. Mismatch figures are the worst of 8 fixed seeds. The tdc column at tt and the loop column at ff come from those benches run alone with `signoff sim` after the two mends that followed the whole run, which had stopped them early.
+The figures in this table come from `signoff sim signoff/kumex.toml BENCH` at each corner on this tree, on transistors, except the tdc bench, run on the tree of the flash mend with the same cells and scripts for that bench, and the spine bench, from the last whole run before it with the same spine cells. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
-| Trim code after calibration (ring bench) |  | 74 | 36 | 102 |
-| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.440 GHz | 1.355 GHz | 1.499 GHz |
-| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.568 GHz | 5.193 GHz | 5.601 GHz |
-| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 199.6 MHz | 113.3 MHz | 253.9 MHz |
-| Ring gamma at code 0 |  | 0.800 | 0.766 | 0.815 |
-| Ring gamma at code 512 |  | 0.807 | 0.771 | 0.803 |
-| Ring gamma at code 1023 |  | 0.808 | 0.809 | 0.821 |
-| Steering gain at code 512 |  | 17.62 % | 16.08 % | 18.18 % |
-| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.28 % | 0.64 % | 0.59 % |
-| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 36.7 dB | 33.5 dB | 39.6 dB |
-| vtail filter corner |  | 146.7 kHz | 210.3 kHz | 104.1 kHz |
+| Trim code after calibration (ring bench) |  | 75 | 39 | 102 |
+| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.391 GHz | 1.298 GHz | 1.458 GHz |
+| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.390 GHz | 5.000 GHz | 5.455 GHz |
+| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 192.6 MHz | 106.1 MHz | 246.4 MHz |
+| Ring gamma at code 0 |  | 0.788 | 0.746 | 0.802 |
+| Ring gamma at code 512 |  | 0.793 | 0.757 | 0.801 |
+| Ring gamma at code 1023 |  | 0.805 | 0.797 | 0.814 |
+| Steering gain at code 512 |  | 22.22 % | 20.06 % | 23.08 % |
+| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.46 % | 0.71 % | 0.60 % |
+| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 36.7 dB | 33.7 dB | 39.6 dB |
+| vtail filter corner |  | 146.2 kHz | 207.5 kHz | 104.1 kHz |
 | Ring within 1% after an 8 LSB trim step, bypass closed |  | 25 ns | 10 ns | 45 ns |
-| The same with the bypass open, extrapolated from the fitted pole |  | 1455 ns | 396 ns | 2774 ns |
-| Ring, steering and DAC power at 3.75 GHz |  | 2.33 mW | 2.01 mW | 2.38 mW |
-| Trim code of the tdc bench, nominal devices |  | 74 | 36 | 102 |
-| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of nominal and 8 seeds | at most 3% | 1.16 % | 0.32 % | 1.82 % |
-| Flash line against one C unit (`tdc.flash_error_steps`), worst | at most 1 step | 0.80 steps | 1.11 steps | 1.02 steps |
-| Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.014 % | 0.271 % | 0.013 % |
-| Calibration time to done, nominal devices |  | 418 ns | 962 ns | 866 ns |
+| The same with the bypass open, extrapolated from the fitted pole |  | 1458 ns | 407 ns | 2846 ns |
+| Ring, steering and DAC power at 3.75 GHz |  | 2.26 mW | 1.95 mW | 2.31 mW |
+| Trim code of the tdc bench, nominal devices |  | 75 | 39 | 102 |
+| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of nominal and 8 seeds | at most 3% | 0.86 % | 0.61 % | 1.48 % |
+| Flash line against one C unit (`tdc.flash_error_steps`), worst | at most 1 step | 0.60 steps | 0.84 steps | 0.81 steps |
+| Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.015 % | 0.268 % | 0.014 % |
 | Seeds whose flash code is not 0 at zero error | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
-| Seeds whose flash code is not 0 at 0.4 step late | 0 | 3 of 8 | 2 of 8 | 3 of 8 |
-| Seeds whose flash code is not 0 at 0.4 step early | 0 | 0 of 8 | 1 of 8 | 0 of 8 |
+| Seeds whose flash code is not 0 at 0.4 step late | 0 | 2 of 8 | 0 of 8 | 5 of 8 |
+| Seeds whose flash code is not 0 at 0.4 step early | 0 | 1 of 8 | 1 of 8 | 0 of 8 |
 | Shortest pulse at the spine end (`spine.min_pulse_ps`) | at least 106.67 ps | 121.2 ps | 120.0 ps | 123.5 ps |
 | Spine delay |  | 135.4 ps | 188.4 ps | 99.0 ps |
 | Duty at the spine end, nominal devices |  | 50.15 % | 49.22 % | 49.89 % |
 | Duty at the spine end, worst of 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 51.53 % | 47.29 % | 50.89 % |
-| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 14.00, 18.02 ps | 14.53, 24.44 ps | 13.33, 30.22 ps |
+| Proportional gain beta, UP, at the lock code (loop bench fit) |  | 0.213 | 0.194 | 0.213 |
+| Integral gain setting from the measured DAC gain |  | 17 | 19 | 14 |
+| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 10.21, 8.20 ps | 6.29, 6.29 ps | 10.38, 10.25 ps |
+| Cycle at which the logic's detector declared lock, run 32 LSB off |  | 93 | 90 | 97 |
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | 0 | 0 |
-| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.142 | 1.183 | 1.027 |
+| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.010 | 1.041 | 0.911 |
 | First correction opposes the step (`loop.correction_sign`) | 1 | 1 | 1 | 1 |
-| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.47 mW | 2.15 mW | 2.53 mW |
-| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -53.5 dBc | -56.1 dBc | -57.5 dBc |
-| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 7.2 % | 8.8 % | 4.5 % |
-| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.6 LSB | 12.5 LSB | 14.4 LSB |
+| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.42 mW | 2.10 mW | 2.47 mW |
+| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -46.0 dBc | -50.2 dBc | -47.8 dBc |
+| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 6.7 % | 9.6 % | 4.1 % |
+| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.46 LSB |
 
 The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the clock switch's output from the ten-cycle run's edges, the spine being taken as a delay that does not vary in time.
 
 ## Logic
 
-The logic bench runs `kumex_logic` through d_cosim around the behavioural model with its stated tt parameters (`model::nominal` in `scripts/model.tcl`), once, as consecutive operations on one transient where the chip would run them. Its figures are from the last whole run. Relock is timed from the register write to the lock that lasts.
+The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in five runs side by side, each a sequence of cases on one transient where the chip would run them one after another. The figures are from its `signoff sim` run on this tree. Relock is timed from the register write to the lock that lasts.
 
 | Case | Result |
 |---|---|
 | Reset test in Icarus (`logic.unknown_outputs`) | 0 outputs unknown after reset |
-| Cold start at N = 15 | lock at 17.83 us, trim 68, tile on the PLL at 17.84 us |
-| Cold start at N = 8 | lock at 17.83 us, tile on the PLL at 17.85 us |
-| Changes of N, 15 to 8, 8 to 9, 9 to 8 and 8 to 15 | relock in 0.296 to 0.300 us, tile on the reference and back |
+| Cold start at N = 15 | lock at 17.83 us, trim 68, tile on the PLL at 17.85 us |
+| Cold start at N = 8 | lock at 17.83 us, tile on the PLL at 17.86 us |
+| Changes of N, 15 to 8, 8 to 15, 8 to 9 and 9 to 8 | relock in 0.300 us, tile on the reference and back |
 | Writes of N = 3 and N = 16 | refused, `bad_write` set, N and lock kept |
-| Reference lost in lock | flag 0.90 periods after the first missing edge, PFD gated and tile on the PLL 50 ps after it, DAC code held, frequency within 0.150% over 2 us |
-| Reference lost during an N change | flag 0.90 periods after the first missing edge, the loaded N kept |
+| Reference lost in lock | flag 0.90 periods after the first missing edge, PFD gated and tile on the PLL 50 ps after it, DAC code held, frequency within 0.287% over 2 us |
+| Reference lost during an N change | flag 0.90 periods after the first missing edge, DAC code held, frequency within 0.268% over 2 us |
 | Calibration that cannot succeed | `cal_fail` at 2.02 us with the trim held at 127, the tile kept on the reference and never on the PLL |
-| Recalibration backstop under a slow drift | at code 66 the tile moved to the reference at 30.17 us, calibration and band search ran again, and the tile was back on the PLL at 47.86 us at code 387 |
-| Checks failed (`logic.failures`) and cases run (`logic.cases`) | 0 failed checks in 11 cases |
+| Change from 8 to 15 under a rising drift (`neighbour_low`) | band 6 loaded in place of the stored 5 at mid code, relock in 0.856 us at code 217 |
+| Change from 13 to 8 under a falling drift (`neighbour_high`) | band 19 loaded in place of the stored 20 at mid code, relock in 0.536 us at code 849 |
+| Recalibration backstop, after `neighbour_low` | at code 66 the tile moved to the reference at 41.46 us, calibration and band search ran again, and the tile was back on the PLL at 58.51 us at code 434 |
+| Checks failed (`logic.failures`) and cases run (`logic.cases`) | 0 failed checks in 13 cases |
 
 ## Model
 
-The model rows are judged by the model bench, which runs outside CI (`make model-study`), and their figures below come from its last runs, `signoff sim` of the model bench at each corner before the bench moved to `studies/model.toml`. Those runs used the cells as they stood before the last change of `bias` and `tdc_dac`: tt and ss without the vtail bypass, ff with its first version. The fit is on transistors and everything after it on the model. The tt run was whole, the ss run left out the loss runs and the jitter estimate, and the ff run made the fit and the phase response alone.
+The model rows are judged by the model bench, and the figures below come from its `signoff sim` run on this tree at each corner. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests after their cold starts, each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
-| Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 6.93 to 8.20 MHz | 5.65 to 8.03 MHz | 6.30 to 8.97 MHz |
-| Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 6.38 to 6.79 MHz | 5.74 to 6.17 MHz | 6.80 to 7.19 MHz |
-| Peaking over N (`model.peaking_db`) | at most 2 dB | 0.17 dB | 0.07 dB | 0.10 dB |
-| Proportional gain beta over N | | 0.175 to 0.181 | 0.158 to 0.168 | 0.181 to 0.189 |
-| Integral gain setting | | 11 | 13 | 10 |
-| Cold start to lasting lock at N = 15 | | 17.69 us | 18.02 us | not run |
-| Relock, worst of 57 requests (`model.relock_us`) | at most 2 us | 0.300 us | 0.300 us | not run |
-| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.89 to 1.21 | not run | not run |
-| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.16% | not run | not run |
+| Trim code of the fit's calibration |  | 75 | 42 | 104 |
+| Steering, UP and DN, of the rail current |  | +27.47%, -27.99% | +26.76%, -26.06% | +27.37%, -29.12% |
+| DAC gain at the N = 15 lock code, of the tail current a code |  | 198.1 ppm | 157.2 ppm | 217.0 ppm |
+| Ring gamma, divider delay |  | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
+| Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.93 ps, 132.2 ps | 15.44 ps, 128.0 ps |
+| vtail filter time constant |  | 1.064 us | 0.902 us | 1.349 us |
+| Integral gain setting |  | 18 | 19 | 17 |
+| Proportional gain beta over N |  | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
+| Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 8.19 to 11.49 MHz | 6.63 to 10.47 MHz | 10.11 to 11.71 MHz |
+| Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 8.77 to 10.23 MHz | 7.85 to 8.30 MHz | 10.15 to 10.91 MHz |
+| Peaking over N, both steps (`model.peaking_db`) | at most 2 dB | 0.53 dB | 0.25 dB | 0.75 dB |
+| Cold start to lasting lock at N = 15 |  | 17.47 us | 17.79 us | 17.88 us |
+| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.328 us | 0.328 us | 0.324 us |
+| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.69 to 1.30 | 0.75 to 1.13 | 0.62 to 1.25 |
+| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.14 to 0.18% | 0.12 to 0.18% | 0.12 to 0.18% |
+| Integrated jitter at N = 15, estimate (`model.jitter_ps`) | at most 5 ps | 2.24 ps | 2.16 ps | 3.15 ps |
 
-The bandwidth at ss misses 6 MHz because beta there is 0.158 to 0.168 against the design's 0.18. The 50 ps response settles 17 to 20% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. The loss drift of the search case at N = 15 read 10.06% in that run, against the periods of the band tried before the loss. The model bench's call of the jitter estimate failed at tt on a reader since mended, and was not run again.
+At tt the 50 ps response settles 6 to 15% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. With the steering groups of 11 units each way the bandwidth at ss was 5.65 MHz, which the groups of 13 and 15 units mend (`doc/notes/model-bandwidth-ss.md`).
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The figures are from the noise study (`make noise`, `signoff sim signoff/kumex.toml noise`) at N = 15 with the design-point loop, on the vtail filter's first version of 90 kOhm. The row `jitter` is judged through the model bench and stands in `signoff/pending`.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15, and the figures below are from the same runs as the model table, integrated by source from the budget's phase noise.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| Integral DAC carry steps, worst of 8 seeds | 2.50 | 2.37 | 3.71 |
-| vtail filter | 1.38 | 0.98 | 1.10 |
-| Bias | 0.74 | 0.64 | 0.48 |
-| TDC quantisation through the integral path | 0.66 | 0.66 | 0.66 |
-| Ring, thermal | 0.46 | 0.53 | 0.41 |
-| Tail | 0.46 | 0.37 | 0.39 |
-| Steering | 0.26 | 0.28 | 0.21 |
-| PFD | 0.18 | 0.30 | 0.12 |
-| Ring buffer | 0.08 | 0.12 | 0.06 |
-| Divider | 0.06 | 0.11 | 0.04 |
-| Reference buffer | 0.03 | 0.05 | 0.02 |
+| Integral DAC carry steps, worst of 8 seeds | 1.86 | 1.68 | 2.88 |
+| vtail filter | 0.80 | 0.78 | 0.78 |
+| TDC quantisation through the integral path | 0.73 | 0.70 | 0.74 |
+| Tail | 0.32 | 0.31 | 0.40 |
+| Bias | 0.31 | 0.41 | 0.23 |
+| Ring, thermal | 0.31 | 0.53 | 0.39 |
+| Steering | 0.22 | 0.30 | 0.23 |
+| PFD | 0.20 | 0.31 | 0.13 |
+| Ring buffer | 0.08 | 0.13 | 0.06 |
+| Divider | 0.07 | 0.11 | 0.04 |
+| Reference buffer | 0.04 | 0.06 | 0.03 |
 | Ring, flicker | 0.01 | 0.02 | 0.01 |
-| Total, 100 kHz to 125 MHz (limit 5 ps) | 3.11 | 2.83 | 4.00 |
-
-With the earlier 5 MOhm filter the same estimate gave 7.8 ps at tt, 6.9 ps of it from the filter resistor.
+| Total, 100 kHz to 125 MHz (limit 5 ps) | 2.24 | 2.16 | 3.15 |
 
 ## Plots
 
-`doc/plots/ring_tuning.png` shows every band from the lowest to the highest integral code at the three corners, drawn by `scripts/plot_tuning.tcl` from the ring bench's logs of the last whole run.
+`doc/plots/ring_tuning.png` shows every band from the lowest to the highest integral code at the three corners, drawn by `scripts/plot_tuning.tcl` from the logs of the ring bench runs in the table above.
 
 ![ring bands](plots/ring_tuning.png)
 
-`doc/plots/lock_transient.png` shows the phase error and the integral code of a tt settling run, drawn by `scripts/plot_lock.tcl` from the loop bench's run folder (`make lock`). This one is from the last whole run's loop bench at tt, the settling run from the lock code with a 100 ps error. The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
+`doc/plots/lock_transient.png` shows the phase error and the integral code of the tt settling run from the lock code with a 100 ps error, drawn by `scripts/plot_lock.tcl` from the run folder of the loop bench run in the table above (`make lock` draws it the same way). The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
 
 ![lock transient](plots/lock_transient.png)
 
-`doc/plots/phase_noise.png` shows the estimated phase noise by source at tt and N = 15, drawn by `scripts/plot_noise.tcl` from the noise study's run (`make noise`) on the vtail filter's first version. It is an estimate from the ring's impulse sensitivity and device noise.
+`doc/plots/phase_noise.png` shows the estimated phase noise by source at tt and N = 15, drawn by `scripts/plot_noise.tcl` from the model bench's jitter estimate at tt in the runs of the model table. It is an estimate from the ring's impulse sensitivity and device noise.
 
 ![phase noise by source](plots/phase_noise.png)
 
 ## Open items
 
-Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the model rows, whose bench runs outside CI, the bandwidth at ss, the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step, the held-trim drift over temperature and the logic's flow.
+Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step, the held-trim drift over temperature and the logic's flow.
