@@ -35,6 +35,7 @@ namespace eval noise {
 
     # edge points: block, node, direction, the anchor that picks the edge,
     # side of the loop and edges a second (fref or carrier)
+    variable edge_lag 10e-12
     variable edge_points {
         ref_buffer xrefbuf.middle fall up rise reference fref
         ref_buffer ref rise up rise reference fref
@@ -769,6 +770,7 @@ proc noise::split_spectrum {values} {
 proc noise::edge_crossings {folder nodes vdd} {
     variable edge_points
     variable edge_margin
+    variable edge_lag
     set table [dict create]
     foreach path [lsort [glob -nocomplain -directory $folder edges*.txt]] {
         set part [read_table $path]
@@ -810,13 +812,15 @@ proc noise::edge_crossings {folder nodes vdd} {
         set values [dict get $waves $node]
         set level [apply $level_of $waves $node]
         set crossing ""
+        # A complementary output may follow its anchor by a few picoseconds,
+        # as upb follows up when the steering load moves.
         foreach time [measure::crossings $times $values $level $direction] {
-            if {$time <= $anchor_time + 1e-12 && $time > $anchor_time - 1e-9} {
+            if {$time <= $anchor_time + $edge_lag && $time > $anchor_time - 1e-9} {
                 set crossing $time
             }
         }
         if {$crossing eq ""} {
-            error "no $direction crossing of $node within 1 ns before the $anchor edge"
+            error "no $direction crossing of $node from 1 ns before to [expr {$edge_lag * 1e12}] ps after the $anchor edge"
         }
         set swing [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
         set slope [expr {abs([measure::sample $times $values [expr {$crossing + 1e-12}]] - [measure::sample $times $values [expr {$crossing - 1e-12}]]) / 2e-12}]

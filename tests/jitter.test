@@ -221,6 +221,39 @@ test jitter-edge-crossings-missing {a node missing from the window tables is an 
     set noise::edge_points $saved
 } -result {1 1}
 
+# a falling at the given time and b rising at 1.04 ns, each over 20 ps
+proc lag_tables {folder fall} {
+    file mkdir $folder
+    set text " window_time e0 e1\n"
+    for {set n 0} {$n <= 2000} {incr n} {
+        set time [expr {$n * 1e-12}]
+        set a [expr {min(max(0.7 * ($fall + 10e-12 - $time) / 20e-12, 0.0), 0.7)}]
+        set b [expr {min(max(0.7 * ($time - 1.03e-9) / 20e-12, 0.0), 0.7)}]
+        append text [format "%.6e %.6e %.6e\n" $time $a $b]
+    }
+    spice::write [file join $folder edges0.txt] $text
+}
+
+test jitter-edge-complement-late {a complement that follows its anchor by 3 ps is its edge} -setup {
+    set saved $noise::edge_points
+    set noise::edge_points {pfd a fall b rise reference fref}
+} -body {
+    lag_tables [file join $scratch lag_short] 1.043e-9
+    dict get [lindex [noise::edge_crossings [file join $scratch lag_short] {a b} 0.7] 0] time
+} -cleanup {
+    set noise::edge_points $saved
+} -match near -result {1e-3 1.043e-9}
+
+test jitter-edge-complement-too-late {a falling edge 30 ps after the anchor belongs to no edge point} -setup {
+    set saved $noise::edge_points
+    set noise::edge_points {pfd a fall b rise reference fref}
+} -body {
+    lag_tables [file join $scratch lag_long] 1.07e-9
+    list [catch {noise::edge_crossings [file join $scratch lag_long] {a b} 0.7} message] [string match "no fall crossing of a from 1 ns before to 10.0 ps after the b edge" $message]
+} -cleanup {
+    set noise::edge_points $saved
+} -result {1 1}
+
 # dac carries
 
 test jitter-carry-points {each sweep point is the dac bench's code at that index} -body {
