@@ -20,14 +20,14 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from `signoff sim signoff/kumex.toml BENCH` at the three corners, run on this tree before the whole run of `.ci/run`, and the worst corner is given. The tdc bench was run on the tree of the flash mend, whose cells and scripts for that bench are the same as this tree's, and the spine bench's figures are from the last whole run before it, whose spine cells are unchanged. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` on this tree (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. The ring, loop, dac, model and logic benches gave the same figures in `signoff sim` runs of each bench before it. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
 | band_low | at most 2.0 GHz | 1.458 GHz, ff | ring bench | transistors |
 | band_high | at least 3.75 GHz | 5.000 GHz, ss | ring bench | transistors |
 | band_overlap | at least 1 MHz | 106.1 MHz, ss | ring bench | transistors |
-| tdc_range | at most 3% | 1.48 %, ff | tdc bench, nominal and 8 seeds | transistors |
+| tdc_range | at most 3% | 0.84 %, ff | tdc bench, 8 seeds | transistors |
 | tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, nominal and 8 seeds | transistors |
 | switch_pulse | at least 106.67 ps | 120.0 ps, ss | spine bench | transistors |
 | lock_typical | at most 30 ps | 10.21 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
@@ -119,13 +119,18 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The table gives the CPU minutes of each bench at each corner, from the CPU seconds that the bench prints for its runs, in the runs of the results table. The three corners of a bench ran side by side with two decks each, beside other benches, so the figures carry some load. The ring, dac and spine benches print no CPU figure of their own.
+The whole run of `.ci/run` on a clean clone with an empty HOME began at 22:35 on 8 cores and took 75 minutes. `make test` passed 730 tests, and the spec check took 53 minutes, with up to eight benches at once, and ended OPEN with only the rows of `signoff/pending` failing. The run ended SIGNOFF FAIL in its fault check: under `steering_share_fins` the model bench printed bandwidths below 6 MHz at ss and ff, but stopped at tt and ss in its jitter estimate, which found no edge of `upb` because it fell 1 to 3 ps after `up` (`doc/notes/noise-complement-edge.md`), so signoff did not count the fault as caught. After the mend the model bench was run under the fault at tt and ss alone (`signoff sim` on a patched copy): both corners ran to the end, and the bandwidth fell to 5.64 MHz at ss. The whole run was not repeated. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| tdc | 27.8 | 37.3 | 50.8 |
-| loop | 38.4 | 30.2 | 41.1 |
-| model | 27.3 | 27.4 | 28.8 |
-| logic | 12.0 | | |
+| ring | 21.4 | 21.9 | 23.6 |
+| tdc | 32.3 | 34.3 | 52.6 |
+| spine | 3.6 | 3.5 | 3.7 |
+| loop | 30.9 | 24.7 | 32.5 |
+| dac | 5.2 | 4.7 | 6.8 |
+| model | 23.1 | 23.3 | 21.2 |
+| logic | 9.9 | | |
+| logic, under the fault `loss_limit_halving` | 12.5 | | |
+| model, under the fault `steering_share_fins` | 22.9, stopped | 22.9, stopped | 23.5 |
 
-The two faults each rerun a bench on a patched copy: the logic fault the logic bench, the steering fault the model bench at every corner.
+The faults run after the spec check, each on a patched copy of the project.
