@@ -20,7 +20,7 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on this tree (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. The ring, loop, dac, model and logic benches gave the same figures in `signoff sim` runs of each bench before it. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time), made on this tree before the mend of the jitter estimate's edge search, which moves none of them, and the worst corner is given. The ring, loop, dac, model and logic benches gave the same figures in `signoff sim` runs of each bench before it. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|

@@ -50,7 +50,7 @@ Steering divides the current of `ring_top` and passes the ring's share on to `ra
 
 ## Results by corner
 
-The figures in this table come from `signoff sim signoff/kumex.toml BENCH` at each corner on this tree, on transistors, except the tdc bench, run on the tree of the flash mend with the same cells and scripts for that bench, and the spine bench, from the last whole run before it with the same spine cells. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
+The figures in this table come from the whole run of `.ci/run` on this tree, on transistors. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -69,7 +69,8 @@ The figures in this table come from `signoff sim signoff/kumex.toml BENCH` at ea
 | The same with the bypass open, extrapolated from the fitted pole |  | 1458 ns | 407 ns | 2846 ns |
 | Ring, steering and DAC power at 3.75 GHz |  | 2.26 mW | 1.95 mW | 2.31 mW |
 | Trim code of the tdc bench, nominal devices |  | 75 | 39 | 102 |
-| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of nominal and 8 seeds | at most 3% | 0.86 % | 0.61 % | 1.48 % |
+| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of 8 seeds | at most 3% | 0.47 % | 0.61 % | 0.84 % |
+| The same with nominal devices |  | 0.86 % | 0.08 % | 1.48 % |
 | Flash line against one C unit (`tdc.flash_error_steps`), worst | at most 1 step | 0.60 steps | 0.84 steps | 0.81 steps |
 | Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.015 % | 0.268 % | 0.014 % |
 | Seeds whose flash code is not 0 at zero error | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
@@ -95,7 +96,7 @@ The steering gain is the relative change of frequency with UP held on. The suppl
 
 ## Logic
 
-The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in five runs side by side, each a sequence of cases on one transient where the chip would run them one after another. The figures are from its `signoff sim` run on this tree. Relock is timed from the register write to the lock that lasts.
+The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in five runs side by side, each a sequence of cases on one transient where the chip would run them one after another. The figures are from the whole run of `.ci/run` on this tree. Relock is timed from the register write to the lock that lasts.
 
 | Case | Result |
 |---|---|
@@ -114,7 +115,7 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 
 ## Model
 
-The model rows are judged by the model bench, and the figures below come from its `signoff sim` run on this tree at each corner. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests after their cold starts, each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
+The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests after their cold starts, each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -139,7 +140,7 @@ At tt the 50 ps response settles 6 to 15% above the step, where the integral pat
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15, and the figures below are from the same runs as the model table, integrated by source from the budget's phase noise.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15. The totals below are the whole run's `model.jitter_ps`, and each source is integrated from the budget's phase noise of a `signoff sim` run of the model bench on this tree, whose totals are the same.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -159,15 +160,15 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 ## Plots
 
-`doc/plots/ring_tuning.png` shows every band from the lowest to the highest integral code at the three corners, drawn by `scripts/plot_tuning.tcl` from the logs of the ring bench runs in the table above.
+`doc/plots/ring_tuning.png` shows every band from the lowest to the highest integral code at the three corners, drawn by `scripts/plot_tuning.tcl` from the logs of `signoff sim` runs of the ring bench on this tree, whose figures equal those of the whole run.
 
 ![ring bands](plots/ring_tuning.png)
 
-`doc/plots/lock_transient.png` shows the phase error and the integral code of the tt settling run from the lock code with a 100 ps error, drawn by `scripts/plot_lock.tcl` from the run folder of the loop bench run in the table above (`make lock` draws it the same way). The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
+`doc/plots/lock_transient.png` shows the phase error and the integral code of the tt settling run from the lock code with a 100 ps error, drawn by `scripts/plot_lock.tcl` from the run folder of a `signoff sim` run of the loop bench on this tree, whose figures equal those of the whole run (`make lock` draws it the same way). The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
 
 ![lock transient](plots/lock_transient.png)
 
-`doc/plots/phase_noise.png` shows the estimated phase noise by source at tt and N = 15, drawn by `scripts/plot_noise.tcl` from the model bench's jitter estimate at tt in the runs of the model table. It is an estimate from the ring's impulse sensitivity and device noise.
+`doc/plots/phase_noise.png` shows the estimated phase noise by source at tt and N = 15, drawn by `scripts/plot_noise.tcl` from the model bench's jitter estimate at tt in a `signoff sim` run on this tree, whose figures equal those of the whole run. It is an estimate from the ring's impulse sensitivity and device noise.
 
 ![phase noise by source](plots/phase_noise.png)
 
