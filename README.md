@@ -119,7 +119,7 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` on a clean clone with an empty HOME began at 22:35 on 8 cores and took 75 minutes. `make test` passed 730 tests, and the spec check took 53 minutes, with up to eight benches at once, and ended OPEN with only the rows of `signoff/pending` failing. The run ended SIGNOFF FAIL in its fault check: under `steering_share_fins` the model bench printed bandwidths below 6 MHz at ss and ff, but stopped at tt and ss in its jitter estimate, which found no edge of `upb` because it fell 1 to 3 ps after `up` (`doc/notes/noise-complement-edge.md`), so signoff did not count the fault as caught. After the mend the model bench was run under the fault at tt and ss alone (`signoff sim` on a patched copy): both corners ran to the end, and the bandwidth fell to 5.64 MHz at ss. The whole run was not repeated. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds.
+The whole run of `.ci/run` on a clean clone with an empty HOME began at 22:35 on 8 cores and took 75 minutes. `make test` passed 730 tests, and the spec check took 53 minutes, with up to eight benches at once, and ended OPEN with only the rows of `signoff/pending` failing. The run ended SIGNOFF FAIL in its fault check: under `steering_share_fins` the model bench printed bandwidths below 6 MHz at ss and ff, but stopped at tt and ss in its jitter estimate, which found no falling edge of `upb` up to 1 ps after the rising edge of `up` (`doc/notes/noise-complement-edge.md`), so signoff did not count the fault as caught. After the mend the model bench was run under the fault at tt and ss alone (`signoff sim` on a patched copy): both corners ran to the end, and the bandwidth fell to 5.64 MHz at ss. The whole run was not repeated. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
