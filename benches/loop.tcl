@@ -293,23 +293,6 @@ proc loop::launch {run} {
     return $handle
 }
 
-# The runner sends ngspice's output to its log, so the pipe tells nothing
-# before close; a run has ended when none of its processes is alive but
-# for a zombie that close will reap.
-proc loop::ended {handle} {
-    foreach process [pid [dict get $handle channel]] {
-        if {[catch {open /proc/$process/stat} file]} {
-            continue
-        }
-        set status [read $file]
-        close $file
-        if {[regexp {.*\)\s+(\S)} $status -> state] && $state ne "Z"} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # Waits for a started run and returns {log cpu}. Its CPU time, failed or not,
 # is added to the caller's account. A failure names "time step too small"
 # when that was the cause.
@@ -347,7 +330,7 @@ proc loop::free_slots {} {
     variable background
     set busy 0
     foreach handle $background {
-        if {![ended $handle]} {
+        if {![spice::ended $handle]} {
             incr busy
         }
     }
@@ -379,7 +362,7 @@ proc loop::run_all {runs account} {
         set still {}
         foreach entry $running {
             lassign $entry index handle
-            if {![ended $handle]} {
+            if {![spice::ended $handle]} {
                 lappend still $entry
                 continue
             }
@@ -980,7 +963,7 @@ proc loop::settle_offset {corner dir trim fit started account} {
     set lock [expr {int(round([dict get $fit lock]))}]
     if {$started ne ""} {
         set handle [lindex $started 0]
-        while {![ended $handle]} {
+        while {![spice::ended $handle]} {
             after 1000
         }
         set background [lsearch -all -inline -not -exact $background $handle]

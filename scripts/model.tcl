@@ -740,7 +740,7 @@ proc model::parallel {jobs {width ""} {timeout_seconds 1800}} {
         set still {}
         foreach entry $running {
             lassign $entry index run
-            if {![ended [dict get $run channel]]} {
+            if {![spice::ended $run]} {
                 lappend still $entry
                 continue
             }
@@ -759,25 +759,6 @@ proc model::parallel {jobs {width ""} {timeout_seconds 1800}} {
         error [join $failures \n]
     }
     return $logs
-}
-
-# Whether every process of a pipeline has exited. The run writes its log to
-# a file, so the pipe shows no end of file when it stops; the process table
-# does, where an exited process waits as a zombie until its channel closes.
-proc model::ended {channel} {
-    foreach id [pid $channel] {
-        set stat /proc/$id/stat
-        if {![file exists $stat]} {
-            continue
-        }
-        set handle [open $stat]
-        set text [read $handle]
-        close $handle
-        if {[regexp {\) (\S)} $text -> state] && $state ne "Z"} {
-            return 0
-        }
-    }
-    return 1
 }
 
 # Parameters of a datapath run at N: the lock point of the model, the

@@ -65,6 +65,24 @@ proc spice::start {dir deck {timeout_seconds 1800}} {
     dict create channel $channel dir $dir deck $deck log $log
 }
 
+# Whether every process of a started run has exited. The run writes its log
+# to a file, so the pipe shows no end of file when it stops; the process
+# table does, where an exited process waits as a zombie until finish closes
+# its channel.
+proc spice::ended {run} {
+    foreach process [pid [dict get $run channel]] {
+        if {[catch {open /proc/$process/stat} file]} {
+            continue
+        }
+        set status [read $file]
+        close $file
+        if {[regexp {.*\)\s+(\S)} $status -> state] && $state ne "Z"} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc spice::finish {run {pauses ""}} {
     dict with run {}
     set status [catch {close $channel} message]

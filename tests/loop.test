@@ -574,7 +574,7 @@ test run_all-background {a run in the background takes a slot} -body {
         set loop::background [list [loop::launch $long]]
         loop::run_all [pool_runs [file join $dir runs] {run1 run2}] spent
         set handle [lindex $loop::background 0]
-        while {![loop::ended $handle]} {after 100}
+        while {![spice::ended $handle]} {after 100}
         loop::collect $handle spent
         set loop::background {}
         most_at_once [file join $dir runs record.txt]
