@@ -12,6 +12,23 @@ namespace eval spice {
         {^Error[ :]} {simulation interrupted} {Timestep too small}
         {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
     }
+
+    # The cause of a failed run, by the first of these that a line of its log
+    # matches, for the retry rule to choose on. Any other failure is failed.
+    variable causes {
+        step {Timestep too small}
+        operating_point {operating point could not be simulated}
+    }
+
+    # runs started and not yet finished, and every finished run's record
+    variable started {}
+    variable finished {}
+
+    # the limit of runs at once while spice::parallel runs its tasks
+    variable slots ""
+    variable depth 0
+    variable serial 0
+    variable ticks ""
 }
 
 # corner settings from the environment signoff gives a command bench
@@ -51,18 +68,42 @@ proc spice::write {path text} {
 # aborted run, so the log is searched for the usual failure lines as well. A
 # deck that pauses its transient by `stop when` passes paused, so that the two
 # lines of each pause that a met condition explains are not taken for a failure.
+# A failure is an error whose code is SPICE, the list of causes and the list
+# of details (see spice::fail).
 proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
     finish [start $dir $deck $timeout_seconds] $pauses
 }
 
 # Starts one deck in the background; finish waits for it and returns its log,
-# so that two runs can go side by side.
+# so that two runs can go side by side. Inside a task of spice::parallel the
+# start waits, yielding, until fewer runs than its limit are going.
 proc spice::start {dir deck {timeout_seconds 1800}} {
     variable timeout_scale
+    variable started
+    variable slots
+    if {$slots ne "" && [info coroutine] ne ""} {
+        while {[busy] >= $slots} {
+            yield
+        }
+    }
     set log [file join $dir [file rootname $deck].log]
     set limit [expr {round($timeout_seconds * $timeout_scale)}]
     set channel [open "|sh -c {cd '$dir' && exec timeout $limit ngspice -b '$deck' > '$log' 2>&1}"]
-    dict create channel $channel dir $dir deck $deck log $log
+    set run [dict create channel $channel dir $dir deck $deck log $log limit $limit]
+    dict set started $channel $run
+    return $run
+}
+
+# runs of this process that are still going
+proc spice::busy {} {
+    variable started
+    set count 0
+    dict for {channel run} $started {
+        if {![ended $run]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Whether every process of a started run has exited. The run writes its log
@@ -83,32 +124,236 @@ proc spice::ended {run} {
     return 1
 }
 
+# CPU seconds of the finished child processes of this one
+proc spice::children_cpu {} {
+    variable ticks
+    if {$ticks eq ""} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set handle [open /proc/[pid]/stat]
+    set text [read $handle]
+    close $handle
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}
+}
+
+# Waits for a started run and returns its log. Its CPU seconds, taken from
+# this process's account of its reaped children, go into the record of
+# finished runs whether it failed or not. The log of a failed run is read
+# here once and never again: the error carries its cause, its failing line
+# and its CPU seconds.
 proc spice::finish {run {pauses ""}} {
-    dict with run {}
-    set status [catch {close $channel} message]
+    variable started
+    variable finished
+    if {$pauses ni {"" paused}} {
+        catch {close [dict get $run channel]}
+        dict unset started [dict get $run channel]
+        error "spice::run takes paused or nothing after the time-out, not $pauses"
+    }
+    if {[info coroutine] ne ""} {
+        while {![ended $run]} {
+            yield
+        }
+    }
+    set channel [dict get $run channel]
+    set dir [dict get $run dir]
+    set deck [dict get $run deck]
+    set before [children_cpu]
+    set status [catch {close $channel} message options]
+    set cpu [expr {[children_cpu] - $before}]
+    dict unset started $channel
     set text ""
-    if {[file exists $log]} {
-        set handle [open $log]
+    if {[file exists [dict get $run log]]} {
+        set handle [open [dict get $run log]]
         set text [read $handle]
         close $handle
     }
+    set scanned [expr {$pauses eq "paused" ? [expected_pauses $text] : $text}]
+    set found [failures $scanned]
+    lappend finished [dict create dir $dir deck $deck cpu $cpu failed [expr {$status || [llength $found] > 0}]]
     if {$status} {
-        set found [failures $text]
-        error "ngspice failed on $dir/$deck: $message[expr {[llength $found] ? "\n[join $found \n]" : ""}]\n[tail $text]"
-    }
-    set scanned $text
-    if {$pauses eq "paused"} {
-        set scanned [expected_pauses $text]
-    } elseif {$pauses ne ""} {
-        error "spice::run takes paused or nothing after the time-out, not $pauses"
-    }
-    variable failure_patterns
-    foreach pattern $failure_patterns {
-        if {[regexp -nocase "(?n)$pattern" $scanned line]} {
-            error "ngspice reported a failure in $dir/$deck: $line\n[tail $text]"
+        set exit [lindex [dict get $options -errorcode] 2]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set exit ""
+        } elseif {$exit == 124} {
+            set message "timed out after [dict get $run limit] s"
         }
+        set all [failures $text]
+        fail $run [cause $all $exit] [lindex $all 0] $cpu \
+            "ngspice failed on $dir/$deck: $message[expr {[llength $all] ? "\n[join $all \n]" : ""}]\n[tail $text]"
+    }
+    if {[llength $found]} {
+        fail $run [cause $found] [lindex $found 0] $cpu \
+            "ngspice reported a failure in $dir/$deck: [lindex $found 0]\n[tail $text]"
     }
     return $text
+}
+
+# The cause of a failure from its failure lines and, for a run that exited
+# with an error, its exit status (124 is the time-out's).
+proc spice::cause {lines {exit ""}} {
+    variable causes
+    if {$exit == 124} {
+        return timeout
+    }
+    foreach line $lines {
+        foreach {cause pattern} $causes {
+            if {[regexp -nocase $pattern $line]} {
+                return $cause
+            }
+        }
+    }
+    return failed
+}
+
+# Raises the error of a failed run. Its code is SPICE, the list of causes and
+# the list of details, one of each for every failed run, so that an error of
+# several runs carries them all.
+proc spice::fail {run cause line cpu message} {
+    set detail [dict create dir [dict get $run dir] deck [dict get $run deck] line $line cpu $cpu]
+    return -code error -errorcode [list SPICE [list $cause] [list $detail]] $message
+}
+
+# Runs commands as tasks side by side and returns their results in order.
+# Each task runs as a coroutine, and inside it spice::start waits for a free
+# place and spice::finish for its run, yielding, so that at most jobs ngspice
+# runs of this process go at once, runs started outside the tasks included.
+# A task can be a chain of runs, such as a calibration and the runs at its
+# code, or a retry ladder. A nested call runs inside its task with the limit
+# of the outermost. Failed tasks are raised together once every task has
+# ended, with the causes and details of every failed run in the error code.
+proc spice::parallel {commands {jobs ""}} {
+    variable slots
+    variable depth
+    variable serial
+    if {$jobs eq ""} {
+        set jobs [jobs 2]
+    }
+    if {![string is entier -strict $jobs] || $jobs < 1} {
+        error "parallel runs need a limit of at least 1, not $jobs"
+    }
+    if {$depth == 0} {
+        set slots $jobs
+    }
+    incr depth
+    set results [lrepeat [llength $commands] ""]
+    set messages {}
+    set causes {}
+    set details {}
+    set live {}
+    set index 0
+    foreach command $commands {
+        set name ::spice::task[incr serial]
+        lappend live [list $index $name $command]
+        incr index
+    }
+    set first 1
+    while {[llength $live]} {
+        set still {}
+        foreach entry $live {
+            lassign $entry index name command
+            if {$first} {
+                set status [catch {coroutine $name {*}$command} result options]
+            } else {
+                set status [catch {$name} result options]
+            }
+            if {[llength [info commands $name]]} {
+                lappend still $entry
+            } elseif {$status == 1} {
+                lappend messages $result
+                set code [dict get $options -errorcode]
+                if {[lindex $code 0] eq "SPICE"} {
+                    lappend causes {*}[lindex $code 1]
+                    lappend details {*}[lindex $code 2]
+                } else {
+                    lappend causes error
+                    lappend details [dict create command $command line $result]
+                }
+            } else {
+                lset results $index $result
+            }
+        }
+        set first 0
+        set live $still
+        if {[llength $live]} {
+            if {[info coroutine] ne ""} {
+                yield
+            } else {
+                after 100
+            }
+        }
+    }
+    incr depth -1
+    if {$depth == 0} {
+        set slots ""
+    }
+    if {[llength $messages]} {
+        return -code error -errorcode [list SPICE $causes $details] [join $messages \n]
+    }
+    return $results
+}
+
+# Runs decks side by side, each a list of folder, deck and optionally the
+# time-out and paused, and returns their logs in order.
+proc spice::pool {decks {jobs ""}} {
+    parallel [lmap deck $decks {list spice::run {*}$deck}] $jobs
+}
+
+# The one retry rule. The script writes and runs its decks at a rung of a
+# ladder, such as a largest time step, held in the named variable. When it
+# fails and every run that failed in it stopped for a cause the ladder
+# retries (a time step too small unless others are named), the whole script
+# runs again at the next rung, so that every deck of a pair shares one
+# rung. Each retry is printed with its cause and failing line. The result
+# is the script's and the rung it ran at.
+proc spice::ladder {what name rungs script {retried step}} {
+    upvar 1 $name rung
+    set count [llength $rungs]
+    for {set index 0} {$index < $count} {incr index} {
+        set rung [lindex $rungs $index]
+        set status [catch {uplevel 1 $script} result options]
+        if {$status != 1} {
+            return [list $result $rung]
+        }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "SPICE" || [llength [lindex $code 1]] == 0} {
+            return -options $options $result
+        }
+        foreach cause [lindex $code 1] {
+            if {$cause ni $retried} {
+                return -options $options $result
+            }
+        }
+        set text [join [lmap cause [lindex $code 1] detail [lindex $code 2] {
+            format "%s in %s (%s)" [string map {step "time step too small" operating_point "no operating point"} $cause] \
+                [file join [dict get $detail dir] [dict get $detail deck]] [dict get $detail line]
+        }] "; "]
+        if {$index == $count - 1} {
+            return -code error -errorcode $code "$what: stopped at every rung down to [lindex $rungs end]: $text\n$result"
+        }
+        puts stderr "$what: $text at [lindex $rungs $index]; all its runs again at [lindex $rungs $index+1]"
+    }
+}
+
+# CPU seconds of the finished runs, failed ones included, whose folder
+# matches a glob pattern
+proc spice::spent {{pattern *}} {
+    variable finished
+    set total 0.0
+    foreach record $finished {
+        if {[string match $pattern [dict get $record dir]]} {
+            set total [expr {$total + [dict get $record cpu]}]
+        }
+    }
+    return $total
+}
+
+# A deck with the largest time step of its .tran line set to a limit
+proc spice::step_limit {text limit} {
+    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+} $text "\\1$limit" limited]} {
+        error "the deck has no .tran line with a largest time step to set"
+    }
+    return $limited
 }
 
 # The log without one pause request and one interruption for each met stop
@@ -187,15 +432,47 @@ proc spice::number {text} {
 }
 
 # Writes a copy of a netlist in which every FinFET draws a threshold offset
-# (delvtrand) by agauss, once for each instance, with sigma_vt scaled by the
-# root of the instance's fins times its length over 20 nm.
-proc spice::mismatch {netlist copy} {
+# (delvtrand) with sigma_vt scaled by the root of the instance's fins times
+# its length over 20 nm, and returns the count of devices. By default each
+# instance draws by agauss from the deck's own seed. Options:
+#   -cells LIST   only the devices inside these subcircuits
+#   -seed S -sigma V   fixed offsets drawn here from S, the subcircuit and
+#                 the device name, so that a change in another cell leaves
+#                 them as they were; every instance of a subcircuit then
+#                 shares them
+# A device line without l, nfin or m, or a copy with no device, is an error.
+proc spice::mismatch {netlist copy args} {
+    set options [dict create -cells "" -seed "" -sigma ""]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "mismatch: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    if {[llength $args] % 2} {
+        error "mismatch: option [lindex $args end] has no value"
+    }
+    set seed [dict get $options -seed]
+    set sigma_vt [dict get $options -sigma]
+    set cells [dict get $options -cells]
+    if {($seed eq "") != ($sigma_vt eq "")} {
+        error "mismatch: -seed and -sigma go together"
+    }
+    if {$sigma_vt ne "" && (![string is double -strict $sigma_vt] || $sigma_vt <= 0)} {
+        error "mismatch: sigma $sigma_vt is not a positive number"
+    }
     set handle [open $netlist]
-    set text [read $handle]
+    set text [regsub -all {\n\+} [read $handle] " "]
     close $handle
     set lines {}
+    set count 0
+    set cell ""
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^N\S*\s} $line]} {
+        regexp -nocase {^\.subckt\s+(\S+)} $line -> cell
+        if {[regexp -nocase {^\.ends} $line]} {
+            set cell ""
+        }
+        if {[regexp -nocase {^(N\S*)\s} $line -> instance] && ([llength $cells] == 0 || $cell in $cells)} {
             set area 1.0
             foreach key {l nfin m} {
                 if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
@@ -203,11 +480,32 @@ proc spice::mismatch {netlist copy} {
                 }
                 set area [expr {$area * ($key eq "l" ? [number $value] / 20e-9 : [number $value])}]
             }
-            append line [format " delvtrand={agauss(0, sigma_vt / %.6g, 1)}" [expr {sqrt($area)}]]
+            if {$seed eq ""} {
+                append line [format " delvtrand={agauss(0, sigma_vt / %.6g, 1)}" [expr {sqrt($area)}]]
+            } else {
+                expr {srand([hash $seed/$cell/$instance] % 2147483646 + 1)}
+                expr {rand()}
+                set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
+                append line [format " delvtrand=%.6g" [expr {$sigma_vt / sqrt($area) * $gauss}]]
+            }
+            incr count
         }
         lappend lines $line
     }
+    if {$count == 0} {
+        error "mismatch: no device[expr {[llength $cells] ? " of [join $cells {, }]" : ""}] in $netlist"
+    }
     write $copy [join $lines "\n"]
+    return $count
+}
+
+# 32-bit FNV-1a hash of a string
+proc spice::hash {text} {
+    set value 2166136261
+    foreach character [split $text ""] {
+        set value [expr {(($value ^ [scan $character %c]) * 16777619) & 0xffffffff}]
+    }
+    return $value
 }
 
 # The corner header sets a seed, and ngspice keeps the first seed it reads, so

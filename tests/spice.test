@@ -186,4 +186,307 @@ test spice-run-exit-cause {a run that exits with an error names the cause that l
     list $status [string match {*Timestep too small*} $result]
 } -result {1 1}
 
+# stand-in ngspice
+
+# A stand-in on the path: each deck's name says what it does. It notes its
+# start and end in a record beside the folder, sleeps the seconds that the
+# digits of the name give, and then prints its name. A name with stop
+# prints a time step too small, one with abort the abort of an ASAP7 run,
+# one with point a failed operating point and one with fail an error, and
+# each of them still exits 0; a name with exit exits 1.
+set stand_in [file join $scratch stand_in]
+file mkdir [file join $stand_in bin]
+spice::write [file join $stand_in bin ngspice] {#!/bin/sh
+name=$(basename "$2" .cir)
+echo "start $name" >> ../record
+tenths=$(echo $name | tr -dc 0-9)
+[ -n "$tenths" ] && sleep 0.$tenths
+case $name in *slow*) sleep 3 ;; esac
+case $name in
+  *stop*) echo 'doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node "xring.stage1"' ;;
+  *abort*) echo 'Note: run simulation(s) aborted at 5.2e-08 s by the BSIM-CMG model' ;;
+  *point*) echo 'Error: The operating point could not be simulated successfully.' ;;
+  *fail*) echo 'Error: unknown subckt: xbad' ;;
+esac
+echo "end $name" >> ../record
+echo "ran $name"
+case $name in *exit*) exit 1 ;; esac
+exit 0
+}
+file attributes [file join $stand_in bin ngspice] -permissions 0755
+
+# Runs a script with the stand-in first on the path, each deck in its own
+# folder below a fresh one, and returns the script's status, result, error
+# code and the record of starts and ends.
+proc with_stand_in {script} {
+    global stand_in
+    set work [file join $stand_in work]
+    file delete -force $work
+    file mkdir $work
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $stand_in bin]:$path"
+    set status [catch {uplevel 1 $script} result options]
+    set ::env(PATH) $path
+    set record {}
+    if {[file exists [file join $work record]]} {
+        set handle [open [file join $work record]]
+        set record [split [string trim [read $handle]] \n]
+        close $handle
+    }
+    list $status $result [expr {$status ? [dict get $options -errorcode] : ""}] $record
+}
+
+# a folder of the stand-in's work area with an empty deck of a name
+proc deck {name} {
+    set dir [file join $::stand_in work $name]
+    file mkdir $dir
+    spice::write [file join $dir $name.cir] "* $name\n"
+    list $dir $name.cir
+}
+
+# the abort scan
+
+test spice-abort-exit-zero {an aborted run that exits 0 fails with its whole line} -body {
+    lassign [with_stand_in {spice::run {*}[deck abort]}] status result code
+    list $status [string match "*: Note: run simulation(s) aborted at 5.2e-08 s by the BSIM-CMG model\n*" $result] \
+        [lindex $code 0] [lindex $code 1] [dict get [lindex $code 2 0] line]
+} -result {1 1 SPICE failed {Note: run simulation(s) aborted at 5.2e-08 s by the BSIM-CMG model}}
+
+test spice-abort-step-line {a time step too small keeps its whole line, node and all} -body {
+    lassign [with_stand_in {spice::run {*}[deck stop]}] status result code
+    list $status [lindex $code 1] [string match {*trouble with node "xring.stage1"*} [dict get [lindex $code 2 0] line]] \
+        [string match {*trouble with node "xring.stage1"*} $result]
+} -result {1 step 1 1}
+
+test spice-cause-kinds {each failure names its cause} -body {
+    lmap name {point fail exit} {
+        lassign [with_stand_in {spice::run {*}[deck $name]}] status result code
+        list $status [lindex $code 1]
+    }
+} -result {{1 operating_point} {1 failed} {1 failed}}
+
+test spice-cause-timeout {a run stopped by its time-out fails with the cause timeout} -body {
+    set saved $spice::timeout_scale
+    set spice::timeout_scale 1
+    lassign [with_stand_in {spice::run {*}[deck slow] 1}] status result code
+    set spice::timeout_scale $saved
+    list $status [lindex $code 1] [string match {*timed out after*} $result]
+} -result {1 timeout 1}
+
+test spice-cause-order {the first cause a line names wins, and an unknown line is failed} -body {
+    list [spice::cause {{Error: unknown subckt} {doAnalyses: TRAN:  Timestep too small}}] \
+        [spice::cause {{Error: The operating point could not be simulated successfully.}}] \
+        [spice::cause {{Error: unknown subckt}}] [spice::cause {} 124]
+} -result {step operating_point failed timeout}
+
+test spice-clean-run {a clean stand-in run returns its log} -body {
+    lassign [with_stand_in {spice::run {*}[deck clean]}] status result
+    list $status [string trim $result]
+} -result {0 {ran clean}}
+
+# the pool
+
+test spice-pool-order {logs come back in the order of the decks} -body {
+    lassign [with_stand_in {spice::pool [list [deck s3] [deck s1] [deck s2]] 3}] status result
+    list $status [lmap log $result {string trim $log}]
+} -result {0 {{ran s3} {ran s1} {ran s2}}}
+
+test spice-pool-refill {a free place takes the next deck while a long one still runs} -body {
+    lassign [with_stand_in {spice::pool [list [deck s6] [deck s1] [deck s2]] 2}] status result code record
+    list $status [lsort [lrange $record 0 1]] [lrange $record 2 end]
+} -result {0 {{start s1} {start s6}} {{end s1} {start s2} {end s2} {end s6}}}
+
+test spice-pool-one {a limit of one runs the decks one after another} -body {
+    lassign [with_stand_in {spice::pool [list [deck s2] [deck s1]] 1}] status result code record
+    list $status $record
+} -result {0 {{start s2} {end s2} {start s1} {end s1}}}
+
+test spice-pool-jobs {the limit follows KUMEX_JOBS when none is given} -body {
+    set saved [expr {[info exists ::env(KUMEX_JOBS)] ? $::env(KUMEX_JOBS) : ""}]
+    set ::env(KUMEX_JOBS) 1
+    set result [with_stand_in {spice::pool [list [deck s2] [deck s1]]}]
+    set ::env(KUMEX_JOBS) $saved
+    lindex $result 3
+} -result {{start s2} {end s2} {start s1} {end s1}}
+
+test spice-pool-failure {failures are raised once every run has ended, with each cause} -body {
+    lassign [with_stand_in {spice::pool [list [deck fail] [deck stop1] [deck s4]] 3}] status result code record
+    list $status [lindex $code 1] [lindex $record end] [string match {*fail.cir*stop1.cir*} $result]
+} -result {1 {failed step} {end s4} 1}
+
+test spice-pool-background {a run started outside the pool holds one of its places} -body {
+    lassign [with_stand_in {
+        set background [spice::start {*}[deck s5]]
+        set logs [spice::pool [list [deck s1] [deck s2]] 2]
+        spice::finish $background
+        set logs
+    }] status result code record
+    list $status [lrange $record 0 3]
+} -result {0 {{start s5} {start s1} {end s1} {start s2}}}
+
+test spice-pool-bad-limit {a limit that is not a positive integer fails} -body {
+    spice::pool {} 0
+} -returnCodes error -match glob -result {*limit of at least 1*}
+
+# chains of runs as tasks
+
+proc chain {first second} {
+    set log [spice::run {*}[deck $first]]
+    list [string trim $log] [string trim [spice::run {*}[deck $second]]]
+}
+
+test spice-parallel-chains {each task runs its chain in order, the tasks side by side} -body {
+    lassign [with_stand_in {spice::parallel {{chain a3 a1} {chain b1 b1x}} 2}] status result code record
+    list $status $result [lsort [lrange $record 0 1]] \
+        [expr {[lsearch $record {start a1}] > [lsearch $record {end a3}]}] \
+        [expr {[lsearch $record {start b1x}] > [lsearch $record {end b1}]}]
+} -result {0 {{{ran a3} {ran a1}} {{ran b1} {ran b1x}}} {{start a3} {start b1}} 1 1}
+
+test spice-parallel-limit {tasks never have more runs going than the limit} -body {
+    lassign [with_stand_in {spice::parallel {{chain a2 a1} {chain b1 b2} {chain c1 c1x}} 2}] status result code record
+    set going 0
+    set most 0
+    foreach line $record {
+        incr going [expr {[string match start* $line] ? 1 : -1}]
+        set most [expr {max($most, $going)}]
+    }
+    list $status $most [llength $record]
+} -result {0 2 12}
+
+test spice-parallel-error {a Tcl error in a task fails the call after the others end} -body {
+    lassign [with_stand_in {spice::parallel [list {error "no table"} [list spice::run {*}[deck s2]]] 2}] status result code record
+    list $status $result [lindex $code 1] [lindex $record end]
+} -result {1 {no table} error {end s2}}
+
+# the retry rule
+
+# Runs a pair of decks at a rung, named by the rung and the pair's own
+# words, which say at which rungs the stand-in stops.
+proc pair_at {rung first second} {
+    spice::pool [list [deck ${first}_$rung] [deck ${second}_$rung]] 2
+}
+
+test spice-ladder-pair {a pair retries together when one of its decks stops, and says why} -body {
+    lassign [with_stand_in {
+        spice::ladder "pair" step {r5 r3 r2} {pair_at $step [expr {$step eq "r5" ? "stop" : "good"}] good}
+    }] status result
+    list $status [lindex $result 1] [lmap log [lindex $result 0] {string trim $log}]
+} -result {0 r3 {{ran good_r3} {ran good_r3}}} -errorOutput "pair: time step too small in */stop_r5/stop_r5.cir (doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node \"xring.stage1\") at r5; all its runs again at r3\n" -match glob
+
+test spice-ladder-first {a script that runs at the first rung is not run again} -body {
+    lassign [with_stand_in {spice::ladder "one" step {r5 r3} {pair_at $step good good}}] status result code record
+    list $status [lindex $result 1] [llength $record]
+} -result {0 r5 4}
+
+test spice-ladder-other {a failure of another cause is raised at once} -body {
+    lassign [with_stand_in {spice::ladder "other" step {r5 r3} {pair_at $step stop fail}}] status result code record
+    list $status [lindex $code 1] [llength $record]
+} -result {1 {step failed} 4}
+
+test spice-ladder-exhausted {a script that stops at every rung fails with the last cause} -body {
+    lassign [with_stand_in {spice::ladder "all" step {r5 r3} {pair_at $step stop good}}] status result code
+    list $status [lindex $code 1] [string match {all: stopped at every rung down to r3: time step too small in *stop_r3.cir*} $result]
+} -result {1 step 1} -errorOutput {*at r5; all its runs again at r3*} -match glob
+
+test spice-ladder-causes {a ladder of option sets retries a failed operating point} -body {
+    lassign [with_stand_in {
+        spice::ladder "options" set {a b} {spice::run {*}[deck [expr {$set eq "a" ? "point" : "good"}]]} {operating_point}
+    }] status result
+    list $status [string trim [lindex $result 0]] [lindex $result 1]
+} -result {0 {ran good} b} -errorOutput {*no operating point*} -match glob
+
+# a pair's ladder in a frame of its own, as a bench's proc runs it
+proc pair_ladder {what stops} {
+    spice::ladder $what step {r5 r3} {pair_at $step [expr {$step in $stops ? "stop" : "good"}] good}
+}
+
+test spice-ladder-tasks {a task that stops at every rung fails while the other runs} -body {
+    lassign [with_stand_in {spice::parallel {{pair_ladder x {r5 r3}} {pair_ladder y {}}} 2}] status result code record
+    list $status [lindex $code 1] [lsearch -all -inline $record {end good_r5}]
+} -result {1 step {{end good_r5} {end good_r5} {end good_r5}}} -errorOutput * -match glob
+
+test spice-ladder-tasks-mixed {one task retries while the other runs at its first rung} -body {
+    lassign [with_stand_in {spice::parallel {{pair_ladder x r5} {pair_ladder y {}}} 2}] status result code record
+    list $status [lmap entry $result {lindex $entry 1}]
+} -result {0 {r3 r5}} -errorOutput * -match glob
+
+# CPU account
+
+test spice-spent {every finished run counts, failed ones too, by folder} -body {
+    set before [spice::spent */work/*]
+    with_stand_in {catch {spice::pool [list [deck s3] [deck stop3]] 2}}
+    list [expr {[spice::spent */work/*] - $before >= 0}] [llength [lmap record $spice::finished {
+        expr {[string match */work/stop3 [dict get $record dir]] && [dict get $record failed] ? 1 : [continue]}
+    }]]
+} -result {1 1}
+
+test spice-children-cpu {the account of reaped children grows with a busy child} -body {
+    set before [spice::children_cpu]
+    exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
+    expr {[spice::children_cpu] - $before > 0}
+} -result 1
+
+# the largest time step
+
+test spice-step-limit {the largest step of the .tran line is set} -body {
+    list [spice::step_limit "* deck\n.tran 1p 8.25e-08 0 3p\n.control\n" 2p] \
+        [spice::step_limit "* deck\n.tran 1p 1e-08 0 5e-12 uic\n" 2e-12]
+} -result [list "* deck\n.tran 1p 8.25e-08 0 2p\n.control\n" "* deck\n.tran 1p 1e-08 0 2e-12 uic\n"]
+
+test spice-step-limit-none {a deck without a largest step is an error} -body {
+    spice::step_limit "* deck\n.tran 1p 8.25e-08\n" 2p
+} -returnCodes error -match glob -result {*no .tran line with a largest time step*}
+
+# the mismatch writer's fixed offsets
+
+test spice-hash-known {FNV-1a of known strings} -body {
+    list [spice::hash ""] [spice::hash a] [spice::hash foobar]
+} -result {2166136261 3826002220 3214735720}
+
+proc offsets {text args} {
+    set in [file join $::scratch offsets_in.sp]
+    set out [file join $::scratch offsets_out.sp]
+    spice::write $in $text
+    set count [spice::mismatch $in $out {*}$args]
+    set handle [open $out]
+    set lines [split [read $handle] \n]
+    close $handle
+    list $count [lmap line $lines {expr {[regexp {delvtrand=(\S+)} $line -> value] ? $value : [continue]}}]
+}
+
+test spice-mismatch-fixed-scaling {a fixed offset falls as the root of fins times length} -body {
+    lassign [offsets ".subckt a x y\nN1 x y 0 0 nmos_rvt l=20n nfin=1 m=1\n.ends\n" -seed 3 -sigma 0.02] count one
+    lassign [offsets ".subckt a x y\nN1 x y 0 0 nmos_rvt l=40n nfin=4 m=2\n.ends\n" -seed 3 -sigma 0.02] count four
+    list $count [expr {abs([lindex $four 0] * 4 / [lindex $one 0] - 1) < 1e-5}]
+} -result {1 1}
+
+test spice-mismatch-fixed-seeds {a seed gives the same offsets again and another seed others} -body {
+    set text ".subckt a x y\nN1 x y 0 0 nmos_rvt l=20n nfin=2 m=1\nN2 y x 0 0 nmos_rvt l=20n nfin=2 m=1\n.ends\n"
+    lassign [offsets $text -seed 1 -sigma 0.02] count first
+    lassign [offsets $text -seed 1 -sigma 0.02] count again
+    lassign [offsets $text -seed 2 -sigma 0.02] count other
+    list $count [expr {$first eq $again}] [expr {[lindex $first 0] != [lindex $other 0]}] \
+        [expr {[lindex $first 0] != [lindex $first 1]}]
+} -result {2 1 1 1}
+
+test spice-mismatch-cells {only the devices of the named subcircuits draw, continued lines joined} -body {
+    set text ".subckt a x y\nN1 x y 0 0 nmos_rvt l=20n\n+ nfin=2 m=1\n.ends\n.subckt b x y\nN1 x y 0 0 nmos_rvt l=20n nfin=2 m=1\n.ends\nN9 x y 0 0 nmos_rvt l=20n nfin=2 m=1\n"
+    list [lindex [offsets $text -cells a -seed 1 -sigma 0.02] 0] [lindex [offsets $text -cells {a b}] 0] \
+        [lindex [offsets $text] 0]
+} -result {1 2 3}
+
+test spice-mismatch-no-device {a copy with no device of the named cells is an error} -body {
+    offsets ".subckt a x y\nN1 x y 0 0 nmos_rvt l=20n nfin=2 m=1\n.ends\n" -cells nocell
+} -returnCodes error -match glob -result {*no device of nocell*}
+
+test spice-mismatch-missing-size {a device without m is refused under fixed offsets too} -body {
+    offsets "N1 x y 0 0 nmos_rvt l=20n nfin=2\n" -seed 1 -sigma 0.02
+} -returnCodes error -match glob -result {*no m on the device line*}
+
+test spice-mismatch-options {a seed without a sigma, or an unknown option, is an error} -body {
+    set text "N1 x y 0 0 nmos_rvt l=20n nfin=2 m=1\n"
+    list [catch {offsets $text -seed 1} one] $one [catch {offsets $text -fins 1} two] $two \
+        [catch {offsets $text -seed 1 -sigma 0} three] $three
+} -result {1 {mismatch: -seed and -sigma go together} 1 {mismatch: unknown option -fins} 1 {mismatch: sigma 0 is not a positive number}}
+
 cleanupTests
