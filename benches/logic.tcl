@@ -440,12 +440,17 @@ proc logic::backstop_plan {} {
         cases {neighbour_low backstop}
 }
 
+# the rising reference edge that samples a plan's request
+proc logic::request_edge {plan} {
+    set start [model::kumex_setup {}]
+    model::request_time [dict get $start reference_start] [dict get $plan request]
+}
+
 proc logic::backstop {plan signals} {
     variable first_change
     variable slot
     variable period
-    set start [model::kumex_setup {}]
-    set request [model::request_time [dict get $start reference_start] [dict get $plan request]]
+    set request [request_edge $plan]
     set judged [expr {[dict get $plan request] + $slot - $period}]
     set stop [dict get $plan stop]
     case neighbour_low {
@@ -500,8 +505,7 @@ proc logic::neighbour_high {plan signals} {
     variable first_change
     variable slot
     variable period
-    set start [model::kumex_setup {}]
-    set request [model::request_time [dict get $start reference_start] [dict get $plan request]]
+    set request [request_edge $plan]
     case neighbour_high {
         check_cold_start neighbour_high $signals 13 $first_change
         check_neighbour neighbour_high $signals $first_change $request 13 8 -1 \
@@ -535,8 +539,8 @@ proc logic::reset_test {dir} {
     puts "unknown_outputs = $unknown"
 }
 
-# Writes every run's deck, then runs them side by side, width at a time, in
-# the order given, so the longest should come first. A run that fails is
+# Writes every run's deck, then runs them side by side up to width at once,
+# in the order given, so the longest should come first. A run that fails is
 # recorded with its message once every run has ended.
 proc logic::simulate {dir plans width} {
     set folders [dict create]
@@ -544,33 +548,24 @@ proc logic::simulate {dir plans width} {
         set parameters [parameters $dir [dict get $plan ring_clock]]
         dict set folders $name [model::prepare $dir $name $parameters [dict get $plan events] [dict get $plan stop]]
     }
-    set results [dict create]
-    set running {}
-    foreach name [dict keys $plans] {
-        if {[llength $running] >= $width} {
-            lassign [lindex $running 0] done run
-            dict set results $done [finish $done $run]
-            set running [lrange $running 1 end]
-        }
-        log "$name: started"
-        lappend running [list $name [spice::start [dict get $folders $name] model.cir 1800]]
+    set names [dict keys $plans]
+    set results [spice::parallel [lmap name $names {list logic::run $name [dict get $folders $name]}] $width]
+    set table [dict create]
+    foreach name $names result $results {
+        dict set table $name $result
     }
-    foreach entry $running {
-        lassign $entry done run
-        dict set results $done [finish $done $run]
-    }
-    return $results
+    return $table
 }
 
-# The record and CPU seconds of a started run, or its error.
-proc logic::finish {name run} {
+# The record and CPU seconds of one run, or its error.
+proc logic::run {name folder} {
     if {[catch {
-        set log [spice::finish $run]
+        set log [spice::run $folder model.cir 1800]
         if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
             error "the logic's ports do not match the deck"
         }
-        set cpu [model::cpu_seconds $log]
-        set signals [model::read_vcd [file join [dict get $run dir] events.vcd]]
+        set cpu [spice::analysis_seconds $log]
+        set signals [model::read_vcd [file join $folder events.vcd]]
     } message]} {
         log "$name: failed"
         return [dict create error $message]

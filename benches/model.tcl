@@ -74,18 +74,16 @@ proc bench::bias_lines {corner trim fast} {
 
 # currents
 
-# The current that steering passes to the ring's rail at the operating
-# point, for each case of trim, DAC code and steering. The ring's tail
-# devices stay transistors and the fitted ring sits at the rail, so the
-# rail takes the voltage that the ring gives it at each current. One
-# ngspice run steps through the cases with alter.
-proc bench::current_deck {corner oscillator cases band} {
-    set lines [list "* ring current into the rail"]
+# The tail devices as transistors with bias, tdc_dac, steering held idle and
+# the integral DAC at code 0, and the fitted ring at the rail, held still,
+# with the rail's current sensed.
+proc bench::rail_deck {title corner oscillator band bias} {
+    set lines [list "* $title"]
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
     lappend lines [oscillator_fit::tail [dict get $corner netlist]]
     lappend lines "vdd vdd 0 {vdd}"
-    lappend lines {*}[bias_lines $corner [lindex $cases 0 0] 0]
+    lappend lines {*}$bias
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
         lappend lines "v$name $name 0 {$level*vdd}"
     }
@@ -100,6 +98,17 @@ proc bench::current_deck {corner oscillator cases band} {
     foreach node {ring_top rail} {
         lappend lines "c$node $node 0 'cwire'"
     }
+    return $lines
+}
+
+# The current that steering passes to the ring's rail at the operating
+# point, for each case of trim, DAC code and steering. The ring's tail
+# devices stay transistors and the fitted ring sits at the rail, so the
+# rail takes the voltage that the ring gives it at each current. One
+# ngspice run steps through the cases with alter.
+proc bench::current_deck {corner oscillator cases band} {
+    set lines [rail_deck "ring current into the rail" $corner $oscillator $band \
+        [bias_lines $corner [lindex $cases 0 0] 0]]
     lappend lines ".options rshunt=1e9"
     lappend lines ".control"
     set index 0
@@ -205,35 +214,19 @@ proc bench::read_timing {log} {
 # code at 10 ns, with the bypass open or closed when the cell has one, the
 # tail devices as transistors and the fitted ring at the rail held still.
 proc bench::filter_deck {corner oscillator from to fast stop} {
-    set lines [list "* vtail filter, trim $from to $to, fast $fast"]
-    lappend lines ".include [dict get $corner header]"
-    lappend lines ".include [dict get $corner netlist]"
-    lappend lines [oscillator_fit::tail [dict get $corner netlist]]
-    lappend lines "vdd vdd 0 {vdd}"
+    set bias {}
     foreach line [bias_lines $corner $from [expr {$fast ? "{vdd}" : 0}]] {
         if {![string match vtrim* $line]} {
-            lappend lines $line
+            lappend bias $line
         }
     }
     for {set k 0} {$k < 7} {incr k} {
         set a [expr {($from >> $k) & 1}]
         set b [expr {($to >> $k) & 1}]
-        lappend lines "vtrim$k trim$k 0 pwl(0 {$a*vdd} 10n {$a*vdd} 10.02n {$b*vdd})"
+        lappend bias "vtrim$k trim$k 0 pwl(0 {$a*vdd} 10n {$a*vdd} 10.02n {$b*vdd})"
     }
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {
-        lappend lines "v$name $name 0 {$level*vdd}"
-    }
-    dict for {name high} [stimulus::controls 0] {
-        lappend lines "v$name $name 0 [stimulus::level $high]"
-    }
-    lappend lines "xsteering up upb dn dnb ring_top steered vdd 0 steering"
-    lappend lines "vsense steered rail 0"
-    lappend lines "xtail vtail ring_top vdd 0 ring_tail"
-    lappend lines "xintegral_dac\n[model::wrap [concat [stimulus::pins] vtail ring_top vdd 0 integral_dac]]"
-    lappend lines [ring_lines $oscillator [dict get $oscillator band_center]]
-    foreach node {ring_top rail} {
-        lappend lines "c$node $node 0 'cwire'"
-    }
+    set lines [rail_deck "vtail filter, trim $from to $to, fast $fast" $corner $oscillator \
+        [dict get $oscillator band_center] $bias]
     lappend lines ".options method=trap rshunt=1e9"
     lappend lines ".tran [model::number [expr {$stop / 2000}]] [model::number $stop] 0 [model::number [expr {$stop / 2000}]]"
     lappend lines ".control"
@@ -318,28 +311,13 @@ proc bench::fit_oscillator {corner dir} {
     return $fit
 }
 
-# The library's sweep at a largest step of 5 ps, repeated at 3 and 2 ps when
-# the kit's devices stop it with a time step too small (at ff, right after
-# the operating point).
+# The library's sweep at a largest step of 5 ps, then 3 and 2 ps when the
+# kit's devices stop it with a time step too small (at ff, right after the
+# operating point).
 proc bench::sweep {corner dir bands currents} {
-    foreach step {5e-12 3e-12 2e-12} {
-        if {![catch {oscillator_fit::sweep $corner $dir $bands $currents $step} fit]} {
-            return $fit
-        }
-        set stopped 0
-        foreach path [glob -nocomplain [file join $dir * sweep.log]] {
-            set handle [open $path]
-            if {[regexp {Timestep too small} [read $handle]]} {
-                set stopped 1
-            }
-            close $handle
-        }
-        if {!$stopped} {
-            error $fit
-        }
-        log "oscillator sweep: time step too small at a largest step of [format %g $step] s, repeated smaller"
-    }
-    error "oscillator sweep: time step too small down to a largest step of 2 ps"
+    lindex [spice::ladder "oscillator sweep" step {5e-12 3e-12 2e-12} {
+        oscillator_fit::sweep $corner $dir $bands $currents $step
+    }] 0
 }
 
 # least-squares line through points, as intercept and slope
@@ -363,15 +341,9 @@ proc bench::fit {corner dir} {
         lappend timing_jobs [list $folder timing.cir]
     }
     set oscillator [fit_oscillator $corner $dir]
-    set logs [model::parallel $timing_jobs]
-    set cpu [dict get $oscillator cpu]
-    set timing {}
-    foreach log $logs {
-        set cpu [expr {$cpu + [model::cpu_seconds $log]}]
-        lappend timing [read_timing $log]
-    }
 
-    # currents into the fitted ring at the band of N = 15
+    # currents into the fitted ring at the band of N = 15, and the filter's
+    # settling, side by side with the unit delays
     set calibrated [lindex $trims 1]
     set cases {}
     foreach trim $trims {
@@ -386,8 +358,6 @@ proc bench::fit {corner dir} {
     spice::write [file join $folder currents.cir] [current_deck $corner $oscillator $cases $band]
     set filter_stop 6e-6
     set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
-    lassign [model::parallel [list [list $folder currents.cir]]] log
-    set currents [read_currents $log [llength $cases]]
     spice::write [file join $filter_folder filter.cir] \
         [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]
     set filter_jobs [list [list $filter_folder filter.cir]]
@@ -398,10 +368,19 @@ proc bench::fit {corner dir} {
             [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
         lappend filter_jobs [list $bypass_folder filter.cir]
     }
-    set filter_logs [model::parallel $filter_jobs]
-    set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+    set logs [spice::pool [concat $timing_jobs [list [list $folder currents.cir]] $filter_jobs]]
+    set filter_logs [lrange $logs [llength $timing_jobs]+1 end]
+    set log [lindex $logs [llength $timing_jobs]]
+    set cpu [dict get $oscillator cpu]
+    set timing {}
+    foreach timing_log [lrange $logs 0 [llength $timing_jobs]-1] {
+        set cpu [expr {$cpu + [spice::analysis_seconds $timing_log]}]
+        lappend timing [read_timing $timing_log]
+    }
+    set currents [read_currents $log [llength $cases]]
+    set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
     foreach job $filter_jobs filter_log $filter_logs {
-        set cpu [expr {$cpu + [model::cpu_seconds $filter_log]}]
+        set cpu [expr {$cpu + [spice::analysis_seconds $filter_log]}]
         set wave [model::read_wave [file join [lindex $job 0] filter.dat]]
         lappend constants [time_constant [dict get $wave time] [dict get $wave i(vsense)] 10e-9]
     }
@@ -542,7 +521,7 @@ proc bench::read_response {dir setups logs} {
         set edges [dict create]
         foreach name {base small large} {
             set logs [lassign $logs log]
-            set cpu [expr {$cpu + [model::cpu_seconds $log]}]
+            set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
             set wave [model::read_wave [file join $dir n${divide}_$name wave.dat]]
             set level [expr {0.5 * [dict get [spice::corner] vdd]}]
             dict set edges $name [list [measure::crossings [dict get $wave time] [dict get $wave v(ref)] $level rise] \
@@ -614,7 +593,7 @@ proc bench::read_cold_start {folder log} {
     if {$cal_fail ne "0"} {
         error "the cold start ends with cal_fail at $cal_fail"
     }
-    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [model::cpu_seconds $log]
+    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [spice::analysis_seconds $log]
 }
 
 # A time inside the band search of one N during the cold start: 100 ns into
@@ -789,7 +768,7 @@ proc bench::main {} {
         file mkdir $scenarios
         set jobs [concat [list [cold_start $scenarios $parameters]] $jobs]
     }
-    set logs [model::parallel $jobs]
+    set logs [spice::pool $jobs]
     if {"scenarios" in $scope} {
         set logs [lassign $logs cold_log]
     }
@@ -835,12 +814,12 @@ proc bench::scenarios {scenarios parameters cold_folder cold_log} {
     }
 
     lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
-    set logs [model::parallel $jobs]
+    set logs [spice::pool $jobs]
     set relock_cpu 0.0
     set loss_cpu 0.0
     foreach job $jobs case $cases log $logs {
         lassign $case name requests end loss stop_time stop
-        set cpu [model::cpu_seconds $log]
+        set cpu [spice::analysis_seconds $log]
         if {[catch {
             set signals [model::read_vcd [file join [lindex $job 0] events.vcd]]
             if {[llength $requests] > 0} {

@@ -515,13 +515,6 @@ proc model::bus_value {signals names} {
     return $result
 }
 
-proc model::cpu_seconds {log} {
-    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
-
 # Writes a deck and its stimulus into a folder of its own and returns it.
 proc model::prepare {dir name parameters events stop {mode kumex}} {
     set folder [spice::folder $dir $name [list [dict get $parameters osdi]]]
@@ -543,7 +536,7 @@ proc model::run {dir name parameters events stop {mode kumex}} {
     if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
         error "$folder: the logic's ports do not match the deck"
     }
-    set result [dict create folder $folder cpu [cpu_seconds $log]]
+    set result [dict create folder $folder cpu [spice::analysis_seconds $log]]
     dict set result events [read_vcd [file join $folder events.vcd]]
     if {[dict get $parameters wave]} {
         dict set result wave [read_wave [file join $folder wave.dat]]
@@ -712,53 +705,6 @@ proc model::loop_gains {parameters trim band code} {
     set gamma [expr {log($next / $f) / log(($current + $step) / $current)}]
     dict create beta [expr {0.5 * ($up - $dn) / $f}] gamma $gamma \
         dac_gain [expr {$step / $current}] frequency_step [expr {$next / $f - 1}]
-}
-
-# Runs decks side by side through spice::start and spice::finish, starting
-# the next as soon as one ends, at most width at once (spice::jobs, two
-# when KUMEX_JOBS is not set). Jobs are lists of folder and deck file;
-# returns the logs in the same order. Any failure is raised once every run
-# has ended.
-proc model::parallel {jobs {width ""} {timeout_seconds 1800}} {
-    if {$width eq ""} {
-        set width [spice::jobs 2]
-    }
-    if {![string is entier -strict $width] || $width < 1} {
-        error "parallel runs need a width of at least 1, not $width"
-    }
-    set count [llength $jobs]
-    set logs [lrepeat $count ""]
-    set failures {}
-    set running {}
-    set next 0
-    while {$next < $count || [llength $running] > 0} {
-        while {$next < $count && [llength $running] < $width} {
-            lassign [lindex $jobs $next] folder deck
-            lappend running [list $next [spice::start $folder $deck $timeout_seconds]]
-            incr next
-        }
-        set still {}
-        foreach entry $running {
-            lassign $entry index run
-            if {![spice::ended $run]} {
-                lappend still $entry
-                continue
-            }
-            if {[catch {spice::finish $run} log]} {
-                lappend failures $log
-                set log ""
-            }
-            lset logs $index $log
-        }
-        if {[llength $still] == [llength $running]} {
-            after 200
-        }
-        set running $still
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
-    }
-    return $logs
 }
 
 # Parameters of a datapath run at N: the lock point of the model, the

@@ -322,13 +322,6 @@ proc oscillator_fit::parameters {fit} {
     return [join $words]
 }
 
-proc oscillator_fit::cpu_seconds {log} {
-    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
-
 # Runs the two halves of a sweep side by side at the corner with a largest
 # time step, reads them and fits the module. The divider delay is the mean over every fb edge of the
 # sweep. Returns the fit with the samples, the delay and the CPU time.
@@ -336,29 +329,23 @@ proc oscillator_fit::sweep {corner dir {bands ""} {currents ""} {largest_step 5e
     set vdd [dict get $corner vdd]
     set halves [points $bands $currents]
     set runs {}
+    set decks {}
     foreach name {first second} half $halves {
         if {[llength $half] == 0} continue
         set folder [spice::folder $dir sweep_$name]
         spice::write [file join $folder sweep.cir] [deck $corner $half $largest_step]
-        lappend runs [list $folder $half [spice::start $folder sweep.cir 1200]]
+        lappend runs [list $folder $half]
+        lappend decks [list $folder sweep.cir 1200]
     }
     set samples {}
     set delays {}
     set cpu 0.0
-    set failures {}
-    foreach run $runs {
-        lassign $run folder half started
-        if {[catch {spice::finish $started} log]} {
-            lappend failures $log
-            continue
-        }
-        set cpu [expr {$cpu + [cpu_seconds $log]}]
+    foreach run $runs log [spice::pool $decks] {
+        lassign $run folder half
+        set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
         set result [read_sweep [measure::read_table [file join $folder sweep.dat]] $half $vdd]
         lappend samples {*}[dict get $result samples]
         lappend delays {*}[dict get $result delays]
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
     }
     set fit [fit $samples]
     dict set fit delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]

@@ -220,8 +220,9 @@ proc spice::fail {run cause line cpu message} {
 # runs of this process go at once, runs started outside the tasks included.
 # A task can be a chain of runs, such as a calibration and the runs at its
 # code, or a retry ladder. A nested call runs inside its task with the limit
-# of the outermost. Failed tasks are raised together once every task has
-# ended, with the causes and details of every failed run in the error code.
+# of the outermost. Failed tasks are raised together, in the order of the
+# tasks, once every task has ended, with the causes and details of every
+# failed run in the error code.
 proc spice::parallel {commands {jobs ""}} {
     variable slots
     variable depth
@@ -237,9 +238,7 @@ proc spice::parallel {commands {jobs ""}} {
     }
     incr depth
     set results [lrepeat [llength $commands] ""]
-    set messages {}
-    set causes {}
-    set details {}
+    set errors [dict create]
     set live {}
     set index 0
     foreach command $commands {
@@ -260,15 +259,7 @@ proc spice::parallel {commands {jobs ""}} {
             if {[llength [info commands $name]]} {
                 lappend still $entry
             } elseif {$status == 1} {
-                lappend messages $result
-                set code [dict get $options -errorcode]
-                if {[lindex $code 0] eq "SPICE"} {
-                    lappend causes {*}[lindex $code 1]
-                    lappend details {*}[lindex $code 2]
-                } else {
-                    lappend causes error
-                    lappend details [dict create command $command line $result]
-                }
+                dict set errors $index [list $result [dict get $options -errorcode] $command]
             } else {
                 lset results $index $result
             }
@@ -287,10 +278,24 @@ proc spice::parallel {commands {jobs ""}} {
     if {$depth == 0} {
         set slots ""
     }
-    if {[llength $messages]} {
-        return -code error -errorcode [list SPICE $causes $details] [join $messages \n]
+    if {[dict size $errors] == 0} {
+        return $results
     }
-    return $results
+    set messages {}
+    set causes {}
+    set details {}
+    foreach index [lsort -integer [dict keys $errors]] {
+        lassign [dict get $errors $index] message code command
+        lappend messages $message
+        if {[lindex $code 0] eq "SPICE"} {
+            lappend causes {*}[lindex $code 1]
+            lappend details {*}[lindex $code 2]
+        } else {
+            lappend causes error
+            lappend details [dict create command $command line $message]
+        }
+    }
+    return -code error -errorcode [list SPICE $causes $details] [join $messages \n]
 }
 
 # Runs decks side by side, each a list of folder, deck and optionally the
@@ -335,6 +340,35 @@ proc spice::ladder {what name rungs script {retried step}} {
     }
 }
 
+# Runs written decks, each a list of folder, deck and optionally the
+# time-out, as one group on a ladder of largest time steps, and returns their
+# logs. The first rung runs the decks as they stand, and each later rung runs
+# copies named after its limit (2p_bands.cir), so that every deck of the
+# group shares one step. Decks that are not compared go each on its own
+# ladder, as tasks of spice::parallel.
+proc spice::stepped {decks limits} {
+    set texts {}
+    foreach entry $decks {
+        lassign $entry dir deck
+        set handle [open [file join $dir $deck]]
+        lappend texts [read $handle]
+        close $handle
+    }
+    set names [lmap entry $decks {file join [file tail [lindex $entry 0]] [lindex $entry 1]}]
+    lindex [ladder [join $names {, }] limit $limits {
+        set runs {}
+        foreach entry $decks text $texts {
+            lassign $entry dir deck timeout
+            if {$limit ne [lindex $limits 0]} {
+                set deck ${limit}_$deck
+                write [file join $dir $deck] [step_limit $text $limit]
+            }
+            lappend runs [list $dir $deck {*}[expr {$timeout eq "" ? "" : [list $timeout]}]]
+        }
+        pool $runs
+    }] 0
+}
+
 # CPU seconds of the finished runs, failed ones included, whose folder
 # matches a glob pattern
 proc spice::spent {{pattern *}} {
@@ -346,6 +380,15 @@ proc spice::spent {{pattern *}} {
         }
     }
     return $total
+}
+
+# CPU seconds of the analyses that a log reports at its end
+proc spice::analysis_seconds {log} {
+    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)\s*$} $log -> seconds]
+        || ![string is double -strict $seconds]} {
+        error "the log gives no analysis time"
+    }
+    return $seconds
 }
 
 # A deck with the largest time step of its .tran line set to a limit

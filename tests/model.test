@@ -380,77 +380,6 @@ test model-bridges-prompt {without late outputs every output keeps 10 ps edges a
     list [llength $lines] [llength [lsearch -all $lines *logic_late*]]
 } -result {4 0}
 
-# runs side by side
-
-# A stand-in ngspice that notes its start and end in a shared record and
-# sleeps as long as its deck's name says, or fails for a deck named fail.
-proc stand_in {dir} {
-    file mkdir [file join $dir bin]
-    set script "#!/bin/sh\nname=\$(basename \"\$2\" .cir)\necho \"start \$name\" >> ../record\n"
-    append script "case \$name in fail) echo 'Error: stand-in'; exit 1;; esac\n"
-    append script "sleep \$(echo \$name | tr -dc 0-9.)\necho \"end \$name\" >> ../record\necho \"Total analysis time (seconds) = \$name\"\n"
-    spice::write [file join $dir bin ngspice] $script
-    file attributes [file join $dir bin ngspice] -permissions 0755
-}
-
-proc pool {dir decks width} {
-    file delete -force $dir
-    stand_in $dir
-    set jobs {}
-    foreach deck $decks {
-        set folder [file join $dir [string map {. _} $deck]]
-        file mkdir $folder
-        spice::write [file join $folder $deck.cir] "* $deck\n"
-        lappend jobs [list $folder $deck.cir]
-    }
-    set path $::env(PATH)
-    set ::env(PATH) "[file join $dir bin]:$path"
-    set status [catch {model::parallel $jobs $width 60} logs]
-    set ::env(PATH) $path
-    set record {}
-    if {[file exists [file join $dir record]]} {
-        set handle [open [file join $dir record]]
-        set record [split [string trim [read $handle]] \n]
-        close $handle
-    }
-    list $status $logs $record
-}
-
-set pool_dir [makeDirectory model_pool]
-
-test model-parallel-order {logs come back in the order of the jobs, each from its own deck} -body {
-    lassign [pool $pool_dir {s1.2 s0.1 s0.2} 3] status logs
-    list $status [lmap log $logs {model::cpu_seconds $log}]
-} -result {0 {s1.2 s0.1 s0.2}}
-
-test model-parallel-refill {a free place takes the next job while a long one still runs} -body {
-    lassign [pool $pool_dir {s1.5 s0.1 s0.2} 2] status logs record
-    list $status [lsort [lrange $record 0 1]] [lrange $record 2 end]
-} -result {0 {{start s0.1} {start s1.5}} {{end s0.1} {start s0.2} {end s0.2} {end s1.5}}}
-
-test model-parallel-width {width 1 runs the jobs one after another} -body {
-    lassign [pool $pool_dir {s0.2 s0.1} 1] status logs record
-    list $status $record
-} -result {0 {{start s0.2} {end s0.2} {start s0.1} {end s0.1}}}
-
-test model-parallel-jobs {the width follows KUMEX_JOBS when none is given} -body {
-    set saved [expr {[info exists ::env(KUMEX_JOBS)] ? $::env(KUMEX_JOBS) : ""}]
-    set ::env(KUMEX_JOBS) 1
-    set result [pool $pool_dir {s0.3 s0.1} ""]
-    set ::env(KUMEX_JOBS) $saved
-    lrange $result 2 2
-} -result {{{start s0.3} {end s0.3} {start s0.1} {end s0.1}}}
-
-test model-parallel-failure {a failed run fails the whole once every run has ended} -body {
-    lassign [pool $pool_dir {fail s0.5} 2] status logs record
-    list $status [string match {*ngspice failed*fail.cir*} $logs] [lindex $record end]
-} -result {1 1 {end s0.5}}
-
-test model-parallel-bad-width {a width that is not a positive integer fails} -body {
-    model::parallel {} 0
-} -returnCodes error -match glob -result {*width of at least 1*}
-
-removeDirectory model_pool
 # A reference that runs to its stop time, whose last edge the bridge placed
 # 57 ps after it, and a flag 2.143 ns after the first missing edge.
 proc loss_signals {} {

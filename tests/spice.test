@@ -189,20 +189,22 @@ test spice-run-exit-cause {a run that exits with an error names the cause that l
 # stand-in ngspice
 
 # A stand-in on the path: each deck's name says what it does. It notes its
-# start and end in a record beside the folder, sleeps the seconds that the
-# digits of the name give, and then prints its name. A name with stop
+# start and end in a record beside the folder, sleeps the tenths of a
+# second that the digits of the name give, and then prints its name. A name with stop
 # prints a time step too small, one with abort the abort of an ASAP7 run,
 # one with point a failed operating point and one with fail an error, and
-# each of them still exits 0; a name with exit exits 1.
+# each of them still exits 0; a name with exit exits 1. A copy at a 2 ps
+# limit (2p_) runs through.
 set stand_in [file join $scratch stand_in]
 file mkdir [file join $stand_in bin]
 spice::write [file join $stand_in bin ngspice] {#!/bin/sh
 name=$(basename "$2" .cir)
 echo "start $name" >> ../record
 tenths=$(echo $name | tr -dc 0-9)
-[ -n "$tenths" ] && sleep 0.$tenths
+[ -n "$tenths" ] && sleep $(awk "BEGIN { print $tenths / 10 }")
 case $name in *slow*) sleep 3 ;; esac
 case $name in
+  2p_*) ;;
   *stop*) echo 'doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node "xring.stage1"' ;;
   *abort*) echo 'Note: run simulation(s) aborted at 5.2e-08 s by the BSIM-CMG model' ;;
   *point*) echo 'Error: The operating point could not be simulated successfully.' ;;
@@ -292,9 +294,9 @@ test spice-pool-order {logs come back in the order of the decks} -body {
 } -result {0 {{ran s3} {ran s1} {ran s2}}}
 
 test spice-pool-refill {a free place takes the next deck while a long one still runs} -body {
-    lassign [with_stand_in {spice::pool [list [deck s6] [deck s1] [deck s2]] 2}] status result code record
+    lassign [with_stand_in {spice::pool [list [deck s30] [deck s1] [deck s2]] 2}] status result code record
     list $status [lsort [lrange $record 0 1]] [lrange $record 2 end]
-} -result {0 {{start s1} {start s6}} {{end s1} {start s2} {end s2} {end s6}}}
+} -result {0 {{start s1} {start s30}} {{end s1} {start s2} {end s2} {end s30}}}
 
 test spice-pool-one {a limit of one runs the decks one after another} -body {
     lassign [with_stand_in {spice::pool [list [deck s2] [deck s1]] 1}] status result code record
@@ -310,19 +312,19 @@ test spice-pool-jobs {the limit follows KUMEX_JOBS when none is given} -body {
 } -result {{start s2} {end s2} {start s1} {end s1}}
 
 test spice-pool-failure {failures are raised once every run has ended, with each cause} -body {
-    lassign [with_stand_in {spice::pool [list [deck fail] [deck stop1] [deck s4]] 3}] status result code record
+    lassign [with_stand_in {spice::pool [list [deck fail] [deck stop1] [deck s20]] 3}] status result code record
     list $status [lindex $code 1] [lindex $record end] [string match {*fail.cir*stop1.cir*} $result]
-} -result {1 {failed step} {end s4} 1}
+} -result {1 {failed step} {end s20} 1}
 
 test spice-pool-background {a run started outside the pool holds one of its places} -body {
     lassign [with_stand_in {
-        set background [spice::start {*}[deck s5]]
+        set background [spice::start {*}[deck s30]]
         set logs [spice::pool [list [deck s1] [deck s2]] 2]
         spice::finish $background
         set logs
     }] status result code record
-    list $status [lrange $record 0 3]
-} -result {0 {{start s5} {start s1} {end s1} {start s2}}}
+    list $status [lsort [lrange $record 0 1]] [lrange $record 2 3]
+} -result {0 {{start s1} {start s30}} {{end s1} {start s2}}}
 
 test spice-pool-bad-limit {a limit that is not a positive integer fails} -body {
     spice::pool {} 0
@@ -362,8 +364,8 @@ test spice-parallel-error {a Tcl error in a task fails the call after the others
 
 # Runs a pair of decks at a rung, named by the rung and the pair's own
 # words, which say at which rungs the stand-in stops.
-proc pair_at {rung first second} {
-    spice::pool [list [deck ${first}_$rung] [deck ${second}_$rung]] 2
+proc pair_at {rung first second {prefix ""}} {
+    spice::pool [list [deck $prefix${first}_$rung] [deck $prefix${second}_b_$rung]] 2
 }
 
 test spice-ladder-pair {a pair retries together when one of its decks stops, and says why} -body {
@@ -371,7 +373,7 @@ test spice-ladder-pair {a pair retries together when one of its decks stops, and
         spice::ladder "pair" step {r5 r3 r2} {pair_at $step [expr {$step eq "r5" ? "stop" : "good"}] good}
     }] status result
     list $status [lindex $result 1] [lmap log [lindex $result 0] {string trim $log}]
-} -result {0 r3 {{ran good_r3} {ran good_r3}}} -errorOutput "pair: time step too small in */stop_r5/stop_r5.cir (doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node \"xring.stage1\") at r5; all its runs again at r3\n" -match glob
+} -result {0 r3 {{ran good_r3} {ran good_b_r3}}} -errorOutput "pair: time step too small in */stop_r5/stop_r5.cir (doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node \"xring.stage1\") at r5; all its runs again at r3\n" -match glob
 
 test spice-ladder-first {a script that runs at the first rung is not run again} -body {
     lassign [with_stand_in {spice::ladder "one" step {r5 r3} {pair_at $step good good}}] status result code record
@@ -397,13 +399,13 @@ test spice-ladder-causes {a ladder of option sets retries a failed operating poi
 
 # a pair's ladder in a frame of its own, as a bench's proc runs it
 proc pair_ladder {what stops} {
-    spice::ladder $what step {r5 r3} {pair_at $step [expr {$step in $stops ? "stop" : "good"}] good}
+    spice::ladder $what step {r5 r3} {pair_at $step [expr {$step in $stops ? "stop" : "good"}] good ${what}_}
 }
 
 test spice-ladder-tasks {a task that stops at every rung fails while the other runs} -body {
     lassign [with_stand_in {spice::parallel {{pair_ladder x {r5 r3}} {pair_ladder y {}}} 2}] status result code record
-    list $status [lindex $code 1] [lsearch -all -inline $record {end good_r5}]
-} -result {1 step {{end good_r5} {end good_r5} {end good_r5}}} -errorOutput * -match glob
+    list $status [lindex $code 1] [lsort [lsearch -all -inline $record {end y_*}]]
+} -result {1 step {{end y_good_b_r5} {end y_good_r5}}} -errorOutput * -match glob
 
 test spice-ladder-tasks-mixed {one task retries while the other runs at its first rung} -body {
     lassign [with_stand_in {spice::parallel {{pair_ladder x r5} {pair_ladder y {}}} 2}] status result code record
@@ -488,5 +490,54 @@ test spice-mismatch-options {a seed without a sigma, or an unknown option, is an
     list [catch {offsets $text -seed 1} one] $one [catch {offsets $text -fins 1} two] $two \
         [catch {offsets $text -seed 1 -sigma 0} three] $three
 } -result {1 {mismatch: -seed and -sigma go together} 1 {mismatch: unknown option -fins} 1 {mismatch: sigma 0 is not a positive number}}
+
+# the analysis time a log reports
+
+test spice-analysis-seconds {the analysis time, not the elapsed time} -body {
+    spice::analysis_seconds "Total elapsed time (seconds) = 9.5\nTotal analysis time (seconds) = 12.5\n"
+} -result 12.5
+
+test spice-analysis-seconds-missing {a log without the line, or with a garbled one, fails} -body {
+    list [catch {spice::analysis_seconds ""}] [catch {spice::analysis_seconds "Total analysis time (seconds) = garbled\n"}]
+} -result {1 1}
+
+# decks on a ladder of largest time steps
+
+proc written {name limit} {
+    lassign [deck $name] dir deck
+    spice::write [file join $dir $deck] "* $name\n.tran 1p 1e-08 0 $limit\n.end\n"
+    list $dir $deck
+}
+
+test spice-stepped-first {decks that run at the first limit run once, as written} -body {
+    lassign [with_stand_in {spice::stepped [list [written a1 3p] [written b1 3p]] {3p 2p}}] status result code record
+    list $status [lmap log $result {string trim $log}] [llength $record]
+} -result {0 {{ran a1} {ran b1}} 4}
+
+test spice-stepped-group {one deck that stops takes the group to the next limit, each a copy named after it} -body {
+    lassign [with_stand_in {
+        set decks [list [written a1 3p] [written stop_b1 3p]]
+        set result [spice::stepped $decks {3p 2p}]
+        set handle [open [file join [lindex $decks 0 0] 2p_a1.cir]]
+        set copy [read $handle]
+        close $handle
+        list $result $copy
+    }] status result code record
+    lassign $result logs copy
+    list $status [lmap log $logs {string trim $log}] $copy
+} -result [list 0 {{ran 2p_a1} {ran 2p_stop_b1}} "* a1\n.tran 1p 1e-08 0 2p\n.end\n"] -errorOutput {*stop_b1/stop_b1.cir*at 3p; all its runs again at 2p*} -match glob
+
+test spice-stepped-alone {decks on ladders of their own, as tasks, retry each alone} -body {
+    lassign [with_stand_in {
+        spice::parallel [list [list spice::stepped [list [written a1 3p]] {3p 2p}] \
+            [list spice::stepped [list [written stop_b1 3p]] {3p 2p}]]
+    }] status result code record
+    list $status [lmap logs $result {string trim [lindex $logs 0]}]
+} -result {0 {{ran a1} {ran 2p_stop_b1}}} -errorOutput * -match glob
+
+test spice-stepped-last {a deck that stops at the last limit fails} -body {
+    lassign [with_stand_in {spice::stepped [list [written stop_c1 3p]] {3p}}] status result code
+    list $status [lindex $code 1]
+} -result {1 step}
 
 cleanupTests
