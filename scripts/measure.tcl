@@ -3,9 +3,14 @@ namespace eval measure {
 }
 
 # Reads a table written by ngspice wrdata after set wr_singlescale and set
-# wr_vecnames. The first column is the scale and must rise at every row.
-proc measure::read_table {path} {
+# wr_vecnames. The first column is the scale and must rise at every row, or
+# with replace a row whose scale does not rise replaces the row before it,
+# as where a transient repeats a time point.
+proc measure::read_table {path {repeated error}} {
     variable number
+    if {$repeated ni {error replace}} {
+        error "a repeated scale is an error or replaces the row before it, not $repeated"
+    }
     if {![file isfile $path]} {
         error "table $path does not exist"
     }
@@ -69,6 +74,23 @@ proc measure::read_table {path} {
         incr column
     }
     set scales [dict get $table [lindex $names 0]]
+    if {$repeated eq "replace"} {
+        set kept {}
+        set previous ""
+        set index 0
+        foreach scale $scales {
+            if {$previous ne "" && $scale <= $previous} {
+                set kept [lreplace $kept end end]
+            }
+            lappend kept $index
+            set previous $scale
+            incr index
+        }
+        dict for {name values} $table {
+            dict set table $name [lmap index $kept {lindex $values $index}]
+        }
+        set scales [dict get $table [lindex $names 0]]
+    }
     set previous [lindex $scales 0]
     set count 1
     foreach scale [lrange $scales 1 end] {

@@ -74,57 +74,6 @@ proc noise::log {text} {
     puts stderr "noise: $text"
 }
 
-# A table written by wrdata with wr_vecnames and wr_singlescale. A row whose
-# scale does not rise replaces the row before it.
-proc noise::read_table {path} {
-    if {![file isfile $path]} {
-        error "table $path does not exist"
-    }
-    set handle [open $path]
-    set header [gets $handle]
-    set names [regexp -all -inline {\S+} $header]
-    set width [llength $names]
-    if {$width < 2} {
-        close $handle
-        error "table $path has no header"
-    }
-    set rows {}
-    set previous ""
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != $width} {
-            close $handle
-            error "table $path has a row of [llength $fields] fields, the header has $width"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $handle
-                error "table $path holds \"$field\", not a number"
-            }
-        }
-        set scale [lindex $fields 0]
-        if {$previous ne "" && $scale <= $previous} {
-            set rows [lreplace $rows end end]
-        }
-        lappend rows $fields
-        set previous $scale
-    }
-    close $handle
-    if {[llength $rows] < 2} {
-        error "table $path has [llength $rows] rows"
-    }
-    set table [dict create]
-    set column 0
-    foreach name $names {
-        if {![dict exists $table $name]} {
-            dict set table $name [lmap row $rows {lindex $row $column}]
-        }
-        incr column
-    }
-    return $table
-}
-
 # subcircuits of a netlist: name -> {ports {...} lines {...}}
 proc noise::subcircuits {netlist} {
     set handle [open $netlist]
@@ -243,15 +192,10 @@ proc noise::bus {name high} {
     return $pins
 }
 
-# The ring at its trim, band and dac code with steering idle, its buffer and
-# the divider at N, and the reference through the reference buffer into the
-# pfd, whose outputs load a second steering cell held at the ring's levels.
-proc noise::circuit {corner trim band code divide period sources} {
-    variable blocks
-    variable edge
-    variable source_ohms
-    set vdd [dict get $corner vdd]
-    set text "* ring sensitivity\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
+# The ring at its trim, band and dac code with steering idle, fed by bias
+# and tdc_dac, from the supply that the noise analyses drive.
+proc noise::ring_deck {title corner trim band code} {
+    set text "* $title\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd} ac 1\n"
     append text [stimulus::bias $trim]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -264,6 +208,18 @@ proc noise::circuit {corner trim band code divide period sources} {
     dict for {name high} [stimulus::controls $code] {
         append text "v$name $name 0 [stimulus::level $high]\n"
     }
+    return $text
+}
+
+# The ring at its trim, band and dac code with steering idle, its buffer and
+# the divider at N, and the reference through the reference buffer into the
+# pfd, whose outputs load a second steering cell held at the ring's levels.
+proc noise::circuit {corner trim band code divide period sources} {
+    variable blocks
+    variable edge
+    variable source_ohms
+    set vdd [dict get $corner vdd]
+    set text [ring_deck "ring sensitivity" $corner $trim $band $code]
     set program [expr {$divide - 8}]
     for {set bit 0} {$bit < 3} {incr bit} {
         append text "vp$bit p$bit 0 [stimulus::level [expr {($program >> $bit) & 1}]]\n"
@@ -291,29 +247,22 @@ proc noise::circuit {corner trim band code divide period sources} {
     return $text
 }
 
-# frequency of the buffered clock in a short run at one band and code
+# Frequency of the buffered clock in a short run at one band and code. At
+# the fast cold corner the bias nodes can stall the time step at a 4 ps
+# limit, as in the ring bench, so a stalled run is repeated at 3 ps and then
+# 2 ps.
 proc noise::search_run {corner dir trim band code divide period} {
     variable search_stop
     variable search_from
     set folder [spice::folder $dir [format search_b%02d_c%04d $band $code]]
-
-    # At the fast cold corner the bias nodes can stall the time step at a
-    # 4 ps limit, as in the ring bench, so a stalled run is repeated at 3 ps
-    # and then 2 ps.
-    foreach limit {4p 3p 2p} {
+    spice::ladder "noise: band $band code $code" limit {4p 3p 2p} {
         set text [circuit $corner $trim $band $code $divide $period ""]
         append text ".tran 1p [format %g $search_stop] 0 $limit\n"
         append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata clock.txt v(clock)\n.endc\n.end\n"
         spice::write [file join $folder search.cir] $text
-        if {![catch {spice::run $folder search.cir 600} message]} {
-            break
-        }
-        if {$limit eq "2p" || ![string match "*Timestep too small*" $message]} {
-            error $message
-        }
-        log "band $band code $code again with a smaller step limit than $limit"
+        spice::run $folder search.cir 600
     }
-    set table [read_table [file join $folder clock.txt]]
+    set table [measure::read_table [file join $folder clock.txt] replace]
     set times {}
     set values {}
     foreach time [dict get $table time] value [dict get $table v(clock)] {
@@ -696,19 +645,7 @@ proc noise::mean_level {table name from to} {
 # rail is read device by device, through a unit transresistance.
 proc noise::ring_noise_deck {corner trim band code points devices} {
     variable noise_grid
-    set text "* ring noise at held phases\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
-    append text "vsupply vdd 0 {vdd} ac 1\n"
-    append text [stimulus::bias $trim]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append text "vband$bit band$bit 0 [stimulus::level [expr {($band >> $bit) & 1}]]\n"
-    }
-    append text "xring vtail ring_top rail [join [bus band 4]] out vdd 0 ring\n"
-    append text "xsteering 0 upb_idle 0 dnb_idle ring_top rail vdd 0 steering\n"
-    append text "vupb_idle upb_idle 0 {vdd}\nvdnb_idle dnb_idle 0 {vdd}\n"
-    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
-    dict for {name high} [stimulus::controls $code] {
-        append text "v$name $name 0 [stimulus::level $high]\n"
-    }
+    set text [ring_deck "ring noise at held phases" $corner $trim $band $code]
     set first [lindex $points 0]
     foreach {key node} {stage1 xring.stage1 stage2 xring.stage2 out out rail rail} {
         append text "vhold_$key $node 0 [format %.6g [dict get $first $key]]\n"
@@ -743,7 +680,7 @@ proc noise::spectra {folder prefix devices} {
     set spectra [dict create]
     set frequencies ""
     foreach path [lsort [glob -nocomplain -directory $folder ${prefix}_*.txt]] {
-        set table [read_table $path]
+        set table [measure::read_table $path replace]
         set frequencies [dict get $table frequency]
         dict for {name values} $table {
             if {$name eq "frequency"} continue
@@ -773,7 +710,7 @@ proc noise::edge_crossings {folder nodes vdd} {
     variable edge_lag
     set table [dict create]
     foreach path [lsort [glob -nocomplain -directory $folder edges*.txt]] {
-        set part [read_table $path]
+        set part [measure::read_table $path replace]
         dict for {name values} $part {
             dict set table $name $values
         }
@@ -983,7 +920,7 @@ proc noise::estimate {corner dir loop} {
     set folder [spice::folder $dir isf]
     spice::write [file join $folder isf.cir] [isf_deck $corner $trim $band $code $divide $period $kicks $stop $step $nodes]
     spice::run $folder isf.cir 3000
-    set table [read_table [file join $folder ring.txt]]
+    set table [measure::read_table [file join $folder ring.txt] replace]
     set types [crossing_types $table $settle]
     set ordered [lsort -real -index 3 $kicks]
     lassign [kick_delays $types $ordered $settle $skip] ring_period results
@@ -1082,6 +1019,8 @@ proc noise::estimate {corner dir loop} {
         }
     }
     set edges {}
+    set decks {}
+    set groups {}
     foreach block [lsort -unique [lmap point $points {dict get $point block}]] {
         set chosen {}
         foreach point $points {
@@ -1091,13 +1030,17 @@ proc noise::estimate {corner dir loop} {
         }
         set folder [spice::folder $dir edge_$block]
         spice::write [file join $folder noise.cir] [edge_noise_deck $corner $cells $block $chosen]
-        set log [spice::run $folder noise.cir 600]
+        lappend decks [list $folder noise.cir 600]
+        lappend groups [list $block $folder $chosen]
+    }
+    foreach group $groups log [spice::pool $decks] {
+        lassign $group block folder chosen
         set k 0
         foreach point $chosen {
             if {![regexp "(?n)^charging $k (\\S+)" $log -> current] || ![string is double -strict $current]} {
                 error "no charging current for edge $k of $block"
             }
-            set table [read_table [file join $folder edge$k.txt]]
+            set table [measure::read_table [file join $folder edge$k.txt] replace]
             lassign [split_spectrum [lmap v [dict get $table onoise_spectrum] {expr {$v * $v}}]] white low
             set rate [expr {[dict get $point rate] eq "fref" ? [dict get $loop fref] : $frequency}]
 
@@ -1183,7 +1126,7 @@ proc noise::carry_deck {corner netlist trim voltage} {
 
 # points of a carry sweep in the form the dac bench reads them
 proc noise::carry_points {path voltage} {
-    set table [read_table $path]
+    set table [measure::read_table $path replace]
     set codes [dac::codes]
     set sweep [dict get $table v-sweep]
     if {[llength $sweep] != [llength $codes]} {
@@ -1198,21 +1141,24 @@ proc noise::carry_points {path voltage} {
 }
 
 # Worst integral dac step at a unary carry over the dac bench's fixed
-# seeds, by its own mismatch writer and step reader, at the ring_top of the
-# kicked run.
+# seeds and offsets, by its step reader, at the ring_top of the kicked run.
 proc noise::carry_steps {corner dir trim ring_top} {
     if {![info exists ::env(SIGNOFF_SIGMA_VT)]} {
         error "SIGNOFF_SIGMA_VT is not set"
     }
     set voltage [format %.3f $ring_top]
-    set results {}
+    set decks {}
     foreach seed $dac::seeds {
         set folder [spice::folder $dir carry_seed$seed]
         set netlist [file join $folder cells.spice]
-        dac::mismatch [dict get $corner netlist] $netlist $seed $::env(SIGNOFF_SIGMA_VT)
+        spice::mismatch [dict get $corner netlist] $netlist -cells integral_dac -seed $seed -sigma $::env(SIGNOFF_SIGMA_VT)
         spice::write [file join $folder carry.cir] [carry_deck $corner $netlist $trim $voltage]
-        spice::run $folder carry.cir 600
-        lappend results {*}[dac::steps [carry_points [file join $folder carry.txt] $voltage] [list $voltage] "seed $seed"]
+        lappend decks [list $folder carry.cir 600]
+    }
+    spice::pool $decks
+    set results {}
+    foreach seed $dac::seeds deck $decks {
+        lappend results {*}[dac::steps [carry_points [file join [lindex $deck 0] carry.txt] $voltage] [list $voltage] "seed $seed"]
     }
     lindex [dac::worst $results] 0
 }

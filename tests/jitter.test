@@ -155,21 +155,6 @@ test jitter-split {the white level is the top of the grid and the rest lies abov
 
 # tables and netlists
 
-test jitter-table {a repeated time replaces the row before it} -body {
-    set path [file join $scratch table.txt]
-    spice::write $path " time v(a)\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n"
-    set table [noise::read_table $path]
-    list {*}[dict get $table time] {*}[dict get $table v(a)]
-} -match near -result {1e-9 0 1e-12 2e-12 1 3 4}
-
-test jitter-table-garbled {a field that is not a number and a short row are errors} -body {
-    set garbled [file join $scratch garbled.txt]
-    spice::write $garbled " time v(a)\n0 1\n1e-12 x\n"
-    set short [file join $scratch short.txt]
-    spice::write $short " time v(a)\n0 1\n1e-12\n"
-    list [catch {noise::read_table $garbled}] [catch {noise::read_table $short}] [catch {noise::read_table [file join $scratch none.txt]}]
-} -result {1 1 1}
-
 test jitter-expand {nodes and devices of a nested instance, with drains and sources} -body {
     set path [file join $scratch cells.spice]
     spice::write $path ".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=20n nfin=2 m=1\nC1 b vss 1f\n.ends\n.subckt outer in out vdd vss\nN1 middle in vdd vdd pmos_lvt l=20n nfin=2 m=1\nx1 middle out vdd vss inner\n.ends\n"

@@ -487,4 +487,40 @@ test worst-6 {garbled value} -body {
     measure::worst {1 nan 2} max
 } -returnCodes error -match glob -result {*"nan", not a finite number}
 
+# tables that repeat a time point
+
+proc write_table {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+test measure-table-replace {a repeated time replaces the row before it} -body {
+    set path [file join [temporaryDirectory] table.txt]
+    write_table $path " time v(a)\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n"
+    set table [measure::read_table $path replace]
+    list {*}[dict get $table time] {*}[dict get $table v(a)]
+} -match within -result {1e-9 0 1e-12 2e-12 1 3 4}
+
+test measure-table-replace-garbled {a field that is not a number and a short row are errors} -body {
+    set garbled [file join [temporaryDirectory] garbled.txt]
+    write_table $garbled " time v(a)\n0 1\n1e-12 x\n"
+    set short [file join [temporaryDirectory] short.txt]
+    write_table $short " time v(a)\n0 1\n1e-12\n"
+    list [catch {measure::read_table $garbled replace}] [catch {measure::read_table $short replace}] [catch {measure::read_table [file join [temporaryDirectory] none.txt] replace}]
+} -result {1 1 1}
+
+test measure-table-replace-twice {a time below two rows before replaces the last row only, which the rise check then refuses} -body {
+    set path [file join [temporaryDirectory] table.txt]
+    write_table $path " time v(a)\n0 1\n2e-12 2\n3e-12 3\n1e-12 4\n"
+    measure::read_table $path replace
+} -returnCodes error -match glob -result {*does not increase*}
+
+test measure-table-replace-word {an unknown word for a repeated scale is an error} -body {
+    measure::read_table [file join [temporaryDirectory] table.txt] keep
+} -returnCodes error -match glob -result {*not keep*}
+
+foreach name {table.txt short.txt garbled.txt} {
+    file delete [file join [temporaryDirectory] $name]
+}
 cleanupTests
