@@ -110,28 +110,12 @@ proc drift::frequencies {path count vdd window} {
     return $results
 }
 
-# the deck with its 3 ps step limit lowered to 2 ps
-proc drift::finer_step {text} {
-    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
-        error "no 3p step limit to lower in the deck"
-    }
-    return $fine
-}
-
 # At the fast cold corner the bias nodes stall the time step at a 4 ps
 # limit, as in the ring bench, so the decks run at 3 ps and once more at
-# 2 ps when they still stop on "Timestep too small".
+# 2 ps when they still stop on a time step too small.
 proc drift::run_deck {folder header trim windows window} {
-    set text [deck $header $trim $windows $window ring.txt]
-    spice::write [file join $folder ring.cir] $text
-    if {[catch {spice::run $folder ring.cir 900} log]} {
-        if {![string match "*Timestep too small*" $log]} {
-            error $log
-        }
-        puts stderr "drift: [file tail $folder] again with a 2p step limit"
-        spice::write [file join $folder 2p_ring.cir] [finer_step $text]
-        spice::run $folder 2p_ring.cir 1800
-    }
+    spice::write [file join $folder ring.cir] [deck $header $trim $windows $window ring.txt]
+    spice::stepped [list [list $folder ring.cir 1800]] {3p 2p}
     frequencies [file join $folder ring.txt] [llength $windows] [dict get [spice::corner] vdd] $window
 }
 
@@ -142,36 +126,12 @@ proc drift::run_windows {dir name header trim windows {window ""}} {
     run_deck [spice::folder $dir $name] $header $trim $windows $window
 }
 
-# Two decks at once, each in a child tclsh.
+# Decks side by side, each at its own temperature.
 proc drift::measure_pair {dir names headers trim windows} {
     variable window
-    set runner [file join $dir runner.tcl]
-    set script "source [file join $spice::root benches drift.tcl]\n"
-    append script "lassign \$argv folder header trim windows window\n"
-    append script "puts \[drift::run_deck \$folder \$header \$trim \$windows \$window\]\n"
-    spice::write $runner $script
-    set results {}
-    set failures {}
-    set jobs [spice::jobs 2]
-    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
-        set last [expr {$first + $jobs - 1}]
-        set pipes {}
-        foreach name [lrange $names $first $last] header [lrange $headers $first $last] {
-            set folder [spice::folder $dir $name]
-            lappend pipes [open [list | tclsh $runner $folder $header $trim $windows $window 2>@stderr]]
-        }
-        foreach pipe $pipes {
-            set text [read $pipe]
-            if {[catch {close $pipe} message]} {
-                lappend failures $message
-            }
-            lappend results [string trim $text]
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    return $results
+    spice::parallel [lmap name $names header $headers {
+        list drift::run_deck [spice::folder $dir $name] $header $trim $windows $window
+    }]
 }
 
 proc drift::require {frequency what} {

@@ -108,61 +108,13 @@ proc ring::transient {trim windows vdd table} {
     return $text
 }
 
-# the deck with its 3 ps step limit lowered to 2 ps
-proc ring::finer_step {text deck} {
-    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
-        error "no step limit to reduce in $deck"
-    }
-    return $fine
-}
-
-# Runs two decks at once, each in a child tclsh through spice::run, and
+# Runs decks side by side, each on its own ladder of largest time steps, and
 # returns their logs. At the fast cold corner the bias nodes stall the time
 # step at a 4 ps limit, so the decks use 3 ps, and a deck that still stops on
-# "Timestep too small" is run again with a 2 ps limit.
-proc ring::run_pair {folders decks} {
-    set runner [file join [dict get [spice::corner] dir] runner.tcl]
-    spice::write $runner {lassign $argv library dir deck
-source $library
-set handle [open [file join $dir $deck]]
-set text [read $handle]
-close $handle
-if {[catch {spice::run $dir $deck 1500} log]} {
-    if {![string match "*Timestep too small*" $log]} {
-        error $log
-    }
-    set fine [ring::finer_step $text $deck]
-    spice::write [file join $dir 2p_$deck] $fine
-    puts stderr "ring: $deck again with a 2p step limit"
-    set log [spice::run $dir 2p_$deck 1500]
-}
-puts -nonewline $log
-}
-    set logs {}
-    set failures {}
-    set jobs [spice::jobs 2]
-    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set pipes {}
-        foreach folder [lrange $folders $first [expr {$first + $jobs - 1}]] deck [lrange $decks $first [expr {$first + $jobs - 1}]] {
-            lappend pipes [open [list | tclsh $runner [file join $spice::root benches ring.tcl] $folder $deck 2>@1]]
-        }
-        foreach pipe $pipes {
-            set text [read $pipe]
-            foreach line [split $text \n] {
-                if {[string match "ring: * step limit" $line]} {
-                    puts stderr $line
-                }
-            }
-            if {[catch {close $pipe} message]} {
-                lappend failures "$message\n[spice::tail $text]"
-            }
-            lappend logs $text
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    return $logs
+# a time step too small is run again with a 2 ps limit.
+proc ring::run_each {folders decks} {
+    set tasks [lmap folder $folders deck $decks {list spice::stepped [list [list $folder $deck 1500]] {3p 2p}}]
+    lmap logs [spice::parallel $tasks] {lindex $logs 0}
 }
 
 # Frequency, ring current and supply currents of each window, from a table.
@@ -435,30 +387,10 @@ proc ring::extrapolated_settling {ends frequencies final tolerance} {
     list [expr {[lindex $xs end] + $tau * ($last - log($tolerance))}] $tau
 }
 
-# Runs the decks and, where some needed the 2 ps step limit and others not,
-# runs the others again at 2 ps, so that the runs compared share one step.
+# The decks as one group, so that the runs compared share one step limit:
+# when one needs 2 ps, all run again at 2 ps.
 proc ring::run_shared {folders decks} {
-    set logs [run_pair $folders $decks]
-    set fine [lmap log $logs {string match "*again with a 2p step limit*" $log}]
-    if {[tcl::mathop::+ {*}$fine] in [list 0 [llength $fine]]} {
-        return $logs
-    }
-    set again_folders {}
-    set again_decks {}
-    foreach folder $folders deck $decks flag $fine {
-        if {!$flag} {
-            set path [file join $folder $deck]
-            set handle [open $path]
-            set text [read $handle]
-            close $handle
-            spice::write [file join $folder 2p_$deck] [finer_step $text $deck]
-            lappend again_folders $folder
-            lappend again_decks 2p_$deck
-            puts stderr "ring: $deck again with a 2p step limit to share the step"
-        }
-    }
-    run_pair $again_folders $again_decks
-    return $logs
+    spice::stepped [lmap folder $folders deck $decks {list $folder $deck 1500}] {3p 2p}
 }
 
 # settling after the trim step, with and without the bypass
@@ -541,7 +473,7 @@ proc ring::main {} {
         lappend folders $folder
         lappend decks bands.cir
     }
-    run_pair $folders $decks
+    run_each $folders $decks
     set low [windows [file join [lindex $folders 0] bands.txt] $bands $vdd]
     set high [windows [file join [lindex $folders 1] bands.txt] $bands $vdd]
     set slow {}
@@ -581,11 +513,9 @@ proc ring::main {} {
     spice::write [file join $folder rejection.cir] [rejection $trim]
     lappend folders $folder
     lappend decks rejection.cir
-    run_pair [lrange $folders 0 1] [lrange $decks 0 1]
-    run_pair [lrange $folders 2 3] [lrange $decks 2 3]
-    set logs [run_pair [list [lindex $folders 4]] [list [lindex $decks 4]]]
-    set rejection [rejection_db [lindex $logs 0]]
-    set filter_corner [spice::measure [lindex $logs 0] corner]
+    set logs [run_each $folders $decks]
+    set rejection [rejection_db [lindex $logs 4]]
+    set filter_corner [spice::measure [lindex $logs 4] corner]
 
     # trim step at the target band and code
     set settle [settling $dir $trim $chosen $target_code $vdd]

@@ -32,9 +32,6 @@ namespace eval tdc {
     # and at 50 ps several decks stopped with a time step too small.
     variable options {method=trap abstol=1e-10 reltol=1e-4 chgtol=1e-17 rshunt=1e9}
     variable largest_steps {5e-12 2e-12}
-
-    # CPU seconds of this process's runs by group
-    variable cpu {}
 }
 
 # fb as the divider drives it: pulses one ring period wide through 200 ohm,
@@ -62,7 +59,7 @@ proc tdc::feedback {errors} {
 
 # The calibration circuit at the converged code with the tdc beside it, for
 # consecutive measurements on one transient. ref is shared with bbpd.
-proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
+proc tdc::deck {netlist code cycles ext_on largest_step {cells {}} {header ""}} {
     variable period
     variable step
     variable timed_cycle
@@ -74,7 +71,7 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
     # the last case is read on the next rising reference edge
     set stop [expr {[llength $cycles] * $period + 0.3e-9}]
     set lines [list "* tdc at code $code, extension [expr {$ext_on ? "on" : "off"}]"]
-    lappend lines {*}[trim::circuit $netlist $code $cells]
+    lappend lines {*}[trim::circuit $netlist $code $cells $header]
     lappend lines [feedback $errors]
     lappend lines "rfeedback feedback_source fb 200"
     lappend lines "vext ext_on 0 [expr {$ext_on ? "{vdd}" : 0}]"
@@ -128,30 +125,23 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}}} {
 }
 
 # Runs one deck, at the next limit on the time step after a time step too
-# small, and returns the log. The CPU time of every attempt counts towards
-# its group.
-proc tdc::run {dir name netlist code cycles ext_on {cells {}}} {
-    variable cpu
+# small, and returns the log.
+proc tdc::run {dir name netlist code cycles ext_on {cells {}} {header ""}} {
     variable largest_steps
-    foreach largest_step $largest_steps {
+    lassign [spice::ladder "tdc: $name" largest_step $largest_steps {
         set folder [spice::folder $dir [format %s_%gps $name [expr {$largest_step * 1e12}]]]
-        spice::write [file join $folder tdc.cir] [deck $netlist $code $cycles $ext_on $largest_step $cells]
-        set status [catch {spice::run $folder tdc.cir 900} log]
-        if {![catch {trim::cpu [file join $folder tdc.log]} seconds]} {
-            set spent [expr {[dict exists $cpu $name] ? [dict get $cpu $name] : 0.0}]
-            dict set cpu $name [expr {$spent + $seconds}]
-        } elseif {!$status} {
-            error "tdc: $name: $seconds"
-        }
-        if {!$status || ![regexp {Timestep too small} $log]} {
-            break
-        }
-        puts stderr "tdc: $name: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
-    }
+        spice::write [file join $folder tdc.cir] [deck $netlist $code $cycles $ext_on $largest_step $cells $header]
+        spice::run $folder tdc.cir 900
+    }] log
     if {![regexp {(?n)^\s*replica_delay\s*=} $log]} {
-        error $log
+        error "tdc: $name gave no replica delay\n[spice::tail $log]"
     }
     return $log
+}
+
+# CPU seconds of the runs of one group of a folder, every attempt counted
+proc tdc::spent {dir name} {
+    spice::spent [file join $dir ${name}_*]
 }
 
 # A logic level as the logic reads it. A level within a picosecond of a tie
@@ -226,17 +216,16 @@ proc tdc::flash_error {log} {
 # figures of one seed, or of the nominal devices, whose calibration also
 # times the replica's clear. Under mismatch a fresh replica would differ from
 # the running one by its own offsets, so the seeds do not time the clear.
-proc tdc::measure {dir netlist {clear 0}} {
+proc tdc::measure {dir netlist {clear 0} {header ""}} {
     variable flash_cycles
-    variable cpu
     set vdd [dict get [spice::corner] vdd]
-    set calibration [trim::calibrate [file join $dir trim] $netlist {} $clear]
+    set calibration [trim::calibrate [file join $dir trim] $netlist {} $clear $header]
     set code [dict get $calibration code]
-    set log [run $dir flash $netlist $code $flash_cycles 0]
+    set log [run $dir flash $netlist $code $flash_cycles 0 {} $header]
     set result [dict create code $code c32_error_pct [dict get $calibration c32_error_pct] \
         flash_error_steps [flash_error $log] \
         calibration_ns [dict get $calibration calibration_ns] \
-        calibration_cpu_s [dict get $calibration cpu_s] flash_cpu_s [dict get $cpu flash]]
+        calibration_cpu_s [dict get $calibration cpu_s] flash_cpu_s [spent $dir flash]]
     if {$clear} {
         dict set result replica_clear_error_pct [dict get $calibration replica_clear_error_pct]
     }
@@ -247,7 +236,8 @@ proc tdc::measure {dir netlist {clear 0}} {
 }
 
 # One fixed seed in its own folder. Every device draws its own threshold
-# offset from the seed.
+# offset from the seed, which the seed's copy of the corner header sets
+# first, because ngspice keeps the first seed it reads.
 proc tdc::seed {seed} {
     set corner [spice::corner]
     set dir [file join [dict get $corner dir] seed$seed]
@@ -256,24 +246,18 @@ proc tdc::seed {seed} {
     spice::mismatch [dict get $corner netlist] $netlist
     set header [file join $dir mismatch_header.spice]
     spice::unseeded_header [dict get $corner header] $header
-
-    # ngspice keeps the first seed it reads
     set handle [open $header]
     set text [read $handle]
     close $handle
     spice::write $header ".options seed=$seed\n$text"
-    set ::env(SIGNOFF_HEADER) $header
-    measure $dir $netlist
+    measure $dir $netlist 0 $header
 }
 
-# the dict that one child process printed last
-proc tdc::result {seed output} {
-    set lines [split [string trim $output] "\n"]
-    set line [lindex $lines end]
-    if {![string match "result *" $line] || [catch {dict size [lrange $line 1 end]}]} {
-        error "seed $seed gave no result: $output"
+# A seed's result, or the nominal one, with every figure a number.
+proc tdc::check {seed result} {
+    if {[catch {dict size $result}]} {
+        error "seed $seed gave no result: $result"
     }
-    set result [lrange $line 1 end]
     set keys {code c32_error_pct flash_error_steps zero_code code_plus_0p4 code_minus_0p4 calibration_cpu_s flash_cpu_s}
     if {$seed eq "nominal"} {
         lappend keys replica_clear_error_pct extension_cpu_s
@@ -281,7 +265,7 @@ proc tdc::result {seed output} {
     foreach key $keys {
         if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]
             || [dict get $result $key] != [dict get $result $key]} {
-            error "seed $seed gave no number for $key: $line"
+            error "seed $seed gave no number for $key: $result"
         }
     }
     return $result
@@ -322,35 +306,21 @@ proc tdc::nominal {} {
     set netlist [dict get $corner netlist]
     set result [measure $dir $netlist 1]
     dict set result extension [extension_figures $dir $netlist [dict get $result code]]
-    dict set result extension_cpu_s [dict get $tdc::cpu extension]
+    dict set result extension_cpu_s [spent $dir extension]
     return $result
 }
 
-# The nominal devices and the seeds in child processes, side by side up to
-# spice::jobs; running holds a job and its pipe for each.
+# The nominal devices and the seeds as tasks side by side, each its
+# calibration and then its runs at the converged code, with up to
+# spice::jobs runs at once.
 proc tdc::main {} {
     variable seeds
-    set jobs [spice::jobs 2]
     set started [clock milliseconds]
+    set names [concat nominal $seeds]
+    set tasks [lmap name $names {expr {$name eq "nominal" ? "tdc::nominal" : [list tdc::seed $name]}}]
     set results [dict create]
-    set pending [concat nominal $seeds]
-    set running {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < 2 * $jobs && [llength $pending]} {
-            set job [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set arguments [expr {$job eq "nominal" ? "nominal" : [list seed $job]}]
-            set pipe [open "|[list [info nameofexecutable] [info script] {*}$arguments] 2>@stderr" r]
-            lappend running $job $pipe
-        }
-        set job [lindex $running 0]
-        set pipe [lindex $running 1]
-        set running [lrange $running 2 end]
-        set output [read $pipe]
-        if {[catch {close $pipe} message]} {
-            error "$job failed: $message"
-        }
-        dict set results $job [result $job $output]
+    foreach name $names result [spice::parallel $tasks [spice::jobs 2]] {
+        dict set results $name [check $name $result]
     }
 
     set nominal [dict get $results nominal]
@@ -394,11 +364,8 @@ proc tdc::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "seed"} {
-        puts "result [tdc::seed [lindex $argv 1]]"
-    } elseif {[lindex $argv 0] eq "nominal"} {
-        puts "result [tdc::nominal]"
-    } else {
-        tdc::main
+    if {[catch {tdc::main} message]} {
+        puts stderr "tdc: $message"
+        exit 1
     }
 }

@@ -28,14 +28,17 @@ namespace eval trim {
 # the calibration circuit: bias, tdc_dac, the 32 c replica, the unloaded
 # unit and bbpd, from a 250 MHz reference through 200 ohm with 20 ps edges.
 # With a code the trim pins are held at it; without one the logic drives them.
-proc trim::circuit {netlist {code ""} {cells {}}} {
+# A header given in place of the corner's carries a mismatch seed.
+proc trim::circuit {netlist {code ""} {cells {}} {header ""}} {
     variable bits
     variable period
     set cells [dict merge $trim::cells $cells]
-    set corner [spice::corner]
+    if {$header eq ""} {
+        set header [dict get [spice::corner] header]
+    }
     set high [expr {$period / 2 - 20e-12}]
     set lines {}
-    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include $header"
     lappend lines ".include $netlist"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vsource source 0 pulse(0 {vdd} 100p 20p 20p $high $period)"
@@ -63,7 +66,7 @@ proc trim::circuit {netlist {code ""} {cells {}}} {
 # the trim from each bbpd decision until it reports done. With clear set, a
 # second replica, started from a fully discharged ramp on the first even edge
 # after done, times the clear against the running replica on the same edge.
-proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0}} {
+proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {header ""}} {
     variable options
     variable bits
     variable period
@@ -79,7 +82,7 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0}} {
     set stop [expr {$start_time + ($decisions * $decision_cycles + 4) * $period}]
 
     set lines [list "* trim calibration"]
-    lappend lines {*}[circuit $netlist "" $cells]
+    lappend lines {*}[circuit $netlist "" $cells $header]
 
     # logic
     lappend lines "vreset reset_n 0 pwl(0 0 $reset_time 0 [expr {$reset_time + 20e-12}] {vdd})"
@@ -262,63 +265,23 @@ proc trim::result {log vdd {clear 0}} {
 
 # Runs the calibration at the corner and returns a dict of the converged code
 # and the run's timing figures. A mismatch copy of the netlist gives its own
-# subcircuit names in cells. With clear set, the run also times the clear.
-proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0}} {
+# subcircuit names in cells, and its header in place of the corner's. With
+# clear set, the run also times the clear. The CPU seconds count every
+# attempt.
+proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""}} {
     variable largest_steps
     if {$netlist eq ""} {
         set netlist [dict get [spice::corner] netlist]
     }
     set vdd [dict get [spice::corner] vdd]
-    set cpu 0.0
+    set folders [file join $dir calibration_*]
+    set before [spice::spent $folders]
     set from_rest 0
-    set attempts $largest_steps
-    while {[llength $attempts]} {
-        set attempts [lassign $attempts largest_step]
-        set name [format calibration_%gps [expr {$largest_step * 1e12}]]
-        if {$from_rest} {
-            append name _from_rest
-        }
-        set folder [spice::folder $dir $name]
-        set vvp [compile $folder]
-        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear]
-        set status [catch {spice::run $folder trim.cir 1200 paused} log]
-        if {!$status} {
-            break
-        }
-
-        # Some mismatch seeds of the summed bias give no operating point by
-        # any stepping. Such a run starts again from rest, all nodes at 0 V
-        # with the supply on, as at power-up, and the bias starts itself well
-        # before the calibration does.
-        set text ""
-        if {[file exists [file join $folder trim.log]]} {
-            set handle [open [file join $folder trim.log]]
-            set text [read $handle]
-            close $handle
-        }
-        if {!$from_rest && [regexp {operating point could not be simulated} $text]} {
-            puts stderr "trim: no operating point at a limit of [format %g [expr {$largest_step * 1e12}]] ps, repeated from rest"
-            set from_rest 1
-            set attempts [linsert $attempts 0 $largest_step]
-            continue
-        }
-        if {![regexp {Timestep too small} $log] && ![regexp {Timestep too small} $text]} {
-            break
-        }
-
-        # the time of a stopped run counts too, where its log gives it
-        if {[catch {cpu [file join $folder trim.log]} seconds]} {
-            puts stderr "trim: $seconds"
-        } else {
-            set cpu [expr {$cpu + $seconds}]
-        }
-        puts stderr "trim: time step too small at a limit of [format %g [expr {$largest_step * 1e12}]] ps"
-    }
-    if {$status} {
-        error $log
-    }
+    lassign [spice::ladder "trim: calibration" largest_step $largest_steps {
+        attempt $dir $netlist $cells $clear $header $largest_step from_rest
+    }] log largest_step
     set result [result $log $vdd $clear]
-    dict set result cpu_s [expr {$cpu + [cpu [file join $folder trim.log]]}]
+    dict set result cpu_s [expr {[spice::spent $folders] - $before}]
     dict set result largest_step $largest_step
     set clear_text [expr {$clear ? [format ", clear error %.4f %%" [dict get $result replica_clear_error_pct]] : ""}]
     puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%%s, %.0f s cpu at a %g ps limit" \
@@ -327,17 +290,29 @@ proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0}} {
     return $result
 }
 
-# CPU seconds of a run, from the rusage that the deck prints at its end
-proc trim::cpu {path} {
-    if {![file exists $path]} {
-        error "no log $path to read the CPU time from"
+# One rung of the calibration's ladder, and its log. Some mismatch seeds of
+# the summed bias give no operating point by any stepping. Such a run starts
+# again from rest, all nodes at 0 V with the supply on, as at power-up, and
+# the bias starts itself well before the calibration does. The rungs after
+# it start from rest as well.
+proc trim::attempt {dir netlist cells clear header largest_step rest} {
+    upvar 1 $rest from_rest
+    while 1 {
+        set name [format calibration_%gps [expr {$largest_step * 1e12}]]
+        if {$from_rest} {
+            append name _from_rest
+        }
+        set folder [spice::folder $dir $name]
+        set vvp [compile $folder]
+        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear $header]
+        if {![catch {spice::run $folder trim.cir 1200 paused} log options]} {
+            return $log
+        }
+        set code [dict get $options -errorcode]
+        if {$from_rest || [lindex $code 0] ne "SPICE" || [lindex $code 1] ne "operating_point"} {
+            return -options $options $log
+        }
+        puts stderr "trim: no operating point at a limit of [format %g [expr {$largest_step * 1e12}]] ps, repeated from rest"
+        set from_rest 1
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$} $text -> seconds]
-        || ![string is double -strict $seconds]} {
-        error "$path gives no analysis time"
-    }
-    return $seconds
 }

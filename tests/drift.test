@@ -112,14 +112,6 @@ test drift-deck {the first window runs twice at a 3 ps limit, with the given hea
         [regexp {\nvtrim6 trim6 0 \{vdd\}\nvtrim5 trim5 0 0\n} $deck]
 } -result {1 1 1 1 1 1}
 
-test drift-finer-step {the 3 ps limit drops to 2 ps} -body {
-    drift::finer_step "* deck\n.tran 1p 1.2e-08 0 3p\n.control\n"
-} -result "* deck\n.tran 1p 1.2e-08 0 2p\n.control\n"
-
-test drift-finer-step-none {a deck without a 3 ps limit is an error} -body {
-    drift::finer_step "* deck\n.tran 1p 1.2e-08 0 4p\n"
-} -returnCodes error -match glob -result {no 3p step limit*}
-
 # frequencies
 test drift-frequencies {each window gives its own frequency, the repeated first one is skipped} -body {
     set path [table [file join $scratch windows.txt] {3.7e9 3.7e9 3.4e9 4.1e9} 4e-9]
@@ -205,7 +197,7 @@ test drift-drift-bad {a garbled held frequency or a calibration that is not posi
     list [catch {drift::drift {} 3.75e9}] [catch {drift::drift 3.7e9 0}] [catch {drift::drift 3.7e9 -3.75e9}]
 } -result {1 1 1}
 
-# retry at 2 ps, with spice::run stood in for
+# retry at 2 ps, with spice::run stood in for as the runner fails
 rename spice::run spice::real_run
 proc spice::run {dir deck {timeout 1800}} {
     lappend ::runs $deck
@@ -213,7 +205,8 @@ proc spice::run {dir deck {timeout 1800}} {
         table [file join $dir ring.txt] {3.7e9 3.7e9 3.4e9} 4e-9
         return "log of $deck"
     }
-    error $::failure
+    set cause [expr {[string match *Timestep* $::failure] ? "step" : "failed"}]
+    return -code error -errorcode [list SPICE [list $cause] [list [dict create dir $dir deck $deck line $::failure cpu 0]]] $::failure
 }
 
 test drift-run-deck-retry {a deck that stops on a small time step runs again at 2 ps} -body {

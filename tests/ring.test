@@ -502,47 +502,4 @@ test ring-final-deck {the final deck holds the trim and shares the step limit} -
         [regexp {\n\.tran 1p 2e-08 0 3p\n} $deck]
 } -result {1 1 1 1 1}
 
-# the shared step limit, with a stand-in for the runs
-test ring-run-shared {decks that ran at 3 ps run again at 2 ps when another needed 2 ps} -setup {
-    rename ring::run_pair ring::real_run_pair
-    proc ring::run_pair {folders decks} {
-        lappend ::ran $decks
-        lmap deck $decks {expr {$deck eq "b.cir" ? "ring: b.cir again with a 2p step limit" : "ok"}}
-    }
-    set ::ran {}
-    foreach name {a b c} {
-        spice::write [file join $scratch $name.cir] "* deck\n.tran 1p 1e-07 0 3p\n"
-    }
-} -body {
-    ring::run_shared [list $scratch $scratch $scratch] {a.cir b.cir c.cir}
-    list $::ran [file exists [file join $scratch 2p_a.cir]] [file exists [file join $scratch 2p_b.cir]]
-} -cleanup {
-    rename ring::run_pair {}
-    rename ring::real_run_pair ring::run_pair
-} -result {{{a.cir b.cir c.cir} {2p_a.cir 2p_c.cir}} 1 0}
-
-test ring-run-shared-alike {decks that all ran at one step limit run once} -setup {
-    rename ring::run_pair ring::real_run_pair
-    proc ring::run_pair {folders decks} {
-        lappend ::ran $decks
-        lmap deck $decks {list ok}
-    }
-    set ::ran {}
-} -body {
-    ring::run_shared [list $scratch $scratch] {a.cir c.cir}
-    set ::ran
-} -cleanup {
-    rename ring::run_pair {}
-    rename ring::real_run_pair ring::run_pair
-} -result {{a.cir c.cir}}
-
-# step limit
-test ring-finer-step {the retry lowers the step limit to 2 ps} -body {
-    ring::finer_step "* deck\n.tran 1p 8.25e-08 0 3p\n.control\n" bands.cir
-} -result "* deck\n.tran 1p 8.25e-08 0 2p\n.control\n"
-
-test ring-finer-step-none {a deck without a 3 ps limit is an error} -body {
-    ring::finer_step "* deck\n.tran 1p 8.25e-08\n" bands.cir
-} -returnCodes error -match glob -result {no step limit to reduce in bands.cir}
-
 cleanupTests

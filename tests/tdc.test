@@ -184,31 +184,35 @@ test deck-pins {the tdc pins follow the cell's port order, code 7 and region 4 f
 } -result 1
 
 # seed results
-test result-read {a seed's last line gives its figures} -body {
-    dict get [tdc::result 3 "trim: code 70\nresult code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1 calibration_cpu_s 90 flash_cpu_s 20"] code_minus_0p4
+proc seed_result {args} {
+    dict merge {code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1 calibration_cpu_s 90 flash_cpu_s 20} $args
+}
+
+test result-read {a seed's result gives its figures} -body {
+    dict get [tdc::check 3 [seed_result]] code_minus_0p4
 } -result -1
 
 test result-nominal {the nominal result carries its extension figures} -body {
-    set result [tdc::result nominal "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20 replica_clear_error_pct 0.01 extension_cpu_s 60 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}"]
+    set result [tdc::check nominal [seed_result replica_clear_error_pct 0.01 extension_cpu_s 60 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}]]
     dict get [dict get $result extension] ext_sign_error_lag_1ns
 } -result 1
 
 test result-nominal-clear {a nominal result without the clear's error is an error, a seed's is not} -body {
-    set line "result code 67 c32_error_pct 0.7 flash_error_steps 0.07 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20 extension_cpu_s 60"
-    list [catch {tdc::result nominal $line} message] [string match {*replica_clear_error_pct*} $message] \
-        [dict get [tdc::result 2 $line] code]
+    set result [seed_result code 67 extension_cpu_s 60]
+    list [catch {tdc::check nominal $result} message] [string match {*replica_clear_error_pct*} $message] \
+        [dict get [tdc::check 2 $result] code]
 } -result {1 1 67}
 
-test result-missing {output without a result is an error} -body {
-    tdc::result 3 "trim: code 70"
+test result-missing {a result that is no dict is an error} -body {
+    tdc::check 3 "trim: code 70"
 } -returnCodes error -match glob -result {*gave no result*}
 
 test result-short {a result without a figure is an error} -body {
-    tdc::result 3 "result code 70 c32_error_pct 0.5 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20"
+    tdc::check 3 [dict remove [seed_result] flash_error_steps]
 } -returnCodes error -match glob -result {*flash_error_steps*}
 
 test result-nan {a figure that is not a number is an error} -body {
-    tdc::result 3 "result code 70 c32_error_pct nan flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 0 calibration_cpu_s 90 flash_cpu_s 20"
+    tdc::check 3 [seed_result c32_error_pct nan]
 } -returnCodes error -match glob -result {*c32_error_pct*}
 
 # seed, with the runs replaced
@@ -220,14 +224,14 @@ test seed-mismatch {a seed runs on a copy of the netlist in which every device d
     set ::env(SIGNOFF_NETLIST) $path
     set ::env(SIGNOFF_HEADER) $header
     rename tdc::measure tdc::real_measure
-    proc tdc::measure {dir netlist} {
+    proc tdc::measure {dir netlist clear header} {
         set handle [open $netlist]
         set cells [read $handle]
         close $handle
-        set handle [open $::env(SIGNOFF_HEADER)]
-        set header [read $handle]
+        set handle [open $header]
+        set text [read $handle]
         close $handle
-        list $cells $header
+        list $cells $text [expr {$::env(SIGNOFF_HEADER) ne $header}] $clear
     }
     set status [catch {tdc::seed 4} result]
     rename tdc::measure {}
@@ -237,11 +241,11 @@ test seed-mismatch {a seed runs on a copy of the netlist in which every device d
     if {$status} {
         error $result
     }
-    lassign $result cells header
+    lassign $result cells header own clear
     list [regexp {N1 a a vss vss nmos_rvt l=20n nfin=2 m=1 delvtrand=\{agauss\(0, sigma_vt / 1.41421, 1\)\}} $cells] \
-        [string range $header 0 [string first "\n" $header]] [regexp {seed=1} $header]
+        [string range $header 0 [string first "\n" $header]] [regexp {seed=1} $header] $own $clear
 } -result {1 {.options seed=4
-} 0}
+} 0 1 0}
 
 test seed-missing-size {a device without its number of fins is refused} -body {
     set path [file join $scratch cells.spice]

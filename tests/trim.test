@@ -152,50 +152,49 @@ test deck-held-code {a deck at a code holds each trim bit, least significant fir
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim-test-[pid]]
 file mkdir $scratch
 
-test cpu-read {the analysis time of a log} -body {
-    spice::write [file join $scratch cpu.log] "Total elapsed time (seconds) = 9.5\nTotal analysis time (seconds) = 315.963\n"
-    trim::cpu [file join $scratch cpu.log]
-} -result 315.963
-
-test cpu-missing {a log without its analysis time, or no log, is an error} -body {
-    spice::write [file join $scratch cpu.log] "Total analysis time (seconds) = garbled\n"
-    list [catch {trim::cpu [file join $scratch cpu.log]}] [catch {trim::cpu [file join $scratch none.log]}]
-} -result {1 1}
-
 test compile-capitals {a run folder with capitals in its path is refused before ngspice would lose the logic} -body {
     trim::compile /tmp/Runs/calibration_50ps
 } -returnCodes error -match glob -result {*lowercase the co-simulation path /tmp/Runs/calibration_50ps/trim_cosim.vvp*}
 
-# calibrate against a stand-in ngspice run that stops at the given limits
-proc calibrate_with {stopping {stopped_log 0}} {
+# A stand-in for spice::run, in place while a script runs: it notes each
+# run in the runner's record with 2.5 CPU seconds for a failed one and 12.5
+# for one that goes through, and fails as the runner does, with the cause
+# and line in the error code.
+proc with_runs {body script} {
     file delete -force $::scratch
     file mkdir $::scratch
     rename spice::run spice::real_run
     rename trim::compile trim::real_compile
     proc trim::compile {folder} {return $folder/trim_cosim.vvp}
     proc spice::run {dir deck timeout pauses} "
-        if {\[regexp {calibration_(\\S+)ps} \$dir -> limit\] && \$limit in {$stopping}} {
-            if {$stopped_log} {
-                set handle \[open \[file join \$dir trim.log\] w\]
-                puts \$handle {Total analysis time (seconds) = 2.5}
-                close \$handle
-            }
-            error {ngspice reported a failure: doAnalyses: TRAN:  Timestep too small}
+        set failure \[apply {{dir} {$body}} \$dir\]
+        if {\$failure ne {}} {
+            lassign \$failure cause line
+            lappend spice::finished \[dict create dir \$dir deck \$deck cpu 2.5 failed 1\]
+            return -code error -errorcode \[list SPICE \[list \$cause\] \[list \[dict create dir \$dir deck \$deck line \$line cpu 2.5\]\]\] \\
+                \"ngspice reported a failure in \$dir/\$deck: \$line\"
         }
-        set handle \[open \[file join \$dir trim.log\] w\]
-        puts \$handle {Total analysis time (seconds) = 12.5}
-        close \$handle
+        lappend spice::finished \[dict create dir \$dir deck \$deck cpu 12.5 failed 0\]
         return \[::log 67\]
     "
-    set status [catch {trim::calibrate $::scratch} result]
+    set status [catch {uplevel 1 $script} result options]
     rename spice::run {}
     rename spice::real_run spice::run
     rename trim::compile {}
     rename trim::real_compile trim::compile
-    if {$status} {
-        error $result
+    return -options $options $result
+}
+
+# calibrate against a stand-in run that stops at the given limits
+proc calibrate_with {stopping} {
+    with_runs "
+        if {\[regexp {calibration_(\\S+)ps} \$dir -> limit\] && \$limit in {$stopping}} {
+            return {step {doAnalyses: TRAN:  Timestep too small}}
+        }
+    " {
+        set result [trim::calibrate $::scratch]
+        list [dict get $result code] [dict get $result largest_step] [dict get $result cpu_s]
     }
-    list [dict get $result code] [dict get $result largest_step] [dict get $result cpu_s]
 }
 
 test calibrate-first {a run that goes through at the first limit is kept} -body {
@@ -204,56 +203,50 @@ test calibrate-first {a run that goes through at the first limit is kept} -body 
 
 test calibrate-retry {a time step too small is run again at the next limit} -body {
     list [calibrate_with 50] [calibrate_with {50 20}] [calibrate_with {50 20 5}]
-} -result {{67 20e-12 12.5} {67 5e-12 12.5} {67 2e-12 12.5}}
+} -result {{67 20e-12 15.0} {67 5e-12 17.5} {67 2e-12 20.0}} -errorOutput *calibration:*50* -match glob
 
-test calibrate-stopped-time {the CPU time of a stopped run counts where its log gives it} -body {
-    lindex [calibrate_with {50 20 5} 1] 2
-} -result 20.0
+test calibrate-stopped-time {the CPU time of every stopped run counts} -body {
+    lindex [calibrate_with {50 20 5}] 2
+} -result 20.0 -errorOutput * -match glob
 
 test calibrate-all-stop {a run that stops at every limit is an error} -body {
     calibrate_with {50 20 5 2}
-} -returnCodes error -match glob -result {*Timestep too small*}
+} -returnCodes error -match glob -result {*Timestep too small*} -errorOutput *
+
+test calibrate-other {a failure of another cause is not run again} -body {
+    set ::attempts 0
+    list [catch {with_runs {incr ::attempts; return {failed {Error: unknown subckt}}} {trim::calibrate $::scratch}} message] \
+        $message $::attempts
+} -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_50ps/trim.cir: Error: unknown subckt} 1} -match glob
 
 # calibrate against a stand-in run that finds no operating point unless it
 # starts from rest, or never
 proc calibrate_from_rest {rest_fails} {
-    file delete -force $::scratch
-    file mkdir $::scratch
-    rename spice::run spice::real_run
-    rename trim::compile trim::real_compile
-    proc trim::compile {folder} {return $folder/trim_cosim.vvp}
-    proc spice::run {dir deck timeout pauses} "
-        set handle \[open \[file join \$dir trim.log\] w\]
+    with_runs "
         if {!\[string match *_from_rest \$dir\] || $rest_fails} {
-            puts \$handle {Error: The operating point could not be simulated successfully.}
-            close \$handle
-            error {ngspice failed: child process exited abnormally}
+            return {operating_point {Error: The operating point could not be simulated successfully.}}
         }
-        puts \$handle {Total analysis time (seconds) = 12.5}
-        close \$handle
-        return \[::log 67\]
-    "
-    set status [catch {trim::calibrate $::scratch} result]
-    rename spice::run {}
-    rename spice::real_run spice::run
-    rename trim::compile {}
-    rename trim::real_compile trim::compile
-    if {$status} {
-        error $result
+    " {
+        set result [trim::calibrate $::scratch]
+        set handle [open [file join $::scratch calibration_50ps_from_rest trim.cir]]
+        set deck [read $handle]
+        close $handle
+        list [dict get $result code] [dict get $result largest_step] [regexp -line {^tran \S+ \S+ 0 \S+ uic$} $deck]
     }
-    set handle [open [file join $::scratch calibration_50ps_from_rest trim.cir]]
-    set deck [read $handle]
-    close $handle
-    list [dict get $result code] [dict get $result largest_step] [regexp -line {^tran \S+ \S+ 0 \S+ uic$} $deck]
 }
 
 test calibrate-from-rest {a run with no operating point is repeated once from rest} -body {
     calibrate_from_rest 0
-} -result {67 50e-12 1}
+} -result {67 50e-12 1} -errorOutput *repeated\ from\ rest* -match glob
 
 test calibrate-from-rest-fails {a run from rest that also fails is an error} -body {
     calibrate_from_rest 1
-} -returnCodes error -match glob -result {*exited abnormally*}
+} -returnCodes error -match glob -result {*operating point could not be simulated*} -errorOutput *
+
+test calibrate-header {a header given in place of the corner's is the one the deck includes} -body {
+    set lines [trim::circuit /dev/null 5 {} /x/seed3_header.spice]
+    list [lindex $lines 0] [lindex [trim::circuit /dev/null 5] 0]
+} -result {{.include /x/seed3_header.spice} {.include /dev/null}}
 
 file delete -force $scratch
 cleanupTests
