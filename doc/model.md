@@ -72,7 +72,6 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::deck parameters events stop ?mode?` | the deck text |
 | `model::prepare dir name parameters events stop ?mode?` | a run folder with the deck and its stimulus table |
 | `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu`, `events` and, with `wave` set, `wave` |
-| `model::parallel jobs ?width?` | runs decks side by side, at most `width` at once (by default `spice::jobs`, which reads `KUMEX_JOBS`), starting each as soon as a place is free, and returns their logs in the order of the jobs |
 | `model::read_vcd path` | every recorded signal as a list of time and level pairs |
 | `model::level_at changes time`, `model::edges changes ?rise\|fall?`, `model::bus_value signals names` | a level, the edge times, a bus as time and integer pairs |
 | `model::kumex_setup parameters`, `model::datapath_setup parameters trim N` | the timing of each mode's runs |
@@ -120,7 +119,7 @@ A relock is the rise of `lock` that starts the high level lasting to the next re
 
 A flag latches until reset, and a reset repeats calibration and band search, so each run ends in one loss and every loss case after lock has its own cold start. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The runs go side by side, as many at once as `spice::jobs` allows. The phase response's 24 runs go beside the cold start, and the relock and search runs follow, because their times come from the cold start's record.
+The runs go side by side through `spice::pool`, as many at once as `spice::jobs` allows. The phase response's 24 runs go beside the cold start, and the relock and search runs follow, because their times come from the cold start's record.
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 

@@ -70,7 +70,7 @@ The run can also time the clear, and the TDC bench has it do so on the nominal d
 
 The TDC bench, `benches/tdc.tcl`, runs the calibration of the previous section and then, at the converged code, the calibration circuit with the TDC beside it on one transient of consecutive reference cycles. `fb` comes from its own source through 200 Ω as pulses one ring period (267 ps) wide, one for each reference edge. The flash run holds `ext_on` low and moves `fb` by 0, 0, +0.4 and -0.4 of a 15.625 ps step. The decoded flash code of each cycle is read at the next rising reference edge as `zero_code`, `code_plus_0p4` and `code_minus_0p4`. The replica's second measurement in that run, from the cleared state, gives Tu, and `flash_error_steps` is the distance of the span from tap 1 to tap 8, scaled by 8/7, from Tu in eighths of Tu. `c32_error_pct` is taken in the calibration's own transient on the edge after `done`.
 
-Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The seeds do not time the clear, because a second replica would differ from the running one by its own offsets. The nominal devices and the seeds run side by side in child processes, up to `spice::jobs`. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
+Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The seeds do not time the clear, because a second replica would differ from the running one by its own offsets. The nominal devices and the seeds run side by side as tasks of `spice::parallel` in one process, with up to `spice::jobs` ngspice runs at once. Each seed passes its own copy of the netlist and of the corner header, which sets its seed, to the calibration and flash decks. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
 
 The figures below are from `signoff sim signoff/kumex.toml tdc` at each corner on the schematic netlists (transistors), with the output inverter and flash pitch described above. Each corner ran alone on a machine shared with other work, with the jobs of the bench side by side (three at ss and ff, two at tt).
 
