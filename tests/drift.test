@@ -238,6 +238,13 @@ test drift-run-deck-other {any other failure is not run again} -body {
     list [catch {drift::run_deck $folder hot.spice 67 {{6 512}} 4e-9} message] $message $::runs
 } -result {1 {ngspice reported a failure: Error: unknown subckt} ring.cir}
 
+test drift-measure-pair {the hot and cold decks each give their own frequencies} -body {
+    set ::runs {}
+    set ::passes {ring.cir}
+    set result [drift::measure_pair [file join $scratch pair] {hot cold} {hot.spice cold.spice} 67 {{6 512} {6 0}}]
+    list [llength $result] [lsort $::runs] [expr {abs([lindex $result 1 1] / 3.4e9 - 1) < 1e-5}]
+} -result {2 {ring.cir ring.cir} 1}
+
 rename spice::run {}
 rename spice::real_run spice::run
 

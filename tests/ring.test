@@ -502,4 +502,33 @@ test ring-final-deck {the final deck holds the trim and shares the step limit} -
         [regexp {\n\.tran 1p 2e-08 0 3p\n} $deck]
 } -result {1 1 1 1 1}
 
+# the runs, with spice::stepped stood in for
+test ring-run-shared {the settling decks go on one ladder as a group} -setup {
+    rename spice::stepped spice::real_stepped
+    proc spice::stepped {decks limits} {
+        lappend ::ladders [list $decks $limits]
+        lmap deck $decks {lindex $deck 1}
+    }
+    set ::ladders {}
+} -body {
+    list [ring::run_shared {f1 f2 f3} {a.cir b.cir c.cir}] $::ladders
+} -cleanup {
+    rename spice::stepped {}
+    rename spice::real_stepped spice::stepped
+} -result {{a.cir b.cir c.cir} {{{{f1 a.cir 1500} {f2 b.cir 1500} {f3 c.cir 1500}} {3p 2p}}}}
+
+test ring-run-each {decks that are not compared go each on a ladder of its own} -setup {
+    rename spice::stepped spice::real_stepped
+    proc spice::stepped {decks limits} {
+        lappend ::ladders [list $decks $limits]
+        lmap deck $decks {string cat "log of " [lindex $deck 1]}
+    }
+    set ::ladders {}
+} -body {
+    list [ring::run_each {f1 f2} {a.cir b.cir}] $::ladders
+} -cleanup {
+    rename spice::stepped {}
+    rename spice::real_stepped spice::stepped
+} -result {{{log of a.cir} {log of b.cir}} {{{{f1 a.cir 1500}} {3p 2p}} {{{f2 b.cir 1500}} {3p 2p}}}}
+
 cleanupTests
