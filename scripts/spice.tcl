@@ -309,7 +309,7 @@ proc spice::pool {decks {jobs ""}} {
 # fails and every run that failed in it stopped for a cause the ladder
 # retries (a time step too small unless others are named), the whole script
 # runs again at the next rung, so that every deck of a pair shares one
-# rung. Each retry is printed with its cause and failing line. The result
+# rung. Each retry is printed with its cause and deck. The result
 # is the script's and the rung it ran at.
 proc spice::ladder {what name rungs script {retried step}} {
     upvar 1 $name rung
@@ -329,14 +329,17 @@ proc spice::ladder {what name rungs script {retried step}} {
                 return -options $options $result
             }
         }
-        set text [join [lmap cause [lindex $code 1] detail [lindex $code 2] {
-            format "%s in %s (%s)" [string map {step "time step too small" operating_point "no operating point"} $cause] \
-                [file join [dict get $detail dir] [dict get $detail deck]] [dict get $detail line]
-        }] "; "]
+        set causes [lmap cause [lindex $code 1] detail [lindex $code 2] {
+            format "%s in %s" [string map {step "time step too small" operating_point "no operating point"} $cause] \
+                [file join [dict get $detail dir] [dict get $detail deck]]
+        }]
         if {$index == $count - 1} {
-            return -code error -errorcode $code "$what: stopped at every rung down to [lindex $rungs end]: $text\n$result"
+            set lines [lmap text $causes detail [lindex $code 2] {format "%s (%s)" $text [dict get $detail line]}]
+            return -code error -errorcode $code "$what: stopped at every rung down to [lindex $rungs end]: [join $lines {; }]\n$result"
         }
-        puts stderr "$what: $text at [lindex $rungs $index]; all its runs again at [lindex $rungs $index+1]"
+        # The failing line stays in the run's log. Quoted here, ngspice's own
+        # words would make signoff take the retried bench's output as failed.
+        puts stderr "$what: [join $causes {; }] at [lindex $rungs $index]; all its runs again at [lindex $rungs $index+1]"
     }
 }
 

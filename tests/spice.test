@@ -373,7 +373,7 @@ test spice-ladder-pair {a pair retries together when one of its decks stops, and
         spice::ladder "pair" step {r5 r3 r2} {pair_at $step [expr {$step eq "r5" ? "stop" : "good"}] good}
     }] status result
     list $status [lindex $result 1] [lmap log [lindex $result 0] {string trim $log}]
-} -result {0 r3 {{ran good_r3} {ran good_b_r3}}} -errorOutput "pair: time step too small in */stop_r5/stop_r5.cir (doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-20: trouble with node \"xring.stage1\") at r5; all its runs again at r3\n" -match glob
+} -result {0 r3 {{ran good_r3} {ran good_b_r3}}} -errorOutput "pair: time step too small in */stop_r5/stop_r5.cir at r5; all its runs again at r3\n" -match glob
 
 test spice-ladder-first {a script that runs at the first rung is not run again} -body {
     lassign [with_stand_in {spice::ladder "one" step {r5 r3} {pair_at $step good good}}] status result code record
@@ -387,7 +387,7 @@ test spice-ladder-other {a failure of another cause is raised at once} -body {
 
 test spice-ladder-exhausted {a script that stops at every rung fails with the last cause} -body {
     lassign [with_stand_in {spice::ladder "all" step {r5 r3} {pair_at $step stop good}}] status result code
-    list $status [lindex $code 1] [string match {all: stopped at every rung down to r3: time step too small in *stop_r3.cir*} $result]
+    list $status [lindex $code 1] [string match {all: stopped at every rung down to r3: time step too small in *stop_r3.cir (doAnalyses: TRAN:  Timestep too small;*} $result]
 } -result {1 step 1} -errorOutput {*at r5; all its runs again at r3*} -match glob
 
 test spice-ladder-causes {a ladder of option sets retries a failed operating point} -body {
