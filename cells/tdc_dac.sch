@@ -147,16 +147,16 @@ C {lab_pin.sym} 1740 500 0 0 {name=l88 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 1780 530 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {four agreed unit diodes: 4 I_unit} 1720 545 0 0 0.2 0.2 {}
-C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'75k*rscale'"}
+C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'100k*rscale'"}
 C {lab_pin.sym} 2020 470 0 0 {name=l91 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 2020 530 0 0 {name=l92 sig_type=std_logic lab=vtail}
-T {vtail low-pass near 150 kHz: 40 nV/rtHz, against 287 at 5 MOhm} 1980 545 0 0 0.2 0.2 {}
+T {vtail low-pass: 41 nV/rtHz, against 287 at 5 MOhm. At ss and -40 C the n capacitor falls to about 3.3 pF, and 100k keeps the corner below 500 kHz there} 1980 545 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 200 700 0 0 {name=N23 model=nmos_slvt l=1u nfin=4 m=2700}
 C {lab_pin.sym} 220 670 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 700 0 0 {name=l94 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {gate capacitor, 10 to 18 pF over vtail's range. A p capacitor to vdd sits at 0.43 V and leaks 0.1 to 0.3 uA through the resistor} 160 745 0 0 0.2 0.2 {}
+T {gate capacitor, 3.3 to 23 pF over corners and temperature. A p capacitor to vdd sits at 0.43 V and leaks 0.1 to 0.3 uA through the resistor} 160 745 0 0 0.2 0.2 {}
 C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 670 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 730 0 0 {name=l96 sig_type=std_logic lab=vss}

@@ -115,7 +115,7 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
    * - L3
      - The 5 MOhm vtail resistor puts 287 nV/rtHz on every tail gate, estimated at 5 to 9 ps rms through the loop.
      - blocks jitter
-     - 75 kOhm times rscale with 10 to 18 pF of n gate capacitance to vss, and a bypass switch closed by ``fast``.
+     - 100 kOhm times rscale with 3.3 to 23 pF of n gate capacitance to vss, and a bypass switch closed by ``fast``.
      - ring bench, own row ``vtail_rejection``; vtail line of the jitter estimate
    * - L4
      - The PTAT bias raises the unit current by 39.5% from 25 to 125 C, so at a held trim the ring leaves the DAC range with temperature.

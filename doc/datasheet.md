@@ -35,7 +35,7 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 | cap_bank | node band[4:0] vss | five binary switched capacitors; a high bit adds capacitance |
 | integral_dac | unary_n[30:0] binary_n[4:0] vtail ring_top vdd vss | 31 unary units of 32 LSB and a binary part of 1 to 16 LSB, controls active low |
 | bias | ibias vdd vss | a PTAT beta multiplier and a Vgs/R current summed, with start-up, for a near-flat tail current at a held trim |
-| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | the calibrated unit current; `vtail` leaves through 75 kOhm and 10 to 18 pF of n gate capacitance, a low-pass near 150 kHz shared by ring, steering and DAC, whose resistor `fast` bypasses while the trim moves |
+| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | the calibrated unit current; `vtail` leaves through 100 kOhm and 3.3 to 23 pF of n gate capacitance, a low-pass of 60 to 420 kHz shared by ring, steering and DAC, whose resistor `fast` bypasses while the trim moves |
 | ring_buffer | in out vdd vss | restores full swing from the starved ring |
 | div23 | clk modin p_n modout out vdd vss | TSPC 2/3 cell |
 | divider | clk p[2:0] fb vdd vss | three div23 cells, N = 8 to 15, program retimed on the fb edge |
