@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts stimulus.tcl]
 
 namespace eval spine {
     variable period_pll [expr {1.0 / 3.75e9}]
@@ -7,6 +9,17 @@ namespace eval spine {
     variable half_pll [expr {$period_pll / 2}]
     variable edge 20e-12
     variable spine_file [file join $spice::root spice spine.sp]
+
+    # the ring's targets at N = 15 and N = 8
+    variable targets {15 3.75e9 8 2.0e9}
+    variable top_code 1023
+    variable coarse_bands {0 4 8 12 16 20 24 28 31}
+    variable window 2.5e-9
+    variable settle 0.8e-9
+
+    # The band search places the ring within this share of its target. The
+    # row is held at 40% of the 3.75 GHz period whatever the ring gives.
+    variable rate_tolerance 0.03
 
     # set from the corner by main
     variable corner {}
@@ -23,18 +36,258 @@ proc spine::header {title {cells {}} {models {}}} {
     return "* spine bench, $title\n.include $models\n.include $cells\n.include $spine_file\n"
 }
 
-# The spine is the hand-written level in spice/spine.sp. Its second branch
-# at each fan-out is one spine_buffer with a lumped segment load, which gives
-# the input load of a branch without the subtree behind it.
-proc spine::circuit {} {
-    set text "vsupply vdd 0 {vdd}\nvspine vdd_spine 0 {vdd}\n"
+# The ring as the chip runs it: bias and tdc_dac at the trim, the ring with
+# its cap banks, the integral dac and idle steering, its buffer, and the
+# divider as the buffer's other load. Band, code and divider modulus come as
+# sources from the caller. The ring's frequency does not depend on the
+# buffer's load, so the band search leaves the divider out.
+proc spine::ring_block {trim {divider 1}} {
+    set text "vsupply vdd 0 {vdd}\n"
+    append text [stimulus::bias $trim]
+    append text "xring vtail ring_top rail band4 band3 band2 band1 band0 ring vdd 0 ring\n"
+    append text "xsteering 0 upb 0 dnb ring_top rail vdd 0 steering\nvupb upb 0 {vdd}\nvdnb dnb 0 {vdd}\n"
+    append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
+    append text "xring_buffer ring pll vdd 0 ring_buffer\n"
+    if {$divider} {
+        append text "xdivider pll p2 p1 p0 fb vdd 0 divider\ncfb fb 0 'cwire*cscale'\n"
+    }
+    foreach net {vtail ring_top rail ring pll} {
+        append text "c$net $net 0 'cwire*cscale'\n"
+    }
+    return $text
+}
+
+# Sources for band, dac code and divider modulus, from a list of
+# {time band code divide} settings, the first at time zero.
+proc spine::ring_sources {settings} {
+    variable edge
+    variable vdd
+    set signals {}
+    foreach setting $settings {
+        lassign $setting time band code divide
+        set levels [stimulus::controls $code]
+        set p [expr {$divide - 8}]
+        if {$p < 0 || $p > 7} {
+            error "divide by $divide is outside 8 to 15"
+        }
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict lappend signals band$bit $time [expr {($band >> $bit) & 1}]
+            dict lappend signals binary_n$bit $time [dict get $levels binary_n$bit]
+        }
+        for {set bit 0} {$bit < 31} {incr bit} {
+            dict lappend signals unary_n$bit $time [dict get $levels unary_n$bit]
+        }
+        for {set bit 0} {$bit < 3} {incr bit} {
+            dict lappend signals p$bit $time [expr {($p >> $bit) & 1}]
+        }
+    }
+    set text ""
+    dict for {name pairs} $signals {
+        set level [lindex $pairs 1]
+        set points "0 [expr {$level * $vdd}]"
+        foreach {time next} [lrange $pairs 2 end] {
+            if {$next != $level} {
+                append points " [format %.6g $time] [expr {$level * $vdd}] [format %.6g [expr {$time + $edge}]] [expr {$next * $vdd}]"
+                set level $next
+            }
+        }
+        if {[llength $points] == 2} {
+            append text "v$name $name 0 [lindex $points 1]\n"
+        } else {
+            append text "v$name $name 0 pwl($points)\n"
+        }
+    }
+    return $text
+}
+
+# Ring alone at a list of {band code} windows, the first repeated ahead to
+# settle from the operating point.
+proc spine::band_deck {trim windows table} {
+    variable window
+    set windows [linsert $windows 0 [lindex $windows 0]]
+    set settings {}
+    set time 0.0
+    foreach entry $windows {
+        lappend settings [list $time {*}$entry 15]
+        set time [expr {$time + $window}]
+    }
+    set text [header "ring at [llength $windows] settings"]
+    append text [ring_block $trim 0]
+    append text [ring_sources $settings]
+    append text ".ic v(xring.stage1)=0\n"
+    append text ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.6g $time] 0 3p\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata $table v(pll)\nrusage everything\n.endc\n.end\n"
+    return $text
+}
+
+# Frequency of each window after the first, from the buffered ring; an
+# empty entry where the window holds fewer than three rising edges.
+proc spine::window_frequencies {path count} {
+    variable window
+    variable settle
+    variable vdd
+    set table [measure::read_table $path]
+    set rises [measure::crossings [dict get $table time] [dict get $table v(pll)] [expr {0.5 * $vdd}] rise]
+    set results {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index * $window + $settle}]
+        set to [expr {($index + 1) * $window}]
+        set edges {}
+        foreach time $rises {
+            if {$time >= $from && $time <= $to} {lappend edges $time}
+        }
+        if {[llength $edges] < 3} {
+            lappend results {}
+            continue
+        }
+        lappend results [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    }
+    return $results
+}
+
+# The band whose mid-code frequency a straight line in log frequency between
+# the two coarse bands around the target puts nearest to it, with its two
+# neighbours. Frequency falls as the band rises, and a window too slow to
+# measure lies below every target.
+proc spine::candidate_bands {bands frequencies target} {
+    if {[llength $bands] != [llength $frequencies] || [llength $bands] < 2} {
+        error "[llength $bands] bands and [llength $frequencies] frequencies"
+    }
+    set previous {}
+    foreach band $bands frequency $frequencies {
+        if {$frequency ne "" && ![string is double -strict $frequency]} {
+            error "frequency $frequency of band $band is not a number"
+        }
+        if {$previous ne "" && ($frequency eq "" || $frequency < $target)} {
+            lassign $previous above high
+            if {$frequency eq ""} {
+                set middle [expr {($above + $band) / 2.0}]
+            } else {
+                set middle [expr {$above + ($band - $above) * log($high / $target) / log($high / $frequency)}]
+            }
+            set middle [expr {int(round($middle))}]
+            return [lsort -unique -integer [list [expr {max(0, $middle - 1)}] $middle [expr {min(31, $middle + 1)}]]]
+        }
+        if {$frequency ne "" && $frequency >= $target} {
+            set previous [list $band $frequency]
+        } else {
+            set previous {}
+        }
+    }
+    error "no two coarse bands bracket [format %.4g [expr {$target / 1e9}]] GHz"
+}
+
+# Of the bands that reach the target between codes 0 and 1023, the one whose
+# code lies nearest mid, with the code on a straight line between the ends,
+# as the band search of the logic prefers.
+proc spine::choose {bands slow fast target} {
+    variable top_code
+    set chosen {}
+    foreach band $bands low $slow high $fast {
+        if {$low <= $target && $high >= $target} {
+            set code [expr {int(round(($target - $low) / ($high - $low) * $top_code))}]
+            if {$chosen eq "" || abs($code - 512) < abs([lindex $chosen 1] - 512)} {
+                set chosen [list $band $code]
+            }
+        }
+    }
+    if {$chosen eq ""} {
+        error "no band of [join $bands {, }] reaches [format %.4g [expr {$target / 1e9}]] GHz between codes 0 and $top_code"
+    }
+    return $chosen
+}
+
+# Decks side by side up to spice::jobs; each entry is {folder deck timeout}.
+# Returns the logs in order and adds each run's CPU seconds to the named
+# variable of the caller.
+proc spine::run_all {runs cpu_name} {
+    upvar 1 $cpu_name cpu
+    set jobs [spice::jobs 2]
+    set waiting $runs
+    set running {}
+    set logs [lrepeat [llength $runs] {}]
+    set index 0
+    set failures {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting entry]
+            lassign $entry folder deck timeout
+            lappend running [list $index [spice::start $folder $deck $timeout]]
+            incr index
+        }
+        set still {}
+        foreach pair $running {
+            lassign $pair slot handle
+            if {[spice::ended $handle]} {
+                if {[catch {spice::finish $handle} log]} {
+                    set folder [dict get $handle dir]
+                    set deck [dict get $handle deck]
+                    if {[regexp {Timestep too small} $log] && ![string match 2p_* $deck]} {
+                        set cpu [expr {$cpu + [stopped_cpu [dict get $handle log]]}]
+                        finer_step $folder $deck
+                        puts stderr "spine: $deck again with a 2p step limit"
+                        lappend still [list $slot [spice::start $folder 2p_$deck [lindex $runs $slot 2]]]
+                        continue
+                    }
+                    lappend failures $log
+                } else {
+                    lset logs $slot $log
+                    set cpu [expr {$cpu + [trim::cpu [dict get $handle log]]}]
+                }
+            } else {
+                lappend still $pair
+            }
+        }
+        set running $still
+        if {[llength $running]} {after 200}
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $logs
+}
+
+# A copy of a deck with its step limit lowered to 2p, as the ring bench
+# repeats a run that stopped with a time step too small.
+proc spine::finer_step {folder deck} {
+    set handle [open [file join $folder $deck]]
+    set text [read $handle]
+    close $handle
+    if {![regsub {(\n\.tran 1p \S+ 0) [34]p} $text {\1 2p} fine]} {
+        error "no 3p or 4p step limit to lower in $deck"
+    }
+    spice::write [file join $folder 2p_$deck] $fine
+}
+
+# CPU seconds of a stopped run, where its log gives them
+proc spine::stopped_cpu {log} {
+    if {[catch {trim::cpu $log} seconds]} {
+        puts stderr "spine: $seconds"
+        return 0.0
+    }
+    return $seconds
+}
+
+# bench nets: sources through 200 ohm, the switch, its acknowledges into
+# one synchroniser input each, and the spine
+proc spine::switch_circuit {} {
+    set text "vspine vdd_spine 0 {vdd}\n"
     append text "rref ref_source ref 200\n"
-    append text "rpll pll_source ring 200\nxring_buffer ring pll vdd 0 ring_buffer\n"
     append text "rsel sel_source sel 200\nrrst rst_source rst_n 200\nrlost lost_source ref_lost 200\n"
-    append text "xswitch pll ref sel rst_n ref_lost ack out vdd 0 clock_switch\n"
-    # ack goes to one synchroniser input in the logic
-    append text "cack ack 0 '1f*cscale'\n"
+    append text "xswitch pll ref sel rst_n ref_lost ack_pll ack_ref out vdd 0 clock_switch\n"
+    append text "cack_pll ack_pll 0 '1f*cscale'\ncack_ref ack_ref 0 '1f*cscale'\n"
+    foreach net {ref sel rst_n ref_lost out} {
+        append text "c$net $net 0 'cwire*cscale'\n"
+    }
     append text "xspine out tile vdd_spine 0 spine\n"
+    return $text
+}
+
+# the pll input from a source through 200 ohm, for the deck with the ring stopped
+proc spine::source_circuit {} {
+    set text "vsupply vdd 0 {vdd}\n"
+    append text "rpll pll_source ring 200\nxring_buffer ring pll vdd 0 ring_buffer\n"
+    append text "cring ring 0 'cwire*cscale'\ncpll pll 0 'cwire*cscale'\n"
     return $text
 }
 
@@ -45,18 +298,63 @@ proc spine::steps {start_level changes} {
     set level [expr {$start_level * $vdd}]
     set points "0 $level"
     foreach {time to} $changes {
-        append points " [format %.5g $time] $level"
+        append points " [format %.6g $time] $level"
         set level [expr {$to * $vdd}]
-        append points " [format %.5g [expr {$time + $edge}]] $level"
+        append points " [format %.6g [expr {$time + $edge}]] $level"
     }
     return "pwl($points)"
 }
 
-# No operating point is solved. At ff_0p735v_m40c the switch has none that
-# ngspice can find, so every deck starts from zero with the reset asserted
-# or with its state set by .ic.
-proc spine::control {table stop} {
-    return ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.5g $stop] 0 4p uic\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata $table v(tile) v(out) v(ack) v(pll)\n.endc\n.end\n"
+# A reference whose edges start at 1 ns and every half period after, and
+# stops at the level it reached by the stop time.
+proc spine::reference {stop} {
+    variable period_ref
+    set changes {}
+    set level 0
+    for {set time 1e-9} {$time < $stop} {set time [expr {$time + $period_ref / 2}]} {
+        set level [expr {1 - $level}]
+        lappend changes $time $level
+    }
+    steps 0 $changes
+}
+
+# No operating point is solved for a deck with the switch. At ff_0p735v_m40c
+# the switch has none that ngspice can find, so every deck starts from zero,
+# with the ring's nodes at their operating point where it runs.
+proc spine::control {table stop {step 3p}} {
+    return ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.6g $stop] 0 $step uic\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\nwrdata $table v(tile) v(out) v(ack_pll) v(ack_ref) v(pll)\nrusage everything\n.endc\n.end\n"
+}
+
+# The ring block's operating point, as .ic lines for a deck started from
+# zero. The ring's first stage is then pulled low so that it starts at once.
+proc spine::operating_deck {trim setting} {
+    set text [header "ring operating point"]
+    append text [ring_block $trim 0]
+    append text [ring_sources [list [list 0 {*}$setting]]]
+    append text ".options rshunt=1e9 abstol=1e-10\n.control\nop\nwrnodev operating.ic\nrusage everything\n.endc\n.end\n"
+    return $text
+}
+
+proc spine::initial_lines {path} {
+    if {![file exists $path]} {
+        error "no operating point $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value]} {
+            if {$node ne "xring.stage1" && ![string match *#* $node]} {
+                lappend lines ".ic v($node)=$value"
+            }
+        }
+    }
+    if {[llength $lines] < 20} {
+        error "the operating point $path holds [llength $lines] nodes, too few for the ring"
+    }
+    lappend lines ".ic v(xring.stage1)=0"
+    return "[join $lines \n]\n"
 }
 
 proc spine::window {times values from to} {
@@ -103,76 +401,43 @@ proc spine::level_at {table name time} {
     expr {[lindex [dict get $table $name] $index] > 0.5 * $vdd}
 }
 
-# the spine end at the pll rate over a window
-proc spine::check_rate {table from to where} {
+# Each {time column level} of a list must hold, or the case it names fails.
+proc spine::check_states {table states} {
+    foreach {time name level case} $states {
+        if {[level_at $table $name $time] != $level} {
+            error [format "%s: %s is %s at %.3f ns" $case $name [expr {$level ? "low" : "high"}] [expr {$time * 1e9}]]
+        }
+    }
+}
+
+# the spine end at a clock's rate over a window
+proc spine::check_rate {table from to where {period {}} {tolerance 0.01}} {
     variable vdd
     variable period_pll
+    if {$period eq ""} {set period $period_pll}
     lassign [window [dict get $table time] [dict get $table v(tile)] $from $to] part_times part_tile
     set frequency [measure::frequency $part_times $part_tile [expr {0.5 * $vdd}]]
-    if {abs($frequency * $period_pll - 1) > 0.01} {
+    if {abs($frequency * $period - 1) > $tolerance} {
         error "spine end runs at $frequency Hz $where"
     }
 }
 
-# the handshake must have ended where the select points
-proc spine::check_switching {table ups downs} {
-    foreach time $ups {
-        if {![level_at $table v(ack) [expr {$time + 10e-9}]]} {
-            error "ack is low 10 ns after the select rose at $time"
-        }
-    }
-    foreach time $downs {
-        if {[level_at $table v(ack) [expr {$time + 1.8e-9}]]} {
-            error "ack is high 1.8 ns after the select fell at $time"
-        }
-    }
-}
-
-proc spine::check_start {table start_ring stop} {
+# duty at the spine end over a window at a clock's rate
+proc spine::duty_over {table from to period} {
     variable vdd
-    foreach time [list 1.2e-9 $start_ring] {
-        if {[level_at $table v(ack) $time]} {
-            error "ack is high at $time, before the ring started"
-        }
-    }
-    if {![level_at $table v(ack) $stop]} {
-        error "ack never rose after the ring started"
-    }
-    set first [lindex [measure::crossings [dict get $table time] [dict get $table v(tile)] [expr {0.5 * $vdd}] both] 0]
-    if {$first eq "" || $first < $start_ring} {
-        error "the spine end toggled before the ring started"
-    }
+    variable rate_tolerance
+    check_rate $table $from $to "from [format %.3f [expr {$from * 1e9}]] ns" $period $rate_tolerance
+    lassign [window [dict get $table time] [dict get $table v(tile)] $from $to] part_times part_tile
+    measure::duty $part_times $part_tile [expr {0.5 * $vdd}]
 }
 
-proc spine::check_loss {table select stop} {
-    if {[level_at $table v(ack) $select] || ![level_at $table v(ack) $stop]} {
-        error "ack did not follow the select after the reference was lost"
-    }
-    check_rate $table [expr {$stop - 1.2e-9}] $stop "after the reference was lost"
-}
-
-# duty of the pll clock at the spine end before each switch to the reference
-proc spine::duties {table downs} {
-    variable vdd
-    set times [dict get $table time]
-    set tile [dict get $table v(tile)]
-    set duties {}
-    foreach time $downs {
-        set from [expr {$time - 2.2e-9}]
-        check_rate $table $from $time "before the select fell at $time"
-        lassign [window $times $tile $from $time] part_times part_tile
-        lappend duties [measure::duty $part_times $part_tile [expr {0.5 * $vdd}]]
-    }
-    return $duties
-}
-
-# a whole reference pulse at the spine end between each switch and its end
-proc spine::check_reference {table downs ends} {
+# a whole reference pulse at the spine end in each window
+proc spine::check_reference {table starts ends} {
     variable vdd
     variable period_ref
     set times [dict get $table time]
     set tile [dict get $table v(tile)]
-    foreach time $downs end $ends {
+    foreach time $starts end $ends {
         lassign [window $times $tile $time $end] part_times part_tile
         set rises [measure::crossings $part_times $part_tile [expr {0.5 * $vdd}] rise]
         set falls [measure::crossings $part_times $part_tile [expr {0.5 * $vdd}] fall]
@@ -217,21 +482,62 @@ proc spine::delays {table ups} {
     return $delays
 }
 
-# the duty furthest from 50%, the first of a tie
-proc spine::worst_duty {duties} {
-    measure::check_list duties $duties
-    set worst [lindex $duties 0]
-    foreach duty $duties {
-        if {abs($duty - 50) > abs($worst - 50)} {
-            set worst $duty
-        }
-    }
-    return $worst
-}
-
 proc spine::mean {values} {
     measure::check_list values $values
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Time from a reset to the fall of ack_pll after it, with the clock stopped.
+proc spine::held_clear {table reset} {
+    variable vdd
+    set falls [measure::crossings [dict get $table time] [dict get $table v(ack_pll)] [expr {0.5 * $vdd}] fall]
+    set index [expr {[lsearch -sorted -real -bisect $falls $reset] + 1}]
+    if {$index >= [llength $falls]} {
+        error [format "ack_pll did not fall after the reset at %.3f ns" [expr {$reset * 1e9}]]
+    }
+    expr {[lindex $falls $index] - $reset}
+}
+
+# Phase of each time within the clock whose rising edges are given, as a
+# share of the period that follows the edge before it.
+proc spine::phases {rises times} {
+    measure::check_list "rising edges" $rises 2
+    set phases {}
+    foreach time $times {
+        set index [lsearch -sorted -real -bisect $rises $time]
+        if {$index < 0 || $index + 1 >= [llength $rises]} {
+            error "no whole period of the clock around [format %.3f [expr {$time * 1e9}]] ns"
+        }
+        set start [lindex $rises $index]
+        set end [lindex $rises [expr {$index + 1}]]
+        lappend phases [expr {($time - $start) / ($end - $start)}]
+    }
+    return $phases
+}
+
+# the first rising edge at or after a time, extended from measured edges
+proc spine::edge_after {rises time} {
+    measure::check_list "rising edges" $rises 2
+    set first [lindex $rises 0]
+    set period [expr {([lindex $rises end] - $first) / ([llength $rises] - 1)}]
+    expr {$first + ceil(($time - $first) / $period) * $period}
+}
+
+# The deck with the ring driving the switch: ring settings as ring_sources
+# takes them, sel, rst_n and ref_lost as {time level} changes, and the
+# reference stopped at ref_stop.
+proc spine::sequence_deck {title trim settings initial sel rst lost ref_stop stop table {cells {}} {models {}} {options {}}} {
+    set deck [header $title $cells $models]
+    append deck [ring_block $trim]
+    append deck [ring_sources $settings]
+    append deck [switch_circuit]
+    append deck "vref ref_source 0 [reference $ref_stop]\n"
+    append deck "vsel sel_source 0 [steps {*}$sel]\n"
+    append deck "vrst rst_source 0 [steps {*}$rst]\n"
+    append deck "vlost lost_source 0 [steps {*}$lost]\n"
+    append deck $options
+    append deck $initial
+    append deck [control $table $stop]
 }
 
 proc spine::main {} {
@@ -242,143 +548,273 @@ proc spine::main {} {
     variable period_ref
     variable half_pll
     variable edge
+    variable targets
+    variable coarse_bands
+    variable top_code
+    variable rate_tolerance
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set netlist [dict get $corner netlist]
-    set folder [spice::folder [dict get $corner dir] spine]
-
-    # switching: select changes at several phases of both clocks
-    # The first rise comes 10 ps before a reference sampling edge and the first
-    # fall 13 ps before a pll sampling edge, both inside the synchronisers' window.
-    set pll_delay 0.137e-9
-    set ref_delay 1e-9
-    set up {15.0e-9 39.53e-9 62.0e-9}
-    set down {27.19e-9 51.1e-9 75.7e-9}
-    set stop 89e-9
-    set changes {}
-    foreach rise $up fall $down {
-        lappend changes $rise 1 $fall 0
+    set dir [dict get $corner dir]
+    if {![info exists ::env(SIGNOFF_SIGMA_VT)]} {
+        error "SIGNOFF_SIGMA_VT is not set"
     }
-    set high_pll [expr {$half_pll - $edge}]
-    set high_ref [expr {$period_ref / 2 - $edge}]
-    set deck [header "switching between pll and reference"]
-    append deck [circuit]
-    append deck "vpll pll_source 0 pulse(0 {vdd} $pll_delay $edge $edge $high_pll $period_pll)\n"
-    append deck "vref ref_source 0 pulse(0 {vdd} $ref_delay $edge $edge $high_ref $period_ref)\n"
-    append deck "vsel sel_source 0 [steps 0 $changes]\n"
-    append deck "vrst rst_source 0 [steps 0 {0.5e-9 1}]\n"
-    append deck "vlost lost_source 0 0\n"
-    append deck [control switching.txt $stop]
-    spice::write [file join $folder switching.sp] $deck
-    foreach time [concat $up $down] {
-        set phase_ref [expr {fmod($time - $ref_delay, $period_ref) / $period_ref}]
-        set phase_pll [expr {fmod($time - $pll_delay, $period_pll) / $period_pll}]
-        puts stderr [format "select at %.3f ns: reference phase %.3f, pll phase %.3f" [expr {$time * 1e9}] $phase_ref $phase_pll]
-    }
-    puts stderr "running switching at [dict get $corner name]"
-    spice::run $folder switching.sp 1200
-    set switching [measure::read_table [file join $folder switching.txt]]
 
-    # start: ring held stopped, reset pulsed, then the ring starts with narrow pulses
-    set start_ring 8e-9
+    # trim by the bbpd
+    set calibration [trim::calibrate [file join $dir trim]]
+    set trim [dict get $calibration code]
+    set trim_cpu [dict get $calibration cpu_s]
+
+    # coarse bands at mid code, then the bands around each target at both
+    # ends of the dac
+    set search_cpu 0.0
+    set folder [spice::folder $dir coarse]
+    spice::write [file join $folder coarse.cir] \
+        [band_deck $trim [lmap band $coarse_bands {list $band 512}] coarse.txt]
+    run_all [list [list $folder coarse.cir 600]] search_cpu
+    set coarse [window_frequencies [file join $folder coarse.txt] [llength $coarse_bands]]
+    foreach band $coarse_bands frequency $coarse {
+        puts stderr [format "spine: band %2d at code 512, %s" $band \
+            [expr {$frequency eq "" ? "too slow to measure" : [format "%.4f GHz" [expr {$frequency / 1e9}]]}]]
+    }
+    set runs {}
+    set candidates {}
+    foreach {divide target} $targets {
+        set bands [candidate_bands $coarse_bands $coarse $target]
+        dict set candidates $divide $bands
+        set windows {}
+        foreach band $bands {
+            lappend windows [list $band 0] [list $band $top_code]
+        }
+        set folder [spice::folder $dir search_n$divide]
+        spice::write [file join $folder search.cir] [band_deck $trim $windows search.txt]
+        lappend runs [list $folder search.cir 900]
+    }
+    run_all $runs search_cpu
+    set settings {}
+    foreach {divide target} $targets entry $runs {
+        set bands [dict get $candidates $divide]
+        set frequencies [window_frequencies [file join [lindex $entry 0] search.txt] [expr {2 * [llength $bands]}]]
+        set slow {}
+        set fast {}
+        foreach {low high} $frequencies {
+            lappend slow $low
+            lappend fast $high
+        }
+        lassign [choose $bands $slow $fast $target] band code
+        dict set settings $divide [list $band $code $divide]
+        puts stderr [format "spine: N = %d, band %d code %d for %.3f GHz" $divide $band $code [expr {$target / 1e9}]]
+    }
+    puts stderr [format "spine: trim %d, %.0f s cpu in the calibration and %.0f s in the band search" $trim $trim_cpu $search_cpu]
+
+    # the ring's operating point at N = 15
+    set folder [spice::folder $dir operating]
+    spice::write [file join $folder operating.cir] [operating_deck $trim [dict get $settings 15]]
+    run_all [list [list $folder operating.cir 300]] search_cpu
+    set initial [initial_lines [file join $folder operating.ic]]
+
+    # The sequence starts as its first 3 ns, run alone, so that the ring's
+    # edges there place each reset at its phase.
+    set ring_settings [list [list 0 {*}[dict get $settings 15]] [list 33e-9 {*}[dict get $settings 8]]]
+    set runs_cpu 0.0
+    set folder [spice::folder $dir probe]
+    spice::write [file join $folder probe.cir] [sequence_deck "first 3 ns of the sequence" $trim $ring_settings $initial \
+        {1 {}} {0 {0.3e-9 1}} {0 {}} 3e-9 3e-9 probe.txt]
+    run_all [list [list $folder probe.cir 600]] runs_cpu
+    set probe [measure::read_table [file join $folder probe.txt]]
+    lassign [window [dict get $probe time] [dict get $probe v(pll)] 1e-9 3e-9] part_times part_pll
+    set ring_rises [measure::crossings $part_times $part_pll [expr {0.5 * $vdd}] rise]
+    if {[llength $ring_rises] < 4} {
+        error "[llength $ring_rises] ring edges from 1 to 3 ns"
+    }
+    set ring_period [expr {([lindex $ring_rises end] - [lindex $ring_rises 0]) / ([llength $ring_rises] - 1)}]
+
+    # Reset mid-clock with the pll selected at N = 15, at four phases after
+    # a rising edge, each held until the pll enable has cleared through its
+    # synchroniser and released until it is set again.
+    set resets {0.3e-9 1}
+    set states {}
+    set spacing [expr {13 * $ring_period}]
+    set pll_resets {}
+    set first_edge [edge_after $ring_rises 3e-9]
+    set index 0
+    foreach phase {0.06 0.3 0.55 0.8} {
+        set time [expr {$first_edge + $index * $spacing + $phase * $ring_period}]
+        lappend pll_resets $time
+        lappend resets $time 0 [expr {$time + 1.6e-9}] 1
+        lappend states [expr {$time + 1.55e-9}] v(ack_pll) 0 "reset with the pll selected" \
+            [expr {$time + $spacing - 0.15e-9}] v(ack_pll) 1 "release with the pll selected"
+        incr index
+    }
+
+    # A request back to the pll while the move to the reference is pending:
+    # the reference synchroniser has taken the request when sel rises
+    # again, so one whole reference pulse reaches the tile between the two.
+    set selects {17e-9 0 19.3e-9 1}
+    lappend states 18.9e-9 v(ack_pll) 0 "request to the reference" \
+        24e-9 v(ack_ref) 1 "request back to the pll" 27.9e-9 v(ack_ref) 0 "request back to the pll" \
+        29e-9 v(ack_pll) 1 "request back to the pll"
+    set duty_n15 {29.2e-9 31e-9}
+
+    # the move to the reference, and N = 8 loaded at 33 ns
+    lappend selects 31e-9 0
+    lappend states 32.9e-9 v(ack_pll) 0 "move to the reference" 39.5e-9 v(ack_ref) 1 "move to the reference"
+
+    # reset with the reference selected, 60 ps after its rising edge
+    set ref_resets {41.07e-9}
+    lappend resets 41.07e-9 0 47.6e-9 1
+    lappend states 47.5e-9 v(ack_ref) 0 "reset with the reference selected" \
+        55.5e-9 v(ack_ref) 1 "release with the reference selected"
+
+    # A request back to the reference while the move to the pll is pending:
+    # the reference enable has cleared and the pll synchroniser has taken
+    # the request when sel falls again, so the pll enable is set for a
+    # cycle or two.
+    lappend selects 56e-9 1 63.65e-9 0
+    lappend states 63.5e-9 v(ack_ref) 0 "request to the pll" 71.5e-9 v(ack_ref) 1 "request back to the reference" \
+        71.5e-9 v(ack_pll) 0 "request back to the reference"
+
+    # The reference stops high during the move to the pll, before its
+    # enable has cleared. ref_lost clears it without a reference edge, and
+    # the logic's sel, which follows ref_lost, is already high.
+    lappend selects 72e-9 1
+    set ref_stop 77.5e-9
+    set lost_time 82.2e-9
+    lappend states 81.9e-9 v(ack_ref) 1 "reference stopped high" 82.7e-9 v(ack_ref) 0 "reference lost" \
+        85e-9 v(ack_pll) 1 "reference lost"
+    set duty_n8 {85.2e-9 87.5e-9}
+    set stop 87.5e-9
+
+    set extended $ring_rises
+    while {[lindex $extended end] < [lindex $pll_resets end] + $ring_period} {
+        lappend extended [expr {[lindex $extended end] + $ring_period}]
+    }
+    foreach time $pll_resets phase [phases $extended $pll_resets] {
+        puts stderr [format "spine: reset at %.3f ns, %.3f of the ring period after its rising edge (extended from the first 3 ns)" [expr {$time * 1e9}] $phase]
+    }
+
+    set runs {}
+    set folder [spice::folder $dir sequence]
+    spice::write [file join $folder sequence.cir] [sequence_deck "sequence on one transient" $trim $ring_settings $initial \
+        [list 1 $selects] [list 0 [lrange $resets 0 end]] [list 0 [list $lost_time 1]] $ref_stop $stop sequence.txt]
+    lappend runs [list $folder sequence.cir 1800]
+
+    # Start with the ring held stopped and both enables set, as after a bad
+    # power-up: reset clears them at once, since its delay starts
+    # discharged. The ring's first narrow pulses come from a source, because
+    # the ring itself starts from its bias over microseconds. Then the ring
+    # stops high and reset clears the pll enable after its delay.
+    set start_ring 3e-9
     set halves {30e-12 40e-12 55e-12 70e-12 85e-12 100e-12 115e-12}
     set time $start_ring
-    set points "0 0 [format %.5g $time] 0"
+    set points "0 0 [format %.6g $time] 0"
     set level 0
     foreach width [concat $halves [lrepeat 24 $half_pll]] {
         set level [expr {1 - $level}]
-        append points " [format %.5g [expr {$time + $edge}]] [expr {$level * $vdd}]"
+        append points " [format %.6g [expr {$time + $edge}]] [expr {$level * $vdd}]"
         set time [expr {$time + $width}]
-        append points " [format %.5g $time] [expr {$level * $vdd}]"
+        append points " [format %.6g $time] [expr {$level * $vdd}]"
     }
-
-    # rounded as the deck writes it, so that the last sample is read at its time
-    set start_stop [format %.5g [expr {$time + $half_pll}]]
+    set stopped [expr {$time + $edge}]
+    set held [expr {$stopped + 1e-9}]
+    set start_stop [expr {$held + 25e-9}]
     set deck [header "start with the ring stopped"]
-    append deck [circuit]
+    append deck [source_circuit]
+    append deck [switch_circuit]
     append deck "vpll pll_source 0 pwl($points)\n"
-    append deck "vref ref_source 0 pulse(0 {vdd} $ref_delay $edge $edge $high_ref $period_ref)\n"
+    append deck "vref ref_source 0 [reference $start_stop]\n"
     append deck "vsel sel_source 0 {vdd}\n"
-    append deck "vrst rst_source 0 [steps 1 {0.3e-9 0 1.3e-9 1}]\n"
+    append deck "vrst rst_source 0 [steps 0 [list 1.3e-9 1 $held 0]]\n"
     append deck "vlost lost_source 0 0\n"
-    # both enables start set, as after a bad power-up
-    set high {pll_n pll4_master en_pll ref_n ref2_master en_ref clear_pll_n clear_ref_n ref_lost_n}
-    set low {ack_n pll_p pll4_hold pll4_slave ref_p ref2_hold ref2_slave clear_pll clear_ref}
-    append deck ".ic v(ack)=$vdd"
+    set high {pll_n pll4_master en_pll ref_n ref2_master en_ref ref_lost_n clear_ref_n}
+    set low {ack_pll_n ack_ref_n pll_p pll4_hold pll4_slave ref_p ref2_hold ref2_slave reset_slow clear_ref}
+    append deck ".ic v(ack_pll)=$vdd v(ack_ref)=$vdd"
     foreach node $high {append deck " v(xswitch.$node)=$vdd"}
     foreach node $low {append deck " v(xswitch.$node)=0"}
     append deck "\n"
     append deck [control start.txt $start_stop]
-    spice::write [file join $folder start.sp] $deck
-    puts stderr "running start at [dict get $corner name]"
-    spice::run $folder start.sp 600
-    set start [measure::read_table [file join $folder start.txt]]
+    set start_folder [spice::folder $dir start]
+    spice::write [file join $start_folder start.sp] $deck
+    lappend runs [list $start_folder start.sp 900]
 
-    # reference loss: the reference stops low, ref_lost clears its enable and
-    # the select moves to the pll with no further reference edge
-    set ref_points "0 0"
-    foreach rise {1e-9 5e-9 9e-9} {
-        set fall [expr {$rise + $period_ref / 2}]
-        append ref_points " [format %.5g $rise] 0 [format %.5g [expr {$rise + $edge}]] $vdd"
-        append ref_points " [format %.5g $fall] $vdd [format %.5g [expr {$fall + $edge}]] 0"
-    }
-    set lost_time 14e-9
-    set lost_select 14.5e-9
-    set lost_stop 17.5e-9
-    set deck [header "reference loss"]
-    append deck [circuit]
-    append deck "vpll pll_source 0 pulse(0 {vdd} $pll_delay $edge $edge $high_pll $period_pll)\n"
-    append deck "vref ref_source 0 pwl($ref_points)\n"
-    append deck "vsel sel_source 0 [steps 0 [list $lost_select 1]]\n"
-    append deck "vrst rst_source 0 [steps 0 {0.5e-9 1}]\n"
-    append deck "vlost lost_source 0 [steps 0 [list $lost_time 1]]\n"
-    append deck [control loss.txt $lost_stop]
-    spice::write [file join $folder loss.sp] $deck
-    puts stderr "running reference loss at [dict get $corner name]"
-    spice::run $folder loss.sp 600
-    set loss [measure::read_table [file join $folder loss.txt]]
-
-    check_switching $switching $up $down
-    check_start $start $start_ring $start_stop
-    check_loss $loss $lost_select $lost_stop
-    set duties [duties $switching $down]
-    check_reference $switching $down [concat [lmap rise [lrange $up 1 end] {expr {$rise + 2.5e-9}}] $stop]
-    set delays [delays $switching $up]
-
-    # mismatch: each device instance draws its own threshold offset
-    set mismatch_cells [file join $folder mismatch_cells.sp]
+    # mismatch: each device instance draws its own threshold offset, the
+    # ring's included, and the ring starts from the nominal operating point
+    set mismatch_cells [file join $dir mismatch_cells.sp]
     spice::mismatch $netlist $mismatch_cells
-    set mismatch_header [file join $folder mismatch_header.sp]
+    set mismatch_header [file join $dir mismatch_header.sp]
     spice::unseeded_header [dict get $corner header] $mismatch_header
-    set seed_duties {}
-    foreach seed {1 2 3 4 5 6 7 8} {
-        set seed_folder [spice::folder [dict get $corner dir] mismatch$seed]
-        set deck [header "mismatch seed $seed" $mismatch_cells $mismatch_header]
-        append deck [circuit]
-        append deck "vpll pll_source 0 pulse(0 {vdd} $pll_delay $edge $edge $high_pll $period_pll)\n"
-        append deck "vref ref_source 0 pulse(0 {vdd} $ref_delay $edge $edge $high_ref $period_ref)\n"
-        append deck "vsel sel_source 0 {vdd}\n"
-        append deck "vrst rst_source 0 [steps 0 {0.2e-9 1}]\n"
-        append deck "vlost lost_source 0 0\n"
-        append deck ".options seed=$seed\n"
-        append deck [control mismatch.txt 8e-9]
-        spice::write [file join $seed_folder mismatch.sp] $deck
-        puts stderr "running mismatch seed $seed at [dict get $corner name]"
-        spice::run $seed_folder mismatch.sp 600
-        set table [measure::read_table [file join $seed_folder mismatch.txt]]
-        lassign [window [dict get $table time] [dict get $table v(tile)] 6e-9 8e-9] part_times part_tile
-        set duty [measure::duty $part_times $part_tile [expr {0.5 * $vdd}]]
-        puts stderr [format "seed %d: duty %.2f %%" $seed $duty]
-        lappend seed_duties $duty
+    set seeds {1 2 3 4 5 6 7 8}
+    foreach seed $seeds {
+        set seed_folder [spice::folder $dir mismatch$seed]
+        spice::write [file join $seed_folder mismatch.sp] [sequence_deck "mismatch seed $seed" $trim \
+            [list [list 0 {*}[dict get $settings 15]]] $initial {1 {}} {0 {0.3e-9 1}} {0 {}} 4e-9 3.5e-9 mismatch.txt \
+            $mismatch_cells $mismatch_header ".options seed=$seed\n"]
+        lappend runs [list $seed_folder mismatch.sp 600]
+    }
+    puts stderr "spine: running the sequence, the start and [llength $seeds] mismatch seeds at [dict get $corner name]"
+    set mismatch_cpu 0.0
+    run_all $runs mismatch_cpu
+    set sequence [measure::read_table [file join $dir sequence sequence.txt]]
+    set start [measure::read_table [file join $start_folder start.txt]]
+
+    # Figures first, so that a case that fails below still leaves the
+    # shortest pulse and the duties for signoff to judge.
+    set pll_period [expr {1.0 / [lindex $targets 1]}]
+    set sequence_widths [pulses $sequence]
+    set start_widths [pulses $start]
+    puts stderr [format "spine: shortest pulse %.1f ps in the sequence and %.1f ps in the start" \
+        [expr {1e12 * [measure::worst $sequence_widths min]}] [expr {1e12 * [measure::worst $start_widths min]}]]
+    spice::figure trim_code $trim
+    spice::figure min_pulse_ps [expr {1e12 * [measure::worst $sequence_widths min]}]
+    spice::figure min_pulse_ps [expr {1e12 * [measure::worst $start_widths min]}]
+    spice::figure held_clear_ns [expr {1e9 * [held_clear $start $held]}]
+    foreach seed $seeds {
+        set table [measure::read_table [file join $dir mismatch$seed mismatch.txt]]
+        set widths [pulses $table]
+        spice::figure min_pulse_ps [expr {1e12 * [measure::worst $widths min]}]
     }
 
-    set widths [concat [pulses $switching] [pulses $start] [pulses $loss]]
-    spice::figure min_pulse_ps [expr {1e12 * [measure::worst $widths min]}]
-    spice::figure spine_delay_ps [expr {1e12 * [mean $delays]}]
-    spice::figure duty_nominal_pct [mean $duties]
-    spice::figure duty_pct [worst_duty $seed_duties]
+    # each seed's duty, printed for signoff to judge
+    foreach seed $seeds {
+        set table [measure::read_table [file join $dir mismatch$seed mismatch.txt]]
+        set duty [duty_over $table 1.8e-9 3.5e-9 $pll_period]
+        puts stderr [format "spine: seed %d, duty %.2f %%" $seed $duty]
+        spice::figure duty_pct $duty
+    }
+    set duty15 [duty_over $sequence {*}$duty_n15 $pll_period]
+    set duty8 [duty_over $sequence {*}$duty_n8 [expr {1.0 / [lindex $targets 3]}]]
+    lassign [window [dict get $sequence time] [dict get $sequence v(tile)] {*}$duty_n15] part_times part_tile
+    set f15 [measure::frequency $part_times $part_tile [expr {0.5 * $vdd}]]
+    lassign [window [dict get $sequence time] [dict get $sequence v(tile)] {*}$duty_n8] part_times part_tile
+    set f8 [measure::frequency $part_times $part_tile [expr {0.5 * $vdd}]]
+    spice::figure pll_n15_ghz [expr {$f15 / 1e9}]
+    spice::figure pll_n8_ghz [expr {$f8 / 1e9}]
+    spice::figure duty_nominal_n15_pct $duty15
+    spice::figure duty_nominal_n8_pct $duty8
+    spice::figure spine_delay_ps [expr {1e12 * [mean [delays $sequence {19.3e-9}]]}]
+    spice::figure trim_cpu_s $trim_cpu %.1f
+    spice::figure search_cpu_s $search_cpu %.1f
+    spice::figure probe_cpu_s $runs_cpu %.1f
+    spice::figure sequence_cpu_s $mismatch_cpu %.1f
+    spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $runs_cpu + $mismatch_cpu}] %.1f
+
+    # every case of the sequence and the start went as the switch should
+    check_states $sequence $states
+    check_reference $sequence {19.3e-9} {28.5e-9}
+    check_states $start [list 1.2e-9 v(ack_pll) 0 "power-up with both enables set" \
+        1.2e-9 v(ack_ref) 0 "power-up with both enables set" \
+        $start_ring v(ack_pll) 0 "power-up with both enables set" \
+        [expr {$held - 0.1e-9}] v(ack_pll) 1 "ring started" \
+        [expr {$start_stop - 0.1e-9}] v(ack_pll) 0 "reset with the ring stopped high"]
+    set first [lindex [measure::crossings [dict get $start time] [dict get $start v(tile)] [expr {0.5 * $vdd}] both] 0]
+    if {$first eq "" || $first < $start_ring} {
+        error "the spine end toggled before the ring started"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    spine::main
+    if {[catch {spine::main} message]} {
+        puts stderr "spine: $message"
+        exit 1
+    }
 }

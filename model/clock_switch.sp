@@ -3,7 +3,10 @@
 * Each enable passes a two-flop synchroniser in its own domain, on falling
 * edges, once the other enable is clear. The PLL side is clocked by fb
 * rather than the ring, so its handover takes two fb periods where the
-* circuit takes two ring periods.
+* circuit takes four ring periods. Reset clears every flop at once, as the
+* circuit's held clear does when reset is low from power-up, which is the
+* only reset the model's runs make. A reset asserted later reaches the
+* circuit's enables through the synchronisers first.
 asense [ref fb sel rst_n ref_lost] [ref_d fb_d sel_d rst_n_d ref_lost_d] switch_sense
 apll_want [sel_d ~ref_q_d] pll_want_d switch_and
 apll1 pll_want_d ~fb_d null ~rst_n_d pll1_d null switch_flop

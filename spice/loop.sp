@@ -80,7 +80,7 @@ xintegral_dac
 + integral_dac
 xring_buffer ring_out clock vdd vss ring_buffer
 xdivider clock p2 p1 p0 fb vdd vss divider
-xclock_switch clock ref sel rst_n ref_lost ack clock_out vdd vss clock_switch
+xclock_switch clock ref sel rst_n ref_lost ack ack_ref clock_out vdd vss clock_switch
 cref ref vss 'cwire*cscale'
 cfb fb vss 'cwire*cscale'
 cup up vss 'cwire*cscale'
@@ -94,4 +94,5 @@ cring_top ring_top vss 'cwire*cscale'
 crail rail vss 'cwire*cscale'
 cring_out ring_out vss 'cwire*cscale'
 cclock clock vss 'cwire*cscale'
+cack_ref ack_ref vss 'cwire*cscale'
 .ends

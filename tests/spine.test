@@ -189,68 +189,6 @@ test rate-no-clock {a window without two rises fails} -body {
     spine::check_rate [table 4e-9 v(tile) {1e-9}] 0.5e-9 3e-9 here
 } -returnCodes error -match glob -result {*rising crossings*}
 
-# check_switching
-test switching-pass {ack high 10 ns after the select rose and low 1.8 ns after it fell} -body {
-    spine::check_switching [table 20e-9 v(ack) {5e-9 16e-9}] {2e-9} {15e-9}
-} -result {}
-
-test switching-late-rise {ack still low 10 ns after the select rose fails} -body {
-    spine::check_switching [table 20e-9 v(ack) {13e-9 16e-9}] {2e-9} {15e-9}
-} -returnCodes error -match glob -result {ack is low 10 ns after the select rose at 2e-9}
-
-test switching-late-fall {ack still high 1.8 ns after the select fell fails} -body {
-    spine::check_switching [table 20e-9 v(ack) {5e-9 17e-9}] {2e-9} {15e-9}
-} -returnCodes error -match glob -result {ack is high 1.8 ns after the select fell at 15e-9}
-
-# check_start
-test start-pass {ack low until the ring starts and the spine end quiet until then} -body {
-    spine::check_start [table 6.1e-9 v(ack) {4e-9} v(tile) [clock 3.3e-9 8 $period]] 3e-9 6e-9
-} -result {}
-
-test start-early-toggle {the spine end toggling before the ring started fails} -body {
-    spine::check_start [table 6.1e-9 v(ack) {4e-9} v(tile) [concat {2e-9 2.2e-9} [clock 3.3e-9 8 $period]]] 3e-9 6e-9
-} -returnCodes error -match glob -result {*toggled before the ring started}
-
-test start-quiet {a spine end that never toggles fails} -body {
-    spine::check_start [table 6.1e-9 v(ack) {4e-9} v(tile) {}] 3e-9 6e-9
-} -returnCodes error -match glob -result {*toggled before the ring started}
-
-test start-early-ack {ack high before the ring started fails} -body {
-    spine::check_start [table 6.1e-9 v(ack) {1e-9} v(tile) [clock 3.3e-9 8 $period]] 3e-9 6e-9
-} -returnCodes error -match glob -result {ack is high at 1.2e-9*}
-
-test start-no-ack {ack that never rises fails} -body {
-    spine::check_start [table 6.1e-9 v(ack) {} v(tile) [clock 3.3e-9 8 $period]] 3e-9 6e-9
-} -returnCodes error -match glob -result {ack never rose*}
-
-# check_loss
-test loss-pass {ack follows the select and the spine end runs at the pll rate} -body {
-    spine::check_loss [table 5.1e-9 v(ack) {3e-9} v(tile) [clock 0.1e-9 18 $period]] 2e-9 5e-9
-} -result {}
-
-test loss-ack {ack already high at the select fails} -body {
-    spine::check_loss [table 5.1e-9 v(ack) {1e-9} v(tile) [clock 0.1e-9 18 $period]] 2e-9 5e-9
-} -returnCodes error -match glob -result {ack did not follow*}
-
-test loss-rate {a spine end at 2.5 GHz after the loss fails} -body {
-    spine::check_loss [table 5.1e-9 v(ack) {3e-9} v(tile) [clock 0.1e-9 12 0.4e-9]] 2e-9 5e-9
-} -returnCodes error -match glob -result {spine end runs at * Hz after the reference was lost}
-
-# duties
-test duties-high-share {the duty is the high share of the pll clock before each fall} -body {
-    spine::duties [table 7e-9 v(tile) [clock 0.1e-9 25 $period [expr {0.6 * $period}]]] {3e-9 6e-9}
-} -match within -result {1e-6 60 60}
-
-test duties-inverted {an inverted clock reads the low share} -body {
-    set toggles [concat 0.05e-9 [clock 0.1e-9 25 $period [expr {0.6 * $period}]]]
-    spine::duties [table 7e-9 v(tile) $toggles] {3e-9}
-} -match within -result {1e-6 40}
-
-test duties-rate {a window at the wrong rate names its select fall} -body {
-    set toggles [concat [clock 0.1e-9 12 $period] [clock 3.5e-9 7 0.5e-9]]
-    spine::duties [table 7e-9 v(tile) $toggles] {3e-9 6e-9}
-} -returnCodes error -match glob -result {spine end runs at * Hz before the select fell at 6e-9}
-
 # check_reference
 test reference-pass {a 2 ns pulse after pll pulses passes} -body {
     spine::check_reference [table 9e-9 v(tile) [concat [clock 1e-9 4 $period] {4e-9 6e-9}]] {1e-9} {8e-9}
@@ -303,23 +241,7 @@ test delays-no-tile {a spine end that does not follow is an error} -body {
     spine::delays [table 14e-9 v(out) $out v(tile) [lrange $tile 0 3]] {4e-9}
 } -returnCodes error -match glob -result {the spine end did not rise*}
 
-# worst_duty and mean
-test worst-duty-order {the duty furthest from 50% is found in either order} -body {
-    list [spine::worst_duty {49 52}] [spine::worst_duty {52 49}] [spine::worst_duty {48 51}] [spine::worst_duty {51 48}]
-} -result {52 52 48 48}
-
-test worst-duty-tie {of two duties equally far from 50%, the first is kept} -body {
-    list [spine::worst_duty {47 53}] [spine::worst_duty {53 47}]
-} -result {47 53}
-
-test worst-duty-empty {no duty is an error} -body {
-    spine::worst_duty {}
-} -returnCodes error -match glob -result {*empty*}
-
-test worst-duty-garbled {a duty that is not a number is an error} -body {
-    spine::worst_duty {50.1 nan}
-} -returnCodes error -match glob -result {*not a finite number*}
-
+# mean
 test mean-values {the mean of unequal values} -body {
     spine::mean {1 2 4.5}
 } -match within -result {1e-12 2.5}
@@ -331,18 +253,170 @@ test mean-empty {the mean of nothing is an error} -body {
 # a table written by ngspice through the bench's own control lines
 test control-columns {the control lines write the columns the measures read} -body {
     set text [spine::control clock.txt 1.2e-9]
-    list [regexp {\nwrdata clock.txt v\(tile\) v\(out\) v\(ack\) v\(pll\)\n} $text] \
-        [regexp {\n\.tran 1p 1.2e-09 0 4p uic\n} $text]
-} -result {1 1}
+    list [regexp {\nwrdata clock.txt v\(tile\) v\(out\) v\(ack_pll\) v\(ack_ref\) v\(pll\)\n} $text] \
+        [regexp {\n\.tran 1p 1.2e-09 0 3p uic\n} $text] [regexp {\nrusage everything\n} $text]
+} -result {1 1 1}
 
 test control-table {the measures on a table written by ngspice} -body {
     set table [measure::read_table [case clock.txt]]
     set widths [spine::pulses $table]
     lassign [spine::window [dict get $table time] [dict get $table v(tile)] 0.1e-9 1.2e-9] times tile
-    list [expr {[dict keys $table] eq {time v(tile) v(out) v(ack) v(pll)}}] \
+    list [expr {[dict keys $table] eq {time v(tile) v(out) v(ack_pll) v(ack_ref) v(pll)}}] \
         [expr {1e12 * [measure::worst $widths min]}] [expr {1e12 * [measure::worst $widths max]}] \
         [measure::duty $times $tile 0.35] [expr {1e12 * [lindex [spine::delays $table {0.2e-9}] 0]}] \
-        [spine::level_at $table v(ack) 0.4e-9] [spine::level_at $table v(ack) 1e-9]
+        [spine::level_at $table v(ack_pll) 0.4e-9] [spine::level_at $table v(ack_pll) 1e-9]
 } -match within -result {1e-3 1 106.6667 160 60 100 0 1}
+
+# check_states
+test states-pass {every listed level holds} -body {
+    spine::check_states [table 4e-9 v(ack_pll) {1e-9} v(ack_ref) {2e-9 3e-9}] \
+        {0.5e-9 v(ack_pll) 0 start 1.5e-9 v(ack_pll) 1 "pll on" 2.5e-9 v(ack_ref) 1 "reference on" 3.5e-9 v(ack_ref) 0 "reference off"}
+} -result {}
+
+test states-wrong-level {a level that does not hold names its case, column and time} -body {
+    spine::check_states [table 4e-9 v(ack_pll) {1e-9} v(ack_ref) {2e-9 3e-9}] \
+        {1.5e-9 v(ack_pll) 1 "pll on" 3.5e-9 v(ack_ref) 1 "reference lost"}
+} -returnCodes error -result {reference lost: v(ack_ref) is low at 3.500 ns}
+
+test states-high-when-low {a high level where low is wanted fails} -body {
+    spine::check_states [table 4e-9 v(ack_pll) {1e-9}] {2e-9 v(ack_pll) 0 "reset with the pll selected"}
+} -returnCodes error -result {reset with the pll selected: v(ack_pll) is high at 2.000 ns}
+
+test states-no-column {a missing column is an error} -body {
+    spine::check_states [table 4e-9 v(ack_pll) {1e-9}] {2e-9 v(ack_ref) 0 "reference"}
+} -returnCodes error -match glob -result {*}
+
+# check_rate with a period and tolerance of its own
+test rate-own-period {a 2 GHz clock passes against its own period and fails against 3.75 GHz} -body {
+    set table [table 6e-9 v(tile) [clock 0.1e-9 10 0.5e-9]]
+    list [catch {spine::check_rate $table 0.5e-9 5e-9 here 0.5e-9 0.03}] [catch {spine::check_rate $table 0.5e-9 5e-9 here}]
+} -result {0 1}
+
+test rate-own-tolerance {a clock 2% slow passes at 3% and fails at 1%} -body {
+    set table [table 6e-9 v(tile) [clock 0.1e-9 20 [expr {$period * 1.02}]]]
+    list [catch {spine::check_rate $table 0.5e-9 5e-9 here $period 0.03}] [catch {spine::check_rate $table 0.5e-9 5e-9 here $period 0.01}]
+} -result {0 1}
+
+# duty_over
+test duty-over-share {the high share of a 2 GHz clock of 60% duty} -body {
+    spine::duty_over [table 6e-9 v(tile) [clock 0.1e-9 10 0.5e-9 0.3e-9]] 0.5e-9 5e-9 0.5e-9
+} -match within -result {1e-6 60}
+
+test duty-over-inverted {an inverted clock reads the low share} -body {
+    spine::duty_over [table 6e-9 v(tile) [concat 0.05e-9 [clock 0.1e-9 10 0.5e-9 0.3e-9]]] 0.5e-9 5e-9 0.5e-9
+} -match within -result {1e-6 40}
+
+test duty-over-rate {a window at a rate 10% off fails} -body {
+    spine::duty_over [table 6e-9 v(tile) [clock 0.1e-9 10 0.55e-9]] 0.5e-9 5e-9 0.5e-9
+} -returnCodes error -match glob -result {spine end runs at * Hz from 0.500 ns}
+
+# held_clear
+test held-clear-time {the time from a reset to the fall of ack_pll after it} -body {
+    spine::held_clear [table 30e-9 v(ack_pll) {1e-9 5e-9 6e-9 20e-9}] 6.5e-9
+} -match within -result {1e-15 13.51e-9}
+
+test held-clear-none {ack_pll that never falls after the reset is an error} -body {
+    spine::held_clear [table 30e-9 v(ack_pll) {1e-9 5e-9}] 6.5e-9
+} -returnCodes error -result {ack_pll did not fall after the reset at 6.500 ns}
+
+# phases and edge_after
+test phases-known {times at a tenth and at 0.6 of a 400 ps period} -body {
+    spine::phases {1e-9 1.4e-9 1.8e-9 2.2e-9} {1.04e-9 2.04e-9}
+} -match within -result {1e-9 0.1 0.6}
+
+test phases-outside {a time after the last whole period is an error} -body {
+    spine::phases {1e-9 1.4e-9 1.8e-9} {1.9e-9}
+} -returnCodes error -match glob -result {no whole period of the clock around 1.900 ns}
+
+test edge-after-extended {the first edge at or after a time, from the measured period} -body {
+    list [spine::edge_after {1e-9 1.4e-9 1.8e-9} 3.1e-9] [spine::edge_after {1e-9 1.4e-9 1.8e-9} 3.0e-9]
+} -match within -result {1e-15 3.4e-9 3.0e-9}
+
+# candidate_bands and choose
+test candidates-interpolated {the band that a line in log frequency puts at the target, and its neighbours} -body {
+    list [spine::candidate_bands {0 4 8 12} {5.0e9 4.0e9 3.2e9 2.7e9} 3.75e9] \
+        [spine::candidate_bands {0 4 8 12} {5.0e9 4.0e9 3.2e9 2.7e9} 3.3e9]
+} -result {{4 5 6} {6 7 8}}
+
+test candidates-too-slow {a window too slow to measure lies below the target} -body {
+    spine::candidate_bands {20 24 28 31} {2.02e9 1.80e9 1.62e9 {}} 1.5e9
+} -result {29 30 31}
+
+test candidates-ends {the neighbours stop at bands 0 and 31} -body {
+    spine::candidate_bands {0 4} {5.0e9 4.0e9} 4.98e9
+} -result {0 1}
+
+test candidates-none {a target above every band is an error} -body {
+    spine::candidate_bands {0 4 8} {5.0e9 4.0e9 3.2e9} 5.5e9
+} -returnCodes error -match glob -result {no two coarse bands bracket 5.5 GHz}
+
+test candidates-garbled {a frequency that is not a number is an error} -body {
+    spine::candidate_bands {0 4 8} {5.0e9 fast 3.2e9} 3.5e9
+} -returnCodes error -match glob -result {frequency fast of band 4 is not a number}
+
+test choose-nearest-mid {of two bands that reach the target, the code nearer mid, in either order} -body {
+    list [spine::choose {4 5} {3.6e9 3.4e9} {3.9e9 3.8e9} 3.75e9] [spine::choose {5 4} {3.4e9 3.6e9} {3.8e9 3.9e9} 3.75e9]
+} -result {{4 512} {4 512}}
+
+test choose-line {the code on a straight line between the two ends of the dac} -body {
+    spine::choose {7} {2.0e9} {3.0e9} 2.25e9
+} -result {7 256}
+
+test choose-none {no band that reaches the target is an error} -body {
+    spine::choose {4 5} {3.8e9 3.76e9} {4.0e9 3.9e9} 3.75e9
+} -returnCodes error -match glob -result {no band of 4, 5 reaches 3.75 GHz*}
+
+# ring_sources and reference
+test ring-sources-change {band, dac and modulus step together, steady pins are levels} -body {
+    set text [spine::ring_sources {{0 5 526 15} {33e-9 20 439 8}}]
+    list [regexp {\nvband2 band2 0 0.7\n} "\n$text"] [regexp {\nvband0 band0 0 pwl\(0 0.7 3.3e-08 0.7 3.302e-08 0.0\)\n} "\n$text"] \
+        [regexp {\nvp0 p0 0 pwl\(0 0.7 3.3e-08 0.7 3.302e-08 0.0\)\n} "\n$text"] [regexp {\nvunary_n16 unary_n16 0 0.7\n} "\n$text"] \
+        [regexp {\nvunary_n15 unary_n15 0 pwl\(0 0.0 3.3e-08 0.0 3.302e-08 0.7\)\n} "\n$text"] \
+        [regexp {\nvband1 band1 0 0.0\n} "\n$text"] [regexp {\nvunary_n12 unary_n12 0 0.0\n} "\n$text"]
+} -result {1 1 1 1 1 1 1}
+
+test ring-sources-modulus {a modulus outside 8 to 15 is an error} -body {
+    spine::ring_sources {{0 5 526 16}}
+} -returnCodes error -result {divide by 16 is outside 8 to 15}
+
+test reference-stops {the reference toggles every 2 ns from 1 ns and holds its last level} -body {
+    spine::reference 5.5e-9
+} -result {pwl(0 0.0 1e-09 0.0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0.0 5e-09 0.0 5.02e-09 0.7)}
+
+# initial_lines, from an operating point written by ngspice's wrnodev
+test initial-lines {node voltages as .ic lines, with the ring's first stage pulled low in place of its operating point} -body {
+    set text [spine::initial_lines [case operating.ic]]
+    list [regexp {\n\.ic v\(xring\.stage1\)=0\n$} $text] [regexp {\n\.ic v\(xring\.stage1\)=0\.} $text] \
+        [regexp {\.ic v\(vtail\)=0\.268412\n} $text] [llength [split [string trim $text] \n]]
+} -result {1 0 1 140}
+
+test initial-lines-missing {a missing operating point is an error} -body {
+    spine::initial_lines [case no_such.ic]
+} -returnCodes error -match glob -result {no operating point*}
+
+test initial-lines-short {an operating point with too few nodes is an error} -body {
+    spine::initial_lines [case short.ic]
+} -returnCodes error -match glob -result {*too few for the ring}
+
+# finer_step
+test finer-step-copy {a deck that stopped is copied with a 2p step limit} -body {
+    set folder [makeDirectory finer]
+    set handle [open [file join $folder deck.cir] w]
+    puts -nonewline $handle "* deck\n.tran 1p 8.75e-08 0 3p uic\n.end\n"
+    close $handle
+    spine::finer_step $folder deck.cir
+    set handle [open [file join $folder 2p_deck.cir]]
+    set text [read $handle]
+    close $handle
+    set text
+} -result "* deck\n.tran 1p 8.75e-08 0 2p uic\n.end\n"
+
+test finer-step-none {a deck without a 3p or 4p limit is an error} -body {
+    set folder [makeDirectory finer_none]
+    set handle [open [file join $folder deck.cir] w]
+    puts -nonewline $handle "* deck\n.tran 1p 8.75e-08 0 2p uic\n.end\n"
+    close $handle
+    spine::finer_step $folder deck.cir
+} -returnCodes error -result {no 3p or 4p step limit to lower in deck.cir}
 
 cleanupTests

@@ -73,6 +73,33 @@ module clock_handshake_tb;
     edges(3);
     check(on_ref && !sel, "a request withdrawn before the switch moved");
 
+    // a request back to the PLL while the move to the reference is pending
+    @(negedge clock);
+    request_pll = 1'b1;
+    ack_ref = 1'b0;
+    ack_pll = 1'b1;
+    edges(3);
+    check(on_pll, "on the PLL before the request back");
+    @(negedge clock);
+    request_pll = 1'b0;
+    ack_pll = 1'b0;
+    edges(3);
+    check(!sel && !on_pll && !on_ref, "the move to the reference pending");
+    @(negedge clock);
+    request_pll = 1'b1;
+    edges(1);
+    ack_ref = 1'b1;
+    edges(3);
+    check(sel && !on_pll && !on_ref, "the reference enable set after the request back");
+    ack_ref = 1'b0;
+    edges(3);
+    check(!on_pll, "both enables low after the request back");
+    ack_pll = 1'b1;
+    edges(1);
+    check(!on_pll, "the PLL enable still in the synchroniser");
+    edges(1);
+    check(on_pll && !on_ref, "back on the PLL");
+
     conclude();
   end
 

@@ -144,7 +144,19 @@ In lock the ring runs at N times the reference, well inside every window. A band
 
 ## Switch handshake
 
-`sel` is registered from the sequencer's request, and the enables `ack_pll` and `ack_ref` pass two-flop synchronisers. A move to the PLL is complete when `sel` is high and the enables read PLL on and reference off, and a move to the reference when `sel` is low and they read the reverse. A pending switch, with both enables low or both high, completes neither. The output `sel` is the registered request or `ref_lost`.
+`sel` is registered from the sequencer's request, and the enables `ack_pll` and `ack_ref` pass two-flop synchronisers. A move to the PLL is complete when `sel` is high and the enables read PLL on and reference off, and a move to the reference when `sel` is low and they read the reverse. A pending switch, with both enables low or both high, completes neither, so a request back during a pending switch waits for the enables of the side it returns to. The output `sel` is the registered request or `ref_lost`.
+
+The clock switch reports each of its two enables on its own output, `ack_pll` and `ack_ref`. Each enable is set on a falling edge of its own clock, four PLL edges or two reference edges after the request reaches its synchroniser, and only while the other enable is clear, so the tile never sees a partial pulse.
+
+| Event at the clock switch | How the enables clear |
+|---|---|
+| `sel` changes | the enable that is on clears through its synchroniser, then the other is set through its own |
+| `rst_n` falls while a clock runs | reset enters each synchroniser as a withdrawn request, so the enable clears on a falling edge of its clock, within four PLL or two reference periods |
+| `rst_n` held low about 14 ns at tt, at least 10 ns at every corner | a held clear clears every stage of both synchronisers without a clock, for a clock that has stopped |
+| `rst_n` low at power-up | the held clear acts at once, because its delay starts discharged |
+| `ref_lost` rises | the reference enable clears at once, without a reference edge |
+
+The held clear releases as soon as `rst_n` rises, and its delay recharges within about a nanosecond, so the next reset again clears a running clock through the synchronisers. A reset shorter than the delay clears a stopped clock's enable only at power-up.
 
 ## Timing
 

@@ -1,0 +1,13 @@
+# Clock switch: reset cut the pulse at the tile
+
+In the first clock switch, `rst_n` cleared every stage of both synchronisers and both enables at once, through the clear inputs of their latches. A reset asserted while the PLL was selected and its clock high ended the high phase at once, so the tile saw a pulse as short as the time from the PLL edge to the reset. A reset 60 ps after a PLL edge gave 61 ps at the tile pin against 106.67 ps. The switch also reported only the PLL enable on its `ack` output, so a request back to the PLL during a pending switch could not be told from a finished one.
+
+## Fix
+
+Reset now enters each synchroniser as a withdrawn request. `request_pll` and `request_ref` are three-input NOR gates with the inverted `rst_n` as the third input, so a running clock clears its enable on one of its own falling edges, after the four PLL stages or the two reference stages. The clears of the latches now come from a held clear, the NOR of `rst_n` and a copy of it delayed by 300 kOhm and 50 fF. It acts only when reset has been low for 11.15 ns at tt_0p70v_25c in the spine bench's start run, longer than the two reference periods in which the reference enable clears through its synchroniser, so it meets a running clock's enable already cleared and clears a stopped clock's enable without an edge. `ref_lost` still clears the reference enable at once. Each enable has its own output, `ack_pll` and `ack_ref`.
+
+The delay's capacitor is discharged at power-up, so a reset that is low from power-up clears both enables at once, and the ring's first narrow pulses never reach the tile.
+
+## First attempt
+
+The first cut of the fix, with 500 kOhm in the delay, recharged it only through its resistor. The spine bench's sequence at tt_0p70v_25c, on the schematic, released the power-up reset at 0.3 ns and asserted the first reset mid-clock at 3.95 ns, when the delay had charged to about a seventh of the supply. The held clear then acted at once, `ack_pll` fell 100 ps after the reset, and the tile saw a pulse of 74.3 ps. A two-fin PMOS now recharges the delay within about a nanosecond of release, and the same sequence clears the enable on a falling edge.
