@@ -685,13 +685,6 @@ proc spine::main {} {
     set duty_n8 {85.2e-9 87.5e-9}
     set stop 87.5e-9
 
-    set extended $ring_rises
-    while {[lindex $extended end] < [lindex $pll_resets end] + $ring_period} {
-        lappend extended [expr {[lindex $extended end] + $ring_period}]
-    }
-    foreach time $pll_resets phase [phases $extended $pll_resets] {
-        puts stderr [format "spine: reset at %.3f ns, %.3f of the ring period after its rising edge (extended from the first 3 ns)" [expr {$time * 1e9}] $phase]
-    }
 
     set runs {}
     set folder [spice::folder $dir sequence]
@@ -756,6 +749,12 @@ proc spine::main {} {
     run_all $runs mismatch_cpu
     set sequence [measure::read_table [file join $dir sequence sequence.txt]]
     set start [measure::read_table [file join $start_folder start.txt]]
+
+    # each reset's phase on the sequence's own ring edges
+    set rises [measure::crossings [dict get $sequence time] [dict get $sequence v(pll)] [expr {0.5 * $vdd}] rise]
+    foreach time $pll_resets phase [phases $rises $pll_resets] {
+        puts stderr [format "spine: reset at %.3f ns, %.3f of the ring period after its rising edge" [expr {$time * 1e9}] $phase]
+    }
 
     # Figures first, so that a case that fails below still leaves the
     # shortest pulse and the duties for signoff to judge.
