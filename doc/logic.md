@@ -152,11 +152,11 @@ The clock switch reports each of its two enables on its own output, `ack_pll` an
 |---|---|
 | `sel` changes | the enable that is on clears through its synchroniser, then the other is set through its own |
 | `rst_n` falls while a clock runs | reset enters each synchroniser as a withdrawn request, so the enable clears on a falling edge of its clock, within four PLL or two reference periods |
-| `rst_n` held low about 14 ns at tt, at least 10 ns at every corner | a held clear clears every stage of both synchronisers without a clock, for a clock that has stopped |
+| `rst_n` held low for the held clear's delay | a held clear clears every stage of both synchronisers without a clock, for a clock that has stopped |
 | `rst_n` low at power-up | the held clear acts at once, because its delay starts discharged |
 | `ref_lost` rises | the reference enable clears at once, without a reference edge |
 
-The held clear releases as soon as `rst_n` rises, and its delay recharges within about a nanosecond, so the next reset again clears a running clock through the synchronisers. A reset shorter than the delay clears a stopped clock's enable only at power-up.
+The held clear's delay is 11.15 ns at tt_0p70v_25c, 13.83 ns at ss_0p665v_125c and 8.70 ns at ff_0p735v_m40c in the spine bench's start run on the schematic, longer at every corner than the two reference periods of the synchronised clear. The held clear releases as soon as `rst_n` rises, and its delay recharges within about a nanosecond, so the next reset again clears a running clock through the synchronisers. A reset shorter than the delay clears a stopped clock's enable only at power-up.
 
 ## Timing
 

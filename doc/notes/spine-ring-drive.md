@@ -2,6 +2,10 @@
 
 The spine bench drove the ring buffer from an ideal trapezoid of 50% duty, while the duty at the spine end is set mainly by the ring's own waveform through the buffer. It now drives the buffer from the ring as the chip runs it: bias and tdc_dac at the trim that the calibration finds at the corner, the ring with its cap banks, the integral DAC at a fixed code, idle steering, and the divider as the buffer's other load. A coarse run at mid code over nine bands and a run over the three bands around each target at both ends of the DAC place the ring near 3.75 GHz (N = 15) and 2.0 GHz (N = 8), the band nearest mid code taken as the logic's band search takes it. The cases that were separate decks, and the new ones, are one transient in the order the chip would meet them. Only the start with the ring held stopped keeps a source for the ring's first narrow pulses, because the ring itself starts from its bias over microseconds.
 
+## Duty
+
+Driven from the ring, the duty at the spine end under mismatch spreads further than it did from the trapezoid. At ss_0p665v_125c the eight seeds gave 45.08% to 50.13%, with seeds 5 and 8 below the stretch bound of 47%, where the trapezoid had given 47.29% at worst. At tt_0p70v_25c they gave 47.17% to 50.76%. Each seed's offsets reach the ring's inverters and its buffer as well as the spine, and the ring's own high and low times differ by more than the spine's. The stretch row gates nothing, and a duty-cycle corrector on the spine is later work in the specification.
+
 ## Cost
 
 A deck with the ring, its DAC, the divider, the switch and the spine holds about 480 FinFETs, and every node moves at the ring's rate, so it costs about 7 s of analysis a nanosecond on this machine under load, against about 1.2 s for the switch and spine alone. The first sequence of 116 ns took 889 s. It was cut to 87.5 ns by taking each case from the state the one before left, and the mismatch runs from 5.5 to 3.5 ns each.
