@@ -197,77 +197,6 @@ proc spine::choose {bands slow fast target} {
     return $chosen
 }
 
-# Decks side by side up to spice::jobs; each entry is {folder deck timeout}.
-# Returns the logs in order and adds each run's CPU seconds to the named
-# variable of the caller.
-proc spine::run_all {runs cpu_name} {
-    upvar 1 $cpu_name cpu
-    set jobs [spice::jobs 2]
-    set waiting $runs
-    set running {}
-    set logs [lrepeat [llength $runs] {}]
-    set index 0
-    set failures {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $waiting]} {
-            set waiting [lassign $waiting entry]
-            lassign $entry folder deck timeout
-            lappend running [list $index [spice::start $folder $deck $timeout]]
-            incr index
-        }
-        set still {}
-        foreach pair $running {
-            lassign $pair slot handle
-            if {[spice::ended $handle]} {
-                if {[catch {spice::finish $handle} log]} {
-                    set folder [dict get $handle dir]
-                    set deck [dict get $handle deck]
-                    if {[regexp {Timestep too small} $log] && ![string match 2p_* $deck]} {
-                        set cpu [expr {$cpu + [stopped_cpu [dict get $handle log]]}]
-                        finer_step $folder $deck
-                        puts stderr "spine: $deck again with a 2p step limit"
-                        lappend still [list $slot [spice::start $folder 2p_$deck [lindex $runs $slot 2]]]
-                        continue
-                    }
-                    lappend failures $log
-                } else {
-                    lset logs $slot $log
-                    set cpu [expr {$cpu + [trim::cpu [dict get $handle log]]}]
-                }
-            } else {
-                lappend still $pair
-            }
-        }
-        set running $still
-        if {[llength $running]} {after 200}
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    return $logs
-}
-
-# A copy of a deck with its step limit lowered to 2p, as the ring bench
-# repeats a run that stopped with a time step too small.
-proc spine::finer_step {folder deck} {
-    set handle [open [file join $folder $deck]]
-    set text [read $handle]
-    close $handle
-    if {![regsub {(\n\.tran 1p \S+ 0) [34]p} $text {\1 2p} fine]} {
-        error "no 3p or 4p step limit to lower in $deck"
-    }
-    spice::write [file join $folder 2p_$deck] $fine
-}
-
-# CPU seconds of a stopped run, where its log gives them
-proc spine::stopped_cpu {log} {
-    if {[catch {trim::cpu $log} seconds]} {
-        puts stderr "spine: $seconds"
-        return 0.0
-    }
-    return $seconds
-}
-
 # bench nets: sources through 200 ohm, the switch, its acknowledges into
 # one synchroniser input each, and the spine
 proc spine::switch_circuit {} {
@@ -567,11 +496,10 @@ proc spine::main {} {
 
     # coarse bands at mid code, then the bands around each target at both
     # ends of the dac
-    set search_cpu 0.0
     set folder [spice::folder $dir coarse]
     spice::write [file join $folder coarse.cir] \
         [band_deck $trim [lmap band $coarse_bands {list $band 512}] coarse.txt]
-    run_all [list [list $folder coarse.cir 600]] search_cpu
+    spice::stepped [list [list $folder coarse.cir 600]] {3p 2p}
     set coarse [window_frequencies [file join $folder coarse.txt] [llength $coarse_bands]]
     foreach band $coarse_bands frequency $coarse {
         puts stderr [format "spine: band %2d at code 512, %s" $band \
@@ -590,7 +518,7 @@ proc spine::main {} {
         spice::write [file join $folder search.cir] [band_deck $trim $windows search.txt]
         lappend runs [list $folder search.cir 900]
     }
-    run_all $runs search_cpu
+    spice::parallel [lmap entry $runs {list spice::stepped [list $entry] {3p 2p}}]
     set settings {}
     foreach {divide target} $targets entry $runs {
         set bands [dict get $candidates $divide]
@@ -605,22 +533,24 @@ proc spine::main {} {
         dict set settings $divide [list $band $code $divide]
         puts stderr [format "spine: N = %d, band %d code %d for %.3f GHz" $divide $band $code [expr {$target / 1e9}]]
     }
-    puts stderr [format "spine: trim %d, %.0f s cpu in the calibration and %.0f s in the band search" $trim $trim_cpu $search_cpu]
 
     # the ring's operating point at N = 15
     set folder [spice::folder $dir operating]
     spice::write [file join $folder operating.cir] [operating_deck $trim [dict get $settings 15]]
-    run_all [list [list $folder operating.cir 300]] search_cpu
+    spice::run $folder operating.cir 300
+    set search_cpu [expr {[spice::spent [file join $dir coarse]] + [spice::spent [file join $dir search_n*]] \
+        + [spice::spent [file join $dir operating]]}]
     set initial [initial_lines [file join $folder operating.ic]]
+    puts stderr [format "spine: trim %d, %.0f s cpu in the calibration and %.0f s in the band search" $trim $trim_cpu $search_cpu]
 
     # The sequence starts as its first 3 ns, run alone, so that the ring's
     # edges there place each reset at its phase.
     set ring_settings [list [list 0 {*}[dict get $settings 15]] [list 33e-9 {*}[dict get $settings 8]]]
-    set runs_cpu 0.0
     set folder [spice::folder $dir probe]
     spice::write [file join $folder probe.cir] [sequence_deck "first 3 ns of the sequence" $trim $ring_settings $initial \
         {1 {}} {0 {0.3e-9 1}} {0 {}} 3e-9 3e-9 probe.txt]
-    run_all [list [list $folder probe.cir 600]] runs_cpu
+    spice::stepped [list [list $folder probe.cir 600]] {3p 2p}
+    set probe_cpu [spice::spent [file join $dir probe]]
     set probe [measure::read_table [file join $folder probe.txt]]
     lassign [window [dict get $probe time] [dict get $probe v(pll)] 1e-9 3e-9] part_times part_pll
     set ring_rises [measure::crossings $part_times $part_pll [expr {0.5 * $vdd}] rise]
@@ -745,8 +675,9 @@ proc spine::main {} {
         lappend runs [list $seed_folder mismatch.sp 600]
     }
     puts stderr "spine: running the sequence, the start and [llength $seeds] mismatch seeds at [dict get $corner name]"
-    set mismatch_cpu 0.0
-    run_all $runs mismatch_cpu
+    spice::parallel [lmap entry $runs {list spice::stepped [list $entry] {3p 2p}}]
+    set runs_cpu [expr {[spice::spent [file join $dir sequence]] + [spice::spent [file join $dir start]] \
+        + [spice::spent [file join $dir mismatch*]]}]
     set sequence [measure::read_table [file join $dir sequence sequence.txt]]
     set start [measure::read_table [file join $start_folder start.txt]]
 
@@ -793,9 +724,9 @@ proc spine::main {} {
     spice::figure spine_delay_ps [expr {1e12 * [mean [delays $sequence {19.3e-9}]]}]
     spice::figure trim_cpu_s $trim_cpu %.1f
     spice::figure search_cpu_s $search_cpu %.1f
-    spice::figure probe_cpu_s $runs_cpu %.1f
-    spice::figure sequence_cpu_s $mismatch_cpu %.1f
-    spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $runs_cpu + $mismatch_cpu}] %.1f
+    spice::figure probe_cpu_s $probe_cpu %.1f
+    spice::figure sequence_cpu_s $runs_cpu %.1f
+    spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $probe_cpu + $runs_cpu}] %.1f
 
     # every case of the sequence and the start went as the switch should
     check_states $sequence $states

@@ -398,25 +398,4 @@ test initial-lines-short {an operating point with too few nodes is an error} -bo
     spine::initial_lines [case short.ic]
 } -returnCodes error -match glob -result {*too few for the ring}
 
-# finer_step
-test finer-step-copy {a deck that stopped is copied with a 2p step limit} -body {
-    set folder [makeDirectory finer]
-    set handle [open [file join $folder deck.cir] w]
-    puts -nonewline $handle "* deck\n.tran 1p 8.75e-08 0 3p uic\n.end\n"
-    close $handle
-    spine::finer_step $folder deck.cir
-    set handle [open [file join $folder 2p_deck.cir]]
-    set text [read $handle]
-    close $handle
-    set text
-} -result "* deck\n.tran 1p 8.75e-08 0 2p uic\n.end\n"
-
-test finer-step-none {a deck without a 3p or 4p limit is an error} -body {
-    set folder [makeDirectory finer_none]
-    set handle [open [file join $folder deck.cir] w]
-    puts -nonewline $handle "* deck\n.tran 1p 8.75e-08 0 2p uic\n.end\n"
-    close $handle
-    spine::finer_step $folder deck.cir
-} -returnCodes error -result {no 3p or 4p step limit to lower in deck.cir}
-
 cleanupTests

@@ -37,6 +37,7 @@ A failed run raises an error whose message names the folder, the deck and the fi
 | drift | 3 and 2 ps | each deck alone |
 | model bench oscillator sweep | 5, 3 and 2 ps | both halves together |
 | jitter estimate band runs | 4, 3 and 2 ps | one deck |
+| spine band search, sequence, start and mismatch seeds | 3 and 2 ps | each deck alone |
 
 ## CPU seconds
 
