@@ -8,8 +8,8 @@ Driven from the ring, the duty at the spine end under mismatch spreads further t
 
 ## Cost
 
-A deck with the ring, its DAC, the divider, the switch and the spine holds about 480 FinFETs, and every node moves at the ring's rate, so it costs about 7 s of analysis a nanosecond on this machine under load, against about 1.2 s for the switch and spine alone. The first sequence of 116 ns took 889 s. It was cut to 87.5 ns by taking each case from the state the one before left, and the mismatch runs from 5.5 to 3.5 ns each.
+A deck with the ring, its DAC, the divider, the switch and the spine holds about 480 FinFETs, and every node moves at the ring's rate, so it costs about 7 s of analysis a nanosecond on this machine under load, against about 1.2 s for the switch and spine alone. The first sequence of 116 ns took 889 s. It was cut to 87.5 ns by taking each case from the state the one before left, and the mismatch runs from 5.5 to 3.5 ns each. The whole bench then reported 1435 s of analysis at ss_0p665v_125c and 1776 s at ff_0p735v_m40c, of which the calibration took 255 and 470 s, the band search 143 and 181 s, and the sequence, the start and the eight seeds 1004 and 1096 s. That is about four times the 3.6 CPU minutes that the bench took with the trapezoid.
 
 ## Time step
 
-At a 4 ps step limit the sequence stopped at 43.0 ns at tt_0p70v_25c with a time step too small at the divider's modulus input, on the first reference edge after a reset with the reference selected. The same deck ran through at 3 ps. The bench now runs every deck at 3 ps and repeats one that stops with a time step too small at 2 ps, as the ring bench does. The start deck stopped at 8.2 ns with a 10 ps limit, on the first of the narrow pulses, and runs at 3 ps.
+At a 4 ps step limit the sequence stopped at 43.0 ns at tt_0p70v_25c with a time step too small at the divider's modulus input, on the first reference edge after a reset with the reference selected. The same deck ran through at 3 ps. The bench now runs every deck at 3 ps and repeats one that stops with a time step too small at 2 ps, on the runner's ladder. At ff_0p735v_m40c the search deck for N = 15 took the second rung. The start deck stopped at 8.2 ns with a 10 ps limit, on the first of the narrow pulses, and runs at 3 ps.
