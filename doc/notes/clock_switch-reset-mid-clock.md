@@ -24,4 +24,4 @@ The spine bench on the schematic, with the ring driving the switch, gave the sho
 
 At ff the held clear comes 0.7 ns after the latest synchronised clear of the reference enable, two reference periods, and 0.2 ns above the bench's own bound of two periods and 0.5 ns. A larger resistor in the delay would widen that margin at the cost of a longer wait for a stopped clock.
 
-The fault `switch_enable_clear` puts the first cut's clear back on the PLL enable alone. Under it the spine bench at tt_0p70v_25c gave a shortest pulse of 79.9 ps in the sequence, where a reset 0.44 of a ring period after its rising edge cut the high phase, and a held clear of 0.05 ns.
+The fault `switch_enable_clear` puts the first cut's clear back on the PLL enable alone. Under it the spine bench at tt_0p70v_25c gave a shortest pulse of 79.9 ps in the sequence, where the reset 0.25 of a ring period after a rising edge cut the high phase at 6.81 ns, and a held clear of 0.05 ns.
