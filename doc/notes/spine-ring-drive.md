@@ -8,7 +8,7 @@ Driven from the ring, the duty at the spine end under mismatch spreads further t
 
 ## Cost
 
-A deck with the ring, its DAC, the divider, the switch and the spine holds about 480 FinFETs, and every node moves at the ring's rate, so it costs about 7 s of analysis a nanosecond on this machine under load, against about 1.2 s for the switch and spine alone. The first sequence of 116 ns took 889 s. It was cut to 87.5 ns by taking each case from the state the one before left, and the mismatch runs from 5.5 to 3.5 ns each. The whole bench then reported 1435 s of analysis at ss_0p665v_125c and 1776 s at ff_0p735v_m40c, of which the calibration took 255 and 470 s, the band search 143 and 181 s, and the sequence, the start and the eight seeds 1004 and 1096 s. That is about four times the 3.6 CPU minutes that the bench took with the trapezoid.
+A deck with the ring, its DAC, the divider, the switch and the spine holds about 480 FinFETs, and every node moves at the ring's rate, so it costs about 7 s of analysis a nanosecond on this machine under load, against about 1.2 s for the switch and spine alone. The first sequence of 116 ns took 889 s. It was cut to 87.5 ns by taking each case from the state the one before left, and the mismatch runs from 5.5 to 3.5 ns each. The whole bench then reported 1435 s of analysis at ss_0p665v_125c and 1776 s at ff_0p735v_m40c, of which the calibration took 255 and 470 s, the band search 143 and 181 s, and the sequence, the start and the eight seeds 1004 and 1096 s. On the runner, whose account counts the CPU seconds of each run's processes, the bench took 884 s at tt_0p70v_25c: 200 s in the calibration, 81 s in the band search, 14 s in the first 3 ns and 588 s in the sequence, the start and the eight seeds. The analysis times of the earlier runs were read while the machine ran about twelve jobs on eight cores. Either way the bench costs about four times the 3.6 CPU minutes that it took with the trapezoid, most of it in the sequence and the seeds, which hold the ring, the divider, the switch and the spine together.
 
 ## Time step
 
