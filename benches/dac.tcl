@@ -9,6 +9,11 @@ namespace eval dac {
     variable mid_code 512
     variable unit 32
     variable windows {{0 0 6e-9 3e-9} {31 6e-9 18e-9 9e-9}}
+    variable kick_code 511
+    variable kick_times {18e-9 24e-9}
+    variable kick_stop 30e-9
+    variable kick_settle 1e-9
+    variable edge 20e-12
     variable gamma 0.8
     variable reference_period 4e-9
 }
@@ -17,10 +22,17 @@ namespace eval dac {
 # at N = 15, one window at the fastest band and one at the slowest, so that
 # ring_top is known over the whole band range. Each window is measured in
 # its second half, the first because the ring starts from its operating
-# point, the second for enough periods at the slowest band.
+# point, the second for enough periods at the slowest band. The same
+# transient then takes the mid carry down and up again at the slowest band,
+# so that vtail's filter, which holds a charge for about a microsecond, shows
+# the kick of each direction as a step of its mean.
 proc dac::operating_deck {trim table} {
     variable windows
     variable mid_code
+    variable kick_code
+    variable kick_times
+    variable kick_stop
+    variable edge
     set corner [spice::corner]
     set text "* ring_top operating point\n.include [dict get $corner header]\n.include [dict get $corner netlist]\n"
     append text "vsupply vdd 0 {vdd}\n"
@@ -33,8 +45,21 @@ proc dac::operating_deck {trim table} {
     append text "xsteering 0 upb 0 dnb ring_top rail vdd 0 steering\n"
     append text "vupb upb 0 {vdd}\nvdnb dnb 0 {vdd}\n"
     append text "xdac [join [stimulus::pins]] vtail ring_top vdd 0 integral_dac\n"
-    dict for {name high} [stimulus::controls $mid_code] {
-        append text "v$name $name 0 [stimulus::level $high]\n"
+    set vdd [dict get $corner vdd]
+    set mid [stimulus::controls $mid_code]
+    set kick [stimulus::controls $kick_code]
+    lassign $kick_times down up
+    dict for {name high} $mid {
+        if {[dict get $kick $name] == $high} {
+            append text "v$name $name 0 [stimulus::level $high]\n"
+            continue
+        }
+        set points {}
+        foreach {time from to} [list $down $high [dict get $kick $name] $up [dict get $kick $name] $high] {
+            lappend points [format %.6g $time] [format %.6g [expr {$from * $vdd}]] \
+                [format %.6g [expr {$time + $edge}]] [format %.6g [expr {$to * $vdd}]]
+        }
+        append text "v$name $name 0 pwl(0 [format %.6g [expr {$high * $vdd}]] [join $points])\n"
     }
 
     # band 0, then band 31
@@ -48,9 +73,9 @@ proc dac::operating_deck {trim table} {
     append text "cfb fb 0 '1f*cscale'\n"
     append text ".ic v(xring.stage1)=0\n"
     append text ".options method=trap rshunt=1e9 abstol=1e-10\n"
-    append text ".tran 1p [format %.6g [lindex $windows end 2]] 0 3p\n"
+    append text ".tran 1p [format %.6g $kick_stop] 0 3p\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append text "wrdata $table v(clock) v(ring_top)\n.endc\n.end\n"
+    append text "wrdata $table v(clock) v(ring_top) v(vtail)\n.endc\n.end\n"
     return $text
 }
 
@@ -108,6 +133,37 @@ proc dac::operating_points {path vdd} {
     return $points
 }
 
+# Mean vtail over whole clock periods before the carry, after the carry down
+# and after the carry up, each window starting a settling time after its
+# edge. The kicks are the steps between them, in volts, down first.
+proc dac::kicks {path vdd} {
+    variable kick_times
+    variable kick_stop
+    variable kick_settle
+    variable windows
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set clock [dict get $table v(clock)]
+    set tail [dict get $table v(vtail)]
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    lassign $kick_times down up
+    set means {}
+    foreach {from to} [list [lindex $windows end 3] $down [expr {$down + $kick_settle}] $up [expr {$up + $kick_settle}] $kick_stop] {
+        set edges {}
+        foreach time $rises {
+            if {$time >= $from && $time <= $to} {
+                lappend edges $time
+            }
+        }
+        if {[llength $edges] < 3} {
+            error "[llength $edges] clock edges in the vtail window from $from to $to, too few"
+        }
+        lappend means [measure::average_power $times $tail -1.0 [lindex $edges 0] [lindex $edges end]]
+    }
+    lassign $means before low after
+    list [expr {$low - $before}] [expr {$after - $low}]
+}
+
 # 32-bit FNV-1a hash of a string
 proc dac::hash {text} {
     set value 2166136261
@@ -162,15 +218,33 @@ proc dac::mismatch {netlist path seed sigma_vt {cells integral_dac}} {
     return $count
 }
 
-# Codes in the order run: both ends, then each carry of the unary units.
-proc dac::codes {} {
+# pairs of codes below and above each carry of the unary units
+proc dac::carries {} {
     variable top_code
     variable unit
-    set codes [list 0 $top_code]
+    set pairs {}
     for {set carry $unit} {$carry <= $top_code} {incr carry $unit} {
-        lappend codes [expr {$carry - 1}] $carry
+        lappend pairs [list [expr {$carry - 1}] $carry]
     }
-    return $codes
+    return $pairs
+}
+
+# pairs of codes below and above the mid transition of the binary part in
+# each unary segment, 32k + 15 to 32k + 16
+proc dac::mids {} {
+    variable top_code
+    variable unit
+    set pairs {}
+    for {set base 0} {$base < $top_code} {incr base $unit} {
+        lappend pairs [list [expr {$base + $unit / 2 - 1}] [expr {$base + $unit / 2}]]
+    }
+    return $pairs
+}
+
+# Codes in the order run: both ends, each carry, then each mid transition.
+proc dac::codes {} {
+    variable top_code
+    concat [list 0 $top_code] {*}[carries] {*}[mids]
 }
 
 # One seed: the dac and a copy of the ring tail, each into its own ideal
@@ -265,7 +339,8 @@ proc dac::points {log} {
     return $points
 }
 
-# Steps at each carry of one run, in LSB of that run's own end-to-end span,
+# Steps at each carry and at each mid transition of one run, in LSB of that
+# run's own end-to-end span, the largest of each by magnitude with its sign,
 # and the ratio of one LSB to the whole ring current at mid code.
 proc dac::steps {points voltages label} {
     variable top_code
@@ -286,43 +361,46 @@ proc dac::steps {points voltages label} {
             error "$label: the dac current does not rise with code at ring_top $voltage V"
         }
         set ring [expr {[lindex [dict get $run $mid_code] 0] + [lindex [dict get $run $mid_code] 1]}]
-        set worst 0.0
-        set worst_code 0
-        set mid_step 0.0
-        foreach {below above} [lrange [codes] 2 end] {
-            set step [expr {([lindex [dict get $run $above] 0] - [lindex [dict get $run $below] 0]) / $lsb}]
-            if {abs($step) > abs($worst)} {
-                set worst $step
-                set worst_code $above
+        set result [dict create share [expr {$lsb / $ring}]]
+        set text ""
+        foreach {key pairs} [list worst [carries] mid [mids]] {
+            set worst 0.0
+            set worst_code 0
+            foreach pair $pairs {
+                lassign $pair below above
+                set step [expr {([lindex [dict get $run $above] 0] - [lindex [dict get $run $below] 0]) / $lsb}]
+                if {abs($step) > abs($worst)} {
+                    set worst $step
+                    set worst_code $above
+                }
             }
-            if {$above == $mid_code} {
-                set mid_step $step
-            }
+            dict set result $key $worst
+            append text [format "  %s %+.3f lsb at %d" [expr {$key eq "worst" ? "carry" : "mid"}] $worst $worst_code]
         }
-        puts stderr [format "dac: %s ring_top %.4f V  lsb %.4g A  ring %.4g A  mid carry %+.3f lsb  worst %+.3f lsb at %d" \
-            $label $voltage $lsb $ring $mid_step $worst $worst_code]
-        lappend results [dict create worst $worst share [expr {$lsb / $ring}]]
+        puts stderr [format "dac: %s ring_top %.4f V  lsb %.4g A  ring %.4g A%s" $label $voltage $lsb $ring $text]
+        lappend results $result
     }
     return $results
 }
 
 # Worst step over a list of step results, by magnitude, with the current
-# share of an LSB in the same run.
-proc dac::worst {results} {
+# share of an LSB in the same run. The key names the carries (worst) or the
+# mid transitions (mid).
+proc dac::worst {results {key worst}} {
     if {[llength $results] == 0} {
         error "no steps to take the worst of"
     }
     set worst -1.0
     set share 0.0
     foreach result $results {
-        foreach key {worst share} {
-            if {![dict exists $result $key]} {
-                error "a step result without $key: $result"
+        foreach name [list $key share] {
+            if {![dict exists $result $name]} {
+                error "a step result without $name: $result"
             }
-            measure::check_number $key [dict get $result $key]
+            measure::check_number $name [dict get $result $name]
         }
-        if {abs([dict get $result worst]) > $worst} {
-            set worst [expr {abs([dict get $result worst])}]
+        if {abs([dict get $result $key]) > $worst} {
+            set worst [expr {abs([dict get $result $key])}]
             set share [dict get $result share]
         }
     }
@@ -367,30 +445,38 @@ proc dac::main {} {
     set trim [dict get [trim::calibrate [file join $dir trim]] code]
     puts stderr "dac: trim code $trim"
 
-    # ring_top at both ends of the band range
+    # ring_top at both ends of the band range, then the kick at the mid carry
     set folder [spice::folder $dir operating]
     run_transient $folder operating.cir [operating_deck $trim operating.txt] 600
-    set voltages [voltages {*}[operating_points [file join $folder operating.txt] $vdd]]
+    set table [file join $folder operating.txt]
+    set voltages [voltages {*}[operating_points $table $vdd]]
+    lassign [kicks $table $vdd] kick_down kick_up
 
     # nominal devices, then one run for each seed
     set folder [spice::folder $dir nominal]
     set log [static_run $folder [dict get $corner netlist] $trim $voltages]
-    set nominal_worst [lindex [worst [steps [points $log] $voltages nominal]] 0]
-    set results {}
+    set nominal [steps [points $log] $voltages nominal]
+    set seeded {}
     foreach seed $seeds {
         set folder [spice::folder $dir seed$seed]
         set netlist [file join $folder cells.spice]
         set devices [mismatch [dict get $corner netlist] $netlist $seed $sigma_vt]
         set log [static_run $folder $netlist $trim $voltages]
-        lappend results {*}[steps [points $log] $voltages "seed $seed"]
+        lappend seeded [steps [points $log] $voltages "seed $seed"]
     }
     puts stderr "dac: $devices devices carry an offset in each seed"
-    lassign [worst $results] worst share
 
     spice::figure trim_code $trim
-    spice::figure carry_step_nominal_lsb $nominal_worst
-    spice::figure carry_step_lsb $worst
-    spice::figure carry_step_ps [step_time $worst $share]
+    spice::figure carry_step_nominal_lsb [lindex [worst $nominal] 0]
+    spice::figure binary_mid_step_nominal_lsb [lindex [worst $nominal mid] 0]
+    foreach results $seeded {
+        lassign [worst $results] carry share
+        spice::figure carry_step_lsb $carry
+        spice::figure carry_step_ps [step_time $carry $share]
+        spice::figure binary_mid_step_lsb [lindex [worst $results mid] 0]
+    }
+    spice::figure vtail_kick_down_uv [expr {$kick_down * 1e6}]
+    spice::figure vtail_kick_up_uv [expr {$kick_up * 1e6}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -107,16 +107,26 @@ test dac-pins {buses most significant bit first} -body {
 } -result {36 {unary_n30 unary_n29} {unary_n0 binary_n4 binary_n3} binary_n0}
 
 # codes
-test dac-codes {both ends, then the two sides of each carry} -body {
+test dac-codes {both ends, the two sides of each carry, then of each mid transition} -body {
     set codes [dac::codes]
-    list [llength $codes] [lrange $codes 0 5] [lrange $codes end-1 end] [lsearch $codes 512]
-} -result {64 {0 1023 31 32 63 64} {991 992} 33}
+    list [llength $codes] [lrange $codes 0 5] [lrange $codes 62 67] [lrange $codes end-1 end] [lsearch $codes 512]
+} -result {128 {0 1023 31 32 63 64} {991 992 15 16 47 48} {1007 1008} 33}
+
+test dac-carries {every unary carry, 32k - 1 to 32k} -body {
+    set pairs [dac::carries]
+    list [llength $pairs] [lindex $pairs 0] [lindex $pairs 15] [lindex $pairs end]
+} -result {31 {31 32} {511 512} {991 992}}
+
+test dac-mids {every binary mid transition, 32k + 15 to 32k + 16, the top segment included} -body {
+    set pairs [dac::mids]
+    list [llength $pairs] [lindex $pairs 0] [lindex $pairs 16] [lindex $pairs end]
+} -result {32 {15 16} {527 528} {1007 1008}}
 
 # log points
 test dac-points-log {currents at every code from a real log} -body {
     set points [dac::points [case static.log]]
-    list [dict keys $points] [dict size [dict get $points 0.517]] [dict get $points 0.517 512] [dict get $points 0.517 0]
-} -result {0.517 64 {0.0003458 0.00281961} {-1.39113E-07 0.00281725}}
+    list [dict keys $points] [dict size [dict get $points 0.519]] [dict get $points 0.519 512] [dict get $points 0.519 0]
+} -result {0.519 128 {0.00034929 0.00285086} {-2.05899E-07 0.00285083}}
 
 test dac-points-garbled {a point line without its currents is an error} -body {
     dac::points [case failed_op.log]
@@ -148,6 +158,19 @@ test dac-steps-edge {the step is taken from the code below the carry to the code
     dict get [lindex [dac::steps $points 0.5 test] 0] worst
 } -match near -result {1e-9 -2.0}
 
+test dac-steps-mid {a mid transition is judged apart from the carries, with its sign} -body {
+    set lsb 7e-7
+    set changes [dict create 528 [expr {524.5 * $lsb}] 64 [expr {66 * $lsb}]]
+    set result [lindex [dac::steps [ideal 0.5 $lsb 0.0 2.8e-3 $changes] 0.5 test] 0]
+    list [dict get $result mid] [dict get $result worst]
+} -match near -result {1e-9 -2.5 3.0}
+
+test dac-steps-mid-edge {the mid step is taken from 32k + 15 to 32k + 16} -body {
+    set lsb 7e-7
+    set points [ideal 0.5 $lsb 0.0 2.8e-3 [dict create 47 [expr {50 * $lsb}]]]
+    dict get [lindex [dac::steps $points 0.5 test] 0] mid
+} -match near -result {1e-9 -2.0}
+
 test dac-steps-largest {the largest step by magnitude, with its sign} -body {
     set lsb 7e-7
     set changes [dict create 64 [expr {65.5 * $lsb}] 512 [expr {508 * $lsb}]]
@@ -160,10 +183,10 @@ test dac-steps-span {one lsb is the span from code 0 to the top over 1023} -body
     list [dict get $result worst] [dict get $result share]
 } -match near -result [list 1e-9 2.5 [expr {2e-9 / (1e-6 + 512e-9 + 1e-3)}]]
 
-test dac-steps-real {the nominal tt log, checked by hand} -body {
-    set result [lindex [dac::steps [dac::points [case static.log]] 0.517 nominal] 0]
-    list [dict get $result worst] [dict get $result share]
-} -match near -result {1e-6 -0.8401253 2.1400038e-4}
+test dac-steps-real {the nominal tt log, checked by a separate reading of its points} -body {
+    set result [lindex [dac::steps [dac::points [case static.log]] 0.519 nominal] 0]
+    list [dict get $result worst] [dict get $result mid] [dict get $result share]
+} -match near -result {1e-6 -0.9679374 1.0512794 2.13717652e-4}
 
 test dac-steps-voltages {one result for each voltage, in order} -body {
     set points [dict merge [ideal 0.50 7e-7] [ideal 0.52 7e-7 0.0 2.8e-3 [dict create 32 [expr {36 * 7e-7}]]]]
@@ -189,6 +212,15 @@ test dac-worst-orders {the largest magnitude and its share, in either order} -bo
     set results [list [dict create worst 2.5 share 2e-4] [dict create worst -3.0 share 3e-4] [dict create worst 1.0 share 1e-4]]
     concat [dac::worst $results] [dac::worst [lreverse $results]]
 } -match near -result {1e-12 3.0 3e-4 3.0 3e-4}
+
+test dac-worst-mid {the worst of the mid transitions by its own key, in either order} -body {
+    set results [list [dict create worst 9.0 mid 1.5 share 2e-4] [dict create worst 1.0 mid -2.5 share 3e-4]]
+    concat [dac::worst $results mid] [dac::worst [lreverse $results] mid] [dac::worst $results]
+} -match near -result {1e-12 2.5 3e-4 2.5 3e-4 9.0 2e-4}
+
+test dac-worst-mid-missing {a result without the key is an error} -body {
+    dac::worst [list [dict create worst 1.0 share 2e-4]] mid
+} -returnCodes error -match glob -result {a step result without mid*}
 
 test dac-worst-positive {a positive worst keeps its own share} -body {
     dac::worst [list [dict create worst -0.8 share 2e-4] [dict create worst 11.1 share 2.2e-4]]
@@ -245,6 +277,45 @@ test dac-operating-points-no-top {a table without ring_top is an error} -body {
     spice::write $path " time v(clock)\n0 0\n1e-9 0.7\n2e-9 0\n"
     dac::operating_points $path 0.7
 } -returnCodes error -match glob -result {*v(ring_top)*}
+
+# A table of the operating deck's whole transient with vtail stepping half a
+# nanosecond after each carry edge, a ripple at the clock on top.
+proc kick_table {path steps {frequency 2e9} {vdd 0.7} {step 5e-12}} {
+    set count [expr {int(round($dac::kick_stop / $step))}]
+    lassign $dac::kick_times down up
+    set text " time v(clock) v(ring_top) v(vtail)\n"
+    for {set n 0} {$n <= $count} {incr n} {
+        set time [expr {$n * $step}]
+        set angle [expr {2 * $::pi * $frequency * $time + 0.3}]
+        set tail [expr {0.26 + 2e-4 * sin($angle)}]
+        if {$time > $down + 0.5e-9} {
+            set tail [expr {$tail + [lindex $steps 0]}]
+        }
+        if {$time > $up + 0.5e-9} {
+            set tail [expr {$tail + [lindex $steps 1]}]
+        }
+        append text [format "%.12e %.12e %.12e %.12e\n" $time [expr {$vdd / 2 * (1 + sin($angle))}] 0.51 $tail]
+    }
+    spice::write $path $text
+    return $path
+}
+
+test dac-kicks {the step of mean vtail after the carry down, then after the carry up} -body {
+    dac::kicks [kick_table [file join $scratch kick.txt] {-3e-4 1e-4}] 0.7
+} -match near -result {2e-3 -3e-4 1e-4}
+
+test dac-kicks-order {unequal kicks of the other signs come back in the same order} -body {
+    dac::kicks [kick_table [file join $scratch kick_other.txt] {5e-5 -2e-4}] 0.7
+} -match near -result {2e-3 5e-5 -2e-4}
+
+test dac-kicks-stopped {a clock that stops before the carry is an error} -body {
+    dac::kicks [kick_table [file join $scratch kick_stopped.txt] {1e-4 1e-4} 0] 0.7
+} -returnCodes error -match glob -result {*clock edges in the vtail window*too few}
+
+test dac-kicks-no-tail {a table without vtail is an error} -body {
+    set path [operating_table [file join $scratch no_tail.txt] {4e9 2e9} {0.52 0.51}]
+    dac::kicks $path 0.7
+} -returnCodes error -match glob -result {*v(vtail)*}
 
 # mismatch copy
 set netlist [file join $scratch netlist.spice]
@@ -345,22 +416,24 @@ test dac-finer-step-none {a deck without a 3 ps limit is an error} -body {
     dac::finer_step "* deck\n.tran 1p 1.8e-08 0 4p\n.end\n"
 } -returnCodes error -match glob -result {no 3p step limit*}
 
-test dac-operating-deck {the ring moves from band 0 to band 31 and runs at a 3 ps limit} -body {
+test dac-operating-deck {the ring moves from band 0 to band 31, runs at a 3 ps limit and takes the mid carry down and up} -body {
     set deck [dac::operating_deck 67 operating.txt]
     list [regexp {\nvband0 band0 0 pwl\(0 0 6e-09 0 6.02e-09 \{vdd\}\)\n} $deck] \
         [regexp {\nvband4 band4 0 pwl\(0 0 6e-09 0 6.02e-09 \{vdd\}\)\n} $deck] \
         [regexp {\n\.options method=trap rshunt=1e9 abstol=1e-10\n} $deck] \
-        [regexp {\n\.tran 1p 1.8e-08 0 3p\n} $deck] \
-        [regexp {\nwrdata operating.txt v\(clock\) v\(ring_top\)\n} $deck] \
-        [regexp {\nvunary_n15 unary_n15 0 0\n} $deck] [regexp {\nvunary_n16 unary_n16 0 \{vdd\}\n} $deck]
-} -result {1 1 1 1 1 1 1}
+        [regexp {\n\.tran 1p 3e-08 0 3p\n} $deck] \
+        [regexp {\nwrdata operating.txt v\(clock\) v\(ring_top\) v\(vtail\)\n} $deck] \
+        [regexp {\nvunary_n15 unary_n15 0 pwl\(0 0 1.8e-08 0 1.802e-08 0.7 2.4e-08 0.7 2.402e-08 0\)\n} $deck] \
+        [regexp {\nvbinary_n4 binary_n4 0 pwl\(0 0.7 1.8e-08 0.7 1.802e-08 0 2.4e-08 0 2.402e-08 0.7\)\n} $deck] \
+        [regexp {\nvunary_n14 unary_n14 0 0\n} $deck] [regexp {\nvunary_n16 unary_n16 0 \{vdd\}\n} $deck]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test dac-static-deck {every code at every voltage, in the order of codes} -body {
     set deck [dac::static_deck cells.spice 67 {0.51 0.52}]
     set echoes [regexp -all -inline {echo point (\S+) (\d+)} $deck]
     list [expr {[llength $echoes] / 3}] [lrange $echoes 1 2] [lrange $echoes end-1 end] \
         [regexp {\nalter vunary_n15 dc = 0\.0\n} $deck] [regexp {\nalter vtop dc = 0.52\nalter vtail_top dc = 0.52\n} $deck]
-} -result {128 {0.51 0} {0.52 992} 1 1}
+} -result {256 {0.51 0} {0.52 1008} 1 1}
 
 # Each instance of a deck must match its cell's port count, and a node
 # named after a bus bit must sit on that bit.
