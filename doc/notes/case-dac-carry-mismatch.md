@@ -15,7 +15,7 @@ Every unary unit is its own instance, so a carry switches a device with its own 
 
 ## Bench
 
-The `dac` bench finds the trim at the corner with the transistor calibration circuit. A short transient of the ring at DAC mid code, with idle steering, its buffer and the divider at N = 15, gives the mean ring_top voltage at the fastest and the slowest band. The two agreed within 5 mV at every corner, so their mean was used. The transient runs at a 3 ps step limit and once more at 2 ps if it stops on a time step too small. The DAC, biased by `bias` and `tdc_dac` at that trim, then drives a ring_top held at that voltage by an ideal source, beside a copy of the ring tail held at the same voltage. An operating point is taken at codes 0 and 1023 and at both sides of every unary carry (31/32 to 991/992, 511/512 included), once with nominal devices and once for each of the fixed seeds 1 to 8. Each seed sets `delvtrand` on every device of integral_dac in a copy of the netlist to a Gaussian of standard deviation sigma_vt / sqrt(nfin * m * l / 20 nm), drawn from the seed, the subcircuit name and the instance name, so that a change in another cell leaves the DAC's offsets as they were. Bias and tdc_dac stay nominal, because calibration trims each die to its own unit current. One LSB is the run's own span from code 0 to 1023 divided by 1023. The step as time is gamma times the step over the whole ring current (tail and DAC at mid code) times the 4 ns reference period, with gamma = 0.8.
+The `dac` bench finds the trim at the corner with the transistor calibration circuit. A short transient of the ring at DAC mid code, with idle steering, its buffer and the divider at N = 15, gives the mean ring_top voltage at the fastest and the slowest band. The two agreed within 5 mV at every corner, so their mean was used. The same transient then takes the DAC from 512 to 511 at 18 ns and back at 24 ns, and the steps of the mean vtail over whole clock periods after each edge are printed as the vtail kick of each direction. The transient runs at a 3 ps step limit and once more at 2 ps if it stops on a time step too small. The DAC, biased by `bias` and `tdc_dac` at that trim, then drives a ring_top held at that voltage by an ideal source, beside a copy of the ring tail held at the same voltage. An operating point is taken at codes 0 and 1023, at both sides of every unary carry (31/32 to 991/992, 511/512 included) and at both sides of every binary mid transition (15/16 to 1007/1008), once with nominal devices and once for each of the fixed seeds 1 to 8. The carry and mid figures are printed once for each seed, and `signoff` judges each of the eight values. Each seed sets `delvtrand` on every device of integral_dac in a copy of the netlist to a Gaussian of standard deviation sigma_vt / sqrt(nfin * m * l / 20 nm), drawn from the seed, the subcircuit name and the instance name, so that a change in another cell leaves the DAC's offsets as they were. Bias and tdc_dac stay nominal, because calibration trims each die to its own unit current. One LSB is the run's own span from code 0 to 1023 divided by 1023. The step as time is gamma times the step over the whole ring current (tail and DAC at mid code) times the 4 ns reference period, with gamma = 0.8.
 
 | Corner | Trim | ring_top | Nominal worst step | Worst step, 8 seeds | As time per reference cycle |
 |---|---|---|---|---|---|
