@@ -79,30 +79,6 @@ proc dac::operating_deck {trim table} {
     return $text
 }
 
-# the deck with its 3 ps step limit lowered to 2 ps
-proc dac::finer_step {text} {
-    if {![regsub {(\n\.tran [^\n]*) 3p\n} $text "\\1 2p\n" fine]} {
-        error "no 3p step limit to lower in the deck"
-    }
-    return $fine
-}
-
-# At the fast cold corner the bias nodes stall the time step at a 4 ps
-# limit, as in the ring bench, so the deck runs at 3 ps and once more at
-# 2 ps when it still stops on "Timestep too small".
-proc dac::run_transient {folder deck text timeout} {
-    spice::write [file join $folder $deck] $text
-    if {![catch {spice::run $folder $deck $timeout} log]} {
-        return $log
-    }
-    if {![string match "*Timestep too small*" $log]} {
-        error $log
-    }
-    puts stderr "dac: $deck again with a 2p step limit"
-    spice::write [file join $folder 2p_$deck] [finer_step $text]
-    spice::run $folder 2p_$deck $timeout
-}
-
 # mean ring_top voltage over whole clock periods of each measured window
 proc dac::operating_points {path vdd} {
     variable windows
@@ -283,10 +259,10 @@ proc dac::static_deck {netlist trim voltages {options {rshunt=1e9 reltol=1e-4}}}
 }
 
 # Every operating point of the deck starts from scratch, and at ff one code
-# of 64 can fail on a singular matrix inside the bias start-up while its
-# neighbours converge. Such a run is repeated whole with the next option set.
-# One LSB is a thousandth of the span, the size of the default reltol, so
-# every set keeps reltol at 1e-4.
+# of 128 can fail on a singular matrix inside the bias start-up while its
+# neighbours converge. Such a run is repeated whole with the next option set
+# by the runner's retry rule. One LSB is a thousandth of the span, the size of
+# the default reltol, so every set keeps reltol at 1e-4.
 namespace eval dac {
     variable static_options {
         {rshunt=1e9 reltol=1e-4}
@@ -297,28 +273,23 @@ namespace eval dac {
 
 proc dac::static_run {folder netlist trim voltages} {
     variable static_options
-    set failures {}
-    foreach options $static_options {
+    lindex [spice::ladder $folder options $static_options {
         spice::write [file join $folder static.cir] [static_deck $netlist $trim $voltages $options]
-        if {![catch {spice::run $folder static.cir 600} log]} {
-            if {[llength $failures] > 0} {
-                puts stderr "dac: $folder converged with .options $options"
-            }
-            return $log
-        }
-        set path [file join $folder static.log]
-        set text ""
-        if {[file isfile $path]} {
-            set handle [open $path]
-            set text [read $handle]
-            close $handle
-        }
-        if {![regexp -nocase {operating point could not be simulated} $text]} {
-            error $log
-        }
-        lappend failures "$options: an operating point failed"
+        spice::run $folder static.cir 600
+    } operating_point] 0
+}
+
+# The static runs of one set of devices: the nominal netlist, or a copy with
+# the offsets of a seed. Returns the step results of each voltage.
+proc dac::static_steps {dir name netlist trim voltages {seed ""} {sigma_vt 0}} {
+    set folder [spice::folder $dir $name]
+    if {$seed ne ""} {
+        set copy [file join $folder cells.spice]
+        mismatch $netlist $copy $seed $sigma_vt
+        set netlist $copy
     }
-    error "no option set gave every operating point in $folder: [join $failures {; }]"
+    steps [points [static_run $folder $netlist $trim $voltages]] $voltages \
+        [expr {$seed eq "" ? "nominal" : "seed $seed"}]
 }
 
 # dict voltage -> code -> {dac tail}, in amperes into ring_top
@@ -447,24 +418,19 @@ proc dac::main {} {
 
     # ring_top at both ends of the band range, then the kick at the mid carry
     set folder [spice::folder $dir operating]
-    run_transient $folder operating.cir [operating_deck $trim operating.txt] 600
+    spice::write [file join $folder operating.cir] [operating_deck $trim operating.txt]
+    spice::stepped [list [list $folder operating.cir 600]] {3p 2p}
     set table [file join $folder operating.txt]
     set voltages [voltages {*}[operating_points $table $vdd]]
     lassign [kicks $table $vdd] kick_down kick_up
 
-    # nominal devices, then one run for each seed
-    set folder [spice::folder $dir nominal]
-    set log [static_run $folder [dict get $corner netlist] $trim $voltages]
-    set nominal [steps [points $log] $voltages nominal]
-    set seeded {}
+    # nominal devices and each seed, side by side
+    set netlist [dict get $corner netlist]
+    set tasks [list [list dac::static_steps $dir nominal $netlist $trim $voltages]]
     foreach seed $seeds {
-        set folder [spice::folder $dir seed$seed]
-        set netlist [file join $folder cells.spice]
-        set devices [mismatch [dict get $corner netlist] $netlist $seed $sigma_vt]
-        set log [static_run $folder $netlist $trim $voltages]
-        lappend seeded [steps [points $log] $voltages "seed $seed"]
+        lappend tasks [list dac::static_steps $dir seed$seed $netlist $trim $voltages $seed $sigma_vt]
     }
-    puts stderr "dac: $devices devices carry an offset in each seed"
+    set seeded [lassign [spice::parallel $tasks] nominal]
 
     spice::figure trim_code $trim
     spice::figure carry_step_nominal_lsb [lindex [worst $nominal] 0]
@@ -477,6 +443,9 @@ proc dac::main {} {
     }
     spice::figure vtail_kick_down_uv [expr {$kick_down * 1e6}]
     spice::figure vtail_kick_up_uv [expr {$kick_up * 1e6}]
+    spice::figure calibration_cpu_s [spice::spent [file join $dir trim *]] %.1f
+    spice::figure operating_cpu_s [spice::spent [file join $dir operating]] %.1f
+    spice::figure static_cpu_s [expr {[spice::spent [file join $dir nominal]] + [spice::spent [file join $dir seed*]]}] %.1f
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

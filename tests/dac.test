@@ -408,13 +408,9 @@ test dac-hash {32-bit FNV-1a} -body {
 } -result {2166136261 3826002220 3214735720}
 
 # decks
-test dac-finer-step {the 3 ps limit drops to 2 ps} -body {
-    dac::finer_step "* deck\n.tran 1p 1.8e-08 0 3p\n.end\n"
-} -result "* deck\n.tran 1p 1.8e-08 0 2p\n.end\n"
-
-test dac-finer-step-none {a deck without a 3 ps limit is an error} -body {
-    dac::finer_step "* deck\n.tran 1p 1.8e-08 0 4p\n.end\n"
-} -returnCodes error -match glob -result {no 3p step limit*}
+test dac-operating-deck-step {the runner lowers the operating deck's 3 ps limit to 2 ps} -body {
+    regexp {\n\.tran 1p 3e-08 0 2p\n} [spice::step_limit [dac::operating_deck 67 operating.txt] 2p]
+} -result 1
 
 test dac-operating-deck {the ring moves from band 0 to band 31, runs at a 3 ps limit and takes the mid carry down and up} -body {
     set deck [dac::operating_deck 67 operating.txt]
@@ -464,57 +460,26 @@ test dac-deck-ports {instances against the cells' .subckt lines} -body {
     return $faults
 } -result {}
 
-# retry at 2 ps, with spice::run stood in for
-rename spice::run spice::real_run
-proc spice::run {dir deck {timeout 1800}} {
-    lappend ::runs $deck
-    if {[string match 2p_* $deck]} {
-        return "log of $deck"
-    }
-    error $::failure
-}
-
-test dac-run-transient-retry {a deck that stops on a small time step runs again at 2 ps} -body {
-    set ::runs {}
-    set ::failure "ngspice reported a failure: doAnalyses: TRAN:  Timestep too small"
-    set folder [file join $scratch retry]
-    file mkdir $folder
-    set log [dac::run_transient $folder operating.cir "* deck\n.tran 1p 1.8e-08 0 3p\n.end\n" 600]
-    set handle [open [file join $folder 2p_operating.cir]]
-    set fine [read $handle]
-    close $handle
-    list $::runs $log [regexp {\n\.tran 1p 1.8e-08 0 2p\n} $fine]
-} -result {{operating.cir 2p_operating.cir} {log of 2p_operating.cir} 1}
-
-test dac-run-transient-other {any other failure is not run again} -body {
-    set ::runs {}
-    set ::failure "ngspice reported a failure: Error: unknown subckt"
-    set folder [file join $scratch other]
-    file mkdir $folder
-    list [catch {dac::run_transient $folder operating.cir "* deck\n.tran 1p 1.8e-08 0 3p\n.end\n" 600} message] $message $::runs
-} -result {1 {ngspice reported a failure: Error: unknown subckt} operating.cir}
-
 # stand-in for the static runs: an operating point fails unless the deck's
-# options hold the word in ::converges
-proc spice::run {dir deck {timeout 1800}} {
+# options hold the word in ::converges, and the failure carries ::cause
+rename spice::run spice::real_run
+proc spice::run {dir deck {timeout 1800} {pauses ""}} {
     set handle [open [file join $dir $deck]]
     set text [read $handle]
     close $handle
     regexp {\n\.options ([^\n]*)\n} $text -> options
     lappend ::runs $options
-    set log [file join $dir [file rootname $deck].log]
     if {$::converges ne "" && [string first $::converges $options] >= 0} {
-        spice::write $log "point 0.5 0 1e-6 2e-3\n"
         return "log with $options"
     }
-    spice::write $log $::static_failure
-    error "ngspice reported a failure in $dir/$deck: Error:"
+    set detail [dict create dir $dir deck $deck line "Error: the operating point could not be simulated" cpu 0]
+    return -code error -errorcode [list SPICE [list $::cause] [list $detail]] "ngspice failed on $dir/$deck"
 }
 
 test dac-static-run-next-options {a run that loses an operating point runs again with the next options, at the same reltol} -body {
     set ::runs {}
     set ::converges gmin=1e-15
-    set ::static_failure "Warning: True gmin stepping failed\nError: The operating point could not be simulated successfully.\n"
+    set ::cause operating_point
     set folder [file join $scratch static_next]
     file mkdir $folder
     set log [dac::static_run $folder cells.spice 67 0.51]
@@ -524,19 +489,20 @@ test dac-static-run-next-options {a run that loses an operating point runs again
 test dac-static-run-none {a run that no option set carries through is an error} -body {
     set ::runs {}
     set ::converges ""
+    set ::cause operating_point
     set folder [file join $scratch static_none]
     file mkdir $folder
-    list [catch {dac::static_run $folder cells.spice 67 0.51} message] [string match "no option set*" $message] [llength $::runs]
+    list [catch {dac::static_run $folder cells.spice 67 0.51} message] [string match "*stopped at every rung*" $message] [llength $::runs]
 } -result {1 1 3}
 
 test dac-static-run-other {any other failure is not run again} -body {
     set ::runs {}
     set ::converges gmin=1e-15
-    set ::static_failure "Error: unknown subckt: x1\n"
+    set ::cause failed
     set folder [file join $scratch static_other]
     file mkdir $folder
     list [catch {dac::static_run $folder cells.spice 67 0.51} message] $message [llength $::runs]
-} -match glob -result {1 {ngspice reported a failure in */static.cir: Error:} 1}
+} -match glob -result {1 {ngspice failed on */static.cir} 1}
 
 rename spice::run {}
 rename spice::real_run spice::run
