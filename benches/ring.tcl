@@ -97,14 +97,14 @@ proc ring::sources {windows vdd} {
 # The first window is repeated ahead of the others and not measured, because
 # the ring and its buffer need over a nanosecond to settle from the operating
 # point.
-proc ring::transient {trim windows vdd table} {
+proc ring::transient {trim windows vdd table {nodes {}}} {
     variable window
     set windows [linsert $windows 0 [lindex $windows 0]]
     set stop [expr {[llength $windows] * $window}]
     set text [circuit $trim [sources $windows $vdd]]
     append text ".options method=trap rshunt=1e9 abstol=1e-10\n.tran 1p [format %.6g $stop] 0 3p\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append text "wrdata $table v(clock) i(vground) i(vring) i(vbuffer)\n.endc\n.end\n"
+    append text "wrdata $table v(clock) i(vground) i(vring) i(vbuffer)[join [lmap node $nodes {format " v(%s)" $node}] {}]\n.endc\n.end\n"
     return $text
 }
 
@@ -186,6 +186,70 @@ proc ring::overlap {slow fast} {
         }
     }
     return $least
+}
+
+# Voltages of the stack from vdd down to the ring's ground, in the order
+# tail, dac switch, steering unit, steering switch and rail, averaged over
+# whole periods of the last window of a power table. Unit 0 of the dac is on
+# at every code from 32 up.
+namespace eval ring {
+    variable stack_nodes {ring_top xdac.unit0 xsteering.main rail}
+}
+
+proc ring::stack {path vdd} {
+    variable window
+    variable settle
+    variable stack_nodes
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set rises [edges $times [dict get $table v(clock)] $vdd [expr {$window + $settle}] [expr {2 * $window}]]
+    set means {}
+    foreach node $stack_nodes {
+        if {![dict exists $table v($node)]} {
+            error "the power table has no v($node)"
+        }
+        lappend means [measure::average_power $times [dict get $table v($node)] -1.0 [lindex $rises 0] [lindex $rises end]]
+    }
+    lassign $means top unit main rail
+    dict create tail [expr {$vdd - $top}] dac_switch [expr {$unit - $top}] \
+        steering_unit [expr {$top - $main}] steering_switch [expr {$main - $rail}] rail $rail
+}
+
+# Frequency change for one LSB at a code, interpolated between the slopes of
+# the code steps of the steering decks, each taken at the middle of its step.
+proc ring::dac_gain {codes frequencies stepped_codes stepped_frequencies code} {
+    set middles {}
+    set slopes {}
+    foreach c $codes f $frequencies s $stepped_codes g $stepped_frequencies {
+        foreach name {c f s g} {
+            measure::check_number $name [set $name]
+        }
+        if {$s == $c} {
+            error "a code step of zero at code $c"
+        }
+        lappend middles [expr {($c + $s) / 2.0}]
+        lappend slopes [expr {($g - $f) / double($s - $c)}]
+    }
+    if {[llength $middles] < 2} {
+        error "a dac gain needs two code steps"
+    }
+    set order [lsort -real -indices $middles]
+    set middles [lmap index $order {lindex $middles $index}]
+    set slopes [lmap index $order {lindex $slopes $index}]
+    if {$code <= [lindex $middles 0]} {
+        return [lindex $slopes 0]
+    }
+    if {$code >= [lindex $middles end]} {
+        return [lindex $slopes end]
+    }
+    for {set index 1} {$index < [llength $middles]} {incr index} {
+        set right [lindex $middles $index]
+        if {$code <= $right} {
+            set left [lindex $middles $index-1]
+            set share [expr {($code - $left) / ($right - $left)}]
+            return [expr {[lindex $slopes $index-1] + $share * ([lindex $slopes $index] - [lindex $slopes $index-1])}]
+        }
+    }
 }
 
 # Among the bands that cover the target, the one whose geometric middle lies
@@ -270,6 +334,7 @@ proc ring::steer_point {path vdd} {
     set i0 [dict get $nominal current]
     dict create frequency $f0 current $i0 \
         up [dict get $up frequency] down [dict get $down frequency] \
+        stepped [dict get $stepped frequency] \
         gamma [gamma $f0 $i0 [dict get $stepped frequency] [dict get $stepped current]] \
         gain [steering_gain $f0 [dict get $up frequency] [dict get $down frequency]]
 }
@@ -506,7 +571,7 @@ proc ring::main {} {
     }
     set folder [spice::folder $dir power]
     spice::write [file join $folder power.cir] \
-        [transient $trim [list [dict create band $chosen code $target_code up 0 dn 0]] $vdd power.txt]
+        [transient $trim [list [dict create band $chosen code $target_code up 0 dn 0]] $vdd power.txt $ring::stack_nodes]
     lappend folders $folder
     lappend decks power.cir
     set folder [spice::folder $dir rejection]
@@ -522,8 +587,12 @@ proc ring::main {} {
 
     set gains {}
     set names {low mid high}
+    set frequencies {}
+    set stepped_frequencies {}
     foreach code $codes name $names folder [lrange $folders 0 2] {
         set point [steer_point [file join $folder steer.txt] $vdd]
+        lappend frequencies [dict get $point frequency]
+        lappend stepped_frequencies [dict get $point stepped]
         set f0 [dict get $point frequency]
         puts stderr [format "ring: code %4d  %.4f GHz  up %+.2f %%  dn %+.2f %%  ring current %.3f mA" $code [expr {$f0 / 1e9}] \
             [expr {100.0 * ([dict get $point up] / $f0 - 1)}] [expr {100.0 * ([dict get $point down] / $f0 - 1)}] \
@@ -535,6 +604,8 @@ proc ring::main {} {
     set spread [spread $gains]
 
     set power [lindex [windows [file join [lindex $folders 3] power.txt] 1 $vdd] 0]
+    set stack [stack [file join [lindex $folders 3] power.txt] $vdd]
+    set gain [dac_gain $codes $frequencies [lmap code $codes {stepped $code}] $stepped_frequencies $target_code]
     puts stderr [format "ring: power run at %.4f GHz" [expr {[dict get $power frequency] / 1e9}]]
 
     spice::figure trim_code $trim
@@ -562,6 +633,12 @@ proc ring::main {} {
     }
     spice::figure ring_power_mw [expr {[dict get $power ring_power] * 1e3}]
     spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
+    foreach name {tail dac_switch steering_unit steering_switch rail} {
+        spice::figure stack_${name}_mv [expr {[dict get $stack $name] * 1e3}] %.1f
+    }
+    spice::figure target_code $target_code %.0f
+    spice::figure dac_gain_khz [expr {$gain / 1e3}]
+    spice::figure dac_gain_ppm [expr {1e6 * $gain / $ring::target}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

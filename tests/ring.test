@@ -531,4 +531,66 @@ test ring-run-each {decks that are not compared go each on a ladder of its own} 
     rename spice::real_stepped spice::stepped
 } -result {{{log of a.cir} {log of b.cir}} {{{{f1 a.cir 1500}} {3p 2p}} {{{f2 b.cir 1500}} {3p 2p}}}}
 
+# stack and dac gain
+
+# A power table with the stack's nodes at fixed levels under a ripple at the
+# clock that whole periods cancel.
+proc stack_table {path levels {frequency 3.75e9} {vdd 0.7} {step 2e-12}} {
+    set count [expr {int(round(2 * $ring::window / $step))}]
+    set header " time v(clock) i(vground) i(vring) i(vbuffer)"
+    foreach node $ring::stack_nodes {
+        append header " v($node)"
+    }
+    set text "$header\n"
+    for {set n 0} {$n <= $count} {incr n} {
+        set time [expr {$n * $step}]
+        set angle [expr {2 * $::pi * $frequency * $time + 0.2}]
+        set line [format "%.12e %.12e %.12e %.12e %.12e" $time [expr {$vdd / 2 * (1 + sin($angle))}] 3e-3 -4e-3 -1e-5]
+        foreach level $levels {
+            append line [format " %.12e" [expr {$level + 0.01 * sin($angle)}]]
+        }
+        append text "$line\n"
+    }
+    spice::write $path $text
+    return $path
+}
+
+test ring-stack {drops from vdd down, from the mean of each node} -body {
+    set stack [ring::stack [stack_table [file join $scratch stack.txt] {0.52 0.535 0.43 0.34}] 0.7]
+    lmap name {tail dac_switch steering_unit steering_switch rail} {dict get $stack $name}
+} -match near -result {1e-4 0.18 0.015 0.09 0.09 0.34}
+
+test ring-stack-order {unequal drops in the other order keep their names} -body {
+    set stack [ring::stack [stack_table [file join $scratch stack_other.txt] {0.45 0.47 0.41 0.30}] 0.7]
+    lmap name {tail dac_switch steering_unit steering_switch rail} {dict get $stack $name}
+} -match near -result {1e-4 0.25 0.02 0.04 0.11 0.30}
+
+test ring-stack-missing-node {a power table without a stack node is an error} -body {
+    set path [table [file join $scratch no_stack.txt] [list [dict create frequency 3.75e9 current 3e-3 ring_power 2e-3 buffer_power 1e-5] [dict create frequency 3.75e9 current 3e-3 ring_power 2e-3 buffer_power 1e-5]]]
+    ring::stack $path 0.7
+} -returnCodes error -match glob -result {the power table has no v(ring_top)}
+
+test ring-stack-deck {the power deck records the stack's nodes} -body {
+    regexp {\nwrdata power.txt v\(clock\) i\(vground\) i\(vring\) i\(vbuffer\) v\(ring_top\) v\(xdac.unit0\) v\(xsteering.main\) v\(rail\)\n} \
+        [ring::transient 67 [list [dict create band 5 code 600 up 0 dn 0]] 0.7 power.txt $ring::stack_nodes]
+} -result 1
+
+test ring-dac-gain {the slope at a code between two step middles, interpolated} -body {
+    ring::dac_gain {0 512 1023} {3.0e9 3.5e9 4.0e9} {256 768 767} {3.256e9 3.7e9 3.8e9} 384
+} -match near -result {1e-9 890625.0}
+
+test ring-dac-gain-order {the same points in another order give the same gain} -body {
+    ring::dac_gain {1023 0 512} {4.0e9 3.0e9 3.5e9} {767 256 768} {3.8e9 3.256e9 3.7e9} 384
+} -match near -result {1e-9 890625.0}
+
+test ring-dac-gain-ends {a code outside the step middles takes the nearest slope} -body {
+    list [ring::dac_gain {0 512 1023} {3.0e9 3.5e9 4.0e9} {256 768 767} {3.256e9 3.7e9 3.8e9} 50] \
+        [ring::dac_gain {0 512 1023} {3.0e9 3.5e9 4.0e9} {256 768 767} {3.256e9 3.7e9 3.8e9} 1000]
+} -match near -result {1e-9 1.0e6 781250.0}
+
+test ring-dac-gain-garbled {a garbled frequency or a zero step is an error} -body {
+    list [catch {ring::dac_gain {0 512} {3e9 x} {256 768} {3.2e9 3.7e9} 300}] \
+        [catch {ring::dac_gain {0 512} {3e9 3.5e9} {0 768} {3.2e9 3.7e9} 300}]
+} -result {1 1}
+
 cleanupTests
