@@ -217,10 +217,16 @@ proc dac::mids {} {
     return $pairs
 }
 
-# Codes in the order run: both ends, each carry, then each mid transition.
+# Codes of the carries in the order run: both ends, then each carry. The
+# jitter estimate's carry sweep walks the same list.
 proc dac::codes {} {
     variable top_code
-    concat [list 0 $top_code] {*}[carries] {*}[mids]
+    concat [list 0 $top_code] {*}[carries]
+}
+
+# codes of the bench's static runs: the carries, then each mid transition
+proc dac::bench_codes {} {
+    concat [codes] {*}[mids]
 }
 
 # One seed: the dac and a copy of the ring tail, each into its own ideal
@@ -243,7 +249,7 @@ proc dac::static_deck {netlist trim voltages {options {rshunt=1e9 reltol=1e-4}}}
     set vdd [dict get $corner vdd]
     foreach voltage $voltages {
         append text "alter vtop dc = $voltage\nalter vtail_top dc = $voltage\n"
-        foreach code [codes] {
+        foreach code [bench_codes] {
             dict for {name high} [stimulus::controls $code] {
                 if {[dict get $state $name] != $high} {
                     append text "alter v$name dc = [expr {$high * $vdd}]\n"
@@ -289,7 +295,7 @@ proc dac::static_steps {dir name netlist trim voltages {seed ""} {sigma_vt 0}} {
         set netlist $copy
     }
     steps [points [static_run $folder $netlist $trim $voltages]] $voltages \
-        [expr {$seed eq "" ? "nominal" : "seed $seed"}]
+        [expr {$seed eq "" ? "nominal" : "seed $seed"}] {worst mid}
 }
 
 # dict voltage -> code -> {dac tail}, in amperes into ring_top
@@ -310,10 +316,11 @@ proc dac::points {log} {
     return $points
 }
 
-# Steps at each carry and at each mid transition of one run, in LSB of that
-# run's own end-to-end span, the largest of each by magnitude with its sign,
-# and the ratio of one LSB to the whole ring current at mid code.
-proc dac::steps {points voltages label} {
+# Steps at each carry, and at each mid transition where kinds holds mid, of
+# one run, in LSB of that run's own end-to-end span, the largest of each by
+# magnitude with its sign, and the ratio of one LSB to the whole ring current
+# at mid code.
+proc dac::steps {points voltages label {kinds worst}} {
     variable top_code
     variable mid_code
     set results {}
@@ -322,7 +329,7 @@ proc dac::steps {points voltages label} {
             error "$label: no points at ring_top $voltage V"
         }
         set run [dict get $points $voltage]
-        foreach code [codes] {
+        foreach code [expr {"mid" in $kinds ? [bench_codes] : [codes]}] {
             if {![dict exists $run $code]} {
                 error "$label: code $code missing at ring_top $voltage V"
             }
@@ -335,6 +342,9 @@ proc dac::steps {points voltages label} {
         set result [dict create share [expr {$lsb / $ring}]]
         set text ""
         foreach {key pairs} [list worst [carries] mid [mids]] {
+            if {$key ni $kinds} {
+                continue
+            }
             set worst 0.0
             set worst_code 0
             foreach pair $pairs {

@@ -40,7 +40,7 @@ proc case {name} {
 # dict of code -> current that replaces the ideal one.
 proc ideal {voltage lsb {offset 0.0} {tail 2.8e-3} {changes {}}} {
     set run {}
-    foreach code [dac::codes] {
+    foreach code [dac::bench_codes] {
         set current [expr {$offset + $code * $lsb}]
         if {[dict exists $changes $code]} {
             set current [dict get $changes $code]
@@ -107,8 +107,13 @@ test dac-pins {buses most significant bit first} -body {
 } -result {36 {unary_n30 unary_n29} {unary_n0 binary_n4 binary_n3} binary_n0}
 
 # codes
-test dac-codes {both ends, the two sides of each carry, then of each mid transition} -body {
+test dac-codes {both ends, then the two sides of each carry} -body {
     set codes [dac::codes]
+    list [llength $codes] [lrange $codes 0 5] [lrange $codes end-1 end] [lsearch $codes 512]
+} -result {64 {0 1023 31 32 63 64} {991 992} 33}
+
+test dac-bench-codes {the carries' codes, then the two sides of each mid transition} -body {
+    set codes [dac::bench_codes]
     list [llength $codes] [lrange $codes 0 5] [lrange $codes 62 67] [lrange $codes end-1 end] [lsearch $codes 512]
 } -result {128 {0 1023 31 32 63 64} {991 992 15 16 47 48} {1007 1008} 33}
 
@@ -161,14 +166,30 @@ test dac-steps-edge {the step is taken from the code below the carry to the code
 test dac-steps-mid {a mid transition is judged apart from the carries, with its sign} -body {
     set lsb 7e-7
     set changes [dict create 528 [expr {524.5 * $lsb}] 64 [expr {66 * $lsb}]]
-    set result [lindex [dac::steps [ideal 0.5 $lsb 0.0 2.8e-3 $changes] 0.5 test] 0]
+    set result [lindex [dac::steps [ideal 0.5 $lsb 0.0 2.8e-3 $changes] 0.5 test {worst mid}] 0]
     list [dict get $result mid] [dict get $result worst]
 } -match near -result {1e-9 -2.5 3.0}
+
+test dac-steps-carries-only {without mid the mid codes are not needed and no mid is given} -body {
+    set points [ideal 0.5 7e-7]
+    foreach pair [dac::mids] {
+        foreach code $pair {
+            dict unset points 0.5 $code
+        }
+    }
+    dict exists [lindex [dac::steps $points 0.5 test] 0] mid
+} -result 0
+
+test dac-steps-mid-missing {with mid a missing mid code is an error} -body {
+    set points [ideal 0.5 7e-7]
+    dict unset points 0.5 528
+    dac::steps $points 0.5 test {worst mid}
+} -returnCodes error -match glob -result {test: code 528 missing at ring_top 0.5 V}
 
 test dac-steps-mid-edge {the mid step is taken from 32k + 15 to 32k + 16} -body {
     set lsb 7e-7
     set points [ideal 0.5 $lsb 0.0 2.8e-3 [dict create 47 [expr {50 * $lsb}]]]
-    dict get [lindex [dac::steps $points 0.5 test] 0] mid
+    dict get [lindex [dac::steps $points 0.5 test {worst mid}] 0] mid
 } -match near -result {1e-9 -2.0}
 
 test dac-steps-largest {the largest step by magnitude, with its sign} -body {
@@ -184,7 +205,7 @@ test dac-steps-span {one lsb is the span from code 0 to the top over 1023} -body
 } -match near -result [list 1e-9 2.5 [expr {2e-9 / (1e-6 + 512e-9 + 1e-3)}]]
 
 test dac-steps-real {the nominal tt log, checked by a separate reading of its points} -body {
-    set result [lindex [dac::steps [dac::points [case static.log]] 0.519 nominal] 0]
+    set result [lindex [dac::steps [dac::points [case static.log]] 0.519 nominal {worst mid}] 0]
     list [dict get $result worst] [dict get $result mid] [dict get $result share]
 } -match near -result {1e-6 -0.9679374 1.0512794 2.13717652e-4}
 
