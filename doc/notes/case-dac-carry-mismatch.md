@@ -25,6 +25,16 @@ The `dac` bench finds the trim at the corner with the transistor calibration cir
 
 All figures are transistor operating points from `signoff sim` runs of the bench, and the time column gives the magnitude of the worst step. At the worst carry of six of the eight seeds at tt and of all eight at ss the step is negative, so that carry lowers the current where it should raise it. At ff four seeds step up and four down at their worst carry.
 
+With the mid transitions and the kick added, `signoff sim` of the bench gave the figures below on the present cell (transistors, operating points and the operating transient). The tt run is of the bench on the runner, the ss and ff runs of the same measurement before it moved to the runner.
+
+| Corner | Trim | Nominal carry | Carry, 8 seeds | Nominal mid | Mid, 8 seeds | vtail kick down, up |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 75 | 0.97 LSB | 4.87 to 10.57 LSB | 1.05 LSB | 0.007 to 3.38 LSB | +2.6 uV, -2.7 uV |
+| ss_0p665v_125c | 39 | 6.89 LSB | 6.77 to 12.66 LSB | 1.24 LSB | 0.35 to 3.20 LSB | +3.8 uV, -4.3 uV |
+| ff_0p735v_m40c | 102 | 0.64 LSB | 7.42 to 14.46 LSB | 1.00 LSB | 0.38 to 4.01 LSB | +1.7 uV, -1.8 uV |
+
+The figures are magnitudes of the step, whose ideal value is 1 LSB, so a flat step reads near 0 (seed 3 at tt reads 0.007 LSB at its worst mid transition, where every mid step of that seed is near 0).
+
 ## Cause
 
 At tt the offsets were kept on one group of DAC devices at a time, for each of the 8 seeds.
