@@ -140,58 +140,12 @@ proc dac::kicks {path vdd} {
     list [expr {$low - $before}] [expr {$after - $low}]
 }
 
-# 32-bit FNV-1a hash of a string
-proc dac::hash {text} {
-    set value 2166136261
-    foreach character [split $text ""] {
-        set value [expr {(($value ^ [scan $character %c]) * 16777619) & 0xffffffff}]
-    }
-    return $value
-}
-
 # Copy of the netlist with a threshold offset on every device of the listed
-# subcircuits. An instance with m > 1 is one device to the simulator and
-# carries one offset, scaled by its total fins. Every instance of a
-# subcircuit shares its offsets. Each offset is drawn from the seed, the
-# subcircuit and the instance name, so that a change in another cell leaves
-# it as it was. The bias and tdc_dac stay nominal, as calibration trims each
-# die to its own unit current.
+# subcircuits, drawn from the seed by the runner's one mismatch writer. The
+# bias and tdc_dac stay nominal, as calibration trims each die to its own
+# unit current.
 proc dac::mismatch {netlist path seed sigma_vt {cells integral_dac}} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
-    set lines {}
-    set count 0
-    set cell ""
-    foreach line [split $text \n] {
-        regexp -nocase {^\.subckt\s+(\S+)} $line -> cell
-        if {[regexp -nocase {^\.ends} $line]} {
-            set cell ""
-        }
-        if {[regexp -nocase {^(n\S*)\s} $line -> instance] && $cell in $cells} {
-            set size {}
-            foreach key {l nfin m} {
-                if {![regexp -nocase "\\s${key}=(\\S+)" $line -> value]} {
-                    error "device line without $key: $line"
-                }
-                dict set size $key [spice::number $value]
-            }
-            set fins [expr {[dict get $size nfin] * [dict get $size m] * [dict get $size l] / 20e-9}]
-            set sigma [expr {$sigma_vt / sqrt($fins)}]
-            expr {srand([hash $seed/$cell/$instance] % 2147483646 + 1)}
-            expr {rand()}
-            set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
-            append line [format " delvtrand=%.6g" [expr {$sigma * $gauss}]]
-            incr count
-        }
-        lappend lines $line
-    }
-    if {$count == 0} {
-        error "no device of [join $cells {, }] found in $netlist"
-    }
-    spice::write $path [join $lines \n]
-    return $count
+    spice::mismatch $netlist $path -cells $cells -seed $seed -sigma $sigma_vt
 }
 
 # pairs of codes below and above each carry of the unary units

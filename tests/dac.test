@@ -416,17 +416,13 @@ test dac-mismatch-none {a netlist without a dac device is an error} -body {
     set other [file join $scratch no_dac.spice]
     spice::write $other ".subckt bias ibias vdd vss\nN1 ibias ibias vss vss nmos_rvt l=40n nfin=4 m=1\n.ends\n"
     dac::mismatch $other [file join $scratch none.spice] 1 0.03
-} -returnCodes error -match glob -result {no device of integral_dac found*}
+} -returnCodes error -match glob -result {mismatch: no device of integral_dac in*}
 
 test dac-mismatch-size-missing {a dac device without fins is an error} -body {
     set other [file join $scratch no_fins.spice]
     spice::write $other ".subckt integral_dac a vss\nN1 a a vss vss nmos_rvt l=40n m=1\n.ends\n"
     dac::mismatch $other [file join $scratch none.spice] 1 0.03
-} -returnCodes error -match glob -result {device line without nfin*}
-
-test dac-hash {32-bit FNV-1a} -body {
-    list [dac::hash ""] [dac::hash a] [dac::hash foobar]
-} -result {2166136261 3826002220 3214735720}
+} -returnCodes error -match glob -result {mismatch: no nfin on the device line*}
 
 # decks
 test dac-operating-deck-step {the runner lowers the operating deck's 3 ps limit to 2 ps} -body {
