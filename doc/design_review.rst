@@ -126,22 +126,22 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
      - At ss the tail and DAC units lose 6.8% of their current per 20 mV of ring_top, so the DAC gain is 50% low and supply pushing is large.
      - blocks bandwidth, relock at ss
      - The integral gain is set at each corner from the DAC gain measured at the lock code. The headroom rule itself comes with the DAC rework (P3).
-     - loop bench gain from the measured DAC gain; the headroom is not built yet
+     - loop bench gain from the measured DAC gain; the ring bench prints the stack at 3.75 GHz and the DAC gain at the target code (``ring-stack``, ``ring-dac-gain``); the headroom is not built yet
    * - L6
      - DAC units are switched off, so a unit's drain kicks vtail through Cgd when it turns on.
      - blocks relock, jitter
      - Steer each unit between ring_top and a dump node at the same voltage.
-     - not built yet
+     - not built yet; the dac bench prints the vtail kick at the mid carry in both directions on one transient (``dac-kicks``)
    * - L7
      - The carry fix of S3 needs equal drain voltages in both states, a switchable 32nd unit and a bench that also sees the binary mid transitions.
      - blocks jitter, dac_carry
      - Complete the fix on all three points.
-     - not built yet; ``dac_carry`` open
+     - not built in the cell after four recorded attempts; the dac bench covers every unary carry and every binary mid transition over 8 seeds (``dac-mids``, ``dac-steps-mid``); ``dac_carry`` open
    * - L8
      - Reset asserted just after a PLL edge cuts the high phase to a runt, and ``ack`` reports only the PLL enable.
      - blocks switch_pulse
-     - Clear the enable through the synchroniser while the clock runs, and report both enables.
-     - not built yet in the switch; the logic's handshake waits for either enable (``clock_handshake_tb``)
+     - Reset enters each synchroniser as a withdrawn request, so a running clock's enable clears on its own falling edge, and a held clear made from a delayed ``rst_n`` clears a stopped clock's stages. The switch reports ``ack_pll`` and ``ack_ref``.
+     - spine bench sequence with resets mid-clock in either selection, requests back during a pending switch at N = 8 and 15 and a reference lost mid-switch, ``switch_pulse``; own row ``switch_held_clear``; fault ``switch_enable_clear``; ``clock_handshake_tb``
    * - L9
      - Paired loop decks fell back to different time steps independently, which moved the fb period by about 16 ps over ten cycles.
      - blocks model_agreement
@@ -166,7 +166,7 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
      - Mismatch benches took the worst over their seeds themselves, so per-seed values never reached the report.
      - blocks honesty of every mismatch row
      - Print each figure once for each seed.
-     - tdc bench; the dac and spine benches still print the worst, not built yet
+     - tdc, dac and spine benches
    * - L14
      - The figures that cover R4, R5 and R6 were printed but bound by no row, so losing the vtail filter passed CI.
      - blocks jitter, peaking
@@ -181,12 +181,12 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
      - The ngspice abort scan had no test, the time-step retry was written four times, and one mismatch writer took one fin for a missing size.
      - blocks every bench's honesty
      - One runner with one retry, one mismatch writer that refuses a missing size, and a test with a stand-in ngspice.
-     - the tdc bench uses ``spice::mismatch``, which refuses a missing size (``spice.test``); one retry rule is not built yet
+     - one retry rule, ``spice::ladder``, and one pool, ``spice::parallel``, in the runner; tests with a stand-in ngspice that aborts and exits 0 (``spice-abort-exit-zero``, ``spice-abort-step-line``); ``spice::mismatch`` refuses a missing size and serves the tdc and dac benches; the loop bench keeps its own pool and retries
    * - L17
      - The spine's duty and runt figures come from an ideal trapezoid, not the ring's waveform.
      - blocks duty, switch_pulse
      - Drive the spine bench from the ring at each corner.
-     - not built yet
+     - spine bench, driven by the transistor ring at the corner's calibrated trim and lock codes at N = 15 and 8
 
 Changed architecture
 --------------------
