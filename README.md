@@ -111,7 +111,7 @@ Every FinFET costs CPU in the closed-loop transistor run, so the cells are drawn
 | ring | 7, 22 with its cap_bank cells | delay_unit | 7 |
 | cap_bank | 5 | tdc | 96, 285 with its flash line and delay units |
 | integral_dac | 75 | bbpd | 51 |
-| bias | 11 | clock_switch | 166 |
+| bias | 11 | clock_switch | 181 |
 | tdc_dac | 27 | spine_buffer | 4 |
 | ring_buffer | 4 | | |
 
