@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 BENCH_MODELS := $(patsubst spice/%.va,$(BUILD)/spice/%.osdi,$(wildcard spice/*.va))
 
-.PHONY: all setup build netlist model rtl test lock tuning drift crossings noise model-study signoff clean
+.PHONY: all setup build netlist model rtl test lock lock-across-n tuning drift crossings noise model-study signoff clean
 
 all: build
 
@@ -49,6 +49,12 @@ test: setup build
 lock: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+# The loop bench at N = 8 and 15 at the three corners, one corner at a time,
+# each into its own folder, with every run's rows and figures, failures too,
+# in $(BUILD)/lock-across-n/results.md. N = 15 runs as CI runs it.
+lock-across-n: setup build
+	tclsh scripts/lock_across_n.tcl $(CONFIG) $(BUILD)/lock-across-n
 
 tuning: setup build
 	signoff sim $(CONFIG) ring

@@ -49,6 +49,13 @@ namespace eval loop {
     variable transistor_step 50e-12
     variable ring_settle 3e-9
 
+    # The lock code search on transistors stops when the free-running fb
+    # period is within lock_drift of the reference period, or after
+    # lock_searches runs beyond the first. 0.5 ps a cycle is under one DAC
+    # code at N = 15.
+    variable lock_drift 0.5e-12
+    variable lock_searches 2
+
     # the logic's d_cosim ports, each most significant bit first
     variable logic_inputs {
         preset15 preset14 preset13 preset12 preset11 preset10 preset9 preset8
@@ -61,6 +68,19 @@ namespace eval loop {
 
 proc loop::log {text} {
     puts stderr "loop: $text"
+}
+
+# N from the corner parameter divide (signoff sim ... --at divide=8). CI
+# sets none and runs at N = 15.
+proc loop::chosen_divide {} {
+    if {![info exists ::env(SIGNOFF_DIVIDE)] || $::env(SIGNOFF_DIVIDE) eq ""} {
+        return 15
+    }
+    set value $::env(SIGNOFF_DIVIDE)
+    if {![string is double -strict $value] || $value != floor($value) || $value < 8 || $value > 15} {
+        error "the corner parameter divide is \"$value\", not a whole N from 8 to 15"
+    }
+    expr {int($value)}
 }
 
 # Runs stopped with a time step too small on reference corners that fell on
@@ -566,35 +586,73 @@ proc loop::integral_gain {beta dac_gain frequency} {
     return $gain
 }
 
+# Bands of the coarse sweeps, fastest first. The second set is swept only
+# when the first finds its nearest band beyond its slowest, as at low N.
+proc loop::coarse_sets {} {
+    return {{0 4 8 12 16} {16 20 24 28 31}}
+}
+
+# The band from a given band up to 31 whose fitted frequency at a current
+# lies nearest the target, the faster on a tie.
+proc loop::nearest_band {fit current target {from 0}} {
+    foreach {name value} [list current $current target $target] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the $name \"$value\" is not a positive number"
+        }
+    }
+    set band ""
+    set nearest ""
+    for {set trial $from} {$trial < 32} {incr trial} {
+        set distance [expr {abs([oscillator_fit::frequency $fit $trial $current] - $target)}]
+        if {$nearest eq "" || $distance < $nearest} {
+            set band $trial
+            set nearest $distance
+        }
+    }
+    if {$band eq ""} {
+        error "no band from $from to 31"
+    }
+    return $band
+}
+
+# Each point of the oscillator sweeps is read over 4.5 ring periods at the
+# target after its settling time, 1.2 ns at N = 15.
+proc loop::fit_window {divide} {
+    variable period
+    format %.6g [expr {$oscillator_fit::settle + 4.5 * $period / $divide}]
+}
+
 # The ring is fitted from two current sweeps: a coarse one over bands 0 to
-# 16 that picks the band, and a fine one over that band and its neighbours
-# at currents around the tail's own. The tail, DAC and steering currents
-# are their operating points with the fitted ring at the rail, and the lock
-# code, the steering and the DAC gain follow from the fitted ring.
+# 16 (and 16 to 31 when the target lies below band 16) that picks the band,
+# and a fine one over that band and its neighbours at currents around the
+# tail's own. The tail, DAC and steering currents are their operating points
+# with the fitted ring at the rail, and the lock code, the steering and the
+# DAC gain follow from the fitted ring.
 proc loop::fit_oscillator {corner dir trim} {
     variable period
     variable divide
     set target [expr {$divide / $period}]
     set ring_target [expr {$target}]
     set spent 0.0
+    set oscillator_fit::divide $divide
+    set oscillator_fit::window [fit_window $divide]
 
-    # coarse sweep and the band nearest the target at mid code
-    lassign [with_shapes "coarse sweep" {
-        oscillator_fit::sweep $corner [file join $dir coarse] {0 4 8 12 16} {2e-3 3e-3 4e-3} [lindex $shape 0]
-    }] coarse
-    set spent [expr {$spent + [dict get $coarse cpu]}]
-    lassign [lindex [operating_points $corner $dir $trim $coarse {{4 512 none}} spent] 0] middle_current
-    set band 0
-    set nearest ""
-    for {set trial 0} {$trial < 32} {incr trial} {
-        set distance [expr {abs([oscillator_fit::frequency $coarse $trial $middle_current] - $ring_target)}]
-        if {$nearest eq "" || $distance < $nearest} {
-            set band $trial
-            set nearest $distance
+    # coarse sweep and the band nearest the target at mid code, the tail and
+    # DAC current taken at the second band of the set
+    set sets [coarse_sets]
+    foreach bands $sets name {coarse coarse_slow} {
+        lassign [with_shapes "coarse sweep" {
+            oscillator_fit::sweep $corner [file join $dir $name] $bands {2e-3 3e-3 4e-3} [lindex $shape 0]
+        }] coarse
+        set spent [expr {$spent + [dict get $coarse cpu]}]
+        lassign [lindex [operating_points $corner $dir $trim $coarse [list [list [lindex $bands 1] 512 none]] spent] 0] middle_current
+        set band [nearest_band $coarse $middle_current $ring_target [lindex $bands 0]]
+        log [format "fit: coarse sweep over bands %s, %.3f mA at mid code, band %d nearest %.4f GHz, worst fit error %.2f%%" \
+            [join $bands ,] [expr {$middle_current * 1e3}] $band [expr {$target * 1e-9}] [expr {[dict get $coarse frequency_error] * 100}]]
+        if {$band <= [lindex $bands end]} {
+            break
         }
     }
-    log [format "fit: coarse sweep, %.3f mA at mid code, band %d nearest %.4f GHz, worst fit error %.2f%%" \
-        [expr {$middle_current * 1e3}] $band [expr {$target * 1e-9}] [expr {[dict get $coarse frequency_error] * 100}]]
 
     # fine sweep around the band and the tail current
     set bands [lmap trial [list [expr {$band - 1}] $band [expr {$band + 1}]] {
@@ -677,6 +735,7 @@ proc loop::match_transistors {corner dir trim fit} {
     dict set matched f_center [expr {[dict get $fit f_center] * $measured / $fitted}]
     dict set matched lock [expr {$code + ($divide / $period - $measured) / [dict get $fit dac_gain]}]
     dict set matched fit_error [expr {$fitted / $measured - 1}]
+    dict set matched code_frequency $measured
     dict set matched match_cpu $spent
     log [format "lock code run: %.4f GHz on transistors at code %d against %.4f GHz fitted (%+.3f%%), lock code %.1f, %s, cpu %.1f s" \
         [expr {$measured * 1e-9}] $code [expr {$fitted * 1e-9}] [expr {([dict get $matched fit_error]) * 100}] \
@@ -927,22 +986,24 @@ proc loop::settle_case {corner dir trim fit name preset account {started ""}} {
     error "settling run $name: time step too small at every shape down to a [shape_text [lindex [settle_shapes] end]]"
 }
 
-# Starts the settling cases: the case 32 codes off in the background when a
-# second deck may run, so that the transistor runs follow the case from the
-# lock code beside it. Returns the case from the lock code and {handle shape}
-# of the other, or "" when it is to run here.
+# Starts the settling cases in the background while decks may run beside
+# the foreground: the case 32 codes off when two may run at once, and the
+# case from the lock code as well when three may. Returns {handle shape} of
+# each case started, by name.
 proc loop::settle_begin {corner dir trim fit account} {
     upvar $account spent
     variable background
     variable settle_offset
     set lock [expr {int(round([dict get $fit lock]))}]
-    set started ""
-    if {[spice::jobs 2] > 1} {
+    set started [dict create]
+    set jobs [spice::jobs 2]
+    foreach name {offset_transient lock_transient} preset [list [expr {$lock + $settle_offset}] $lock] least {2 3} {
+        if {$jobs < $least} continue
         foreach shape [settle_shapes] {
-            if {![catch {settle_run $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] $shape spent} run]} {
+            if {![catch {settle_run $corner $dir $trim $fit $name $preset $shape spent} run]} {
                 set handle [launch $run]
                 lappend background $handle
-                set started [list $handle $shape]
+                dict set started $name [list $handle $shape]
                 break
             }
             if {![regexp -nocase {time ?step too small} $run]} {
@@ -951,24 +1012,23 @@ proc loop::settle_begin {corner dir trim fit account} {
             log "settling probe: time step too small at a [shape_text $shape], repeated at the next shape"
         }
     }
-    set result [settle_case $corner $dir $trim $fit lock_transient $lock spent]
-    list $result $started
+    return $started
 }
 
-# The case 32 codes off, collected from the background or run here.
-proc loop::settle_offset {corner dir trim fit started account} {
+# A settling case, collected from the background or run here.
+proc loop::settle_collect {corner dir trim fit name preset started account} {
     upvar $account spent
     variable background
-    variable settle_offset
-    set lock [expr {int(round([dict get $fit lock]))}]
-    if {$started ne ""} {
-        set handle [lindex $started 0]
+    set run ""
+    if {[dict exists $started $name]} {
+        set run [dict get $started $name]
+        set handle [lindex $run 0]
         while {![spice::ended $handle]} {
             after 1000
         }
         set background [lsearch -all -inline -not -exact $background $handle]
     }
-    settle_case $corner $dir $trim $fit offset_transient [expr {$lock + $settle_offset}] spent $started
+    settle_case $corner $dir $trim $fit $name $preset spent $run
 }
 
 # phase error, slips and state of a settling case from its run
@@ -1110,41 +1170,129 @@ proc loop::reference_spur {edges reference_period} {
     expr {20 * log10($pi * $peak / $clock_period)}
 }
 
-# The free-running run places the fb edge; the runs with and without the
-# step follow it, side by side, at the same shape.
-proc loop::transistor {corner dir trim band state fit shape account} {
+# The state that loads a code with its fraction, residue zero
+proc loop::code_state {code} {
+    if {![string is double -strict $code] || $code < 0 || $code > 1023} {
+        error "the code \"$code\" is not a number from 0 to 1023"
+    }
+    list [expr {int(round($code * 64))}] 0
+}
+
+# The next code towards the transistor ring's lock code, from the last two
+# codes and their ring frequencies. Closer than 4 codes the two frequencies
+# differ by little more than the error of one measured period, so the DAC
+# gain of the fit serves, as it does where the measured slope is not
+# positive.
+proc loop::next_lock_code {codes frequencies target dac_gain} {
+    foreach {name value} [list target $target "DAC gain" $dac_gain] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the $name \"$value\" is not a positive number"
+        }
+    }
+    if {[llength $codes] != 2 || [llength $frequencies] != 2} {
+        error "the lock code search needs two codes and two frequencies"
+    }
+    foreach value [concat $codes $frequencies] {
+        if {![string is double -strict $value] || [catch {expr {abs($value)}}]} {
+            error "the lock code search got \"$value\", not a number"
+        }
+    }
+    lassign $codes before last
+    lassign $frequencies f_before f_last
+    set gain $dac_gain
+    if {abs($last - $before) >= 4} {
+        set slope [expr {($f_last - $f_before) / ($last - $before)}]
+        if {$slope > 0} {
+            set gain $slope
+        }
+    }
+    set code [expr {$last + ($target - $f_last) / $gain}]
+    if {$code < 0 || $code > 1023} {
+        error [format "the transistor ring's lock code %.1f leaves the DAC" $code]
+    }
+    return $code
+}
+
+# One free-running run of every block on transistors with the PFD gated,
+# from a state: its fb edges after the ring has settled, the reference
+# buffer delay, the mean fb period over those edges and the CPU time.
+proc loop::free_run {corner dir name trim band state gain shape account} {
+    upvar $account spent
+    variable period
+    variable ring_settle
+    set vdd [dict get $corner vdd]
+    set reference_start 1e-9
+    set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
+    set folder [spice::folder $dir $name]
+    set deck [transistor_deck $corner $trim $band $state $gain $reference_start $stop $stop $stop $shape]
+    spice::write [file join $folder transistor.cir] $deck
+    set devices [deck_devices $corner $deck]
+    log "transistor run: free-running run $name at code [format %.3f [expr {[lindex $state 0] / 64.0}]], $devices devices, [format %.1f [expr {$stop * 1e9}]] ns, [shape_text $shape]"
+    lassign [lindex [run_all [list [list $folder transistor.cir]] spent] 0] log cpu
+    set table [read_table [file join $folder transistor.dat]]
+    set free_edges [edges $table v(fb) $vdd]
+    set ref_edges [edges $table v(ref) $vdd]
+    if {[llength $ref_edges] == 0} {
+        error "the free-running run $name gives no reference edge"
+    }
+    set buffer_delay [expr {[lindex $ref_edges 0] - [offgrid $reference_start] - 10e-12}]
+    set index [expr {[lsearch -sorted -real -bisect $free_edges $ring_settle] + 1}]
+    set settled [lrange $free_edges $index end]
+    if {[llength $settled] < 2} {
+        error "the free-running run $name gives no two fb edges after [format %g $ring_settle] s"
+    }
+    set mean_period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
+    dict create edges $settled buffer_delay $buffer_delay mean_period $mean_period cpu $cpu devices $devices
+}
+
+# The ten-cycle runs start at the transistor ring's own lock code. The
+# free-running run at the lock code that the lock code run gave is repeated
+# at a code found from the last two codes on transistors, up to twice, while
+# its fb period differs from the reference period by more than lock_drift.
+# The runs with and without the step then follow its fb edge, side by side,
+# at the same shape.
+proc loop::transistor {corner dir trim band fit shape account} {
     upvar $account spent
     variable period
     variable divide
     variable transistor_cycles
     variable transistor_step
     variable ring_settle
+    variable lock_drift
+    variable lock_searches
     set vdd [dict get $corner vdd]
-
-    # free-running run for the fb edge and the reference buffer delay
-    set reference_start 1e-9
-    set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
-    set folder [spice::folder $dir free_running]
     set gain [dict get $fit gain]
-    set code [loaded_code $state]
-    set deck [transistor_deck $corner $trim $band $state $gain $reference_start $stop $stop $stop $shape]
-    spice::write [file join $folder transistor.cir] $deck
-    set devices [deck_devices $corner $deck]
-    log "transistor run: free-running first run, $devices devices, [format %.1f [expr {$stop * 1e9}]] ns, [shape_text $shape]"
-    lassign [lindex [run_all [list [list $folder transistor.cir]] spent] 0] log free_cpu
-    set table [read_table [file join $folder transistor.dat]]
-    set free_edges [edges $table v(fb) $vdd]
-    set ref_edges [edges $table v(ref) $vdd]
-    set buffer_delay [expr {[lindex $ref_edges 0] - [offgrid $reference_start] - 10e-12}]
-    set index [lsearch -sorted -real -bisect $free_edges $ring_settle]
-    incr index
-    if {$index + 1 >= [llength $free_edges]} {
-        error "the free-running run gives no two fb edges after [format %g $ring_settle] s"
+    set target_frequency [expr {$divide / $period}]
+
+    # free-running runs for the lock code, the fb edge and the buffer delay
+    set codes [list [dict get $fit code]]
+    set frequencies [list [dict get $fit code_frequency]]
+    set code [dict get $fit lock]
+    set free_cpu 0.0
+    set searches 0
+    while 1 {
+        set state [code_state $code]
+        set name [expr {$searches ? "free_running_$searches" : "free_running"}]
+        set free [free_run $corner $dir $name $trim $band $state $gain $shape spent]
+        set free_cpu [expr {$free_cpu + [dict get $free cpu]}]
+        set drift [expr {[dict get $free mean_period] - $period}]
+        log [format "transistor run: free-running at code %.3f, fb period %.2f ps, %+.2f ps a cycle from the reference" \
+            [expr {[lindex $state 0] / 64.0}] [expr {[dict get $free mean_period] * 1e12}] [expr {$drift * 1e12}]]
+        if {abs($drift) <= $lock_drift || $searches >= $lock_searches} {
+            break
+        }
+        lappend codes [expr {[lindex $state 0] / 64.0}]
+        lappend frequencies [expr {$divide / [dict get $free mean_period]}]
+        set code [next_lock_code [lrange $codes end-1 end] [lrange $frequencies end-1 end] $target_frequency [dict get $fit dac_gain]]
+        incr searches
     }
-    set target [lindex $free_edges $index]
-    set next [lindex $free_edges $index+1]
-    set free_period [expr {$next - $target}]
-    set fitted [model_frequency $fit $code]
+    set devices [dict get $free devices]
+    set buffer_delay [dict get $free buffer_delay]
+    set free_edges [dict get $free edges]
+    set target [lindex $free_edges 0]
+    set next [lindex $free_edges 1]
+    set free_period [dict get $free mean_period]
+    set fitted [model_frequency $fit [expr {[lindex $state 0] / 64.0}]]
     set fit_error [expr {$fitted * $free_period / $divide - 1}]
     log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, cpu %.1f s" \
         [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$divide / $free_period * 1e-9}] [expr {$fitted * 1e-9}] \
@@ -1219,7 +1367,8 @@ proc loop::transistor {corner dir trim band state fit shape account} {
     log [format "transistor run without the step: reference spur %.1f dBc from %d clock edges" $spur [llength $clock_edges]]
 
     dict create slips $slips sign $sign ratio $ratio power $power cpu $cpu devices $devices \
-        correction $correction response $response free_period $free_period spur $spur fit_error $fit_error
+        correction $correction response $response free_period $free_period spur $spur fit_error $fit_error \
+        state $state drift $drift searches $searches
 }
 
 # model run
@@ -1288,7 +1437,7 @@ proc loop::model_step {corner dir fit state transistors shape account} {
     variable transistor_step
     variable osdi
     set vdd [dict get $corner vdd]
-    set scale [expr {$divide / ([model_frequency $fit [loaded_code $state]] * [dict get $transistors free_period])}]
+    set scale [expr {$divide / ([model_frequency $fit [expr {[lindex $state 0] / 64.0}]] * [dict get $transistors free_period])}]
     set model $fit
     dict set model f_center [expr {[dict get $fit f_center] * $scale}]
     set stop [expr {$settle_start + ($transistor_cycles - 0.5) * $period}]
@@ -1330,6 +1479,7 @@ proc loop::larger_slips {first second} {
 }
 
 proc loop::main {} {
+    variable divide
     variable vvp
     variable settle_vvp
     variable osdi
@@ -1343,7 +1493,8 @@ proc loop::main {} {
             error "$path is missing; run make build first"
         }
     }
-    log "corner [dict get $corner name]"
+    set divide [chosen_divide]
+    log "corner [dict get $corner name], N = $divide"
 
     set started [clock milliseconds]
     set calibration [trim::calibrate [file join $dir trim]]
@@ -1354,24 +1505,32 @@ proc loop::main {} {
     set fit_cpu [expr {[dict get $fit cpu] + [dict get $fit match_cpu]}]
     set fitted [clock milliseconds]
 
-    # both settling cases, then the transistor and model runs beside the
-    # case 32 codes off
+    # The settling cases and the transistor and model runs share no state,
+    # so the cases run in the background where the pool allows.
     set settle_spent 0.0
     set lock [expr {int(round([dict get $fit lock]))}]
-    lassign [settle_begin $corner $dir $trim $fit settle_spent] result offset_started
-    set cases [list [settle_finish $corner $dir lock_transient $lock $result]]
-    set state [dict get [lindex $cases 0] state]
-    set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]
+    set presets [dict create lock_transient $lock offset_transient [expr {$lock + $settle_offset}]]
+    set background_cases [settle_begin $corner $dir $trim $fit settle_spent]
+    set results [dict create]
+    if {![dict exists $background_cases lock_transient]} {
+        dict set results lock_transient [settle_collect $corner $dir $trim $fit lock_transient $lock $background_cases settle_spent]
+    }
 
     set spent 0.0
     lassign [with_shapes "transistor and model runs" {
-        set transistors [transistor $corner $dir $trim [dict get $fit band] $state $fit $shape spent]
-        set model [model_step $corner $dir $fit $state $transistors $shape spent]
+        set transistors [transistor $corner $dir $trim [dict get $fit band] $fit $shape spent]
+        set model [model_step $corner $dir $fit [dict get $transistors state] $transistors $shape spent]
         list $transistors $model
-    }] results shape
-    lassign $results transistors model
-    set result [settle_offset $corner $dir $trim $fit $offset_started settle_spent]
-    lappend cases [settle_finish $corner $dir offset_transient [expr {$lock + $settle_offset}] $result]
+    }] results_pair shape
+    lassign $results_pair transistors model
+    set cases {}
+    foreach name {lock_transient offset_transient} {
+        if {![dict exists $results $name]} {
+            dict set results $name [settle_collect $corner $dir $trim $fit $name [dict get $presets $name] $background_cases settle_spent]
+        }
+        lappend cases [settle_finish $corner $dir $name [dict get $presets $name] [dict get $results $name]]
+    }
+    set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set after_fit [expr {([clock milliseconds] - $fitted) / 1000.0}]
 
@@ -1401,11 +1560,16 @@ proc loop::main {} {
     }
     spice::figure pair_step_ps [expr {[lindex $shape 0] * 1e12}]
     spice::figure pair_smooth_reference [lindex $shape 1]
+    spice::figure divide $divide
+    spice::figure band [dict get $fit band]
     spice::figure beta [dict get $fit beta_up]
     spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
     spice::figure integral_gain [dict get $fit gain]
     spice::figure oscillator_fit_error_pct [expr {[dict get $fit fit_error] * 100}]
     spice::figure settled_frequency_error_pct [expr {[dict get $transistors fit_error] * 100}]
+    spice::figure transistor_lock_code [expr {[lindex [dict get $transistors state] 0] / 64.0}]
+    spice::figure free_running_drift_ps [expr {[dict get $transistors drift] * 1e12}]
+    spice::figure lock_code_searches [dict get $transistors searches]
     spice::figure trim_cpu_s $trim_cpu
     spice::figure fit_cpu_s $fit_cpu
     foreach case $cases {

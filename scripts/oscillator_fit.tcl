@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] fit.tcl]
 
+# The divider's N and each point's window are set by the bench that sweeps.
 namespace eval oscillator_fit {
     variable divide 15
     variable settle 0.3e-9
@@ -41,7 +42,7 @@ proc oscillator_fit::pwl {values window edge lead} {
     return "pwl([join $points])"
 }
 
-# The ring with its cap banks, the ring buffer and the divider at N = 15,
+# The ring with its cap banks, the ring buffer and the divider at N = divide,
 # fed at the rail from a current that steps through the points after a lead
 # time in which the ring starts. The ring's
 # own tail is held off with its gate and drain at the supply, so the rail

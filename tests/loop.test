@@ -601,4 +601,124 @@ test run_all-missing-time {a run whose log gives no analysis time fails} -body {
     with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1}] spent}
 } -returnCodes error -match glob -result {*no analysis time*}
 
+# N from the corner parameter
+
+proc with_divide {value script} {
+    set saved [array get ::env SIGNOFF_DIVIDE]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(SIGNOFF_DIVIDE)
+    } else {
+        set ::env(SIGNOFF_DIVIDE) $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    unset -nocomplain ::env(SIGNOFF_DIVIDE)
+    array set ::env $saved
+    return -code $status $result
+}
+
+test chosen_divide-unset {no corner parameter is N = 15} -body {
+    with_divide unset {loop::chosen_divide}
+} -result 15
+
+test chosen_divide-eight {signoff writes the parameter as a real number} -body {
+    list [with_divide 8.0 {loop::chosen_divide}] [with_divide 8 {loop::chosen_divide}] [with_divide 12 {loop::chosen_divide}]
+} -result {8 8 12}
+
+test chosen_divide-below {N = 7 fails} -body {
+    with_divide 7 {loop::chosen_divide}
+} -returnCodes error -match glob -result {*not a whole N from 8 to 15}
+
+test chosen_divide-above {N = 16 fails} -body {
+    with_divide 16 {loop::chosen_divide}
+} -returnCodes error -match glob -result {*not a whole N from 8 to 15}
+
+test chosen_divide-fraction {N = 8.5 fails} -body {
+    with_divide 8.5 {loop::chosen_divide}
+} -returnCodes error -match glob -result {*not a whole N from 8 to 15}
+
+test chosen_divide-garbled {a garbled N fails} -body {
+    with_divide eight {loop::chosen_divide}
+} -returnCodes error -match glob -result {*not a whole N from 8 to 15}
+
+# coarse band choice
+
+proc band_fit {slope} {
+    dict create f_center 3e9 i_center 3e-3 band_center 8 f_band $slope f_band2 0 f_band3 0 \
+        gamma 0.8 gamma_band 0 gamma_band2 0 gamma_current 0 u_low -1 u_high 1
+}
+
+test nearest_band-fast {3.75 GHz lies between bands 3 and 4, nearer 4} -body {
+    loop::nearest_band [band_fit -0.05] 3e-3 3.75e9
+} -result 4
+
+test nearest_band-slow {2 GHz lies nearest band 16} -body {
+    loop::nearest_band [band_fit -0.05] 3e-3 2e9
+} -result 16
+
+test nearest_band-rising {with frequency rising with band the far end is taken} -body {
+    list [loop::nearest_band [band_fit 0.05] 3e-3 2e9] [loop::nearest_band [band_fit 0.05] 3e-3 3.75e9]
+} -result {0 12}
+
+test nearest_band-from {the search starts at the given band} -body {
+    list [loop::nearest_band [band_fit -0.05] 3e-3 1.5e9 16] [loop::nearest_band [band_fit -0.05] 3e-3 1.5e9 25]
+} -result {22 25}
+
+test nearest_band-current {the current enters through gamma} -body {
+    loop::nearest_band [band_fit -0.05] [expr {3e-3 * exp(0.2 / 0.8)}] 3e9
+} -result 12
+
+test nearest_band-garbled {a garbled current fails} -body {
+    loop::nearest_band [band_fit -0.05] abc 2e9
+} -returnCodes error -match glob -result {*not a positive number}
+
+test coarse_sets-first {the first set is the one CI has always swept} -body {
+    lindex [loop::coarse_sets] 0
+} -result {0 4 8 12 16}
+
+test fit_window-divide {4.5 ring periods after the settling time} -body {
+    list [loop::fit_window 15] [loop::fit_window 8]
+} -result {1.5e-09 2.55e-09}
+
+# lock code on transistors
+
+test code_state-fraction {a code with its fraction, residue zero} -body {
+    list [loop::code_state 382.7] [loop::code_state 598] [loop::code_state 0]
+} -result {{24493 0} {38272 0} {0 0}}
+
+test code_state-range {a code beyond the DAC fails} -body {
+    loop::code_state 1023.5
+} -returnCodes error -match glob -result {*not a number from 0 to 1023}
+
+test code_state-garbled {a garbled code fails} -body {
+    loop::code_state x
+} -returnCodes error -match glob -result {*not a number from 0 to 1023}
+
+test next_lock_code-secant {the slope of the two runs finds the code} -body {
+    loop::next_lock_code {400 420} {3.740e9 3.752e9} 3.75e9 500e3
+} -match within -result {1e-6 416.6666667}
+
+test next_lock_code-order {the same code from the codes in either order} -body {
+    loop::next_lock_code {420 400} {3.752e9 3.740e9} 3.75e9 500e3
+} -match within -result {1e-6 416.6666667}
+
+test next_lock_code-close {codes closer than 4 take the fitted DAC gain} -body {
+    loop::next_lock_code {400 402} {3.740e9 3.752e9} 3.75e9 500e3
+} -match within -result {1e-6 398}
+
+test next_lock_code-falling {a slope that is not positive takes the fitted DAC gain} -body {
+    loop::next_lock_code {400 420} {3.752e9 3.740e9} 3.75e9 500e3
+} -match within -result {1e-6 440}
+
+test next_lock_code-range {a code beyond the DAC fails} -body {
+    loop::next_lock_code {1000 1010} {3.0e9 3.001e9} 3.75e9 500e3
+} -returnCodes error -match glob -result {*leaves the DAC}
+
+test next_lock_code-garbled {a garbled frequency fails} -body {
+    loop::next_lock_code {400 420} {3.740e9 nan} 3.75e9 500e3
+} -returnCodes error -match glob -result {*not a number}
+
+test next_lock_code-short {one code alone fails} -body {
+    loop::next_lock_code {400} {3.740e9} 3.75e9 500e3
+} -returnCodes error -match glob -result {*two codes*}
+
 cleanupTests

@@ -265,7 +265,31 @@ test deck-sources {the deck steps the current and the band bits at the window ed
         [regexp {(?n)^\.tran 5e-12 3.6e-09$} $deck]
 } -result {1 1 1 1 1}
 
+test deck-divide {the program bits follow the divider's N, 15 unless set} -body {
+    set corner [dict create header header.spice netlist cells.spice]
+    set bits {}
+    foreach divide {15 8 13} {
+        set oscillator_fit::divide $divide
+        set deck [oscillator_fit::deck $corner {{5 2e-3}}]
+        set word {}
+        foreach bit {2 1 0} {
+            regexp "(?n)^vp$bit p$bit 0 \\{(\\d)\\*vdd\\}$" $deck -> level
+            append word $level
+        }
+        lappend bits $word
+    }
+    set oscillator_fit::divide 15
+    set bits
+} -result {111 000 101}
 
+test deck-window {a longer window moves every step of the sources} -body {
+    set corner [dict create header header.spice netlist cells.spice]
+    set oscillator_fit::window 2.55e-9
+    set deck [oscillator_fit::deck $corner {{5 2e-3} {6 3e-3}}]
+    set oscillator_fit::window 1.5e-9
+    list [regexp {(?n)^irail vdd rail pwl\(0 2e-3 3.15e-09 2e-3 3.17e-09 3e-3\)$} $deck] \
+        [regexp {(?n)^\.tran 5e-12 5.7e-09$} $deck]
+} -result {1 1}
 
 test deck-step {a largest step given to the deck sets its transient} -body {
     set corner [dict create header header.spice netlist cells.spice]
