@@ -1334,6 +1334,7 @@ proc loop::transistor {corner dir trim band fit shape account} {
     }
     set stepped [dict get $results transistor]
     set level [dict get $results transistor_without_step]
+    set level_error [measure::worst [lmap error [dict get $level errors] {expr {abs($error)}}] max]
     set slips [larger_slips [dict get $stepped slips] [dict get $level slips]]
 
     # first correction against the free-running edge
@@ -1368,7 +1369,7 @@ proc loop::transistor {corner dir trim band fit shape account} {
 
     dict create slips $slips sign $sign ratio $ratio power $power cpu $cpu devices $devices \
         correction $correction response $response free_period $free_period spur $spur fit_error $fit_error \
-        state $state drift $drift searches $searches
+        state $state drift $drift searches $searches level_error $level_error
 }
 
 # model run
@@ -1570,6 +1571,7 @@ proc loop::main {} {
     spice::figure transistor_lock_code [expr {[lindex [dict get $transistors state] 0] / 64.0}]
     spice::figure free_running_drift_ps [expr {[dict get $transistors drift] * 1e12}]
     spice::figure lock_code_searches [dict get $transistors searches]
+    spice::figure step_free_error_ps [expr {[dict get $transistors level_error] * 1e12}]
     spice::figure trim_cpu_s $trim_cpu
     spice::figure fit_cpu_s $fit_cpu
     foreach case $cases {

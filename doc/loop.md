@@ -2,7 +2,9 @@
 
 The closed loop is the level `loop` in `spice/loop.sp`. It joins the reference buffer, PFD, steering, ring with its cap banks, integral DAC, ring buffer, divider, bias, TDC DAC, TDC and clock switch, and brings out every control of the logic as a port. The logic itself is the RTL in `rtl/`, run through d_cosim from the bench. `spice/kumex.sp` adds the four-level spine after the clock switch.
 
-A settle from preset codes takes about 300 ns, which on the whole transistor deck would cost well over the 30 minutes a corner that CI allows. The loop bench `benches/loop.tcl` therefore uses the two-run form. Both runs are at N = 15 (3.75 GHz) and drive the reference through 200 ohm with 20 ps edges.
+A settle from preset codes takes about 300 ns, which on the whole transistor deck would cost well over the 30 minutes a corner that CI allows. The loop bench `benches/loop.tcl` therefore uses the two-run form. Both runs drive the reference through 200 ohm with 20 ps edges.
+
+The bench runs at the N of the corner parameter `divide`, set by `signoff sim signoff/kumex.toml loop --at divide=8`, and at N = 15 (3.75 GHz) where no corner sets it, as in CI. An N outside 8 to 15 or not a whole number fails the bench. Everything that depends on N follows it: the fit's divider and window, the band, the lock code, the transistor divider's program bits, the oscillator's `divide` input and the ring period in which the ten-cycle runs are judged. `make lock-across-n` runs the bench at N = 8 and N = 15 at the three corners, one corner at a time, each into its own folder under `build/lock-across-n/`, and writes the rows and figures of every run, failed runs included, to `build/lock-across-n/results.md`.
 
 ## Current-controlled oscillator
 
@@ -38,9 +40,11 @@ The wrapper `oscillator_behavioural` in `model/oscillator.sp` adds the divider's
 
 ## Oscillator fit
 
-`scripts/oscillator_fit.tcl` serves both this bench and the model bench. Its deck holds the ring with its cap banks, the ring buffer and the divider at N = 15, with the ring's own tail held off and an ideal current source at the rail. The current and the band bits step through the points of a sweep on one transient, 1.5 ns a point after a 0.6 ns start, and each point is read over the whole clock cycles after its first 0.3 ns: the frequency from the first to the last clock edge, the rail voltage as the mean over the same cycles, and the divider delay from each fb edge to the clock edge before it. The points are split into two decks that run side by side. Both equations are fitted by least squares on the logarithms, with the band terms up to the order that the distinct bands fix, and the worst relative error of each is reported. `oscillator_fit::tail` writes the ring's tail device, read from the ring cell, as the subcircuit `ring_tail`.
+`scripts/oscillator_fit.tcl` serves both this bench and the model bench. Its deck holds the ring with its cap banks, the ring buffer and the divider at the N that the bench sets (15 for the model bench), with the ring's own tail held off and an ideal current source at the rail. The current and the band bits step through the points of a sweep on one transient, one window a point after a 0.6 ns start, and each point is read over the whole clock cycles after its first 0.3 ns: the frequency from the first to the last clock edge, the rail voltage as the mean over the same cycles, and the divider delay from each fb edge to the clock edge before it. The points are split into two decks that run side by side. Both equations are fitted by least squares on the logarithms, with the band terms up to the order that the distinct bands fix, and the worst relative error of each is reported. `oscillator_fit::tail` writes the ring's tail device, read from the ring cell, as the subcircuit `ring_tail`.
 
-The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 at 2, 3 and 4 mA picks the band nearest 3.75 GHz at the tail and DAC current of mid code. A fine sweep over that band and its two neighbours at 0.75 to 1.35 times that current gives the fit that every run uses. The tail, DAC and steering currents are operating points of their transistors (bias, TDC DAC, ring tail, integral DAC and steering) with the fitted oscillator at the rail. From them follow the lock code (codes 256, 512 and 768, then a step of 32 codes either side of the lock), the steering share and beta with UP or DN held at the lock code, and the DAC gain at the lock code.
+The model bench reads each point over 2.4 ns. The loop bench reads it over 0.3 ns plus 4.5 ring periods at its target, which is 1.5 ns at N = 15 and 2.55 ns at N = 8, so that a slow band still gives several clock cycles a point.
+
+The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 at 2, 3 and 4 mA picks the band nearest N times 250 MHz at the tail and DAC current of mid code, taken at band 4. When that band lies beyond band 16, as at N = 8, a second coarse sweep over bands 16, 20, 24, 28 and 31 at the same currents picks it from bands 16 to 31, with the mid-code current taken at band 20. A fine sweep over that band and its two neighbours at 0.75 to 1.35 times that current gives the fit that every run uses. The tail, DAC and steering currents are operating points of their transistors (bias, TDC DAC, ring tail, integral DAC and steering) with the fitted oscillator at the rail. From them follow the lock code (codes 256, 512 and 768, then a step of 32 codes either side of the lock), the steering share and beta with UP or DN held at the lock code, and the DAC gain at the lock code.
 
 ## Behavioural blocks in each run
 
@@ -68,18 +72,20 @@ In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + st
 | Step | Runs |
 |---|---|
 | Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
-| Oscillator fit | two coarse and two fine sweep decks, ten operating points, two at a time |
+| Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16), two at a time |
 | Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
 | Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
-| Free-running run | 11.5 ns on transistors with the PFD gated, to place the fb edge, beside the case 32 codes off |
-| Transistor runs | ten reference cycles from the settled state, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
+| Free-running runs | 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, repeated up to twice at a code found from the last two codes on transistors while the fb period differs from 4 ns by more than 0.5 ps; the last places the fb edge |
+| Transistor runs | ten reference cycles from the transistor ring's lock code, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
 | Model runs | a probe, then the same ten cycles with and without the step, side by side |
 
 The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
 
-At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The state 1 ns after the last reference edge of the case from the lock code (whole accumulator and residue) is loaded into the transistor and model runs, so that they continue the same sequence of DAC codes. The PFD's `gate` holds UP and DN off until just before the first reference edge.
+At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The free-running, transistor and model runs load the transistor ring's lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-The transistor runs start in lock without any source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small frequency offset of the settled code on transistors. The model's response is found the same way and compared cycle by cycle.
+The transistor runs start in lock at the transistor ring's own lock code, found in the same bench. The lock code run gives the ring's frequency on transistors at the fitted code, and the DAC gain of the fit gives the code for N times 250 MHz. A free-running run at that code measures the mean fb period over the fb edges after 3 ns. While it differs from the reference period by more than 0.5 ps (under one DAC code at N = 15), the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The code, the remaining fb period error and the number of repeats are printed. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
+
+The transistor runs contain no source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small remaining frequency offset of the lock code on transistors. The model's response is found the same way and compared cycle by cycle.
 
 Every run of a pair shares one largest time step and one reference shape: the free-running run, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. `loop::with_shapes` holds this rule, and the shapes used are printed as figures.
 
@@ -87,7 +93,7 @@ The two settling cases are not subtracted from each other, so each runs at its o
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, while the case from the lock code and then the free-running, transistor and model runs, which follow from its settled state, run beside it.
+Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The settling cases and the transistor runs share no state. The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, and so does the case from the lock code when three decks may run. Otherwise the case from the lock code runs first in the foreground, and the free-running, transistor and model runs follow beside the case 32 codes off.
 
 ## Figures
 
@@ -100,9 +106,12 @@ Every deck goes through one pool, `loop::run_all`, which starts a deck as soon a
 | power_mw | transistor | supply power over the ten cycles with the step, spine and logic excluded |
 | ref_spur_dbc | transistor without the step | reference spur of the clock switch output |
 | step_error_pct | model and transistor | largest difference of the response to the step over the ten cycles, as a share of the 50 ps step |
+| divide, band | fit | N of the run and the band the coarse sweeps picked |
 | beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
 | oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
-| settled_frequency_error_pct | free-running | matched ring frequency at the settled code against the transistor ring's, in percent |
+| settled_frequency_error_pct | free-running | matched ring frequency at the transistor ring's lock code against the transistor ring's, in percent |
+| transistor_lock_code, free_running_drift_ps, lock_code_searches | free-running | the code with its fraction at which the ten-cycle runs start, the mean fb period there less 4 ns, and the free-running runs beyond the first |
+| step_free_error_ps | transistor without the step | largest \|fb - ref\| at any of its ten edges |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
 | settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
 | trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, bench_cpu_s, after_fit_wall_s, bench_wall_s | all | CPU seconds of each step, of every settling run and every paired run with the repeats and probes, of the bench, and the wall time after the fit and of the bench |
