@@ -50,11 +50,14 @@ lock: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
-# The loop bench at N = 8 and 15 at the three corners, one corner at a time,
-# each into its own folder, with every run's rows and figures, failures too,
-# in $(BUILD)/lock-across-n/results.md. N = 15 runs as CI runs it.
+# The loop bench at N = 8 and 15 at the three corners, LOCK_RUNS benches at
+# once with their decks one at a time, each into its own folder, with every
+# run's rows and figures, failures too, in $(BUILD)/lock-across-n/results.md.
+# N = 15 runs as CI runs it.
+LOCK_RUNS ?= 3
+
 lock-across-n: setup build
-	tclsh scripts/lock_across_n.tcl $(CONFIG) $(BUILD)/lock-across-n
+	tclsh scripts/lock_across_n.tcl $(CONFIG) $(BUILD)/lock-across-n $(LOCK_RUNS)
 
 tuning: setup build
 	signoff sim $(CONFIG) ring

@@ -1,6 +1,14 @@
+source [file join [file dirname [info script]] spice.tcl]
+
 namespace eval lock_across_n {
     variable divides {8 15}
     variable corners {tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c}
+
+    # the slow and fast corners first, since they take longest
+    variable order {
+        {8 ss_0p665v_125c} {8 ff_0p735v_m40c} {15 ss_0p665v_125c}
+        {15 ff_0p735v_m40c} {15 tt_0p70v_25c} {8 tt_0p70v_25c}
+    }
 }
 
 # Figures of a bench log in the order printed, {name {value ...}} with every
@@ -46,22 +54,27 @@ proc lock_across_n::read_file {path} {
     return $text
 }
 
-# One run of the loop bench through signoff sim, its output kept beside its
-# folder. Returns {status rows figures failure}.
-proc lock_across_n::run {config out divide corner} {
+# Starts one run of the loop bench through signoff sim, with its decks one
+# at a time, and its output kept beside its folder.
+proc lock_across_n::start {config out divide corner} {
     set folder [file join $out n${divide}_$corner]
-    set command [list signoff sim $config loop --corner $corner --out $folder]
+    set command [list env KUMEX_JOBS=1 signoff sim $config loop --corner $corner --out $folder]
     if {$divide != 15} {
         lappend command --at divide=$divide
     }
     file mkdir $out
     set log [file join $out n${divide}_$corner.log]
-    set status [catch {exec {*}$command >& $log}]
-    set text [read_file $log]
-    set rows [rows $text]
+    set channel [open |[concat $command [list >& $log]] w]
+    dict create channel $channel folder $folder log $log
+}
+
+# {status rows figures failure} of a run that has ended
+proc lock_across_n::finish {run} {
+    set status [catch {close [dict get $run channel]}]
+    set rows [rows [read_file [dict get $run log]]]
     set figures {}
     set failure ""
-    if {[catch {figures [read_file [command_log $folder]]} figures]} {
+    if {[catch {figures [read_file [command_log [dict get $run folder]]]} figures]} {
         set failure $figures
         set figures {}
     }
@@ -100,32 +113,85 @@ proc lock_across_n::report {results} {
     join $lines \n
 }
 
-proc lock_across_n::main {config out} {
+# Benches at once, each with its decks one at a time. A number written to
+# the file runs_at_once in the output folder takes the place of the given
+# one from the next start on, so that the study can follow the load of a
+# shared machine while it runs.
+proc lock_across_n::runs_at_once {out given} {
+    set path [file join $out runs_at_once]
+    if {![file exists $path]} {
+        return $given
+    }
+    set value [string trim [read_file $path]]
+    if {![string is entier -strict $value] || $value < 1} {
+        error "$path holds \"$value\", not a positive whole number"
+    }
+    return $value
+}
+
+proc lock_across_n::main {config out {at_once 1}} {
     variable divides
     variable corners
-    set results {}
+    variable order
+    set waiting {}
+    foreach key $order {
+        lappend waiting $key
+    }
+    set running {}
+    set results [dict create]
     set failed 0
-    foreach divide $divides {
-        foreach corner $corners {
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < [runs_at_once $out $at_once]} {
+            set waiting [lassign $waiting key]
+            lassign $key divide corner
             puts "lock-across-n: N = $divide at $corner, started [clock format [clock seconds] -format %H:%M:%S -gmt 1]"
-            set result [run $config $out $divide $corner]
-            lappend results [list $divide $corner] $result
+            lappend running [list $key [start $config $out $divide $corner]]
+        }
+        set still {}
+        foreach entry $running {
+            lassign $entry key run
+            if {![spice::ended $run]} {
+                lappend still $entry
+                continue
+            }
+            set result [finish $run]
+            dict set results $key $result
             lassign $result status rows figures failure
             if {$status || $failure ne ""} {
                 set failed 1
             }
             set handle [open [file join $out results.md] w]
-            puts $handle [report $results]
+            puts $handle [report [ordered $results]]
             close $handle
-            puts "lock-across-n: N = $divide at $corner, exit status $status[expr {$failure eq "" ? "" : ", $failure"}]"
+            lassign $key divide corner
+            puts "lock-across-n: N = $divide at $corner, ended [clock format [clock seconds] -format %H:%M:%S -gmt 1], exit status $status[expr {$failure eq "" ? "" : ", $failure"}]"
         }
+        if {[llength $still] == [llength $running]} {
+            after 5000
+        }
+        set running $still
     }
     return $failed
 }
 
+# results in the order of N and corner
+proc lock_across_n::ordered {results} {
+    variable divides
+    variable corners
+    set list {}
+    foreach divide $divides {
+        foreach corner $corners {
+            if {[dict exists $results [list $divide $corner]]} {
+                lappend list [list $divide $corner] [dict get $results [list $divide $corner]]
+            }
+        }
+    }
+    return $list
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/lock_across_n.tcl CONFIG OUT"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh scripts/lock_across_n.tcl CONFIG OUT ?RUNS_AT_ONCE?"
         exit 2
     }
     if {[catch {lock_across_n::main {*}$argv} failed]} {

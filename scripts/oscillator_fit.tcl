@@ -341,15 +341,29 @@ proc oscillator_fit::sweep {corner dir {bands ""} {currents ""} {largest_step 5e
         if {[llength $half] == 0} continue
         set folder [spice::folder $dir sweep_$name]
         spice::write [file join $folder sweep.cir] [deck $corner $half $largest_step]
-        lappend runs [list $folder $half [spice::start $folder sweep.cir 1200]]
+        lappend runs [list $folder $half]
+    }
+
+    # both halves at once, unless one deck at a time is allowed
+    set started {}
+    foreach run $runs {
+        lassign $run folder
+        if {[spice::jobs 2] > 1} {
+            lappend started [spice::start $folder sweep.cir 1200]
+        } else {
+            lappend started ""
+        }
     }
     set samples {}
     set delays {}
     set cpu 0.0
     set failures {}
-    foreach run $runs {
-        lassign $run folder half started
-        if {[catch {spice::finish $started} log]} {
+    foreach run $runs handle $started {
+        lassign $run folder half
+        if {$handle eq ""} {
+            set handle [spice::start $folder sweep.cir 1200]
+        }
+        if {[catch {spice::finish $handle} log]} {
             lappend failures $log
             continue
         }
