@@ -49,4 +49,26 @@ test report-failure {a failed run is recorded with its cause} -body {
         [string match "*| lock_count | missed |*" $text]
 } -result {1 1 1}
 
+test runs_at_once-given {with no file the given number holds} -body {
+    lock_across_n::runs_at_once [file join $scratch none] 2
+} -result 2
+
+test runs_at_once-file {a number in the file takes the place of the given one} -body {
+    set folder [file join $scratch at_once]
+    file mkdir $folder
+    set handle [open [file join $folder runs_at_once] w]
+    puts $handle 3
+    close $handle
+    lock_across_n::runs_at_once $folder 2
+} -result 3
+
+test runs_at_once-garbled {a file that holds no positive whole number fails} -body {
+    set folder [file join $scratch at_once_garbled]
+    file mkdir $folder
+    set handle [open [file join $folder runs_at_once] w]
+    puts $handle 0
+    close $handle
+    lock_across_n::runs_at_once $folder 2
+} -returnCodes error -match glob -result {*not a positive whole number}
+
 cleanupTests

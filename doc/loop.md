@@ -4,7 +4,7 @@ The closed loop is the level `loop` in `spice/loop.sp`. It joins the reference b
 
 A settle from preset codes takes about 300 ns, which on the whole transistor deck would cost well over the 30 minutes a corner that CI allows. The loop bench `benches/loop.tcl` therefore uses the two-run form. Both runs drive the reference through 200 ohm with 20 ps edges.
 
-The bench runs at the N of the corner parameter `divide`, set by `signoff sim signoff/kumex.toml loop --at divide=8`, and at N = 15 (3.75 GHz) where no corner sets it, as in CI. An N outside 8 to 15 or not a whole number fails the bench. Everything that depends on N follows it: the fit's divider and window, the band, the lock code, the transistor divider's program bits, the oscillator's `divide` input and the ring period in which the ten-cycle runs are judged. `make lock-across-n` runs the bench at N = 8 and N = 15 at the three corners, one corner at a time, each into its own folder under `build/lock-across-n/`, and writes the rows and figures of every run, failed runs included, to `build/lock-across-n/results.md`.
+The bench runs at the N of the corner parameter `divide`, set by `signoff sim signoff/kumex.toml loop --at divide=8`, and at N = 15 (3.75 GHz) where no corner sets it, as in CI. An N outside 8 to 15 or not a whole number fails the bench. Everything that depends on N follows it: the fit's divider and window, the band, the lock code, the transistor divider's program bits, the oscillator's `divide` input and the ring period in which the ten-cycle runs are judged. `make lock-across-n` runs the bench at N = 8 and N = 15 at the three corners, each into its own folder under `build/lock-across-n/`, and writes the rows and figures of every run, failed runs included, to `build/lock-across-n/results.md`. It runs `LOCK_RUNS` benches at once (3 by default), each with `KUMEX_JOBS=1`, so that no more ngspice runs than `LOCK_RUNS` go at once. A number written to `build/lock-across-n/runs_at_once` takes the place of `LOCK_RUNS` from the next bench it starts. N = 15 runs without the parameter, as in CI.
 
 ## Current-controlled oscillator
 
@@ -93,7 +93,7 @@ The two settling cases are not subtracted from each other, so each runs at its o
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The settling cases and the transistor runs share no state. The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, and so does the case from the lock code when three decks may run. Otherwise the case from the lock code runs first in the foreground, and the free-running, transistor and model runs follow beside the case 32 codes off.
+Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The two halves of an oscillator sweep also run side by side, or one after the other with `KUMEX_JOBS=1`. The settling cases and the transistor runs share no state. The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, and so does the case from the lock code when three decks may run. Otherwise the case from the lock code runs first in the foreground, and the free-running, transistor and model runs follow beside the case 32 codes off.
 
 ## Figures
 
