@@ -4,7 +4,7 @@ The loop bench was run at N = 8 by changing its divide from 15 to 8. The settlin
 
 ## Causes
 
-The coarse sweep covered bands 0 to 16 only, while the band nearest 2.0 GHz lies beyond band 16 at every corner (band 20 at tt, 18 at ss and 22 at ff). The band was then chosen from the cubic band terms of the fit beyond the bands that fixed them. In the loop bench at tt and N = 8 (`make lock-across-n`, oscillator sweeps on transistors) the first coarse sweep put 2.0 GHz nearest band 22, and a sweep over bands 16 to 31 put it at band 20.
+The coarse sweep covered bands 0 to 16 only, while the band nearest 2.0 GHz lies beyond band 16 at every corner (band 20 at tt, 18 at ss and 22 at ff). The band was then chosen from the cubic band terms of the fit beyond the bands that fixed them. In the loop bench at N = 8 (oscillator sweeps on transistors) the sweep over bands 0 to 16 put 2.0 GHz nearest band 22 at tt, 19 at ss and 23 at ff, and a sweep over bands 16 to 31 put it at band 20, 18 and 22.
 
 The behavioural ring is held to the transistor ring at one code, the fitted lock code, and the DAC gain of the fit carries it from there to the lock. The behavioural loop then settles where the behavioural ring locks, which is not the transistor ring's lock code. At tt and N = 8 the settled code was 430.25 against 427.4 on transistors, about 1.7 ps a cycle at 299.7 kHz a code. At ss and N = 8 the code from the fitted DAC gain alone left the transistor ring 0.88 ps a cycle fast. A larger error of the fit, as with the band chosen by extrapolation, gives a proportionally larger drift, and the proportional path alone holds a constant drift of d ps a cycle at about d / beta of phase error.
 
