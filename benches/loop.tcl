@@ -1213,6 +1213,22 @@ proc loop::next_lock_code {codes frequencies target dac_gain} {
     return $code
 }
 
+# Index of the first fb edge after a time that follows the edge before it
+# by at least three quarters of a period and has an edge after it. The
+# divider's first cycle after the ring starts can be short, and its edge
+# would then fall in the window in which the ten cycles are judged.
+proc loop::settled_edge {edges after period} {
+    measure::check_list "fb edges" $edges
+    measure::check_increasing "fb edges" $edges
+    for {set index 1} {$index + 1 < [llength $edges]} {incr index} {
+        set edge [lindex $edges $index]
+        if {$edge > $after && $edge - [lindex $edges $index-1] >= 0.75 * $period} {
+            return $index
+        }
+    }
+    error "the fb edges give no whole fb cycle after [format %g $after] s with an edge after it"
+}
+
 # One free-running run of every block on transistors with the PFD gated,
 # from a state: its fb edges after the ring has settled, the reference
 # buffer delay, the mean fb period over those edges and the CPU time.
@@ -1236,11 +1252,7 @@ proc loop::free_run {corner dir name trim band state gain shape account} {
         error "the free-running run $name gives no reference edge"
     }
     set buffer_delay [expr {[lindex $ref_edges 0] - [offgrid $reference_start] - 10e-12}]
-    set index [expr {[lsearch -sorted -real -bisect $free_edges $ring_settle] + 1}]
-    set settled [lrange $free_edges $index end]
-    if {[llength $settled] < 2} {
-        error "the free-running run $name gives no two fb edges after [format %g $ring_settle] s"
-    }
+    set settled [lrange $free_edges [settled_edge $free_edges $ring_settle $period] end]
     set mean_period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
     dict create edges $settled buffer_delay $buffer_delay mean_period $mean_period cpu $cpu devices $devices
 }

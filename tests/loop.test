@@ -721,4 +721,30 @@ test next_lock_code-short {one code alone fails} -body {
     loop::next_lock_code {400} {3.740e9} 3.75e9 500e3
 } -returnCodes error -match glob -result {*two codes*}
 
+# settled fb edge of the free-running run
+
+test settled_edge-first {the first edge after the time that ends a whole cycle} -body {
+    loop::settled_edge {1.95e-9 5.95e-9 9.95e-9} 3e-9 4e-9
+} -result 1
+
+test settled_edge-short {an edge after a short first cycle is passed over} -body {
+    loop::settled_edge {1.104e-9 3.123e-9 7.125e-9 11.123e-9} 3e-9 4e-9
+} -result 2
+
+test settled_edge-last {the last edge has no edge after it and is not taken} -body {
+    loop::settled_edge {1.104e-9 3.123e-9 7.125e-9} 3e-9 4e-9
+} -returnCodes error -match glob -result {*no whole fb cycle*}
+
+test settled_edge-none {no edge after the time fails} -body {
+    loop::settled_edge {1e-9 2e-9} 3e-9 4e-9
+} -returnCodes error -match glob -result {*no whole fb cycle*}
+
+test settled_edge-empty {no edges fail} -body {
+    loop::settled_edge {} 3e-9 4e-9
+} -returnCodes error -match glob -result {*fb edges*}
+
+test settled_edge-unsorted {edges out of order fail} -body {
+    loop::settled_edge {5.95e-9 1.95e-9 9.95e-9} 3e-9 4e-9
+} -returnCodes error -match glob -result {*do not increase*}
+
 cleanupTests
