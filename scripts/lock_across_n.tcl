@@ -84,16 +84,59 @@ proc lock_across_n::finish {run} {
     list $status $rows $figures $failure
 }
 
+# A run already in its folder, read again: {status rows figures failure
+# collected}, with the status that signoff sim gives, 1 when a row is missed
+# or not measured or the log does not end, taken from its rows.
+proc lock_across_n::collect_run {out divide corner} {
+    set folder [file join $out n${divide}_$corner]
+    set text [read_file [file join $out n${divide}_$corner.log]]
+    set rows [rows $text]
+    set status [expr {![regexp {(?n)^Not a sign-off} $text]}]
+    foreach row $rows {
+        if {[regexp {^(missed|not measured)} [lindex $row 1]]} {
+            set status 1
+        }
+    }
+    set figures {}
+    set failure ""
+    if {[catch {figures [read_file [command_log $folder]]} figures]} {
+        set failure $figures
+        set figures {}
+    }
+    if {$failure eq "" && [llength $rows] == 0} {
+        set failure "signoff printed no row"
+    }
+    list $status $rows $figures $failure collected
+}
+
+# results.md again from every run whose log is in the output folder
+proc lock_across_n::collect {out} {
+    variable divides
+    variable corners
+    set results [dict create]
+    foreach divide $divides {
+        foreach corner $corners {
+            if {[file exists [file join $out n${divide}_$corner.log]]} {
+                dict set results [list $divide $corner] [collect_run $out $divide $corner]
+            }
+        }
+    }
+    set handle [open [file join $out results.md] w]
+    puts $handle [report [ordered $results]]
+    close $handle
+}
+
 proc lock_across_n::report {results} {
     set lines {}
     lappend lines "# Loop bench at N = 8 and 15"
     lappend lines ""
     foreach {key result} $results {
         lassign $key divide corner
-        lassign $result status rows figures failure
+        lassign $result status rows figures failure collected
         lappend lines "## N = $divide, $corner"
         lappend lines ""
-        lappend lines "signoff sim exit status $status[expr {$failure eq "" ? "" : ", $failure"}]"
+        set source [expr {$collected eq "" ? "signoff sim exit status" : "status from its rows and log"}]
+        lappend lines "$source $status[expr {$failure eq "" ? "" : ", $failure"}]"
         lappend lines ""
         if {[llength $rows]} {
             lappend lines "| Row | Status |" "|---|---|"
@@ -190,6 +233,13 @@ proc lock_across_n::ordered {results} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "--collect" && [llength $argv] == 2} {
+        if {[catch {lock_across_n::collect [lindex $argv 1]} message]} {
+            puts stderr "lock-across-n: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] < 2 || [llength $argv] > 3} {
         puts stderr "usage: tclsh scripts/lock_across_n.tcl CONFIG OUT ?RUNS_AT_ONCE?"
         exit 2

@@ -71,4 +71,36 @@ test runs_at_once-garbled {a file that holds no positive whole number fails} -bo
     lock_across_n::runs_at_once $folder 2
 } -returnCodes error -match glob -result {*not a positive whole number}
 
+test collect-from-folder {a run read again from its folder, with its status from its rows} -body {
+    set out [file join $scratch collected]
+    file mkdir [file join $out n8_ss_0p665v_125c spec loop ss_0p665v_125c_divide_8.0]
+    file copy -force [file join $cases command.log] [file join $out n8_ss_0p665v_125c spec loop ss_0p665v_125c_divide_8.0 command.log]
+    file copy -force [file join $cases sim.log] [file join $out n8_ss_0p665v_125c.log]
+    lock_across_n::collect $out
+    set text [lock_across_n::read_file [file join $out results.md]]
+    list [string match "*## N = 8, ss_0p665v_125c*status from its rows and log 1*" $text] \
+        [string match "*| cycle_slips | 0, 0, -1 |*" $text] [string match "*N = 15*" $text]
+} -result {1 1 0}
+
+test collect-met {a run whose rows are all met and whose log ends has status 0} -body {
+    lassign [lock_across_n::collect_run [file join $scratch collected_met] 15 tt_0p70v_25c] status
+    set status
+} -setup {
+    set out [file join $scratch collected_met]
+    file mkdir [file join $out n15_tt_0p70v_25c spec loop tt_0p70v_25c]
+    file copy -force [file join $cases command.log] [file join $out n15_tt_0p70v_25c spec loop tt_0p70v_25c command.log]
+    set handle [open [file join $out n15_tt_0p70v_25c.log] w]
+    puts $handle "row lock_count, met on the schematic: 0 cycles\nNot a sign-off. Configured netlists"
+    close $handle
+} -result 0
+
+test collect-unfinished {a log that does not end gives status 1} -body {
+    set out [file join $scratch collected_unfinished]
+    file mkdir [file join $out n15_ff_0p735v_m40c spec loop ff_0p735v_m40c]
+    file copy -force [file join $cases command.log] [file join $out n15_ff_0p735v_m40c spec loop ff_0p735v_m40c command.log]
+    close [open [file join $out n15_ff_0p735v_m40c.log] w]
+    lassign [lock_across_n::collect_run $out 15 ff_0p735v_m40c] status rows figures failure
+    list $status $failure
+} -result {1 {signoff printed no row}}
+
 cleanupTests
