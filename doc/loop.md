@@ -85,6 +85,8 @@ At the start of every run with logic, the logic is reset and loads its state thr
 
 The transistor runs start in lock at the transistor ring's own lock code, found in the same bench. The lock code run gives the ring's frequency on transistors at the fitted code, and the DAC gain of the fit gives the code for N times 250 MHz. A free-running run at that code measures the mean fb period over the fb edges after 3 ns. While it differs from the reference period by more than 0.5 ps (under one DAC code at N = 15), the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The code, the remaining fb period error and the number of repeats are printed. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
 
+The ten cycles follow the first fb edge of the free-running run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
+
 The transistor runs contain no source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small remaining frequency offset of the lock code on transistors. The model's response is found the same way and compared cycle by cycle.
 
 Every run of a pair shares one largest time step and one reference shape: the free-running run, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. `loop::with_shapes` holds this rule, and the shapes used are printed as figures.
