@@ -151,3 +151,25 @@ The figures below come from `signoff sim signoff/kumex.toml loop --corner tt_0p7
 | transistor CPU (free-running and both runs), model CPU | 821 s, 1.3 s |
 
 The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% in current. The settling deck holds 444 devices and the transistor decks 750.
+
+## Results at N = 8 and N = 15
+
+`make lock-across-n` was started at 02:04 with two benches at once and raised to three at 02:30, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped at 03:11, before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
+
+| Figure | N = 8, tt | N = 8, ss | N = 8, ff |
+|---|---|---|---|
+| phase_error_ps, from the lock code and 32 codes off | 8.674, 8.782 | 9.796, 5.816 | 10.57, 10.12 |
+| cycle_slips, settling cases and transistor runs | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 |
+| correction_ratio | 1.051 | 0.844 | 1.098 |
+| power_mw | 2.370 | 2.114 | 2.494 |
+| ref_spur_dbc | -58.78 | -52.02 | -79.11 |
+| step_error_pct | 5.778 | 1.315 | 3.878 |
+| lock_declared_cycle | 95 | 85 | 97 |
+| band, beta, integral gain | 20, 0.2172, 16 | 18, 0.2013, 21 | 22, 0.2208, 15 |
+| transistor_lock_code, free_running_drift_ps, lock_code_searches | 427.4, +0.35, 0 | 499.3, +0.07, 1 | 495.5, +0.35, 0 |
+| step_free_error_ps | 3.6 | 3.527 | 2.091 |
+| pair_step_ps | 5 | 5 | 3 |
+| bench_cpu_s | 2272 | 3852 | 4720 |
+
+The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). The N = 8 runs at ss and ff ran three benches at once on a machine shared with other work, so their CPU times carry that load.
+
