@@ -171,5 +171,5 @@ The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% 
 | pair_step_ps | 5 | 5 | 3 |
 | bench_cpu_s | 2272 | 3852 | 4720 |
 
-The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). The N = 8 runs at ss and ff ran three benches at once on a machine shared with other work, so their CPU times carry that load.
+The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
 
