@@ -171,5 +171,22 @@ The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% 
 | pair_step_ps | 5 | 5 | 3 |
 | bench_cpu_s | 2272 | 3852 | 4720 |
 
-The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
+The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). With the settled fb edge, the deck of the run with the step was written again by the bench's own deck writer from the same free-running run and run by hand, following the fb edge at 7.125 ns. It gave errors of 50.3 falling to 2.1 ps, no slip by either count, and a first correction of -8.10 ps (correction_ratio 0.804). The whole bench was not run again at ss and N = 8.
+
+| Figure | N = 15, ss |
+|---|---|
+| phase_error_ps, from the lock code and 32 codes off | 6.294, 6.294 |
+| cycle_slips, settling cases and transistor runs | 0, 0, 0 |
+| correction_ratio | 1.035 |
+| power_mw | 2.088 |
+| ref_spur_dbc | -55.05 |
+| step_error_pct | 8.089 |
+| lock_declared_cycle | 90 |
+| band, beta, integral gain | 4, 0.1938, 19 |
+| transistor_lock_code, free_running_drift_ps, lock_code_searches | 374.5, +0.05, 1 |
+| step_free_error_ps | 13.82 |
+| pair_step_ps | 5 |
+| bench_cpu_s | 3535 |
+
+At ss and N = 15 the code from the fitted DAC gain left the free-running ring 1.07 ps a cycle fast, and one more free-running run found 374.5. The run without the step then moved from 0.1 to 13.8 ps over its ten edges although the free-running ring was within 0.05 ps a cycle of the reference, so the closed loop at a fixed code runs about 1.5 ps a cycle slower than the gated ring there. The proportional path holds that offset, and the integral path takes it up over the following cycles. The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
 
