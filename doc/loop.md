@@ -188,5 +188,5 @@ The slip at ss and N = 8 came from the divider's short first cycle, whose fb edg
 | pair_step_ps | 5 |
 | bench_cpu_s | 3535 |
 
-At ss and N = 15 the code from the fitted DAC gain left the free-running ring 1.07 ps a cycle fast, and one more free-running run found 374.5. The run without the step then moved from 0.1 to 13.8 ps over its ten edges although the free-running ring was within 0.05 ps a cycle of the reference, so the closed loop at a fixed code runs about 1.5 ps a cycle slower than the gated ring there. The proportional path holds that offset, and the integral path takes it up over the following cycles. The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
+At ss and N = 15 the code from the fitted DAC gain left the free-running ring 1.07 ps a cycle fast, and one more free-running run found 374.5. The run without the step then moved from 0.1 to 13.8 ps over its ten edges although the free-running ring was within 0.05 ps a cycle of the reference, so in its first ten cycles the closed loop runs about 1.5 ps a cycle slower than the gated ring at the same code. The run stays within 14 ps of the reference, inside half a ring period (133 ps) at every edge. The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
 
