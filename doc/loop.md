@@ -171,7 +171,7 @@ The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% 
 | pair_step_ps | 5 | 5 | 3 |
 | bench_cpu_s | 2272 | 3852 | 4720 |
 
-The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). With the settled fb edge, the deck of the run with the step was written again by the bench's own deck writer from the same free-running run and run by hand, following the fb edge at 7.125 ns. It gave errors of 50.3 falling to 2.1 ps, no slip by either count, and a first correction of -8.10 ps (correction_ratio 0.804). The whole bench was not run again at ss and N = 8.
+The slip at ss and N = 8 came from the divider's short first cycle, whose fb edge fell in the judged window of the run with the step (described in the design notes). With the settled fb edge, the deck of the run with the step was written again by the bench's own deck writer from the same free-running run and run by hand, following the fb edge at 7.125 ns. It gave errors of 50.3 falling to 2.1 ps, no slip by either count, and a first correction of -8.10 ps (correction_ratio 0.804). The deck without the step, run the same way, stayed within 0.7 ps of the reference at every edge with no slip. The whole bench was not run again at ss and N = 8.
 
 | Figure | N = 15, ss |
 |---|---|

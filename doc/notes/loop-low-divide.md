@@ -23,4 +23,4 @@ The bench takes N from the corner parameter `divide` (`signoff sim ... --at divi
 
 In `make lock-across-n` at ss and N = 8 the ten-cycle run with the step counted one slip, although its phase error fell from 50.1 ps to 1.7 ps over the ten edges and the run without the step stayed within 3.5 ps. The free-running run had fb edges at 1.104, 3.123 and 7.125 ns, so the divider's first cycle after the ring started was 2.02 ns long. The ten cycles followed the first fb edge after 3 ns, at 3.123 ns, and the window in which the slips are counted opened half a period before the first reference edge, at 1.073 ns with the step, which took in the edge at 1.104 ns. Without the step the window opened at 1.123 ns, 19 ps after it. In the runs at N = 8 at tt and ff and at N = 15 at ss the fb edge before the one followed lay a whole period earlier.
 
-The ten cycles now follow the first fb edge after 3 ns that ends a whole fb cycle, at 7.125 ns in that run.
+The ten cycles now follow the first fb edge after 3 ns that ends a whole fb cycle, at 7.125 ns in that run. Both ten-cycle decks of that run, written again by the bench's deck writer to follow that edge and run by hand, gave no slip by either count. The run with the step fell from 50.3 to 2.1 ps with a correction ratio of 0.804, and the run without it stayed within 0.7 ps. The whole bench was not run again at ss and N = 8.
