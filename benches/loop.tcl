@@ -51,9 +51,12 @@ namespace eval loop {
 
     # The lock code search on transistors stops when the free-running fb
     # period is within lock_drift of the reference period, or after
-    # lock_searches runs beyond the first. 0.5 ps a cycle is under one DAC
-    # code at N = 15.
-    variable lock_drift 0.5e-12
+    # lock_searches runs beyond the first. The largest time step alone moves
+    # that period by about 1 ps (4001.00, 4000.62 and 4000.10 ps at 5, 3
+    # and 2 ps at tt, N = 15, one code), so a tighter bound chases the
+    # solver, and each extra run can stop and send the whole group to the
+    # next shape.
+    variable lock_drift 1.5e-12
     variable lock_searches 2
 
     # the logic's d_cosim ports, each most significant bit first

@@ -75,7 +75,7 @@ In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + st
 | Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16), two at a time |
 | Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
 | Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
-| Free-running runs | 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, repeated up to twice at a code found from the last two codes on transistors while the fb period differs from 4 ns by more than 0.5 ps; the last places the fb edge |
+| Free-running runs | 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, repeated up to twice at a code found from the last two codes on transistors while the fb period differs from 4 ns by more than 1.5 ps; the last places the fb edge |
 | Transistor runs | ten reference cycles from the transistor ring's lock code, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
 | Model runs | a probe, then the same ten cycles with and without the step, side by side |
 
@@ -83,7 +83,7 @@ The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8
 
 At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The free-running, transistor and model runs load the transistor ring's lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-The transistor runs start in lock at the transistor ring's own lock code, found in the same bench. The lock code run gives the ring's frequency on transistors at the fitted code, and the DAC gain of the fit gives the code for N times 250 MHz. A free-running run at that code measures the mean fb period over the fb edges after 3 ns. While it differs from the reference period by more than 0.5 ps (under one DAC code at N = 15), the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The code, the remaining fb period error and the number of repeats are printed. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
+The transistor runs start in lock at the transistor ring's own lock code, found in the same bench. The lock code run gives the ring's frequency on transistors at the fitted code, and the DAC gain of the fit gives the code for N times 250 MHz. A free-running run at that code measures the mean fb period over the fb edges after 3 ns. While it differs from the reference period by more than 1.5 ps, the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The code, the remaining fb period error and the number of repeats are printed. The bound is above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code), because a repeat can stop at the operating point and send the whole group of paired runs to the next shape. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
 
 The ten cycles follow the first fb edge of the free-running run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
 
@@ -154,7 +154,7 @@ The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% 
 
 ## Results at N = 8 and N = 15
 
-`make lock-across-n` was started at 02:04 with two benches at once and raised to three at 02:30, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped at 03:11, before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
+The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started at 02:04 with two benches at once and raised to three at 02:30, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped at 03:11, before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
 
 | Figure | N = 8, tt | N = 8, ss | N = 8, ff |
 |---|---|---|---|

@@ -10,7 +10,7 @@ The behavioural ring is held to the transistor ring at one code, the fitted lock
 
 ## Fix
 
-The bench takes N from the corner parameter `divide` (`signoff sim ... --at divide=8`, 15 when unset). The oscillator sweeps run the divider at that N and read each point over 4.5 ring periods at the target, and a second coarse sweep over bands 16 to 31 runs when the first finds its nearest band beyond band 16. The ten-cycle runs start at the transistor ring's own lock code. A free-running transistor run at the code from the lock code run measures the fb period, and while it differs from 4 ns by more than 0.5 ps the run is repeated, up to twice, at the code found from the last two codes on transistors.
+The bench takes N from the corner parameter `divide` (`signoff sim ... --at divide=8`, 15 when unset). The oscillator sweeps run the divider at that N and read each point over 4.5 ring periods at the target, and a second coarse sweep over bands 16 to 31 runs when the first finds its nearest band beyond band 16. The ten-cycle runs start at the transistor ring's own lock code. A free-running transistor run at the code from the lock code run measures the fb period, and while it differs from 4 ns by more than a bound the run is repeated, up to twice, at the code found from the last two codes on transistors. The table below was made with a bound of 0.5 ps. At tt and N = 15 the largest time step alone moved the period by 0.9 ps at one code, and a repeat stopped at its operating point with the pulse reference, which sent every paired run to the next shape, so the bound is now 1.5 ps.
 
 | Run (loop bench, transistors) | Code | fb period less 4 ns |
 |---|---|---|
