@@ -190,5 +190,5 @@ The slip at ss and N = 8 came from the divider's short first cycle, whose fb edg
 
 At ss and N = 15 the code from the fitted DAC gain left the free-running ring 1.07 ps a cycle fast, and one more free-running run found 374.5. The run without the step then moved from 0.1 to 13.8 ps over its ten edges although the free-running ring was within 0.05 ps a cycle of the reference, so in its first ten cycles the closed loop runs about 1.5 ps a cycle slower than the gated ring at the same code. The run stays within 14 ps of the reference, inside half a ring period (133 ps) at every edge.
 
-The N = 15 run at tt did not end in the time. Its lock code run stopped at the operating point with the pulse reference at 5, 3 and 2 ps and ran with the raised-cosine reference at 3 ps (3.7523 GHz at code 511, lock code 506.7, 451.9 s of CPU with the stops). At code 506.67 the free-running fb period was 4001.00 ps at 5 ps, 4000.62 ps at 3 ps and 4000.10 ps at 2 ps, and at 5 and 3 ps the repeat at the next code stopped at its operating point, so the paired runs went on at 2 ps. The bench was stopped during its ten-cycle runs. The N = 15 run at ff was not run. The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
+The N = 15 run at tt did not end in the time. Its lock code run stopped at the operating point with the pulse reference at 5, 3 and 2 ps and ran with the raised-cosine reference at 3 ps (3.7523 GHz at code 511, lock code 506.7, 451.9 s of CPU with the stops). At code 506.67 the free-running fb period was 4001.00 ps at 5 ps, 4000.62 ps at 3 ps and 4000.10 ps at 2 ps, and at 5 and 3 ps the repeat at the next code stopped at its operating point, so the paired runs went on at 2 ps. There the run with the step stopped at 23.06 ns on a corner of the pulse reference, and the bench was stopped while it repeated the group with the raised-cosine reference at 3 ps. The N = 15 run at ff was not run. The N = 8 runs at ss and ff ran beside one or two other benches of the study and other work on the machine, so their CPU times carry that load.
 
