@@ -154,7 +154,7 @@ The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% 
 
 ## Results at N = 8 and N = 15
 
-The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started at 02:04 with two benches at once and raised to three at 02:30, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped at 03:11, before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
+The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started with two benches at once and raised to three through `runs_at_once`, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
 
 | Figure | N = 8, tt | N = 8, ss | N = 8, ff |
 |---|---|---|---|
