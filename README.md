@@ -83,6 +83,7 @@ Longer runs are make targets outside CI.
 | `make noise` | the jitter estimate at `CORNER`, and the phase noise plot |
 | `make drift` | the ring's held-trim drift over temperature at the corners and crossings |
 | `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
+| `make lock-across-n` | the loop bench at N = 8 and N = 15 at the three corners, with its results in `build/lock-across-n/results.md` |
 | `make tuning` | the ring bench at the three corners, and the tuning plot |
 
 ## Repository
