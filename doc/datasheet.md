@@ -43,7 +43,7 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 | delay_unit | in out bias vdd vss, parameter k | starved unit loaded with k C units, its ramp cleared by 40 fins between measurements |
 | tdc | ref fb ext_on code[7:0] region[4:0] lead bias vdd vss | flash line and the exponential extension of 1 to 16 C units, started and stopped by edge-set latches that its own sample clears |
 | bbpd | ref even odd a b early vdd vss | compares the 32 C replica with the next reference edge |
-| clock_switch | pll ref sel rst_n ref_lost ack out vdd vss | glitch-free switch with a synchroniser in each domain and an asynchronous clear |
+| clock_switch | pll ref sel rst_n ref_lost ack_pll ack_ref out vdd vss | glitch-free switch with a synchroniser in each domain. Reset clears a running clock's enable through its synchroniser and a stopped clock's through a held clear |
 | spine_buffer | in out vdd vss | one spine level on the spine supply |
 
 Steering divides the current of `ring_top` and passes the ring's share on to `rail`, so both cells reach both nodes and steering needs no bias of its own. The bbpd holds the divide-by-two and the starts of its two units. The switch takes `ref_lost`, which clears the reference enable without a reference edge.
