@@ -4,7 +4,7 @@ The spine bench drove the ring buffer from an ideal trapezoid of 50% duty, while
 
 ## Duty
 
-Driven from the ring, the duty at the spine end under mismatch spreads further than it did from the trapezoid. At ss_0p665v_125c the eight seeds gave 45.08% to 50.13%, with seeds 5 and 8 below the stretch bound of 47%, where the trapezoid had given 47.29% at worst. At tt_0p70v_25c they gave 47.17% to 50.76%. Each seed's offsets reach the ring's inverters and its buffer as well as the spine, and the ring's own high and low times differ by more than the spine's. The stretch row `duty` is in the pending list with this figure. A duty-cycle corrector on the spine is later work in the specification.
+Driven from the ring, the duty at the spine end under mismatch spreads further than it did from the trapezoid. At ss_0p665v_125c the eight seeds gave 45.08% to 50.13%, with seeds 5 and 8 below the stretch bound of 47%, where the trapezoid had given 47.29% at worst. At tt_0p70v_25c they gave 47.17% to 50.76%. Each seed's offsets reach the ring's inverters and its buffer as well as the spine, and the ring's own high and low times differ by more than the spine's. `signoff` reports a missed stretch row as a note rather than a failure, and the datasheet gives the figure. A duty-cycle corrector on the spine is later work in the specification.
 
 ## Cost
 
