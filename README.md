@@ -20,28 +20,29 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time), made on this tree before the mend of the jitter estimate's edge search, which moves none of them, and the worst corner is given. The ring, loop, dac, model and logic benches gave the same figures in `signoff sim` runs of each bench before it. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time) on this tree, and the worst corner is given. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.458 GHz, ff | ring bench | transistors |
-| band_high | at least 3.75 GHz | 5.000 GHz, ss | ring bench | transistors |
-| band_overlap | at least 1 MHz | 106.1 MHz, ss | ring bench | transistors |
+| band_low | at most 2.0 GHz | 1.461 GHz, ff | ring bench | transistors |
+| band_high | at least 3.75 GHz | 5.003 GHz, ss | ring bench | transistors |
+| band_overlap | at least 1 MHz | 106.0 MHz, ss | ring bench | transistors |
 | tdc_range | at most 3% | 0.84 %, ff | tdc bench, 8 seeds | transistors |
 | tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, nominal and 8 seeds | transistors |
-| switch_pulse | at least 106.67 ps | 120.0 ps, ss | spine bench | transistors |
-| lock_typical | at most 30 ps | 10.21 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
-| lock_every_corner | at most 30 ps | 10.38 ps, ff | loop bench, both settling runs | transistors, ring and divider fitted |
+| switch_pulse | at least 106.67 ps | 118.1 ps, ss | spine bench, driven by the transistor ring, sequence, start and 8 seeds | transistors |
+| switch_held_clear (own row) | at least 8.5 ns | 8.70 ns, ff | spine bench, start run | transistors |
+| lock_typical | at most 30 ps | 9.11 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_every_corner | at most 30 ps | 10.72 ps, ff | loop bench, both settling runs | transistors, ring and divider fitted |
 | lock_count | 0 cycles | 0 | loop bench, every run | transistors |
 | lock_sign | 1 | 1 | loop bench, ten-cycle run | transistors |
-| lock_correction (own row) | 0.5 to 1.5 | 0.911 (ff) to 1.041 (ss) | loop bench, ten-cycle run | transistors |
-| power | at most 16 mW at tt | 2.42 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
-| model_agreement | at most 20% | 9.6 %, ss | loop bench, model and ten-cycle runs | model and transistors |
-| duty (stretch) | 47 to 53% | 47.29 % (ss) to 51.53 % (tt) | spine bench, 8 seeds | transistors |
-| ref_spur (stretch) | at most -35 dBc | -46.0 dBc, tt | loop bench, ten-cycle run | transistors |
-| dac_carry (own row) | at most 4 LSB | 14.46 LSB, ff, unmet | dac bench, 8 seeds | transistors |
-| vtail_rejection (own row) | at least 26 dB | 33.7 dB, ss | ring bench | transistors |
-| steer_spread (own row) | at most 3% | 0.71 %, ss | ring bench | transistors |
+| lock_correction (own row) | 0.5 to 1.5 | 0.908 (ff) to 1.039 (tt) | loop bench, ten-cycle run | transistors |
+| power | at most 16 mW at tt | 2.41 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
+| model_agreement | at most 20% | 11.8 %, ss | loop bench, model and ten-cycle runs | model and transistors |
+| duty (stretch) | 47 to 53% | 45.08 % (ss), unmet, to 50.90 % (ff) | spine bench, driven by the transistor ring, 8 seeds | transistors |
+| ref_spur (stretch) | at most -35 dBc | -51.3 dBc, tt | loop bench, ten-cycle run | transistors |
+| dac_carry (own row) | at most 4 LSB | 14.42 LSB, ff, unmet | dac bench, 8 seeds | transistors |
+| vtail_rejection (own row) | at least 26 dB | 36.1 dB, ss | ring bench | transistors |
+| steer_spread (own row) | at most 3% | 0.70 %, ss | ring bench | transistors |
 | replica_clear (own row) | at most 0.3% | 0.268 %, ss | tdc bench, calibration run | transistors |
 | flash_zero_code (own row) | 0 | 0 at every seed | tdc bench, 8 seeds | transistors |
 | flash_code_plus_0p4 (own row) | 0 | 2 of 8 seeds off at tt, 5 of 8 at ff, unmet | tdc bench, 8 seeds | transistors |
@@ -50,19 +51,19 @@ The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.tom
 | logic_bench | 0 failures | 0 | logic bench, 13 cases | RTL around the model |
 | logic_cases | at least 6 | 13 | logic bench | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | logic bench, reset test | RTL in Icarus |
-| relock | at most 2 us | 0.328 us, tt and ss | model bench, 58 requests | model |
-| bandwidth | 6 to 12 MHz | 6.63 MHz (ss) to 11.71 MHz (ff) | model bench, 3 and 50 ps steps at every N | model |
-| peaking | at most 2 dB | 0.75 dB, ff | model bench | model |
-| jitter | at most 5 ps | 3.15 ps, ff, estimate | model bench at N = 15 | estimate from ISF and device noise |
+| relock | at most 2 us | 0.324 us, ss and ff | model bench, 58 requests | model |
+| bandwidth | 6 to 12 MHz | 6.14 MHz (ss) to 12.43 MHz (ff), unmet at ff | model bench, 3 and 50 ps steps at every N | model |
+| peaking | at most 2 dB | 0.84 dB, ff | model bench | model |
+| jitter | at most 5 ps | 3.12 ps, ff, estimate | model bench at N = 15 | estimate from ISF and device noise |
 | refloss_flag | at most 2 periods | 1.30 periods, tt | model bench, six loss cases | model |
-| refloss_hold | at most 1% | 0.175%, ff | model bench, six loss cases | model |
+| refloss_hold | at most 1% | 0.181%, tt and ss | model bench, six loss cases | model |
 | flow rows | | not built yet | | |
 
 The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Two faults are planted in copies of the project by `signoff` itself: `loss_limit_halving` in the logic, caught by the logic bench, and `steering_share_fins` in the steering cell, caught by the model bench's bandwidth row.
+The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Three faults are planted in copies of the project by `signoff` itself. `loss_limit_halving` in the logic is caught by the logic bench, and `switch_enable_clear` in the clock switch by the spine bench's `switch_pulse` row. `steering_share_fins` in the steering cell lowers the model bench's bandwidth at ss below 6 MHz, but the bandwidth row already fails at ff without it, so the fault stands in `signoff/pending` until that row passes.
 
 ## Getting started
 

@@ -55,19 +55,19 @@ The figures in this table come from the whole run of `.ci/run` on this tree, on 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
 | Trim code after calibration (ring bench) |  | 75 | 39 | 102 |
-| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.391 GHz | 1.298 GHz | 1.458 GHz |
-| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.390 GHz | 5.000 GHz | 5.455 GHz |
-| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 192.6 MHz | 106.1 MHz | 246.4 MHz |
-| Ring gamma at code 0 |  | 0.788 | 0.746 | 0.802 |
-| Ring gamma at code 512 |  | 0.793 | 0.757 | 0.801 |
-| Ring gamma at code 1023 |  | 0.805 | 0.797 | 0.814 |
+| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.392 GHz | 1.299 GHz | 1.461 GHz |
+| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.397 GHz | 5.003 GHz | 5.465 GHz |
+| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 193.0 MHz | 106.0 MHz | 247.4 MHz |
+| Ring gamma at code 0 |  | 0.789 | 0.746 | 0.805 |
+| Ring gamma at code 512 |  | 0.795 | 0.759 | 0.807 |
+| Ring gamma at code 1023 |  | 0.806 | 0.790 | 0.815 |
 | Steering gain at code 512 |  | 22.22 % | 20.06 % | 23.08 % |
-| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.46 % | 0.71 % | 0.60 % |
-| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 36.7 dB | 33.7 dB | 39.6 dB |
-| vtail filter corner |  | 146.2 kHz | 207.5 kHz | 104.1 kHz |
+| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.47 % | 0.70 % | 0.67 % |
+| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 39.1 dB | 36.1 dB | 42.1 dB |
+| vtail filter corner |  | 110.6 kHz | 157.4 kHz | 78.7 kHz |
 | Ring within 1% after an 8 LSB trim step, bypass closed |  | 25 ns | 10 ns | 45 ns |
-| The same with the bypass open, extrapolated from the fitted pole |  | 1458 ns | 407 ns | 2846 ns |
-| Ring, steering and DAC power at 3.75 GHz |  | 2.26 mW | 1.95 mW | 2.31 mW |
+| The same with the bypass open, extrapolated from the fitted pole |  | 1877 ns | 535 ns | 3776 ns |
+| Ring, steering and DAC power at 3.75 GHz |  | 2.27 mW | 1.95 mW | 2.32 mW |
 | Trim code of the tdc bench, nominal devices |  | 75 | 39 | 102 |
 | 32 C units against 4 ns (`tdc.c32_error_pct`), worst of 8 seeds | at most 3% | 0.47 % | 0.61 % | 0.84 % |
 | The same with nominal devices |  | 0.86 % | 0.08 % | 1.48 % |
@@ -76,21 +76,27 @@ The figures in this table come from the whole run of `.ci/run` on this tree, on 
 | Seeds whose flash code is not 0 at zero error | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step late | 0 | 2 of 8 | 0 of 8 | 5 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step early | 0 | 1 of 8 | 1 of 8 | 0 of 8 |
-| Shortest pulse at the spine end (`spine.min_pulse_ps`) | at least 106.67 ps | 121.2 ps | 120.0 ps | 123.5 ps |
-| Spine delay |  | 135.4 ps | 188.4 ps | 99.0 ps |
-| Duty at the spine end, nominal devices |  | 50.15 % | 49.22 % | 49.89 % |
-| Duty at the spine end, worst of 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 51.53 % | 47.29 % | 50.89 % |
+| Shortest pulse at the spine end, sequence, start and 8 seeds (`spine.min_pulse_ps`) | at least 106.67 ps | 121.1 ps | 118.1 ps | 122.8 ps |
+| Spine delay |  | 135.6 ps | 188.8 ps | 99.1 ps |
+| Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.75, 50.38 % | 48.56, 49.57 % | 49.95, 50.86 % |
+| Duty at the spine end over 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 47.17 to 50.76 % | 45.08 to 50.13 %, unmet | 48.06 to 50.90 % |
 | Proportional gain beta, UP, at the lock code (loop bench fit) |  | 0.213 | 0.194 | 0.213 |
-| Integral gain setting from the measured DAC gain |  | 17 | 19 | 14 |
-| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 10.21, 8.20 ps | 6.29, 6.29 ps | 10.38, 10.25 ps |
-| Cycle at which the logic's detector declared lock, run 32 LSB off |  | 93 | 90 | 97 |
+| Integral gain setting from the measured DAC gain |  | 16 | 19 | 14 |
+| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 9.11, 8.12 ps | 8.29, 8.84 ps | 10.72, 10.40 ps |
+| Cycle at which the logic's detector declared lock, run 32 LSB off |  | 94 | 91 | 97 |
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | 0 | 0 |
-| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.010 | 1.041 | 0.911 |
+| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.039 | 1.020 | 0.908 |
 | First correction opposes the step (`loop.correction_sign`) | 1 | 1 | 1 | 1 |
-| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.42 mW | 2.10 mW | 2.47 mW |
-| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -46.0 dBc | -50.2 dBc | -47.8 dBc |
-| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 6.7 % | 9.6 % | 4.1 % |
-| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.46 LSB |
+| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.41 mW | 2.09 mW | 2.48 mW |
+| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -51.3 dBc | -59.4 dBc | -58.1 dBc |
+| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 7.7 % | 11.8 % | 6.2 % |
+| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.42 LSB |
+| Worst binary mid transition over 8 seeds (`dac.binary_mid_step_lsb`) |  | 3.38 LSB | 3.20 LSB | 4.01 LSB |
+| vtail kick at the mid carry, down and up (`dac.vtail_kick_*_uv`) |  | +2.6, -2.7 uV | +3.9, -4.3 uV | +1.7, -1.8 uV |
+| Ring stack at 3.75 GHz: tail, DAC switch, steering unit, steering switch, rail (ring bench) |  | 181, 13, 120, 61, 339 mV | 150, 18, 115, 79, 322 mV | 223, 10, 128, 45, 340 mV |
+| DAC gain at the target code (`ring.dac_gain_khz`) |  | 534 kHz | 373 kHz | 629 kHz |
+| Held clear of the clock switch after a reset with the PLL stopped (`spine.held_clear_ns`, own row) | at least 8.5 ns | 11.15 ns | 13.83 ns | 8.70 ns |
+| Transistor ring's own lock code at N = 15 (loop bench) |  | 499.9 | 371.6 | 421.3 |
 
 The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the clock switch's output from the ten-cycle run's edges, the spine being taken as a delay that does not vary in time.
 
@@ -120,27 +126,26 @@ The model rows are judged by the model bench, and the figures below come from th
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
 | Trim code of the fit's calibration |  | 75 | 42 | 104 |
-| Steering, UP and DN, of the rail current |  | +27.47%, -27.99% | +26.76%, -26.06% | +27.37%, -29.12% |
-| DAC gain at the N = 15 lock code, of the tail current a code |  | 198.1 ppm | 157.2 ppm | 217.0 ppm |
+| Steering, UP and DN, of the rail current |  | +27.47%, -27.99% | +26.75%, -26.06% | +27.37%, -29.12% |
+| DAC gain at the N = 15 lock code, of the tail current a code |  | 198.0 ppm | 157.1 ppm | 217.0 ppm |
 | Ring gamma, divider delay |  | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
 | Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.93 ps, 132.2 ps | 15.44 ps, 128.0 ps |
-| vtail filter time constant |  | 1.064 us | 0.902 us | 1.349 us |
-| Integral gain setting |  | 18 | 19 | 17 |
-| Proportional gain beta over N |  | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
-| Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 8.19 to 11.49 MHz | 6.63 to 10.47 MHz | 10.11 to 11.71 MHz |
-| Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 8.77 to 10.23 MHz | 7.85 to 8.30 MHz | 10.15 to 10.91 MHz |
-| Peaking over N, both steps (`model.peaking_db`) | at most 2 dB | 0.53 dB | 0.25 dB | 0.75 dB |
-| Cold start to lasting lock at N = 15 |  | 17.47 us | 17.79 us | 17.88 us |
-| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.328 us | 0.328 us | 0.324 us |
-| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.69 to 1.30 | 0.75 to 1.13 | 0.62 to 1.25 |
-| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.14 to 0.18% | 0.12 to 0.18% | 0.12 to 0.18% |
-| Integrated jitter at N = 15, estimate (`model.jitter_ps`) | at most 5 ps | 2.24 ps | 2.16 ps | 3.15 ps |
+| vtail filter time constant |  | 1.376 us | 1.173 us | 1.705 us |
+| Integral gain setting of the fit |  | 18 | 19 | 17 |
+| Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 6.71 to 11.81 MHz | 6.14 to 10.46 MHz | 10.21 to 12.43 MHz, unmet |
+| Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 8.78 to 9.90 MHz | 7.77 to 8.71 MHz | 10.29 to 11.08 MHz |
+| Peaking over N, both steps (`model.peaking_db`) | at most 2 dB | 0.47 dB | 0.23 dB | 0.84 dB |
+| Cold start to lasting lock at N = 15 |  | 17.44 us | 17.82 us | 17.88 us |
+| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.320 us | 0.324 us | 0.324 us |
+| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.66 to 1.30 | 0.77 to 1.21 | 0.68 to 1.25 |
+| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.18% | 0.11 to 0.18% | 0.12 to 0.18% |
+| Integrated jitter at N = 15, estimate (`model.jitter_ps`) | at most 5 ps | 2.19 ps | 2.10 ps | 3.12 ps |
 
-At tt the 50 ps response settles 6 to 15% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. With the steering groups of 11 units each way the bandwidth at ss was 5.65 MHz, which the groups of 13 and 15 units mend (`doc/notes/model-bandwidth-ss.md`).
+At tt the 50 ps response settles 6 to 15% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. With the steering groups of 11 units each way the bandwidth at ss was 5.65 MHz, which the groups of 13 and 15 units mend (`doc/notes/model-bandwidth-ss.md`). The 3 ps step lies inside the flash's dead zone, so its response depends on where the loop rests, and its bandwidth scatters by about 2 MHz at a fixed beta. At ff and N = 12 it gave 12.43 MHz (`doc/notes/model-bandwidth-small-step.md`).
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15. The totals below are the whole run's `model.jitter_ps`, and each source is integrated from the budget's phase noise of a `signoff sim` run of the model bench on this tree, whose totals are the same.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15. Each source below is integrated from the budget's phase noise of a `signoff sim` run of the model bench on the tree before the vtail filter's resistor went from 75 to 100 kOhm, whose totals were those of the whole run then. This tree's totals are in the model table.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -156,7 +161,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 | Divider | 0.07 | 0.11 | 0.04 |
 | Reference buffer | 0.04 | 0.06 | 0.03 |
 | Ring, flicker | 0.01 | 0.02 | 0.01 |
-| Total, 100 kHz to 125 MHz (limit 5 ps) | 2.24 | 2.16 | 3.15 |
+| Total of that run, 100 kHz to 125 MHz (limit 5 ps) | 2.24 | 2.16 | 3.15 |
 
 ## Plots
 
@@ -174,4 +179,4 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 ## Open items
 
-Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step, the held-trim drift over temperature and the logic's flow.
+Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step and its rework, the model's small-step bandwidth at ff, the held-trim drift over temperature, the doubled wire-load study and the logic's flow.
