@@ -121,18 +121,17 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` on a clean clone with an empty HOME began at 22:35 on 8 cores and took 75 minutes. `make test` passed 730 tests, and the spec check took 53 minutes, with up to eight benches at once, and ended OPEN with only the rows of `signoff/pending` failing. The run ended SIGNOFF FAIL in its fault check: under `steering_share_fins` the model bench printed bandwidths below 6 MHz at ss and ff, but stopped at tt and ss in its jitter estimate, which found no falling edge of `upb` up to 1 ps after the rising edge of `up` (`doc/notes/noise-complement-edge.md`), so signoff did not count the fault as caught. After the mend the model bench was run under the fault at tt and ss alone (`signoff sim` on a patched copy): both corners ran to the end, and the bandwidth fell to 5.64 MHz at ss. The whole run was not repeated. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds.
+The whole run of `.ci/run` on a clean clone with an empty HOME began at 04:13 on 8 cores. `make test` passed 838 tests, and the spec check took 77 minutes with up to eight benches at once. It failed on the model bench's bandwidth at ff and on a pending row for the stretch row `duty`, which signoff reports as a note, and `signoff/pending` was corrected for both after the run. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds while the machine ran up to eight benches at once.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| ring | 21.4 | 21.9 | 23.6 |
-| tdc | 32.3 | 34.3 | 52.6 |
-| spine | 3.6 | 3.5 | 3.7 |
-| loop | 30.9 | 24.7 | 32.5 |
-| dac | 5.2 | 4.7 | 6.8 |
-| model | 23.1 | 23.3 | 21.2 |
-| logic | 9.9 | | |
-| logic, under the fault `loss_limit_halving` | 12.5 | | |
-| model, under the fault `steering_share_fins` | 22.9, stopped | 22.9, stopped | 23.5 |
+| ring | 26.4 | 27.6 | 30.4 |
+| tdc | 41.7 | 43.9 | 63.7 |
+| spine | 16.7 | 16.5 | 22.4 |
+| loop | 40.5 | 38.9 | 49.2 |
+| dac | 14.2 | 13.9 | 11.9 |
+| model | 25.3 | 26.2 | 30.5 |
+| logic | 15.9 | | |
+| logic, under the fault `loss_limit_halving` | 12.1 | | |
 
 The faults run after the spec check, each on a patched copy of the project.
