@@ -121,7 +121,7 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` on a clean clone with an empty HOME began at 04:13 on 8 cores. `make test` passed 838 tests, and the spec check took 77 minutes with up to eight benches at once. It failed on the model bench's bandwidth at ff and on a pending row for the stretch row `duty`, which signoff reports as a note, and `signoff/pending` was corrected for both after the run. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds while the machine ran up to eight benches at once.
+The whole run of `.ci/run` on a clean clone with an empty HOME began at 04:13 on 8 cores. `make test` passed 838 tests, and the spec check took 77 minutes with up to eight benches at once. It failed on the model bench's bandwidth at ff and on a pending row for the stretch row `duty`, which signoff reports as a note, and `signoff/pending` was corrected for both after the run. The fault check took 37 minutes. `loss_limit_halving` and `switch_enable_clear` were caught, and `steering_share_fins` was not, because its bandwidth row already fails at ff without it, so it now stands in `signoff/pending`. The whole run took 117 minutes against CI's limit of 120, and the spine bench and its fault are the largest new cost. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds while the machine ran up to eight benches at once.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
