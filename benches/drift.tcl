@@ -89,25 +89,7 @@ proc drift::deck {header trim windows window table} {
 # entry where the window holds fewer than three rising edges.
 proc drift::frequencies {path count vdd window} {
     variable settle
-    set table [measure::read_table $path]
-    set rises [measure::crossings [dict get $table time] [dict get $table v(clock)] [expr {$vdd / 2}] rise]
-    set results {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set from [expr {$index * $window + $settle}]
-        set to [expr {($index + 1) * $window}]
-        set edges {}
-        foreach time $rises {
-            if {$time >= $from && $time <= $to} {
-                lappend edges $time
-            }
-        }
-        if {[llength $edges] < 3} {
-            lappend results {}
-        } else {
-            lappend results [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-        }
-    }
-    return $results
+    measure::window_frequencies $path v(clock) [expr {$vdd / 2}] $window $settle $count
 }
 
 # At the fast cold corner the bias nodes stall the time step at a 4 ps

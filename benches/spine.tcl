@@ -126,23 +126,7 @@ proc spine::window_frequencies {path count} {
     variable window
     variable settle
     variable vdd
-    set table [measure::read_table $path]
-    set rises [measure::crossings [dict get $table time] [dict get $table v(pll)] [expr {0.5 * $vdd}] rise]
-    set results {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set from [expr {$index * $window + $settle}]
-        set to [expr {($index + 1) * $window}]
-        set edges {}
-        foreach time $rises {
-            if {$time >= $from && $time <= $to} {lappend edges $time}
-        }
-        if {[llength $edges] < 3} {
-            lappend results {}
-            continue
-        }
-        lappend results [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-    }
-    return $results
+    measure::window_frequencies $path v(pll) [expr {0.5 * $vdd}] $window $settle $count
 }
 
 # The band whose mid-code frequency a straight line in log frequency between

@@ -424,3 +424,29 @@ proc measure::read_event_table {path} {
     close $handle
     return [read_table $unique]
 }
+
+# Frequency of each window after the first from a table's rising edges of
+# one signal, windows of the given length from time zero with the first
+# settle of each left out; an empty entry where a window holds fewer than
+# three rising edges.
+proc measure::window_frequencies {path signal level window settle count} {
+    set table [read_table $path]
+    set rises [crossings [dict get $table time] [dict get $table $signal] $level rise]
+    set results {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index * $window + $settle}]
+        set to [expr {($index + 1) * $window}]
+        set edges {}
+        foreach time $rises {
+            if {$time >= $from && $time <= $to} {
+                lappend edges $time
+            }
+        }
+        if {[llength $edges] < 3} {
+            lappend results {}
+        } else {
+            lappend results [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+        }
+    }
+    return $results
+}
