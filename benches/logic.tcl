@@ -611,7 +611,7 @@ proc logic::main {} {
     set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]
     file mkdir $dir
     reset_test $dir
-    foreach path [list $model::kumex_vvp [file join $root $model::oscillator_osdi]] {
+    foreach path [list {*}[dict values $spice::inputs] [file join $root $model::oscillator_osdi]] {
         if {![file exists $path]} {
             error "$path is missing; run make build first"
         }

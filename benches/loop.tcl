@@ -12,8 +12,8 @@ namespace eval loop {
     variable divide 15
     variable edge 20e-12
     variable source_ohms 200
-    variable vvp [file join $::root build rtl loop_cosim.vvp]
-    variable settle_vvp [file join $::root build rtl settle_cosim.vvp]
+    variable vvp [spice::input [file join $::root build rtl loop_cosim.vvp]]
+    variable settle_vvp [spice::input [file join $::root build rtl settle_cosim.vvp]]
     variable osdi build/model/oscillator.osdi
     variable step_osdi build/spice/step_limit.osdi
 
@@ -1504,7 +1504,7 @@ proc loop::main {} {
     variable settle_offset
     set corner [spice::corner]
     set dir [dict get $corner dir]
-    foreach path [list $vvp $settle_vvp [file join $root $osdi] [file join $root $step_osdi]] {
+    foreach path [list {*}[dict values $spice::inputs] [file join $root $osdi] [file join $root $step_osdi]] {
         if {![file exists $path]} {
             error "$path is missing; run make build first"
         }

@@ -735,7 +735,7 @@ proc bench::main {} {
     variable root
     set corner [spice::corner]
     set dir [dict get $corner dir]
-    foreach path [list $model::datapath_vvp $model::kumex_vvp [file join $root $model::oscillator_osdi]] {
+    foreach path [list {*}[dict values $spice::inputs] [file join $root $model::oscillator_osdi]] {
         if {![file exists $path]} {
             error "$path is missing; run make build first"
         }

@@ -6,8 +6,8 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 4e-9
     variable blocks {tdc_dac ring integral_dac steering divider bbpd clock_switch pfd tdc kumex}
-    variable kumex_vvp [file join $root build rtl kumex_cosim.vvp]
-    variable datapath_vvp [file join $root build rtl loop_cosim.vvp]
+    variable kumex_vvp [spice::input [file join $root build rtl kumex_cosim.vvp]]
+    variable datapath_vvp [spice::input [file join $root build rtl loop_cosim.vvp]]
     variable oscillator_osdi build/model/oscillator.osdi
     variable oscillator_keys {
         i_rail v_center i_band i_band2 r_voltage r_voltage2 w_low w_high

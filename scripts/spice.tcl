@@ -1,17 +1,24 @@
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # A whole signoff run shares the cores among every bench and corner, at
-    # about twice as many ngspice runs as cores, so each run's wall-clock
-    # time-out is four times what the run needs on a quiet machine. The
-    # bench's own limit in the configuration still bounds the whole.
-    variable timeout_scale 4
+    # A run's limit is given in CPU seconds on a quiet machine. The run is
+    # stopped at twice that much CPU, which the machine's load does not
+    # move, or at twenty times that much wall time, which only a run that
+    # hangs without working reaches.
+    variable cpu_scale 2
+    variable timeout_scale 20
 
     # lines of a log that report a failure
+    # An input that a run cannot open is a failure, although ngspice goes on
+    # without it: d_cosim then runs no logic and d_source gives its first
+    # state only.
     variable failure_patterns {
         {^Error[ :]} {simulation interrupted} {Timestep too small}
         {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
+        {unable to open} {cannot open} {could not (open|find)}
+        {mismatched XSPICE/co-simulator}
     }
+    variable input_patterns {{unable to open} {cannot open} {could not (open|find)}}
 
     # The cause of a failed run, by the first of these that a line of its log
     # matches, for the retry rule to choose on. Any other failure is failed.
@@ -27,6 +34,18 @@ namespace eval spice {
     # the limit of runs at once while spice::parallel runs its tasks
     variable slots ""
     variable depth 0
+
+    # the machine's cores, which every bench of a whole run shares
+    variable cores ""
+
+    # whether each finished run is reported on stderr
+    variable progress 1
+
+    # files that every run links into its folder, by their names there
+    variable inputs
+    if {![info exists inputs]} {
+        set inputs {}
+    }
     variable serial 0
     variable ticks ""
 }
@@ -74,22 +93,49 @@ proc spice::run {dir deck {timeout_seconds 1800} {pauses ""}} {
     finish [start $dir $deck $timeout_seconds] $pauses
 }
 
+# Links a file that decks name by its lower-case file name, such as the
+# compiled logic of a d_cosim instance, into the folder of every run from now
+# on, and returns that name. ngspice lowercases the arguments of a d_cosim
+# instance, so an absolute path from a checkout with capitals opens nothing.
+proc spice::input {path} {
+    variable inputs
+    set name [string tolower [file tail $path]]
+    dict set inputs $name [file normalize $path]
+    return $name
+}
+
+proc spice::link_inputs {dir} {
+    variable inputs
+    dict for {name path} $inputs {
+        set link [file join $dir $name]
+        if {[file exists $link] || ![catch {file readlink $link}]} {
+            continue
+        }
+        file link -symbolic $link $path
+    }
+}
+
 # Starts one deck in the background; finish waits for it and returns its log,
 # so that two runs can go side by side. Inside a task of spice::parallel the
-# start waits, yielding, until fewer runs than its limit are going.
+# start waits, yielding, until fewer runs than its limit are going and, once
+# this bench has a run going, until the machine runs fewer ngspice processes
+# than it has cores, so that benches side by side share the cores.
 proc spice::start {dir deck {timeout_seconds 1800}} {
+    variable cpu_scale
     variable timeout_scale
     variable started
     variable slots
     if {$slots ne "" && [info coroutine] ne ""} {
-        while {[busy] >= $slots} {
+        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs] >= [cores])} {
             yield
         }
     }
+    link_inputs $dir
     set log [file join $dir [file rootname $deck].log]
+    set cpu_limit [expr {round($timeout_seconds * $cpu_scale)}]
     set limit [expr {round($timeout_seconds * $timeout_scale)}]
-    set channel [open "|sh -c {cd '$dir' && exec timeout $limit ngspice -b '$deck' > '$log' 2>&1}"]
-    set run [dict create channel $channel dir $dir deck $deck log $log limit $limit]
+    set channel [open "|sh -c {cd '$dir' && ulimit -S -t $cpu_limit && exec timeout $limit ngspice -b '$deck' > '$log' 2>&1}"]
+    set run [dict create channel $channel dir $dir deck $deck log $log limit $limit cpu_limit $cpu_limit]
     dict set started $channel $run
     return $run
 }
@@ -104,6 +150,49 @@ proc spice::busy {} {
         }
     }
     return $count
+}
+
+# ngspice processes on the machine that have not exited and are not runs of
+# this process, whose ngspice runs under a time-out that this process started
+proc spice::other_runs {} {
+    set count 0
+    foreach path [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+        if {[catch {open [file join $path stat]} handle]} {
+            continue
+        }
+        set status [read $handle]
+        close $handle
+        if {![regexp {^\d+ \(ngspice\) (\S) (\d+)} $status -> state parent] || $state eq "Z"} {
+            continue
+        }
+        if {![catch {open /proc/$parent/stat} handle]} {
+            set status [read $handle]
+            close $handle
+            if {[regexp {^\d+ \(.*\) \S (\d+)} $status -> grandparent] && $grandparent == [pid]} {
+                continue
+            }
+        }
+        incr count
+    }
+    return $count
+}
+
+# The machine's cores. KUMEX_CORES sets another count, such as the share of
+# a machine that other work uses too.
+proc spice::cores {} {
+    variable cores
+    if {$cores ne ""} {
+        return $cores
+    }
+    if {[info exists ::env(KUMEX_CORES)] && $::env(KUMEX_CORES) ne ""} {
+        set count $::env(KUMEX_CORES)
+    } else {
+        set count [exec getconf _NPROCESSORS_ONLN]
+    }
+    if {![string is entier -strict $count] || $count < 1} {
+        error "the machine's cores are $count, not a positive integer"
+    }
+    set cores $count
 }
 
 # Whether every process of a started run has exited. The run writes its log
@@ -122,6 +211,25 @@ proc spice::ended {run} {
         }
     }
     return 1
+}
+
+# Whether the log of a run that is still going, read on from the offset in
+# the named variable, reports an input that could not be opened
+proc spice::unopened {run name} {
+    variable input_patterns
+    upvar 1 $name offset
+    if {[catch {open [dict get $run log]} handle]} {
+        return 0
+    }
+    seek $handle $offset
+    set text [read $handle]
+    close $handle
+    set end [string last "\n" $text]
+    if {$end < 0} {
+        return 0
+    }
+    incr offset [string bytelength [string range $text 0 $end]]
+    regexp -nocase -- [join $input_patterns |] [string range $text 0 $end]
 }
 
 # CPU seconds of the finished child processes of this one
@@ -145,14 +253,23 @@ proc spice::children_cpu {} {
 proc spice::finish {run {pauses ""}} {
     variable started
     variable finished
+    variable progress
     if {$pauses ni {"" paused}} {
         catch {close [dict get $run channel]}
         dict unset started [dict get $run channel]
         error "spice::run takes paused or nothing after the time-out, not $pauses"
     }
-    if {[info coroutine] ne ""} {
-        while {![ended $run]} {
+    # A run that could not open an input may hang, so it is stopped at once.
+    set offset 0
+    while {![ended $run]} {
+        if {[unopened $run offset]} {
+            catch {exec kill {*}[pid [dict get $run channel]]}
+            break
+        }
+        if {[info coroutine] ne ""} {
             yield
+        } else {
+            after 100
         }
     }
     set channel [dict get $run channel]
@@ -162,6 +279,9 @@ proc spice::finish {run {pauses ""}} {
     set status [catch {close $channel} message options]
     set cpu [expr {[children_cpu] - $before}]
     dict unset started $channel
+    if {$progress} {
+        puts stderr [format "run: %s ended after %.1f s of CPU" [file join $dir $deck] $cpu]
+    }
     set text ""
     if {[file exists [dict get $run log]]} {
         set handle [open [dict get $run log]]
@@ -172,11 +292,14 @@ proc spice::finish {run {pauses ""}} {
     set found [failures $scanned]
     lappend finished [dict create dir $dir deck $deck cpu $cpu failed [expr {$status || [llength $found] > 0}]]
     if {$status} {
-        set exit [lindex [dict get $options -errorcode] 2]
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            set exit ""
-        } elseif {$exit == 124} {
+        lassign [dict get $options -errorcode] kind - exit
+        if {$kind eq "CHILDSTATUS" && $exit == 124} {
             set message "timed out after [dict get $run limit] s"
+        } elseif {($kind eq "CHILDSTATUS" && $exit == 152) || ($kind eq "CHILDKILLED" && $exit eq "SIGXCPU")} {
+            set message "stopped at its limit of [dict get $run cpu_limit] s of CPU"
+            set exit 124
+        } elseif {$kind ne "CHILDSTATUS"} {
+            set exit ""
         }
         set all [failures $text]
         fail $run [cause $all $exit] [lindex $all 0] $cpu \
@@ -217,7 +340,9 @@ proc spice::fail {run cause line cpu message} {
 # Runs commands as tasks side by side and returns their results in order.
 # Each task runs as a coroutine, and inside it spice::start waits for a free
 # place and spice::finish for its run, yielding, so that at most jobs ngspice
-# runs of this process go at once, runs started outside the tasks included.
+# runs of this process go at once, runs started outside the tasks included,
+# and no more than the machine's cores while the process has one going.
+# The limit defaults to the cores, or to KUMEX_JOBS.
 # A task can be a chain of runs, such as a calibration and the runs at its
 # code, or a retry ladder. A nested call runs inside its task with the limit
 # of the outermost. Failed tasks are raised together, in the order of the
@@ -228,7 +353,7 @@ proc spice::parallel {commands {jobs ""}} {
     variable depth
     variable serial
     if {$jobs eq ""} {
-        set jobs [jobs 2]
+        set jobs [jobs [cores]]
     }
     if {![string is entier -strict $jobs] || $jobs < 1} {
         error "parallel runs need a limit of at least 1, not $jobs"
@@ -571,7 +696,8 @@ proc spice::unseeded_header {header copy} {
     write $copy [join $lines "\n"]
 }
 
-# Decks a bench may run at once. KUMEX_JOBS lowers it on a shared machine.
+# Decks a bench may run at once. KUMEX_JOBS sets another count, such as one
+# run at a time beside other work.
 proc spice::jobs {default} {
     if {![info exists ::env(KUMEX_JOBS)] || $::env(KUMEX_JOBS) eq ""} {
         return $default

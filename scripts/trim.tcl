@@ -209,19 +209,13 @@ proc trim::fresh {cells} {
     return $lines
 }
 
-# The co-simulated logic, compiled into the run folder. ngspice lowercases
-# the path that d_cosim is given, and a run that cannot open it either hangs
-# or runs on without the logic until its bound, so a folder with capitals in
-# its path is refused.
+# The co-simulated logic, compiled into the run folder and named relative to
+# it, since ngspice lowercases the path that d_cosim is given.
 proc trim::compile {folder} {
     set rtl [file join $spice::root rtl]
-    set vvp [file join [file normalize $folder] trim_cosim.vvp]
-    if {[string tolower $vvp] ne $vvp} {
-        error "ngspice would lowercase the co-simulation path $vvp; run from a folder without capitals"
-    }
-    exec iverilog -g2012 -o $vvp -s trim_cosim \
+    exec iverilog -g2012 -o [file join $folder trim_cosim.vvp] -s trim_cosim \
         [file join $rtl trim_calibration.sv] [file join $rtl trim_cosim.sv] 2>@1
-    return $vvp
+    return trim_cosim.vvp
 }
 
 # code and timing figures from the log of a calibration, with the clear's

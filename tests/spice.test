@@ -6,6 +6,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 set scratch [makeDirectory spice_runs]
 
+# The pools below are judged by their own order, whatever else the machine
+# runs, and by what they print; spice-pool-machine and spice-progress set
+# these themselves.
+set spice::cores 1000
+set spice::progress 0
+
 set log {
  tpd                 =  1.770027e-11 targ=  1.277003e-10 trig=  1.100000e-10
  tpd_fall            =  2.5e-11 targ=  1e-10 trig=  7.5e-11
@@ -192,8 +198,9 @@ test spice-run-exit-cause {a run that exits with an error names the cause that l
 # start and end in a record beside the folder, sleeps the tenths of a
 # second that the digits of the name give, and then prints its name. A name with stop
 # prints a time step too small, one with abort the abort of an ASAP7 run,
-# one with point a failed operating point and one with fail an error, and
-# each of them still exits 0; a name with exit exits 1. A copy at a 2 ps
+# one with point a failed operating point, one with fail an error and one
+# with unopened an input it could not open, and each of them still exits 0;
+# a name with spin works until it is stopped, and a name with exit exits 1. A copy at a 2 ps
 # limit (2p_) runs through.
 set stand_in [file join $scratch stand_in]
 file mkdir [file join $stand_in bin]
@@ -209,6 +216,8 @@ case $name in
   *abort*) echo 'Note: run simulation(s) aborted at 5.2e-08 s by the BSIM-CMG model' ;;
   *point*) echo 'Error: The operating point could not be simulated successfully.' ;;
   *fail*) echo 'Error: unknown subckt: xbad' ;;
+  *unopened*) echo '/tmp/runs/kumex_cosim.vvp: Unable to open input file.' ;;
+  *spin*) while :; do :; done ;;
 esac
 echo "end $name" >> ../record
 echo "ran $name"
@@ -275,6 +284,19 @@ test spice-cause-timeout {a run stopped by its time-out fails with the cause tim
     list $status [lindex $code 1] [string match {*timed out after*} $result]
 } -result {1 timeout 1}
 
+test spice-cause-cpu-limit {a run stopped at its CPU limit fails with the cause timeout} -body {
+    set saved $spice::cpu_scale
+    set spice::cpu_scale 1
+    lassign [with_stand_in {spice::run {*}[deck spin] 1}] status result code
+    set spice::cpu_scale $saved
+    list $status [lindex $code 1] [string match {*limit of 1 s of CPU*} $result] [expr {[dict get [lindex $code 2 0] cpu] >= 0.9}]
+} -result {1 timeout 1 1}
+
+test spice-unopened-input {a run that could not open an input fails although it exits 0} -body {
+    lassign [with_stand_in {spice::run {*}[deck unopened]}] status result code
+    list $status [lindex $code 1] [dict get [lindex $code 2 0] line]
+} -result {1 failed {/tmp/runs/kumex_cosim.vvp: Unable to open input file.}}
+
 test spice-cause-order {the first cause a line names wins, and an unknown line is failed} -body {
     list [spice::cause {{Error: unknown subckt} {doAnalyses: TRAN:  Timestep too small}}] \
         [spice::cause {{Error: The operating point could not be simulated successfully.}}] \
@@ -325,6 +347,66 @@ test spice-pool-background {a run started outside the pool holds one of its plac
     }] status result code record
     list $status [lsort [lrange $record 0 1]] [lrange $record 2 3]
 } -result {0 {{start s1} {start s30}} {{end s1} {start s2}}}
+
+test spice-pool-machine {once a run of its own goes, a pool waits while the machine runs as many ngspice as it has cores} -body {
+    set saved $spice::cores
+    set spice::cores 1
+    lassign [with_stand_in {
+        set background [spice::start {*}[deck s10]]
+        after 300
+        set logs [spice::pool [list [deck s1] [deck s2]] 3]
+        spice::finish $background
+        set logs
+    }] status result code record
+    set spice::cores $saved
+    list $status $record
+} -result {0 {{start s10} {end s10} {start s1} {end s1} {start s2} {end s2}}}
+
+test spice-other-runs {an ngspice of another process counts as another run and a run of this process does not} -body {
+    set folder [file join $scratch foreign]
+    file mkdir $folder
+    spice::write [file join $folder ngspice] "#!/bin/sh\nsleep 1\n"
+    file attributes [file join $folder ngspice] -permissions 0755
+    set before [spice::other_runs]
+    set foreign [exec [file join $folder ngspice] &]
+    after 300
+    set with_foreign [spice::other_runs]
+    lassign [with_stand_in {
+        set own [spice::start {*}[deck s5]]
+        after 300
+        set with_own [spice::other_runs]
+        spice::finish $own
+        set with_own
+    }] status with_own
+    after 800
+    list [expr {$with_foreign - $before}] [expr {$with_own - $with_foreign}]
+} -result {1 0}
+
+test spice-progress {each finished run is reported with its CPU seconds} -body {
+    set spice::progress 1
+    lassign [with_stand_in {spice::run {*}[deck clean]}] status
+    set spice::progress 0
+    set status
+} -result 0 -match glob -errorOutput {run: */clean/clean.cir ended after * s of CPU*}
+
+test spice-cores {the cores come from the machine unless KUMEX_CORES sets them} -body {
+    set saved $spice::cores
+    set environment [expr {[info exists ::env(KUMEX_CORES)] ? $::env(KUMEX_CORES) : ""}]
+    set spice::cores ""
+    set ::env(KUMEX_CORES) 3
+    set set [spice::cores]
+    set spice::cores ""
+    set ::env(KUMEX_CORES) none
+    set bad [catch {spice::cores}]
+    set spice::cores ""
+    unset ::env(KUMEX_CORES)
+    set machine [spice::cores]
+    set spice::cores $saved
+    if {$environment ne ""} {
+        set ::env(KUMEX_CORES) $environment
+    }
+    list $set $bad [expr {$machine == [exec getconf _NPROCESSORS_ONLN]}]
+} -result {3 1 1}
 
 test spice-pool-bad-limit {a limit that is not a positive integer fails} -body {
     spice::pool {} 0
@@ -539,5 +621,40 @@ test spice-stepped-last {a deck that stops at the last limit fails} -body {
     lassign [with_stand_in {spice::stepped [list [written stop_c1 3p]] {3p}}] status result code
     list $status [lindex $code 1]
 } -result {1 step}
+
+
+# d_cosim from a checkout whose path holds capitals
+
+proc cosim_run {folder vvp} {
+    file mkdir $folder
+    set handle [open [file join $::root tests rtl cosim.cir]]
+    set deck [read $handle]
+    close $handle
+    spice::write [file join $folder cosim.cir] [string map [list {sim_args=["loop_cosim.vvp"]} "sim_args=\[\"$vvp\"\]"] $deck]
+    file copy -force [file join $::root tests rtl cosim_stimulus.txt] $folder
+    set saved $spice::inputs
+    set spice::inputs {}
+    set name [spice::input [file join $::root build rtl loop_cosim.vvp]]
+    if {$vvp eq ""} {
+        spice::write [file join $folder cosim.cir] [string map [list {sim_args=[""]} "sim_args=\[\"$name\"\]"] \
+            [string map [list {sim_args=["loop_cosim.vvp"]} {sim_args=[""]}] $deck]]
+    }
+    set status [catch {spice::run $folder cosim.cir 120} result options]
+    set spice::inputs $saved
+    list $status [expr {$status ? [lindex [dict get $options -errorcode] 1] : ""}] \
+        [expr {$status ? [dict get [lindex [dict get $options -errorcode] 2 0] line] : [file exists [file join $folder cosim.txt]]}]
+}
+
+test spice-cosim-capitals-linked {the logic linked into a run folder whose path holds capitals runs} -body {
+    cosim_run [file join $scratch Checkout Linked] ""
+} -result {0 {} 1}
+
+test spice-cosim-capitals-path {the logic named by a path with capitals fails the run} -body {
+    set folder [file join $scratch Checkout Absolute]
+    file mkdir $folder
+    file copy -force [file join $root build rtl loop_cosim.vvp] $folder
+    lassign [cosim_run $folder [file join $folder loop_cosim.vvp]] status cause line
+    list $status $cause [string match {*checkout/absolute/loop_cosim.vvp: Unable to open input file*} $line]
+} -result {1 failed 1}
 
 cleanupTests

@@ -152,9 +152,11 @@ test deck-held-code {a deck at a code holds each trim bit, least significant fir
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim-test-[pid]]
 file mkdir $scratch
 
-test compile-capitals {a run folder with capitals in its path is refused before ngspice would lose the logic} -body {
-    trim::compile /tmp/Runs/calibration_50ps
-} -returnCodes error -match glob -result {*lowercase the co-simulation path /tmp/Runs/calibration_50ps/trim_cosim.vvp*}
+test compile-capitals {the logic is compiled into a folder with capitals and named relative to it} -body {
+    set folder [file join $scratch Runs calibration_50ps]
+    file mkdir $folder
+    list [trim::compile $folder] [file exists [file join $folder trim_cosim.vvp]]
+} -result {trim_cosim.vvp 1}
 
 # A stand-in for spice::run, in place while a script runs: it notes each
 # run in the runner's record with 2.5 CPU seconds for a failed one and 12.5
