@@ -513,13 +513,12 @@ proc ring::rejection_db {log} {
     expr {[spice::measure $log low] - [spice::measure $log high]}
 }
 
-proc ring::main {} {
+# The calibrated trim, every band at both ends of the dac, and the band
+# nearest the target at mid code with the code that gives it
+proc ring::placement {dir vdd} {
     variable bands
     variable top_code
     variable target
-    set corner [spice::corner]
-    set dir [dict get $corner dir]
-    set vdd [dict get $corner vdd]
 
     # trim by the bbpd
     set trim [dict get [trim::calibrate [file join $dir trim]] code]
@@ -552,12 +551,24 @@ proc ring::main {} {
     for {set band 0} {$band < $bands} {incr band} {
         puts stderr [format "ring: band %2d  %.4f to %.4f GHz" $band [expr {[lindex $slow $band] / 1e9}] [expr {[lindex $fast $band] / 1e9}]]
     }
-    lassign [span $slow $fast] fmin fmax
-    set overlap [overlap $slow $fast]
-
-    # the band nearest to the target at mid code, and the code that gives it
     lassign [choose $slow $fast $target $top_code] chosen target_code
     puts stderr "ring: band $chosen code $target_code for [expr {$target / 1e9}] GHz"
+    dict create trim $trim slow $slow fast $fast band $chosen code $target_code
+}
+
+proc ring::main {} {
+    variable top_code
+    variable target
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    set vdd [dict get $corner vdd]
+    puts stderr "ring: up to [spice::jobs [spice::cores]] runs at once on [spice::cores] cores"
+    set placement [placement $dir $vdd]
+    set trim [dict get $placement trim]
+    lassign [span [dict get $placement slow] [dict get $placement fast]] fmin fmax
+    set overlap [overlap [dict get $placement slow] [dict get $placement fast]]
+    set chosen [dict get $placement band]
+    set target_code [dict get $placement code]
 
     # steering and gamma at three codes, and power at the target
     set codes [list 0 512 $top_code]
@@ -581,9 +592,6 @@ proc ring::main {} {
     set logs [run_each $folders $decks]
     set rejection [rejection_db [lindex $logs 4]]
     set filter_corner [spice::measure [lindex $logs 4] corner]
-
-    # trim step at the target band and code
-    set settle [settling $dir $trim $chosen $target_code $vdd]
 
     set gains {}
     set names {low mid high}
@@ -621,6 +629,30 @@ proc ring::main {} {
     spice::figure steer_spread_pct $spread
     spice::figure vtail_rejection_db $rejection
     spice::figure vtail_corner_khz [expr {$filter_corner / 1e3}]
+    spice::figure ring_power_mw [expr {[dict get $power ring_power] * 1e3}]
+    spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
+    foreach name {tail dac_switch steering_unit steering_switch rail} {
+        spice::figure stack_${name}_mv [expr {[dict get $stack $name] * 1e3}] %.1f
+    }
+    spice::figure target_code $target_code %.0f
+    spice::figure dac_gain_khz [expr {$gain / 1e3}]
+    spice::figure dac_gain_ppm [expr {1e6 * $gain / $ring::target}]
+    spice::figure pool_runs [spice::jobs [spice::cores]] %d
+    spice::figure ring_cpu_s [spice::spent [file join $dir *]] %.0f
+}
+
+# The settling after a trim step, with and without the bypass, at the band
+# and code of the target. No row reads it, so it runs outside CI as the
+# bench ring_settling (make ring-settling).
+proc ring::settle_main {} {
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    set vdd [dict get $corner vdd]
+    set placement [placement $dir $vdd]
+    set settle [settling $dir [dict get $placement trim] [dict get $placement band] [dict get $placement code] $vdd]
+    spice::figure trim_code [dict get $placement trim]
+    spice::figure band [dict get $placement band] %d
+    spice::figure target_code [dict get $placement code] %.0f
     spice::figure settle_step_lsb $ring::step_lsb %.0f
     spice::figure settle_step_pct [dict get $settle bypass_step]
     spice::figure settle_tolerance_pct [expr {100.0 * $ring::settle_tolerance}]
@@ -631,14 +663,7 @@ proc ring::main {} {
     if {[dict exists $settle filtered_tau]} {
         spice::figure settle_filtered_tau_ns [expr {[dict get $settle filtered_tau] * 1e9}]
     }
-    spice::figure ring_power_mw [expr {[dict get $power ring_power] * 1e3}]
-    spice::figure buffer_power_mw [expr {[dict get $power buffer_power] * 1e3}]
-    foreach name {tail dac_switch steering_unit steering_switch rail} {
-        spice::figure stack_${name}_mv [expr {[dict get $stack $name] * 1e3}] %.1f
-    }
-    spice::figure target_code $target_code %.0f
-    spice::figure dac_gain_khz [expr {$gain / 1e3}]
-    spice::figure dac_gain_ppm [expr {1e6 * $gain / $ring::target}]
+    spice::figure settle_cpu_s [spice::spent [file join $dir settle_*]] %.0f
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -211,7 +211,7 @@ Cases P1 to P5 concern the architecture as changed for the findings above, check
      - A vtail filter near 150 kHz settles in about 1 us, so band search after a calibration reads a band slow.
      - blocks cold start, backstop
      - A switch across the filter resistor, closed by ``fast`` while the trim moves and for 1 us after. The model keeps the RC and the switch.
-     - ring bench settling after an 8 LSB trim step with and without the bypass
+     - settling after an 8 LSB trim step with and without the bypass, in the bench ``ring_settling`` (``make ring-settling``)
    * - P3
      - 0.2 V across every tail and DAC unit at ss leaves too little for steering and rail.
      - blocks band_high at ss or the headroom rule
@@ -227,3 +227,153 @@ Cases P1 to P5 concern the architecture as changed for the findings above, check
      - blocks tdc_range, tdc_flash at ff
      - The clear is specified as a delay error of at most 0.3% of Tref against a fully discharged replica, in the transient of the converged calibration.
      - tdc bench, own row ``replica_clear``
+
+Second landing
+--------------
+
+Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landing and the plan as changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The 3 ps step of the model's phase response lies inside the flash's dead zone, the 50 ps response is divided by its own final value, and the model's 10 fs reference edges were stepped over by the solver. Hand analyses in discrete time give 9.8 to 10.5 MHz and 1.4 to 1.5 dB near 3 MHz at tt against the bench's 9.0 to 10.2 MHz and 0.35 dB.
+     - blocks bandwidth, peaking, the steering fault
+     - A sinusoidal phase modulation of the reference at about six frequencies from 2 to 16 MHz, read by lock-in, with reference edges of at least 1 ps checked on their schedule.
+     - not built yet; ``bandwidth`` and the steering fault stand in ``signoff/pending``
+   * - M2
+     - The jitter estimate shapes the ring-side sources with the linear integral gain, while in lock the flash reads 0 and the integral path is idle. With the proportional path alone the total reaches about 5.1 ps at tt and ff (estimate), and the ring lines imply an oscillator figure of merit beyond what rings reach.
+     - blocks jitter
+     - A model run with seeded device noise through the real TDC and logic, the budget sampled densely enough to converge, and the estimate at the slow-cold crossing.
+     - not built yet
+   * - M3
+     - ``model_agreement`` compares the loop bench's own model over ten cycles with a 20% allowance, which a model 36% low or 50% high in bandwidth passes. The model that decides bandwidth, relock and loss is never compared with transistors.
+     - blocks model_agreement
+     - The model bench's model and parameters compared with the settling decks over at least 60 cycles, and its first correction held within 10% of the ten-cycle transistor run's.
+     - not built yet
+   * - M4
+     - The model is fitted at trim 72 and its band, not at the corner's calibrated trim.
+     - blocks bandwidth, relock at ss and ff
+     - Fit at the corner's calibrated trim and band.
+     - not built yet
+   * - M5
+     - The ten-cycle transistor run may not start in lock, the step-free error is bound by no row, and only an UP step is run.
+     - blocks the lock rows
+     - Search the lock code with the PFD working at zero error and fail above 1.5 ps a cycle, bind the step-free error, and add a DN step.
+     - not built yet
+   * - M6
+     - The spur method's own floor lies 5 dB below the figure, and the spur is read at the switch output rather than at the tile.
+     - blocks ref_spur
+     - Print the floor beside the figure and measure at the tile with the spine in the deck.
+     - not built yet
+   * - M7
+     - The loop and model benches read ngspice's total analysis time, which is elapsed time, as CPU time, so their CPU tables swell with the machine's load.
+     - costs schedule
+     - Every CPU figure comes from the runner's account of its child processes.
+     - ``spice::finish`` and ``spice::spent``; tests ``spice-progress`` and ``spice-cause-cpu-limit``; the loop and model benches' CPU figures
+   * - M8
+     - From a checkout whose path holds a capital letter, ngspice lowercases the logic's path, d_cosim opens nothing and the run goes on without its logic.
+     - blocks every co-simulated row
+     - The runner links the compiled logic into every run folder by its lower-case name, and a run whose log shows an input it could not open fails and is stopped at once.
+     - runner tests ``spice-cosim-capitals-linked``, ``spice-cosim-capitals-path`` and ``spice-unopened-input``; the whole run from a clone whose path holds capitals
+   * - M9
+     - A reference lost on the edge that loads a new N holds the new N's code in the old band (3.109% over 2 us at tt).
+     - blocks refloss_hold
+     - Load the held code on the edge that applies the band.
+     - not built yet
+   * - M10
+     - After the flag a returning reference still moves band, N and the band search.
+     - blocks refloss_hold
+     - The flag freezes band, N and the search, and the model gains an event that resumes the reference.
+     - not built yet
+   * - M11
+     - A move to the reference withdrawn after the reference synchroniser's first stage leaves both enables set, and a 55 ps pulse reached the tile at N = 8.
+     - blocks switch_pulse
+     - Each request waits until every stage of the other synchroniser is clear.
+     - not built yet
+   * - M12
+     - The duty is read while the ring buffer's self-bias still settles.
+     - blocks duty
+     - Read each seed after the bias has settled, at the buffer, the switch output and the tile.
+     - not built yet
+   * - M13
+     - The flash zero rests on one inverter's delay cancelling a flop's setup, and its offset under mismatch moves the codes at plus and minus 0.4 step.
+     - blocks the flash code rows, peaking
+     - Set the zero by matched paths, and widen the inner thresholds or trim the offset.
+     - not built yet; the flash code rows stand in ``signoff/pending``
+   * - M14
+     - The replica clear's error grows about ten times faster than its RC, leaving a margin of 12%.
+     - blocks tdc_range
+     - A longer clear or a larger clear device, timed at every seed.
+     - not built yet
+   * - M15
+     - From trim 0 the calibration needs about 107 decisions against a bound of 100, and the logic fails on stepping into 127.
+     - blocks cold start
+     - Fail only when a step would leave the range, bound the decisions by the distance plus 40, and calibrate from both ends.
+     - not built yet
+   * - M16
+     - The DAC carry is unit and mirror mismatch, and the binary part's NMOS sink mirror adds a systematic step at ss.
+     - blocks dac_carry, jitter
+     - The binary part from the units' PMOS device, and units sized for the mismatch or the binary part fed from the next unit.
+     - open until the DAC rework lands; ``dac_carry`` stands in ``signoff/pending``
+   * - M17
+     - At ss the tail and the DAC units give 61 to 74% of their diode-referenced current.
+     - blocks bandwidth and relock at ss
+     - Find the headroom and print the share at ss at full code as a row.
+     - open until the DAC rework lands
+   * - M18
+     - The held-trim drift is the ring's own, with a flat tail current.
+     - blocks lock in operation
+     - A bias whose current follows what the ring needs over temperature.
+     - not built yet; ``temperature-recalibration`` stands in ``signoff/pending``
+   * - M19
+     - When the vtail bypass opens the tail creeps 0.71% over 4 us while the band search starts.
+     - blocks cold start, stored codes
+     - Wait until vtail settles or remove the offset, and print the creep.
+     - not built yet
+   * - M20
+     - Faults rerun long benches for verdicts known in advance, and over half of the ring bench's transistor time fed no row.
+     - blocks every later landing
+     - The clock switch's fault runs on the short ``switch`` bench, the steering fault waits in ``signoff/pending`` for the bench of phase responses, deck groups that feed no row run as make targets (``make ring-settling``, ``make tdc-nominal``), and every bench's runs share the machine's cores through the runner.
+     - whole-run CPU table in the README, from process accounting; runner test ``spice-pool-machine``
+   * - M21
+     - The benches' own time limits sat close to their wall time, so the verdict depended on the machine's load.
+     - blocks every landing on a busy or smaller machine
+     - Each bench's limit is at least twice its wall time in the whole run, runs stop at CPU limits that load does not move, and the README prints both times.
+     - whole-run table of wall and CPU time per bench in the README
+   * - M22
+     - ``make lock`` printed nothing for 30 minutes, and the committed lock transient was not drawn from the tree.
+     - blocks the datasheet
+     - The runner prints one line a finished deck, and the plot is redrawn from this tree.
+     - ``make lock`` on this tree
+   * - Q1
+     - A tail current that rises with temperature adds to the ring's held-trim drift.
+     - blocks lock in operation
+     - The tail current falls by about 9 to 10% from 25 to 125 C at tt.
+     - not built yet
+   * - Q2
+     - A 25 to 40 ps modulation does not reach the integral path near the peak, where the TDC sees a third of it.
+     - blocks peaking
+     - Set the amplitude so the TDC's error is about two steps beyond the dead zone, and print the error and the share of code-0 cycles.
+     - not built yet
+   * - Q3
+     - A 60-cycle all-transistor comparison would cost an hour a run.
+     - blocks CI
+     - Compare the model with the settling decks and hold the oscillator to the ten-cycle run by its first correction.
+     - not built yet
+   * - Q4
+     - The jitter budget's total was stale, about 5.1 ps at tt and 5.5 at ff with the integral path idle.
+     - blocks jitter
+     - The carry rework, and the vtail corner below 100 kHz at every corner and crossing.
+     - not built yet
+   * - Q5
+     - A reference lost during the lock count of a neighbour-band change returns the DAC to the loaded code, about +4.2%.
+     - blocks refloss_hold
+     - Once the relock has turned the extension off, hold the code of four cycles earlier.
+     - not built yet

@@ -49,7 +49,7 @@ Each stage node has a fixed 185 fF. `cap_bank` switches five binary capacitors o
 
 `benches/ring.tcl` finds the trim with `trim::calibrate`, the calibration logic stepping on consecutive bbpd decisions in one transient, and builds the corner's bias and tdc_dac at that code, the ring with its three banks, steering, integral_dac, ring_buffer and the divider at N = 15 as the buffer's load. Band and DAC codes are full-swing levels that change every 2.5 ns, and each window is measured over its last 1.7 ns. Two transients sweep all 32 bands at code 0 and at code 1023. At the band whose range is centred nearest 3.75 GHz, three further transients at codes 0, 512 and 1023 hold the nominal point, UP, DN and a code step of 256 LSB in turn. The step goes up from codes 0 and 512 and down from 1023. Gamma is the ratio of the logarithms of frequency and ring current over the code step, where the ring current is the ring's own ground current averaged over whole periods. The steering gain is half the frequency difference between UP and DN, as a percentage of the nominal frequency. Power is measured at that band with the DAC code interpolated to 3.75 GHz, and the same run gives the mean voltages of the stack from vdd to the ring's ground. The DAC gain at that code is interpolated between the slopes of the three code steps, each taken at the middle of its step. The vtail rejection is the loss at `vtail` at 10 MHz against its loss at 1 kHz, in an .ac run driven by a small current at `ibias`, and the filter corner is where that loss is 3 dB below its value at 1 kHz.
 
-The trim step runs the ring at the same band and code with the trim at the calibrated code less 8 LSB, then steps every changed trim bit with a 20 ps edge at 20 ns, as the calibration's last steps move it. One transient has `fast` low throughout. In the other `fast` rises with the trim step and stays high to the end of the run at 120 ns, because the logic holds it for 1 us after the trim stops, so the reopening of the bypass is not in this run. The final frequency comes from a third transient held at the calibrated trim from its operating point. The frequency is read in consecutive 5 ns windows from the step, and the settling time is the end of the last window more than 1% from the final frequency. Where the run ends outside 1%, a single pole is fitted to the logarithm of the error over the second half of the windows and the time is extrapolated from it. The three transients share one time step limit, and are run again together at 2 ps if any one needs it.
+No row reads the trim step, so it runs outside CI as the bench `ring_settling` (`benches/ring_settling.tcl`, `make ring-settling`), which repeats the calibration and band sweep above and writes its figures, failures included, to `build/ring-settling/CORNER.txt`. The trim step runs the ring at the same band and code with the trim at the calibrated code less 8 LSB, then steps every changed trim bit with a 20 ps edge at 20 ns, as the calibration's last steps move it. One transient has `fast` low throughout. In the other `fast` rises with the trim step and stays high to the end of the run at 120 ns, because the logic holds it for 1 us after the trim stops, so the reopening of the bypass is not in this run. The final frequency comes from a third transient held at the calibrated trim from its operating point. The frequency is read in consecutive 5 ns windows from the step, and the settling time is the end of the last window more than 1% from the final frequency. Where the run ends outside 1%, a single pole is fitted to the logarithm of the error over the second half of the windows and the time is extrapolated from it. The three transients share one time step limit, and are run again together at 2 ps if any one needs it.
 
 | Figure | Meaning |
 |---|---|
