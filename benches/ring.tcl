@@ -637,8 +637,7 @@ proc ring::main {} {
     spice::figure target_code $target_code %.0f
     spice::figure dac_gain_khz [expr {$gain / 1e3}]
     spice::figure dac_gain_ppm [expr {1e6 * $gain / $ring::target}]
-    spice::figure pool_runs [spice::jobs [spice::cores]] %d
-    spice::figure ring_cpu_s [spice::spent [file join $dir *]] %.0f
+    spice::cost_figures
 }
 
 # The settling after a trim step, with and without the bypass, at the band

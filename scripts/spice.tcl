@@ -41,6 +41,12 @@ namespace eval spice {
     # whether each finished run is reported on stderr
     variable progress 1
 
+    # when the bench began, for its wall time
+    variable began
+    if {![info exists began]} {
+        set began [clock milliseconds]
+    }
+
     # files that every run links into its folder, by their names there
     variable inputs
     if {![info exists inputs]} {
@@ -193,6 +199,29 @@ proc spice::cores {} {
         error "the machine's cores are $count, not a positive integer"
     }
     set cores $count
+}
+
+# CPU seconds of this process and its reaped children, which is the whole
+# bench once every run has been finished
+proc spice::process_cpu {} {
+    variable ticks
+    if {$ticks eq ""} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set handle [open /proc/[pid]/stat]
+    set text [read $handle]
+    close $handle
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    expr {double([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / $ticks}
+}
+
+# The bench's pool, CPU seconds by process accounting and wall time, printed
+# as its last figures
+proc spice::cost_figures {} {
+    variable began
+    figure pool_runs [jobs [cores]] %d
+    figure bench_cpu_s [process_cpu] %.0f
+    figure bench_wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.0f
 }
 
 # Whether every process of a started run has exited. The run writes its log

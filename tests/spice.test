@@ -382,6 +382,20 @@ test spice-other-runs {an ngspice of another process counts as another run and a
     list [expr {$with_foreign - $before}] [expr {$with_own - $with_foreign}]
 } -result {1 0}
 
+test spice-cost-figures {the bench's cost counts the CPU of its finished runs} -body {
+    set spice::cores 1000
+    set before [spice::process_cpu]
+    set saved $spice::cpu_scale
+    set spice::cpu_scale 1
+    with_stand_in {spice::run {*}[deck spin] 1}
+    set spice::cpu_scale $saved
+    expr {[spice::process_cpu] - $before >= 0.9}
+} -result 1
+
+test spice-cost-print {the cost figures print as pool, CPU and wall time} -body {
+    spice::cost_figures
+} -match regexp -output {^pool_runs = 1000\nbench_cpu_s = \d+\nbench_wall_s = \d+\n$}
+
 test spice-progress {each finished run is reported with its CPU seconds} -body {
     set spice::progress 1
     lassign [with_stand_in {spice::run {*}[deck clean]}] status

@@ -41,7 +41,7 @@ A failed run raises an error whose message names the folder, the deck and the fi
 
 ## CPU seconds
 
-`spice::finish` records every run with the CPU seconds of its process tree, taken from the process's account of its reaped children, whether the run failed or not. `spice::spent pattern` sums the records whose folder matches a glob pattern, so that a group's figure counts every attempt. ngspice's own "Total analysis time" is elapsed time, so no figure reads it as CPU.
+`spice::cost_figures` prints a bench's last figures: `pool_runs`, the most runs it may have going, `bench_cpu_s`, the CPU seconds of the bench's process and every child it has reaped, and `bench_wall_s`, its wall time. `spice::finish` records every run with the CPU seconds of its process tree, taken from the process's account of its reaped children, whether the run failed or not. `spice::spent pattern` sums the records whose folder matches a glob pattern, so that a group's figure counts every attempt. ngspice's own "Total analysis time" is elapsed time, so no figure reads it as CPU.
 
 ## Mismatch
 
