@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 BENCH_MODELS := $(patsubst spice/%.va,$(BUILD)/spice/%.osdi,$(wildcard spice/*.va))
 
-.PHONY: all setup build netlist model rtl test lock lock-across-n tuning drift ring-settling crossings noise model-study signoff clean
+.PHONY: all setup build netlist model rtl test lock lock-across-n tuning drift ring-settling dac-nominal crossings noise model-study signoff clean
 
 all: build
 
@@ -63,17 +63,24 @@ tuning: setup build
 	signoff sim $(CONFIG) ring
 	tclsh scripts/plot_tuning.tcl doc/plots/ring_tuning.png $(BUILD)/signoff/kumex.sim.ring/spec/ring/*_*
 
-# The ring's settling after a trim step at the three corners, which no row
-# reads. Each corner's figures, or its failure, go to a file of its own.
-RING_CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+# Benches whose decks feed no row, at the three corners. Each corner's
+# figures, or its failure, go to a file of its own in build/BENCH.
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+
+define study
+	@mkdir -p $(BUILD)/$(1)
+	@status=0; for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $(2) --corner $$corner --out $(BUILD)/$(1)/$$corner \
+			> $(BUILD)/$(1)/$$corner.txt 2>&1 || status=1; \
+		echo "$(2) $$corner: $$(grep -v '^Not a sign-off' $(BUILD)/$(1)/$$corner.txt | tail -n 1)"; \
+	done; exit $$status
+endef
 
 ring-settling: setup build
-	@mkdir -p $(BUILD)/ring-settling
-	@status=0; for corner in $(RING_CORNERS); do \
-		signoff sim $(CONFIG) ring_settling --corner $$corner --out $(BUILD)/ring-settling/$$corner \
-			> $(BUILD)/ring-settling/$$corner.txt 2>&1 || status=1; \
-		echo "$$corner: $$(tail -n 1 $(BUILD)/ring-settling/$$corner.txt)"; \
-	done; exit $$status
+	$(call study,ring-settling,ring_settling)
+
+dac-nominal: setup build
+	$(call study,dac-nominal,dac_nominal)
 
 drift: setup build
 	signoff sim $(CONFIG) drift --out $(BUILD)/drift/corners

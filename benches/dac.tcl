@@ -366,6 +366,18 @@ proc dac::voltages {fast slow} {
     list [format %.3f $fast] [format %.3f $slow]
 }
 
+# The corner's trim, and ring_top at both ends of the band range with the
+# kick at the mid carry from the same transient
+proc dac::operating {dir vdd} {
+    set trim [dict get [trim::calibrate [file join $dir trim]] code]
+    puts stderr "dac: trim code $trim"
+    set folder [spice::folder $dir operating]
+    spice::write [file join $folder operating.cir] [operating_deck $trim operating.txt]
+    spice::stepped [list [list $folder operating.cir 600]] {3p 2p}
+    set table [file join $folder operating.txt]
+    dict create trim $trim voltages [voltages {*}[operating_points $table $vdd]] kicks [kicks $table $vdd]
+}
+
 proc dac::main {} {
     variable seeds
     set corner [spice::corner]
@@ -376,29 +388,21 @@ proc dac::main {} {
     }
     set sigma_vt $::env(SIGNOFF_SIGMA_VT)
 
-    # trim by the bbpd, on the nominal devices
-    set trim [dict get [trim::calibrate [file join $dir trim]] code]
-    puts stderr "dac: trim code $trim"
+    # trim, ring_top and the kick, on the nominal devices
+    set operating [operating $dir $vdd]
+    set trim [dict get $operating trim]
+    set voltages [dict get $operating voltages]
+    lassign [dict get $operating kicks] kick_down kick_up
 
-    # ring_top at both ends of the band range, then the kick at the mid carry
-    set folder [spice::folder $dir operating]
-    spice::write [file join $folder operating.cir] [operating_deck $trim operating.txt]
-    spice::stepped [list [list $folder operating.cir 600]] {3p 2p}
-    set table [file join $folder operating.txt]
-    set voltages [voltages {*}[operating_points $table $vdd]]
-    lassign [kicks $table $vdd] kick_down kick_up
-
-    # nominal devices and each seed, side by side
+    # each seed, side by side
     set netlist [dict get $corner netlist]
-    set tasks [list [list dac::static_steps $dir nominal $netlist $trim $voltages]]
+    set tasks {}
     foreach seed $seeds {
         lappend tasks [list dac::static_steps $dir seed$seed $netlist $trim $voltages $seed $sigma_vt]
     }
-    set seeded [lassign [spice::parallel $tasks] nominal]
+    set seeded [spice::parallel $tasks]
 
     spice::figure trim_code $trim
-    spice::figure carry_step_nominal_lsb [lindex [worst $nominal] 0]
-    spice::figure binary_mid_step_nominal_lsb [lindex [worst $nominal mid] 0]
     foreach results $seeded {
         lassign [worst $results] carry share
         spice::figure carry_step_lsb $carry
@@ -409,7 +413,21 @@ proc dac::main {} {
     spice::figure vtail_kick_up_uv [expr {$kick_up * 1e6}]
     spice::figure calibration_cpu_s [spice::spent [file join $dir trim *]] %.1f
     spice::figure operating_cpu_s [spice::spent [file join $dir operating]] %.1f
-    spice::figure static_cpu_s [expr {[spice::spent [file join $dir nominal]] + [spice::spent [file join $dir seed*]]}] %.1f
+    spice::figure static_cpu_s [spice::spent [file join $dir seed*]] %.1f
+    spice::cost_figures
+}
+
+# The static steps of the nominal devices, which no row reads, for the
+# bench dac_nominal (make dac-nominal)
+proc dac::nominal_main {} {
+    set corner [spice::corner]
+    set dir [dict get $corner dir]
+    set operating [operating $dir [dict get $corner vdd]]
+    set nominal [static_steps $dir nominal [dict get $corner netlist] [dict get $operating trim] [dict get $operating voltages]]
+    spice::figure trim_code [dict get $operating trim]
+    spice::figure carry_step_nominal_lsb [lindex [worst $nominal] 0]
+    spice::figure binary_mid_step_nominal_lsb [lindex [worst $nominal mid] 0]
+    spice::cost_figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
