@@ -564,7 +564,7 @@ proc logic::run {name folder} {
         if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
             error "the logic's ports do not match the deck"
         }
-        set cpu [spice::analysis_seconds $log]
+        set cpu [spice::spent $folder]
         set signals [model::read_vcd [file join $folder events.vcd]]
     } message]} {
         log "$name: failed"

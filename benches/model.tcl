@@ -303,7 +303,7 @@ proc bench::fit_oscillator {corner dir} {
     set fine_bands [lsort -integer -unique [list $low [expr {($low * 3 + $high) / 4}] [expr {($low + $high) / 2}] \
         [expr {($low + $high * 3) / 4}] $high]]
     set fit [sweep $corner [file join $dir fine] $fine_bands {1.8e-3 2.2e-3 2.6e-3 3.0e-3 3.4e-3}]
-    set cpu [expr {[dict get $coarse cpu] + [dict get $fit cpu]}]
+    set cpu [expr {[spice::spent [file join $dir coarse *]] + [spice::spent [file join $dir fine *]]}]
     dict set fit cpu $cpu
     log [format "oscillator: bands %s, worst errors %.2f%% in frequency and %.2f%% in rail current, gamma %.3f, divider delay %.1f ps, cpu %.1f s" \
         $fine_bands [expr {100 * [dict get $fit frequency_error]}] [expr {100 * [dict get $fit current_error]}] \
@@ -325,13 +325,13 @@ proc bench::line {xs ys} {
     fit::polynomial $xs $ys 1
 }
 
-# The whole fit at the corner: the oscillator sweep and the unit delays at
-# three trims first, then the currents into the rail at the rail voltage
-# of the fitted ring and the vtail filter's settling.
+# The whole fit at the corner: the oscillator sweep beside the unit delays
+# at three trims first, then the currents into the rail at the rail voltage
+# of the fitted ring and the vtail filter's settling. Its CPU seconds are
+# those of every run under dir.
 proc bench::fit {corner dir} {
     variable trims
     variable period
-    set started [clock milliseconds]
     set vdd [dict get $corner vdd]
 
     set timing_jobs {}
@@ -340,10 +340,11 @@ proc bench::fit {corner dir} {
         spice::write [file join $folder timing.cir] [timing_deck $corner $trim]
         lappend timing_jobs [list $folder timing.cir]
     }
-    set oscillator [fit_oscillator $corner $dir]
+    lassign [spice::parallel [list [list bench::fit_oscillator $corner $dir] [list spice::pool $timing_jobs]]] \
+        oscillator timing_logs
 
     # currents into the fitted ring at the band of N = 15, and the filter's
-    # settling, side by side with the unit delays
+    # settling
     set calibrated [lindex $trims 1]
     set cases {}
     foreach trim $trims {
@@ -368,19 +369,10 @@ proc bench::fit {corner dir} {
             [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
         lappend filter_jobs [list $bypass_folder filter.cir]
     }
-    set logs [spice::pool [concat $timing_jobs [list [list $folder currents.cir]] $filter_jobs]]
-    set filter_logs [lrange $logs [llength $timing_jobs]+1 end]
-    set log [lindex $logs [llength $timing_jobs]]
-    set cpu [dict get $oscillator cpu]
-    set timing {}
-    foreach timing_log [lrange $logs 0 [llength $timing_jobs]-1] {
-        set cpu [expr {$cpu + [spice::analysis_seconds $timing_log]}]
-        lappend timing [read_timing $timing_log]
-    }
+    set log [lindex [spice::pool [concat [list [list $folder currents.cir]] $filter_jobs]] 0]
+    set timing [lmap timing_log $timing_logs {read_timing $timing_log}]
     set currents [read_currents $log [llength $cases]]
-    set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
-    foreach job $filter_jobs filter_log $filter_logs {
-        set cpu [expr {$cpu + [spice::analysis_seconds $filter_log]}]
+    foreach job $filter_jobs {
         set wave [model::read_wave [file join [lindex $job 0] filter.dat]]
         lappend constants [time_constant [dict get $wave time] [dict get $wave i(vsense)] 10e-9]
     }
@@ -437,8 +429,7 @@ proc bench::fit {corner dir} {
     dict set parameters header [dict get $corner header]
     dict set parameters rail_voltage [lindex $currents 4 2]
     dict set parameters has_bypass $has_bypass
-    dict set parameters fit_cpu $cpu
-    dict set parameters fit_wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set parameters fit_cpu [spice::spent [file join $dir *]]
     return $parameters
 }
 
@@ -460,7 +451,7 @@ proc bench::print_fit {parameters} {
     spice::figure gamma [dict get $parameters gamma]
     spice::figure integral_gain [dict get $parameters gain] %d
     spice::figure rail_v [dict get $parameters rail_voltage]
-    spice::figure fit_cpu_s [dict get $parameters fit_cpu]
+    spice::figure fit_cpu_s [dict get $parameters fit_cpu] %.1f
 }
 
 # The logic's integral gain for the design point of the Kumex architecture,
@@ -510,18 +501,15 @@ proc bench::response_jobs {dir parameters} {
     list $jobs $setups
 }
 
-proc bench::read_response {dir setups logs} {
+proc bench::read_response {dir setups} {
     variable period
     variable small_step
     variable large_step
-    set cpu 0.0
     set results {}
     foreach setup $setups {
         set divide [dict get $setup divide]
         set edges [dict create]
         foreach name {base small large} {
-            set logs [lassign $logs log]
-            set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
             set wave [model::read_wave [file join $dir n${divide}_$name wave.dat]]
             set level [expr {0.5 * [dict get [spice::corner] vdd]}]
             dict set edges $name [list [measure::crossings [dict get $wave time] [dict get $wave v(ref)] $level rise] \
@@ -542,8 +530,21 @@ proc bench::read_response {dir setups logs} {
             dict lappend results peaking [dict get $figures peaking]
         }
     }
-    dict set results cpu $cpu
     return $results
+}
+
+# The phase response at every N and its figures.
+proc bench::response {dir parameters} {
+    lassign [response_jobs $dir $parameters] jobs setups
+    spice::pool $jobs
+    set response [read_response $dir $setups]
+    foreach value [dict get $response bandwidth] {
+        spice::figure bandwidth_mhz [expr {$value * 1e-6}]
+    }
+    foreach value [dict get $response peaking] {
+        spice::figure peaking_db $value
+    }
+    spice::figure response_cpu_s [spice::spent [file join $dir *]] %.1f
 }
 
 # scenarios on the whole logic
@@ -581,7 +582,7 @@ proc bench::cold_start {dir parameters} {
     list $folder model.cir
 }
 
-proc bench::read_cold_start {folder log} {
+proc bench::read_cold_start {folder} {
     variable cold_stop
     set signals [model::read_vcd [file join $folder events.vcd]]
     set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
@@ -593,7 +594,7 @@ proc bench::read_cold_start {folder log} {
     if {$cal_fail ne "0"} {
         error "the cold start ends with cal_fail at $cal_fail"
     }
-    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals cpu [spice::analysis_seconds $log]
+    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals
 }
 
 # A time inside the band search of one N during the cold start: 100 ns into
@@ -733,6 +734,7 @@ proc bench::print_loss {name stop_time result} {
 
 proc bench::main {} {
     variable root
+    set began [clock milliseconds]
     set corner [spice::corner]
     set dir [dict get $corner dir]
     foreach path [list {*}[dict values $spice::inputs] [file join $root $model::oscillator_osdi]] {
@@ -740,7 +742,9 @@ proc bench::main {} {
             error "$path is missing; run make build first"
         }
     }
-    log "corner [dict get $corner name], [spice::jobs 2] runs at once"
+    set jobs [spice::jobs [spice::cores]]
+    log "corner [dict get $corner name], $jobs runs at once"
+    spice::figure jobs $jobs %d
     set parameters [fit $corner [file join $dir fit]]
     dict set parameters edge_time 20e-12
     dict set parameters edge_steps 100
@@ -760,53 +764,48 @@ proc bench::main {} {
         log "scope: the phase response and $scope only"
     }
 
-    # the phase response side by side with the cold start
-    set response_dir [file join $dir response]
-    lassign [response_jobs $response_dir $parameters] jobs setups
-    set scenarios [file join $dir scenarios]
+    # The groups go side by side, each run starting as soon as its inputs
+    # exist. The scenarios come first, because the cold start and the runs
+    # placed from it are the longest chain, and the short response runs
+    # fill the places that the chains leave.
+    set tasks {}
     if {"scenarios" in $scope} {
-        file mkdir $scenarios
-        set jobs [concat [list [cold_start $scenarios $parameters]] $jobs]
+        lappend tasks [list bench::scenarios [file join $dir scenarios] $parameters]
     }
-    set logs [spice::pool $jobs]
-    if {"scenarios" in $scope} {
-        set logs [lassign $logs cold_log]
+    if {"jitter" in $scope} {
+        lappend tasks [list bench::jitter $corner [file join $dir jitter] $parameters]
     }
-    set response [read_response $response_dir $setups $logs]
-    foreach value [dict get $response bandwidth] {
-        spice::figure bandwidth_mhz [expr {$value * 1e-6}]
+    lappend tasks [list bench::response [file join $dir response] $parameters]
+    set status [catch {spice::parallel $tasks} message options]
+    spice::figure cpu_s [spice::spent [file join $dir *]] %.1f
+    spice::figure wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.1f
+    if {$status} {
+        return -options $options $message
     }
-    foreach value [dict get $response peaking] {
-        spice::figure peaking_db $value
-    }
-    spice::figure response_cpu_s [dict get $response cpu]
+}
 
-    if {"scenarios" in $scope} {
-        scenarios $scenarios $parameters [lindex $jobs 0 0] $cold_log
-    }
-    if {"jitter" ni $scope} {
-        return
-    }
-
-    # jitter at N = 15, where the reference side is multiplied most
-    set before [noise::cpu_seconds]
-    set figures [noise::estimate $corner [file join $dir jitter] [jitter_loop $parameters 15]]
+# jitter at N = 15, where the reference side is multiplied most
+proc bench::jitter {corner dir parameters} {
+    set figures [noise::estimate $corner $dir [jitter_loop $parameters 15]]
     log "jitter: an estimate from simulated sensitivities and device noise, not a noise simulation"
     spice::figure jitter_ps [dict get $figures jitter_ps]
-    spice::figure jitter_cpu_s [expr {[noise::cpu_seconds] - $before}]
+    spice::figure jitter_cpu_s [spice::spent [file join $dir *]] %.1f
 }
 
 # The cold start's figures and its loss in lock at N = 15, then the relock
 # and reference-loss runs placed from it. The ring clock runs in every run
 # from reset, so a loss flag raised with the reference running fails each.
-proc bench::scenarios {scenarios parameters cold_folder cold_log} {
+proc bench::scenarios {scenarios parameters} {
     variable cold_stop
     variable loss_window
-    set cold [read_cold_start $cold_folder $cold_log]
+    file mkdir $scenarios
+    set cold_folder [lindex [cold_start $scenarios $parameters] 0]
+    spice::run $cold_folder model.cir
+    set cold [read_cold_start $cold_folder]
     log [format "cold start: lock at %.3f us, tile on the PLL at %s us" [expr {[dict get $cold lock] * 1e6}] \
         [expr {[dict get $cold tile] eq "" ? "never" : [format %.3f [expr {[dict get $cold tile] * 1e6}]]}]]
     spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
-    spice::figure coldstart_cpu_s [dict get $cold cpu]
+    spice::figure coldstart_cpu_s [spice::spent $cold_folder] %.1f
     set failures {}
     set end [expr {$cold_stop + $loss_window + 0.5e-6}]
     if {[catch {print_loss loss_lock15 $cold_stop [read_loss loss_lock15 [dict get $cold signals] $cold_stop $end]} message]} {
@@ -814,29 +813,31 @@ proc bench::scenarios {scenarios parameters cold_folder cold_log} {
     }
 
     lassign [scenario_jobs $scenarios $parameters $cold] jobs cases
-    set logs [spice::pool $jobs]
+    spice::pool $jobs
     set relock_cpu 0.0
     set loss_cpu 0.0
-    foreach job $jobs case $cases log $logs {
+    foreach job $jobs case $cases {
         lassign $case name requests end loss stop_time stop
-        set cpu [spice::analysis_seconds $log]
+        set folder [lindex $job 0]
+        if {[llength $requests] > 0} {
+            set relock_cpu [expr {$relock_cpu + [spice::spent $folder]}]
+        } else {
+            set loss_cpu [expr {$loss_cpu + [spice::spent $folder]}]
+        }
         if {[catch {
-            set signals [model::read_vcd [file join [lindex $job 0] events.vcd]]
+            set signals [model::read_vcd [file join $folder events.vcd]]
             if {[llength $requests] > 0} {
-                set relock_cpu [expr {$relock_cpu + $cpu}]
                 foreach time [read_relock $name $signals $requests $end] {
                     spice::figure relock_us [expr {$time * 1e6}]
                 }
-            } else {
-                set loss_cpu [expr {$loss_cpu + $cpu}]
             }
             print_loss $loss $stop_time [read_loss $loss $signals $stop_time $stop]
         } message]} {
             lappend failures "$name: $message"
         }
     }
-    spice::figure relock_cpu_s $relock_cpu
-    spice::figure refloss_cpu_s $loss_cpu
+    spice::figure relock_cpu_s $relock_cpu %.1f
+    spice::figure refloss_cpu_s $loss_cpu %.1f
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }

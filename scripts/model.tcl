@@ -536,7 +536,7 @@ proc model::run {dir name parameters events stop {mode kumex}} {
     if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
         error "$folder: the logic's ports do not match the deck"
     }
-    set result [dict create folder $folder cpu [spice::analysis_seconds $log]]
+    set result [dict create folder $folder cpu [spice::spent $folder]]
     dict set result events [read_vcd [file join $folder events.vcd]]
     if {[dict get $parameters wave]} {
         dict set result wave [read_wave [file join $folder wave.dat]]

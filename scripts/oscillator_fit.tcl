@@ -325,7 +325,8 @@ proc oscillator_fit::parameters {fit} {
 
 # Runs the two halves of a sweep side by side at the corner with a largest
 # time step, reads them and fits the module. The divider delay is the mean over every fb edge of the
-# sweep. Returns the fit with the samples, the delay and the CPU time.
+# sweep. Returns the fit with the samples, the delay and the CPU seconds of
+# every run in the sweep's folders, those of a failed rung included.
 proc oscillator_fit::sweep {corner dir {bands ""} {currents ""} {largest_step 5e-12}} {
     set vdd [dict get $corner vdd]
     set halves [points $bands $currents]
@@ -338,12 +339,13 @@ proc oscillator_fit::sweep {corner dir {bands ""} {currents ""} {largest_step 5e
         lappend runs [list $folder $half]
         lappend decks [list $folder sweep.cir 1200]
     }
+    spice::pool $decks
     set samples {}
     set delays {}
     set cpu 0.0
-    foreach run $runs log [spice::pool $decks] {
+    foreach run $runs {
         lassign $run folder half
-        set cpu [expr {$cpu + [spice::analysis_seconds $log]}]
+        set cpu [expr {$cpu + [spice::spent $folder]}]
         set result [read_sweep [measure::read_table [file join $folder sweep.dat]] $half $vdd]
         lappend samples {*}[dict get $result samples]
         lappend delays {*}[dict get $result delays]

@@ -269,13 +269,14 @@ test logic-neighbour-backstop {a move to the reference before the request fails}
 } -result {1 1} -match glob -output {*no move to the reference before the request: FAIL (ack_ref at 5.0 us)*}
 
 # A stand-in ngspice that fails in a folder named broken and otherwise
-# writes a log with its analysis time and a record of one signal.
+# writes a log with an analysis time of 99 s, which is elapsed time and not
+# the CPU time of the run, and a record of one signal.
 proc stand_in {dir} {
     file mkdir [file join $dir bin]
     set script "#!/bin/sh\ncase \"\$(basename \"\$(pwd)\")\" in\n"
     append script "  broken) echo 'Error: no such vector'; exit 1 ;;\n"
-    append script "  garbled) echo 'Total analysis time (seconds) = 2.5' ;;\n"
-    append script "  *) echo 'Total analysis time (seconds) = 1.5'\n"
+    append script "  garbled) echo 'Total analysis time (seconds) = 99' ;;\n"
+    append script "  *) echo 'Total analysis time (seconds) = 99'\n"
     append script "     printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd ;;\nesac\n"
     spice::write [file join $dir bin ngspice] $script
     file attributes [file join $dir bin ngspice] -permissions 0755
@@ -289,7 +290,7 @@ proc with_stand_in {dir body} {
     return -options $options $result
 }
 
-test logic-simulate-side-by-side {every run ends, and a failed or garbled run is kept as an error} -body {
+test logic-simulate-side-by-side {every run ends, a failed or garbled run is kept as an error, and the CPU seconds are the runner's} -body {
     set dir [file join [tcltest::temporaryDirectory] logic_parallel]
     file delete -force $dir
     stand_in $dir
@@ -297,10 +298,12 @@ test logic-simulate-side-by-side {every run ends, and a failed or garbled run is
     set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one}]
     set plans [dict create broken $plan garbled $plan good $plan]
     set results [with_stand_in $dir {logic::simulate $dir $plans 2}]
+    set cpu [dict get $results good cpu]
     list [string match {*Error: no such vector*} [dict get $results broken error]] \
         [string match {*events.vcd does not exist*} [dict get $results garbled error]] \
-        [dict get $results good cpu] [dict get $results good signals] [file delete -force $dir]
-} -result {1 1 1.5 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+        [expr {$cpu == [spice::spent [file join $dir good]] && $cpu < 99}] \
+        [dict get $results good signals] [file delete -force $dir]
+} -result {1 1 1 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
 
 test logic-judge-broken {the cases of a failed run count as failed and the bench as broken} -body {
     set plans [dict create failed_calibration [dict create cases {failed_calibration}] \

@@ -399,4 +399,45 @@ test model-read-loss-late-edge {an edge placed just after the stop time is prese
     near 0.53575 [lindex [bench::read_loss case [loss_signals] 38e-9 2.4e-6] 0] 1e-6
 } -result 1
 
+# A stand-in ngspice that reports an analysis time of 99 s, which is elapsed
+# time, and writes a record of one signal unless its folder is named bare.
+proc model_stand_in {dir} {
+    file mkdir [file join $dir bin]
+    set script "#!/bin/sh\necho 'Total analysis time (seconds) = 99'\n"
+    append script "\[ \"\$(basename \"\$(pwd)\")\" = bare \] && exit 0\n"
+    append script "printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd\n"
+    spice::write [file join $dir bin ngspice] $script
+    file attributes [file join $dir bin ngspice] -permissions 0755
+}
+
+proc with_model_stand_in {dir body} {
+    set path $::env(PATH)
+    set ::env(PATH) "[file join $dir bin]:$path"
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
+    set status [catch {uplevel 1 $body} result options]
+    set ::env(PATH) $path
+    return -options $options $result
+}
+
+test model-run-cpu {the CPU seconds of a run are the runner's account, not the log's analysis time} -body {
+    set dir [file join [tcltest::temporaryDirectory] model_run_cpu]
+    file delete -force $dir
+    model_stand_in $dir
+    set parameters [model::nominal_parameters $dir]
+    set result [with_model_stand_in $dir {model::run $dir good $parameters {} 1e-6}]
+    set cpu [dict get $result cpu]
+    list [expr {$cpu == [spice::spent [file join $dir good]] && $cpu < 99}] [dict get $result events] \
+        [file delete -force $dir]
+} -result {1 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+
+test model-run-no-record {a run that leaves no record fails} -body {
+    set dir [file join [tcltest::temporaryDirectory] model_run_bare]
+    file delete -force $dir
+    model_stand_in $dir
+    set parameters [model::nominal_parameters $dir]
+    set status [catch {with_model_stand_in $dir {model::run $dir bare $parameters {} 1e-6}} message]
+    file delete -force $dir
+    list $status [string match {*events.vcd*} $message]
+} -result {1 1} -match glob -errorOutput *
+
 cleanupTests
