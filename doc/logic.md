@@ -414,7 +414,7 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 
 ### Logic bench
 
-`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (4 unless `KUMEX_JOBS` sets fewer) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), and its wall time (`wall_s`).
+`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (4 unless `KUMEX_JOBS` sets fewer) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), from the runner's account of each run's processes, and its wall time (`wall_s`).
 
 | Run | Ring clock | Cases |
 |---|---|---|
@@ -432,25 +432,25 @@ The two neighbour cases reach the band change of `LOAD`. The drift moves the pre
 
 The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
 
-A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` with `KUMEX_JOBS=2` gave these figures, from the RTL around the behavioural model, with the ngspice CPU time of each run.
+A run of `KUMEX_JOBS=2 signoff sim signoff/kumex.toml logic` on a machine shared with other runs gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run.
 
 | Figure | Value |
 |---|---|
 | `logic.failures` | 0 |
 | `logic.cases` | 13 |
 | `logic.unknown_outputs` | 0 |
-| Flag after the first missing edge, in lock and during a change | 0.90 and 0.89 periods |
-| Frequency drift over 2 us after the flag, in lock and during a change | 0.274% and 0.268% |
+| Flag after the first missing edge, in lock and during a change | 0.90 and 0.90 periods |
+| Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% |
 | Relock of each change at the stored band | 0.300 us |
 | Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.856 and 0.536 us |
-| CPU, `failed_calibration`, 4.0 us | 13.0 s |
-| CPU, `operation`, 26.8 us with the ring clock | 299.7 s |
-| CPU, `loss_in_change`, 26.35 us with the ring clock | 275.2 s |
-| CPU, `backstop`, 62.0 us | 243.8 s |
-| CPU, `neighbour_high`, 34.4 us | 121.1 s |
-| CPU, all runs | 952.8 s |
-| Wall time with two runs at once | 580.5 s |
+| CPU, `failed_calibration`, 4.0 us | 13.6 s |
+| CPU, `operation`, 26.8 us with the ring clock | 121.7 s |
+| CPU, `loss_in_change`, 26.35 us with the ring clock | 123.0 s |
+| CPU, `backstop`, 62.0 us | 304.0 s |
+| CPU, `neighbour_high`, 34.4 us | 150.1 s |
+| CPU, all runs | 712.4 s |
+| Wall time with two runs at once | 487.7 s |
 
-The CPU seconds of a run vary with the load of the machine. An earlier run of the same `operation` and `loss_in_change` decks, with more of the machine busy, gave 517.4 s and 503.5 s. With four runs at once the wall time is that of `operation` and the reset test, because `neighbour_high` takes the place of `failed_calibration` when it ends.
+Earlier CPU figures of this bench were ngspice's "Total analysis time", which is elapsed time and grows with the load of the machine.
 
 The fault `loss_limit_halving` in the configuration drops the halving of the loss detector's limit. On a copy of the project with its patch, the same command gave `logic.failures` = 2: `loss_in_lock` and `loss_in_change` each flagged 2.76 periods after the first missing edge, and the other 11 cases passed.

@@ -71,7 +71,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 |---|---|
 | `model::deck parameters events stop ?mode?` | the deck text |
 | `model::prepare dir name parameters events stop ?mode?` | a run folder with the deck and its stimulus table |
-| `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu`, `events` and, with `wave` set, `wave` |
+| `model::run dir name parameters events stop ?mode?` | runs one deck and returns a dict of `folder`, `cpu` (the runner's CPU seconds of the run), `events` and, with `wave` set, `wave` |
 | `model::read_vcd path` | every recorded signal as a list of time and level pairs |
 | `model::level_at changes time`, `model::edges changes ?rise\|fall?`, `model::bus_value signals names` | a level, the edge times, a bus as time and integer pairs |
 | `model::kumex_setup parameters`, `model::datapath_setup parameters trim N` | the timing of each mode's runs |
@@ -119,43 +119,48 @@ A relock is the rise of `lock` that starts the high level lasting to the next re
 
 A flag latches until reset, and a reset repeats calibration and band search, so each run ends in one loss and every loss case after lock has its own cold start. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The runs go side by side through `spice::pool`, as many at once as `spice::jobs` allows. The phase response's 24 runs go beside the cold start, and the relock and search runs follow, because their times come from the cold start's record.
+The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
+
+Every run from reset repeats the cold start of about 17.5 us, and no run can start from another's result. The sequencer fills its stored band and code of each N only in its short locks and relocks, and the register port reaches `n`, `gain`, `mode` and the two overrides, which the sequencer does not see. A reset runs the bias settling, the calibration and the eight band searches again, and a loss flag holds until reset, so each loss case needs its own run from reset. At tt the six runs on the whole logic simulate 170 us, and any division of the six loss cases and the 58 requests into runs from reset, with the slots and windows above, needs at least 165 us.
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 
-The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`).
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`) and of all its runs (`cpu_s`), each the sum of the runner's account of the runs in the group's folders, failed runs and retries included. The jitter estimate's Python budget and the bench's own Tcl are not in them. It also prints the places it runs at once (`jobs`) and its wall time (`wall_s`).
 
 ## Results
 
-Each column is `signoff sim signoff/kumex.toml model` at its corner with the whole bench, `KUMEX_JOBS=3` at tt and 2 at ss and ff, on steering of 35, 13 and 15 units and on a machine shared with other runs. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
+The tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER` on this tree with the whole bench, on a machine shared with other runs, from a checkout whose path holds capitals. The ss column is the same bench with `KUMEX_JOBS=2` on an earlier tree, and it was not run again on this one. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
-| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C, earlier tree | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim, tail current at code 0 | 74, 2215 uA | 41, 2082 uA | 103, 2193 uA |
+| trim, tail current at code 0 | 75, 2204 uA | 41, 2082 uA | 104, 2177 uA |
 | steering, UP and DN, of the rail current | +27.47%, -27.99% | +26.76%, -26.06% | +27.37%, -29.12% |
-| DAC gain at the N = 15 lock code, of the tail current a code | 198.1 ppm | 157.2 ppm | 217.0 ppm |
+| DAC gain at the N = 15 lock code, of the tail current a code | 198.0 ppm | 157.2 ppm | 217.0 ppm |
 | ring gamma, divider delay | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
-| flash step, C unit | 16.20 ps, 133.9 ps | 16.51 ps, 139.0 ps | 15.77 ps, 129.1 ps |
-| vtail filter time constant, bypass | 1.064 us, 24.3 ns | 0.902 us, 27.1 ns | 1.349 us, 24.6 ns |
+| flash step, C unit | 15.74 ps, 130.0 ps | 16.51 ps, 139.0 ps | 15.44 ps, 127.9 ps |
+| vtail filter time constant, bypass | 1.376 us, 24.3 ns | 0.902 us, 27.1 ns | 1.705 us, 24.6 ns |
 | integral gain | 18 | 19 | 17 |
 | beta over N | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
-| bandwidth, 3 ps step, over N | 10.23 to 11.55 MHz | 6.48 to 10.47 MHz | 9.17 to 11.46 MHz |
-| bandwidth, 50 ps step, over N | 9.00 to 10.19 MHz | 7.70 to 8.27 MHz | 10.17 to 10.74 MHz |
-| peaking, both steps, over N | at most 0.35 dB | at most 0.04 dB | at most 0.92 dB |
-| cold start to lasting lock | 17.37 us | 17.70 us | 17.69 us |
-| relock, all 58 requests | 0.296 to 0.320 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
-| loss flag, six cases | 0.71 to 1.22 periods | 0.75 to 1.13 periods | 0.79 to 1.65 periods |
-| drift after the flag, six cases | 0.13 to 0.17% | 0.12 to 0.17% | 0.13 to 0.19% |
-| jitter at N = 15 (estimate) | 2.25 ps | 2.16 ps | 3.16 ps |
+| bandwidth, 3 ps step, over N | 6.71 to 11.81 MHz | 6.48 to 10.47 MHz | 10.21 to 12.43 MHz |
+| bandwidth, 50 ps step, over N | 8.78 to 9.90 MHz | 7.70 to 8.27 MHz | 10.29 to 11.08 MHz |
+| peaking, both steps, over N | at most 0.47 dB | at most 0.04 dB | at most 0.84 dB |
+| cold start to lasting lock | 17.44 us | 17.70 us | 17.88 us |
+| relock, all 58 requests | 0.296 to 0.320 us | 0.296 to 0.324 us | 0.296 to 0.324 us |
+| loss flag, six cases | 0.66 to 1.30 periods | 0.75 to 1.13 periods | 0.68 to 1.25 periods |
+| drift after the flag, six cases | 0.13 to 0.18% | 0.12 to 0.17% | 0.12 to 0.18% |
+| jitter at N = 15 (estimate) | 2.19 ps | 2.16 ps | 3.12 ps |
 
-| CPU seconds | tt | ss | ff |
-|---|---|---|---|
-| fit | 78 | 121 | 112 |
-| phase response, 24 runs | 145 | 155 | 169 |
-| cold start with the loss in lock at N = 15 | 85 | 88 | 106 |
-| relock, 3 runs with three losses | 410 | 454 | 521 |
-| reference loss in the band search, 2 runs | 88 | 75 | 104 |
-| jitter estimate | 180 | 189 | 209 |
-| whole bench | 986 | 1082 | 1220 |
+The CPU seconds are the runner's account of each run's processes, from the same runs at tt and ff. The earlier figures of this bench, the ss column's among them, were ngspice's analysis time, which is elapsed time.
 
-The whole bench took 986 to 1220 CPU seconds a corner, and 13 minutes of wall time at tt with three runs at once, 14.5 at ss and 16 at ff with two. The CPU seconds of one group move by up to a factor of two with the load of the machine: an earlier run of the same fit and phase response at ff took 212 and 160 s, and the relock runs 453 s. At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps.
+| CPU seconds | tt | ff |
+|---|---|---|
+| fit | 97.8 | 107.3 |
+| phase response, 24 runs | 183.9 | 183.9 |
+| cold start with the loss in lock at N = 15 | 112.2 | 119.4 |
+| relock, 3 runs with three losses | 511.1 | 504.1 |
+| reference loss in the band search, 2 runs | 98.9 | 86.4 |
+| jitter estimate | 191.3 | 209.7 |
+| whole bench (`cpu_s`) | 1195.1 | 1210.8 |
+| wall time with two runs at once (`wall_s`) | 699.9 | 692.0 |
+
+At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 11.7 minutes here.

@@ -19,3 +19,5 @@ A loss flag holds until reset, so each loss case after lock needs its own cold s
 | whole bench | about 4300 and the estimate | 986 |
 
 Both columns are `signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` on a machine shared with other runs, the after column with `KUMEX_JOBS=3` on the steering of 35, 13 and 15 units. The same bench before the edge changes and the shorter slot, on a more loaded machine, took 155 s for the fit and 388 s for the phase response, so the CPU seconds of one group move by up to a factor of two with the load.
+
+The CPU seconds in this note are ngspice's analysis time, which is elapsed time and grows with the machine's load (the note Model and logic benches read elapsed time as CPU time). The bench now reads the runner's account of each run.
