@@ -121,7 +121,7 @@ A flag latches until reset, and a reset repeats calibration and band search, so 
 
 The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
 
-Every run from reset repeats the cold start of about 17.5 us, and no run can start from another's result. The sequencer fills its stored band and code of each N only in its short locks and relocks, and the register port reaches `n`, `gain`, `mode` and the two overrides, which the sequencer does not see. A reset runs the bias settling, the calibration and the eight band searches again, and a loss flag holds until reset, so each loss case needs its own run from reset. At tt the six runs on the whole logic simulate 170 us, and any division of the six loss cases and the 58 requests into runs from reset, with the slots and windows above, needs at least 165 us.
+Every run from reset repeats the cold start of about 17.5 us, and no run can start from another's result. The sequencer fills its stored band and code of each N only in its short locks and relocks, and the register port reaches `n`, `gain`, `mode` and the two overrides, which the sequencer does not see. A reset runs the bias settling, the calibration and the eight band searches again, and a loss flag holds until reset, so each loss case needs its own run from reset. At tt the six runs on the whole logic simulate 170 us, of which 72 us repeat the course of the cold start run: the three relock runs up to their first request and the two search runs up to their loss.
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 
