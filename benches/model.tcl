@@ -734,7 +734,6 @@ proc bench::print_loss {name stop_time result} {
 
 proc bench::main {} {
     variable root
-    set began [clock milliseconds]
     set corner [spice::corner]
     set dir [dict get $corner dir]
     foreach path [list {*}[dict values $spice::inputs] [file join $root $model::oscillator_osdi]] {
@@ -744,7 +743,6 @@ proc bench::main {} {
     }
     set jobs [spice::jobs [spice::cores]]
     log "corner [dict get $corner name], $jobs runs at once"
-    spice::figure jobs $jobs %d
     set parameters [fit $corner [file join $dir fit]]
     dict set parameters edge_time 20e-12
     dict set parameters edge_steps 100
@@ -777,8 +775,8 @@ proc bench::main {} {
     }
     lappend tasks [list bench::response [file join $dir response] $parameters]
     set status [catch {spice::parallel $tasks} message options]
-    spice::figure cpu_s [spice::spent [file join $dir *]] %.1f
-    spice::figure wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.1f
+    spice::figure runs_cpu_s [spice::spent [file join $dir *]] %.1f
+    spice::cost_figures
     if {$status} {
         return -options $options $message
     }

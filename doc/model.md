@@ -125,7 +125,7 @@ Every run from reset repeats the cold start of about 17.5 us, and no run can sta
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 
-The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`) and of all its runs (`cpu_s`), each the sum of the runner's account of the runs in the group's folders, failed runs and retries included. The jitter estimate's Python budget and the bench's own Tcl are not in them. It also prints the places it runs at once (`jobs`) and its wall time (`wall_s`).
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`) and of all its runs (`runs_cpu_s`), each the sum of the runner's account of the runs in the group's folders, failed runs and retries included. Its last figures are the runner's `pool_runs`, the runs it may have going at once, `bench_cpu_s`, the CPU seconds of the bench's process and its reaped children, which adds the bench's Tcl and the jitter estimate's Python budget, and `bench_wall_s`, its wall time.
 
 ## Results
 
