@@ -150,17 +150,18 @@ The tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --c
 | drift after the flag, six cases | 0.13 to 0.18% | 0.12 to 0.17% | 0.12 to 0.18% |
 | jitter at N = 15 (estimate) | 2.19 ps | 2.16 ps | 3.12 ps |
 
-The CPU seconds are the runner's account of each run's processes, from the same runs at tt and ff. The earlier figures of this bench, the ss column's among them, were ngspice's analysis time, which is elapsed time.
+The CPU seconds are the runner's account of each run's processes, from the same runs at tt and ff. The ff run came before the bench printed the runner's cost figures, so it gives the sum of its runs and its own wall time only. The earlier figures of this bench, the ss column's among them, were ngspice's analysis time, which is elapsed time.
 
 | CPU seconds | tt | ff |
 |---|---|---|
-| fit | 97.8 | 107.3 |
-| phase response, 24 runs | 183.9 | 183.9 |
-| cold start with the loss in lock at N = 15 | 112.2 | 119.4 |
-| relock, 3 runs with three losses | 511.1 | 504.1 |
-| reference loss in the band search, 2 runs | 98.9 | 86.4 |
-| jitter estimate | 191.3 | 209.7 |
-| whole bench (`cpu_s`) | 1195.1 | 1210.8 |
-| wall time with two runs at once (`wall_s`) | 699.9 | 692.0 |
+| fit | 85.6 | 107.3 |
+| phase response, 24 runs | 149.8 | 183.9 |
+| cold start with the loss in lock at N = 15 | 107.1 | 119.4 |
+| relock, 3 runs with three losses | 496.7 | 504.1 |
+| reference loss in the band search, 2 runs | 87.8 | 86.4 |
+| jitter estimate | 153.4 | 209.7 |
+| all runs (`runs_cpu_s`) | 1080.5 | 1210.8 |
+| the bench's process and its children (`bench_cpu_s`) | 1147 | not printed |
+| wall time with two runs at once (`bench_wall_s`) | 624 s | 692 s |
 
-At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 11.7 minutes here.
+At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 10.4 minutes here. An earlier run of this bench at tt, on a busier machine, gave 1195.1 CPU seconds in its runs, so the load moves the runner's account by about 10% as well.
