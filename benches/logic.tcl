@@ -632,11 +632,12 @@ proc logic::main {} {
     foreach name $names {
         dict set plans $name [${name}_plan]
     }
-    set results [simulate $dir $plans [spice::jobs 4]]
+    set results [simulate $dir $plans [spice::jobs [spice::cores]]]
     set broken [judge $plans $results]
     puts "failures = $failures"
     puts "cases = $cases"
     spice::figure wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.1f
+    spice::cost_figures
     if {$broken} {
         error "a run of the bench failed"
     }

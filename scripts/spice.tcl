@@ -539,15 +539,6 @@ proc spice::spent {{pattern *}} {
     return $total
 }
 
-# CPU seconds of the analyses that a log reports at its end
-proc spice::analysis_seconds {log} {
-    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)\s*$} $log -> seconds]
-        || ![string is double -strict $seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
-
 # A deck with the largest time step of its .tran line set to a limit
 proc spice::step_limit {text limit} {
     if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+} $text "\\1$limit" limited]} {

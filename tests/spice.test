@@ -587,16 +587,6 @@ test spice-mismatch-options {a seed without a sigma, or an unknown option, is an
         [catch {offsets $text -seed 1 -sigma 0} three] $three
 } -result {1 {mismatch: -seed and -sigma go together} 1 {mismatch: unknown option -fins} 1 {mismatch: sigma 0 is not a positive number}}
 
-# the analysis time a log reports
-
-test spice-analysis-seconds {the analysis time, not the elapsed time} -body {
-    spice::analysis_seconds "Total elapsed time (seconds) = 9.5\nTotal analysis time (seconds) = 12.5\n"
-} -result 12.5
-
-test spice-analysis-seconds-missing {a log without the line, or with a garbled one, fails} -body {
-    list [catch {spice::analysis_seconds ""}] [catch {spice::analysis_seconds "Total analysis time (seconds) = garbled\n"}]
-} -result {1 1}
-
 # decks on a ladder of largest time steps
 
 proc written {name limit} {

@@ -414,7 +414,7 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 
 ### Logic bench
 
-`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (4 unless `KUMEX_JOBS` sets fewer) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), from the runner's account of each run's processes, and its wall time (`wall_s`).
+`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (the machine's cores unless `KUMEX_JOBS` sets another count) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), from the runner's account of each run's processes, and its wall time (`wall_s`).
 
 | Run | Ring clock | Cases |
 |---|---|---|
