@@ -46,9 +46,16 @@ rtl:
 test: setup build
 	tclsh tests/run.tcl
 
+# signoff sim prints the bench's output only when it ends, so the bench's
+# log, with a line for each finished run, is followed while it runs.
+LOCK_RUN := $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER)
+
 lock: setup build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/kumex.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	rm -f $(LOCK_RUN)/command.log
+	signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	tail -F -n +1 -s 2 --pid=$$sim $(LOCK_RUN)/command.log 2> /dev/null || true; \
+	wait $$sim
+	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock_transient.png
 
 # The loop bench at N = 8 and 15 at the three corners, LOCK_RUNS benches at
 # once with their decks one at a time, each into its own folder, with every

@@ -41,8 +41,9 @@ namespace eval loop {
     variable pace_after 300e-12
     variable pace_coarse 50e-12
 
-    # decks started in the background, which the pool counts as running
-    variable background {}
+    # results of loop::shared by key, and the keys whose script runs
+    variable kept {}
+    variable pending {}
 
     # transistor run
     variable transistor_cycles 10
@@ -287,13 +288,6 @@ proc loop::control_lines {table {vectors {}} {before {}} {after {}} {command run
     return [join $lines \n]
 }
 
-proc loop::cpu_seconds {log} {
-    if {![regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
-
 # The kit's BSIM-CMG devices sometimes stop a run with a time step too small,
 # at a largest step of 5 ps right after the operating point at the fast cold
 # corner, and at a pulse reference's corner at every step down to 2 ps. The
@@ -308,121 +302,35 @@ proc loop::shape_text {shape} {
         [expr {[lindex $shape 1] ? "smooth" : "pulse"}]
 }
 
-# Starts one run, {folder deck pauses}, and returns its handle.
-proc loop::launch {run} {
-    lassign $run folder deck pauses
-    set handle [spice::start $folder $deck 3000]
-    dict set handle pauses $pauses
-    return $handle
-}
-
-# Waits for a started run and returns {log cpu}. Its CPU time, failed or not,
-# is added to the caller's account. A failure names "time step too small"
-# when that was the cause.
-proc loop::collect {handle account} {
-    upvar $account spent
-    set folder [dict get $handle dir]
-    set deck [dict get $handle deck]
-    set failed [catch {spice::finish $handle [dict get $handle pauses]} log]
+# Runs a deck in its folder through the runner and returns its log. A repeat
+# at the next shape writes over the log, so the log of each failed attempt
+# is kept beside it.
+proc loop::run {folder deck {pauses ""}} {
     set path [file join $folder [file rootname $deck].log]
-    set text ""
-    if {[file exists $path]} {
-        set file [open $path]
-        set text [read $file]
-        close $file
+    if {[file exists $path] && [llength [spice::failures [read_text $path]]]} {
+        set attempt [llength [glob -nocomplain -directory $folder -- failed_*.log]]
+        file rename -force $path [file join $folder failed_$attempt.log]
     }
-    set cpu 0.0
-    regexp {(?n)^\s*Total analysis time \(seconds\) = (\S+)} $text -> cpu
-    set spent [expr {$spent + $cpu}]
-    if {$failed} {
-        # the repeat writes over the log, so each failed one is kept
-        if {[file exists $path]} {
-            set attempt [llength [glob -nocomplain -directory $folder -- failed_*.log]]
-            file copy -force $path [file join $folder failed_$attempt.log]
-        }
-        if {[regexp {Timestep too small} $text]} {
-            error "$folder: time step too small"
-        }
-        error $log
-    }
-    list $log [cpu_seconds $log]
+    spice::run $folder $deck 3000 $pauses
 }
 
-# decks that may start now, less the background runs still going
-proc loop::free_slots {} {
-    variable background
-    set busy 0
-    foreach handle $background {
-        if {![spice::ended $handle]} {
-            incr busy
-        }
+# Waits inside a task of spice::parallel, or sleeps outside one
+proc loop::pause {} {
+    if {[info coroutine] ne ""} {
+        yield
+    } else {
+        after 100
     }
-    expr {max(1, [spice::jobs 2] - $busy)}
 }
 
-# Runs the decks of a list, {folder deck ?pauses?} each, up to spice::jobs
-# at once with the background runs, starting each as a slot frees, and
-# returns {log cpu} for each in order. A failure is raised after every run
-# has ended, with "time step too small" in its message when that was the
-# cause.
-proc loop::run_all {runs account} {
-    upvar $account spent
-    set waiting {}
-    set index 0
-    foreach run $runs {
-        lappend waiting [list $index $run]
-        incr index
+# CPU seconds of the finished runs whose folders match any of the patterns,
+# each a glob below the corner's folder
+proc loop::spent {dir args} {
+    set total 0.0
+    foreach pattern $args {
+        set total [expr {$total + [spice::spent [file join $dir $pattern]]}]
     }
-    set running {}
-    set results [dict create]
-    set failures {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $waiting] && [llength $running] < [free_slots]} {
-            set waiting [lassign $waiting next]
-            lassign $next index run
-            lappend running [list $index [launch $run]]
-        }
-        set still {}
-        foreach entry $running {
-            lassign $entry index handle
-            if {![spice::ended $handle]} {
-                lappend still $entry
-                continue
-            }
-            if {[catch {collect $handle spent} result]} {
-                lappend failures $result
-            } else {
-                dict set results $index $result
-            }
-        }
-        if {[llength $still] == [llength $running]} {
-            after 500
-        }
-        set running $still
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
-    }
-    lmap index [lsort -integer [dict keys $results]] {dict get $results $index}
-}
-
-# Evaluates a script that writes and runs paired decks with the variable
-# shape set, first at the first shape. When any of its runs stops with a
-# time step too small, the whole script runs again at the next shape, so
-# that every deck of the pair shares one time step and one reference shape.
-# Returns the script's result and the shape it ran with.
-proc loop::with_shapes {what script} {
-    foreach shape [shapes] {
-        uplevel 1 [list set shape $shape]
-        if {![catch {uplevel 1 $script} result options]} {
-            return [list $result $shape]
-        }
-        if {![regexp -nocase {time ?step too small} $result]} {
-            return -options $options $result
-        }
-        log "$what: time step too small at a [shape_text $shape], all its runs repeated at the next shape"
-    }
-    error "$what: time step too small at every shape down to a [shape_text [lindex [shapes] end]]"
+    return $total
 }
 
 proc loop::read_table {path} {
@@ -549,19 +457,17 @@ proc loop::operating_deck {corner trim fit band code steer} {
     return "[join $lines \n]\n"
 }
 
-# rail current and voltage of each {band code steer} case, two at a time
-proc loop::operating_points {corner dir trim fit cases account} {
-    upvar $account spent
+# rail current and voltage of each {band code steer} case, side by side
+proc loop::operating_points {corner dir trim fit cases} {
     set runs {}
     foreach case $cases {
         lassign $case band code steer
         set folder [spice::folder $dir [format op_band%02d_code%04d_%s $band $code $steer] [list $loop::osdi]]
         spice::write [file join $folder operating.cir] [operating_deck $corner $trim $fit $band $code $steer]
-        lappend runs [list $folder operating.cir]
+        lappend runs [list $folder operating.cir 3000]
     }
     set points {}
-    foreach case $cases result [run_all $runs spent] {
-        set log [lindex $result 0]
+    foreach case $cases log [spice::pool $runs] {
         set current [spice::measure $log rail_current]
         set voltage [spice::measure $log rail_voltage]
         if {$current <= 0} {
@@ -625,18 +531,29 @@ proc loop::fit_window {divide} {
     format %.6g [expr {$oscillator_fit::settle + 4.5 * $period / $divide}]
 }
 
+# A coarse sweep over a set of bands at 2, 3 and 4 mA. It needs no trim, so
+# the first runs beside the calibration.
+proc loop::coarse_sweep {corner dir bands} {
+    variable divide
+    set oscillator_fit::divide $divide
+    set oscillator_fit::window [fit_window $divide]
+    lindex [spice::ladder "coarse sweep" shape [shapes] {
+        oscillator_fit::sweep $corner $dir $bands {2e-3 3e-3 4e-3} [lindex $shape 0]
+    }] 0
+}
+
 # The ring is fitted from two current sweeps: a coarse one over bands 0 to
 # 16 (and 16 to 31 when the target lies below band 16) that picks the band,
 # and a fine one over that band and its neighbours at currents around the
 # tail's own. The tail, DAC and steering currents are their operating points
 # with the fitted ring at the rail, and the lock code, the steering and the
-# DAC gain follow from the fitted ring.
-proc loop::fit_oscillator {corner dir trim} {
+# DAC gain follow from the fitted ring. The first coarse sweep may be given
+# already run.
+proc loop::fit_oscillator {corner dir trim {first ""}} {
     variable period
     variable divide
     set target [expr {$divide / $period}]
     set ring_target [expr {$target}]
-    set spent 0.0
     set oscillator_fit::divide $divide
     set oscillator_fit::window [fit_window $divide]
 
@@ -644,11 +561,12 @@ proc loop::fit_oscillator {corner dir trim} {
     # DAC current taken at the second band of the set
     set sets [coarse_sets]
     foreach bands $sets name {coarse coarse_slow} {
-        lassign [with_shapes "coarse sweep" {
-            oscillator_fit::sweep $corner [file join $dir $name] $bands {2e-3 3e-3 4e-3} [lindex $shape 0]
-        }] coarse
-        set spent [expr {$spent + [dict get $coarse cpu]}]
-        lassign [lindex [operating_points $corner $dir $trim $coarse [list [list [lindex $bands 1] 512 none]] spent] 0] middle_current
+        if {$name eq "coarse" && $first ne ""} {
+            set coarse $first
+        } else {
+            set coarse [coarse_sweep $corner [file join $dir $name] $bands]
+        }
+        lassign [lindex [operating_points $corner $dir $trim $coarse [list [list [lindex $bands 1] 512 none]]] 0] middle_current
         set band [nearest_band $coarse $middle_current $ring_target [lindex $bands 0]]
         log [format "fit: coarse sweep over bands %s, %.3f mA at mid code, band %d nearest %.4f GHz, worst fit error %.2f%%" \
             [join $bands ,] [expr {$middle_current * 1e3}] $band [expr {$target * 1e-9}] [expr {[dict get $coarse frequency_error] * 100}]]
@@ -662,14 +580,13 @@ proc loop::fit_oscillator {corner dir trim} {
         expr {$trial >= 0 && $trial <= 31 ? $trial : [continue]}
     }]
     set currents [lmap share {0.75 0.9 1.05 1.2 1.35} {format %.4g [expr {$share * $middle_current}]}]
-    lassign [with_shapes "fine sweep" {
+    lassign [spice::ladder "fine sweep" shape [shapes] {
         oscillator_fit::sweep $corner [file join $dir fine] $bands $currents [lindex $shape 0]
     }] fit
-    set spent [expr {$spent + [dict get $fit cpu]}]
 
     # lock code from the tail and DAC currents at three codes
     set codes {256 512 768}
-    set points [operating_points $corner $dir $trim $fit [lmap code $codes {list $band $code none}] spent]
+    set points [operating_points $corner $dir $trim $fit [lmap code $codes {list $band $code none}]]
     set frequencies [lmap point $points {oscillator_fit::frequency $fit $band [lindex $point 0]}]
     set coarse_codes [fit::polynomial $codes $frequencies 2]
     set lock [fit::solve $coarse_codes $ring_target 0 1023]
@@ -681,7 +598,7 @@ proc loop::fit_oscillator {corner dir trim} {
     # steering and DAC gain at the lock code
     set cases [list [list $band $code none] [list $band $code up] [list $band $code dn] \
         [list $band [expr {$code - 32}] none] [list $band [expr {$code + 32}] none]]
-    lassign [operating_points $corner $dir $trim $fit $cases spent] locked up dn below above
+    lassign [operating_points $corner $dir $trim $fit $cases] locked up dn below above
     set f_lock [oscillator_fit::frequency $fit $band [lindex $locked 0]]
     set f_up [oscillator_fit::frequency $fit $band [lindex $up 0]]
     set f_dn [oscillator_fit::frequency $fit $band [lindex $dn 0]]
@@ -699,7 +616,7 @@ proc loop::fit_oscillator {corner dir trim} {
     dict set fit beta_dn [expr {1 - $f_dn / $f_lock}]
     dict set fit dac_gain [expr {($f_above - $f_below) / 64.0}]
     dict set fit gain [integral_gain [dict get $fit beta_up] [dict get $fit dac_gain] $ring_target]
-    dict set fit cpu $spent
+    set spent [spice::spent [file join $dir *]]
     log [format "fit: integral gain %d for a DAC gain of %.1f kHz a code" [dict get $fit gain] [expr {[dict get $fit dac_gain] * 1e-3}]]
     log [format "fit: band %d, lock code %.1f, %.3f mA at code %d, %.1f kHz and %.3f uA a code, steering %+.2f%% %+.2f%% of the current, beta up %.4f down %.4f, divider delay %.1f ps, worst fit error %.2f%% in f and %.2f%% in I, cpu %.1f s" \
         $band $lock [expr {[lindex $locked 0] * 1e3}] $code [expr {[dict get $fit dac_gain] * 1e-3}] \
@@ -709,40 +626,38 @@ proc loop::fit_oscillator {corner dir trim} {
     return $fit
 }
 
-# The fitted ring is held to the transistor ring at the lock code: one
-# free-running run of the whole transistor loop at that code gives the ring's
-# own frequency there, f_center is scaled to it, and the lock code moves by
-# the remaining error over the DAC gain.
+# The fitted ring is held to the transistor ring at the lock code. The lock
+# code run is the first free-running run of the lock code search: it gives
+# the ring's own frequency at the fitted code, f_center is scaled to it, and
+# the lock code moves by the remaining error over the DAC gain. The run and
+# its shape are kept, so that it serves as the free-running run of the
+# paired group when the search ends with it.
 proc loop::match_transistors {corner dir trim fit} {
     variable period
     variable divide
     variable ring_settle
-    set vdd [dict get $corner vdd]
     set code [dict get $fit code]
-    set stop [expr {$ring_settle + 2 * $period + 0.5e-9}]
-    set spent 0.0
-    lassign [with_shapes "lock code run" {
-        set folder [spice::folder $dir lock_code]
-        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim [dict get $fit band] \
-            [list [expr {$code << 6}] 0] [dict get $fit gain] 1e-9 $stop $stop $stop $shape]
-        run_all [list [list $folder transistor.cir]] spent
-        set fb_edges [edges [read_table [file join $folder transistor.dat]] v(fb) $vdd]
+    lassign [spice::ladder "lock code run" shape [shapes] {
+        set run [free_run $corner $dir lock_code $trim [dict get $fit band] [code_state $code] [dict get $fit gain] $shape]
+        set fb_edges [dict get $run fb_edges]
         set index [expr {[lsearch -sorted -real -bisect $fb_edges $ring_settle] + 1}]
         if {$index + 1 >= [llength $fb_edges]} {
             error "the lock code run gives no two fb edges after [format %g $ring_settle] s"
         }
-        expr {$divide / ([lindex $fb_edges $index+1] - [lindex $fb_edges $index])}
-    }] measured shape
+        list $run [expr {$divide / ([lindex $fb_edges $index+1] - [lindex $fb_edges $index])}]
+    }] result shape
+    lassign $result run measured
     set fitted [model_frequency $fit $code]
     set matched $fit
     dict set matched f_center [expr {[dict get $fit f_center] * $measured / $fitted}]
     dict set matched lock [expr {$code + ($divide / $period - $measured) / [dict get $fit dac_gain]}]
     dict set matched fit_error [expr {$fitted / $measured - 1}]
     dict set matched code_frequency $measured
-    dict set matched match_cpu $spent
+    dict set matched code_run $run
+    dict set matched code_shape $shape
     log [format "lock code run: %.4f GHz on transistors at code %d against %.4f GHz fitted (%+.3f%%), lock code %.1f, %s, cpu %.1f s" \
         [expr {$measured * 1e-9}] $code [expr {$fitted * 1e-9}] [expr {([dict get $matched fit_error]) * 100}] \
-        [dict get $matched lock] [shape_text $shape] $spent]
+        [dict get $matched lock] [shape_text $shape] [spice::spent [file join $dir lock_code]]]
     return $matched
 }
 
@@ -912,37 +827,52 @@ proc loop::settle_shapes {} {
     return {{3e-12 0} {2e-12 0} {3e-12 1} {2e-12 1}}
 }
 
-# The buffered reference edge at a shape, from a short probe run, kept for
-# the other case.
-proc loop::probe_edge {corner dir trim fit shape account} {
-    upvar $account spent
-    variable probes
+# Evaluates a script once for each key, and gives its result or its failure
+# to every later call with that key. A call while another task runs the
+# script of its key waits for it.
+proc loop::shared {key script} {
+    variable kept
+    variable pending
+    while {[dict exists $pending $key]} {
+        pause
+    }
+    if {![dict exists $kept $key]} {
+        dict set pending $key 1
+        catch {uplevel 1 $script} result options
+        dict set kept $key [list $result $options]
+        dict unset pending $key
+    }
+    lassign [dict get $kept $key] result options
+    return -options $options $result
+}
+
+# The buffered reference edge at a shape, from a short probe run, shared by
+# both cases.
+proc loop::probe_edge {corner dir trim fit shape} {
     variable settle_start
     variable osdi
     variable step_osdi
-    if {[info exists probes] && [dict exists $probes $shape]} {
-        return [dict get $probes $shape]
+    shared [list probe $shape] {
+        set vdd [dict get $corner vdd]
+        set lock [expr {int(round([dict get $fit lock]))}]
+        set folder [spice::folder $dir [format probe_%gps%s [expr {[lindex $shape 0] * 1e12}] \
+            [expr {[lindex $shape 1] ? "_smooth" : ""}]] [list $osdi $step_osdi]]
+        # The probe's fb edge comes a nanosecond late, so the extension runs
+        # past the windows, and its short run takes the fine step throughout.
+        spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
+            [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape 0 [lindex $shape 0]]
+        run $folder settle.cir
+        set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
+        if {$ref_edge eq ""} {
+            error "the probe run gives no reference edge"
+        }
+        set ref_edge
     }
-    set vdd [dict get $corner vdd]
-    set lock [expr {int(round([dict get $fit lock]))}]
-    set folder [spice::folder $dir [format probe_%gps%s [expr {[lindex $shape 0] * 1e12}] \
-        [expr {[lindex $shape 1] ? "_smooth" : ""}]] [list $osdi $step_osdi]]
-    # The probe's fb edge comes a nanosecond late, so the extension runs
-    # past the windows, and its short run takes the fine step throughout.
-    spice::write [file join $folder settle.cir] [settle_deck $corner $trim $fit $lock \
-        [expr {$settle_start + 1e-9}] [expr {$settle_start + 0.5e-9}] $shape 0 [lindex $shape 0]]
-    run_all [list [list $folder settle.cir]] spent
-    set ref_edge [lindex [edges [read_table [file join $folder settle.dat]] v(ref) $vdd] 0]
-    if {$ref_edge eq ""} {
-        error "the probe run gives no reference edge"
-    }
-    dict set probes $shape $ref_edge
-    return $ref_edge
 }
 
-# the run of one settling case at a shape, {folder deck pauses}
-proc loop::settle_run {corner dir trim fit name preset shape account} {
-    upvar $account spent
+# Writes the deck of one settling case at a shape and returns {folder deck
+# pauses}.
+proc loop::settle_run {corner dir trim fit name preset shape} {
     variable period
     variable settle_start
     variable settle_cycles
@@ -951,7 +881,7 @@ proc loop::settle_run {corner dir trim fit name preset shape account} {
     variable osdi
     variable step_osdi
     # the model's edge crosses mid supply half its 20 ps edge after first_edge
-    set first_edge [expr {[probe_edge $corner $dir $trim $fit $shape spent] + $settle_error - 10e-12}]
+    set first_edge [expr {[probe_edge $corner $dir $trim $fit $shape] + $settle_error - 10e-12}]
     set stop [expr {$settle_start + [dict get $settle_cycles $name] * $period}]
     set folder [spice::folder $dir $name [list $osdi $step_osdi]]
     set lock [expr {$name in $until_lock}]
@@ -959,91 +889,26 @@ proc loop::settle_run {corner dir trim fit name preset shape account} {
     list $folder settle.cir [expr {$lock ? "paused" : ""}]
 }
 
-# Runs a settling case, repeating it alone at the next shape when its probe
-# or its run stops with a time step too small. A run already started in the
-# background, {handle shape}, is collected first. Returns {log cpu shape}.
-proc loop::settle_case {corner dir trim fit name preset account {started ""}} {
-    upvar $account spent
-    set shapes [settle_shapes]
-    if {$started ne ""} {
-        lassign $started handle first
-        set shapes [lrange $shapes [lsearch -exact $shapes $first] end]
-    }
-    foreach shape $shapes {
-        if {$started ne ""} {
-            set failed [catch {collect $handle spent} result]
-            set started ""
-        } elseif {![set failed [catch {settle_run $corner $dir $trim $fit $name $preset $shape spent} run]]} {
-            set failed [catch {lindex [run_all [list $run] spent] 0} result]
-        } else {
-            set result $run
-        }
-        if {!$failed} {
-            return [concat $result [list $shape]]
-        }
-        if {![regexp -nocase {time ?step too small} $result]} {
-            error $result
-        }
-        log "settling run $name: time step too small at a [shape_text $shape], repeated at the next shape"
-    }
-    error "settling run $name: time step too small at every shape down to a [shape_text [lindex [settle_shapes] end]]"
-}
-
-# Starts the settling cases in the background while decks may run beside
-# the foreground: the case 32 codes off when two may run at once, and the
-# case from the lock code as well when three may. Returns {handle shape} of
-# each case started, by name.
-proc loop::settle_begin {corner dir trim fit account} {
-    upvar $account spent
-    variable background
-    variable settle_offset
-    set lock [expr {int(round([dict get $fit lock]))}]
-    set started [dict create]
-    set jobs [spice::jobs 2]
-    foreach name {offset_transient lock_transient} preset [list [expr {$lock + $settle_offset}] $lock] least {2 3} {
-        if {$jobs < $least} continue
-        foreach shape [settle_shapes] {
-            if {![catch {settle_run $corner $dir $trim $fit $name $preset $shape spent} run]} {
-                set handle [launch $run]
-                lappend background $handle
-                dict set started $name [list $handle $shape]
-                break
-            }
-            if {![regexp -nocase {time ?step too small} $run]} {
-                error $run
-            }
-            log "settling probe: time step too small at a [shape_text $shape], repeated at the next shape"
-        }
-    }
-    return $started
-}
-
-# A settling case, collected from the background or run here.
-proc loop::settle_collect {corner dir trim fit name preset started account} {
-    upvar $account spent
-    variable background
-    set run ""
-    if {[dict exists $started $name]} {
-        set run [dict get $started $name]
-        set handle [lindex $run 0]
-        while {![spice::ended $handle]} {
-            after 1000
-        }
-        set background [lsearch -all -inline -not -exact $background $handle]
-    }
-    settle_case $corner $dir $trim $fit $name $preset spent $run
+# Runs a settling case on its own ladder of shapes, repeating it alone at the
+# next shape when its probe or its run stops with a time step too small,
+# and returns its outcome.
+proc loop::settle_case {corner dir trim fit name preset} {
+    lassign [spice::ladder "settling run $name" shape [settle_shapes] {
+        run {*}[settle_run $corner $dir $trim $fit $name $preset $shape]
+    }] log shape
+    settle_finish $corner $dir $name $preset [list $log $shape]
 }
 
 # phase error, slips and state of a settling case from its run
 proc loop::settle_finish {corner dir name preset result} {
     variable settle_cycles
-    lassign $result log cpu shape
+    lassign $result log shape
     set table [read_table [file join $dir $name settle.dat]]
     set outcome [settle_result $dir $name $table [dict get $corner vdd] [dict get $settle_cycles $name] $log]
-    dict set outcome cpu $cpu
+    dict set outcome cpu [spice::spent [file join $dir $name]]
     dict set outcome preset $preset
     dict set outcome shape $shape
-    log [format "settling run %s: preset code %d, %s, cpu %.1f s" $name $preset [shape_text $shape] $cpu]
+    log [format "settling run %s: preset code %d, %s, cpu %.1f s" $name $preset [shape_text $shape] [dict get $outcome cpu]]
     return $outcome
 }
 
@@ -1233,10 +1098,9 @@ proc loop::settled_edge {edges after period} {
 }
 
 # One free-running run of every block on transistors with the PFD gated,
-# from a state: its fb edges after the ring has settled, the reference
-# buffer delay, the mean fb period over those edges and the CPU time.
-proc loop::free_run {corner dir name trim band state gain shape account} {
-    upvar $account spent
+# from a state: its fb and reference edges, the reference buffer delay and
+# the deck's devices.
+proc loop::free_run {corner dir name trim band state gain shape} {
     variable period
     variable ring_settle
     set vdd [dict get $corner vdd]
@@ -1247,71 +1111,98 @@ proc loop::free_run {corner dir name trim band state gain shape account} {
     spice::write [file join $folder transistor.cir] $deck
     set devices [deck_devices $corner $deck]
     log "transistor run: free-running run $name at code [format %.3f [expr {[lindex $state 0] / 64.0}]], $devices devices, [format %.1f [expr {$stop * 1e9}]] ns, [shape_text $shape]"
-    lassign [lindex [run_all [list [list $folder transistor.cir]] spent] 0] log cpu
+    run $folder transistor.cir
     set table [read_table [file join $folder transistor.dat]]
-    set free_edges [edges $table v(fb) $vdd]
+    set fb_edges [edges $table v(fb) $vdd]
     set ref_edges [edges $table v(ref) $vdd]
     if {[llength $ref_edges] == 0} {
         error "the free-running run $name gives no reference edge"
     }
     set buffer_delay [expr {[lindex $ref_edges 0] - [offgrid $reference_start] - 10e-12}]
-    set settled [lrange $free_edges [settled_edge $free_edges $ring_settle $period] end]
-    set mean_period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
-    dict create edges $settled buffer_delay $buffer_delay mean_period $mean_period cpu $cpu devices $devices
+    dict create name $name state $state fb_edges $fb_edges buffer_delay $buffer_delay devices $devices
 }
 
-# The ten-cycle runs start at the transistor ring's own lock code. The
-# free-running run at the lock code that the lock code run gave is repeated
-# at a code found from the last two codes on transistors, up to twice, while
-# its fb period differs from the reference period by more than lock_drift.
-# The runs with and without the step then follow its fb edge, side by side,
-# at the same shape.
-proc loop::transistor {corner dir trim band fit shape account} {
-    upvar $account spent
+# A free-running run with its fb edges from the first whole fb cycle after
+# the ring has settled, and their mean period
+proc loop::settled_run {free} {
+    variable period
+    variable ring_settle
+    set free_edges [dict get $free fb_edges]
+    set settled [lrange $free_edges [settled_edge $free_edges $ring_settle $period] end]
+    dict set free edges $settled
+    dict set free mean_period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
+}
+
+# The lock code search on transistors. Its first run is the lock code run,
+# where that ran at this shape. While the fb period differs from the
+# reference period by more than lock_drift, the next run goes to the lock
+# code of the match, then up to lock_searches times to a code found from
+# the last two codes on transistors. The last run of the search is the
+# free-running run that the paired runs follow.
+proc loop::lock_search {corner dir trim fit shape} {
+    variable period
+    variable divide
+    variable lock_drift
+    variable lock_searches
+    set gain [dict get $fit gain]
+    set band [dict get $fit band]
+    set target_frequency [expr {$divide / $period}]
+    set codes [list [dict get $fit code]]
+    set frequencies [list [dict get $fit code_frequency]]
+    set code [dict get $fit lock]
+    set searches 0
+    set free ""
+    if {[dict get $fit code_shape] eq $shape
+        && ![catch {settled_run [dict get $fit code_run]} settled]} {
+        set drift [expr {[dict get $settled mean_period] - $period}]
+        log [format "transistor run: lock code run at code %d, fb period %.2f ps, %+.2f ps a cycle from the reference" \
+            [dict get $fit code] [expr {[dict get $settled mean_period] * 1e12}] [expr {$drift * 1e12}]]
+        if {abs($drift) <= $lock_drift} {
+            set free $settled
+        }
+    }
+    while {$free eq ""} {
+        set state [code_state $code]
+        set name [expr {$searches ? "free_running_$searches" : "free_running"}]
+        set run [settled_run [free_run $corner $dir $name $trim $band $state $gain $shape]]
+        set drift [expr {[dict get $run mean_period] - $period}]
+        log [format "transistor run: free-running at code %.3f, fb period %.2f ps, %+.2f ps a cycle from the reference" \
+            [expr {[lindex $state 0] / 64.0}] [expr {[dict get $run mean_period] * 1e12}] [expr {$drift * 1e12}]]
+        if {abs($drift) <= $lock_drift || $searches >= $lock_searches} {
+            set free $run
+            break
+        }
+        lappend codes [expr {[lindex $state 0] / 64.0}]
+        lappend frequencies [expr {$divide / [dict get $run mean_period]}]
+        set code [next_lock_code [lrange $codes end-1 end] [lrange $frequencies end-1 end] $target_frequency [dict get $fit dac_gain]]
+        incr searches
+    }
+    set state [dict get $free state]
+    set free_period [dict get $free mean_period]
+    set fitted [model_frequency $fit [expr {[lindex $state 0] / 64.0}]]
+    dict set free drift [expr {$free_period - $period}]
+    dict set free searches $searches
+    dict set free fit_error [expr {$fitted * $free_period / $divide - 1}]
+    log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, from %s" \
+        [expr {[lindex [dict get $free edges] 0] * 1e9}] [expr {[lindex [dict get $free edges] 1] * 1e9}] \
+        [expr {$divide / $free_period * 1e-9}] [expr {$fitted * 1e-9}] [expr {[dict get $free buffer_delay] * 1e12}] [dict get $free name]]
+    return $free
+}
+
+# The ten-cycle runs with and without the step, side by side at the shape
+# of the free-running run that they follow
+proc loop::transistor_pair {corner dir trim fit free shape} {
     variable period
     variable divide
     variable transistor_cycles
     variable transistor_step
-    variable ring_settle
-    variable lock_drift
-    variable lock_searches
     set vdd [dict get $corner vdd]
     set gain [dict get $fit gain]
-    set target_frequency [expr {$divide / $period}]
-
-    # free-running runs for the lock code, the fb edge and the buffer delay
-    set codes [list [dict get $fit code]]
-    set frequencies [list [dict get $fit code_frequency]]
-    set code [dict get $fit lock]
-    set free_cpu 0.0
-    set searches 0
-    while 1 {
-        set state [code_state $code]
-        set name [expr {$searches ? "free_running_$searches" : "free_running"}]
-        set free [free_run $corner $dir $name $trim $band $state $gain $shape spent]
-        set free_cpu [expr {$free_cpu + [dict get $free cpu]}]
-        set drift [expr {[dict get $free mean_period] - $period}]
-        log [format "transistor run: free-running at code %.3f, fb period %.2f ps, %+.2f ps a cycle from the reference" \
-            [expr {[lindex $state 0] / 64.0}] [expr {[dict get $free mean_period] * 1e12}] [expr {$drift * 1e12}]]
-        if {abs($drift) <= $lock_drift || $searches >= $lock_searches} {
-            break
-        }
-        lappend codes [expr {[lindex $state 0] / 64.0}]
-        lappend frequencies [expr {$divide / [dict get $free mean_period]}]
-        set code [next_lock_code [lrange $codes end-1 end] [lrange $frequencies end-1 end] $target_frequency [dict get $fit dac_gain]]
-        incr searches
-    }
-    set devices [dict get $free devices]
+    set band [dict get $fit band]
+    set state [dict get $free state]
     set buffer_delay [dict get $free buffer_delay]
-    set free_edges [dict get $free edges]
-    set target [lindex $free_edges 0]
-    set next [lindex $free_edges 1]
-    set free_period [dict get $free mean_period]
-    set fitted [model_frequency $fit [expr {[lindex $state 0] / 64.0}]]
-    set fit_error [expr {$fitted * $free_period / $divide - 1}]
-    log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, cpu %.1f s" \
-        [expr {$target * 1e9}] [expr {$next * 1e9}] [expr {$divide / $free_period * 1e-9}] [expr {$fitted * 1e-9}] \
-        [expr {$buffer_delay * 1e12}] $free_cpu]
+    set target [lindex [dict get $free edges] 0]
+    set next [lindex [dict get $free edges] 1]
 
     # the reference edge lands the step ahead of that fb edge, or on it
     set gate_on [expr {$target - $period / 2}]
@@ -1323,11 +1214,10 @@ proc loop::transistor {corner dir trim band fit shape account} {
         set folder [spice::folder $dir $name]
         spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $state $gain \
             $reference_start $gate_on [expr {$first_ref + $period + 1e-9}] $stop $shape]
-        lappend runs [list $folder transistor.cir]
+        lappend runs [list loop::run $folder transistor.cir]
     }
     log "transistor runs: $transistor_cycles cycles with a [format %.0f [expr {$transistor_step * 1e12}]] ps step and without it"
-    lassign [run_all $runs spent] stepped level
-    set cpu [expr {$free_cpu + [lindex $stepped 1] + [lindex $level 1]}]
+    spice::parallel $runs
 
     # every edge of both runs
     set results {}
@@ -1382,9 +1272,8 @@ proc loop::transistor {corner dir trim band fit shape account} {
     set spur [reference_spur $clock_edges $period]
     log [format "transistor run without the step: reference spur %.1f dBc from %d clock edges" $spur [llength $clock_edges]]
 
-    dict create slips $slips sign $sign ratio $ratio power $power cpu $cpu devices $devices \
-        correction $correction response $response free_period $free_period spur $spur fit_error $fit_error \
-        state $state drift $drift searches $searches level_error $level_error
+    dict create slips $slips sign $sign ratio $ratio power $power devices [dict get $free devices] \
+        correction $correction response $response spur $spur level_error $level_error
 }
 
 # model run
@@ -1441,11 +1330,11 @@ proc loop::model_frequency {fit code} {
         [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]
 }
 
-# largest difference between the model's and the transistors' response to
-# the same step over ten cycles, as a share of the step, each response being
-# the phase error less that of the same run without the step
-proc loop::model_step {corner dir fit state transistors shape account} {
-    upvar $account spent
+# The model's response to the step over ten cycles, the phase error less
+# that of the same run without the step, from the state of the free-running
+# run with the oscillator scaled to its period. It needs nothing of the
+# transistor runs, so it runs beside them.
+proc loop::model_response {corner dir fit free shape} {
     variable divide
     variable period
     variable settle_start
@@ -1453,7 +1342,8 @@ proc loop::model_step {corner dir fit state transistors shape account} {
     variable transistor_step
     variable osdi
     set vdd [dict get $corner vdd]
-    set scale [expr {$divide / ([model_frequency $fit [expr {[lindex $state 0] / 64.0}]] * [dict get $transistors free_period])}]
+    set state [dict get $free state]
+    set scale [expr {$divide / ([model_frequency $fit [expr {[lindex $state 0] / 64.0}]] * [dict get $free mean_period])}]
     set model $fit
     dict set model f_center [expr {[dict get $fit f_center] * $scale}]
     set stop [expr {$settle_start + ($transistor_cycles - 0.5) * $period}]
@@ -1461,7 +1351,7 @@ proc loop::model_step {corner dir fit state transistors shape account} {
     set folder [spice::folder $dir model_probe [list $osdi]]
     spice::write [file join $folder model.cir] [model_deck $model $state [expr {$settle_start + 1e-9}] \
         [expr {$settle_start + 0.5e-9}] $shape]
-    lassign [lindex [run_all [list [list $folder model.cir]] spent] 0] log cpu
+    run $folder model.cir
     set ref_edge [lindex [edges [read_table [file join $folder model.dat]] v(ref) $vdd] 0]
     if {$ref_edge eq ""} {
         error "the model probe gives no reference edge"
@@ -1471,22 +1361,45 @@ proc loop::model_step {corner dir fit state transistors shape account} {
     foreach name {model model_without_step} step [list $transistor_step 0] {
         set folder [spice::folder $dir $name [list $osdi]]
         spice::write [file join $folder model.cir] [model_deck $model $state [expr {$ref_edge + $step - 10e-12}] $stop $shape]
-        lappend runs [list $folder model.cir]
+        lappend runs [list loop::run $folder model.cir]
     }
+    spice::parallel $runs
     set errors {}
-    foreach name {model model_without_step} result [run_all $runs spent] {
-        set cpu [expr {$cpu + [lindex $result 1]}]
+    foreach name {model model_without_step} {
         set table [read_table [file join $dir $name model.dat]]
         set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
         lappend errors [measure::phase_errors $ref_edges [edges $table v(fb) $vdd]]
     }
     set response [lmap error [lindex $errors 0] flat [lindex $errors 1] {expr {$error - $flat}}]
+    log [format "model run: response to the step %s ps, oscillator scaled by %.5f" \
+        [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]] $scale]
+    return $response
+}
+
+# The paired group at one shape: the rest of the lock code search, then the
+# transistor runs and the model runs side by side. Returns the search's
+# free-running run, the transistor results and the model's response.
+proc loop::paired {corner dir trim fit shape} {
+    set free [lock_search $corner $dir $trim $fit $shape]
+    lassign [spice::parallel [list \
+        [list loop::transistor_pair $corner $dir $trim $fit $free $shape] \
+        [list loop::model_response $corner $dir $fit $free $shape]]] transistors response
+    list $free $transistors $response
+}
+
+# The paired group on the ladder of shapes, so that every run of the group
+# shares one time step and one reference shape. Returns the group's result
+# and its shape.
+proc loop::pair_group {corner dir trim fit} {
+    variable transistor_step
+    lassign [spice::ladder "transistor and model runs" shape [shapes] {
+        paired $corner $dir $trim $fit $shape
+    }] result shape
+    lassign $result free transistors response
     set step_error [step_error $response [dict get $transistors response] $transistor_step]
-    log [format "model run: response to the step %s ps, oscillator scaled by %.5f, cpu %.1f s" \
-        [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]] $scale $cpu]
     log [format "model run: largest difference from the transistor response %.2f ps of a %.0f ps step" \
         [expr {$step_error * $transistor_step * 1e12}] [expr {$transistor_step * 1e12}]]
-    dict create step_error $step_error cpu $cpu
+    list $free $transistors $step_error $shape
 }
 
 # the slip count larger in magnitude, the first on a tie
@@ -1512,40 +1425,30 @@ proc loop::main {} {
     set divide [chosen_divide]
     log "corner [dict get $corner name], N = $divide"
 
+    set jobs [spice::jobs [spice::cores]]
+    log "up to $jobs runs at once"
+
+    # The calibration and the first coarse sweep need nothing of each other.
+    # Every later deck starts as soon as its inputs exist.
     set started [clock milliseconds]
-    set calibration [trim::calibrate [file join $dir trim]]
+    lassign [spice::parallel [list \
+        [list trim::calibrate [file join $dir trim]] \
+        [list loop::coarse_sweep $corner [file join $dir fit coarse] [lindex [coarse_sets] 0]]]] calibration coarse
     set trim [dict get $calibration code]
-    set trim_cpu [dict get $calibration cpu_s]
-    log [format "trim code %d, cpu %.1f s" $trim $trim_cpu]
-    set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim]]
-    set fit_cpu [expr {[dict get $fit cpu] + [dict get $fit match_cpu]}]
+    log [format "trim code %d, cpu %.1f s" $trim [loop::spent $dir trim/*]]
+    set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim $coarse]]
     set fitted [clock milliseconds]
 
-    # The settling cases and the transistor and model runs share no state,
-    # so the cases run in the background where the pool allows.
-    set settle_spent 0.0
+    # The settling cases and the paired group share no state. The case 32
+    # codes off, which runs longest, goes first.
     set lock [expr {int(round([dict get $fit lock]))}]
-    set presets [dict create lock_transient $lock offset_transient [expr {$lock + $settle_offset}]]
-    set background_cases [settle_begin $corner $dir $trim $fit settle_spent]
-    set results [dict create]
-    if {![dict exists $background_cases lock_transient]} {
-        dict set results lock_transient [settle_collect $corner $dir $trim $fit lock_transient $lock $background_cases settle_spent]
-    }
-
-    set spent 0.0
-    lassign [with_shapes "transistor and model runs" {
-        set transistors [transistor $corner $dir $trim [dict get $fit band] $fit $shape spent]
-        set model [model_step $corner $dir $fit [dict get $transistors state] $transistors $shape spent]
-        list $transistors $model
-    }] results_pair shape
-    lassign $results_pair transistors model
-    set cases {}
-    foreach name {lock_transient offset_transient} {
-        if {![dict exists $results $name]} {
-            dict set results $name [settle_collect $corner $dir $trim $fit $name [dict get $presets $name] $background_cases settle_spent]
-        }
-        lappend cases [settle_finish $corner $dir $name [dict get $presets $name] [dict get $results $name]]
-    }
+    set offset [expr {$lock + $settle_offset}]
+    lassign [spice::parallel [list \
+        [list loop::settle_case $corner $dir $trim $fit offset_transient $offset] \
+        [list loop::pair_group $corner $dir $trim $fit] \
+        [list loop::settle_case $corner $dir $trim $fit lock_transient $lock]]] offset_case group lock_case
+    lassign $group free transistors step_error shape
+    set cases [list $lock_case $offset_case]
     set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set after_fit [expr {([clock milliseconds] - $fitted) / 1000.0}]
@@ -1565,7 +1468,7 @@ proc loop::main {} {
     spice::figure correction_sign [dict get $transistors sign]
     spice::figure power_mw [expr {[dict get $transistors power] * 1e3}]
     spice::figure ref_spur_dbc [dict get $transistors spur]
-    spice::figure step_error_pct [expr {[dict get $model step_error] * 100}]
+    spice::figure step_error_pct [expr {$step_error * 100}]
     foreach case $cases {
         spice::figure settle_cycles [dict get $case cycles]
     }
@@ -1582,21 +1485,22 @@ proc loop::main {} {
     spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
     spice::figure integral_gain [dict get $fit gain]
     spice::figure oscillator_fit_error_pct [expr {[dict get $fit fit_error] * 100}]
-    spice::figure settled_frequency_error_pct [expr {[dict get $transistors fit_error] * 100}]
-    spice::figure transistor_lock_code [expr {[lindex [dict get $transistors state] 0] / 64.0}]
-    spice::figure free_running_drift_ps [expr {[dict get $transistors drift] * 1e12}]
-    spice::figure lock_code_searches [dict get $transistors searches]
+    spice::figure settled_frequency_error_pct [expr {[dict get $free fit_error] * 100}]
+    spice::figure transistor_lock_code [expr {[lindex [dict get $free state] 0] / 64.0}]
+    spice::figure free_running_drift_ps [expr {[dict get $free drift] * 1e12}]
+    spice::figure lock_code_searches [dict get $free searches]
     spice::figure step_free_error_ps [expr {[dict get $transistors level_error] * 1e12}]
-    spice::figure trim_cpu_s $trim_cpu
-    spice::figure fit_cpu_s $fit_cpu
+    spice::figure trim_cpu_s [spent $dir trim/*]
+    spice::figure fit_cpu_s [spent $dir fit/* lock_code]
     foreach case $cases {
         spice::figure settle_cpu_s [dict get $case cpu]
     }
-    spice::figure settle_all_cpu_s $settle_spent
-    spice::figure transistor_cpu_s [dict get $transistors cpu]
-    spice::figure model_cpu_s [dict get $model cpu]
-    spice::figure pair_all_cpu_s $spent
-    spice::figure bench_cpu_s [expr {$trim_cpu + $fit_cpu + $settle_spent + $spent}]
+    spice::figure settle_all_cpu_s [spent $dir lock_transient offset_transient probe_*]
+    spice::figure transistor_cpu_s [spent $dir free_running* transistor*]
+    spice::figure model_cpu_s [spent $dir model*]
+    spice::figure pair_all_cpu_s [spent $dir free_running* transistor* model*]
+    spice::figure bench_cpu_s [spent $dir *]
+    spice::figure pool_runs $jobs
     spice::figure after_fit_wall_s $after_fit
     spice::figure bench_wall_s $wall
 }

@@ -111,19 +111,31 @@ test value_at-missing {a missing vector fails} -body {
     loop::value_at [loop::read_table [scratch_table table.dat]] flash 2e-10
 } -returnCodes error -match glob -result *
 
-# cpu time from a log
+# CPU seconds from the runner's records
 
-test cpu_seconds-line {the analysis time, not the elapsed time} -body {
-    loop::cpu_seconds [case with_time.log]
-} -result 2.56353
+proc with_records {records script} {
+    set saved $spice::finished
+    set spice::finished [lmap record $records {
+        lassign $record dir cpu
+        dict create dir $dir deck run.cir cpu $cpu failed 0
+    }]
+    set status [catch {uplevel 1 $script} result options]
+    set spice::finished $saved
+    return -options $options $result
+}
 
-test cpu_seconds-none {a log without the line fails} -body {
-    loop::cpu_seconds [case without_time.log]
-} -returnCodes error -result {the log gives no analysis time}
+test spent-patterns {runs below the corner's folder that match any pattern} -body {
+    with_records {{/c/trim/calibration_50ps 2.0} {/c/trim/calibration_20ps 30.5}
+        {/c/fit/coarse/sweep_first 4.0} {/c/lock_code 10.0} {/c/free_running 100.0}
+        {/c/free_running_1 50.0} {/c/transistor 7.0} {/c/other/trim/x 1000.0}} {
+        list [loop::spent /c trim/*] [loop::spent /c fit/* lock_code] [loop::spent /c free_running* transistor*] \
+            [loop::spent /c *]
+    }
+} -result {32.5 14.0 157.0 1203.5}
 
-test cpu_seconds-empty {an empty log fails} -body {
-    loop::cpu_seconds ""
-} -returnCodes error -result {the log gives no analysis time}
+test spent-none {no matching run is no CPU} -body {
+    with_records {{/c/trim/calibration_50ps 2.0}} {loop::spent /c model*}
+} -result 0.0
 
 # device count
 
@@ -311,34 +323,6 @@ test reference_spur-unsorted {edges out of order fail} -body {
     loop::reference_spur [lreverse [modulated_edges 0.5e-12 10]] 4e-9
 } -returnCodes error -match glob -result *
 
-# one time step and one reference shape for paired runs
-
-test with_shapes-first {a script that runs is evaluated once, at the first shape} -body {
-    set calls {}
-    set result [loop::with_shapes test {lappend calls $shape; expr {42}}]
-    list $result $calls
-} -result {{42 {5e-12 0}} {{5e-12 0}}}
-
-test with_shapes-repeat {a time step too small repeats the whole script at the next shape} -body {
-    set calls {}
-    set result [loop::with_shapes test {
-        lappend calls $shape
-        if {[llength $calls] < 4} {error "run/b: time step too small"}
-        expr {7}
-    }]
-    list $result $calls
-} -result {{7 {3e-12 1}} {{5e-12 0} {3e-12 0} {2e-12 0} {3e-12 1}}}
-
-test with_shapes-other {any other failure is raised at once} -body {
-    set calls {}
-    catch {loop::with_shapes test {lappend calls $shape; error "measure x is missing"}} message
-    list $message $calls
-} -result {{measure x is missing} {{5e-12 0}}}
-
-test with_shapes-exhausted {a time step too small at every shape fails} -body {
-    loop::with_shapes test {error "run/a: time step too small"}
-} -returnCodes error -match glob -result {test: time step too small at every shape*}
-
 test reference-pulse {the pulse reference starts off the grid} -body {
     lindex [split [loop::reference 1e-9 {5e-12 0}] \n] 0
 } -result {vref ref_source 0 pulse(0 {vdd} 1.0005e-09 2e-11 2e-11 1.98e-09 4e-09)}
@@ -485,121 +469,118 @@ test lock_cycle-empty {no reference edges fail} -body {
     loop::lock_cycle {} 1e-9 4e-9
 } -returnCodes error -match glob -result {*empty*}
 
-# The pool with a stand-in ngspice that records when each run starts and
-# ends, sleeps, and prints its deck's name as the analysis time.
+# runs through the runner, with a stand-in ngspice, whose line for each
+# finished run is left out of the test output
+
+set spice::progress 0
+
+
 proc stand_in {dir body} {
     file mkdir [file join $dir bin]
     spice::write [file join $dir bin ngspice] "#!/bin/sh\n$body\n"
     file attributes [file join $dir bin ngspice] -permissions 0755
 }
 
-proc pool_runs {dir names} {
-    set runs {}
-    foreach name $names {
-        set folder [file join $dir $name]
-        file mkdir $folder
-        spice::write [file join $folder $name.cir] "* $name\n"
-        lappend runs [list $folder $name.cir]
-    }
-    return $runs
-}
-
-# most runs at once, from the start and end lines of the record
-proc most_at_once {record} {
-    set handle [open $record]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set count 0
-    set most 0
-    foreach line $lines {
-        if {[lindex $line 0] eq "start"} {
-            incr count
-            set most [expr {max($most, $count)}]
-        } else {
-            incr count -1
-        }
-    }
-    return $most
-}
-
-proc with_stand_in {dir jobs script} {
+proc with_stand_in {dir script} {
     set path $::env(PATH)
-    set saved [expr {[info exists ::env(KUMEX_JOBS)] ? $::env(KUMEX_JOBS) : ""}]
     set ::env(PATH) "[file join $dir bin]:$path"
-    set ::env(KUMEX_JOBS) $jobs
     set status [catch {uplevel 1 $script} result options]
     set ::env(PATH) $path
-    set ::env(KUMEX_JOBS) $saved
     return -options $options $result
 }
 
-set sleeper {record=$(dirname $(pwd))/record.txt
-name=$(basename "$2" .cir)
-echo "start $name" >> "$record"
-sleep 0.4
-echo "end $name" >> "$record"
-echo "Total analysis time (seconds) = ${name#run}"}
+# The stand-in stops the first run of each folder with a time step too
+# small and lets the next one end.
+set stopper {if [ -e tried ]; then echo "run $(cat tried)"; exit 0; fi
+echo 1 > tried
+echo 'doAnalyses: TRAN:  Timestep too small; time = 2e-09'
+echo 'run simulation(s) aborted'}
 
-test run_all-order {results in the order of the runs, each with its own CPU time} -body {
-    set dir [file join $scratch pool_order]
-    stand_in $dir $sleeper
-    set runs [pool_runs [file join $dir runs] {run3 run1 run2}]
-    set spent 0.0
-    set results [with_stand_in $dir 2 {loop::run_all $runs spent}]
-    list [lmap result $results {lindex $result 1}] $spent
-} -result {{3 1 2} 6.0}
+test run-failed-log-kept {the log of a failed attempt is kept beside the repeat} -body {
+    set dir [file join $scratch run_kept]
+    stand_in $dir $stopper
+    set folder [file join $dir runs one]
+    file mkdir $folder
+    spice::write [file join $folder deck.cir] "* one\n"
+    with_stand_in $dir {
+        set first [catch {loop::run $folder deck.cir} message options]
+        set log [loop::run $folder deck.cir]
+    }
+    list $first [lindex [dict get $options -errorcode] 1] [string trim $log] \
+        [string match {*Timestep too small*} [loop::read_text [file join $folder failed_0.log]]]
+} -result {1 step {run 1} 1}
 
-test run_all-jobs {no more runs at once than the jobs allow, and as many} -body {
-    set dir [file join $scratch pool_jobs]
-    stand_in $dir $sleeper
-    set spent 0.0
-    with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3 run4 run5}] spent}
-    most_at_once [file join $dir runs record.txt]
-} -result 2
+test run-passed-log-replaced {the log of an attempt that ran is not kept as failed} -body {
+    set dir [file join $scratch run_replaced]
+    stand_in $dir {echo "ran $(pwd)"}
+    set folder [file join $dir runs one]
+    file mkdir $folder
+    spice::write [file join $folder deck.cir] "* one\n"
+    with_stand_in $dir {
+        loop::run $folder deck.cir
+        loop::run $folder deck.cir
+    }
+    glob -nocomplain -directory $folder -tails *.log
+} -result deck.log
 
-test run_all-one-job {one job runs the decks one after another} -body {
-    set dir [file join $scratch pool_one]
-    stand_in $dir $sleeper
-    set spent 0.0
-    with_stand_in $dir 1 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3}] spent}
-    most_at_once [file join $dir runs record.txt]
+test run-cpu-recorded {each run's CPU seconds go into the runner's records} -body {
+    set dir [file join $scratch run_cpu]
+    stand_in $dir {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo done}
+    set folder [file join $dir runs one]
+    file mkdir $folder
+    spice::write [file join $folder deck.cir] "* one\n"
+    with_stand_in $dir {loop::run $folder deck.cir}
+    expr {[spice::spent $folder] > 0}
 } -result 1
 
-test run_all-background {a run in the background takes a slot} -body {
-    set dir [file join $scratch pool_background]
-    stand_in $dir $sleeper
-    set spent 0.0
-    set most [with_stand_in $dir 2 {
-        lassign [pool_runs [file join $dir runs] {run9}] long
-        set loop::background [list [loop::launch $long]]
-        loop::run_all [pool_runs [file join $dir runs] {run1 run2}] spent
-        set handle [lindex $loop::background 0]
-        while {![spice::ended $handle]} {after 100}
-        loop::collect $handle spent
-        set loop::background {}
-        most_at_once [file join $dir runs record.txt]
-    }]
-    list $most $spent
-} -result {2 12.0}
+# a result shared by the tasks that need it
 
-test run_all-step-failure {a stopped run fails with its cause after the others end} -body {
-    set dir [file join $scratch pool_failure]
-    stand_in $dir {name=$(basename "$2" .cir)
-if [ "$name" = run2 ]; then echo 'doAnalyses: TRAN:  Timestep too small; time = 2e-09'; echo 'run simulation(s) aborted'; fi
-sleep 0.2
-echo "Total analysis time (seconds) = ${name#run}"}
-    set spent 0.0
-    set status [catch {with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1 run2 run3}] spent}} message]
-    list $status [string match {*run2: time step too small*} $message] $spent \
-        [file exists [file join $dir runs run2 failed_0.log]]
-} -result {1 1 6.0 1}
+proc reset_shared {} {
+    set loop::kept {}
+    set loop::pending {}
+}
 
-test run_all-missing-time {a run whose log gives no analysis time fails} -body {
-    set dir [file join $scratch pool_no_time]
-    stand_in $dir {echo done}
-    set spent 0.0
-    with_stand_in $dir 2 {loop::run_all [pool_runs [file join $dir runs] {run1}] spent}
-} -returnCodes error -match glob -result {*no analysis time*}
+proc shared_task {name} {
+    loop::shared key {
+        lappend ::shared_calls $name
+        yield
+        yield
+        string cat edge_of_$name
+    }
+}
+
+test shared-once {tasks side by side run the script once and share its result} -body {
+    reset_shared
+    set ::shared_calls {}
+    set results [spice::parallel {{shared_task first} {shared_task second}} 2]
+    list $::shared_calls $results
+} -result {first {edge_of_first edge_of_first}}
+
+test shared-failure {a failure is given to every task, with its error code} -body {
+    reset_shared
+    set ::shared_calls {}
+    proc failing_task {name} {
+        loop::shared key {
+            lappend ::shared_calls $name
+            yield
+            return -code error -errorcode {SPICE step {{}}} "run/probe: stopped"
+        }
+    }
+    catch {spice::parallel {{failing_task first} {failing_task second}} 2} message options
+    list $::shared_calls [lindex [dict get $options -errorcode] 1] [llength [split $message \n]]
+} -result {first {step step} 2}
+
+test shared-keys {each key runs its own script} -body {
+    reset_shared
+    list [loop::shared a {expr {1}}] [loop::shared b {expr {2}}] [loop::shared a {expr {3}}]
+} -result {1 2 1}
+
+test shared-outside {a call outside any task runs the script in the caller} -body {
+    reset_shared
+    set value 5
+    loop::shared k {incr value}
+    list $value [loop::shared k {incr value}]
+} -result {6 6}
 
 # N from the corner parameter
 
@@ -720,6 +701,87 @@ test next_lock_code-garbled {a garbled frequency fails} -body {
 test next_lock_code-short {one code alone fails} -body {
     loop::next_lock_code {400} {3.740e9} 3.75e9 500e3
 } -returnCodes error -match glob -result {*two codes*}
+
+# the lock code search, with the lock code run as its first run
+
+proc search_fit {shape {drift 0.5e-12}} {
+    set fit [band_fit -0.05]
+    dict set fit f_center 3.75e9
+    dict set fit band 8
+    dict set fit code 500
+    dict set fit lock 500.4
+    dict set fit code_frequency 3.7495e9
+    dict set fit i_lock 3e-3
+    dict set fit i_code 1e-6
+    dict set fit dac_gain 5e5
+    dict set fit gain 11
+    dict set fit code_shape $shape
+    dict set fit code_run [free_edges lock_code {32000 0} $drift]
+    return $fit
+}
+
+# a free-running run whose settled fb period is 4 ns plus the drift, after
+# a short first cycle
+proc free_edges {name state drift} {
+    dict create name $name state $state buffer_delay 30e-12 devices 750 \
+        fb_edges [list 1.1e-9 3.6e-9 7.6e-9 [expr {11.6e-9 + $drift}] [expr {15.6e-9 + 2 * $drift}]]
+}
+
+# Free-running runs in place of ngspice, each with the next drift, and the
+# name and code of each run made
+proc with_free_runs {drifts script} {
+    set ::free_drifts $drifts
+    set ::free_calls {}
+    rename loop::free_run saved_free_run
+    proc loop::free_run {corner dir name trim band state gain shape} {
+        set ::free_drifts [lassign $::free_drifts drift]
+        lappend ::free_calls [list $name [expr {[lindex $state 0] / 64.0}]]
+        free_edges $name $state $drift
+    }
+    set status [catch {uplevel 1 $script} result options]
+    rename loop::free_run {}
+    rename saved_free_run loop::free_run
+    return -options $options $result
+}
+
+test lock_search-code-run {the lock code run ends the search when its fb period is within 1.5 ps} -body {
+    with_free_runs {} {
+        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}]
+    }
+    list [dict get $free name] [dict get $free searches] [format %.3g [dict get $free drift]] \
+        [lmap edge [dict get $free edges] {format %.6g $edge}] $::free_calls
+} -result {lock_code 0 5e-13 {7.6e-09 1.16005e-08 1.5601e-08} {}}
+
+test lock_search-other-shape {the lock code run of another shape is not used} -body {
+    with_free_runs {0.2e-12} {
+        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {3e-12 0}]
+    }
+    list [dict get $free name] [dict get $free searches] $::free_calls
+} -result {free_running 0 {{free_running 500.40625}}}
+
+test lock_search-next {a lock code run outside 1.5 ps sends the search to the matched code} -body {
+    with_free_runs {-3e-12 0.4e-12} {
+        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0} 5e-12] {5e-12 0}]
+    }
+    list [dict get $free name] [dict get $free searches] [lmap call $::free_calls {lindex $call 0}] \
+        [format %.4g [dict get $free fit_error]]
+} -result {free_running_1 1 {free_running free_running_1} -0.001292}
+
+test lock_search-bound {the search stops after two runs beyond the matched code} -body {
+    with_free_runs {5e-12 5e-12 5e-12 5e-12} {
+        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0} 5e-12] {5e-12 0}]
+    }
+    list [dict get $free name] [dict get $free searches] [llength $::free_calls] [format %.3g [dict get $free drift]]
+} -result {free_running_2 2 3 5e-12}
+
+test lock_search-garbled {a lock code run without a whole fb cycle leaves the search to the matched code} -body {
+    set fit [search_fit {5e-12 0}]
+    dict set fit code_run fb_edges {1e-9 2e-9}
+    with_free_runs {0.1e-12} {
+        set free [loop::lock_search {vdd 0.7} /c 67 $fit {5e-12 0}]
+    }
+    dict get $free name
+} -result free_running
 
 # settled fb edge of the free-running run
 

@@ -72,10 +72,10 @@ In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + st
 | Step | Runs |
 |---|---|
 | Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
-| Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16), two at a time |
-| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
+| Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16) |
+| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated, the first run of the lock code search; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
 | Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
-| Free-running runs | 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, repeated up to twice at a code found from the last two codes on transistors while the fb period differs from 4 ns by more than 1.5 ps; the last places the fb edge |
+| Free-running runs | the rest of the lock code search while the fb period differs from 4 ns by more than 1.5 ps: 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, then up to twice at a code found from the last two codes on transistors; the last run of the search places the fb edge |
 | Transistor runs | ten reference cycles from the transistor ring's lock code, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
 | Model runs | a probe, then the same ten cycles with and without the step, side by side |
 
@@ -83,7 +83,7 @@ The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8
 
 At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The free-running, transistor and model runs load the transistor ring's lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-The transistor runs start in lock at the transistor ring's own lock code, found in the same bench. The lock code run gives the ring's frequency on transistors at the fitted code, and the DAC gain of the fit gives the code for N times 250 MHz. A free-running run at that code measures the mean fb period over the fb edges after 3 ns. While it differs from the reference period by more than 1.5 ps, the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The code, the remaining fb period error and the number of repeats are printed. The bound is above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code), because a repeat can stop at the operating point and send the whole group of paired runs to the next shape. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
+The transistor runs start in lock at the transistor ring's own lock code, found in the same bench by the lock code search. Every run of the search is the same free-running deck at a different code, and measures the mean fb period over the fb edges after 3 ns. The first is the lock code run at the fitted code, which also gives the ring's frequency on transistors there. When its mean fb period lies within 1.5 ps of the reference period, the search ends with it. Otherwise the DAC gain of the fit gives the code for N times 250 MHz, and a free-running run at that code follows. While its fb period differs from the reference period by more than 1.5 ps, the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The last run of the search places the fb edge that the ten cycles follow, so the lock code run serves as that run when the search ends with it. It does so only when the paired group runs at the lock code run's shape; at a later shape the search starts again from the code of the match. The code, the remaining fb period error and the number of repeats beyond the run at the code of the match are printed. The bound is above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code), because a repeat can stop at the operating point and send the whole group of paired runs to the next shape. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
 
 The ten cycles follow the first fb edge of the free-running run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
 
@@ -95,7 +95,9 @@ The two settling cases are not subtracted from each other, so each runs at its o
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck goes through one pool, `loop::run_all`, which starts a deck as soon as fewer than `spice::jobs` decks run (`KUMEX_JOBS`, 2 by default). The two halves of an oscillator sweep also run side by side, or one after the other with `KUMEX_JOBS=1`. The settling cases and the transistor runs share no state. The case 32 codes off starts in the background once the oscillator is fitted and counts against that limit, and so does the case from the lock code when three decks may run. Otherwise the case from the lock code runs first in the foreground, and the free-running, transistor and model runs follow beside the case 32 codes off.
+Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration and the first coarse sweep, which needs no trim, run side by side. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, three chains run as tasks of the pool: the case 32 codes off, which runs longest and goes first, the paired group, and the case from the lock code. The two cases share the probe of a shape, which the first to need it runs. In the paired group, the rest of the lock code search comes first, and then the two transistor runs and the model runs, which need only the free-running run, go side by side. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
+
+Every CPU figure is a sum of the runner's records of finished runs (`spice::spent`), which take the CPU seconds of each run's process tree from the bench's account of its reaped children, failed attempts and probes included. The runner prints one line on stderr for each finished run with its CPU seconds, and the bench keeps the log of each failed attempt beside its repeat as `failed_N.log`.
 
 ## Figures
 
@@ -112,15 +114,16 @@ Every deck goes through one pool, `loop::run_all`, which starts a deck as soon a
 | beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
 | oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
 | settled_frequency_error_pct | free-running | matched ring frequency at the transistor ring's lock code against the transistor ring's, in percent |
-| transistor_lock_code, free_running_drift_ps, lock_code_searches | free-running | the code with its fraction at which the ten-cycle runs start, the mean fb period there less 4 ns, and the free-running runs beyond the first |
+| transistor_lock_code, free_running_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the mean fb period there less 4 ns, and the free-running runs beyond the one at the code of the match |
 | step_free_error_ps | transistor without the step | largest \|fb - ref\| at any of its ten edges |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
 | settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
-| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, bench_cpu_s, after_fit_wall_s, bench_wall_s | all | CPU seconds of each step, of every settling run and every paired run with the repeats and probes, of the bench, and the wall time after the fit and of the bench |
+| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, bench_cpu_s | all | CPU seconds from the runner's records: the calibration, the fit with the lock code run, each settling case, every settling run with the probes, the free-running runs after the lock code run with both transistor runs, the model runs, every paired run, and the bench, each with its failed attempts |
+| pool_runs, after_fit_wall_s, bench_wall_s | all | runs at once in the bench's pool, and the wall time after the lock code run and of the bench |
 
 The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
-The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at tt and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`.
+The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at `CORNER` (tt by default) and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`. `signoff sim` prints the bench's output only when the bench ends, so the target follows the bench's log while it runs and shows the runner's line for each finished run and the bench's own lines.
 
 ## Results
 
