@@ -31,7 +31,7 @@ set step [expr {max(1, int(ceil($span / 8.0)))}]
 set script [join [list \
     "set terminal pngcairo size 800,500 font 'Sans,10'" \
     "set output '[file normalize $output]'" \
-    "set title 'Settling run from the lock code at N = 15, [file tail [file normalize $folder]], transistors with a fitted oscillator and divider'" \
+    "set title 'Settling run from the lock code at N = 15, [file tail [file normalize $folder]], transistors with a fitted oscillator and divider' noenhanced" \
     "set xlabel 'time (ns)'" \
     "set ylabel 'phase error, fb - ref (ps)'" \
     "set y2label 'integral dac code'" \
