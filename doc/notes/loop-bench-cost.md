@@ -33,7 +33,30 @@ These decks were rerun outside the bench on the same header and cell netlists, t
 
 ## Decks side by side
 
-Every deck of the bench now goes through one pool that starts a deck as soon as fewer than `spice::jobs` are running (`KUMEX_JOBS`, 2 by default). The case 32 codes off, which runs until lock and is the longest deck, starts in the background as soon as the oscillator is fitted, and the case from the lock code, then the free-running, transistor and model runs, which follow from its settled state, run beside it. The paired decks keep one time step and one reference shape as before.
+The bench first ran its decks through a pool of its own, two at a time by default, with the case 32 codes off started in the background. Its decks now run as tasks of the runner's pool, which holds `spice::jobs [spice::cores]` runs at once and shares the machine's cores with the other benches of a whole run. Each deck starts as soon as its inputs exist: the first coarse sweep beside the calibration, and after the lock code run three chains side by side, the case 32 codes off, the paired group and the case from the lock code. In the paired group the model runs go beside the two transistor runs, since they need only the free-running run. The paired decks keep one time step and one reference shape through `spice::ladder`.
+
+The lock code run is the first run of the lock code search, and the search ends with it when its mean fb period lies within 1.5 ps of the reference period. It then serves as the free-running run that the ten cycles follow, and the free-running run at the code of the match is not made. At tt and N = 15 the lock code run at code 500 gave 3999.96 ps, so the search ended there.
+
+## Runner pool
+
+Both runs are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml loop --corner tt_0p70v_25c` on the same cell netlists, the first with the bench's own pool and the second with the runner's pool (run by `make lock`), one after the other beside other benches of the machine (load 7 on 8 cores). The CPU seconds are the runner's lines for each finished run. The same deck cost 56.5 s in the first run and 85.4 s in the second (the lock code run), so the load moves each step's CPU by up to half as much again.
+
+| Step | Own pool, CPU s | Runner's pool, CPU s |
+|---|---|---|
+| calibration | 136.1 | 123.0 |
+| oscillator fit, sweeps and operating points | 25.6 | 41.5 |
+| lock code run | 56.5 | 85.4 |
+| settling probe and both cases | 712.1 | 725.8 |
+| free-running run at the code of the match | 67.7 | not made |
+| both transistor runs | 618.5 | 510.7 |
+| model runs | 1.5 | 1.3 |
+| bench, sum of the runs | 1618 | 1488 |
+| bench process tree, user and system (`/usr/bin/time`) | 1624 | 1498 |
+| bench_cpu_s as printed | 1673 (ngspice's analysis time) | 1488 (`spice::spent`) |
+| wall time after the lock code run (`after_fit_wall_s`) | 802 | 737 |
+| wall time of the bench (`bench_wall_s`) | 1016 | 962 |
+
+With two runs at once the wall time after the lock code run is about half the CPU seconds of the runs that follow it, so the gain is the free-running run that is no longer made. Without `KUMEX_JOBS` the pool holds the machine's cores, and the longest chain after the lock code run is the probe and the case 32 codes off, about 460 CPU seconds at tt.
 
 ## Figures
 
