@@ -474,7 +474,6 @@ test lock_cycle-empty {no reference edges fail} -body {
 
 set spice::progress 0
 
-
 proc stand_in {dir body} {
     file mkdir [file join $dir bin]
     spice::write [file join $dir bin ngspice] "#!/bin/sh\n$body\n"
