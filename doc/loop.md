@@ -89,7 +89,7 @@ The ten cycles follow the first fb edge of the free-running run after 3 ns that 
 
 The transistor runs contain no source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small remaining frequency offset of the lock code on transistors. The model's response is found the same way and compared cycle by cycle.
 
-Every run of a pair shares one largest time step and one reference shape: the free-running runs of the search after the lock code run, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone.
+Every run of a pair shares one largest time step and one reference shape: the free-running run that the ten cycles follow, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run stands in the group only at the shape it ran at.
 
 The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
 
