@@ -56,7 +56,28 @@ Both runs are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml loop --corner tt_0p70
 | wall time after the lock code run (`after_fit_wall_s`) | 802 | 737 |
 | wall time of the bench (`bench_wall_s`) | 1016 | 962 |
 
-With two runs at once the wall time after the lock code run is about half the CPU seconds of the runs that follow it, so the gain is the free-running run that is no longer made. Without `KUMEX_JOBS` the pool holds the machine's cores, and the longest chain after the lock code run is the probe and the case 32 codes off, about 460 CPU seconds at tt.
+Every deck that both runs made is the same deck, folder paths aside. The settling and fit figures are the same to the last printed digit. The ten cycles started at code 500, the lock code run, in place of code 499.922, where the first run made the free-running run at +0.59 ps a cycle, and the figures of the ten cycles moved with the start code.
+
+| Figure | Own pool, ten cycles from code 499.922 | Runner's pool, ten cycles from code 500 |
+|---|---|---|
+| correction_ratio | 1.039 | 1.030 |
+| ref_spur_dbc | -51.34 | -55.2 |
+| step_error_pct | 7.713 | 4.745 |
+| step_free_error_ps | 6.709 | 6.589 |
+| transistor_lock_code, free_running_drift_ps | 499.9, +0.5883 | 500, -0.04094 |
+| settled_frequency_error_pct | 0.01462 | 0 |
+| power_mw, correction_sign, cycle_slips | 2.408, 1, 0 | 2.408, 1, 0 |
+
+The pair decks that the runner's pool writes from the first run's free-running run at code 499.922 are the same decks as the first run's, so the move to the runner alone moves no figure. At ff the lock code run at code 416 gave +3.58 ps a cycle, the search went on to code 421.328 as before, and every figure of `KUMEX_JOBS=2 signoff sim signoff/kumex.toml loop --corner ff_0p735v_m40c` is the same to the last printed digit in both runs.
+
+| ff_0p735v_m40c | Own pool | Runner's pool |
+|---|---|---|
+| bench, sum of the runs, CPU s | 1753 | 1814 |
+| bench process tree, user and system, CPU s | 1761 | 1825 |
+| wall time after the lock code run, s | 784 | 751 |
+| wall time of the bench, s | 1126 | 1146 |
+
+With two runs at once the wall time after the lock code run is about half the CPU seconds of the runs that follow it, so at tt the gain is the free-running run that is no longer made, and at ff there is none. Without `KUMEX_JOBS` the pool holds the machine's cores. The longest chain after the lock code run is then the probe and the case 32 codes off, 457 CPU seconds at tt and 428 at ff in these runs, against 737 and 751 s of wall time with two runs at once. No run was made with the larger pool.
 
 ## Figures
 
