@@ -1499,10 +1499,9 @@ proc loop::main {} {
     spice::figure transistor_cpu_s [spent $dir free_running* transistor*]
     spice::figure model_cpu_s [spent $dir model*]
     spice::figure pair_all_cpu_s [spent $dir free_running* transistor* model*]
-    spice::figure bench_cpu_s [spent $dir *]
-    spice::figure pool_runs $jobs
+    spice::figure runs_cpu_s [spent $dir *]
     spice::figure after_fit_wall_s $after_fit
-    spice::figure bench_wall_s $wall
+    spice::cost_figures
 }
 
 proc loop::read_text {path} {

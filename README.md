@@ -63,7 +63,7 @@ The power figure leaves out the logic, which runs as RTL through ngspice's d_cos
 
 ## Sign-off
 
-The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Three faults are planted in copies of the project by `signoff` itself. `loss_limit_halving` in the logic is caught by the logic bench, and `switch_enable_clear` in the clock switch by the spine bench's `switch_pulse` row. `steering_share_fins` in the steering cell lowers the model bench's bandwidth at ss below 6 MHz, but the bandwidth row already fails at ff without it, so the fault stands in `signoff/pending` until that row passes.
+The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Two faults are planted in copies of the project by `signoff` itself, each aimed at a short bench whose row it moves. `loss_limit_halving` in the logic is caught by the logic bench, and `switch_enable_clear` in the clock switch by the switch bench's `switch_held_clear` row. The steering fault and the layout fault stand in `signoff/pending` with their reasons.
 
 ## Getting started
 
@@ -76,7 +76,7 @@ Two commands set up and run a fresh machine from the repository's root:
 
 `.ci/run` runs `make test` and then `signoff run signoff/kumex.toml` whole. The tools it needs are ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys, tclsh 8.6, python3 (standard library only, for the jitter budget), gnuplot (installed by the Makefile from Debian's `gnuplot-nox` when missing) and `signoff`. One bench at one corner runs with `signoff sim signoff/kumex.toml BENCH --corner tt_0p70v_25c`.
 
-Longer runs are make targets outside CI.
+Longer runs, and benches whose decks feed no row, are make targets outside CI. Each writes what it ran, failures included, under `build/`.
 
 | Target | Run |
 |---|---|
@@ -86,6 +86,9 @@ Longer runs are make targets outside CI.
 | `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
 | `make lock-across-n` | the loop bench at N = 8 and N = 15 at the three corners, with its results in `build/lock-across-n/results.md` |
 | `make tuning` | the ring bench at the three corners, and the tuning plot |
+| `make ring-settling` | the ring's settling after a trim step with and without the vtail bypass, at the three corners |
+| `make tdc-nominal` | the flash line's codes and step error on the nominal devices, at the three corners |
+| `make dac-nominal` | the integral DAC's carry and mid steps on the nominal devices, at the three corners |
 
 ## Repository
 

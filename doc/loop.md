@@ -118,8 +118,9 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | step_free_error_ps | transistor without the step | largest \|fb - ref\| at any of its ten edges |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
 | settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
-| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, bench_cpu_s | all | CPU seconds from the runner's records: the calibration, the fit with the lock code run, each settling case, every settling run with the probes, the free-running runs after the lock code run with both transistor runs, the model runs, every paired run, and the bench, each with its failed attempts |
-| pool_runs, after_fit_wall_s, bench_wall_s | all | runs at once in the bench's pool, and the wall time after the lock code run and of the bench |
+| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records: the calibration, the fit with the lock code run, each settling case, every settling run with the probes, the free-running runs after the lock code run with both transistor runs, the model runs, every paired run, and every run of the bench, each with its failed attempts |
+| after_fit_wall_s | all | wall time after the lock code run |
+| pool_runs, bench_cpu_s, bench_wall_s | all | runs at once in the bench's pool, the CPU seconds of the bench's process and its reaped children, and its wall time |
 
 The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
 
