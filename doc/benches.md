@@ -37,7 +37,8 @@ A failed run raises an error whose message names the folder, the deck and the fi
 | drift | 3 and 2 ps | each deck alone |
 | model bench oscillator sweep | 5, 3 and 2 ps | both halves together |
 | jitter estimate band runs | 4, 3 and 2 ps | one deck |
-| spine band search, sequence, start and mismatch seeds | 3 and 2 ps | each deck alone |
+| spine band search, sequence and mismatch seeds | 3 and 2 ps | each deck alone |
+| switch probe, sequence and start | 3 and 2 ps | each deck alone |
 
 ## CPU seconds
 

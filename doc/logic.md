@@ -454,3 +454,26 @@ A run of `signoff sim signoff/kumex.toml logic --corner tt_0p70v_25c` with `KUME
 The CPU seconds of a run vary with the load of the machine. An earlier run of the same `operation` and `loss_in_change` decks, with more of the machine busy, gave 517.4 s and 503.5 s. With four runs at once the wall time is that of `operation` and the reset test, because `neighbour_high` takes the place of `failed_calibration` when it ends.
 
 The fault `loss_limit_halving` in the configuration drops the halving of the loss detector's limit. On a copy of the project with its patch, the same command gave `logic.failures` = 2: `loss_in_lock` and `loss_in_change` each flagged 2.76 periods after the first missing edge, and the other 11 cases passed.
+
+### Switch bench
+
+`benches/switch.tcl` is the command bench `switch`. It runs the clock switch with the ring buffer before it and the four-level spine after it, each loaded by its next stage. The ring buffer drives the switch and the divider, each acknowledge drives 1 fF, the synchroniser input of the logic, and the spine ends in the tile clock pin. The PLL input, the reference, `sel`, `rst_n` and `ref_lost` come from sources through 200 ohm with 20 ps edges, so that the bench places every edge and needs no ring. The ring-driven runs, with the duty at each N and the mismatch seeds, stay in the spine bench.
+
+The decks are plain ngspice files in `benches/switch/`. The bench copies a deck into a run folder of its own and writes beside it `corner.sp`, which includes the corner's header, the cells and `spice/spine.sp`, and for the sequence `params.sp`, which sets the reset times `reset1` to `reset4` and the length `stop`. ngspice looks for a relative include in the working directory first and then beside the including file, so a deck runs as it stands with `ngspice -b DECK` from its run folder. Each deck ends its control section with `quit`, because ngspice in batch mode runs a deck with `.meas` lines once more after the control section.
+
+| Run | Deck | Length | Cases |
+|---|---|---|---|
+| `probe` | `sequence.sp` | 3 ns | none; its `.meas` `pll_rise` gives a rising edge of the buffered PLL input, from which the resets are placed |
+| `sequence` | `sequence.sp` | 87.5 ns | PLL input at 3.75 GHz, and at 2.0 GHz from 33 ns with the divider's modulus from 15 to 8. Resets with the PLL selected at 0.06, 0.3, 0.55 and 0.8 of a period after a rising edge, each held 1.6 ns. A request to the reference at 17 ns and back to the PLL at 19.3 ns while the move is pending. The move to the reference at 31 ns. A reset with the reference selected, 60 ps after its rising edge. A request to the PLL at 56 ns and back to the reference at 63.65 ns while the move is pending. The move to the PLL at 72 ns, with the reference stopped high at 77 ns and `ref_lost` at 82.2 ns |
+| `start` | `start.sp` | 32.7 ns | Both enables set at power-up and cleared by reset at once. The ring's first narrow pulses of 30 to 115 ps, then 24 halves at 3.75 GHz, with the PLL enable set through its synchroniser. The ring stopped high and reset held until the held clear clears the PLL enable |
+
+Each case is judged by the levels of `ack_pll` and `ack_ref` at fixed times after its event. The request back to the PLL must also pass one whole reference pulse to the spine end, and in the start the spine end must stay still until the ring starts. A case that fails fails the bench after the figures are printed. Every run is on the runner's ladder of 3 and 2 ps.
+
+| Figure | Meaning |
+|---|---|
+| `held_clear_ns` | time from the reset with the ring stopped high to the fall of `ack_pll`, the start deck's `.meas` `held_clear` |
+| `min_pulse_ps` | shortest pulse at the spine end over the sequence and the start, between crossings of half the supply. A pulse that does not reach 80% of the swing counts as no width |
+| `probe_cpu_s`, `sequence_cpu_s`, `start_cpu_s`, `switch_cpu_s` | CPU seconds of each run and of the three, from the runner's process accounting |
+| `wall_s` | wall time of the bench |
+
+`switch.held_clear_ns` is held by the row `switch_held_clear` to at least 8.5 ns, two reference periods and 0.5 ns, and `switch.min_pulse_ps` by the row `switch_case_pulse` to at least 106.67 ps, 40% of the 3.75 GHz period. The fault `switch_enable_clear` is aimed at `switch_held_clear`.
