@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] .. scripts stimulus.tcl]
 namespace eval spine {
     variable period_pll [expr {1.0 / 3.75e9}]
     variable period_ref 4e-9
-    variable half_pll [expr {$period_pll / 2}]
     variable edge 20e-12
     variable spine_file [file join $spice::root spice spine.sp]
 
@@ -193,14 +192,6 @@ proc spine::switch_circuit {} {
         append text "c$net $net 0 'cwire*cscale'\n"
     }
     append text "xspine out tile vdd_spine 0 spine\n"
-    return $text
-}
-
-# the pll input from a source through 200 ohm, for the deck with the ring stopped
-proc spine::source_circuit {} {
-    set text "vsupply vdd 0 {vdd}\n"
-    append text "rpll pll_source ring 200\nxring_buffer ring pll vdd 0 ring_buffer\n"
-    append text "cring ring 0 'cwire*cscale'\ncpll pll 0 'cwire*cscale'\n"
     return $text
 }
 
@@ -457,14 +448,9 @@ proc spine::main {} {
     variable corner
     variable vdd
     variable netlist
-    variable period_pll
-    variable period_ref
-    variable half_pll
-    variable edge
     variable targets
     variable coarse_bands
     variable top_code
-    variable rate_tolerance
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set netlist [dict get $corner netlist]
@@ -527,122 +513,28 @@ proc spine::main {} {
     set initial [initial_lines [file join $folder operating.ic]]
     puts stderr [format "spine: trim %d, %.0f s cpu in the calibration and %.0f s in the band search" $trim $trim_cpu $search_cpu]
 
-    # The sequence starts as its first 3 ns, run alone, so that the ring's
-    # edges there place each reset at its phase.
-    set ring_settings [list [list 0 {*}[dict get $settings 15]] [list 33e-9 {*}[dict get $settings 8]]]
-    set folder [spice::folder $dir probe]
-    spice::write [file join $folder probe.cir] [sequence_deck "first 3 ns of the sequence" $trim $ring_settings $initial \
-        {1 {}} {0 {0.3e-9 1}} {0 {}} 3e-9 3e-9 probe.txt]
-    spice::stepped [list [list $folder probe.cir 600]] {3p 2p}
-    set probe_cpu [spice::spent [file join $dir probe]]
-    set probe [measure::read_table [file join $folder probe.txt]]
-    lassign [window [dict get $probe time] [dict get $probe v(pll)] 1e-9 3e-9] part_times part_pll
-    set ring_rises [measure::crossings $part_times $part_pll [expr {0.5 * $vdd}] rise]
-    if {[llength $ring_rises] < 4} {
-        error "[llength $ring_rises] ring edges from 1 to 3 ns"
-    }
-    set ring_period [expr {([lindex $ring_rises end] - [lindex $ring_rises 0]) / ([llength $ring_rises] - 1)}]
-
-    # Reset mid-clock with the pll selected at N = 15, at four phases after
-    # a rising edge, each held until the pll enable has cleared through its
-    # synchroniser and released until it is set again.
-    set resets {0.3e-9 1}
-    set states {}
-    set spacing [expr {13 * $ring_period}]
-    set pll_resets {}
-    set first_edge [edge_after $ring_rises 3e-9]
-    set index 0
-    foreach phase {0.06 0.3 0.55 0.8} {
-        set time [expr {$first_edge + $index * $spacing + $phase * $ring_period}]
-        lappend pll_resets $time
-        lappend resets $time 0 [expr {$time + 1.6e-9}] 1
-        lappend states [expr {$time + 1.55e-9}] v(ack_pll) 0 "reset with the pll selected" \
-            [expr {$time + $spacing - 0.15e-9}] v(ack_pll) 1 "release with the pll selected"
-        incr index
-    }
-
-    # A request back to the pll while the move to the reference is pending:
-    # the reference synchroniser has taken the request when sel rises
-    # again, so one whole reference pulse reaches the tile between the two.
-    set selects {17e-9 0 19.3e-9 1}
-    lappend states 18.9e-9 v(ack_pll) 0 "request to the reference" \
-        24e-9 v(ack_ref) 1 "request back to the pll" 27.9e-9 v(ack_ref) 0 "request back to the pll" \
-        29e-9 v(ack_pll) 1 "request back to the pll"
-    set duty_n15 {29.2e-9 31e-9}
-
-    # the move to the reference, and N = 8 loaded at 33 ns
-    lappend selects 31e-9 0
-    lappend states 32.9e-9 v(ack_pll) 0 "move to the reference" 39.5e-9 v(ack_ref) 1 "move to the reference"
-
-    # reset with the reference selected, 60 ps after its rising edge
-    set ref_resets {41.07e-9}
-    lappend resets 41.07e-9 0 47.6e-9 1
-    lappend states 47.5e-9 v(ack_ref) 0 "reset with the reference selected" \
-        55.5e-9 v(ack_ref) 1 "release with the reference selected"
-
-    # A request back to the reference while the move to the pll is pending:
-    # the reference enable has cleared and the pll synchroniser has taken
-    # the request when sel falls again, so the pll enable is set for a
-    # cycle or two.
-    lappend selects 56e-9 1 63.65e-9 0
-    lappend states 63.5e-9 v(ack_ref) 0 "request to the pll" 71.5e-9 v(ack_ref) 1 "request back to the reference" \
-        71.5e-9 v(ack_pll) 0 "request back to the reference"
-
-    # The reference stops high during the move to the pll, before its
-    # enable has cleared. ref_lost clears it without a reference edge, and
-    # the logic's sel, which follows ref_lost, is already high.
-    lappend selects 72e-9 1
-    set ref_stop 77.5e-9
-    set lost_time 82.2e-9
-    lappend states 81.9e-9 v(ack_ref) 1 "reference stopped high" 82.7e-9 v(ack_ref) 0 "reference lost" \
-        85e-9 v(ack_pll) 1 "reference lost"
-    set duty_n8 {85.2e-9 87.5e-9}
-    set stop 87.5e-9
-
+    # The ring switches the tile in both directions at each N, as the chip
+    # does around a change of N: from the pll to the reference at N = 15,
+    # N = 8 loaded, back to the pll and to the reference again at N = 8,
+    # N = 15 loaded and back to the pll. Resets, requests back during a
+    # pending switch and the lost reference run in the switch bench.
+    set ring_settings [list [list 0 {*}[dict get $settings 15]] [list 5e-9 {*}[dict get $settings 8]] \
+        [list 35e-9 {*}[dict get $settings 15]]]
+    set selects {3e-9 0 15.3e-9 1 31e-9 0 43.3e-9 1}
+    set states {2.9e-9 v(ack_pll) 1 "power-up with the pll selected" 4.9e-9 v(ack_pll) 0 "move to the reference at N = 15"
+        11.5e-9 v(ack_ref) 1 "move to the reference at N = 15" 23.9e-9 v(ack_ref) 0 "move to the pll at N = 8"
+        26e-9 v(ack_pll) 1 "move to the pll at N = 8" 34.5e-9 v(ack_pll) 0 "move to the reference at N = 8"
+        39.5e-9 v(ack_ref) 1 "move to the reference at N = 8" 51.9e-9 v(ack_ref) 0 "move to the pll at N = 15"
+        53e-9 v(ack_pll) 1 "move to the pll at N = 15"}
+    set duty_n8 {26.2e-9 31e-9}
+    set duty_n15 {53.2e-9 55e-9}
+    set stop 55e-9
 
     set runs {}
     set folder [spice::folder $dir sequence]
     spice::write [file join $folder sequence.cir] [sequence_deck "sequence on one transient" $trim $ring_settings $initial \
-        [list 1 $selects] [list 0 [lrange $resets 0 end]] [list 0 [list $lost_time 1]] $ref_stop $stop sequence.txt]
+        [list 1 $selects] {0 {0.3e-9 1}} {0 {}} $stop $stop sequence.txt]
     lappend runs [list $folder sequence.cir 1800]
-
-    # Start with the ring held stopped and both enables set, as after a bad
-    # power-up: reset clears them at once, since its delay starts
-    # discharged. The ring's first narrow pulses come from a source, because
-    # the ring itself starts from its bias over microseconds. Then the ring
-    # stops high and reset clears the pll enable after its delay.
-    set start_ring 3e-9
-    set halves {30e-12 40e-12 55e-12 70e-12 85e-12 100e-12 115e-12}
-    set time $start_ring
-    set points "0 0 [format %.6g $time] 0"
-    set level 0
-    foreach width [concat $halves [lrepeat 24 $half_pll]] {
-        set level [expr {1 - $level}]
-        append points " [format %.6g [expr {$time + $edge}]] [expr {$level * $vdd}]"
-        set time [expr {$time + $width}]
-        append points " [format %.6g $time] [expr {$level * $vdd}]"
-    }
-    set stopped [expr {$time + $edge}]
-    set held [expr {$stopped + 1e-9}]
-    set start_stop [expr {$held + 25e-9}]
-    set deck [header "start with the ring stopped"]
-    append deck [source_circuit]
-    append deck [switch_circuit]
-    append deck "vpll pll_source 0 pwl($points)\n"
-    append deck "vref ref_source 0 [reference $start_stop]\n"
-    append deck "vsel sel_source 0 {vdd}\n"
-    append deck "vrst rst_source 0 [steps 0 [list 1.3e-9 1 $held 0]]\n"
-    append deck "vlost lost_source 0 0\n"
-    set high {pll_n pll4_master en_pll ref_n ref2_master en_ref ref_lost_n clear_ref_n}
-    set low {ack_pll_n ack_ref_n pll_p pll4_hold pll4_slave ref_p ref2_hold ref2_slave reset_slow clear_ref}
-    append deck ".ic v(ack_pll)=$vdd v(ack_ref)=$vdd"
-    foreach node $high {append deck " v(xswitch.$node)=$vdd"}
-    foreach node $low {append deck " v(xswitch.$node)=0"}
-    append deck "\n"
-    append deck [control start.txt $start_stop]
-    set start_folder [spice::folder $dir start]
-    spice::write [file join $start_folder start.sp] $deck
-    lappend runs [list $start_folder start.sp 900]
 
     # mismatch: each device instance draws its own threshold offset, the
     # ring's included, and the ring starts from the nominal operating point
@@ -658,30 +550,18 @@ proc spine::main {} {
             $mismatch_cells $mismatch_header ".options seed=$seed\n"]
         lappend runs [list $seed_folder mismatch.sp 600]
     }
-    puts stderr "spine: running the sequence, the start and [llength $seeds] mismatch seeds at [dict get $corner name]"
+    puts stderr "spine: running the sequence and [llength $seeds] mismatch seeds at [dict get $corner name]"
     spice::parallel [lmap entry $runs {list spice::stepped [list $entry] {3p 2p}}]
-    set runs_cpu [expr {[spice::spent [file join $dir sequence]] + [spice::spent [file join $dir start]] \
-        + [spice::spent [file join $dir mismatch*]]}]
+    set runs_cpu [expr {[spice::spent [file join $dir sequence]] + [spice::spent [file join $dir mismatch*]]}]
     set sequence [measure::read_table [file join $dir sequence sequence.txt]]
-    set start [measure::read_table [file join $start_folder start.txt]]
-
-    # each reset's phase on the sequence's own ring edges
-    set rises [measure::crossings [dict get $sequence time] [dict get $sequence v(pll)] [expr {0.5 * $vdd}] rise]
-    foreach time $pll_resets phase [phases $rises $pll_resets] {
-        puts stderr [format "spine: reset at %.3f ns, %.3f of the ring period after its rising edge" [expr {$time * 1e9}] $phase]
-    }
 
     # Figures first, so that a case that fails below still leaves the
     # shortest pulse and the duties for signoff to judge.
     set pll_period [expr {1.0 / [lindex $targets 1]}]
     set sequence_widths [pulses $sequence]
-    set start_widths [pulses $start]
-    puts stderr [format "spine: shortest pulse %.1f ps in the sequence and %.1f ps in the start" \
-        [expr {1e12 * [measure::worst $sequence_widths min]}] [expr {1e12 * [measure::worst $start_widths min]}]]
+    puts stderr [format "spine: shortest pulse %.1f ps in the sequence" [expr {1e12 * [measure::worst $sequence_widths min]}]]
     spice::figure trim_code $trim
     spice::figure min_pulse_ps [expr {1e12 * [measure::worst $sequence_widths min]}]
-    spice::figure min_pulse_ps [expr {1e12 * [measure::worst $start_widths min]}]
-    spice::figure held_clear_ns [expr {1e9 * [held_clear $start $held]}]
     foreach seed $seeds {
         set table [measure::read_table [file join $dir mismatch$seed mismatch.txt]]
         set widths [pulses $table]
@@ -705,25 +585,14 @@ proc spine::main {} {
     spice::figure pll_n8_ghz [expr {$f8 / 1e9}]
     spice::figure duty_nominal_n15_pct $duty15
     spice::figure duty_nominal_n8_pct $duty8
-    spice::figure spine_delay_ps [expr {1e12 * [mean [delays $sequence {19.3e-9}]]}]
+    spice::figure spine_delay_ps [expr {1e12 * [mean [delays $sequence {43.3e-9}]]}]
     spice::figure trim_cpu_s $trim_cpu %.1f
     spice::figure search_cpu_s $search_cpu %.1f
-    spice::figure probe_cpu_s $probe_cpu %.1f
     spice::figure sequence_cpu_s $runs_cpu %.1f
-    spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $probe_cpu + $runs_cpu}] %.1f
+    spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $runs_cpu}] %.1f
 
-    # every case of the sequence and the start went as the switch should
+    # every move of the sequence went as the switch should
     check_states $sequence $states
-    check_reference $sequence {19.3e-9} {28.5e-9}
-    check_states $start [list 1.2e-9 v(ack_pll) 0 "power-up with both enables set" \
-        1.2e-9 v(ack_ref) 0 "power-up with both enables set" \
-        $start_ring v(ack_pll) 0 "power-up with both enables set" \
-        [expr {$held - 0.1e-9}] v(ack_pll) 1 "ring started" \
-        [expr {$start_stop - 0.1e-9}] v(ack_pll) 0 "reset with the ring stopped high"]
-    set first [lindex [measure::crossings [dict get $start time] [dict get $start v(tile)] [expr {0.5 * $vdd}] both] 0]
-    if {$first eq "" || $first < $start_ring} {
-        error "the spine end toggled before the ring started"
-    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
