@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+# the spine bench's measures of the spine end and the acknowledges
 source [file join [file dirname [info script]] spine.tcl]
 
 namespace eval switch {
@@ -11,7 +12,6 @@ namespace eval switch {
     variable phases {0.06 0.3 0.55 0.8}
     variable spacing 13
     variable first_after 3e-9
-    variable hold 1.6e-9
 
     # the probe's length, and the rising edge of the deck's own source that
     # it places the resets from before the buffer's delay is known

@@ -156,7 +156,7 @@ The clock switch reports each of its two enables on its own output, `ack_pll` an
 | `rst_n` low at power-up | the held clear acts at once, because its delay starts discharged |
 | `ref_lost` rises | the reference enable clears at once, without a reference edge |
 
-The held clear's delay is 11.15 ns at tt_0p70v_25c, 13.83 ns at ss_0p665v_125c and 8.70 ns at ff_0p735v_m40c in the spine bench's start run on the schematic, longer at every corner than the two reference periods of the synchronised clear. The held clear releases as soon as `rst_n` rises, and its delay recharges within about a nanosecond, so the next reset again clears a running clock through the synchronisers. A reset shorter than the delay clears a stopped clock's enable only at power-up.
+The held clear's delay is 11.15 ns at tt_0p70v_25c, 13.83 ns at ss_0p665v_125c and 8.70 ns at ff_0p735v_m40c in the switch bench's start run on the schematic, longer at every corner than the two reference periods of the synchronised clear. The held clear releases as soon as `rst_n` rises, and its delay recharges within about a nanosecond, so the next reset again clears a running clock through the synchronisers. A reset shorter than the delay clears a stopped clock's enable only at power-up.
 
 ## Timing
 
@@ -477,3 +477,16 @@ Each case is judged by the levels of `ack_pll` and `ack_ref` at fixed times afte
 | `wall_s` | wall time of the bench |
 
 `switch.held_clear_ns` is held by the row `switch_held_clear` to at least 8.5 ns, two reference periods and 0.5 ns, and `switch.min_pulse_ps` by the row `switch_case_pulse` to at least 106.67 ps, 40% of the 3.75 GHz period. The fault `switch_enable_clear` is aimed at `switch_held_clear`.
+
+Runs of `signoff sim signoff/kumex.toml switch --corner CORNER` with `KUMEX_JOBS=1`, one run at a time, gave these figures on the schematic netlists of the leaf cells, with the CPU seconds of each run from the runner's account. The faulted runs are the same command in a copy of the project with the patch of the fault `switch_enable_clear` applied and its netlists rebuilt.
+
+| Corner | `held_clear_ns` | Shortest pulse, sequence | Shortest pulse, start | CPU, probe, sequence and start | CPU, all runs |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 11.15 | 132.8 ps | 121.0 ps | 6.4, 189.9 and 67.4 s | 263.7 s |
+| ss_0p665v_125c | 13.83 | 129.6 ps | 122.7 ps | 10.5, 192.9 and 50.7 s | 254.1 s |
+| ff_0p735v_m40c | 8.70 | 132.9 ps | 123.6 ps | 11.5, 221.3 and 53.2 s | 286.0 s |
+| tt_0p70v_25c, fault | 0.055 | 93.2 ps | 121.0 ps | 7.4, 174.3 and 60.1 s | 241.9 s |
+| ss_0p665v_125c, fault | 0.073 | 87.4 ps | 122.7 ps | 7.9, 187.8 and 48.0 s | 243.7 s |
+| ff_0p735v_m40c, fault | 0.043 | 94.0 ps | 123.6 ps | 6.7, 184.7 and 50.5 s | 241.9 s |
+
+Under the fault every reset with the PLL selected clears the PLL enable at once, so the reset 0.3 of a period after a rising edge cuts a high phase at the spine end, and with the ring stopped high the enable clears as soon as reset falls. Both rows fail at every corner. The cases' levels still hold, so the bench itself ends without an error. The divider, as the ring buffer's second load, is the largest block of the decks after the switch. The start deck without it took 32.7 s of CPU at tt_0p70v_25c in the spine bench before the start moved here.
