@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module trim_calibration #(
-  parameter int SETTLE_CYCLES = 250
+  parameter int         SETTLE_CYCLES = 250,
+  parameter logic [6:0] START_CODE    = 7'd64
 ) (
   input  logic       clock,
   input  logic       reset_n,
@@ -39,7 +40,7 @@ module trim_calibration #(
   // search
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      trim       <= 7'd64;
+      trim       <= START_CODE;
       busy       <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module trim_cosim (
+module trim_cosim #(
+  parameter logic [6:0] START_CODE = 7'd64
+) (
   input  logic [3:0]  inputs,
   output logic [10:0] outputs
 );
@@ -15,7 +17,7 @@ module trim_cosim (
   // | start   | 2    |    | busy    | 8    |
   // | early   | 3    |    | done    | 9    |
   // |         |      |    | fail    | 10   |
-  trim_calibration calibration (
+  trim_calibration #(.START_CODE(START_CODE)) calibration (
     .clock   (inputs[0]),
     .reset_n (inputs[1]),
     .start   (inputs[2]),

@@ -65,9 +65,28 @@ test rtl-encoder {segmented codes 0, 31, 32, 511, 512 and 1023} -body {
     bench dac_encoder_tb [file join $root rtl dac_encoder.sv]
 } -result passed
 
-test rtl-trim-calibration {steps on fresh decisions, 16 reversals, fail at either end, reset} -body {
+test rtl-trim-calibration {from 64, steps on fresh decisions, 16 reversals, fail at either end, reset} -body {
     bench trim_calibration_tb [file join $root rtl trim_calibration.sv]
 } -result passed
+
+test rtl-trim-start-code {reset loads the start code, and the calibration runs from it down to the threshold} -body {
+    bench trim_calibration_tb [file join $root rtl trim_calibration.sv] -Ptrim_calibration_tb.START=90
+} -result passed
+
+test rtl-trim-cosim-start-code {the wrapper passes its start code to the calibration, 64 unless given} -body {
+    set codes {}
+    foreach option {{} -Ptrim_cosim.START_CODE=90} {
+        set vvp [file join $::work trim_cosim.vvp]
+        exec iverilog -g2012 -o $vvp -s trim_cosim {*}$option \
+            [file join $root rtl trim_calibration.sv] [file join $root rtl trim_cosim.sv] 2>@1
+        set handle [open $vvp]
+        set text [read $handle]
+        close $handle
+        lappend codes [regexp -all {\.param/l "START_CODE" [^\n]*C4<1000000>;} $text] \
+            [regexp -all {\.param/l "START_CODE" [^\n]*C4<1011010>;} $text]
+    }
+    return $codes
+} -result {2 0 0 2}
 
 test rtl-trim-lint {verilator lint of the calibration and its wrapper} -body {
     exec verilator --lint-only -Wall --quiet --top-module trim_cosim \

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module trim_calibration_tb;
+module trim_calibration_tb #(
+  parameter logic [6:0] START = 7'd64
+);
 
   `include "checks.svh"
 
@@ -16,7 +18,7 @@ module trim_calibration_tb;
   logic       done;
   logic       fail;
 
-  trim_calibration #(.SETTLE_CYCLES(SETTLE)) dut (.*);
+  trim_calibration #(.SETTLE_CYCLES(SETTLE), .START_CODE(START)) dut (.*);
 
   logic clock_enable = 1'b1;
 
@@ -160,7 +162,7 @@ module trim_calibration_tb;
     #1 reset_n = 1'b0;
     unknown = 0;
     for (int k = 0; k < 40; k++) begin
-      #0.5 if (!outputs_known() || trim != 7'd64 || fast || busy || done || fail)
+      #0.5 if (!outputs_known() || trim != START || fast || busy || done || fail)
         unknown++;
     end
     check(unknown == 0, $sformatf("%0d samples in reset unknown or not at reset values", unknown));
@@ -170,14 +172,15 @@ module trim_calibration_tb;
     @(negedge clock);
     reset_n = 1'b1;
     repeat (10) @(posedge clock);
-    #0.5 check(outputs_known() && trim == 7'd64 && !fast && !busy,
+    #0.5 check(outputs_known() && trim == START && !fast && !busy,
                "idle after reset with early unknown");
 
-    // from 64 up and down, with either phase of the detector's divider
-    converge(64, 75, 1'b0, "up, phase 0");
-    converge(74, 75, 1'b1, "again at the same threshold, phase 1");
-    converge(74, 40, 1'b1, "down, phase 1");
-    converge(39, 90, 1'b0, "up, phase 0 from 39");
+    // from the start code to 75, then up and down, with either phase of the
+    // detector's divider
+    converge(START, 75, 1'b0, "from the start code, phase 0");
+    converge(trim, 75, 1'b1, "again at the same threshold, phase 1");
+    converge(trim, 40, 1'b1, "down, phase 1");
+    converge(trim, 90, 1'b0, "up, phase 0");
 
     // a calibration that can't succeed ends at the right end, also when it
     // starts from the other end
@@ -199,9 +202,9 @@ module trim_calibration_tb;
     repeat (30) @(posedge clock);
     @(negedge clock);
     clock_enable = 1'b0;
-    #1 check(busy && trim > 7'd64, "running before the reset");
+    #1 check(busy && trim > START, "running before the reset");
     reset_n = 1'b0;
-    #0.5 check(outputs_known() && trim == 7'd64 && !busy && !fast && !done && !fail,
+    #0.5 check(outputs_known() && trim == START && !busy && !fast && !done && !fail,
                "reset without a clock");
     clock_enable = 1'b1;
 
