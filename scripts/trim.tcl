@@ -169,11 +169,30 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
     lappend lines "  meas tran replica_delay trig v(even) val=$half td=\$even_from rise=1 targ v(xbbpd.a_done) val=$half td=\$even_from rise=1"
     lappend lines "  meas tran unloaded_delay trig v(odd) val=$half td=\$even_from rise=1 targ v(xbbpd.b_done) val=$half td=\$even_from rise=1"
     lappend lines "end"
-    lappend lines "wrdata calibration.txt [join [lrange $saved 0 11]]"
+    lappend lines "wrdata calibration.txt [join [table]]"
     lappend lines "rusage everything"
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
+}
+
+# the vectors of the table that the deck writes, in its order
+proc trim::table {} {
+    variable bits
+    set nets {early done fail busy}
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend nets trim$i
+    }
+    lappend nets bias_tdc
+    lmap net $nets {format v(%s) $net}
+}
+
+proc trim::table_column {vector} {
+    set column [lsearch -exact [table] $vector]
+    if {$column < 0} {
+        error "the trim table has no $vector"
+    }
+    return $column
 }
 
 # The second replica that times the clear, with its gate and the load of the
@@ -210,12 +229,62 @@ proc trim::fresh {cells} {
 }
 
 # The co-simulated logic, compiled into the run folder and named relative to
-# it, since ngspice lowercases the path that d_cosim is given.
-proc trim::compile {folder} {
+# it, since ngspice lowercases the path that d_cosim is given. Reset loads
+# the start code, 64 as in the product unless another is given.
+proc trim::compile {folder {start 64}} {
     set rtl [file join $spice::root rtl]
-    exec iverilog -g2012 -o [file join $folder trim_cosim.vvp] -s trim_cosim \
+    exec iverilog -g2012 -o [file join $folder trim_cosim.vvp] -s trim_cosim -Ptrim_cosim.START_CODE=[start_code $start] \
         [file join $rtl trim_calibration.sv] [file join $rtl trim_cosim.sv] 2>@1
     return trim_cosim.vvp
+}
+
+proc trim::start_code {start} {
+    variable bits
+    if {![string is entier -strict $start] || $start < 0 || $start >= (1 << $bits)} {
+        error "the start code $start is not a whole code from 0 to [expr {(1 << $bits) - 1}]"
+    }
+    return [expr {$start}]
+}
+
+# The logic's decisions from the start to done, read from the trim bits that
+# the deck writes. Every decision steps the code by one and so toggles bit
+# 0, whose level is the given column of the table (time and value for each
+# vector, as wrdata writes it). Edges before the start pulse, while reset
+# settles the outputs, are not decisions.
+proc trim::decisions {path column vdd from} {
+    if {[catch {open $path} handle]} {
+        error "no trim table to count the decisions in: $handle"
+    }
+    set half [expr {$vdd / 2.0}]
+    set count 0
+    set rows 0
+    set high ""
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set time [lindex $line [expr {2 * $column}]]
+        set level [lindex $line [expr {2 * $column + 1}]]
+        if {![string is double -strict $time] || ![string is double -strict $level]} {
+            close $handle
+            error "the trim table $path has an unreadable line: $line"
+        }
+        incr rows
+        if {$time <= $from} {
+            set high [expr {$level > $half}]
+            continue
+        }
+        set now [expr {$level > $half}]
+        if {$high ne "" && $now != $high} {
+            incr count
+        }
+        set high $now
+    }
+    close $handle
+    if {$rows == 0} {
+        error "the trim table $path is empty"
+    }
+    return $count
 }
 
 # code and timing figures from the log of a calibration, with the clear's
@@ -260,10 +329,12 @@ proc trim::result {log vdd {clear 0}} {
 # Runs the calibration at the corner and returns a dict of the converged code
 # and the run's timing figures. A mismatch copy of the netlist gives its own
 # subcircuit names in cells, and its header in place of the corner's. With
-# clear set, the run also times the clear. The CPU seconds count every
-# attempt.
-proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""}} {
+# clear set, the run also times the clear. The logic starts from the start
+# code, 64 as in the product unless another is given. The CPU seconds count
+# every attempt.
+proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""} {start 64}} {
     variable largest_steps
+    set start [start_code $start]
     if {$netlist eq ""} {
         set netlist [dict get [spice::corner] netlist]
     }
@@ -272,24 +343,33 @@ proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""}} {
     set before [spice::spent $folders]
     set from_rest 0
     lassign [spice::ladder "trim: calibration" largest_step $largest_steps {
-        attempt $dir $netlist $cells $clear $header $largest_step from_rest
-    }] log largest_step
+        attempt $dir $netlist $cells $clear $header $start $largest_step from_rest
+    }] run largest_step
+    lassign $run log folder
     set result [result $log $vdd $clear]
+    set code [dict get $result code]
+    set decisions [decisions [file join $folder calibration.txt] [table_column v(trim0)] $vdd \
+        [spice::measure $log start_time]]
+    if {$decisions < abs($code - $start) || ($decisions - abs($code - $start)) % 2} {
+        error "trim: $decisions decisions cannot step the code from $start to $code"
+    }
+    dict set result start_code $start
+    dict set result decisions $decisions
     dict set result cpu_s [expr {[spice::spent $folders] - $before}]
     dict set result largest_step $largest_step
     set clear_text [expr {$clear ? [format ", clear error %.4f %%" [dict get $result replica_clear_error_pct]] : ""}]
-    puts stderr [format "trim: code %d after %.0f ns, c32 error %.3f %%%s, %.0f s cpu at a %g ps limit" \
-        [dict get $result code] [dict get $result calibration_ns] [dict get $result c32_error_pct] \
+    puts stderr [format "trim: code %d from %d in %d decisions after %.0f ns, c32 error %.3f %%%s, %.0f s cpu at a %g ps limit" \
+        $code $start $decisions [dict get $result calibration_ns] [dict get $result c32_error_pct] \
         $clear_text [dict get $result cpu_s] [expr {$largest_step * 1e12}]]
     return $result
 }
 
-# One rung of the calibration's ladder, and its log. Some mismatch seeds of
+# One rung of the calibration's ladder, its log and its folder. Some mismatch seeds of
 # the summed bias give no operating point by any stepping. Such a run starts
 # again from rest, all nodes at 0 V with the supply on, as at power-up, and
 # the bias starts itself well before the calibration does. The rungs after
 # it start from rest as well.
-proc trim::attempt {dir netlist cells clear header largest_step rest} {
+proc trim::attempt {dir netlist cells clear header start largest_step rest} {
     upvar 1 $rest from_rest
     while 1 {
         set name [format calibration_%gps [expr {$largest_step * 1e12}]]
@@ -297,10 +377,10 @@ proc trim::attempt {dir netlist cells clear header largest_step rest} {
             append name _from_rest
         }
         set folder [spice::folder $dir $name]
-        set vvp [compile $folder]
+        set vvp [compile $folder $start]
         spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear $header]
         if {![catch {spice::run $folder trim.cir 1200 paused} log options]} {
-            return $log
+            return [list $log $folder]
         }
         set code [dict get $options -errorcode]
         if {$from_rest || [lindex $code 0] ne "SPICE" || [lindex $code 1] ne "operating_point"} {

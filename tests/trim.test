@@ -39,6 +39,38 @@ proc log {code {replica 4.1e-9} {unloaded 0.1e-9} {fresh 4.1e-9} {done 0.7} {fai
     return $text
 }
 
+# A trim table as the deck writes it, time and value for each vector, with
+# trim bit 0 stepping at each given time after starting at the given level.
+# Every other vector sits at 0 V.
+proc table {edges {level 0} {vdd 0.7}} {
+    set text ""
+    set column [trim::table_column v(trim0)]
+    set vectors [llength [trim::table]]
+    set times {0 1e-9 2e-9 2e-8}
+    foreach edge $edges {
+        lappend times [expr {$edge - 5e-12}] [expr {$edge + 5e-12}]
+    }
+    lappend times 3.5e-7
+    foreach time [lsort -real $times] {
+        set high [expr {$level ^ ([llength [lmap edge $edges {expr {$edge < $time ? 1 : [continue]}}]] & 1)}]
+        set row {}
+        for {set i 0} {$i < $vectors} {incr i} {
+            lappend row [format %.8e $time] [format %.8e [expr {$i == $column && $high ? $vdd : 0.0}]]
+        }
+        append text " [join $row {  }] \n"
+    }
+    return $text
+}
+
+# decision times of a calibration, one every 16 ns from 36.1 ns
+proc decision_times {count} {
+    set times {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {36.1e-9 + 16e-9 * $i}]
+    }
+    return $times
+}
+
 proc results {log} {
     set result [trim::result $log 0.7 1]
     list [dict get $result code] [dict get $result c32_error_pct] [dict get $result replica_clear_error_pct]
@@ -161,13 +193,18 @@ test compile-capitals {the logic is compiled into a folder with capitals and nam
 # A stand-in for spice::run, in place while a script runs: it notes each
 # run in the runner's record with 2.5 CPU seconds for a failed one and 12.5
 # for one that goes through, and fails as the runner does, with the cause
-# and line in the error code.
+# and line in the error code. A run that goes through ends at code 67 after
+# ::decisions decisions.
+set decisions 19
 proc with_runs {body script} {
     file delete -force $::scratch
     file mkdir $::scratch
     rename spice::run spice::real_run
     rename trim::compile trim::real_compile
-    proc trim::compile {folder} {return $folder/trim_cosim.vvp}
+    proc trim::compile {folder {start 64}} {
+        lappend ::compiled $start
+        return $folder/trim_cosim.vvp
+    }
     proc spice::run {dir deck timeout pauses} "
         set failure \[apply {{dir} {$body}} \$dir\]
         if {\$failure ne {}} {
@@ -177,6 +214,7 @@ proc with_runs {body script} {
                 \"ngspice reported a failure in \$dir/\$deck: \$line\"
         }
         lappend spice::finished \[dict create dir \$dir deck \$deck cpu 12.5 failed 0\]
+        spice::write \[file join \$dir calibration.txt\] \[::table \[::decision_times \$::decisions\]\]
         return \[::log 67\]
     "
     set status [catch {uplevel 1 $script} result options]
@@ -249,6 +287,116 @@ test calibrate-header {a header given in place of the corner's is the one the de
     set lines [trim::circuit /dev/null 5 {} /x/seed3_header.spice]
     list [lindex $lines 0] [lindex [trim::circuit /dev/null 5] 0]
 } -result {{.include /x/seed3_header.spice} {.include /dev/null}}
+
+# decisions
+proc decisions_of {text {from 1.811e-08}} {
+    set path [file join $::scratch table.txt]
+    spice::write $path $text
+    trim::decisions $path [trim::table_column v(trim0)] 0.7 $from
+}
+
+test decisions-count {each step of bit 0 after the start is one decision, rising or falling} -body {
+    list [decisions_of [table [decision_times 19]]] [decisions_of [table [decision_times 26] 1]] [decisions_of [table {}]]
+} -result {19 26 0}
+
+test decisions-before-start {edges while reset settles the outputs, before the start, are not counted} -body {
+    decisions_of [table [concat 0.5e-9 1.5e-9 [decision_times 5]]]
+} -result 5
+
+test decisions-column {the count reads bit 0, not the vector before or after it} -body {
+    set column [trim::table_column v(trim0)]
+    list $column [lindex [trim::table] $column] [catch {trim::table_column v(trim9)} message] $message
+} -result {4 v(trim0) 1 {the trim table has no v(trim9)}}
+
+test decisions-deck {the deck writes the table that the count reads} -body {
+    regexp -line {^wrdata calibration.txt (.*)$} [trim::deck /dev/null /x/trim_cosim.vvp 5e-12] -> written
+    expr {$written eq [join [trim::table]]}
+} -result 1
+
+test decisions-missing {a missing table is an error} -body {
+    trim::decisions [file join $scratch none.txt] 4 0.7 0
+} -returnCodes error -match glob -result {no trim table*}
+
+test decisions-empty {an empty table is an error} -body {
+    decisions_of "\n"
+} -returnCodes error -match glob -result {*is empty}
+
+test decisions-garbled {a garbled line is an error} -body {
+    decisions_of [string map {3.50000000e-07 garbled} [table [decision_times 3]]]
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test decisions-short {a line without the column is an error} -body {
+    decisions_of " 0.0 0.0 1e-9 0.0\n"
+} -returnCodes error -match glob -result {*unreadable line*}
+
+# start code
+test start-default {the calibration starts from 64 unless given another code} -body {
+    set ::compiled {}
+    set ::decisions 19
+    with_runs {} {
+        set result [trim::calibrate $::scratch]
+        list $::compiled [dict get $result start_code] [dict get $result decisions]
+    }
+} -result {64 64 19} -errorOutput {*from 64 in 19 decisions*} -match glob
+
+test start-given {a start code reaches the compiled logic, and the result gives it} -body {
+    set ::compiled {}
+    set ::decisions 16
+    with_runs {} {
+        set result [trim::calibrate $::scratch {} {} 0 {} 75]
+        list $::compiled [dict get $result code] [dict get $result start_code] [dict get $result decisions]
+    }
+} -cleanup {
+    set ::decisions 19
+} -result {75 67 75 16} -errorOutput {*from 75 in 16 decisions*} -match glob
+
+test start-ladder {every rung of the ladder starts from the same code} -body {
+    set ::compiled {}
+    with_runs {
+        if {[regexp {calibration_50ps} $dir]} {
+            return {step {doAnalyses: TRAN:  Timestep too small}}
+        }
+    } {
+        trim::calibrate $::scratch {} {} 0 {} 70
+        set ::compiled
+    }
+} -result {70 70} -errorOutput * -match glob
+
+test start-range {a start code outside the trim's range is refused before any run} -body {
+    set ::compiled {}
+    list [catch {with_runs {} {trim::calibrate $::scratch {} {} 0 {} 128}} message] $message \
+        [catch {trim::start_code -1}] [catch {trim::start_code 7.5}] [trim::start_code 0] [trim::start_code 127] $::compiled
+} -result {1 {the start code 128 is not a whole code from 0 to 127} 1 1 0 127 {}}
+
+test start-decisions-parity {decisions that cannot step the code from its start to where it ended are an error} -body {
+    set ::decisions 18
+    list [catch {with_runs {} {trim::calibrate $::scratch}} message] $message
+} -cleanup {
+    set ::decisions 19
+} -result {1 {trim: 18 decisions cannot step the code from 64 to 67}}
+
+test start-decisions-short {fewer decisions than the distance from the start is an error} -body {
+    set ::decisions 1
+    catch {with_runs {} {trim::calibrate $::scratch {} {} 0 {} 64}} message
+    set message
+} -cleanup {
+    set ::decisions 19
+} -result {trim: 1 decisions cannot step the code from 64 to 67}
+
+test compile-start {the compiled logic carries the start code, 64 unless given} -body {
+    set folder [file join $scratch compiled]
+    file mkdir $folder
+    set codes {}
+    foreach start {{} 75} {
+        trim::compile $folder {*}$start
+        set handle [open [file join $folder trim_cosim.vvp]]
+        set text [read $handle]
+        close $handle
+        regexp {\.param/l "START_CODE" [^\n]*C4<([01]+)>;} $text -> bits
+        lappend codes [expr "0b$bits"]
+    }
+    return $codes
+} -result {64 75}
 
 file delete -force $scratch
 cleanupTests
