@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 MODELS := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
 BENCH_MODELS := $(patsubst spice/%.va,$(BUILD)/spice/%.osdi,$(wildcard spice/*.va))
 
-.PHONY: all setup build netlist model rtl test lock lock-across-n tuning drift crossings noise model-study signoff clean
+.PHONY: all setup build netlist model rtl test lock lock-across-n tuning drift crossings noise model-study tdc-nominal signoff clean
 
 all: build
 
@@ -83,6 +83,12 @@ noise: setup build
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
 		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
+
+# The tdc bench's nominal calibration and the flash run on the nominal
+# devices, which no row reads, at the three corners in turn, with every
+# figure and any failure in $(BUILD)/tdc-nominal/results.md.
+tdc-nominal: setup build
+	tclsh scripts/tdc_nominal.tcl $(CONFIG) $(BUILD)/tdc-nominal
 
 # the model bench at the three corners, as CI runs it
 model-study: setup build

@@ -212,33 +212,30 @@ proc tdc::flash_error {log} {
     expr {abs($span - $unit) / ($unit / 8.0)}
 }
 
-# Calibration, then the flash run at the converged code. Returns the
-# figures of one seed, or of the nominal devices, whose calibration also
-# times the replica's clear. Under mismatch a fresh replica would differ from
-# the running one by its own offsets, so the seeds do not time the clear.
-proc tdc::measure {dir netlist {clear 0} {header ""}} {
+# The calibration from the start code, then the flash run at the converged
+# code. Returns the figures of one seed.
+proc tdc::measure {dir netlist start {header ""}} {
     variable flash_cycles
     set vdd [dict get [spice::corner] vdd]
-    set calibration [trim::calibrate [file join $dir trim] $netlist {} $clear $header]
+    set calibration [trim::calibrate [file join $dir trim] $netlist {} 0 $header $start]
     set code [dict get $calibration code]
     set log [run $dir flash $netlist $code $flash_cycles 0 {} $header]
-    set result [dict create code $code c32_error_pct [dict get $calibration c32_error_pct] \
+    set result [dict create code $code start_code [dict get $calibration start_code] \
+        decisions [dict get $calibration decisions] c32_error_pct [dict get $calibration c32_error_pct] \
         flash_error_steps [flash_error $log] \
         calibration_ns [dict get $calibration calibration_ns] \
         calibration_cpu_s [dict get $calibration cpu_s] flash_cpu_s [spent $dir flash]]
-    if {$clear} {
-        dict set result replica_clear_error_pct [dict get $calibration replica_clear_error_pct]
-    }
     foreach name {zero_code code_plus_0p4 code_minus_0p4} {
         dict set result $name [decode $log $vdd $name]
     }
     return $result
 }
 
-# One fixed seed in its own folder. Every device draws its own threshold
-# offset from the seed, which the seed's copy of the corner header sets
-# first, because ngspice keeps the first seed it reads.
-proc tdc::seed {seed} {
+# One fixed seed in its own folder, calibrated from the start code. Every
+# device draws its own threshold offset from the seed, which the seed's copy
+# of the corner header sets first, because ngspice keeps the first seed it
+# reads.
+proc tdc::seed {seed start} {
     set corner [spice::corner]
     set dir [file join [dict get $corner dir] seed$seed]
     file mkdir $dir
@@ -250,22 +247,40 @@ proc tdc::seed {seed} {
     set text [read $handle]
     close $handle
     spice::write $header ".options seed=$seed\n$text"
-    measure $dir $netlist 0 $header
+    measure $dir $netlist $start $header
 }
 
-# A seed's result, or the nominal one, with every figure a number.
-proc tdc::check {seed result} {
+# A result with every figure of its kind a number: a seed's, the nominal
+# calibration's, the nominal flash run's or the extension run's.
+proc tdc::check {name result {kind seed}} {
     if {[catch {dict size $result}]} {
-        error "seed $seed gave no result: $result"
+        error "$name gave no result: $result"
     }
-    set keys {code c32_error_pct flash_error_steps zero_code code_plus_0p4 code_minus_0p4 calibration_cpu_s flash_cpu_s}
-    if {$seed eq "nominal"} {
-        lappend keys replica_clear_error_pct extension_cpu_s
+    switch -- $kind {
+        seed {
+            set keys {code start_code decisions c32_error_pct flash_error_steps zero_code code_plus_0p4
+                code_minus_0p4 calibration_ns calibration_cpu_s flash_cpu_s}
+        }
+        calibration {
+            set keys {code start_code decisions c32_error_pct replica_clear_error_pct calibration_ns cpu_s}
+        }
+        flash {
+            set keys {flash_error_steps zero_code code_plus_0p4 code_minus_0p4 flash_cpu_s}
+        }
+        extension {
+            set keys {extension_cpu_s}
+            if {![dict exists $result extension] || [llength [dict get $result extension]] == 0} {
+                error "$name gave no extension figures: $result"
+            }
+        }
+        default {
+            error "no figures are known for a result of kind $kind"
+        }
     }
     foreach key $keys {
         if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]
             || [dict get $result $key] != [dict get $result $key]} {
-            error "seed $seed gave no number for $key: $result"
+            error "$name gave no number for $key: $result"
         }
     }
     return $result
@@ -299,54 +314,110 @@ proc tdc::extension_figures {dir netlist code} {
     return $figures
 }
 
-# the nominal devices: calibration, flash and extension
-proc tdc::nominal {} {
+# The chip's own calibration on the nominal devices, from 64, which also
+# times the replica's clear. Under mismatch a fresh replica would differ from
+# the running one by its own offsets, so the seeds do not time the clear.
+proc tdc::nominal_calibration {} {
     set corner [spice::corner]
     set dir [file join [dict get $corner dir] nominal]
-    set netlist [dict get $corner netlist]
-    set result [measure $dir $netlist 1]
-    dict set result extension [extension_figures $dir $netlist [dict get $result code]]
-    dict set result extension_cpu_s [spent $dir extension]
+    trim::calibrate [file join $dir trim] [dict get $corner netlist] {} 1 "" 64
+}
+
+# the extension run on the nominal devices at the nominal code
+proc tdc::nominal_extension {code} {
+    set corner [spice::corner]
+    set dir [file join [dict get $corner dir] nominal]
+    set figures [extension_figures $dir [dict get $corner netlist] $code]
+    dict create extension $figures extension_cpu_s [spent $dir extension]
+}
+
+# The flash run on the nominal devices at the nominal code, which no row
+# reads. Only the study that `make tdc-nominal` runs calls it.
+proc tdc::nominal_flash {code} {
+    variable flash_cycles
+    set corner [spice::corner]
+    set dir [file join [dict get $corner dir] nominal]
+    set log [run $dir flash [dict get $corner netlist] $code $flash_cycles 0]
+    set result [dict create flash_error_steps [flash_error $log] flash_cpu_s [spent $dir flash]]
+    foreach name {zero_code code_plus_0p4 code_minus_0p4} {
+        dict set result $name [decode $log [dict get $corner vdd] $name]
+    }
     return $result
 }
 
-# The nominal devices and the seeds as tasks side by side, each its
-# calibration and then its runs at the converged code, with up to
-# spice::jobs runs at once.
+# the nominal calibration's figures
+proc tdc::calibration_figures {nominal} {
+    spice::figure trim_code_nominal [dict get $nominal code] %d
+    spice::figure trim_start_code_nominal [dict get $nominal start_code] %d
+    spice::figure calibration_decisions_nominal [dict get $nominal decisions] %d
+    spice::figure c32_error_nominal_pct [dict get $nominal c32_error_pct]
+    spice::figure replica_clear_error_pct [dict get $nominal replica_clear_error_pct]
+    spice::figure calibration_ns_nominal [dict get $nominal calibration_ns]
+}
+
+# Which deck groups the bench runs: empty for those that rows read, as CI
+# runs them, or nominal for the nominal calibration and the nominal flash
+# run, which `make tdc-nominal` runs outside CI.
+proc tdc::study {} {
+    if {![info exists ::env(KUMEX_TDC_STUDY)] || $::env(KUMEX_TDC_STUDY) eq ""} {
+        return ""
+    }
+    set study $::env(KUMEX_TDC_STUDY)
+    if {$study ne "nominal"} {
+        error "KUMEX_TDC_STUDY is $study, not nominal"
+    }
+    return $study
+}
+
+# The nominal calibration first, from 64 as the chip runs it. Then, side by
+# side with up to the pool's runs at once, each seed's calibration from the
+# nominal code and its flash run at its own code, and the extension run at
+# the nominal code.
 proc tdc::main {} {
     variable seeds
     set started [clock milliseconds]
-    set names [concat nominal $seeds]
-    set tasks [lmap name $names {expr {$name eq "nominal" ? "tdc::nominal" : [list tdc::seed $name]}}]
-    set results [dict create]
-    foreach name $names result [spice::parallel $tasks [spice::jobs 2]] {
-        dict set results $name [check $name $result]
+    set pool [spice::jobs [spice::cores]]
+    set study [study]
+    spice::figure pool_jobs $pool %d
+
+    lassign [spice::parallel [list tdc::nominal_calibration] $pool] nominal
+    check nominal $nominal calibration
+    calibration_figures $nominal
+    set code [dict get $nominal code]
+    set calibration_cpu [dict get $nominal cpu_s]
+
+    if {$study eq "nominal"} {
+        lassign [spice::parallel [list [list tdc::nominal_flash $code]] $pool] flash
+        check nominal $flash flash
+        spice::figure flash_error_nominal_steps [dict get $flash flash_error_steps]
+        foreach name {zero_code code_plus_0p4 code_minus_0p4} {
+            spice::figure ${name}_nominal [dict get $flash $name] %d
+        }
+        spice::figure calibration_cpu_s $calibration_cpu %.0f
+        spice::figure flash_cpu_s [dict get $flash flash_cpu_s] %.0f
+        spice::figure tdc_cpu_s [expr {$calibration_cpu + [dict get $flash flash_cpu_s]}] %.0f
+        spice::figure tdc_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+        return
     }
 
-    set nominal [dict get $results nominal]
-    spice::figure trim_code_nominal [dict get $nominal code] %d
-    spice::figure c32_error_nominal_pct [dict get $nominal c32_error_pct]
-    spice::figure flash_error_nominal_steps [dict get $nominal flash_error_steps]
-    spice::figure replica_clear_error_pct [dict get $nominal replica_clear_error_pct]
-    spice::figure calibration_ns_nominal [dict get $nominal calibration_ns]
-    foreach name {zero_code code_plus_0p4 code_minus_0p4} {
-        spice::figure ${name}_nominal [dict get $nominal $name] %d
-    }
-    if {![dict exists $nominal extension]} {
-        error "the nominal run gave no extension figures"
-    }
-    foreach {name value} [dict get $nominal extension] {
+    set tasks [lmap seed $seeds {list tdc::seed $seed $code}]
+    lappend tasks [list tdc::nominal_extension $code]
+    set outcomes [spice::parallel $tasks $pool]
+    set extension [check extension [lindex $outcomes end] extension]
+    foreach {name value} [dict get $extension extension] {
         spice::figure $name $value %d
     }
-    set calibration_cpu [dict get $nominal calibration_cpu_s]
-    set flash_cpu [dict get $nominal flash_cpu_s]
-    foreach seed $seeds {
-        set result [dict get $results $seed]
-        puts stderr [format "tdc: seed %d code %d c32 %.3f %% flash %.3f steps codes %d %d %d, calibration %.0f ns" \
-            $seed [dict get $result code] [dict get $result c32_error_pct] [dict get $result flash_error_steps] \
+    set flash_cpu 0.0
+    foreach seed $seeds result [lrange $outcomes 0 end-1] {
+        check "seed $seed" $result
+        puts stderr [format "tdc: seed %d code %d from %d in %d decisions, c32 %.3f %% flash %.3f steps codes %d %d %d, calibration %.0f ns" \
+            $seed [dict get $result code] [dict get $result start_code] [dict get $result decisions] \
+            [dict get $result c32_error_pct] [dict get $result flash_error_steps] \
             [dict get $result zero_code] [dict get $result code_plus_0p4] [dict get $result code_minus_0p4] \
             [dict get $result calibration_ns]]
         spice::figure trim_code [dict get $result code] %d
+        spice::figure trim_start_code [dict get $result start_code] %d
+        spice::figure calibration_decisions [dict get $result decisions] %d
         spice::figure c32_error_pct [dict get $result c32_error_pct]
         spice::figure flash_error_steps [dict get $result flash_error_steps]
         foreach name {zero_code code_plus_0p4 code_minus_0p4} {
@@ -355,12 +426,12 @@ proc tdc::main {} {
         set calibration_cpu [expr {$calibration_cpu + [dict get $result calibration_cpu_s]}]
         set flash_cpu [expr {$flash_cpu + [dict get $result flash_cpu_s]}]
     }
-    set extension_cpu [dict get $nominal extension_cpu_s]
+    set extension_cpu [dict get $extension extension_cpu_s]
     spice::figure calibration_cpu_s $calibration_cpu %.0f
     spice::figure flash_cpu_s $flash_cpu %.0f
     spice::figure extension_cpu_s $extension_cpu %.0f
     spice::figure tdc_cpu_s [expr {$calibration_cpu + $flash_cpu + $extension_cpu}] %.0f
-    puts stderr [format "tdc: %.0f s of wall time" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    spice::figure tdc_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

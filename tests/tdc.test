@@ -185,23 +185,45 @@ test deck-pins {the tdc pins follow the cell's port order, code 7 and region 4 f
 
 # seed results
 proc seed_result {args} {
-    dict merge {code 70 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1 calibration_cpu_s 90 flash_cpu_s 20} $args
+    dict merge {code 70 start_code 74 decisions 21 calibration_ns 340 c32_error_pct 0.5 flash_error_steps 0.2 zero_code 0 code_plus_0p4 0 code_minus_0p4 -1 calibration_cpu_s 90 flash_cpu_s 20} $args
+}
+
+proc calibration_result {args} {
+    dict merge {code 74 start_code 64 decisions 26 c32_error_pct 0.3 replica_clear_error_pct 0.01 calibration_ns 418 cpu_s 120} $args
 }
 
 test result-read {a seed's result gives its figures} -body {
     dict get [tdc::check 3 [seed_result]] code_minus_0p4
 } -result -1
 
-test result-nominal {the nominal result carries its extension figures} -body {
-    set result [tdc::check nominal [seed_result replica_clear_error_pct 0.01 extension_cpu_s 60 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}]]
+test result-extension {the extension result carries its figures} -body {
+    set result [tdc::check extension {extension_cpu_s 60 extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 1}} extension]
     dict get [dict get $result extension] ext_sign_error_lag_1ns
 } -result 1
 
-test result-nominal-clear {a nominal result without the clear's error is an error, a seed's is not} -body {
-    set result [seed_result code 67 extension_cpu_s 60]
-    list [catch {tdc::check nominal $result} message] [string match {*replica_clear_error_pct*} $message] \
-        [dict get [tdc::check 2 $result] code]
-} -result {1 1 67}
+test result-extension-empty {an extension result without figures is an error} -body {
+    tdc::check extension {extension_cpu_s 60 extension {}} extension
+} -returnCodes error -match glob -result {*no extension figures*}
+
+test result-nominal-clear {a nominal calibration without the clear's error is an error, a seed's is not} -body {
+    list [catch {tdc::check nominal [dict remove [calibration_result] replica_clear_error_pct] calibration} message] \
+        [string match {*replica_clear_error_pct*} $message] [dict get [tdc::check 2 [seed_result code 67]] code] \
+        [dict get [tdc::check nominal [calibration_result] calibration] decisions]
+} -result {1 1 67 26}
+
+test result-start {a seed's result without its start code or decisions is an error} -body {
+    list [catch {tdc::check 3 [dict remove [seed_result] start_code]} message] [string match {*start_code*} $message] \
+        [catch {tdc::check 3 [dict remove [seed_result] decisions]} message] [string match {*decisions*} $message]
+} -result {1 1 1 1}
+
+test result-nominal-flash {the nominal flash result needs its codes} -body {
+    list [dict get [tdc::check nominal {flash_error_steps 0.3 zero_code 0 code_plus_0p4 1 code_minus_0p4 0 flash_cpu_s 40} flash] code_plus_0p4] \
+        [catch {tdc::check nominal {flash_error_steps 0.3 zero_code 0 code_plus_0p4 1 flash_cpu_s 40} flash}]
+} -result {1 1}
+
+test result-kind {a result of an unknown kind is an error} -body {
+    tdc::check nominal [seed_result] other
+} -returnCodes error -match glob -result {*kind other*}
 
 test result-missing {a result that is no dict is an error} -body {
     tdc::check 3 "trim: code 70"
@@ -215,8 +237,119 @@ test result-nan {a figure that is not a number is an error} -body {
     tdc::check 3 [seed_result c32_error_pct nan]
 } -returnCodes error -match glob -result {*c32_error_pct*}
 
+# study
+test study-default {without KUMEX_TDC_STUDY the bench runs the groups that rows read} -body {
+    unset -nocomplain ::env(KUMEX_TDC_STUDY)
+    set plain [tdc::study]
+    set ::env(KUMEX_TDC_STUDY) ""
+    list $plain [tdc::study]
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_TDC_STUDY)
+} -result {{} {}}
+
+test study-nominal {KUMEX_TDC_STUDY=nominal runs the nominal flash study, any other value is an error} -body {
+    set ::env(KUMEX_TDC_STUDY) nominal
+    set nominal [tdc::study]
+    set ::env(KUMEX_TDC_STUDY) nomnial
+    list $nominal [catch {tdc::study} message] $message
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_TDC_STUDY)
+} -result {nominal 1 {KUMEX_TDC_STUDY is nomnial, not nominal}}
+
+# The bench's order with its runs replaced: each stand-in notes its call
+# and returns a result of its kind.
+proc with_stand_ins {script} {
+    set ::calls {}
+    set ::printed [dict create]
+    set names {nominal_calibration seed nominal_extension nominal_flash}
+    foreach name $names {
+        rename tdc::$name tdc::real_$name
+    }
+    rename spice::figure spice::real_figure
+    proc spice::figure {name value {format %.4g}} {
+        dict lappend ::printed $name [format $format $value]
+    }
+    proc tdc::nominal_calibration {} {
+        lappend ::calls calibration
+        ::calibration_result code 74
+    }
+    proc tdc::seed {seed start} {
+        lappend ::calls "seed $seed from $start"
+        ::seed_result code [expr {$start + $seed % 3 - 1}] start_code $start decisions [expr {17 + $seed}]
+    }
+    proc tdc::nominal_extension {code} {
+        lappend ::calls "extension at $code"
+        dict create extension {ext_region_error_lag_1ns 0 ext_sign_error_lag_1ns 0} extension_cpu_s 60
+    }
+    proc tdc::nominal_flash {code} {
+        lappend ::calls "flash at $code"
+        dict create flash_error_steps 0.3 zero_code 0 code_plus_0p4 1 code_minus_0p4 0 flash_cpu_s 40
+    }
+    set status [catch {uplevel 1 $script} result options]
+    foreach name $names {
+        rename tdc::$name {}
+        rename tdc::real_$name tdc::$name
+    }
+    rename spice::figure {}
+    rename spice::real_figure spice::figure
+    return -options $options $result
+}
+
+test main-order {the nominal calibration runs first, and every seed starts from its code} -body {
+    set ::env(KUMEX_JOBS) 3
+    with_stand_ins {
+        tdc::main
+        list [lindex $::calls 0] [lsort [lrange $::calls 1 end]]
+    }
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_JOBS)
+} -result {calibration {{extension at 74} {seed 1 from 74} {seed 2 from 74} {seed 3 from 74} {seed 4 from 74} {seed 5 from 74} {seed 6 from 74} {seed 7 from 74} {seed 8 from 74}}} -errorOutput * -match glob
+
+test main-figures {each seed prints its start code and decisions with its figures, the pool is printed, and CI prints no nominal flash figure} -body {
+    set ::env(KUMEX_JOBS) 3
+    with_stand_ins {
+        tdc::main
+        list [dict get $::printed pool_jobs] [dict get $::printed trim_start_code] [dict get $::printed calibration_decisions] \
+            [dict get $::printed trim_code] [llength [dict get $::printed c32_error_pct]] \
+            [dict get $::printed trim_start_code_nominal] [dict get $::printed calibration_decisions_nominal] \
+            [dict get $::printed calibration_cpu_s] [dict get $::printed flash_cpu_s] [dict get $::printed extension_cpu_s] \
+            [dict get $::printed tdc_cpu_s] [dict exists $::printed flash_error_nominal_steps] \
+            [dict exists $::printed zero_code_nominal] [dict get $::printed ext_sign_error_lag_1ns]
+    }
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_JOBS)
+} -result {3 {74 74 74 74 74 74 74 74} {18 19 20 21 22 23 24 25} {74 75 73 74 75 73 74 75} 8 64 26 840 160 60 1060 0 0 0} -errorOutput * -match glob
+
+test main-study {the nominal study runs the nominal calibration and flash run, and no seed} -body {
+    set ::env(KUMEX_TDC_STUDY) nominal
+    with_stand_ins {
+        tdc::main
+        list $::calls [dict get $::printed flash_error_nominal_steps] [dict get $::printed code_plus_0p4_nominal] \
+            [dict get $::printed trim_code_nominal] [dict exists $::printed trim_code] [dict get $::printed tdc_cpu_s]
+    }
+} -cleanup {
+    unset -nocomplain ::env(KUMEX_TDC_STUDY)
+} -result {{calibration {flash at 74}} 0.3 1 74 0 160}
+
+test main-seed-fails {a seed that fails fails the bench, after every other task has ended} -body {
+    with_stand_ins {
+        rename tdc::seed tdc::good_seed
+        proc tdc::seed {seed start} {
+            if {$seed == 5} {
+                lappend ::calls "seed 5 failed"
+                error "trim: calibration failed"
+            }
+            tdc::good_seed $seed $start
+        }
+        set status [catch {tdc::main} message]
+        rename tdc::seed {}
+        rename tdc::good_seed tdc::seed
+        list $status $message [llength $::calls] [dict exists $::printed c32_error_pct]
+    }
+} -result {1 {trim: calibration failed} 10 0}
+
 # seed, with the runs replaced
-test seed-mismatch {a seed runs on a copy of the netlist in which every device draws its own offset, under its own seed} -body {
+test seed-mismatch {a seed runs on a copy of the netlist in which every device draws its own offset, under its own seed, from the start code given} -body {
     set path [file join $scratch cells.spice]
     spice::write $path ".subckt delay_unit a vss\nN1 a a vss vss nmos_rvt l=20n nfin=2 m=1\n.ends\n"
     set header [file join $scratch header.spice]
@@ -224,16 +357,16 @@ test seed-mismatch {a seed runs on a copy of the netlist in which every device d
     set ::env(SIGNOFF_NETLIST) $path
     set ::env(SIGNOFF_HEADER) $header
     rename tdc::measure tdc::real_measure
-    proc tdc::measure {dir netlist clear header} {
+    proc tdc::measure {dir netlist start header} {
         set handle [open $netlist]
         set cells [read $handle]
         close $handle
         set handle [open $header]
         set text [read $handle]
         close $handle
-        list $cells $text [expr {$::env(SIGNOFF_HEADER) ne $header}] $clear
+        list $cells $text [expr {$::env(SIGNOFF_HEADER) ne $header}] $start
     }
-    set status [catch {tdc::seed 4} result]
+    set status [catch {tdc::seed 4 74} result]
     rename tdc::measure {}
     rename tdc::real_measure tdc::measure
     set ::env(SIGNOFF_NETLIST) /dev/null
@@ -241,11 +374,11 @@ test seed-mismatch {a seed runs on a copy of the netlist in which every device d
     if {$status} {
         error $result
     }
-    lassign $result cells header own clear
+    lassign $result cells header own start
     list [regexp {N1 a a vss vss nmos_rvt l=20n nfin=2 m=1 delvtrand=\{agauss\(0, sigma_vt / 1.41421, 1\)\}} $cells] \
-        [string range $header 0 [string first "\n" $header]] [regexp {seed=1} $header] $own $clear
+        [string range $header 0 [string first "\n" $header]] [regexp {seed=1} $header] $own $start
 } -result {1 {.options seed=4
-} 0 1 0}
+} 0 1 74}
 
 test seed-missing-size {a device without its number of fins is refused} -body {
     set path [file join $scratch cells.spice]
@@ -254,7 +387,7 @@ test seed-missing-size {a device without its number of fins is refused} -body {
     spice::write $header "* corner\n.option seed=1\n"
     set ::env(SIGNOFF_NETLIST) $path
     set ::env(SIGNOFF_HEADER) $header
-    set status [catch {tdc::seed 5} result]
+    set status [catch {tdc::seed 5 74} result]
     set ::env(SIGNOFF_NETLIST) /dev/null
     set ::env(SIGNOFF_HEADER) /dev/null
     list $status [string match {*no nfin*} $result]
