@@ -85,10 +85,12 @@ noise: setup build
 		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
 
 # The tdc bench's nominal calibration and the flash run on the nominal
-# devices, which no row reads, at the three corners in turn, with every
+# devices, which no row reads, at TDC_NOMINAL_CORNERS in turn, with every
 # figure and any failure in $(BUILD)/tdc-nominal/results.md.
+TDC_NOMINAL_CORNERS ?= tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+
 tdc-nominal: setup build
-	tclsh scripts/tdc_nominal.tcl $(CONFIG) $(BUILD)/tdc-nominal
+	tclsh scripts/tdc_nominal.tcl $(CONFIG) $(BUILD)/tdc-nominal $(TDC_NOMINAL_CORNERS)
 
 # the model bench at the three corners, as CI runs it
 model-study: setup build

@@ -56,10 +56,14 @@ proc tdc_nominal::report {results} {
     join $lines \n
 }
 
-# Runs the study at each corner in turn, writes results.md after each, and
-# returns the number of corners that failed.
-proc tdc_nominal::main {config out} {
+# Runs the study at each corner in turn, the three unless others are given,
+# writes results.md after each, and returns the number of corners that
+# failed.
+proc tdc_nominal::main {config out args} {
     variable corners
+    if {[llength $args]} {
+        set corners $args
+    }
     file mkdir $out
     set results {}
     set failed 0
@@ -81,8 +85,8 @@ proc tdc_nominal::main {config out} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/tdc_nominal.tcl CONFIG OUT"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh scripts/tdc_nominal.tcl CONFIG OUT ?CORNER ...?"
         exit 2
     }
     if {[catch {tdc_nominal::main {*}$argv} failed]} {
