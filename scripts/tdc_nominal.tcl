@@ -40,6 +40,8 @@ proc tdc_nominal::report {results} {
     set lines {}
     lappend lines "# TDC bench, nominal devices: calibration and flash run"
     lappend lines ""
+    lappend lines "The study runs only the nominal devices, so signoff sim reports the rows of the seeds and of the extension as not measured and exits with status 1. A corner has failed when the bench's log lacks a figure of the study."
+    lappend lines ""
     foreach {corner result} $results {
         lassign $result status figures failure
         lappend lines "## $corner" ""

@@ -44,7 +44,7 @@ The thermometer count of `code` less four is the phase error in flash steps, pos
 
 ## Calibration
 
-The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered reference and drives the seven trim bits. A `start` pulse starts it from the present code (64 after reset). It steps the code by one LSB for each fresh `bbpd` decision, up when `early` is high, and reads a decision four reference edges after each step. The detector's divider has a phase that the logic does not know, and its decision reaches the logic two edges after its measurement starts, so a decision read four edges after a step always comes from a measurement that started at least one edge after the step. `done` rises after 16 reversals of the step direction. `fail` rises when the code reaches 0 or 127, where it stays. `fast` closes the bypass of the vtail filter while the code moves and for `SETTLE_CYCLES` reference cycles (250 by default) after `done` or `fail`.
+The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered reference and drives the seven trim bits. A `start` pulse starts it from the present code, which reset sets to the parameter `START_CODE` (64 in the product). It steps the code by one LSB for each fresh `bbpd` decision, up when `early` is high, and reads a decision four reference edges after each step. The detector's divider has a phase that the logic does not know, and its decision reaches the logic two edges after its measurement starts, so a decision read four edges after a step always comes from a measurement that started at least one edge after the step. `done` rises after 16 reversals of the step direction. `fail` rises when the code reaches 0 or 127, where it stays. `fast` closes the bypass of the vtail filter while the code moves and for `SETTLE_CYCLES` reference cycles (250 by default) after `done` or `fail`.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -52,15 +52,20 @@ The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered refere
 | `reset_n` | in | 1 | asynchronous reset, active low |
 | `start` | in | 1 | one-cycle pulse, calibrates from the present code |
 | `early` | in | 1 | `bbpd` decision |
-| `trim` | out | 7 | code to `tdc_dac`, 64 after reset |
+| `trim` | out | 7 | code to `tdc_dac`, `START_CODE` after reset |
 | `fast` | out | 1 | closes the vtail filter bypass |
 | `busy` | out | 1 | calibration running |
 | `done` | out | 1 | 16 reversals seen |
 | `fail` | out | 1 | the code reached 0 or 127 |
 
+| Parameter | Default | Meaning |
+|---|---|---|
+| `SETTLE_CYCLES` | 250 | reference cycles that `fast` stays high after `done` or `fail` |
+| `START_CODE` | 64 | code that reset loads into `trim` |
+
 `bias_tdc` settles with a time constant of about 25 ns after a step of the code, longer than the four edges between decisions. At tt the code therefore swings one LSB either side of its centre (66, 67, 68, 67, 66) and reverses once every two steps, so 16 reversals take about 0.5 us after the code first arrives. The 16th reversal falls at one end of the swing, and the step that goes with it leaves the code at the centre.
 
-`trim::calibrate` in `scripts/trim.tcl` runs the calibration as the chip runs it, in one transient: bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit from a 250 MHz reference through 200 Ω with 20 ps edges, with `trim_calibration` co-simulated through d_cosim and Icarus (`trim_cosim` packs its ports into one input and one output vector). Reset is released at 2.1 ns and `start` is sampled on the reference edge at 20.1 ns. The run pauses when `done` or `fail` rises, and goes on for 14 ns after `done`. A calibration that ends in `fail`, or is not done within 100 decisions, is an error. `trim::calibrate` returns the code and the run's figures.
+`trim::calibrate` in `scripts/trim.tcl` runs the calibration as the chip runs it, in one transient: bias, `tdc_dac`, `bbpd`, the replica and the unloaded unit from a 250 MHz reference through 200 Ω with 20 ps edges, with `trim_calibration` co-simulated through d_cosim and Icarus (`trim_cosim` packs its ports into one input and one output vector). Reset is released at 2.1 ns and `start` is sampled on the reference edge at 20.1 ns. The run pauses when `done` or `fail` rises, and goes on for 14 ns after `done`. A calibration that ends in `fail`, or is not done within 100 decisions, is an error. The logic starts from 64, as in the product, unless `trim::calibrate` is given another start code, which `trim_cosim` passes to `START_CODE` when the logic is compiled. `trim::calibrate` returns the code, the start code, the number of decisions and the run's figures. The decisions are counted as the steps of trim bit 0 after `start` in the table that the run writes, since every decision steps the code by one, and a count that cannot step the code from its start to where it ended is an error.
 
 Under some mismatch seeds the summed bias gives the calibration deck no operating point by gmin or source stepping. Such a run is repeated once from rest, with every node at 0 V and the supply on, as at power-up. The bias starts itself within the 18 ns before the logic's `start`, and a run from rest that also fails is an error.
 
@@ -70,19 +75,23 @@ The run can also time the clear, and the TDC bench has it do so on the nominal d
 
 The TDC bench, `benches/tdc.tcl`, runs the calibration of the previous section and then, at the converged code, the calibration circuit with the TDC beside it on one transient of consecutive reference cycles. `fb` comes from its own source through 200 Ω as pulses one ring period (267 ps) wide, one for each reference edge. The flash run holds `ext_on` low and moves `fb` by 0, 0, +0.4 and -0.4 of a 15.625 ps step. The decoded flash code of each cycle is read at the next rising reference edge as `zero_code`, `code_plus_0p4` and `code_minus_0p4`. The replica's second measurement in that run, from the cleared state, gives Tu, and `flash_error_steps` is the distance of the span from tap 1 to tap 8, scaled by 8/7, from Tu in eighths of Tu. `c32_error_pct` is taken in the calibration's own transient on the edge after `done`.
 
-Each mismatch seed (1 to 8) runs the whole sequence, the calibration included, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and prints each figure once. The seeds do not time the clear, because a second replica would differ from the running one by its own offsets. The nominal devices and the seeds run side by side as tasks of `spice::parallel` in one process, with up to `spice::jobs` ngspice runs at once. Each seed passes its own copy of the netlist and of the corner header, which sets its seed, to the calibration and flash decks. The nominal devices also run the extension: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns.
+The nominal devices calibrate first, from 64 as the chip does, and time the clear. Each mismatch seed (1 to 8) then calibrates from the code that the nominal devices reached in the same run, on a copy of the netlist in which every device draws its own `delvtrand` from the seed, and runs the flash run at its own code. The seeds do not time the clear, because a second replica would differ from the running one by its own offsets. The seeds and the extension run go side by side as tasks of `spice::parallel` in one process, with up to `spice::jobs [spice::cores]` ngspice runs at once, a number that the bench prints as `pool_jobs`. Each seed passes its own copy of the netlist and of the corner header, which sets its seed, to the calibration and flash decks, and prints each figure once, with its start code as `trim_start_code` and its number of decisions as `calibration_decisions`. The nominal calibration prints `trim_code_nominal`, `trim_start_code_nominal`, `calibration_decisions_nominal`, `c32_error_nominal_pct`, `replica_clear_error_pct` and `calibration_ns_nominal`. The extension runs on the nominal devices at the nominal code: `ext_on` high and `fb` 0.5, 1 and 2 ns late and then early on one transient, each case read at the next reference edge. A region error counts the region bits that differ from the thermometer of the error in C units. The bit whose threshold the case sits on (4, 8 and 16 Tu) is left out, and so is the sign at 2 ns. The bench prints the CPU seconds of its calibrations, seed flash runs and extension run from the runner's process accounting, their sum and its wall time (`calibration_cpu_s`, `flash_cpu_s`, `extension_cpu_s`, `tdc_cpu_s`, `tdc_wall_s`).
 
-The figures below are from `signoff sim signoff/kumex.toml tdc` at each corner on the schematic netlists (transistors), with the output inverter and flash pitch described above. Each corner ran alone on a machine shared with other work, with the jobs of the bench side by side (three at ss and ff, two at tt).
+No row reads the flash run on the nominal devices, so it runs outside CI. `make tdc-nominal` runs the bench with `KUMEX_TDC_STUDY=nominal` at each corner of `TDC_NOMINAL_CORNERS` (the three by default) in turn, which runs the nominal calibration and the nominal flash run and prints `flash_error_nominal_steps`, `zero_code_nominal`, `code_plus_0p4_nominal` and `code_minus_0p4_nominal` beside the calibration's figures. Every figure of each corner, and any failure with the end of its log, goes to `build/tdc-nominal/results.md`. Any other value of `KUMEX_TDC_STUDY` fails the bench.
+
+The figures below are from `KUMEX_JOBS=2 signoff sim signoff/kumex.toml tdc --corner CORNER` at each corner on the schematic netlists (transistors), with the output inverter and flash pitch described above. The corners ran one after the other on a machine shared with other work, two runs of the bench at a time. The nominal flash error is from `make tdc-nominal TDC_NOMINAL_CORNERS=tt_0p70v_25c` with `KUMEX_JOBS=2`, which was run at tt only.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| trim code, nominal | 75 | 39 | 102 |
-| trim code, by seed | 77, 74, 69, 61, 64, 57, 68, 85 | 40, 42, 34, 25, 28, 21, 34, 51 | 106, 101, 96, 87, 92, 91, 94, 110 |
+| trim code, nominal, from 64 | 75 | 39 | 102 |
+| trim code, by seed, from the nominal code | 77, 73, 69, 61, 64, 57, 68, 85 | 40, 43, 34, 25, 28, 21, 34, 51 | 106, 100, 95, 86, 92, 91, 96, 110 |
+| decisions, nominal | 43 | 57 | 70 |
+| decisions, by seed | 34, 20, 38, 46, 43, 36, 39, 42 | 33, 20, 53, 46, 43, 50, 37, 44 | 36, 18, 23, 32, 42, 43, 22, 40 |
 | calibration time from start to done, nominal | 690 ns | 914 ns | 1122 ns |
 | c32_error_pct, nominal | 0.86 | 0.08 | 1.48 |
-| c32_error_pct, by seed | 0.41, 0.47, 0.11, 0.09, 0.17, 0.004, 0.06, 0.01 | 0.18, 0.26, 0.61, 0.27, 0.23, 0.09, 0.50, 0.37 | 0.31, 0.81, 0.84, 0.20, 0.27, 0.35, 0.07, 0.43 |
-| flash_error_steps, nominal | 0.01 | 0.28 | 0.32 |
-| flash_error_steps, by seed | 0.05, 0.28, 0.47, 0.60, 0.07, 0.05, 0.18, 0.39 | 0.30, 0.58, 0.14, 0.84, 0.17, 0.19, 0.16, 0.66 | 0.37, 0.04, 0.81, 0.43, 0.33, 0.34, 0.54, 0.17 |
+| c32_error_pct, by seed | 0.41, 0.19, 0.43, 0.09, 0.65, 0.01, 0.89, 0.01 | 0.10, 0.37, 0.61, 0.27, 0.23, 0.09, 0.50, 0.14 | 0.31, 0.05, 0.18, 0.53, 0.54, 0.21, 0.45, 0.42 |
+| flash_error_steps, nominal | 0.01 | not run | not run |
+| flash_error_steps, by seed | 0.05, 0.28, 0.47, 0.60, 0.07, 0.05, 0.18, 0.39 | 0.30, 0.57, 0.14, 0.84, 0.17, 0.19, 0.16, 0.66 | 0.37, 0.04, 0.81, 0.43, 0.33, 0.34, 0.54, 0.16 |
 | replica_clear_error_pct, nominal | 0.015 | 0.268 | 0.014 |
 | zero_code, by seed | 0 at every seed | 0 at every seed | 0 at every seed |
 | code_plus_0p4, by seed | 1, 0, 0, 0, 0, 0, 1, 0 | 0 at every seed | 1, 1, 1, 0, 0, 1, 1, 0 |
@@ -90,14 +99,17 @@ The figures below are from `signoff sim signoff/kumex.toml tdc` at each corner o
 | region thermometer, fb 0.5, 1 and 2 ns late | 00011, 00111, 11111 | 00011, 00111, 01111 | 00111, 01111, 11111 |
 | region thermometer, fb 0.5, 1 and 2 ns early | 00011, 00111, 01111 | 00011, 00111, 01111 | 00011, 00111, 01111 |
 | lead, fb 0.5 and 1 ns late, then early | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 |
-| CPU seconds: calibrations, flash runs, extension run | 1009, 507, 152 | 1517, 596, 125 | 2193, 675, 181 |
-| CPU seconds in all | 1668 | 2238 | 3049 |
+| CPU seconds: calibrations, flash runs, extension run | 1124, 463, 145 | 913, 348, 108 | 1078, 447, 166 |
+| CPU seconds in all | 1731 | 1369 | 1691 |
+| wall time, two runs at once | 1037 s | 811 s | 999 s |
+
+`c32_error_pct` is taken 14 ns after `done`, while `bias_tdc` still settles from the last step of the swing, so it follows the direction of that step. A seed that reaches the same code from another start can read up to 0.8 points apart, and the note on the seeds' start code gives the runs.
 
 Every region thermometer meets its expected bits. At ff, and at tt with `fb` 2 ns late, the bit on the threshold reads set with `fb` late, and it reads clear with `fb` early.
 
 The flash's zero moves by more than 0.1 step with mismatch, so the code at plus or minus 0.4 step reads one step off at some seeds: three of eight seeds at tt, one of eight at ss and five of eight at ff. The code at zero error reads 0 at every seed of every corner.
 
-A calibration costs about 4 to 6 ns of simulated time a CPU second at a 50 ps limit and 4 to 5 ns at 20 ps. At tt and ff nearly every calibration stops at 50 ps within its first 30 ns and runs at 20 ps, and seed 7 at ff also stopped at 20 ps and ran at 5 ps. The note on the calibration's cost gives the tolerances and limits.
+A calibration costs about 4 to 6 ns of simulated time a CPU second at a 50 ps limit and 4 to 5 ns at 20 ps. In the runs above every calibration at ff stopped at 50 ps within its first 30 ns and ran at 20 ps, every calibration at ss ran through at 50 ps, and at tt seeds 1, 4 and 5 ran through at 50 ps while the nominal devices and the other seeds stopped there and ran at 20 ps. The note on the calibration's cost gives the tolerances and limits.
 
 At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
 
