@@ -103,7 +103,7 @@ The figures below are from `KUMEX_JOBS=2 signoff sim signoff/kumex.toml tdc --co
 | CPU seconds in all | 1731 | 1369 | 1691 |
 | wall time, two runs at once | 1037 s | 811 s | 999 s |
 
-`c32_error_pct` is taken 14 ns after `done`, while `bias_tdc` still settles from the last step of the swing, so it follows the direction of that step. A seed that reaches the same code from another start can read up to 0.8 points apart, and the note on the seeds' start code gives the runs.
+`c32_error_pct` is taken 14 ns after `done`, within the 25 ns in which `bias_tdc` settles after a step, so it depends on the last steps of the swing. A seed that reaches the same code from another start can read up to 0.8 points apart, and the note on the seeds' start code gives the runs.
 
 Every region thermometer meets its expected bits. At ff, and at tt with `fb` 2 ns late, the bit on the threshold reads set with `fb` late, and it reads clear with `fb` early.
 
