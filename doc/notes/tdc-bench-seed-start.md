@@ -36,7 +36,7 @@ A seed's calibration from the nominal code can end one code away from where it e
 
 At ss seed 2 reached 43 against 42 in the earlier run. The flash codes of these seeds did not change. A flash run at a held code does not depend on the calibration, so every seed whose code did not change has the same flash figures to every printed digit at tt and ff.
 
-`c32_error_pct` moved at most seeds, by up to 0.83 points at tt (seed 7, 0.05478 to 0.8856 at code 68). The replica is timed on the first even edge after `done`, 14 ns after it, within the 25 ns in which `bias_tdc` settles after a step, so the figure depends on the last steps of the swing and with them on where the walk began. Two seeds at ff that ended at the same code gave the same figure within 0.001 point. The `tdc_range` row holds every seed at every corner run. Its worst seed went from 0.4729 % (seed 2) to 0.8856 % (seed 7) at tt and from 0.8441 % (seed 3) to 0.5398 % (seed 5) at ff, and the worst of `tdc_flash` from 0.8087 to 0.8092 steps at ff (seed 3). The verdicts of every row at tt and ff are as before, and the two 0.4-step rows miss at the same seeds.
+`c32_error_pct` moved at most seeds, by up to 0.83 points at tt (seed 7, 0.05478 to 0.8856 at code 68). The replica is timed on the first even edge after `done`, 14 ns after it, within the 25 ns in which `bias_tdc` settles after a step, so the figure depends on the last steps of the swing and with them on where the walk began. At ff seeds 1 and 8 ended at the same codes as from 64 and gave the same figure within 0.001 point, while seeds 5 and 6, also at their earlier codes, moved by 0.28 and 0.13 points. The `tdc_range` row holds every seed at every corner run. Its worst seed went from 0.4729 % (seed 2) to 0.8856 % (seed 7) at tt and from 0.8441 % (seed 3) to 0.5398 % (seed 5) at ff, and the worst of `tdc_flash` from 0.8087 to 0.8092 steps at ff (seed 3). The verdicts of every row at tt and ff are as before, and the two 0.4-step rows miss at the same seeds.
 
 ## Cuts not taken
 
