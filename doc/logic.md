@@ -490,3 +490,14 @@ Runs of `signoff sim signoff/kumex.toml switch --corner CORNER` with `KUMEX_JOBS
 | ff_0p735v_m40c, fault | 0.043 | 94.0 ps | 123.6 ps | 6.7, 184.7 and 50.5 s | 241.9 s |
 
 Under the fault every reset with the PLL selected clears the PLL enable at once, so the reset 0.3 of a period after a rising edge cuts a high phase at the spine end, and with the ring stopped high the enable clears as soon as reset falls. Both rows fail at every corner. The cases' levels still hold, so the bench itself ends without an error. The divider, as the ring buffer's second load, is the largest block of the decks after the switch. The start deck without it took 32.7 s of CPU at tt_0p70v_25c in the spine bench before the start moved here.
+
+The spine bench keeps the trim by calibration, the band search, the eight mismatch seeds and one transient driven by the transistor ring as the chip runs it. In that transient of 55 ns the switch moves the tile from the PLL to the reference at N = 15, N = 8 is loaded, the tile moves back to the PLL and to the reference again at N = 8, and after N = 15 is loaded it returns to the PLL. Each move is judged by the levels of `ack_pll` and `ack_ref`, and the duty at each N is read at the spine end once the tile runs on the PLL at that N. The spine bench's earlier sequence of 87.5 ns also held the cases that are now the switch bench's, with a 3 ns probe ahead of it to place the resets on the ring's edges, and the start. The same command for the spine bench, with `KUMEX_JOBS=1` and one bench at a time, gave these figures on the tree before the move and after it. The CPU seconds of the calibration alone vary by about 10% between runs with the load of the machine.
+
+| Run | Shortest pulse, sequence | `min_pulse_ps`, worst print | `duty_pct`, 8 seeds | `duty_nominal_n15_pct`, `duty_nominal_n8_pct` | `pll_n15_ghz`, `pll_n8_ghz` | `spine_delay_ps` | `spine_cpu_s` |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, before | 129.8 ps | 121.1 ps, start | 47.17 to 50.76% | 49.75 and 50.38% | 3.710 and 1.978 | 135.6 | 666.8 |
+| tt_0p70v_25c, after | 129.8 ps | 125.1 ps, seed | 47.17 to 50.76% | 49.75 and 50.38% | 3.711 and 1.977 | 135.5 | 520.1 |
+| ss_0p665v_125c, before | 125.2 ps | 118.1 ps, seed | 45.08 to 50.13% | 48.56 and 49.57% | 3.724 and 1.987 | 188.8 | 582.5 |
+| ss_0p665v_125c, after | 125.2 ps | 118.1 ps, seed | 45.08 to 50.13% | 48.56 and 49.57% | 3.726 and 1.986 | 188.8 | 439.9 |
+| ff_0p735v_m40c, before | 131.1 ps | 122.8 ps, start | 48.06 to 50.90% | 49.95 and 50.86% | 3.704 and 1.976 | 99.1 | 883.3 |
+| ff_0p735v_m40c, after | 131.1 ps | 126.2 ps, seed | 48.06 to 50.90% | 49.88 and 50.85% | 3.705 and 1.975 | 98.98 | 730.5 |
