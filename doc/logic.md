@@ -491,7 +491,7 @@ Runs of `signoff sim signoff/kumex.toml switch --corner CORNER` with `KUMEX_JOBS
 
 Under the fault every reset with the PLL selected clears the PLL enable at once, so the reset 0.3 of a period after a rising edge cuts a high phase at the spine end, and with the ring stopped high the enable clears as soon as reset falls. Both rows fail at every corner. The cases' levels still hold, so the bench itself ends without an error. The divider, as the ring buffer's second load, is the largest block of the decks after the switch. The start deck without it took 32.7 s of CPU at tt_0p70v_25c in the spine bench before the start moved here.
 
-The spine bench keeps the trim by calibration, the band search, the eight mismatch seeds and one transient driven by the transistor ring as the chip runs it. In that transient of 55 ns the switch moves the tile from the PLL to the reference at N = 15, N = 8 is loaded, the tile moves back to the PLL and to the reference again at N = 8, and after N = 15 is loaded it returns to the PLL. Each move is judged by the levels of `ack_pll` and `ack_ref`, and the duty at each N is read at the spine end once the tile runs on the PLL at that N. The spine bench's earlier sequence of 87.5 ns also held the cases that are now the switch bench's, with a 3 ns probe ahead of it to place the resets on the ring's edges, and the start. The same command for the spine bench, with `KUMEX_JOBS=1` and one bench at a time, gave these figures on the tree before the move and after it. The CPU seconds of the calibration alone vary by about 10% between runs with the load of the machine.
+The spine bench keeps the trim by calibration, the band search, the eight mismatch seeds and one transient driven by the transistor ring as the chip runs it. In that transient of 55 ns the switch moves the tile from the PLL to the reference at N = 15, N = 8 is loaded, the tile moves back to the PLL and to the reference again at N = 8, and after N = 15 is loaded it returns to the PLL. Each move is judged by the levels of `ack_pll` and `ack_ref`, and the duty at each N is read at the spine end once the tile runs on the PLL at that N. The spine bench's earlier sequence of 87.5 ns also held the cases that are now the switch bench's, with a 3 ns probe ahead of it to place the resets on the ring's edges, and the start. The same command for the spine bench, with `KUMEX_JOBS=1` and one bench at a time, gave these figures on the tree before the move and after it. The CPU seconds of the calibration alone, which the move leaves as it was, differ by up to 13% between the two runs at a corner with the load of the machine.
 
 | Run | Shortest pulse, sequence | `min_pulse_ps`, worst print | `duty_pct`, 8 seeds | `duty_nominal_n15_pct`, `duty_nominal_n8_pct` | `pll_n15_ghz`, `pll_n8_ghz` | `spine_delay_ps` | `spine_cpu_s` |
 |---|---|---|---|---|---|---|---|
