@@ -97,7 +97,7 @@ drift: setup build
 
 # The shortest bench of each block at the crossings of the specification's
 # ranges. The dac and loop benches are too long to run here.
-CROSSING_BENCHES := ring tdc spine
+CROSSING_BENCHES := ring tdc spine switch
 
 crossings: setup build
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_0p665v_125c --at temp=-40 --out $(BUILD)/crossings/ss_cold

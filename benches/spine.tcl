@@ -590,6 +590,7 @@ proc spine::main {} {
     spice::figure search_cpu_s $search_cpu %.1f
     spice::figure sequence_cpu_s $runs_cpu %.1f
     spice::figure spine_cpu_s [expr {$trim_cpu + $search_cpu + $runs_cpu}] %.1f
+    spice::cost_figures
 
     # every move of the sequence went as the switch should
     check_states $sequence $states

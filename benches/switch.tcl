@@ -200,6 +200,7 @@ proc switch::main {} {
     spice::figure start_cpu_s $start_cpu %.1f
     spice::figure switch_cpu_s [expr {$probe_cpu + $sequence_cpu + $start_cpu}] %.1f
     spice::figure wall_s [expr {([clock milliseconds] - $began) / 1000.0}] %.1f
+    spice::cost_figures
 
     # every case of the sequence and the start went as the switch should
     spine::check_states $sequence [sequence_states $resets [expr {$spacing * $period_fast}]]

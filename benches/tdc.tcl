@@ -432,6 +432,7 @@ proc tdc::main {} {
     spice::figure extension_cpu_s $extension_cpu %.0f
     spice::figure tdc_cpu_s [expr {$calibration_cpu + $flash_cpu + $extension_cpu}] %.0f
     spice::figure tdc_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    spice::cost_figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
