@@ -61,7 +61,7 @@ Cases R1 to R11 and S1 to S3 concern the architecture.
      - The clock switch has no reset, so its enables power up at random and the tile sees the ring's first narrow pulses or the OR of two beating clocks.
      - blocks switch_pulse at power-on
      - An asynchronous reset clears both enables without a clock.
-     - spine bench, start run with the ring held stopped, ``min_pulse_ps``
+     - switch bench, start run with the ring held stopped, own rows ``switch_case_pulse`` and ``switch_held_clear``
    * - R10
      - After cold start only the current N is locked. The others hold a mid code up to 3.9% off, an N change leaves the extension off and relock takes 2.2 us.
      - blocks relock
@@ -141,7 +141,7 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
      - Reset asserted just after a PLL edge cuts the high phase to a runt, and ``ack`` reports only the PLL enable.
      - blocks switch_pulse
      - Reset enters each synchroniser as a withdrawn request, so a running clock's enable clears on its own falling edge, and a held clear made from a delayed ``rst_n`` clears a stopped clock's stages. The switch reports ``ack_pll`` and ``ack_ref``.
-     - spine bench sequence with resets mid-clock in either selection, requests back during a pending switch at N = 8 and 15 and a reference lost mid-switch, ``switch_pulse``; own row ``switch_held_clear``; fault ``switch_enable_clear``; ``clock_handshake_tb``
+     - switch bench sequence with resets mid-clock in either selection, requests back during a pending switch at N = 8 and 15 and a reference lost mid-switch, own rows ``switch_case_pulse`` and ``switch_held_clear``; fault ``switch_enable_clear``; ``clock_handshake_tb``; the spine bench's ring-driven moves both ways at N = 15 and 8, ``switch_pulse``
    * - L9
      - Paired loop decks fell back to different time steps independently, which moved the fb period by about 16 ps over ten cycles.
      - blocks model_agreement

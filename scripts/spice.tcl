@@ -132,7 +132,7 @@ proc spice::start {dir deck {timeout_seconds 1800}} {
     variable started
     variable slots
     if {$slots ne "" && [info coroutine] ne ""} {
-        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs] >= [cores])} {
+        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs_seen] >= [cores])} {
             yield
         }
     }
@@ -181,6 +181,18 @@ proc spice::other_runs {} {
         incr count
     }
     return $count
+}
+
+# The count of other_runs, read again at most every half second, since a
+# pool with many tasks waiting would otherwise scan the process table at
+# every turn of its loop.
+proc spice::other_runs_seen {} {
+    variable seen
+    set now [clock milliseconds]
+    if {![info exists seen] || $now - [lindex $seen 0] >= 500} {
+        set seen [list $now [other_runs]]
+    }
+    lindex $seen 1
 }
 
 # The machine's cores. KUMEX_CORES sets another count, such as the share of
@@ -298,7 +310,7 @@ proc spice::finish {run {pauses ""}} {
         if {[info coroutine] ne ""} {
             yield
         } else {
-            after 100
+            after 250
         }
     }
     set channel [dict get $run channel]
@@ -424,7 +436,7 @@ proc spice::parallel {commands {jobs ""}} {
             if {[info coroutine] ne ""} {
                 yield
             } else {
-                after 100
+                after 250
             }
         }
     }
