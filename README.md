@@ -20,26 +20,27 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time) on this tree, and the worst corner is given. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time) on this tree, and the worst corner is given. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
 | band_low | at most 2.0 GHz | 1.461 GHz, ff | ring bench | transistors |
 | band_high | at least 3.75 GHz | 5.003 GHz, ss | ring bench | transistors |
 | band_overlap | at least 1 MHz | 106.0 MHz, ss | ring bench | transistors |
-| tdc_range | at most 3% | 0.84 %, ff | tdc bench, 8 seeds | transistors |
-| tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, nominal and 8 seeds | transistors |
-| switch_pulse | at least 106.67 ps | 118.1 ps, ss | spine bench, driven by the transistor ring, sequence, start and 8 seeds | transistors |
-| switch_held_clear (own row) | at least 8.5 ns | 8.70 ns, ff | spine bench, start run | transistors |
+| tdc_range | at most 3% | 0.89 %, tt | tdc bench, 8 seeds | transistors |
+| tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, 8 seeds | transistors |
+| switch_pulse | at least 106.67 ps | 118.1 ps, ss | spine bench, driven by the transistor ring, moves both ways at N = 15 and 8 and 8 seeds | transistors |
+| switch_held_clear (own row) | at least 8.5 ns | 8.70 ns, ff | switch bench, start run | transistors |
+| switch_case_pulse (own row) | at least 106.67 ps | 121.0 ps, tt | switch bench, resets, requests back, lost reference and start, pll input from a source | transistors |
 | lock_typical | at most 30 ps | 9.11 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
 | lock_every_corner | at most 30 ps | 10.72 ps, ff | loop bench, both settling runs | transistors, ring and divider fitted |
 | lock_count | 0 cycles | 0 | loop bench, every run | transistors |
 | lock_sign | 1 | 1 | loop bench, ten-cycle run | transistors |
-| lock_correction (own row) | 0.5 to 1.5 | 0.908 (ff) to 1.039 (tt) | loop bench, ten-cycle run | transistors |
+| lock_correction (own row) | 0.5 to 1.5 | 0.908 (ff) to 1.030 (tt) | loop bench, ten-cycle run | transistors |
 | power | at most 16 mW at tt | 2.41 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
 | model_agreement | at most 20% | 11.8 %, ss | loop bench, model and ten-cycle runs | model and transistors |
 | duty (stretch) | 47 to 53% | 45.08 % (ss), unmet, to 50.90 % (ff) | spine bench, driven by the transistor ring, 8 seeds | transistors |
-| ref_spur (stretch) | at most -35 dBc | -51.3 dBc, tt | loop bench, ten-cycle run | transistors |
+| ref_spur (stretch) | at most -35 dBc | -55.2 dBc, tt | loop bench, ten-cycle run | transistors |
 | dac_carry (own row) | at most 4 LSB | 14.42 LSB, ff, unmet | dac bench, 8 seeds | transistors |
 | vtail_rejection (own row) | at least 26 dB | 36.1 dB, ss | ring bench | transistors |
 | steer_spread (own row) | at most 3% | 0.70 %, ss | ring bench | transistors |
@@ -124,17 +125,23 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` on a clean clone with an empty HOME began at 04:13 on 8 cores. `make test` passed 838 tests, and the spec check took 77 minutes with up to eight benches at once. It failed on the model bench's bandwidth at ff and on a pending row for the stretch row `duty`, which signoff reports as a note, and `signoff/pending` was corrected for both after the run. The fault check took 37 minutes. `loss_limit_halving` and `switch_enable_clear` were caught, and `steering_share_fins` was not, because its bandwidth row already fails at ff without it, so it now stands in `signoff/pending`. The whole run took 117 minutes against CI's limit of 120, and the spine bench and its fault are the largest new cost. The table gives the CPU minutes of each bench at each corner in that run, summed over the bench's process tree, which was sampled every 2 seconds while the machine ran up to eight benches at once.
+The whole run of `.ci/run` took 48.9 minutes (2935 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. `make test` passed 902 tests. The spec check took 2554 s and failed only on rows of `signoff/pending`, and the fault check took 294 s and caught both faults. That is about 4 minutes over the project's budget of 45 minutes for the whole run on 8 cores.
 
-| Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---|---|---|
-| ring | 26.4 | 27.6 | 30.4 |
-| tdc | 41.7 | 43.9 | 63.7 |
-| spine | 16.7 | 16.5 | 22.4 |
-| loop | 40.5 | 38.9 | 49.2 |
-| dac | 14.2 | 13.9 | 11.9 |
-| model | 25.3 | 26.2 | 30.5 |
-| logic | 15.9 | | |
-| logic, under the fault `loss_limit_halving` | 12.1 | | |
+`signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench, the longest chain, starts only when five earlier bench corners have ended, about 21 minutes into the spec check. Each bench's pool may take every core, and the runner holds back a bench's next run while the machine already runs as many ngspice processes as it has cores, unless the bench has none running. Samples every 30 s during the spec check counted 8 to 10 ngspice processes at 73 of 77 samples. The spec check ran 307 CPU minutes and the fault check 25, so at full load on 8 cores the spec check cannot end before about 38 minutes.
 
-The faults run after the spec check, each on a patched copy of the project.
+The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2, and `minutes` is at least twice the longest wall time of the bench. The longest bench at each corner by wall time is in bold.
+
+| Bench | Limit (min) | tt_0p70v_25c wall, CPU (min) | ss_0p665v_125c wall, CPU (min) | ff_0p735v_m40c wall, CPU (min) |
+|---|---|---|---|---|
+| loop | 160 | 19.6, 21.8 | 15.4, 20.3 | 22.5, 30.6 |
+| tdc | 140 | **24.0, 25.6** | **22.1, 22.6** | **31.3, 28.4** |
+| model | 90 | 20.1, 20.1 | 19.6, 19.7 | 18.7, 19.4 |
+| ring | 120 | 7.9, 9.4 | 10.6, 9.7 | 10.9, 11.0 |
+| spine | 80 | 8.9, 7.8 | 7.5, 7.6 | 10.5, 9.1 |
+| dac | 60 | 6.7, 6.1 | 7.1, 6.9 | 6.9, 7.6 |
+| switch | 40 | 3.7, 4.2 | 4.0, 4.8 | 3.7, 4.5 |
+| logic | 90 | 10.3, 9.7 | | |
+| switch, under the fault `switch_enable_clear` | 40 | 3.7, 4.6 | 3.8, 4.7 | 3.8, 4.8 |
+| logic, under the fault `loss_limit_halving` | 90 | 4.9, 11.2 | | |
+
+The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners.
