@@ -50,7 +50,7 @@ Steering divides the current of `ring_top` and passes the ring's share on to `ra
 
 ## Results by corner
 
-The figures in this table come from the whole run of `.ci/run` on this tree, on transistors. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
+The figures in this table come from the whole run of `.ci/run` on this tree, on transistors, except the two trim-step rows, which come from `make ring-settling` on this tree. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -65,38 +65,39 @@ The figures in this table come from the whole run of `.ci/run` on this tree, on 
 | Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.47 % | 0.70 % | 0.67 % |
 | vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 39.1 dB | 36.1 dB | 42.1 dB |
 | vtail filter corner |  | 110.6 kHz | 157.4 kHz | 78.7 kHz |
-| Ring within 1% after an 8 LSB trim step, bypass closed |  | 25 ns | 10 ns | 45 ns |
-| The same with the bypass open, extrapolated from the fitted pole |  | 1877 ns | 535 ns | 3776 ns |
+| Ring within 1% after an 8 LSB trim step, bypass closed (bench ring_settling, `make ring-settling`) |  | 25 ns | 10 ns | 45 ns |
+| The same with the bypass open, extrapolated from the fitted pole (bench ring_settling) |  | 1877 ns | 535 ns | 3776 ns |
 | Ring, steering and DAC power at 3.75 GHz |  | 2.27 mW | 1.95 mW | 2.32 mW |
 | Trim code of the tdc bench, nominal devices |  | 75 | 39 | 102 |
-| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of 8 seeds | at most 3% | 0.47 % | 0.61 % | 0.84 % |
+| 32 C units against 4 ns (`tdc.c32_error_pct`), worst of 8 seeds, each calibrated from the nominal code | at most 3% | 0.89 % | 0.61 % | 0.54 % |
 | The same with nominal devices |  | 0.86 % | 0.08 % | 1.48 % |
 | Flash line against one C unit (`tdc.flash_error_steps`), worst | at most 1 step | 0.60 steps | 0.84 steps | 0.81 steps |
 | Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.015 % | 0.268 % | 0.014 % |
 | Seeds whose flash code is not 0 at zero error | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step late | 0 | 2 of 8 | 0 of 8 | 5 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step early | 0 | 1 of 8 | 1 of 8 | 0 of 8 |
-| Shortest pulse at the spine end, sequence, start and 8 seeds (`spine.min_pulse_ps`) | at least 106.67 ps | 121.1 ps | 118.1 ps | 122.8 ps |
-| Spine delay |  | 135.6 ps | 188.8 ps | 99.1 ps |
-| Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.75, 50.38 % | 48.56, 49.57 % | 49.95, 50.86 % |
+| Shortest pulse at the spine end, ring-driven moves both ways at N = 15 and 8 and 8 seeds (`spine.min_pulse_ps`) | at least 106.67 ps | 125.1 ps | 118.1 ps | 126.2 ps |
+| Shortest pulse at the spine end, switch bench's resets, requests back, lost reference and start from a source (`switch.min_pulse_ps`, own row) | at least 106.67 ps | 121.0 ps | 122.7 ps | 123.6 ps |
+| Spine delay |  | 135.5 ps | 188.8 ps | 99.0 ps |
+| Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.75, 50.38 % | 48.56, 49.57 % | 49.88, 50.85 % |
 | Duty at the spine end over 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 47.17 to 50.76 % | 45.08 to 50.13 %, unmet | 48.06 to 50.90 % |
 | Proportional gain beta, UP, at the lock code (loop bench fit) |  | 0.213 | 0.194 | 0.213 |
 | Integral gain setting from the measured DAC gain |  | 16 | 19 | 14 |
 | Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 9.11, 8.12 ps | 8.29, 8.84 ps | 10.72, 10.40 ps |
 | Cycle at which the logic's detector declared lock, run 32 LSB off |  | 94 | 91 | 97 |
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | 0 | 0 |
-| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.039 | 1.020 | 0.908 |
+| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.030 | 1.020 | 0.908 |
 | First correction opposes the step (`loop.correction_sign`) | 1 | 1 | 1 | 1 |
 | Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.41 mW | 2.09 mW | 2.48 mW |
-| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -51.3 dBc | -59.4 dBc | -58.1 dBc |
-| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 7.7 % | 11.8 % | 6.2 % |
+| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -55.2 dBc | -59.4 dBc | -58.1 dBc |
+| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 4.7 % | 11.8 % | 6.2 % |
 | Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.42 LSB |
 | Worst binary mid transition over 8 seeds (`dac.binary_mid_step_lsb`) |  | 3.38 LSB | 3.20 LSB | 4.01 LSB |
 | vtail kick at the mid carry, down and up (`dac.vtail_kick_*_uv`) |  | +2.6, -2.7 uV | +3.9, -4.3 uV | +1.7, -1.8 uV |
 | Ring stack at 3.75 GHz: tail, DAC switch, steering unit, steering switch, rail (ring bench) |  | 181, 13, 120, 61, 339 mV | 150, 18, 115, 79, 322 mV | 223, 10, 128, 45, 340 mV |
 | DAC gain at the target code (`ring.dac_gain_khz`) |  | 534 kHz | 373 kHz | 629 kHz |
-| Held clear of the clock switch after a reset with the PLL stopped (`spine.held_clear_ns`, own row) | at least 8.5 ns | 11.15 ns | 13.83 ns | 8.70 ns |
-| Transistor ring's own lock code at N = 15 (loop bench) |  | 499.9 | 371.6 | 421.3 |
+| Held clear of the clock switch after a reset with the PLL stopped (`switch.held_clear_ns`, own row) | at least 8.5 ns | 11.15 ns | 13.83 ns | 8.70 ns |
+| Transistor ring's own lock code at N = 15 (loop bench) |  | 500 | 371.6 | 421.3 |
 
 The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the clock switch's output from the ten-cycle run's edges, the spine being taken as a delay that does not vary in time.
 
@@ -169,7 +170,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 ![ring bands](plots/ring_tuning.png)
 
-`doc/plots/lock_transient.png` shows the phase error and the integral code of the tt settling run from the lock code with a 100 ps error, drawn by `scripts/plot_lock.tcl` from the run folder of a `signoff sim` run of the loop bench on this tree, whose figures equal those of the whole run (`make lock` draws it the same way). The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
+`doc/plots/lock_transient.png` shows the phase error and the integral code of the tt settling run from the lock code with a 100 ps error, drawn by `scripts/plot_lock.tcl` from the loop bench's run folder at tt in the whole run of `.ci/run` on this tree (`make lock` draws it the same way from a run of its own). The integral code rises from 500 to 506 and then toggles between 503 and 504. The error rests near -10 ps, inside the half step around zero where the mid-tread flash reads 0 and the integral path rests.
 
 ![lock transient](plots/lock_transient.png)
 
