@@ -74,11 +74,16 @@ tuning: setup build
 # figures, or its failure, go to a file of its own in build/BENCH.
 CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
 
+# signoff sim prints nothing until the bench ends, so the bench's own log,
+# with a line for each finished deck, is followed meanwhile.
 define study
 	@mkdir -p $(BUILD)/$(1)
 	@status=0; for corner in $(CORNERS); do \
+		log=$(BUILD)/$(1)/$$corner/spec/$(2)/$$corner/command.log; rm -f $$log; \
 		signoff sim $(CONFIG) $(2) --corner $$corner --out $(BUILD)/$(1)/$$corner \
-			> $(BUILD)/$(1)/$$corner.txt 2>&1 || status=1; \
+			> $(BUILD)/$(1)/$$corner.txt 2>&1 & sim=$$!; \
+		tail -F -n +1 -s 2 --pid=$$sim $$log 2> /dev/null || true; \
+		wait $$sim || status=1; \
 		echo "$(2) $$corner: $$(grep -v '^Not a sign-off' $(BUILD)/$(1)/$$corner.txt | tail -n 1)"; \
 	done; exit $$status
 endef

@@ -213,9 +213,10 @@ proc spice::cores {} {
     set cores $count
 }
 
-# CPU seconds of this process and its reaped children, which is the whole
-# bench once every run has been finished
-proc spice::process_cpu {} {
+# CPU seconds of this process's own account, by the fields of its stat file
+# after the command name: user and system time of the process itself
+# (11 and 12) and of its reaped children (13 and 14)
+proc spice::account {fields} {
     variable ticks
     if {$ticks eq ""} {
         set ticks [exec getconf CLK_TCK]
@@ -223,8 +224,18 @@ proc spice::process_cpu {} {
     set handle [open /proc/[pid]/stat]
     set text [read $handle]
     close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    expr {double([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / $ticks}
+    set values [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    set total 0
+    foreach field $fields {
+        incr total [lindex $values $field]
+    }
+    expr {double($total) / $ticks}
+}
+
+# CPU seconds of this process and its reaped children, which is the whole
+# bench once every run has been finished
+proc spice::process_cpu {} {
+    account {11 12 13 14}
 }
 
 # The bench's pool, CPU seconds by process accounting and wall time, printed
@@ -275,15 +286,7 @@ proc spice::unopened {run name} {
 
 # CPU seconds of the finished child processes of this one
 proc spice::children_cpu {} {
-    variable ticks
-    if {$ticks eq ""} {
-        set ticks [exec getconf CLK_TCK]
-    }
-    set handle [open /proc/[pid]/stat]
-    set text [read $handle]
-    close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}
+    account {13 14}
 }
 
 # Waits for a started run and returns its log. Its CPU seconds, taken from
