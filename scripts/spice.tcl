@@ -8,17 +8,12 @@ namespace eval spice {
     variable cpu_scale 2
     variable timeout_scale 20
 
-    # lines of a log that report a failure
-    # An input that a run cannot open is a failure, although ngspice goes on
-    # without it: d_cosim then runs no logic and d_source gives its first
-    # state only.
-    variable failure_patterns {
-        {^Error[ :]} {simulation interrupted} {Timestep too small}
-        {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal}
-        {unable to open} {cannot open} {could not (open|find)}
-        {mismatched XSPICE/co-simulator}
-    }
+    # Lines of a log that report a failure. An input that a run cannot open
+    # is one, although ngspice goes on without it: d_cosim then runs no logic
+    # and d_source gives its first state only.
     variable input_patterns {{unable to open} {cannot open} {could not (open|find)}}
+    variable failure_patterns [list {^Error[ :]} {simulation interrupted} {Timestep too small} \
+        {doAnalyses: } {run simulation\(s\) aborted} {^\s*fatal} {mismatched XSPICE/co-simulator} {*}$input_patterns]
 
     # The cause of a failed run, by the first of these that a line of its log
     # matches, for the retry rule to choose on. Any other failure is failed.
