@@ -362,24 +362,32 @@ test spice-pool-machine {once a run of its own goes, a pool waits while the mach
     list $status $record
 } -result {0 {{start s10} {end s10} {start s1} {end s1} {start s2} {end s2}}}
 
+# Other work on the machine may start or end an ngspice between two counts,
+# so the counts are taken up to three times.
 test spice-other-runs {an ngspice of another process counts as another run and a run of this process does not} -body {
     set folder [file join $scratch foreign]
     file mkdir $folder
     spice::write [file join $folder ngspice] "#!/bin/sh\nsleep 1\n"
     file attributes [file join $folder ngspice] -permissions 0755
-    set before [spice::other_runs]
-    set foreign [exec [file join $folder ngspice] &]
-    after 300
-    set with_foreign [spice::other_runs]
-    lassign [with_stand_in {
-        set own [spice::start {*}[deck s5]]
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set before [spice::other_runs]
+        set foreign [exec [file join $folder ngspice] &]
         after 300
-        set with_own [spice::other_runs]
-        spice::finish $own
-        set with_own
-    }] status with_own
-    after 800
-    list [expr {$with_foreign - $before}] [expr {$with_own - $with_foreign}]
+        set with_foreign [spice::other_runs]
+        lassign [with_stand_in {
+            set own [spice::start {*}[deck s5]]
+            after 300
+            set with_own [spice::other_runs]
+            spice::finish $own
+            set with_own
+        }] status with_own
+        after 800
+        set counts [list [expr {$with_foreign - $before}] [expr {$with_own - $with_foreign}]]
+        if {$counts eq {1 0}} {
+            break
+        }
+    }
+    set counts
 } -result {1 0}
 
 test spice-cost-figures {the bench's cost counts the CPU of its finished runs} -body {
@@ -402,6 +410,22 @@ test spice-progress {each finished run is reported with its CPU seconds} -body {
     set spice::progress 0
     set status
 } -result 0 -match glob -errorOutput {run: */clean/clean.cir ended after * s of CPU*}
+
+test spice-pool-beyond {a bench may go the runs it is given beyond the cores} -body {
+    set saved $spice::cores
+    set spice::cores 1
+    set spice::beyond 1
+    lassign [with_stand_in {
+        set background [spice::start {*}[deck s10]]
+        after 300
+        set logs [spice::pool [list [deck s1] [deck s2]] 3]
+        spice::finish $background
+        set logs
+    }] status result code record
+    set spice::beyond 0
+    set spice::cores $saved
+    list $status [lrange $record 0 1]
+} -result {0 {{start s10} {start s1}}}
 
 test spice-cores {the cores come from the machine unless KUMEX_CORES sets them} -body {
     set saved $spice::cores
