@@ -1425,11 +1425,8 @@ proc loop::main {} {
     set divide [chosen_divide]
     log "corner [dict get $corner name], N = $divide"
 
-    # The whole run starts this bench late and it ends last, so its three
-    # chains after the lock code run may go side by side on a full machine.
-    set spice::beyond 2
     set jobs [spice::jobs [spice::cores]]
-    log "up to $jobs runs at once, $spice::beyond beyond the cores"
+    log "up to $jobs runs at once"
 
     # The calibration and the first coarse sweep need nothing of each other.
     # Every later deck starts as soon as its inputs exist.

@@ -30,10 +30,8 @@ namespace eval spice {
     variable slots ""
     variable depth 0
 
-    # the machine's cores, which every bench of a whole run shares, and the
-    # runs beyond them that a bench may start while it has runs going
+    # the machine's cores, which every bench of a whole run shares
     variable cores ""
-    variable beyond 0
 
     # whether each finished run is reported on stderr
     variable progress 1
@@ -122,16 +120,14 @@ proc spice::link_inputs {dir} {
 # so that two runs can go side by side. Inside a task of spice::parallel the
 # start waits, yielding, until fewer runs than its limit are going and, once
 # this bench has a run going, until the machine runs fewer ngspice processes
-# than it has cores, so that benches side by side share the cores. A bench
-# whose chains are long may set beyond to start that many runs more.
+# than it has cores, so that benches side by side share the cores.
 proc spice::start {dir deck {timeout_seconds 1800}} {
     variable cpu_scale
     variable timeout_scale
     variable started
     variable slots
-    variable beyond
     if {$slots ne "" && [info coroutine] ne ""} {
-        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs_seen] >= [cores] + $beyond)} {
+        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs_seen] >= [cores])} {
             yield
         }
     }

@@ -411,22 +411,6 @@ test spice-progress {each finished run is reported with its CPU seconds} -body {
     set status
 } -result 0 -match glob -errorOutput {run: */clean/clean.cir ended after * s of CPU*}
 
-test spice-pool-beyond {a bench may go the runs it is given beyond the cores} -body {
-    set saved $spice::cores
-    set spice::cores 1
-    set spice::beyond 1
-    lassign [with_stand_in {
-        set background [spice::start {*}[deck s10]]
-        after 300
-        set logs [spice::pool [list [deck s1] [deck s2]] 3]
-        spice::finish $background
-        set logs
-    }] status result code record
-    set spice::beyond 0
-    set spice::cores $saved
-    list $status [lrange $record 0 1]
-} -result {0 {{start s10} {start s1}}}
-
 test spice-cores {the cores come from the machine unless KUMEX_CORES sets them} -body {
     set saved $spice::cores
     set environment [expr {[info exists ::env(KUMEX_CORES)] ? $::env(KUMEX_CORES) : ""}]

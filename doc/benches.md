@@ -18,7 +18,7 @@ A failed run raises an error whose message names the folder, the deck and the fi
 
 ## Runs side by side
 
-`spice::parallel commands ?jobs?` runs each command as a coroutine task and returns their results in order. Inside a task, `spice::start` waits for a free place and `spice::finish` for its run, so that at most `jobs` ngspice runs of the process go at once. A run started outside the tasks, such as a run left in the background, holds a place as well. Once the process has a run going, a task also waits while the process's runs and the ngspice runs of other processes together fill the machine's cores, so that the benches of a whole run share the cores at about one run a core. `spice::cores` gives the count, from `KUMEX_CORES` or the machine. A bench whose chains are long may set `spice::beyond` to start that many runs more than the cores allow. The loop bench sets 2, because the whole run starts it late, after five other bench corners have ended, and its three chains after the lock code run would otherwise go one at a time on a full machine. A task can be a chain, such as a calibration followed by the runs at its code. A call inside a task runs with the limit of the outermost call. Failed tasks are raised together in the order of the tasks once every task has ended. `jobs` defaults to `spice::jobs [spice::cores]`, and `spice::jobs` reads `KUMEX_JOBS`.
+`spice::parallel commands ?jobs?` runs each command as a coroutine task and returns their results in order. Inside a task, `spice::start` waits for a free place and `spice::finish` for its run, so that at most `jobs` ngspice runs of the process go at once. A run started outside the tasks, such as a run left in the background, holds a place as well. Once the process has a run going, a task also waits while the process's runs and the ngspice runs of other processes together fill the machine's cores, so that the benches of a whole run share the cores at about one run a core. `spice::cores` gives the count, from `KUMEX_CORES` or the machine. A task can be a chain, such as a calibration followed by the runs at its code. A call inside a task runs with the limit of the outermost call. Failed tasks are raised together in the order of the tasks once every task has ended. `jobs` defaults to `spice::jobs [spice::cores]`, and `spice::jobs` reads `KUMEX_JOBS`.
 
 `spice::pool decks ?jobs?` runs decks on `spice::parallel`, each a list of folder, deck and optionally the time-out and `paused`, and returns their logs.
 

@@ -95,7 +95,7 @@ The two settling cases are not subtracted from each other, so each runs at its o
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration and the first coarse sweep, which needs no trim, run side by side. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, three chains run as tasks of the pool: the case 32 codes off, which runs longest and goes first, the paired group, and the case from the lock code. The two cases share the probe of a shape, which the first to need it runs. In the paired group, the rest of the lock code search comes first, and then the two transistor runs and the model runs, which need only the free-running run, go side by side. Each chain keeps its own ladder of shapes through `spice::ladder`. On a machine whose cores other benches fill, the bench may start two runs beyond them (`spice::beyond`), so that its three chains still go side by side. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
+Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration and the first coarse sweep, which needs no trim, run side by side. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, three chains run as tasks of the pool: the case 32 codes off, which runs longest and goes first, the paired group, and the case from the lock code. The two cases share the probe of a shape, which the first to need it runs. In the paired group, the rest of the lock code search comes first, and then the two transistor runs and the model runs, which need only the free-running run, go side by side. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
 
 Every CPU figure is a sum of the runner's records of finished runs (`spice::spent`), which take the CPU seconds of each run's process tree from the bench's account of its reaped children, failed attempts and probes included. The runner prints one line on stderr for each finished run with its CPU seconds, and the bench keeps the log of each failed attempt beside its repeat as `failed_N.log`.
 
