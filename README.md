@@ -125,7 +125,7 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` took 48.9 minutes (2935 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. `make test` passed 902 tests. The spec check took 2554 s and failed only on rows of `signoff/pending`, and the fault check took 294 s and caught both faults. That is about 4 minutes over the project's budget of 45 minutes for the whole run on 8 cores.
+The whole run of `.ci/run` took 48.9 minutes (2935 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit f608361. The tree since differs in these documents, the limits of the tdc and model benches, and two changes to the runner's code that move no run. `make test` passed 902 tests. The spec check took 2554 s and failed only on rows of `signoff/pending`, and the fault check took 294 s and caught both faults. That is about 4 minutes over the project's budget of 45 minutes for the whole run on 8 cores.
 
 `signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench, the longest chain, starts only when five earlier bench corners have ended, about 21 minutes into the spec check. Each bench's pool may take every core, and the runner holds back a bench's next run while the machine already runs as many ngspice processes as it has cores, unless the bench has none running. Samples every 30 s during the spec check counted 8 to 10 ngspice processes at 73 of 77 samples. The spec check ran 307 CPU minutes and the fault check 25, so at full load on 8 cores the spec check cannot end before about 38 minutes.
 
