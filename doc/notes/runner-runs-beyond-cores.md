@@ -2,4 +2,4 @@
 
 The whole run starts bench corners in the order of the rows, eight at once, so the loop bench starts about 21 minutes into the spec check and ends last. One whole run let the loop bench start two runs beyond the machine's cores, so that its three chains after the lock code run would go side by side on a full machine.
 
-It made the run slower. With 10 to 11 ngspice processes on 8 cores the same decks cost more CPU: the loop bench at tt took 29.1 CPU minutes against 21.8 in the run without it, the spine bench at ff 12.9 against 9.1 and the model bench at ff 22.6 against 19.4, and the spec check had not ended 38 minutes in. The runner therefore holds every bench to the machine's cores again, and the whole run's time is cut by cutting CPU rather than by reordering it.
+It made the run slower. With 10 to 11 ngspice processes on 8 cores the same decks cost more CPU: the loop bench at tt took 29.1 CPU minutes against 21.8 in the run without it, the spine bench at ff 12.9 against 9.1 and the model bench at ff 22.6 against 19.4, and the whole run took 56.6 minutes (3397 s) against 48.9, with every row and fault as before. The runner therefore holds every bench to the machine's cores again, and the whole run's time is cut by cutting CPU rather than by reordering it.
