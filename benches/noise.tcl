@@ -26,9 +26,9 @@ proc noise_bench::main {} {
             dict set settings trim $trim
             dict set settings carry_step_lsb $carry
         }
-        set before [noise::cpu_seconds]
+        set before [spice::process_cpu]
         set figures [noise::estimate $corner [file join $dir n$divide] $settings]
-        set cpu [expr {[noise::cpu_seconds] - $before}]
+        set cpu [expr {[spice::process_cpu] - $before}]
         set trim [dict get $figures trim_code]
         set carry [dict get $figures carry_step_lsb]
         dict for {name value} $figures {

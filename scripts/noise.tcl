@@ -855,16 +855,6 @@ proc noise::budget {input table} {
     return $figures
 }
 
-# CPU seconds of this process and its finished children
-proc noise::cpu_seconds {} {
-    set handle [open /proc/[pid]/stat]
-    set text [read $handle]
-    close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    set ticks [exec getconf CLK_TCK]
-    expr {double([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / $ticks}
-}
-
 # Integrated jitter by source at one corner, an estimate from the ring's
 # ISF and the device noise at the cycle's bias points.
 proc noise::estimate {corner dir loop} {
