@@ -158,24 +158,29 @@ proc spice::busy {} {
 proc spice::other_runs {} {
     set count 0
     foreach path [glob -nocomplain -directory /proc -type d {[0-9]*}] {
-        if {[catch {open [file join $path stat]} handle]} {
-            continue
-        }
-        set status [read $handle]
-        close $handle
+        set status [process_status [file join $path stat]]
         if {![regexp {^\d+ \(ngspice\) (\S) (\d+)} $status -> state parent] || $state eq "Z"} {
             continue
         }
-        if {![catch {open /proc/$parent/stat} handle]} {
-            set status [read $handle]
-            close $handle
-            if {[regexp {^\d+ \(.*\) \S (\d+)} $status -> grandparent] && $grandparent == [pid]} {
-                continue
-            }
+        set status [process_status /proc/$parent/stat]
+        if {[regexp {^\d+ \(.*\) \S (\d+)} $status -> grandparent] && $grandparent == [pid]} {
+            continue
         }
         incr count
     }
     return $count
+}
+
+# The text of a process's stat file, or nothing for a process that has gone.
+# A process can exit between the open and the read, and the read then fails
+# with no such process.
+proc spice::process_status {path} {
+    if {[catch {open $path} handle]} {
+        return ""
+    }
+    set failed [catch {read $handle} status]
+    catch {close $handle}
+    expr {$failed ? "" : $status}
 }
 
 # The count of other_runs, read again at most every half second, since a
@@ -248,11 +253,7 @@ proc spice::cost_figures {} {
 # its channel.
 proc spice::ended {run} {
     foreach process [pid [dict get $run channel]] {
-        if {[catch {open /proc/$process/stat} file]} {
-            continue
-        }
-        set status [read $file]
-        close $file
+        set status [process_status /proc/$process/stat]
         if {[regexp {.*\)\s+(\S)} $status -> state] && $state ne "Z"} {
             return 0
         }

@@ -390,6 +390,16 @@ test spice-other-runs {an ngspice of another process counts as another run and a
     set counts
 } -result {1 0}
 
+test spice-process-gone {a process that exits between the open and the read of its stat file reads as gone} -body {
+    set process [exec sleep 0.2 &]
+    set handle [open /proc/$process/stat]
+    after 500
+    exec true
+    set failed [catch {read $handle}]
+    close $handle
+    list $failed [spice::process_status /proc/$process/stat] [spice::process_status /proc/0/stat]
+} -result {1 {} {}}
+
 test spice-cost-figures {the bench's cost counts the CPU of its finished runs} -body {
     set spice::cores 1000
     set before [spice::process_cpu]
