@@ -31,6 +31,12 @@ namespace eval tdc {
     # the time step near 1 ps, so a 5 ps limit costs about what 50 ps does,
     # and at 50 ps several decks stopped with a time step too small.
     variable options {method=trap abstol=1e-10 reltol=1e-4 chgtol=1e-17 rshunt=1e9}
+
+    # The extension run reads region bits and lead only, each case at least
+    # a tenth of a c unit (12.5 ps) from its threshold, so reltol 2e-3 does.
+    # At ss it gave the same bits in 82 CPU s against 122 s at 1e-4, run
+    # alone on the same deck.
+    variable extension_options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}
     variable largest_steps {5e-12 2e-12}
 }
 
@@ -91,7 +97,7 @@ proc tdc::deck {netlist code cycles ext_on largest_step {cells {}} {header ""}} 
     }
 
     lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
-    lappend lines ".options $tdc::options"
+    lappend lines ".options [expr {$ext_on ? $tdc::extension_options : $tdc::options}]"
     lappend lines ".tran $trim::step $stop 0 $largest_step"
     set saved {}
     foreach net [concat ref even odd xbbpd.a_done xbbpd.b_done xtdc.x1.tap1 xtdc.x1.tap8 $codes $regions lead] {

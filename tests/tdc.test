@@ -163,6 +163,11 @@ test deck-cases {each case is read on the reference edge after its own} -body {
         [regexp {warm_} $deck] [regexp {vext ext_on 0 0\n} $deck] [regexp {\.tran 2e-12 \S+ 0 5e-12} $deck]
 } -result {1 1 0 1 1}
 
+test deck-tolerance {the flash run keeps reltol 1e-4 and the extension run takes 2e-3} -body {
+    list [regexp -line {^\.options .*reltol=1e-4 } [tdc::deck /dev/null 67 {{zero_code 0}} 0 5e-12]] \
+        [regexp -line {^\.options .*reltol=2e-3 } [tdc::deck /dev/null 67 {{zero_code 0}} 1 5e-12]]
+} -result {1 1}
+
 test deck-saved {every node that a measure reads is saved} -body {
     set deck [tdc::deck /dev/null 67 {{warm 0} {zero_code 0} {code_plus_0p4 0.4}} 1 5e-12]
     regexp -line {^\.save (.*)$} $deck -> saved
