@@ -39,6 +39,15 @@ module kumex_logic (
   logic [4:0]  band_override;
   logic [9:0]  code_override;
   logic        bad_write;
+  logic [2:0]  table_index;
+  logic        table_band_write;
+  logic        table_code_write;
+  logic [11:0] table_data;
+  logic [4:0]  table_band;
+  logic [11:0] table_code;
+  logic        restore;
+  logic [6:0]  restore_trim;
+  logic        trim_load;
   logic [5:0]  status;
   logic [3:0]  state;
   logic        cal_start;
@@ -91,68 +100,86 @@ module kumex_logic (
   assign reset_n = reset_sync[1];
 
   registers control (
-    .clock         (ref_clock),
-    .reset_n       (reset_n),
-    .we            (reg_we),
-    .addr          (reg_addr),
-    .wdata         (reg_wdata),
-    .rdata         (reg_rdata),
-    .status        (status),
-    .trim          (trim),
-    .band          (band),
-    .code          (accumulator[15:6]),
-    .state         (state),
-    .n             (n_request),
-    .gain          (gain),
-    .mode          (mode),
-    .band_override (band_override),
-    .code_override (code_override),
-    .bad_write     (bad_write)
+    .clock            (ref_clock),
+    .reset_n          (reset_n),
+    .we               (reg_we),
+    .addr             (reg_addr),
+    .wdata            (reg_wdata),
+    .rdata            (reg_rdata),
+    .status           (status),
+    .trim             (trim),
+    .band             (band),
+    .code             (accumulator[15:6]),
+    .state            (state),
+    .table_band       (table_band),
+    .table_code       (table_code),
+    .n                (n_request),
+    .gain             (gain),
+    .mode             (mode),
+    .band_override    (band_override),
+    .code_override    (code_override),
+    .table_index      (table_index),
+    .table_band_write (table_band_write),
+    .table_code_write (table_code_write),
+    .table_data       (table_data),
+    .restore          (restore),
+    .restore_trim     (restore_trim),
+    .bad_write        (bad_write)
   );
 
   assign status = {bad_write, on_pll, ref_lost, cal_fail, cal_done, lock};
 
   sequencer steps (
-    .clock         (ref_clock),
-    .reset_n       (reset_n),
-    .n_request     (n_request),
-    .frozen        (lost),
-    .cal_done      (cal_done),
-    .cal_fail      (cal_fail),
-    .cal_fast      (cal_fast),
-    .search_done   (search_done),
-    .search_band   (search_band),
-    .lock_detected (lock_detected),
-    .on_pll        (on_pll),
-    .on_ref        (on_ref),
-    .code          (accumulator[15:6]),
-    .cal_start     (cal_start),
-    .search_start  (search_start),
-    .searching     (searching),
-    .n             (n),
-    .band          (sequencer_band),
-    .load          (load),
-    .preset_code   (preset_code),
-    .gate          (sequencer_gate),
-    .bias_fast     (bias_fast),
-    .request_pll   (request_pll),
-    .armed         (armed),
-    .keep_loaded   (keep_loaded),
-    .lock_clear    (lock_clear),
-    .lock          (lock),
-    .state         (state)
+    .clock            (ref_clock),
+    .reset_n          (reset_n),
+    .n_request        (n_request),
+    .frozen           (lost),
+    .cal_done         (cal_done),
+    .cal_fail         (cal_fail),
+    .cal_fast         (cal_fast),
+    .search_done      (search_done),
+    .search_band      (search_band),
+    .lock_detected    (lock_detected),
+    .on_pll           (on_pll),
+    .on_ref           (on_ref),
+    .code             (accumulator[15:6]),
+    .restore          (restore),
+    .table_index      (table_index),
+    .table_band_write (table_band_write),
+    .table_code_write (table_code_write),
+    .table_data       (table_data),
+    .table_band       (table_band),
+    .table_code       (table_code),
+    .trim_load        (trim_load),
+    .cal_start        (cal_start),
+    .search_start     (search_start),
+    .searching        (searching),
+    .n                (n),
+    .band             (sequencer_band),
+    .load             (load),
+    .preset_code      (preset_code),
+    .gate             (sequencer_gate),
+    .bias_fast        (bias_fast),
+    .request_pll      (request_pll),
+    .armed            (armed),
+    .keep_loaded      (keep_loaded),
+    .lock_clear       (lock_clear),
+    .lock             (lock),
+    .state            (state)
   );
 
   trim_calibration calibration (
-    .clock   (ref_clock),
-    .reset_n (reset_n),
-    .start   (cal_start),
-    .early   (early),
-    .trim    (trim),
-    .fast    (cal_fast),
-    .busy    (cal_busy),
-    .done    (cal_done),
-    .fail    (cal_fail)
+    .clock     (ref_clock),
+    .reset_n   (reset_n),
+    .start     (cal_start),
+    .load      (trim_load),
+    .load_trim (restore_trim),
+    .early     (early),
+    .trim      (trim),
+    .fast      (cal_fast),
+    .busy      (cal_busy),
+    .done      (cal_done),
+    .fail      (cal_fail)
   );
 
   assign fast = cal_fast || bias_fast;

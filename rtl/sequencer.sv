@@ -4,34 +4,42 @@ module sequencer #(
   parameter int BIAS_CYCLES  = 250,
   parameter int LOCK_TIMEOUT = 1024
 ) (
-  input  logic       clock,
-  input  logic       reset_n,
-  input  logic [3:0] n_request,
-  input  logic       frozen,
-  input  logic       cal_done,
-  input  logic       cal_fail,
-  input  logic       cal_fast,
-  input  logic       search_done,
-  input  logic [4:0] search_band,
-  input  logic       lock_detected,
-  input  logic       on_pll,
-  input  logic       on_ref,
-  input  logic [9:0] code,
-  output logic       cal_start,
-  output logic       search_start,
-  output logic       searching,
-  output logic [3:0] n,
-  output logic [4:0] band,
-  output logic       load,
-  output logic [9:0] preset_code,
-  output logic       gate,
-  output logic       bias_fast,
-  output logic       request_pll,
-  output logic       armed,
-  output logic       keep_loaded,
-  output logic       lock_clear,
-  output logic       lock,
-  output logic [3:0] state
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic [3:0]  n_request,
+  input  logic        frozen,
+  input  logic        cal_done,
+  input  logic        cal_fail,
+  input  logic        cal_fast,
+  input  logic        search_done,
+  input  logic [4:0]  search_band,
+  input  logic        lock_detected,
+  input  logic        on_pll,
+  input  logic        on_ref,
+  input  logic [9:0]  code,
+  input  logic        restore,
+  input  logic [2:0]  table_index,
+  input  logic        table_band_write,
+  input  logic        table_code_write,
+  input  logic [11:0] table_data,
+  output logic [4:0]  table_band,
+  output logic [11:0] table_code,
+  output logic        trim_load,
+  output logic        cal_start,
+  output logic        search_start,
+  output logic        searching,
+  output logic [3:0]  n,
+  output logic [4:0]  band,
+  output logic        load,
+  output logic [9:0]  preset_code,
+  output logic        gate,
+  output logic        bias_fast,
+  output logic        request_pll,
+  output logic        armed,
+  output logic        keep_loaded,
+  output logic        lock_clear,
+  output logic        lock,
+  output logic [3:0]  state
 );
 
   localparam logic [3:0] BIAS       = 4'd0;
@@ -45,6 +53,7 @@ module sequencer #(
   localparam logic [3:0] RUN        = 4'd8;
   localparam logic [3:0] FAILED     = 4'd9;
   localparam logic [3:0] LOST       = 4'd10;
+  localparam logic [3:0] RESTORE    = 4'd11;
 
   // the DAC window outside which a band is left, and the hysteresis of the
   // recalibration backstop
@@ -61,6 +70,7 @@ module sequencer #(
   logic                   recalibrate;
   logic                   backstop_armed;
   logic                   moved;
+  logic                   restored;
   logic [4:0]             stored_band [8];
   logic signed [11:0]     stored_code [8];
   logic signed [11:0]     drift;
@@ -71,8 +81,12 @@ module sequencer #(
 
   assign here      = n[2:0];
   assign there     = n_request[2:0];
-  assign drift_now = 13'(signed'({2'b00, code})) - 13'(stored_code[here]);
+  // a restored table has no present N whose drift it could carry
+  assign drift_now = restored ? 13'sd0 : 13'(signed'({2'b00, code})) - 13'(stored_code[here]);
   assign load_code = 13'(stored_code[there]) + drift_now;
+
+  assign table_band = stored_band[table_index];
+  assign table_code = stored_code[table_index];
 
   // lock is reported only at the requested N, and not on the edge that
   // clears the detector
@@ -87,6 +101,7 @@ module sequencer #(
       recalibrate    <= 1'b0;
       backstop_armed <= 1'b1;
       moved          <= 1'b0;
+      restored       <= 1'b0;
       n              <= 4'd15;
       band           <= 5'd16;
       load           <= 1'b1;
@@ -98,6 +113,7 @@ module sequencer #(
       keep_loaded    <= 1'b0;
       lock_clear     <= 1'b1;
       cal_start      <= 1'b0;
+      trim_load      <= 1'b0;
       search_start   <= 1'b0;
       searching      <= 1'b0;
       drift          <= '0;
@@ -107,6 +123,7 @@ module sequencer #(
       end
     end else begin
       cal_start    <= 1'b0;
+      trim_load    <= 1'b0;
       search_start <= 1'b0;
       lock_clear   <= 1'b0;
 
@@ -116,16 +133,39 @@ module sequencer #(
         gate  <= 1'b0;
       end else
       case (state)
-        // bias settles with the vtail filter bypassed
+        // Bias settles with the vtail filter bypassed. The table takes
+        // writes only here, and the restore bit is read as BIAS ends.
         BIAS: begin
           lock_clear <= 1'b1;
+          if (table_band_write)
+            stored_band[table_index] <= table_data[4:0];
+          if (table_code_write)
+            stored_code[table_index] <= table_data;
           if (timer == '0) begin
-            state     <= CALIBRATE;
-            cal_start <= 1'b1;
             entered   <= 1'b0;
             bias_fast <= 1'b0;
+            if (restore) begin
+              state     <= RESTORE;
+              trim_load <= 1'b1;
+            end else begin
+              state     <= CALIBRATE;
+              cal_start <= 1'b1;
+            end
           end else begin
             timer <= timer - 1'b1;
+          end
+        end
+
+        // the restored trim settles with the filter bypassed, as after a
+        // calibration, then the requested N loads from the restored table
+        RESTORE: begin
+          lock_clear <= 1'b1;
+          entered    <= 1'b1;
+          if (entered && !cal_fast) begin
+            armed    <= 1'b1;
+            restored <= 1'b1;
+            drift    <= '0;
+            state    <= LOAD;
           end
         end
 
@@ -210,6 +250,7 @@ module sequencer #(
           drift       <= 12'(drift_now);
           n           <= n_request;
           moved       <= 1'b0;
+          restored    <= 1'b0;
           load        <= 1'b1;
           keep_loaded <= 1'b1;
           lock_clear  <= 1'b1;

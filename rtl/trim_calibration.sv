@@ -7,6 +7,8 @@ module trim_calibration #(
   input  logic       clock,
   input  logic       reset_n,
   input  logic       start,
+  input  logic       load,
+  input  logic [6:0] load_trim,
   input  logic       early,
   output logic [6:0] trim,
   output logic       fast,
@@ -55,6 +57,12 @@ module trim_calibration #(
       wait_count <= 3'(DECISION_CYCLES - 1);
       reversals  <= '0;
       stepped    <= 1'b0;
+    end else if (load) begin
+      // a restored trim, taken without a search
+      trim       <= load_trim;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
     end else if (busy && !decide) begin
       wait_count <= wait_count - 1'b1;
     end else if (decide) begin
@@ -77,7 +85,7 @@ module trim_calibration #(
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n)
       settle_count <= '0;
-    else if (busy || start)
+    else if (busy || start || load)
       settle_count <= SETTLE_WIDTH'(SETTLE_CYCLES);
     else if (settle_count != '0)
       settle_count <= settle_count - 1'b1;

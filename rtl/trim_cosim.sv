@@ -18,15 +18,17 @@ module trim_cosim #(
   // | early   | 3    |    | done    | 9    |
   // |         |      |    | fail    | 10   |
   trim_calibration #(.START_CODE(START_CODE)) calibration (
-    .clock   (inputs[0]),
-    .reset_n (inputs[1]),
-    .start   (inputs[2]),
-    .early   (inputs[3]),
-    .trim    (outputs[6:0]),
-    .fast    (outputs[7]),
-    .busy    (outputs[8]),
-    .done    (outputs[9]),
-    .fail    (outputs[10])
+    .clock     (inputs[0]),
+    .reset_n   (inputs[1]),
+    .start     (inputs[2]),
+    .load      (1'b0),
+    .load_trim (7'd0),
+    .early     (inputs[3]),
+    .trim      (outputs[6:0]),
+    .fast      (outputs[7]),
+    .busy      (outputs[8]),
+    .done      (outputs[9]),
+    .fail      (outputs[10])
   );
 
 endmodule

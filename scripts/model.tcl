@@ -65,8 +65,16 @@ namespace eval model {
         ref fb lock cal_fail ref_lost sel gate fast ack_pll ack_ref early
         p2 p1 p0 band4 band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
         dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
-        reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
+        reg_rdata15 reg_rdata14 reg_rdata13 reg_rdata12 reg_rdata11 reg_rdata10 reg_rdata9 reg_rdata8
+        reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
     }
+
+    # register addresses of the restore
+    variable trim_address 6
+    variable table_n_address 10
+    variable table_band_address 11
+    variable table_code_address 12
+    variable restore_address 13
 }
 
 proc model::bus {name high {low 0}} {
@@ -97,6 +105,9 @@ proc model::number {value} {
 # Scenario events, each a list whose first word is its kind:
 #   write TIME ADDRESS DATA   register write sampled on the first rising
 #                             reference edge after TIME
+#   read TIME ADDRESS         register address held without reg_we over the
+#                             first rising reference edge after TIME
+#   restart TIME              rst_n low for one period from TIME
 #   stop TIME                 no reference edge after TIME
 #   step TIME SECONDS         every reference edge after TIME that much later
 #   stuck LEVEL               bbpd decision held at 0 or 1
@@ -105,7 +116,7 @@ proc model::number {value} {
 proc model::check_events {events} {
     foreach event $events {
         set kind [lindex $event 0]
-        set counts {write 4 stop 2 step 3 stuck 2 drift 3 reset 2}
+        set counts {write 4 read 3 stop 2 step 3 stuck 2 drift 3 reset 2 restart 2}
         if {![dict exists $counts $kind]} {
             error "unknown scenario event: $event"
         }
@@ -159,28 +170,43 @@ proc model::reference {start events {edge 10e-15}} {
 }
 
 # The stimulus of the logic as a d_source table: rst_n and the register
-# port, each write set up a quarter period before the rising reference edge
-# that samples it and held for one period. Columns follow register_nodes.
+# port, each write or read set up a quarter period before the rising
+# reference edge that samples it and held for one period, and each restart
+# holding rst_n low for a period. Columns follow register_nodes.
 proc model::register_table {start events} {
     variable period
     set reset [event_value $events reset 1 1e-9]
-    set writes [lmap event $events {expr {[lindex $event 0] eq "write" ? [lrange $event 1 end] : [continue]}}]
-    set writes [lsort -real -index 0 $writes]
+    set accesses {}
+    foreach event $events {
+        switch -- [lindex $event 0] {
+            write { lappend accesses [lrange $event 0 end] }
+            read { lappend accesses [list read {*}[lrange $event 1 2] 0] }
+            restart { lappend accesses [list restart [lindex $event 1] 0 0] }
+        }
+    }
+    set accesses [lsort -real -index 1 $accesses]
     set rows [list [list 0 0 0 0 0] [list $reset 1 0 0 0]]
     set previous $reset
-    foreach write $writes {
-        lassign $write time address data
+    foreach access $accesses {
+        lassign $access kind time address data
         if {$address < 0 || $address > 15 || $data < 0 || $data > 65535
             || $address != int($address) || $data != int($data)} {
-            error "register write out of range: $write"
+            error "register $kind out of range: $access"
         }
-        set edge [expr {$start + ceil(($time - $start) / $period) * $period}]
-        set from [expr {$edge - 0.25 * $period}]
-        set to [expr {$edge + 0.75 * $period}]
+        if {$kind eq "restart"} {
+            set from $time
+            set to [expr {$time + $period}]
+            set row [list $from 0 0 0 0]
+        } else {
+            set edge [expr {$start + ceil(($time - $start) / $period) * $period}]
+            set from [expr {$edge - 0.25 * $period}]
+            set to [expr {$edge + 0.75 * $period}]
+            set row [list $from 1 [expr {$kind eq "write"}] [expr {int($address)}] [expr {int($data)}]]
+        }
         if {$from <= $previous} {
-            error "register write too close to the one before or to reset: $write"
+            error "register $kind too close to the one before or to reset: $access"
         }
-        lappend rows [list $from 1 1 [expr {int($address)}] [expr {int($data)}]] [list $to 1 0 0 0]
+        lappend rows $row [list $to 1 0 0 0]
         set previous $to
     }
     set lines {}
@@ -829,6 +855,120 @@ proc model::relock_times {lock requests {end ""}} {
         lappend times [expr {$rise eq "" ? "" : $rise - $request}]
     }
     return $times
+}
+
+# warm start
+
+# The reads of the trim and of the stored band and code of each N through
+# the register port, one access every three periods from a time, as
+# software reads them after a cold start.
+proc model::table_reads {time} {
+    variable period
+    variable trim_address
+    variable table_n_address
+    variable table_band_address
+    variable table_code_address
+    set events [list [list read $time $trim_address]]
+    foreach divide {8 9 10 11 12 13 14 15} {
+        foreach event [list [list write $table_n_address $divide] [list read $table_band_address] \
+                [list read $table_code_address]] {
+            set time [expr {$time + 3 * $period}]
+            lappend events [linsert $event 1 $time]
+        }
+    }
+    return $events
+}
+
+# The trim and the table that the reads of a run's events saw, as a dict
+# of trim, band and code, the last two by N. Each read is taken from
+# reg_rdata at the reference edge that samples it, and the N of a table
+# read from the last write of the table's N before it. A read without a
+# known value, or a table read before its N is written, fails.
+proc model::read_table {signals start events} {
+    variable trim_address
+    variable table_n_address
+    variable table_band_address
+    variable table_code_address
+    set rdata [bus_value $signals [bus reg_rdata 15]]
+    set table [dict create band {} code {}]
+    set divide ""
+    foreach event [lsort -real -index 1 $events] {
+        lassign $event kind time address data
+        if {$kind eq "write" && $address == $table_n_address} {
+            set divide $data
+            continue
+        }
+        if {$kind ne "read"} {
+            continue
+        }
+        set edge [request_time $start $time]
+        set value [level_at_bus $rdata $edge]
+        if {$value eq ""} {
+            error [format "no read data at %.4f us" [expr {$edge * 1e6}]]
+        }
+        if {$address == $trim_address} {
+            dict set table trim [expr {$value & 0x7f}]
+        } elseif {$address in [list $table_band_address $table_code_address]} {
+            if {$divide eq ""} {
+                error [format "a table read at %.4f us before the table's N is written" [expr {$edge * 1e6}]]
+            }
+            if {$address == $table_band_address} {
+                dict set table band $divide [expr {$value & 0x1f}]
+            } else {
+                dict set table code $divide [expr {$value >= 0x8000 ? $value - 0x10000 : $value}]
+            }
+        }
+    }
+    foreach key {band code} {
+        if {[lsort -integer [dict keys [dict get $table $key]]] ne {8 9 10 11 12 13 14 15}} {
+            error "the reads give no $key for every N from 8 to 15"
+        }
+    }
+    if {![dict exists $table trim]} {
+        error "the reads give no trim"
+    }
+    return $table
+}
+
+# the value of a bus from bus_value at a time, "" before its first value
+proc model::level_at_bus {pairs time} {
+    set value ""
+    foreach {at level} $pairs {
+        if {$at > $time} {
+            break
+        }
+        set value $level
+    }
+    return $value
+}
+
+# The writes of a warm start from a time: the band and code of each N and
+# then the restored trim with the restore bit, all inside BIAS.
+proc model::restore_events {table time} {
+    variable period
+    variable table_n_address
+    variable table_band_address
+    variable table_code_address
+    variable restore_address
+    set events {}
+    foreach divide {8 9 10 11 12 13 14 15} {
+        set code [dict get $table code $divide]
+        set band [dict get $table band $divide]
+        if {$band < 0 || $band > 31 || $code < -2048 || $code > 2047} {
+            error "the table of N = $divide holds band $band and code $code"
+        }
+        foreach {address data} [list $table_n_address $divide $table_band_address $band \
+                $table_code_address [expr {$code & 0xffff}]] {
+            lappend events [list write $time $address $data]
+            set time [expr {$time + 3 * $period}]
+        }
+    }
+    set trim [dict get $table trim]
+    if {$trim < 0 || $trim > 127} {
+        error "the restored trim $trim lies outside 0 to 127"
+    }
+    lappend events [list write $time $restore_address [expr {0x80 | $trim}]]
+    return $events
 }
 
 # Reference periods from the first missing reference edge, one period

@@ -229,7 +229,7 @@ test logic-stored-band-never {an N that the cold start never left is an error} -
 test logic-neighbour-pass {the band above the stored one, loaded from mid code} -body {
     counted {
         logic::case neighbour {
-            logic::check_neighbour neighbour [neighbour_record] 1e-6 10e-6 13 15 1 12e-6
+            logic::check_neighbour neighbour [neighbour_record] 1e-6 5 10e-6 13 15 1 12e-6
         }
     }
 } -result {0 1} -match glob -output {*neighbouring band loaded: pass (band 6 against 5 stored*neighbour: passed
@@ -238,7 +238,7 @@ test logic-neighbour-pass {the band above the stored one, loaded from mid code} 
 test logic-neighbour-direction {the band below, away from mid code, fails} -body {
     counted {
         logic::case neighbour {
-            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 10e-6 13 15 1 12e-6
+            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 5 10e-6 13 15 1 12e-6
         }
     }
 } -result {2 1} -match glob -output {*neighbouring band loaded: FAIL (band 4 against 5*band kept after relock: FAIL (band 4)*}
@@ -246,7 +246,7 @@ test logic-neighbour-direction {the band below, away from mid code, fails} -body
 test logic-neighbour-down {a code near the top takes the band below} -body {
     counted {
         logic::case neighbour {
-            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 10e-6 13 15 -1 12e-6
+            logic::check_neighbour neighbour [neighbour_record 4] 1e-6 5 10e-6 13 15 -1 12e-6
         }
     }
 } -result {0 1} -match glob -output {*neighbour: passed
@@ -255,7 +255,7 @@ test logic-neighbour-down {a code near the top takes the band below} -body {
 test logic-neighbour-code {a load that is not from mid code fails} -body {
     counted {
         logic::case neighbour {
-            logic::check_neighbour neighbour [neighbour_record 6 391] 1e-6 10e-6 13 15 1 12e-6
+            logic::check_neighbour neighbour [neighbour_record 6 391] 1e-6 5 10e-6 13 15 1 12e-6
         }
     }
 } -result {1 1} -match glob -output {*mid code loaded with it: FAIL (no code 512 near the load)*}
@@ -263,19 +263,71 @@ test logic-neighbour-code {a load that is not from mid code fails} -body {
 test logic-neighbour-backstop {a move to the reference before the request fails} -body {
     counted {
         logic::case neighbour {
-            logic::check_neighbour neighbour [neighbour_record 6 512 5e-6] 1e-6 10e-6 13 15 1 12e-6
+            logic::check_neighbour neighbour [neighbour_record 6 512 5e-6] 1e-6 5 10e-6 13 15 1 12e-6
         }
     }
 } -result {1 1} -match glob -output {*no move to the reference before the request: FAIL (ack_ref at 5.0 us)*}
 
-# A stand-in ngspice that fails in a folder named broken and otherwise
-# writes a log with an analysis time of 99 s, which is elapsed time and not
-# the CPU time of the run, and a record of one signal.
+# A warm start at N = 11 from band 9 and trim 68, locked at 2.8 us and on
+# the PLL at 2.9 us; the arguments give the trims and bands on the way.
+proc warm_record {{trims {0.0 64 1.01e-6 68}} {bands {0.0 16 2.5e-6 9}}} {
+    set signals [dict create]
+    set signals [bus_record $signals p 2 {0.0 7 2.5e-6 3}]
+    set signals [bus_record $signals band 4 $bands]
+    set signals [bus_record $signals trim 6 $trims]
+    dict set signals lock {0.0 0 2.8e-6 1}
+    dict set signals ack_pll {0.0 0 2.9e-6 1}
+    dict set signals cal_fail {0.0 0}
+    dict set signals fb [clock_record 1e-9 4e-9 1000]
+    return $signals
+}
+
+set warm_table [dict create trim 68 band {8 12 9 11 10 10 11 9 12 8 13 7 14 6 15 5} \
+    code {8 600 9 550 10 500 11 450 12 400 13 350 14 300 15 250}]
+
+test logic-warm-start-pass {lock at the requested N from the table's band and the restored trim} -body {
+    counted {
+        logic::case warm {
+            logic::check_warm_start warm [warm_record] 11 3.5e-6 $::warm_table
+        }
+    }
+} -result {0 1} -match glob -output {*lock: pass (lock at 2.800 us)*restored trim, no calibration: pass (trims 64, 68 against 68 restored)*warm: passed
+}
+
+test logic-warm-start-calibrated {a trim that steps, as in a calibration, fails} -body {
+    counted {
+        logic::case warm {
+            logic::check_warm_start warm [warm_record {0.0 64 1.01e-6 65 1.02e-6 66 1.03e-6 68}] 11 3.5e-6 $::warm_table
+        }
+    }
+} -result {1 1} -match glob -output {*restored trim, no calibration: FAIL (trims 64, 65, 66, 68 against 68 restored)*}
+
+test logic-warm-start-searched {a band search fails} -body {
+    counted {
+        logic::case warm {
+            logic::check_warm_start warm [warm_record {0.0 64 1.01e-6 68} {0.0 16 2.1e-6 24 2.3e-6 8 2.5e-6 9}] 11 3.5e-6 $::warm_table
+        }
+    }
+} -result {1 1} -match glob -output {*table's band, no band search: FAIL (bands 8, 9, 16, 24 against 9 stored for N = 11)*}
+
+test logic-warm-start-wrong-n {lock at another N fails} -body {
+    counted {
+        logic::case warm {
+            logic::check_warm_start warm [warm_record] 12 3.5e-6 $::warm_table
+        }
+    }
+} -result {3 1} -match glob -output {*N: FAIL (p 3)*}
+
+# A stand-in ngspice that fails in a folder named broken, writes no record
+# in one named garbled or late_warm, and otherwise writes a log with an
+# analysis time of 99 s, which is elapsed time and not the CPU time of the
+# run, and a record of one signal.
 proc stand_in {dir} {
     file mkdir [file join $dir bin]
     set script "#!/bin/sh\ncase \"\$(basename \"\$(pwd)\")\" in\n"
     append script "  broken) echo 'Error: no such vector'; exit 1 ;;\n"
     append script "  garbled) echo 'Total analysis time (seconds) = 99' ;;\n"
+    append script "  late_warm) echo 'Total analysis time (seconds) = 99' ;;\n"
     append script "  *) echo 'Total analysis time (seconds) = 99'\n"
     append script "     printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd ;;\nesac\n"
     spice::write [file join $dir bin ngspice] $script
@@ -304,6 +356,36 @@ test logic-simulate-side-by-side {every run ends, a failed or garbled run is kep
         [expr {$cpu == [spice::spent [file join $dir good]] && $cpu < 99}] \
         [dict get $results good signals] [file delete -force $dir]
 } -result {1 1 1 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+
+proc follow_stand_in {plan signals} {
+    dict create events [list [list write 0.3e-6 0 [llength [dict get $signals ref]]]] stop 1e-6
+}
+
+test logic-run-follow {a plan with a follow runs a second deck made from the first record, and adds its CPU seconds} -body {
+    set dir [file join [tcltest::temporaryDirectory] logic_follow]
+    file delete -force $dir
+    stand_in $dir
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
+    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one} follow follow_stand_in]
+    set results [with_stand_in $dir {logic::simulate $dir [dict create good $plan] 1}]
+    set cpu [dict get $results good cpu]
+    set handle [open [file join $dir good_warm registers.txt]]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    list [dict get $results good warm] \
+        [expr {abs($cpu - [spice::spent [file join $dir good]] - [spice::spent [file join $dir good_warm]]) < 1e-9}] \
+        [join [lrange [lindex $rows 2] 14 17] ""] [file delete -force $dir]
+} -result {{ref {0.0 0 4e-*9 1}} 1 0s1s0s0s {}} -match glob -errorOutput *
+
+test logic-run-follow-garbled {a second run that leaves no record fails the plan} -body {
+    set dir [file join [tcltest::temporaryDirectory] logic_follow_garbled]
+    file delete -force $dir
+    stand_in $dir
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
+    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one} follow follow_stand_in]
+    set results [with_stand_in $dir {logic::simulate $dir [dict create late $plan] 1}]
+    list [string match {*late_warm/events.vcd does not exist*} [dict get $results late error]] [file delete -force $dir]
+} -result {1 {}} -match glob -errorOutput *
 
 test logic-judge-broken {the cases of a failed run count as failed and the bench as broken} -body {
     set plans [dict create failed_calibration [dict create cases {failed_calibration}] \

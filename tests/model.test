@@ -265,6 +265,93 @@ test model-events-number {an event with a word for a value fails} -body {
     model::check_events {{stop soon}}
 } -returnCodes error -match glob -result {*not a number*}
 
+test model-register-read-restart {a read holds its address without reg_we, a restart holds rst_n low a period} -body {
+    set rows [split [string trim [model::register_table 2e-9 {{read 5e-9 6} {restart 20e-9}}]] \n]
+    lmap row [lrange $rows 2 end] {list [lindex $row 0] [lindex $row 1] [join [lrange $row 18 end] ""]}
+} -result {{5e-09 1s 0s1s1s0s0s} {9e-09 1s 0s0s0s0s0s} {2e-08 0s 0s0s0s0s0s} {2.4e-08 1s 0s0s0s0s0s}}
+
+test model-register-read-close {a read in the period of a write fails} -body {
+    model::register_table 2e-9 {{write 5e-9 0 8} {read 6e-9 2}}
+} -returnCodes error -match glob -result {*register read too close*}
+
+test model-events-read {a read takes a time and an address} -body {
+    model::check_events {{read 1e-6 2 5}}
+} -returnCodes error -match glob -result {*read takes 2 values*}
+
+# reg_rdata as recorded bits, most significant first, from time and value
+# pairs
+proc rdata_record {pairs} {
+    set signals [dict create]
+    for {set bit 15} {$bit >= 0} {incr bit -1} {
+        set changes {}
+        foreach {at value} $pairs {
+            lappend changes $at [expr {($value >> $bit) & 1}]
+        }
+        dict set signals reg_rdata$bit $changes
+    }
+    return $signals
+}
+
+# The reads of model::table_reads from 1 us with reference edges from 2 ns,
+# and read data that shows, at each read's edge, the trim 68, band 20 - N
+# and code 100 N - 1300 (so N = 8 and 9 give -500 and -400).
+proc table_record {} {
+    set events [model::table_reads 1e-6]
+    set pairs {0.0 0}
+    set divide ""
+    foreach event $events {
+        lassign $event kind time address data
+        if {$kind eq "write"} {
+            set divide $data
+            continue
+        }
+        set edge [model::request_time 2e-9 $time]
+        set value [expr {$address == 6 ? 68 : $address == 11 ? 20 - $divide : (100 * $divide - 1300) & 0xffff}]
+        lappend pairs [expr {$edge - 1e-9}] $value [expr {$edge + 3e-9}] 0
+    }
+    list $events [rdata_record $pairs]
+}
+
+test model-table-reads {the trim, then N, band and code for each N, three periods apart} -body {
+    set events [lmap event [model::table_reads 1e-6] {lreplace $event 1 1 [format %.4g [lindex $event 1]]}]
+    list [llength $events] [lrange $events 0 3] [lindex $events end]
+} -result {25 {{read 1e-06 6} {write 1.012e-06 10 8} {read 1.024e-06 11} {read 1.036e-06 12}} {read 1.288e-06 12}}
+
+test model-read-table {trim, bands and signed codes of every N from the read data} -body {
+    lassign [table_record] events signals
+    set table [model::read_table $signals 2e-9 $events]
+    list [dict get $table trim] [dict get $table band] [dict get $table code]
+} -result {68 {8 12 9 11 10 10 11 9 12 8 13 7 14 6 15 5} {8 -500 9 -400 10 -300 11 -200 12 -100 13 0 14 100 15 200}}
+
+test model-read-table-unknown {a read whose data is unknown fails} -body {
+    lassign [table_record] events signals
+    dict set signals reg_rdata3 [list 0.0 x]
+    model::read_table $signals 2e-9 $events
+} -returnCodes error -match glob -result {no read data at *}
+
+test model-read-table-short {reads that miss an N fail} -body {
+    lassign [table_record] events signals
+    model::read_table $signals 2e-9 [lrange $events 0 end-3]
+} -returnCodes error -match glob -result {*no band for every N*}
+
+test model-read-table-no-n {a table read before the table's N is written fails} -body {
+    lassign [table_record] events signals
+    model::read_table $signals 2e-9 [lreplace $events 1 1]
+} -returnCodes error -match glob -result {*before the table's N is written*}
+
+test model-restore-events {the table written back from a time, then the trim with the restore bit} -body {
+    set table [dict create trim 68 band {8 12 9 11 10 10 11 9 12 8 13 7 14 6 15 5} \
+        code {8 -500 9 -400 10 -300 11 -200 12 -100 13 0 14 100 15 200}]
+    set events [lmap event [model::restore_events $table 0.3e-6] {lreplace $event 1 1 [format %.4g [lindex $event 1]]}]
+    list [llength $events] [lrange $events 0 2] [lrange $events end-1 end]
+} -result {25 {{write 3e-07 10 8} {write 3.12e-07 11 12} {write 3.24e-07 12 65036}} {{write 5.76e-07 12 200} {write 5.88e-07 13 196}}}
+
+test model-restore-events-range {a band outside 0 to 31 fails} -body {
+    set table [dict create trim 68 band {8 32 9 11 10 10 11 9 12 8 13 7 14 6 15 5} \
+        code {8 0 9 0 10 0 11 0 12 0 13 0 14 0 15 0}]
+    model::restore_events $table 0.3e-6
+} -returnCodes error -match glob -result {*N = 8 holds band 32*}
+
 test model-request {a write is sampled by the next rising reference edge} -body {
     list [near 6e-9 [model::request_time 2e-9 5e-9]] [near 6e-9 [model::request_time 2e-9 6e-9]]
 } -result {1 1}

@@ -81,6 +81,12 @@ module kumex_logic_tb;
                     reg_rdata, expected, mask));
   endtask
 
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clock);
+    reg_addr = address;
+    #0.1 data = reg_rdata;
+  endtask
+
   // wait for lock on the PLL at the requested N, or give up
   task automatic wait_running(input real limit_ns, output real taken_ns);
     real start;
@@ -288,6 +294,107 @@ module kumex_logic_tb;
             $sformatf("backstop: code %0d back inside the window", accumulator[15:6]));
       check_frequency(12, "after the backstop");
     end
+
+    // A warm start: the trim and table read after a cold start at 15, written
+    // back after a reset with the restore bit, lock at N = 11 from the table.
+    cold_start(15, "cold start before the restore");
+    begin
+      logic [15:0] data;
+      logic [6:0]  saved_trim;
+      logic [4:0]  saved_band [8];
+      logic [15:0] saved_code [8];
+      bit          searched;
+      bit          calibrated;
+      bit          trim_moved;
+      int          bands_seen;
+      int          loaded_band;
+      int          loaded_code;
+      real         released;
+      real         taken;
+      read_register(4'd6, data);
+      saved_trim = data[6:0];
+      for (int k = 8; k <= 15; k++) begin
+        write(4'd10, 16'(k));
+        read_register(4'd11, data);
+        saved_band[k - 8] = data[4:0];
+        read_register(4'd12, data);
+        saved_code[k - 8] = data;
+        check(saved_band[k - 8] == dut.steps.stored_band[k - 8]
+              && saved_code[k - 8] == 16'(signed'(dut.steps.stored_code[k - 8])),
+              $sformatf("restore: table of N = %0d reads band %0d code %0d", k,
+                        saved_band[k - 8], $signed(saved_code[k - 8])));
+      end
+
+      rst_n = 1'b0;
+      plant.drift = 0.0;
+      #20 rst_n = 1'b1;
+      released = $realtime;
+      repeat (3) @(posedge ref_clock);
+      for (int k = 8; k <= 15; k++) begin
+        write(4'd10, 16'(k));
+        write(4'd11, 16'(saved_band[k - 8]));
+        write(4'd12, saved_code[k - 8]);
+      end
+      write(4'd0, 16'd11);
+      write(4'd13, {8'd0, 1'b1, saved_trim});
+      check(dut.state == 4'd0, $sformatf("restore: the table written within BIAS, state %0d", dut.state));
+      for (int k = 8; k <= 15; k++)
+        check(dut.steps.stored_band[k - 8] == saved_band[k - 8]
+              && 16'(signed'(dut.steps.stored_code[k - 8])) == saved_code[k - 8],
+              $sformatf("restore: table of N = %0d written back", k));
+
+      searched = 1'b0;
+      calibrated = 1'b0;
+      trim_moved = 1'b0;
+      bands_seen = 0;
+      loaded_band = -1;
+      loaded_code = -1;
+      fork
+        while (!(dut.state == RUN && lock && sel)) begin
+          @(posedge ref_clock);
+          #0.5;
+          if (dut.state == 4'd1 || dut.state == 4'd2 || dut.state == 4'd3)
+            searched = 1'b1;
+          if (dut.calibration.busy)
+            calibrated = 1'b1;
+          if (dut.state != 4'd0 && dut.state != 4'd11 && trim != saved_trim)
+            trim_moved = 1'b1;
+          if (dut.state == RELOCK && loaded_band < 0) begin
+            loaded_band = dut.steps.band;
+            loaded_code = dut.steps.preset_code;
+          end
+        end
+        #10000;
+      join_any
+      disable fork;
+      taken = $realtime - released;
+      check(dut.state == RUN && lock && sel && p == 3'd3,
+            $sformatf("restore: running at N = 11 %.0f ns after reset", taken));
+      check(taken < 3000.0, $sformatf("restore: lock %.0f ns after reset", taken));
+      check(!searched && !calibrated, "restore: no calibration and no band search");
+      check(!trim_moved && trim == saved_trim, $sformatf("restore: trim %0d, restored %0d", trim, saved_trim));
+      check(loaded_band == saved_band[3] && loaded_code == int'(saved_code[3]),
+            $sformatf("restore: loaded band %0d code %0d, table band %0d code %0d", loaded_band,
+                      loaded_code, saved_band[3], saved_code[3]));
+      check(band == saved_band[3], $sformatf("restore: band %0d in lock", band));
+      expect_register(4'd2, 16'hffff, 16'b01_0001, "status after the restore");
+      check_frequency(11, "after the restore");
+
+      // the table takes no write outside BIAS
+      write(4'd10, 16'd8);
+      write(4'd11, 16'd3);
+      write(4'd12, 16'd1000);
+      check(dut.steps.stored_band[0] == saved_band[0]
+            && 16'(signed'(dut.steps.stored_code[0])) == saved_code[0],
+            "restore: no table write outside BIAS");
+      change(11, 14);
+    end
+
+    // a chip that never writes the restore registers cold starts as before
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    repeat (260) @(posedge ref_clock);
+    #0.5 check(dut.state == 4'd1 && dut.calibration.busy, $sformatf("no restore: state %0d after BIAS", dut.state));
 
     conclude();
   end

@@ -15,12 +15,37 @@ module registers_tb;
   logic [4:0]  band = 5'd21;
   logic [9:0]  code = 10'd700;
   logic [3:0]  state = 4'd8;
+  logic [4:0]  table_band = 5'd19;
+  logic [11:0] table_code = 12'hfc3;
   logic [3:0]  n;
   logic [5:0]  gain;
   logic [1:0]  mode;
   logic [4:0]  band_override;
   logic [9:0]  code_override;
+  logic [2:0]  table_index;
+  logic        table_band_write;
+  logic        table_code_write;
+  logic [11:0] table_data;
+  logic        restore;
+  logic [6:0]  restore_trim;
   logic        bad_write;
+
+  // table writes seen as strobes, which the sequencer takes
+  int          band_writes = 0;
+  int          code_writes = 0;
+  logic [11:0] last_band_data;
+  logic [11:0] last_code_data;
+
+  always @(posedge clock) begin
+    if (table_band_write) begin
+      band_writes++;
+      last_band_data = table_data;
+    end
+    if (table_code_write) begin
+      code_writes++;
+      last_code_data = table_data;
+    end
+  end
 
   registers dut (.*);
 
@@ -55,8 +80,14 @@ module registers_tb;
     expect_read(4'd7, 16'd21);
     expect_read(4'd8, 16'd700);
     expect_read(4'd9, 16'd8);
+    expect_read(4'd10, 16'd8);
+    expect_read(4'd11, 16'd19);
+    expect_read(4'd12, 16'hffc3);
+    expect_read(4'd13, 16'd64);
+    expect_read(4'd14, 16'd0);
     expect_read(4'd15, 16'd0);
     check(!bad_write, "no bad write after reset");
+    check(table_index == 3'd0 && !restore && restore_trim == 7'd64, "table index 0, no restore, trim 64 after reset");
 
     // N inside and outside 8 to 15
     write(4'd0, 16'd8);
@@ -84,6 +115,31 @@ module registers_tb;
     expect_read(4'd2, 16'b10_1010);
     write(4'd8, 16'h0000);
     expect_read(4'd8, 16'd700);
+
+    // the table: index from N, refused outside 8 to 15, band and code
+    // passed to the sequencer as strobes with the low 12 bits
+    write(4'd10, 16'd13);
+    check(!bad_write && table_index == 3'd5, "table N 13 gives index 5");
+    expect_read(4'd10, 16'd13);
+    write(4'd10, 16'd16);
+    check(bad_write && table_index == 3'd5, "table N 16 refused");
+    write(4'd10, 16'd15);
+    check(!bad_write && table_index == 3'd7, "table N 15 accepted and bad_write cleared");
+    write(4'd11, 16'd23);
+    check(band_writes == 1 && code_writes == 0 && last_band_data == 12'd23, "band write strobe");
+    write(4'd12, 16'hff9c);
+    check(band_writes == 1 && code_writes == 1 && last_code_data == 12'hf9c, "code write strobe with -100");
+    expect_read(4'd11, 16'd19);
+    table_code = 12'd700;
+    expect_read(4'd12, 16'd700);
+
+    // restore bit and trim
+    write(4'd13, 16'h00c5);
+    check(restore && restore_trim == 7'd69, "restore with trim 69");
+    expect_read(4'd13, 16'h00c5);
+    write(4'd13, 16'hff48);
+    check(!restore && restore_trim == 7'd72, "restore cleared, bits above 7 ignored");
+    expect_read(4'd13, 16'h0048);
 
     // no write without we
     @(negedge clock);

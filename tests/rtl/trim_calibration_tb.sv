@@ -11,6 +11,8 @@ module trim_calibration_tb #(
   logic       clock = 1'b0;
   logic       reset_n = 1'b1;
   logic       start = 1'bx;
+  logic       load = 1'bx;
+  logic [6:0] load_trim = 7'bx;
   logic       early = 1'bx;
   logic [6:0] trim;
   logic       fast;
@@ -169,6 +171,7 @@ module trim_calibration_tb #(
 
     // release with the detector idle, so early stays unknown
     start = 1'b0;
+    load = 1'b0;
     @(negedge clock);
     reset_n = 1'b1;
     repeat (10) @(posedge clock);
@@ -193,6 +196,24 @@ module trim_calibration_tb #(
     check(fail && !busy && trim == 7'd0 && steps == 0, $sformatf(
           "start at 0 with early low: fail %b busy %b trim %0d", fail, busy, trim));
     stuck = 1'b0;
+
+    // a restored trim after a failed run: taken at once, fail and done
+    // cleared, no step, fast for SETTLE cycles
+    steps = 0;
+    @(negedge clock);
+    load = 1'b1;
+    load_trim = 7'd69;
+    @(negedge clock);
+    load = 1'b0;
+    load_trim = 7'bx;
+    check(trim == 7'd69 && !busy && !done && !fail && fast,
+          $sformatf("restored trim: trim %0d busy %b done %b fail %b fast %b", trim, busy, done, fail, fast));
+    repeat (SETTLE - 1) @(posedge clock);
+    #0.5 check(fast, $sformatf("restored trim: fast still high %0d cycles after", SETTLE - 1));
+    @(posedge clock);
+    #0.5 check(!fast, $sformatf("restored trim: fast low %0d cycles after", SETTLE));
+    repeat (20) @(posedge clock);
+    #0.5 check(trim == 7'd69 && steps == 1 && !done, $sformatf("restored trim held: trim %0d, %0d steps", trim, steps));
 
     // asynchronous reset in the middle of a run
     reset_n = 1'b0;
