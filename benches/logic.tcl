@@ -14,11 +14,25 @@ namespace eval logic {
     variable slot 2.4e-6
 
     # Wait from the start of the drift to a change that must take the
-    # neighbouring band. The cold start at the nominal set stores codes 616
-    # for N = 8, 353 for 13 and 436 for 15 (trim 68). A change from 8 to 15
+    # neighbouring band. The cold start at the nominal set stores codes 615
+    # for N = 8, 352 for 13 and 435 for 15 (trim 68). A change from 8 to 15
     # takes the band above from 11.8 to 18.1 us of drift up, and one from
     # 13 to 8 the band below from 10.9 to 15.4 us of drift down.
     variable neighbour_wait {low 14.5e-6 high 13e-6}
+
+    # The trim and table that the cold start at N = 8 stores at the nominal
+    # set, read through the register port by the restore case, which checks
+    # them against this copy. The neighbour cases and the backstop start
+    # from a warm start with it, and change N or start the drift at
+    # warm_change, about 1.2 us after the warm start's lock, as the cold
+    # start's cases do at first_change.
+    variable nominal_table {
+        trim 68
+        band {8 20 9 17 10 14 11 12 12 10 13 8 14 7 15 5}
+        code {8 615 9 521 10 347 11 403 12 401 13 352 14 564 15 435}
+    }
+    variable warm_change 4e-6
+    variable restore_write 0.3e-6
 }
 
 proc logic::log {text} {
@@ -167,6 +181,50 @@ proc logic::check_cold_start {case signals divide until} {
         "cal_fail [value_at [dict get $signals cal_fail] $until]"
     set trim [value_at [model::bus_value $signals [model::bus trim 6]] $until]
     check $case "trim converged" {$trim ne "" && $trim > 60 && $trim < 75} "trim $trim"
+    set fb [fb_period $signals $until]
+    check $case "fb period" {abs($fb / $period - 1) < 0.002} [format "%.4f ns" [expr {$fb * 1e9}]]
+    return $lock
+}
+
+proc logic::microseconds {time} {
+    if {$time eq ""} {
+        return never
+    }
+    format "%.3f us" [expr {$time * 1e6}]
+}
+
+# A warm start from a table: the tile on the PLL after lock at the
+# requested N, no calibration and no band search (the trim shows only its
+# reset value and the restored one, the band only 16 and the table's band
+# of that N, the divider only 15 and that N), and the loop at N times the
+# reference.
+proc logic::check_warm_start {case signals divide until table} {
+    variable period
+    upvar 1 missed missed
+    set lock [lindex [model::relock_times [dict get $signals lock] {0} $until] 0]
+    check $case "lock" {$lock ne ""} "lock at [microseconds $lock]"
+    set tile [first_after [model::edges [dict get $signals ack_pll] rise] 0 $until]
+    check $case "tile on the PLL" {$tile ne "" && $lock ne "" && $tile > $lock} "ack_pll at [microseconds $tile]"
+    set program [model::bus_value $signals [model::bus p 2]]
+    set p [value_at $program $until]
+    check $case "N" {$p eq [expr {$divide - 8}]} "p $p"
+    check $case "no failed calibration" {[value_at [dict get $signals cal_fail] $until] eq "0"} \
+        "cal_fail [value_at [dict get $signals cal_fail] $until]"
+    # the record shows every output at 0 until the logic's first evaluation
+    set restored [dict get $table trim]
+    set trims [lsort -integer -unique [lmap {at value} [model::bus_value $signals [model::bus trim 6]] {
+        expr {$at > 0 && $at <= $until ? $value : [continue]}}]]
+    check $case "restored trim, no calibration" \
+        {$trims eq [lsort -integer -unique [list 64 $restored]] && [value_at [model::bus_value $signals [model::bus trim 6]] $until] == $restored} \
+        "trims [join $trims {, }] against $restored restored"
+    set stored [dict get $table band $divide]
+    set bands [lsort -integer -unique [lmap {at value} [model::bus_value $signals [model::bus band 4]] {
+        expr {$at > 0 && $at <= $until ? $value : [continue]}}]]
+    check $case "table's band, no band search" {$bands eq [lsort -integer -unique [list 16 $stored]]} \
+        "bands [join $bands {, }] against $stored stored for N = $divide"
+    set programs [lsort -integer -unique [lmap {at value} $program {expr {$at > 0 && $at <= $until ? $value : [continue]}}]]
+    check $case "no N but 15 and the requested" {$programs eq [lsort -integer -unique [list 7 [expr {$divide - 8}]]]} \
+        "p [join $programs {, }]"
     set fb [fb_period $signals $until]
     check $case "fb period" {abs($fb / $period - 1) < 0.002} [format "%.4f ns" [expr {$fb * 1e9}]]
     return $lock
@@ -387,7 +445,7 @@ proc logic::stored_band {signals divide before} {
 # the window. The present N's code must stay inside the window up to the
 # request, or the backstop would fire first. The change itself is judged
 # as any other.
-proc logic::check_neighbour {case signals quiet request from to direction until} {
+proc logic::check_neighbour {case signals quiet stored request from to direction until} {
     variable period
     upvar 1 missed missed
     set codes [model::bus_value $signals [model::bus dac_code 9]]
@@ -399,7 +457,6 @@ proc logic::check_neighbour {case signals quiet request from to direction until}
     check $case "no move to the reference before the request" {$left eq ""} \
         "ack_ref at [expr {$left eq "" ? "never" : [format %.3f [expr {$left * 1e6}]]}] us"
 
-    set stored [stored_band $signals $to $quiet]
     set expected [expr {$stored + $direction}]
     set moved [first_after [lmap {at value} $bands {set at}] $request $until]
     set band [expr {$moved eq "" ? "" : [value_at $bands $moved]}]
@@ -423,20 +480,28 @@ proc logic::check_neighbour {case signals quiet request from to direction until}
     check_change $case $signals $request $from $to $until
 }
 
+# The register writes of a warm start at N from the nominal table, after
+# the gain.
+proc logic::warm_events {divide} {
+    variable nominal_table
+    variable restore_write
+    concat [list [list write 0.2e-6 1 9] [list write 0.25e-6 0 $divide]] \
+        [model::restore_events $nominal_table $restore_write]
+}
+
 # The ring's current drifts up by 0.6% a microsecond in lock from the end
-# of a cold start at 8, which lowers the code. A change to 15, whose stored
+# of a warm start at 8, which lowers the code. A change to 15, whose stored
 # code the drift carries below 64, takes the band above. The drift goes on
 # at 15 until the code nears the bottom of the DAC: the tile goes to the
 # reference, calibration and band search run again and the tile returns to
 # the PLL. N = 15 is searched last, so its code on the return has drifted
 # least since its band was found.
 proc logic::backstop_plan {} {
-    variable first_change
+    variable warm_change
     variable neighbour_wait
-    set request [expr {$first_change + [dict get $neighbour_wait low]}]
-    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 8] [list drift $first_change 6e3] \
-        [list write $request 0 15]]
-    dict create ring_clock 0 events $events stop [expr {$first_change + 43e-6}] request $request \
+    set request [expr {$warm_change + [dict get $neighbour_wait low]}]
+    set events [concat [warm_events 8] [list [list drift $warm_change 6e3] [list write $request 0 15]]]
+    dict create ring_clock 0 events $events stop [expr {$warm_change + 43e-6}] request $request \
         cases {neighbour_low backstop}
 }
 
@@ -447,15 +512,16 @@ proc logic::request_edge {plan} {
 }
 
 proc logic::backstop {plan signals} {
-    variable first_change
+    variable warm_change
+    variable nominal_table
     variable slot
     variable period
     set request [request_edge $plan]
     set judged [expr {[dict get $plan request] + $slot - $period}]
     set stop [dict get $plan stop]
     case neighbour_low {
-        check_cold_start neighbour_low $signals 8 $first_change
-        check_neighbour neighbour_low $signals $first_change $request 8 15 1 $judged
+        check_warm_start neighbour_low $signals 8 $warm_change $nominal_table
+        check_neighbour neighbour_low $signals $warm_change [dict get $nominal_table band 15] $request 8 15 1 $judged
     }
     case backstop {
         set left [first_after [model::edges [dict get $signals ack_ref] rise] $judged]
@@ -488,28 +554,87 @@ proc logic::backstop {plan signals} {
 }
 
 # The ring's current drifts down by 0.6% a microsecond in lock from the
-# end of a cold start at 13, which raises the code. A change to 8, whose
+# end of a warm start at 13, which raises the code. A change to 8, whose
 # stored code the drift carries above 959, takes the band below.
 proc logic::neighbour_high_plan {} {
-    variable first_change
+    variable warm_change
     variable slot
     variable neighbour_wait
-    set request [expr {$first_change + [dict get $neighbour_wait high]}]
-    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 13] [list drift $first_change -6e3] \
-        [list write $request 0 8]]
+    set request [expr {$warm_change + [dict get $neighbour_wait high]}]
+    set events [concat [warm_events 13] [list [list drift $warm_change -6e3] [list write $request 0 8]]]
     dict create ring_clock 0 events $events stop [expr {$request + $slot}] request $request \
         cases {neighbour_high}
 }
 
 proc logic::neighbour_high {plan signals} {
-    variable first_change
+    variable warm_change
+    variable nominal_table
     variable slot
     variable period
     set request [request_edge $plan]
     case neighbour_high {
-        check_cold_start neighbour_high $signals 13 $first_change
-        check_neighbour neighbour_high $signals $first_change $request 13 8 -1 \
+        check_warm_start neighbour_high $signals 13 $warm_change $nominal_table
+        check_neighbour neighbour_high $signals $warm_change [dict get $nominal_table band 8] $request 13 8 -1 \
             [expr {[dict get $plan request] + $slot - $period}]
+    }
+}
+
+# A warm start in two runs. The first cold starts at N = 8 and reads the
+# trim and the table through the register port in lock. The second, after
+# its own reset, writes them back with the restore bit inside BIAS and asks
+# for N = 11.
+proc logic::restore_plan {} {
+    variable first_change
+    set events [concat [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 8]] [model::table_reads $first_change]]
+    dict create ring_clock 0 events $events stop [expr {$first_change + 0.4e-6}] \
+        follow logic::restore_follow cases {restore}
+}
+
+# the second run's events and stop, from the first run's record
+proc logic::restore_follow {plan signals} {
+    variable restore_write
+    set start [dict get [model::kumex_setup {}] reference_start]
+    set table [model::read_table $signals $start [dict get $plan events]]
+    set events [concat [list [list write 0.2e-6 1 9] [list write 0.25e-6 0 11]] \
+        [model::restore_events $table $restore_write]]
+    dict create events $events stop 4.5e-6
+}
+
+# The table read through the registers agrees with what the band and trim
+# outputs showed and with the nominal copy. The warm start locks at 11
+# from the table's band and code.
+proc logic::restore {plan signals warm} {
+    variable first_change
+    variable nominal_table
+    variable period
+    set start [dict get [model::kumex_setup {}] reference_start]
+    set warm_stop [dict get [restore_follow $plan $signals] stop]
+    case restore {
+        set table [model::read_table $signals $start [dict get $plan events]]
+        set trim [value_at [model::bus_value $signals [model::bus trim 6]] $first_change]
+        check restore "trim read" {[dict get $table trim] == $trim} "reads [dict get $table trim], trim $trim"
+        set bands [model::bus_value $signals [model::bus band 4]]
+        foreach divide {8 9 10 11 12 13 14 15} {
+            set seen [expr {$divide == 8 ? [value_at $bands $first_change] : [stored_band $signals $divide $first_change]}]
+            set read [dict get $table band $divide]
+            check restore "band of N = $divide read" {$read == $seen} "reads $read, the ring had $seen"
+        }
+        set same 1
+        foreach key {trim band code} {
+            if {[dict get $table $key] ne [dict get $nominal_table $key]} {
+                set same 0
+            }
+        }
+        check restore "table as the nominal copy" {$same} "trim [dict get $table trim], band {[dict get $table band]}, code {[dict get $table code]}"
+
+        set lock [check_warm_start restore $warm 11 $warm_stop $table]
+        set codes [model::bus_value $warm [model::bus dac_code 9]]
+        set band_at [lindex [lmap {at value} [model::bus_value $warm [model::bus band 4]] {
+            expr {$value == [dict get $table band 11] ? $at : [continue]}}] 0]
+        set loaded [expr {$band_at eq "" ? "" : [value_at $codes [expr {$band_at + 0.5 * $period}]]}]
+        check restore "table's code loaded with the band" {$loaded ne "" && $loaded == [dict get $table code 11]} \
+            "code $loaded against [dict get $table code 11] stored"
+        check restore "lock within 3 us of reset" {$lock ne "" && $lock < 3e-6} "lock at [microseconds $lock]"
     }
 }
 
@@ -549,7 +674,8 @@ proc logic::simulate {dir plans width} {
         dict set folders $name [model::prepare $dir $name $parameters [dict get $plan events] [dict get $plan stop]]
     }
     set names [dict keys $plans]
-    set results [spice::parallel [lmap name $names {list logic::run $name [dict get $folders $name]}] $width]
+    set results [spice::parallel [lmap name $names {
+        list logic::run $name [dict get $folders $name] $dir [dict get $plans $name]}] $width]
     set table [dict create]
     foreach name $names result $results {
         dict set table $name $result
@@ -557,21 +683,36 @@ proc logic::simulate {dir plans width} {
     return $table
 }
 
-# The record and CPU seconds of one run, or its error.
-proc logic::run {name folder} {
+# The record and CPU seconds of one run, or its error. A plan with a
+# follow has a second run, whose events and stop that proc makes from the
+# first run's record, and its record is returned as warm.
+proc logic::run {name folder dir plan} {
     if {[catch {
-        set log [spice::run $folder model.cir 1800]
-        if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
-            error "the logic's ports do not match the deck"
-        }
+        set signals [run_deck $folder]
         set cpu [spice::spent $folder]
-        set signals [model::read_vcd [file join $folder events.vcd]]
+        set result [dict create signals $signals]
+        if {[dict exists $plan follow]} {
+            set next [[dict get $plan follow] $plan $signals]
+            set parameters [parameters $dir [dict get $plan ring_clock]]
+            set second [model::prepare $dir ${name}_warm $parameters [dict get $next events] [dict get $next stop]]
+            dict set result warm [run_deck $second]
+            set cpu [expr {$cpu + [spice::spent $second]}]
+        }
     } message]} {
         log "$name: failed"
         return [dict create error $message]
     }
     log [format "%s: ended after %.1f CPU seconds" $name $cpu]
-    dict create signals $signals cpu $cpu
+    dict set result cpu $cpu
+    return $result
+}
+
+proc logic::run_deck {folder} {
+    set log [spice::run $folder model.cir 1800]
+    if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
+        error "the logic's ports do not match the deck"
+    }
+    model::read_vcd [file join $folder events.vcd]
 }
 
 # Judges the cases of every run and prints the CPU seconds of each run and
@@ -593,7 +734,7 @@ proc logic::judge {plans results} {
             }
             continue
         }
-        $name $plan [dict get $result signals]
+        $name $plan [dict get $result signals] {*}[expr {[dict exists $result warm] ? [list [dict get $result warm]] : {}}]
         set cpu [dict get $result cpu]
         set total [expr {$total + $cpu}]
         puts "$name: [join [dict get $plan cases] {, }] in [format %.1f $cpu] CPU seconds"
@@ -619,7 +760,7 @@ proc logic::main {} {
 
     # The short run goes first, so that its place passes to the next run at
     # once, and the longest follow.
-    set names {failed_calibration operation loss_in_change backstop neighbour_high}
+    set names {failed_calibration backstop operation loss_in_change restore neighbour_high}
     if {[info exists ::env(LOGIC_RUNS)]} {
         foreach name $::env(LOGIC_RUNS) {
             if {$name ni $names} {

@@ -30,6 +30,14 @@ namespace eval bench {
     variable cold_stop 24e-6
     variable slot 1e-6
     variable loss_window 2e-6
+
+    # The cold start's trim and table are read 1 us before its reference
+    # stops. The relock runs write them back from 0.3 us, inside BIAS, and
+    # make their first change at 3.2 us, about 0.7 us after the warm
+    # start's lock.
+    variable table_read 23e-6
+    variable restore_write 0.3e-6
+    variable restore_first 3.2e-6
 }
 
 proc bench::log {text} {
@@ -572,29 +580,41 @@ proc bench::gain_event {parameters} {
 }
 
 # Cold start at N = 15: reset, the gain written, then the sequencer alone,
-# and the reference stopped in lock at the end of the run's cold start time.
+# the trim and table read in lock through the register port, and the
+# reference stopped in lock at the end of the run's cold start time.
+proc bench::cold_events {parameters} {
+    variable cold_stop
+    variable table_read
+    concat [list [gain_event $parameters]] [model::table_reads $table_read] [list [list stop $cold_stop]]
+}
+
 proc bench::cold_start {dir parameters} {
     variable cold_stop
     variable loss_window
-    set events [list [gain_event $parameters] [list stop $cold_stop]]
     set stop [expr {$cold_stop + $loss_window + 0.5e-6}]
-    set folder [model::prepare $dir cold_start [kumex_parameters $parameters] $events $stop]
+    set folder [model::prepare $dir cold_start [kumex_parameters $parameters] [cold_events $parameters] $stop]
     list $folder model.cir
 }
 
-proc bench::read_cold_start {folder} {
+proc bench::read_cold_start {folder parameters} {
     variable cold_stop
+    variable table_read
     set signals [model::read_vcd [file join $folder events.vcd]]
     set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
     if {$lock eq "{}"} {
         error "the cold start gives no lasting lock before the reference stops"
+    }
+    if {[lindex $lock 0] >= $table_read} {
+        error [format "the cold start locks at %.3f us, after the table is read" [expr {[lindex $lock 0] * 1e6}]]
     }
     set tile [model::edges [dict get $signals ack_pll] rise]
     set cal_fail [model::level_at [dict get $signals cal_fail] $cold_stop]
     if {$cal_fail ne "0"} {
         error "the cold start ends with cal_fail at $cal_fail"
     }
-    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals
+    set start [dict get [kumex_parameters $parameters] reference_start]
+    set table [model::read_table $signals $start [cold_events $parameters]]
+    dict create lock [lindex $lock 0] tile [lindex $tile 0] signals $signals table $table
 }
 
 # A time inside the band search of one N during the cold start: 100 ns into
@@ -620,7 +640,7 @@ proc bench::search_time {signals divide before} {
     expr {[lindex $changes 1] + 100e-9}
 }
 
-# The three runs of changes of N, each from N = 15 after its cold start,
+# The three runs of changes of N, each from N = 15 after its warm start,
 # with the loss that ends each: its name, the N written one a slot, and the
 # loss in lock at the last N or during a further change to the N given.
 proc bench::relock_plan {} {
@@ -632,24 +652,29 @@ proc bench::relock_plan {} {
 
 # The runs placed from the cold start. A loss flag holds until reset, so
 # each run ends in one loss. Three runs make every change of N in the
-# order of model::change_order, each after its own cold start, and then
-# stop the reference in lock at N = 8, or 0.3 us after the request of a
-# change to 15 or to 8. The first change of the second and third runs,
-# from 15 to 8, comes twice. Two more runs stop the reference inside the
-# band search of N = 8 and of N = 15.
+# order of model::change_order, each after its own warm start from the
+# trim and table that the cold start read, and then stop the reference in
+# lock at N = 8, or 0.3 us after the request of a change to 15 or to 8.
+# The first change of the second and third runs, from 15 to 8, comes
+# twice. Two more runs stop the reference inside the band search of N = 8
+# and of N = 15, so they need the cold start itself.
 proc bench::scenario_jobs {dir parameters cold} {
     variable slot
     variable loss_window
+    variable restore_write
+    variable restore_first
     set lock [dict get $cold lock]
-    set first [expr {$lock + 0.5e-6}]
+    set first $restore_first
     set gain [gain_event $parameters]
+    set restore [concat [list $gain] [model::restore_events [dict get $cold table] $restore_write]]
     set run [kumex_parameters $parameters]
     set start [dict get $run reference_start]
     set jobs {}
     set cases {}
     foreach {name divides ending divide} [relock_plan] {
-        set events [concat [list $gain] [model::change_events $first $slot $divides]]
-        set requests [lmap event [lrange $events 1 end] {model::request_time $start [lindex $event 1]}]
+        set changes [model::change_events $first $slot $divides]
+        set events [concat $restore $changes]
+        set requests [lmap event $changes {model::request_time $start [lindex $event 1]}]
         set next [expr {$first + [llength $divides] * $slot}]
         if {$ending eq "lock"} {
             if {[lindex $divides end] != $divide} {
@@ -697,6 +722,17 @@ proc bench::read_relock {name signals requests end} {
         error "$name: no lasting lock within the slot after the requests at [join $missed {, }]"
     }
     return $times
+}
+
+# Time from reset to the lasting lock of a warm start, which must come
+# before the first request.
+proc bench::read_restore {name signals first} {
+    set lock [lindex [model::relock_times [dict get $signals lock] {0} $first] 0]
+    if {$lock eq ""} {
+        error [format "%s: the warm start gives no lasting lock before the first request at %.3f us" \
+            $name [expr {$first * 1e6}]]
+    }
+    return $lock
 }
 
 # Flag periods and drift of one loss run. A flag that never comes prints
@@ -799,7 +835,7 @@ proc bench::scenarios {scenarios parameters} {
     file mkdir $scenarios
     set cold_folder [lindex [cold_start $scenarios $parameters] 0]
     spice::run $cold_folder model.cir
-    set cold [read_cold_start $cold_folder]
+    set cold [read_cold_start $cold_folder $parameters]
     log [format "cold start: lock at %.3f us, tile on the PLL at %s us" [expr {[dict get $cold lock] * 1e6}] \
         [expr {[dict get $cold tile] eq "" ? "never" : [format %.3f [expr {[dict get $cold tile] * 1e6}]]}]]
     spice::figure coldstart_us [expr {[dict get $cold lock] * 1e6}]
@@ -825,6 +861,9 @@ proc bench::scenarios {scenarios parameters} {
         if {[catch {
             set signals [model::read_vcd [file join $folder events.vcd]]
             if {[llength $requests] > 0} {
+                set restored [read_restore $name $signals [lindex $requests 0]]
+                log [format "%s: warm start locks at %.3f us" $name [expr {$restored * 1e6}]]
+                spice::figure restore_us [expr {$restored * 1e6}]
                 foreach time [read_relock $name $signals $requests $end] {
                     spice::figure relock_us [expr {$time * 1e6}]
                 }

@@ -269,10 +269,11 @@ test logic-neighbour-backstop {a move to the reference before the request fails}
 } -result {1 1} -match glob -output {*no move to the reference before the request: FAIL (ack_ref at 5.0 us)*}
 
 # A warm start at N = 11 from band 9 and trim 68, locked at 2.8 us and on
-# the PLL at 2.9 us; the arguments give the trims and bands on the way.
-proc warm_record {{trims {0.0 64 1.01e-6 68}} {bands {0.0 16 2.5e-6 9}}} {
+# the PLL at 2.9 us, with every output at 0 until 11 ps as ngspice records
+# them; the arguments give the trims and bands on the way.
+proc warm_record {{trims {0.0 0 11e-12 64 1.01e-6 68}} {bands {0.0 0 11e-12 16 2.5e-6 9}}} {
     set signals [dict create]
-    set signals [bus_record $signals p 2 {0.0 7 2.5e-6 3}]
+    set signals [bus_record $signals p 2 {0.0 0 11e-12 7 2.5e-6 3}]
     set signals [bus_record $signals band 4 $bands]
     set signals [bus_record $signals trim 6 $trims]
     dict set signals lock {0.0 0 2.8e-6 1}
@@ -297,7 +298,7 @@ test logic-warm-start-pass {lock at the requested N from the table's band and th
 test logic-warm-start-calibrated {a trim that steps, as in a calibration, fails} -body {
     counted {
         logic::case warm {
-            logic::check_warm_start warm [warm_record {0.0 64 1.01e-6 65 1.02e-6 66 1.03e-6 68}] 11 3.5e-6 $::warm_table
+            logic::check_warm_start warm [warm_record {0.0 0 11e-12 64 1.01e-6 65 1.02e-6 66 1.03e-6 68}] 11 3.5e-6 $::warm_table
         }
     }
 } -result {1 1} -match glob -output {*restored trim, no calibration: FAIL (trims 64, 65, 66, 68 against 68 restored)*}
@@ -305,7 +306,7 @@ test logic-warm-start-calibrated {a trim that steps, as in a calibration, fails}
 test logic-warm-start-searched {a band search fails} -body {
     counted {
         logic::case warm {
-            logic::check_warm_start warm [warm_record {0.0 64 1.01e-6 68} {0.0 16 2.1e-6 24 2.3e-6 8 2.5e-6 9}] 11 3.5e-6 $::warm_table
+            logic::check_warm_start warm [warm_record {0.0 0 11e-12 64 1.01e-6 68} {0.0 0 11e-12 16 2.1e-6 24 2.3e-6 8 2.5e-6 9}] 11 3.5e-6 $::warm_table
         }
     }
 } -result {1 1} -match glob -output {*table's band, no band search: FAIL (bands 8, 9, 16, 24 against 9 stored for N = 11)*}
