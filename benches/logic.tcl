@@ -23,9 +23,9 @@ namespace eval logic {
     # The trim and table that the cold start at N = 8 stores at the nominal
     # set, read through the register port by the restore case, which checks
     # them against this copy. The neighbour cases and the backstop start
-    # from a warm start with it, and change N or start the drift at
-    # warm_change, about 1.2 us after the warm start's lock, as the cold
-    # start's cases do at first_change.
+    # from a warm start with it, and start the drift at warm_change, about
+    # 1.5 us after the warm start's lock, as the cold start's cases do at
+    # first_change about 1.1 us after theirs.
     variable nominal_table {
         trim 68
         band {8 20 9 17 10 14 11 12 12 10 13 8 14 7 15 5}
@@ -554,27 +554,28 @@ proc logic::backstop {plan signals} {
 }
 
 # The ring's current drifts down by 0.6% a microsecond in lock from the
-# end of a warm start at 13, which raises the code. A change to 8, whose
-# stored code the drift carries above 959, takes the band below.
+# end of a cold start at 13, which raises the code. A change to 8, whose
+# stored code the drift carries above 959, takes the band below. A warm
+# start at 13 stalled the model's time step in lock at 3.332 us.
 proc logic::neighbour_high_plan {} {
-    variable warm_change
+    variable first_change
     variable slot
     variable neighbour_wait
-    set request [expr {$warm_change + [dict get $neighbour_wait high]}]
-    set events [concat [warm_events 13] [list [list drift $warm_change -6e3] [list write $request 0 8]]]
+    set request [expr {$first_change + [dict get $neighbour_wait high]}]
+    set events [list [list write 0.2e-6 1 9] [list write 0.3e-6 0 13] [list drift $first_change -6e3] \
+        [list write $request 0 8]]
     dict create ring_clock 0 events $events stop [expr {$request + $slot}] request $request \
         cases {neighbour_high}
 }
 
 proc logic::neighbour_high {plan signals} {
-    variable warm_change
-    variable nominal_table
+    variable first_change
     variable slot
     variable period
     set request [request_edge $plan]
     case neighbour_high {
-        check_warm_start neighbour_high $signals 13 $warm_change $nominal_table
-        check_neighbour neighbour_high $signals $warm_change [dict get $nominal_table band 8] $request 13 8 -1 \
+        check_cold_start neighbour_high $signals 13 $first_change
+        check_neighbour neighbour_high $signals $first_change [stored_band $signals 8 $first_change] $request 13 8 -1 \
             [expr {[dict get $plan request] + $slot - $period}]
     }
 }
@@ -760,7 +761,7 @@ proc logic::main {} {
 
     # The short run goes first, so that its place passes to the next run at
     # once, and the longest follow.
-    set names {failed_calibration backstop operation loss_in_change restore neighbour_high}
+    set names {failed_calibration backstop neighbour_high operation loss_in_change restore}
     if {[info exists ::env(LOGIC_RUNS)]} {
         foreach name $::env(LOGIC_RUNS) {
             if {$name ni $names} {

@@ -71,16 +71,22 @@ A write takes effect on the rising `ref_clock` edge that samples `reg_we`. A wri
 | 7 | `band` | read | 4:0 | 16 | Present band at the ring |
 | 8 | `code` | read | 9:0 | 512 | Integer part of the accumulator |
 | 9 | `state` | read | 3:0 | 0 | Sequencer state, as numbered under Sequencer |
+| 10 | `table_n` | read, write | 3:0 | 8 | N whose stored band and code registers 11 and 12 reach. A write outside 8 to 15 is refused and sets `bad_write` |
+| 11 | `table_band` | read, write | 4:0 | 16 | Stored band of N = `table_n`. A write takes effect only in `BIAS` |
+| 12 | `table_code` | read, write | 11:0 | 512 | Stored code of N = `table_n`, 12-bit two's complement, read sign-extended to 16 bits. A write takes effect only in `BIAS` |
+| 13 | `restore` | read, write | 7:0 | 64 | Bit 7 starts the next warm start, bits 6:0 are the trim that it restores |
 
-A write to `n` compares all 16 bits of `reg_wdata`, so 16 or 24 is refused rather than taken modulo 16. `bad_write` stays set until a write to `n` is accepted. `sel_pll` is set when both enables of the clock switch show the PLL. `cal_done` and `cal_fail` clear when a calibration starts. `ref_lost` is read from the ring domain without a synchroniser, so a read that meets the flag's edge can see either value.
+A write to `n` or `table_n` compares all 16 bits of `reg_wdata`, so 16 or 24 is refused rather than taken modulo 16. `bad_write` stays set until a write to `n` or `table_n` is accepted. `sel_pll` is set when both enables of the clock switch show the PLL. `cal_done` and `cal_fail` clear when a calibration starts. `ref_lost` is read from the ring domain without a synchroniser, so a read that meets the flag's edge can see either value.
 
 The overrides are for test. The sequencer does not see them: with mode bit 0 the band output ignores the search, and with mode bit 1 the accumulator is loaded with the override code on every edge.
+
+Registers 11 and 12 read and write the sequencer's own table, so a read shows the band and code stored last for that N, and a write in `BIAS` replaces them. A write to either in any other state is ignored. Registers 10 and 13 are plain registers, and `restore` is read only when `BIAS` ends. Every reset value keeps a chip that never writes registers 10 to 13 on the cold start.
 
 ## Sequencer
 
 | State | Number | Action | Leaves when |
 |---|---|---|---|
-| `BIAS` | 0 | Bias settles with `fast` high, DAC at mid code, PFD gated | 250 cycles have passed |
+| `BIAS` | 0 | Bias settles with `fast` high, DAC at mid code, PFD gated, the table takes writes | 250 cycles have passed, to `RESTORE` with the restore bit set and to `CALIBRATE` without |
 | `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` with `fast` low, to `SEARCH`, or `cal_fail`, to `FAILED` |
 | `SEARCH` | 2 | Band search at the N being searched, DAC held at mid code, PFD gated | the search is done |
 | `SHORT_LOCK` | 3 | Loop closed at the found band from mid code | lock or 1024 cycles, then band and code are stored and the next N is searched, or `LOAD` after N = 15 |
@@ -91,6 +97,7 @@ The overrides are for test. The sequencer does not see them: with mode bit 0 the
 | `RUN` | 8 | Loop closed with the tile on the PLL | `n` differs from N, or the backstop fires |
 | `FAILED` | 9 | Tile on the reference, PFD gated, DAC at mid code | reset only |
 | `LOST` | 10 | Everything held | reset only |
+| `RESTORE` | 11 | The restored trim loaded with `fast` high, DAC at mid code, PFD gated | `fast` low, to `LOAD` |
 
 The sequencer enters `LOST` from any state when the synchronised reference-loss flag is seen, which can only happen once reference edges return.
 
@@ -99,6 +106,14 @@ The sequencer enters `LOST` from any state when the synchronised reference-loss 
 After `BIAS` and `CALIBRATE` the sequencer searches N = 8 to 15 in turn. For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
 With the model at its nominal tt set the cold start at N = 15 locks at 17.79 us and hands the tile to the PLL at 17.80 us (logic bench, operation run).
+
+### Warm start
+
+A warm start skips calibration and the band searches after a reset, from a trim and a table that software read after an earlier cold start. After that cold start has reported lock, software reads the trim from register 6 and, for each N from 8 to 15, writes N to `table_n` and reads `table_band` and `table_code`. After a later reset it writes each band and code back in the same way, the requested N to `n`, and the trim with bit 7 to `restore`, all within the 250 cycles of `BIAS` (1 us at 250 MHz).
+
+When `BIAS` ends with the restore bit set, the sequencer enters `RESTORE`. The calibration block takes the restored trim in one edge and holds `fast` high for the 250 cycles that follow a calibration, so the vtail filter settles as it does after a calibration. The reference-loss detector is armed as `RESTORE` ends. `LOAD` then loads the requested N from the table exactly as a change of N does, with the drift taken as zero because no N ran before it, including the move to a neighbouring band for a code outside 64 to 959. The loop relocks, the band and code are stored for that N, and the tile moves to the PLL. `cal_done` stays low after a warm start, since no calibration ran. The backstop, a reference loss and later changes of N act as after a cold start, and a backstop runs a full calibration and search.
+
+With the model at its nominal tt set the warm start at N = 11 locks RESTORE_LOCK_FIGURE after reset (logic bench, restore run).
 
 ### Change of N
 
@@ -414,21 +429,29 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 
 ### Logic bench
 
-`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in five transients. Each transient has its own run folder, and up to `spice::jobs` of them (the machine's cores unless `KUMEX_JOBS` sets another count) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), from the runner's account of each run's processes, and its wall time (`wall_s`).
+`benches/logic.tcl` is the command bench `logic`. It first runs the reset test `kumex_logic_reset_tb` in Icarus and prints `unknown_outputs`. It then runs `kumex_cosim` through d_cosim in the behavioural model of the model library, at the model's nominal tt set, in seven transients. Each transient has its own run folder, and up to `spice::jobs` of them (the machine's cores unless `KUMEX_JOBS` sets another count) run side by side. The cases are judged once every run has ended. Each case prints every check with its value, then `passed` or `missed`. A case whose run fails, times out or leaves no record counts as failed, and the bench then exits with an error after printing its figures. The bench prints `failures`, `cases`, the CPU seconds of each run and of all runs (`cpu_s`), from the runner's account of each run's processes, and its wall time (`wall_s`).
 
 | Run | Ring clock | Cases |
 |---|---|---|
 | `failed_calibration` | off | `failed_calibration`: the bbpd held early |
 | `operation` | on | `cold_start_15`, then `change_15_8` and `change_8_15` every 2.4 us, then `bad_write` with writes of 3 and 16 and the status read back, then `loss_in_lock` with the reference stopped 0.4 us after the last write |
 | `loss_in_change` | on | `cold_start_8`, then `change_8_9` and `change_9_8` every 2.4 us, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
-| `backstop` | off | `neighbour_low`: cold start at 8, then the ring current drifts up by 0.6% a microsecond and a change to 15 is requested 14.5 us later. `backstop`: the drift goes on at 15 until the code nears the bottom of the DAC |
+| `backstop` | off | `neighbour_low`: warm start at 8 from the nominal table, then the ring current drifts up by 0.6% a microsecond and a change to 15 is requested 14.5 us later. `backstop`: the drift goes on at 15 until the code nears the bottom of the DAC |
 | `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
+| `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 19 us, then in a second run from reset the table written back and a warm start at 11 |
 
-Every change is requested 19 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed.
+In the runs that cold start, every change is requested 19 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again.
+
+| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Band | 20 | 17 | 14 | 12 | 10 | 8 | 7 | 5 |
+| Code | 615 | 521 | 347 | 403 | 401 | 352 | 564 | 435 |
+
+The `restore` case passes when the trim and every band read through the registers equal what the trim and band outputs showed, the table equals the nominal copy, and the warm start passes with the code of N = 11 on the DAC as its band loads and lock within 3 us of reset. A warm start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, `cal_fail` is low, the trim shows only 64 and the restored trim, the band only 16 and the table's band, `p` only 15 and the requested N, and the fb period is within 0.2% of 4 ns.
 
 A cold start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, the trim lies between 61 and 74 and the mean fb period over 32 periods is within 0.2% of 4 ns. A change passes when the tile reaches the reference, `p` shows the new N, lock comes between 64 cycles and 2 us after the request, the tile returns to the PLL and the fb period is within 0.2%. A loss passes when the flag comes within two periods of the first missing edge, `gate` is low and `sel` high 50 ps after it, the DAC code does not change for 2 us and the ring frequency stays within 1% over those 2 us.
 
-The two neighbour cases reach the band change of `LOAD`. The drift moves the present N's code, so the code loaded for the new N, its stored code plus that drift, lies below 64 (`neighbour_low`) or above 959 (`neighbour_high`). At the nominal set the cold start stores codes 616 for N = 8, 353 for 13 and 436 for 15, at trim 68, and the requests fall near the middle of the drift that takes the neighbour (11.8 to 18.1 us up from 8 to 15, 10.9 to 15.4 us down from 13 to 8). A neighbour case passes when the present code is still inside 64 to 959 at the request and the tile has not left the PLL since the drift began, the first band loaded is the one above (`neighbour_low`) or below (`neighbour_high`) the band that the cold start stored for the new N, the DAC shows code 512 with it, that band and a code inside 64 to 959 hold after relock, and the change passes as any other. The backstop passes when the tile moves to the reference with the code below 100, the calibration runs again, the tile returns to the PLL, and 0.1 us later the code lies inside 128 to 895 with lock at N = 15. The code is judged then because the drift goes on. No case reaches the band change of `RELOCK`. A drift of the ring current moves a higher code by more LSB than a lower one, in proportion to the current at each code, so the loaded code errs towards mid code, except in a change from a lower to a higher code while the codes rise. There the window between the loaded and the locked code is about 20 LSB, or 0.6 us of the bench's drift, too narrow to hit from one fixed request time.
+The two neighbour cases reach the band change of `LOAD`. The drift moves the present N's code, so the code loaded for the new N, its stored code plus that drift, lies below 64 (`neighbour_low`) or above 959 (`neighbour_high`). The requests fall near the middle of the drift that takes the neighbour (11.8 to 18.1 us up from 8 to 15, 10.9 to 15.4 us down from 13 to 8, as placed from a cold start at the same set). A neighbour case passes when the present code is still inside 64 to 959 at the request and the tile has not left the PLL since the drift began, the first band loaded is the one above (`neighbour_low`) or below (`neighbour_high`) the band stored for the new N, in the nominal table after a warm start or by the cold start, the DAC shows code 512 with it, that band and a code inside 64 to 959 hold after relock, and the change passes as any other. The backstop passes when the tile moves to the reference with the code below 100, the calibration runs again, the tile returns to the PLL, and 0.1 us later the code lies inside 128 to 895 with lock at N = 15. The code is judged then because the drift goes on. No case reaches the band change of `RELOCK`. A drift of the ring current moves a higher code by more LSB than a lower one, in proportion to the current at each code, so the loaded code errs towards mid code, except in a change from a lower to a higher code while the codes rise. There the window between the loaded and the locked code is about 20 LSB, or 0.6 us of the bench's drift, too narrow to hit from one fixed request time.
 
 The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
 

@@ -108,8 +108,8 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Run | Scenario | Figure |
 |---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
-| Cold start | reset at N = 15, gain written at 0.2 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
-| Relock | three runs, each from its own cold start, with one change of N every 1 us from the cold start's lock plus 0.5 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `relock_us` for every request, from the reference edge that samples the write to lock |
+| Cold start | reset at N = 15, gain written at 0.2 us, the trim and the stored band and code of every N read through the registers from 23 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
+| Relock | three runs, each from a warm start at N = 15 with the cold start's trim and table written back from 0.3 us, with one change of N every 1 us from 3.2 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `restore_us`, time from the start of the run to the warm start's lasting lock, and `relock_us` for every request, from the reference edge that samples the write to lock |
 | Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
@@ -117,11 +117,11 @@ The phase response is computed from a step. The output phase is each fb edge of 
 
 A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. The slot of 1 us is shorter than the specification's 2 us, so a request with no lasting lock before the next request stops the bench with an error that names it, rather than printing a figure. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
 
-A flag latches until reset, and a reset repeats calibration and band search, so each run ends in one loss and every loss case after lock has its own cold start. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through every change of N. A flag raised before the reference stops fails the run's loss reading.
+A flag latches until reset, so each run ends in one loss and every loss case after lock has its own run from reset. The relock runs reach lock from a warm start, which skips the calibration and the band searches, and the two search runs need the cold start itself up to their loss. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through the warm start and every change of N. A flag raised before the reference stops fails the run's loss reading.
 
 The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
 
-Every run from reset repeats the cold start of about 17.5 us, and no run can start from another's result. The sequencer fills its stored band and code of each N only in its short locks and relocks, and the register port reaches `n`, `gain`, `mode` and the two overrides, which the sequencer does not see. A reset runs the bias settling, the calibration and the eight band searches again, and a loss flag holds until reset, so each loss case needs its own run from reset. At tt the six runs on the whole logic simulate 170 us, of which 72 us repeat the course of the cold start run: the three relock runs up to their first request and the two search runs up to their loss.
+The relock runs take the cold start's trim and table as software would. The cold start run reads them through the register port in lock, and each relock run writes them back after its reset with the restore bit, inside `BIAS`, so that it reaches lock at N = 15 in about 2.5 us in place of the cold start's 17.5 us (Kumex logic, section Warm start). The bench reads the table from the cold start's record in the same bench run, so the relock runs wait for the cold start, as they did before for its lock time. The two search runs still repeat the cold start up to their loss.
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 

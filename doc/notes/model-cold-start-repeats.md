@@ -1,0 +1,26 @@
+# Runs from reset repeated the cold start
+
+Each run of the whole logic starts from reset, and a reset ran the bias settling, the calibration and the eight band searches again before the first lock, about 17.5 us of model time. The model bench's three relock runs each repeated that cold start before their first change of N, and the logic bench's `backstop` and `neighbour_high` runs repeated it before their drift. A loss flag holds until reset, so the loss cases at the ends of the relock runs cannot share one run, and no run could start from another's result, because the logic had no way to take a stored band and code from outside. The cause is in the logic, not in the benches.
+
+The logic now offers a warm start (Kumex logic, section Warm start). Software reads the trim and the stored band and code of every N through registers 6, 10, 11 and 12 after a cold start, and after a later reset writes them back and sets the restore bit in register 13 within `BIAS`. The sequencer then loads the trim with the vtail filter bypassed for the 250 cycles that follow a calibration, and locks at the requested N from the table as a change of N does. At the model's tt corner the warm start locks 2.45 us after reset.
+
+The model bench's cold start run now reads the table through the register port at 23 us, in lock, and the three relock runs write it back and make their first change at 3.2 us. The cold start run and the two runs that stop the reference inside the band search keep their course. The logic bench's `backstop` and `neighbour_high` runs start from a warm start with the table that the cold start at N = 8 stores at the nominal set, which a new `restore` case reads back through the registers and checks against the bench's copy.
+
+Both benches ran with `KUMEX_JOBS=4` on a machine shared with other runs, before on the main branch and after on this change, from the commands below. The CPU seconds are the runner's account of each run's processes.
+
+| Model bench at tt_0p70v_25c, model runs with the RTL | Before | After |
+|---|---|---|
+| cold start run | 117.6 s | 120.6 s, with the reads of the table |
+| three relock runs | 181.4, 181.8 and 188.2 s | 120.6, 121.5 and 122.0 s |
+| `relock_cpu_s` | 551.5 | 364.1 |
+| `runs_cpu_s` | 1230.0 | 1084.4 |
+| `bench_cpu_s` | 1337 | 1160 |
+| `bench_wall_s` | 449 | 397 |
+
+`KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c --out build/sim/model_before` and the same with `model_after`.
+
+The relock runs now simulate 24.7 to 25.7 us in place of 39.9 to 40.9 us. They saved 60 to 66 CPU seconds each, less than the cold start run's 118 s, because that run also holds 6.5 us of lock and loss after the cold start and because the loop in lock costs more CPU a microsecond than the band searches.
+
+`relock_us` spanned 0.296 to 0.320 us before and 0.296 to 0.324 us after at tt. 54 of the 58 requests gave the same time, and four moved by one to four reference periods (0.320 to 0.324, 0.300 to 0.296, 0.312 to 0.316 and 0.312 to 0.296 us), because each change now starts from the code that the warm start stored for N = 15 rather than that of the cold start's relock. The model bench's table of results gives 0.296 to 0.324 us at ss and ff from earlier runs (Behavioural model and model bench, section Results). The loss figures at the ends of the relock runs moved by at most 0.08 periods (1.299 to 1.219 for the loss during the change to 8) and 0.013 percentage points of drift, and stayed inside 0.98 to 1.30 periods and 0.15 to 0.19%.
+
+LOGIC_FIGURES
