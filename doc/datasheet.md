@@ -103,7 +103,7 @@ The steering gain is the relative change of frequency with UP held on. The suppl
 
 ## Logic
 
-The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in five runs side by side, each a sequence of cases on one transient where the chip would run them one after another. The figures are from the whole run of `.ci/run` on this tree. Relock is timed from the register write to the lock that lasts.
+The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in seven runs, each a sequence of cases on one transient where the chip would run them one after another. The figures are from the whole run of `.ci/run` before the warm start, except the rows of `neighbour_low`, the backstop, the warm start and the count of cases, which come from `KUMEX_JOBS=4 signoff sim signoff/kumex.toml logic` with the warm start, where `neighbour_low` and the backstop start from a warm start at 8. Relock is timed from the register write to the lock that lasts.
 
 | Case | Result |
 |---|---|
@@ -115,10 +115,11 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 | Reference lost in lock | flag 0.90 periods after the first missing edge, PFD gated and tile on the PLL 50 ps after it, DAC code held, frequency within 0.287% over 2 us |
 | Reference lost during an N change | flag 0.90 periods after the first missing edge, DAC code held, frequency within 0.268% over 2 us |
 | Calibration that cannot succeed | `cal_fail` at 2.02 us with the trim held at 127, the tile kept on the reference and never on the PLL |
-| Change from 8 to 15 under a rising drift (`neighbour_low`) | band 6 loaded in place of the stored 5 at mid code, relock in 0.856 us at code 217 |
+| Change from 8 to 15 under a rising drift (`neighbour_low`) | band 6 loaded in place of the stored 5 at mid code, relock in 0.616 us at code 218 |
 | Change from 13 to 8 under a falling drift (`neighbour_high`) | band 19 loaded in place of the stored 20 at mid code, relock in 0.536 us at code 849 |
-| Recalibration backstop, after `neighbour_low` | at code 66 the tile moved to the reference at 41.46 us, calibration and band search ran again, and the tile was back on the PLL at 58.51 us at code 434 |
-| Checks failed (`logic.failures`) and cases run (`logic.cases`) | 0 failed checks in 13 cases |
+| Recalibration backstop, after `neighbour_low` | at code 66 the tile moved to the reference at 26.45 us, calibration and band search ran again, and the tile was back on the PLL at 43.80 us at code 473 |
+| Warm start at N = 11 from the trim and table read after a cold start at 8 (`restore`) | trim and bands read as the outputs showed, no calibration and no band search, lock at 2.506 us from the table's band 12 and code 403, tile on the PLL at 2.528 us |
+| Checks failed (`logic.failures`) and cases run (`logic.cases`) | 0 failed checks in 14 cases |
 
 ## Model
 

@@ -164,4 +164,6 @@ The CPU seconds are the runner's account of each run's processes, from the same 
 | the bench's process and its children (`bench_cpu_s`) | 1147 | not printed |
 | wall time with two runs at once (`bench_wall_s`) | 624 s | 692 s |
 
+These tables come from runs before the relock runs took a warm start. With the warm start, `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` gave a warm start to lasting lock (`restore_us`) of 2.446 us in each relock run, relock from 0.296 to 0.324 us, and `relock_cpu_s` = 364.1 against 551.5 from the same command before the change, on a machine shared with other runs. The note Runs from reset repeated the cold start gives the comparison in full.
+
 At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 10.4 minutes here. An earlier run of this bench at tt, on a busier machine, gave 1195.1 CPU seconds in its runs, so the load moves the runner's account by about 10% as well.
