@@ -113,7 +113,7 @@ A warm start skips calibration and the band searches after a reset, from a trim 
 
 When `BIAS` ends with the restore bit set, the sequencer enters `RESTORE`. The calibration block takes the restored trim in one edge and holds `fast` high for the 250 cycles that follow a calibration, so the vtail filter settles as it does after a calibration. The reference-loss detector is armed as `RESTORE` ends. `LOAD` then loads the requested N from the table exactly as a change of N does, with the drift taken as zero because no N ran before it, including the move to a neighbouring band for a code outside 64 to 959. The loop relocks, the band and code are stored for that N, and the tile moves to the PLL. `cal_done` stays low after a warm start, since no calibration ran. The backstop, a reference loss and later changes of N act as after a cold start, and a backstop runs a full calibration and search.
 
-With the model at its nominal tt set the warm start at N = 11 locks RESTORE_LOCK_FIGURE after reset (logic bench, restore run).
+With the model at its nominal tt set the warm start at N = 11 locks 2.506 us after reset and hands the tile to the PLL at 2.528 us (logic bench, restore run). The sequencer does not check the restored table, so with a table that is not the chip's own the loop may never lock, and the sequencer then waits in `RELOCK` until software resets it without the restore bit for a cold start.
 
 ### Change of N
 
@@ -407,13 +407,13 @@ The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test
 | `rtl-cosim-verilator` | `cosim.cir` | The same deck and results through vlnggen and Verilator |
 
 | `rtl-lock-detector` | `lock_detector_tb` | Lock on the 64th sample within two steps and not the 63rd, a sample three steps out restarts, loss on the fourth saturated sample, clear |
-| `rtl-registers` | `registers_tb` | Reset values of every address, N of 7, 12, 15, 31 and 0x8008, `bad_write` set and cleared, read-only addresses, no write without `reg_we` |
+| `rtl-registers` | `registers_tb` | Reset values of every address, N of 7, 12, 15, 31 and 0x8008, `bad_write` set and cleared, read-only addresses, no write without `reg_we`, the table's N of 13, 16 and 15, the write strobes of band and code, a negative code read sign-extended, the restore bit and trim |
 | `rtl-band-search` | `band_search_tb` | Every N and 12 targets between, rings 30% slow and 10% either way, every band too slow or too fast, the number of cycles, against an fb counted by `band_counter` |
 | `rtl-loss-detector` | `loss_detector_tb` | Disarmed, the flag at N = 8 and 15 in lock and at the slowest ring of each window, no flag at the fastest, a false flag at twice the rate, changes of limit both ways, a ring domain that leaves reset late, reset |
 | `rtl-clock-handshake` | `clock_handshake_tb` | Each move seen only with both enables, both enables high, a withdrawn request |
 | `rtl-dac-hold` | `dac_hold_tb` | The code of four edges back with the clock stopped and after it returns, reset, the loaded code during a change |
 | `rtl-kumex-reset` | `kumex_logic_reset_tb` | No unknown output of `kumex_logic` in reset without and with a clock and for 2000 cycles after, every register read |
-| `rtl-kumex-logic` | `kumex_logic_tb` | Around the behavioural plant in `kumex_plant.sv`: cold starts at 15, 8 and 12 with the band of every N, changes 15 to 8, 8 to 9, 9 to 8 and 8 to 15, refused writes, loss in lock and during a change, a failed calibration and the backstop under drift |
+| `rtl-kumex-logic` | `kumex_logic_tb` | Around the behavioural plant in `kumex_plant.sv`: cold starts at 15, 8 and 12 with the band of every N, changes 15 to 8, 8 to 9, 9 to 8 and 8 to 15, refused writes, loss in lock and during a change, a failed calibration, the backstop under drift, the trim and table read after a cold start at 15 and written back after a reset for a warm start at 11 with no calibration or search, no table write outside `BIAS`, a change from 11 to 14 after it, and a cold start after a reset without the restore bit |
 | `rtl-kumex-lint` | | `verilator --lint-only -Wall` on `kumex_cosim` and every source |
 | `rtl-kumex-synthesis` | | yosys `read_slang` and `synth -top kumex_logic`, flip-flops and no latch |
 
@@ -455,28 +455,30 @@ The two neighbour cases reach the band change of `LOAD`. The drift moves the pre
 
 The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
 
-A run of `KUMEX_JOBS=2 signoff sim signoff/kumex.toml logic` on a machine shared with other runs gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run.
+A run of `KUMEX_JOBS=4 signoff sim signoff/kumex.toml logic` on a machine shared with other runs gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run.
 
 | Figure | Value |
 |---|---|
 | `logic.failures` | 0 |
-| `logic.cases` | 13 |
+| `logic.cases` | 14 |
 | `logic.unknown_outputs` | 0 |
 | Flag after the first missing edge, in lock and during a change | 0.90 and 0.90 periods |
 | Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% |
 | Relock of each change at the stored band | 0.300 us |
-| Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.856 and 0.536 us |
-| CPU, `failed_calibration`, 4.0 us | 13.6 s |
-| CPU, `operation`, 26.8 us with the ring clock | 121.7 s |
-| CPU, `loss_in_change`, 26.35 us with the ring clock | 123.0 s |
-| CPU, `backstop`, 62.0 us | 304.0 s |
-| CPU, `neighbour_high`, 34.4 us | 150.1 s |
-| CPU, all runs | 712.4 s |
-| Wall time with two runs at once | 487.7 s |
+| Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.616 and 0.536 us |
+| Warm start at N = 11 to lasting lock, from reset | 2.506 us |
+| CPU, `failed_calibration`, 4.0 us | 14.6 s |
+| CPU, `operation`, 26.8 us with the ring clock | 138.7 s |
+| CPU, `loss_in_change`, 26.35 us with the ring clock | 139.4 s |
+| CPU, `backstop`, 47.0 us from a warm start | 239.8 s |
+| CPU, `neighbour_high`, 34.4 us | 170.4 s |
+| CPU, `restore`, 19.4 us and then 4.5 us from a warm start | 117.0 s |
+| CPU, all runs | 820.0 s |
+| Wall time with four runs at once | 306.5 s |
 
 Earlier CPU figures of this bench were ngspice's "Total analysis time", which is elapsed time and grows with the load of the machine.
 
-The fault `loss_limit_halving` in the configuration drops the halving of the loss detector's limit. On a copy of the project with its patch, the same command gave `logic.failures` = 2: `loss_in_lock` and `loss_in_change` each flagged 2.76 periods after the first missing edge, and the other 11 cases passed.
+The fault `loss_limit_halving` in the configuration drops the halving of the loss detector's limit. On a copy of the project with its patch, the same command gave `logic.failures` = 2: `loss_in_lock` and `loss_in_change` each flagged 2.77 periods after the first missing edge, and the other 12 cases passed, in 277.7 s of wall time with `backstop` the longest run at 222.0 CPU seconds.
 
 ### Switch bench
 

@@ -23,4 +23,17 @@ The relock runs now simulate 24.7 to 25.7 us in place of 39.9 to 40.9 us. They s
 
 `relock_us` spanned 0.296 to 0.320 us before and 0.296 to 0.324 us after at tt. 54 of the 58 requests gave the same time, and four moved by one to four reference periods (0.320 to 0.324, 0.300 to 0.296, 0.312 to 0.316 and 0.312 to 0.296 us), because each change now starts from the code that the warm start stored for N = 15 rather than that of the cold start's relock. The model bench's table of results gives 0.296 to 0.324 us at ss and ff from earlier runs (Behavioural model and model bench, section Results). The loss figures at the ends of the relock runs moved by at most 0.08 periods (1.299 to 1.219 for the loss during the change to 8) and 0.013 percentage points of drift, and stayed inside 0.98 to 1.30 periods and 0.15 to 0.19%.
 
-LOGIC_FIGURES
+The logic bench ran `KUMEX_JOBS=4 signoff sim signoff/kumex.toml logic --out build/sim/logic_before` on the main branch and the same with `logic_after2` on this change. The bench now has the `restore` case in two more runs, so its CPU seconds grew while its wall time, which the longest run sets, fell. `backstop` is also the longest run of the fault check, which runs the whole bench with a fault in the logic.
+
+| Logic bench, model runs with the RTL | Before | After |
+|---|---|---|
+| `backstop`, model time | 62.0 us from a cold start | 47.0 us from a warm start |
+| `backstop_cpu_s` | 322.5 | 239.8 |
+| `neighbour_high_cpu_s`, unchanged run | 181.1 | 170.4 |
+| `restore_cpu_s`, cold start and read, then warm start | none | 117.0 |
+| `cpu_s`, all runs | 788.3 | 820.0 |
+| `bench_cpu_s` | 811 | 842 |
+| `wall_s` | 419.9 | 306.5 |
+| `failures`, `cases` | 0 of 13 | 0 of 14 |
+
+With the fault `loss_limit_halving` patched into a copy of this change, the same logic bench gave `failures` = 2, from `loss_in_lock` and `loss_in_change` flagging 2.77 periods after the first missing edge, with `backstop` the longest run at 222.0 CPU seconds and a wall time of 277.7 s. The faulted bench was not run before the change.
