@@ -457,6 +457,14 @@ test model-relock-kept {a lasting lock in every slot gives each relock time} -bo
     }
 } -result {0.30 0.40}
 
+test model-read-restore {the warm start's lasting lock, from the start of the run} -body {
+    format %.3f [expr {[bench::read_restore relock_a [dict create lock {0 0 2.2e-6 1 2.21e-6 0 2.45e-6 1}] 3.2e-6] * 1e6}]
+} -result 2.450
+
+test model-read-restore-late {a warm start without a lasting lock before the first request stops the bench} -body {
+    bench::read_restore relock_a [dict create lock {0 0 2.4e-6 1 2.5e-6 0 3.3e-6 1}] 3.2e-6
+} -returnCodes error -match glob -result {relock_a: the warm start gives no lasting lock before the first request at 3.200 us}
+
 test model-bridges-late {outputs read a reference edge later take the slow edge, the rest 10 ps} -body {
     set lines [model::bridges {ref} {gate p0 p1} 200e-12 {p0 p1}]
     list [lindex $lines 1] [lindex $lines 2] [string match {*t_rise=10p*} [lindex $lines 4]] [string match {*logic_late*t_rise=2e-10*} [lindex $lines 5]]
