@@ -123,7 +123,7 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 
 ## Model
 
-The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests after their cold starts, each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
+The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The warm start row comes from `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner CORNER` with the warm start, which also gave the relock and loss figures below, and the other rows from the whole run before it. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -138,9 +138,10 @@ The model rows are judged by the model bench, and the figures below come from th
 | Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 8.78 to 9.90 MHz | 7.77 to 8.71 MHz | 10.29 to 11.08 MHz |
 | Peaking over N, both steps (`model.peaking_db`) | at most 2 dB | 0.47 dB | 0.23 dB | 0.84 dB |
 | Cold start to lasting lock at N = 15 |  | 17.44 us | 17.82 us | 17.88 us |
-| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.320 us | 0.324 us | 0.324 us |
-| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.66 to 1.30 | 0.77 to 1.21 | 0.68 to 1.25 |
-| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.18% | 0.11 to 0.18% | 0.12 to 0.18% |
+| Warm start to lasting lock at N = 15, relock runs (`model.restore_us`) |  | 2.446 us | 2.462 us | 2.446 us |
+| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.324 us | 0.324 us | 0.320 us |
+| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.66 to 1.25 | 0.77 to 1.21 | 0.68 to 1.25 |
+| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.19% | 0.11 to 0.17% | 0.12 to 0.18% |
 | Integrated jitter at N = 15, estimate (`model.jitter_ps`) | at most 5 ps | 2.19 ps | 2.10 ps | 3.12 ps |
 
 At tt the 50 ps response settles 6 to 15% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. With the steering groups of 11 units each way the bandwidth at ss was 5.65 MHz, which the groups of 13 and 15 units mend (`doc/notes/model-bandwidth-ss.md`). The 3 ps step lies inside the flash's dead zone, so its response depends on where the loop rests, and its bandwidth scatters by about 2 MHz at a fixed beta. At ff and N = 12 it gave 12.43 MHz (`doc/notes/model-bandwidth-small-step.md`).

@@ -164,6 +164,19 @@ The CPU seconds are the runner's account of each run's processes, from the same 
 | the bench's process and its children (`bench_cpu_s`) | 1147 | not printed |
 | wall time with two runs at once (`bench_wall_s`) | 624 s | 692 s |
 
-These tables come from runs before the relock runs took a warm start. With the warm start, `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` gave a warm start to lasting lock (`restore_us`) of 2.446 us in each relock run, relock from 0.296 to 0.324 us, and `relock_cpu_s` = 364.1 against 551.5 from the same command before the change, on a machine shared with other runs. The note Runs from reset repeated the cold start gives the comparison in full.
+These tables come from runs before the relock runs took a warm start. With the warm start, `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner CORNER`, on a machine shared with other runs, gave these figures. At tt the same command before the change gave relock from 0.296 to 0.320 us, `relock_cpu_s` = 551.5, `bench_cpu_s` = 1337 and `bench_wall_s` = 449 s. The note Runs from reset repeated the cold start gives the comparison in full.
+
+| Figure, with the warm start | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| warm start to lasting lock, each relock run (`restore_us`) | 2.446 us | 2.462 us | 2.446 us |
+| relock, all 58 requests | 0.296 to 0.324 us | 0.296 to 0.324 us | 0.296 to 0.320 us |
+| loss flag, six cases | 0.66 to 1.25 periods | 0.77 to 1.21 periods | 0.68 to 1.25 periods |
+| drift after the flag, six cases | 0.13 to 0.19% | 0.11 to 0.17% | 0.12 to 0.18% |
+| CPU, relock, 3 runs with three losses | 364.1 s | 349.3 s | 366.6 s |
+| CPU, all runs (`runs_cpu_s`) | 1084.4 s | 1072.9 s | 1281.6 s |
+| `bench_cpu_s` | 1160 | 1147 | 1364 |
+| wall time with four runs at once (`bench_wall_s`) | 397 s | 376 s | 486 s |
+
+At ff the run ended with the bandwidth row unmet at 12.43 MHz at N = 12, as in the table above.
 
 At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 10.4 minutes here. An earlier run of this bench at tt, on a busier machine, gave 1195.1 CPU seconds in its runs, so the load moves the runner's account by about 10% as well.

@@ -19,6 +19,8 @@ Both benches ran with `KUMEX_JOBS=4` on a machine shared with other runs, before
 
 `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c --out build/sim/model_before` and the same with `model_after`.
 
+After the change the same command at ss_0p665v_125c and ff_0p735v_m40c gave `relock_cpu_s` = 349.3 and 366.6, `bench_cpu_s` = 1147 and 1364, and a warm start to lock of 2.462 and 2.446 us. Those corners were not run before the change.
+
 The relock runs now simulate 24.7 to 25.7 us in place of 39.9 to 40.9 us. They saved 60 to 66 CPU seconds each, less than the cold start run's 118 s, because that run also holds 6.5 us of lock and loss after the cold start and because the loop in lock costs more CPU a microsecond than the band searches.
 
 `relock_us` spanned 0.296 to 0.320 us before and 0.296 to 0.324 us after at tt. 54 of the 58 requests gave the same time, and four moved by one to four reference periods (0.320 to 0.324, 0.300 to 0.296, 0.312 to 0.316 and 0.312 to 0.296 us), because each change now starts from the code that the warm start stored for N = 15 rather than that of the cold start's relock. The model bench's table of results gives 0.296 to 0.324 us at ss and ff from earlier runs (Behavioural model and model bench, section Results). The loss figures at the ends of the relock runs moved by at most 0.08 periods (1.299 to 1.219 for the loss during the change to 8) and 0.013 percentage points of drift, and stayed inside 0.98 to 1.30 periods and 0.15 to 0.19%.
