@@ -4,7 +4,7 @@ Each run of the whole logic starts from reset, and a reset ran the bias settling
 
 The logic now offers a warm start (Kumex logic, section Warm start). Software reads the trim and the stored band and code of every N through registers 6, 10, 11 and 12 after a cold start, and after a later reset writes them back and sets the restore bit in register 13 within `BIAS`. The sequencer then loads the trim with the vtail filter bypassed for the 250 cycles that follow a calibration, and locks at the requested N from the table as a change of N does. At the model's tt corner the warm start locks 2.45 us after reset.
 
-The model bench's cold start run now reads the table through the register port at 23 us, in lock, and the three relock runs write it back and make their first change at 3.2 us. The cold start run and the two runs that stop the reference inside the band search keep their course. The logic bench's `backstop` and `neighbour_high` runs start from a warm start with the table that the cold start at N = 8 stores at the nominal set, which a new `restore` case reads back through the registers and checks against the bench's copy.
+The model bench's cold start run now reads the table through the register port at 23 us, in lock, and the three relock runs write it back and make their first change at 3.2 us. The cold start run and the two runs that stop the reference inside the band search keep their course. The logic bench's `backstop` run starts from a warm start with the table that the cold start at N = 8 stores at the nominal set, which a new `restore` case reads back through the registers and checks against the bench's copy. `neighbour_high` keeps its cold start (note The model stalled in lock after a warm start at N = 13).
 
 Both benches ran with `KUMEX_JOBS=4` on a machine shared with other runs, before on the main branch and after on this change, from the commands below. The CPU seconds are the runner's account of each run's processes.
 
@@ -21,7 +21,7 @@ Both benches ran with `KUMEX_JOBS=4` on a machine shared with other runs, before
 
 After the change the same command at ss_0p665v_125c and ff_0p735v_m40c gave `relock_cpu_s` = 349.3 and 366.6, `bench_cpu_s` = 1147 and 1364, and a warm start to lock of 2.462 and 2.446 us. Those corners were not run before the change.
 
-The relock runs now simulate 24.7 to 25.7 us in place of 39.9 to 40.9 us. They saved 60 to 66 CPU seconds each, less than the cold start run's 118 s, because that run also holds 6.5 us of lock and loss after the cold start and because the loop in lock costs more CPU a microsecond than the band searches.
+The relock runs now simulate 24.7 to 26.0 us in place of 39.4 to 40.7 us. They saved 60 to 66 CPU seconds each, less than the cold start run's 118 s, because that run also holds 6.5 us of lock and loss after the cold start and because the loop in lock costs more CPU a microsecond than the band searches.
 
 `relock_us` spanned 0.296 to 0.320 us before and 0.296 to 0.324 us after at tt. 54 of the 58 requests gave the same time, and four moved by one to four reference periods (0.320 to 0.324, 0.300 to 0.296, 0.312 to 0.316 and 0.312 to 0.296 us), because each change now starts from the code that the warm start stored for N = 15 rather than that of the cold start's relock. The model bench's table of results gives 0.296 to 0.324 us at ss and ff from earlier runs (Behavioural model and model bench, section Results). The loss figures at the ends of the relock runs moved by at most 0.08 periods (1.299 to 1.219 for the loss during the change to 8) and 0.013 percentage points of drift, and stayed inside 0.98 to 1.30 periods and 0.15 to 0.19%.
 
