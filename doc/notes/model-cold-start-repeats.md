@@ -17,7 +17,7 @@ Both benches ran with `KUMEX_JOBS=4` on a machine shared with other runs, before
 | `bench_cpu_s` | 1337 | 1160 |
 | `bench_wall_s` | 449 | 397 |
 
-`KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c --out build/sim/model_before` and the same with `model_after`.
+`KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c --out build/sim/model_before` and the same with `model_after`. The before run took the main branch's bench with this change's logic, which runs a cold start exactly as before when the restore bit is never set. A second before run on a copy of the main branch with its own logic gave the same figures, every relock time among them, with `relock_cpu_s` = 571.4, `bench_cpu_s` = 1453 and `bench_wall_s` = 507, which shows how much the CPU seconds move with the load of the machine.
 
 After the change the same command at ss_0p665v_125c and ff_0p735v_m40c gave `relock_cpu_s` = 349.3 and 366.6, `bench_cpu_s` = 1147 and 1364, and a warm start to lock of 2.462 and 2.446 us. Those corners were not run before the change.
 
