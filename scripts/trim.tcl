@@ -6,15 +6,22 @@ namespace eval trim {
     variable cells {bias bias tdc_dac tdc_dac bbpd bbpd replica delay_unit unloaded delay_unit}
 
     # With chgtol tightened, the edges take steps near 1 ps by the truncation
-    # error and the ramps between them up to 50 ps. The decisions need the
-    # replica's delay to a fraction of a picosecond, not reltol 1e-4. A run
-    # that stops with a time step too small is repeated with the next limit,
-    # as in the other decks. At ff most runs stop within the first 30 ns at
-    # 50 ps, and 20 ps costs about half of what 5 ps does. The note on the
-    # calibration's time step compares this with a 2 ps limit throughout, and
-    # the note on its cost compares the tolerances.
+    # error. The decisions need the replica's delay to a fraction of a
+    # picosecond, not reltol 1e-4. In the middle of an output transition of
+    # the 32 c replica, whose input is its slow ramp, a step above 20 ps at
+    # tt and ff leaves a time point from which no smaller step converges, so
+    # the step is bounded to transition_step while that output, or the fresh
+    # replica's, lies within transition_band of the supply, and to the rung's
+    # largest step elsewhere. A run that stops with a time step too small is
+    # repeated with the next limit, as in the other decks. The note on the
+    # calibration's early stop compares this with the limits of 20 ps and
+    # 5 ps throughout, and the notes on its time step and cost compare the
+    # tolerances.
     variable step 2e-12
-    variable largest_steps {50e-12 20e-12 5e-12 2e-12}
+    variable largest_steps {100e-12 50e-12 20e-12 5e-12 2e-12}
+    variable transition_step 20e-12
+    variable transition_band {0.02 0.98}
+    variable limit_osdi build/spice/transition_limit.osdi
     variable options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}
 
     # reset, start and the bound of the run
@@ -111,6 +118,13 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
         lappend lines {*}[fresh $cells]
     }
 
+    # time step bound through the replicas' transitions
+    set sensed replica
+    if {$clear} {
+        lappend sensed fresh
+    }
+    lappend lines {*}[limiter $sensed $vdd $largest_step]
+
     # The flops' dynamic nodes float at DC, and at the fast cold corner the
     # operating point only converges with a 1 nS shunt on every node.
     lappend lines ".ic v(xbbpd.toggle)=0 v(xbbpd.phase)={vdd}"
@@ -174,6 +188,32 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
+}
+
+# The bound of the time step, by transition_limit, on each sensed node: the
+# transition step while the node lies strictly within the transition band
+# of the supply, and the largest step elsewhere. A rung below the transition
+# step bounds both to itself.
+proc trim::limiter {nodes vdd largest_step} {
+    variable transition_step
+    variable transition_band
+    foreach {name value} [list supply $vdd "largest step" $largest_step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "trim: the $name $value is not a positive number"
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "trim: no node to bound the time step by"
+    }
+    lassign $transition_band low high
+    set fine [expr {min($transition_step, $largest_step)}]
+    set lines {}
+    foreach node $nodes {
+        lappend lines "nlimit_$node $node transition_band"
+    }
+    lappend lines [format ".model transition_band transition_limit low=%.6g high=%.6g fine=%g coarse=%g" \
+        [expr {$low * $vdd}] [expr {$high * $vdd}] $fine $largest_step]
+    return $lines
 }
 
 # the vectors of the table that the deck writes, in its order
@@ -376,7 +416,7 @@ proc trim::attempt {dir netlist cells clear header start largest_step rest} {
         if {$from_rest} {
             append name _from_rest
         }
-        set folder [spice::folder $dir $name]
+        set folder [spice::folder $dir $name [list $trim::limit_osdi]]
         set vvp [compile $folder $start]
         spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear $header]
         if {![catch {spice::run $folder trim.cir 1200 paused} log options]} {

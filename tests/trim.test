@@ -153,6 +153,28 @@ test deck-clear {only a run that times the clear carries the fresh replica, on t
         [regexp {save [^\n]*v\(fresh_done\)} $clear] [regexp {save [^\n]*v\(fresh_done\)} $plain]
 } -result {0 0 1 1 1 1 0}
 
+test limiter-band {the replica's transition band of the supply takes the transition step, elsewhere the largest} -body {
+    trim::limiter replica 0.7 100e-12
+} -result {{nlimit_replica replica transition_band} {.model transition_band transition_limit low=0.014 high=0.686 fine=2e-11 coarse=1e-10}}
+
+test limiter-low-rung {a largest step below the transition step bounds both} -body {
+    lindex [trim::limiter {replica fresh} 0.665 5e-12] end
+} -result {.model transition_band transition_limit low=0.0133 high=0.6517 fine=5e-12 coarse=5e-12}
+
+test limiter-garbled {a garbled supply or step, or no node, is an error} -body {
+    lmap arguments {{replica 0.7x 1e-10} {replica 0.7 {}} {replica 0.7 -5e-12} {{} 0.7 1e-10}} {
+        list [catch {trim::limiter {*}$arguments} message] $message
+    }
+} -result {{1 {trim: the supply 0.7x is not a positive number}} {1 {trim: the largest step  is not a positive number}} {1 {trim: the largest step -5e-12 is not a positive number}} {1 {trim: no node to bound the time step by}}}
+
+test deck-limiter {the deck bounds its step by the replica, and by the fresh one when it times the clear, to its largest step} -body {
+    set plain [trim::deck /dev/null /x/trim_cosim.vvp 50e-12]
+    set clear [trim::deck /dev/null /x/trim_cosim.vvp 50e-12 {} 0 1]
+    list [regexp -all -line {^nlimit_\S+ (\S+) transition_band$} $plain -> node] $node \
+        [regexp -all -line {^nlimit_\S+ \S+ transition_band$} $clear] [regexp -line {^nlimit_fresh fresh transition_band$} $clear] \
+        [regexp -line {^\.model transition_band transition_limit .* coarse=5e-11$} $plain] [regexp -line {^tran 2e-12 \S+ 0 50e-12$} $plain]
+} -result {1 replica 2 1 1 1}
+
 # vectors that the control section of a deck reads but does not save
 proc unsaved {deck} {
     set control [string range $deck [string first .control $deck] end]
@@ -239,25 +261,35 @@ proc calibrate_with {stopping} {
 
 test calibrate-first {a run that goes through at the first limit is kept} -body {
     calibrate_with {}
-} -result {67 50e-12 12.5}
+} -result {67 100e-12 12.5}
 
 test calibrate-retry {a time step too small is run again at the next limit} -body {
-    list [calibrate_with 50] [calibrate_with {50 20}] [calibrate_with {50 20 5}]
-} -result {{67 20e-12 15.0} {67 5e-12 17.5} {67 2e-12 20.0}} -errorOutput *calibration:*50* -match glob
+    list [calibrate_with 100] [calibrate_with {100 50}] [calibrate_with {100 50 20}] [calibrate_with {100 50 20 5}]
+} -result {{67 50e-12 15.0} {67 20e-12 17.5} {67 5e-12 20.0} {67 2e-12 22.5}} -errorOutput *calibration:*100* -match glob
 
 test calibrate-stopped-time {the CPU time of every stopped run counts} -body {
-    lindex [calibrate_with {50 20 5}] 2
-} -result 20.0 -errorOutput * -match glob
+    lindex [calibrate_with {100 50 20 5}] 2
+} -result 22.5 -errorOutput * -match glob
 
 test calibrate-all-stop {a run that stops at every limit is an error} -body {
-    calibrate_with {50 20 5 2}
+    calibrate_with {100 50 20 5 2}
 } -returnCodes error -match glob -result {*Timestep too small*} -errorOutput *
 
 test calibrate-other {a failure of another cause is not run again} -body {
     set ::attempts 0
     list [catch {with_runs {incr ::attempts; return {failed {Error: unknown subckt}}} {trim::calibrate $::scratch}} message] \
         $message $::attempts
-} -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_50ps/trim.cir: Error: unknown subckt} 1} -match glob
+} -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_100ps/trim.cir: Error: unknown subckt} 1} -match glob
+
+test calibrate-limit-library {every run folder loads the library of the step bound} -body {
+    calibrate_with 100
+    lmap rung {100 50} {
+        set handle [open [file join $::scratch calibration_${rung}ps .spiceinit]]
+        set text [read $handle]
+        close $handle
+        regexp -line "^osdi [file join $::root build spice transition_limit.osdi]\$" $text
+    }
+} -result {1 1} -errorOutput * -match glob
 
 # calibrate against a stand-in run that finds no operating point unless it
 # starts from rest, or never
@@ -268,7 +300,7 @@ proc calibrate_from_rest {rest_fails} {
         }
     " {
         set result [trim::calibrate $::scratch]
-        set handle [open [file join $::scratch calibration_50ps_from_rest trim.cir]]
+        set handle [open [file join $::scratch calibration_100ps_from_rest trim.cir]]
         set deck [read $handle]
         close $handle
         list [dict get $result code] [dict get $result largest_step] [regexp -line {^tran \S+ \S+ 0 \S+ uic$} $deck]
@@ -277,7 +309,7 @@ proc calibrate_from_rest {rest_fails} {
 
 test calibrate-from-rest {a run with no operating point is repeated once from rest} -body {
     calibrate_from_rest 0
-} -result {67 50e-12 1} -errorOutput *repeated\ from\ rest* -match glob
+} -result {67 100e-12 1} -errorOutput *repeated\ from\ rest* -match glob
 
 test calibrate-from-rest-fails {a run from rest that also fails is an error} -body {
     calibrate_from_rest 1
@@ -353,7 +385,7 @@ test start-given {a start code reaches the compiled logic, and the result gives 
 test start-ladder {every rung of the ladder starts from the same code} -body {
     set ::compiled {}
     with_runs {
-        if {[regexp {calibration_50ps} $dir]} {
+        if {[regexp {calibration_100ps} $dir]} {
             return {step {doAnalyses: TRAN:  Timestep too small}}
         }
     } {
