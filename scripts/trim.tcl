@@ -7,19 +7,19 @@ namespace eval trim {
 
     # With chgtol tightened, the edges take steps near 1 ps by the truncation
     # error. The decisions need the replica's delay to a fraction of a
-    # picosecond, not reltol 1e-4. In the middle of an output transition of
-    # the 32 c replica, whose input is its slow ramp, a step above 20 ps at
-    # tt and ff leaves a time point from which no smaller step converges, so
-    # the step is bounded to transition_step while that output, or the fresh
-    # replica's, lies within transition_band of the supply, and to the rung's
-    # largest step elsewhere. A run that stops with a time step too small is
-    # repeated with the next limit, as in the other decks. The note on the
-    # calibration's early stop compares this with the limits of 20 ps and
-    # 5 ps throughout, and the notes on its time step and cost compare the
-    # tolerances.
+    # picosecond, not reltol 1e-4. The output of the 32 c replica follows its
+    # slow ramp, and at tt a step of 27 to 50 ps in the middle of its
+    # transition left a time point from which no smaller step converged. The
+    # step is therefore bounded to transition_step while that output, or the
+    # fresh replica's, lies within transition_band of the supply, and to the
+    # rung's largest step elsewhere. A run that still stops with a time step
+    # too small is repeated with the next limit, as in the other decks. The
+    # note on the calibration's early stop compares this with limits of
+    # 20 ps and 5 ps throughout, and the notes on its time step and cost
+    # compare the tolerances.
     variable step 2e-12
     variable largest_steps {100e-12 50e-12 20e-12 5e-12 2e-12}
-    variable transition_step 20e-12
+    variable transition_step 10e-12
     variable transition_band {0.02 0.98}
     variable limit_osdi build/spice/transition_limit.osdi
     variable options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}

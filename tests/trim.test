@@ -155,7 +155,7 @@ test deck-clear {only a run that times the clear carries the fresh replica, on t
 
 test limiter-band {the replica's transition band of the supply takes the transition step, elsewhere the largest} -body {
     trim::limiter replica 0.7 100e-12
-} -result {{nlimit_replica replica transition_band} {.model transition_band transition_limit low=0.014 high=0.686 fine=2e-11 coarse=1e-10}}
+} -result {{nlimit_replica replica transition_band} {.model transition_band transition_limit low=0.014 high=0.686 fine=1e-11 coarse=1e-10}}
 
 test limiter-low-rung {a largest step below the transition step bounds both} -body {
     lindex [trim::limiter {replica fresh} 0.665 5e-12] end
