@@ -6,21 +6,22 @@ namespace eval trim {
     variable cells {bias bias tdc_dac tdc_dac bbpd bbpd replica delay_unit unloaded delay_unit}
 
     # With chgtol tightened, the edges take steps near 1 ps by the truncation
-    # error. The decisions need the replica's delay to a fraction of a
-    # picosecond, not reltol 1e-4. The output of the 32 c replica follows its
-    # slow ramp, and at tt a step of 27 to 50 ps in the middle of its
-    # transition left a time point from which no smaller step converged. The
-    # step is therefore bounded to transition_step while that output, or the
-    # fresh replica's, lies within transition_band of the supply, and to the
-    # rung's largest step elsewhere. A run that still stops with a time step
-    # too small is repeated with the next limit, as in the other decks. The
-    # note on the calibration's early stop compares this with limits of
-    # 20 ps and 5 ps throughout, and the notes on its time step and cost
-    # compare the tolerances.
+    # error and the ramps between them up to the largest step. The decisions
+    # need the replica's delay to a fraction of a picosecond, not reltol
+    # 1e-4. A run that stops with a time step too small is repeated on the
+    # next rung, as in the other decks. At tt and ff the plain 50 ps rung
+    # stops within the first few nanoseconds, in an output transition of the
+    # 32 c replica, whose input is its slow ramp. The rungs named _band then
+    # bound the step to transition_step while that output, or the fresh
+    # replica's, lies within transition_band of the supply, and to the rung's
+    # limit elsewhere. The band costs points at ss, where its transitions are
+    # slow, so the plain rung comes first. The note on the calibration's early
+    # stop compares the rungs with 5 ps throughout, and the notes on its time
+    # step and cost compare the tolerances.
     variable step 2e-12
-    variable largest_steps {100e-12 50e-12 20e-12 5e-12 2e-12}
+    variable rungs {50ps 50ps_band 20ps_band 5ps 2ps}
     variable transition_step 10e-12
-    variable transition_band {0.02 0.98}
+    variable transition_band {0.005 0.995}
     variable limit_osdi build/spice/transition_limit.osdi
     variable options {method=trap abstol=1e-10 reltol=2e-3 chgtol=1e-17 rshunt=1e9}
 
@@ -73,7 +74,8 @@ proc trim::circuit {netlist {code ""} {cells {}} {header ""}} {
 # the trim from each bbpd decision until it reports done. With clear set, a
 # second replica, started from a fully discharged ramp on the first even edge
 # after done, times the clear against the running replica on the same edge.
-proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {header ""}} {
+# With band set, the step is bounded through the replicas' transitions.
+proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {header ""} {band 0}} {
     variable options
     variable bits
     variable period
@@ -119,11 +121,13 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
     }
 
     # time step bound through the replicas' transitions
-    set sensed replica
-    if {$clear} {
-        lappend sensed fresh
+    if {$band} {
+        set sensed replica
+        if {$clear} {
+            lappend sensed fresh
+        }
+        lappend lines {*}[limiter $sensed $vdd $largest_step]
     }
-    lappend lines {*}[limiter $sensed $vdd $largest_step]
 
     # The flops' dynamic nodes float at DC, and at the fast cold corner the
     # operating point only converges with a 1 nS shunt on every node.
@@ -188,6 +192,19 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
+}
+
+# A rung's largest step in seconds and whether it bounds the step through
+# the replicas' transitions, from its name: the limit in ps, with _band for
+# the bound.
+proc trim::rung {name} {
+    if {![regexp {^([0-9]+)ps(_band)?$} $name -> limit band]} {
+        error "trim: the rung $name is not a whole number of ps with or without _band"
+    }
+    if {$limit == 0} {
+        error "trim: the rung $name has no largest step"
+    }
+    list [expr {$limit * 1e-12}] [expr {$band ne ""}]
 }
 
 # The bound of the time step, by transition_limit, on each sensed node: the
@@ -373,7 +390,7 @@ proc trim::result {log vdd {clear 0}} {
 # code, 64 as in the product unless another is given. The CPU seconds count
 # every attempt.
 proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""} {start 64}} {
-    variable largest_steps
+    variable rungs
     set start [start_code $start]
     if {$netlist eq ""} {
         set netlist [dict get [spice::corner] netlist]
@@ -382,9 +399,9 @@ proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""} {start 6
     set folders [file join $dir calibration_*]
     set before [spice::spent $folders]
     set from_rest 0
-    lassign [spice::ladder "trim: calibration" largest_step $largest_steps {
-        attempt $dir $netlist $cells $clear $header $start $largest_step from_rest
-    }] run largest_step
+    lassign [spice::ladder "trim: calibration" rung $rungs {
+        attempt $dir $netlist $cells $clear $header $start $rung from_rest
+    }] run rung
     lassign $run log folder
     set result [result $log $vdd $clear]
     set code [dict get $result code]
@@ -396,11 +413,14 @@ proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""} {start 6
     dict set result start_code $start
     dict set result decisions $decisions
     dict set result cpu_s [expr {[spice::spent $folders] - $before}]
+    lassign [rung $rung] largest_step band
+    dict set result rung $rung
     dict set result largest_step $largest_step
+    dict set result transition_band $band
     set clear_text [expr {$clear ? [format ", clear error %.4f %%" [dict get $result replica_clear_error_pct]] : ""}]
-    puts stderr [format "trim: code %d from %d in %d decisions after %.0f ns, c32 error %.3f %%%s, %.0f s cpu at a %g ps limit" \
+    puts stderr [format "trim: code %d from %d in %d decisions after %.0f ns, c32 error %.3f %%%s, %.0f s cpu on the rung %s" \
         $code $start $decisions [dict get $result calibration_ns] [dict get $result c32_error_pct] \
-        $clear_text [dict get $result cpu_s] [expr {$largest_step * 1e12}]]
+        $clear_text [dict get $result cpu_s] $rung]
     return $result
 }
 
@@ -409,16 +429,17 @@ proc trim::calibrate {dir {netlist ""} {cells {}} {clear 0} {header ""} {start 6
 # again from rest, all nodes at 0 V with the supply on, as at power-up, and
 # the bias starts itself well before the calibration does. The rungs after
 # it start from rest as well.
-proc trim::attempt {dir netlist cells clear header start largest_step rest} {
+proc trim::attempt {dir netlist cells clear header start rung rest} {
     upvar 1 $rest from_rest
+    lassign [rung $rung] largest_step band
     while 1 {
-        set name [format calibration_%gps [expr {$largest_step * 1e12}]]
+        set name calibration_$rung
         if {$from_rest} {
             append name _from_rest
         }
-        set folder [spice::folder $dir $name [list $trim::limit_osdi]]
+        set folder [spice::folder $dir $name [expr {$band ? [list $trim::limit_osdi] : {}}]]
         set vvp [compile $folder $start]
-        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear $header]
+        spice::write [file join $folder trim.cir] [deck $netlist $vvp $largest_step $cells $from_rest $clear $header $band]
         if {![catch {spice::run $folder trim.cir 1200 paused} log options]} {
             return [list $log $folder]
         }
@@ -426,7 +447,7 @@ proc trim::attempt {dir netlist cells clear header start largest_step rest} {
         if {$from_rest || [lindex $code 0] ne "SPICE" || [lindex $code 1] ne "operating_point"} {
             return -options $options $log
         }
-        puts stderr "trim: no operating point at a limit of [format %g [expr {$largest_step * 1e12}]] ps, repeated from rest"
+        puts stderr "trim: no operating point on the rung $rung, repeated from rest"
         set from_rest 1
     }
 }

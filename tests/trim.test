@@ -154,12 +154,12 @@ test deck-clear {only a run that times the clear carries the fresh replica, on t
 } -result {0 0 1 1 1 1 0}
 
 test limiter-band {the replica's transition band of the supply takes the transition step, elsewhere the largest} -body {
-    trim::limiter replica 0.7 100e-12
-} -result {{nlimit_replica replica transition_band} {.model transition_band transition_limit low=0.014 high=0.686 fine=1e-11 coarse=1e-10}}
+    trim::limiter replica 0.7 50e-12
+} -result {{nlimit_replica replica transition_band} {.model transition_band transition_limit low=0.0035 high=0.6965 fine=1e-11 coarse=5e-11}}
 
 test limiter-low-rung {a largest step below the transition step bounds both} -body {
     lindex [trim::limiter {replica fresh} 0.665 5e-12] end
-} -result {.model transition_band transition_limit low=0.0133 high=0.6517 fine=5e-12 coarse=5e-12}
+} -result {.model transition_band transition_limit low=0.003325 high=0.661675 fine=5e-12 coarse=5e-12}
 
 test limiter-garbled {a garbled supply or step, or no node, is an error} -body {
     lmap arguments {{replica 0.7x 1e-10} {replica 0.7 {}} {replica 0.7 -5e-12} {{} 0.7 1e-10}} {
@@ -167,13 +167,23 @@ test limiter-garbled {a garbled supply or step, or no node, is an error} -body {
     }
 } -result {{1 {trim: the supply 0.7x is not a positive number}} {1 {trim: the largest step  is not a positive number}} {1 {trim: the largest step -5e-12 is not a positive number}} {1 {trim: no node to bound the time step by}}}
 
-test deck-limiter {the deck bounds its step by the replica, and by the fresh one when it times the clear, to its largest step} -body {
-    set plain [trim::deck /dev/null /x/trim_cosim.vvp 50e-12]
-    set clear [trim::deck /dev/null /x/trim_cosim.vvp 50e-12 {} 0 1]
-    list [regexp -all -line {^nlimit_\S+ (\S+) transition_band$} $plain -> node] $node \
+test deck-limiter {a deck with the band bounds its step by the replica, and by the fresh one when it times the clear, to its largest step} -body {
+    set bound [trim::deck /dev/null /x/trim_cosim.vvp 50e-12 {} 0 0 "" 1]
+    set clear [trim::deck /dev/null /x/trim_cosim.vvp 50e-12 {} 0 1 "" 1]
+    set plain [trim::deck /dev/null /x/trim_cosim.vvp 50e-12 {} 0 1]
+    list [regexp -all -line {^nlimit_\S+ (\S+) transition_band$} $bound -> node] $node \
         [regexp -all -line {^nlimit_\S+ \S+ transition_band$} $clear] [regexp -line {^nlimit_fresh fresh transition_band$} $clear] \
-        [regexp -line {^\.model transition_band transition_limit .* coarse=5e-11$} $plain] [regexp -line {^tran 2e-12 \S+ 0 50e-12$} $plain]
-} -result {1 replica 2 1 1 1}
+        [regexp -line {^\.model transition_band transition_limit .* coarse=5e-11$} $bound] [regexp -line {^tran 2e-12 \S+ 0 50e-12$} $bound] \
+        [regexp {transition} $plain]
+} -result {1 replica 2 1 1 1 0}
+
+test rung-names {a rung is its limit in ps, with the band when named so} -body {
+    lmap name {50ps 50ps_band 20ps_band 2ps} {trim::rung $name}
+} -result {{5e-11 0} {5e-11 1} {2e-11 1} {2e-12 0}}
+
+test rung-garbled {a rung without a whole limit in ps is an error} -body {
+    lmap name {50 50e-12 50ps_bands 0ps_band} {list [catch {trim::rung $name} message] $message}
+} -result {{1 {trim: the rung 50 is not a whole number of ps with or without _band}} {1 {trim: the rung 50e-12 is not a whole number of ps with or without _band}} {1 {trim: the rung 50ps_bands is not a whole number of ps with or without _band}} {1 {trim: the rung 0ps_band has no largest step}}}
 
 # vectors that the control section of a deck reads but does not save
 proc unsaved {deck} {
@@ -247,49 +257,53 @@ proc with_runs {body script} {
     return -options $options $result
 }
 
-# calibrate against a stand-in run that stops at the given limits
+# calibrate against a stand-in run that stops on the given rungs
 proc calibrate_with {stopping} {
     with_runs "
-        if {\[regexp {calibration_(\\S+)ps} \$dir -> limit\] && \$limit in {$stopping}} {
+        if {\[regexp {calibration_(\\d+ps(_band)?)\$} \$dir -> rung\] && \$rung in {$stopping}} {
             return {step {doAnalyses: TRAN:  Timestep too small}}
         }
     " {
         set result [trim::calibrate $::scratch]
-        list [dict get $result code] [dict get $result largest_step] [dict get $result cpu_s]
+        list [dict get $result code] [dict get $result largest_step] [dict get $result transition_band] [dict get $result cpu_s]
     }
 }
 
-test calibrate-first {a run that goes through at the first limit is kept} -body {
+test calibrate-first {a run that goes through on the first rung is kept} -body {
     calibrate_with {}
-} -result {67 100e-12 12.5}
+} -result {67 5e-11 0 12.5}
 
-test calibrate-retry {a time step too small is run again at the next limit} -body {
-    list [calibrate_with 100] [calibrate_with {100 50}] [calibrate_with {100 50 20}] [calibrate_with {100 50 20 5}]
-} -result {{67 50e-12 15.0} {67 20e-12 17.5} {67 5e-12 20.0} {67 2e-12 22.5}} -errorOutput *calibration:*100* -match glob
+test calibrate-retry {a time step too small is run again on the next rung} -body {
+    list [calibrate_with 50ps] [calibrate_with {50ps 50ps_band}] [calibrate_with {50ps 50ps_band 20ps_band}] \
+        [calibrate_with {50ps 50ps_band 20ps_band 5ps}]
+} -result {{67 5e-11 1 15.0} {67 2e-11 1 17.5} {67 5e-12 0 20.0} {67 2e-12 0 22.5}} -errorOutput *calibration:*50ps* -match glob
 
 test calibrate-stopped-time {the CPU time of every stopped run counts} -body {
-    lindex [calibrate_with {100 50 20 5}] 2
+    lindex [calibrate_with {50ps 50ps_band 20ps_band 5ps}] 3
 } -result 22.5 -errorOutput * -match glob
 
-test calibrate-all-stop {a run that stops at every limit is an error} -body {
-    calibrate_with {100 50 20 5 2}
+test calibrate-all-stop {a run that stops on every rung is an error} -body {
+    calibrate_with {50ps 50ps_band 20ps_band 5ps 2ps}
 } -returnCodes error -match glob -result {*Timestep too small*} -errorOutput *
 
 test calibrate-other {a failure of another cause is not run again} -body {
     set ::attempts 0
     list [catch {with_runs {incr ::attempts; return {failed {Error: unknown subckt}}} {trim::calibrate $::scratch}} message] \
         $message $::attempts
-} -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_100ps/trim.cir: Error: unknown subckt} 1} -match glob
+} -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_50ps/trim.cir: Error: unknown subckt} 1} -match glob
 
-test calibrate-limit-library {every run folder loads the library of the step bound} -body {
-    calibrate_with 100
-    lmap rung {100 50} {
-        set handle [open [file join $::scratch calibration_${rung}ps .spiceinit]]
+test calibrate-limit-library {a rung with the band loads the library of the step bound, and its deck bounds the step} -body {
+    calibrate_with 50ps
+    lmap rung {50ps 50ps_band} {
+        set handle [open [file join $::scratch calibration_$rung .spiceinit]]
         set text [read $handle]
         close $handle
-        regexp -line "^osdi [file join $::root build spice transition_limit.osdi]\$" $text
+        set handle [open [file join $::scratch calibration_$rung trim.cir]]
+        set deck [read $handle]
+        close $handle
+        list [regexp -line "^osdi [file join $::root build spice transition_limit.osdi]\$" $text] [regexp -line {^nlimit_replica } $deck]
     }
-} -result {1 1} -errorOutput * -match glob
+} -result {{0 0} {1 1}} -errorOutput * -match glob
 
 # calibrate against a stand-in run that finds no operating point unless it
 # starts from rest, or never
@@ -300,7 +314,7 @@ proc calibrate_from_rest {rest_fails} {
         }
     " {
         set result [trim::calibrate $::scratch]
-        set handle [open [file join $::scratch calibration_100ps_from_rest trim.cir]]
+        set handle [open [file join $::scratch calibration_50ps_from_rest trim.cir]]
         set deck [read $handle]
         close $handle
         list [dict get $result code] [dict get $result largest_step] [regexp -line {^tran \S+ \S+ 0 \S+ uic$} $deck]
@@ -309,7 +323,7 @@ proc calibrate_from_rest {rest_fails} {
 
 test calibrate-from-rest {a run with no operating point is repeated once from rest} -body {
     calibrate_from_rest 0
-} -result {67 100e-12 1} -errorOutput *repeated\ from\ rest* -match glob
+} -result {67 5e-11 1} -errorOutput *repeated\ from\ rest* -match glob
 
 test calibrate-from-rest-fails {a run from rest that also fails is an error} -body {
     calibrate_from_rest 1
@@ -385,7 +399,7 @@ test start-given {a start code reaches the compiled logic, and the result gives 
 test start-ladder {every rung of the ladder starts from the same code} -body {
     set ::compiled {}
     with_runs {
-        if {[regexp {calibration_100ps} $dir]} {
+        if {[regexp {calibration_50ps$} $dir]} {
             return {step {doAnalyses: TRAN:  Timestep too small}}
         }
     } {
