@@ -196,7 +196,8 @@ proc trim::deck {netlist vvp largest_step {cells {}} {from_rest 0} {clear 0} {he
 
 # A rung's largest step in seconds and whether it bounds the step through
 # the replicas' transitions, from its name: the limit in ps, with _band for
-# the bound.
+# the bound. The step keeps the form 50e-12 in the deck's tran line, since
+# 5e-11 differs from it in the last bit and moves the run's time points.
 proc trim::rung {name} {
     if {![regexp {^([0-9]+)ps(_band)?$} $name -> limit band]} {
         error "trim: the rung $name is not a whole number of ps with or without _band"
@@ -204,7 +205,7 @@ proc trim::rung {name} {
     if {$limit == 0} {
         error "trim: the rung $name has no largest step"
     }
-    list [expr {$limit * 1e-12}] [expr {$band ne ""}]
+    list ${limit}e-12 [expr {$band ne ""}]
 }
 
 # The bound of the time step, by transition_limit, on each sensed node: the

@@ -179,7 +179,7 @@ test deck-limiter {a deck with the band bounds its step by the replica, and by t
 
 test rung-names {a rung is its limit in ps, with the band when named so} -body {
     lmap name {50ps 50ps_band 20ps_band 2ps} {trim::rung $name}
-} -result {{5e-11 0} {5e-11 1} {2e-11 1} {2e-12 0}}
+} -result {{50e-12 0} {50e-12 1} {20e-12 1} {2e-12 0}}
 
 test rung-garbled {a rung without a whole limit in ps is an error} -body {
     lmap name {50 50e-12 50ps_bands 0ps_band} {list [catch {trim::rung $name} message] $message}
@@ -271,12 +271,12 @@ proc calibrate_with {stopping} {
 
 test calibrate-first {a run that goes through on the first rung is kept} -body {
     calibrate_with {}
-} -result {67 5e-11 0 12.5}
+} -result {67 50e-12 0 12.5}
 
 test calibrate-retry {a time step too small is run again on the next rung} -body {
     list [calibrate_with 50ps] [calibrate_with {50ps 50ps_band}] [calibrate_with {50ps 50ps_band 20ps_band}] \
         [calibrate_with {50ps 50ps_band 20ps_band 5ps}]
-} -result {{67 5e-11 1 15.0} {67 2e-11 1 17.5} {67 5e-12 0 20.0} {67 2e-12 0 22.5}} -errorOutput *calibration:*50ps* -match glob
+} -result {{67 50e-12 1 15.0} {67 20e-12 1 17.5} {67 5e-12 0 20.0} {67 2e-12 0 22.5}} -errorOutput *calibration:*50ps* -match glob
 
 test calibrate-stopped-time {the CPU time of every stopped run counts} -body {
     lindex [calibrate_with {50ps 50ps_band 20ps_band 5ps}] 3
@@ -292,7 +292,7 @@ test calibrate-other {a failure of another cause is not run again} -body {
         $message $::attempts
 } -result {1 {ngspice reported a failure in /tmp/trim-test-*/calibration_50ps/trim.cir: Error: unknown subckt} 1} -match glob
 
-test calibrate-limit-library {a rung with the band loads the library of the step bound, and its deck bounds the step} -body {
+test calibrate-limit-library {a rung with the band loads the library of the step bound and bounds the step, and both keep the limit's form} -body {
     calibrate_with 50ps
     lmap rung {50ps 50ps_band} {
         set handle [open [file join $::scratch calibration_$rung .spiceinit]]
@@ -301,9 +301,10 @@ test calibrate-limit-library {a rung with the band loads the library of the step
         set handle [open [file join $::scratch calibration_$rung trim.cir]]
         set deck [read $handle]
         close $handle
-        list [regexp -line "^osdi [file join $::root build spice transition_limit.osdi]\$" $text] [regexp -line {^nlimit_replica } $deck]
+        list [regexp -line "^osdi [file join $::root build spice transition_limit.osdi]\$" $text] [regexp -line {^nlimit_replica } $deck] \
+            [regexp -line {^tran 2e-12 \S+ 0 50e-12$} $deck]
     }
-} -result {{0 0} {1 1}} -errorOutput * -match glob
+} -result {{0 0 1} {1 1 1}} -errorOutput * -match glob
 
 # calibrate against a stand-in run that finds no operating point unless it
 # starts from rest, or never
@@ -323,7 +324,7 @@ proc calibrate_from_rest {rest_fails} {
 
 test calibrate-from-rest {a run with no operating point is repeated once from rest} -body {
     calibrate_from_rest 0
-} -result {67 5e-11 1} -errorOutput *repeated\ from\ rest* -match glob
+} -result {67 50e-12 1} -errorOutput *repeated\ from\ rest* -match glob
 
 test calibrate-from-rest-fails {a run from rest that also fails is an error} -body {
     calibrate_from_rest 1
