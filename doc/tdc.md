@@ -69,6 +69,8 @@ The calibration logic, `trim_calibration` in `rtl/`, runs on the buffered refere
 
 Under some mismatch seeds the summed bias gives the calibration deck no operating point by gmin or source stepping. Such a run is repeated once from rest, with every node at 0 V and the supply on, as at power-up. The bias starts itself within the 18 ns before the logic's `start`, and a run from rest that also fails is an error.
 
+A run that stops with a time step too small is repeated on the next rung of a ladder of largest steps: 50 ps, 50 ps with the band, 20 ps with the band, 5 ps and 2 ps. The band bounds the step to 10 ps while the output of the replica, or of the second replica, lies between 0.5% and 99.5% of the supply. At tt and ff the plain 50 ps rung stops within its first few nanoseconds in an output transition of the replica, and the note on the calibration's early stop gives the cause and the runs.
+
 The run can also time the clear, and the TDC bench has it do so on the nominal devices. A second 32 C replica, on the same `bias_tdc`, is held discharged until `done` and then started through a gate on the next rising `even` edge, with the same drive and load as the replica in `bbpd`. `replica_clear_error_pct` is the difference between the two replicas' delays on that edge, as a share of Tref. `c32_error_pct` is the distance of the replica delay less the unloaded delay from 4 ns, on the same edge. A run that does not time the clear takes the same edge, the first rising `even` after `even` has fallen once after `done`. The second replica's start pulls `bias_tdc` as well, so the replica ran 15 ps faster beside it at ss (4.031 against 4.047 ns at code 36).
 
 ## Results
@@ -109,7 +111,7 @@ Every region thermometer meets its expected bits. At ff, and at tt with `fb` 2 n
 
 The flash's zero moves by more than 0.1 step with mismatch, so the code at plus or minus 0.4 step reads one step off at some seeds: three of eight seeds at tt, one of eight at ss and five of eight at ff. The code at zero error reads 0 at every seed of every corner.
 
-A calibration costs about 4 to 6 ns of simulated time a CPU second at a 50 ps limit and 4 to 5 ns at 20 ps. In the runs above every calibration at ff stopped at 50 ps within its first 30 ns and ran at 20 ps, every calibration at ss ran through at 50 ps, and at tt seeds 1, 4 and 5 ran through at 50 ps while the nominal devices and the other seeds stopped there and ran at 20 ps. The note on the calibration's cost gives the tolerances and limits.
+A calibration costs about 4 to 6 ns of simulated time a CPU second at a 50 ps limit and 4 to 5 ns at 20 ps. In the runs above every calibration at ff stopped at 50 ps within its first 30 ns and ran at 20 ps, every calibration at ss ran through at 50 ps, and at tt seeds 1, 4 and 5 ran through at 50 ps while the nominal devices and the other seeds stopped there and ran at 20 ps. The note on the calibration's cost gives the tolerances and limits. Since those runs a calibration that stops at 50 ps goes on at 50 ps with the band before 20 ps.
 
 At the crossings of the specification the trim reaches 4 ns with ss devices and fast passives (code 123), but not with ss devices cold, ff devices hot at low supply, or ff devices with slow passives. These three cases are open, and the note on the crossing range gives the measured figures.
 
