@@ -1,6 +1,6 @@
 # Calibration deck stops at 50 ps in the replica's output transition
 
-At tt and ff the first rung of the calibration deck, a 50 ps limit, stopped with "Timestep too small" within the first few nanoseconds, and the calibration then ran at 20 ps. At tt it stopped at 2.929 ns, in the first falling transition of the 32 c replica's output (0.42 V, its ramp at 0.319 V), after steps of 44, 38 and 27 ps. At ff it stopped at 6.32 ns, at the start of the replica's rising transition. There the output, pulled about 1 mV below ground by its falling input, had just crossed 0 V after steps of 18 to 29 ps that the truncation error had chosen. From the last accepted time point no smaller step converged, down to 6e-23 s.
+At tt and ff the first rung of the calibration deck, a 50 ps limit, stopped with "Timestep too small" within the first few nanoseconds, and the calibration then ran at 20 ps. At tt it stopped at 2.929 ns, in the first falling transition of the 32 c replica's output (0.42 V, its ramp at 0.319 V), after steps of 44, 38 and 27 ps. At ff it stopped at 6.32 ns, at the start of the replica's rising transition. There the output, pulled about 1 mV below ground by its falling input, had just crossed 0 V. In a copy of the deck with a 100 ps limit the steps before that point were 18 to 29 ps, chosen by the truncation error. From the last accepted time point no smaller step converged, down to 6e-23 s.
 
 Every stop seen at tt and ff came in an output transition of the replica, or of the detector's inverter that it drives, at most two time points after a node that rested within about 1 mV of a rail crossed that rail. The output of the replica follows its slow ramp, so it moves through mid supply for up to a nanosecond. The stop is not a matter of the tolerances or of the logic. A deck with the trim pins held at 64 and no logic stopped in the same transition with gear, reltol 1e-3, vntol 1e-5, abstol 1e-12, itl4 100 and a 1 mΩ source. A deck of the bias, the DAC, the detector and the two delay units alone stopped there with KLU, with other pivot tolerances and with the gate current and GIDL models off, and without the detector it ran. Two inverters alone, the replica's output stage driving the detector's input from a ramp at ff, stopped the same way at limits of 50 and 100 ps and ran at 20 and 200 ps. Small changes move the failing time point. At ff, with a 100 ps limit and a bound from 2% of the supply, the deck stopped at 6.3 ns with a 10 ps bound and at 22 and 30 ns with 9 and 11 ps. A smaller step therefore makes a stop less likely rather than impossible, and the cause inside the model's evaluation is not known.
 
@@ -10,9 +10,9 @@ Every stop seen at tt and ff came in an output transition of the replica, or of 
 
 ## Runs
 
-Each row below is one calibration deck on transistors, nominal devices, from start code 64 with the clear timed, as the tdc bench's nominal calibration writes it, run with `ngspice -b` in a copy of the run folder of `KUMEX_TDC_STUDY=nominal signoff sim signoff/kumex.toml tdc --corner CORNER`, with its tran line and step bound set to the run's. The present deck is the 20 ps rung at tt and ff and the 50 ps rung at ss. The new deck is the 50ps_band rung at tt and ff, and at ss the plain 50 ps rung, which is the present deck's. The 5 ps run has no bound and a 5 ps limit throughout. CPU seconds are user seconds of ngspice on a machine shared with other work, so iterations are the steadier measure. The new deck at tt, run twice, took 166 and 182 s for the same 180,223 iterations. The stopped 50 ps run costs a further 3 s at tt and ff in both decks.
+Each row below is one calibration deck on transistors, nominal devices, from start code 64 with the clear timed, as the tdc bench's nominal calibration writes it, run with `ngspice -b` in a copy of the run folder of `KUMEX_TDC_STUDY=nominal signoff sim signoff/kumex.toml tdc --corner CORNER`, with its tran line and step bound set to the run's. The present deck is the 20 ps rung at tt and ff and the 50 ps rung at ss. The new deck is the 50ps_band rung at tt and ff, and at ss the plain 50 ps rung, which is the present deck's. The 5 ps run has no bound and a 5 ps limit throughout. The present deck at tt is the 20 ps run of that study itself, and its CPU seconds are the runner's account. The other CPU seconds are user seconds of ngspice, all on a machine shared with other work, so iterations are the steadier measure. The new deck at tt, run twice, took 166 and 182 s for the same 180,223 iterations. The stopped 50 ps run costs a further 3 s at tt and ff in both decks.
 
-Every run of a corner gave the same code, decisions and calibration time: code 75 in 43 decisions and 690 ns at tt, code 39 in 57 decisions and 914 ns at ss, and code 102 in 70 decisions and 1122 ns at ff.
+Every run of a corner gave the same code, decisions and calibration time. At tt the code was 75 after 43 decisions and 690 ns, at ss 39 after 57 decisions and 914 ns, and at ff 102 after 70 decisions and 1122 ns.
 
 | Corner | Deck | c32_error_pct | replica_clear_error_pct | Replica delay | Unloaded delay | Fresh delay | Points | Iterations | CPU |
 |---|---|---|---|---|---|---|---|---|---|
