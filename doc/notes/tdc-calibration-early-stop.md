@@ -33,4 +33,6 @@ The band's rung at ss took 244,712 iterations and put the replica 0.19 ps from t
 
 The whole tdc bench at ss (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml tdc --corner ss_0p665v_125c`, transistors) ran every calibration on the plain 50 ps rung, so its decks are those of the present ladder. The nominal calibration gave code 39, c32_error_nominal_pct 0.08286 and replica_clear_error_pct 0.2678, as in the table. The bench met 15 of its 16 rows. It missed flash_code_minus_0p4 at seed 5, which reads -1, as the sign-off's list of pending rows records. It took 1620 CPU seconds, 1022 of them in calibrations, and 735 s of wall time with three runs at once.
 
+The whole tdc bench at ff (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml tdc --corner ff_0p735v_m40c`, transistors) stopped the nominal calibration and every seed's on the plain 50 ps rung within 2 to 6 CPU seconds. The nominal calibration and seven seeds then ran on the 50ps_band rung. The nominal one gave code 102, c32_error_nominal_pct 1.483 and replica_clear_error_pct 0.01448 in 284 CPU seconds. Seed 1 stopped on the 50ps_band rung at 86 ns after 22.5 CPU seconds, in the same kind of onset. Its output had risen from 1.0 mV below ground to 3.65 mV, still below the band at 3.675 mV, and the seed ran on the 20ps_band rung. The bench met 15 of its 16 rows. It missed flash_code_plus_0p4 at seeds 1, 2, 3, 6 and 7, which read 1, as the sign-off's list of pending rows records. It took 1923 CPU seconds, 1239 of them in calibrations, and 912 s of wall time with three runs at once.
+
 The ring bench at tt (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml ring --corner tt_0p70v_25c`, transistors) stopped on the 50 ps rung after 2.4 CPU seconds and calibrated on the 50ps_band rung to code 75 in 43 decisions and 690 ns, in 160 CPU seconds and 180,677 iterations. The same deck at the present 20 ps rung, run by hand in a copy of its folder, gave code 75 in 43 decisions in 171 s and 195,046 iterations. The bench met all five of its rows and took 664 CPU seconds and 417 s of wall time.
