@@ -6,7 +6,7 @@ Every stop seen at tt and ff came in an output transition of the replica, or of 
 
 ## Fix
 
-`trim::calibrate` now climbs the rungs 50ps, 50ps_band, 20ps_band, 5ps and 2ps. A rung named _band bounds the step by `spice/transition_limit.va` to 10 ps while the replica's output, or the fresh replica's, lies between 0.5% and 99.5% of the supply, and to the rung's limit elsewhere. The plain 50 ps rung still comes first, because at ss it runs and the band there costs points and accuracy. The band's rung stays at 50 ps, because at ss a 100 ps limit between the transitions moved the replica's delay 0.56 ps from the 5 ps run. The tran line keeps the limit in the form 50e-12. Written as 5e-11, which differs in the last bit, the same deck at ss took 190,178 iterations against 189,991 and gave a replica delay 0.030 ps longer, which is the scale of the differences between runs below.
+`trim::calibrate` now climbs the rungs 50ps, 50ps_band, 20ps_band, 5ps and 2ps. A rung named _band bounds the step by `spice/transition_limit.va` to 10 ps while the replica's output, or the fresh replica's, lies between 0.5% and 99.5% of the supply, and to the rung's limit elsewhere. The band covers the middle of a transition, where the stop at tt came, but not the onset from about 1 mV beyond a rail, where the stops at ff came, so a run can still stop on the band's rung and go on to the next. The plain 50 ps rung still comes first, because at ss it runs and the band there costs points and accuracy. The band's rung stays at 50 ps, because at ss a 100 ps limit between the transitions moved the replica's delay 0.56 ps from the 5 ps run. The tran line keeps the limit in the form 50e-12. Written as 5e-11, which differs in the last bit, the same deck at ss took 190,178 iterations against 189,991 and gave a replica delay 0.030 ps longer, which is the scale of the differences between runs below.
 
 ## Runs
 
