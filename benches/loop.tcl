@@ -1439,14 +1439,19 @@ proc loop::main {} {
     set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim $coarse]]
     set fitted [clock milliseconds]
 
-    # The settling cases and the paired group share no state. The case 32
-    # codes off, which runs longest, goes first.
+    # The settling cases and the paired group share no state. On a machine
+    # that other benches keep busy the bench gets about one run at a time,
+    # and the first task takes each place that frees. The paired group is a
+    # chain, the free-running run and then the pair, so it goes first, and
+    # the settling cases, which can run side by side, are left for the
+    # cores that free up at the end. Of those the case 32 codes off, which
+    # runs longest, goes first.
     set lock [expr {int(round([dict get $fit lock]))}]
     set offset [expr {$lock + $settle_offset}]
     lassign [spice::parallel [list \
-        [list loop::settle_case $corner $dir $trim $fit offset_transient $offset] \
         [list loop::pair_group $corner $dir $trim $fit] \
-        [list loop::settle_case $corner $dir $trim $fit lock_transient $lock]]] offset_case group lock_case
+        [list loop::settle_case $corner $dir $trim $fit offset_transient $offset] \
+        [list loop::settle_case $corner $dir $trim $fit lock_transient $lock]]] group offset_case lock_case
     lassign $group free transistors step_error shape
     set cases [list $lock_case $offset_case]
     set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]

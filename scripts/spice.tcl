@@ -118,16 +118,18 @@ proc spice::link_inputs {dir} {
 
 # Starts one deck in the background; finish waits for it and returns its log,
 # so that two runs can go side by side. Inside a task of spice::parallel the
-# start waits, yielding, until fewer runs than its limit are going and, once
-# this bench has a run going, until the machine runs fewer ngspice processes
-# than it has cores, so that benches side by side share the cores.
+# start waits, yielding, until fewer runs than its limit are going and until
+# the machine runs fewer ngspice processes than it has cores, so that benches
+# side by side share the cores. A bench with no run going waits too: with
+# more ngspice processes than cores every run costs about a quarter more CPU
+# (note on runs beyond the cores).
 proc spice::start {dir deck {timeout_seconds 1800}} {
     variable cpu_scale
     variable timeout_scale
     variable started
     variable slots
     if {$slots ne "" && [info coroutine] ne ""} {
-        while {[busy] >= $slots || ([busy] > 0 && [busy] + [other_runs_seen] >= [cores])} {
+        while {[busy] >= $slots || [busy] + [other_runs_seen] >= [cores]} {
             yield
         }
     }

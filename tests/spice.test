@@ -362,6 +362,25 @@ test spice-pool-machine {once a run of its own goes, a pool waits while the mach
     list $status $record
 } -result {0 {{start s10} {end s10} {start s1} {end s1} {start s2} {end s2}}}
 
+# The foreign run is a stand-in of another process that sleeps a second.
+test spice-pool-machine-none {with no run of its own, a pool waits while the machine runs as many ngspice as it has cores} -body {
+    set saved $spice::cores
+    set spice::cores 1
+    set folder [file join $scratch foreign_full]
+    file mkdir $folder
+    spice::write [file join $folder ngspice] "#!/bin/sh\nsleep 1\n"
+    file attributes [file join $folder ngspice] -permissions 0755
+    set foreign [exec [file join $folder ngspice] &]
+    after 300
+    set begun [clock milliseconds]
+    lassign [with_stand_in {
+        spice::pool [list [deck s1]] 2
+    }] status result code record
+    set waited [expr {[clock milliseconds] - $begun}]
+    set spice::cores $saved
+    list $status $record [expr {$waited >= 500}]
+} -result {0 {{start s1} {end s1}} 1}
+
 # Other work on the machine may start or end an ngspice between two counts,
 # so the counts are taken up to three times.
 test spice-other-runs {an ngspice of another process counts as another run and a run of this process does not} -body {
