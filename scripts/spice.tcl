@@ -119,17 +119,19 @@ proc spice::link_inputs {dir} {
 # Starts one deck in the background; finish waits for it and returns its log,
 # so that two runs can go side by side. Inside a task of spice::parallel the
 # start waits, yielding, until fewer runs than its limit are going and until
-# the machine runs fewer ngspice processes than it has cores, so that benches
-# side by side share the cores. A bench with no run going waits too: with
-# more ngspice processes than cores every run costs about a quarter more CPU
-# (note on runs beyond the cores).
+# the machine has a core free for it, so that benches side by side share the
+# cores. The last free core is kept for a bench with no run going, which
+# would otherwise wait behind benches that start run after run while its
+# chain stands still. With more ngspice processes than cores every run
+# costs about a quarter more CPU (note on runs beyond the cores), so no bench
+# starts a run beyond them.
 proc spice::start {dir deck {timeout_seconds 1800}} {
     variable cpu_scale
     variable timeout_scale
     variable started
     variable slots
     if {$slots ne "" && [info coroutine] ne ""} {
-        while {[busy] >= $slots || [busy] + [other_runs_seen] >= [cores]} {
+        while {[busy] >= $slots || [busy] + [other_runs_seen] >= [cores] - ([busy] > 0)} {
             yield
         }
     }

@@ -362,6 +362,20 @@ test spice-pool-machine {once a run of its own goes, a pool waits while the mach
     list $status $record
 } -result {0 {{start s10} {end s10} {start s1} {end s1} {start s2} {end s2}}}
 
+test spice-pool-reserve {with a run of its own going, a pool leaves the last core free for a bench with none} -body {
+    set saved $spice::cores
+    set spice::cores 2
+    lassign [with_stand_in {
+        set background [spice::start {*}[deck s10]]
+        after 300
+        set logs [spice::pool [list [deck s1]] 3]
+        spice::finish $background
+        set logs
+    }] status result code record
+    set spice::cores $saved
+    list $status $record
+} -result {0 {{start s10} {end s10} {start s1} {end s1}}}
+
 # The foreign run is a stand-in of another process that sleeps a second.
 test spice-pool-machine-none {with no run of its own, a pool waits while the machine runs as many ngspice as it has cores} -body {
     set saved $spice::cores
