@@ -341,7 +341,7 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
      - Faults rerun long benches for verdicts known in advance, and over half of the ring bench's transistor time fed no row.
      - blocks every later landing
      - The clock switch's fault runs on the short ``switch`` bench, the steering fault waits in ``signoff/pending`` for the bench of phase responses, deck groups that feed no row run as make targets (``make ring-settling``, ``make tdc-nominal``), and every bench's runs share the machine's cores through the runner.
-     - whole-run CPU table in the README, from process accounting; runner test ``spice-pool-machine``
+     - whole-run CPU table in the README, from process accounting; runner tests ``spice-pool-machine``, ``spice-pool-machine-none`` and ``spice-pool-reserve``
    * - M21
      - The benches' own time limits sat close to their wall time, so the verdict depended on the machine's load.
      - blocks every landing on a busy or smaller machine

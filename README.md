@@ -1,6 +1,6 @@
 # Kumex
 
-Kumex is a hybrid clock-multiplying PLL for a compute tile on the ASAP7 FinFET kit. It multiplies a 250 MHz reference by an integer N of 8 to 15 to give 2.0 to 3.75 GHz, and carries the result through a glitch-free clock switch and a four-level buffered spine to the tile. The proportional path is analog and the integral path is digital. For the length of each PFD pulse, steering moves a fixed share of the ring's own current, so the loop bandwidth follows the reference rather than N, the band or the integral code. A two-stage TDC measures the same phase error for the integral path, and one calibration of a shared bias ties the TDC and the ring's tail current to the reference period. Logic clocked at the reference calibrates, searches a band for every N, locks, changes N, detects a lost reference and drives the clock switch.
+Kumex is a hybrid clock-multiplying PLL for a compute tile on the ASAP7 FinFET kit. It multiplies a 250 MHz reference by an integer N of 8 to 15 to give 2.0 to 3.75 GHz, and carries the result through a glitch-free clock switch and a four-level buffered spine to the tile. The proportional path is analog and the integral path is digital. For the length of each PFD pulse, steering moves a fixed share of the ring's own current, so the loop bandwidth follows the reference rather than N, the band or the integral code. A two-stage TDC measures the same phase error for the integral path, and one calibration of a shared bias ties the TDC and the ring's tail current to the reference period. Logic clocked at the reference calibrates, searches a band for every N, locks, changes N, detects a lost reference and drives the clock switch. After a reset it can also start warm from a trim and a table of bands and codes that software read from an earlier cold start and writes back through the registers.
 
 This is a pre-layout design on predictive models. Resistors and capacitors are ideal and spread by the corner parameters `rscale` and `cscale`, every local net carries `cwire`, and the spine segments carry `rspine` and `cspine`.
 
@@ -49,15 +49,15 @@ The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.tom
 | flash_code_plus_0p4 (own row) | 0 | 2 of 8 seeds off at tt, 5 of 8 at ff, unmet | tdc bench, 8 seeds | transistors |
 | flash_code_minus_0p4 (own row) | 0 | 1 of 8 seeds off at tt and at ss, unmet | tdc bench, 8 seeds | transistors |
 | extension_region_*, extension_sign_* (own rows) | 0 | 0 at every case | tdc bench, fb 0.5, 1 and 2 ns either way | transistors |
-| logic_bench | 0 failures | 0 | logic bench, 13 cases | RTL around the model |
-| logic_cases | at least 6 | 13 | logic bench | RTL around the model |
+| logic_bench | 0 failures | 0 | logic bench, 14 cases | RTL around the model |
+| logic_cases | at least 6 | 14 | logic bench | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | logic bench, reset test | RTL in Icarus |
-| relock | at most 2 us | 0.324 us, ss and ff | model bench, 58 requests | model |
+| relock | at most 2 us | 0.324 us, tt and ss | model bench, 58 requests | model |
 | bandwidth | 6 to 12 MHz | 6.14 MHz (ss) to 12.43 MHz (ff), unmet at ff | model bench, 3 and 50 ps steps at every N | model |
 | peaking | at most 2 dB | 0.84 dB, ff | model bench | model |
 | jitter | at most 5 ps | 3.12 ps, ff, estimate | model bench at N = 15 | estimate from ISF and device noise |
-| refloss_flag | at most 2 periods | 1.30 periods, tt | model bench, six loss cases | model |
-| refloss_hold | at most 1% | 0.181%, tt and ss | model bench, six loss cases | model |
+| refloss_flag | at most 2 periods | 1.25 periods, ff | model bench, six loss cases | model |
+| refloss_hold | at most 1% | 0.187%, tt | model bench, six loss cases | model |
 | flow rows | | not built yet | | |
 
 The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`.
@@ -125,23 +125,23 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` took 48.9 minutes (2935 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit f608361. The tree since differs in these documents, the limits of the tdc and model benches, and two changes to the runner's code that move no run. `make test` passed 902 tests. The spec check took 2554 s and failed only on rows of `signoff/pending`, and the fault check took 294 s and caught both faults. That is about 4 minutes over the project's budget of 45 minutes for the whole run on 8 cores.
+The whole run of `.ci/run` took 39.4 minutes (2362 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit 1ad894d, and the tree since differs only in these documents and the notes. `make test` passed 931 tests. The spec check took 2083 s and failed only on rows of `signoff/pending`, and the fault check took 193 s and caught both faults. The project's budget is 45 minutes and its aim 30.
 
-`signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench, the longest chain, starts only when five earlier bench corners have ended, about 21 minutes into the spec check. Each bench's pool may take every core, and the runner holds back a bench's next run while the machine already runs as many ngspice processes as it has cores, unless the bench has none running. Samples every 30 s during the spec check counted 8 to 10 ngspice processes at 73 of 77 samples. The spec check ran 307 CPU minutes and the fault check 25, so at full load on 8 cores the spec check cannot end before about 38 minutes.
+`signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench starts only when five earlier bench corners have ended, about 19 minutes into the spec check. Each bench's pool may take every core, and the runner starts a run only while the machine runs fewer ngspice processes than it has cores, keeping the last free core for a bench with no run going. Samples every 30 s after the tests counted 7 to 9 ngspice processes at 63 of 74 samples and never more than 9, and the samples with fewer fell in the last minutes of the spec check and in the fault check. The spec check ran 252 CPU minutes and the fault check 17.
 
 The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2, and `minutes` is at least twice the longest wall time of the bench. The longest bench at each corner by wall time is in bold.
 
 | Bench | Limit (min) | tt_0p70v_25c wall, CPU (min) | ss_0p665v_125c wall, CPU (min) | ff_0p735v_m40c wall, CPU (min) |
 |---|---|---|---|---|
-| loop | 160 | 19.6, 21.8 | 15.4, 20.3 | 22.5, 30.6 |
-| tdc | 140 | **24.0, 25.6** | **22.1, 22.6** | **31.3, 28.4** |
-| model | 90 | 20.1, 20.1 | 19.6, 19.7 | 18.7, 19.4 |
-| ring | 120 | 7.9, 9.4 | 10.6, 9.7 | 10.9, 11.0 |
-| spine | 80 | 8.9, 7.8 | 7.5, 7.6 | 10.5, 9.1 |
-| dac | 60 | 6.7, 6.1 | 7.1, 6.9 | 6.9, 7.6 |
-| switch | 40 | 3.7, 4.2 | 4.0, 4.8 | 3.7, 4.5 |
-| logic | 90 | 10.3, 9.7 | | |
-| switch, under the fault `switch_enable_clear` | 40 | 3.7, 4.6 | 3.8, 4.7 | 3.8, 4.8 |
-| logic, under the fault `loss_limit_halving` | 90 | 4.9, 11.2 | | |
+| loop | 160 | 15.4, 15.5 | 13.2, 15.3 | 16.2, 19.9 |
+| tdc | 140 | **21.9, 22.6** | **19.4, 21.6** | **25.3, 24.6** |
+| model | 90 | 17.0, 16.1 | 17.0, 16.7 | 16.6, 15.8 |
+| ring | 120 | 8.8, 8.5 | 9.4, 9.3 | 10.2, 9.9 |
+| spine | 80 | 8.6, 7.9 | 8.4, 8.1 | 8.2, 8.0 |
+| dac | 60 | 5.3, 5.1 | 4.8, 4.7 | 5.0, 4.9 |
+| switch | 40 | 2.7, 2.7 | 2.8, 2.8 | 2.8, 2.8 |
+| logic | 90 | 7.6, 8.6 | | |
+| switch, under the fault `switch_enable_clear` | 40 | 2.2, 2.8 | 2.4, 2.9 | 2.3, 2.9 |
+| logic, under the fault `loss_limit_halving` | 90 | 3.2, 8.5 | | |
 
-The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners.
+The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the note on the whole run's time (`doc/notes/whole-run-time.md`).

@@ -103,7 +103,7 @@ The steering gain is the relative change of frequency with UP held on. The suppl
 
 ## Logic
 
-The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in seven runs, each a sequence of cases on one transient where the chip would run them one after another. The figures are from the whole run of `.ci/run` before the warm start, except the rows of `neighbour_low`, the backstop, the warm start and the count of cases, which come from `KUMEX_JOBS=4 signoff sim signoff/kumex.toml logic` with the warm start, where `neighbour_low` and the backstop start from a warm start at 8. Relock is timed from the register write to the lock that lasts.
+The logic bench runs `kumex_logic` through d_cosim around the behavioural model at its stated tt parameters (`model::nominal` in `scripts/model.tcl`), in seven runs, each a sequence of cases on one transient where the chip would run them one after another. The figures are from the whole run of `.ci/run` on this tree, where `neighbour_low` and the backstop start from a warm start at 8. Relock is timed from the register write to the lock that lasts.
 
 | Case | Result |
 |---|---|
@@ -123,7 +123,7 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 
 ## Model
 
-The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The warm start row comes from `KUMEX_JOBS=4 signoff sim signoff/kumex.toml model --corner CORNER` with the warm start, which also gave the relock and loss figures below, and the other rows from the whole run before it. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
+The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ The model rows are judged by the model bench, and the figures below come from th
 | Steering, UP and DN, of the rail current |  | +27.47%, -27.99% | +26.75%, -26.06% | +27.37%, -29.12% |
 | DAC gain at the N = 15 lock code, of the tail current a code |  | 198.0 ppm | 157.1 ppm | 217.0 ppm |
 | Ring gamma, divider delay |  | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
-| Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.93 ps, 132.2 ps | 15.44 ps, 128.0 ps |
+| Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.92 ps, 132.2 ps | 15.44 ps, 127.9 ps |
 | vtail filter time constant |  | 1.376 us | 1.173 us | 1.705 us |
 | Integral gain setting of the fit |  | 18 | 19 | 17 |
 | Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 6.71 to 11.81 MHz | 6.14 to 10.46 MHz | 10.21 to 12.43 MHz, unmet |
