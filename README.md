@@ -125,7 +125,7 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` took 39.4 minutes (2362 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit 1ad894d, and the tree since differs only in these documents and the notes. `make test` passed 931 tests. The spec check took 2083 s and failed only on rows of `signoff/pending`, and the fault check took 193 s and caught both faults. The project's budget is 45 minutes and its aim 30.
+The whole run of `.ci/run` took 39.4 minutes (2362 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit 1ad894d, and the tree since differs only in the documents, the notes and the removal of a met row from `signoff/pending`. `make test` passed 931 tests. The spec check took 2083 s and failed only on rows of `signoff/pending`, and the fault check took 193 s and caught both faults. The project's budget is 45 minutes and its aim 30.
 
 `signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench starts only when five earlier bench corners have ended, about 19 minutes into the spec check. Each bench's pool may take every core, and the runner starts a run only while the machine runs fewer ngspice processes than it has cores, keeping the last free core for a bench with no run going. Samples every 30 s after the tests counted 7 to 9 ngspice processes at 63 of 74 samples and never more than 9, and the samples with fewer fell in the last minutes of the spec check and in the fault check. The spec check ran 252 CPU minutes and the fault check 17.
 
@@ -144,4 +144,4 @@ The table gives each bench's wall time and CPU minutes at each corner in that ru
 | switch, under the fault `switch_enable_clear` | 40 | 2.2, 2.8 | 2.4, 2.9 | 2.3, 2.9 |
 | logic, under the fault `loss_limit_halving` | 90 | 3.2, 8.5 | | |
 
-The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the note on the whole run's time (`doc/notes/whole-run-time.md`).
+The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the design note The whole run's time.
