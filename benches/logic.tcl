@@ -52,18 +52,6 @@ proc logic::check {case name condition detail} {
     }
 }
 
-# the value of a recorded bus or signal at a time, "" before its first change
-proc logic::value_at {pairs time} {
-    set value ""
-    foreach {at level} $pairs {
-        if {$at > $time} {
-            break
-        }
-        set value $level
-    }
-    return $value
-}
-
 proc logic::first_after {times time {until 1e300}} {
     foreach at $times {
         if {$at > $time && $at <= $until} {
@@ -117,7 +105,7 @@ proc logic::held_drift {fb_edges program last_reference flag window} {
     set after {}
     set lengths {}
     foreach from [lrange $fb_edges 0 end-1] to [lrange $fb_edges 1 end] {
-        set p [value_at $program [expr {$from - 1e-12}]]
+        set p [model::value_at $program [expr {$from - 1e-12}]]
         if {![string is integer -strict $p]} {
             error [format "no divider program at %.4g s" $from]
         }
@@ -175,11 +163,11 @@ proc logic::check_cold_start {case signals divide until} {
     check $case "tile on the PLL" {$tile ne "" && $lock ne "" && $tile > $lock} \
         "ack_pll at [expr {$tile eq "" ? "never" : [format %.3f [expr {$tile * 1e6}]]}] us"
     set program [model::bus_value $signals [model::bus p 2]]
-    set p [value_at $program $until]
+    set p [model::value_at $program $until]
     check $case "N" {$p eq [expr {$divide - 8}]} "p $p"
-    check $case "no failed calibration" {[value_at [dict get $signals cal_fail] $until] eq "0"} \
-        "cal_fail [value_at [dict get $signals cal_fail] $until]"
-    set trim [value_at [model::bus_value $signals [model::bus trim 6]] $until]
+    check $case "no failed calibration" {[model::value_at [dict get $signals cal_fail] $until] eq "0"} \
+        "cal_fail [model::value_at [dict get $signals cal_fail] $until]"
+    set trim [model::value_at [model::bus_value $signals [model::bus trim 6]] $until]
     check $case "trim converged" {$trim ne "" && $trim > 60 && $trim < 75} "trim $trim"
     set fb [fb_period $signals $until]
     check $case "fb period" {abs($fb / $period - 1) < 0.002} [format "%.4f ns" [expr {$fb * 1e9}]]
@@ -206,16 +194,16 @@ proc logic::check_warm_start {case signals divide until table} {
     set tile [first_after [model::edges [dict get $signals ack_pll] rise] 0 $until]
     check $case "tile on the PLL" {$tile ne "" && $lock ne "" && $tile > $lock} "ack_pll at [microseconds $tile]"
     set program [model::bus_value $signals [model::bus p 2]]
-    set p [value_at $program $until]
+    set p [model::value_at $program $until]
     check $case "N" {$p eq [expr {$divide - 8}]} "p $p"
-    check $case "no failed calibration" {[value_at [dict get $signals cal_fail] $until] eq "0"} \
-        "cal_fail [value_at [dict get $signals cal_fail] $until]"
+    check $case "no failed calibration" {[model::value_at [dict get $signals cal_fail] $until] eq "0"} \
+        "cal_fail [model::value_at [dict get $signals cal_fail] $until]"
     # the record shows every output at 0 until the logic's first evaluation
     set restored [dict get $table trim]
     set trims [lsort -integer -unique [lmap {at value} [model::bus_value $signals [model::bus trim 6]] {
         expr {$at > 0 && $at <= $until ? $value : [continue]}}]]
     check $case "restored trim, no calibration" \
-        {$trims eq [lsort -integer -unique [list 64 $restored]] && [value_at [model::bus_value $signals [model::bus trim 6]] $until] == $restored} \
+        {$trims eq [lsort -integer -unique [list 64 $restored]] && [model::value_at [model::bus_value $signals [model::bus trim 6]] $until] == $restored} \
         "trims [join $trims {, }] against $restored restored"
     set stored [dict get $table band $divide]
     set bands [lsort -integer -unique [lmap {at value} [model::bus_value $signals [model::bus band 4]] {
@@ -239,7 +227,7 @@ proc logic::check_change {case signals request from to until} {
     check $case "tile on the reference" {$reference ne ""} \
         "ack_ref at [expr {$reference eq "" ? "never" : [format %.3f [expr {$reference * 1e6}]]}] us"
     set program [model::bus_value $signals [model::bus p 2]]
-    set p [value_at $program $until]
+    set p [model::value_at $program $until]
     check $case "N" {$p eq [expr {$to - 8}]} "p $p"
     set relock [lindex [model::relock_times [dict get $signals lock] [list $request] $until] 0]
     # lock needs 64 cycles after the load, so an earlier lock is a false one
@@ -264,12 +252,12 @@ proc logic::check_loss {case signals stop_time until} {
     set periods [model::flag_periods $refs [dict get $signals ref_lost] $period]
     check $case "flag within two periods" {$periods <= 2} [format "%.2f periods after the first missing edge" $periods]
     set flag [first_after [model::edges [dict get $signals ref_lost] rise] [lindex $refs end]]
-    set gate [value_at [dict get $signals gate] [expr {$flag + 50e-12}]]
+    set gate [model::value_at [dict get $signals gate] [expr {$flag + 50e-12}]]
     check $case "PFD gated" {$gate eq "0"} "gate $gate 50 ps after the flag"
-    set sel [value_at [dict get $signals sel] [expr {$flag + 50e-12}]]
+    set sel [model::value_at [dict get $signals sel] [expr {$flag + 50e-12}]]
     check $case "tile to the PLL" {$sel eq "1"} "sel $sel 50 ps after the flag"
     set codes [model::bus_value $signals [model::bus dac_code 9]]
-    set held [value_at $codes [expr {$flag + 50e-12}]]
+    set held [model::value_at $codes [expr {$flag + 50e-12}]]
     set moved 0
     foreach {at value} $codes {
         if {$at > $flag + 50e-12 && $at <= $until && $value != $held} {
@@ -339,16 +327,16 @@ proc logic::operation {plan signals} {
                 [expr {$bad + 0.2e-6}] [expr {$bad + 0.3e-6}] 16] {
             set edge [model::request_time $reference_start $write_time]
             set read_edge [model::request_time $reference_start $read_time]
-            set n_read [value_at $rdata [expr {$edge + 0.5 * $period}]]
-            set status [value_at $rdata [expr {$read_edge + 0.5 * $period}]]
+            set n_read [model::value_at $rdata [expr {$edge + 0.5 * $period}]]
+            set status [model::value_at $rdata [expr {$read_edge + 0.5 * $period}]]
             check bad_write "N kept after a write of $data" {$n_read == 15} "reads $n_read"
             check bad_write "bad_write after a write of $data" {$status ne "" && ($status & 0x20) != 0} "status $status"
             check bad_write "lock kept after a write of $data" {$status ne "" && ($status & 0x11) == 0x11} "status $status"
         }
-        set p [value_at [model::bus_value $signals [model::bus p 2]] $stop_time]
+        set p [model::value_at [model::bus_value $signals [model::bus p 2]] $stop_time]
         check bad_write "N unchanged" {$p == 7} "p $p"
-        check bad_write "lock before the reference stops" {[value_at [dict get $signals lock] $stop_time] eq "1"} \
-            "lock [value_at [dict get $signals lock] $stop_time]"
+        check bad_write "lock before the reference stops" {[model::value_at [dict get $signals lock] $stop_time] eq "1"} \
+            "lock [model::value_at [dict get $signals lock] $stop_time]"
     }
 
     case loss_in_lock {
@@ -378,13 +366,13 @@ proc logic::loss_in_change {plan signals} {
     changes $signals 8 {9 8}
     case loss_in_change {
         set program [model::bus_value $signals [model::bus p 2]]
-        set p [value_at $program $stop_time]
-        set lock [value_at [dict get $signals lock] $stop_time]
+        set p [model::value_at $program $stop_time]
+        set lock [model::value_at [dict get $signals lock] $stop_time]
         check loss_in_change "N loaded and not locked at the stop" {$p == 7 && $lock eq "0"} "p $p, lock $lock"
-        set band [value_at [model::bus_value $signals [model::bus band 4]] $stop_time]
+        set band [model::value_at [model::bus_value $signals [model::bus band 4]] $stop_time]
         check_loss loss_in_change $signals $stop_time $stop
-        set p_end [value_at $program $stop]
-        set band_end [value_at [model::bus_value $signals [model::bus band 4]] $stop]
+        set p_end [model::value_at $program $stop]
+        set band_end [model::value_at [model::bus_value $signals [model::bus band 4]] $stop]
         check loss_in_change "N and band kept" {$p_end == 7 && $band_end == $band} "p $p_end, band $band_end"
     }
 }
@@ -401,10 +389,10 @@ proc logic::failed_calibration {plan signals} {
         set fail [first_after [model::edges [dict get $signals cal_fail] rise] 0]
         check failed_calibration "cal_fail" {$fail ne ""} \
             "at [expr {$fail eq "" ? "never" : [format %.3f [expr {$fail * 1e6}]]}] us"
-        set trim [value_at [model::bus_value $signals [model::bus trim 6]] $stop]
+        set trim [model::value_at [model::bus_value $signals [model::bus trim 6]] $stop]
         check failed_calibration "trim at its end" {$trim == 127} "trim $trim"
         foreach {name level} {sel 0 lock 0 gate 0 ack_ref 1 ack_pll 0} {
-            set value [value_at [dict get $signals $name] $stop]
+            set value [model::value_at [dict get $signals $name] $stop]
             check failed_calibration "$name $level at the end" {$value eq $level} "$name $value"
         }
         set rises [model::edges [dict get $signals ack_pll] rise]
@@ -428,7 +416,7 @@ proc logic::stored_band {signals divide before} {
         if {$value == $divide - 8} {
             set inside 1
         } elseif {$inside} {
-            set band [value_at $bands [expr {$at - 1e-12}]]
+            set band [model::value_at $bands [expr {$at - 1e-12}]]
             set inside 0
         }
     }
@@ -450,7 +438,7 @@ proc logic::check_neighbour {case signals quiet stored request from to direction
     upvar 1 missed missed
     set codes [model::bus_value $signals [model::bus dac_code 9]]
     set bands [model::bus_value $signals [model::bus band 4]]
-    set before [value_at $codes $request]
+    set before [model::value_at $codes $request]
     check $case "code of N = $from inside the window at the request" \
         {$before ne "" && $before >= 64 && $before <= 959} "code $before"
     set left [first_after [model::edges [dict get $signals ack_ref] rise] $quiet $request]
@@ -459,7 +447,7 @@ proc logic::check_neighbour {case signals quiet stored request from to direction
 
     set expected [expr {$stored + $direction}]
     set moved [first_after [lmap {at value} $bands {set at}] $request $until]
-    set band [expr {$moved eq "" ? "" : [value_at $bands $moved]}]
+    set band [expr {$moved eq "" ? "" : [model::value_at $bands $moved]}]
     check $case "neighbouring band loaded" {$band ne "" && $band == $expected} \
         "band $band against $stored stored for N = $to"
     set mid ""
@@ -473,9 +461,9 @@ proc logic::check_neighbour {case signals quiet stored request from to direction
     }
     check $case "mid code loaded with it" {$mid ne ""} \
         "[expr {$mid eq "" ? "no code 512" : [format "code 512 at %.3f us" [expr {$mid * 1e6}]]}] near the load"
-    set final [value_at $bands $until]
+    set final [model::value_at $bands $until]
     check $case "band kept after relock" {$final ne "" && $final == $expected} "band $final"
-    set code [value_at $codes $until]
+    set code [model::value_at $codes $until]
     check $case "code inside the window after relock" {$code ne "" && $code >= 64 && $code <= 959} "code $code"
     check_change $case $signals $request $from $to $until
 }
@@ -531,7 +519,7 @@ proc logic::backstop {plan signals} {
             set left $stop
         }
         set codes [model::bus_value $signals [model::bus dac_code 9]]
-        set code [value_at $codes [expr {$left - 0.1e-6}]]
+        set code [model::value_at $codes [expr {$left - 0.1e-6}]]
         check backstop "code near the bottom" {$code ne "" && $code < 100} "code $code before the move"
         set fast [first_after [model::edges [dict get $signals fast] rise] $left]
         check backstop "calibration again" {$fast ne ""} \
@@ -543,12 +531,12 @@ proc logic::backstop {plan signals} {
         if {$back eq ""} {
             set back $stop
         }
-        set code [value_at $codes [expr {$back + 0.1e-6}]]
+        set code [model::value_at $codes [expr {$back + 0.1e-6}]]
         check backstop "code inside the window" {$code ne "" && $code > 128 && $code < 895} \
             "code $code 0.1 us after the return"
-        set lock [value_at [dict get $signals lock] [expr {$back + 0.1e-6}]]
+        set lock [model::value_at [dict get $signals lock] [expr {$back + 0.1e-6}]]
         check backstop "lock after the return" {$lock eq "1"} "lock $lock"
-        set p [value_at [model::bus_value $signals [model::bus p 2]] $stop]
+        set p [model::value_at [model::bus_value $signals [model::bus p 2]] $stop]
         check backstop "N" {$p == 7} "p $p"
     }
 }
@@ -612,11 +600,11 @@ proc logic::restore {plan signals warm} {
     set warm_stop [dict get [restore_follow $plan $signals] stop]
     case restore {
         set table [model::read_table $signals $start [dict get $plan events]]
-        set trim [value_at [model::bus_value $signals [model::bus trim 6]] $first_change]
+        set trim [model::value_at [model::bus_value $signals [model::bus trim 6]] $first_change]
         check restore "trim read" {[dict get $table trim] == $trim} "reads [dict get $table trim], trim $trim"
         set bands [model::bus_value $signals [model::bus band 4]]
         foreach divide {8 9 10 11 12 13 14 15} {
-            set seen [expr {$divide == 8 ? [value_at $bands $first_change] : [stored_band $signals $divide $first_change]}]
+            set seen [expr {$divide == 8 ? [model::value_at $bands $first_change] : [stored_band $signals $divide $first_change]}]
             set read [dict get $table band $divide]
             check restore "band of N = $divide read" {$read == $seen} "reads $read, the ring had $seen"
         }
@@ -632,7 +620,7 @@ proc logic::restore {plan signals warm} {
         set codes [model::bus_value $warm [model::bus dac_code 9]]
         set band_at [lindex [lmap {at value} [model::bus_value $warm [model::bus band 4]] {
             expr {$value == [dict get $table band 11] ? $at : [continue]}}] 0]
-        set loaded [expr {$band_at eq "" ? "" : [value_at $codes [expr {$band_at + 0.5 * $period}]]}]
+        set loaded [expr {$band_at eq "" ? "" : [model::value_at $codes [expr {$band_at + 0.5 * $period}]]}]
         check restore "table's code loaded with the band" {$loaded ne "" && $loaded == [dict get $table code 11]} \
             "code $loaded against [dict get $table code 11] stored"
         check restore "lock within 3 us of reset" {$lock ne "" && $lock < 3e-6} "lock at [microseconds $lock]"

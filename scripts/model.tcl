@@ -902,7 +902,7 @@ proc model::read_table {signals start events} {
             continue
         }
         set edge [request_time $start $time]
-        set value [level_at_bus $rdata $edge]
+        set value [value_at $rdata $edge]
         if {$value eq ""} {
             error [format "no read data at %.4f us" [expr {$edge * 1e6}]]
         }
@@ -930,8 +930,8 @@ proc model::read_table {signals start events} {
     return $table
 }
 
-# the value of a bus from bus_value at a time, "" before its first value
-proc model::level_at_bus {pairs time} {
+# the value of a recorded bus or signal at a time, "" before its first change
+proc model::value_at {pairs time} {
     set value ""
     foreach {at level} $pairs {
         if {$at > $time} {

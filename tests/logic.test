@@ -27,10 +27,10 @@ proc counted {body} {
     return [list [expr {[lindex $result 0] - [lindex $before 0]}] [expr {[lindex $result 1] - [lindex $before 1]}]]
 }
 
-test logic-value-at {the last value at or before a time} -body {
+test logic-value-at {the last value at or before a time, through the model library's value_at} -body {
     set pairs {0.0 a 1e-9 b 2e-9 c}
-    list [logic::value_at $pairs 0.5e-9] [logic::value_at $pairs 1e-9] [logic::value_at $pairs 5e-9] \
-        [logic::value_at {1e-9 a} 0.5e-9]
+    list [model::value_at $pairs 0.5e-9] [model::value_at $pairs 1e-9] [model::value_at $pairs 5e-9] \
+        [model::value_at {1e-9 a} 0.5e-9]
 } -result {a b c {}}
 
 test logic-first-after {the first time after one, up to a limit} -body {
