@@ -377,7 +377,7 @@ test model-lock-unreachable {a target outside every band fails} -body {
 } -returnCodes error -match glob -result {*no band*}
 
 test model-gain-nominal {the design point gives an integral gain of 11 at the nominal set} -body {
-    bench::integral_gain [dict merge $model::nominal {trim 67}]
+    model_fit::integral_gain [dict merge $model::nominal {trim 67}]
 } -result 11
 
 test model-gain-beta {beta of the nominal set is gamma times the steering share} -body {
@@ -396,7 +396,7 @@ test model-time-constant {an exponential gives its time constant} -body {
         lappend times $time
         lappend values [expr {$time < 1e-8 ? 2e-3 : 2e-3 - 4e-4 * (1 - exp(-($time - 1e-8) / 1e-6))}]
     }
-    near 1e-6 [bench::time_constant $times $values 1e-8] 2e-8
+    near 1e-6 [model_fit::time_constant $times $values 1e-8] 2e-8
 } -result 1
 
 test model-time-constant-unsettled {a response still moving at the end fails} -body {
@@ -406,32 +406,32 @@ test model-time-constant-unsettled {a response still moving at the end fails} -b
         lappend times [expr {$k * 1e-8}]
         lappend values [expr {$k < 1 ? 0.0 : 1 - exp(-$k * 1e-8 / 1e-6)}]
     }
-    bench::time_constant $times $values 1e-8
+    model_fit::time_constant $times $values 1e-8
 } -returnCodes error -match glob -result {*not settled*}
 
 test model-timing {unit delays from the start edge} -body {
-    set delays [bench::read_timing [case timing.log]]
+    set delays [model_fit::read_timing [case timing.log]]
     list [near 3.97706e-9 [dict get $delays replica] 1e-14] [near 1.4169e-10 [dict get $delays single] 1e-15]
 } -result {1 1}
 
 test model-timing-missing {a missing measure fails} -body {
-    bench::read_timing [case timing_missing.log]
+    model_fit::read_timing [case timing_missing.log]
 } -returnCodes error -match glob -result {*single_time is missing*}
 
 test model-currents {current, ring_top and rail of each case} -body {
-    bench::read_currents [case currents.log] 2
+    model_fit::read_currents [case currents.log] 2
 } -result {{2.393815e-03 5.150742e-01 3.374e-01} {2.163775e-03 5.042128e-01 3.301e-01}}
 
 test model-currents-failed {a failed measure fails} -body {
-    bench::read_currents [case currents_failed.log] 2
+    model_fit::read_currents [case currents_failed.log] 2
 } -returnCodes error -match glob -result {*top1 is missing*}
 
 test model-ports {ports of a cell as netlisted, continuation lines included} -body {
-    bench::ports [file join $cases tdc_dac.spice] tdc_dac
+    model_fit::ports [file join $cases tdc_dac.spice] tdc_dac
 } -result {trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias bias_tdc vtail fast vdd vss}
 
 test model-ports-missing {a cell that the netlist lacks fails} -body {
-    bench::ports [file join $cases tdc_dac.spice] bias
+    model_fit::ports [file join $cases tdc_dac.spice] bias
 } -returnCodes error -match glob -result {*no subcircuit bias*}
 
 test model-relock-plan {the three runs make every change of N, each from 15, and end as their losses need} -body {
