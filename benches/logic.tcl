@@ -701,7 +701,7 @@ proc logic::run_deck {folder} {
     if {[regexp {mismatched XSPICE/co-simulator input counts} $log]} {
         error "the logic's ports do not match the deck"
     }
-    model::read_vcd [file join $folder events.vcd]
+    model::read_run $folder
 }
 
 # Judges the cases of every run and prints the CPU seconds of each run and

@@ -11,9 +11,18 @@ namespace eval bench {
     variable root $::root
     variable period 4e-9
 
-    # phase steps of the response, inside and outside the flash's dead zone
-    variable small_step 3e-12
-    variable large_step 50e-12
+    # Phase modulation of the response: the reference periods of one
+    # modulation period and the modulation periods of the lock-in window,
+    # 2.0 to 15.6 MHz with the peak near 3 MHz, at least 32 cycles of
+    # settling before each window and 30 from the first edge to the first
+    # modulation. The error that the TDC sees is set to two flash steps,
+    # about two steps beyond the dead zone, and the loop has a latency of
+    # three cycles from measurement to the DAC.
+    variable response_points {124 1 100 1 84 1 40 1 30 2 20 2 16 3}
+    variable response_settle 32
+    variable response_start 30
+    variable response_error_steps 2
+    variable latency 3
 
     # Scenarios: a cold start of 24 us, one N change every 1 us and 2 us of
     # hold after a reference loss. Relock takes about 0.3 us. The slot is
@@ -39,75 +48,138 @@ proc bench::log {text} {
 
 # bandwidth and peaking
 
-# The phase response at every N: for each, the run without a step and the
-# runs with the small and the large step, all at one time step. Returns the
-# jobs and the setups that read_response needs.
-proc bench::response_jobs {dir parameters} {
-    variable period
-    variable small_step
-    variable large_step
-    set settle 30
-    set cycles 160
-    set jobs {}
-    set setups {}
-    foreach divide {8 9 10 11 12 13 14 15} {
-        set setup [model::datapath_setup $parameters [dict get $parameters trim] $divide]
-        set first [dict get $setup first_reference]
-        set step_time [expr {$first + ($settle - 0.5) * $period}]
-        set stop [expr {$first + $cycles * $period}]
-        dict set setup step_time $step_time
-        lappend setups $setup
-        foreach {name events} [model::response_cases $small_step $large_step] {
-            set events [lmap event $events {lreplace $event 1 1 $step_time}]
-            set folder [model::prepare $dir n${divide}_$name $setup $events $stop datapath]
-            lappend jobs [list $folder model.cir]
-        }
-    }
-    list $jobs $setups
+# The loop of the model at N for the discrete-time figures: beta at the
+# lock point, rho from the integral gain, and the latency.
+proc bench::discrete_loop {setup} {
+    variable latency
+    set gains [model::loop_gains $setup [dict get $setup trim] [dict get $setup band] [dict get $setup lock_code]]
+    dict create beta [dict get $gains beta] gamma [dict get $gains gamma] latency $latency \
+        rho [expr {4 * [dict get $setup gain] * [dict get $gains frequency_step]}]
 }
 
-proc bench::read_response {dir setups} {
+# The phase response at every N: a run with the reference modulated at each
+# frequency in turn and the same run unmodulated, both with the same
+# piecewise linear source, whose corners fix the time steps. Returns the
+# jobs and for each N its setup and segments.
+proc bench::response_jobs {dir parameters} {
     variable period
-    variable small_step
-    variable large_step
+    variable response_points
+    variable response_settle
+    variable response_start
+    variable response_error_steps
+    # Twenty steps over the 20 ps fb edge read it to 1 ps, as the reference
+    # edge. Against 100 steps the figures at tt moved by at most 0.07 MHz and
+    # 0.03 dB at N = 8 and 12, for half the CPU.
+    dict set parameters edge_steps 20
+    set jobs {}
+    set plans {}
+    foreach divide {8 9 10 11 12 13 14 15} {
+        set setup [model::datapath_setup $parameters [dict get $parameters trim] $divide]
+        set loop [discrete_loop $setup]
+        set start [dict get $setup reference_start]
+        set first [expr {int(round(([dict get $setup first_reference] - $start) / $period)) + $response_start}]
+        set segments [model::modulation_plan $response_points $first $response_settle [dict get $loop beta] \
+            [dict get $loop rho] [dict get $loop latency] [expr {$response_error_steps * [dict get $setup step]}] $period]
+        set last [lindex $segments end]
+        set stop [expr {$start + ([dict get $last first] + [dict get $last cycles] + 1) * $period}]
+        set events [model::modulation_events $segments $start $period]
+        set base [lmap event $events {lreplace $event 3 3 0}]
+        foreach {name list} [list modulated $events base $base] {
+            set folder [model::prepare $dir n${divide}_$name $setup $list $stop datapath]
+            lappend jobs [list $folder model.cir]
+        }
+        lappend plans [dict create setup $setup loop $loop segments $segments]
+    }
+    list $jobs $plans
+}
+
+# reference and fb edges of a response run, with its reference checked
+# against the schedule
+proc bench::read_response_run {folder} {
+    set wave [model::read_wave [file join $folder wave.dat]]
+    file delete [file join $folder wave.unique.dat]
+    set signals [model::read_vcd [file join $folder events.vcd]]
+    set deviations [model::check_reference $folder $signals $wave]
+    set level [expr {0.5 * [dict get [spice::corner] vdd]}]
+    set times [dict get $wave time]
+    dict create refs [measure::crossings $times [dict get $wave v(ref)] $level rise] \
+        fbs [measure::crossings $times [dict get $wave v(fb)] $level rise] signals $signals deviations $deviations
+}
+
+proc bench::read_response {dir plans} {
+    variable period
     set results {}
-    foreach setup $setups {
+    foreach plan $plans {
+        set setup [dict get $plan setup]
+        set loop [dict get $plan loop]
         set divide [dict get $setup divide]
-        set edges [dict create]
-        foreach name {base small large} {
-            set wave [model::read_wave [file join $dir n${divide}_$name wave.dat]]
-            set level [expr {0.5 * [dict get [spice::corner] vdd]}]
-            dict set edges $name [list [measure::crossings [dict get $wave time] [dict get $wave v(ref)] $level rise] \
-                [measure::crossings [dict get $wave time] [dict get $wave v(fb)] $level rise]]
+        set start [dict get $setup reference_start]
+        set modulated [read_response_run [file join $dir n${divide}_modulated]]
+        set base [read_response_run [file join $dir n${divide}_base]]
+        set points [model::modulation_response [dict get $plan segments] $modulated $base $start $period]
+        set codes [model::flash_codes [dict get $modulated signals] [dict get $modulated refs] $period]
+        set frequencies {}
+        set gains {}
+        set discrete_gains {}
+        log [format "N = %d, band %d, code %d, beta %.4f, rho %.5f, gamma %.3f, reference edges within %.3f ps of their schedule, %.3f ps in the logic's record" \
+            $divide [dict get $setup band] [dict get $setup preset] [dict get $loop beta] [dict get $loop rho] [dict get $loop gamma] \
+            [expr {1e12 * max(abs([dict get $modulated deviations wave]), abs([dict get $base deviations wave]))}] \
+            [expr {1e12 * max(abs([dict get $modulated deviations record]), abs([dict get $base deviations record]))}]]
+        foreach point $points segment [dict get $plan segments] {
+            set frequency [dict get $point frequency]
+            set gain [expr {20 * log10([model::complex_magnitude [dict get $point transfer]])}]
+            set discrete [dict get [model::discrete_transfer [dict get $loop beta] [dict get $loop rho] \
+                [dict get $loop latency] $frequency $period] closed]
+            set window [lrange $codes [dict get $point from] [dict get $point to]]
+            set zeros [llength [lsearch -all -exact $window 0]]
+            set share [expr {double($zeros) / [llength $window]}]
+            log [format "N = %d at %.3f MHz: reference %.1f ps, output %.1f ps against %.2f ps unmodulated, gain %+.2f dB at %+.1f deg, discrete time %+.2f dB at %+.1f deg, error %.1f ps (largest %.1f ps), code 0 in %.0f%% of %d cycles" \
+                $divide [expr {$frequency * 1e-6}] [expr {1e12 * [dict get $point reference]}] \
+                [expr {1e12 * [dict get $point modulated]}] [expr {1e12 * [dict get $point base]}] \
+                $gain [model::complex_phase [dict get $point transfer]] \
+                [expr {20 * log10([model::complex_magnitude $discrete])}] [model::complex_phase $discrete] \
+                [expr {1e12 * [dict get $point error]}] [expr {1e12 * [dict get $point largest]}] \
+                [expr {100 * $share}] [llength $window]]
+            lappend frequencies $frequency
+            lappend gains $gain
+            lappend discrete_gains [expr {20 * log10([model::complex_magnitude $discrete])}]
+            dict lappend results error_ps [expr {1e12 * [dict get $point error]}]
+            dict lappend results zero_share $share
+            dict lappend results base_ps [expr {1e12 * [dict get $point base]}]
         }
-        lassign [dict get $edges base] base_refs base_fbs
-        set first [expr {[lsearch -sorted -real -bisect $base_refs [dict get $setup step_time]] + 1}]
-        set gains [model::loop_gains $setup [dict get $setup trim] [dict get $setup band] [dict get $setup lock_code]]
-        foreach {name step} [list small $small_step large $large_step] {
-            lassign [dict get $edges $name] refs fbs
-            set response [model::step_response $refs $fbs $base_refs $base_fbs $first $step]
-            set figures [model::loop_response $response $period]
-            log [format "N = %d, band %d, code %d, beta %.3f, gamma %.3f, %s step of %.0f ps: bandwidth %.2f MHz, peaking %.2f dB, settled at %.3f of the step" \
-                $divide [dict get $setup band] [dict get $setup preset] [dict get $gains beta] [dict get $gains gamma] \
-                $name [expr {$step * 1e12}] [expr {[dict get $figures bandwidth] * 1e-6}] [dict get $figures peaking] \
-                [dict get $figures final]]
-            dict lappend results bandwidth [dict get $figures bandwidth]
-            dict lappend results peaking [dict get $figures peaking]
-        }
+        set exact [model::discrete_figures [dict get $loop beta] [dict get $loop rho] [dict get $loop latency] $period]
+        dict lappend results bandwidth [model::crossing_3db $frequencies $gains]
+        dict lappend results peaking [tcl::mathfunc::max 0.0 {*}$gains]
+        dict lappend results discrete_bandwidth [dict get $exact bandwidth]
+        dict lappend results discrete_peaking [dict get $exact peaking]
+        dict lappend results discrete_points_bandwidth [model::crossing_3db $frequencies $discrete_gains]
+        log [format "N = %d: bandwidth %.2f MHz, peaking %.2f dB; discrete time %.2f MHz (%.2f MHz from the same points), %.2f dB" \
+            $divide [expr {1e-6 * [lindex [dict get $results bandwidth] end]}] [lindex [dict get $results peaking] end] \
+            [expr {1e-6 * [dict get $exact bandwidth]}] [expr {1e-6 * [lindex [dict get $results discrete_points_bandwidth] end]}] \
+            [dict get $exact peaking]]
     }
     return $results
 }
 
-# The phase response at every N and its figures.
+# The phase response at every N and its figures, each beside the figure of
+# the loop in discrete time from the same beta, rho and latency.
 proc bench::response {dir parameters} {
-    lassign [response_jobs $dir $parameters] jobs setups
+    lassign [response_jobs $dir $parameters] jobs plans
     spice::pool $jobs
-    set response [read_response $dir $setups]
-    foreach value [dict get $response bandwidth] {
+    set response [read_response $dir $plans]
+    foreach value [dict get $response bandwidth] discrete [dict get $response discrete_bandwidth] {
         spice::figure bandwidth_mhz [expr {$value * 1e-6}]
+        spice::figure discrete_bandwidth_mhz [expr {$discrete * 1e-6}]
     }
-    foreach value [dict get $response peaking] {
+    foreach value [dict get $response peaking] discrete [dict get $response discrete_peaking] {
         spice::figure peaking_db $value
+        spice::figure discrete_peaking_db $discrete
+    }
+    foreach value [dict get $response error_ps] {
+        spice::figure modulation_error_ps $value
+    }
+    foreach value [dict get $response zero_share] {
+        spice::figure modulation_zero_share $value
     }
     spice::figure response_cpu_s [spice::spent [file join $dir *]] %.1f
 }
@@ -156,7 +228,7 @@ proc bench::cold_start {dir parameters} {
 proc bench::read_cold_start {folder parameters} {
     variable cold_stop
     variable table_read
-    set signals [model::read_vcd [file join $folder events.vcd]]
+    set signals [model::read_run $folder]
     set lock [model::relock_times [dict get $signals lock] {0} $cold_stop]
     if {$lock eq "{}"} {
         error "the cold start gives no lasting lock before the reference stops"
@@ -416,7 +488,7 @@ proc bench::scenarios {scenarios parameters} {
             set loss_cpu [expr {$loss_cpu + [spice::spent $folder]}]
         }
         if {[catch {
-            set signals [model::read_vcd [file join $folder events.vcd]]
+            set signals [model::read_run $folder]
             if {[llength $requests] > 0} {
                 set restored [read_restore $name $signals [lindex $requests 0]]
                 log [format "%s: warm start locks at %.3f us" $name [expr {$restored * 1e6}]]

@@ -9,6 +9,7 @@ namespace eval model {
     variable kumex_vvp [spice::input [file join $root build rtl kumex_cosim.vvp]]
     variable datapath_vvp [spice::input [file join $root build rtl loop_cosim.vvp]]
     variable oscillator_osdi build/model/oscillator.osdi
+    variable shortest_edge 1e-12
     variable oscillator_keys {
         i_rail v_center i_band i_band2 r_voltage r_voltage2 w_low w_high
         f_center i_center band_center f_band f_band2 f_band3 gamma gamma_band gamma_band2
@@ -113,10 +114,14 @@ proc model::number {value} {
 #   stuck LEVEL               bbpd decision held at 0 or 1
 #   drift TIME RATE           ring current scaled by 1 + RATE (time - TIME)
 #   reset TIME                rst_n released at TIME (default 1 ns)
+#   modulate TIME FREQUENCY AMPLITUDE CYCLES
+#                             from the first rising reference edge at or
+#                             after TIME, CYCLES edges each moved by
+#                             AMPLITUDE sin(2 pi FREQUENCY (t - t0))
 proc model::check_events {events} {
     foreach event $events {
         set kind [lindex $event 0]
-        set counts {write 4 read 3 stop 2 step 3 stuck 2 drift 3 reset 2 restart 2}
+        set counts {write 4 read 3 stop 2 step 3 stuck 2 drift 3 reset 2 restart 2 modulate 5}
         if {![dict exists $counts $kind]} {
             error "unknown scenario event: $event"
         }
@@ -140,12 +145,25 @@ proc model::event_value {events kind {index 1} {default ""}} {
     return $default
 }
 
-# Reference with 10 fs edges by default, whose corners the solver lands on,
-# so that a threshold reads each edge to 10 fs. A phase step switches to a
-# second source shifted by the step while both are low, and a stop holds the
-# reference low from the first rising edge after it.
-proc model::reference {start events {edge 10e-15}} {
+# The reference as a pulse source, or as a piecewise linear source with
+# every edge written out when the events modulate its phase. A phase step
+# switches to a second pulse source, shifted by the step, while both are
+# low, and a stop holds the reference low from the first rising edge after
+# it. The edges take at least 1 ps: ngspice merges breakpoints closer than
+# about 5e-5 of the largest step, and an edge of 10 fs lost its corners and
+# was read 33 ps late.
+proc model::reference {start events {edge 1e-12} {until ""}} {
     variable period
+    variable shortest_edge
+    if {![string is double -strict $edge] || $edge < $shortest_edge} {
+        error [format "reference edges of %s s are shorter than %.3g s" $edge $shortest_edge]
+    }
+    if {[event_value $events modulate] ne ""} {
+        if {$until eq ""} {
+            error "a modulated reference needs the end of the run"
+        }
+        return [modulated_reference $start $events $edge $until]
+    }
     set high [expr {$period / 2 - $edge}]
     set lines {}
     set pulse "pulse(0 {vdd} [number $start] [number $edge] [number $edge] [number $high] [number $period])"
@@ -167,6 +185,207 @@ proc model::reference {start events {edge 10e-15}} {
     }
     lappend lines "bref ref 0 v = $level"
     return [join $lines \n]
+}
+
+# Every edge of the schedule as two corners, the middle of each edge on its
+# scheduled time.
+proc model::modulated_reference {start events edge until} {
+    set schedule [reference_schedule $start $events $until $edge]
+    set half [expr {0.5 * $edge}]
+    set points [list "0 0"]
+    foreach rise [dict get $schedule rise] fall [dict get $schedule fall] {
+        foreach {time level} [list [expr {$rise - $half}] 0 [expr {$rise + $half}] {{vdd}} \
+                [expr {$fall - $half}] {{vdd}} [expr {$fall + $half}] 0] {
+            lappend points "[format %.12g $time] $level"
+        }
+    }
+    set lines [list "vref ref 0 pwl("]
+    for {set i 0} {$i < [llength $points]} {incr i 4} {
+        lappend lines "+ [join [lrange $points $i [expr {$i + 3}]]]"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# The scheduled reference edges of a run up to a time, as a dict of rise
+# and fall times, each at the middle of its edge. Rising edge k is due at
+# start + k T, moved by a step from the edge after the step's time and by
+# each modulation over its cycles, and its falling edge half a period
+# later with the same shift. A stop ends the edges from the first rising
+# edge after it.
+proc model::reference_schedule {start events until {edge 1e-12}} {
+    variable period
+    set count [expr {int(ceil(($until - $start) / $period))}]
+    set stop [event_value $events stop]
+    if {$stop ne ""} {
+        set count [expr {min($count, int(ceil(($stop - $start) / $period)))}]
+    }
+    set shifts [lrepeat [expr {max($count, 0)}] 0.0]
+    set step_time [event_value $events step]
+    if {$step_time ne ""} {
+        set shift [event_value $events step 2]
+        for {set k [expr {int(ceil(($step_time - $start) / $period))}]} {$k < $count} {incr k} {
+            lset shifts $k [expr {[lindex $shifts $k] + $shift}]
+        }
+    }
+    set taken {}
+    foreach event $events {
+        if {[lindex $event 0] ne "modulate"} {
+            continue
+        }
+        lassign $event -> time frequency amplitude cycles
+        if {$cycles != int($cycles) || $cycles < 1} {
+            error "a modulation takes a whole number of cycles: $event"
+        }
+        if {abs($amplitude) > $period / 8} {
+            error "a modulation of [format %.3g $amplitude] s would reorder the reference edges: $event"
+        }
+        set first [expr {max(0, int(ceil(($time - $start) / $period - 1e-9)))}]
+        for {set k $first} {$k < $first + $cycles && $k < $count} {incr k} {
+            if {$k in $taken} {
+                error "two modulations overlap at reference edge $k"
+            }
+            lappend taken $k
+            set phase [expr {2 * acos(-1) * $frequency * ($k - $first) * $period}]
+            lset shifts $k [expr {[lindex $shifts $k] + $amplitude * sin($phase)}]
+        }
+    }
+    set rises {}
+    set falls {}
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$start + $k * $period + 0.5 * $edge + [lindex $shifts $k]}]
+        lappend rises $rise
+        lappend falls [expr {$rise + 0.5 * $period}]
+    }
+    dict create rise $rises fall $falls
+}
+
+# The schedule as a file beside a run's deck, for the check of its record.
+proc model::write_schedule {path schedule edge} {
+    set lines [list "edge [format %.6g $edge]"]
+    foreach kind {rise fall} {
+        foreach time [dict get $schedule $kind] {
+            lappend lines "$kind [format %.12e $time]"
+        }
+    }
+    spice::write $path "[join $lines \n]\n"
+}
+
+proc model::read_schedule {path} {
+    if {![file isfile $path]} {
+        error "reference schedule $path does not exist"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set schedule [dict create rise {} fall {}]
+    foreach line $lines {
+        if {[llength $line] != 2 || [lindex $line 0] ni {edge rise fall}
+                || ![string is double -strict [lindex $line 1]]} {
+            error "reference schedule $path: cannot read the line \"$line\""
+        }
+        lassign $line kind value
+        if {$kind eq "edge"} {
+            dict set schedule edge $value
+        } else {
+            dict lappend schedule $kind $value
+        }
+    }
+    if {![dict exists $schedule edge]} {
+        error "reference schedule $path gives no edge time"
+    }
+    return $schedule
+}
+
+# Recorded reference edges of one direction against their schedule. Every
+# scheduled edge up to the end must be recorded from early before to late
+# after its time, and no other edge recorded. Returns the largest
+# deviation in magnitude.
+proc model::edge_deviation {what scheduled recorded end early late} {
+    set due [lmap time $scheduled {expr {$time <= $end ? $time : [continue]}}]
+    set seen [lmap time $recorded {expr {$time <= $end + $late ? $time : [continue]}}]
+    if {[llength $due] == 0} {
+        error "no $what reference edge is scheduled before the end of the record"
+    }
+    set off {}
+    set worst 0.0
+    set index 0
+    foreach time $due {
+        while {$index < [llength $seen] && [lindex $seen $index] < $time - $early} {
+            lappend off [format "an edge at %.6f ns that no schedule holds" [expr {[lindex $seen $index] * 1e9}]]
+            incr index
+        }
+        set at [lindex $seen $index]
+        if {$at eq "" || $at > $time + $late} {
+            lappend off [format "the edge due at %.6f ns is missing" [expr {$time * 1e9}]]
+            continue
+        }
+        set deviation [expr {$at - $time}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+        incr index
+    }
+    foreach at [lrange $seen $index end] {
+        if {$at <= $end} {
+            lappend off [format "an edge at %.6f ns that no schedule holds" [expr {$at * 1e9}]]
+        }
+    }
+    if {[llength $off] > 0} {
+        error [format "%d %s reference edges off their schedule, the first: %s" [llength $off] $what [lindex $off 0]]
+    }
+    return $worst
+}
+
+# A run's reference edges against the schedule written with its deck: the
+# crossings of half the supply in the wave, to a tenth of a picosecond, and
+# the logic's own reading of the node in the event record, which its
+# bridge takes at the first time point past the level and a picosecond
+# later. Returns the largest deviation of each.
+proc model::check_reference {folder signals {wave ""}} {
+    set schedule [read_schedule [file join $folder reference.txt]]
+    set edge [dict get $schedule edge]
+    if {![dict exists $signals ref]} {
+        error "$folder: the event record holds no reference"
+    }
+    set changes [dict get $signals ref]
+    set end [lindex $changes end-1]
+    foreach {at value} $changes {
+        set end [expr {max($end, $at)}]
+    }
+    set result [dict create]
+    set worst 0.0
+    foreach {kind direction} {rise rise fall fall} {
+        set deviation [edge_deviation "$folder: recorded $kind" [dict get $schedule $kind] \
+            [edges $changes $direction] [expr {$end - $edge - 2e-12}] 1e-12 [expr {0.5 * $edge + 2e-12}]]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    dict set result record $worst
+    if {$wave ne ""} {
+        set level [expr {0.5 * [dict get [spice::corner] vdd]}]
+        set times [dict get $wave time]
+        set worst 0.0
+        foreach {kind direction} {rise rise fall fall} {
+            set crossings [measure::crossings $times [dict get $wave v(ref)] $level $direction]
+            set deviation [edge_deviation "$folder: $kind" [dict get $schedule $kind] $crossings \
+                [expr {[lindex $times end] - $edge}] 0.1e-12 0.1e-12]
+            if {abs($deviation) > abs($worst)} {
+                set worst $deviation
+            }
+        }
+        dict set result wave $worst
+    }
+    return $result
+}
+
+# A run's event record, with its reference edges checked against their
+# schedule.
+proc model::read_run {folder} {
+    set signals [read_vcd [file join $folder events.vcd]]
+    check_reference $folder $signals
+    return $signals
 }
 
 # The stimulus of the logic as a d_source table: rst_n and the register
@@ -383,7 +602,7 @@ proc model::deck {parameters events stop {mode kumex}} {
     }
     lappend lines "vdd vdd 0 {vdd}"
     set start [dict get $parameters reference_start]
-    lappend lines [reference $start $events [setting $parameters reference_edge 10e-15]]
+    lappend lines [reference $start $events [setting $parameters reference_edge 1e-12] $stop]
     lappend lines [oscillator_card $parameters]
     lappend lines "xkumex\n[wrap [ports]]\n+ kumex_behavioural [block_parameters $parameters $events]"
     if {$mode eq "kumex"} {
@@ -416,7 +635,7 @@ proc model::recorded_nodes {mode} {
     if {$mode eq "kumex"} {
         return $recorded
     }
-    return [concat ref [bus dac_code 9]]
+    return [concat ref [bus dac_code 9] [bus code 7]]
 }
 
 # Reads a VCD that ngspice's eprvcd wrote. Returns a dict from each signal
@@ -545,6 +764,9 @@ proc model::bus_value {signals names} {
 proc model::prepare {dir name parameters events stop {mode kumex}} {
     set folder [spice::folder $dir $name [list [dict get $parameters osdi]]]
     spice::write [file join $folder model.cir] [deck $parameters $events $stop $mode]
+    set edge [setting $parameters reference_edge 1e-12]
+    write_schedule [file join $folder reference.txt] \
+        [reference_schedule [dict get $parameters reference_start] $events $stop $edge] $edge
     if {$mode eq "kumex"} {
         spice::write [file join $folder registers.txt] [register_table [dict get $parameters reference_start] $events]
     } else {
@@ -563,7 +785,7 @@ proc model::run {dir name parameters events stop {mode kumex}} {
         error "$folder: the logic's ports do not match the deck"
     }
     set result [dict create folder $folder cpu [spice::spent $folder]]
-    dict set result events [read_vcd [file join $folder events.vcd]]
+    dict set result events [read_run $folder]
     if {[dict get $parameters wave]} {
         dict set result wave [read_wave [file join $folder wave.dat]]
     }
@@ -577,86 +799,73 @@ proc model::read_wave {path} {
     measure::read_event_table $path
 }
 
-# Output phase against the reference's phase step, in steps, from the first
-# shifted reference edge on. Each fb edge is the one paired with the same
-# reference edge in the run with the step and in the run without it.
-proc model::step_response {step_refs step_fbs base_refs base_fbs first step} {
-    if {$step == 0} {
-        error "a step response needs a step"
-    }
-    set step_errors [measure::phase_errors $step_refs $step_fbs]
-    set base_errors [measure::phase_errors $base_refs $base_fbs]
-    set count [expr {min([llength $step_errors], [llength $base_errors])}]
-    if {$first < 1 || $first >= $count - 1} {
-        error "the step at reference edge $first leaves no response in $count edges"
-    }
-    set response {}
-    for {set n $first} {$n < $count} {incr n} {
-        set moved [expr {[lindex $step_refs $n] - [lindex $base_refs $n]}]
-        if {abs($moved - $step) > 0.05 * abs($step) + 0.1e-12} {
-            error [format "reference edge %d moved by %.3g s, not by the step of %.3g s" $n $moved $step]
-        }
-        set output [expr {[lindex $step_errors $n] - [lindex $base_errors $n] + $moved}]
-        lappend response [expr {$output / $moved}]
-    }
-    return $response
+# complex numbers as lists of real and imaginary part
+
+proc model::complex_product {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
-# closed-loop phase transfer at a frequency, as magnitude, from a step
-# response sampled once a reference period
-proc model::transfer {response frequency period} {
-    set real 0.0
-    set imaginary 0.0
-    set previous 0.0
-    set m 0
-    foreach value $response {
-        set impulse [expr {$value - $previous}]
-        set angle [expr {-2 * acos(-1) * $frequency * $m * $period}]
-        set real [expr {$real + $impulse * cos($angle)}]
-        set imaginary [expr {$imaginary + $impulse * sin($angle)}]
-        set previous $value
-        incr m
+proc model::complex_quotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a complex zero"
     }
-    expr {hypot($real, $imaginary)}
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
-# The -3 dB frequency of the closed-loop phase transfer and its peaking in
-# dB, from the step response. The integral path rests anywhere in the
-# flash's dead zone, so a response can settle off the step by up to half a
-# flash step and wander inside it; it is divided by its final value, the
-# mean of its last 32 samples, each of which must lie within 10% of that
-# mean. The search runs
-# on a grid of 40 points a decade from 100 kHz to half the reference, and
-# the crossing is refined by bisection.
-proc model::loop_response {response period} {
-    measure::check_list "step response" $response 64
-    set tail [lrange $response end-31 end]
-    set final [expr {[tcl::mathop::+ {*}$tail] / 32.0}]
-    if {$final < 0.5 || $final > 2} {
-        error [format "the step response ends at %.3f of the step" $final]
+proc model::complex_magnitude {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# phase in degrees
+proc model::complex_phase {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}
+}
+
+# The loop in discrete time at a frequency, with z = exp(j 2 pi f T): one
+# PFD pulse corrects the next fb edge by beta times the error, and the
+# integral path by rho times the sum of errors, latency cycles later.
+#   C = beta + rho z^-L / (1 - z^-1),  D = z - 1 + C
+# Returns the closed-loop transfer C / D from reference to fb phase and the
+# error transfer (z - 1) / D, each a complex pair.
+proc model::discrete_transfer {beta rho latency frequency period} {
+    foreach {name value} [list beta $beta rho $rho latency $latency frequency $frequency period $period] {
+        measure::check_number $name $value
     }
-    foreach value $tail {
-        if {abs($value / $final - 1) > 0.1} {
-            error [format "the step response has not settled: %.3f against a final %.3f" $value $final]
-        }
-    }
-    set response [lmap value $response {expr {$value / $final}}]
+    set angle [expr {2 * acos(-1) * $frequency * $period}]
+    set z [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    set delay [list [expr {cos(-$latency * $angle)}] [expr {sin(-$latency * $angle)}]]
+    set difference [list [expr {1 - cos(-$angle)}] [expr {-sin(-$angle)}]]
+    set integral [complex_quotient [complex_product [list $rho 0.0] $delay] $difference]
+    set correction [list [expr {$beta + [lindex $integral 0]}] [lindex $integral 1]]
+    set step [list [expr {[lindex $z 0] - 1}] [lindex $z 1]]
+    set denominator [list [expr {[lindex $step 0] + [lindex $correction 0]}] [expr {[lindex $step 1] + [lindex $correction 1]}]]
+    dict create closed [complex_quotient $correction $denominator] error [complex_quotient $step $denominator]
+}
+
+# The -3 dB frequency and the peaking in dB of the discrete-time loop, on
+# a grid of 40 points a decade from 100 kHz to half the reference, the
+# crossing refined by bisection.
+proc model::discrete_figures {beta rho latency period} {
     set nyquist [expr {0.5 / $period}]
-    set level [expr {sqrt(0.5)}]
-    set peak 1.0
+    set level [expr {20 * log10(sqrt(0.5))}]
+    set peak 0.0
     set bandwidth ""
-    set low 1e5
-    set previous $low
+    set previous 1e5
     for {set k 0} {1} {incr k} {
         set frequency [expr {min(1e5 * pow(10, $k / 40.0), $nyquist)}]
-        set magnitude [transfer $response $frequency $period]
-        set peak [expr {max($peak, $magnitude)}]
-        if {$bandwidth eq "" && $magnitude < $level} {
+        set gain [discrete_gain_db $beta $rho $latency $frequency $period]
+        set peak [expr {max($peak, $gain)}]
+        if {$bandwidth eq "" && $gain < $level} {
             set low $previous
             set high $frequency
             for {set i 0} {$i < 40} {incr i} {
                 set middle [expr {0.5 * ($low + $high)}]
-                if {[transfer $response $middle $period] < $level} {
+                if {[discrete_gain_db $beta $rho $latency $middle $period] < $level} {
                     set high $middle
                 } else {
                     set low $middle
@@ -670,9 +879,192 @@ proc model::loop_response {response period} {
         }
     }
     if {$bandwidth eq ""} {
-        error "the closed-loop transfer stays above -3 dB up to half the reference"
+        error "the discrete-time loop stays above -3 dB up to half the reference"
     }
-    dict create bandwidth $bandwidth peaking [expr {20 * log10($peak)}] final $final
+    dict create bandwidth $bandwidth peaking $peak
+}
+
+proc model::discrete_gain_db {beta rho latency frequency period} {
+    set transfer [dict get [discrete_transfer $beta $rho $latency $frequency $period] closed]
+    expr {20 * log10([complex_magnitude $transfer])}
+}
+
+# The complex amplitude of a signal sampled once a period at a frequency,
+# over a window of whole modulation periods: 2 / n times the sum of
+# v[k] exp(-j 2 pi f k T), so that A sin(2 pi f k T) gives -j A.
+proc model::lockin {values frequency period} {
+    measure::check_list "lock-in samples" $values 2
+    set count [llength $values]
+    set turns [expr {$count * $frequency * $period}]
+    if {$turns < 0.999 || abs($turns - round($turns)) > 1e-6 * $count} {
+        error [format "a lock-in window of %d samples holds %.4f periods at %.4g Hz, not a whole number" \
+            $count $turns $frequency]
+    }
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $values {
+        set angle [expr {2 * acos(-1) * $frequency * $k * $period}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr k
+    }
+    list [expr {2 * $real / $count}] [expr {2 * $imaginary / $count}]
+}
+
+# The -3 dB frequency from measured points of frequency and gain in dB,
+# interpolated linearly in dB against the logarithm of frequency between
+# the last point at or above -3 dB and the first below it. Points that do
+# not bracket the crossing fail.
+proc model::crossing_3db {frequencies gains} {
+    measure::check_list frequencies $frequencies 2
+    measure::check_list gains $gains 2
+    if {[llength $frequencies] != [llength $gains]} {
+        error "[llength $frequencies] frequencies against [llength $gains] gains"
+    }
+    set points [lsort -real -index 0 [lmap frequency $frequencies gain $gains {list $frequency $gain}]]
+    set level [expr {20 * log10(sqrt(0.5))}]
+    if {[lindex $points 0 1] < $level} {
+        error [format "the lowest point, %.4g Hz, lies below -3 dB already" [lindex $points 0 0]]
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low f1 g1
+        lassign $high f2 g2
+        if {$f2 <= $f1} {
+            error "two points at [format %.4g $f1] Hz"
+        }
+        if {$g2 < $level} {
+            set share [expr {($g1 - $level) / ($g1 - $g2)}]
+            return [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]
+        }
+    }
+    error [format "every point up to %.4g Hz lies above -3 dB" [lindex $points end 0]]
+}
+
+# The segments of the phase modulation of one run, after the given
+# reference edge: for each frequency a settling part and then the lock-in
+# window, both whole half periods, so that each segment ends with the
+# reference on its schedule and the next starts from there. Each entry
+# gives the reference periods of one modulation period and the modulation
+# periods of the window. The amplitude puts the error that the TDC sees at
+# the given size for the loop in discrete time, and its sign keeps the
+# reference's phase slope from turning at a joint. Returns a list of dicts
+# of frequency, amplitude, first edge, settling cycles and cycles.
+proc model::modulation_plan {points first settle beta rho latency error_size period} {
+    set segments {}
+    set sign 1.0
+    set edge $first
+    foreach {cycles periods} $points {
+        if {$cycles != int($cycles) || $cycles < 4 || $cycles % 2 != 0} {
+            error "a modulation period of $cycles reference periods is not an even whole number"
+        }
+        if {$periods != int($periods) || $periods < 1} {
+            error "a lock-in window of $periods modulation periods is not a whole number"
+        }
+        set frequency [expr {1.0 / ($cycles * $period)}]
+        set half [expr {$cycles / 2}]
+        set settling [expr {$half * int(ceil(double($settle) / $half))}]
+        set length [expr {$settling + $periods * $cycles}]
+        set transfer [dict get [discrete_transfer $beta $rho $latency $frequency $period] error]
+        set amplitude [expr {$sign * $error_size / [complex_magnitude $transfer]}]
+        lappend segments [dict create frequency $frequency amplitude $amplitude first $edge \
+            settling $settling cycles $length]
+        incr edge $length
+        if {$length % $cycles != 0} {
+            set sign [expr {-$sign}]
+        }
+    }
+    return $segments
+}
+
+# The modulation events of a plan, each set a quarter period before its
+# first edge.
+proc model::modulation_events {segments start period} {
+    lmap segment $segments {
+        list modulate [expr {$start + ([dict get $segment first] - 0.25) * $period}] \
+            [dict get $segment frequency] [dict get $segment amplitude] [dict get $segment cycles]
+    }
+}
+
+# The flash code of each reference cycle from the recorded thermometer,
+# read half a period after the reference edge, when the logic has it for
+# the next edge: the count of passed taps less four, so 0 inside the dead
+# zone of half a step either way.
+proc model::flash_codes {signals ref_edges period} {
+    set names [bus code 7]
+    foreach name $names {
+        if {![dict exists $signals $name]} {
+            error "no record of the flash code's $name"
+        }
+    }
+    set codes {}
+    foreach edge $ref_edges {
+        set count 0
+        foreach name $names {
+            set bit [level_at [dict get $signals $name] [expr {$edge + 0.5 * $period}]]
+            if {$bit ni {0 1}} {
+                error [format "the flash code's %s is %s at %.4f ns" $name $bit [expr {($edge + 0.5 * $period) * 1e9}]]
+            }
+            incr count $bit
+        }
+        lappend codes [expr {$count - 4}]
+    }
+    return $codes
+}
+
+# The response at each segment's lock-in window, from the reference and fb
+# edges of the modulated run and of the unmodulated run, both paired by
+# reference edge. Returns for each segment a dict of the frequency, the
+# reference modulation, the output of each run against the nominal edges
+# and their difference as transfer, the error's lock-in amplitude and its
+# largest magnitude, all in the window.
+proc model::modulation_response {segments modulated base start period} {
+    set results {}
+    foreach name {modulated base} {
+        set run [set $name]
+        set errors [measure::phase_errors [dict get $run refs] [dict get $run fbs]]
+        set outputs($name) {}
+        foreach ref [dict get $run refs] error $errors {
+            lappend outputs($name) [expr {$ref + $error}]
+        }
+        set run_errors($name) $errors
+    }
+    foreach segment $segments {
+        set from [expr {[dict get $segment first] + [dict get $segment settling]}]
+        set to [expr {[dict get $segment first] + [dict get $segment cycles] - 1}]
+        foreach name {modulated base} {
+            if {$to >= [llength $outputs($name)] || $to >= [llength [dict get [set $name] refs]]} {
+                error [format "the %s run ends before the window at %.4g Hz" $name [dict get $segment frequency]]
+            }
+        }
+        set frequency [dict get $segment frequency]
+        set nominal {}
+        for {set k $from} {$k <= $to} {incr k} {
+            lappend nominal [expr {$start + $k * $period}]
+        }
+        set reference [lmap a [lrange [dict get $modulated refs] $from $to] b [lrange [dict get $base refs] $from $to] {
+            expr {$a - $b}}]
+        set output [lmap a [lrange $outputs(modulated) $from $to] b [lrange $outputs(base) $from $to] {
+            expr {$a - $b}}]
+        set modulated_output [lmap a [lrange $outputs(modulated) $from $to] b $nominal {expr {$a - $b}}]
+        set base_output [lmap a [lrange $outputs(base) $from $to] b $nominal {expr {$a - $b}}]
+        set errors [lrange $run_errors(modulated) $from $to]
+        set input [lockin $reference $frequency $period]
+        if {[complex_magnitude $input] == 0} {
+            error [format "the reference is not modulated at %.4g Hz" $frequency]
+        }
+        set largest 0.0
+        foreach error $errors {
+            set largest [expr {max($largest, abs($error))}]
+        }
+        lappend results [dict create frequency $frequency from $from to $to \
+            reference [complex_magnitude $input] \
+            modulated [complex_magnitude [lockin $modulated_output $frequency $period]] \
+            base [complex_magnitude [lockin $base_output $frequency $period]] \
+            transfer [complex_quotient [lockin $output $frequency $period] $input] \
+            error [complex_magnitude [lockin $errors $frequency $period]] largest $largest]
+    }
+    return $results
 }
 
 # ring current and frequency of the model at a trim, band and DAC code,
@@ -752,12 +1144,6 @@ proc model::datapath_setup {parameters trim divide} {
     dict set parameters first_edge [expr {$first + 0.5e-12 - 10e-12}]
     dict set parameters first_reference $first
     return $parameters
-}
-
-# The three runs of the phase response at one N: without a step, with the
-# small and with the large step, each after the same settling.
-proc model::response_cases {small large} {
-    list base {} small [list [list step 0 $small]] large [list [list step 0 $large]]
 }
 
 # Parameters of a run of the whole logic from reset: the reference from

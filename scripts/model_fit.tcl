@@ -310,63 +310,13 @@ proc model_fit::line {xs ys} {
     fit::polynomial $xs $ys 1
 }
 
-# The whole fit at the corner: the oscillator sweep beside the unit delays
-# at three trims first, then the currents into the rail at the rail voltage
-# of the fitted ring and the vtail filter's settling. Its CPU seconds are
-# those of every run under dir.
-proc model_fit::fit {corner dir} {
+# The replica's fit and the model's trim from the unit delays and the tail
+# current at code 0 of the three trims: the highest trim at which the
+# fitted replica is shorter than the reference period.
+proc model_fit::model_trim {timing tails} {
     variable trims
     variable period
-    set vdd [dict get $corner vdd]
-
-    set timing_jobs {}
-    foreach trim $trims {
-        set folder [spice::folder $dir [format timing%03d $trim]]
-        spice::write [file join $folder timing.cir] [timing_deck $corner $trim]
-        lappend timing_jobs [list $folder timing.cir]
-    }
-    lassign [spice::parallel [list [list model_fit::fit_oscillator $corner $dir] [list spice::pool $timing_jobs]]] \
-        oscillator timing_logs
-
-    # currents into the fitted ring at the band of N = 15, and the filter's
-    # settling
-    set calibrated [lindex $trims 1]
-    set cases {}
-    foreach trim $trims {
-        lappend cases [list $trim 0 none]
-    }
-    foreach code {256 512 768 1023} {
-        lappend cases [list $calibrated $code none]
-    }
-    lappend cases [list $calibrated 512 up] [list $calibrated 512 dn]
-    set band [lindex [model::lock_point [dict merge $model::nominal $oscillator] $calibrated 15] 0]
-    set folder [spice::folder $dir currents [list $model::oscillator_osdi]]
-    spice::write [file join $folder currents.cir] [current_deck $corner $oscillator $cases $band]
-    set filter_stop 6e-6
-    set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
-    spice::write [file join $filter_folder filter.cir] \
-        [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]
-    set filter_jobs [list [list $filter_folder filter.cir]]
-    set has_bypass [expr {"fast" in [ports [dict get $corner netlist] tdc_dac]}]
-    if {$has_bypass} {
-        set bypass_folder [spice::folder $dir bypass [list $model::oscillator_osdi]]
-        spice::write [file join $bypass_folder filter.cir] \
-            [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
-        lappend filter_jobs [list $bypass_folder filter.cir]
-    }
-    set log [lindex [spice::pool [concat [list [list $folder currents.cir]] $filter_jobs]] 0]
-    set timing [lmap timing_log $timing_logs {read_timing $timing_log}]
-    set currents [read_currents $log [llength $cases]]
-    foreach job $filter_jobs {
-        set wave [model::read_wave [file join [lindex $job 0] filter.dat]]
-        lappend constants [time_constant [dict get $wave time] [dict get $wave i(vsense)] 10e-9]
-    }
-
-    # unit current against trim, as the tail's current at code 0
-    set tails [lmap case [lrange $currents 0 2] {expr {1e6 * [lindex $case 0]}}]
     lassign [line $trims $tails] unit_zero unit_slope
-
-    # replica, flash step and C unit against the inverse of that current
     set inverse [lmap tail $tails {expr {1.0 / $tail}}]
     set replica [lmap delays $timing {expr {[dict get $delays replica] - [dict get $delays unloaded]}}]
     lassign [line $inverse $replica] replica_zero replica_charge
@@ -380,30 +330,110 @@ proc model_fit::fit {corner dir} {
     if {$trim_model eq "" || $trim_model == 127} {
         error "the fitted replica reaches the reference period at no trim inside the range"
     }
-    set unit_at [expr {1.0 / ($unit_zero + $unit_slope * $trim_model)}]
+    dict create unit_zero $unit_zero unit_slope $unit_slope replica_zero $replica_zero \
+        replica_charge $replica_charge trim $trim_model
+}
+
+# One deck of currents into the fitted ring, stepped with alter, in its
+# own folder. Returns the values of each case.
+proc model_fit::run_currents {corner dir name oscillator cases band} {
+    set folder [spice::folder $dir $name [list $model::oscillator_osdi]]
+    spice::write [file join $folder currents.cir] [current_deck $corner $oscillator $cases $band]
+    read_currents [spice::run $folder currents.cir] [llength $cases]
+}
+
+# The currents at the corner's own trim (design review M4): the tail at
+# code 0 of the three trims gives the model's trim, and one more deck the
+# DAC codes and steering at that trim and at the band of N = 15 there.
+proc model_fit::trim_currents {corner dir oscillator timing} {
+    variable trims
+    set band [lindex [model::lock_point [dict merge $model::nominal $oscillator] [lindex $trims 1] 15] 0]
+    set tail_cases [lmap trim $trims {list $trim 0 none}]
+    set tails [lmap case [run_currents $corner $dir currents $oscillator $tail_cases $band] {
+        expr {1e6 * [lindex $case 0]}}]
+    set fit [model_trim $timing $tails]
+    set trim [dict get $fit trim]
+    set line [dict merge $model::nominal $oscillator [dict filter $fit key unit_zero unit_slope]]
+    set band [lindex [model::lock_point $line $trim 15] 0]
+    set cases {}
+    foreach code {0 256 512 768 1023} {
+        lappend cases [list $trim $code none]
+    }
+    lappend cases [list $trim 512 up] [list $trim 512 dn]
+    dict set fit tails $tails
+    dict set fit band $band
+    dict set fit currents [run_currents $corner $dir calibrated $oscillator $cases $band]
+    return $fit
+}
+
+# The whole fit at the corner: the oscillator sweep beside the unit delays
+# at three trims first, then the vtail filter's settling beside the
+# currents into the rail at the rail voltage of the fitted ring, first at
+# code 0 of the three trims and then at the model's trim. Its CPU seconds
+# are those of every run under dir.
+proc model_fit::fit {corner dir} {
+    variable trims
+    variable period
+    set vdd [dict get $corner vdd]
+
+    set timing_jobs {}
+    foreach trim $trims {
+        set folder [spice::folder $dir [format timing%03d $trim]]
+        spice::write [file join $folder timing.cir] [timing_deck $corner $trim]
+        lappend timing_jobs [list $folder timing.cir]
+    }
+    lassign [spice::parallel [list [list model_fit::fit_oscillator $corner $dir] [list spice::pool $timing_jobs]]] \
+        oscillator timing_logs
+    set timing [lmap timing_log $timing_logs {read_timing $timing_log}]
+
+    # the filter's settling beside the currents
+    set filter_stop 6e-6
+    set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
+    spice::write [file join $filter_folder filter.cir] \
+        [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]
+    set filter_jobs [list [list $filter_folder filter.cir]]
+    set has_bypass [expr {"fast" in [ports [dict get $corner netlist] tdc_dac]}]
+    if {$has_bypass} {
+        set bypass_folder [spice::folder $dir bypass [list $model::oscillator_osdi]]
+        spice::write [file join $bypass_folder filter.cir] \
+            [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 1 0.5e-6]
+        lappend filter_jobs [list $bypass_folder filter.cir]
+    }
+    lassign [spice::parallel [list [list spice::pool $filter_jobs] \
+        [list model_fit::trim_currents $corner $dir $oscillator $timing]]] -> calibrated
+    foreach job $filter_jobs {
+        set wave [model::read_wave [file join [lindex $job 0] filter.dat]]
+        lappend constants [time_constant [dict get $wave time] [dict get $wave i(vsense)] 10e-9]
+    }
+    set trim_model [dict get $calibrated trim]
+    set currents [dict get $calibrated currents]
+
+    # flash step and C unit at the model's trim, against the inverse tail current
+    set inverse [lmap tail [dict get $calibrated tails] {expr {1.0 / $tail}}]
+    set unit_at [expr {1.0 / ([dict get $calibrated unit_zero] + [dict get $calibrated unit_slope] * $trim_model)}]
     set singles [lmap delays $timing {expr {[dict get $delays single] - [dict get $delays unloaded]}}]
     set steps [lmap delays $timing {expr {([dict get $delays last] - [dict get $delays first]) / 7.0}}]
     set unit_time [fit::evaluate [line $inverse $singles] $unit_at]
     set step_time [fit::evaluate [line $inverse $steps] $unit_at]
 
-    # dac gain at the lock code of N = 15, from a parabola through the codes,
-    # as a share of the tail's current a code
+    # dac gain at the lock code of N = 15, from a parabola through the codes
+    # at the model's trim, as a share of that trim's tail current a code
     set codes {0 256 512 768 1023}
-    set dac_currents [concat [lindex $currents 1 0] [lmap case [lrange $currents 3 6] {lindex $case 0}]]
-    set parabola [fit::polynomial $codes [lmap current $dac_currents {expr {1e6 * $current}}] 2]
+    set dac_currents [lmap case [lrange $currents 0 4] {expr {1e6 * [lindex $case 0]}}]
+    set parabola [fit::polynomial $codes $dac_currents 2]
     set parameters [dict merge $model::nominal $oscillator]
-    set calibrated_unit [expr {$unit_zero + $unit_slope * $calibrated}]
-    dict set parameters unit_zero $unit_zero
-    dict set parameters unit_slope $unit_slope
+    set calibrated_unit [lindex $dac_currents 0]
+    dict set parameters unit_zero [dict get $calibrated unit_zero]
+    dict set parameters unit_slope [dict get $calibrated unit_slope]
     dict set parameters dac_ratio [expr {[lindex $parabola 1] / $calibrated_unit}]
-    lassign [model::lock_point $parameters $calibrated 15] band code
+    lassign [model::lock_point $parameters $trim_model 15] band code
     set slope [expr {[lindex $parabola 1] + 2 * [lindex $parabola 2] * $code}]
     dict set parameters dac_ratio [expr {$slope / $calibrated_unit}]
-    set base [lindex $currents 4 0]
-    dict set parameters steer_up [expr {[lindex $currents 7 0] / $base - 1}]
-    dict set parameters steer_dn [expr {1 - [lindex $currents 8 0] / $base}]
-    dict set parameters replica_zero $replica_zero
-    dict set parameters replica_charge $replica_charge
+    set base [lindex $currents 2 0]
+    dict set parameters steer_up [expr {[lindex $currents 5 0] / $base - 1}]
+    dict set parameters steer_dn [expr {1 - [lindex $currents 6 0] / $base}]
+    dict set parameters replica_zero [dict get $calibrated replica_zero]
+    dict set parameters replica_charge [dict get $calibrated replica_charge]
     dict set parameters step $step_time
     dict set parameters unit $unit_time
     dict set parameters filter_seconds [lindex $constants 0]
@@ -411,8 +441,9 @@ proc model_fit::fit {corner dir} {
         dict set parameters bypass_seconds [lindex $constants 1]
     }
     dict set parameters trim $trim_model
+    dict set parameters fit_band [dict get $calibrated band]
     dict set parameters header [dict get $corner header]
-    dict set parameters rail_voltage [lindex $currents 4 2]
+    dict set parameters rail_voltage [lindex $currents 2 2]
     dict set parameters has_bypass $has_bypass
     dict set parameters fit_cpu [spice::spent [file join $dir *]]
     return $parameters
@@ -420,6 +451,9 @@ proc model_fit::fit {corner dir} {
 
 proc model_fit::print_fit {parameters} {
     spice::figure trim [dict get $parameters trim] %d
+    if {[dict exists $parameters fit_band]} {
+        spice::figure fit_band [dict get $parameters fit_band] %d
+    }
     spice::figure unit_ua [expr {[dict get $parameters unit_zero] + [dict get $parameters unit_slope] * [dict get $parameters trim]}]
     spice::figure unit_slope_ua [dict get $parameters unit_slope]
     spice::figure dac_ratio_ppm [expr {1e6 * [dict get $parameters dac_ratio]}]
