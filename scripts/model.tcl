@@ -300,13 +300,10 @@ proc model::read_schedule {path} {
 # Recorded reference edges of one direction against their schedule. Every
 # scheduled edge up to the end must be recorded from early before to late
 # after its time, and no other edge recorded. Returns the largest
-# deviation in magnitude.
+# deviation in magnitude, 0 when no edge is due.
 proc model::edge_deviation {what scheduled recorded end early late} {
     set due [lmap time $scheduled {expr {$time <= $end ? $time : [continue]}}]
     set seen [lmap time $recorded {expr {$time <= $end + $late ? $time : [continue]}}]
-    if {[llength $due] == 0} {
-        error "no $what reference edge is scheduled before the end of the record"
-    }
     set off {}
     set worst 0.0
     set index 0
@@ -355,9 +352,13 @@ proc model::check_reference {folder signals {wave ""}} {
     }
     set result [dict create]
     set worst 0.0
+    set limit [expr {$end - $edge - 2e-12}]
+    if {[llength [dict get $schedule rise]] == 0 || [lindex [dict get $schedule rise] 0] > $limit} {
+        error "$folder: no reference edge is scheduled before the end of the record"
+    }
     foreach {kind direction} {rise rise fall fall} {
         set deviation [edge_deviation "$folder: recorded $kind" [dict get $schedule $kind] \
-            [edges $changes $direction] [expr {$end - $edge - 2e-12}] 1e-12 [expr {0.5 * $edge + 2e-12}]]
+            [edges $changes $direction] $limit 1e-12 [expr {0.5 * $edge + 2e-12}]]
         if {abs($deviation) > abs($worst)} {
             set worst $deviation
         }

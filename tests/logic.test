@@ -319,10 +319,17 @@ test logic-warm-start-wrong-n {lock at another N fails} -body {
     }
 } -result {3 1} -match glob -output {*N: FAIL (p 3)*}
 
+# A shell line that writes a record of the reference alone, with its edges
+# on the schedule beside the deck.
+proc schedule_record {} {
+    set header {$timescale 1 fs $end\n$var wire 1 ! ref_d $end\n$enddefinitions $end\n#0\n0!\n}
+    return "{ printf '$header'; awk '/^rise/ {printf \"%.0f 1\\n\", \$2 * 1e15} /^fall/ {printf \"%.0f 0\\n\", \$2 * 1e15}' reference.txt | sort -n | awk '{print \"#\" \$1; print \$2 \"!\"}'; } > events.vcd"
+}
+
 # A stand-in ngspice that fails in a folder named broken, writes no record
 # in one named garbled or late_warm, and otherwise writes a log with an
 # analysis time of 99 s, which is elapsed time and not the CPU time of the
-# run, and a record of one signal.
+# run, and a record of the reference on its schedule.
 proc stand_in {dir} {
     file mkdir [file join $dir bin]
     set script "#!/bin/sh\ncase \"\$(basename \"\$(pwd)\")\" in\n"
@@ -330,7 +337,7 @@ proc stand_in {dir} {
     append script "  garbled) echo 'Total analysis time (seconds) = 99' ;;\n"
     append script "  late_warm) echo 'Total analysis time (seconds) = 99' ;;\n"
     append script "  *) echo 'Total analysis time (seconds) = 99'\n"
-    append script "     printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd ;;\nesac\n"
+    append script "     [schedule_record] ;;\nesac\n"
     spice::write [file join $dir bin ngspice] $script
     file attributes [file join $dir bin ngspice] -permissions 0755
 }
@@ -348,7 +355,7 @@ test logic-simulate-side-by-side {every run ends, a failed or garbled run is kep
     file delete -force $dir
     stand_in $dir
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
-    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one}]
+    set plan [dict create ring_clock 0 events {} stop 5e-9 cases {one}]
     set plans [dict create broken $plan garbled $plan good $plan]
     set results [with_stand_in $dir {logic::simulate $dir $plans 2}]
     set cpu [dict get $results good cpu]
@@ -356,10 +363,10 @@ test logic-simulate-side-by-side {every run ends, a failed or garbled run is kep
         [string match {*events.vcd does not exist*} [dict get $results garbled error]] \
         [expr {$cpu == [spice::spent [file join $dir good]] && $cpu < 99}] \
         [dict get $results good signals] [file delete -force $dir]
-} -result {1 1 1 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+} -result {1 1 1 {ref {0.0 0 2.0005*e-*9 1 4.0005*e-*9 0}} {}} -match glob -errorOutput *
 
 proc follow_stand_in {plan signals} {
-    dict create events [list [list write 0.3e-6 0 [llength [dict get $signals ref]]]] stop 1e-6
+    dict create events [list [list write 0.3e-6 0 [llength [dict get $signals ref]]]] stop 5e-9
 }
 
 test logic-run-follow {a plan with a follow runs a second deck made from the first record, and adds its CPU seconds} -body {
@@ -367,7 +374,7 @@ test logic-run-follow {a plan with a follow runs a second deck made from the fir
     file delete -force $dir
     stand_in $dir
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
-    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one} follow follow_stand_in]
+    set plan [dict create ring_clock 0 events {} stop 5e-9 cases {one} follow follow_stand_in]
     set results [with_stand_in $dir {logic::simulate $dir [dict create good $plan] 1}]
     set cpu [dict get $results good cpu]
     set handle [open [file join $dir good_warm registers.txt]]
@@ -376,14 +383,14 @@ test logic-run-follow {a plan with a follow runs a second deck made from the fir
     list [dict get $results good warm] \
         [expr {abs($cpu - [spice::spent [file join $dir good]] - [spice::spent [file join $dir good_warm]]) < 1e-9}] \
         [join [lrange [lindex $rows 2] 14 17] ""] [file delete -force $dir]
-} -result {{ref {0.0 0 4e-*9 1}} 1 0s1s0s0s {}} -match glob -errorOutput *
+} -result {{ref {0.0 0 2.0005*e-*9 1 4.0005*e-*9 0}} 1 0s1s1s0s {}} -match glob -errorOutput *
 
 test logic-run-follow-garbled {a second run that leaves no record fails the plan} -body {
     set dir [file join [tcltest::temporaryDirectory] logic_follow_garbled]
     file delete -force $dir
     stand_in $dir
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/none"}]
-    set plan [dict create ring_clock 0 events {} stop 1e-6 cases {one} follow follow_stand_in]
+    set plan [dict create ring_clock 0 events {} stop 5e-9 cases {one} follow follow_stand_in]
     set results [with_stand_in $dir {logic::simulate $dir [dict create late $plan] 1}]
     list [string match {*late_warm/events.vcd does not exist*} [dict get $results late error]] [file delete -force $dir]
 } -result {1 {}} -match glob -errorOutput *

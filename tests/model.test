@@ -17,19 +17,23 @@ proc case {name} {
     return $text
 }
 
-# The step response of the discrete loop y[n+1] = y[n] + beta e[n] + acc[n],
-# acc[n+1] = acc[n] + rho e[n], e = 1 - y, sampled once a period.
-proc loop_step {beta rho count} {
+# The discrete loop y[n+1] = y[n] + beta e[n] + acc[n], acc[n+1] = acc[n] +
+# rho e[n], e = x - y, driven by the reference phase x = A sin(2 pi k / M)
+# from edge first on, as edge times: reference and fb edges of the run.
+proc loop_sine {beta rho amplitude cycles first count {period 4e-9}} {
     set y 0.0
     set accumulated 0.0
-    set response {}
+    set refs {}
+    set fbs {}
     for {set n 0} {$n < $count} {incr n} {
-        lappend response $y
-        set error [expr {1 - $y}]
+        set x [expr {$n < $first ? 0.0 : $amplitude * sin(2 * acos(-1) * ($n - $first) / $cycles)}]
+        lappend refs [expr {1e-9 + $n * $period + $x}]
+        lappend fbs [expr {1e-9 + $n * $period + $y}]
+        set error [expr {$x - $y}]
         set y [expr {$y + $beta * $error + $accumulated}]
         set accumulated [expr {$accumulated + $rho * $error}]
     }
-    return $response
+    dict create refs $refs fbs $fbs
 }
 
 # event record reader
@@ -179,51 +183,246 @@ test model-drift-late-quiet {a quiet time after the flag fails} -body {
 
 # phase response
 
-test model-response-first-order {proportional loop: bandwidth and no peaking} -body {
-    set figures [model::loop_response [loop_step 0.2 0 200] 4e-9]
+test model-discrete-first-order {proportional loop: bandwidth and no peaking} -body {
+    set figures [model::discrete_figures 0.2 0 3 4e-9]
     list [near 8.9157e6 [dict get $figures bandwidth] 1e4] [near 0.0 [dict get $figures peaking] 1e-3]
 } -result {1 1}
 
-test model-response-second-order {proportional and integral loop: bandwidth and peaking} -body {
-    set figures [model::loop_response [loop_step 0.18 0.02 300] 4e-9]
+test model-discrete-second-order {proportional and integral loop, latency 1: bandwidth and peaking} -body {
+    set figures [model::discrete_figures 0.18 0.02 1 4e-9]
     list [near 11.8032e6 [dict get $figures bandwidth] 2e4] [near 2.9594 [dict get $figures peaking] 0.02]
 } -result {1 1}
 
-test model-response-design {the design point of the architecture} -body {
-    set figures [model::loop_response [loop_step 0.18 0.007 300] 4e-9]
+test model-discrete-design {the design point of the architecture at latency 1} -body {
+    set figures [model::discrete_figures 0.18 0.007 1 4e-9]
     list [near 9.4080e6 [dict get $figures bandwidth] 2e4] [near 1.2296 [dict get $figures peaking] 0.02]
 } -result {1 1}
 
-test model-response-period {a period twice as long halves the bandwidth} -body {
-    set figures [model::loop_response [loop_step 0.2 0 200] 8e-9]
-    near 4.4579e6 [dict get $figures bandwidth] 1e4
+test model-discrete-latency {the fitted gains at tt with a latency of 3: about 10.5 MHz and 1.4 dB near 3 MHz} -body {
+    set figures [model::discrete_figures 0.22 0.01 3 4e-9]
+    set point [model::discrete_transfer 0.22 0.01 3 [expr {250e6 / 84}] 4e-9]
+    list [near 10.4688e6 [dict get $figures bandwidth] 2e4] [near 1.3877 [dict get $figures peaking] 0.005] \
+        [near 1.3877 [expr {20 * log10([model::complex_magnitude [dict get $point closed]])}] 1e-3] \
+        [near 0.37295 [model::complex_magnitude [dict get $point error]] 1e-4]
+} -result {1 1 1 1}
+
+test model-discrete-period {a period twice as long halves the bandwidth} -body {
+    near 4.4579e6 [dict get [model::discrete_figures 0.2 0 3 8e-9] bandwidth] 1e4
 } -result 1
 
-test model-response-offset {a response that settles off the step is taken relative to its end} -body {
-    set response [lmap value [loop_step 0.2 0 200] {expr {1.1 * $value}}]
-    set figures [model::loop_response $response 4e-9]
-    list [near 8.9157e6 [dict get $figures bandwidth] 1e4] [near 1.1 [dict get $figures final] 1e-6]
-} -result {1 1}
+test model-discrete-garbled {a gain that is not a number fails} -body {
+    model::discrete_transfer 0.2x 0.01 3 1e6 4e-9
+} -returnCodes error -match glob -result {*beta*not a finite number*}
 
-test model-response-unsettled {a response still moving at its end fails} -body {
-    set response [loop_step 0.2 0 200]
-    lset response end-3 1.3
-    model::loop_response $response 4e-9
-} -returnCodes error -match glob -result {*not settled*}
-
-test model-response-flat {a transfer that never falls to -3 dB fails} -body {
-    model::loop_response [concat 0 [lrepeat 99 1.0]] 4e-9
+test model-discrete-flat {a loop that never falls to -3 dB fails} -body {
+    model::discrete_figures 1 0 3 4e-9
 } -returnCodes error -match glob -result {*stays above -3 dB*}
 
-test model-response-short {a response shorter than 64 samples fails} -body {
-    model::loop_response [loop_step 0.2 0 40] 4e-9
-} -returnCodes error -match glob -result {*64 are needed*}
+test model-lockin-sine {a sine of 3 over one period gives -3j, a cosine 3} -body {
+    set sine [lmap k [lsearch -all [lrepeat 40 x] x] {expr {3 * sin(2 * acos(-1) * $k / 40.0)}}]
+    set cosine [lmap k [lsearch -all [lrepeat 80 x] x] {expr {3 * cos(2 * acos(-1) * $k / 40.0)}}]
+    lassign [model::lockin $sine 6.25e6 4e-9] re1 im1
+    lassign [model::lockin $cosine 6.25e6 4e-9] re2 im2
+    list [near 0 $re1 1e-12] [near -3 $im1 1e-12] [near 3 $re2 1e-12] [near 0 $im2 1e-12]
+} -result {1 1 1 1}
 
-test model-response-garbled {a response with a word in it fails} -body {
-    set response [loop_step 0.2 0 100]
-    lset response 10 x
-    model::loop_response $response 4e-9
+test model-lockin-harmonic {a second harmonic and an offset leave the fundamental alone} -body {
+    set values [lmap k [lsearch -all [lrepeat 40 x] x] {
+        expr {2 * sin(2 * acos(-1) * $k / 40.0) + 5 * sin(4 * acos(-1) * $k / 40.0) + 7}}]
+    model::complex_magnitude [model::lockin $values 6.25e6 4e-9]
+} -result 2.0* -match glob
+
+test model-lockin-partial {a window that holds no whole number of periods fails} -body {
+    model::lockin [lrepeat 30 1.0] 6.25e6 4e-9
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test model-lockin-garbled {a sample that is not a number fails} -body {
+    model::lockin [concat [lrepeat 39 1.0] x] 6.25e6 4e-9
 } -returnCodes error -match glob -result {*not a finite number*}
+
+test model-lockin-empty {an empty window fails} -body {
+    model::lockin {} 6.25e6 4e-9
+} -returnCodes error -match glob -result {*empty*}
+
+test model-crossing-known {-3 dB interpolated in dB against the logarithm of frequency} -body {
+    set level [expr {20 * log10(sqrt(0.5))}]
+    near [expr {exp(log(8e6) + (-1 - $level) / 3.0 * log(1.5))}] [model::crossing_3db {2e6 8e6 12e6} {1 -1 -4}] 1
+} -result 1
+
+test model-crossing-order {the points in any order give the same crossing} -body {
+    expr {[model::crossing_3db {12e6 2e6 8e6 16e6} {-4 1 -1 -6}] == [model::crossing_3db {2e6 8e6 12e6 16e6} {1 -1 -4 -6}]}
+} -result 1
+
+test model-crossing-first {the first fall below -3 dB counts, not a later one} -body {
+    near 10e6 [model::crossing_3db {2e6 10e6 12e6 14e6 16e6} {1 -3.0103 -4 -2 -5}] 1
+} -result 1
+
+test model-crossing-above {points that all lie above -3 dB fail} -body {
+    model::crossing_3db {2e6 8e6 16e6} {1 0 -2.9}
+} -returnCodes error -match glob -result {*above -3 dB*}
+
+test model-crossing-below {points that start below -3 dB fail} -body {
+    model::crossing_3db {2e6 8e6 16e6} {-3.5 -4 -6}
+} -returnCodes error -match glob -result {*below -3 dB already*}
+
+test model-crossing-garbled {a gain that is not a number fails} -body {
+    model::crossing_3db {2e6 8e6 16e6} {1 x -6}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test model-crossing-count {more frequencies than gains fail} -body {
+    model::crossing_3db {2e6 8e6 16e6} {1 -6}
+} -returnCodes error -match glob -result {*against 2 gains*}
+
+test model-modulation-plan {whole half periods of settling, the amplitude for two steps of error, the slope kept at each joint} -body {
+    set plan [model::modulation_plan {124 1 84 1 16 3} 35 32 0.22 0.01 3 31.4e-12 4e-9]
+    set point [model::discrete_transfer 0.22 0.01 3 [expr {250e6 / 84}] 4e-9]
+    list [lmap segment $plan {dict get $segment first}] [lmap segment $plan {dict get $segment settling}] \
+        [lmap segment $plan {dict get $segment cycles}] \
+        [near [expr {-31.4e-12 / [model::complex_magnitude [dict get $point error]]}] [dict get [lindex $plan 1] amplitude] 1e-18] \
+        [lmap segment $plan {expr {[dict get $segment amplitude] > 0}}]
+} -result {{35 221 347} {62 42 32} {186 126 80} 1 {1 0 1}}
+
+test model-modulation-odd {a modulation period of an odd number of reference periods fails} -body {
+    model::modulation_plan {125 1} 35 32 0.22 0.01 3 31.4e-12 4e-9
+} -returnCodes error -match glob -result {*not an even whole number*}
+
+test model-modulation-events {each segment starts a quarter period before its first edge} -body {
+    set plan [model::modulation_plan {40 1} 10 32 0.22 0.01 3 31.4e-12 4e-9]
+    lassign [lindex [model::modulation_events $plan 2e-9 4e-9] 0] kind time frequency amplitude cycles
+    list $kind [near 4.1e-8 $time 1e-18] [near 6.25e6 $frequency 1e-3] $cycles
+} -result {modulate 1 1 80}
+
+test model-schedule-modulated {edges follow the sine from the first edge after the event, falls half a period later} -body {
+    set schedule [model::reference_schedule 2e-9 {{modulate 9e-9 6.25e6 40e-12 40}} 200e-9]
+    set rises [dict get $schedule rise]
+    list [llength $rises] [near 2.0005e-9 [lindex $rises 0] 1e-18] [near 10.0005e-9 [lindex $rises 2] 1e-18] \
+        [near [expr {14.0005e-9 + 40e-12 * sin(2 * acos(-1) / 40)}] [lindex $rises 3] 1e-18] \
+        [near 50.0405e-9 [lindex $rises 12] 1e-18] [near 90.0005e-9 [lindex $rises 22] 1e-18] \
+        [near 170.0005e-9 [lindex $rises 42] 1e-18] \
+        [near [expr {[lindex $rises 3] + 2e-9}] [lindex [dict get $schedule fall] 3] 1e-18]
+} -result {50 1 1 1 1 1 1 1}
+
+test model-schedule-step-stop {a step moves the edges after it, and a stop ends them} -body {
+    set schedule [model::reference_schedule 2e-9 {{step 9e-9 50e-12} {stop 21e-9}} 100e-9 10e-12]
+    lmap kind {rise fall} {lmap time [dict get $schedule $kind] {format %.6g $time}}
+} -result {{2.005e-09 6.005e-09 1.0055e-08 1.4055e-08 1.8055e-08} {4.005e-09 8.005e-09 1.2055e-08 1.6055e-08 2.0055e-08}}
+
+test model-schedule-overlap {two modulations over one edge fail} -body {
+    model::reference_schedule 2e-9 {{modulate 9e-9 6.25e6 40e-12 40} {modulate 50e-9 6.25e6 40e-12 40}} 400e-9
+} -returnCodes error -match glob -result {*overlap*}
+
+test model-schedule-large {a modulation that would reorder the edges fails} -body {
+    model::reference_schedule 2e-9 {{modulate 9e-9 6.25e6 600e-12 40}} 400e-9
+} -returnCodes error -match glob -result {*reorder*}
+
+test model-reference-short-edge {an edge shorter than 1 ps fails} -body {
+    model::reference 2e-9 {} 10e-15
+} -returnCodes error -match glob -result {*shorter than 1e-12*}
+
+test model-reference-modulated {a modulated reference is a piecewise linear source with both corners of every edge} -body {
+    set text [model::reference 2e-9 {{modulate 9e-9 6.25e6 40e-12 40}} 1e-12 13e-9]
+    string map {\n |} $text
+} -result {vref ref 0 pwl(|+ 0 0 2e-09 0 2.001e-09 {vdd} 4e-09 {vdd}|+ 4.001e-09 0 6e-09 0 6.001e-09 {vdd} 8e-09 {vdd}|+ 8.001e-09 0 1e-08 0 1.0001e-08 {vdd} 1.2e-08 {vdd}|+ 1.2001e-08 0|+ )}
+
+test model-reference-until {a modulated reference without the end of the run fails} -body {
+    model::reference 2e-9 {{modulate 9e-9 6.25e6 40e-12 40}}
+} -returnCodes error -match glob -result {*end of the run*}
+
+test model-edges-known {the largest deviation from the schedule, found last or first} -body {
+    list [near 0.5e-12 [model::edge_deviation rise {1e-9 5e-9 9e-9} {1.0001e-9 5.0002e-9 9.0005e-9} 10e-9 1e-12 1e-12] 1e-18] \
+        [near -0.5e-12 [model::edge_deviation rise {1e-9 5e-9 9e-9} {0.9995e-9 5.0002e-9 9.0001e-9} 10e-9 1e-12 1e-12] 1e-18]
+} -result {1 1}
+
+test model-edges-late {an edge read 33 ps late fails} -body {
+    model::edge_deviation rise {1e-9 5e-9 9e-9} {1e-9 5.033e-9 9e-9} 10e-9 1e-12 2.5e-12
+} -returnCodes error -match glob -result {*off their schedule*5.000000 ns is missing*}
+
+test model-edges-extra {an edge that no schedule holds fails} -body {
+    model::edge_deviation rise {1e-9 9e-9} {1e-9 5e-9 9e-9} 10e-9 1e-12 1e-12
+} -returnCodes error -match glob -result {*5.000000 ns that no schedule holds*}
+
+test model-edges-end {edges after the end of the record are not due} -body {
+    model::edge_deviation rise {1e-9 5e-9 9e-9} {1e-9 5e-9} 8e-9 1e-12 1e-12
+} -result 0.0
+
+proc schedule_folder {name schedule record} {
+    set dir [file join [tcltest::temporaryDirectory] $name]
+    file delete -force $dir
+    file mkdir $dir
+    if {$schedule ne ""} {
+        spice::write [file join $dir reference.txt] $schedule
+    }
+    file copy [file join $::cases $record] [file join $dir events.vcd]
+    return $dir
+}
+
+test model-check-reference {a record on its schedule passes} -body {
+    set dir [schedule_folder check_on [case reference.txt] reference_on.vcd]
+    set result [model::check_reference $dir [model::read_vcd [file join $dir events.vcd]]]
+    file delete -force $dir
+    dict get $result record
+} -result 1.0*e-12 -match glob
+
+test model-check-reference-late {a record with a reference edge 33 ps late fails} -body {
+    set dir [schedule_folder check_late [case reference.txt] reference_late.vcd]
+    set status [catch {model::check_reference $dir [model::read_vcd [file join $dir events.vcd]]} message]
+    file delete -force $dir
+    list $status [string match {*off their schedule*} $message]
+} -result {1 1}
+
+test model-check-reference-missing {a run without its schedule fails} -body {
+    set dir [schedule_folder check_missing "" reference_on.vcd]
+    set status [catch {model::check_reference $dir [model::read_vcd [file join $dir events.vcd]]} message]
+    file delete -force $dir
+    list $status [string match {*reference.txt does not exist*} $message]
+} -result {1 1}
+
+test model-check-reference-garbled {a schedule with a word for a time fails} -body {
+    set dir [schedule_folder check_garbled "edge 1e-12\nrise 2.0005e-09\nfall soon\n" reference_on.vcd]
+    set status [catch {model::check_reference $dir [model::read_vcd [file join $dir events.vcd]]} message]
+    file delete -force $dir
+    list $status [string match {*cannot read the line "fall soon"*} $message]
+} -result {1 1}
+
+test model-modulation-response {the lock-in transfer of a sampled loop is its discrete-time transfer} -body {
+    set segments [list [dict create frequency [expr {250e6 / 40}] first 30 settling 120 cycles 200]]
+    set modulated [loop_sine 0.2 0.01 40e-12 40 30 240]
+    set base [loop_sine 0.2 0.01 0.0 40 30 240]
+    set point [lindex [model::modulation_response $segments $modulated $base 1e-9 4e-9] 0]
+    set expected [dict get [model::discrete_transfer 0.2 0.01 1 [expr {250e6 / 40}] 4e-9] closed]
+    set error [dict get [model::discrete_transfer 0.2 0.01 1 [expr {250e6 / 40}] 4e-9] error]
+    list [near [model::complex_magnitude $expected] [model::complex_magnitude [dict get $point transfer]] 1e-4] \
+        [near [model::complex_phase $expected] [model::complex_phase [dict get $point transfer]] 0.05] \
+        [near 40e-12 [dict get $point reference] 1e-16] [near 0 [dict get $point base] 1e-16] \
+        [near [expr {40e-12 * [model::complex_magnitude $error]}] [dict get $point error] 1e-14]
+} -result {1 1 1 1 1}
+
+test model-modulation-short {a run that ends before its window fails} -body {
+    set segments [list [dict create frequency [expr {250e6 / 40}] first 30 settling 120 cycles 200]]
+    model::modulation_response $segments [loop_sine 0.2 0.01 40e-12 40 30 240] [loop_sine 0.2 0.01 0.0 40 30 200] 1e-9 4e-9
+} -returnCodes error -match glob -result {*base run ends before the window*}
+
+test model-flash-codes {passed taps less four at half a period after each edge} -body {
+    set signals [dict create]
+    foreach name [model::bus code 7] level {0 0 0 0 1 1 1 1} {
+        dict set signals $name [list 0.0 $level]
+    }
+    dict set signals code3 {0.0 1 5e-9 0}
+    dict set signals code7 {0.0 0 9e-9 1}
+    model::flash_codes $signals {0 4e-9 8e-9} 4e-9
+} -result {0 -1 0}
+
+test model-flash-codes-unknown {an unknown bit fails} -body {
+    set signals [dict create]
+    foreach name [model::bus code 7] {
+        dict set signals $name {0.0 x}
+    }
+    model::flash_codes $signals {0} 4e-9
+} -returnCodes error -match glob -result {*code7 is x*}
+
+test model-flash-codes-missing {a missing bit fails} -body {
+    model::flash_codes [dict create code7 {0.0 0}] {0} 4e-9
+} -returnCodes error -match glob -result {*no record of the flash code's code6*}
 
 # scenario building
 
@@ -358,7 +557,7 @@ test model-request {a write is sampled by the next rising reference edge} -body 
 
 test model-reference-stop {the stop holds the reference low from a quarter period before the next edge} -body {
     model::reference 2e-9 {{stop 5e-9}}
-} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-14 1e-14 1.99999e-09 4e-09)
+} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-12 1e-12 1.999e-09 4e-09)
 bref ref 0 v = (time < 5e-09 ? v(ref_early) : 0)}
 
 # lock point and gains of the nominal set
@@ -385,6 +584,25 @@ test model-gain-beta {beta of the nominal set is gamma times the steering share}
     set gains [model::loop_gains $model::nominal 67 $band $code]
     list [near 0.79 [dict get $gains gamma] 1e-3] [near 0.1742 [dict get $gains beta] 1e-3]
 } -result {1 1}
+
+# the model's trim
+
+proc unit_timing {charge tails} {
+    lmap tail $tails {dict create replica [expr {$charge / $tail}] unloaded 0.0}
+}
+
+test model-trim-known {the highest trim at which the fitted replica is shorter than the period} -body {
+    set fit [model_fit::model_trim [unit_timing 8.81e-6 {2400 2200 2000}] {2400 2200 2000}]
+    list [dict get $fit trim] [near 3100 [dict get $fit unit_zero] 1e-6] [near -12.5 [dict get $fit unit_slope] 1e-9]
+} -result {71 1 1}
+
+test model-trim-none {a replica that is longer than the period at every trim fails} -body {
+    model_fit::model_trim [unit_timing 20e-6 {2400 2200 2000}] {2400 2200 2000}
+} -returnCodes error -match glob -result {*at no trim*}
+
+test model-trim-garbled {a tail current that is not a number fails} -body {
+    model_fit::model_trim [unit_timing 8.81e-6 {2400 2200 2000}] {2400 x 2000}
+} -returnCodes error -match glob -result {*not a number*}
 
 # fit readers
 
@@ -495,12 +713,14 @@ test model-read-loss-late-edge {an edge placed just after the stop time is prese
 } -result 1
 
 # A stand-in ngspice that reports an analysis time of 99 s, which is elapsed
-# time, and writes a record of one signal unless its folder is named bare.
+# time, and writes a record of the reference on the schedule beside its deck
+# unless its folder is named bare.
 proc model_stand_in {dir} {
     file mkdir [file join $dir bin]
     set script "#!/bin/sh\necho 'Total analysis time (seconds) = 99'\n"
     append script "\[ \"\$(basename \"\$(pwd)\")\" = bare \] && exit 0\n"
-    append script "printf '\$timescale 1 fs \$end\\n\$var wire 1 ! ref_d \$end\\n\$enddefinitions \$end\\n#0\\n0!\\n#4000000\\n1!\\n' > events.vcd\n"
+    set header {$timescale 1 fs $end\n$var wire 1 ! ref_d $end\n$enddefinitions $end\n#0\n0!\n}
+    append script "{ printf '$header'; awk '/^rise/ {printf \"%.0f 1\\n\", \$2 * 1e15} /^fall/ {printf \"%.0f 0\\n\", \$2 * 1e15}' reference.txt | sort -n | awk '{print \"#\" \$1; print \$2 \"!\"}'; } > events.vcd\n"
     spice::write [file join $dir bin ngspice] $script
     file attributes [file join $dir bin ngspice] -permissions 0755
 }
@@ -519,11 +739,11 @@ test model-run-cpu {the CPU seconds of a run are the runner's account, not the l
     file delete -force $dir
     model_stand_in $dir
     set parameters [model::nominal_parameters $dir]
-    set result [with_model_stand_in $dir {model::run $dir good $parameters {} 1e-6}]
+    set result [with_model_stand_in $dir {model::run $dir good $parameters {} 5e-9}]
     set cpu [dict get $result cpu]
     list [expr {$cpu == [spice::spent [file join $dir good]] && $cpu < 99}] [dict get $result events] \
         [file delete -force $dir]
-} -result {1 {ref {0.0 0 4e-*9 1}} {}} -match glob -errorOutput *
+} -result {1 {ref {0.0 0 2.0005*e-*9 1 4.0005*e-*9 0}} {}} -match glob -errorOutput *
 
 test model-run-no-record {a run that leaves no record fails} -body {
     set dir [file join [tcltest::temporaryDirectory] model_run_bare]
