@@ -19,7 +19,11 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
 | `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
 
-The reference is a pulse source whose corners the solver lands on. Its edges take 10 fs in the phase response runs, so that every threshold reads a reference edge to a fraction of a picosecond, and 10 ps in the runs of the whole logic. The solver restarts after every corner with a tenth of the gap to the next, so a 10 fs edge costs about twenty time steps, and those runs read edges to 5 ps anyway. In the same runs the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time.
+The reference is a source whose corners the solver lands on, and its edges take at least 1 ps. ngspice merges breakpoints closer than about 5e-5 of the largest time step, so an edge of 10 fs lost its corners and was read 33 ps late at six edges of one run (design review M1). The phase response runs take 1 ps edges, the default, and the runs of the whole logic take 10 ps. In the runs of the whole logic the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block.
+
+Without a modulation the reference is a pulse source. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time. A run with a phase modulation has a piecewise linear source instead, with both corners of every edge written out from the schedule.
+
+Every run folder holds the schedule of its reference edges in `reference.txt`, the middle of each rising and falling edge. When a run is read, each edge that the logic's record shows must lie between 1 ps before and half the edge time plus 2 ps after its scheduled time, because the logic's bridge fires at the first time point past half the supply and a picosecond later, and no other edge may appear. The phase response runs also hold the crossings of half the supply in their wave to within 0.1 ps of the schedule. A run whose reference leaves its schedule fails.
 
 ### Equations
 
@@ -66,6 +70,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `stuck LEVEL` | `early` held at 0 or 1 |
 | `drift TIME RATE` | ring current scaled by 1 + RATE (time - TIME), RATE per second |
 | `reset TIME` | `rst_n` released at TIME, 1 ns when not given |
+| `modulate TIME FREQUENCY AMPLITUDE CYCLES` | from the first rising reference edge at or after TIME, CYCLES edges each moved by AMPLITUDE sin(2 pi FREQUENCY (t - t0)), t0 being that first edge |
 
 | Proc | Returns |
 |---|---|
@@ -81,7 +86,12 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | `model::relock_times lock requests ?end?` | time from each request to lock |
 | `model::flag_periods ref_edges flag period` | periods from the first missing edge to the loss flag |
 | `model::drift_pct fb_edges program flag window` | largest ring frequency drift after the flag |
-| `model::step_response`, `model::loop_response response period` | the normalised step response, and bandwidth and peaking from it |
+| `model::reference_schedule start events until ?edge?`, `model::check_reference folder signals ?wave?`, `model::read_run folder` | the scheduled reference edges, their check against a run's record, and a run's record read with that check |
+| `model::modulation_plan`, `model::modulation_events` | the segments of the phase modulation and their events |
+| `model::lockin values frequency period`, `model::modulation_response` | the complex amplitude over whole modulation periods, and the transfer of each segment |
+| `model::discrete_transfer beta rho latency frequency period`, `model::discrete_figures` | the loop in discrete time, and its -3 dB frequency and peaking |
+| `model::crossing_3db frequencies gains` | the -3 dB frequency interpolated between measured points |
+| `model::flash_codes signals ref_edges period` | the flash code of each cycle from the recorded thermometer |
 
 `model::nominal_parameters dir` returns the nominal set below with everything a whole-logic run needs, a header of 0.7 V and 25 C written into `dir` included, for benches that run without a corner. The recorded signals are `ref`, `fb`, `lock`, `cal_fail`, `ref_lost`, `sel`, `gate`, `fast`, `ack_pll`, `ack_ref`, `early`, `p`, `band`, `trim`, `dac_code` and the low six bits of `reg_rdata`. The parameters are a dict of the fitted values below and the run settings (`header`, `osdi`, `vvp`, `edge_time`, `edge_steps`, `ring_clock_on`, `max_step`, `wave`).
 
@@ -95,31 +105,45 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 |---|---|---|
 | Ring frequency and rail current against band and rail | the oscillator library's two current sweeps: bands 0, 8, 16 and 24 at 1.8, 2.6 and 3.4 mA, then five bands from two below the N = 15 band to two above the N = 8 band at 1.8 to 3.4 mA | the oscillator library's least squares |
 | Divider delay | the same sweeps | mean clock-to-fb delay |
-| Tail current against trim | the rail current at trims 56, 72 and 88, DAC code 0, operating points with the rail held at the fitted ring's rail voltage for 2.4 mA | line |
-| DAC gain | the same at codes 0, 256, 512, 768 and 1023, trim 72 | slope of a parabola at the N = 15 lock code, over the tail current |
+| Tail current against trim | the rail current at trims 56, 72 and 88, DAC code 0, operating points with the fitted ring at the rail, at the N = 15 band of trim 72 | line |
+| DAC gain | the same at codes 0, 256, 512, 768 and 1023, at the model's trim and the N = 15 band of that trim | slope of a parabola at the N = 15 lock code, over the current at code 0 |
 | Steering | the same at code 512 with UP and with DN held | relative change of the rail current |
 | vtail filter | the tail and DAC current after a trim step from 56 to 88, ring_top held | time to 63.2% of the change |
 | Replica, flash step and C unit | the reference buffer starting the 32 C replica, the unloaded unit, one C unit and the first and last flash taps together, at trims 56, 72 and 88 | lines against the inverse tail current, at the trim where the replica meets 4 ns |
 
-The model's trim is the highest at which the fitted replica is shorter than the reference period. The logic's integral gain is set for the design point of the architecture (Loop), rho = beta^2 / 4.8, from the model's beta and frequency step a code at N = 15: one flash step adds gain / 64 codes, so rho = 4 gain times that step.
+The model's trim is the highest at which the fitted replica is shorter than the reference period. The DAC and steering cases run at that trim and its band (design review M4), in a second deck of operating points after the tail's three trims, because the trim comes from the tail's line and the unit delays. Before, they ran at trim 72, while the model ran at its own trim (41 at ss and 103 at ff in one earlier fit). The bench prints the band of that deck as `fit_band`. The logic's integral gain is set for the design point of the architecture (Loop), rho = beta^2 / 4.8, from the model's beta and frequency step a code at N = 15: one flash step adds gain / 64 codes, so rho = 4 gain times that step.
 
 ## Scenarios and figures
 
 | Run | Scenario | Figure |
 |---|---|---|
-| Response | datapath mode at each N: 30 cycles from the lock code, then 130 cycles after a reference phase step, with no step, 3 ps and 50 ps, at a step limit of 0.2 ps near the fb edge | `bandwidth_mhz`, `peaking_db` for each N and step |
+| Response | datapath mode at each N: 30 cycles from the lock code, then the reference's phase modulated at seven frequencies in turn, and the same run unmodulated, with 20 time steps over each 20 ps fb edge | `bandwidth_mhz`, `peaking_db` and beside them `discrete_bandwidth_mhz`, `discrete_peaking_db` for each N, `modulation_error_ps` and `modulation_zero_share` for each N and frequency |
 | Cold start | reset at N = 15, gain written at 0.2 us, the trim and the stored band and code of every N read through the registers from 23 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
 | Relock | three runs, each from a warm start at N = 15 with the cold start's trim and table written back from 0.3 us, with one change of N every 1 us from 3.2 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `restore_us`, time from the start of the run to the warm start's lasting lock, and `relock_us` for every request, from the reference edge that samples the write to lock |
 | Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
-The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
+The phase response is measured with a sinusoidal phase modulation of the reference (design review M1 and Q2). Each response run holds seven segments in turn, each a settling part of at least 32 cycles and then a lock-in window of whole modulation periods, both whole half periods long, so that the reference's phase returns to its schedule at every joint. The sign of each segment's amplitude keeps the phase's slope from turning at a joint, which keeps the settling short. The unmodulated run has the same piecewise linear source with every amplitude 0, so that both runs share their corners and time steps.
+
+| Frequency | Reference periods a modulation period | Periods in the window |
+|---|---|---|
+| 2.016 MHz | 124 | 1 |
+| 2.5 MHz | 100 | 1 |
+| 2.976 MHz | 84 | 1 |
+| 6.25 MHz | 40 | 1 |
+| 8.333 MHz | 30 | 2 |
+| 12.5 MHz | 20 | 2 |
+| 15.625 MHz | 16 | 3 |
+
+The amplitude at each frequency is two flash steps of the fit divided by the error transfer of the loop in discrete time at that N, so that the error that the TDC sees is about two steps beyond the dead zone. Near the peak the TDC sees only about a third of the modulation, so the amplitude there is 80 to 90 ps, and 31 ps at 15.6 MHz. The loop in discrete time takes beta at the lock point of the N, rho = 4 gain times the frequency step a code there, and a latency of three cycles from measurement to the DAC, with z = exp(j 2 pi f Tref), C = beta + rho z^-3 / (1 - z^-1), the closed-loop transfer C / (z - 1 + C) and the error transfer (z - 1) / (z - 1 + C).
+
+Each fb edge is paired with the nearest reference edge. In a window the lock-in amplitude of a sequence v[k] sampled once a period is 2 / n times the sum of v[k] exp(-j 2 pi f k Tref). The transfer is the lock-in amplitude of the fb edges of the modulated run less those of the unmodulated run, over that of the reference edges of the one less the other. The bench prints for each point the reference amplitude, the output of each run against the nominal edges, the gain and phase beside those of the loop in discrete time, the lock-in amplitude and the largest magnitude of the error that the TDC saw, and the share of cycles in the window whose flash code was 0. The flash code is read from the recorded thermometer half a period after each reference edge. `bandwidth_mhz` is the -3 dB frequency, interpolated in dB against the logarithm of frequency between the last point above and the first point below it, and a response whose points do not bracket -3 dB fails the bench. `peaking_db` is the largest gain of the points, and 0 when every point lies below 0 dB. Beside them the bench prints the exact figures of the loop in discrete time, and in its log the discrete-time bandwidth interpolated from the same points.
 
 A relock is the rise of `lock` that starts the high level lasting to the next request, after `lock` has fallen at or after the request, so that a pulse of `lock` shorter than that does not count. The slot of 1 us is shorter than the specification's 2 us, so a request with no lasting lock before the next request stops the bench with an error that names it, rather than printing a figure. The cold start's time to lock is read the same way from the start of the run. The flag time is counted from the first missing reference edge, one period after the last. A run in which the flag never comes prints the periods from the first missing edge to the end of the run, which fails the row, and no drift. The drift is the largest change of the ring frequency, N over each fb period, over every fb period that starts at or after the flag and ends within 2 us of it, against the mean of the last four fb periods that end within half a period after the last reference edge. The fb period in which the flag falls is left out of both. It holds the time from the last fb edge to the flag, during which the PFD holds DN with no reference to clear it, and at tt it was 16.5% long at N = 15 and 21% long at N = 8.
 
 A flag latches until reset, so each run ends in one loss and every loss case after lock has its own run from reset. The relock runs reach lock from a warm start, which skips the calibration and the band searches, and the two search runs need the cold start itself up to their loss. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through the warm start and every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
+The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the vtail filter runs beside the two decks of currents that follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 16 runs. The cold start's chain is the longest and takes a free place first.
 
 The relock runs take the cold start's trim and table as software would. The cold start run reads them through the register port in lock, and each relock run writes them back after its reset with the restore bit, inside `BIAS`, so that it reaches lock at N = 15 in about 2.5 us in place of the cold start's 17.5 us (Kumex logic, section Warm start). The bench reads the table from the cold start's record in the same bench run, so the relock runs wait for the cold start, as they did before for its lock time. The two search runs still repeat the cold start up to their loss.
 
