@@ -12,6 +12,12 @@ namespace eval model_fit {
     # trims around the calibrated codes of every corner (67 to 74)
     variable trims {56 72 88}
 
+    # The steering cell's designed shares, 13 and 15 of the ring's 50 units.
+    # The integral gain is set from these and not from the fitted shares,
+    # because software that writes the gain cannot measure steering, and a
+    # gain that followed a slip in the cell would hide it.
+    variable designed_steering {steer_up 0.26 steer_dn 0.30}
+
     # flash taps 1 and 8 and the units of the extension
     variable flash_base 0.25
     variable flash_pitch 0.1224
@@ -476,15 +482,17 @@ proc model_fit::print_fit {parameters} {
 # The logic's integral gain for the design point of the Kumex architecture,
 # Loop: rho = beta^2 / 4.8 for a damping of 1.1. One flash step of error,
 # Tref / 256, adds gain / 64 DAC codes, so rho = 4 gain times the relative
-# frequency step of one code. Beta and that step are the model's own at the
-# lock point of N = 15.
+# frequency step of one code. That step is the model's own at the lock point
+# of N = 15, and beta the one that the designed steering shares give there.
 proc model_fit::integral_gain {parameters} {
+    variable designed_steering
     lassign [model::lock_point $parameters [dict get $parameters trim] 15] band code
     set gains [model::loop_gains $parameters [dict get $parameters trim] $band $code]
-    set rho [expr {[dict get $gains beta] ** 2 / 4.8}]
+    set designed [model::loop_gains [dict merge $parameters $designed_steering] [dict get $parameters trim] $band $code]
+    set rho [expr {[dict get $designed beta] ** 2 / 4.8}]
     set gain [expr {int(round($rho / (4 * [dict get $gains frequency_step])))}]
-    log [format "integral gain %d for rho %.5f at beta %.4f and %.3g of frequency a code" \
-        $gain $rho [dict get $gains beta] [dict get $gains frequency_step]]
+    log [format "integral gain %d for rho %.5f at the designed beta %.4f (fitted %.4f) and %.3g of frequency a code" \
+        $gain $rho [dict get $designed beta] [dict get $gains beta] [dict get $gains frequency_step]]
     if {$gain < 1 || $gain > 63} {
         error "the integral gain $gain lies outside the register's range of 1 to 63"
     }

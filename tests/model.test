@@ -575,9 +575,14 @@ test model-lock-unreachable {a target outside every band fails} -body {
     model::lock_point $model::nominal 67 40
 } -returnCodes error -match glob -result {*no band*}
 
-test model-gain-nominal {the design point gives an integral gain of 11 at the nominal set} -body {
+test model-gain-nominal {the design point gives an integral gain of 18 at the nominal set, from the designed steering} -body {
     model_fit::integral_gain [dict merge $model::nominal {trim 67}]
-} -result 11
+} -result 18
+
+test model-gain-designed {the gain follows the designed steering, not a slip in the fitted share} -body {
+    list [model_fit::integral_gain [dict merge $model::nominal {trim 67 steer_up 0.15 steer_dn 0.15}]] \
+        [model_fit::integral_gain [dict merge $model::nominal {trim 67 dac_ratio 3.98e-4}]]
+} -result {18 10}
 
 test model-gain-beta {beta of the nominal set is gamma times the steering share} -body {
     lassign [model::lock_point $model::nominal 67 15] band code

@@ -111,7 +111,7 @@ Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with t
 | vtail filter | the tail and DAC current after a trim step from 56 to 88, ring_top held | time to 63.2% of the change |
 | Replica, flash step and C unit | the reference buffer starting the 32 C replica, the unloaded unit, one C unit and the first and last flash taps together, at trims 56, 72 and 88 | lines against the inverse tail current, at the trim where the replica meets 4 ns |
 
-The model's trim is the highest at which the fitted replica is shorter than the reference period. The DAC and steering cases run at that trim and its band (design review M4), in a second deck of operating points after the tail's three trims, because the trim comes from the tail's line and the unit delays. Before, they ran at trim 72, while the model ran at its own trim (41 at ss and 103 at ff in one earlier fit). The bench prints the band of that deck as `fit_band`. The logic's integral gain is set for the design point of the architecture (Loop), rho = beta^2 / 4.8, from the model's beta and frequency step a code at N = 15: one flash step adds gain / 64 codes, so rho = 4 gain times that step.
+The model's trim is the highest at which the fitted replica is shorter than the reference period. The DAC and steering cases run at that trim and its band (design review M4), in a second deck of operating points after the tail's three trims, because the trim comes from the tail's line and the unit delays. Before, they ran at trim 72, while the model ran at its own trim (41 at ss and 103 at ff in one earlier fit). The bench prints the band of that deck as `fit_band`. The logic's integral gain is set for the design point of the architecture (Loop), rho = beta^2 / 4.8, from the model's frequency step a code at N = 15 and the beta that the designed steering shares give there, 13 and 15 of the ring's 50 units for UP and DN: one flash step adds gain / 64 codes, so rho = 4 gain times that step. The fitted shares set the model's own steering but not the gain, because software that writes the gain cannot measure steering, and a gain that followed a slip in the cell would keep the loop's damping and hide the slip.
 
 ## Scenarios and figures
 
