@@ -145,51 +145,18 @@ proc model::event_value {events kind {index 1} {default ""}} {
     return $default
 }
 
-# The reference as a pulse source, or as a piecewise linear source with
-# every edge written out when the events modulate its phase. A phase step
-# switches to a second pulse source, shifted by the step, while both are
-# low, and a stop holds the reference low from the first rising edge after
-# it. The edges take at least 1 ps: ngspice merges breakpoints closer than
-# about 5e-5 of the largest step, and an edge of 10 fs lost its corners and
-# was read 33 ps late.
-proc model::reference {start events {edge 1e-12} {until ""}} {
-    variable period
+# The reference as a piecewise linear source, with both corners of every
+# scheduled edge written out, because the solver lands on each of them. A
+# pulse source's corners were not: in a cold start at tt the solver stepped
+# from the start of a 10 ps edge to 22 ps past its end. The edges take at
+# least 1 ps, because ngspice merges breakpoints closer than about 5e-5 of
+# the largest step, and an edge of 10 fs lost its corners and was read
+# 33 ps late.
+proc model::reference {start events edge until} {
     variable shortest_edge
     if {![string is double -strict $edge] || $edge < $shortest_edge} {
         error [format "reference edges of %s s are shorter than %.3g s" $edge $shortest_edge]
     }
-    if {[event_value $events modulate] ne ""} {
-        if {$until eq ""} {
-            error "a modulated reference needs the end of the run"
-        }
-        return [modulated_reference $start $events $edge $until]
-    }
-    set high [expr {$period / 2 - $edge}]
-    set lines {}
-    set pulse "pulse(0 {vdd} [number $start] [number $edge] [number $edge] [number $high] [number $period])"
-    lappend lines "vref_early ref_early 0 $pulse"
-    set level "v(ref_early)"
-    set step_time [event_value $events step]
-    if {$step_time ne ""} {
-        set shift [event_value $events step 2]
-        lappend lines "vref_late ref_late 0 pulse(0 {vdd} [number [expr {$start + $shift}]] [number $edge] [number $edge] [number $high] [number $period])"
-        set cycle [expr {ceil(($step_time - $start) / $period)}]
-        set switch [expr {$start + ($cycle - 0.25) * $period}]
-        set level "(time < [number $switch] ? v(ref_early) : v(ref_late))"
-    }
-    set stop [event_value $events stop]
-    if {$stop ne ""} {
-        set cycle [expr {ceil(($stop - $start) / $period)}]
-        set last [expr {$start + ($cycle - 0.25) * $period}]
-        set level "(time < [number $last] ? $level : 0)"
-    }
-    lappend lines "bref ref 0 v = $level"
-    return [join $lines \n]
-}
-
-# Every edge of the schedule as two corners, the middle of each edge on its
-# scheduled time.
-proc model::modulated_reference {start events edge until} {
     set schedule [reference_schedule $start $events $until $edge]
     set half [expr {0.5 * $edge}]
     set points [list "0 0"]
@@ -212,7 +179,7 @@ proc model::modulated_reference {start events edge until} {
 # start + k T, moved by a step from the edge after the step's time and by
 # each modulation over its cycles, and its falling edge half a period
 # later with the same shift. A stop ends the edges from the first rising
-# edge after it.
+# edge after it, and the reference stays low.
 proc model::reference_schedule {start events until {edge 1e-12}} {
     variable period
     set count [expr {int(ceil(($until - $start) / $period))}]

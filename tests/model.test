@@ -316,17 +316,13 @@ test model-schedule-large {a modulation that would reorder the edges fails} -bod
 } -returnCodes error -match glob -result {*reorder*}
 
 test model-reference-short-edge {an edge shorter than 1 ps fails} -body {
-    model::reference 2e-9 {} 10e-15
+    model::reference 2e-9 {} 10e-15 20e-9
 } -returnCodes error -match glob -result {*shorter than 1e-12*}
 
 test model-reference-modulated {a modulated reference is a piecewise linear source with both corners of every edge} -body {
     set text [model::reference 2e-9 {{modulate 9e-9 6.25e6 40e-12 40}} 1e-12 13e-9]
     string map {\n |} $text
 } -result {vref ref 0 pwl(|+ 0 0 2e-09 0 2.001e-09 {vdd} 4e-09 {vdd}|+ 4.001e-09 0 6e-09 0 6.001e-09 {vdd} 8e-09 {vdd}|+ 8.001e-09 0 1e-08 0 1.0001e-08 {vdd} 1.2e-08 {vdd}|+ 1.2001e-08 0|+ )}
-
-test model-reference-until {a modulated reference without the end of the run fails} -body {
-    model::reference 2e-9 {{modulate 9e-9 6.25e6 40e-12 40}}
-} -returnCodes error -match glob -result {*end of the run*}
 
 test model-edges-known {the largest deviation from the schedule, found last or first} -body {
     list [near 0.5e-12 [model::edge_deviation rise {1e-9 5e-9 9e-9} {1.0001e-9 5.0002e-9 9.0005e-9} 10e-9 1e-12 1e-12] 1e-18] \
@@ -555,16 +551,15 @@ test model-request {a write is sampled by the next rising reference edge} -body 
     list [near 6e-9 [model::request_time 2e-9 5e-9]] [near 6e-9 [model::request_time 2e-9 6e-9]]
 } -result {1 1}
 
-test model-reference-stop {the stop holds the reference low from a quarter period before the next edge} -body {
-    model::reference 2e-9 {{stop 5e-9}}
-} -result {vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-12 1e-12 1.999e-09 4e-09)
-bref ref 0 v = (time < 5e-09 ? v(ref_early) : 0)}
+test model-reference-stop {the stop ends the edges from the first rising edge after it, and the reference stays low} -body {
+    string map {\n |} [model::reference 2e-9 {{stop 5e-9}} 1e-12 20e-9]
+} -result {vref ref 0 pwl(|+ 0 0 2e-09 0 2.001e-09 {vdd} 4e-09 {vdd}|+ 4.001e-09 0|+ )}
 
 # lock point and gains of the nominal set
 
-test model-reference-edge {an edge of 10 ps shortens the high level by as much, and a step's source takes it too} -body {
-    model::reference 2e-9 {{step 10e-9 50e-12}} 10e-12
-} -result "vref_early ref_early 0 pulse(0 {vdd} 2e-09 1e-11 1e-11 1.99e-09 4e-09)\nvref_late ref_late 0 pulse(0 {vdd} 2.05e-09 1e-11 1e-11 1.99e-09 4e-09)\nbref ref 0 v = (time < 9e-09 ? v(ref_early) : v(ref_late))"
+test model-reference-edge {an edge of 10 ps is centred on its time, and a step moves the edges after it} -body {
+    string map {\n |} [model::reference 2e-9 {{step 7e-9 50e-12}} 10e-12 14e-9]
+} -result {vref ref 0 pwl(|+ 0 0 2e-09 0 2.01e-09 {vdd} 4e-09 {vdd}|+ 4.01e-09 0 6e-09 0 6.01e-09 {vdd} 8e-09 {vdd}|+ 8.01e-09 0 1.005e-08 0 1.006e-08 {vdd} 1.205e-08 {vdd}|+ 1.206e-08 0|+ )}
 
 test model-lock-nominal {the nominal set locks N = 15 at band 5 near code 391} -body {
     lassign [model::lock_point $model::nominal 67 15] band code

@@ -21,7 +21,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 
 The reference is a source whose corners the solver lands on, and its edges take at least 1 ps. ngspice merges breakpoints closer than about 5e-5 of the largest time step, so an edge of 10 fs lost its corners and was read 33 ps late at six edges of one run (design review M1). The phase response runs take 1 ps edges, the default, and the runs of the whole logic take 10 ps. In the runs of the whole logic the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block.
 
-Without a modulation the reference is a pulse source. A phase step switches to a second source, shifted by the step, while both are low, and a stop holds the reference low from the first rising edge after the stated time. A run with a phase modulation has a piecewise linear source instead, with both corners of every edge written out from the schedule.
+The reference is a piecewise linear source with both corners of every edge written out from its schedule. A phase step moves every edge from the first rising edge after the stated time, a modulation moves each edge of its cycles, and a stop ends the edges from the first rising edge after the stated time. A pulse source served before, but in a cold start at tt its corners were not always landed, and the solver stepped from the start of a 10 ps edge to 22 ps past its end, so the logic read that edge 28 ps late. The piecewise linear source costs about 5% more CPU in a run of the whole logic, where it holds some 26000 corners.
 
 Every run folder holds the schedule of its reference edges in `reference.txt`, the middle of each rising and falling edge. When a run is read, each edge that the logic's record shows must lie between 1 ps before and half the edge time plus 2 ps after its scheduled time, because the logic's bridge fires at the first time point past half the supply and a picosecond later, and no other edge may appear. The phase response runs also hold the crossings of half the supply in their wave to within 0.1 ps of the schedule. A run whose reference leaves its schedule fails.
 
@@ -46,7 +46,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 
 | Item | Model | Reason |
 |---|---|---|
-| Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the 50 ps response is slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
+| Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the response to a 50 ps step, the measurement that the phase modulation replaced, was slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
 | Steering | acts at once, for the exact pulse width | as above |
 | Switch, PLL side | clocked by fb | the ring clock is an event-domain node that only the loss detector reads |
 | Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | a cell without the bypass leaves nothing to measure |
@@ -56,7 +56,7 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 
 Mode `kumex` runs the whole logic through `kumex_cosim` (`build/rtl/kumex_cosim.vvp`), wired to its packing as `doc/logic.md` gives it. The register port and `rst_n` come from a d_source table, so that they need no bridges. Only the outputs that a block reads are bridged to analog nodes (unary and binary controls, `ext_on`, `trim`, `band`, `p`, `gate`, `fast`, `sel` and `ref_lost`), because every bridge is evaluated at every time step. The rest stay digital and are recorded.
 
-Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with the lock code of the model at the chosen N and the gain of the parameters, with trim, band and N held by sources. The bandwidth runs use it, because the logic's integral path is the same RTL in both and the sequencer has no part in the response to a phase step in lock.
+Mode `datapath` runs the integral path alone through `loop_cosim`, loaded with the lock code of the model at the chosen N and the gain of the parameters, with trim, band and N held by sources. The bandwidth runs use it, because the logic's integral path is the same RTL in both and the sequencer has no part in the phase response in lock.
 
 ## Library
 
@@ -123,7 +123,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
 
-The phase response is measured with a sinusoidal phase modulation of the reference (design review M1 and Q2). Each response run holds seven segments in turn, each a settling part of at least 32 cycles and then a lock-in window of whole modulation periods, both whole half periods long, so that the reference's phase returns to its schedule at every joint. The sign of each segment's amplitude keeps the phase's slope from turning at a joint, which keeps the settling short. The unmodulated run has the same piecewise linear source with every amplitude 0, so that both runs share their corners and time steps.
+The phase response is measured with a sinusoidal phase modulation of the reference (design review M1 and Q2). Each response run holds seven segments in turn, each a settling part of at least 32 cycles and then a lock-in window of whole modulation periods, both whole half periods long, so that the reference's phase returns to its schedule at every joint. The sign of each segment's amplitude keeps the phase's slope from turning at a joint, which keeps the settling short. The unmodulated run has the same source with every amplitude 0, so that both runs share their corners and time steps.
 
 | Frequency | Reference periods a modulation period | Periods in the window |
 |---|---|---|
@@ -153,7 +153,57 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ## Results
 
-The tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER` on this tree with the whole bench, on a machine shared with other runs, from a checkout whose path holds capitals. The ss column is the same bench with `KUMEX_JOBS=2` on an earlier tree, and it was not run again on this one. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
+### Phase response
+
+The tt column is the whole bench, `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, and the ss and ff columns are the fit and the phase response alone, `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER`, all on this tree on a machine shared with other runs. The fit is on the schematic netlists (transistors) and the response on the model. The discrete-time figures come from the fitted beta, the rho of the integral gain and a latency of three cycles.
+
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| model's trim, N = 15 band of the fit | 75, 5 | 42, 5 | 104, 5 |
+| steering, UP and DN, of the rail current | +27.51%, -28.01% | +25.99%, -26.11% | +27.25%, -29.30% |
+| DAC gain at the N = 15 lock code, of the tail current a code | 197.6 ppm | 142.0 ppm | 227.9 ppm |
+| integral gain | 18 | 24 | 16 |
+| beta over N | 0.221 to 0.229 | 0.201 to 0.213 | 0.231 to 0.240 |
+| bandwidth over N (`bandwidth_mhz`) | 10.09 to 10.35 MHz | 9.26 to 9.75 MHz | 10.42 to 10.76 MHz |
+| discrete time, over N (`discrete_bandwidth_mhz`) | 10.54 to 10.88 MHz | 9.71 to 10.20 MHz | 10.95 to 11.36 MHz |
+| peaking over N (`peaking_db`) | 1.35 to 1.43 dB | 1.46 to 1.61 dB | 1.32 to 1.40 dB |
+| discrete time, over N (`discrete_peaking_db`) | 1.35 to 1.42 dB | 1.49 to 1.62 dB | 1.31 to 1.37 dB |
+| modulation at 2.0, 3.0 and 15.6 MHz over N | 153 to 159, 85 to 89, 31.3 to 31.5 ps | 142 to 152, 78 to 83, 31.2 to 31.5 ps | 156 to 164, 88 to 92, 30.9 to 31.1 ps |
+| error that the TDC saw, lock-in amplitude (`modulation_error_ps`) | 30.7 to 31.6 ps | 31.0 to 32.0 ps | 30.1 to 31.0 ps |
+| cycles with flash code 0 (`modulation_zero_share`) | 10 to 19% | 10 to 20% | 10 to 23% |
+| reference edges off their schedule, wave and the logic's record | at most 0.005 ps and 1.45 ps | at most 0.005 ps and 1.50 ps | at most 0.005 ps and 1.41 ps |
+| CPU, fit (`fit_cpu_s`) | TT_FIT s | 77.8 s | 93.7 s |
+| CPU, phase response, 16 runs (`response_cpu_s`) | TT_RESPONSE s | 216.7 s | 216.7 s |
+
+The measured bandwidth lies 0.4 to 0.5 MHz under the loop in discrete time at every corner and N, and the peaking within 0.05 dB of it. The points at 12.5 and 15.6 MHz lie 0.3 to 0.5 dB under the discrete-time gain. The error lies at about two flash steps at every point, and its largest magnitude in a window is within 2.5 ps of its lock-in amplitude. The unmodulated run's output at each frequency was at most 0.11 ps.
+
+| Point at N = 15, tt | Modulation | Gain, phase | Discrete time | Error | Code 0 |
+|---|---|---|---|---|---|
+| 2.016 MHz | 152.5 ps | +1.15 dB, -7.8 deg | +1.15 dB, -8.1 deg | 31.1 ps | 16% |
+| 2.5 MHz | 108.9 ps | +1.33 dB, -12.5 deg | +1.34 dB, -12.6 deg | 31.2 ps | 16% |
+| 2.976 MHz | 85.1 ps | +1.38 dB, -17.4 deg | +1.40 dB, -17.3 deg | 31.4 ps | 14% |
+| 6.25 MHz | 41.7 ps | -0.07 dB, -43.4 deg | -0.10 dB, -44.6 deg | 30.7 ps | 18% |
+| 8.333 MHz | 36.3 ps | -1.69 dB, -55.6 deg | -1.55 dB, -55.5 deg | 31.4 ps | 13% |
+| 12.5 MHz | 32.4 ps | -4.49 dB, -68.5 deg | -4.17 dB, -69.1 deg | 31.1 ps | 10% |
+| 15.625 MHz | 31.3 ps | -6.22 dB, -74.3 deg | -5.75 dB, -75.6 deg | 30.9 ps | 15% |
+
+The fb edge takes 20 time steps over its 20 ps in the response runs. At tt with 100 steps the response group took 408.5 CPU s, and the bandwidth at N = 8 and 12 moved by at most 0.07 MHz and the peaking by 0.03 dB against 20 steps. On the tree before these changes the same command at tt gave `fit_cpu_s` = 53.2, `response_cpu_s` = 130.2, `bench_cpu_s` = 204 and `bench_wall_s` = 118 s, against 61.0, 198.7, 299 and 177 s with the modulation at tt, so the fit adds about 8 CPU s a corner for its second deck of currents and the response about 70 CPU s, and reading the waves adds about 20 s to the bench's own process.
+
+### Steering fault
+
+The fault `steering_share_fins` was applied to a scratch copy of this tree (`cp -a`, then `patch -p1 < tests/faults/steering_share_fins.patch` and `make netlist`), and the fit and phase response ran there at ss with `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner ss_0p665v_125c`. The clean column is the same command on this tree. It was not run at tt or ff, where the clean peaking lies within 0.3 dB of the ss figure.
+
+| Figure at ss | Clean | Under the fault |
+|---|---|---|
+| steering, UP and DN | +25.99%, -26.11% | FAULT_STEER |
+| beta at N = 15, fitted | 0.201 | FAULT_BETA |
+| integral gain | 24 | FAULT_GAIN |
+| bandwidth over N | 9.26 to 9.75 MHz | FAULT_BW |
+| peaking over N | 1.46 to 1.61 dB | FAULT_PK, failing the row |
+
+With the integral gain set from the fitted beta, as before, the same fault gave a gain of 10, 6.26 to 6.58 MHz and at most 1.25 dB at ss, inside both rows (design note The steering fault hidden by an integral gain fitted to it).
+
+The tables after the phase response come from earlier trees, which fitted the DAC and steering at trim 72 and measured the response from phase steps. Their tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER` with the whole bench, on a machine shared with other runs, from a checkout whose path holds capitals. The ss column is the same bench with `KUMEX_JOBS=2` on a tree earlier still. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C, earlier tree | ff 0.735 V -40 C |
 |---|---|---|---|
@@ -165,9 +215,6 @@ The tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --c
 | vtail filter time constant, bypass | 1.376 us, 24.3 ns | 0.902 us, 27.1 ns | 1.705 us, 24.6 ns |
 | integral gain | 18 | 19 | 17 |
 | beta over N | 0.221 to 0.229 | 0.203 to 0.216 | 0.230 to 0.240 |
-| bandwidth, 3 ps step, over N | 6.71 to 11.81 MHz | 6.48 to 10.47 MHz | 10.21 to 12.43 MHz |
-| bandwidth, 50 ps step, over N | 8.78 to 9.90 MHz | 7.70 to 8.27 MHz | 10.29 to 11.08 MHz |
-| peaking, both steps, over N | at most 0.47 dB | at most 0.04 dB | at most 0.84 dB |
 | cold start to lasting lock | 17.44 us | 17.70 us | 17.88 us |
 | relock, all 58 requests | 0.296 to 0.320 us | 0.296 to 0.324 us | 0.296 to 0.324 us |
 | loss flag, six cases | 0.66 to 1.30 periods | 0.75 to 1.13 periods | 0.68 to 1.25 periods |
@@ -201,6 +248,6 @@ These tables come from runs before the relock runs took a warm start. With the w
 | `bench_cpu_s` | 1160 | 1147 | 1364 |
 | wall time with four runs at once (`bench_wall_s`) | 397 s | 376 s | 486 s |
 
-At ff the run ended with the bandwidth row unmet at 12.43 MHz at N = 12, as in the table above.
+At ff that run ended with the bandwidth row unmet at 12.43 MHz at N = 12, from the 3 ps step that the phase modulation replaced.
 
 At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 10.4 minutes here. An earlier run of this bench at tt, on a busier machine, gave 1195.1 CPU seconds in its runs, so the load moves the runner's account by about 10% as well.
