@@ -171,9 +171,11 @@ The tt column is the whole bench, `KUMEX_JOBS=2 signoff sim signoff/kumex.toml m
 | modulation at 2.0, 3.0 and 15.6 MHz over N | 153 to 159, 85 to 89, 31.3 to 31.5 ps | 142 to 152, 78 to 83, 31.2 to 31.5 ps | 156 to 164, 88 to 92, 30.9 to 31.1 ps |
 | error that the TDC saw, lock-in amplitude (`modulation_error_ps`) | 30.7 to 31.6 ps | 31.0 to 32.0 ps | 30.1 to 31.0 ps |
 | cycles with flash code 0 (`modulation_zero_share`) | 10 to 19% | 10 to 20% | 10 to 23% |
-| reference edges off their schedule, wave and the logic's record | at most 0.005 ps and 1.45 ps | at most 0.005 ps and 1.50 ps | at most 0.005 ps and 1.41 ps |
-| CPU, fit (`fit_cpu_s`) | TT_FIT s | 77.8 s | 93.7 s |
-| CPU, phase response, 16 runs (`response_cpu_s`) | TT_RESPONSE s | 216.7 s | 216.7 s |
+| reference edges off their schedule, wave and the logic's record | at most 0.005 ps and 1.50 ps | at most 0.005 ps and 1.50 ps | at most 0.005 ps and 1.41 ps |
+| CPU, fit (`fit_cpu_s`) | 51.1 s | 77.8 s | 93.7 s |
+| CPU, phase response, 16 runs (`response_cpu_s`) | 203.1 s | 216.7 s | 216.7 s |
+
+The whole bench at tt met every row of the model on this tree. Its cold start locked at 17.51 us, the relock took 0.296 to 0.320 us over the 58 requests, the loss flag came after 0.71 to 1.31 periods with a drift of 0.12 to 0.19%, and the jitter estimate gave 2.19 ps. Its runs took 819.6 CPU s (`runs_cpu_s`): 51.1 in the fit, 203.1 in the phase response, 101.0 in the cold start, 275.9 in the relock runs, 70.1 in the two search losses and 118.4 in the jitter estimate, with `bench_cpu_s` = 881 and 477 s of wall time with two runs at once. Every run's reference held its schedule.
 
 The measured bandwidth lies 0.4 to 0.5 MHz under the loop in discrete time at every corner and N, and the peaking within 0.05 dB of it. The points at 12.5 and 15.6 MHz lie 0.3 to 0.5 dB under the discrete-time gain. The error lies at about two flash steps at every point, and its largest magnitude in a window is within 2.5 ps of its lock-in amplitude. The unmodulated run's output at each frequency was at most 0.11 ps.
 
@@ -187,7 +189,16 @@ The measured bandwidth lies 0.4 to 0.5 MHz under the loop in discrete time at ev
 | 12.5 MHz | 32.4 ps | -4.49 dB, -68.5 deg | -4.17 dB, -69.1 deg | 31.1 ps | 10% |
 | 15.625 MHz | 31.3 ps | -6.22 dB, -74.3 deg | -5.75 dB, -75.6 deg | 30.9 ps | 15% |
 
-The fb edge takes 20 time steps over its 20 ps in the response runs. At tt with 100 steps the response group took 408.5 CPU s, and the bandwidth at N = 8 and 12 moved by at most 0.07 MHz and the peaking by 0.03 dB against 20 steps. On the tree before these changes the same command at tt gave `fit_cpu_s` = 53.2, `response_cpu_s` = 130.2, `bench_cpu_s` = 204 and `bench_wall_s` = 118 s, against 61.0, 198.7, 299 and 177 s with the modulation at tt, so the fit adds about 8 CPU s a corner for its second deck of currents and the response about 70 CPU s, and reading the waves adds about 20 s to the bench's own process.
+The fb edge takes 20 time steps over its 20 ps in the response runs. At tt with 100 steps the response group took 408.5 CPU s, and against 20 steps the bandwidth at N = 8 and 12 moved by at most 0.07 MHz and the peaking by 0.03 dB. `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` gave these costs on the tree before the modulation and the fit at the model's trim, and with both.
+
+| Cost at tt | Before | With the modulation |
+|---|---|---|
+| fit (`fit_cpu_s`) | 53.2 s | 61.0 s |
+| phase response (`response_cpu_s`) | 130.2 s | 198.7 s |
+| the bench's process and its children (`bench_cpu_s`) | 204 s | 299 s |
+| wall time with two runs at once (`bench_wall_s`) | 118 s | 177 s |
+
+The second deck of currents adds about 8 CPU s to the fit, the modulation about 70 CPU s to the response, and reading the waves about 20 s to the bench's own process, about 95 CPU s a corner in all.
 
 ### Steering fault
 
