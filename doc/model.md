@@ -202,15 +202,16 @@ The second deck of currents adds about 8 CPU s to the fit, the modulation about 
 
 ### Steering fault
 
-The fault `steering_share_fins` was applied to a scratch copy of this tree (`cp -a`, then `patch -p1 < tests/faults/steering_share_fins.patch` and `make netlist`), and the fit and phase response ran there at ss with `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner ss_0p665v_125c`. The clean column is the same command on this tree. It was not run at tt or ff, where the clean peaking lies within 0.3 dB of the ss figure.
+The fault `steering_share_fins` was applied to a scratch copy of this tree (`cp -a`, then `patch -p1 < tests/faults/steering_share_fins.patch` and `make netlist`), and the fit and phase response ran there at ss with `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner ss_0p665v_125c`. The clean column is the same command on this tree. It was not run at tt or ff. The gain follows the designed steering and the fitted DAC step, so the fault raises the gain a little and lowers beta to two thirds, and the loop peaks.
 
 | Figure at ss | Clean | Under the fault |
 |---|---|---|
-| steering, UP and DN | +25.99%, -26.11% | FAULT_STEER |
-| beta at N = 15, fitted | 0.201 | FAULT_BETA |
-| integral gain | 24 | FAULT_GAIN |
-| bandwidth over N | 9.26 to 9.75 MHz | FAULT_BW |
-| peaking over N | 1.46 to 1.61 dB | FAULT_PK, failing the row |
+| model's trim | 42 | 43 |
+| steering, UP and DN | +25.99%, -26.11% | +16.79%, -17.90% |
+| beta at N = 15, fitted | 0.201 | 0.133 |
+| integral gain | 24 | 27 |
+| bandwidth over N | 9.26 to 9.75 MHz | 7.19 to 7.52 MHz |
+| peaking over N | 1.46 to 1.61 dB | 2.80 to 3.06 dB, every N failing the row |
 
 With the integral gain set from the fitted beta, as before, the same fault gave a gain of 10, 6.26 to 6.58 MHz and at most 1.25 dB at ss, inside both rows (design note The steering fault hidden by an integral gain fitted to it).
 
