@@ -19,7 +19,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
 | `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
 
-The reference is a source whose corners the solver lands on, and its edges take at least 1 ps. ngspice merges breakpoints closer than about 5e-5 of the largest time step, so an edge of 10 fs lost its corners and was read 33 ps late at six edges of one run (design review M1). The phase response runs take 1 ps edges, the default, and the runs of the whole logic take 10 ps. In the runs of the whole logic the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block.
+Reference edges take at least 1 ps. ngspice merges breakpoints closer than about 5e-5 of the largest time step, so an edge of 10 fs lost its corners and was read 33 ps late at six edges of one run (design review M1). The phase response runs take 1 ps edges, the default, and the runs of the whole logic take 10 ps. In the runs of the whole logic the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block.
 
 The reference is a piecewise linear source with both corners of every edge written out from its schedule. A phase step moves every edge from the first rising edge after the stated time, a modulation moves each edge of its cycles, and a stop ends the edges from the first rising edge after the stated time. A pulse source served before, but in a cold start at tt its corners were not always landed, and the solver stepped from the start of a 10 ps edge to 22 ps past its end, so the logic read that edge 28 ps late. The piecewise linear source costs about 5% more CPU in a run of the whole logic, where it holds some 26000 corners.
 
@@ -202,7 +202,7 @@ The second deck of currents adds about 8 CPU s to the fit, the modulation about 
 
 ### Steering fault
 
-The fault `steering_share_fins` was applied to a scratch copy of this tree (`cp -a`, then `patch -p1 < tests/faults/steering_share_fins.patch` and `make netlist`), and the fit and phase response ran there at ss with `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner ss_0p665v_125c`. The clean column is the same command on this tree. It was not run at tt or ff. The gain follows the designed steering and the fitted DAC step, so the fault raises the gain a little and lowers beta to two thirds, and the loop peaks.
+The fault `steering_share_fins` was applied to a scratch copy of this tree without its simulation results (`patch -p1 < tests/faults/steering_share_fins.patch`, then `make netlist`), and the fit and phase response ran there at ss with `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner ss_0p665v_125c`. The clean column is the same command on this tree. It was not run at tt or ff. The gain follows the designed steering and the fitted DAC step, so the fault raises the gain a little and lowers beta to two thirds, and the loop peaks.
 
 | Figure at ss | Clean | Under the fault |
 |---|---|---|
@@ -215,7 +215,9 @@ The fault `steering_share_fins` was applied to a scratch copy of this tree (`cp 
 
 With the integral gain set from the fitted beta, as before, the same fault gave a gain of 10, 6.26 to 6.58 MHz and at most 1.25 dB at ss, inside both rows (design note The steering fault hidden by an integral gain fitted to it).
 
-The tables after the phase response come from earlier trees, which fitted the DAC and steering at trim 72 and measured the response from phase steps. Their tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER` with the whole bench, on a machine shared with other runs, from a checkout whose path holds capitals. The ss column is the same bench with `KUMEX_JOBS=2` on a tree earlier still. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
+### Earlier runs
+
+The tables below come from earlier trees, which fitted the DAC and steering at trim 72 and measured the response from phase steps. Their tt and ff columns are `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER` with the whole bench, on a machine shared with other runs, from a checkout whose path holds capitals. The ss column is the same bench with `KUMEX_JOBS=2` on a tree earlier still. The fit is on the schematic netlists (transistors), everything after it on the model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C, earlier tree | ff 0.735 V -40 C |
 |---|---|---|---|
