@@ -5,6 +5,7 @@ source [file join $root scripts fit.tcl]
 source [file join $root scripts oscillator_fit.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts stimulus.tcl]
+source [file join $root scripts model_fit.tcl]
 
 namespace eval loop {
     variable root $::root
@@ -23,13 +24,14 @@ namespace eval loop {
     variable judged_cycles 16
     variable settle_offset 32
 
-    # The case from the lock code settles well within its 50 cycles. The case
+    # The case from the lock code settles well within 50 cycles and runs 60,
+    # the fewest over which the model is compared with it. The case
     # 32 codes off runs until the logic's lock detector declares lock, as the
     # chip does after a relock: its integral path slews at a saturated flash
     # for up to 55 cycles at ff, and the detector then needs 64 cycles with
     # the flash within 2 steps. Its bound of 150 cycles is the relock budget
     # of 0.6 us, and a case that reaches it without lock fails.
-    variable settle_cycles {lock_transient 50 offset_transient 150}
+    variable settle_cycles {lock_transient 60 offset_transient 150}
     variable until_lock {offset_transient}
 
     # The settling decks hold the time step to the shape's step from 150 ps
@@ -47,18 +49,30 @@ namespace eval loop {
 
     # transistor run
     variable transistor_cycles 10
+
+    # The spine of the top level in a ten-cycle deck nearly doubled its CPU
+    # (40.8 to 75.1 s for the lock code run at tt, with 298 rejected time
+    # points against 1296), so the ten-cycle decks load the switch output
+    # with the input of the spine's first buffer, 2.7 fF (design review
+    # M6), and the spine runs alone from the switch output of the run
+    # without a step.
+    variable spine_input 2.7e-15
     variable transistor_step 50e-12
     variable ring_settle 3e-9
 
-    # The lock code search on transistors stops when the free-running fb
-    # period is within lock_drift of the reference period, or after
-    # lock_searches runs beyond the first. The largest time step alone moves
-    # that period by about 1 ps (4001.00, 4000.62 and 4000.10 ps at 5, 3
-    # and 2 ps at tt, N = 15, one code), so a tighter bound chases the
-    # solver, and each extra run can stop and send the whole group to the
-    # next shape.
+    # The lock code search runs with the PFD working at zero error and
+    # ends when the drift is within lock_drift a cycle, or fails after
+    # lock_searches codes. The largest time step alone moves the fb period
+    # by about 1 ps (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at
+    # tt, N = 15, one code), so a tighter bound chases the solver. The
+    # zero-error run that gives the first code runs zero_error_cycles.
     variable lock_drift 1.5e-12
     variable lock_searches 2
+    variable zero_error_cycles 4
+
+    # the model bench's model against the settling runs, over at least
+    # model_cycles reference cycles of each case
+    variable model_cycles 60
 
     # the logic's d_cosim ports, each most significant bit first
     variable logic_inputs {
@@ -647,7 +661,7 @@ proc loop::match_transistors {corner dir trim fit} {
         list $run [expr {$divide / ([lindex $fb_edges $index+1] - [lindex $fb_edges $index])}]
     }] result shape
     lassign $result run measured
-    set fitted [model_frequency $fit $code]
+    set fitted [fitted_frequency $fit $code]
     set matched $fit
     dict set matched f_center [expr {[dict get $fit f_center] * $measured / $fitted}]
     dict set matched lock [expr {$code + ($divide / $period - $measured) / [dict get $fit dac_gain]}]
@@ -786,7 +800,8 @@ proc loop::settle_result {dir name table vdd cycles {log ""}} {
     log [format "settling run %s: first error %.1f ps, largest |error| over the last %d of %d cycles %.2f ps, %d slips, final accumulator %d (code %.3f) and residue %d" \
         $name [expr {[lindex $errors 0] * 1e12}] $judged_cycles [llength $ref_edges] [expr {$phase_error * 1e12}] $slips \
         [lindex $state 0] [expr {[lindex $state 0] / 64.0}] [lindex $state 1]]
-    dict create phase_error $phase_error slips $slips code $final_code state $state cycles [llength $ref_edges] lock_cycle $lock_cycle
+    dict create phase_error $phase_error slips $slips code $final_code state $state cycles [llength $ref_edges] \
+        lock_cycle $lock_cycle errors $errors
 }
 
 # The reference edge, counted from 1, at which lock was declared: the last
@@ -926,6 +941,7 @@ proc loop::transistor_ports {} {
 proc loop::transistor_deck {corner trim band state gain reference_start gate_on load_end stop shape} {
     variable root
     variable divide
+    variable spine_input
     set lines {}
     lappend lines "* transistor run"
     lappend lines ".include [dict get $corner header]"
@@ -942,8 +958,9 @@ proc loop::transistor_deck {corner trim band state gain reference_start gate_on 
     lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
     lappend lines "vref_lost ref_lost 0 0"
     lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
-    lappend lines "* the first spine buffer's input"
-    lappend lines "cclock_out clock_out 0 '1f*cscale'"
+    lappend lines "* the wire and the input of the spine's first buffer"
+    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
+    lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
     lappend lines [logic $state $gain $load_end]
     lappend lines ".ic v(xloop.ring_out)=0"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
@@ -1005,37 +1022,67 @@ proc loop::ring_slips {errors ring_period} {
     return $worst
 }
 
-# Reference spur of a clock from its rising edges over a whole number of
-# reference periods: a parabola, which takes up the loop's remaining drift,
-# and a sinusoid at the reference frequency fitted together to the edge times, and the sideband of that
-# phase modulation against the carrier, 20 log10(pi f_clock dt) for a peak
-# deviation dt.
-proc loop::reference_spur {edges reference_period} {
+# Sideband of a clock's phase modulation at a frequency, from its rising
+# edges over a whole number of reference periods: a parabola, which takes up
+# the loop's remaining drift, and a sinusoid at the frequency fitted together
+# to the edge times, and the sideband against the carrier, 20 log10(pi
+# f_clock dt) for a peak deviation dt.
+proc loop::sideband {edges reference_period frequency} {
     measure::check_list "clock edges" $edges 16
     measure::check_increasing "clock edges" $edges
-    set count [llength $edges]
-    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
-    set periods [expr {int(floor($span / $reference_period + 1e-9))}]
-    if {$periods < 2} {
-        error "the edges span [format %.3g [expr {$span / $reference_period}]] reference periods, the spur needs 2"
-    }
+    measure::check_number frequency $frequency
+    set periods [spur_periods $edges $reference_period]
     set end [expr {[lindex $edges 0] + $periods * $reference_period}]
     set kept [lmap edge $edges {expr {$edge < $end - 1e-15 ? $edge : [break]}}]
-    set count [llength $kept]
     set pi [expr {acos(-1)}]
     set rows {}
     set k 0
     foreach edge $kept {
-        set angle [expr {2 * $pi * ($edge - [lindex $kept 0]) / $reference_period}]
+        set angle [expr {2 * $pi * $frequency * ($edge - [lindex $kept 0])}]
         lappend rows [list 1.0 $k [expr {$k * $k}] [expr {cos($angle)}] [expr {sin($angle)}]]
         incr k
     }
     lassign [fit::least_squares $rows $kept] start clock_period drift cosine sine
     set peak [expr {hypot($cosine, $sine)}]
     if {$peak == 0} {
-        error "the edges carry no deviation at the reference frequency"
+        error "the edges carry no deviation at [format %.4g $frequency] Hz"
     }
     expr {20 * log10($pi * $peak / $clock_period)}
+}
+
+# whole reference periods that the edges span, at least 2
+proc loop::spur_periods {edges reference_period} {
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    set periods [expr {int(floor($span / $reference_period + 1e-9))}]
+    if {$periods < 2} {
+        error "the edges span [format %.3g [expr {$span / $reference_period}]] reference periods, the spur needs 2"
+    }
+    return $periods
+}
+
+proc loop::reference_spur {edges reference_period} {
+    sideband $edges $reference_period [expr {1.0 / $reference_period}]
+}
+
+# The method's floor beside the reference spur: the same fit on the same
+# edges at the frequencies one and two cycles of the window either side of
+# the reference, the highest of the four. A sinusoid at these frequencies
+# is orthogonal to the reference's over the window.
+proc loop::spur_floor {edges reference_period} {
+    measure::check_list "clock edges" $edges 16
+    set periods [spur_periods $edges $reference_period]
+    set levels {}
+    foreach offset {-2 -1 1 2} {
+        lappend levels [sideband $edges $reference_period \
+            [expr {($periods + $offset) / double($periods * $reference_period)}]]
+    }
+    measure::worst $levels max
+}
+
+# the fitted ring's frequency at a code from its tail and DAC current
+proc loop::fitted_frequency {fit code} {
+    oscillator_fit::frequency $fit [dict get $fit band] \
+        [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]
 }
 
 # The state that loads a code with its fraction, residue zero
@@ -1133,273 +1180,461 @@ proc loop::settled_run {free} {
     dict set free mean_period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
 }
 
-# The lock code search on transistors. Its first run is the lock code run,
-# where that ran at this shape. While the fb period differs from the
-# reference period by more than lock_drift, the next run goes to the lock
-# code of the match, then up to lock_searches times to a code found from
-# the last two codes on transistors. The last run of the search is the
-# free-running run that the paired runs follow.
+# The drift a cycle of a run with the PFD working at zero error, from its
+# phase errors: the change of each cycle less the proportional correction
+# of the error before it, e(k+1) - (1 - beta) e(k), averaged over the
+# cycles from the given edge on. A positive drift is an fb period longer
+# than the reference period.
+proc loop::zero_error_drift {errors beta from} {
+    measure::check_list "phase errors" $errors [expr {$from + 2}]
+    measure::check_number beta $beta
+    if {$beta <= 0 || $beta >= 1} {
+        error "beta is $beta, not between 0 and 1"
+    }
+    set sum 0.0
+    set count 0
+    for {set k $from} {$k + 1 < [llength $errors]} {incr k} {
+        set sum [expr {$sum + [lindex $errors $k+1] - (1 - $beta) * [lindex $errors $k]}]
+        incr count
+    }
+    expr {$sum / $count}
+}
+
+# The ring frequency with the PFD working at zero error, from the drift a
+# cycle
+proc loop::drift_frequency {drift} {
+    variable period
+    variable divide
+    expr {$divide / ($period + $drift)}
+}
+
+# The placed fb edges at another loaded code than the free-running run's.
+# The ring's phase starts at time zero, and until the first reference edge
+# the logic holds the DAC at the loaded code, where the ring runs at the
+# free-running frequency moved by the fit's DAC gain.
+proc loop::placed_edges {placement code dac_gain} {
+    set frequency [dict get $placement frequency]
+    set moved [expr {$frequency + ($code - [dict get $placement code]) * $dac_gain}]
+    if {$moved <= 0} {
+        error "the DAC gain moves the ring to [format %.4g $moved] Hz at code $code"
+    }
+    lmap edge [lrange [dict get $placement edges] 0 1] {expr {$edge * $frequency / $moved}}
+}
+
+# The free-running run that places the fb edges at the fitted code: the lock
+# code run where it ran at this shape, or else a run at the same code
+proc loop::placement {corner dir trim fit shape} {
+    variable divide
+    set code [dict get $fit code]
+    if {[dict get $fit code_shape] ne $shape || [catch {settled_run [dict get $fit code_run]} settled]} {
+        set settled [settled_run [free_run $corner $dir free_running $trim [dict get $fit band] [code_state $code] \
+            [dict get $fit gain] $shape]]
+    }
+    dict set settled code $code
+    dict set settled frequency [expr {$divide / [dict get $settled mean_period]}]
+    return $settled
+}
+
+# Writes a run of every block on transistors from a state, in which the
+# first reference edge reaches the PFD the step ahead of the placed fb edge
+# (behind it for a negative step) and the PFD is gated until half a period
+# before that edge. With load held the logic loads its state throughout, so
+# that the DAC holds the loaded code. Returns {folder deck first_ref}.
+proc loop::placed_run {corner dir name trim fit state placed buffer_delay step cycles shape {held 0}} {
+    variable period
+    set target [lindex $placed 0]
+    set first_ref [expr {$target - $step}]
+    set reference_start [expr {$first_ref - $buffer_delay - 10e-12}]
+    set stop [expr {$first_ref + ($cycles - 0.5) * $period}]
+    set load_end [expr {$held ? $stop : $first_ref + $period + 1e-9}]
+    set folder [spice::folder $dir $name]
+    spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim [dict get $fit band] $state \
+        [dict get $fit gain] $reference_start [expr {$target - $period / 2}] $load_end $stop $shape]
+    list $folder transistor.cir $first_ref
+}
+
+# reference and fb edges of a placed run over its cycles, their phase
+# errors and slips
+proc loop::placed_result {dir name vdd cycles} {
+    variable period
+    variable divide
+    set table [read_table [file join $dir $name transistor.dat]]
+    set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$cycles - 1}]]
+    set fb_edges [edges $table v(fb) $vdd]
+    if {[llength $ref_edges] < $cycles} {
+        error "the run $name gives [llength $ref_edges] reference edges, not $cycles"
+    }
+    set from [expr {[lindex $ref_edges 0] - $period / 2}]
+    set to [expr {[lindex $ref_edges end] + $period / 2}]
+    set errors [measure::phase_errors $ref_edges $fb_edges]
+    set slips [larger_slips [measure::cycle_slips $ref_edges $fb_edges $from $to] \
+        [ring_slips $errors [expr {$period / $divide}]]]
+    log [format "%s run: errors %s ps, %d slips" [string map {_ " "} $name] \
+        [join [lmap error $errors {format %.1f [expr {$error * 1e12}]}]] $slips]
+    dict create table $table ref_edges $ref_edges fb_edges $fb_edges errors $errors slips $slips
+}
+
+# A short run at zero error from the placement's own code, with the logic's
+# state loaded throughout, so that the DAC holds the code and the integral
+# path rests. Its first cycle, in which the PFD starts, is left out of the
+# drift.
+proc loop::zero_error_run {corner dir trim fit placement shape} {
+    variable zero_error_cycles
+    set vdd [dict get $corner vdd]
+    set code [dict get $placement code]
+    lassign [placed_run $corner $dir zero_error $trim $fit [code_state $code] [dict get $placement edges] \
+        [dict get $placement buffer_delay] 0 $zero_error_cycles $shape 1] folder deck
+    log "lock code search: zero-error run at code $code, $zero_error_cycles cycles, [shape_text $shape]"
+    run $folder $deck
+    set result [placed_result $dir zero_error $vdd $zero_error_cycles]
+    zero_error_drift [dict get $result errors] [zero_error_beta $fit] 1
+}
+
+# beta near zero error, where UP and DN pulse alike
+proc loop::zero_error_beta {fit} {
+    expr {0.5 * ([dict get $fit beta_up] + [dict get $fit beta_dn])}
+}
+
+# The ten-cycle runs at a code: the reference the step ahead of the placed
+# fb edge, the step behind it, and on it, side by side at one shape. The
+# step-free run is the lock code search's run at that code, and its drift
+# is taken from the third cycle on, once the logic has loaded its state and
+# the sigma-delta dithers.
+proc loop::transistor_trio {corner dir trim fit placement code shape suffix} {
+    variable transistor_cycles
+    variable transistor_step
+    set vdd [dict get $corner vdd]
+    set state [code_state $code]
+    set placed [placed_edges $placement [loaded_code $state] [dict get $fit dac_gain]]
+    set runs {}
+    set names {}
+    set firsts {}
+    foreach kind {up dn without_step} step [list $transistor_step [expr {-$transistor_step}] 0] {
+        set name transistor_$kind$suffix
+        lassign [placed_run $corner $dir $name $trim $fit $state $placed [dict get $placement buffer_delay] \
+            $step $transistor_cycles $shape] folder deck first_ref
+        lappend runs [list loop::run $folder $deck]
+        lappend names $name
+        dict set firsts $kind $first_ref
+    }
+    log [format "transistor runs: %d cycles at code %.3f with the reference %.0f ps ahead of the fb edge placed at %.2f ns, behind it and on it, %s" \
+        $transistor_cycles $code [expr {$transistor_step * 1e12}] [expr {[lindex $placed 0] * 1e9}] [shape_text $shape]]
+    spice::parallel $runs
+    set results [dict create code $code state $state placed $placed suffix $suffix]
+    foreach kind {up dn without_step} name $names {
+        dict set results $kind [placed_result $dir $name $vdd $transistor_cycles]
+    }
+    set errors [dict get $results without_step errors]
+    dict set results drift [zero_error_drift $errors [zero_error_beta $fit] 2]
+    return $results
+}
+
+# The lock code search at zero error, bounded by a count. The zero-error run
+# at the fitted code gives the first code, and at each code the ten-cycle
+# runs follow, whose step-free run measures the drift there. While that
+# drift exceeds lock_drift, the next code comes from the last two codes and
+# their frequencies at zero error. A search that ends above lock_drift
+# fails the bench.
 proc loop::lock_search {corner dir trim fit shape} {
     variable period
     variable divide
     variable lock_drift
     variable lock_searches
-    set gain [dict get $fit gain]
-    set band [dict get $fit band]
-    set target_frequency [expr {$divide / $period}]
-    set codes [list [dict get $fit code]]
-    set frequencies [list [dict get $fit code_frequency]]
-    set code [dict get $fit lock]
-    set searches 0
-    set free ""
-    if {[dict get $fit code_shape] eq $shape
-        && ![catch {settled_run [dict get $fit code_run]} settled]} {
-        set drift [expr {[dict get $settled mean_period] - $period}]
-        log [format "transistor run: lock code run at code %d, fb period %.2f ps, %+.2f ps a cycle from the reference" \
-            [dict get $fit code] [expr {[dict get $settled mean_period] * 1e12}] [expr {$drift * 1e12}]]
+    set target [expr {$divide / $period}]
+    set dac_gain [dict get $fit dac_gain]
+    set placement [placement $corner $dir $trim $fit $shape]
+    set drift [zero_error_run $corner $dir $trim $fit $placement $shape]
+    set first_drift $drift
+    set codes [list [dict get $placement code]]
+    set frequencies [list [drift_frequency $drift]]
+    log [format "lock code search: step 0 at code %d, %+.2f ps a cycle at zero error" [lindex $codes 0] [expr {$drift * 1e12}]]
+    set code [next_lock_code [lrepeat 2 [lindex $codes 0]] [lrepeat 2 [lindex $frequencies 0]] $target $dac_gain]
+    for {set step 1} {1} {incr step} {
+        set trio [transistor_trio $corner $dir $trim $fit $placement $code $shape [expr {$step > 1 ? "_$step" : ""}]]
+        set drift [dict get $trio drift]
+        log [format "lock code search: step %d at code %.3f, %+.2f ps a cycle at zero error" $step $code [expr {$drift * 1e12}]]
         if {abs($drift) <= $lock_drift} {
-            set free $settled
-        }
-    }
-    while {$free eq ""} {
-        set state [code_state $code]
-        set name [expr {$searches ? "free_running_$searches" : "free_running"}]
-        set run [settled_run [free_run $corner $dir $name $trim $band $state $gain $shape]]
-        set drift [expr {[dict get $run mean_period] - $period}]
-        log [format "transistor run: free-running at code %.3f, fb period %.2f ps, %+.2f ps a cycle from the reference" \
-            [expr {[lindex $state 0] / 64.0}] [expr {[dict get $run mean_period] * 1e12}] [expr {$drift * 1e12}]]
-        if {abs($drift) <= $lock_drift || $searches >= $lock_searches} {
-            set free $run
+            dict set trio tile_edges [tile_edges $corner $dir $trio $shape]
             break
         }
-        lappend codes [expr {[lindex $state 0] / 64.0}]
-        lappend frequencies [expr {$divide / [dict get $run mean_period]}]
-        set code [next_lock_code [lrange $codes end-1 end] [lrange $frequencies end-1 end] $target_frequency [dict get $fit dac_gain]]
-        incr searches
-    }
-    set state [dict get $free state]
-    set free_period [dict get $free mean_period]
-    set fitted [model_frequency $fit [expr {[lindex $state 0] / 64.0}]]
-    dict set free drift [expr {$free_period - $period}]
-    dict set free searches $searches
-    dict set free fit_error [expr {$fitted * $free_period / $divide - 1}]
-    log [format "transistor run: free-running fb edges at %.2f and %.2f ns (%.4f GHz at the ring against %.4f GHz fitted), buffer delay %.1f ps, from %s" \
-        [expr {[lindex [dict get $free edges] 0] * 1e9}] [expr {[lindex [dict get $free edges] 1] * 1e9}] \
-        [expr {$divide / $free_period * 1e-9}] [expr {$fitted * 1e-9}] [expr {[dict get $free buffer_delay] * 1e12}] [dict get $free name]]
-    return $free
-}
-
-# The ten-cycle runs with and without the step, side by side at the shape
-# of the free-running run that they follow
-proc loop::transistor_pair {corner dir trim fit free shape} {
-    variable period
-    variable divide
-    variable transistor_cycles
-    variable transistor_step
-    set vdd [dict get $corner vdd]
-    set gain [dict get $fit gain]
-    set band [dict get $fit band]
-    set state [dict get $free state]
-    set buffer_delay [dict get $free buffer_delay]
-    set target [lindex [dict get $free edges] 0]
-    set next [lindex [dict get $free edges] 1]
-
-    # the reference edge lands the step ahead of that fb edge, or on it
-    set gate_on [expr {$target - $period / 2}]
-    set runs {}
-    foreach name {transistor transistor_without_step} step [list $transistor_step 0] {
-        set first_ref [expr {$target - $step}]
-        set reference_start [expr {$first_ref - $buffer_delay - 10e-12}]
-        set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
-        set folder [spice::folder $dir $name]
-        spice::write [file join $folder transistor.cir] [transistor_deck $corner $trim $band $state $gain \
-            $reference_start $gate_on [expr {$first_ref + $period + 1e-9}] $stop $shape]
-        lappend runs [list loop::run $folder transistor.cir]
-    }
-    log "transistor runs: $transistor_cycles cycles with a [format %.0f [expr {$transistor_step * 1e12}]] ps step and without it"
-    spice::parallel $runs
-
-    # every edge of both runs
-    set results {}
-    foreach name {transistor transistor_without_step} {
-        set table [read_table [file join $dir $name transistor.dat]]
-        set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
-        set fb_edges [edges $table v(fb) $vdd]
-        if {[llength $ref_edges] < $transistor_cycles} {
-            error "the run $name gives [llength $ref_edges] reference edges, not $transistor_cycles"
+        if {$step >= $lock_searches} {
+            error [format "the lock code search ends at code %.3f with %+.2f ps a cycle at zero error, beyond %.1f ps, after %d steps" \
+                $code [expr {$drift * 1e12}] [expr {$lock_drift * 1e12}] $step]
         }
-        set from [expr {[lindex $ref_edges 0] - $period / 2}]
-        set to [expr {[lindex $ref_edges end] + $period / 2}]
-        set errors [measure::phase_errors $ref_edges $fb_edges]
-        set slips [larger_slips [measure::cycle_slips $ref_edges $fb_edges $from $to] \
-            [ring_slips $errors [expr {$period / $divide}]]]
-        dict set results $name [dict create table $table ref_edges $ref_edges fb_edges $fb_edges errors $errors slips $slips]
-        log [format "%s run: errors %s ps, %d slips" [string map {_ " "} $name] \
-            [join [lmap error $errors {format %.1f [expr {$error * 1e12}]}]] $slips]
+        lappend codes $code
+        lappend frequencies [drift_frequency $drift]
+        set code [next_lock_code [lrange $codes end-1 end] [lrange $frequencies end-1 end] $target $dac_gain]
     }
-    set stepped [dict get $results transistor]
-    set level [dict get $results transistor_without_step]
-    set level_error [measure::worst [lmap error [dict get $level errors] {expr {abs($error)}}] max]
-    set slips [larger_slips [dict get $stepped slips] [dict get $level slips]]
-
-    # first correction against the free-running edge
-    set correction [first_correction [dict get $stepped fb_edges] $next $period]
-    set ratio [correction_ratio $correction $transistor_step [dict get $fit beta_up]]
-    set sign [correction_sign $ratio]
-
-    set table [dict get $stepped table]
-    set ref_edges [dict get $stepped ref_edges]
-    set power [measure::average_power [dict get $table time] [dict get $table i(vdd)] $vdd \
-        [lindex $ref_edges 0] [lindex $ref_edges end]]
-    set acknowledged [lindex [edges $table v(ack) $vdd] 0]
-    log [format "transistor run: clock switch ack %.2f V at the first reference edge and %.2f V at the last, rising at %s ns" \
-        [value_at $table v(ack) [lindex $ref_edges 0]] [value_at $table v(ack) [lindex $ref_edges end]] \
-        [expr {$acknowledged eq "" ? "none" : [format %.2f [expr {$acknowledged * 1e9}]]}]]
-    log [format "transistor run: first correction %.2f ps against a %.0f ps step, %.3f of beta %.4f times the step, %.3f mW" \
-        [expr {$correction * 1e12}] [expr {$transistor_step * 1e12}] $ratio [dict get $fit beta_up] [expr {$power * 1e3}]]
-
-    # The response to the step is the run less the run without it, which
-    # removes the small frequency offset of the settled code on transistors.
-    set response [lmap error [dict get $stepped errors] flat [dict get $level errors] {expr {$error - $flat}}]
-    log [format "transistor run: response to the step %s ps" [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]]]
-
-    # reference spur at the clock switch output over the run without the step
-    set table [dict get $level table]
-    set level_refs [dict get $level ref_edges]
-    set clock_edges [lmap edge [edges $table v(clock_out) $vdd] {
-        expr {$edge >= [lindex $level_refs 0] ? $edge : [continue]}
-    }]
-    set spur [reference_spur $clock_edges $period]
-    log [format "transistor run without the step: reference spur %.1f dBc from %d clock edges" $spur [llength $clock_edges]]
-
-    dict create slips $slips sign $sign ratio $ratio power $power devices [dict get $free devices] \
-        correction $correction response $response spur $spur level_error $level_error
+    dict set trio searches $step
+    dict set trio placement $placement
+    dict set trio first_drift $first_drift
+    return $trio
 }
 
-# model run
-
-proc loop::model_ports {} {
-    concat ref_in gate ext_on [bus unary_n 30] [bus binary_n 4] [bus code 7] [bus region 4] lead ref fb vdd 0
-}
-
-# The behavioural loop from the same preset, gated and loaded as the
-# transistor run, with its oscillator scaled to the free-running frequency
-# that the transistor run found.
-proc loop::model_deck {fit state first_edge stop shape} {
-    variable root
+# The figures of the ten-cycle runs. Each first correction is the fb edge
+# after the stepped reference edge less the same edge of the step-free run.
+proc loop::trio_figures {fit trio} {
     variable period
-    variable divide
-    variable settle_start
+    variable transistor_step
+    set level [dict get $trio without_step]
+    set base_next [expr {[lindex [dict get $level ref_edges] 1] + [lindex [dict get $level errors] 1]}]
+    set figures [dict create]
+    foreach kind {up dn} step [list $transistor_step [expr {-$transistor_step}]] beta [list [dict get $fit beta_up] [dict get $fit beta_dn]] {
+        set run [dict get $trio $kind]
+        set correction [first_correction [dict get $run fb_edges] $base_next $period]
+        set ratio [correction_ratio $correction $step $beta]
+        dict set figures $kind [dict create correction $correction ratio $ratio sign [correction_sign $ratio]]
+        set response [lmap error [dict get $run errors] flat [dict get $level errors] {expr {$error - $flat}}]
+        log [format "transistor run %s: first correction %.2f ps against a %+.0f ps step, %.3f of beta %.4f times the step, response %s ps" \
+            $kind [expr {$correction * 1e12}] [expr {$step * 1e12}] $ratio $beta \
+            [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]]]
+    }
+    set slips 0
+    foreach kind {up dn without_step} {
+        set slips [larger_slips $slips [dict get $trio $kind slips]]
+    }
+    dict set figures slips $slips
+    dict set figures level_error [measure::worst [lmap error [dict get $level errors] {expr {abs($error)}}] max]
+    return $figures
+}
+
+# The spine as the top level has it, on its own supply, driven by the
+# switch output of a run from a table of its samples
+proc loop::spine_deck {corner table stop shape} {
+    variable root
+    set points {}
+    foreach time [dict get $table time] value [dict get $table v(clock_out)] {
+        lappend points [format %.12g $time] [format %.6g $value]
+    }
     set lines {}
-    lappend lines "* model run"
-    lappend lines ".include [dict get [spice::corner] header]"
-    foreach file {oscillator pfd tdc loop_model} {
-        lappend lines ".include [file join $root model $file.sp]"
-    }
-    lappend lines "vdd vdd 0 {vdd}"
-    lappend lines [reference $settle_start $shape]
-    lappend lines "vgate gate 0 pwl(0 0 [offgrid [expr {$settle_start - 0.4e-9}]] 0 [offgrid [expr {$settle_start - 0.38e-9}]] {vdd})"
-    lappend lines "xloop\n[wrap [concat [model_ports] loop_model]]"
-    set words {}
-    foreach key {band i_lock i_code steer_up steer_dn} {
-        lappend words "$key=[format %.8g [dict get $fit $key]]"
-    }
-    lappend words "code_lock=[dict get $fit code]" "divide=$divide"
-    lappend lines "+ [join $words]"
-    lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
-    lappend lines [logic $state [dict get $fit gain] [expr {$settle_start + $period + 1e-9}]]
-    lappend lines ".options method=trap"
-    lappend lines [tran $stop $shape 1n]
-    lappend lines [control_lines {model.dat "v(ref) v(fb)"}]
+    lappend lines "* spine from the switch output of the run without a step"
+    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include [dict get $corner netlist]"
+    lappend lines ".include [file join $root spice spine.sp]"
+    lappend lines "vspine vdd_spine 0 {vdd}"
+    lappend lines "vclock_out clock_out 0 pwl("
+    lappend lines [wrap $points 8]
+    lappend lines "+ )"
+    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
+    lappend lines "xspine clock_out tile vdd_spine 0 spine"
+    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
+    lappend lines [tran $stop $shape]
+    lappend lines [control_lines {tile.dat "v(clock_out) v(tile)"}]
     return "[join $lines \n]\n"
 }
 
-proc loop::step_error {model_response transistor_response step} {
-    if {[llength $model_response] != [llength $transistor_response]} {
-        error "the model run gives [llength $model_response] cycles against [llength $transistor_response] on transistors"
-    }
-    set differences [lmap model_error $model_response transistor_error $transistor_response {
-        expr {abs($model_error - $transistor_error)}
-    }]
-    expr {[measure::worst $differences max] / $step}
+# The spine after the run without a step of the ten-cycle runs, at their
+# shape, and the rising edges at the tile from the run's first reference
+# edge on
+proc loop::tile_edges {corner dir trio shape} {
+    set run [dict get $trio without_step]
+    set table [dict get $run table]
+    set folder [spice::folder $dir spine[dict get $trio suffix]]
+    spice::write [file join $folder spine.cir] [spine_deck $corner $table [lindex [dict get $table time] end] $shape]
+    run $folder spine.cir
+    set tile [read_table [file join $folder tile.dat]]
+    set first [lindex [dict get $run ref_edges] 0]
+    lmap edge [edges $tile v(tile) [dict get $corner vdd]] {expr {$edge >= $first ? $edge : [continue]}}
 }
 
-# the model's frequency at a code from its tail and DAC current
-proc loop::model_frequency {fit code} {
-    oscillator_fit::frequency $fit [dict get $fit band] \
-        [expr {[dict get $fit i_lock] + [dict get $fit i_code] * ($code - [dict get $fit code])}]
-}
-
-# The model's response to the step over ten cycles, the phase error less
-# that of the same run without the step, from the state of the free-running
-# run with the oscillator scaled to its period. It needs nothing of the
-# transistor runs, so it runs beside them.
-proc loop::model_response {corner dir fit free shape} {
-    variable divide
+# Power over the ten cycles of the run with the UP step, and the spur and
+# its floor at the tile over the step-free run
+proc loop::trio_signals {corner trio} {
     variable period
-    variable settle_start
-    variable transistor_cycles
-    variable transistor_step
-    variable osdi
     set vdd [dict get $corner vdd]
-    set state [dict get $free state]
-    set scale [expr {$divide / ([model_frequency $fit [expr {[lindex $state 0] / 64.0}]] * [dict get $free mean_period])}]
-    set model $fit
-    dict set model f_center [expr {[dict get $fit f_center] * $scale}]
-    set stop [expr {$settle_start + ($transistor_cycles - 0.5) * $period}]
-
-    set folder [spice::folder $dir model_probe [list $osdi]]
-    spice::write [file join $folder model.cir] [model_deck $model $state [expr {$settle_start + 1e-9}] \
-        [expr {$settle_start + 0.5e-9}] $shape]
-    run $folder model.cir
-    set ref_edge [lindex [edges [read_table [file join $folder model.dat]] v(ref) $vdd] 0]
-    if {$ref_edge eq ""} {
-        error "the model probe gives no reference edge"
-    }
-
-    set runs {}
-    foreach name {model model_without_step} step [list $transistor_step 0] {
-        set folder [spice::folder $dir $name [list $osdi]]
-        spice::write [file join $folder model.cir] [model_deck $model $state [expr {$ref_edge + $step - 10e-12}] $stop $shape]
-        lappend runs [list loop::run $folder model.cir]
-    }
-    spice::parallel $runs
-    set errors {}
-    foreach name {model model_without_step} {
-        set table [read_table [file join $dir $name model.dat]]
-        set ref_edges [lrange [edges $table v(ref) $vdd] 0 [expr {$transistor_cycles - 1}]]
-        lappend errors [measure::phase_errors $ref_edges [edges $table v(fb) $vdd]]
-    }
-    set response [lmap error [lindex $errors 0] flat [lindex $errors 1] {expr {$error - $flat}}]
-    log [format "model run: response to the step %s ps, oscillator scaled by %.5f" \
-        [join [lmap error $response {format %.1f [expr {$error * 1e12}]}]] $scale]
-    return $response
+    set run [dict get $trio up]
+    set table [dict get $run table]
+    set ref_edges [dict get $run ref_edges]
+    set power [measure::average_power [dict get $table time] [dict get $table i(vdd)] $vdd \
+        [lindex $ref_edges 0] [lindex $ref_edges end]]
+    set acknowledged [lindex [edges $table v(ack) $vdd] 0]
+    log [format "transistor run: clock switch ack %.2f V at the first reference edge and %.2f V at the last, rising at %s ns, %.3f mW" \
+        [value_at $table v(ack) [lindex $ref_edges 0]] [value_at $table v(ack) [lindex $ref_edges end]] \
+        [expr {$acknowledged eq "" ? "none" : [format %.2f [expr {$acknowledged * 1e9}]]}] [expr {$power * 1e3}]]
+    set tile_edges [dict get $trio tile_edges]
+    set spur [reference_spur $tile_edges $period]
+    set floor [spur_floor $tile_edges $period]
+    log [format "transistor run without the step: reference spur %.1f dBc at the tile, the method's floor beside it %.1f dBc, from %d edges" \
+        $spur $floor [llength $tile_edges]]
+    dict create power $power spur $spur floor $floor
 }
 
-# The paired group at one shape: the rest of the lock code search, then the
-# transistor runs and the model runs side by side. Returns the search's
-# free-running run, the transistor results and the model's response.
-proc loop::paired {corner dir trim fit shape} {
-    set free [lock_search $corner $dir $trim $fit $shape]
-    lassign [spice::parallel [list \
-        [list loop::transistor_pair $corner $dir $trim $fit $free $shape] \
-        [list loop::model_response $corner $dir $fit $free $shape]]] transistors response
-    list $free $transistors $response
+# model runs
+
+# The model bench's fit at the corner, with the run settings of its
+# response runs. The oscillator library keeps its divider and window in
+# its namespace, and a sweep reads them again after its runs, so no sweep
+# of this bench may run beside the fit's. The fit takes the library's own
+# N = 15.
+proc loop::model_parameters {corner dir} {
+    set oscillator_fit::divide 15
+    set parameters [model_fit::fit $corner $dir]
+    dict set parameters edge_time 20e-12
+    dict set parameters edge_steps 100
+    dict set parameters ring_clock_on 0
+    dict set parameters max_step 1e-9
+    dict set parameters wave 1
+    dict set parameters osdi $model::oscillator_osdi
+    return $parameters
 }
 
-# The paired group on the ladder of shapes, so that every run of the group
-# shares one time step and one reference shape. Returns the group's result
-# and its shape.
-proc loop::pair_group {corner dir trim fit} {
+# The DAC code at which the model's ring runs at N times the reference in
+# one band at a trim, to a thousandth of a code
+proc loop::model_lock_code {parameters trim band divide} {
+    variable period
+    set target [expr {$divide / $period}]
+    set low [expr {[model::frequency $parameters $band $trim 0] - $target}]
+    set high [expr {[model::frequency $parameters $band $trim 1023] - $target}]
+    if {$low * $high > 0} {
+        error [format "the model's band %d at trim %d does not reach %.4g GHz within the DAC range" $band $trim [expr {$target * 1e-9}]]
+    }
+    set from 0.0
+    set to 1023.0
+    while {$to - $from > 1e-3} {
+        set middle [expr {0.5 * ($from + $to)}]
+        if {([model::frequency $parameters $band $trim $middle] - $target) * $low > 0} {
+            set from $middle
+        } else {
+            set to $middle
+        }
+    }
+    expr {0.5 * ($from + $to)}
+}
+
+# A datapath run of the model at the bench's trim, band, N and integral
+# gain, from a preset code, with its first fb edge the given error after
+# the first judged reference edge and the logic loading its state over two
+# reference edges, as in the settling and ten-cycle runs. Returns the folder
+# and the first judged reference edge.
+proc loop::model_run {dir name parameters trim band gain preset error cycles} {
+    variable period
+    variable divide
+    set setup [model::datapath_setup $parameters $trim $divide]
+    set first [dict get $setup first_reference]
+    dict set setup band $band
+    dict set setup gain $gain
+    dict set setup preset $preset
+    dict set setup lock_code $preset
+    # the model's edge crosses mid supply half its 20 ps edge after first_edge
+    dict set setup first_edge [expr {$first + $error - 10e-12}]
+    dict set setup load_end [expr {$first + $period + 1e-9}]
+    set stop [expr {$first + ($cycles - 0.5) * $period}]
+    list [model::prepare $dir $name $setup {} $stop datapath] $first
+}
+
+# phase errors of a model run over its cycles from the first judged edge
+proc loop::model_result {folder first vdd cycles} {
+    variable period
+    set wave [model::read_wave [file join $folder wave.dat]]
+    set times [dict get $wave time]
+    set level [expr {0.5 * $vdd}]
+    set ref_edges [lmap edge [measure::crossings $times [dict get $wave v(ref)] $level rise] {
+        expr {$edge > $first - $period / 2 ? $edge : [continue]}
+    }]
+    set ref_edges [lrange $ref_edges 0 [expr {$cycles - 1}]]
+    if {[llength $ref_edges] < $cycles} {
+        error "the model run $folder gives [llength $ref_edges] reference edges, not $cycles"
+    }
+    set fb_edges [measure::crossings $times [dict get $wave v(fb)] $level rise]
+    dict create ref_edges $ref_edges fb_edges $fb_edges errors [measure::phase_errors $ref_edges $fb_edges]
+}
+
+# The largest difference between the model's phase errors and the settling
+# run's, cycle by cycle, as a share of the step, over the settling run's
+# cycles, which must be at least the given count
+proc loop::model_difference {settle_errors model_errors step minimum} {
+    measure::check_list "settling errors" $settle_errors $minimum
+    measure::check_list "model errors" $model_errors [llength $settle_errors]
+    measure::check_number step $step
+    if {$step == 0} {
+        error "a share of a step needs a step"
+    }
+    set differences [lmap settle $settle_errors model [lrange $model_errors 0 [llength $settle_errors]-1] {
+        expr {abs($model - $settle)}
+    }]
+    expr {[measure::worst $differences max] / abs($step)}
+}
+
+# the model's first correction against the transistors', in percent of the
+# transistors'
+proc loop::correction_error {model transistor} {
+    measure::check_number "model correction" $model
+    measure::check_number "transistor correction" $transistor
+    if {$transistor == 0} {
+        error "no share of a transistor correction of zero"
+    }
+    expr {100.0 * abs($model - $transistor) / abs($transistor)}
+}
+
+# the state of the model's comparison runs, shared by the tasks that need it
+proc loop::model_state {parameters fit trim} {
+    variable divide
+    set lock [model_lock_code $parameters $trim [dict get $fit band] $divide]
+    dict create lock $lock trim $trim band [dict get $fit band] gain [dict get $fit gain]
+}
+
+# The model from the same start as a settling case: the same offset from
+# its own lock code in the same band at the same trim and gain, and the
+# settling run's first phase error, over the settling run's cycles.
+proc loop::model_settle {corner dir parameters fit state name outcome} {
+    variable settle_error
+    variable model_cycles
+    set offset [expr {[dict get $outcome preset] - [dict get $fit lock]}]
+    set preset [expr {int(round([dict get $state lock] + $offset))}]
+    set settle_errors [dict get $outcome errors]
+    set cycles [llength $settle_errors]
+    lassign [model_run $dir model_$name $parameters [dict get $state trim] [dict get $state band] \
+        [dict get $state gain] $preset [lindex $settle_errors 0] $cycles] folder first
+    spice::run $folder model.cir
+    set model [model_result $folder $first [dict get $corner vdd] $cycles]
+    set share [model_difference $settle_errors [dict get $model errors] $settle_error $model_cycles]
+    log [format "model run %s: preset code %d against the model's lock code %.2f, largest difference from the settling run %.2f ps of the %.0f ps step over %d cycles, cpu %.1f s" \
+        $name $preset [dict get $state lock] [expr {$share * $settle_error * 1e12}] [expr {$settle_error * 1e12}] $cycles \
+        [spice::spent $folder]]
+    return $share
+}
+
+# The model's first corrections to the ten-cycle runs' steps, from its own
+# lock code. The model's runs move the first fb edge by the step where the
+# ten-cycle runs move the reference, so each correction is the fb edge after
+# the stepped one less the same edge of the run without the step and less
+# the step.
+proc loop::model_corrections {corner dir parameters state} {
+    variable period
     variable transistor_step
-    lassign [spice::ladder "transistor and model runs" shape [shapes] {
-        paired $corner $dir $trim $fit $shape
-    }] result shape
-    lassign $result free transistors response
-    set step_error [step_error $response [dict get $transistors response] $transistor_step]
-    log [format "model run: largest difference from the transistor response %.2f ps of a %.0f ps step" \
-        [expr {$step_error * $transistor_step * 1e12}] [expr {$transistor_step * 1e12}]]
-    list $free $transistors $step_error $shape
+    set preset [expr {int(round([dict get $state lock]))}]
+    set runs {}
+    set folders {}
+    foreach kind {without_step up dn} step [list 0 $transistor_step [expr {-$transistor_step}]] {
+        lassign [model_run $dir model_$kind $parameters [dict get $state trim] [dict get $state band] \
+            [dict get $state gain] $preset $step 4] folder first
+        lappend runs [list $folder model.cir]
+        dict set folders $kind [list $folder $first]
+    }
+    spice::pool $runs
+    set results [dict create]
+    foreach kind {without_step up dn} {
+        lassign [dict get $folders $kind] folder first
+        dict set results $kind [model_result $folder $first [dict get $corner vdd] 4]
+    }
+    set base [dict get $results without_step]
+    set base_next [expr {[lindex [dict get $base ref_edges] 1] + [lindex [dict get $base errors] 1]}]
+    set corrections [dict create]
+    foreach kind {up dn} step [list $transistor_step [expr {-$transistor_step}]] {
+        dict set corrections $kind [first_correction [dict get $results $kind fb_edges] [expr {$base_next + $step}] $period]
+    }
+    log [format "model runs: first correction %.2f ps to the UP step and %.2f ps to the DN step, preset code %d" \
+        [expr {[dict get $corrections up] * 1e12}] [expr {[dict get $corrections dn] * 1e12}] $preset]
+    return $corrections
+}
+
+# The ten-cycle group on the ladder of shapes, so that every run of the
+# group shares one time step and one reference shape. Returns the search's
+# result and its shape.
+proc loop::pair_group {corner dir trim fit} {
+    spice::ladder "lock code search and ten-cycle runs" shape [shapes] {
+        lock_search $corner $dir $trim $fit $shape
+    }
 }
 
 # the slip count larger in magnitude, the first on a tie
@@ -1409,8 +1644,6 @@ proc loop::larger_slips {first second} {
 
 proc loop::main {} {
     variable divide
-    variable vvp
-    variable settle_vvp
     variable osdi
     variable step_osdi
     variable root
@@ -1428,40 +1661,53 @@ proc loop::main {} {
     set jobs [spice::jobs [spice::cores]]
     log "up to $jobs runs at once"
 
-    # The calibration and the first coarse sweep need nothing of each other.
-    # Every later deck starts as soon as its inputs exist.
+    # The calibration needs nothing of the model bench's fit and the first
+    # coarse sweep, which follow each other beside it. Every later deck
+    # starts as soon as its inputs exist.
     set started [clock milliseconds]
     lassign [spice::parallel [list \
         [list trim::calibrate [file join $dir trim]] \
-        [list loop::coarse_sweep $corner [file join $dir fit coarse] [lindex [coarse_sets] 0]]]] calibration coarse
+        [list loop::first_fits $corner $dir]]] calibration fits
+    lassign $fits parameters coarse
     set trim [dict get $calibration code]
     log [format "trim code %d, cpu %.1f s" $trim [loop::spent $dir trim/*]]
+    log [format "model fit: trim %d, steering %+.2f%% %+.2f%%, cpu %.1f s" [dict get $parameters trim] \
+        [expr {[dict get $parameters steer_up] * 100}] [expr {-[dict get $parameters steer_dn] * 100}] \
+        [loop::spent $dir model_fit/*]]
     set fit [match_transistors $corner $dir $trim [fit_oscillator $corner [file join $dir fit] $trim $coarse]]
     set fitted [clock milliseconds]
+    set model_state [model_state $parameters $fit $trim]
 
-    # The settling cases and the paired group share no state. On a machine
-    # that other benches keep busy the bench gets about one run at a time,
-    # and the first task takes each place that frees. The paired group is a
-    # chain, the free-running run and then the pair, so it goes first, and
-    # the settling cases, which can run side by side, are left for the
-    # cores that free up at the end. Of those the case 32 codes off, which
-    # runs longest, goes first.
+    # The settling cases, the ten-cycle group and the model's corrections
+    # share no state. On a machine that other benches keep busy the bench
+    # gets about one run at a time, and the first task takes each place that
+    # frees. The ten-cycle group is a chain, the search and then the runs
+    # side by side, so it goes first, and the settling cases, which can run
+    # side by side, are left for the cores that free up at the end. Of those
+    # the case 32 codes off, which runs longest, goes first. Each settling
+    # case is followed by the model from the same start.
     set lock [expr {int(round([dict get $fit lock]))}]
     set offset [expr {$lock + $settle_offset}]
+    set model_dir [file join $dir model]
     lassign [spice::parallel [list \
         [list loop::pair_group $corner $dir $trim $fit] \
-        [list loop::settle_case $corner $dir $trim $fit offset_transient $offset] \
-        [list loop::settle_case $corner $dir $trim $fit lock_transient $lock]]] group offset_case lock_case
-    lassign $group free transistors step_error shape
+        [list loop::settle_compared $corner $dir $trim $fit $parameters $model_state offset_transient $offset] \
+        [list loop::settle_compared $corner $dir $trim $fit $parameters $model_state lock_transient $lock] \
+        [list loop::model_corrections $corner $model_dir $parameters $model_state]]] \
+        group offset_case lock_case model_corrections
+    lassign $group trio shape
+    set transistors [trio_figures $fit $trio]
+    set signals [trio_signals $corner $trio]
     set cases [list $lock_case $offset_case]
     set devices [deck_devices $corner [read_text [file join $dir lock_transient settle.cir]]]
+    set trio_devices [deck_devices $corner [read_text [file join $dir transistor_up transistor.cir]]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set after_fit [expr {([clock milliseconds] - $fitted) / 1000.0}]
 
     foreach case $cases {
         log [format "settling run: phase error and slips, %d devices, %s" $devices [shape_text [dict get $case shape]]]
     }
-    log [format "transistor and model runs: slips, correction, power, spur and step error, %d devices, %s" [dict get $transistors devices] [shape_text $shape]]
+    log [format "ten-cycle runs: slips, corrections, power and spur, %d devices, %s" $trio_devices [shape_text $shape]]
     foreach case $cases {
         spice::figure phase_error_ps [expr {[dict get $case phase_error] * 1e12}]
     }
@@ -1469,11 +1715,29 @@ proc loop::main {} {
         spice::figure cycle_slips [dict get $case slips]
     }
     spice::figure cycle_slips [dict get $transistors slips]
-    spice::figure correction_ratio [dict get $transistors ratio]
-    spice::figure correction_sign [dict get $transistors sign]
-    spice::figure power_mw [expr {[dict get $transistors power] * 1e3}]
-    spice::figure ref_spur_dbc [dict get $transistors spur]
-    spice::figure step_error_pct [expr {$step_error * 100}]
+    foreach kind {up dn} {
+        spice::figure correction_ratio [dict get $transistors $kind ratio]
+    }
+    foreach kind {up dn} {
+        spice::figure correction_sign [dict get $transistors $kind sign]
+    }
+    foreach kind {up dn} {
+        spice::figure first_correction_ps [expr {[dict get $transistors $kind correction] * 1e12}]
+    }
+    spice::figure power_mw [expr {[dict get $signals power] * 1e3}]
+    spice::figure ref_spur_dbc [dict get $signals spur]
+    spice::figure ref_spur_floor_dbc [dict get $signals floor]
+    foreach case $cases {
+        spice::figure step_error_pct [expr {[dict get $case model_share] * 100}]
+    }
+    foreach kind {up dn} {
+        spice::figure model_correction_error_pct \
+            [correction_error [dict get $model_corrections $kind] [dict get $transistors $kind correction]]
+    }
+    foreach kind {up dn} {
+        spice::figure model_correction_ps [expr {[dict get $model_corrections $kind] * 1e12}]
+    }
+    spice::figure step_free_error_ps [expr {[dict get $transistors level_error] * 1e12}]
     foreach case $cases {
         spice::figure settle_cycles [dict get $case cycles]
     }
@@ -1487,26 +1751,42 @@ proc loop::main {} {
     spice::figure divide $divide
     spice::figure band [dict get $fit band]
     spice::figure beta [dict get $fit beta_up]
+    spice::figure beta_dn [dict get $fit beta_dn]
     spice::figure dac_gain_khz [expr {[dict get $fit dac_gain] * 1e-3}]
     spice::figure integral_gain [dict get $fit gain]
     spice::figure oscillator_fit_error_pct [expr {[dict get $fit fit_error] * 100}]
-    spice::figure settled_frequency_error_pct [expr {[dict get $free fit_error] * 100}]
-    spice::figure transistor_lock_code [expr {[lindex [dict get $free state] 0] / 64.0}]
-    spice::figure free_running_drift_ps [expr {[dict get $free drift] * 1e12}]
-    spice::figure lock_code_searches [dict get $free searches]
-    spice::figure step_free_error_ps [expr {[dict get $transistors level_error] * 1e12}]
+    spice::figure transistor_lock_code [dict get $trio code]
+    spice::figure zero_error_first_drift_ps [expr {[dict get $trio first_drift] * 1e12}]
+    spice::figure zero_error_drift_ps [expr {[dict get $trio drift] * 1e12}]
+    spice::figure lock_code_searches [dict get $trio searches]
+    spice::figure model_trim [dict get $parameters trim]
+    spice::figure model_lock_code [dict get $model_state lock]
     spice::figure trim_cpu_s [spent $dir trim/*]
     spice::figure fit_cpu_s [spent $dir fit/* lock_code]
+    spice::figure model_fit_cpu_s [spent $dir model_fit/*]
     foreach case $cases {
         spice::figure settle_cpu_s [dict get $case cpu]
     }
     spice::figure settle_all_cpu_s [spent $dir lock_transient offset_transient probe_*]
-    spice::figure transistor_cpu_s [spent $dir free_running* transistor*]
-    spice::figure model_cpu_s [spent $dir model*]
-    spice::figure pair_all_cpu_s [spent $dir free_running* transistor* model*]
+    spice::figure transistor_cpu_s [spent $dir free_running zero_error transistor_*]
+    spice::figure spine_cpu_s [spent $dir spine*]
+    spice::figure model_cpu_s [spent $dir model/*]
     spice::figure runs_cpu_s [spent $dir *]
     spice::figure after_fit_wall_s $after_fit
     spice::cost_figures
+}
+
+# the model bench's fit and then the first coarse sweep
+proc loop::first_fits {corner dir} {
+    set parameters [model_parameters $corner [file join $dir model_fit]]
+    list $parameters [coarse_sweep $corner [file join $dir fit coarse] [lindex [coarse_sets] 0]]
+}
+
+# A settling case and then the model from the same start
+proc loop::settle_compared {corner dir trim fit parameters model_state name preset} {
+    set outcome [settle_case $corner $dir $trim $fit $name $preset]
+    dict set outcome model_share [model_settle $corner [file join $dir model] $parameters $fit $model_state $name $outcome]
+    return $outcome
 }
 
 proc loop::read_text {path} {

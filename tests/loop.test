@@ -323,6 +323,47 @@ test reference_spur-unsorted {edges out of order fail} -body {
     loop::reference_spur [lreverse [modulated_edges 0.5e-12 10]] 4e-9
 } -returnCodes error -match glob -result *
 
+# the method's floor beside the spur
+
+# edges modulated at a frequency, over whole reference periods plus one edge
+proc tone_edges {peak periods frequency} {
+    set clock_period [expr {4e-9 / 15}]
+    set edges {}
+    for {set k 0} {$k <= 15 * $periods} {incr k} {
+        set time [expr {1e-9 + $k * $clock_period}]
+        lappend edges [expr {$time + $peak * sin(2 * acos(-1) * ($time - 1e-9) * $frequency)}]
+    }
+    return $edges
+}
+
+test sideband-known {a tone beside the reference reads as its own sideband} -body {
+    loop::sideband [tone_edges 0.5e-12 9 [expr {10 / 9.0 * 250e6}]] 4e-9 [expr {10 / 9.0 * 250e6}]
+} -match within -result [list 0.01 [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]]
+
+test spur_floor-reference {a tone at the reference leaves the floor far below it} -body {
+    set edges [tone_edges 0.5e-12 9 250e6]
+    expr {[loop::reference_spur $edges 4e-9] - [loop::spur_floor $edges 4e-9] > 30}
+} -result 1
+
+test spur_floor-beside {the highest of the four neighbours is the floor, on either side} -body {
+    set level [expr {20 * log10(acos(-1) * 3.75e9 * 0.5e-12)}]
+    set results {}
+    foreach cycles {7 8 10 11} {
+        set edges [tone_edges 0.5e-12 9 [expr {$cycles / 9.0 * 250e6}]]
+        lappend results [format %.2f [expr {[loop::spur_floor $edges 4e-9] - $level}]] \
+            [expr {[loop::reference_spur $edges 4e-9] < $level - 30}]
+    }
+    return $results
+} -result {0.00 1 0.00 1 0.00 1 0.00 1}
+
+test spur_floor-short {edges over less than two reference periods fail} -body {
+    loop::spur_floor [tone_edges 0.5e-12 1 250e6] 4e-9
+} -returnCodes error -match glob -result {*reference periods*}
+
+test spur_floor-garbled {a garbled edge fails} -body {
+    loop::spur_floor [lreplace [tone_edges 0.5e-12 9 250e6] 3 3 x] 4e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test reference-pulse {the pulse reference starts off the grid} -body {
     lindex [split [loop::reference 1e-9 {5e-12 0}] \n] 0
 } -result {vref ref_source 0 pulse(0 {vdd} 1.0005e-09 2e-11 2e-11 1.98e-09 4e-09)}
@@ -336,27 +377,99 @@ test tran-step {the largest step of the shape sets the transient} -body {
     list [loop::tran 40e-9 {3e-12 1}] [loop::tran 40e-9 {5e-12 0} 1n]
 } -result {{.tran 3e-12 4e-08} {.tran 5e-12 4e-08 0 1n}}
 
-# step error of the model run
+# the model against the settling runs
 
-test step_error-worst {largest difference as a share of the step} -body {
-    loop::step_error {0 -10e-12 5e-12} {0 -12e-12 1e-12} 50e-12
+test model_difference-worst {largest difference as a share of the step} -body {
+    loop::model_difference {100e-12 50e-12 10e-12} {100e-12 42e-12 12e-12} 100e-12 3
 } -match within -result {1e-12 0.08}
 
-test step_error-order {the worst in either order and either argument} -body {
-    list [loop::step_error {4e-12 0} {0 1e-12} 50e-12] [loop::step_error {0 4e-12} {1e-12 0} 50e-12] \
-        [loop::step_error {0 1e-12} {4e-12 0} 50e-12]
-} -match within -result {1e-12 0.08 0.08 0.08}
+test model_difference-order {the worst in either order and either argument} -body {
+    list [loop::model_difference {4e-12 0 0} {0 1e-12 0} 100e-12 3] \
+        [loop::model_difference {0 0 4e-12} {0 1e-12 0} 100e-12 3] \
+        [loop::model_difference {0 1e-12 0} {4e-12 0 0} 100e-12 3]
+} -match within -result {1e-12 0.04 0.04 0.04}
 
-test step_error-sign {responses of opposite sign differ by their sum} -body {
-    list [loop::step_error {-20e-12} {20e-12} 50e-12] [loop::step_error {20e-12} {-20e-12} 50e-12]
-} -match within -result {1e-12 0.8 0.8}
+test model_difference-sign {errors of opposite sign differ by their sum} -body {
+    loop::model_difference {-20e-12 0} {20e-12 0} 100e-12 2
+} -match within -result {1e-12 0.4}
 
-test step_error-length {responses of different length fail} -body {
-    loop::step_error {0 1e-12} {0 1e-12 2e-12} 50e-12
-} -returnCodes error -result {the model run gives 2 cycles against 3 on transistors}
+test model_difference-longer-model {a model run longer than the settling run is read over the settling run's cycles} -body {
+    loop::model_difference {0 0} {0 0 90e-12} 100e-12 2
+} -match within -result {1e-12 0}
 
-test step_error-empty {empty responses fail} -body {
-    loop::step_error {} {} 50e-12
+test model_difference-short {a settling run shorter than the count fails} -body {
+    loop::model_difference {0 0} {0 0 0} 100e-12 60
+} -returnCodes error -result {settling errors has 2 values, 60 are needed}
+
+test model_difference-short-model {a model run shorter than the settling run fails} -body {
+    loop::model_difference {0 0 0} {0 0} 100e-12 3
+} -returnCodes error -result {model errors has 2 values, 3 are needed}
+
+test model_difference-garbled {a garbled error fails} -body {
+    loop::model_difference {0 nan 0} {0 0 0} 100e-12 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# the model's first correction against the transistors'
+
+test correction_error-known {a model correction 1 ps off an 10 ps one is 10%} -body {
+    list [loop::correction_error -11e-12 -10e-12] [loop::correction_error -9e-12 -10e-12] [loop::correction_error 9e-12 10e-12]
+} -match within -result {1e-9 10 10 10}
+
+test correction_error-sign {a model correction of the wrong sign is over 100%} -body {
+    loop::correction_error 10e-12 -10e-12
+} -match within -result {1e-9 200}
+
+test correction_error-zero {no share of a transistor correction of zero} -body {
+    loop::correction_error 1e-12 0
+} -returnCodes error -match glob -result {*of zero*}
+
+test correction_error-garbled {a garbled correction fails} -body {
+    loop::correction_error {} -10e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# the model's lock code in one band
+
+proc nominal_model {} {
+    set parameters $model::nominal
+    dict set parameters header none
+    return $parameters
+}
+
+test model_lock_code-known {at the nominal set's band 5 and trim 67 the lock code is the model library's} -body {
+    set parameters [nominal_model]
+    lassign [model::lock_point $parameters 67 15] band code
+    list $band [expr {abs([loop::model_lock_code $parameters 67 5 15] - $code) < 2e-3}]
+} -result {5 1}
+
+test model_lock_code-band {a band that does not reach the target fails} -body {
+    loop::model_lock_code [nominal_model] 67 20 15
+} -returnCodes error -match glob -result {*band 20 at trim 67 does not reach 3.75 GHz*}
+
+# phase errors of a model run from its wave
+
+test model_result-known {errors from the first judged reference edge} -body {
+    set path [file join $scratch model_known]
+    file mkdir $path
+    file copy -force [file join $cases model_wave.dat] [file join $path wave.dat]
+    dict get [loop::model_result $path 4.2e-9 0.7 2] errors
+} -match within -result {1e-15 1e-10 5e-11}
+
+test model_result-short {a wave with fewer judged reference edges than cycles fails} -body {
+    set path [file join $scratch model_short]
+    file mkdir $path
+    file copy -force [file join $cases model_wave.dat] [file join $path wave.dat]
+    loop::model_result $path 4.2e-9 0.7 3
+} -returnCodes error -match glob -result {*gives 2 reference edges, not 3*}
+
+test model_result-missing {a missing wave fails} -body {
+    loop::model_result [file join $scratch model_absent] 4.2e-9 0.7 2
+} -returnCodes error -match glob -result {*does not exist*}
+
+test model_result-garbled {a garbled wave fails} -body {
+    set path [file join $scratch model_garbled]
+    file mkdir $path
+    file copy -force [file join $cases garbled.dat] [file join $path wave.dat]
+    loop::model_result $path 4.2e-9 0.7 2
 } -returnCodes error -match glob -result *
 
 # logic state and gain
@@ -701,7 +814,7 @@ test next_lock_code-short {one code alone fails} -body {
     loop::next_lock_code {400} {3.740e9} 3.75e9 500e3
 } -returnCodes error -match glob -result {*two codes*}
 
-# the lock code search, with the lock code run as its first run
+# the lock code search at zero error
 
 proc search_fit {shape {drift 0.5e-12}} {
     set fit [band_fit -0.05]
@@ -714,6 +827,8 @@ proc search_fit {shape {drift 0.5e-12}} {
     dict set fit i_code 1e-6
     dict set fit dac_gain 5e5
     dict set fit gain 11
+    dict set fit beta_up 0.2
+    dict set fit beta_dn 0.22
     dict set fit code_shape $shape
     dict set fit code_run [free_edges lock_code {32000 0} $drift]
     return $fit
@@ -726,61 +841,138 @@ proc free_edges {name state drift} {
         fb_edges [list 1.1e-9 3.6e-9 7.6e-9 [expr {11.6e-9 + $drift}] [expr {15.6e-9 + 2 * $drift}]]
 }
 
-# Free-running runs in place of ngspice, each with the next drift, and the
-# name and code of each run made
-proc with_free_runs {drifts script} {
-    set ::free_drifts $drifts
-    set ::free_calls {}
-    rename loop::free_run saved_free_run
+# Runs in place of ngspice: free-running runs, the zero-error run with its
+# drift and the ten-cycle runs with the next drift each, and the runs made
+proc with_search_runs {zero drifts script} {
+    set ::search_zero $zero
+    set ::search_drifts $drifts
+    set ::search_calls {}
+    foreach name {free_run zero_error_run transistor_trio tile_edges} {
+        rename loop::$name saved_$name
+    }
+    proc loop::tile_edges {corner dir trio shape} {
+        return {}
+    }
     proc loop::free_run {corner dir name trim band state gain shape} {
-        set ::free_drifts [lassign $::free_drifts drift]
-        lappend ::free_calls [list $name [expr {[lindex $state 0] / 64.0}]]
-        free_edges $name $state $drift
+        lappend ::search_calls [list $name [expr {[lindex $state 0] / 64.0}]]
+        free_edges $name $state 0
+    }
+    proc loop::zero_error_run {corner dir trim fit placement shape} {
+        lappend ::search_calls [list zero_error [dict get $placement code]]
+        return $::search_zero
+    }
+    proc loop::transistor_trio {corner dir trim fit placement code shape suffix} {
+        set ::search_drifts [lassign $::search_drifts drift]
+        lappend ::search_calls [list transistor$suffix [format %.3f $code]]
+        dict create code $code drift $drift
     }
     set status [catch {uplevel 1 $script} result options]
-    rename loop::free_run {}
-    rename saved_free_run loop::free_run
+    foreach name {free_run zero_error_run transistor_trio tile_edges} {
+        rename loop::$name {}
+        rename saved_$name loop::$name
+    }
     return -options $options $result
 }
 
-test lock_search-code-run {the lock code run ends the search when its fb period is within 1.5 ps} -body {
-    with_free_runs {} {
-        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}]
+test lock_search-first {the zero-error drift at the fitted code gives the code of the ten-cycle runs} -body {
+    with_search_runs 1.7e-12 {0.2e-12} {
+        set trio [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}]
     }
-    list [dict get $free name] [dict get $free searches] [format %.3g [dict get $free drift]] \
-        [lmap edge [dict get $free edges] {format %.6g $edge}] $::free_calls
-} -result {lock_code 0 5e-13 {7.6e-09 1.16005e-08 1.5601e-08} {}}
+    list [format %.3f [dict get $trio code]] [dict get $trio searches] [format %.3g [dict get $trio first_drift]] $::search_calls
+} -result {503.186 1 1.7e-12 {{zero_error 500} {transistor 503.186}}}
 
-test lock_search-other-shape {the lock code run of another shape is not used} -body {
-    with_free_runs {0.2e-12} {
-        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {3e-12 0}]
+test lock_search-next {a drift beyond 1.5 ps sends the search to the code of the last two} -body {
+    with_search_runs 1.7e-12 {2e-12 0.1e-12} {
+        set trio [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}]
     }
-    list [dict get $free name] [dict get $free searches] $::free_calls
-} -result {free_running 0 {{free_running 500.40625}}}
+    list [format %.3f [dict get $trio code]] [dict get $trio searches] $::search_calls
+} -result {506.934 2 {{zero_error 500} {transistor 503.186} {transistor_2 506.934}}}
 
-test lock_search-next {a lock code run outside 1.5 ps sends the search to the matched code} -body {
-    with_free_runs {-3e-12 0.4e-12} {
-        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0} 5e-12] {5e-12 0}]
+test lock_search-bound {a search that ends beyond 1.5 ps fails after its count} -body {
+    with_search_runs 1.7e-12 {2e-12 -1.6e-12 0} {
+        loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}
     }
-    list [dict get $free name] [dict get $free searches] [lmap call $::free_calls {lindex $call 0}] \
-        [format %.4g [dict get $free fit_error]]
-} -result {free_running_1 1 {free_running free_running_1} -0.001292}
+} -returnCodes error -match glob -result {the lock code search ends at code 506.934 with -1.60 ps a cycle at zero error, beyond 1.5 ps, after 2 steps}
 
-test lock_search-bound {the search stops after two runs beyond the matched code} -body {
-    with_free_runs {5e-12 5e-12 5e-12 5e-12} {
-        set free [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0} 5e-12] {5e-12 0}]
+test lock_search-edge {a drift of exactly 1.5 ps ends the search} -body {
+    with_search_runs 0 {-1.5e-12} {
+        dict get [loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}] searches
     }
-    list [dict get $free name] [dict get $free searches] [llength $::free_calls] [format %.3g [dict get $free drift]]
-} -result {free_running_2 2 3 5e-12}
+} -result 1
 
-test lock_search-garbled {a lock code run without a whole fb cycle leaves the search to the matched code} -body {
+test placement-code-run {the lock code run places the edges at its own shape} -body {
+    with_search_runs 0 {} {
+        set placement [loop::placement {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}]
+    }
+    list [dict get $placement name] [dict get $placement code] [lmap edge [dict get $placement edges] {format %.6g $edge}] \
+        [format %.6g [dict get $placement frequency]] $::search_calls
+} -result {lock_code 500 {7.6e-09 1.16005e-08 1.5601e-08} 3.74953e+09 {}}
+
+test placement-other-shape {at another shape a free-running run at the fitted code places the edges} -body {
+    with_search_runs 0 {} {
+        dict get [loop::placement {vdd 0.7} /c 67 [search_fit {5e-12 0}] {3e-12 0}] name
+    }
+    set ::search_calls
+} -result {{free_running 500.0}}
+
+test placement-garbled {a lock code run without a whole fb cycle leaves the placement to a new run} -body {
     set fit [search_fit {5e-12 0}]
     dict set fit code_run fb_edges {1e-9 2e-9}
-    with_free_runs {0.1e-12} {
-        set free [loop::lock_search {vdd 0.7} /c 67 $fit {5e-12 0}]
+    with_search_runs 0 {} {
+        dict get [loop::placement {vdd 0.7} /c 67 $fit {5e-12 0}] name
     }
-    dict get $free name
 } -result free_running
+
+# drift at zero error
+
+proc settling_errors {drift beta start count} {
+    set errors {}
+    set error $start
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors $error
+        set error [expr {(1 - $beta) * $error + $drift}]
+    }
+    return $errors
+}
+
+test zero_error_drift-known {the drift of a proportional loop from any start} -body {
+    list [loop::zero_error_drift [settling_errors 1.5e-12 0.2 0 10] 0.2 0] \
+        [loop::zero_error_drift [settling_errors -0.8e-12 0.25 3e-12 6] 0.25 1]
+} -match within -result {1e-18 1.5e-12 -0.8e-12}
+
+test zero_error_drift-from {the cycles before the given edge are left out} -body {
+    loop::zero_error_drift {5e-12 0 1e-12 2e-12} 0.5 1
+} -match within -result {1e-18 1.25e-12}
+
+test zero_error_drift-short {too few errors after the given edge fail} -body {
+    loop::zero_error_drift {0 1e-12 2e-12} 0.2 2
+} -returnCodes error -result {phase errors has 3 values, 4 are needed}
+
+test zero_error_drift-beta {a beta outside 0 to 1 fails} -body {
+    loop::zero_error_drift {0 1e-12 2e-12} 1.2 0
+} -returnCodes error -match glob -result {beta is 1.2*}
+
+test zero_error_drift-garbled {a garbled error fails} -body {
+    loop::zero_error_drift {0 x 2e-12} 0.2 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test drift_frequency-known {a period 1 ps long is 15/4.001 GHz} -body {
+    loop::drift_frequency 1e-12
+} -match within -result [list 1 [expr {15 / 4.001e-9}]]
+
+# fb edges placed at another code
+
+test placed_edges-same {at the free-running code the edges stay} -body {
+    loop::placed_edges {code 500 frequency 3.75e9 edges {5e-9 9e-9 13e-9}} 500 5e5
+} -match within -result {1e-18 5e-9 9e-9}
+
+test placed_edges-faster {a faster code brings the edges in by its share of the frequency} -body {
+    loop::placed_edges {code 500 frequency 3.75e9 edges {5e-9 9e-9}} 503 5e5
+} -match within -result [list 1e-18 [expr {5e-9 * 3.75e9 / 3.7515e9}] [expr {9e-9 * 3.75e9 / 3.7515e9}]]
+
+test placed_edges-stopped {a DAC gain that stops the ring fails} -body {
+    loop::placed_edges {code 500 frequency 3.75e9 edges {5e-9 9e-9}} 0 1e7
+} -returnCodes error -match glob -result {*moves the ring*}
 
 # settled fb edge of the free-running run
 

@@ -53,8 +53,9 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
 | Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
 | Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim, with the lock detector in the case 32 codes off |
-| Free-running, transistor runs | none | every block of `loop`, clock switch included | d_cosim |
-| Model runs | `loop_model`: PFD and TDC in XSPICE, tail, DAC and steering as one current into the oscillator module | none | d_cosim |
+| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch included, and the spine on its own supply | d_cosim |
+| Model bench's fit | as the model bench has it (the model reference) | as the model bench has it | none |
+| Model runs | `kumex_behavioural` with the model bench's fit, in datapath mode | none | d_cosim, the integral datapath |
 
 | File | Level | Contents |
 |---|---|---|
@@ -62,34 +63,56 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | `model/oscillator.sp` | `oscillator_behavioural` | the module with the divider delay on fb |
 | `model/pfd.sp` | `pfd_behavioural` | tri-state PFD in XSPICE gates with a 30 ps reset delay |
 | `model/tdc.sp` | `tdc_behavioural` | flash line and extension in XSPICE, mid-tread |
-| `model/loop_model.sp` | `loop_model` | the behavioural loop of the model runs |
 | `spice/loop.sp` | `loop_settling` | the settling run's loop, with `rail` as a port for the oscillator |
 
-In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + steer_up u - steer_dn d), with u and d the PFD outputs as fractions of the supply, i_lock and i_code the operating-point current at the lock code and its slope, and steer_up and steer_dn the operating-point shares with UP or DN held.
+The model runs are those of the model bench (the model reference), fitted by the same `model_fit::fit` in the bench itself and run by `model::prepare` in datapath mode, as the model bench's response runs are.
 
 ## Bench
 
 | Step | Runs |
 |---|---|
 | Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
+| Model bench's fit | `model_fit::fit`, beside the calibration and before the first coarse sweep |
 | Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16) |
-| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated, the first run of the lock code search; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
-| Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
-| Free-running runs | the rest of the lock code search while the fb period differs from 4 ns by more than 1.5 ps: 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, then up to twice at a code found from the last two codes on transistors; the last run of the search places the fb edge |
-| Transistor runs | ten reference cycles from the transistor ring's lock code, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
-| Model runs | a probe, then the same ten cycles with and without the step, side by side |
+| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated. `f_center` is scaled to the transistor ring's frequency there, the lock code moves by the remaining error over the DAC gain, and the run places the fb edges of the lock code search |
+| Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late. One starts from the lock code and runs 60 reference cycles. The other starts 32 codes above it and runs until the logic's lock detector declares lock, within 150 cycles |
+| Zero-error run | four reference cycles on transistors at the code of the lock code run, with the reference on the fb edge and the PFD working |
+| Ten-cycle runs | ten reference cycles on transistors at the searched code, with the first reference edge 50 ps ahead of the fb edge (UP), 50 ps behind it (DN) and on it, side by side. The run without a step ends the lock code search or sends it to its next code |
+| Model runs | the model from the start of each settling case, after that case, and from its own lock code with the UP step, the DN step and without a step, beside the ten-cycle runs |
 
 The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
 
-At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The free-running, transistor and model runs load the transistor ring's lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock. The PFD's `gate` holds UP and DN off until just before the first reference edge.
+At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The ten-cycle runs load the searched lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock once the logic has loaded its state over two reference edges. The lock code run and the zero-error run load the fitted code with no fraction and hold the logic loading throughout, so that the DAC holds that code and the integral path rests. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-The transistor runs start in lock at the transistor ring's own lock code, found in the same bench by the lock code search. Every run of the search is the same free-running deck at a different code, and measures the mean fb period over the fb edges after 3 ns. The first is the lock code run at the fitted code, which also gives the ring's frequency on transistors there. When its mean fb period lies within 1.5 ps of the reference period, the search ends with it. Otherwise the DAC gain of the fit gives the code for N times 250 MHz, and a free-running run at that code follows. While its fb period differs from the reference period by more than 1.5 ps, the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The last run of the search places the fb edge that the ten cycles follow, so the lock code run serves as that run when the search ends with it. It does so only when the paired group runs at the lock code run's shape; at a later shape the search starts again from the code of the match. The code, the remaining fb period error and the number of repeats beyond the run at the code of the match are printed. The bound is above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code), because a repeat can stop at the operating point and send the whole group of paired runs to the next shape. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
+## Lock code search
 
-The ten cycles follow the first fb edge of the free-running run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
+The ten-cycle runs start in lock at the transistor loop's own lock code, found in the same bench by a search with the PFD working at zero error. A ring that runs free with the PFD gated is not in lock at the same code, because at zero error the PFD still sends UP and DN pulses of its reset width, and their steering shares differ (beta 0.2125 with UP and 0.2310 with DN at tt). With the gated search the run without a step drifted by about 1.7 ps a cycle at tt and 1.5 ps at ss.
 
-The transistor runs contain no source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small remaining frequency offset of the lock code on transistors. The model's response is found the same way and compared cycle by cycle.
+Each step of the search is a run whose first reference edge lands on an fb edge placed by a free-running run, with the PFD and steering live. Its drift a cycle is the change of the phase error e from edge to edge less the proportional correction, e(k+1) - (1 - beta) e(k), averaged over the cycles, with beta the mean of the UP and DN values of the fit. A positive drift is an fb period longer than the reference's, and the drift gives the ring's frequency at zero error, N / (4 ns + drift).
 
-Every run of a pair shares one largest time step and one reference shape: the free-running run that the ten cycles follow, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run stands in the group only at the shape it ran at.
+| Step | Run | Code | Cycles in the drift |
+|---|---|---|---|
+| 0 | zero-error run | the code of the lock code run, whose fb edges it follows exactly | the second to the fourth edge, after the PFD's first pulse |
+| 1 | ten-cycle runs | the code for N times 250 MHz from step 0 and the fit's DAC gain, with its fraction | the third to the tenth edge of the run without a step, after the logic has loaded its state |
+| 2 | ten-cycle runs again, when step 1 drifts by more than 1.5 ps a cycle | the code from the last two codes and their frequencies at zero error, or from the fit's DAC gain where they lie less than 4 codes apart | as step 1 |
+
+The search ends at the first step whose drift is within 1.5 ps a cycle, and the bench fails when step 2 ends beyond it. Each step is printed with its code and drift. The bound lies above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code).
+
+At a code other than the lock code run's, the fb edges are placed by scaling the lock code run's edges from time zero, where the ring starts, by the frequency that the fit's DAC gain gives at the loaded code. Until the first reference edge the logic holds the DAC at the loaded code, the integer part of the code, so the ring runs there. The run without a step measures the remaining misplacement as its first phase error, and every correction is taken against that run. The ten cycles follow the first fb edge of the lock code run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
+
+## Ten-cycle runs
+
+The ten-cycle runs contain no source inside the loop. Up to the first reference edge the ring and divider follow the same trajectory in the three runs, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the UP run reaches the PFD 50 ps before the placed fb edge, that of the DN run 50 ps after it, and that of the run without a step on it. The first correction of each stepped run is the fb edge after the stepped reference edge less the same edge of the run without a step, and its ratio is taken against the fit's beta of the same direction. The response to each step is the phase error of the stepped run less that of the run without a step.
+
+The spine of the top level, four levels of `spine_buffer` with their segments and branch loads as in `spice/spine.sp`, follows the clock switch in every transistor run, on its own supply so that the power leaves it out. The reference spur is read at the tile.
+
+Every ten-cycle run and the run that places their fb edges share one largest time step and one reference shape, and the zero-error run runs at the same shape. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run places the fb edges only at the shape it ran at. At a later shape a free-running run at the same code places them.
+
+## Model against the settling runs and the ten-cycle runs
+
+The model bench's model is compared with the settling runs over at least 60 reference cycles of each case. The bench calls the model bench's fit, `model_fit::fit`, itself, and runs the model in datapath mode at the bench's calibrated trim, band, N and integral gain. Each model run starts at the same offset from the model's own lock code in that band as its settling case from the bench's lock code, rounded to a whole code, with the first fb edge placed at the settling run's first phase error, and runs as many cycles as that case. The logic loads its state over the first two reference edges, as in the settling runs. The difference between the model's phase error and the settling run's at each reference edge, the largest over the case as a share of the 100 ps step, is the figure `step_error_pct`, printed for the case from the lock code and the case 32 codes off.
+
+The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model applies no divider delay (pending as `model-divider-delay`), so a steering pulse that ends on an fb edge moves that edge in the model, and the first phase error of a model run with fb late is smaller than the edge's placement by about beta over one plus beta.
 
 The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
 
