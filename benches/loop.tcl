@@ -20,6 +20,7 @@ namespace eval loop {
 
     # settling run
     variable settle_start 1e-9
+    variable settle_phase_start 0.6e-9
     variable settle_error 100e-12
     variable judged_cycles 16
     variable settle_offset 32
@@ -690,6 +691,7 @@ proc loop::settle_ports {} {
 # until just before the first reference edge.
 proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock 0} {coarse ""}} {
     variable root
+    variable settle_phase_start
     variable period
     variable divide
     variable settle_start
@@ -715,7 +717,7 @@ proc loop::settle_deck {corner trim fit preset first_edge stop shape {until_lock
     lappend lines "vdivide divide 0 $divide"
     lappend lines "xloop\n[wrap [concat [settle_ports] loop_settling]]"
     lappend lines "xoscillator rail band divide fb ring_clock vdd 0 oscillator_behavioural"
-    lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=0.6n"
+    lappend lines "+ [oscillator_fit::parameters $fit] first_edge=[format %.6g $first_edge] start=[format %g $settle_phase_start]"
     lappend lines [logic [list [expr {$preset << 6}] 0] [dict get $fit gain] [expr {$settle_start + $period + 1e-9}] 0.8e-9 $until_lock]
     lappend lines "* time step held fine around each reference edge"
     lappend lines "nstep_limit pace step_bound"
@@ -922,6 +924,7 @@ proc loop::settle_finish {corner dir name preset result} {
     set outcome [settle_result $dir $name $table [dict get $corner vdd] [dict get $settle_cycles $name] $log]
     dict set outcome cpu [spice::spent [file join $dir $name]]
     dict set outcome preset $preset
+    dict set outcome folder [file join $dir $name]
     dict set outcome shape $shape
     log [format "settling run %s: preset code %d, %s, cpu %.1f s" $name $preset [shape_text $shape] [dict get $outcome cpu]]
     return $outcome
@@ -1504,9 +1507,10 @@ proc loop::model_lock_code {parameters trim band divide} {
 # A datapath run of the model at the bench's trim, band, N and integral
 # gain, from a preset code, with its first fb edge the given error after
 # the first judged reference edge and the logic loading its state over two
-# reference edges, as in the settling and ten-cycle runs. Returns the folder
-# and the first judged reference edge.
-proc loop::model_run {dir name parameters trim band gain preset error cycles} {
+# reference edges, as in the settling and ten-cycle runs. The oscillator's
+# phase runs from the given time before its first edge, or from the model
+# library's start. Returns the folder and the first judged reference edge.
+proc loop::model_run {dir name parameters trim band gain preset error cycles {lead ""}} {
     variable period
     variable divide
     set setup [model::datapath_setup $parameters $trim $divide]
@@ -1517,6 +1521,9 @@ proc loop::model_run {dir name parameters trim band gain preset error cycles} {
     dict set setup lock_code $preset
     # the model's edge crosses mid supply half its 20 ps edge after first_edge
     dict set setup first_edge [expr {$first + $error - 10e-12}]
+    if {$lead ne ""} {
+        dict set setup start [expr {[dict get $setup first_edge] - $lead}]
+    }
     dict set setup load_end [expr {$first + $period + 1e-9}]
     set stop [expr {$first + ($cycles - 0.5) * $period}]
     list [model::prepare $dir $name $setup {} $stop datapath] $first
@@ -1569,22 +1576,37 @@ proc loop::correction_error {model transistor} {
 # the state of the model's comparison runs, shared by the tasks that need it
 proc loop::model_state {parameters fit trim} {
     variable divide
-    set lock [model_lock_code $parameters $trim [dict get $fit band] $divide]
-    dict create lock $lock trim $trim band [dict get $fit band] gain [dict get $fit gain]
+    set band [dict get $fit band]
+    set lock [model_lock_code $parameters $trim $band $divide]
+    set current [model::current $parameters $trim $lock]
+    set frequency [oscillator_fit::frequency $parameters $band $current]
+    set beta_up [expr {[oscillator_fit::frequency $parameters $band [expr {$current * (1 + [dict get $parameters steer_up])}]] / $frequency - 1}]
+    set beta_dn [expr {1 - [oscillator_fit::frequency $parameters $band [expr {$current * (1 - [dict get $parameters steer_dn])}]] / $frequency}]
+    set dac_gain [expr {[model::frequency $parameters $band $trim [expr {$lock + 0.5}]] - [model::frequency $parameters $band $trim [expr {$lock - 0.5}]]}]
+    log [format "model: lock code %.2f at band %d and trim %d, beta up %.4f down %.4f, DAC gain %.1f kHz a code" \
+        $lock $band $trim $beta_up $beta_dn [expr {$dac_gain * 1e-3}]]
+    dict create lock $lock trim $trim band $band gain [dict get $fit gain] beta_up $beta_up beta_dn $beta_dn dac_gain $dac_gain
 }
 
 # The model from the same start as a settling case: the same offset from
-# its own lock code in the same band at the same trim and gain, and the
-# settling run's first phase error, over the settling run's cycles.
+# its own lock code in the same band at the same trim and gain, the
+# settling run's first phase error, and the oscillator's phase running for
+# the same time before the first fb edge, over the settling run's cycles.
+# Off its lock code the oscillator gains phase from its start on, 16 ps
+# in 3.5 ns at 32 codes off at tt.
 proc loop::model_settle {corner dir parameters fit state name outcome} {
     variable settle_error
     variable model_cycles
+    variable settle_phase_start
+    if {![regexp {first_edge=(\S+)} [read_text [file join [dict get $outcome folder] settle.cir]] -> first_edge]} {
+        error "the settling deck of $name gives no first_edge"
+    }
     set offset [expr {[dict get $outcome preset] - [dict get $fit lock]}]
     set preset [expr {int(round([dict get $state lock] + $offset))}]
     set settle_errors [dict get $outcome errors]
     set cycles [llength $settle_errors]
     lassign [model_run $dir model_$name $parameters [dict get $state trim] [dict get $state band] \
-        [dict get $state gain] $preset [lindex $settle_errors 0] $cycles] folder first
+        [dict get $state gain] $preset [lindex $settle_errors 0] $cycles [expr {$first_edge - $settle_phase_start}]] folder first
     spice::run $folder model.cir
     set model [model_result $folder $first [dict get $corner vdd] $cycles]
     set share [model_difference $settle_errors [dict get $model errors] $settle_error $model_cycles]
@@ -1761,6 +1783,9 @@ proc loop::main {} {
     spice::figure lock_code_searches [dict get $trio searches]
     spice::figure model_trim [dict get $parameters trim]
     spice::figure model_lock_code [dict get $model_state lock]
+    spice::figure model_beta [dict get $model_state beta_up]
+    spice::figure model_beta_dn [dict get $model_state beta_dn]
+    spice::figure model_dac_gain_khz [expr {[dict get $model_state dac_gain] * 1e-3}]
     spice::figure trim_cpu_s [spent $dir trim/*]
     spice::figure fit_cpu_s [spent $dir fit/* lock_code]
     spice::figure model_fit_cpu_s [spent $dir model_fit/*]

@@ -323,6 +323,19 @@ test reference_spur-unsorted {edges out of order fail} -body {
     loop::reference_spur [lreverse [modulated_edges 0.5e-12 10]] 4e-9
 } -returnCodes error -match glob -result *
 
+# the spine from the switch output of a run
+
+test spine_deck-source {the switch output drives the spine through its samples, on the spine's own supply} -body {
+    set table [dict create time {0 1e-10 2e-10} v(clock_out) {0 0.35 0.7}]
+    set lines [split [loop::spine_deck {header h.spice netlist n.spice} $table 2e-10 {5e-12 0}] \n]
+    list [lsearch -inline -glob $lines "+ 0 0 *"] [lsearch -inline -glob $lines xspine*] [lsearch -inline -glob $lines vspine*] \
+        [lsearch -inline -glob $lines .tran*]
+} -result {{+ 0 0 1e-10 0.35 2e-10 0.7} {xspine clock_out tile vdd_spine 0 spine} {vspine vdd_spine 0 {vdd}} {.tran 5e-12 2e-10}}
+
+test spine_deck-missing {a table without the switch output fails} -body {
+    loop::spine_deck {header h.spice netlist n.spice} [dict create time {0 1e-10} v(fb) {0 0.7}] 1e-10 {5e-12 0}
+} -returnCodes error -match glob -result *
+
 # the method's floor beside the spur
 
 # edges modulated at a frequency, over whole reference periods plus one edge

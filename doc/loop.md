@@ -53,7 +53,8 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
 | Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
 | Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim, with the lock detector in the case 32 codes off |
-| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch included, and the spine on its own supply | d_cosim |
+| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch included | d_cosim |
+| Spine run | the switch output as recorded in the run without a step | the spine | none |
 | Model bench's fit | as the model bench has it (the model reference) | as the model bench has it | none |
 | Model runs | `kumex_behavioural` with the model bench's fit, in datapath mode | none | d_cosim, the integral datapath |
 
@@ -78,6 +79,7 @@ The model runs are those of the model bench (the model reference), fitted by the
 | Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late. One starts from the lock code and runs 60 reference cycles. The other starts 32 codes above it and runs until the logic's lock detector declares lock, within 150 cycles |
 | Zero-error run | four reference cycles on transistors at the code of the lock code run, with the reference on the fb edge and the PFD working |
 | Ten-cycle runs | ten reference cycles on transistors at the searched code, with the first reference edge 50 ps ahead of the fb edge (UP), 50 ps behind it (DN) and on it, side by side. The run without a step ends the lock code search or sends it to its next code |
+| Spine run | the spine alone, driven by the switch output of the last run without a step |
 | Model runs | the model from the start of each settling case, after that case, and from its own lock code with the UP step, the DN step and without a step, beside the ten-cycle runs |
 
 The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
@@ -104,8 +106,6 @@ At a code other than the lock code run's, the fb edges are placed by scaling the
 
 The ten-cycle runs contain no source inside the loop. Up to the first reference edge the ring and divider follow the same trajectory in the three runs, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the UP run reaches the PFD 50 ps before the placed fb edge, that of the DN run 50 ps after it, and that of the run without a step on it. The first correction of each stepped run is the fb edge after the stepped reference edge less the same edge of the run without a step, and its ratio is taken against the fit's beta of the same direction. The response to each step is the phase error of the stepped run less that of the run without a step.
 
-The spine of the top level, four levels of `spine_buffer` with their segments and branch loads as in `spice/spine.sp`, follows the clock switch in every transistor run, on its own supply so that the power leaves it out. The reference spur is read at the tile.
-
 Every ten-cycle run and the run that places their fb edges share one largest time step and one reference shape, and the zero-error run runs at the same shape. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run places the fb edges only at the shape it ran at. At a later shape a free-running run at the same code places them.
 
 ## Model against the settling runs and the ten-cycle runs
@@ -127,25 +127,25 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | Figure | Run | Meaning |
 |---|---|---|
 | phase_error_ps | settling, each case | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles of the case |
-| cycle_slips | settling, each case, and transistor | fb edges less reference edges over each run; for the transistor runs also the phase error at every edge in ring periods, rounded, and the largest of all in magnitude |
-| correction_ratio | transistor | first correction as a share of beta times the 50 ps step, positive when it opposes the step |
-| correction_sign | transistor | 1 when the first correction opposes the step by more than a tenth of beta times the step |
-| power_mw | transistor | supply power over the ten cycles with the step, spine and logic excluded |
-| ref_spur_dbc | transistor without the step | reference spur of the clock switch output |
-| step_error_pct | model and transistor | largest difference of the response to the step over the ten cycles, as a share of the 50 ps step |
-| divide, band | fit | N of the run and the band the coarse sweeps picked |
-| beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
-| oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
-| settled_frequency_error_pct | free-running | matched ring frequency at the transistor ring's lock code against the transistor ring's, in percent |
-| transistor_lock_code, free_running_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the mean fb period there less 4 ns, and the free-running runs beyond the one at the code of the match |
-| step_free_error_ps | transistor without the step | largest \|fb - ref\| at any of its ten edges |
+| cycle_slips | settling, each case, and ten-cycle | fb edges less reference edges over each run. For the ten-cycle runs also the phase error at every edge in ring periods, rounded, and the largest of the three runs in magnitude |
+| correction_ratio, correction_sign, first_correction_ps | ten-cycle, UP then DN | first correction as a share of beta of the same direction times the step, positive when it opposes the step, 1 when it opposes it by more than a tenth of that, and the correction itself |
+| power_mw | ten-cycle with the UP step | supply power over the ten cycles, spine and logic excluded |
+| ref_spur_dbc, ref_spur_floor_dbc | spine after the run without a step | reference spur at the tile, and the same fit at the four frequencies one and two cycles of the window either side of 250 MHz, the highest of them |
+| step_error_pct | model and settling, the case from the lock code then the case 32 codes off | largest difference of the phase error at any reference edge of the case, as a share of the 100 ps step |
+| model_correction_error_pct, model_correction_ps | model and ten-cycle, UP then DN | the model's first correction less the transistors', in percent of the transistors', and the model's correction |
+| step_free_error_ps | ten-cycle without a step | largest \|fb - ref\| at any of its ten edges |
+| transistor_lock_code, zero_error_first_drift_ps, zero_error_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the drift a cycle of the zero-error run and of the last run without a step, and the steps of ten-cycle runs |
+| model_trim, model_lock_code | model bench's fit | the model's own trim, and its lock code at the bench's trim and band |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
-| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
-| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records: the calibration, the fit with the lock code run, each settling case, every settling run with the probes, the free-running runs after the lock code run with both transistor runs, the model runs, every paired run, and every run of the bench, each with its failed attempts |
+| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling and ten-cycle | shape of each settling case and of the ten-cycle group |
+| divide, band | fit | N of the run and the band the coarse sweeps picked |
+| beta, beta_dn, dac_gain_khz, integral_gain | operating points | beta with UP and with DN held, DAC gain at the lock code, logic gain |
+| oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
+| trim_cpu_s, fit_cpu_s, model_fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, spine_cpu_s, model_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records of the calibration, the fit with the lock code run, the model bench's fit, each settling case, every settling run with the probes, the free-running, zero-error and ten-cycle runs, the spine runs, the model runs, and every run of the bench, each with its failed attempts |
 | after_fit_wall_s | all | wall time after the lock code run |
 | pool_runs, bench_cpu_s, bench_wall_s | all | runs at once in the bench's pool, the CPU seconds of the bench's process and its reaped children, and its wall time |
 
-The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
+The reference spur is measured at the tile. The spine of the top level, four levels of `spine_buffer` with their segments and branch loads as in `spice/spine.sp`, runs on its own supply in a deck of its own, driven by the switch output of the run without a step as recorded, at the ten-cycle runs' shape. In the ten-cycle decks the switch output carries the wire and the input of the spine's first buffer, 2.7 fF. The spine in a ten-cycle deck nearly doubled that deck's CPU, because its edges made the solver reject four times as many time points. The spur is read from the rising edges at the tile from the first reference edge on, over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The floor is the same fit on the same edges at the frequencies one and two cycles of the window either side of 250 MHz, which are orthogonal to it over the window, and the highest of the four is printed. A spur near its floor is not resolved by this method.
 
 The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at `CORNER` (tt by default) and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`. `signoff sim` prints the bench's output only when the bench ends, so the target follows the bench's log while it runs and shows the runner's line for each finished run and the bench's own lines.
 
