@@ -642,11 +642,10 @@ proc loop::fit_oscillator {corner dir trim {first ""}} {
 }
 
 # The fitted ring is held to the transistor ring at the lock code. The lock
-# code run is the first free-running run of the lock code search: it gives
-# the ring's own frequency at the fitted code, f_center is scaled to it, and
-# the lock code moves by the remaining error over the DAC gain. The run and
-# its shape are kept, so that it serves as the free-running run of the
-# paired group when the search ends with it.
+# code run, free-running with the PFD gated, gives the ring's own frequency
+# at the fitted code, f_center is scaled to it, and the lock code moves by
+# the remaining error over the DAC gain. The run and its shape are kept, so
+# that it places the fb edges of the lock code search at that shape.
 proc loop::match_transistors {corner dir trim fit} {
     variable period
     variable divide
