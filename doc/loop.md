@@ -151,37 +151,50 @@ The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the r
 
 ## Results
 
-The figures below come from `signoff sim signoff/kumex.toml loop --corner tt_0p70v_25c` on the schematic netlists (transistors), with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs. That run reached the free-running run and was then stopped by the bench's time limit of 50 minutes, which is now 80. The transistor and model figures come from the same procedures run outside signoff with a header of the same form and the same cell netlists, from the state that the settling run from the lock code recorded. The bench as described here was not yet run at ss_0p665v_125c or ff_0p735v_m40c.
+The figures below come from `KUMEX_JOBS=2 signoff sim signoff/kumex.toml loop --corner CORNER` at N = 15 on the schematic netlists, one corner at a time. The settling runs have the current-controlled oscillator at the rail, the ten-cycle runs are transistors alone, the spine run is the spine's transistors driven by the recorded switch output, and the model runs are the model bench's model with its own fit. Other work ran on the machine beside them.
 
-| Figure or step | tt 0.70 V 25 C |
-|---|---|
-| trim code | 67 |
-| band, fitted lock code, matched lock code | 5, 367.2, 382.7 |
-| fitted ring against the transistor ring at code 368 | +0.235% |
-| DAC gain at the lock code, integral gain | 565.8 kHz a code, 11 |
-| steering with UP, with DN held (share of the current) | +23.0%, -21.0% |
-| beta with UP, with DN | 0.179, 0.171 |
-| divider delay | 39.3 ps |
-| phase_error_ps, from the lock code | 6.02 |
-| phase_error_ps, 32 codes off | 27.91 |
-| cycle_slips, both settling cases | 0, 0 |
-| settling runs' shape | 3 ps, pulse reference, after the case 32 codes off stopped at 201 ns with 5 ps |
-| settling CPU, from the lock code and 32 codes off | 1202 s, 1654 s |
-| trim CPU, fit CPU, lock code run CPU | 365 s, 56 s, 117 s |
-| free-running ring at the settled state against the matched fit | 3.7493 GHz against 3.7490 GHz |
-| cycle_slips, transistor runs judged at every edge | 0 |
-| first correction, correction_ratio, correction_sign | -9.90 ps, 1.108, 1 |
-| power_mw | 2.289 |
-| ref_spur_dbc | -46.8 |
-| step_error_pct | 3.72 |
-| transistor runs' shape | 5 ps, pulse reference |
-| transistor CPU (free-running and both runs), model CPU | 821 s, 1.3 s |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim code, model bench's trim | 75, 75 | 39, 42 | 102, 104 |
+| band, integral gain | 5, 16 | 4, 19 | 5, 14 |
+| beta with UP, with DN | 0.2125, 0.2310 | 0.1938, 0.2049 | 0.2131, 0.2468 |
+| phase_error_ps, from the lock code and 32 codes off | 8.482, 8.146 | 7.138, 8.837 | 10.65, 10.40 |
+| lock_declared_cycle | 93 | 91 | 97 |
+| cycle_slips, every run | 0 | 0 | 0 |
+| zero-error drift at the fitted code, at the searched code (ps a cycle) | +1.451, +0.633 | +7.366, +0.008 | +4.639, +0.300 |
+| fitted code, transistor_lock_code, lock_code_searches | 500, 502.5, 1 | 359, 377.2, 1 | 416, 422.9, 1 |
+| step_free_error_ps | 2.532 | 4.966 | 1.091 |
+| first correction with UP, correction_ratio | -11.47 ps, 1.079 | -11.58 ps, 1.195 | -10.05 ps, 0.943 |
+| first correction with DN, correction_ratio | 13.09 ps, 1.133 | 9.529 ps, 0.930 | 14.11 ps, 1.143 |
+| model's first correction with UP and DN | -13.48 ps, 11.46 ps | -12.89 ps, 10.17 ps | -13.64 ps, 12.22 ps |
+| model_correction_error_pct, UP and DN | 17.54, 12.47 | 11.31, 6.77 | 35.73, 13.36 |
+| model's lock code at the bench's band and trim | 532.3 | 249.0 | 384.0 |
+| model's beta with UP, with DN, and its DAC gain | 0.2129, 0.2296, 533.9 kHz | 0.2027, 0.2040, 435.3 kHz | 0.2155, 0.2453, 609.5 kHz |
+| step_error_pct, from the lock code and 32 codes off | 13.97, 18.23 | 13.91, 18.94 | 13.48, 24.80 |
+| ref_spur_dbc, ref_spur_floor_dbc at the tile | -53.39, -58.23 | -40.70, -58.06 | -65.08, -62.81 |
+| power_mw | 2.411 | 2.093 | 2.483 |
+| ten-cycle group's shape | 5 ps, pulse | 5 ps, pulse | 3 ps, pulse |
+| bench_cpu_s, bench_wall_s | 1064, 619 | 1163, 674 | 1482, 861 |
 
-The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% in current. The settling deck holds 444 devices and the transistor decks 750.
+The rows `model_agreement` at ff and `model_correction` at every corner are not met. At ff the spur lies below the method's floor and is not resolved. At ss the run without a step rests 3 to 5 ps from zero, where the PFD's pulses each cycle are wider, and its spur is 17 dB above the floor.
+
+The table gives the CPU seconds that the runner's records give for each new part of the bench, from the same runs. The ten cycles that the case from the lock code gained are a sixth of that case. The former bench's own model runs took 0.9 s at tt.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| DN run | 130.4 | 141.3 | 193.9 |
+| zero-error run | 63.1 | 69.1 | 88.0 |
+| spine run | 13.0 | 14.2 | 21.2 |
+| model bench's fit | 56.5 | 58.5 | 87.7 |
+| model runs | 6.2 | 6.3 | 6.6 |
+| ten more cycles of the case from the lock code | 25.4 | 31.0 | 28.1 |
+| sum | 294.6 | 320.4 | 425.5 |
+
+The bench before this change took 808 CPU s and 523 s at tt on the same machine with `KUMEX_JOBS=2`, and was not run again at ss or ff.
 
 ## Results at N = 8 and N = 15
 
-The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started with two benches at once and raised to three through `runs_at_once`, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
+These runs predate the lock code search at zero error, the DN step, the spine run and the comparison with the model bench's model, and their `step_error_pct` compares the bench's former ten-cycle model. The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started with two benches at once and raised to three through `runs_at_once`, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
 
 | Figure | N = 8, tt | N = 8, ss | N = 8, ff |
 |---|---|---|---|
