@@ -114,11 +114,13 @@ The model bench's model is compared with the settling runs over at least 60 refe
 
 The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model applies no divider delay (pending as `model-divider-delay`), so in the model an UP pulse that ends on an fb edge moves that edge, which on transistors comes from a ring edge before the pulse began. The first phase error of a model run with fb late is therefore below its placement, and its UP correction includes that move.
 
+## Settling runs and the run order
+
 The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration and the first coarse sweep, which needs no trim, run side by side. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, three chains run as tasks of the pool: the case 32 codes off, which runs longest and goes first, the paired group, and the case from the lock code. The two cases share the probe of a shape, which the first to need it runs. In the paired group, the rest of the lock code search comes first, and then the two transistor runs and the model runs, which need only the free-running run, go side by side. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
+Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration runs beside the model bench's fit and then the first coarse sweep, which need no trim. The two follow each other because the oscillator library keeps its divider and window in its namespace and a sweep reads them again after its runs. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, four chains run as tasks of the pool: the ten-cycle group, the case 32 codes off, the case from the lock code and the model's corrections. Each settling case is followed by the model run from its start. The two cases share the probe of a shape, which the first to need it runs. In the ten-cycle group the zero-error run comes first, then the three ten-cycle runs side by side, and then the spine run. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
 
 Every CPU figure is a sum of the runner's records of finished runs (`spice::spent`), which take the CPU seconds of each run's process tree from the bench's account of its reaped children, failed attempts and probes included. The runner prints one line on stderr for each finished run with its CPU seconds, and the bench keeps the log of each failed attempt beside its repeat as `failed_N.log`.
 
@@ -135,7 +137,7 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | model_correction_error_pct, model_correction_ps | model and ten-cycle, UP then DN | the model's first correction less the transistors', in percent of the transistors', and the model's correction |
 | step_free_error_ps | ten-cycle without a step | largest \|fb - ref\| at any of its ten edges |
 | transistor_lock_code, zero_error_first_drift_ps, zero_error_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the drift a cycle of the zero-error run and of the last run without a step, and the steps of ten-cycle runs |
-| model_trim, model_lock_code | model bench's fit | the model's own trim, and its lock code at the bench's trim and band |
+| model_trim, model_lock_code, model_beta, model_beta_dn, model_dac_gain_khz | model bench's fit | the model's own trim, and its lock code, beta with UP and with DN and DAC gain at the bench's trim and band |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
 | settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling and ten-cycle | shape of each settling case and of the ten-cycle group |
 | divide, band | fit | N of the run and the band the coarse sweeps picked |
