@@ -53,8 +53,10 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
 | Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
 | Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim, with the lock detector in the case 32 codes off |
-| Free-running, transistor runs | none | every block of `loop`, clock switch included | d_cosim |
-| Model runs | `loop_model`: PFD and TDC in XSPICE, tail, DAC and steering as one current into the oscillator module | none | d_cosim |
+| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch included | d_cosim |
+| Spine run | the switch output as recorded in the run without a step | the spine | none |
+| Model bench's fit | as the model bench has it (the model reference) | as the model bench has it | none |
+| Model runs | `kumex_behavioural` with the model bench's fit, in datapath mode | none | d_cosim, the integral datapath |
 
 | File | Level | Contents |
 |---|---|---|
@@ -62,40 +64,63 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | `model/oscillator.sp` | `oscillator_behavioural` | the module with the divider delay on fb |
 | `model/pfd.sp` | `pfd_behavioural` | tri-state PFD in XSPICE gates with a 30 ps reset delay |
 | `model/tdc.sp` | `tdc_behavioural` | flash line and extension in XSPICE, mid-tread |
-| `model/loop_model.sp` | `loop_model` | the behavioural loop of the model runs |
 | `spice/loop.sp` | `loop_settling` | the settling run's loop, with `rail` as a port for the oscillator |
 
-In `loop_model` the rail current is (i_lock + i_code (code - code_lock)) (1 + steer_up u - steer_dn d), with u and d the PFD outputs as fractions of the supply, i_lock and i_code the operating-point current at the lock code and its slope, and steer_up and steer_dn the operating-point shares with UP or DN held.
+The model runs are those of the model bench (the model reference), fitted by the same `model_fit::fit` in the bench itself and run by `model::prepare` in datapath mode, as the model bench's response runs are.
 
 ## Bench
 
 | Step | Runs |
 |---|---|
 | Trim | `trim::calibrate`, the calibration as consecutive bbpd decisions on one transient |
+| Model bench's fit | `model_fit::fit`, beside the calibration and before the first coarse sweep |
 | Oscillator fit | two coarse sweep decks (four below band 16) and two fine sweep decks, ten operating points (eleven below band 16) |
-| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated, the first run of the lock code search; `f_center` is scaled to the transistor ring's frequency there, and the lock code moves by the remaining error over the DAC gain |
-| Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late: from the lock code for 50 reference cycles, and from 32 codes above it until the logic's lock detector declares lock, within 150 cycles |
-| Free-running runs | the rest of the lock code search while the fb period differs from 4 ns by more than 1.5 ps: 11.5 ns on transistors with the PFD gated at the lock code of the lock code run, then up to twice at a code found from the last two codes on transistors; the last run of the search places the fb edge |
-| Transistor runs | ten reference cycles from the transistor ring's lock code, with the first reference edge 50 ps ahead of the fb edge and without the step, side by side |
-| Model runs | a probe, then the same ten cycles with and without the step, side by side |
+| Lock code run | 11.5 ns of the whole transistor loop at the fitted lock code with the PFD gated. `f_center` is scaled to the transistor ring's frequency there, the lock code moves by the remaining error over the DAC gain, and the run places the fb edges of the lock code search |
+| Settling runs | a short probe for the buffered reference edge, then two cases, each with the fb edge 100 ps late. One starts from the lock code and runs 60 reference cycles. The other starts 32 codes above it and runs until the logic's lock detector declares lock, within 150 cycles |
+| Zero-error run | four reference cycles on transistors at the code of the lock code run, with the reference on the fb edge and the PFD working |
+| Ten-cycle runs | ten reference cycles on transistors at the searched code, with the first reference edge 50 ps ahead of the fb edge (UP), 50 ps behind it (DN) and on it, side by side. The run without a step ends the lock code search or sends it to its next code |
+| Spine run | the spine alone, driven by the switch output of the last run without a step |
+| Model runs | the model from the start of each settling case, after that case, and from its own lock code with the UP step, the DN step and without a step, beside the ten-cycle runs |
 
 The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
 
-At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The free-running, transistor and model runs load the transistor ring's lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock. The PFD's `gate` holds UP and DN off until just before the first reference edge.
+At the start of every run with logic, the logic is reset and loads its state through a burst of five clock pulses on its own clock input, and the DAC controls hold the state's code from the operating point until the logic drives it. A settling case loads its preset code with zero fraction and residue. The settling runs record the sigma-delta output, the whole accumulator and the residue at every step. The ten-cycle runs load the searched lock code with its six fraction bits and a residue of zero, so that the sigma-delta dithers between the two codes around it as in lock once the logic has loaded its state over two reference edges. The lock code run and the zero-error run load the fitted code with no fraction and hold the logic loading throughout, so that the DAC holds that code and the integral path rests. The PFD's `gate` holds UP and DN off until just before the first reference edge.
 
-The transistor runs start in lock at the transistor ring's own lock code, found in the same bench by the lock code search. Every run of the search is the same free-running deck at a different code, and measures the mean fb period over the fb edges after 3 ns. The first is the lock code run at the fitted code, which also gives the ring's frequency on transistors there. When its mean fb period lies within 1.5 ps of the reference period, the search ends with it. Otherwise the DAC gain of the fit gives the code for N times 250 MHz, and a free-running run at that code follows. While its fb period differs from the reference period by more than 1.5 ps, the run is repeated, up to twice, at the code found from the last two codes and their frequencies on transistors, or from the DAC gain of the fit where the two codes lie less than 4 codes apart. The last run of the search places the fb edge that the ten cycles follow, so the lock code run serves as that run when the search ends with it. It does so only when the paired group runs at the lock code run's shape; at a later shape the search starts again from the code of the match. The code, the remaining fb period error and the number of repeats beyond the run at the code of the match are printed. The bound is above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code), because a repeat can stop at the operating point and send the whole group of paired runs to the next shape. The ten cycles therefore start without a frequency offset of the behavioural fit, which at a code far from the matched one grows with the fit's error in DAC gain.
+## Lock code search
 
-The ten cycles follow the first fb edge of the free-running run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
+The ten-cycle runs start in lock at the transistor loop's own lock code, found in the same bench by a search with the PFD working at zero error. A ring that runs free with the PFD gated is not in lock at the same code, because at zero error the PFD still sends UP and DN pulses of its reset width, and their steering shares differ (beta 0.2125 with UP and 0.2310 with DN at tt). With the gated search the run without a step drifted by about 1.7 ps a cycle at tt and 1.5 ps at ss.
 
-The transistor runs contain no source inside the loop. Up to the first reference edge, the ring and divider follow the same trajectory as in the free-running run, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the run with the step is delayed so that its first edge reaches the PFD 50 ps before the fb edge that the free-running run found, and that of the run without the step so that it lands on it. The first correction is the fb edge that follows, less the same edge of the free-running run. The response to the step is the phase error of the run with the step less that of the run without it, which removes the small remaining frequency offset of the lock code on transistors. The model's response is found the same way and compared cycle by cycle.
+Each step of the search is a run whose first reference edge lands on an fb edge placed by a free-running run, with the PFD and steering live. Its drift a cycle is the change of the phase error e from edge to edge less the proportional correction, e(k+1) - (1 - beta) e(k), averaged over the cycles, with beta the mean of the UP and DN values of the fit. A positive drift is an fb period longer than the reference's, and the drift gives the ring's frequency at zero error, N / (4 ns + drift).
 
-Every run of a pair shares one largest time step and one reference shape: the free-running run that the ten cycles follow, both transistor runs and the three model runs form one group. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run stands in the group only at the shape it ran at.
+| Step | Run | Code | Cycles in the drift |
+|---|---|---|---|
+| 0 | zero-error run | the code of the lock code run, whose fb edges it follows exactly | the second to the fourth edge, after the PFD's first pulse |
+| 1 | ten-cycle runs | the code for N times 250 MHz from step 0 and the fit's DAC gain, with its fraction | the third to the tenth edge of the run without a step, after the logic has loaded its state |
+| 2 | ten-cycle runs again, when step 1 drifts by more than 1.5 ps a cycle | the code from the last two codes and their frequencies at zero error, or from the fit's DAC gain where they lie less than 4 codes apart | as step 1 |
+
+The search ends at the first step whose drift is within 1.5 ps a cycle, and the bench fails when step 2 ends beyond it. Each step is printed with its code and drift. The bound lies above the 1 ps by which the largest time step alone moves the ring's period (4001.00, 4000.62 and 4000.10 ps at 5, 3 and 2 ps at tt and N = 15, one code).
+
+At a code other than the lock code run's, the fb edges are placed by scaling the lock code run's edges from time zero, where the ring starts, by the frequency that the fit's DAC gain gives at the loaded code. Until the first reference edge the logic holds the DAC at the loaded code, the integer part of the code, so the ring runs there. The run without a step measures the remaining misplacement as its first phase error, and every correction is taken against that run. The ten cycles follow the first fb edge of the lock code run after 3 ns that ends a whole fb cycle (at least three quarters of 4 ns after the edge before it). The divider's first cycle after the ring starts can be short, 2.02 ns at ss and N = 8, and its edge would then fall in the window in which the slips are counted.
+
+## Ten-cycle runs
+
+The ten-cycle runs contain no source inside the loop. Up to the first reference edge the ring and divider follow the same trajectory in the three runs, because the PFD is gated, the DAC code is held and the supply is ideal. The reference of the UP run reaches the PFD 50 ps before the placed fb edge, that of the DN run 50 ps after it, and that of the run without a step on it. The first correction of each stepped run is the fb edge after the stepped reference edge less the same edge of the run without a step, and its ratio is taken against the fit's beta of the same direction. The response to each step is the phase error of the stepped run less that of the run without a step.
+
+Every ten-cycle run and the run that places their fb edges share one largest time step and one reference shape, and the zero-error run runs at the same shape. When any run of the group stops with a time step too small, every run of the group is repeated at the next shape, in the order 5, 3 and 2 ps with the pulse reference, then 3 and 2 ps with raised-cosine reference edges of the same length. The runner's `spice::ladder` holds this rule, with the shapes of `loop::shapes` as its rungs, and the shapes used are printed as figures. The lock code run and the oscillator sweeps each take the same ladder alone, and the lock code run places the fb edges only at the shape it ran at. At a later shape a free-running run at the same code places them.
+
+## Model against the settling runs and the ten-cycle runs
+
+The model bench's model is compared with the settling runs over at least 60 reference cycles of each case. The bench calls the model bench's fit, `model_fit::fit`, itself, and runs the model in datapath mode at the bench's calibrated trim, band, N and integral gain. Each model run starts at the same offset from the model's own lock code in that band as its settling case from the bench's lock code, rounded to a whole code, with the first fb edge placed at the settling run's first phase error, and runs as many cycles as that case. Its oscillator's phase runs for the same time before the first fb edge as in the settling deck, because off the lock code the phase drifts from that start on. The logic loads its state over the first two reference edges, as in the settling runs. The difference between the model's phase error and the settling run's at each reference edge, the largest over the case as a share of the 100 ps step, is the figure `step_error_pct`, printed for the case from the lock code and the case 32 codes off.
+
+The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model applies no divider delay (pending as `model-divider-delay`), so in the model an UP pulse that ends on an fb edge moves that edge, which on transistors comes from a ring edge before the pulse began. The first phase error of a model run with fb late is therefore below its placement, and its UP correction includes that move.
+
+## Settling runs and the run order
 
 The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration and the first coarse sweep, which needs no trim, run side by side. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, three chains run as tasks of the pool: the case 32 codes off, which runs longest and goes first, the paired group, and the case from the lock code. The two cases share the probe of a shape, which the first to need it runs. In the paired group, the rest of the lock code search comes first, and then the two transistor runs and the model runs, which need only the free-running run, go side by side. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
+Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration runs beside the model bench's fit and then the first coarse sweep, which need no trim. The two follow each other because the oscillator library keeps its divider and window in its namespace and a sweep reads them again after its runs. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, four chains run as tasks of the pool: the ten-cycle group, the case 32 codes off, the case from the lock code and the model's corrections. Each settling case is followed by the model run from its start. The two cases share the probe of a shape, which the first to need it runs. In the ten-cycle group the zero-error run comes first, then the three ten-cycle runs side by side, and then the spine run. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
 
 Every CPU figure is a sum of the runner's records of finished runs (`spice::spent`), which take the CPU seconds of each run's process tree from the bench's account of its reaped children, failed attempts and probes included. The runner prints one line on stderr for each finished run with its CPU seconds, and the bench keeps the log of each failed attempt beside its repeat as `failed_N.log`.
 
@@ -104,61 +129,74 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | Figure | Run | Meaning |
 |---|---|---|
 | phase_error_ps | settling, each case | largest \|fb - ref\| at the PFD inputs over the last 16 reference cycles of the case |
-| cycle_slips | settling, each case, and transistor | fb edges less reference edges over each run; for the transistor runs also the phase error at every edge in ring periods, rounded, and the largest of all in magnitude |
-| correction_ratio | transistor | first correction as a share of beta times the 50 ps step, positive when it opposes the step |
-| correction_sign | transistor | 1 when the first correction opposes the step by more than a tenth of beta times the step |
-| power_mw | transistor | supply power over the ten cycles with the step, spine and logic excluded |
-| ref_spur_dbc | transistor without the step | reference spur of the clock switch output |
-| step_error_pct | model and transistor | largest difference of the response to the step over the ten cycles, as a share of the 50 ps step |
-| divide, band | fit | N of the run and the band the coarse sweeps picked |
-| beta, dac_gain_khz, integral_gain | operating points | beta with UP held, DAC gain at the lock code, logic gain |
-| oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
-| settled_frequency_error_pct | free-running | matched ring frequency at the transistor ring's lock code against the transistor ring's, in percent |
-| transistor_lock_code, free_running_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the mean fb period there less 4 ns, and the free-running runs beyond the one at the code of the match |
-| step_free_error_ps | transistor without the step | largest \|fb - ref\| at any of its ten edges |
+| cycle_slips | settling, each case, and ten-cycle | fb edges less reference edges over each run. For the ten-cycle runs also the phase error at every edge in ring periods, rounded, and the largest of the three runs in magnitude |
+| correction_ratio, correction_sign, first_correction_ps | ten-cycle, UP then DN | first correction as a share of beta of the same direction times the step, positive when it opposes the step, 1 when it opposes it by more than a tenth of that, and the correction itself |
+| power_mw | ten-cycle with the UP step | supply power over the ten cycles, spine and logic excluded |
+| ref_spur_dbc, ref_spur_floor_dbc | spine after the run without a step | reference spur at the tile, and the same fit at the four frequencies one and two cycles of the window either side of 250 MHz, the highest of them |
+| step_error_pct | model and settling, the case from the lock code then the case 32 codes off | largest difference of the phase error at any reference edge of the case, as a share of the 100 ps step |
+| model_correction_error_pct, model_correction_ps | model and ten-cycle, UP then DN | the model's first correction less the transistors', in percent of the transistors', and the model's correction |
+| step_free_error_ps | ten-cycle without a step | largest \|fb - ref\| at any of its ten edges |
+| transistor_lock_code, zero_error_first_drift_ps, zero_error_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the drift a cycle of the zero-error run and of the last run without a step, and the steps of ten-cycle runs |
+| model_trim, model_lock_code, model_beta, model_beta_dn, model_dac_gain_khz | model bench's fit | the model's own trim, and its lock code, beta with UP and with DN and DAC gain at the bench's trim and band |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
-| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling, transistor and model | shape of each settling case and of the paired group |
-| trim_cpu_s, fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, model_cpu_s, pair_all_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records: the calibration, the fit with the lock code run, each settling case, every settling run with the probes, the free-running runs after the lock code run with both transistor runs, the model runs, every paired run, and every run of the bench, each with its failed attempts |
+| settle_step_ps, settle_smooth_reference, pair_step_ps, pair_smooth_reference | settling and ten-cycle | shape of each settling case and of the ten-cycle group |
+| divide, band | fit | N of the run and the band the coarse sweeps picked |
+| beta, beta_dn, dac_gain_khz, integral_gain | operating points | beta with UP and with DN held, DAC gain at the lock code, logic gain |
+| oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
+| trim_cpu_s, fit_cpu_s, model_fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, spine_cpu_s, model_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records of the calibration, the fit with the lock code run, the model bench's fit, each settling case, every settling run with the probes, the free-running, zero-error and ten-cycle runs, the spine runs, the model runs, and every run of the bench, each with its failed attempts |
 | after_fit_wall_s | all | wall time after the lock code run |
 | pool_runs, bench_cpu_s, bench_wall_s | all | runs at once in the bench's pool, the CPU seconds of the bench's process and its reaped children, and its wall time |
 
-The reference spur is measured from the rising edges of the clock switch output over the run without the step, from its first reference edge on and over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The spine is not in the run; its buffers are taken as a time-invariant delay, so the spur at the spine end equals the spur at the switch output on this measure, and supply coupling into the spine is not included.
+The reference spur is measured at the tile. The spine of the top level, four levels of `spine_buffer` with their segments and branch loads as in `spice/spine.sp`, runs on its own supply in a deck of its own, driven by the switch output of the run without a step as recorded, at the ten-cycle runs' shape. In the ten-cycle decks the switch output carries the wire and the input of the spine's first buffer, 2.7 fF. The spine in a ten-cycle deck nearly doubled that deck's CPU, because its edges made the solver reject four times as many time points. The spur is read from the rising edges at the tile from the first reference edge on, over a whole number of reference periods. A parabola, which takes up the loop's remaining drift, and a sinusoid at 250 MHz are fitted together to the edge times, and the sideband of that phase modulation is 20 log10(pi f_clock dt) dBc for a peak deviation dt. The floor is the same fit on the same edges at the frequencies one and two cycles of the window either side of 250 MHz, which are orthogonal to it over the window, and the highest of the four is printed. A spur near its floor is not resolved by this method.
 
 The settling runs leave `lock_transient.dat` and `offset_transient.dat` in the run folder, with the phase error, the DAC code and the accumulator at every reference edge. `make lock` runs the bench at `CORNER` (tt by default) and plots the first with `scripts/plot_lock.tcl` into `doc/plots/lock_transient.png`. `signoff sim` prints the bench's output only when the bench ends, so the target follows the bench's log while it runs and shows the runner's line for each finished run and the bench's own lines.
 
 ## Results
 
-The figures below come from `signoff sim signoff/kumex.toml loop --corner tt_0p70v_25c` on the schematic netlists (transistors), with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs. That run reached the free-running run and was then stopped by the bench's time limit of 50 minutes, which is now 80. The transistor and model figures come from the same procedures run outside signoff with a header of the same form and the same cell netlists, from the state that the settling run from the lock code recorded. The bench as described here was not yet run at ss_0p665v_125c or ff_0p735v_m40c.
+The figures below come from `KUMEX_JOBS=2 signoff sim signoff/kumex.toml loop --corner CORNER` at N = 15 on the schematic netlists, one corner at a time. The settling runs have the current-controlled oscillator at the rail, the ten-cycle runs are transistors alone, the spine run is the spine's transistors driven by the recorded switch output, and the model runs are the model bench's model with its own fit. Other work ran on the machine beside them.
 
-| Figure or step | tt 0.70 V 25 C |
-|---|---|
-| trim code | 67 |
-| band, fitted lock code, matched lock code | 5, 367.2, 382.7 |
-| fitted ring against the transistor ring at code 368 | +0.235% |
-| DAC gain at the lock code, integral gain | 565.8 kHz a code, 11 |
-| steering with UP, with DN held (share of the current) | +23.0%, -21.0% |
-| beta with UP, with DN | 0.179, 0.171 |
-| divider delay | 39.3 ps |
-| phase_error_ps, from the lock code | 6.02 |
-| phase_error_ps, 32 codes off | 27.91 |
-| cycle_slips, both settling cases | 0, 0 |
-| settling runs' shape | 3 ps, pulse reference, after the case 32 codes off stopped at 201 ns with 5 ps |
-| settling CPU, from the lock code and 32 codes off | 1202 s, 1654 s |
-| trim CPU, fit CPU, lock code run CPU | 365 s, 56 s, 117 s |
-| free-running ring at the settled state against the matched fit | 3.7493 GHz against 3.7490 GHz |
-| cycle_slips, transistor runs judged at every edge | 0 |
-| first correction, correction_ratio, correction_sign | -9.90 ps, 1.108, 1 |
-| power_mw | 2.289 |
-| ref_spur_dbc | -46.8 |
-| step_error_pct | 3.72 |
-| transistor runs' shape | 5 ps, pulse reference |
-| transistor CPU (free-running and both runs), model CPU | 821 s, 1.3 s |
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| trim code, model bench's trim | 75, 75 | 39, 42 | 102, 104 |
+| band, integral gain | 5, 16 | 4, 19 | 5, 14 |
+| beta with UP, with DN | 0.2125, 0.2310 | 0.1938, 0.2049 | 0.2131, 0.2468 |
+| phase_error_ps, from the lock code and 32 codes off | 8.482, 8.146 | 7.138, 8.837 | 10.65, 10.40 |
+| lock_declared_cycle | 93 | 91 | 97 |
+| cycle_slips, every run | 0 | 0 | 0 |
+| zero-error drift at the fitted code, at the searched code (ps a cycle) | +1.451, +0.633 | +7.366, +0.008 | +4.639, +0.300 |
+| fitted code, transistor_lock_code, lock_code_searches | 500, 502.5, 1 | 359, 377.2, 1 | 416, 422.9, 1 |
+| step_free_error_ps | 2.532 | 4.966 | 1.091 |
+| first correction with UP, correction_ratio | -11.47 ps, 1.079 | -11.58 ps, 1.195 | -10.05 ps, 0.943 |
+| first correction with DN, correction_ratio | 13.09 ps, 1.133 | 9.529 ps, 0.930 | 14.11 ps, 1.143 |
+| model's first correction with UP and DN | -13.48 ps, 11.46 ps | -12.89 ps, 10.17 ps | -13.64 ps, 12.22 ps |
+| model_correction_error_pct, UP and DN | 17.54, 12.47 | 11.31, 6.77 | 35.73, 13.36 |
+| model's lock code at the bench's band and trim | 532.3 | 249.0 | 384.0 |
+| model's beta with UP, with DN, and its DAC gain | 0.2129, 0.2296, 533.9 kHz | 0.2027, 0.2040, 435.3 kHz | 0.2155, 0.2453, 609.5 kHz |
+| step_error_pct, from the lock code and 32 codes off | 13.97, 18.23 | 13.91, 18.94 | 13.48, 24.80 |
+| ref_spur_dbc, ref_spur_floor_dbc at the tile | -53.39, -58.23 | -40.70, -58.06 | -65.08, -62.81 |
+| power_mw | 2.411 | 2.093 | 2.483 |
+| ten-cycle group's shape | 5 ps, pulse | 5 ps, pulse | 3 ps, pulse |
+| bench_cpu_s, bench_wall_s | 1064, 619 | 1163, 674 | 1482, 861 |
 
-The fine fit's worst error over its 15 points was -0.11% in frequency and 0.07% in current. The settling deck holds 444 devices and the transistor decks 750.
+The rows `model_agreement` at ff and `model_correction` at every corner are not met. At ff the spur lies below the method's floor and is not resolved. At ss the run without a step rests 3 to 5 ps from zero, where the PFD's pulses each cycle are wider, and its spur is 17 dB above the floor.
+
+The table gives the CPU seconds that the runner's records give for each new part of the bench, from the same runs. The ten cycles that the case from the lock code gained are a sixth of that case. The former bench's own model runs took 0.9 s at tt.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| DN run | 130.4 | 141.3 | 193.9 |
+| zero-error run | 63.1 | 69.1 | 88.0 |
+| spine run | 13.0 | 14.2 | 21.2 |
+| model bench's fit | 56.5 | 58.5 | 87.7 |
+| model runs | 6.2 | 6.3 | 6.6 |
+| ten more cycles of the case from the lock code | 25.4 | 31.0 | 28.1 |
+| sum | 294.6 | 320.4 | 425.5 |
+
+The bench before this change took 808 CPU s and 523 s at tt on the same machine with `KUMEX_JOBS=2`, and was not run again at ss or ff.
 
 ## Results at N = 8 and N = 15
 
-The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started with two benches at once and raised to three through `runs_at_once`, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
+These runs predate the lock code search at zero error, the DN step, the spine run and the comparison with the model bench's model, and their `step_error_pct` compares the bench's former ten-cycle model. The study ran with a bound of 0.5 ps on the free-running fb period, which the bench has since raised to 1.5 ps. Only the runs that repeated the free-running run (ss at N = 8 and N = 15) would start at the first code with the bound now in the bench, and they were not run again. `make lock-across-n` was started with two benches at once and raised to three through `runs_at_once`, each bench with its decks one at a time. The N = 8 runs at ss and ff and the N = 15 run at ss ran under it. Its scheduler was stopped before it started the N = 15 run at ff, which could not have ended in the time left, and the N = 15 run at tt was started by hand with the same command. The N = 8 figures at tt come from the same bench run by `signoff sim ... --at divide=8` before the study, on the same bench code less the figure `step_free_error_ps` (read from its log) and the settled fb edge. The N = 8 run at ss was made before the settled fb edge was added. Figures are from transistors, with the current-controlled oscillator at the rail in the settling runs and the behavioural loop in the model runs.
 
 | Figure | N = 8, tt | N = 8, ss | N = 8, ff |
 |---|---|---|---|
