@@ -26,7 +26,7 @@ xdac
 + unary_n6 unary_n5 unary_n4 unary_n3 unary_n2 unary_n1 unary_n0 binary_n4
 + binary_n3 binary_n2 binary_n1 binary_n0
 + vtail dac vdd vss integral_dac_behavioural dac_ratio={dac_ratio}
-xring vtail band4 band3 band2 band1 band0 divide rail tail fb ring_clock vdd vss ring_behavioural
+xring vtail band4 band3 band2 band1 band0 divide rail tail fb ring_clock vdd vss ring_behavioural delay={delay}
 xdivider p2 p1 p0 fb divide vdd vss divider_behavioural
 xtdc ref fb ext_on code7 code6 code5 code4 code3 code2 code1 code0 region4 region3 region2 region1 region0 lead
 + vss vdd vss tdc_behavioural step={step} unit={unit} edge_time={tdc_edge}

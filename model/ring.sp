@@ -1,4 +1,5 @@
 .subckt ring_behavioural vtail band4 band3 band2 band1 band0 divide rail tail fb ring_clock vdd vss
++ delay=39.4p
 
 * the tail passes the filtered unit current, one volt a microamp
 etail tail vss vtail vss 1
@@ -11,8 +12,16 @@ gband_band2 vss band band2 vss {4 / vdd}
 gband_band1 vss band band1 vss {2 / vdd}
 gband_band0 vss band band0 vss {1 / vdd}
 
-* the oscillator's fitted card is written by the deck as oscillator_ring
-noscillator rail band divide fb ring_rate vss oscillator_ring
+* The oscillator's fitted card is written by the deck as oscillator_ring.
+* Its excess phase comes back through a line of the divider's delay, and
+* the fb edge is drawn from the delayed phase, so steering inside that
+* window does not move the edge. The line is matched at its far end and
+* carries a smooth phase, so the delayed edge lands as exactly as the
+* module's own, where an event-domain delay would place it only to a time
+* step.
+noscillator rail band divide fb ring_rate ring_phase fb_phase vss oscillator_ring
+tdivider ring_phase vss fb_phase vss z0=1k td={delay}
+rdivider fb_phase vss 1k
 
 * The ring clock is a digital node at the ring's frequency, one volt a GHz,
 * for the loss detector alone. Its phase is free against fb, which moves the

@@ -532,6 +532,7 @@ proc model::oscillator_card {parameters} {
         lappend words "$key=[number [dict get $parameters $key]]"
     }
     lappend words "ring_clock_on=[dict get $parameters ring_clock_on]"
+    lappend words "phase_input=1 delay=[number [dict get $parameters delay]]"
     return ".model oscillator_ring oscillator vdd={vdd} fdivided=[number [expr {1 / $period}]]\n[wrap $words 6]"
 }
 
