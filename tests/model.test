@@ -755,4 +755,42 @@ test model-run-no-record {a run that leaves no record fails} -body {
     list $status [string match {*events.vcd*} $message]
 } -result {1 1} -match glob -errorOutput *
 
+# The ring alone at the nominal set, fed 2.436 mA so that it runs at N
+# times 250 MHz with no excess phase, and a 30% current pulse of 15 ps at a
+# time given. Returns the first three rising fb crossings.
+proc delay_line_edges {dir pulse} {
+    set parameters [dict merge $model::nominal {first_edge 1e-9 start 0 edge_time 20e-12
+        edge_steps 20 ring_clock_on 1}]
+    set folder [spice::folder $dir [format pulse%.0f [expr {$pulse * 1e12}]] [list $model::oscillator_osdi]]
+    set on [expr {$pulse + 2e-12}]
+    set off [expr {$pulse + 17e-12}]
+    set lines [list "* ring alone" ".param vdd=0.7" ".include [file join $::root model ring.sp]"]
+    lappend lines [model::oscillator_card $parameters]
+    lappend lines "xring vtail 0 0 vdd 0 vdd divide rail tail fb ring_clock vdd 0 ring_behavioural delay=39.4p"
+    # the rail needs a capacitance for the first time step
+    lappend lines "vdd vdd 0 0.7" "vtail vtail 0 0" "vdivide divide 0 15" "crail rail 0 0.1p"
+    lappend lines "irail 0 rail pwl(0 2.436e-3 [model::number $pulse] 2.436e-3 [model::number $on] 3.1668e-3 [model::number [expr {$off - 2e-12}]] 3.1668e-3 [model::number $off] 2.436e-3)"
+    lappend lines ".options method=trap" ".tran 1e-9 9.5e-9 0 1e-9" ".control" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata wave.dat v(fb)" ".endc" ".end"
+    spice::write [file join $folder ring.cir] "[join $lines \n]\n"
+    spice::run $folder ring.cir 120
+    set wave [model::read_wave [file join $folder wave.dat]]
+    lrange [measure::crossings [dict get $wave time] [dict get $wave v(fb)] 0.35 rise] 0 2
+}
+
+test model-divider-delay {a current pulse inside the divider's delay before an fb edge moves only the next edge, and one before it moves that edge} -body {
+    set dir [file join [tcltest::temporaryDirectory] model_divider_delay]
+    file delete -force $dir
+    set quiet [delay_line_edges $dir 9.2e-9]
+    set inside [delay_line_edges $dir 4.975e-9]
+    set before [delay_line_edges $dir 4.945e-9]
+    file delete -force $dir
+    set moved [expr {[lindex $quiet 2] - [lindex $inside 2]}]
+    list [near 1.01e-9 [lindex $quiet 0] 0.3e-12] [near 5.01e-9 [lindex $quiet 1] 0.3e-12] \
+        [near 9.01e-9 [lindex $quiet 2] 0.3e-12] [near [lindex $quiet 1] [lindex $inside 1] 0.1e-12] \
+        [expr {$moved > 2e-12 && $moved < 4e-12}] \
+        [near [lindex $quiet 1] [expr {[lindex $before 1] + $moved}] 0.3e-12] \
+        [near [lindex $inside 2] [lindex $before 2] 0.3e-12]
+} -result {1 1 1 1 1 1 1}
+
 cleanupTests
