@@ -20,7 +20,7 @@ gband_band0 vss band band0 vss {1 / vdd}
 * module's own, where an event-domain delay would place it only to a time
 * step.
 noscillator rail band divide fb ring_rate ring_phase fb_phase vss oscillator_ring
-tdivider ring_phase vss fb_phase vss z0=1k td={delay}
+tdivider ring_phase vss fb_phase vss z0=1k td={delay} rel=1e9 abs=1e9
 rdivider fb_phase vss 1k
 
 * The ring clock is a digital node at the ring's frequency, one volt a GHz,

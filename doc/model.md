@@ -9,7 +9,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | File | Level | Function |
 |---|---|---|
 | `model/tdc_dac.sp` | `tdc_dac_behavioural` | The tail's current at DAC code 0 against `trim`, through the vtail filter as an RC and the bypass as a switch closed by `fast` |
-| `model/ring.sp` | `ring_behavioural` | The tail, the band code, the loop's current-controlled oscillator at the rail and the ring clock |
+| `model/ring.sp` | `ring_behavioural` | The tail, the band code, the loop's current-controlled oscillator at the rail, the divider's delay and the ring clock |
 | `model/integral_dac.sp` | `integral_dac_behavioural` | The DAC code from the active-low unary and binary controls and the DAC current |
 | `model/steering.sp` | `steering_behavioural` | The whole ring current, tail and DAC, moved by UP and DN into the rail |
 | `model/divider.sp` | `divider_behavioural` | N from `p`, retimed on the rising fb edge |
@@ -17,7 +17,7 @@ Each block is one subcircuit in `model/`. The top level `kumex_behavioural` in `
 | `model/clock_switch.sp` | `clock_switch_behavioural` | The two enables of the glitch-free switch |
 | `model/pfd.sp` | `pfd_behavioural` | Tri-state PFD with a 30 ps reset delay |
 | `model/tdc.sp` | `tdc_behavioural` | Mid-tread flash line and extension |
-| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, the divided edge and the ring frequency for the ring clock |
+| `model/oscillator.va` | `oscillator` | The ring at its rail: rail current against rail voltage and band, frequency against current and band, its excess phase, the divided edge from the delayed phase and the ring frequency for the ring clock |
 
 Reference edges take at least 1 ps. ngspice merges breakpoints closer than about 5e-5 of the largest time step, so an edge of 10 fs lost its corners and was read 33 ps late at six edges of one run (design review M1). The phase response runs take 1 ps edges, the default, and the runs of the whole logic take 10 ps. In the runs of the whole logic the TDC's outputs and the logic's codes (the DAC controls, `ext_on`, `trim`, `band` and `p`) take 200 ps edges, because they are read a reference edge later. The logic's `gate`, `fast`, `sel` and `ref_lost` keep 10 ps edges, because the PFD, the vtail bypass and the clock switch act on them at once. The reference buffer is the threshold at half the supply at the input of each block.
 
@@ -34,6 +34,12 @@ With `t` the trim code and `c` the DAC code, the tail's current at code 0 and th
 
 where `V(vtail)` is `I_unit` through the RC of time constant `filter_seconds`, or of `bypass_seconds` while `fast` is high, and UP and DN are the PFD outputs as fractions of the supply. The drift term is zero before `drift_start` and zero unless a scenario asks for it. The oscillator draws `I_ring` at its rail and runs at the frequency that the loop's fit gives for that current and the band (the oscillator reference, Model). The divided edge goes straight to the PFD, the TDC and the logic.
 
+### Divider delay
+
+On the chip the fb edge leaves the divider a fixed delay after the ring edge that makes it, so a steering pulse inside that window moves only the next fb edge. The module integrates the ring's excess phase and gives it at its port `ring_phase`. `ring_behavioural` returns that phase to the port `fb_phase` through a lossless line of the fitted divider delay, matched at its far end, and the module draws the fb edge from the returned phase. The edge crosses half the supply where the delayed phase crosses a whole or half cycle, so its time does not depend on the ring's rate over the edge. The module's phase is offset by half an edge at the nominal rate, so the first fb edge still crosses half its 20 ps edge after `first_edge`. The deck writes `phase_input=1` and the delay into the oscillator's card. With `phase_input=0` the module draws the edge from its own phase and ignores `fb_phase`, as `oscillator_behavioural` does for the loop bench's decks with transistor cells, which add the delay in the event domain.
+
+The line carries a smooth phase, so ngspice interpolates the delayed value between time points of the ring's history, and no event-domain crossing places the edge. The model test `model-divider-delay` holds the undisturbed ring's fb edges within 0.3 ps of their times, and shows that a current pulse inside the delay before an fb edge moves only the next edge. The module bounds its steps near each fb edge as before. Away from an edge it takes the ring's time to the phase at which the next edge begins, plus the delay. Once the ring has passed that phase it takes the remaining delayed phase at 1.3 times the larger of the present rate and the mean rate over the delay, because steering may have raised the rate of up to a delay before.
+
 The bbpd starts a ramp on every second rising reference edge, which reaches its threshold one replica delay later,
 
     D(t) = replica_zero + replica_charge / I_unit(t)
@@ -46,8 +52,8 @@ The clock switch passes each enable through a two-flop synchroniser on falling e
 
 | Item | Model | Reason |
 |---|---|---|
-| Divider delay | fitted and printed, not applied | An event-domain delay on the steering path reaches its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. Without it a pulse that starts before the fb edge also speeds up that edge, so the response to a 50 ps step, the measurement that the phase modulation replaced, was slightly slower: 6.86 against 7.04 MHz at N = 15 and 7.32 against 7.39 MHz at N = 11 with the nominal parameters. |
-| Steering | acts at once, for the exact pulse width | as above |
+| Divider delay | a delay line on the ring's phase, the fitted mean clock-to-fb delay | An event-domain delay on the steering path, tried before, reached its threshold as a ramp that the solver does not land on, which moved each pulse's width by up to a few picoseconds. The line delays a smooth node, which the solver interpolates. |
+| Steering | acts at once, for the exact pulse width, with the static shares | The ring's response to a pulse shorter than a ring cycle is not modelled (design note The model's first correction misses the transistors' by more than 10%). |
 | Switch, PLL side | clocked by fb | the ring clock is an event-domain node that only the loss detector reads |
 | Bypass time | measured when `tdc_dac` has `fast`, else 20 ns | a cell without the bypass leaves nothing to measure |
 | Ring clock | an XSPICE `d_osc` at the ring frequency that the module gives, free in phase against fb | only the loss detector counts it, and one ring cycle is its resolution. Drawn by the module with a time step bound on each ring edge, it made a run five times as long. |
