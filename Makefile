@@ -115,6 +115,25 @@ noise: setup build
 	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
 		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
 
+# The model bench's fit, phase response and jitter group at the slow-cold
+# crossing, where the vtail filter's MOS capacitor is smallest. The ss
+# corner already carries rscale 1.15 and cscale 1.10.
+.PHONY: jitter-crossing jitter-plot
+
+jitter-crossing: setup build
+	KUMEX_MODEL_SCOPE=jitter signoff sim $(CONFIG) model --corner ss_0p665v_125c --at temp=-40 \
+		--out $(BUILD)/jitter-crossing
+
+# The model bench's jitter group at tt, and the phase noise plot of its
+# budget by source with the noise run's fb edges.
+JITTER_PLOT_RUN := $(BUILD)/jitter-plot/spec/model/tt_0p70v_25c/jitter
+
+jitter-plot: setup build
+	KUMEX_MODEL_SCOPE=jitter signoff sim $(CONFIG) model --corner tt_0p70v_25c --out $(BUILD)/jitter-plot
+	tclsh scripts/plot_noise.tcl $(JITTER_PLOT_RUN)/phase_noise.dat \
+		"Phase noise at tt, N = 15, estimate from ISF and device noise: budget by source and noise run" \
+		doc/plots/phase_noise.png $(JITTER_PLOT_RUN)/run/n15/phase_noise.dat
+
 # The tdc bench's nominal calibration and the flash run on the nominal
 # devices, which no row reads, at TDC_NOMINAL_CORNERS in turn, with every
 # figure and any failure in $(BUILD)/tdc-nominal/results.md.

@@ -5,6 +5,7 @@ source [file join $root scripts fit.tcl]
 source [file join $root scripts stimulus.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts noise.tcl]
+source [file join $root scripts noise_run.tcl]
 
 namespace eval bench {
     variable root $::root
@@ -818,11 +819,34 @@ proc bench::main {} {
     }
 }
 
-# jitter at N = 15, where the reference side is multiplied most
+# The jitter at N = 15, where the budget's totals at N = 8 and 15 differ by
+# about 1%. The estimate gives the budget by source, sampled at two
+# densities, and the noise its budget input holds. The noise run takes that
+# noise through the model's loop, the real TDC and the RTL's integral path,
+# and its fb edges give the row's figure.
 proc bench::jitter {corner dir parameters} {
-    set figures [noise::estimate $corner $dir [jitter_loop $parameters 15]]
-    log "jitter: an estimate from simulated sensitivities and device noise, not a noise simulation"
-    spice::figure jitter_ps [dict get $figures jitter_ps]
+    set divide 15
+    set loop [jitter_loop $parameters $divide]
+    set figures [noise::estimate $corner $dir $loop]
+    log [format "jitter budget at N = %d: %.3f ps with the dense sampling, %.3f ps with every other sample; an estimate from simulated sensitivities and device noise with a linear integral path" \
+        $divide [dict get $figures jitter_ps] [dict get $figures coarse_jitter_ps]]
+    set lines {}
+    dict for {name value} $figures {
+        if {[string match *_ps $name] && $name ni {jitter_ps coarse_jitter_ps}} {
+            lappend lines [format "%s %.3g" [string range $name 0 end-3] $value]
+        }
+    }
+    log "jitter budget by source, ps: [join $lines {, }]"
+    log [format "free-running ring at 1 MHz: %.1f dBc/Hz, figure of merit %.1f dBc/Hz, an estimate from simulated sensitivities and device noise" \
+        [dict get $figures oscillator_phase_noise_dbc] [dict get $figures oscillator_fom_dbc]]
+    spice::figure budget_jitter_ps [dict get $figures jitter_ps]
+    spice::figure budget_jitter_coarse_ps [dict get $figures coarse_jitter_ps]
+    spice::figure oscillator_fom_dbc [dict get $figures oscillator_fom_dbc] %.1f
+    set value [noise_run::run [file join $dir run] $parameters [dict get $corner vdd] \
+        [file join $dir budget.json] [dict get $figures carry_step_lsb] $divide]
+    log [format "jitter at N = %d from the noise run: %.3f ps, an estimate from simulated sensitivities and device noise through the model's loop with seeded noise" \
+        $divide $value]
+    spice::figure jitter_ps $value
     spice::figure jitter_cpu_s [spice::spent [file join $dir *]] %.1f
 }
 
@@ -883,7 +907,8 @@ proc bench::scenarios {scenarios parameters} {
 # The loop that the jitter estimate shapes its sources with, as the model
 # has it at N: beta and gamma at the lock point, rho from the gain, and the
 # integral path's three cycles from measurement to the DAC. The model's trim,
-# band and lock code spare the estimate its own calibration and band search.
+# band and lock code spare the estimate its own calibration and band search,
+# and its current at the lock code gives the ring's power.
 proc bench::jitter_loop {parameters divide} {
     variable period
     set trim [dict get $parameters trim]
@@ -892,7 +917,7 @@ proc bench::jitter_loop {parameters divide} {
     dict create beta [dict get $gains beta] gamma [dict get $gains gamma] \
         rho [expr {4 * [dict get $parameters gain] * [dict get $gains frequency_step]}] \
         latency 3 divide $divide fref [expr {1 / $period}] dac_gain [dict get $gains dac_gain] trim $trim \
-        band $band code [expr {int(round($code))}]
+        band $band code [expr {int(round($code))}] ring_current [model::current $parameters $trim $code]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

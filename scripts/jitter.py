@@ -4,6 +4,7 @@ simulated impulse sensitivities and device noise. This is an estimate: no
 noise is simulated in a transient."""
 
 import argparse
+import bisect
 import cmath
 import json
 import math
@@ -73,6 +74,39 @@ def loglog(frequencies, values, frequency):
             slope = math.log(v1 / v0) / math.log(f1 / f0)
             return v0 * (frequency / f0) ** slope
     return values[-1]
+
+
+class Resampler:
+    """Log-log interpolation from one rising frequency grid onto another,
+    with the weights found once, for many spectra on the same grid."""
+
+    def __init__(self, frequencies, targets):
+        self.frequencies = frequencies
+        self.places = []
+        for frequency in targets:
+            if frequency <= frequencies[0]:
+                self.places.append((0, 0, 0.0, 0.0))
+                continue
+            if frequency >= frequencies[-1]:
+                last = len(frequencies) - 1
+                self.places.append((last, last, 0.0, 0.0))
+                continue
+            index = bisect.bisect_left(frequencies, frequency)
+            f0, f1 = frequencies[index - 1], frequencies[index]
+            self.places.append((index - 1, index, math.log(frequency / f0) / math.log(f1 / f0),
+                                (frequency - f0) / (f1 - f0)))
+
+    def __call__(self, values):
+        result = []
+        for low, high, logarithmic, linear in self.places:
+            v0, v1 = values[low], values[high]
+            if low == high:
+                result.append(v0)
+            elif v0 <= 0 or v1 <= 0:
+                result.append(max(v0 + (v1 - v0) * linear, 0.0))
+            else:
+                result.append(v0 * (v1 / v0) ** logarithmic)
+        return result
 
 
 class Loop:
@@ -170,7 +204,8 @@ class Isf:
 
 def cyclic_rates(entry, isf, index):
     """White and low-frequency parts of the rate of the edge time, x' = h i,
-    for one source of current into a node of the ring."""
+    for one source of current into a node of the ring. The low part is a
+    function of a list of frequencies."""
     what = f"cyclic source {index}"
     node = field(entry, "node", what)
     ground = entry.get("return", "")
@@ -186,27 +221,34 @@ def cyclic_rates(entry, isf, index):
     sensitivity = [isf.at(node, p) - isf.at(ground, p) for p in phases]
     white_rate = sum(h * h * s for h, s in zip(sensitivity, white)) / len(phases)
 
-    def low_rate(frequency):
-        amplitude = sum(h * math.sqrt(loglog(frequencies, row, frequency))
-                        for h, row in zip(sensitivity, low)) / len(phases)
-        return amplitude * amplitude
+    def low_rates(targets):
+        resample = Resampler(frequencies, targets)
+        amplitude = [0.0] * len(targets)
+        for h, row in zip(sensitivity, low):
+            if h == 0:
+                continue
+            amplitude = [a + h * math.sqrt(v) for a, v in zip(amplitude, resample(row))]
+        return [(a / len(phases)) ** 2 for a in amplitude]
 
-    return white_rate, low_rate
+    return white_rate, low_rates
 
 
 def edge_spectrum(entry, index):
     """Time noise of one edge: noise current integrated over the transition
-    window and divided by the node's charging current."""
+    window and divided by the node's charging current, as a function of a
+    list of frequencies."""
     what = f"edge source {index}"
     current = number(field(entry, "current", what), f"{what} current", positive=True, allow_zero=False)
     window = number(field(entry, "window", what), f"{what} window", positive=True, allow_zero=False)
     rate = number(field(entry, "rate", what), f"{what} rate", positive=True, allow_zero=False)
     white = number(field(entry, "white", what), f"{what} white", positive=True)
     frequencies = numbers(field(entry, "frequency", what), f"{what} frequency", positive=True)
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise BudgetError(f"{what} frequencies do not rise")
     low = numbers(field(entry, "low", what), f"{what} low", len(frequencies), positive=True)
     white_part = white * window / (current * current * rate)
     gain = (window / current) ** 2
-    return lambda f: white_part + gain * loglog(frequencies, low, f)
+    return lambda targets: [white_part + gain * v for v in Resampler(frequencies, targets)(low)]
 
 
 def grid(low, high, count):
@@ -219,6 +261,50 @@ def integrate(frequencies, values):
     for k in range(1, len(frequencies)):
         total += 0.5 * (values[k] + values[k - 1]) * (frequencies[k] - frequencies[k - 1])
     return total
+
+
+def sources(data):
+    """Free-running spectra of every noise source on a list of frequencies,
+    by name, with its side: the ring's sources as the spectrum of the rate
+    of the edge time (fractional frequency, 1/Hz), the edges as the
+    spectrum of the edge time (s^2/Hz)."""
+    if not isinstance(data, dict):
+        raise BudgetError("the input is not an object")
+    entries = []
+    isf = None
+    if data.get("cyclic"):
+        isf = Isf(field(data, "isf", "input"))
+    for index, entry in enumerate(data.get("cyclic", [])):
+        source = field(entry, "source", f"cyclic source {index}")
+        white_rate, low_rates = cyclic_rates(entry, isf, index)
+        white_name, low_name = (f"{source}_thermal", f"{source}_flicker") if entry.get("split") else (source, source)
+        entries.append((white_name, "rate", lambda targets, w=white_rate: [w] * len(targets)))
+        entries.append((low_name, "rate", low_rates))
+    for index, entry in enumerate(data.get("edges", [])):
+        source = field(entry, "source", f"edge source {index}")
+        side = field(entry, "side", f"edge source {index}")
+        if side not in ("ring", "reference"):
+            raise BudgetError(f"edge source {index} side is {side!r}, not ring or reference")
+        entries.append((source, side, edge_spectrum(entry, index)))
+    return entries
+
+
+def oscillator_figures(data, spectra):
+    """Free-running phase noise of the ring's own devices at an offset, and
+    the oscillator's figure of merit from it, the ring's power and its
+    frequency."""
+    entry = data["oscillator"]
+    power = number(field(entry, "power", "oscillator"), "oscillator power", positive=True, allow_zero=False)
+    offset = number(field(entry, "offset", "oscillator"), "oscillator offset", positive=True, allow_zero=False)
+    frequency = number(field(entry, "frequency", "oscillator"), "oscillator frequency", positive=True,
+                       allow_zero=False)
+    rate = sum(spectrum([offset])[0] for name, side, spectrum in spectra
+               if side == "rate" and name.startswith("ring_"))
+    if rate <= 0:
+        raise BudgetError("the input holds no noise of the ring's own devices")
+    level = 10 * math.log10(frequency ** 2 * rate / (2 * offset ** 2))
+    merit = level + 10 * math.log10(power / 1e-3) - 20 * math.log10(frequency / offset)
+    return level, merit
 
 
 def budget(data, points=2000):
@@ -237,25 +323,16 @@ def budget(data, points=2000):
         previous = spectra.get(name, [0.0] * len(frequencies))
         spectra[name] = [a + b for a, b in zip(previous, values)]
 
-    isf = None
-    if data.get("cyclic"):
-        isf = Isf(field(data, "isf", "input"))
-    for index, entry in enumerate(data.get("cyclic", [])):
-        source = field(entry, "source", f"cyclic source {index}")
-        white_rate, low_rate = cyclic_rates(entry, isf, index)
-        white_name, low_name = (f"{source}_thermal", f"{source}_flicker") if entry.get("split") else (source, source)
-        shape = [loop.ring(f) / (2 * math.pi * f) ** 2 for f in frequencies]
-        add(white_name, [s * white_rate for s in shape])
-        add(low_name, [s * low_rate(f) for s, f in zip(shape, frequencies)])
-
-    for index, entry in enumerate(data.get("edges", [])):
-        source = field(entry, "source", f"edge source {index}")
-        side = field(entry, "side", f"edge source {index}")
-        if side not in ("ring", "reference"):
-            raise BudgetError(f"edge source {index} side is {side!r}, not ring or reference")
-        spectrum = edge_spectrum(entry, index)
-        transfer = loop.ring if side == "ring" else loop.reference
-        add(source, [transfer(f) * spectrum(f) for f in frequencies])
+    entries = sources(data)
+    ring = [loop.ring(f) for f in frequencies]
+    reference = [loop.reference(f) for f in frequencies]
+    for name, side, spectrum in entries:
+        values = spectrum(frequencies)
+        if side == "rate":
+            add(name, [t * v / (2 * math.pi * f) ** 2 for t, v, f in zip(ring, values, frequencies)])
+        else:
+            transfer = ring if side == "ring" else reference
+            add(name, [t * v for t, v in zip(transfer, values)])
 
     if "quantisation" in data:
         step = number(field(data["quantisation"], "step", "quantisation"), "quantisation step", positive=True)
@@ -272,7 +349,8 @@ def budget(data, points=2000):
         raise BudgetError("the input holds no source")
     jitter = {name: math.sqrt(integrate(frequencies, values)) for name, values in spectra.items()}
     total = math.sqrt(sum(value * value for value in jitter.values()))
-    return frequencies, spectra, jitter, total, loop
+    oscillator = oscillator_figures(data, entries) if "oscillator" in data else None
+    return frequencies, spectra, jitter, total, loop, oscillator
 
 
 def main(argv):
@@ -288,7 +366,7 @@ def main(argv):
         print(f"jitter: cannot read {options.input}: {error}", file=sys.stderr)
         return 2
     try:
-        frequencies, spectra, jitter, total, loop = budget(data, options.points)
+        frequencies, spectra, jitter, total, loop, oscillator = budget(data, options.points)
     except BudgetError as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 2
@@ -296,6 +374,9 @@ def main(argv):
     print(f"jitter_ps = {total * 1e12:.4g}")
     for name in sorted(jitter):
         print(f"{name}_ps = {jitter[name] * 1e12:.4g}")
+    if oscillator is not None:
+        print(f"oscillator_phase_noise_dbc = {oscillator[0]:.2f}")
+        print(f"oscillator_fom_dbc = {oscillator[1]:.2f}")
     if options.table:
         carrier = loop.divide * loop.fref
         names = sorted(spectra)

@@ -11,11 +11,13 @@ namespace eval noise {
     variable edge 20e-12
     variable source_ohms 200
 
-    # kicks: stage nodes at stage_phases phases each, the rail at
-    # rail_phases, and stage1 again at twice the charge for linearity
+    # Kicks: stage nodes at stage_phases phases each, the rail at
+    # rail_phases, and stage1 again at twice the charge for linearity. The
+    # budget runs again on every other sample of the ISF and of the noise
+    # phases, which shows how far the sampling has converged.
     variable stage_nodes {stage1 xring.stage1 stage2 xring.stage2 out out}
-    variable stage_phases 8
-    variable rail_phases 4
+    variable stage_phases 16
+    variable rail_phases 8
     variable large_phases 4
     variable charge 2e-15
     variable large 2.0
@@ -28,7 +30,7 @@ namespace eval noise {
     variable search_from 1.2e-9
 
     # frozen bias points
-    variable noise_phases 12
+    variable noise_phases 24
     variable noise_grid {dec 4 1k 4g}
     variable edge_window 4.5e-9
     variable edge_margin 0.3e-9
@@ -68,6 +70,9 @@ namespace eval noise {
         xring tail xdac tail xsteering steering xtdc_dac vtail xbias bias
     }
     variable flash_step 15.625e-12
+
+    # offset of the free-running phase noise in the figure of merit
+    variable fom_offset 1e6
 }
 
 proc noise::log {text} {
@@ -823,6 +828,15 @@ proc noise::edge_noise_deck {corner cells block points} {
     return $text
 }
 
+# every other item from the first, the samples of half the density
+proc noise::every_other {items} {
+    set kept {}
+    for {set k 0} {$k < [llength $items]} {incr k 2} {
+        lappend kept [lindex $items $k]
+    }
+    return $kept
+}
+
 proc noise::json_list {values} {
     return "\[[join [lmap v $values {format %.8g $v}] ,]\]"
 }
@@ -868,6 +882,7 @@ proc noise::estimate {corner dir loop} {
     variable flash_step
     variable edge_points
     variable blocks
+    variable fom_offset
     foreach key {beta rho latency divide fref gamma dac_gain} {
         if {![dict exists $loop $key]} {
             error "the loop has no $key"
@@ -964,6 +979,7 @@ proc noise::estimate {corner dir loop} {
     spice::write [file join $folder noise.cir] [ring_noise_deck $corner $trim $band $code $phase_points $devices]
     spice::run $folder noise.cir 1200
     set cyclic {}
+    set cyclic_coarse {}
     set phases [lmap point $phase_points {dict get $point phase}]
     foreach key {stage1 stage2 out rail} {
         set whites [dict create]
@@ -986,7 +1002,9 @@ proc noise::estimate {corner dir loop} {
                 set split true
                 set return [dict get $returns $device]
             }
-            lappend cyclic "\{\"source\": [json_string $source], \"device\": [json_string $device], \"node\": [json_string $key], \"return\": [json_string $return], \"split\": $split, \"phase\": [json_list $phases], \"white\": [json_list [dict get $whites $device]], \"frequency\": [json_list $frequencies], \"low\": \[[join [dict get $lows $device] ,]\]\}"
+            set head "\"source\": [json_string $source], \"device\": [json_string $device], \"node\": [json_string $key], \"return\": [json_string $return], \"split\": $split, \"frequency\": [json_list $frequencies]"
+            lappend cyclic "\{$head, \"phase\": [json_list $phases], \"white\": [json_list [dict get $whites $device]], \"low\": \[[join [dict get $lows $device] ,]\]\}"
+            lappend cyclic_coarse "\{$head, \"phase\": [json_list [every_other $phases]], \"white\": [json_list [every_other [dict get $whites $device]]], \"low\": \[[join [every_other [dict get $lows $device]] ,]\]\}"
         }
     }
 
@@ -1055,17 +1073,35 @@ proc noise::estimate {corner dir loop} {
 
     # the budget
     set isf_entries {}
+    set isf_coarse {}
     dict for {name pairs} $isf {
-        set pairs [lsort -real -index 0 $pairs]
-        lappend isf_entries "[json_string $name]: \{\"phase\": [json_list [lmap p $pairs {lindex $p 0}]], \"h\": [json_list [lmap p $pairs {lindex $p 1}]]\}"
+        foreach list {isf_entries isf_coarse} chosen [list $pairs [every_other $pairs]] {
+            set chosen [lsort -real -index 0 $chosen]
+            lappend $list "[json_string $name]: \{\"phase\": [json_list [lmap p $chosen {lindex $p 0}]], \"h\": [json_list [lmap p $chosen {lindex $p 1}]]\}"
+        }
     }
     set loop_entries {}
     foreach key {beta rho latency divide fref gamma dac_gain} {
         lappend loop_entries "\"$key\": [format %.8g [dict get $loop $key]]"
     }
+    # the ring's power for its figure of merit, where the caller knows its current
+    set oscillator ""
+    if {[dict exists $loop ring_current]} {
+        set power [expr {$vdd * [dict get $loop ring_current]}]
+        set oscillator [format ", \"oscillator\": \{\"power\": %.8g, \"frequency\": %.8g, \"offset\": %.8g\}" \
+            $power [expr {1.0 / $ring_period}] $fom_offset]
+    }
     set input [file join $dir budget.json]
-    spice::write $input "\{\"corner\": [json_string [dict get $corner name]], \"loop\": \{[join $loop_entries {, }]\}, \"band\": \[1e5, 1.25e8\], \"isf\": \{[join $isf_entries {, }]\}, \"cyclic\": \[[join $cyclic {, }]\], \"edges\": \[[join $edges {, }]\], \"quantisation\": \{\"step\": $flash_step\}, \"dac\": \{\"step_lsb\": [format %.6g $carry]\}\}\n"
+    set coarse_input [file join $dir budget_coarse.json]
+    foreach path [list $input $coarse_input] isf_list [list $isf_entries $isf_coarse] cyclic_list [list $cyclic $cyclic_coarse] {
+        spice::write $path "\{\"corner\": [json_string [dict get $corner name]], \"loop\": \{[join $loop_entries {, }]\}, \"band\": \[1e5, 1.25e8\], \"isf\": \{[join $isf_list {, }]\}, \"cyclic\": \[[join $cyclic_list {, }]\], \"edges\": \[[join $edges {, }]\], \"quantisation\": \{\"step\": $flash_step\}, \"dac\": \{\"step_lsb\": [format %.6g $carry]\}$oscillator\}\n"
+    }
     set figures [budget $input [file join $dir phase_noise.dat]]
+    set coarse [budget $coarse_input [file join $dir phase_noise_coarse.dat]]
+    dict set figures coarse_jitter_ps [dict get $coarse jitter_ps]
+    if {[dict exists $coarse oscillator_fom_dbc]} {
+        dict set figures coarse_oscillator_fom_dbc [dict get $coarse oscillator_fom_dbc]
+    }
     dict set figures trim_code $trim
     dict set figures band $band
     dict set figures dac_code $code
