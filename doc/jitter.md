@@ -1,6 +1,6 @@
 # Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the loop's random jitter is not simulated. It is estimated from two kinds of simulation at the corner: the impulse sensitivity function (ISF) of the ring, measured with small charge kicks in one transient of the transistor ring, and the noise currents of the devices at the cycle's bias points, from `.noise` with the nodes held. A short budget script combines them through the loop's discrete-time transfer functions. Every figure in this document is such an estimate, and none is the jitter of a noiseless run.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the loop's random jitter is estimated in two steps at the corner. The first is a budget by source, built from the impulse sensitivity function (ISF) of the ring, measured with small charge kicks in one transient of the transistor ring, and from the noise currents of the devices at the cycle's bias points, from `.noise` with the nodes held. A short script combines them through the loop's linear discrete-time transfer functions. The second is a noise run, in which the model's loop carries noise of the same spectra, sized from the same `.noise` results, through the behavioural TDC and the integral datapath of the RTL. The row `jitter` reads the noise run, because in lock the flash reads zero inside its dead zone and the integral path rests, which the linear budget cannot show. Every figure in this document is an estimate from simulated sensitivities and device noise, and none is the jitter of a noiseless run.
 
 ## Method
 
@@ -8,20 +8,20 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 One transient holds the ring at the corner as the chip runs it: bias and `tdc_dac` at the trim found by the calibration, the ring with its cap banks at the band and DAC code nearest N fref, steering idle, the integral DAC, the ring buffer and the divider at N as the buffer's load. The reference reaches the reference buffer through 200 ohm with 20 ps edges, and the PFD runs on the reference and the divider's fb, with a second steering cell as its load. The time step is at most a two-hundredth of the ring period.
 
-The ring settles from its operating point within 1.3 ns. From 2.5 ring periods later, 32 triangular charge kicks of 2 ps are injected, one every 3 ring periods plus its stated fraction of the cycle, node by node in the order of the table.
+The ring settles from its operating point within 1.3 ns. From 2.5 ring periods later, 60 triangular charge kicks of 2 ps are injected, one every 3 ring periods plus its stated fraction of the cycle, node by node in the order of the table.
 
 | Node | Kicks | Charge |
 |---|---|---|
-| stage1 | 8, at phases k/8 | 2 fC |
+| stage1 | 16, at phases k/16 | 2 fC |
 | stage1 | 4, at phases k/4 | 4 fC, for linearity |
-| stage2, out | 8 each, at phases k/8 | 2 fC |
-| rail | 4, at phases k/4 | 2 fC |
+| stage2, out | 16 each, at phases k/16 | 2 fC |
+| rail | 8, at phases k/8 | 2 fC |
 
 The period for the kick times comes from the band search's run, and the phases are fractions of it from an unknown start. Each kick's real phase is read after the run from the last rising crossing of `out` at half its swing. Every crossing of the three stage nodes, rising and falling, that lies more than one period after a kick and before the next one is used. Across each kick, the crossings on both sides are fitted with one local period and an offset for each node and direction, and the kick's delay Δt is the mean change of offset. The ISF of the node at that phase is h = Δt / Δq in s/C, negative where a kick of positive charge advances the edges. The local period follows the slow drift of the free-running ring as vtail settles (see the note on the period drift). The delay of the large kick that falls where the small kicks' ISF is largest, over that ISF times its charge, is printed as `isf_linearity`.
 
 ### Device noise
 
-At twelve equal phases of a clean cycle before the first kick, the voltages of stage1, stage2, out and the rail are read from the same run. A second deck holds these four nodes at each phase in turn, with bias, `tdc_dac`, tail, integral DAC and idle steering free, and runs `.noise` (sparse solver) from 1 kHz to 4 GHz four times, once with each held node's current as the output through a unit transresistance. Each device's contribution gives its noise current into that node. The ring's inverters and bank switches are read at their stage node. The tail, DAC units, steering, `tdc_dac` (the filter resistor, the filter capacitor and the bias mirror) and the bias cell are read at the rail.
+At 24 equal phases of a clean cycle before the first kick, the voltages of stage1, stage2, out and the rail are read from the same run. A second deck holds these four nodes at each phase in turn, with bias, `tdc_dac`, tail, integral DAC and idle steering free, and runs `.noise` (sparse solver) from 1 kHz to 4 GHz four times, once with each held node's current as the output through a unit transresistance. Each device's contribution gives its noise current into that node. The ring's inverters and bank switches are read at their stage node. The tail, DAC units, steering, `tdc_dac` (the filter resistor, the filter capacitor and the bias mirror) and the bias cell are read at the rail.
 
 Each device's spectrum S(f) is split into a white part S_w, its value at 4 GHz, and a low part S_l(f) = S(f) - S_w. For the ring's devices these are reported as thermal and flicker. For the devices behind the vtail filter the low part also holds their filtered white noise.
 
@@ -29,7 +29,7 @@ For the reference buffer, the PFD's UP and DN set paths, the divider's output pa
 
 ### Budget
 
-`scripts/jitter.py` turns these into phase noise by source. For a current source into node X, with a return node Y where it has one (the rail for the ring's pMOS devices), the sensitivity is h = h_X - h_Y, interpolated at the twelve phases φ_j. The rate of change of the edge time x has the spectrum
+`scripts/jitter.py` turns these into phase noise by source. For a current source into node X, with a return node Y where it has one (the rail for the ring's pMOS devices), the sensitivity is h = h_X - h_Y, interpolated at the 24 phases φ_j. The rate of change of the edge time x has the spectrum
 
     S_x'(f) = mean_j[h(φ_j)^2 S_w(φ_j)] + (mean_j[h(φ_j) sqrt(S_l(f, φ_j))])^2
 
@@ -55,6 +55,32 @@ Here g is the ring current per DAC LSB relative to the whole ring current. The t
 
 The DAC carry step s is the worst step at any unary carry over the DAC bench's eight fixed mismatch seeds, computed in the same run with that bench's mismatch writer and step reader, as one dc sweep for each seed at the ring_top of the kicked run. The budget assumes that the lock code dithers across that carry.
 
+The budget is computed twice, once from every sample and once from every other sample of the ISF (the even k of each node) and of the noise phases (the even j). The two totals show how far the sampling has converged.
+
+The free-running ring's phase noise L(f_o) = 10 log10(f_c^2 S_x'(f_o) / (2 f_o^2)) is taken at the offset f_o = 1 MHz from the ring's own devices (the lines ring_thermal and ring_flicker), with f_c the ring's frequency in the kicked run. The oscillator's figure of merit is FOM = L(f_o) + 10 log10(P / 1 mW) - 20 log10(f_c / f_o), where P is the supply voltage times the model's ring current at the lock code. The tail, DAC, steering, vtail and bias lines are left out of it, since they belong to the ring's bias and not to the oscillator.
+
+### Noise run
+
+The noise run is the model's datapath deck at N = 15 (Behavioural model, section Scenarios and figures), with the fitted model of the corner, the lock point's band and trim, and the integral path loaded with the integer just below the lock code. It runs the RTL's integral datapath through d_cosim with the behavioural PFD, steering and TDC. The oscillator takes 40 steps over each 20 ps fb edge, so that an fb edge is read to 0.5 ps.
+
+Every noise source enters as one current into the ring's rail, which the oscillator turns into frequency through the model's gamma at the lock point. The current is the tail and DAC current times the steering factor times y(t) / gamma, where y(t) is the fractional frequency that the noise file gives. The file holds a random-phase multisine from a fixed seed (15). Its tones lie at every multiple of 50 kHz up to 1 GHz, so that the noise repeats every 20 us, and each tone carries the power that its spectrum puts into its 50 kHz bin, raised against the droop of linear interpolation. The file is sampled every 0.5 ns and read by an XSPICE `filesource`. A `filesource` sets no breakpoints, so a pulse source with corners at every sample makes the solver land on them. A long PWL source would do the same, but ngspice searches its list from the start at every step.
+
+| Line of the budget | How it enters the noise run |
+|---|---|
+| ring_thermal, ring_flicker, tail, steering, vtail, bias | the spectrum of the rate of the edge time S_x'(f), as fractional frequency at every tone |
+| ring_buffer | its edge time spectrum times (2 π f)^2 as fractional frequency, at the tones up to fref / 2 |
+| ref_buffer, pfd, divider | their edge time spectrum x_r(t) at the tones up to fref / 2, entered as the fractional frequency minus dx_r/dt, so that fb carries x_r as a divider would. x_r(t) is then taken off every fb edge before the jitter is read |
+| tdc | not added, because the run has the behavioural flash and extension with the fitted step |
+| dac_carry | a current of (s - 1) DAC LSB that turns on between the integer below the lock code and the next, so that the lock code sits on the worst carry, as the budget assumes |
+
+Taking x_r off fb leaves the output clock of a loop whose fb carries the reference side's noise. The loop then shapes it by C/D and the ring side by (z - 1)/D, as in the budget, but with the flash's dead zone, the quantisation and the integral path as the RTL runs them. The PFD's DN path and the reference buffer are counted on fb with the opposite sign, which has the same spectrum.
+
+The run lasts 2 us from the first reference edge to the record and then one record of 5000 fb edges (20 us). ngspice's `eprint` writes the fb edges through a bridge at half the supply. Each edge time, less x_r at that time and less a grid of 4 ns from the first edge, gives a time error, from which the mean is removed. The transform of the 5000 errors has its bins on the tones, so no window is needed. Each bin counts by the share of its 50 kHz cell that lies between 100 kHz and 125 MHz, and the root of the sum is `jitter_ps`. A missing noise file, a missing, short or garbled edge record, or an fb edge more than half a period from the next fails the run.
+
+fb samples the output's phase at fref, so phase noise above 125 MHz folds into the band. The budget integrates the continuous spectrum and leaves that fold out. For the ring's white frequency noise above the loop's bandwidth the fold adds about a tenth.
+
+The run is made at N = 15 only. The budget's totals at N = 8 and 15 agree within 1.3% at every corner in the noise study below, and the model's beta over N spans 0.221 to 0.229 at tt, so that the loop shapes the noise nearly alike at every N.
+
 ## Entry point
 
 `scripts/noise.tcl` provides `noise::estimate corner dir loop`, which the model bench calls at each corner. `corner` is the dictionary of `spice::corner`, `dir` a folder for the runs, and `loop` a dictionary.
@@ -71,8 +97,9 @@ The DAC carry step s is the worst step at any unary carry over the DAC bench's e
 | trim | optional, a trim code found earlier in the same bench |
 | carry_step_lsb | optional, a carry step found earlier in the same bench |
 | band, code | optional, the band and DAC code that the caller found at this trim, in place of the search |
+| ring_current | optional, the ring's current at the lock code in A, for the figure of merit |
 
-It finds the trim with the calibration (`trim::calibrate` where it exists, else `trim::search`), and the band and code by short runs at a 4 ps step limit (3 ps and then 2 ps where a run stalls), runs the kicked transient, the two kinds of noise deck and the carry sweep, writes `budget.json` and `phase_noise.dat` in `dir`, and returns a dictionary with `jitter_ps`, one `NAME_ps` for each source, and `trim_code`, `band`, `dac_code`, `ring_ghz`, `isf_linearity`, `carry_step_lsb` and the largest ISF magnitude of each node.
+It finds the trim with the calibration (`trim::calibrate` where it exists, else `trim::search`), and the band and code by short runs at a 4 ps step limit (3 ps and then 2 ps where a run stalls), runs the kicked transient, the two kinds of noise deck and the carry sweep, and writes `budget.json` and `phase_noise.dat` in `dir`, and `budget_coarse.json` and `phase_noise_coarse.dat` from every other sample. It returns a dictionary with `jitter_ps`, one `NAME_ps` for each source, `coarse_jitter_ps`, and `trim_code`, `band`, `dac_code`, `ring_ghz`, `isf_linearity`, `carry_step_lsb` and the largest ISF magnitude of each node. With `ring_current` it adds `oscillator_phase_noise_dbc` and `oscillator_fom_dbc`.
 
 | Source | Contents |
 |---|---|
@@ -88,11 +115,25 @@ It finds the trim with the calibration (`trim::calibrate` where it exists, else 
 | tdc | flash quantisation through the integral path |
 | dac_carry | sigma-delta dither across the worst carry |
 
+`scripts/noise_run.tcl` provides `noise_run::run dir parameters vdd input carry N`, which writes the noise run under `dir` from the model's parameters, the budget's input file and the carry step, runs it and returns the jitter in ps. It leaves `noise.txt`, `reference.txt` (the reference side's rate and edge time), `fb.txt` and `phase_noise.dat`, the run's phase noise at each bin in the band, in the run's folder. `scripts/noise_series.py` writes the noise (`synthesise`) and reads the edges (`measure`).
+
+The model bench's jitter group calls the estimate with the model's loop at N = 15 and then the noise run, and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `jitter_ps` | the noise run's integrated jitter, which the row `jitter` reads |
+| `budget_jitter_ps` | the budget's total from every sample, with a linear integral path |
+| `budget_jitter_coarse_ps` | the same from every other sample |
+| `oscillator_fom_dbc` | the free-running ring's figure of merit at 1 MHz, in dBc/Hz |
+| `jitter_cpu_s` | CPU seconds of every run of the group, by the runner's account |
+
 The noise study bench (`signoff sim signoff/kumex.toml noise --corner CORNER`, a study outside CI that no row reads) calls the estimate with the design-point loop of beta 0.18, rho 0.0070, latency 3, gamma 0.8 and g = 0.25 / 1024, at N = 15 and then N = 8, and prints every figure with the prefix `n15_` or `n8_` and the CPU seconds of each call. `make noise` runs it at `CORNER` and plots the N = 15 phase noise by source into `doc/plots/phase_noise.png` with `scripts/plot_noise.tcl`.
 
 ## What is not counted
 
-The supply is ideal. The reference source ahead of the reference buffer is ideal. The PFD's reset path, which ends UP and DN together, and the internal nodes of the divider's first cell ahead of its modulus output are not counted. The TDC's own device noise is not counted, only its quantisation. The TDC quantisation is taken as white, although in lock the mid-tread flash reads mostly zero and the resting error is deterministic (design review, L15). The ISF is sampled at 8 phases for each stage node and 4 for the rail, and linear interpolation between them sets the sensitivity at the noise phases. The device capacitances of an edge node are not counted in its charging current, which makes each edge line an upper bound.
+The supply is ideal. The reference source ahead of the reference buffer is ideal. The PFD's reset path, which ends UP and DN together, and the internal nodes of the divider's first cell ahead of its modulus output are not counted. The TDC's own device noise is not counted, only its quantisation. The budget takes the TDC quantisation as white, although in lock the mid-tread flash reads mostly zero and the resting error is deterministic (design review, L15), and the noise run has the flash's real quantisation in its place. The ISF is sampled at 16 phases for each stage node and 8 for the rail, and linear interpolation between them sets the sensitivity at the noise phases. The device capacitances of an edge node are not counted in its charging current, which makes each edge line an upper bound.
+
+The noise run holds no noise below 50 kHz, which lies outside the band but moves the loop's resting point inside the dead zone. Its tones stop at 1 GHz, and above 125 MHz they reach fb only by folding. The rail current carries the noise without the ring's own change of gamma with current.
 
 ## Results
 

@@ -111,7 +111,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Cold start | reset at N = 15, gain written at 0.2 us, the trim and the stored band and code of every N read through the registers from 23 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
 | Relock | three runs, each from a warm start at N = 15 with the cold start's trim and table written back from 0.3 us, with one change of N every 1 us from 3.2 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `restore_us`, time from the start of the run to the warm start's lasting lock, and `relock_us` for every request, from the reference edge that samples the write to lock |
 | Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
-| Jitter | the jitter estimate's entry point with the model's loop at N = 15 | `jitter_ps` |
+| Jitter | the jitter estimate's budget with the model's loop at N = 15, then the noise run, the datapath deck at N = 15 with seeded noise sized from the budget's input for 22 us | `jitter_ps` from the noise run, `budget_jitter_ps`, `budget_jitter_coarse_ps`, `oscillator_fom_dbc` |
 
 The phase response is computed from a step. The output phase is each fb edge of the run with the step less the same edge of the run without it, plus the step, as a share of the step, from the first shifted reference edge on. The integral path rests anywhere in the flash's dead zone, so a response can settle off the step by up to half a flash step; it is divided by its final value, the mean of its last 32 samples, which must each lie within 10% of it. The closed-loop transfer is the transform of the difference of that response, H(f) = sum over n of (s[n] - s[n-1]) exp(-j 2 pi f n Tref). The bandwidth is the first frequency at which |H| falls below -3 dB, on a grid of 40 points a decade from 100 kHz to 125 MHz refined by bisection, and the peaking is the largest |H| over the grid in dB. Both steps are judged, so that the bang-bang gain of the flash near zero (design review R6) shows at 3 ps and the linear gain at 50 ps.
 
@@ -119,13 +119,13 @@ A relock is the rise of `lock` that starts the high level lasting to the next re
 
 A flag latches until reset, so each run ends in one loss and every loss case after lock has its own run from reset. The relock runs reach lock from a warm start, which skips the calibration and the band searches, and the two search runs need the cold start itself up to their loss. The ring clock runs in every run of the whole logic from reset, so each shows that no flag comes with the reference running: the cold start through calibration, band search and lock, and the relock runs through the warm start and every change of N. A flag raised before the reference stops fails the run's loss reading.
 
-The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
+The runs go side by side through `spice::parallel`, as many at once as `spice::jobs` allows, which is the machine's cores unless `KUMEX_JOBS` sets fewer, and each run starts as soon as its inputs exist. In the fit the oscillator sweeps run beside the unit delays, and the currents and the vtail filter follow the sweeps. After the fit three chains share the places: the cold start with the relock and search runs that follow it, because their times come from its record, the jitter estimate with the noise run that follows it, and the phase response's 24 runs. The cold start's chain is the longest and takes a free place first.
 
 The relock runs take the cold start's trim and table as software would. The cold start run reads them through the register port in lock, and each relock run writes them back after its reset with the restore bit, inside `BIAS`, so that it reaches lock at N = 15 in about 2.5 us in place of the cold start's 17.5 us (Kumex logic, section Warm start). The bench reads the table from the cold start's record in the same bench run, so the relock runs wait for the cold start, as they did before for its lock time. The two search runs still repeat the cold start up to their loss.
 
 The environment variable `KUMEX_MODEL_SCOPE`, a list of `scenarios` and `jitter`, limits a study to the fit, the phase response and the parts named (an empty list runs the fit and the phase response alone). CI and `make model-study` do not set it and run the whole bench.
 
-The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s`) and of all its runs (`runs_cpu_s`), each the sum of the runner's account of the runs in the group's folders, failed runs and retries included. Its last figures are the runner's `pool_runs`, the runs it may have going at once, `bench_cpu_s`, the CPU seconds of the bench's process and its reaped children, which adds the bench's Tcl and the jitter estimate's Python budget, and `bench_wall_s`, its wall time.
+The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_cpu_s`, `coldstart_cpu_s`, `relock_cpu_s` for the three relock runs with their losses, `refloss_cpu_s` for the two search runs, `jitter_cpu_s` for the estimate and its noise run) and of all its runs (`runs_cpu_s`), each the sum of the runner's account of the runs in the group's folders, failed runs and retries included. Its last figures are the runner's `pool_runs`, the runs it may have going at once, `bench_cpu_s`, the CPU seconds of the bench's process and its reaped children, which adds the bench's Tcl and the jitter group's Python budget, noise writer and edge reader, and `bench_wall_s`, its wall time.
 
 ## Results
 
