@@ -836,7 +836,7 @@ proc bench::jitter {corner dir parameters} {
             lappend lines [format "%s %.3g" [string range $name 0 end-3] $value]
         }
     }
-    log "jitter budget by source, ps: [join $lines {, }]"
+    log "jitter budget by source, ps: [join $lines {, }]; an estimate from simulated sensitivities and device noise"
     log [format "free-running ring at 1 MHz: %.1f dBc/Hz, figure of merit %.1f dBc/Hz, an estimate from simulated sensitivities and device noise" \
         [dict get $figures oscillator_phase_noise_dbc] [dict get $figures oscillator_fom_dbc]]
     spice::figure budget_jitter_ps [dict get $figures jitter_ps]

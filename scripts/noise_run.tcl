@@ -20,7 +20,16 @@ namespace eval noise_run {
 }
 
 proc noise_run::log {text} {
-    puts stderr "noise run: $text"
+    puts stderr "noise run: $text, an estimate from simulated sensitivities and device noise"
+}
+
+# the detail lines of a script's output, without its statement line
+proc noise_run::details {output} {
+    foreach line [split $output \n] {
+        if {[string match "# *" $line] && ![string match "# estimate from*" $line]} {
+            log [string range $line 2 end]
+        }
+    }
 }
 
 # The datapath setup at N, with the integral path loaded at the integer
@@ -102,9 +111,7 @@ proc noise_run::prepare {dir parameters vdd budget_input carry divide} {
             --reference [file join $folder reference.txt] 2>@1} output]} {
         error "the noise run's noise failed: $output"
     }
-    foreach line [split $output \n] {
-        log [string trimleft $line "# "]
-    }
+    details $output
     list $folder $start
 }
 
@@ -134,7 +141,7 @@ proc noise_run::measure {folder start {divide 15}} {
                 error "the noise run's measurement printed jitter_ps = $value"
             }
         } elseif {[string match "#*" $line]} {
-            log [string trimleft $line "# "]
+            continue
         } elseif {[string trim $line] ne ""} {
             error "the noise run's measurement printed a line that is not a figure: $line"
         }
@@ -142,6 +149,7 @@ proc noise_run::measure {folder start {divide 15}} {
     if {$value eq ""} {
         error "the noise run's measurement printed no jitter"
     }
+    details $output
     return $value
 }
 
