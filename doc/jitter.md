@@ -137,7 +137,70 @@ The noise run holds no noise below 50 kHz, which lies outside the band but moves
 
 ## Results
 
-The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CORNER` at each corner, on the schematic netlists (transistors) with the vtail filter of 90 kOhm and its MOS capacitor, through the budget at the design-point loop. Each is an estimate from the ISF and device noise. At N = 8 the run takes the trim and the carry step of the run at N = 15. The band search of the tt run stepped at 3 ps, those of ss and ff at 4 ps and, where a run stalled, 3 ps.
+### Model bench
+
+The figures below come from `KUMEX_JOBS=2 KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner CORNER` on this tree, on a machine shared with other runs. The fit and the estimate's runs are on the schematic netlists (transistors), and the noise run is on the model. Every figure is an estimate from simulated sensitivities and device noise.
+
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| `jitter_ps`, the noise run, seed 15 | 2.684 ps | 2.266 ps | 8.590 ps, over the specification's 5 ps |
+| `budget_jitter_ps`, 16 ISF and 24 noise phases | 2.204 ps | 2.095 ps | 3.096 ps |
+| `budget_jitter_coarse_ps`, 8 ISF and 12 noise phases | 2.225 ps | 2.087 ps | 3.087 ps |
+| free-running ring's phase noise at 1 MHz | -97.9 dBc/Hz | -95.1 dBc/Hz | -98.8 dBc/Hz |
+| `oscillator_fom_dbc` | -167.1 dBc/Hz | -164.8 dBc/Hz | -167.7 dBc/Hz |
+| ring's power, frequency in the kicked run | 1.71 mW, 3.768 GHz | 1.45 mW, 3.713 GHz | 1.77 mW, 3.723 GHz |
+| worst DAC carry over 8 seeds | 10.61 LSB | 11.96 LSB | 14.62 LSB |
+| `jitter_cpu_s` | 330.8 | 325.0 | 347.9 |
+| CPU s of the kicked run, the held ring's noise and the noise run | 173.4, 38.2, 110.5 | 169.7, 30.9, 112.7 | 168.4, 34.9, 120.2 |
+
+The budget's lines at the dense sampling, in ps, were these.
+
+| Line | tt | ss | ff |
+|---|---|---|---|
+| ring_thermal | 0.351 | 0.512 | 0.317 |
+| ring_flicker | 0.010 | 0.016 | 0.006 |
+| tail | 0.332 | 0.303 | 0.377 |
+| steering | 0.221 | 0.292 | 0.214 |
+| vtail | 0.679 | 0.638 | 0.618 |
+| bias | 0.242 | 0.307 | 0.163 |
+| pfd | 0.196 | 0.320 | 0.131 |
+| ref_buffer | 0.036 | 0.057 | 0.026 |
+| divider | 0.067 | 0.112 | 0.042 |
+| ring_buffer | 0.082 | 0.128 | 0.065 |
+| tdc | 0.729 | 0.696 | 0.736 |
+| dac_carry | 1.86 | 1.68 | 2.88 |
+
+At tt and ss the noise run lies 10 to 20% above the budget. Its phase noise lies up to about 18 dB above the budget's below 1 MHz, because the integral path rests while the error stays inside the flash's dead zone and the proportional path alone suppresses the ring side's slow noise (vtail, bias, tail). The budget's TDC line, which takes the quantisation as white through a linear integral path, has no counterpart in the run. At ff the noise run breaks into bursts of a limit cycle at about 9.2 MHz, up to 28 ps either side, while the sigma-delta dithers across the worst carry of 14.6 LSB at the lock code, and the row fails (the note The worst DAC carry at the lock code sets off a limit cycle at ff).
+
+`doc/plots/phase_noise.png` shows the budget's phase noise by source at tt, N = 15, with the noise run's phase noise at each 50 kHz bin, drawn by `scripts/plot_noise.tcl` from the tt run of the table above. `make jitter-plot` repeats that run and the drawing.
+
+### Repeatability and sampling
+
+The noise run was repeated outside the bench on the same fit and budget input with other seeds. The tones keep their powers and only their phases change, so the spread comes from the loop's nonlinearity, from how often and how long the error leaves the dead zone.
+
+| Run | tt | ff |
+|---|---|---|
+| seed 15, the bench's | 2.684 ps | 8.590 ps |
+| seed 16 | 1.923 ps | 6.748 ps |
+| seed 17 | 2.083 ps | not run |
+| seed 15, carry of 1 LSB | not run | 2.269 ps |
+
+The budget was also computed from subsets of the tt and ss runs' samples. Every other ISF sample in phase order and every other or third noise phase give totals within 1% of the dense sampling, and the ring side's lines move by up to 4%. At 6 noise phases the ring's own line falls by a quarter and the figure of merit to about -170 dBc/Hz, so the noise phases need 12 or more.
+
+| ISF phases, stage nodes and rail | Noise phases | tt total | tt vtail | tt FOM | ss total | ss vtail | ss FOM |
+|---|---|---|---|---|---|---|---|
+| 16 and 8 | 24 | 2.204 ps | 0.679 ps | -167.1 | 2.095 ps | 0.638 ps | -164.8 |
+| 16 and 8 | 12 | 2.199 ps | 0.676 ps | -167.7 | 2.091 ps | 0.634 ps | -165.0 |
+| 8 and 4 | 24 | 2.191 ps | 0.651 ps | -167.1 | 2.110 ps | 0.664 ps | -164.7 |
+| 8 and 4 | 12 | 2.190 ps | 0.650 ps | -167.3 | 2.108 ps | 0.664 ps | -164.8 |
+| 8 and 4 | 6 | 2.178 ps | 0.651 ps | -169.9 | not computed | | |
+| 4 and 2 | 12 | 2.164 ps | 0.591 ps | -167.4 | not computed | | |
+
+Before the sampling was doubled, the same command at tt gave a budget of 2.194 ps for the row with `jitter_cpu_s` of 117.5, of which the kicked run took 88.6 s and the held ring's noise 19.8 s.
+
+### Noise study on an earlier tree
+
+The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CORNER` at each corner on an earlier tree, with 8 ISF and 12 noise phases, on the schematic netlists (transistors) with the vtail filter of 90 kOhm and its MOS capacitor, through the budget at the design-point loop. Each is an estimate from the ISF and device noise. At N = 8 the run takes the trim and the carry step of the run at N = 15. The band search of the tt run stepped at 3 ps, those of ss and ff at 4 ps and, where a run stalled, 3 ps.
 
 | Line, ps rms | tt, N = 15 | tt, N = 8 | ss, N = 15 | ss, N = 8 | ff, N = 15 | ff, N = 8 |
 |---|---|---|---|---|---|---|
@@ -164,7 +227,7 @@ The table gives the figures of `signoff sim signoff/kumex.toml noise --corner CO
 | largest ISF of the rail, s/C | 431 | 432 | 408 | 366 | 312 | 342 |
 | CPU seconds of the estimate | 447 | 369 | 514 | 396 | 476 | 387 |
 
-The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor gives most and the MOS capacitor and the bias mirror's input device about half as much each, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give at most 0.65 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower. `doc/plots/phase_noise.png` shows the phase noise by source at tt, N = 15.
+The total is largest at ff, 4.0 ps at both N, against the specification's 5 ps. The largest line is the integral DAC's carry, which assumes that the lock code dithers across the worst carry over the eight seeds (15.6 LSB at ff), and falls in proportion to the step for a lock code away from a carry. Next come the vtail filter, where the 90 kOhm resistor gives most and the MOS capacitor and the bias mirror's input device about half as much each, the TDC's quantisation through the integral path and the bias cell. The ring's own devices give at most 0.65 ps, because the loop suppresses the ring's noise below its bandwidth, where the ring's flicker lies. The ring buffer's line is larger at N = 8, where its input's edge is slower.
 
 Two runs at tt, N = 15, with the kicks at slightly different phases, gave lines within about 10% of each other (vtail 1.22 and 1.38 ps, ring thermal 0.41 and 0.46 ps), which is the repeatability of the ISF sampling. The large kicks gave 0.98 to 1.16 of the small kicks' ISF at the ISF's peak. The run does not separate the kick's nonlinearity from the error of interpolating the small kicks' ISF to the large kick's phase, so 2 fC is linear within about 16% by this check.
 
