@@ -174,6 +174,21 @@ At tt and ss the noise run lies 10 to 20% above the budget. Its phase noise lies
 
 `doc/plots/phase_noise.png` shows the budget's phase noise by source at tt, N = 15, with the noise run's phase noise at each 50 kHz bin, drawn by `scripts/plot_noise.tcl` from the tt run of the table above. `make jitter-plot` repeats that run and the drawing.
 
+### Slow-cold crossing
+
+`KUMEX_JOBS=2 make jitter-crossing` runs `KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner ss_0p665v_125c --at temp=-40`, which is ss devices at -40 C and 0.665 V with rscale 1.15 and cscale 1.10. There the fitted vtail filter's time constant falls to 0.658 us, against 1.376 us at tt. The run on this tree gave these figures, with the fit on the schematic netlists (transistors) and the noise run on the model, all an estimate from simulated sensitivities and device noise.
+
+| Figure | ss devices, -40 C, 0.665 V |
+|---|---|
+| `jitter_ps`, the noise run, seed 15 | 7.239 ps, over the specification's 5 ps |
+| `budget_jitter_ps`, `budget_jitter_coarse_ps` | 3.215 ps, 3.269 ps |
+| budget's vtail, bias and dac_carry lines | 1.41 ps, 0.465 ps, 2.68 ps |
+| free-running ring's phase noise at 1 MHz, `oscillator_fom_dbc` | -98.8 dBc/Hz, -168.4 dBc/Hz |
+| trim, integral gain, worst DAC carry over 8 seeds | 37, 20, 15.85 LSB |
+| `jitter_cpu_s` | 330.4 |
+
+The vtail line is twice its value at the corners, because the filter's corner lies at 242 kHz, inside the band. The noise run's error breaks into the same bursts of a limit cycle as at ff for most of the record (1 us windows of 1.6 to 11.9 ps rms), with the worst carry of 15.85 LSB at the lock code. The same command prints the bandwidth and peaking of the phase response there, among them 13.22 MHz at one N against the specification's 6 to 12 MHz.
+
 ### Repeatability and sampling
 
 The noise run was repeated outside the bench on the same fit and budget input with other seeds. The tones keep their powers and only their phases change, so the spread comes from the loop's nonlinearity, from how often and how long the error leaves the dead zone.
