@@ -61,7 +61,7 @@ The free-running ring's phase noise L(f_o) = 10 log10(f_c^2 S_x'(f_o) / (2 f_o^2
 
 ### Noise run
 
-The noise run is the model's datapath deck at N = 15 (Behavioural model, section Scenarios and figures), with the fitted model of the corner, the lock point's band and trim, and the integral path loaded with the integer just below the lock code. It runs the RTL's integral datapath through d_cosim with the behavioural PFD, steering and TDC. The oscillator takes 40 steps over each 20 ps fb edge, so that an fb edge is read to 0.5 ps.
+The noise run is the model's datapath deck at N = 15 (Behavioural model and model bench, section Scenarios and figures), with the fitted model of the corner, the lock point's band and trim, and the integral path loaded with the integer just below the lock code. It runs the RTL's integral datapath through d_cosim with the behavioural PFD, steering and TDC. The oscillator takes 40 steps over each 20 ps fb edge, so that an fb edge is read to 0.5 ps.
 
 Every noise source enters as one current into the ring's rail, which the oscillator turns into frequency through the model's gamma at the lock point. The current is the tail and DAC current times the steering factor times y(t) / gamma, where y(t) is the fractional frequency that the noise file gives. The file holds a random-phase multisine from a fixed seed (15). Its tones lie at every multiple of 50 kHz up to 1 GHz, so that the noise repeats every 20 us, and each tone carries the power that its spectrum puts into its 50 kHz bin, raised against the droop of linear interpolation. The file is sampled every 0.5 ns and read by an XSPICE `filesource`. A `filesource` sets no breakpoints, so a pulse source with corners at every sample makes the solver land on them. A long PWL source would do the same, but ngspice searches its list from the start at every step.
 
@@ -75,11 +75,11 @@ Every noise source enters as one current into the ring's rail, which the oscilla
 
 Taking x_r off fb leaves the output clock of a loop whose fb carries the reference side's noise. The loop then shapes it by C/D and the ring side by (z - 1)/D, as in the budget, but with the flash's dead zone, the quantisation and the integral path as the RTL runs them. The PFD's DN path and the reference buffer are counted on fb with the opposite sign, which has the same spectrum.
 
-The run lasts 2 us from the first reference edge to the record and then one record of 5000 fb edges (20 us). ngspice's `eprint` writes the fb edges through a bridge at half the supply. Each edge time, less x_r at that time and less a grid of 4 ns from the first edge, gives a time error, from which the mean is removed. The transform of the 5000 errors has its bins on the tones, so no window is needed. Each bin counts by the share of its 50 kHz cell that lies between 100 kHz and 125 MHz, and the root of the sum is `jitter_ps`. A missing noise file, a missing, short or garbled edge record, or an fb edge more than half a period from the next fails the run.
+The run lasts 2 us from the first reference edge to the record and then one record of 5000 fb edges (20 us). ngspice's `eprint` writes the fb edges through a bridge at half the supply. Each edge time, less x_r at that time and less a grid of 4 ns from the first edge, gives a time error, from which the mean is removed. The transform of the 5000 errors has its bins on the tones, so no window is needed. Each bin counts by the share of its 50 kHz cell that lies between 100 kHz and 125 MHz, and the root of the sum is `jitter_ps`. A missing noise file, a missing, short or garbled edge record, an fb period shorter than half or longer than one and a half reference periods, or an error that wanders by more than a quarter period fails the run.
 
 fb samples the output's phase at fref, so phase noise above 125 MHz folds into the band. The budget integrates the continuous spectrum and leaves that fold out. For the ring's white frequency noise above the loop's bandwidth the fold adds about a tenth.
 
-The run is made at N = 15 only. The budget's totals at N = 8 and 15 agree within 1.3% at every corner in the noise study below, and the model's beta over N spans 0.221 to 0.229 at tt, so that the loop shapes the noise nearly alike at every N.
+The run is made at N = 15 only. The budget's totals at N = 8 and 15 agree within 1.3% at every corner in the noise study below, and the model's beta over N spans 0.221 to 0.229 at tt, so that the linear loop shapes the noise nearly alike at every N. The integral path's gain in a carry, which decides the limit cycle described below, follows the DAC's relative step at each N's lock code, and no noise run at N = 8 has been made.
 
 ## Entry point
 
