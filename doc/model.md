@@ -179,4 +179,17 @@ These tables come from runs before the relock runs took a warm start. With the w
 
 At ff the run ended with the bandwidth row unmet at 12.43 MHz at N = 12, as in the table above.
 
+The jitter rows of the tables above come from the budget alone, before the noise run. With the noise run, `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, the whole bench on a machine shared with other runs, met every row of the bench at tt and gave these figures. The budget's and the noise run's figures are estimates from simulated sensitivities and device noise, and the noise run's figures at ss and ff are in the jitter estimate's reference, section Results, where ff fails the row.
+
+| Figure, whole bench with the noise run | tt 0.70 V 25 C |
+|---|---|
+| `jitter_ps`, the noise run | 2.684 ps |
+| `budget_jitter_ps`, `budget_jitter_coarse_ps` | 2.204 ps, 2.225 ps |
+| `oscillator_fom_dbc` | -167.1 dBc/Hz |
+| `jitter_cpu_s` | 326.6 |
+| `runs_cpu_s`, `bench_cpu_s` | 881.3, 929 |
+| wall time with two runs at once (`bench_wall_s`) | 497 s |
+
+Its warm start, relock, loss flag and drift figures equal the tt column of the warm-start table to their printed digits, and its relock runs took 229.0 CPU seconds.
+
 At ff the oscillator sweeps stop at a largest step of 5 ps and are repeated at 3 ps, and the fit's figure holds both rungs. The same command on the tree before the groups went side by side gave every figure of the tt column to its printed digits, with 1144.7 CPU seconds in its runs by the runner's account and 13.8 minutes from the start of `signoff sim` to its end, against 10.4 minutes here. An earlier run of this bench at tt, on a busier machine, gave 1195.1 CPU seconds in its runs, so the load moves the runner's account by about 10% as well.
