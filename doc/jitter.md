@@ -187,7 +187,7 @@ At tt and ss the noise run lies 10 to 20% above the budget. Its phase noise lies
 | trim, integral gain, worst DAC carry over 8 seeds | 37, 20, 15.85 LSB |
 | `jitter_cpu_s` | 330.4 |
 
-The vtail line is twice its value at the corners, because the filter's corner lies at 242 kHz, inside the band. The noise run's error breaks into the same bursts of a limit cycle as at ff for most of the record (1 us windows of 1.6 to 11.9 ps rms), with the worst carry of 15.85 LSB at the lock code. The same command prints the bandwidth and peaking of the phase response there, among them 13.22 MHz at one N against the specification's 6 to 12 MHz.
+The vtail line is twice its value at the corners, because the filter's corner lies at 242 kHz, inside the band. The noise run's error breaks into the same bursts of a limit cycle as at ff for most of the record (1 us windows of 1.6 to 11.9 ps rms), with the worst carry of 15.85 LSB at the lock code. The same noise run with a carry of one LSB, made outside the bench on the same fit and budget input, gave 3.168 ps. The same command prints the bandwidth and peaking of the phase response there, among them 13.22 MHz at one N against the specification's 6 to 12 MHz.
 
 ### Repeatability and sampling
 
