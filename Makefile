@@ -113,7 +113,7 @@ crossings: setup build
 noise: setup build
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/kumex.sim.noise/spec/noise/$(CORNER)/n15/phase_noise.dat \
-		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" doc/plots/phase_noise.png
+		"Phase noise by source, N = 15, $(CORNER), estimate from ISF and device noise" $(BUILD)/noise/phase_noise.png
 
 # The model bench's fit, phase response and jitter group at the slow-cold
 # crossing, where the vtail filter's MOS capacitor is smallest. The ss

@@ -82,7 +82,7 @@ Longer runs, and benches whose decks feed no row, are make targets outside CI. E
 | Target | Run |
 |---|---|
 | `make model-study` | the model bench at the three corners, as CI runs it |
-| `make noise` | the jitter estimate at `CORNER`, and the phase noise plot |
+| `make noise` | the jitter study bench at `CORNER`, with its budget plot in `build/noise` |
 | `make drift` | the ring's held-trim drift over temperature at the corners and crossings |
 | `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
 | `make lock-across-n` | the loop bench at N = 8 and N = 15 at the three corners, with its results in `build/lock-across-n/results.md` |

@@ -127,7 +127,7 @@ The model bench's jitter group calls the estimate with the model's loop at N = 1
 | `oscillator_fom_dbc` | the free-running ring's figure of merit at 1 MHz, in dBc/Hz |
 | `jitter_cpu_s` | CPU seconds of every run of the group, by the runner's account |
 
-The noise study bench (`signoff sim signoff/kumex.toml noise --corner CORNER`, a study outside CI that no row reads) calls the estimate with the design-point loop of beta 0.18, rho 0.0070, latency 3, gamma 0.8 and g = 0.25 / 1024, at N = 15 and then N = 8, and prints every figure with the prefix `n15_` or `n8_` and the CPU seconds of each call. `make noise` runs it at `CORNER` and plots the N = 15 phase noise by source into `doc/plots/phase_noise.png` with `scripts/plot_noise.tcl`.
+The noise study bench (`signoff sim signoff/kumex.toml noise --corner CORNER`, a study outside CI that no row reads) calls the estimate with the design-point loop of beta 0.18, rho 0.0070, latency 3, gamma 0.8 and g = 0.25 / 1024, at N = 15 and then N = 8, and prints every figure with the prefix `n15_` or `n8_` and the CPU seconds of each call. `make noise` runs it at `CORNER` and plots the N = 15 phase noise by source into `build/noise/phase_noise.png` with `scripts/plot_noise.tcl`. The committed plot comes from `make jitter-plot`.
 
 ## What is not counted
 
