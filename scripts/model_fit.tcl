@@ -135,7 +135,7 @@ proc model_fit::ring_lines {oscillator band} {
         lappend words "$key=[model::number [dict get $oscillator $key]]"
     }
     set lines [list "vband band 0 $band" "vdivide divide 0 15"]
-    lappend lines "noscillator rail band divide fb ring_clock 0 ring_model"
+    lappend lines "noscillator rail band divide fb ring_clock ring_phase ring_phase 0 ring_model"
     lappend lines ".model ring_model oscillator vdd={vdd} start=1\n[model::wrap $words 6]"
     return [join $lines \n]
 }
