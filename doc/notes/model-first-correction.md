@@ -2,6 +2,22 @@
 
 The loop bench holds the model bench's model to the ten-cycle runs on transistors alone by its first correction to 50 ps steps, within 10%. At tt the model gave -13.48 ps to the UP step against -11.47 ps on transistors, and 11.46 ps to the DN step against 13.09 ps, 17.5% and 12.5% off. At ss the two were 11.3% and 6.8% off, and at ff 35.7% and 13.4%.
 
-Two causes were found. The model applies no divider delay, so an UP pulse that ends on an fb edge moves that edge in the model, while on transistors the edge comes from a ring edge before the pulse began. In the loop bench's model run with the UP step at tt, the fb edge placed 50 ps late read a first phase error of 44.5 ps, and the UP correction includes that move. With DN the edge does not move, and the transistor loop corrects 1.133 times beta times the step, where the model's PFD and steering give 0.99 of it. The same first edge is the largest difference in the comparison with the settling runs from the lock code (14.0 ps of the 100 ps step at tt).
+Two causes were found. The model applied no divider delay, so an UP pulse that ends on an fb edge moved that edge in the model, while on transistors the edge comes from a ring edge before the pulse began. In the loop bench's model run with the UP step at tt, the fb edge placed 50 ps late read a first phase error of 44.5 ps, and the UP correction included that move. With DN the edge does not move, and the transistor loop corrects 1.133 times beta times the step, where the model's PFD and steering give 0.99 of it. The same first edge is the largest difference in the comparison with the settling runs from the lock code (14.0 ps of the 100 ps step at tt).
 
-Not fixed. The divider delay in the model (pending as `model-divider-delay`) would remove the first cause, and the second needs the PFD's pulse widths and the steering's response on transistors in the model.
+## Attempt 1: the divider delay in the model
+
+The module gives its excess phase at a port, the ring subcircuit returns it through a lossless line of the fitted divider delay, and the module draws the fb edge from the returned phase (the model reference, section Divider delay). A steering pulse inside the delay before an fb edge now moves only the next edge. The model's three correction runs of the loop bench at tt, taken from a loop bench run on the tree before and rerun with the delay, gave a first phase error of 48.8 ps for the fb edge placed 50 ps late, where it was 43.8 ps without the delay. The UP correction became -10.63 ps against the transistors' -11.47 ps, 7.3% off. The DN correction stayed at 11.45 ps, 12.5% off, because the DN pulse starts on the fb edge.
+
+With the line's default breakpoint control, ngspice set a breakpoint one delay after every time point at which the delayed phase changed its slope. Once the loop locked, the phase's slope changed sign at nearly every point, and each breakpoint made another, so a run of the whole logic took its steps a delay apart or less. The logic bench's runs took more than five times their CPU. The line now runs with its breakpoint tolerances at 1e9, and ngspice interpolates the delayed phase between the ring's own time points. The operation case of the logic bench at the nominal set then took 75.4 CPU s against 72.0 s without the delay, and it locked at 18.078 us against 18.074 us. One phase response run at N = 15, tt, took 11.05 CPU s against 10.75 s.
+
+The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml loop --corner CORNER --out build/sim/loop_CORNER`).
+
+RESULTS
+
+## Attempt 2: the PFD's pulses and the steering's share over a pulse
+
+The ten-cycle run with the DN step at tt was repeated outside the bench up to 14 ns, with the PFD's outputs, the rail and the ring's output recorded. The transistor PFD's outputs cross half the supply 34 ps after the reference or fb edge that starts them, and the two are high together for about 50 ps before the reset clears them. The model's outputs come 8 ps after their edges and are high together for 33 ps. The first DN pulse was 101.0 ps wide with UP 49.5 ps on transistors, and 83.8 ps with UP 33.0 ps in the model.
+
+Weighted by the fitted static shares (+27.51% for UP and -28.01% for DN of the rail current at tt), the two pulses move the rail current by 14.63% for a picosecond on transistors and by 14.41% in the model, 1.5% apart. The PFD's widths and overlap therefore do not explain the DN correction. The transistor ring's edges moved by 13.64 ps within the one ring cycle that held the pulse, and by nothing more in the cycles after it, where the static shares and the fitted frequency against current predict 12.07 ps. The ring answers a pulse shorter than its own period by 13% more than its static response. The pulse lies at a fixed phase of the ring cycle, the divider delay after the ring edge that makes fb, and the transistor ratios of the three corners scatter with it (1.079 and 1.133 at tt, 1.195 and 0.930 at ss, 0.943 and 1.143 at ff, UP then DN). The model's oscillator has a frequency for each current and no sensitivity that varies over the ring cycle, so it gives 1.00 of beta times the step at tt in both directions.
+
+Not fixed. The model would need the ring's response to a steering pulse at its phase in the cycle, fitted from a transistor run of the ring with its divider and steering. No transistor cell was changed, and no third attempt was made.
