@@ -40,6 +40,8 @@ On the chip the fb edge leaves the divider a fixed delay after the ring edge tha
 
 The line carries a smooth phase, so ngspice interpolates the delayed value between time points of the ring's history, and no event-domain crossing places the edge. The model test `model-divider-delay` holds the undisturbed ring's fb edges within 0.3 ps of their times, and shows that a current pulse inside the delay before an fb edge moves only the next edge. The module bounds its steps near each fb edge as before. Away from an edge it takes the ring's time to the phase at which the next edge begins, plus the delay. Once the ring has passed that phase it takes the remaining delayed phase at 1.3 times the larger of the present rate and the mean rate over the delay, because steering may have raised the rate of up to a delay before.
 
+With the delay the phase response at tt lies on the loop in discrete time. `KUMEX_JOBS=3 KUMEX_MODEL_SCOPE=none signoff sim signoff/kumex.toml model --corner tt_0p70v_25c` gave a bandwidth of 10.57 to 10.86 MHz over N against 10.54 to 10.88 MHz in discrete time, where it gave 10.09 to 10.35 MHz without the delay, and a peaking of 1.377 to 1.465 dB against 1.354 to 1.434 dB. The response group took 201.0 CPU s against 203.3 s. The Results below come from the tree without the delay, and ss and ff were not run again.
+
 The bbpd starts a ramp on every second rising reference edge, which reaches its threshold one replica delay later,
 
     D(t) = replica_zero + replica_charge / I_unit(t)

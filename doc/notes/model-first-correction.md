@@ -10,9 +10,19 @@ The module gives its excess phase at a port, the ring subcircuit returns it thro
 
 With the line's default breakpoint control, ngspice set a breakpoint one delay after every time point at which the delayed phase changed its slope. Once the loop locked, the phase's slope changed sign at nearly every point, and each breakpoint made another, so a run of the whole logic took its steps a delay apart or less. The logic bench's runs took more than five times their CPU. The line now runs with its breakpoint tolerances at 1e9, and ngspice interpolates the delayed phase between the ring's own time points. The operation case of the logic bench at the nominal set then took 75.4 CPU s against 72.0 s without the delay, and it locked at 18.078 us against 18.074 us. One phase response run at N = 15, tt, took 11.05 CPU s against 10.75 s.
 
-The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml loop --corner CORNER --out build/sim/loop_CORNER`).
+The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml loop --corner CORNER`, model against transistors). The transistor runs gave the figures of the bench before, so only the model's figures moved.
 
-RESULTS
+| Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | SS_CORR | FF_CORR |
+| transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | SS_TR | FF_TR |
+| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | SS_ERR | FF_ERR |
+| `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | SS_STEP | FF_STEP |
+| CPU of the model's runs (`model_cpu_s`) | 5.53 s | SS_CPU | FF_CPU |
+
+Before the delay the same bench gave `step_error_pct` of 13.97 and 18.23 at tt, 13.91 and 18.94 at ss and 13.48 and 24.80 at ff, and `model_cpu_s` was 5.62 s at tt in a run on the tree before.
+
+The model bench's phase response at tt (`KUMEX_JOBS=3 KUMEX_MODEL_SCOPE=none signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, fit on transistors, response on the model) moved onto the loop in discrete time. Its bandwidth over N rose from 10.09 to 10.35 MHz to 10.57 to 10.86 MHz, against 10.54 to 10.88 MHz in discrete time, and its peaking from 1.354 to 1.434 dB to 1.377 to 1.465 dB. The response group took 201.0 CPU s against 203.3 s before.
 
 ## Attempt 2: the PFD's pulses and the steering's share over a pulse
 
