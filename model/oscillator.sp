@@ -10,7 +10,8 @@
 + w_low=-0.1 w_high=0.1 f_center=3.75e9 i_center=2.5e-3 band_center=5 f_band=0 f_band2=0
 + f_band3=0 gamma=0.8 gamma_band=0 gamma_band2=0 gamma_current=0 u_low=-1 u_high=1
 + delay=40p first_edge=1n start=0 edge_time=20p edge_steps=40 ring_clock_on=0
-nosc rail band divide divided ring_clock phase phase vss oscillator_core
+nosc rail band divide divided ring_clock phase vss vss oscillator_core
+rphase phase vss 1g
 .model oscillator_core oscillator vdd={vdd} fdivided={fdivided}
 + i_rail={i_rail} v_center={v_center} i_band={i_band} i_band2={i_band2}
 + r_voltage={r_voltage} r_voltage2={r_voltage2} w_low={w_low} w_high={w_high}

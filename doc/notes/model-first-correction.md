@@ -8,17 +8,17 @@ Two causes were found. The model applied no divider delay, so an UP pulse that e
 
 The module gives its excess phase at a port, the ring subcircuit returns it through a lossless line of the fitted divider delay, and the module draws the fb edge from the returned phase (the model reference, section Divider delay). A steering pulse inside the delay before an fb edge now moves only the next edge. The model's three correction runs of the loop bench at tt, taken from a loop bench run on the tree before and rerun with the delay, gave a first phase error of 48.8 ps for the fb edge placed 50 ps late, where it was 43.8 ps without the delay. The UP correction became -10.63 ps against the transistors' -11.47 ps, 7.3% off. The DN correction stayed at 11.45 ps, 12.5% off, because the DN pulse starts on the fb edge.
 
-With the line's default breakpoint control, ngspice set a breakpoint one delay after every time point at which the delayed phase changed its slope. Once the loop locked, the phase's slope changed sign at nearly every point, and each breakpoint made another, so a run of the whole logic took its steps a delay apart or less. The logic bench's runs took more than five times their CPU. The line now runs with its breakpoint tolerances at 1e9, and ngspice interpolates the delayed phase between the ring's own time points. The operation case of the logic bench at the nominal set then took 75.4 CPU s against 72.0 s without the delay, and it locked at 18.078 us against 18.074 us. One phase response run at N = 15, tt, took 11.05 CPU s against 10.75 s.
+ngspice's lossless line sets a breakpoint one delay after each time point at which its input's slope changes by more than its tolerances, and the delayed phase changes its slope at every steering pulse and DAC step. With the default tolerances the logic bench's runs took more than five times their CPU. The operation case at the nominal set took the same CPU as without the delay over its first 12 us, and had not ended after 257 CPU s where it takes 72.0 s without the delay. The line now runs with its breakpoint tolerances at 1e9, and ngspice interpolates the delayed phase between the ring's own time points. The operation case then took 75.4 CPU s and locked at 18.078 us, against 18.074 us without the delay. One phase response run at N = 15, tt, took 11.05 CPU s against 10.75 s.
 
 The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff sim signoff/kumex.toml loop --corner CORNER`, model against transistors). The transistor runs gave the figures of the bench before, so only the model's figures moved.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | SS_CORR | FF_CORR |
-| transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | SS_TR | FF_TR |
-| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | SS_ERR | FF_ERR |
-| `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | SS_STEP | FF_STEP |
-| CPU of the model's runs (`model_cpu_s`) | 5.53 s | SS_CPU | FF_CPU |
+| model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | -9.87 ps, 10.22 ps | FF_CORR |
+| transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | -11.58 ps, 9.53 ps | FF_TR |
+| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | FF_ERR |
+| `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | 6.53, 18.08 | FF_STEP |
+| CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | FF_CPU |
 
 Before the delay the same bench gave `step_error_pct` of 13.97 and 18.23 at tt, 13.91 and 18.94 at ss and 13.48 and 24.80 at ff, and `model_cpu_s` was 5.62 s at tt in a run on the tree before.
 
