@@ -150,13 +150,13 @@ T {four agreed unit diodes: 4 I_unit} 1720 545 0 0 0.2 0.2 {}
 C {res.sym} 2020 500 0 0 {name=R1 m=1 value="'100k*rscale'"}
 C {lab_pin.sym} 2020 470 0 0 {name=l91 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 2020 530 0 0 {name=l92 sig_type=std_logic lab=vtail}
-T {vtail low-pass: 41 nV/rtHz, against 287 at 5 MOhm. At ss and -40 C the n capacitor falls to about 3.3 pF, and 100k keeps the corner below 500 kHz there} 1980 545 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 200 700 0 0 {name=N23 model=nmos_slvt l=1u nfin=4 m=2700}
+T {vtail low-pass: 41 nV/rtHz, against 287 at 5 MOhm. The resistor noise bounds it at 100k, so the capacitor sets the corner} 1980 545 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 200 700 0 0 {name=N23 model=pmos_sram l=20n nfin=16 m=72000}
 C {lab_pin.sym} 220 670 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 700 0 0 {name=l94 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {gate capacitor, 3.3 to 23 pF over corners and temperature. A p capacitor to vdd sits at 0.43 V and leaks 0.1 to 0.3 uA through the resistor} 160 745 0 0 0.2 0.2 {}
+T {filter capacitor, 22 to 26 pF. The p device is held off with its gate at vtail, so only its overlap and fringe capacitance remain, and they hardly move with bias, corner or temperature. An n gate capacitor fell to 3.3 pF at ss and -40 C, and a p capacitor to vdd leaks 30 to 70 times more for the same capacitance. The sram threshold leaks half as much as rvt into the resistor. 1.15M fins keep the corner below 85 kHz at ss with rscale 0.85} 160 745 0 0 0.2 0.2 {}
 C {capa.sym} 460 700 0 0 {name=C100 m=1 value="'cwire*cscale'"}
 C {lab_pin.sym} 460 670 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 730 0 0 {name=l96 sig_type=std_logic lab=vss}
