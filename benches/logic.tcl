@@ -9,8 +9,9 @@ namespace eval logic {
     variable failures 0
     variable cases 0
 
-    # changes of N, one a slot from the end of the cold start
-    variable first_change 19e-6
+    # Changes of N, one a slot from the end of the cold start. The cold
+    # start locks at about 26.6 us, 8.8 us of it the sequencer's FILTER wait.
+    variable first_change 27.8e-6
     variable slot 2.4e-6
 
     # Wait from the start of the drift to a change that must take the
@@ -489,7 +490,8 @@ proc logic::backstop_plan {} {
     variable neighbour_wait
     set request [expr {$warm_change + [dict get $neighbour_wait low]}]
     set events [concat [warm_events 8] [list [list drift $warm_change 6e3] [list write $request 0 15]]]
-    dict create ring_clock 0 events $events stop [expr {$warm_change + 43e-6}] request $request \
+    # the backstop's calibration waits in FILTER too, 8.8 us
+    dict create ring_clock 0 events $events stop [expr {$warm_change + 51.8e-6}] request $request \
         cases {neighbour_low backstop}
 }
 

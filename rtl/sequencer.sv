@@ -1,8 +1,14 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter int BIAS_CYCLES  = 250,
-  parameter int LOCK_TIMEOUT = 1024
+  parameter int BIAS_CYCLES   = 250,
+  parameter int LOCK_TIMEOUT  = 1024,
+  // When the bypass opens, the capacitor's gate leakage through the filter
+  // resistor moves the tail current by up to 1.5% with the filter's time
+  // constant, at most 2.93 us (ff, -40 C, rscale 1.15). Three time constants
+  // leave about 3 DAC LSB of that creep for the band searches and the
+  // stored codes.
+  parameter int FILTER_CYCLES = 2200
 ) (
   input  logic        clock,
   input  logic        reset_n,
@@ -54,6 +60,7 @@ module sequencer #(
   localparam logic [3:0] FAILED     = 4'd9;
   localparam logic [3:0] LOST       = 4'd10;
   localparam logic [3:0] RESTORE    = 4'd11;
+  localparam logic [3:0] FILTER     = 4'd12;
 
   // the DAC window outside which a band is left, and the hysteresis of the
   // recalibration backstop
@@ -63,7 +70,8 @@ module sequencer #(
   localparam logic [9:0]        LOW_REARM  = 10'd128;
   localparam logic [9:0]        HIGH_REARM = 10'd895;
 
-  localparam int TIMER_WIDTH = $clog2((BIAS_CYCLES > LOCK_TIMEOUT ? BIAS_CYCLES : LOCK_TIMEOUT) + 1);
+  localparam int LONGEST     = BIAS_CYCLES > LOCK_TIMEOUT ? BIAS_CYCLES : LOCK_TIMEOUT;
+  localparam int TIMER_WIDTH = $clog2((LONGEST > FILTER_CYCLES ? LONGEST : FILTER_CYCLES) + 1);
 
   logic [TIMER_WIDTH-1:0] timer;
   logic                   entered;
@@ -169,7 +177,7 @@ module sequencer #(
           end
         end
 
-        // trim, then the filter settles before any band is searched
+        // trim, with the filter bypassed until it settles
         CALIBRATE: begin
           gate        <= 1'b0;
           load        <= 1'b1;
@@ -179,11 +187,25 @@ module sequencer #(
           if (entered && cal_fail) begin
             state <= FAILED;
           end else if (entered && cal_done && !cal_fast) begin
-            armed        <= 1'b1;
+            armed <= 1'b1;
+            timer <= TIMER_WIDTH'(FILTER_CYCLES - 1);
+            state <= FILTER;
+          end
+        end
+
+        // the filter settles with the bypass open before any band is searched
+        FILTER: begin
+          gate        <= 1'b0;
+          load        <= 1'b1;
+          preset_code <= MID_CODE;
+          lock_clear  <= 1'b1;
+          if (timer == '0) begin
             state        <= SEARCH;
             n            <= 4'd8;
             search_start <= 1'b1;
             searching    <= 1'b1;
+          end else begin
+            timer <= timer - 1'b1;
           end
         end
 

@@ -43,6 +43,7 @@ module kumex_logic_tb;
   localparam logic [3:0] RUN = 4'd8;
   localparam logic [3:0] RELOCK = 4'd6;
   localparam logic [3:0] LOAD = 4'd5;
+  localparam logic [3:0] FILTER = 4'd12;
 
   // DAC code from the controls themselves
   function automatic int dac_units();
@@ -123,6 +124,17 @@ module kumex_logic_tb;
         best_band = b;
   endfunction
 
+  // cycles in FILTER, and any of them with the bypass closed or the PFD on
+  int filter_cycles;
+  bit filter_disturbed;
+
+  always @(negedge ref_clock)
+    if (dut.state == FILTER) begin
+      filter_cycles++;
+      if (fast || gate)
+        filter_disturbed = 1'b1;
+    end
+
   // progress, one line a state change
   always @(dut.state or lock)
     $display("%0.0f ns: state %0d, N %0d, band %0d, code %0d, lock %b, sel %b", $realtime,
@@ -134,12 +146,17 @@ module kumex_logic_tb;
     plant.reference_on = 1'b1;
     plant.stuck = -1;
     plant.drift = 0.0;
+    filter_cycles = 0;
+    filter_disturbed = 1'b0;
     #20 rst_n = 1'b1;
     repeat (3) @(posedge ref_clock);
     if (n != 15)
       write(4'd0, 16'(n));
     wait_running(40000.0, taken);
     check(dut.state == RUN && lock && sel, $sformatf("%s: running after %.0f ns", what, taken));
+    check(filter_cycles == dut.steps.FILTER_CYCLES && !filter_disturbed,
+          $sformatf("%s: %0d cycles with the bypass open before the search, fast or gate high in them %b",
+                    what, filter_cycles, filter_disturbed));
     expect_register(4'd2, 16'hffff, 16'b01_0011, what);
     check(trim >= 7'd66 && trim <= 7'd68, $sformatf("%s: trim %0d", what, trim));
     check(!fast && gate, $sformatf("%s: fast %b gate %b", what, fast, gate));
@@ -353,7 +370,7 @@ module kumex_logic_tb;
         while (!(dut.state == RUN && lock && sel)) begin
           @(posedge ref_clock);
           #0.5;
-          if (dut.state == 4'd1 || dut.state == 4'd2 || dut.state == 4'd3)
+          if (dut.state == 4'd1 || dut.state == 4'd2 || dut.state == 4'd3 || dut.state == FILTER)
             searched = 1'b1;
           if (dut.calibration.busy)
             calibrated = 1'b1;

@@ -87,7 +87,7 @@ Registers 11 and 12 read and write the sequencer's own table, so a read shows th
 | State | Number | Action | Leaves when |
 |---|---|---|---|
 | `BIAS` | 0 | Bias settles with `fast` high, DAC at mid code, PFD gated, the table takes writes | 250 cycles have passed, to `RESTORE` with the restore bit set and to `CALIBRATE` without |
-| `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` with `fast` low, to `SEARCH`, or `cal_fail`, to `FAILED` |
+| `CALIBRATE` | 1 | Calibration runs, DAC at mid code, PFD gated | `cal_done` with `fast` low, to `FILTER`, or `cal_fail`, to `FAILED` |
 | `SEARCH` | 2 | Band search at the N being searched, DAC held at mid code, PFD gated | the search is done |
 | `SHORT_LOCK` | 3 | Loop closed at the found band from mid code | lock or 1024 cycles, then band and code are stored and the next N is searched, or `LOAD` after N = 15 |
 | `SWITCH_REF` | 4 | `sel` low | both enables show the reference, then `CALIBRATE` for the backstop or `LOAD` for an N change |
@@ -98,12 +98,13 @@ Registers 11 and 12 read and write the sequencer's own table, so a read shows th
 | `FAILED` | 9 | Tile on the reference, PFD gated, DAC at mid code | reset only |
 | `LOST` | 10 | Everything held | reset only |
 | `RESTORE` | 11 | The restored trim loaded with `fast` high, DAC at mid code, PFD gated | `fast` low, to `LOAD` |
+| `FILTER` | 12 | The vtail filter settles with the bypass open, DAC at mid code, PFD gated | 2200 cycles have passed, to `SEARCH` at N = 8 |
 
 The sequencer enters `LOST` from any state when the synchronised reference-loss flag is seen, which can only happen once reference edges return.
 
 ### Cold start
 
-After `BIAS` and `CALIBRATE` the sequencer searches N = 8 to 15 in turn. For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
+After `BIAS`, `CALIBRATE` and `FILTER` the sequencer searches N = 8 to 15 in turn. When the bypass opens, the gate leakage of the filter capacitor through the filter resistor moves the tail current by up to 1.5% with the filter's time constant, so `FILTER` holds the search back until that creep has settled (the filter wait under Numbers and their rules). For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
 With the model at its nominal tt set the cold start at N = 15 locks at 17.79 us and hands the tile to the PLL at 17.80 us (logic bench, operation run).
 
@@ -111,7 +112,7 @@ With the model at its nominal tt set the cold start at N = 15 locks at 17.79 us 
 
 A warm start skips calibration and the band searches after a reset, from a trim and a table that software read after an earlier cold start. After that cold start has reported lock, software reads the trim from register 6 and, for each N from 8 to 15, writes N to `table_n` and reads `table_band` and `table_code`. After a later reset it writes each band and code back in the same way, the requested N to `n`, and the trim with bit 7 to `restore`, all within the 250 cycles of `BIAS` (1 us at 250 MHz).
 
-When `BIAS` ends with the restore bit set, the sequencer enters `RESTORE`. The calibration block takes the restored trim in one edge and holds `fast` high for the 250 cycles that follow a calibration, so the vtail filter settles as it does after a calibration. The reference-loss detector is armed as `RESTORE` ends. `LOAD` then loads the requested N from the table exactly as a change of N does, with the drift taken as zero because no N ran before it, including the move to a neighbouring band for a code outside 64 to 959. The loop relocks, the band and code are stored for that N, and the tile moves to the PLL. `cal_done` stays low after a warm start, since no calibration ran. The backstop, a reference loss and later changes of N act as after a cold start, and a backstop runs a full calibration and search.
+When `BIAS` ends with the restore bit set, the sequencer enters `RESTORE`. The calibration block takes the restored trim in one edge and holds `fast` high for the 250 cycles that follow a calibration, so the vtail filter settles as it does after a calibration. The warm start does not wait in `FILTER`, because no band search follows. The loop is closed from `LOAD` on and its integral path follows the creep of the tail current, and the drift that a later change of N carries holds what remains of it. The reference-loss detector is armed as `RESTORE` ends. `LOAD` then loads the requested N from the table exactly as a change of N does, with the drift taken as zero because no N ran before it, including the move to a neighbouring band for a code outside 64 to 959. The loop relocks, the band and code are stored for that N, and the tile moves to the PLL. `cal_done` stays low after a warm start, since no calibration ran. The backstop, a reference loss and later changes of N act as after a cold start, and a backstop runs a full calibration and search.
 
 With the model at its nominal tt set the warm start at N = 11 locks 2.506 us after reset and hands the tile to the PLL at 2.528 us (logic bench, restore run). The sequencer does not check the restored table, so with a table that is not the chip's own the loop may never lock, and the sequencer then waits in `RELOCK` until software resets it without the restore bit for a cold start.
 
@@ -121,7 +122,7 @@ A write of a new `n` in `RUN` moves the tile to the reference first. In `LOAD` t
 
 ### Recalibration backstop
 
-In `RUN`, when the integer code is below 64 or above 959, the backstop fires: the tile moves to the reference, the calibration runs again from the present trim, every N is searched and briefly locked as at cold start, and the tile returns to the PLL after lock at the requested N. The backstop does not wait for lock, because a code held at an end of the DAC loses lock and would otherwise stay there. It is re-armed only when the code has come back inside 128 to 895 in lock, so a code that dithers at 64 cannot fire it twice.
+In `RUN`, when the integer code is below 64 or above 959, the backstop fires: the tile moves to the reference, the calibration runs again from the present trim, the sequencer waits in `FILTER`, every N is searched and briefly locked as at cold start, and the tile returns to the PLL after lock at the requested N. The backstop does not wait for lock, because a code held at an end of the DAC loses lock and would otherwise stay there. It is re-armed only when the code has come back inside 128 to 895 in lock, so a code that dithers at 64 cannot fire it twice.
 
 ### Failed calibration
 
@@ -211,6 +212,7 @@ The DAC shows mid code from the first edge after the reset synchroniser releases
 | Number | Value | Rule |
 |---|---|---|
 | Bias settle | 250 cycles | 1 us with the vtail filter bypassed, the bypass time that the calibration also keeps after its last step |
+| Filter wait | 2200 cycles | three time constants of the vtail filter at its slowest, 2.93 us at ff, -40 C and rscale 1.15, after which about 5% of the tail's creep from the bypass opening remains, at most 0.04% or 3 DAC LSB |
 | Search settle | 8 cycles | two edges of pipeline to the ring, two of synchroniser, and four for the ring |
 | Search trial window | 32 cycles | five trials in 0.82 us, with the choice of neighbour to catch a misjudged trial |
 | Choice window | 64 cycles | one count is 1.6% of the target against a band step of about 4.4% |
@@ -438,9 +440,9 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `loss_in_change` | on | `cold_start_8`, then `change_8_9` and `change_9_8` every 2.4 us, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
 | `backstop` | off | `neighbour_low`: warm start at 8 from the nominal table, then the ring current drifts up by 0.6% a microsecond and a change to 15 is requested 14.5 us later. `backstop`: the drift goes on at 15 until the code nears the bottom of the DAC |
 | `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
-| `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 19 us, then in a second run from reset the table written back and a warm start at 11 |
+| `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 27.8 us, then in a second run from reset the table written back and a warm start at 11 |
 
-In the runs that cold start, every change is requested 19 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again.
+In the runs that cold start, every change is requested 27.8 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again.
 
 | N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|

@@ -8,7 +8,11 @@ The calibration sets Tu to Tref / 32. `tdc_dac` mirrors the bias current into a 
 
 The bias cell sums two currents into `ibias`. A beta multiplier in weak inversion (64 and 512 fins of nmos_rvt at 160 nm over 20 kOhm) carries a current close to n kT ln 8 over R, which rises with temperature, and an eighth of it is mirrored out. A second loop forces the gate-source voltage of an nmos_rvt of 16 fins across 100 kOhm, and its follower (nmos_lvt, 64 fins) sinks that current from `ibias`. That voltage falls with temperature by about 0.3 mV/K, so the second share falls. The shares are set so that the ring's tail current at a held trim, after the mirrors of `tdc_dac`, moves by less than 2% from -40 to 125 C at the three process corners, because the mirrors themselves add about 7% over that range. The bias current alone then falls by about 9% from -40 to 125 C. The core keeps its start-up (a weak pull-up, an lvt sense device on the core's n gate and a kick device on its p gate), and the second loop is fed from the core's p mirror, so it starts with the core and has no zero state of its own.
 
-`vtail` is filtered by 100 kOhm from the unit diode and a gate capacitor of nmos_slvt (l=1u, nfin=4, m=2700) from `vtail` to vss. The capacitor gives 10 to 23 pF at the corners, but only about 3.3 pF at ss and -40 C, where it sits near depletion. The corner then lies between about 60 and 420 kHz, below which the resistor's own 41 nV/rtHz reaches every tail gate. The ring's tail, the integral DAC units and, through them, the steering all take their gate voltage from this one node. A p capacitor to vdd would let `vtail` follow the supply above the corner, but at 0.43 V across its thin oxide it leaks 0.1 to 0.3 uA, which gives 9 to 32 mV across 75 kOhm and moves the tail current by 13 to 30%. The n capacitor at about 0.27 V leaks two orders less. With 75 kOhm `vtail` sat within 2.3 mV of the unit diode at every corner and temperature, which scales to about 3 mV at 100 kOhm. A transmission gate of 64 nmos_lvt and 64 pmos_lvt fins (l=20n) across the resistor closes while `fast` is high, so that `vtail` follows a trim step with the time constant of the unit diodes and the capacitor, about 25 ns at tt, rather than that of the filter, about 0.9 us at 75 kOhm and so about 1.2 us now. The calibration logic holds `fast` high while the trim moves and for 1 us after.
+`vtail` is filtered by 100 kOhm from the unit diode and a capacitor from `vtail` to vss. The capacitor is a pmos_sram device (l=20n, nfin=16, m=72000) with its gate at `vtail` and its source, drain and body at vss, so it is held off. The kit's model then gives it only its overlap and fringe capacitance, which hardly moves with bias, corner or temperature and comes to 22 to 26 pF. The corner stays below 85 kHz at every corner and crossing (the oscillator reference, section Results), and below it the resistor's own 41 nV/rtHz reaches every tail gate. The ring's tail, the integral DAC units and, through them, the steering all take their gate voltage from this one node.
+
+An n gate capacitor from `vtail` to vss sits near depletion where `vtail` is low, and gave only 3.3 pF at ss and -40 C. A p capacitor to vdd would let `vtail` follow the supply above the corner, but at 0.43 V across its thin oxide it leaks 30 to 70 times more for the same capacitance. The capacitor's own leakage flows through the resistor, so `vtail` sits 0.3 to 1.3 mV below the unit diode, the most at ff, 125 C and 0.665 V, and the tail current is up to 1.5% above its value with the resistor bypassed. The sram threshold halves that leakage against pmos_rvt.
+
+A transmission gate of 64 nmos_lvt and 64 pmos_lvt fins (l=20n) across the resistor closes while `fast` is high, so that `vtail` follows a trim step with the time constant of the unit diodes and the capacitor rather than that of the filter, 2.2 to 2.9 us. The calibration logic holds `fast` high while the trim moves and for 1 us after. When the bypass opens the tail current moves to its filtered value with the filter's time constant, and the sequencer waits in `FILTER` before the first band search (Kumex logic, section Sequencer).
 
 `bbpd` divides the reference by two and starts the 32 C replica on every second rising edge (`even` rises with the edge and stays high until the falling edge after the next one). The unloaded unit starts on the following edge (`odd`). A cross-coupled NAND pair decides which unit finished first, and a flop captures the result when `odd` falls, before either unit resets. `early` is high when the replica finished first, so the replica needs a higher code. One measurement takes two reference periods, and the replica is cleared in the half period between two measurements.
 
