@@ -94,8 +94,6 @@ Figures of `signoff sim signoff/kumex.toml ring` at each corner, on the schemati
 | steer_mid_pct | 17.62 | 16.08 | 18.18 |
 | steer_high_pct | 17.60 | 16.03 | 18.14 |
 | steer_spread_pct | 0.28 | 0.64 | 0.59 |
-| vtail_rejection_db | 36.66 | 33.53 | 39.63 |
-| vtail_corner_khz | 146.7 | 210.3 | 104.1 |
 | settle_step_pct | -3.72 | -1.68 | -6.14 |
 | settle_bypass_ns | 25 | 10 | 45 |
 | settle_filtered_ns, extrapolated | 1455 | 396 | 2774 |
@@ -104,6 +102,22 @@ Figures of `signoff sim signoff/kumex.toml ring` at each corner, on the schemati
 | buffer_power_mw | 0.0072 | 0.0073 | 0.0087 |
 | CPU minutes | 22.7 | 33.3 | 34.6 |
 
-The bench ran one deck at a time in these runs (`KUMEX_JOBS=1`), so its wall time was about its CPU time. The trim step of 8 LSB moves the ring by the settle_step_pct shown, and with the bypass closed the ring is within 1% of its final frequency 25 ns after the step at tt. With the bypass open it is extrapolated to need 1.46 us at tt, from a fitted pole of 1.08 us. At ss the same step moves the ring by only 1.7%, so it settles within 10 ns with the bypass and 0.4 us without it. Every band, rejection and spread figure meets its row at the three corners.
+The bench ran one deck at a time in these runs (`KUMEX_JOBS=1`), so its wall time was about its CPU time. The trim step of 8 LSB moves the ring by the settle_step_pct shown, and with the bypass closed the ring is within 1% of its final frequency 25 ns after the step at tt. With the bypass open it is extrapolated to need 1.46 us at tt, from a fitted pole of 1.08 us. At ss the same step moves the ring by only 1.7%, so it settles within 10 ns with the bypass and 0.4 us without it. Every band, rejection and spread figure meets its row at the three corners. The table leaves out the vtail filter, whose capacitor has changed since these runs (below), and its settle rows come from the filter before that change.
+
+### vtail filter
+
+The filter of `tdc_dac` (the TDC reference, section Design) was run with the ring bench at the three corners and at the four crossings of `make crossings`, one bench at a time with `KUMEX_JOBS=1 signoff sim signoff/kumex.toml ring --corner CORNER` and the crossing's `--at` settings. Every figure is from transistors. The time constant is that of a single pole at the corner.
+
+| Corner or crossing | `--at` | trim_code | vtail_rejection_db | vtail_corner_khz | Time constant |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | | 75 | 43.57 | 66.16 | 2.41 us |
+| ss_0p665v_125c | | 39 | 44.22 | 61.44 | 2.59 us |
+| ff_0p735v_m40c | | 102 | 42.70 | 73.19 | 2.17 us |
+| ss cold | temp=-40 | 32 | 44.18 | 61.68 | 2.58 us |
+| ff hot, low supply | vdd=0.665, temp=125 | 111 | 42.76 | 72.68 | 2.19 us |
+| ss, fast passives | rscale=0.85, cscale=0.9 | 107 | 41.69 | 82.23 | 1.94 us |
+| ff, slow passives | rscale=1.15, cscale=1.1 | 42 | 45.28 | 54.38 | 2.93 us |
+
+The corner lies below 100 kHz at every corner and crossing. Its spread comes from rscale and from the kit's corners of the capacitor, and the longest time constant sets the sequencer's wait in `FILTER` (Kumex logic, section Numbers and their rules). With the n gate capacitor before, the same bench gave the corner at 110.6 kHz at tt, 157.4 kHz at ss, 78.7 kHz at ff and 421.7 kHz at ss cold. At tt the bench on the tree before the change gave every other figure within 0.5% or its last printed digit of the run above, except the steering spread, which rose from 0.47 to 0.51%. Its CPU was 343 s before and 337 s after.
 
 Noise and jitter were not simulated. No mismatch run was made for the DAC or the steering ratio.
