@@ -10,13 +10,13 @@ namespace eval logic {
     variable cases 0
 
     # Changes of N, one a slot from the end of the cold start. The cold
-    # start locks at about 26.6 us, 8.8 us of it the sequencer's FILTER wait.
-    variable first_change 27.8e-6
+    # start locks at about 26.8 us, 9 us of it the sequencer's FILTER wait.
+    variable first_change 28e-6
     variable slot 2.4e-6
 
     # Wait from the start of the drift to a change that must take the
     # neighbouring band. The cold start at the nominal set stores codes 615
-    # for N = 8, 352 for 13 and 435 for 15 (trim 68). A change from 8 to 15
+    # for N = 8, 350 for 13 and 435 for 15 (trim 68). A change from 8 to 15
     # takes the band above from 11.8 to 18.1 us of drift up, and one from
     # 13 to 8 the band below from 10.9 to 15.4 us of drift down.
     variable neighbour_wait {low 14.5e-6 high 13e-6}
@@ -30,7 +30,7 @@ namespace eval logic {
     variable nominal_table {
         trim 68
         band {8 20 9 17 10 14 11 12 12 10 13 8 14 7 15 5}
-        code {8 615 9 521 10 347 11 403 12 401 13 352 14 564 15 435}
+        code {8 615 9 522 10 347 11 401 12 401 13 350 14 564 15 435}
     }
     variable warm_change 4e-6
     variable restore_write 0.3e-6
@@ -490,8 +490,8 @@ proc logic::backstop_plan {} {
     variable neighbour_wait
     set request [expr {$warm_change + [dict get $neighbour_wait low]}]
     set events [concat [warm_events 8] [list [list drift $warm_change 6e3] [list write $request 0 15]]]
-    # the backstop's calibration waits in FILTER too, 8.8 us
-    dict create ring_clock 0 events $events stop [expr {$warm_change + 51.8e-6}] request $request \
+    # the backstop's calibration waits in FILTER too, 9 us
+    dict create ring_clock 0 events $events stop [expr {$warm_change + 52e-6}] request $request \
         cases {neighbour_low backstop}
 }
 

@@ -5,10 +5,10 @@ module sequencer #(
   parameter int LOCK_TIMEOUT  = 1024,
   // When the bypass opens, the capacitor's gate leakage through the filter
   // resistor moves the tail current by up to 1.5% with the filter's time
-  // constant, at most 2.93 us (ff, -40 C, rscale 1.15). Three time constants
-  // leave about 3 DAC LSB of that creep for the band searches and the
-  // stored codes.
-  parameter int FILTER_CYCLES = 2200
+  // constant, at most 2.93 us (ff, -40 C, rscale 1.15). About three time
+  // constants leave 2 to 3 DAC LSB of that creep for the band searches and
+  // the stored codes.
+  parameter int FILTER_CYCLES = 2250
 ) (
   input  logic        clock,
   input  logic        reset_n,

@@ -98,7 +98,7 @@ Registers 11 and 12 read and write the sequencer's own table, so a read shows th
 | `FAILED` | 9 | Tile on the reference, PFD gated, DAC at mid code | reset only |
 | `LOST` | 10 | Everything held | reset only |
 | `RESTORE` | 11 | The restored trim loaded with `fast` high, DAC at mid code, PFD gated | `fast` low, to `LOAD` |
-| `FILTER` | 12 | The vtail filter settles with the bypass open, DAC at mid code, PFD gated | 2200 cycles have passed, to `SEARCH` at N = 8 |
+| `FILTER` | 12 | The vtail filter settles with the bypass open, DAC at mid code, PFD gated | 2250 cycles have passed, to `SEARCH` at N = 8 |
 
 The sequencer enters `LOST` from any state when the synchronised reference-loss flag is seen, which can only happen once reference edges return.
 
@@ -106,7 +106,7 @@ The sequencer enters `LOST` from any state when the synchronised reference-loss 
 
 After `BIAS`, `CALIBRATE` and `FILTER` the sequencer searches N = 8 to 15 in turn. When the bypass opens, the gate leakage of the filter capacitor through the filter resistor moves the tail current by up to 1.5% with the filter's time constant, so `FILTER` holds the search back until that creep has settled (the filter wait under Numbers and their rules). For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
-With the model at its nominal tt set the cold start at N = 15 locks at 17.79 us and hands the tile to the PLL at 17.80 us (logic bench, operation run).
+With the model at its nominal tt set the cold start at N = 15 locks at 26.46 us and hands the tile to the PLL at 26.48 us (logic bench, operation run).
 
 ### Warm start
 
@@ -212,7 +212,7 @@ The DAC shows mid code from the first edge after the reset synchroniser releases
 | Number | Value | Rule |
 |---|---|---|
 | Bias settle | 250 cycles | 1 us with the vtail filter bypassed, the bypass time that the calibration also keeps after its last step |
-| Filter wait | 2200 cycles | three time constants of the vtail filter at its slowest, 2.93 us at ff, -40 C and rscale 1.15, after which about 5% of the tail's creep from the bypass opening remains, at most 0.04% or 3 DAC LSB |
+| Filter wait | 2250 cycles | about three time constants of the vtail filter at its slowest, 2.93 us at ff, -40 C and rscale 1.15, after which at most 0.032% of the tail's creep from the bypass opening remains, 2 to 3 DAC LSB |
 | Search settle | 8 cycles | two edges of pipeline to the ring, two of synchroniser, and four for the ring |
 | Search trial window | 32 cycles | five trials in 0.82 us, with the choice of neighbour to catch a misjudged trial |
 | Choice window | 64 cycles | one count is 1.6% of the target against a band step of about 4.4% |
@@ -440,14 +440,14 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `loss_in_change` | on | `cold_start_8`, then `change_8_9` and `change_9_8` every 2.4 us, then `loss_in_change`: reference stopped 0.25 us after a request for 15, with N, band and code loaded and no lock yet |
 | `backstop` | off | `neighbour_low`: warm start at 8 from the nominal table, then the ring current drifts up by 0.6% a microsecond and a change to 15 is requested 14.5 us later. `backstop`: the drift goes on at 15 until the code nears the bottom of the DAC |
 | `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
-| `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 27.8 us, then in a second run from reset the table written back and a warm start at 11 |
+| `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 28 us, then in a second run from reset the table written back and a warm start at 11 |
 
-In the runs that cold start, every change is requested 27.8 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again.
+In the runs that cold start, every change is requested 28 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again.
 
 | N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
 | Band | 20 | 17 | 14 | 12 | 10 | 8 | 7 | 5 |
-| Code | 615 | 521 | 347 | 403 | 401 | 352 | 564 | 435 |
+| Code | 615 | 522 | 347 | 401 | 401 | 350 | 564 | 435 |
 
 The `restore` case passes when the trim and every band read through the registers equal what the trim and band outputs showed, the table equals the nominal copy, and the warm start passes with the code of N = 11 on the DAC as its band loads and lock within 3 us of reset. A warm start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, `cal_fail` is low, the trim shows only 64 and the restored trim, the band only 16 and the table's band, `p` only 15 and the requested N, and the fb period is within 0.2% of 4 ns.
 
@@ -457,26 +457,27 @@ The two neighbour cases reach the band change of `LOAD`. The drift moves the pre
 
 The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
 
-A run of `KUMEX_JOBS=4 signoff sim signoff/kumex.toml logic` on a machine shared with other runs gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run.
+Runs of `KUMEX_JOBS=1 signoff sim signoff/kumex.toml logic` before and after the `FILTER` wait gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run. The wait adds 9 us to every run that calibrates, and its cases move with it.
 
-| Figure | Value |
-|---|---|
-| `logic.failures` | 0 |
-| `logic.cases` | 14 |
-| `logic.unknown_outputs` | 0 |
-| Flag after the first missing edge, in lock and during a change | 0.90 and 0.90 periods |
-| Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% |
-| Relock of each change at the stored band | 0.300 us |
-| Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.616 and 0.536 us |
-| Warm start at N = 11 to lasting lock, from reset | 2.506 us |
-| CPU, `failed_calibration`, 4.0 us | 14.6 s |
-| CPU, `operation`, 26.8 us with the ring clock | 138.7 s |
-| CPU, `loss_in_change`, 26.35 us with the ring clock | 139.4 s |
-| CPU, `backstop`, 47.0 us from a warm start | 239.8 s |
-| CPU, `neighbour_high`, 34.4 us | 170.4 s |
-| CPU, `restore`, 19.4 us and then 4.5 us from a warm start | 117.0 s |
-| CPU, all runs | 820.0 s |
-| Wall time with four runs at once | 306.5 s |
+| Figure | Before the wait | With the wait |
+|---|---|---|
+| `logic.failures` | 0 | 0 |
+| `logic.cases` | 14 | 14 |
+| `logic.unknown_outputs` | 0 | 0 |
+| Cold start at N = 15 to lock | 17.834 us | 26.458 us |
+| Flag after the first missing edge, in lock and during a change | 0.90 and 0.90 periods | 0.90 and 0.90 periods |
+| Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% | 0.274% and 0.274% |
+| Relock of each change at the stored band | 0.300 us | 0.300 us |
+| Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.616 and 0.536 us | 0.616 and 0.532 us |
+| Warm start at N = 11 to lasting lock, from reset | 2.506 us | 2.506 us |
+| CPU, `failed_calibration`, 4.0 us | 10.2 s | 9.1 s |
+| CPU, `operation`, 26.8 and 35.8 us with the ring clock | 81.6 s | 105.0 s |
+| CPU, `loss_in_change`, 26.35 and 35.35 us with the ring clock | 78.0 s | 110.2 s |
+| CPU, `backstop`, 47.0 and 56.0 us from a warm start | 144.5 s | 198.0 s |
+| CPU, `neighbour_high`, 34.4 and 43.4 us | 97.6 s | 123.7 s |
+| CPU, `restore`, 19.4 and 28.4 us and then 4.5 us from a warm start | 77.0 s | 91.6 s |
+| CPU, all runs | 488.9 s | 637.6 s |
+| CPU of the bench (`bench_cpu_s`) | 502 s | 658 s |
 
 Earlier CPU figures of this bench were ngspice's "Total analysis time", which is elapsed time and grows with the load of the machine.
 

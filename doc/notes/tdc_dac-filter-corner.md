@@ -14,16 +14,16 @@ The resistor stays at 100 kOhm, which the resistor's noise bounds (design review
 
 The capacitor is now pmos_sram (l=20n, nfin=16, m=72000) with its gate at `vtail` and its source, drain and body at vss. Its 1.15M fins give 22.4 to 25.8 pF and hold the corner below 85 kHz at ss with rscale 0.85, where the product of resistance and capacitance is least. It has about twice the gate area of the n capacitor, and more in layout, where each short gate takes a whole gate pitch. It is still one device in the netlist, so no bench's CPU grows with it.
 
-The gate leakage flows through the resistor, so `vtail` sits below the unit diode. In operating points of the ring bench's rejection deck alone, that offset was 0.33 to 1.32 mV over the corners and crossings against 0.04 to 2.47 mV with the n capacitor, the largest at ff, 125 C and 0.665 V in both. Transients of bias and tdc_dac with a tail of 1024 pmos_rvt fins (l=40n) at vdd less 0.19 V, in which `fast` falls at 0.1 us, gave the creep of the tail current after the bypass opens, 0.06 to 2.80% with the n capacitor. The table gives the creep with the new capacitor, what remains of it 8.8 us after the bypass opens, and the filter's time constant from the ring bench's corner (the oscillator reference, section Results). Every figure is from transistors.
+The gate leakage flows through the resistor, so `vtail` sits below the unit diode. In operating points of the ring bench's rejection deck alone, that offset was 0.33 to 1.32 mV over the corners and crossings against 0.04 to 2.47 mV with the n capacitor, the largest at ff, 125 C and 0.665 V in both. Transients of bias and tdc_dac with a tail of 1024 pmos_rvt fins (l=40n) at vdd less 0.19 V, in which `fast` falls at 0.1 us, gave the creep of the tail current after the bypass opens, 0.06 to 2.80% with the n capacitor. The table gives the creep with the new capacitor, what remains of it 9 us after the bypass opens, and the filter's time constant from the ring bench's corner (the oscillator reference, section Results). Every figure is from transistors.
 
-| Corner or crossing | Creep | Remainder after 8.8 us | Time constant |
+| Corner or crossing | Creep | Remainder after 9 us | Time constant |
 |---|---|---|---|
-| tt_0p70v_25c | 0.75% | 0.018% | 2.41 us |
-| ss_0p665v_125c | 0.96% | 0.031% | 2.59 us |
-| ff_0p735v_m40c | 0.63% | 0.010% | 2.17 us |
-| ss cold | 0.37% | 0.011% | 2.58 us |
-| ff hot, low supply | 1.50% | 0.026% | 2.19 us |
-| ss, fast passives | 0.87% | 0.009% | 1.94 us |
-| ff, slow passives | 0.75% | 0.034% | 2.93 us |
+| tt_0p70v_25c | 0.75% | 0.017% | 2.41 us |
+| ss_0p665v_125c | 0.96% | 0.028% | 2.59 us |
+| ff_0p735v_m40c | 0.63% | 0.009% | 2.17 us |
+| ss cold | 0.37% | 0.010% | 2.58 us |
+| ff hot, low supply | 1.50% | 0.024% | 2.19 us |
+| ss, fast passives | 0.87% | 0.008% | 1.94 us |
+| ff, slow passives | 0.75% | 0.032% | 2.93 us |
 
 The longest time constant sets the sequencer's wait in `FILTER` (see the note on the band search during the tail's creep). The figures of the model bench's filter fit, the ring's settling after a trim step (`make ring-settling`) and the jitter estimate were not run on the new capacitor here.
