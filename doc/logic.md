@@ -415,7 +415,7 @@ The benches in `tests/rtl` are self-checking Icarus benches, and `tests/rtl.test
 | `rtl-clock-handshake` | `clock_handshake_tb` | Each move seen only with both enables, both enables high, a withdrawn request |
 | `rtl-dac-hold` | `dac_hold_tb` | The code of four edges back with the clock stopped and after it returns, reset, the loaded code during a change |
 | `rtl-kumex-reset` | `kumex_logic_reset_tb` | No unknown output of `kumex_logic` in reset without and with a clock and for 2000 cycles after, every register read |
-| `rtl-kumex-logic` | `kumex_logic_tb` | Around the behavioural plant in `kumex_plant.sv`: cold starts at 15, 8 and 12 with the band of every N, changes 15 to 8, 8 to 9, 9 to 8 and 8 to 15, refused writes, loss in lock and during a change, a failed calibration, the backstop under drift, the trim and table read after a cold start at 15 and written back after a reset for a warm start at 11 with no calibration or search, no table write outside `BIAS`, a change from 11 to 14 after it, and a cold start after a reset without the restore bit |
+| `rtl-kumex-logic` | `kumex_logic_tb` | Around the behavioural plant in `kumex_plant.sv`: cold starts at 15, 8 and 12 with the band of every N and exactly the filter wait in `FILTER` with `fast` and `gate` low, changes 15 to 8, 8 to 9, 9 to 8 and 8 to 15, refused writes, loss in lock and during a change, a failed calibration, the backstop under drift, the trim and table read after a cold start at 15 and written back after a reset for a warm start at 11 with no calibration or search, no table write outside `BIAS`, a change from 11 to 14 after it, and a cold start after a reset without the restore bit |
 | `rtl-kumex-lint` | | `verilator --lint-only -Wall` on `kumex_cosim` and every source |
 | `rtl-kumex-synthesis` | | yosys `read_slang` and `synth -top kumex_logic`, flip-flops and no latch |
 
