@@ -16,7 +16,7 @@ namespace eval logic {
 
     # Wait from the start of the drift to a change that must take the
     # neighbouring band. The cold start at the nominal set stores codes 615
-    # for N = 8, 350 for 13 and 435 for 15 (trim 68). A change from 8 to 15
+    # for N = 8, 351 for 13 and 435 for 15 (trim 68). A change from 8 to 15
     # takes the band above from 11.8 to 18.1 us of drift up, and one from
     # 13 to 8 the band below from 10.9 to 15.4 us of drift down.
     variable neighbour_wait {low 14.5e-6 high 13e-6}
@@ -30,7 +30,7 @@ namespace eval logic {
     variable nominal_table {
         trim 68
         band {8 20 9 17 10 14 11 12 12 10 13 8 14 7 15 5}
-        code {8 615 9 521 10 347 11 402 12 401 13 352 14 564 15 435}
+        code {8 615 9 521 10 347 11 402 12 401 13 351 14 563 15 435}
     }
     variable warm_change 4e-6
     variable restore_write 0.3e-6

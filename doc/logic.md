@@ -106,7 +106,7 @@ The sequencer enters `LOST` from any state when the synchronised reference-loss 
 
 After `BIAS`, `CALIBRATE` and `FILTER` the sequencer searches N = 8 to 15 in turn. When the bypass opens, the gate leakage of the filter capacitor through the filter resistor moves the tail current by up to 1.5% with the filter's time constant, so `FILTER` holds the search back until that creep has settled (the filter wait under Numbers and their rules). For each N it sets the divider, runs the band search with the DAC held at mid code and the PFD gated, then closes the loop at the found band from mid code for a short lock. When the lock detector reports lock, or after 1024 cycles, the band and the integer code of the accumulator are stored for that N. After N = 15 the sequencer goes to `LOAD` for the requested N, relocks and moves the tile to the PLL. The tile stays on the reference from reset until then. The reference-loss detector is armed when the first calibration ends and stays armed until reset.
 
-With the model at its nominal tt set the cold start at N = 15 locks at 26.46 us and hands the tile to the PLL at 26.48 us (logic bench, operation run).
+With the model at its nominal tt set the cold start at N = 15 locks at 26.52 us and hands the tile to the PLL at 26.54 us (logic bench, operation run).
 
 ### Warm start
 
@@ -442,12 +442,12 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
 | `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 28 us, then in a second run from reset the table written back and a warm start at 11 |
 
-In the runs that cold start, every change is requested 28 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again. The copy was last taken when the model's reference became a piecewise linear source with 1 ps edges, which moved the code of N = 11 from 403 to 402.
+In the runs that cold start, every change is requested 28 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again. The copy was last taken with the sequencer's filter wait, which moved the codes of N = 13 and 14 by one LSB.
 
 | N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
 | Band | 20 | 17 | 14 | 12 | 10 | 8 | 7 | 5 |
-| Code | 615 | 521 | 347 | 402 | 401 | 352 | 564 | 435 |
+| Code | 615 | 521 | 347 | 402 | 401 | 351 | 563 | 435 |
 
 The `restore` case passes when the trim and every band read through the registers equal what the trim and band outputs showed, the table equals the nominal copy, and the warm start passes with the code of N = 11 on the DAC as its band loads and lock within 3 us of reset. A warm start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, `cal_fail` is low, the trim shows only 64 and the restored trim, the band only 16 and the table's band, `p` only 15 and the requested N, and the fb period is within 0.2% of 4 ns.
 
@@ -457,27 +457,27 @@ The two neighbour cases reach the band change of `LOAD`. The drift moves the pre
 
 The model's ring clock is generated only where the loss detector must see it, because every ring edge costs time steps. Without it the detector's domain stays in reset. The oscillator takes two time steps over each 20 ps edge, which put the middle of an undisturbed edge on a time point and any edge within 10 ps of it.
 
-Runs of `KUMEX_JOBS=1 signoff sim signoff/kumex.toml logic` before and after the `FILTER` wait gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run. The wait adds 9 us to every run that calibrates, and its cases move with it.
+Runs of `KUMEX_JOBS=1 signoff sim signoff/kumex.toml logic` on commit 771d483, before the `FILTER` wait, and on this tree gave these figures, from the RTL around the behavioural model, with the runner's CPU seconds of each run. The wait adds 9 us to every run that calibrates, and its cases move with it. Between the two trees the model's reference also became a piecewise linear source with 1 ps edges.
 
-| Figure | Before the wait | With the wait |
+| Figure | Commit 771d483 | This tree |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
 | `logic.cases` | 14 | 14 |
 | `logic.unknown_outputs` | 0 | 0 |
-| Cold start at N = 15 to lock | 17.834 us | 26.458 us |
+| Cold start at N = 15 to lock | 17.834 us | 26.522 us |
 | Flag after the first missing edge, in lock and during a change | 0.90 and 0.90 periods | 0.90 and 0.90 periods |
-| Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% | 0.274% and 0.274% |
+| Frequency drift over 2 us after the flag, in lock and during a change | 0.287% and 0.268% | 0.243% and 0.249% |
 | Relock of each change at the stored band | 0.300 us | 0.300 us |
 | Relock from mid code at the neighbouring band, `neighbour_low` and `neighbour_high` | 0.616 and 0.536 us | 0.616 and 0.532 us |
-| Warm start at N = 11 to lasting lock, from reset | 2.506 us | 2.506 us |
-| CPU, `failed_calibration`, 4.0 us | 10.2 s | 9.1 s |
-| CPU, `operation`, 26.8 and 35.8 us with the ring clock | 81.6 s | 105.0 s |
-| CPU, `loss_in_change`, 26.35 and 35.35 us with the ring clock | 78.0 s | 110.2 s |
-| CPU, `backstop`, 47.0 and 56.0 us from a warm start | 144.5 s | 198.0 s |
-| CPU, `neighbour_high`, 34.4 and 43.4 us | 97.6 s | 123.7 s |
-| CPU, `restore`, 19.4 and 28.4 us and then 4.5 us from a warm start | 77.0 s | 91.6 s |
-| CPU, all runs | 488.9 s | 637.6 s |
-| CPU of the bench (`bench_cpu_s`) | 502 s | 658 s |
+| Warm start at N = 11 to lasting lock, from reset | 2.506 us | 2.490 us |
+| CPU, `failed_calibration`, 4.0 us | 10.2 s | 8.6 s |
+| CPU, `operation`, 26.8 and 35.8 us with the ring clock | 81.6 s | 115.7 s |
+| CPU, `loss_in_change`, 26.35 and 35.35 us with the ring clock | 78.0 s | 114.0 s |
+| CPU, `backstop`, 47.0 and 56.0 us from a warm start | 144.5 s | 199.9 s |
+| CPU, `neighbour_high`, 34.4 and 43.4 us | 97.6 s | 139.1 s |
+| CPU, `restore`, 19.4 and 28.4 us and then 4.5 us from a warm start | 77.0 s | 101.8 s |
+| CPU, all runs | 488.9 s | 679.1 s |
+| CPU of the bench (`bench_cpu_s`) | 502 s | 698 s |
 
 Earlier CPU figures of this bench were ngspice's "Total analysis time", which is elapsed time and grows with the load of the machine.
 
