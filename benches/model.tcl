@@ -25,11 +25,11 @@ namespace eval bench {
     variable response_error_steps 2
     variable latency 3
 
-    # Scenarios: a cold start of 24 us, one N change every 1 us and 2 us of
+    # Scenarios: a cold start of 33 us, one N change every 1 us and 2 us of
     # hold after a reference loss. Relock takes about 0.3 us. The slot is
     # shorter than the specification's 2 us, so a request without lock
     # within its slot stops the bench.
-    variable cold_stop 24e-6
+    variable cold_stop 33e-6
     variable slot 1e-6
     variable loss_window 2e-6
 
@@ -37,7 +37,7 @@ namespace eval bench {
     # stops. The relock runs write them back from 0.3 us, inside BIAS, and
     # make their first change at 3.2 us, about 0.7 us after the warm
     # start's lock.
-    variable table_read 23e-6
+    variable table_read 32e-6
     variable restore_write 0.3e-6
     variable restore_first 3.2e-6
 }

@@ -245,33 +245,33 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
    * - M1
      - The 3 ps step of the model's phase response lies inside the flash's dead zone, the 50 ps response is divided by its own final value, and the model's 10 fs reference edges were stepped over by the solver. Hand analyses in discrete time give 9.8 to 10.5 MHz and 1.4 to 1.5 dB near 3 MHz at tt against the bench's 9.0 to 10.2 MHz and 0.35 dB.
      - blocks bandwidth, peaking, the steering fault
-     - A sinusoidal phase modulation of the reference at about six frequencies from 2 to 16 MHz, read by lock-in, with reference edges of at least 1 ps checked on their schedule.
-     - not built yet; ``bandwidth`` and the steering fault stand in ``signoff/pending``
+     - A sinusoidal phase modulation of the reference at seven frequencies from 2.0 to 15.6 MHz at every N, read by lock-in against the unmodulated run, beside the loop in discrete time from the fitted gains. Every model run takes its reference from a piecewise linear source with edges of at least 1 ps, and a run with an edge off its schedule fails.
+     - model bench rows ``bandwidth`` and ``peaking`` at every N and corner; tests ``model-lockin-*``, ``model-crossing-*``, ``model-discrete-*``, ``model-schedule-*``, ``model-edges-*`` and ``model-check-reference*``; the release fault ``steering_share_fins``, caught by ``peaking`` at ss
    * - M2
      - The jitter estimate shapes the ring-side sources with the linear integral gain, while in lock the flash reads 0 and the integral path is idle. With the proportional path alone the total reaches about 5.1 ps at tt and ff (estimate), and the ring lines imply an oscillator figure of merit beyond what rings reach.
      - blocks jitter
-     - A model run with seeded device noise through the real TDC and logic, the budget sampled densely enough to converge, and the estimate at the slow-cold crossing.
-     - not built yet
+     - A model run with seeded noise sized from the budget's device noise, through the behavioural TDC and the RTL's integral path, read from 5000 fb edges. The budget samples the ISF at 16 phases and the noise at 24, prints its total at half that density too, and prints the ring's figure of merit.
+     - model bench row ``jitter`` from the noise run at N = 15 and every corner, unmet at ff and pending until the DAC carry rework (M16); ``make jitter-crossing``; tests in ``noise_run.test``
    * - M3
      - ``model_agreement`` compares the loop bench's own model over ten cycles with a 20% allowance, which a model 36% low or 50% high in bandwidth passes. The model that decides bandwidth, relock and loss is never compared with transistors.
      - blocks model_agreement
-     - The model bench's model and parameters compared with the settling decks over at least 60 cycles, and its first correction held within 10% of the ten-cycle transistor run's.
-     - not built yet
+     - The loop bench fits the model bench's model itself and runs it from the start of each settling run, the phase step and the start 32 LSB off, over at least 60 cycles. The model's first correction to the UP and the DN step is held within 10% of the ten-cycle transistor runs'.
+     - loop bench rows ``model_agreement`` and ``model_correction``; tests ``model_difference-*``, ``correction_error-*``, ``model_result-*`` and ``model_lock_code-*``
    * - M4
      - The model is fitted at trim 72 and its band, not at the corner's calibrated trim.
      - blocks bandwidth, relock at ss and ff
-     - Fit at the corner's calibrated trim and band.
-     - not built yet
+     - The fit finds the model's trim from the unit delays, then measures the DAC codes and steering at that trim and its band of N = 15.
+     - model bench figures ``trim`` and ``fit_band``; model test of the model's trim
    * - M5
      - The ten-cycle transistor run may not start in lock, the step-free error is bound by no row, and only an UP step is run.
      - blocks the lock rows
-     - Search the lock code with the PFD working at zero error and fail above 1.5 ps a cycle, bind the step-free error, and add a DN step.
-     - not built yet
+     - The lock code is searched with the PFD and steering working at zero error, and the bench fails when the search ends above 1.5 ps a cycle. The step-free run's largest error is bound by a row, and a DN step runs beside the UP step.
+     - loop bench rows ``lock_step_free``, ``lock_sign`` and ``lock_correction`` for both steps; tests ``lock_search-*``, ``zero_error_drift-*`` and ``placement-*``
    * - M6
      - The spur method's own floor lies 5 dB below the figure, and the spur is read at the switch output rather than at the tile.
      - blocks ref_spur
-     - Print the floor beside the figure and measure at the tile with the spine in the deck.
-     - not built yet
+     - The ten-cycle decks load the switch output with the spine's first buffer, the spine runs in a deck of its own from the recorded switch output of the step-free run, and the spur at the tile is printed with the same fit at frequencies beside the reference.
+     - loop bench row ``ref_spur`` and figure ``ref_spur_floor_dbc``; tests ``spur_floor-*``, ``sideband-known`` and ``spine_deck-*``
    * - M7
      - The loop and model benches read ngspice's total analysis time, which is elapsed time, as CPU time, so their CPU tables swell with the machine's load.
      - costs schedule
@@ -340,7 +340,7 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
    * - M20
      - Faults rerun long benches for verdicts known in advance, and over half of the ring bench's transistor time fed no row.
      - blocks every later landing
-     - The clock switch's fault runs on the short ``switch`` bench, the steering fault waits in ``signoff/pending`` for the bench of phase responses, deck groups that feed no row run as make targets (``make ring-settling``, ``make tdc-nominal``), and every bench's runs share the machine's cores through the runner.
+     - The clock switch's fault runs on the short ``switch`` bench, the steering fault, which reruns the whole model bench at three corners, runs with ``--release`` only, deck groups that feed no row run as make targets (``make ring-settling``, ``make tdc-nominal``), and every bench's runs share the machine's cores through the runner.
      - whole-run CPU table in the README, from process accounting; runner tests ``spice-pool-machine``, ``spice-pool-machine-none`` and ``spice-pool-reserve``
    * - M21
      - The benches' own time limits sat close to their wall time, so the verdict depended on the machine's load.
@@ -361,17 +361,17 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
      - A 25 to 40 ps modulation does not reach the integral path near the peak, where the TDC sees a third of it.
      - blocks peaking
      - Set the amplitude so the TDC's error is about two steps beyond the dead zone, and print the error and the share of code-0 cycles.
-     - not built yet
+     - model bench figures ``modulation_error_ps`` and ``modulation_zero_share``; test ``model-modulation-plan``
    * - Q3
      - A 60-cycle all-transistor comparison would cost an hour a run.
      - blocks CI
      - Compare the model with the settling decks and hold the oscillator to the ten-cycle run by its first correction.
-     - not built yet
+     - loop bench rows ``model_agreement`` and ``model_correction``
    * - Q4
      - The jitter budget's total was stale, about 5.1 ps at tt and 5.5 at ff with the integral path idle.
      - blocks jitter
      - The carry rework, and the vtail corner below 100 kHz at every corner and crossing.
-     - not built yet
+     - the vtail capacitor and the wait after the bypass opens (ring bench figures at the corners, ``make crossings``); the carry rework is open with M16
    * - Q5
      - A reference lost during the lock count of a neighbour-band change returns the DAC to the loaded code, about +4.2%.
      - blocks refloss_hold

@@ -393,7 +393,7 @@ proc model_fit::fit {corner dir} {
     set timing [lmap timing_log $timing_logs {read_timing $timing_log}]
 
     # the filter's settling beside the currents
-    set filter_stop 6e-6
+    set filter_stop 15e-6
     set filter_folder [spice::folder $dir filter [list $model::oscillator_osdi]]
     spice::write [file join $filter_folder filter.cir] \
         [filter_deck $corner $oscillator [lindex $trims 0] [lindex $trims 2] 0 $filter_stop]

@@ -118,7 +118,7 @@ The model's trim is the highest at which the fitted replica is shorter than the 
 | Run | Scenario | Figure |
 |---|---|---|
 | Response | datapath mode at each N: 30 cycles from the lock code, then the reference's phase modulated at seven frequencies in turn, and the same run unmodulated, with 20 time steps over each 20 ps fb edge | `bandwidth_mhz`, `peaking_db` and beside them `discrete_bandwidth_mhz`, `discrete_peaking_db` for each N, `modulation_error_ps` and `modulation_zero_share` for each N and frequency |
-| Cold start | reset at N = 15, gain written at 0.2 us, the trim and the stored band and code of every N read through the registers from 23 us, reference stopped at 24 us in lock, run for 26.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
+| Cold start | reset at N = 15, gain written at 0.2 us, the trim and the stored band and code of every N read through the registers from 32 us, reference stopped at 33 us in lock, run for 35.5 us | `coldstart_us`, time from the start of the run to the lasting lock, and the loss in lock at N = 15 |
 | Relock | three runs, each from a warm start at N = 15 with the cold start's trim and table written back from 0.3 us, with one change of N every 1 us from 3.2 us, in the order of `model::change_order` (19, 19 and 20 requests, the second and third first changing from 15 to 8) | `restore_us`, time from the start of the run to the warm start's lasting lock, and `relock_us` for every request, from the reference edge that samples the write to lock |
 | Reference loss | at the end of the relock runs: in lock 1 us after the change to 8, and 0.3 us after the request of a further change to 15 and to 8; in two more runs, 100 ns into the second band trial of the N = 8 and N = 15 searches of the cold start | `refloss_flag_periods`, `refloss_drift_pct` for each, and for the cold start's loss |
 | Jitter | the jitter estimate's budget with the model's loop at N = 15, then the noise run, the datapath deck at N = 15 with seeded noise sized from the budget's input for 22 us | `jitter_ps` from the noise run, `budget_jitter_ps`, `budget_jitter_coarse_ps`, `oscillator_fom_dbc` |
