@@ -20,6 +20,9 @@ gband_band0 vss band band0 vss {1 / vdd}
 * module's own, where an event-domain delay would place it only to a time
 * step.
 noscillator rail band divide fb ring_rate ring_phase fb_phase vss oscillator_ring
+* The line's breakpoint tolerances are set out of reach, because with the
+* defaults each change of the phase's slope set a breakpoint one delay later,
+* and the runs of the whole logic took more than five times their CPU.
 tdivider ring_phase vss fb_phase vss z0=1k td={delay} rel=1e9 abs=1e9
 rdivider fb_phase vss 1k
 

@@ -14,11 +14,11 @@ The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff si
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
-| model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | -9.87 ps, 10.22 ps | FF_CORR |
-| transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | -11.58 ps, 9.53 ps | FF_TR |
-| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | FF_ERR |
-| `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | 6.53, 18.08 | FF_STEP |
-| CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | FF_CPU |
+| model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | -9.87 ps, 10.22 ps | -10.85 ps, 12.30 ps |
+| transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | -11.58 ps, 9.53 ps | -10.05 ps, 14.11 ps |
+| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | 7.96, 12.83 |
+| `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | 6.53, 18.08 | 10.43, 24.07 |
+| CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | 5.9 s |
 
 Before the delay the same bench gave `step_error_pct` of 13.97 and 18.23 at tt, 13.91 and 18.94 at ss and 13.48 and 24.80 at ff, and `model_cpu_s` was 5.62 s at tt in a run on the tree before.
 
@@ -29,5 +29,7 @@ The model bench's phase response at tt (`KUMEX_JOBS=3 KUMEX_MODEL_SCOPE=none sig
 The ten-cycle run with the DN step at tt was repeated outside the bench up to 14 ns, with the PFD's outputs, the rail and the ring's output recorded. The transistor PFD's outputs cross half the supply 34 ps after the reference or fb edge that starts them, and the two are high together for about 50 ps before the reset clears them. The model's outputs come 8 ps after their edges and are high together for 33 ps. The first DN pulse was 101.0 ps wide with UP 49.5 ps on transistors, and 83.8 ps with UP 33.0 ps in the model.
 
 Weighted by the fitted static shares (+27.51% for UP and -28.01% for DN of the rail current at tt), the two pulses move the rail current by 14.63% for a picosecond on transistors and by 14.41% in the model, 1.5% apart. The PFD's widths and overlap therefore do not explain the DN correction. The transistor ring's edges moved by 13.64 ps within the one ring cycle that held the pulse, and by nothing more in the cycles after it, where the static shares and the fitted frequency against current predict 12.07 ps. The ring answers a pulse shorter than its own period by 13% more than its static response. The pulse lies at a fixed phase of the ring cycle, the divider delay after the ring edge that makes fb, and the transistor ratios of the three corners scatter with it (1.079 and 1.133 at tt, 1.195 and 0.930 at ss, 0.943 and 1.143 at ff, UP then DN). The model's oscillator has a frequency for each current and no sensitivity that varies over the ring cycle, so it gives 1.00 of beta times the step at tt in both directions.
+
+The ff run was made after the event-domain oscillator's phase port was given its own load, since with that port tied to its input an operating point of the loop bench's fit failed at ff. The tt and ss runs were made before that change.
 
 Not fixed. The model would need the ring's response to a steering pulse at its phase in the cycle, fitted from a transistor run of the ring with its divider and steering. No transistor cell was changed, and no third attempt was made.
