@@ -18,7 +18,7 @@ The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff si
 | transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | -11.58 ps, 9.53 ps | -10.05 ps, 14.11 ps |
 | `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | 7.96, 12.83 |
 | `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | 6.53, 18.08 | 10.43, 24.07 |
-| CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | 5.9 s |
+| CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | 6.2 s |
 
 Before the delay the same bench gave `step_error_pct` of 13.97 and 18.23 at tt, 13.91 and 18.94 at ss and 13.48 and 24.80 at ff, and `model_cpu_s` was 5.62 s at tt in a run on the tree before.
 
