@@ -16,7 +16,7 @@ The whole loop bench with the delay gave these figures (`KUMEX_JOBS=3 signoff si
 |---|---|---|---|
 | model's first correction, UP and DN (`model_correction_ps`) | -10.63 ps, 11.45 ps | -9.87 ps, 10.22 ps | -10.85 ps, 12.30 ps |
 | transistors' first correction, UP and DN | -11.47 ps, 13.09 ps | -11.58 ps, 9.53 ps | -10.05 ps, 14.11 ps |
-| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | 7.96, 12.83 |
+| `model_correction_error_pct`, UP and DN | 7.31, 12.51 | 14.74, 7.28 | 8.02, 12.78 |
 | `step_error_pct`, from the lock code and 32 LSB off | 9.23, 16.56 | 6.53, 18.08 | 10.43, 24.07 |
 | CPU of the model's runs (`model_cpu_s`) | 5.53 s | 5.44 s | 6.2 s |
 
