@@ -30,7 +30,7 @@ namespace eval logic {
     variable nominal_table {
         trim 68
         band {8 20 9 17 10 14 11 12 12 10 13 8 14 7 15 5}
-        code {8 615 9 521 10 347 11 402 12 401 13 351 14 563 15 435}
+        code {8 615 9 521 10 348 11 400 12 402 13 353 14 563 15 435}
     }
     variable warm_change 4e-6
     variable restore_write 0.3e-6

@@ -336,7 +336,7 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
      - When the vtail bypass opens the tail creeps 0.71% over 4 us while the band search starts.
      - blocks cold start, stored codes
      - Wait until vtail settles or remove the offset, and print the creep.
-     - not built yet
+     - the sequencer's ``FILTER`` wait of 2250 cycles after the bypass opens, checked by ``kumex_logic_tb``; the creep as a ring bench figure is not built yet
    * - M20
      - Faults rerun long benches for verdicts known in advance, and over half of the ring bench's transistor time fed no row.
      - blocks every later landing

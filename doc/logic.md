@@ -442,12 +442,12 @@ Synthesis by yosys gives 77 flip-flops and about 690 gates for `loop_logic`, and
 | `neighbour_high` | off | `neighbour_high`: cold start at 13, then the ring current drifts down by 0.6% a microsecond and a change to 8 is requested 13 us later |
 | `restore`, then `restore_warm` | off | `restore`: cold start at 8 and the trim and table read through the registers at 28 us, then in a second run from reset the table written back and a warm start at 11 |
 
-In the runs that cold start, every change is requested 28 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again. The copy was last taken with the sequencer's filter wait, which moved the codes of N = 13 and 14 by one LSB.
+In the runs that cold start, every change is requested 28 us after reset, when the cold start has ended, or a multiple of 2.4 us later. The two runs with the ring clock share one cold start among the cases that the chip would run one after another, and the changes among them run with the loss detector armed. The runs that warm start write the trim and table, the requested N and the restore bit from 0.25 us, inside `BIAS`, and `backstop` starts its drift at 4 us, about 1.5 us after the warm start's lock. `neighbour_high` keeps its cold start, because the model's time step stalled in lock at 3.332 us after a warm start at 13. The nominal table is the bench's copy of what the cold start at 8 stores at the nominal set (trim 68, and the bands and codes below), and the `restore` case checks the table that it reads against that copy, so a change of the logic or the model that moves the table fails the bench until the copy is taken again. The copy was last taken with the divider delay in the model, which moved the codes of N = 10 to 13 by one or two LSB.
 
 | N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
 | Band | 20 | 17 | 14 | 12 | 10 | 8 | 7 | 5 |
-| Code | 615 | 521 | 347 | 402 | 401 | 351 | 563 | 435 |
+| Code | 615 | 521 | 348 | 400 | 402 | 353 | 563 | 435 |
 
 The `restore` case passes when the trim and every band read through the registers equal what the trim and band outputs showed, the table equals the nominal copy, and the warm start passes with the code of N = 11 on the DAC as its band loads and lock within 3 us of reset. A warm start passes when lock comes, the tile then reaches the PLL, `p` shows the requested N, `cal_fail` is low, the trim shows only 64 and the restored trim, the band only 16 and the table's band, `p` only 15 and the requested N, and the fb period is within 0.2% of 4 ns.
 

@@ -112,7 +112,7 @@ Every ten-cycle run and the run that places their fb edges share one largest tim
 
 The model bench's model is compared with the settling runs over at least 60 reference cycles of each case. The bench calls the model bench's fit, `model_fit::fit`, itself, and runs the model in datapath mode at the bench's calibrated trim, band, N and integral gain. Each model run starts at the same offset from the model's own lock code in that band as its settling case from the bench's lock code, rounded to a whole code, with the first fb edge placed at the settling run's first phase error, and runs as many cycles as that case. Its oscillator's phase runs for the same time before the first fb edge as in the settling deck, because off the lock code the phase drifts from that start on. The logic loads its state over the first two reference edges, as in the settling runs. The difference between the model's phase error and the settling run's at each reference edge, the largest over the case as a share of the 100 ps step, is the figure `step_error_pct`, printed for the case from the lock code and the case 32 codes off.
 
-The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model applies no divider delay (pending as `model-divider-delay`), so in the model an UP pulse that ends on an fb edge moves that edge, which on transistors comes from a ring edge before the pulse began. The first phase error of a model run with fb late is therefore below its placement, and its UP correction includes that move.
+The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model draws each fb edge from the oscillator's phase one fitted divider delay earlier, so that a steering pulse inside that delay moves the next fb edge and not the one it ends on, as on transistors (Kumex model, section Divider delay).
 
 ## Settling runs and the run order
 
