@@ -68,7 +68,7 @@ namespace eval loop {
     # tt, N = 15, one code), so a tighter bound chases the solver. The
     # zero-error run that gives the first code runs zero_error_cycles.
     variable lock_drift 1.5e-12
-    variable lock_searches 2
+    variable lock_searches 4
     variable zero_error_cycles 4
 
     # the model bench's model against the settling runs, over at least

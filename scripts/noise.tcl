@@ -920,11 +920,16 @@ proc noise::estimate {corner dir loop} {
     # clean cycle lies ahead of the first kick for the phase points
     set kicks [schedule [expr {$settle + $lead_cycles * $ring_period}] $ring_period]
     set stop [expr {[lindex $kicks end 3] + ($spacing + 0.5) * $ring_period}]
-    set step [expr {$ring_period / $steps_per_cycle}]
     set nodes [edge_nodes $cells]
     set folder [spice::folder $dir isf]
-    spice::write [file join $folder isf.cir] [isf_deck $corner $trim $band $code $divide $period $kicks $stop $step $nodes]
-    spice::run $folder isf.cir 3000
+    # With the held-off p capacitor on vtail the kicked run at tt stopped once
+    # on a time step too small at 24.5 ns, so a stalled run is repeated at
+    # half the largest step.
+    spice::ladder "noise: kicked run" share {1 0.5} {
+        set step [expr {$share * $ring_period / $steps_per_cycle}]
+        spice::write [file join $folder isf.cir] [isf_deck $corner $trim $band $code $divide $period $kicks $stop $step $nodes]
+        spice::run $folder isf.cir 3000
+    }
     set table [measure::read_table [file join $folder ring.txt] replace]
     set types [crossing_types $table $settle]
     set ordered [lsort -real -index 3 $kicks]

@@ -64,7 +64,7 @@ The power figure leaves out the logic, which runs as RTL through ngspice's d_cos
 
 ## Sign-off
 
-The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Two faults are planted in copies of the project by `signoff` itself, each aimed at a short bench whose row it moves. `loss_limit_halving` in the logic is caught by the logic bench, and `switch_enable_clear` in the clock switch by the switch bench's `switch_held_clear` row. The steering fault and the layout fault stand in `signoff/pending` with their reasons.
+The project is judged by `signoff`, a command installed on every machine of the project and tested on its own. It reads `signoff/kumex.toml`, which includes the locked limits `signoff/kumex.limits.toml`, runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every row that is not yet met or not yet built stands in `signoff/pending` with its reason, and CI prints that list before it runs `signoff`. Three faults are planted in copies of the project by `signoff` itself. Two are aimed at a short bench whose row they move and run in every whole run. `loss_limit_halving` in the logic is caught by the logic bench, and `switch_enable_clear` in the clock switch by the switch bench's `switch_held_clear` row. The third, `steering_share_fins` in the steering cell, moves the model bench's `peaking` row. It reruns the whole model bench at three corners, so it runs only with `--release`. The layout fault stands in `signoff/pending` with its reason.
 
 ## Getting started
 
@@ -83,6 +83,8 @@ Longer runs, and benches whose decks feed no row, are make targets outside CI. E
 |---|---|
 | `make model-study` | the model bench at the three corners, as CI runs it |
 | `make noise` | the jitter study bench at `CORNER`, with its budget plot in `build/noise` |
+| `make jitter-crossing` | the model bench's fit, phase response and jitter at the slow-cold crossing |
+| `make jitter-plot` | the model bench's jitter at tt, and the phase noise plot `doc/plots/phase_noise.png` |
 | `make drift` | the ring's held-trim drift over temperature at the corners and crossings |
 | `make crossings` | the ring, tdc and spine benches at the crossings of the specification's ranges |
 | `make lock-across-n` | the loop bench at N = 8 and N = 15 at the three corners, with its results in `build/lock-across-n/results.md` |

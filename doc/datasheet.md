@@ -35,7 +35,7 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 | cap_bank | node band[4:0] vss | five binary switched capacitors; a high bit adds capacitance |
 | integral_dac | unary_n[30:0] binary_n[4:0] vtail ring_top vdd vss | 31 unary units of 32 LSB and a binary part of 1 to 16 LSB, controls active low |
 | bias | ibias vdd vss | a PTAT beta multiplier and a Vgs/R current summed, with start-up, for a near-flat tail current at a held trim |
-| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | the calibrated unit current; `vtail` leaves through 100 kOhm and 3.3 to 23 pF of n gate capacitance, a low-pass of 60 to 420 kHz shared by ring, steering and DAC, whose resistor `fast` bypasses while the trim moves |
+| tdc_dac | trim[6:0] ibias bias_tdc vtail fast vdd vss | the calibrated unit current; `vtail` leaves through 100 kOhm and a held-off pmos_sram capacitor of 22 to 26 pF, a low-pass below 100 kHz at every corner and crossing shared by ring, steering and DAC, whose resistor `fast` bypasses while the trim moves |
 | ring_buffer | in out vdd vss | restores full swing from the starved ring |
 | div23 | clk modin p_n modout out vdd vss | TSPC 2/3 cell |
 | divider | clk p[2:0] fb vdd vss | three div23 cells, N = 8 to 15, program retimed on the fb edge |
@@ -50,7 +50,7 @@ Steering divides the current of `ring_top` and passes the ring's share on to `ra
 
 ## Results by corner
 
-The figures in this table come from the whole run of `.ci/run` on this tree, on transistors, except the two trim-step rows, which come from `make ring-settling` on this tree. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, and the model run is behavioural. Mismatch figures are the worst of 8 fixed seeds.
+The figures in this table come from the whole run of `.ci/run` on this tree, on transistors, except the two trim-step rows, which come from `make ring-settling` on the tree before the vtail filter's capacitor became the held-off p device, and the model rows of the loop bench. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, with the switch output loaded by the spine's first buffer. The spine runs in a deck of its own on transistors, driven by the switch output recorded in the step-free run. The model rows compare the model bench's model, fitted by the loop bench itself, with the settling runs and the ten-cycle runs. Mismatch figures are the worst of 8 fixed seeds.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -81,16 +81,20 @@ The figures in this table come from the whole run of `.ci/run` on this tree, on 
 | Spine delay |  | 135.5 ps | 188.8 ps | 99.0 ps |
 | Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.75, 50.38 % | 48.56, 49.57 % | 49.88, 50.85 % |
 | Duty at the spine end over 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 47.17 to 50.76 % | 45.08 to 50.13 %, unmet | 48.06 to 50.90 % |
-| Proportional gain beta, UP, at the lock code (loop bench fit) |  | 0.213 | 0.194 | 0.213 |
+| Proportional gain beta, UP and DN, at the lock code (loop bench fit) |  | ? | ? | ? |
 | Integral gain setting from the measured DAC gain |  | 16 | 19 | 14 |
 | Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 9.11, 8.12 ps | 8.29, 8.84 ps | 10.72, 10.40 ps |
 | Cycle at which the logic's detector declared lock, run 32 LSB off |  | 94 | 91 | 97 |
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | 0 | 0 |
-| First correction over beta times the step (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.030 | 1.020 | 0.908 |
-| First correction opposes the step (`loop.correction_sign`) | 1 | 1 | 1 | 1 |
+| Drift at zero error at the fitted and the searched code, ten-cycle run without a step (loop bench lock code search) | at most 1.5 ps a cycle at the searched code | ? | ? | ? |
+| Largest error of the step-free ten-cycle run (`loop.step_free_error_ps`, own row) | at most 7.8 ps | ? | ? | ? |
+| First correction to the UP and DN steps of 50 ps, ten-cycle runs |  | ? | ? | ? |
+| First correction over beta times the step, UP and DN (`loop.correction_ratio`, own row) | 0.5 to 1.5 | ? | ? | ? |
+| First correction opposes the step, UP and DN (`loop.correction_sign`) | 1 | ? | ? | ? |
 | Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.41 mW | 2.09 mW | 2.48 mW |
-| Reference spur (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -55.2 dBc | -59.4 dBc | -58.1 dBc |
-| Model against transistors on a 50 ps step (`loop.step_error_pct`) | at most 20% | 4.7 % | 11.8 % | 6.2 % |
+| Reference spur at the tile, and the method's floor beside it (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | ? | ? | ? |
+| Model against the settling runs over 60 cycles or more, from the lock code and 32 LSB off (`loop.step_error_pct`) | at most 20% | ? | ? | ? |
+| Model's first correction against the ten-cycle runs, UP and DN (`loop.model_correction_error_pct`, own row) | at most 10% | ? | ? | ? |
 | Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.42 LSB |
 | Worst binary mid transition over 8 seeds (`dac.binary_mid_step_lsb`) |  | 3.38 LSB | 3.20 LSB | 4.01 LSB |
 | vtail kick at the mid carry, down and up (`dac.vtail_kick_*_uv`) |  | +2.6, -2.7 uV | +3.9, -4.3 uV | +1.7, -1.8 uV |
@@ -99,7 +103,7 @@ The figures in this table come from the whole run of `.ci/run` on this tree, on 
 | Held clear of the clock switch after a reset with the PLL stopped (`switch.held_clear_ns`, own row) | at least 8.5 ns | 11.15 ns | 13.83 ns | 8.70 ns |
 | Transistor ring's own lock code at N = 15 (loop bench) |  | 500 | 371.6 | 421.3 |
 
-The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the clock switch's output from the ten-cycle run's edges, the spine being taken as a delay that does not vary in time.
+The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the tile from the spine deck's edges, and beside it the method's floor, the same fit at frequencies one and two window cycles either side of the reference, the highest of the four. The ten-cycle runs start at the transistor ring's own lock code, searched with the PFD and steering working at zero error.
 
 ## Logic
 
@@ -123,7 +127,7 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 
 ## Model
 
-The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors and everything after it on the model, with the logic's RTL through d_cosim. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
+The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors, at the trim that the fit's own calibration finds and the band of N = 15 there, and everything after it on the model, with the logic's RTL through d_cosim. Bandwidth and peaking come from a phase modulation of the reference at seven frequencies from 2.0 to 15.6 MHz at every N, read by lock-in against the unmodulated run, with an amplitude that gives the TDC about two flash steps of error at each frequency. The integral gain follows the designed steering shares of 13 and 15 units of 50, as software would set it. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -134,21 +138,26 @@ The model rows are judged by the model bench, and the figures below come from th
 | Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.92 ps, 132.2 ps | 15.44 ps, 127.9 ps |
 | vtail filter time constant |  | 1.376 us | 1.173 us | 1.705 us |
 | Integral gain setting of the fit |  | 18 | 19 | 17 |
-| Closed-loop bandwidth over N, 3 ps phase step (`model.bandwidth_mhz`) | 6 to 12 MHz | 6.71 to 11.81 MHz | 6.14 to 10.46 MHz | 10.21 to 12.43 MHz, unmet |
-| Closed-loop bandwidth over N, 50 ps phase step | 6 to 12 MHz | 8.78 to 9.90 MHz | 7.77 to 8.71 MHz | 10.29 to 11.08 MHz |
-| Peaking over N, both steps (`model.peaking_db`) | at most 2 dB | 0.47 dB | 0.23 dB | 0.84 dB |
+| Closed-loop bandwidth over N, phase modulation (`model.bandwidth_mhz`) | 6 to 12 MHz | ? | ? | ? |
+| The same from the loop in discrete time with the fitted gains |  | ? | ? | ? |
+| Peaking over N, phase modulation (`model.peaking_db`) | at most 2 dB | ? | ? | ? |
+| Peaking from the loop in discrete time with the fitted gains |  | ? | ? | ? |
+| Error that the TDC saw, every point |  | ? | ? | ? |
+| Share of code-0 cycles, every point |  | ? | ? | ? |
 | Cold start to lasting lock at N = 15 |  | 17.44 us | 17.82 us | 17.88 us |
 | Warm start to lasting lock at N = 15, relock runs (`model.restore_us`) |  | 2.446 us | 2.462 us | 2.446 us |
 | Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.324 us | 0.324 us | 0.320 us |
 | Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.66 to 1.25 | 0.77 to 1.21 | 0.68 to 1.25 |
 | Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.19% | 0.11 to 0.17% | 0.12 to 0.18% |
-| Integrated jitter at N = 15, estimate (`model.jitter_ps`) | at most 5 ps | 2.19 ps | 2.10 ps | 3.12 ps |
+| Integrated jitter at N = 15, noise run, estimate (`model.jitter_ps`) | at most 5 ps | ? | ? | ? |
+| Integrated jitter at N = 15, budget at 16 ISF and 24 noise phases and at half that, estimate |  | ? | ? | ? |
+| Free-running figure of merit of the ring at 1 MHz, estimate |  | ? | ? | ? |
 
-At tt the 50 ps response settles 6 to 15% above the step, where the integral path rests in the flash's dead zone, and is divided by that final value. With the steering groups of 11 units each way the bandwidth at ss was 5.65 MHz, which the groups of 13 and 15 units mend (`doc/notes/model-bandwidth-ss.md`). The 3 ps step lies inside the flash's dead zone, so its response depends on where the loop rests, and its bandwidth scatters by about 2 MHz at a fixed beta. At ff and N = 12 it gave 12.43 MHz (`doc/notes/model-bandwidth-small-step.md`).
+The phase modulation's bandwidth and peaking lie within a few percent of the loop in discrete time from the fitted beta, integral gain and a latency of three cycles, whose figures the bench prints beside them. The jitter row is described under Jitter. At ff its noise run breaks into bursts of a limit cycle while the sigma-delta dithers across the worst DAC carry at the lock code, so the row waits on the DAC carry rework.
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with the beta, integral gain and DAC gain of the model's fit at the corner, and integrates from 100 kHz to 125 MHz (`doc/jitter.md`). The model bench calls it at N = 15. Each source below is integrated from the budget's phase noise of a `signoff sim` run of the model bench on the tree before the vtail filter's resistor went from 75 to 100 kOhm, whose totals were those of the whole run then. This tree's totals are in the model table.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with a linear integral path and integrates from 100 kHz to 125 MHz. The row reads a run of the model at N = 15 with seeded noise sized from the same budget input, through the behavioural TDC and the RTL's integral path, from 5000 fb edges after 2 us of settling. In that run the integral path rests while the error stays inside the flash's dead zone, as in the chip (the jitter estimate's reference, section Noise run). The lines below are the budget's at each corner in the whole run of `.ci/run` on this tree, with its total and the noise run's.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -176,10 +185,10 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 ![lock transient](plots/lock_transient.png)
 
-`doc/plots/phase_noise.png` shows the estimated phase noise by source at tt and N = 15, drawn by `scripts/plot_noise.tcl` from the model bench's jitter estimate at tt in a `signoff sim` run on this tree, whose figures equal those of the whole run. It is an estimate from the ring's impulse sensitivity and device noise.
+`doc/plots/phase_noise.png` shows the budget's phase noise by source at tt and N = 15, with the noise run's phase noise in 50 kHz bins, drawn by `scripts/plot_noise.tcl` from the model bench's jitter group at tt in a `signoff sim` run (`make jitter-plot`) on the tree before the integral gain followed the designed steering shares, the model took the divider delay and the vtail filter took its held-off p capacitor. It is an estimate from the ring's impulse sensitivity and device noise.
 
 ![phase noise by source](plots/phase_noise.png)
 
 ## Open items
 
-Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step and its rework, the model's small-step bandwidth at ff, the held-trim drift over temperature, the doubled wire-load study and the logic's flow.
+Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step and its rework with the jitter at ff that it sets, the model's first correction and its agreement with the settling runs 32 LSB off at ff, the held-trim drift over temperature, the doubled wire-load study and the logic's flow.

@@ -139,7 +139,7 @@ The noise run holds no noise below 50 kHz, which lies outside the band but moves
 
 ### Model bench
 
-The figures below come from `KUMEX_JOBS=2 KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner CORNER` on this tree, on a machine shared with other runs. The fit and the estimate's runs are on the schematic netlists (transistors), and the noise run is on the model. Every figure is an estimate from simulated sensitivities and device noise.
+The figures below come from `KUMEX_JOBS=2 KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner CORNER` on a machine shared with other runs, on the tree before the integral gain followed the designed steering shares, the model took the divider delay and the vtail filter took its held-off p capacitor. The whole run's figures on this tree are in the datasheet. The fit and the estimate's runs are on the schematic netlists (transistors), and the noise run is on the model. Every figure is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
@@ -176,7 +176,7 @@ At tt and ss the noise run lies 10 to 20% above the budget. Its phase noise lies
 
 ### Slow-cold crossing
 
-`KUMEX_JOBS=2 make jitter-crossing` runs `KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner ss_0p665v_125c --at temp=-40`, which is ss devices at -40 C and 0.665 V with rscale 1.15 and cscale 1.10. There the fitted vtail filter's time constant falls to 0.658 us, against 1.376 us at tt. The run on this tree gave these figures, with the fit on the schematic netlists (transistors) and the noise run on the model, all an estimate from simulated sensitivities and device noise.
+`KUMEX_JOBS=2 make jitter-crossing` runs `KUMEX_MODEL_SCOPE=jitter signoff sim signoff/kumex.toml model --corner ss_0p665v_125c --at temp=-40`, which is ss devices at -40 C and 0.665 V with rscale 1.15 and cscale 1.10. The run below was made on the tree before the vtail filter's capacitor became the held-off p device, when the fitted time constant fell there to 0.658 us against 1.376 us at tt. The held-off p device holds 22 to 26 pF at every corner and crossing (the TDC reference, section Design), and the crossing has not been run again with it. That run gave these figures, with the fit on the schematic netlists (transistors) and the noise run on the model, all an estimate from simulated sensitivities and device noise.
 
 | Figure | ss devices, -40 C, 0.665 V |
 |---|---|

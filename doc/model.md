@@ -163,7 +163,7 @@ The bench prints the CPU seconds of each group of runs (`fit_cpu_s`, `response_c
 
 ### Phase response
 
-The tt column is the whole bench, `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, and the ss and ff columns are the fit and the phase response alone, `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER`, all on this tree on a machine shared with other runs. The fit is on the schematic netlists (transistors) and the response on the model. The discrete-time figures come from the fitted beta, the rho of the integral gain and a latency of three cycles.
+The tt column is the whole bench, `KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner tt_0p70v_25c`, and the ss and ff columns are the fit and the phase response alone, `KUMEX_MODEL_SCOPE=none KUMEX_JOBS=2 signoff sim signoff/kumex.toml model --corner CORNER`, all on a machine shared with other runs, on the tree before the model took the divider delay and the vtail filter took its held-off p capacitor. Section Divider delay gives the phase response at tt with the delay. The whole run's figures on this tree are in the datasheet. The fit is on the schematic netlists (transistors) and the response on the model. The discrete-time figures come from the fitted beta, the rho of the integral gain and a latency of three cycles.
 
 | Figure | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
 |---|---|---|---|
