@@ -1,5 +1,5 @@
 # The lock code search at ss ended after two steps beyond its bound
 
-In the whole run of `.ci/run` on commit 4ee366f, the loop bench at ss searched the transistor ring's lock code with the PFD working at zero error. The zero-error run at code 344 drifted +5.19 ps a cycle, the ten-cycle runs at code 356.784 drifted +2.81 ps, and at 371.927 they drifted -3.68 ps, beyond the bound of 1.5 ps. The search was limited to two steps of ten-cycle runs, so the bench failed although the last two codes bracketed the lock code. The secant through the first two points overshot, because the drift per code between the 4-cycle zero-error run and the ten-cycle runs differed by a factor of about two (-0.19 and -0.43 ps a cycle per code).
+In the whole run of `.ci/run` on commit 4ee366f, the loop bench at ss searched the transistor ring's lock code with the PFD working at zero error. The zero-error run at code 344 drifted +5.19 ps a cycle, the ten-cycle runs at code 356.784 drifted +2.81 ps, and at 371.927 they drifted -3.68 ps, beyond the bound of 1.5 ps. The search was limited to two steps of ten-cycle runs, so the bench failed although the last two codes bracketed the lock code. The first step came from the fitted DAC gain, and the secant through the zero-error run and the first ten-cycle runs overshot, because the drift per code between the two steps differed by a factor of about two (-0.19 and -0.43 ps a cycle per code).
 
 The search now takes up to four steps, each from the secant of the last two codes, which after a change of sign lies between them.
