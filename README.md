@@ -20,29 +20,31 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.toml`, described under Run time) on this tree, and the worst corner is given. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. That run ended SIGNOFF FAIL, because three bench corners stopped: the model bench at tt in its jitter group, the loop bench at ss in its lock code search and the dac bench at ff at an operating point. Those corners give no figure here, and the tree since holds fixes for the first two that no whole run has tried yet. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.461 GHz, ff | ring bench | transistors |
-| band_high | at least 3.75 GHz | 5.003 GHz, ss | ring bench | transistors |
-| band_overlap | at least 1 MHz | 106.0 MHz, ss | ring bench | transistors |
+| band_low | at most 2.0 GHz | 1.457 GHz, ff | ring bench | transistors |
+| band_high | at least 3.75 GHz | 5.009 GHz, ss | ring bench | transistors |
+| band_overlap | at least 1 MHz | 105.6 MHz, ss | ring bench | transistors |
 | tdc_range | at most 3% | 0.89 %, tt | tdc bench, 8 seeds | transistors |
 | tdc_flash | at most 1 step | 0.84 step, ss | tdc bench, 8 seeds | transistors |
-| switch_pulse | at least 106.67 ps | 118.1 ps, ss | spine bench, driven by the transistor ring, moves both ways at N = 15 and 8 and 8 seeds | transistors |
+| switch_pulse | at least 106.67 ps | 117.2 ps, ss | spine bench, driven by the transistor ring, moves both ways at N = 15 and 8 and 8 seeds | transistors |
 | switch_held_clear (own row) | at least 8.5 ns | 8.70 ns, ff | switch bench, start run | transistors |
 | switch_case_pulse (own row) | at least 106.67 ps | 121.0 ps, tt | switch bench, resets, requests back, lost reference and start, pll input from a source | transistors |
-| lock_typical | at most 30 ps | 9.11 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
-| lock_every_corner | at most 30 ps | 10.72 ps, ff | loop bench, both settling runs | transistors, ring and divider fitted |
-| lock_count | 0 cycles | 0 | loop bench, every run | transistors |
-| lock_sign | 1 | 1 | loop bench, ten-cycle run | transistors |
-| lock_correction (own row) | 0.5 to 1.5 | 0.908 (ff) to 1.030 (tt) | loop bench, ten-cycle run | transistors |
+| lock_typical | at most 30 ps | 8.86 ps, tt | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_every_corner | at most 30 ps | 10.46 ps, ff; ss failed | loop bench, both settling runs | transistors, ring and divider fitted |
+| lock_count | 0 cycles | 0 at tt and ff | loop bench, every run | transistors |
+| lock_sign | 1 | 1 for the UP and DN steps at tt and ff | loop bench, ten-cycle runs | transistors |
+| lock_correction (own row) | 0.5 to 1.5 | 0.952 (ff, UP) to 1.142 (tt, DN) | loop bench, ten-cycle runs | transistors |
+| lock_step_free (own row) | at most 7.8 ps | 2.18 ps, tt | loop bench, ten-cycle run without a step | transistors |
 | power | at most 16 mW at tt | 2.41 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
-| model_agreement | at most 20% | 11.8 %, ss | loop bench, model and ten-cycle runs | model and transistors |
-| duty (stretch) | 47 to 53% | 45.08 % (ss), unmet, to 50.90 % (ff) | spine bench, driven by the transistor ring, 8 seeds | transistors |
-| ref_spur (stretch) | at most -35 dBc | -55.2 dBc, tt | loop bench, ten-cycle run | transistors |
-| dac_carry (own row) | at most 4 LSB | 14.42 LSB, ff, unmet | dac bench, 8 seeds | transistors |
-| vtail_rejection (own row) | at least 26 dB | 36.1 dB, ss | ring bench | transistors |
+| model_agreement | at most 20% | 27.9 %, ff, unmet | loop bench, the model bench's model against both settling runs | model and transistors |
+| model_correction (own row) | at most 10% | 13.1 %, tt, unmet | loop bench, the model bench's model against the ten-cycle runs | model and transistors |
+| duty (stretch) | 47 to 53% | 45.04 % (ss), unmet, to 50.88 % (ff) | spine bench, driven by the transistor ring, 8 seeds | transistors |
+| ref_spur (stretch) | at most -35 dBc | -53.3 dBc at the tile, tt, floor -61.6 dBc | loop bench, ten-cycle run and the spine deck | transistors |
+| dac_carry (own row) | at most 4 LSB | 12.81 LSB, ss, unmet; ff failed | dac bench, 8 seeds | transistors |
+| vtail_rejection (own row) | at least 26 dB | 42.7 dB, ff | ring bench | transistors |
 | steer_spread (own row) | at most 3% | 0.70 %, ss | ring bench | transistors |
 | replica_clear (own row) | at most 0.3% | 0.268 %, ss | tdc bench, calibration run | transistors |
 | flash_zero_code (own row) | 0 | 0 at every seed | tdc bench, 8 seeds | transistors |
@@ -52,12 +54,12 @@ The figures come from the whole run of `.ci/run` (`signoff run signoff/kumex.tom
 | logic_bench | 0 failures | 0 | logic bench, 14 cases | RTL around the model |
 | logic_cases | at least 6 | 14 | logic bench | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | logic bench, reset test | RTL in Icarus |
-| relock | at most 2 us | 0.324 us, tt and ss | model bench, 58 requests | model |
-| bandwidth | 6 to 12 MHz | 6.14 MHz (ss) to 12.43 MHz (ff), unmet at ff | model bench, 3 and 50 ps steps at every N | model |
-| peaking | at most 2 dB | 0.84 dB, ff | model bench | model |
-| jitter | at most 5 ps | 3.12 ps, ff, estimate | model bench at N = 15 | estimate from ISF and device noise |
-| refloss_flag | at most 2 periods | 1.25 periods, ff | model bench, six loss cases | model |
-| refloss_hold | at most 1% | 0.187%, tt | model bench, six loss cases | model |
+| relock | at most 2 us | 0.328 us, ss | model bench, 58 requests | model |
+| bandwidth | 6 to 12 MHz | 9.76 MHz (ss) to 11.10 MHz (ff) | model bench, phase modulation at seven frequencies at every N | model |
+| peaking | at most 2 dB | 1.63 dB, ss | model bench, phase modulation | model |
+| jitter | at most 5 ps | 3.03 ps, ff, estimate; tt failed | model bench, noise run at N = 15 | estimate from ISF and device noise, through the model |
+| refloss_flag | at most 2 periods | 1.34 periods, ff | model bench, six loss cases | model |
+| refloss_hold | at most 1% | 0.11%, tt | model bench, six loss cases | model |
 | flow rows | | not built yet | | |
 
 The power figure leaves out the logic, which runs as RTL through ngspice's d_cosim, and the spine, which has its own supply. Rows not met or not built, with their reasons, stand in `signoff/pending`.
@@ -127,23 +129,23 @@ The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and 
 
 ## Run time
 
-The whole run of `.ci/run` took 39.4 minutes (2362 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. It ran commit 1ad894d, and the tree since differs only in the documents, the notes and the removal of a met row from `signoff/pending`. `make test` passed 931 tests. The spec check took 2083 s and failed only on rows of `signoff/pending`, and the fault check took 193 s and caught both faults. The project's budget is 45 minutes and its aim 30.
+The whole run of `.ci/run` on commit 4ee366f took 39.1 minutes (2344 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME. It ended SIGNOFF FAIL with exit 1, because three bench corners stopped (see Results). `make test` passed 1018 tests. The spec check took 1999 s, and the fault check took 259 s and caught both of its faults. The project's budget is 45 minutes and its aim 30. The bench corners that stopped ran for less than a whole bench, so a run that passes will take longer, by an amount not yet measured.
 
-`signoff` runs up to eight bench corners at once, in the order of the rows, so the loop bench starts only when five earlier bench corners have ended, about 19 minutes into the spec check. Each bench's pool may take every core, and the runner starts a run only while the machine runs fewer ngspice processes than it has cores, keeping the last free core for a bench with no run going. Samples every 30 s after the tests counted 7 to 9 ngspice processes at 63 of 74 samples and never more than 9, and the samples with fewer fell in the last minutes of the spec check and in the fault check. The spec check ran 252 CPU minutes and the fault check 17.
+`signoff` runs up to eight bench corners at once, in the order of the rows. Each bench's pool may take every core, and the runner starts a run only while the machine runs fewer ngspice processes than it has cores, keeping the last free core for a bench with no run going.
 
-The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2, and `minutes` is at least twice the longest wall time of the bench. The longest bench at each corner by wall time is in bold.
+The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The loop bench at ss and the dac bench at ff stopped before printing them, and their cells are empty. The model bench at tt printed them as it stopped. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2. The longest bench at each corner by wall time is in bold. The bench corners that printed their CPU took 214 CPU minutes in the spec check, and the faults 21.
 
 | Bench | Limit (min) | tt_0p70v_25c wall, CPU (min) | ss_0p665v_125c wall, CPU (min) | ff_0p735v_m40c wall, CPU (min) |
 |---|---|---|---|---|
-| loop | 160 | 15.4, 15.5 | 13.2, 15.3 | 16.2, 19.9 |
-| tdc | 140 | **21.9, 22.6** | **19.4, 21.6** | **25.3, 24.6** |
-| model | 90 | 17.0, 16.1 | 17.0, 16.7 | 16.6, 15.8 |
-| ring | 120 | 8.8, 8.5 | 9.4, 9.3 | 10.2, 9.9 |
-| spine | 80 | 8.6, 7.9 | 8.4, 8.1 | 8.2, 8.0 |
-| dac | 60 | 5.3, 5.1 | 4.8, 4.7 | 5.0, 4.9 |
-| switch | 40 | 2.7, 2.7 | 2.8, 2.8 | 2.8, 2.8 |
-| logic | 90 | 7.6, 8.6 | | |
-| switch, under the fault `switch_enable_clear` | 40 | 2.2, 2.8 | 2.4, 2.9 | 2.3, 2.9 |
-| logic, under the fault `loss_limit_halving` | 90 | 3.2, 8.5 | | |
+| loop | 160 | **17.3, 19.7** |  | 19.2, 24.8 |
+| tdc | 140 | 16.5, 15.9 | 14.1, 14.1 | 19.9, 19.4 |
+| model | 90 | 13.9, 15.1 | **18.6, 19.4** | **21.4, 20.3** |
+| ring | 120 | 6.1, 5.8 | 6.8, 6.2 | 7.0, 6.9 |
+| spine | 80 | 5.3, 5.3 | 5.4, 5.2 | 6.8, 6.7 |
+| dac | 60 | 4.7, 4.5 | 4.5, 4.3 |  |
+| switch | 40 | 2.8, 2.8 | 3.1, 2.8 | 2.4, 2.8 |
+| logic | 90 | 10.2, 12.4 |  |  |
+| switch, under the fault `switch_enable_clear` | 40 | 2.3, 2.8 | 2.3, 2.8 | 2.0, 2.6 |
+| logic, under the fault `loss_limit_halving` | 90 | 3.8, 12.4 |  |  |
 
 The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the design note The whole run's time.

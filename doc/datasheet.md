@@ -50,58 +50,58 @@ Steering divides the current of `ring_top` and passes the ring's share on to `ra
 
 ## Results by corner
 
-The figures in this table come from the whole run of `.ci/run` on this tree, on transistors, except the two trim-step rows, which come from `make ring-settling` on the tree before the vtail filter's capacitor became the held-off p device, and the model rows of the loop bench. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, with the switch output loaded by the spine's first buffer. The spine runs in a deck of its own on transistors, driven by the switch output recorded in the step-free run. The model rows compare the model bench's model, fitted by the loop bench itself, with the settling runs and the ten-cycle runs. Mismatch figures are the worst of 8 fixed seeds.
+The figures in this table come from the whole run of `.ci/run` on commit 4ee366f, on transistors, except the two trim-step rows, which come from `make ring-settling` on the tree before the vtail filter's capacitor became the held-off p device, and the model rows of the loop bench. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, with the switch output loaded by the spine's first buffer. The spine runs in a deck of its own on transistors, driven by the switch output recorded in the step-free run. The model rows compare the model bench's model, fitted by the loop bench itself, with the settling runs and the ten-cycle runs. Mismatch figures are the worst of 8 fixed seeds. That run ended SIGNOFF FAIL. The loop bench failed at ss, where its lock code search ended beyond its bound after two steps, and the dac bench at ff, where an operating point of seed 1 failed on a singular matrix inside tdc_dac, so those cells read failed. The notes The lock code search at ss ended after two steps beyond its bound and The dac bench lost an operating point at ff with the held-off p capacitor give the causes and what was changed.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
 | Trim code after calibration (ring bench) |  | 75 | 39 | 102 |
-| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.392 GHz | 1.299 GHz | 1.461 GHz |
-| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.397 GHz | 5.003 GHz | 5.465 GHz |
-| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 193.0 MHz | 106.0 MHz | 247.4 MHz |
-| Ring gamma at code 0 |  | 0.789 | 0.746 | 0.805 |
-| Ring gamma at code 512 |  | 0.795 | 0.759 | 0.807 |
-| Ring gamma at code 1023 |  | 0.806 | 0.790 | 0.815 |
+| Lowest band at code 0 (`ring.fmin_ghz`) | at most 2.0 GHz | 1.392 GHz | 1.302 GHz | 1.457 GHz |
+| Highest band at code 1023 (`ring.fmax_ghz`) | at least 3.75 GHz | 5.395 GHz | 5.009 GHz | 5.451 GHz |
+| Least overlap of adjacent bands (`ring.overlap_mhz`) | at least 1 MHz | 192.9 MHz | 105.6 MHz | 246.7 MHz |
+| Ring gamma at code 0 |  | 0.789 | 0.745 | 0.797 |
+| Ring gamma at code 512 |  | 0.792 | 0.757 | 0.805 |
+| Ring gamma at code 1023 |  | 0.805 | 0.789 | 0.814 |
 | Steering gain at code 512 |  | 22.22 % | 20.06 % | 23.08 % |
-| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.47 % | 0.70 % | 0.67 % |
-| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 39.1 dB | 36.1 dB | 42.1 dB |
-| vtail filter corner |  | 110.6 kHz | 157.4 kHz | 78.7 kHz |
+| Steering gain spread over codes 0, 512, 1023 (`ring.steer_spread_pct`, own row) | at most 3% | 0.51 % | 0.70 % | 0.67 % |
+| vtail rejection at 10 MHz (`ring.vtail_rejection_db`, own row) | at least 26 dB | 43.6 dB | 44.2 dB | 42.7 dB |
+| vtail filter corner |  | 66.2 kHz | 61.4 kHz | 73.2 kHz |
 | Ring within 1% after an 8 LSB trim step, bypass closed (bench ring_settling, `make ring-settling`) |  | 25 ns | 10 ns | 45 ns |
 | The same with the bypass open, extrapolated from the fitted pole (bench ring_settling) |  | 1877 ns | 535 ns | 3776 ns |
-| Ring, steering and DAC power at 3.75 GHz |  | 2.27 mW | 1.95 mW | 2.32 mW |
+| Ring, steering and DAC power at 3.75 GHz |  | 2.27 mW | 1.94 mW | 2.32 mW |
 | Trim code of the tdc bench, nominal devices |  | 75 | 39 | 102 |
 | 32 C units against 4 ns (`tdc.c32_error_pct`), worst of 8 seeds, each calibrated from the nominal code | at most 3% | 0.89 % | 0.61 % | 0.54 % |
 | The same with nominal devices |  | 0.86 % | 0.08 % | 1.48 % |
 | Flash line against one C unit (`tdc.flash_error_steps`), worst | at most 1 step | 0.60 steps | 0.84 steps | 0.81 steps |
-| Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.015 % | 0.268 % | 0.014 % |
+| Replica clear against a discharged replica (`tdc.replica_clear_error_pct`, own row) | at most 0.3% | 0.015 % | 0.268 % | 0.015 % |
 | Seeds whose flash code is not 0 at zero error | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step late | 0 | 2 of 8 | 0 of 8 | 5 of 8 |
 | Seeds whose flash code is not 0 at 0.4 step early | 0 | 1 of 8 | 1 of 8 | 0 of 8 |
-| Shortest pulse at the spine end, ring-driven moves both ways at N = 15 and 8 and 8 seeds (`spine.min_pulse_ps`) | at least 106.67 ps | 125.1 ps | 118.1 ps | 126.2 ps |
+| Shortest pulse at the spine end, ring-driven moves both ways at N = 15 and 8 and 8 seeds (`spine.min_pulse_ps`) | at least 106.67 ps | 124.4 ps | 117.2 ps | 126.5 ps |
 | Shortest pulse at the spine end, switch bench's resets, requests back, lost reference and start from a source (`switch.min_pulse_ps`, own row) | at least 106.67 ps | 121.0 ps | 122.7 ps | 123.6 ps |
-| Spine delay |  | 135.5 ps | 188.8 ps | 99.0 ps |
-| Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.75, 50.38 % | 48.56, 49.57 % | 49.88, 50.85 % |
-| Duty at the spine end over 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 47.17 to 50.76 % | 45.08 to 50.13 %, unmet | 48.06 to 50.90 % |
-| Proportional gain beta, UP and DN, at the lock code (loop bench fit) |  | ? | ? | ? |
-| Integral gain setting from the measured DAC gain |  | 16 | 19 | 14 |
-| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 9.11, 8.12 ps | 8.29, 8.84 ps | 10.72, 10.40 ps |
-| Cycle at which the logic's detector declared lock, run 32 LSB off |  | 94 | 91 | 97 |
-| Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | 0 | 0 |
-| Drift at zero error at the fitted and the searched code, ten-cycle run without a step (loop bench lock code search) | at most 1.5 ps a cycle at the searched code | ? | ? | ? |
-| Largest error of the step-free ten-cycle run (`loop.step_free_error_ps`, own row) | at most 7.8 ps | ? | ? | ? |
-| First correction to the UP and DN steps of 50 ps, ten-cycle runs |  | ? | ? | ? |
-| First correction over beta times the step, UP and DN (`loop.correction_ratio`, own row) | 0.5 to 1.5 | ? | ? | ? |
-| First correction opposes the step, UP and DN (`loop.correction_sign`) | 1 | ? | ? | ? |
-| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.41 mW | 2.09 mW | 2.48 mW |
-| Reference spur at the tile, and the method's floor beside it (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | ? | ? | ? |
-| Model against the settling runs over 60 cycles or more, from the lock code and 32 LSB off (`loop.step_error_pct`) | at most 20% | ? | ? | ? |
-| Model's first correction against the ten-cycle runs, UP and DN (`loop.model_correction_error_pct`, own row) | at most 10% | ? | ? | ? |
-| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.66 LSB | 14.42 LSB |
-| Worst binary mid transition over 8 seeds (`dac.binary_mid_step_lsb`) |  | 3.38 LSB | 3.20 LSB | 4.01 LSB |
-| vtail kick at the mid carry, down and up (`dac.vtail_kick_*_uv`) |  | +2.6, -2.7 uV | +3.9, -4.3 uV | +1.7, -1.8 uV |
-| Ring stack at 3.75 GHz: tail, DAC switch, steering unit, steering switch, rail (ring bench) |  | 181, 13, 120, 61, 339 mV | 150, 18, 115, 79, 322 mV | 223, 10, 128, 45, 340 mV |
-| DAC gain at the target code (`ring.dac_gain_khz`) |  | 534 kHz | 373 kHz | 629 kHz |
+| Spine delay |  | 135.6 ps | 188.8 ps | 99.1 ps |
+| Duty at the spine end, nominal devices, N = 15 and N = 8 |  | 49.76, 50.38 % | 48.55, 49.56 % | 49.89, 50.85 % |
+| Duty at the spine end over 8 seeds (`spine.duty_pct`, stretch) | 47 to 53% | 47.17 to 50.76 % | 45.04 to 50.13 % | 48.07 to 50.88 % |
+| Proportional gain beta, UP and DN, at the lock code (loop bench fit) |  | 0.212, 0.231 | failed | 0.213, 0.247 |
+| Integral gain setting from the measured DAC gain |  | 16 | failed | 14 |
+| Largest phase error, last 16 cycles, from the lock code and 32 LSB off (`loop.phase_error_ps`) | at most 30 ps | 8.86, 7.80 ps | failed | 10.46, 10.01 ps |
+| Cycle at which the logic's detector declared lock, run 32 LSB off |  | 94 | failed | 98 |
+| Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | failed | 0 |
+| Drift at zero error at the fitted and the searched code, ten-cycle run without a step (loop bench lock code search) | at most 1.5 ps a cycle at the searched code | 1.03, 0.53 ps a cycle | failed | 4.91, 0.30 ps a cycle |
+| Largest error of the step-free ten-cycle run (`loop.step_free_error_ps`, own row) | at most 7.8 ps | 2.18 ps | failed | 1.45 ps |
+| First correction to the UP and DN steps of 50 ps, ten-cycle runs |  | -11.39, 13.19 ps | failed | -10.14, 14.06 ps |
+| First correction over beta times the step, UP and DN (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.072, 1.142 | failed | 0.952, 1.138 |
+| First correction opposes the step, UP and DN (`loop.correction_sign`) | 1 | 1, 1 | failed | 1, 1 |
+| Supply power in lock at 3.75 GHz (`loop.power_mw`) | at most 16 mW at tt | 2.41 mW | failed | 2.47 mW |
+| Reference spur at the tile, and the method's floor beside it (`loop.ref_spur_dbc`, stretch) | at most -35 dBc | -53.3, -61.6 dBc | failed | -60.0, -56.9 dBc |
+| Model against the settling runs over 60 cycles or more, from the lock code and 32 LSB off (`loop.step_error_pct`) | at most 20% | 9.3, 17.2 % | failed | 10.5, 27.9 % |
+| Model's first correction against the ten-cycle runs, UP and DN (`loop.model_correction_error_pct`, own row) | at most 10% | 6.9, 13.1 % | failed | 8.2, 12.4 % |
+| Worst DAC carry step over 8 seeds (`dac.carry_step_lsb`, own row) | at most 4 LSB | 10.57 LSB | 12.81 LSB | failed |
+| Worst binary mid transition over 8 seeds (`dac.binary_mid_step_lsb`) |  | 3.39 LSB | 3.21 LSB | failed |
+| vtail kick at the mid carry, down and up (`dac.vtail_kick_*_uv`) |  | +1.6, -1.6 uV | +1.6, -1.7 uV | failed |
+| Ring stack at 3.75 GHz: tail, DAC switch, steering unit, steering switch, rail (ring bench) |  | 181, 13, 120, 61, 339 mV | 150, 18, 115, 78, 322 mV | 223, 10, 128, 45, 340 mV |
+| DAC gain at the target code (`ring.dac_gain_khz`) |  | 532 kHz | 373 kHz | 624 kHz |
 | Held clear of the clock switch after a reset with the PLL stopped (`switch.held_clear_ns`, own row) | at least 8.5 ns | 11.15 ns | 13.83 ns | 8.70 ns |
-| Transistor ring's own lock code at N = 15 (loop bench) |  | 500 | 371.6 | 421.3 |
+| Transistor ring's own lock code at N = 15 (loop bench) |  | 503.8 | failed | 439.3 |
 
 The steering gain is the relative change of frequency with UP held on. The supply power leaves out the logic, which runs as RTL, and the spine, which has its own supply. The spur is measured at the tile from the spine deck's edges, and beside it the method's floor, the same fit at frequencies one and two window cycles either side of the reference, the highest of the four. The ten-cycle runs start at the transistor ring's own lock code, searched with the PFD and steering working at zero error.
 
@@ -127,53 +127,54 @@ The logic bench runs `kumex_logic` through d_cosim around the behavioural model 
 
 ## Model
 
-The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on this tree. The fit is on transistors, at the trim that the fit's own calibration finds and the band of N = 15 there, and everything after it on the model, with the logic's RTL through d_cosim. Bandwidth and peaking come from a phase modulation of the reference at seven frequencies from 2.0 to 15.6 MHz at every N, read by lock-in against the unmodulated run, with an amplitude that gives the TDC about two flash steps of error at each frequency. The integral gain follows the designed steering shares of 13 and 15 units of 50, as software would set it. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
+The model rows are judged by the model bench, and the figures below come from the whole run of `.ci/run` on commit 4ee366f. There the model bench at tt failed in its jitter group, whose kicked ring run stopped on a time step too small, so its jitter cells read failed and the other figures at tt come from the groups that ended in that run (the note The kicked ring run stopped on a time step too small at tt). The fit is on transistors, at the trim that the fit's own calibration finds and the band of N = 15 there, and everything after it on the model, with the logic's RTL through d_cosim. Bandwidth and peaking come from a phase modulation of the reference at seven frequencies from 2.0 to 15.6 MHz at every N, read by lock-in against the unmodulated run, with an amplitude that gives the TDC about two flash steps of error at each frequency. The integral gain follows the designed steering shares of 13 and 15 units of 50, as software would set it. The relock runs carry all 56 changes of N in three runs of 58 requests, each after a warm start from the trim and table that the cold start run reads through the registers, and each ending in a loss of the reference in lock at N = 8 or 0.3 us into a change to 8 or to 15. The cold start ends in a loss in lock at N = 15, and two more runs stop the reference 100 ns into the second band trial of the searches at N = 8 and N = 15.
 
 | Figure (model) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
 | Trim code of the fit's calibration |  | 75 | 42 | 104 |
-| Steering, UP and DN, of the rail current |  | +27.47%, -27.99% | +26.75%, -26.06% | +27.37%, -29.12% |
-| DAC gain at the N = 15 lock code, of the tail current a code |  | 198.0 ppm | 157.1 ppm | 217.0 ppm |
+| Steering, UP and DN, of the rail current |  | +27.51%, -28.01% | +25.97%, -26.11% | +27.25%, -29.30% |
+| DAC gain at the N = 15 lock code, of the tail current a code |  | 197.6 ppm | 142.0 ppm | 227.9 ppm |
 | Ring gamma, divider delay |  | 0.821, 39.5 ps | 0.826, 55.3 ps | 0.833, 28.8 ps |
-| Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.92 ps, 132.2 ps | 15.44 ps, 127.9 ps |
-| vtail filter time constant |  | 1.376 us | 1.173 us | 1.705 us |
-| Integral gain setting of the fit |  | 18 | 19 | 17 |
-| Closed-loop bandwidth over N, phase modulation (`model.bandwidth_mhz`) | 6 to 12 MHz | ? | ? | ? |
-| The same from the loop in discrete time with the fitted gains |  | ? | ? | ? |
-| Peaking over N, phase modulation (`model.peaking_db`) | at most 2 dB | ? | ? | ? |
-| Peaking from the loop in discrete time with the fitted gains |  | ? | ? | ? |
-| Error that the TDC saw, every point |  | ? | ? | ? |
-| Share of code-0 cycles, every point |  | ? | ? | ? |
-| Cold start to lasting lock at N = 15 |  | 17.44 us | 17.82 us | 17.88 us |
-| Warm start to lasting lock at N = 15, relock runs (`model.restore_us`) |  | 2.446 us | 2.462 us | 2.446 us |
-| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.324 us | 0.324 us | 0.320 us |
-| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.66 to 1.25 | 0.77 to 1.21 | 0.68 to 1.25 |
-| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.13 to 0.19% | 0.11 to 0.17% | 0.12 to 0.18% |
-| Integrated jitter at N = 15, noise run, estimate (`model.jitter_ps`) | at most 5 ps | ? | ? | ? |
-| Integrated jitter at N = 15, budget at 16 ISF and 24 noise phases and at half that, estimate |  | ? | ? | ? |
-| Free-running figure of merit of the ring at 1 MHz, estimate |  | ? | ? | ? |
+| Flash step, C unit |  | 15.74 ps, 130.0 ps | 15.93 ps, 132.3 ps | 15.44 ps, 128.0 ps |
+| vtail filter time constant |  | 2.414 us | 2.692 us | 2.123 us |
+| Integral gain setting of the fit |  | 18 | 24 | 16 |
+| Closed-loop bandwidth over N, phase modulation (`model.bandwidth_mhz`) | 6 to 12 MHz | 10.58 to 10.86 MHz | 9.76 to 10.25 MHz | 10.69 to 11.10 MHz |
+| The same from the loop in discrete time with the fitted gains |  | 10.54 to 10.88 MHz | 9.71 to 10.20 MHz | 10.95 to 11.36 MHz |
+| Peaking over N, phase modulation (`model.peaking_db`) | at most 2 dB | 1.38 to 1.46 dB | 1.48 to 1.63 dB | 1.36 to 1.45 dB |
+| Peaking from the loop in discrete time with the fitted gains |  | 1.35 to 1.42 dB | 1.50 to 1.62 dB | 1.30 to 1.36 dB |
+| Error that the TDC saw, every point |  | 30.6 to 31.7 ps | 31.0 to 32.1 ps | 30.6 to 31.5 ps |
+| Share of code-0 cycles, every point |  | 10 to 21% | 10 to 20% | 10 to 25% |
+| Cold start to lasting lock at N = 15 |  | 26.55 us | 26.62 us | 26.82 us |
+| Warm start to lasting lock at N = 15, relock runs (`model.restore_us`) |  | 2.434 us | 2.442 us | 2.450 us |
+| Relock, worst of 58 requests (`model.relock_us`) | at most 2 us | 0.320 us | 0.328 us | 0.324 us |
+| Loss flag, six cases (`model.refloss_flag_periods`) | at most 2 periods | 0.72 to 1.23 | 0.71 to 1.21 | 0.67 to 1.34 |
+| Frequency held over 2 us after the flag (`model.refloss_drift_pct`) | at most 1% | 0.02 to 0.11% | 0.02 to 0.06% | 0.02 to 0.10% |
+| Integrated jitter at N = 15, noise run, estimate (`model.jitter_ps`) | at most 5 ps | failed | 1.17 ps | 3.03 ps |
+| Integrated jitter at N = 15, budget at 16 ISF and 24 noise phases and at half that, estimate |  | failed | 1.89, 1.89 ps | 3.22, 3.21 ps |
+| Free-running figure of merit of the ring at 1 MHz, estimate |  | failed | -164.8 dBc/Hz | -167.3 dBc/Hz |
 
 The phase modulation's bandwidth and peaking lie within a few percent of the loop in discrete time from the fitted beta, integral gain and a latency of three cycles, whose figures the bench prints beside them. The jitter row is described under Jitter. At ff its noise run breaks into bursts of a limit cycle while the sigma-delta dithers across the worst DAC carry at the lock code, so the row waits on the DAC carry rework.
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with a linear integral path and integrates from 100 kHz to 125 MHz. The row reads a run of the model at N = 15 with seeded noise sized from the same budget input, through the behavioural TDC and the RTL's integral path, from 5000 fb edges after 2 us of settling. In that run the integral path rests while the error stays inside the flash's dead zone, as in the chip (the jitter estimate's reference, section Noise run). The lines below are the budget's at each corner in the whole run of `.ci/run` on this tree, with its total and the noise run's.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with a linear integral path and integrates from 100 kHz to 125 MHz. The row reads a run of the model at N = 15 with seeded noise sized from the same budget input, through the behavioural TDC and the RTL's integral path, from 5000 fb edges after 2 us of settling. In that run the integral path rests while the error stays inside the flash's dead zone, as in the chip (the jitter estimate's reference, section Noise run). The lines below are the budget's at each corner in the whole run of `.ci/run` on commit 4ee366f, with its total and the noise run's. The tt column failed there with the kicked ring run.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| Integral DAC carry steps, worst of 8 seeds | 1.86 | 1.68 | 2.88 |
-| vtail filter | 0.80 | 0.78 | 0.78 |
-| TDC quantisation through the integral path | 0.73 | 0.70 | 0.74 |
-| Tail | 0.32 | 0.31 | 0.40 |
-| Bias | 0.31 | 0.41 | 0.23 |
-| Ring, thermal | 0.31 | 0.53 | 0.39 |
-| Steering | 0.22 | 0.30 | 0.23 |
-| PFD | 0.20 | 0.31 | 0.13 |
-| Ring buffer | 0.08 | 0.13 | 0.06 |
-| Divider | 0.07 | 0.11 | 0.04 |
-| Reference buffer | 0.04 | 0.06 | 0.03 |
-| Ring, flicker | 0.01 | 0.02 | 0.01 |
-| Total of that run, 100 kHz to 125 MHz (limit 5 ps) | 2.24 | 2.16 | 3.15 |
+| Integral DAC carry steps, worst of 8 seeds | failed | 1.53 | 3.02 |
+| vtail filter | failed | 0.25 | 0.59 |
+| TDC quantisation through the integral path | failed | 0.76 | 0.73 |
+| Tail | failed | 0.30 | 0.38 |
+| Bias | failed | 0.12 | 0.15 |
+| Ring, thermal | failed | 0.52 | 0.33 |
+| Steering | failed | 0.30 | 0.21 |
+| PFD | failed | 0.32 | 0.13 |
+| Ring buffer | failed | 0.13 | 0.06 |
+| Divider | failed | 0.11 | 0.04 |
+| Reference buffer | failed | 0.06 | 0.03 |
+| Ring, flicker | failed | 0.02 | 0.01 |
+| Budget total, 100 kHz to 125 MHz, with a linear integral path | failed | 1.89 | 3.22 |
+| Noise run, 100 kHz to 125 MHz, the row (limit 5 ps) | failed | 1.17 | 3.03 |
 
 ## Plots
 
