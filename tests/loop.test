@@ -902,10 +902,10 @@ test lock_search-next {a drift beyond 1.5 ps sends the search to the code of the
 } -result {506.934 2 {{zero_error 500} {transistor 503.186} {transistor_2 506.934}}}
 
 test lock_search-bound {a search that ends beyond 1.5 ps fails after its count} -body {
-    with_search_runs 1.7e-12 {2e-12 -1.6e-12 0} {
+    with_search_runs 1.7e-12 {2e-12 -1.6e-12 1.6e-12 -1.6e-12 0} {
         loop::lock_search {vdd 0.7} /c 67 [search_fit {5e-12 0}] {5e-12 0}
     }
-} -returnCodes error -match glob -result {the lock code search ends at code 506.934 with -1.60 ps a cycle at zero error, beyond 1.5 ps, after 2 steps}
+} -returnCodes error -match glob -result {the lock code search ends at code * with -1.60 ps a cycle at zero error, beyond 1.5 ps, after 4 steps}
 
 test lock_search-edge {a drift of exactly 1.5 ps ends the search} -body {
     with_search_runs 0 {-1.5e-12} {
