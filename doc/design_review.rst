@@ -251,7 +251,7 @@ Cases M1 to M22 and Q1 to Q5 concern the design as it stood at its second landin
      - The jitter estimate shapes the ring-side sources with the linear integral gain, while in lock the flash reads 0 and the integral path is idle. With the proportional path alone the total reaches about 5.1 ps at tt and ff (estimate), and the ring lines imply an oscillator figure of merit beyond what rings reach.
      - blocks jitter
      - A model run with seeded noise sized from the budget's device noise, through the behavioural TDC and the RTL's integral path, read from 5000 fb edges. The budget samples the ISF at 16 phases and the noise at 24, prints its total at half that density too, and prints the ring's figure of merit.
-     - model bench row ``jitter`` from the noise run at N = 15 and every corner, unmet at ff and pending until the DAC carry rework (M16); ``make jitter-crossing``; tests in ``noise_run.test``
+     - model bench row ``jitter`` from the noise run at N = 15 and every corner; ``make jitter-crossing``; tests in ``noise_run.test``
    * - M3
      - ``model_agreement`` compares the loop bench's own model over ten cycles with a 20% allowance, which a model 36% low or 50% high in bandwidth passes. The model that decides bandwidth, relock and loss is never compared with transistors.
      - blocks model_agreement

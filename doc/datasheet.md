@@ -153,11 +153,11 @@ The model rows are judged by the model bench, and the figures below come from th
 | Integrated jitter at N = 15, budget at 16 ISF and 24 noise phases and at half that, estimate |  | failed | 1.89, 1.89 ps | 3.22, 3.21 ps |
 | Free-running figure of merit of the ring at 1 MHz, estimate |  | failed | -164.8 dBc/Hz | -167.3 dBc/Hz |
 
-The phase modulation's bandwidth and peaking lie within a few percent of the loop in discrete time from the fitted beta, integral gain and a latency of three cycles, whose figures the bench prints beside them. The jitter row is described under Jitter. At ff its noise run breaks into bursts of a limit cycle while the sigma-delta dithers across the worst DAC carry at the lock code, so the row waits on the DAC carry rework.
+The phase modulation's bandwidth and peaking lie within a few percent of the loop in discrete time from the fitted beta, integral gain and a latency of three cycles, whose figures the bench prints beside them. The jitter row is described under Jitter. On the tree before the integral gain followed the designed steering shares, the noise run at ff broke into bursts of a limit cycle while the sigma-delta dithered across the worst DAC carry at the lock code (the jitter estimate's reference, section Results).
 
 ## Jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with a linear integral path and integrates from 100 kHz to 125 MHz. The row reads a run of the model at N = 15 with seeded noise sized from the same budget input, through the behavioural TDC and the RTL's integral path, from 5000 fb edges after 2 us of settling. In that run the integral path rests while the error stays inside the flash's dead zone, as in the chip (the jitter estimate's reference, section Noise run). The lines below are the budget's at each corner in the whole run of `.ci/run` on commit 4ee366f, with its total and the noise run's. The tt column failed there with the kicked ring run.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient of the transistor ring, and each source's noise from `.noise` at the cycle's bias points. A Python budget shapes every source by the loop's discrete-time transfer with a linear integral path and integrates from 100 kHz to 125 MHz. The row reads a run of the model at N = 15 with seeded noise sized from the same budget input, through the behavioural TDC and the RTL's integral path, from 5000 fb edges after 2 us of settling. In that run the integral path rests while the error stays inside the flash's dead zone, as in the chip (the jitter estimate's reference, section Noise run). The lines below are the budget's at each corner in the whole run of `.ci/run` on commit 4ee366f, with its total and the noise run's. The tt column failed there with the kicked ring run, and the run of the jitter group at tt after its fix is in the note The kicked ring run stopped on a time step too small at tt.
 
 | Source, ps rms (estimate) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -192,4 +192,4 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 ## Open items
 
-Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step and its rework with the jitter at ff that it sets, the model's first correction and its agreement with the settling runs 32 LSB off at ff, the held-trim drift over temperature, the doubled wire-load study and the logic's flow.
+Rows not met or not built, with their figures and reasons, stand in `signoff/pending`. The main ones are the flash codes at plus and minus 0.4 step under mismatch, the integral DAC's carry step and its rework, the model's first correction and its agreement with the settling runs 32 LSB off at ff, the held-trim drift over temperature, the doubled wire-load study and the logic's flow.
