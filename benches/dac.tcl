@@ -221,7 +221,8 @@ proc dac::static_deck {netlist trim voltages {options {rshunt=1e9 reltol=1e-4}}}
 # Every operating point of the deck starts from scratch, and at ff one code
 # of 128 can fail on a singular matrix inside the bias start-up while its
 # neighbours converge. Such a run is repeated whole with the next option set
-# by the runner's retry rule. One LSB is a thousandth of the span, the size of
+# by the runner's retry rule, also where ngspice reports the failed operating
+# point as a time step too small in the transient operating point. One LSB is a thousandth of the span, the size of
 # the default reltol, so every set keeps reltol at 1e-4.
 namespace eval dac {
     variable static_options {
@@ -236,7 +237,7 @@ proc dac::static_run {folder netlist trim voltages} {
     lindex [spice::ladder $folder options $static_options {
         spice::write [file join $folder static.cir] [static_deck $netlist $trim $voltages $options]
         spice::run $folder static.cir 600
-    } operating_point] 0
+    } {operating_point step}] 0
 }
 
 # The static runs of one set of devices: the nominal netlist, or a copy with
