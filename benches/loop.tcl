@@ -1470,14 +1470,7 @@ proc loop::trio_signals {corner trio} {
 # N = 15.
 proc loop::model_parameters {corner dir} {
     set oscillator_fit::divide 15
-    set parameters [model_fit::fit $corner $dir]
-    dict set parameters edge_time 20e-12
-    dict set parameters edge_steps 100
-    dict set parameters ring_clock_on 0
-    dict set parameters max_step 1e-9
-    dict set parameters wave 1
-    dict set parameters osdi $model::oscillator_osdi
-    return $parameters
+    model_fit::run_settings [model_fit::fit $corner $dir]
 }
 
 # The DAC code at which the model's ring runs at N times the reference in

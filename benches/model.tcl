@@ -409,13 +409,7 @@ proc bench::main {} {
     }
     set jobs [spice::jobs [spice::cores]]
     log "corner [dict get $corner name], $jobs runs at once"
-    set parameters [model_fit::fit $corner [file join $dir fit]]
-    dict set parameters edge_time 20e-12
-    dict set parameters edge_steps 100
-    dict set parameters ring_clock_on 0
-    dict set parameters max_step 1e-9
-    dict set parameters wave 1
-    dict set parameters osdi $model::oscillator_osdi
+    set parameters [model_fit::run_settings [model_fit::fit $corner [file join $dir fit]]]
     dict set parameters gain [model_fit::integral_gain $parameters]
     spice::write [file join $dir parameters.txt] "$parameters\n"
     model_fit::print_fit $parameters

@@ -498,3 +498,14 @@ proc model_fit::integral_gain {parameters} {
     }
     return $gain
 }
+
+# the run settings of the datapath runs after a fit
+proc model_fit::run_settings {parameters} {
+    dict set parameters edge_time 20e-12
+    dict set parameters edge_steps 100
+    dict set parameters ring_clock_on 0
+    dict set parameters max_step 1e-9
+    dict set parameters wave 1
+    dict set parameters osdi $model::oscillator_osdi
+    return $parameters
+}
