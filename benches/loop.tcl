@@ -71,6 +71,14 @@ namespace eval loop {
     variable lock_searches 4
     variable zero_error_cycles 4
 
+    # The calibration on the loop level: reset and the start pulse of the
+    # logic, and the start above the leaf cells' trim with the decisions
+    # that follow it
+    variable calibration_reset 2.1e-9
+    variable calibration_start 6.1e-9
+    variable calibration_offset 2
+    variable calibration_decisions 6
+
     # the model bench's model against the settling runs, over at least
     # model_cycles reference cycles of each case
     variable model_cycles 60
@@ -933,7 +941,8 @@ proc loop::settle_finish {corner dir name preset result} {
 
 proc loop::transistor_ports {} {
     concat ref_in gate ext_on [bus unary_n 30] [bus binary_n 4] [bus code 7] [bus region 4] \
-        lead [bus trim 6] fast [bus band 4] [bus p 2] sel rst_n ref_lost ack clock_out ref fb vdd 0
+        lead [bus trim 6] fast [bus band 4] [bus p 2] sel rst_n ref_lost ack ack_ref early ring_clock \
+        clock_out ref fb vdd 0
 }
 
 # Every block as transistors. The ring starts at the operating point with its
@@ -960,11 +969,13 @@ proc loop::transistor_deck {corner trim band state gain reference_start gate_on 
     lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
     lappend lines "vref_lost ref_lost 0 0"
     lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
-    lappend lines "* the wire and the input of the spine's first buffer"
-    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
+    lappend lines "* the wires to the logic, and the input of the spine's first buffer"
+    foreach net {ack_ref early ring_clock clock_out} {
+        lappend lines "c$net $net 0 'cwire*cscale'"
+    }
     lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
     lappend lines [logic $state $gain $load_end]
-    lappend lines ".ic v(xloop.ring_out)=0"
+    lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
     lappend lines [control_lines {transistor.dat "v(ref) v(fb) v(ack) v(clock_out) i(vdd)"}]
@@ -1461,6 +1472,207 @@ proc loop::trio_signals {corner trio} {
     dict create power $power spur $spur floor $floor
 }
 
+# calibration on the loop level
+
+# The logic's calibration on the level loop itself: trim_calibration,
+# co-simulated, takes each decision of the bbpd inside loop from its early
+# port and drives its trim and fast ports. The rest of the loop is held as
+# the sequencer holds it while it calibrates: the PFD gated, band 16, the
+# DAC at mid code, N = 15, the extension on and the tile on the reference.
+proc loop::calibration_deck {corner vvp stop shape} {
+    variable root
+    variable period
+    variable spine_input
+    variable calibration_reset
+    variable calibration_start
+    set lines {}
+    lappend lines "* calibration on the loop level"
+    lappend lines ".include [dict get $corner header]"
+    lappend lines ".include [dict get $corner netlist]"
+    lappend lines ".include [file join $root spice loop.sp]"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines [reference 100e-12 $shape]
+
+    # the loop as the sequencer holds it
+    lappend lines "vgate gate 0 0"
+    lappend lines "vext_on ext_on 0 {vdd}"
+    dict for {name level} [stimulus::controls 512] {
+        lappend lines "v$name $name 0 [stimulus::level $level]"
+    }
+    lappend lines [sources band 5 16]
+    lappend lines [sources p 3 7]
+    lappend lines "vsel sel 0 0"
+    lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
+    lappend lines "vref_lost ref_lost 0 0"
+    lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
+
+    # the wires to the logic and the spine's first buffer
+    foreach net [concat [bus code 7] [bus region 4] lead ack ack_ref early ring_clock clock_out] {
+        lappend lines "c$net $net 0 'cwire*cscale'"
+    }
+    lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
+
+    # logic
+    set start_end [expr {$calibration_start + $period}]
+    lappend lines "vreset reset_n_a 0 pwl(0 0 [offgrid $calibration_reset] 0 [offgrid [expr {$calibration_reset + 20e-12}]] {vdd})"
+    lappend lines "vstart start_a 0 pwl(0 0 [offgrid $calibration_start] 0 [offgrid [expr {$calibration_start + 20e-12}]] {vdd}\
+        [offgrid $start_end] {vdd} [offgrid [expr {$start_end + 20e-12}]] 0)"
+    lappend lines "acalibration_sense \[early start_a reset_n_a ref\] \[early_d start_d reset_n_d clock_d\] calibration_sense"
+    set outputs [concat fail done busy fast [bus trim 6]]
+    set digital [lmap net $outputs {string cat $net _d}]
+    lappend lines "acalibration \[early_d start_d reset_n_d clock_d\]\n+ \[[join $digital]\] calibration_logic"
+    lappend lines "acalibration_drive \[[join $digital]\]\n+ \[[join $outputs]\] calibration_drive"
+    foreach net {fail done busy} {
+        lappend lines "c$net $net 0 'cwire*cscale'"
+    }
+    lappend lines ".model calibration_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
+    lappend lines ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
+    lappend lines ".model calibration_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p"
+
+    lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
+    lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
+    lappend lines [tran $stop $shape]
+    set traced [concat v(ref) v(early) v(xloop.even) v(xloop.odd) v(xloop.xbbpd.a_done) v(xloop.xbbpd.b_done) \
+        [lmap net [bus trim 6] {format v(%s) $net}]]
+    lappend lines [control_lines [list calibration.dat [join $traced]]]
+    return "[join $lines \n]\n"
+}
+
+# The trim code that the logic drives, at every time point where each bit
+# lies within a quarter of the supply of a rail, and the points at which it
+# changes: a list of times and codes, the first at the first readable point
+proc loop::trim_codes {table vdd} {
+    set times [dict get $table time]
+    set bits {}
+    for {set k 0} {$k < 7} {incr k} {
+        if {![dict exists $table v(trim$k)]} {
+            error "the calibration table has no v(trim$k)"
+        }
+        lappend bits [dict get $table v(trim$k)]
+    }
+    set changes {}
+    set last ""
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set code 0
+        set readable 1
+        for {set k 0} {$k < 7} {incr k} {
+            set level [lindex $bits $k $index]
+            if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
+                set readable 0
+                break
+            }
+            if {$level >= 0.75 * $vdd} {
+                incr code [expr {1 << $k}]
+            }
+        }
+        if {$readable && $code != $last} {
+            lappend changes [lindex $times $index] $code
+            set last $code
+        }
+    }
+    if {[llength $changes] == 0} {
+        error "the trim code is readable at no point of the calibration table"
+    }
+    return $changes
+}
+
+# The time of the first decision that reverses the one before it, from the
+# trim code's changes. Every decision moves the code by one, so a change of
+# another size is an error.
+proc loop::first_reversal {changes} {
+    set direction 0
+    foreach {time code} [lrange $changes 2 end] {previous_time previous} [lrange $changes 0 end-2] {
+        set move [expr {$code - $previous}]
+        if {abs($move) != 1} {
+            error "the trim code moved from $previous to $code at [format %.4g $time] s, not by one decision"
+        }
+        if {$direction != 0 && $move != $direction} {
+            return $time
+        }
+        set direction $move
+    }
+    error "the trim code never reversed: [join [lmap {time code} $changes {set code}] { }]"
+}
+
+# The 32 C replica against the reference period, in percent, for every
+# measurement of the detector whose even edge lies at least a period after
+# the given time and whose code held from a period before that edge until
+# both units had ended. The replica starts on even and the unloaded unit on
+# odd, a period later, so a replica of one period ends with it.
+proc loop::replica_errors {table changes after vdd} {
+    variable period
+    set level [expr {0.5 * $vdd}]
+    set times [dict get $table time]
+    set even [measure::crossings $times [dict get $table v(xloop.even)] $level rise]
+    set odd [measure::crossings $times [dict get $table v(xloop.odd)] $level rise]
+    set replica [measure::crossings $times [dict get $table v(xloop.xbbpd.a_done)] $level rise]
+    set unloaded [measure::crossings $times [dict get $table v(xloop.xbbpd.b_done)] $level rise]
+    set moves [lmap {time code} [lrange $changes 2 end] {set time}]
+    set errors {}
+    foreach start $even {
+        if {$start < $after + $period} {
+            continue
+        }
+        set odd_start [lindex $odd [lsearch -sorted -real -bisect $odd $start]+1]
+        set replica_end [lindex $replica [lsearch -sorted -real -bisect $replica $start]+1]
+        if {$odd_start eq "" || $replica_end eq ""} {
+            break
+        }
+        set unloaded_end [lindex $unloaded [lsearch -sorted -real -bisect $unloaded $odd_start]+1]
+        if {$unloaded_end eq ""} {
+            break
+        }
+        set end [expr {max($replica_end, $unloaded_end)}]
+        set held 1
+        foreach move $moves {
+            if {$move > $start - $period && $move < $end} {
+                set held 0
+            }
+        }
+        if {$held} {
+            set delay [expr {($replica_end - $start) - ($unloaded_end - $odd_start)}]
+            lappend errors [expr {100.0 * abs($delay - $period) / $period}]
+        }
+    }
+    if {[llength $errors] == 0} {
+        error "no whole detector measurement at a held code after [format %.4g [expr {$after + $period}]] s"
+    }
+    return $errors
+}
+
+# The calibration on the loop level from a few codes above the leaf cells'
+# trim, on the ladder of shapes. A whole calibration from code 64 takes up
+# to 70 decisions of 16 ns, about two hours of CPU on this deck, so the
+# logic starts calibration_offset codes above that trim and runs
+# calibration_decisions decisions, enough for the code to reach the trim
+# and turn.
+proc loop::calibration_case {corner dir trim} {
+    variable period
+    variable calibration_start
+    variable calibration_offset
+    variable calibration_decisions
+    set vdd [dict get $corner vdd]
+    set start_code [expr {min($trim + $calibration_offset, 126)}]
+    set stop [expr {$calibration_start + (4 * $calibration_decisions + 3) * $period}]
+    lassign [spice::ladder "calibration on the loop level" shape [shapes] {
+        set folder [spice::folder $dir calibration]
+        set vvp [trim::compile $folder $start_code]
+        spice::write [file join $folder calibration.cir] [calibration_deck $corner $vvp $stop $shape]
+        run $folder calibration.cir
+    }] log shape
+    set table [read_table [file join $dir calibration calibration.dat]]
+    set changes [trim_codes $table $vdd]
+    set codes [lmap {time code} $changes {set code}]
+    if {[lindex $codes 0] != $start_code} {
+        error "the calibration on the loop level starts at code [lindex $codes 0], not $start_code"
+    }
+    set errors [replica_errors $table $changes [first_reversal $changes] $vdd]
+    log [format "calibration on the loop level: codes %s from %d against the trim %d, replica error %s %%, %s, cpu %.1f s" \
+        [join $codes { }] $start_code $trim [join [lmap error $errors {format %.3f $error}] { }] [shape_text $shape] \
+        [spice::spent [file join $dir calibration]]]
+    dict create codes $codes errors $errors shape $shape start $start_code
+}
+
 # model runs
 
 # The model bench's fit at the corner, with the run settings of its
@@ -1707,8 +1919,9 @@ proc loop::main {} {
         [list loop::pair_group $corner $dir $trim $fit] \
         [list loop::settle_compared $corner $dir $trim $fit $parameters $model_state offset_transient $offset] \
         [list loop::settle_compared $corner $dir $trim $fit $parameters $model_state lock_transient $lock] \
-        [list loop::model_corrections $corner $model_dir $parameters $model_state]]] \
-        group offset_case lock_case model_corrections
+        [list loop::model_corrections $corner $model_dir $parameters $model_state] \
+        [list loop::calibration_case $corner $dir $trim]]] \
+        group offset_case lock_case model_corrections calibration
     lassign $group trio shape
     set transistors [trio_figures $fit $trio]
     set signals [trio_signals $corner $trio]
@@ -1752,6 +1965,13 @@ proc loop::main {} {
         spice::figure model_correction_ps [expr {[dict get $model_corrections $kind] * 1e12}]
     }
     spice::figure step_free_error_ps [expr {[dict get $transistors level_error] * 1e12}]
+    foreach error [dict get $calibration errors] {
+        spice::figure calibration_c32_error_pct $error
+    }
+    spice::figure calibration_start_code [dict get $calibration start]
+    spice::figure calibration_end_code [lindex [dict get $calibration codes] end]
+    spice::figure calibration_step_ps [expr {[lindex [dict get $calibration shape] 0] * 1e12}]
+    spice::figure calibration_smooth_reference [lindex [dict get $calibration shape] 1]
     foreach case $cases {
         spice::figure settle_cycles [dict get $case cycles]
     }
@@ -1786,6 +2006,7 @@ proc loop::main {} {
     }
     spice::figure settle_all_cpu_s [spent $dir lock_transient offset_transient probe_*]
     spice::figure transistor_cpu_s [spent $dir free_running zero_error transistor_*]
+    spice::figure calibration_cpu_s [spent $dir calibration]
     spice::figure spine_cpu_s [spent $dir spine*]
     spice::figure model_cpu_s [spent $dir model/*]
     spice::figure runs_cpu_s [spent $dir *]

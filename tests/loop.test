@@ -1013,4 +1013,111 @@ test settled_edge-unsorted {edges out of order fail} -body {
     loop::settled_edge {5.95e-9 1.95e-9 9.95e-9} 3e-9 4e-9
 } -returnCodes error -match glob -result {*do not increase*}
 
+# calibration on the loop level
+
+# A table of the trim bits in time order, each code a row and "x" for a bit
+# half way between the rails, at 0.7 V
+proc trim_table {times codes} {
+    set table [dict create time $times]
+    for {set k 0} {$k < 7} {incr k} {
+        dict set table v(trim$k) [lmap code $codes {
+            expr {$code eq "x" ? 0.35 : (($code >> $k) & 1) * 0.7}
+        }]
+    }
+    return $table
+}
+
+test trim_codes-changes {the code at each change, after the first readable point} -body {
+    loop::trim_codes [trim_table {0 1 2 3 4 5} {x 66 66 65 x 66}] 0.7
+} -result {1 66 3 65 5 66}
+
+test trim_codes-half-bit {a point with one bit between the rails is passed over} -body {
+    set table [trim_table {0 1 2} {64 64 127}]
+    dict set table v(trim3) {0 0.3 0.7}
+    loop::trim_codes $table 0.7
+} -result {0 64 2 127}
+
+test trim_codes-never {a code readable at no point fails} -body {
+    loop::trim_codes [trim_table {0 1} {x x}] 0.7
+} -returnCodes error -match glob -result {*readable at no point*}
+
+test trim_codes-missing {a table without a trim bit fails} -body {
+    set table [trim_table {0 1} {64 65}]
+    dict unset table v(trim6)
+    loop::trim_codes $table 0.7
+} -returnCodes error -match glob -result {*no v(trim6)*}
+
+test first_reversal-down {from above, the first step up} -body {
+    loop::first_reversal {0 66 16 65 32 64 48 65 64 64}
+} -result 48
+
+test first_reversal-up {from below, the first step down} -body {
+    loop::first_reversal {0 62 16 63 32 64 48 63}
+} -result 48
+
+test first_reversal-none {a code that never turns fails} -body {
+    loop::first_reversal {0 66 16 65 32 64}
+} -returnCodes error -match glob -result {*never reversed: 66 65 64}
+
+test first_reversal-jump {a move of two codes fails} -body {
+    loop::first_reversal {0 66 16 64 32 65}
+} -returnCodes error -match glob -result {*from 66 to 64*}
+
+# Rising edges of 1 ns pulses, each a step between two points 2 ps apart,
+# on one time column for every node
+proc pulse_table {waves} {
+    set times {}
+    dict for {name rises} $waves {
+        foreach rise $rises {
+            foreach offset {-1e-12 1e-12 0.999e-9 1.001e-9} {
+                lappend times [expr {$rise + $offset}]
+            }
+        }
+    }
+    set times [lsort -real -unique $times]
+    set table [dict create time $times]
+    dict for {name rises} $waves {
+        dict set table $name [lmap time $times {
+            set high 0
+            foreach rise $rises {
+                if {$time > $rise && $time < $rise + 1e-9} {
+                    set high 1
+                }
+            }
+            expr {$high * 0.7}
+        }]
+    }
+    return $table
+}
+
+# replica delays of 4.30, 4.28, 4.24 and 4.20 ns against an unloaded 0.2 ns
+set detector [pulse_table {
+    v(xloop.even) {2e-9 10e-9 18e-9 26e-9}
+    v(xloop.odd) {6e-9 14e-9 22e-9 30e-9}
+    v(xloop.xbbpd.a_done) {6.3e-9 14.28e-9 22.24e-9 30.2e-9}
+    v(xloop.xbbpd.b_done) {6.2e-9 14.2e-9 22.2e-9 30.2e-9}
+}]
+
+test replica_errors-held {every measurement a period after the time at a held code} -body {
+    loop::replica_errors $detector {0 66 9e-9 65} 0 0.7
+} -match within -result {1e-6 1.0 0.0}
+
+test replica_errors-moved {a measurement whose code moved in it or a period before is left out} -body {
+    loop::replica_errors $detector {0 66 9e-9 65 17e-9 66} 0 0.7
+} -match within -result {1e-6 0.0}
+
+test replica_errors-after {measurements before a period after the time are left out} -body {
+    loop::replica_errors $detector {0 66} 5e-9 0.7
+} -match within -result {1e-6 2.0 1.0 0.0}
+
+test replica_errors-none {no measurement at a held code fails} -body {
+    loop::replica_errors $detector {0 66 29e-9 65} 20e-9 0.7
+} -returnCodes error -match glob -result {no whole detector measurement*}
+
+test replica_errors-missing {a table without the replica's end fails} -body {
+    set table $detector
+    dict unset table v(xloop.xbbpd.a_done)
+    loop::replica_errors $table {0 66} 0 0.7
+} -returnCodes error -match glob -result {*a_done*}
+
 cleanupTests
