@@ -74,8 +74,8 @@ namespace eval loop {
     # The calibration on the loop level: reset and the start pulse of the
     # logic, and the start above the leaf cells' trim with the decisions
     # that follow it
-    variable calibration_reset 2.1e-9
-    variable calibration_start 6.1e-9
+    variable calibration_reset 1.1e-9
+    variable calibration_start 2.1e-9
     variable calibration_offset 2
     variable calibration_decisions 6
 
@@ -969,10 +969,8 @@ proc loop::transistor_deck {corner trim band state gain reference_start gate_on 
     lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
     lappend lines "vref_lost ref_lost 0 0"
     lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
-    lappend lines "* the wires to the logic, and the input of the spine's first buffer"
-    foreach net {ack_ref early ring_clock clock_out} {
-        lappend lines "c$net $net 0 'cwire*cscale'"
-    }
+    lappend lines "* the wire and the input of the spine's first buffer"
+    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
     lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
     lappend lines [logic $state $gain $load_end]
     lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
@@ -1476,10 +1474,11 @@ proc loop::trio_signals {corner trio} {
 
 # The logic's calibration on the level loop itself: trim_calibration,
 # co-simulated, takes each decision of the bbpd inside loop from its early
-# port and drives its trim and fast ports. The rest of the loop is held as
-# the sequencer holds it while it calibrates: the PFD gated, band 16, the
-# DAC at mid code, N = 15, the extension on and the tile on the reference.
-proc loop::calibration_deck {corner vvp stop shape} {
+# port and drives its trim ports. The rest of the loop is held as the
+# sequencer holds it while it calibrates: the PFD gated, band 16, the DAC
+# at mid code, N = 15, the extension on, the vtail bypass closed and the
+# tile on the reference.
+proc loop::calibration_deck {corner vvp start_code stop shape} {
     variable root
     variable period
     variable spine_input
@@ -1506,33 +1505,46 @@ proc loop::calibration_deck {corner vvp stop shape} {
     lappend lines "vref_lost ref_lost 0 0"
     lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
 
-    # the wires to the logic and the spine's first buffer
-    foreach net [concat [bus code 7] [bus region 4] lead ack ack_ref early ring_clock clock_out] {
-        lappend lines "c$net $net 0 'cwire*cscale'"
-    }
+    # the wire and the input of the spine's first buffer
+    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
     lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
 
-    # logic
-    set start_end [expr {$calibration_start + $period}]
+    # The trim pins hold the start code until reset releases the logic, so
+    # that the operating point has the bias at that code. The vtail bypass
+    # stays closed, as the sequencer holds it from the bias settling on.
+    lappend lines "vfast fast 0 {vdd}"
     lappend lines "vreset reset_n_a 0 pwl(0 0 [offgrid $calibration_reset] 0 [offgrid [expr {$calibration_reset + 20e-12}]] {vdd})"
+    set start_end [expr {$calibration_start + $period}]
     lappend lines "vstart start_a 0 pwl(0 0 [offgrid $calibration_start] 0 [offgrid [expr {$calibration_start + 20e-12}]] {vdd}\
         [offgrid $start_end] {vdd} [offgrid [expr {$start_end + 20e-12}]] 0)"
     lappend lines "acalibration_sense \[early start_a reset_n_a ref\] \[early_d start_d reset_n_d clock_d\] calibration_sense"
-    set outputs [concat fail done busy fast [bus trim 6]]
+    set outputs [concat fail done busy [bus trim 6]]
     set digital [lmap net $outputs {string cat $net _d}]
-    lappend lines "acalibration \[early_d start_d reset_n_d clock_d\]\n+ \[[join $digital]\] calibration_logic"
-    lappend lines "acalibration_drive \[[join $digital]\]\n+ \[[join $outputs]\] calibration_drive"
+    lappend lines "acalibration \[early_d start_d reset_n_d clock_d\]\n+ \[[join [linsert $digital 3 fast_d]]\] calibration_logic"
+    for {set k 0} {$k < 7} {incr k} {
+        set level [expr {($start_code >> $k) & 1 ? "calibration_high" : "calibration_low"}]
+        lappend lines "aheld_trim$k trim${k}_held $level"
+        lappend lines "alogic_trim$k \[trim${k}_d reset_n_d\] trim${k}_logic calibration_and"
+        lappend lines "apreset_trim$k \[trim${k}_held ~reset_n_d\] trim${k}_preset calibration_and"
+        lappend lines "aselect_trim$k \[trim${k}_logic trim${k}_preset\] trim${k}_out calibration_or"
+    }
+    set driven [lmap net $outputs {expr {[string match trim* $net] ? "${net}_out" : "${net}_d"}}]
+    lappend lines "acalibration_drive \[[join $driven]\]\n+ \[[join $outputs]\] calibration_drive"
     foreach net {fail done busy} {
         lappend lines "c$net $net 0 'cwire*cscale'"
     }
     lappend lines ".model calibration_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
     lappend lines ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
-    lappend lines ".model calibration_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p"
+    lappend lines ".model calibration_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"
+    lappend lines ".model calibration_and d_and rise_delay=1e-12 fall_delay=1e-12"
+    lappend lines ".model calibration_or d_or rise_delay=1e-12 fall_delay=1e-12"
+    lappend lines ".model calibration_high d_pullup"
+    lappend lines ".model calibration_low d_pulldown"
 
     lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
-    set traced [concat v(ref) v(early) v(xloop.even) v(xloop.odd) v(xloop.xbbpd.a_done) v(xloop.xbbpd.b_done) \
+    set traced [concat v(ref) v(early) v(xloop.bias_tdc) v(xloop.even) v(xloop.odd) v(xloop.xbbpd.a_done) v(xloop.xbbpd.b_done) \
         [lmap net [bus trim 6] {format v(%s) $net}]]
     lappend lines [control_lines [list calibration.dat [join $traced]]]
     return "[join $lines \n]\n"
@@ -1595,10 +1607,12 @@ proc loop::first_reversal {changes} {
 }
 
 # The 32 C replica against the reference period, in percent, for every
-# measurement of the detector whose even edge lies at least a period after
-# the given time and whose code held from a period before that edge until
-# both units had ended. The replica starts on even and the unloaded unit on
-# odd, a period later, so a replica of one period ends with it.
+# measurement of the detector whose even edge comes after the given time
+# and whose code held from the reference edge before that edge until both
+# units had ended. The replica starts on even and the unloaded unit on
+# odd, a period later, so a replica of one period ends with it. The logic
+# steps the code a few picoseconds after a reference edge, so a
+# measurement that starts on the next edge is the first at the new code.
 proc loop::replica_errors {table changes after vdd} {
     variable period
     set level [expr {0.5 * $vdd}]
@@ -1610,7 +1624,7 @@ proc loop::replica_errors {table changes after vdd} {
     set moves [lmap {time code} [lrange $changes 2 end] {set time}]
     set errors {}
     foreach start $even {
-        if {$start < $after + $period} {
+        if {$start <= $after} {
             continue
         }
         set odd_start [lindex $odd [lsearch -sorted -real -bisect $odd $start]+1]
@@ -1625,7 +1639,7 @@ proc loop::replica_errors {table changes after vdd} {
         set end [expr {max($replica_end, $unloaded_end)}]
         set held 1
         foreach move $moves {
-            if {$move > $start - $period && $move < $end} {
+            if {$move > $start - $period / 2 && $move < $end} {
                 set held 0
             }
         }
@@ -1635,14 +1649,14 @@ proc loop::replica_errors {table changes after vdd} {
         }
     }
     if {[llength $errors] == 0} {
-        error "no whole detector measurement at a held code after [format %.4g [expr {$after + $period}]] s"
+        error "no whole detector measurement at a held code after [format %.4g $after] s"
     }
     return $errors
 }
 
 # The calibration on the loop level from a few codes above the leaf cells'
 # trim, on the ladder of shapes. A whole calibration from code 64 takes up
-# to 70 decisions of 16 ns, about two hours of CPU on this deck, so the
+# to 70 decisions of 16 ns, over an hour of CPU on this deck, so the
 # logic starts calibration_offset codes above that trim and runs
 # calibration_decisions decisions, enough for the code to reach the trim
 # and turn.
@@ -1657,7 +1671,7 @@ proc loop::calibration_case {corner dir trim} {
     lassign [spice::ladder "calibration on the loop level" shape [shapes] {
         set folder [spice::folder $dir calibration]
         set vvp [trim::compile $folder $start_code]
-        spice::write [file join $folder calibration.cir] [calibration_deck $corner $vvp $stop $shape]
+        spice::write [file join $folder calibration.cir] [calibration_deck $corner $vvp $start_code $stop $shape]
         run $folder calibration.cir
     }] log shape
     set table [read_table [file join $dir calibration calibration.dat]]

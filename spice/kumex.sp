@@ -7,7 +7,7 @@
 + code5 code4 code3 code2 code1 code0 region4 region3
 + region2 region1 region0 lead trim6 trim5 trim4 trim3
 + trim2 trim1 trim0 fast band4 band3 band2 band1 band0
-+ p2 p1 p0 sel rst_n ref_lost ack ref
++ p2 p1 p0 sel rst_n ref_lost ack ack_ref early ring_clock ref
 + fb vdd vdd_spine vss
 xloop ref_in
 + gate ext_on unary_n30 unary_n29 unary_n28 unary_n27 unary_n26 unary_n25
@@ -18,7 +18,7 @@ xloop ref_in
 + code5 code4 code3 code2 code1 code0 region4 region3
 + region2 region1 region0 lead trim6 trim5 trim4 trim3
 + trim2 trim1 trim0 fast band4 band3 band2 band1 band0
-+ p2 p1 p0 sel rst_n ref_lost ack
++ p2 p1 p0 sel rst_n ref_lost ack ack_ref early ring_clock
 + clock_out ref fb vdd vss loop
 xspine clock_out clk_tile vdd_spine vss spine
 cclock_out clock_out vss 'cwire*cscale'

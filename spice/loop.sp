@@ -55,7 +55,7 @@ crail rail vss 'cwire*cscale'
 + region3 region2 region1 region0 lead trim6 trim5 trim4
 + trim3 trim2 trim1 trim0 fast band4 band3 band2 band1
 + band0 p2 p1 p0 sel rst_n ref_lost ack
-+ clock_out ref fb vdd vss
++ ack_ref early ring_clock clock_out ref fb vdd vss
 
 xref ref_in ref vdd vss ref_buffer
 xpfd ref fb gate up upb dn dnb vdd vss pfd
@@ -78,9 +78,12 @@ xintegral_dac
 + unary_n6 unary_n5 unary_n4 unary_n3 unary_n2 unary_n1 unary_n0 binary_n4
 + binary_n3 binary_n2 binary_n1 binary_n0 vtail ring_top vdd vss
 + integral_dac
-xring_buffer ring_out clock vdd vss ring_buffer
-xdivider clock p2 p1 p0 fb vdd vss divider
-xclock_switch clock ref sel rst_n ref_lost ack ack_ref clock_out vdd vss clock_switch
+xring_buffer ring_out ring_clock vdd vss ring_buffer
+xdivider ring_clock p2 p1 p0 fb vdd vss divider
+xclock_switch ring_clock ref sel rst_n ref_lost ack ack_ref clock_out vdd vss clock_switch
+xbbpd ref even odd replica unloaded early vdd vss bbpd
+xreplica even replica bias_tdc vdd vss delay_unit k=32
+xunloaded odd unloaded bias_tdc vdd vss delay_unit k=0
 cref ref vss 'cwire*cscale'
 cfb fb vss 'cwire*cscale'
 cup up vss 'cwire*cscale'
@@ -93,6 +96,11 @@ cvtail vtail vss 'cwire*cscale'
 cring_top ring_top vss 'cwire*cscale'
 crail rail vss 'cwire*cscale'
 cring_out ring_out vss 'cwire*cscale'
-cclock clock vss 'cwire*cscale'
+cring_clock ring_clock vss 'cwire*cscale'
 cack_ref ack_ref vss 'cwire*cscale'
+ceven even vss 'cwire*cscale'
+codd odd vss 'cwire*cscale'
+creplica replica vss 'cwire*cscale'
+cunloaded unloaded vss 'cwire*cscale'
+cearly early vss 'cwire*cscale'
 .ends

@@ -1090,7 +1090,8 @@ proc pulse_table {waves} {
     return $table
 }
 
-# replica delays of 4.30, 4.28, 4.24 and 4.20 ns against an unloaded 0.2 ns
+# replica delays of 4.30, 4.28, 4.24 and 4.20 ns against an unloaded 0.2 ns,
+# 2.5, 2.0, 1.0 and 0% off 4 ns
 set detector [pulse_table {
     v(xloop.even) {2e-9 10e-9 18e-9 26e-9}
     v(xloop.odd) {6e-9 14e-9 22e-9 30e-9}
@@ -1098,16 +1099,20 @@ set detector [pulse_table {
     v(xloop.xbbpd.b_done) {6.2e-9 14.2e-9 22.2e-9 30.2e-9}
 }]
 
-test replica_errors-held {every measurement a period after the time at a held code} -body {
+test replica_errors-held {every measurement after the time at a held code} -body {
     loop::replica_errors $detector {0 66 9e-9 65} 0 0.7
-} -match within -result {1e-6 1.0 0.0}
+} -match within -result {1e-6 2.5 1.0 0.0}
+
+test replica_errors-edge-before {a code that moved on the reference edge before the even edge counts as held} -body {
+    loop::replica_errors $detector {0 66 6e-9 65} 0 0.7
+} -match within -result {1e-6 2.0 1.0 0.0}
 
 test replica_errors-moved {a measurement whose code moved in it or a period before is left out} -body {
     loop::replica_errors $detector {0 66 9e-9 65 17e-9 66} 0 0.7
-} -match within -result {1e-6 0.0}
+} -match within -result {1e-6 2.5 0.0}
 
-test replica_errors-after {measurements before a period after the time are left out} -body {
-    loop::replica_errors $detector {0 66} 5e-9 0.7
+test replica_errors-after {measurements that start before the time are left out} -body {
+    loop::replica_errors $detector {0 66} 9e-9 0.7
 } -match within -result {1e-6 2.0 1.0 0.0}
 
 test replica_errors-none {no measurement at a held code fails} -body {
