@@ -91,7 +91,7 @@ Cases R1 to R11 and S1 to S3 concern the architecture.
 First built loop
 ----------------
 
-Cases L1 to L17 concern the first built loop, its netlists and its benches.
+Cases L1 to L18 concern the first built loop, its netlists and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ Cases L1 to L17 concern the first built loop, its netlists and its benches.
      - blocks duty, switch_pulse
      - Drive the spine bench from the ring at each corner.
      - spine bench, driven by the transistor ring at the corner's calibrated trim and lock codes at N = 15 and 8
+   * - L18
+     - No level held the calibration detector, and early, ack_ref and the ring clock ended inside loop, so joined logic could not calibrate or finish a move.
+     - blocks cold start
+     - Detector inside loop, the three nets ports.
+     - row ``loop_calibration``; test ``top-logic-inputs``
 
 Changed architecture
 --------------------

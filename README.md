@@ -20,7 +20,7 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. That run ended SIGNOFF FAIL, because three bench corners stopped: the model bench at tt in its jitter group, the loop bench at ss in its lock code search and the dac bench at ff at an operating point. Those corners give no figure here, and the tree since holds fixes for the first two that no whole run has tried yet. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. That run ended SIGNOFF FAIL, because three bench corners stopped: the model bench at tt in its jitter group, the loop bench at ss in its lock code search and the dac bench at ff at an operating point. Those corners give no figure here, and the tree since holds fixes for the first two that no whole run has tried yet. The row loop_calibration is newer than that run, and its figure comes from `signoff sim signoff/kumex.toml loop` on commit 4877b13, with the three corners side by side. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
@@ -38,6 +38,7 @@ The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run
 | lock_sign | 1 | 1 for the UP and DN steps at tt and ff | loop bench, ten-cycle runs | transistors |
 | lock_correction (own row) | 0.5 to 1.5 | 0.952 (ff, UP) to 1.142 (tt, DN) | loop bench, ten-cycle runs | transistors |
 | lock_step_free (own row) | at most 7.8 ps | 2.18 ps, tt | loop bench, ten-cycle run without a step | transistors |
+| loop_calibration (own row) | at most 3% | 1.68 %, ff | loop bench, calibration on the level `loop` from two codes above the trim, every held measurement after the first reversal, `signoff sim` on commit 4877b13 | transistors |
 | power | at most 16 mW at tt | 2.41 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
 | model_agreement | at most 20% | 27.9 %, ff, unmet | loop bench, the model bench's model against both settling runs | model and transistors |
 | model_correction (own row) | at most 10% | 13.1 %, tt, unmet | loop bench, the model bench's model against the ten-cycle runs | model and transistors |
@@ -125,7 +126,7 @@ Every FinFET costs CPU in the closed-loop transistor run, so the cells are drawn
 | tdc_dac | 27 | spine_buffer | 4 |
 | ring_buffer | 4 | | |
 
-The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and cap banks, the ring buffer and the divider as the current-controlled oscillator at the rail. The bias cell now has 11 devices and tdc_dac 27.
+The level `loop` holds 838 FinFETs, with the calibration detector, its 32 C replica and its unloaded unit, and the top level `kumex` holds 866 with the spine. The loop bench's settling decks hold 452 FinFETs, with the ring's inverters and cap banks, the ring buffer and the divider as the current-controlled oscillator at the rail. The bias cell now has 11 devices and tdc_dac 27.
 
 ## Run time
 

@@ -24,7 +24,7 @@ Every local net carries 0.15 fF of wire, every spine segment 300 ohm and 60 fF a
 
 ## Blocks
 
-Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist.tcl`. The levels above them are SPICE: `spice/loop.sp` holds the closed loop on transistors (`loop`) and the settling runs' loop (`loop_settling`), in which the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, `spice/spine.sp` the four-level spine and `spice/kumex.sp` the PLL with its spine. The block references are `doc/oscillator.md`, `doc/tdc.md`, `doc/pfd.md`, `doc/divider.md`, `doc/logic.md`, `doc/loop.md`, `doc/model.md` and `doc/jitter.md`. The logic's ports, registers and sequences are in `doc/logic.md`.
+Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist.tcl`. The levels above them are SPICE: `spice/loop.sp` holds the closed loop on transistors (`loop`) and the settling runs' loop (`loop_settling`), in which the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, `spice/spine.sp` the four-level spine and `spice/kumex.sp` the PLL with its spine (section Top level). The block references are `doc/oscillator.md`, `doc/tdc.md`, `doc/pfd.md`, `doc/divider.md`, `doc/logic.md`, `doc/loop.md`, `doc/model.md` and `doc/jitter.md`. The logic's ports, registers and sequences are in `doc/logic.md`.
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -48,9 +48,36 @@ Each leaf cell is an xschem schematic in `cells/`, netlisted by `scripts/netlist
 
 Steering divides the current of `ring_top` and passes the ring's share on to `rail`, so both cells reach both nodes and steering needs no bias of its own. The bbpd holds the divide-by-two and the starts of its two units. The switch takes `ref_lost`, which clears the reference enable without a reference edge.
 
+## Top level
+
+The level `kumex` in `spice/kumex.sp` is the closed loop `loop` with the four-level spine after its clock switch. It holds every analog block of the IP, the calibration detector with its 32 C replica and unloaded unit included. The logic `kumex_logic` joins it through the ports below, and every input of the logic that is not part of the register port meets one of them. The logic's own ports are in `doc/logic.md`. The register port and the status outputs are not brought out at this level yet.
+
+| Port | Direction | Logic port | Function |
+|---|---|---|---|
+| `ref_in` | in | | reference, 250 MHz |
+| `clk_tile` | out | | spine end, the tile's clock pin |
+| `gate` | in | `gate` | PFD gate, low holds UP and DN off |
+| `ext_on` | in | `ext_on` | TDC extension on |
+| `unary_n[30:0]`, `binary_n[4:0]` | in | `unary_n`, `binary_n` | integral DAC controls, active low |
+| `code[7:0]`, `region[4:0]`, `lead` | out | `code`, `region`, `lead` | TDC flash code, extension region and sign |
+| `trim[6:0]` | in | `trim` | calibration code of `tdc_dac` |
+| `fast` | in | `fast` | bypass of the vtail filter resistor |
+| `band[4:0]` | in | `band` | coarse band |
+| `p[2:0]` | in | `p` | divider program, N - 8 |
+| `sel` | in | `sel` | clock switch selection, high for the PLL |
+| `rst_n` | in | `rst_n` | clock switch reset, active low |
+| `ref_lost` | in | `ref_lost` | clears the reference enable without a reference edge |
+| `ack` | out | `ack_pll` | PLL enable of the clock switch |
+| `ack_ref` | out | `ack_ref` | reference enable of the clock switch |
+| `early` | out | `early` | bbpd decision, high when the 32 C replica finished first |
+| `ring_clock` | out | `ring_clock` | ring buffer output, the loss detector's clock |
+| `ref` | out | `ref_clock` | buffered reference, the logic's clock |
+| `fb` | out | `fb` | divider output |
+| `vdd`, `vdd_spine`, `vss` | supply | | PLL supply, spine supply and ground |
+
 ## Results by corner
 
-The figures in this table come from the whole run of `.ci/run` on commit 4ee366f, on transistors, except the two trim-step rows, which come from `make ring-settling` on the tree before the vtail filter's capacitor became the held-off p device, and the model rows of the loop bench. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, with the switch output loaded by the spine's first buffer. The spine runs in a deck of its own on transistors, driven by the switch output recorded in the step-free run. The model rows compare the model bench's model, fitted by the loop bench itself, with the settling runs and the ten-cycle runs. Mismatch figures are the worst of 8 fixed seeds. That run ended SIGNOFF FAIL. The loop bench failed at ss, where its lock code search ended beyond its bound after two steps, and the dac bench at ff, where an operating point of seed 1 failed on a singular matrix inside tdc_dac, so those cells read failed. The notes The lock code search at ss ended after two steps beyond its bound and The dac bench lost an operating point at ff with the held-off p capacitor give the causes and what was changed.
+The figures in this table come from the whole run of `.ci/run` on commit 4ee366f, on transistors, except the two trim-step rows, which come from `make ring-settling` on the tree before the vtail filter's capacitor became the held-off p device, the two rows of the calibration on the loop level, which name their run, and the model rows of the loop bench. In the loop bench's two settling runs, one from the lock code and one 32 LSB off it, the ring's inverters and cap banks, the ring buffer and the divider are one current-controlled oscillator at the ring's rail, fitted to transistor runs at the same corner, and tail, steering, integral DAC, PFD, TDC, bias and tdc_dac are transistors. The run 32 LSB off lasts until the logic's lock detector declares lock. The ten-cycle runs have every block but the spine on transistors, with the switch output loaded by the spine's first buffer. The spine runs in a deck of its own on transistors, driven by the switch output recorded in the step-free run. The model rows compare the model bench's model, fitted by the loop bench itself, with the settling runs and the ten-cycle runs. Mismatch figures are the worst of 8 fixed seeds. That run ended SIGNOFF FAIL. The loop bench failed at ss, where its lock code search ended beyond its bound after two steps, and the dac bench at ff, where an operating point of seed 1 failed on a singular matrix inside tdc_dac, so those cells read failed. The notes The lock code search at ss ended after two steps beyond its bound and The dac bench lost an operating point at ff with the held-off p capacitor give the causes and what was changed.
 
 | Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -88,6 +115,8 @@ The figures in this table come from the whole run of `.ci/run` on commit 4ee366f
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | failed | 0 |
 | Drift at zero error at the fitted and the searched code, ten-cycle run without a step (loop bench lock code search) | at most 1.5 ps a cycle at the searched code | 1.03, 0.53 ps a cycle | failed | 4.91, 0.30 ps a cycle |
 | Largest error of the step-free ten-cycle run (`loop.step_free_error_ps`, own row) | at most 7.8 ps | 2.18 ps | failed | 1.45 ps |
+| 32 C replica inside `loop` against 4 ns, each held measurement after the first reversal of the calibration on the loop level (`loop.calibration_c32_error_pct`, own row), from `signoff sim` of the loop bench on commit 4877b13 | at most 3% | 0.43 to 0.85 % | 0.16 to 0.55 % | 0.16 to 1.68 % |
+| Trim codes of the calibration on the loop level, same run |  | 77 76 75 74 75 74 75 | 41 40 39 38 39 38 39 | 104 103 102 101 102 103 102 |
 | First correction to the UP and DN steps of 50 ps, ten-cycle runs |  | -11.39, 13.19 ps | failed | -10.14, 14.06 ps |
 | First correction over beta times the step, UP and DN (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.072, 1.142 | failed | 0.952, 1.138 |
 | First correction opposes the step, UP and DN (`loop.correction_sign`) | 1 | 1, 1 | failed | 1, 1 |

@@ -1,6 +1,29 @@
 # Closed loop and loop bench
 
-The closed loop is the level `loop` in `spice/loop.sp`. It joins the reference buffer, PFD, steering, ring with its cap banks, integral DAC, ring buffer, divider, bias, TDC DAC, TDC and clock switch, and brings out every control of the logic as a port. The logic itself is the RTL in `rtl/`, run through d_cosim from the bench. `spice/kumex.sp` adds the four-level spine after the clock switch.
+The closed loop is the level `loop` in `spice/loop.sp`. It joins the reference buffer, PFD, steering, ring with its cap banks, integral DAC, ring buffer, divider, bias, TDC DAC, TDC, the calibration detector and the clock switch. The detector is `bbpd` with the 32 C replica and the unloaded `delay_unit` on `bias_tdc`, fed from the reference buffer's output. Every input of the logic that the analog blocks drive leaves `loop` as a port, and so does every control that the logic drives. The logic itself is the RTL in `rtl/`, run through d_cosim from the bench. `spice/kumex.sp` adds the four-level spine after the clock switch. It has the ports of `loop` with `clk_tile` and the spine supply `vdd_spine` in place of `clock_out`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `ref_in` | in | reference, ahead of the reference buffer |
+| `gate` | in | PFD gate, low holds UP and DN off |
+| `ext_on` | in | TDC extension on |
+| `unary_n[30:0]`, `binary_n[4:0]` | in | integral DAC controls, active low |
+| `code[7:0]`, `region[4:0]`, `lead` | out | TDC flash code, extension region and sign |
+| `trim[6:0]` | in | calibration code of `tdc_dac` |
+| `fast` | in | bypass of the vtail filter resistor |
+| `band[4:0]` | in | coarse band |
+| `p[2:0]` | in | divider program, N - 8 |
+| `sel` | in | clock switch selection, high for the PLL |
+| `rst_n` | in | clock switch reset, active low |
+| `ref_lost` | in | clears the clock switch's reference enable without a reference edge |
+| `ack` | out | PLL enable of the clock switch, the logic's `ack_pll` |
+| `ack_ref` | out | reference enable of the clock switch |
+| `early` | out | bbpd decision, high when the 32 C replica finished first |
+| `ring_clock` | out | ring buffer output, which clocks the logic's loss detector |
+| `clock_out` | out | clock switch output, to the spine |
+| `ref` | out | buffered reference, the logic's clock |
+| `fb` | out | divider output |
+| `vdd`, `vss` | supply | |
 
 A settle from preset codes takes about 300 ns, which on the whole transistor deck would cost well over the 30 minutes a corner that CI allows. The loop bench `benches/loop.tcl` therefore uses the two-run form. Both runs drive the reference through 200 ohm with 20 ps edges.
 
@@ -53,7 +76,8 @@ The loop bench fits in two sweeps. A coarse sweep over bands 0, 4, 8, 12 and 16 
 | Oscillator fit sweeps | current source at the rail | ring inverters and cap banks, ring buffer, divider | none |
 | Operating points | oscillator module at the rail | bias, TDC DAC, ring tail, steering, integral DAC | DAC controls as sources |
 | Settling runs | oscillator module at the rail (ring inverters and cap banks, ring buffer, divider) | reference buffer, PFD, steering, ring tail, integral DAC, bias, TDC DAC, TDC with flash line and delay units | d_cosim, with the lock detector in the case 32 codes off |
-| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch included | d_cosim |
+| Free-running, zero-error and ten-cycle runs | none | every block of `loop`, clock switch and calibration detector included | d_cosim |
+| Calibration on the loop level | none | every block of `loop` | d_cosim, `trim_calibration` |
 | Spine run | the switch output as recorded in the run without a step | the spine | none |
 | Model bench's fit | as the model bench has it (the model reference) | as the model bench has it | none |
 | Model runs | `kumex_behavioural` with the model bench's fit, in datapath mode | none | d_cosim, the integral datapath |
@@ -80,6 +104,7 @@ The model runs are those of the model bench (the model reference), fitted by the
 | Zero-error run | four reference cycles on transistors at the code of the lock code run, with the reference on the fb edge and the PFD working |
 | Ten-cycle runs | ten reference cycles on transistors at the searched code, with the first reference edge 50 ps ahead of the fb edge (UP), 50 ps behind it (DN) and on it, side by side. The run without a step ends the lock code search or sends it to its next code |
 | Spine run | the spine alone, driven by the switch output of the last run without a step |
+| Calibration on the loop level | `trim_calibration` on the level `loop`, from two codes above the trim for six decisions, beside the chains of the ten-cycle group and the settling runs |
 | Model runs | the model from the start of each settling case, after that case, and from its own lock code with the UP step, the DN step and without a step, beside the ten-cycle runs |
 
 The logic's integral gain is an input, set per corner so that rho = beta^2 / 4.8 (zeta = 1.1) with the beta and DAC gain measured at the lock code. One flash step of error, Tref / 256, adds gain / 64 DAC codes, which move the divided edge by Tref times that share of the ring frequency in every later cycle, so rho = 4 gain dac_gain / f and gain = beta^2 f / (19.2 dac_gain), rounded.
@@ -114,13 +139,19 @@ The model bench's model is compared with the settling runs over at least 60 refe
 
 The model's own first corrections to the 50 ps UP and DN steps come from three short model runs from its lock code, with the first fb edge 50 ps late, 50 ps early and on the reference edge. The model moves the fb edge where the ten-cycle runs move the reference, so each correction is the fb edge after the stepped one less the same edge of the run without a step and less the step. The figure `model_correction_error_pct` is the model's correction less the transistors', in percent of the transistors', for each direction. The model draws each fb edge from the oscillator's phase one fitted divider delay earlier, so that a steering pulse inside that delay moves the next fb edge and not the one it ends on, as on transistors (Kumex model, section Divider delay).
 
+## Calibration on the loop level
+
+The trim step calibrates the leaf cells in a deck of their own. The calibration case runs the logic's calibration on the level `loop` itself, as the chip joins them. `trim_calibration`, co-simulated, reads each decision of the detector inside `loop` from its port `early` and drives the ports `trim[6:0]`. The rest of the loop is held as the sequencer holds it while it calibrates: the PFD gated, band 16, the DAC at mid code, N = 15, the extension on, `fast` high and the tile on the reference. The ring therefore runs free and the TDC measures every cycle beside the replica on `bias_tdc`.
+
+A calibration from code 64 takes up to 70 decisions of four reference periods, over an hour of CPU on this deck. The case therefore starts the logic two codes above the trim step's code, held on the trim pins through the operating point, and runs six decisions. Reset releases the logic at 1.1 ns and `start` is sampled on the reference edge after 2.1 ns. The trim code is read from the trim pins wherever every bit lies within a quarter of the supply of a rail, and each change must be one step. Every detector measurement after the code first reverses is judged, provided that its code held from the reference edge before its `even` edge until both units had ended. `calibration_c32_error_pct` is the replica's delay less the unloaded unit's against 4 ns, in percent, for each such measurement. The case fails when the code never reverses or no measurement qualifies. It takes the ladder of shapes of the ten-cycle runs alone.
+
 ## Settling runs and the run order
 
 The two settling cases are not subtracted from each other, so each runs at its own shape, from 3 ps with the pulse reference through 2 ps and then the raised-cosine edges at 3 and 2 ps, and a case that stops is repeated alone at the next shape with a probe of that shape. In a settling deck the shape's step holds from 150 ps before each reference edge, rising or falling, to 300 ps after it, which covers the fb edge, the PFD pulse, the TDC's sample and clear and the DAC's switching. In between the step is at most 50 ps, where only the oscillator's phase and the slow bias nodes move. The Verilog-A instance `step_limit` (`spice/step_limit.va`) sets these bounds and has no electrical effect.
 
 The case 32 codes off ends as the chip's relock does. The logic's own `lock_detector` runs beside the integral datapath in `settle_cosim` (`rtl/settle_cosim.sv`), on the same clock and flash code and cleared while the state loads, and the run stops half a period after the reference edge at which it declares lock, that is after 64 cycles with the flash code within 2 steps of zero. A case that reaches 150 cycles, the relock budget of 0.6 us, without lock fails the bench.
 
-Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration runs beside the model bench's fit and then the first coarse sweep, which need no trim. The two follow each other because the oscillator library keeps its divider and window in its namespace and a sweep reads them again after its runs. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, four chains run as tasks of the pool: the ten-cycle group, the case 32 codes off, the case from the lock code and the model's corrections. Each settling case is followed by the model run from its start. The two cases share the probe of a shape, which the first to need it runs. In the ten-cycle group the zero-error run comes first, then the three ten-cycle runs side by side, and then the spine run. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
+Every deck runs through the runner's pool (`spice::parallel`, described in the bench runner reference), which holds `spice::jobs [spice::cores]` runs at once, the machine's cores unless `KUMEX_JOBS` sets another count, and shares the cores with the other benches of a whole run. Each deck starts as soon as its inputs exist. The calibration runs beside the model bench's fit and then the first coarse sweep, which need no trim. The two follow each other because the oscillator library keeps its divider and window in its namespace and a sweep reads them again after its runs. The operating points of each fit step and the two halves of each sweep run side by side. Once the lock code run has matched the fit, five chains run as tasks of the pool: the ten-cycle group, the case 32 codes off, the case from the lock code, the model's corrections and the calibration on the loop level. Each settling case is followed by the model run from its start. The two cases share the probe of a shape, which the first to need it runs. In the ten-cycle group the zero-error run comes first, then the three ten-cycle runs side by side, and then the spine run. Each chain keeps its own ladder of shapes through `spice::ladder`. The bench prints the pool's size as `pool_runs` and its wall time as `bench_wall_s`.
 
 Every CPU figure is a sum of the runner's records of finished runs (`spice::spent`), which take the CPU seconds of each run's process tree from the bench's account of its reaped children, failed attempts and probes included. The runner prints one line on stderr for each finished run with its CPU seconds, and the bench keeps the log of each failed attempt beside its repeat as `failed_N.log`.
 
@@ -136,6 +167,7 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | step_error_pct | model and settling, the case from the lock code then the case 32 codes off | largest difference of the phase error at any reference edge of the case, as a share of the 100 ps step |
 | model_correction_error_pct, model_correction_ps | model and ten-cycle, UP then DN | the model's first correction less the transistors', in percent of the transistors', and the model's correction |
 | step_free_error_ps | ten-cycle without a step | largest \|fb - ref\| at any of its ten edges |
+| calibration_c32_error_pct, calibration_start_code, calibration_end_code, calibration_step_ps, calibration_smooth_reference | calibration on the loop level | the 32 C replica against 4 ns at each judged measurement, the first and last trim codes, and the case's shape |
 | transistor_lock_code, zero_error_first_drift_ps, zero_error_drift_ps, lock_code_searches | lock code search | the code with its fraction at which the ten-cycle runs start, the drift a cycle of the zero-error run and of the last run without a step, and the steps of ten-cycle runs |
 | model_trim, model_lock_code, model_beta, model_beta_dn, model_dac_gain_khz | model bench's fit | the model's own trim, and its lock code, beta with UP and with DN and DAC gain at the bench's trim and band |
 | settle_cycles, lock_declared_cycle | settling | reference cycles of each case, and the cycle at which the case 32 codes off declared lock |
@@ -143,7 +175,7 @@ Every CPU figure is a sum of the runner's records of finished runs (`spice::spen
 | divide, band | fit | N of the run and the band the coarse sweeps picked |
 | beta, beta_dn, dac_gain_khz, integral_gain | operating points | beta with UP and with DN held, DAC gain at the lock code, logic gain |
 | oscillator_fit_error_pct | lock code run | fitted ring frequency at the lock code against the transistor ring's before the match, in percent |
-| trim_cpu_s, fit_cpu_s, model_fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, spine_cpu_s, model_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records of the calibration, the fit with the lock code run, the model bench's fit, each settling case, every settling run with the probes, the free-running, zero-error and ten-cycle runs, the spine runs, the model runs, and every run of the bench, each with its failed attempts |
+| trim_cpu_s, fit_cpu_s, model_fit_cpu_s, settle_cpu_s (each case), settle_all_cpu_s, transistor_cpu_s, calibration_cpu_s, spine_cpu_s, model_cpu_s, runs_cpu_s | all | CPU seconds from the runner's records of the calibration, the fit with the lock code run, the model bench's fit, each settling case, every settling run with the probes, the free-running, zero-error and ten-cycle runs, the calibration on the loop level, the spine runs, the model runs, and every run of the bench, each with its failed attempts |
 | after_fit_wall_s | all | wall time after the lock code run |
 | pool_runs, bench_cpu_s, bench_wall_s | all | runs at once in the bench's pool, the CPU seconds of the bench's process and its reaped children, and its wall time |
 
