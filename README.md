@@ -20,7 +20,7 @@ ref_in -> ref_buffer -+-> pfd --up/dn--> steering ----+                      +->
 
 ## Results
 
-The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run signoff/kumex.toml`, described under Run time), and the worst corner is given. That run ended SIGNOFF FAIL, because three bench corners stopped: the model bench at tt in its jitter group, the loop bench at ss in its lock code search and the dac bench at ff at an operating point. Those corners give no figure here, and the tree since holds fixes for the first two that no whole run has tried yet. The row loop_calibration is newer than that run, and its figure comes from `signoff sim signoff/kumex.toml loop` on commit 4877b13, with the three corners side by side. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
+The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run signoff/kumex.toml`, described in the design note The whole run's time), and the worst corner is given. That run ended SIGNOFF FAIL, because three bench corners stopped: the model bench at tt in its jitter group, the loop bench at ss in its lock code search and the dac bench at ff at an operating point. Those corners give no figure here, and the tree since holds fixes for the first two that no whole run has tried yet. The row loop_calibration is newer than that run, and its figure comes from the whole run of `.ci/run` on commit df1228f (Run time), which ended SIGNOFF OPEN. The trim-step settling, the nominal flash line and the nominal DAC steps feed no row and run as make targets outside CI. Transistors means the schematic netlists of the leaf cells with the kit's BSIM-CMG models. In the loop bench's settling runs the ring's inverters and cap banks, the ring buffer and the divider are one behavioural block at the ring's rail, fitted to transistor runs at the same corner, and every other block is transistors. The spine bench drives the ring buffer from the transistor ring, and the switch bench drives it from a source. The model bench fits the behavioural model to transistor runs of the blocks at the corner and then runs the model with the logic's RTL. Per-corner figures are in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Figure, worst corner | Run | Source |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures come from the whole run of `.ci/run` on commit 4ee366f (`signoff run
 | lock_sign | 1 | 1 for the UP and DN steps at tt and ff | loop bench, ten-cycle runs | transistors |
 | lock_correction (own row) | 0.5 to 1.5 | 0.952 (ff, UP) to 1.142 (tt, DN) | loop bench, ten-cycle runs | transistors |
 | lock_step_free (own row) | at most 7.8 ps | 2.18 ps, tt | loop bench, ten-cycle run without a step | transistors |
-| loop_calibration (own row) | at most 3% | 1.68 %, ff | loop bench, calibration on the level `loop` from two codes above the trim, every held measurement after the first reversal, `signoff sim` on commit 4877b13 | transistors |
+| loop_calibration (own row) | at most 3% | 1.68 %, ff | loop bench, calibration on the level `loop` from two codes above the trim, every held measurement after the first reversal, whole run of df1228f | transistors |
 | power | at most 16 mW at tt | 2.41 mW, tt | loop bench, ten-cycle run | transistors, spine and logic excluded |
 | model_agreement | at most 20% | 27.9 %, ff, unmet | loop bench, the model bench's model against both settling runs | model and transistors |
 | model_correction (own row) | at most 10% | 13.1 %, tt, unmet | loop bench, the model bench's model against the ten-cycle runs | model and transistors |
@@ -130,23 +130,23 @@ The level `loop` holds 838 FinFETs, with the calibration detector, its 32 C repl
 
 ## Run time
 
-The whole run of `.ci/run` on commit 4ee366f took 39.1 minutes (2344 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME. It ended SIGNOFF FAIL with exit 1, because three bench corners stopped (see Results). `make test` passed 1018 tests. The spec check took 1999 s, and the fault check took 259 s and caught both of its faults. The project's budget is 45 minutes and its aim 30. The bench corners that stopped ran for less than a whole bench, so a run that passes will take longer, by an amount not yet measured.
+The whole run of `.ci/run` on commit df1228f took 91.0 minutes (5461 s) on 8 cores, on a clean clone at a path that holds capital letters and with an empty HOME, and ended SIGNOFF OPEN with exit 0. Every row that failed stands in `signoff/pending`, among them `dac_carry` at ff, where the dac bench stopped at an operating point of seed 1. `make test` passed 1035 tests. The spec check took 4844 s, and the fault check took 484 s and caught both of its faults. The project's budget is 45 minutes and its aim 30, so this run misses the budget by 46 minutes. The machine ran slower than in the earlier whole runs. The ring, tdc and spine benches, which no change since the run of 4ee366f touched, took 1.9 to 2.4 times their CPU of that run. The loop bench's calibration on the loop level added 10.7, 10.0 and 16.1 CPU minutes at tt, ss and ff.
 
 `signoff` runs up to eight bench corners at once, in the order of the rows. Each bench's pool may take every core, and the runner starts a run only while the machine runs fewer ngspice processes than it has cores, keeping the last free core for a bench with no run going.
 
-The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The loop bench at ss and the dac bench at ff stopped before printing them, and their cells are empty. The model bench at tt printed them as it stopped. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2. The longest bench at each corner by wall time is in bold. The bench corners that printed their CPU took 214 CPU minutes in the spec check, and the faults 21.
+The table gives each bench's wall time and CPU minutes at each corner in that run, from the figures `bench_wall_s` and `bench_cpu_s` that every bench prints last. The dac bench at ff stopped before printing them, and its cells are empty. The CPU is the bench process's own account of itself and every child that it reaped, so it holds every ngspice run, retries included. The limit is the bench's `minutes` times `patience` 2. The longest bench at each corner by wall time is in bold. The bench corners that printed their CPU took 563 CPU minutes in the spec check, and the faults 45.
 
 | Bench | Limit (min) | tt_0p70v_25c wall, CPU (min) | ss_0p665v_125c wall, CPU (min) | ff_0p735v_m40c wall, CPU (min) |
 |---|---|---|---|---|
-| loop | 160 | **17.3, 19.7** |  | 19.2, 24.8 |
-| tdc | 140 | 16.5, 15.9 | 14.1, 14.1 | 19.9, 19.4 |
-| model | 90 | 13.9, 15.1 | **18.6, 19.4** | **21.4, 20.3** |
-| ring | 120 | 6.1, 5.8 | 6.8, 6.2 | 7.0, 6.9 |
-| spine | 80 | 5.3, 5.3 | 5.4, 5.2 | 6.8, 6.7 |
-| dac | 60 | 4.7, 4.5 | 4.5, 4.3 |  |
-| switch | 40 | 2.8, 2.8 | 3.1, 2.8 | 2.4, 2.8 |
-| logic | 90 | 10.2, 12.4 |  |  |
-| switch, under the fault `switch_enable_clear` | 40 | 2.3, 2.8 | 2.3, 2.8 | 2.0, 2.6 |
-| logic, under the fault `loss_limit_halving` | 90 | 3.8, 12.4 |  |  |
+| loop | 160 | **49.1, 54.4** | **50.1, 84.0** | **46.7, 72.3** |
+| tdc | 140 | 34.0, 33.2 | 29.0, 29.8 | 40.3, 39.5 |
+| model | 90 | 41.3, 42.9 | 36.3, 35.1 | 35.0, 34.2 |
+| ring | 120 | 13.9, 13.9 | 14.3, 14.4 | 15.4, 14.8 |
+| spine | 80 | 11.7, 11.4 | 11.3, 11.1 | 13.0, 12.9 |
+| dac | 60 | 9.1, 8.7 | 8.9, 8.4 |  |
+| switch | 40 | 6.8, 6.7 | 6.0, 6.5 | 7.0, 6.9 |
+| logic | 90 | 22.8, 22.1 |  |  |
+| switch, under the fault `switch_enable_clear` | 40 | 4.6, 5.9 | 4.4, 5.5 | 3.6, 4.6 |
+| logic, under the fault `loss_limit_halving` | 90 | 7.2, 23.0 |  |  |
 
-The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the design note The whole run's time.
+The three loop bench corners started 28 to 36 minutes into the run, once the ring, tdc, model and spine benches before them in the order of the rows had freed their places, and ended 77 to 82 minutes in. The faults run after the spec check, each on a patched copy of the project and side by side: `loss_limit_halving` reruns the logic bench and `switch_enable_clear` the switch bench at the three corners. The earlier whole runs, and what each change did to the time, are in the design note The whole run's time.

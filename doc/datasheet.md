@@ -115,7 +115,7 @@ The figures in this table come from the whole run of `.ci/run` on commit 4ee366f
 | Cycle slips, every run (`loop.cycle_slips`) | 0 | 0 | failed | 0 |
 | Drift at zero error at the fitted and the searched code, ten-cycle run without a step (loop bench lock code search) | at most 1.5 ps a cycle at the searched code | 1.03, 0.53 ps a cycle | failed | 4.91, 0.30 ps a cycle |
 | Largest error of the step-free ten-cycle run (`loop.step_free_error_ps`, own row) | at most 7.8 ps | 2.18 ps | failed | 1.45 ps |
-| 32 C replica inside `loop` against 4 ns, each held measurement after the first reversal of the calibration on the loop level (`loop.calibration_c32_error_pct`, own row), from `signoff sim` of the loop bench on commit 4877b13 | at most 3% | 0.43 to 0.85 % | 0.16 to 0.55 % | 0.16 to 1.68 % |
+| 32 C replica inside `loop` against 4 ns, each held measurement after the first reversal of the calibration on the loop level (`loop.calibration_c32_error_pct`, own row), from the whole run of `.ci/run` on commit df1228f | at most 3% | 0.43 to 0.85 % | 0.16 to 0.55 % | 0.16 to 1.68 % |
 | Trim codes of the calibration on the loop level, same run |  | 77 76 75 74 75 74 75 | 41 40 39 38 39 38 39 | 104 103 102 101 102 103 102 |
 | First correction to the UP and DN steps of 50 ps, ten-cycle runs |  | -11.39, 13.19 ps | failed | -10.14, 14.06 ps |
 | First correction over beta times the step, UP and DN (`loop.correction_ratio`, own row) | 0.5 to 1.5 | 1.072, 1.142 | failed | 0.952, 1.138 |

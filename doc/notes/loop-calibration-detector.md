@@ -8,4 +8,4 @@ The loop bench's calibration case on the level `loop` itself, from its port `ear
 
 The first run of the case started the logic's trim pins from the d_cosim outputs, which are 0 at the operating point, so the bias settled from code 0 for about 20 ns and the first decision stepped the wrong way. The trim pins now hold the start code until reset releases the logic.
 
-`signoff sim signoff/kumex.toml loop` on commit 4877b13, the three corners side by side, met every lock row as before and `loop_calibration` with 1.68% at worst (ff). At ff the case stopped on a time step too small 30 ps into the run at 5 ps and ran at 3 ps, as the lock code run there does. Read from that run's table at tt, the replica's delay at one code moves from one measurement to the next by up to 1.9% of Tref (code 75 gave -0.43 to +1.47%), where the tdc bench's calibration deck, with no TDC on `bias_tdc`, gives a steady delay. In `loop` the TDC's units pull `bias_tdc` down by about 10 mV at every reference edge, and the mean over a period moves by about 1 mV as the free-running fb edge slides against the reference. The case cost 733, 719 and 911 CPU s at tt, ss and ff in that run, and the detector added about a tenth to a ten-cycle deck (236 against 261 CPU s for the DN run at tt, rerun alone on a quiet machine).
+`signoff sim signoff/kumex.toml loop` on commit 4877b13, the three corners side by side, met every lock row as before and `loop_calibration` with 1.68% at worst (ff). At ff the case stopped on a time step too small 30 ps into the run at 5 ps and ran at 3 ps, as the lock code run there does. Read from that run's table at tt, the replica's delay at one code moves from one measurement to the next by up to 1.9% of Tref (code 75 gave -0.43 to +1.47%), where the tdc bench's calibration deck, with no TDC on `bias_tdc`, gives a steady delay. In `loop` the TDC's units pull `bias_tdc` down by about 10 mV at every reference edge, and the mean over a period moves by about 1 mV as the free-running fb edge slides against the reference. The case cost 733, 719 and 911 CPU s at tt, ss and ff in that run, and the detector added about a tenth to a ten-cycle deck (236 against 261 CPU s for the DN run at tt, rerun alone on a quiet machine). The whole run of `.ci/run` on commit df1228f gave the same codes and replica errors at the three corners and ended SIGNOFF OPEN.
