@@ -251,11 +251,7 @@ proc loop::logic {state gain load_end {handover 0.8e-9} {until_lock 0}} {
             lappend held ${name}_d
             continue
         }
-        set level [dict get $controls $name]
-        lappend lines "aheld_$name ${name}_held [expr {$level ? "logic_high" : "logic_low"}]"
-        lappend lines "alogic_$name \[${name}_d handover_d\] ${name}_logic logic_and"
-        lappend lines "apreset_$name \[${name}_held ~handover_d\] ${name}_preset logic_and"
-        lappend lines "aselect_$name \[${name}_logic ${name}_preset\] ${name}_out logic_or"
+        lappend lines {*}[held $name [dict get $controls $name] handover_d logic]
         lappend held ${name}_out
     }
     lappend lines "alogic_drive \[[join $held]\]\n+ \[[join $outputs]\] logic_drive"
@@ -276,6 +272,15 @@ proc loop::logic {state gain load_end {handover 0.8e-9} {until_lock 0}} {
         lappend lines ".model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
     }
     return [join $lines \n]
+}
+
+# A logic output that holds a level until the select node rises and then
+# follows the logic, as name_out, through the gate models named by prefix
+proc loop::held {name level select prefix} {
+    list "aheld_$name ${name}_held [expr {$level ? "${prefix}_high" : "${prefix}_low"}]" \
+        "alogic_$name \[${name}_d $select\] ${name}_logic ${prefix}_and" \
+        "apreset_$name \[${name}_held ~$select\] ${name}_preset ${prefix}_and" \
+        "aselect_$name \[${name}_logic ${name}_preset\] ${name}_out ${prefix}_or"
 }
 
 # a bus of the logic's outputs as a number, for the record
@@ -945,6 +950,22 @@ proc loop::transistor_ports {} {
         clock_out ref fb vdd 0
 }
 
+# The level loop with the clock switch's selection, its reset after 200 ps
+# and no lost reference, the switch output loaded with its wire and the
+# spine's first buffer, and the start state of the ring and of the
+# detector's divider
+proc loop::level {sel} {
+    variable spine_input
+    list "vsel sel 0 $sel" \
+        "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})" \
+        "vref_lost ref_lost 0 0" \
+        "xloop\n[wrap [concat [transistor_ports] loop]]" \
+        "* the wire and the input of the spine's first buffer" \
+        "cclock_out clock_out 0 'cwire*cscale'" \
+        "cspine_input clock_out 0 '[format %g $spine_input]*cscale'" \
+        ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
+}
+
 # Every block as transistors. The ring starts at the operating point with its
 # output held low, the logic loads the settled code, and the pfd is gated
 # until gate_on. With gate_on past the stop time the deck is the free-running
@@ -952,7 +973,6 @@ proc loop::transistor_ports {} {
 proc loop::transistor_deck {corner trim band state gain reference_start gate_on load_end stop shape} {
     variable root
     variable divide
-    variable spine_input
     set lines {}
     lappend lines "* transistor run"
     lappend lines ".include [dict get $corner header]"
@@ -965,15 +985,8 @@ proc loop::transistor_deck {corner trim band state gain reference_start gate_on 
     lappend lines "vfast fast 0 0"
     lappend lines [sources band 5 $band]
     lappend lines [sources p 3 [expr {$divide - 8}]]
-    lappend lines "vsel sel 0 {vdd}"
-    lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
-    lappend lines "vref_lost ref_lost 0 0"
-    lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
-    lappend lines "* the wire and the input of the spine's first buffer"
-    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
-    lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
+    lappend lines {*}[level "{vdd}"]
     lappend lines [logic $state $gain $load_end]
-    lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
     lappend lines [control_lines {transistor.dat "v(ref) v(fb) v(ack) v(clock_out) i(vdd)"}]
@@ -1481,7 +1494,6 @@ proc loop::trio_signals {corner trio} {
 proc loop::calibration_deck {corner vvp start_code stop shape} {
     variable root
     variable period
-    variable spine_input
     variable calibration_reset
     variable calibration_start
     set lines {}
@@ -1500,14 +1512,7 @@ proc loop::calibration_deck {corner vvp start_code stop shape} {
     }
     lappend lines [sources band 5 16]
     lappend lines [sources p 3 7]
-    lappend lines "vsel sel 0 0"
-    lappend lines "vswitch_reset rst_n 0 pwl(0 0 [offgrid 200e-12] 0 [offgrid 220e-12] {vdd})"
-    lappend lines "vref_lost ref_lost 0 0"
-    lappend lines "xloop\n[wrap [concat [transistor_ports] loop]]"
-
-    # the wire and the input of the spine's first buffer
-    lappend lines "cclock_out clock_out 0 'cwire*cscale'"
-    lappend lines "cspine_input clock_out 0 '[format %g $spine_input]*cscale'"
+    lappend lines {*}[level 0]
 
     # The trim pins hold the start code until reset releases the logic, so
     # that the operating point has the bias at that code. The vtail bypass
@@ -1522,11 +1527,7 @@ proc loop::calibration_deck {corner vvp start_code stop shape} {
     set digital [lmap net $outputs {string cat $net _d}]
     lappend lines "acalibration \[early_d start_d reset_n_d clock_d\]\n+ \[[join [linsert $digital 3 fast_d]]\] calibration_logic"
     for {set k 0} {$k < 7} {incr k} {
-        set level [expr {($start_code >> $k) & 1 ? "calibration_high" : "calibration_low"}]
-        lappend lines "aheld_trim$k trim${k}_held $level"
-        lappend lines "alogic_trim$k \[trim${k}_d reset_n_d\] trim${k}_logic calibration_and"
-        lappend lines "apreset_trim$k \[trim${k}_held ~reset_n_d\] trim${k}_preset calibration_and"
-        lappend lines "aselect_trim$k \[trim${k}_logic trim${k}_preset\] trim${k}_out calibration_or"
+        lappend lines {*}[held trim$k [expr {($start_code >> $k) & 1}] reset_n_d calibration]
     }
     set driven [lmap net $outputs {expr {[string match trim* $net] ? "${net}_out" : "${net}_d"}}]
     lappend lines "acalibration_drive \[[join $driven]\]\n+ \[[join $outputs]\] calibration_drive"
@@ -1541,7 +1542,6 @@ proc loop::calibration_deck {corner vvp start_code stop shape} {
     lappend lines ".model calibration_high d_pullup"
     lappend lines ".model calibration_low d_pulldown"
 
-    lappend lines ".ic v(xloop.ring_out)=0 v(xloop.xbbpd.toggle)=0 v(xloop.xbbpd.phase)={vdd}"
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
     set traced [concat v(ref) v(early) v(xloop.bias_tdc) v(xloop.even) v(xloop.odd) v(xloop.xbbpd.a_done) v(xloop.xbbpd.b_done) \
@@ -1667,7 +1667,7 @@ proc loop::calibration_case {corner dir trim} {
     variable calibration_decisions
     set vdd [dict get $corner vdd]
     set start_code [expr {min($trim + $calibration_offset, 126)}]
-    set stop [expr {$calibration_start + (4 * $calibration_decisions + 3) * $period}]
+    set stop [expr {$calibration_start + ($trim::decision_cycles * $calibration_decisions + 3) * $period}]
     lassign [spice::ladder "calibration on the loop level" shape [shapes] {
         set folder [spice::folder $dir calibration]
         set vvp [trim::compile $folder $start_code]
