@@ -255,12 +255,7 @@ proc loop::logic {state gain load_end {handover 0.8e-9} {until_lock 0}} {
         lappend held ${name}_out
     }
     lappend lines "alogic_drive \[[join $held]\]\n+ \[[join $outputs]\] logic_drive"
-    lappend lines ".model logic_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model logic_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"
-    lappend lines ".model logic_or d_or rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model logic_and d_and rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model logic_high d_pullup"
-    lappend lines ".model logic_low d_pulldown"
+    lappend lines {*}[gate_models logic]
     if {$until_lock} {
         # lock, and lock half a period later, which ends the run once the
         # fb edge of the cycle that declared lock has come
@@ -281,6 +276,17 @@ proc loop::held {name level select prefix} {
         "alogic_$name \[${name}_d $select\] ${name}_logic ${prefix}_and" \
         "apreset_$name \[${name}_held ~$select\] ${name}_preset ${prefix}_and" \
         "aselect_$name \[${name}_logic ${name}_preset\] ${name}_out ${prefix}_or"
+}
+
+# the bridges and gates between the analog nets and a co-simulated logic,
+# named by prefix
+proc loop::gate_models {prefix} {
+    list ".model ${prefix}_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12" \
+        ".model ${prefix}_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p" \
+        ".model ${prefix}_or d_or rise_delay=1e-12 fall_delay=1e-12" \
+        ".model ${prefix}_and d_and rise_delay=1e-12 fall_delay=1e-12" \
+        ".model ${prefix}_high d_pullup" \
+        ".model ${prefix}_low d_pulldown"
 }
 
 # a bus of the logic's outputs as a number, for the record
@@ -1534,13 +1540,8 @@ proc loop::calibration_deck {corner vvp start_code stop shape} {
     foreach net {fail done busy} {
         lappend lines "c$net $net 0 'cwire*cscale'"
     }
-    lappend lines ".model calibration_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12"
     lappend lines ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
-    lappend lines ".model calibration_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"
-    lappend lines ".model calibration_and d_and rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model calibration_or d_or rise_delay=1e-12 fall_delay=1e-12"
-    lappend lines ".model calibration_high d_pullup"
-    lappend lines ".model calibration_low d_pulldown"
+    lappend lines {*}[gate_models calibration]
 
     lappend lines ".options method=trap abstol=1e-10 rshunt=1e9"
     lappend lines [tran $stop $shape]
